@@ -1,0 +1,22 @@
+* load_z: small-signal impedance of the active-inductor load (load follower + triode pfet gate resistor),
+* the load devices of cells/gain_stage alone (@LOAD@ keeps only XM4 and XM6, sizes from the schematic).
+* A bench sink holds the load's DC current; 1 A AC is injected into the output node: Z = V(outp).
+.lib @MODEL_LIB@ @CORNER@
+.temp @TEMP@
+.include @LOAD@
+Vdd vdd 0 @VDD@
+Vc vctrl 0 @VCTRL@
+Xl 0 0 outp outn vctrl 0 0 vdd 0 ai_load
+Isink outp 0 dc @ILOAD@
+Iac 0 outp dc 0 ac 1
+.control
+set wr_singlescale
+set wr_vecnames
+op
+print v(outp)
+print @m.xl.xm4.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xl.xm4.msky130_fd_pr__nfet_01v8_lvt[cgs] @m.xl.xm4.msky130_fd_pr__nfet_01v8_lvt[cgso] @m.xl.xm4.msky130_fd_pr__nfet_01v8_lvt[gds]
+print @m.xl.xm6.msky130_fd_pr__pfet_01v8[gds]
+ac dec 40 @FSTART@ @FSTOP@
+wrdata load_z.txt real(v(outp)) imag(v(outp))
+.endc
+.end

@@ -1,0 +1,36 @@
+* stage_op: operating point of one gain stage inside the chain, over Vctrl.
+* Xdrv drives the DUT with the stage's own output common mode; Xnext loads it with the next stage's input.
+* Prints, per Vctrl, the .op values the hand analysis (dial-peak hand) needs.
+.lib @MODEL_LIB@ @CORNER@
+.temp @TEMP@
+.include @STAGE@
+.include @BENCH_DIR@/common/tail_bias.inc
+.param vdd=@VDD@ itail=@ITAIL@ ibleed=@IBLEED@
+Vdd vdd 0 {vdd}
+Vc vctrl 0 0
+Xb vtb vdd 0 bench_tail_bias iref={itail}
+Xbp vbp vdd 0 bench_bleed_bias ibleed={ibleed}
+Vip inp 0 @VINCM@
+Vin inn 0 @VINCM@
+Xdrv inp inn ap an vctrl vtb vbp vdd 0 @SUBCKT@
+Xdut ap an outp outn vctrl vtb vbp vdd 0 @SUBCKT@
+Xnext outp outn np nn vctrl vtb vbp vdd 0 @SUBCKT@
+.control
+foreach vc @VCTRLS@
+  alter vc dc = $vc
+  op
+  echo point $vc
+  print v(outp) v(xdut.tail) v(ap) v(xdut.g4)
+  print @m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[gmbs] @m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[gds]
+  print @m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[cgs] @m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[cgso] @m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[cgd] @m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[cgdo]
+  print @m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[vgs]
+  print @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  print @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[cgg] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[cgs] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[cgd] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[cgso] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[cgdo] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[cdb]
+  print @m.xdut.xm7.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xm7.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm7.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm7.msky130_fd_pr__nfet_01v8_lvt[gds]
+  print @m.xdut.xm6.msky130_fd_pr__pfet_01v8[gds] @m.xdut.xm6.msky130_fd_pr__pfet_01v8[cdb] @m.xdut.xm6.msky130_fd_pr__pfet_01v8[cgd] @m.xdut.xm6.msky130_fd_pr__pfet_01v8[cgdo]
+  print @m.xnext.xm1.msky130_fd_pr__nfet_01v8_lvt[cgg] @m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[csb] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[cdb]
+  print i(vdd) v(xb.nr) v(vtb) v(vbp)
+  print @m.xdut.xm9.msky130_fd_pr__pfet_01v8[cgdo] @m.xdut.xm9.msky130_fd_pr__pfet_01v8[id] @m.xdut.xm9.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xm9.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xm9.msky130_fd_pr__pfet_01v8[cdb] @m.xdut.xm9.msky130_fd_pr__pfet_01v8[gds]
+end
+.endc
+.end

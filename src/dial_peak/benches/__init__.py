@@ -1,0 +1,1 @@
+"""Bench measurements: each module fills its deck in benches/<name>/, runs it and measures."""

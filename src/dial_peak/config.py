@@ -1,0 +1,96 @@
+"""Paths and the project's data files: the spec table, the process facts and the design point."""
+from __future__ import annotations
+
+import os
+import shutil
+from dataclasses import dataclass
+from functools import cache
+from pathlib import Path
+
+import click
+import yaml
+
+ROOT = Path(__file__).resolve().parents[2]
+SPEC_DIR = ROOT / "spec"
+CELLS_DIR = ROOT / "cells"
+BENCH_DIR = ROOT / "benches"
+BUILD_DIR = Path(os.environ.get("DIAL_PEAK_BUILD", ROOT / "build"))
+
+
+class DialPeakError(click.ClickException):
+    """A user-facing error: click prints it as one line and exits 1."""
+
+
+@cache
+def _load(name: str) -> dict:
+    return yaml.safe_load((SPEC_DIR / name).read_text())
+
+
+def spec() -> dict:
+    return _load("spec.yaml")
+
+
+def spec_row(row_id: str) -> dict:
+    for row in spec()["rows"]:
+        if row["id"] == row_id:
+            return row
+    raise KeyError(row_id)
+
+
+def process() -> dict:
+    return _load("process.yaml")
+
+
+def design() -> dict:
+    return _load("design.yaml")
+
+
+def supply() -> float:
+    return float(spec_row("supply")["limit"]["nominal"])
+
+
+def device(key: str) -> str:
+    return process()["devices"][key]
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    lib: str
+    temp: float
+
+
+def corners(names: str | list[str] | None = None) -> list[Corner]:
+    """Parse 'tt,ss85,ff-40'; None gives the sign-off corners."""
+    table = process()["corners"]
+    if names is None:
+        names = process()["signoff_corners"]
+    if isinstance(names, str):
+        names = [n.strip() for n in names.split(",") if n.strip()]
+    out = []
+    for n in names:
+        if n not in table:
+            raise DialPeakError(f"unknown corner '{n}' (known: {', '.join(table)})")
+        out.append(Corner(n, table[n]["lib"], float(table[n]["temp"])))
+    return out
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DialPeakError("PDK_ROOT is not set: point it at the folder holding sky130A")
+    lib = Path(root) / process()["model_lib"]
+    if not lib.is_file():
+        raise DialPeakError(f"PDK not found: {lib} is missing (check PDK_ROOT={root})")
+    return Path(root)
+
+
+def pdk_file(key: str) -> Path:
+    return pdk_root() / process()[key]
+
+
+def require_tool(name: str) -> str:
+    path = shutil.which(name)
+    if not path:
+        raise DialPeakError(f"{name} not found on PATH: install it or add it to PATH")
+    return path

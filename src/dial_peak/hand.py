@@ -1,0 +1,153 @@
+"""First milestone: hand analysis as code.
+
+From ngspice .op values of one gain stage in its chain (benches/stage_op) it derives the Eq. 3 load
+(Requ = 1/gm, Lequ = Cgs*R/gm, R = 1/gds of the triode pfet), the RLC of each stage with its real load
+capacitance, the N-stage chain with and without peaking, the headroom stack at 1.5 V, power and area.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import config, netlist, ngspice
+
+NF = "msky130_fd_pr__nfet_01v8_lvt"
+PF = "msky130_fd_pr__pfet_01v8"
+
+
+def dev(block: dict, inst: str, model: str, param: str) -> float:
+    return block[f"@m.{inst}.{model}[{param}]"]
+
+
+@dataclass
+class StagePoint:
+    """Small-signal picture of one stage at one corner and one Vctrl."""
+    corner: str
+    vctrl: float
+    gm_load: float
+    cgs_load: float     # intrinsic + overlap, F
+    r_pfet: float       # 1/gds of the triode pfet, ohm
+    gm_pair: float
+    g_out: float        # every conductance at the output node but the load's gm
+    c_load: float       # next pair's gate + own drain junctions, F
+    vgs_load: float
+    vgs_pair: float
+    vds_pair: float
+    vdsat_pair: float
+    vds_tail: float
+    vdsat_tail: float
+    i_tail: float
+    v_out: float
+
+    @property
+    def requ(self) -> float:
+        return 1.0 / self.gm_load
+
+    @property
+    def lequ(self) -> float:
+        return self.cgs_load * self.r_pfet / self.gm_load
+
+    @property
+    def gain(self) -> float:
+        return self.gm_pair / (self.gm_load + self.g_out)
+
+    @property
+    def wn(self) -> float:
+        return 1.0 / np.sqrt(self.lequ * self.c_load)
+
+    @property
+    def zeta(self) -> float:
+        return 0.5 * self.requ * np.sqrt(self.c_load / self.lequ)
+
+    @property
+    def m(self) -> float:
+        """Shunt-peaking ratio L / (R^2 C)."""
+        return self.lequ / (self.requ ** 2 * self.c_load)
+
+    @property
+    def tail_margin(self) -> float:
+        return self.vds_tail - self.vdsat_tail
+
+    def stage_z(self, f: np.ndarray, peaking: bool = True) -> np.ndarray:
+        """Output impedance: (Requ + sLequ) in parallel with C_load and the other conductances."""
+        s = 2j * np.pi * f
+        z_ai = self.requ + (s * self.lequ if peaking else 0)
+        y = 1 / z_ai + s * self.c_load + self.g_out
+        return 1 / y
+
+
+def point_from_block(corner: str, b: dict) -> StagePoint:
+    gds_pfet = dev(b, "xdut.xm6", PF, "gds")
+    return StagePoint(
+        corner=corner, vctrl=float(b["_label"]),
+        gm_load=dev(b, "xdut.xm4", NF, "gm"),
+        cgs_load=abs(dev(b, "xdut.xm4", NF, "cgs")) + dev(b, "xdut.xm4", NF, "cgso"),
+        r_pfet=1.0 / gds_pfet,
+        gm_pair=dev(b, "xdut.xm2", NF, "gm"),
+        g_out=dev(b, "xdut.xm2", NF, "gds") + dev(b, "xdut.xm9", PF, "gds") + dev(b, "xdut.xm4", NF, "gds"),
+        c_load=(dev(b, "xnext.xm1", NF, "cgg") + abs(dev(b, "xdut.xm2", NF, "cdb"))
+                + abs(dev(b, "xdut.xm9", PF, "cdb")) + dev(b, "xdut.xm2", NF, "cgdo")
+                + dev(b, "xdut.xm9", PF, "cgdo")),
+        vgs_load=dev(b, "xdut.xm4", NF, "vgs"),
+        vgs_pair=dev(b, "xdut.xm2", NF, "vgs"),
+        vds_pair=dev(b, "xdut.xm2", NF, "vds"),
+        vdsat_pair=dev(b, "xdut.xm2", NF, "vdsat"),
+        vds_tail=dev(b, "xdut.xm7", NF, "vds"),
+        vdsat_tail=dev(b, "xdut.xm7", NF, "vdsat"),
+        i_tail=dev(b, "xdut.xm7", NF, "id"),
+        v_out=b["v(outp)"],
+    )
+
+
+def chain_response(p: StagePoint, f: np.ndarray, n: int, peaking: bool = True) -> np.ndarray:
+    return (p.gm_pair * p.stage_z(f, peaking)) ** n
+
+
+def bandwidth(f: np.ndarray, h: np.ndarray) -> float:
+    """-3 dB frequency relative to the DC gain (first crossing, log-interpolated)."""
+    mag = np.abs(h) / abs(h[0])
+    below = np.nonzero(mag < 1 / np.sqrt(2))[0]
+    if len(below) == 0:
+        return float("nan")
+    i = below[0]
+    x0, x1 = np.log(f[i - 1]), np.log(f[i])
+    y0, y1 = mag[i - 1], mag[i]
+    return float(np.exp(x0 + (1 / np.sqrt(2) - y0) * (x1 - x0) / (y1 - y0)))
+
+
+def peaking_db(h: np.ndarray) -> float:
+    return float(20 * np.log10(np.max(np.abs(h)) / abs(h[0])))
+
+
+def stage_op_jobs(corners, cell_netlist, subckt: str, tag: str) -> list[ngspice.Job]:
+    d = config.design()
+    return [ngspice.Job("stage_op", f"{c.name}-{tag}", {
+        "STAGE": cell_netlist, "SUBCKT": subckt, "BENCH_DIR": config.BENCH_DIR, "VDD": config.supply(),
+        "ITAIL": d["tail_ref_current"], "IBLEED": d["bleed_ref_current"], "VINCM": d["input_cm"],
+        "VCTRLS": " ".join(f"{v:g}" for v in d["vctrl_sweep"])}, c) for c in corners]
+
+
+def run(corners) -> dict:
+    """Run the op benches (cell as drawn, and a bodies-on-ground copy) and derive every figure."""
+    cell = netlist.netlist_cell("gain_stage")
+    gnd = netlist.with_bodies_grounded(cell)
+    jobs = stage_op_jobs(corners, cell, "gain_stage", "tied") + stage_op_jobs(corners, gnd, "gain_stage_gndbody", "gndbody")
+    results = ngspice.run_all(jobs)
+    tied = {c.name: [point_from_block(c.name, b) for b in r.blocks()] for c, r in zip(corners, results[:len(corners)])}
+    gndb = {c.name: [point_from_block(c.name, b) for b in r.blocks()] for c, r in zip(corners, results[len(corners):])}
+    return {"tied": tied, "gndbody": gndb}
+
+
+def chain_summary(points: list[StagePoint], n: int, max_peak_db: float) -> dict:
+    """Chain gain and bandwidth without peaking (R = 0) and at the best Vctrl (widest BW within max_peak_db)."""
+    f = np.logspace(6, 11.3, 1500)
+    p0 = points[0]
+    nopeak = chain_response(p0, f, n, peaking=False)
+    rows = []
+    for p in points:
+        h = chain_response(p, f, n)
+        rows.append({"vctrl": p.vctrl, "bw": bandwidth(f, h), "peak_db": peaking_db(h)})
+    usable = [r for r in rows if r["peak_db"] <= max_peak_db and np.isfinite(r["bw"])]
+    best = max(usable, key=lambda r: r["bw"]) if usable else None
+    return {"gain_db": 20 * np.log10(abs(nopeak[0])), "bw_nopeak": bandwidth(f, nopeak), "sweep": rows, "best": best}

@@ -1,0 +1,126 @@
+"""Fill ngspice deck templates, run them in parallel over corners, read the results back.
+
+A template is a plain ngspice deck with @NAME@ markers; the filled deck is written beside a .spiceinit
+under build/bench/<bench>/<tag>/ so a designer can rerun it by hand with `ngspice <deck>.cir`.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from rich.console import Console
+
+from .config import BUILD_DIR, BENCH_DIR, Corner, DialPeakError, pdk_file, require_tool
+
+console = Console(stderr=True)
+MARKER = re.compile(r"@([A-Z0-9_]+)@")
+ASSIGN = re.compile(r"^\s*([A-Za-z_@][\w.\[\]@()#-]*)\s*=\s*([-+0-9.eE]+|-?nan|-?inf)\s*$")
+
+
+@dataclass
+class Job:
+    bench: str                 # folder under benches/ holding <bench>.cir
+    tag: str                   # run label, e.g. the corner name
+    params: dict = field(default_factory=dict)
+    corner: Corner | None = None
+
+    @property
+    def run_dir(self) -> Path:
+        return BUILD_DIR / "bench" / self.bench / self.tag
+
+
+@dataclass
+class Result:
+    job: Job
+    stdout: str
+    seconds: float
+
+    def scalars(self) -> dict[str, float]:
+        """Every `name = value` line ngspice printed (print / meas), last one wins."""
+        out = {}
+        for line in self.stdout.splitlines():
+            m = ASSIGN.match(line)
+            if m:
+                out[m.group(1).lower()] = float(m.group(2))
+        return out
+
+    def blocks(self, key: str = "point") -> list[dict[str, float]]:
+        """Split the printed values into blocks, each opened by an `echo <key> ...` line."""
+        blocks: list[dict[str, float]] = []
+        for line in self.stdout.splitlines():
+            if line.startswith(key + " "):
+                blocks.append({"_label": line[len(key) + 1:].strip()})
+            elif blocks and (m := ASSIGN.match(line)):
+                blocks[-1][m.group(1).lower()] = float(m.group(2))
+        return blocks
+
+    def table(self, name: str) -> np.ndarray:
+        """A wrdata file written by the deck (wr_singlescale, wr_vecnames): a 2-D array, header dropped."""
+        path = self.job.run_dir / name
+        if not path.is_file():
+            raise DialPeakError(f"{self.job.bench}/{self.job.tag}: ngspice wrote no {name} (see {self.job.run_dir})")
+        return np.loadtxt(path, skiprows=1, ndmin=2)
+
+
+def corner_params(corner: Corner) -> dict:
+    return {"MODEL_LIB": str(pdk_file("model_lib")), "CORNER": corner.lib, "TEMP": f"{corner.temp:g}"}
+
+
+def fill(template: str, params: dict) -> str:
+    def sub(m):
+        key = m.group(1)
+        if key not in params:
+            raise DialPeakError(f"deck template needs @{key}@ but no value was given")
+        return str(params[key])
+    return MARKER.sub(sub, template)
+
+
+def write_deck(job: Job) -> Path:
+    template = (BENCH_DIR / job.bench / f"{job.bench}.cir").read_text()
+    params = dict(job.params)
+    if job.corner is not None:
+        params.update(corner_params(job.corner))
+    if job.run_dir.exists():
+        shutil.rmtree(job.run_dir)
+    job.run_dir.mkdir(parents=True)
+    spinit = pdk_file("spinit").read_text()
+    # ngspice's own threading slows parallel runs badly (TOOLNOTES): one thread per process.
+    (job.run_dir / ".spiceinit").write_text(spinit + "\nset num_threads=1\n")
+    deck = job.run_dir / f"{job.bench}.cir"
+    deck.write_text(fill(template, params))
+    return deck
+
+
+def run_one(job: Job, timeout: float = 900) -> Result:
+    ngspice = require_tool("ngspice")
+    deck = write_deck(job)
+    t0 = time.monotonic()
+    try:
+        res = subprocess.run([ngspice, "-b", deck.name], cwd=job.run_dir, capture_output=True,
+                             text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise DialPeakError(f"{job.bench}/{job.tag}: ngspice timed out after {timeout:.0f} s")
+    (job.run_dir / "ngspice.log").write_text(res.stdout + res.stderr)
+    if res.returncode != 0:
+        raise DialPeakError(f"{job.bench}/{job.tag}: ngspice failed (log: {job.run_dir / 'ngspice.log'})")
+    return Result(job, res.stdout, time.monotonic() - t0)
+
+
+def run_all(jobs: list[Job], workers: int | None = None) -> list[Result]:
+    """Run jobs in parallel, one ngspice process each, printing progress; results in job order."""
+    workers = workers or max(1, min(len(jobs), os.cpu_count() or 1))
+    results: dict[int, Result] = {}
+    with ThreadPoolExecutor(workers) as pool:
+        futures = {pool.submit(run_one, job): i for i, job in enumerate(jobs)}
+        for n, fut in enumerate(as_completed(futures), 1):
+            i = futures[fut]
+            results[i] = fut.result()
+            console.print(f"  [{n}/{len(jobs)}] {jobs[i].bench} {jobs[i].tag} ({results[i].seconds:.1f} s)")
+    return [results[i] for i in range(len(jobs))]
