@@ -1,5 +1,5 @@
 * chain_bw: differential small-signal response of the N-stage gain chain (cells/gain_stage),
-* each stage loaded by the next, the last by one dummy stage. @SUBCKT@ is gain_stage, or
+* each stage loaded by the next, the last by one dummy stage. The stages are gain_stage, or
 * gain_stage_nopeak (triode pfets shorted: the plain 1/gm load, the bench's no-peaking reference).
 .lib @MODEL_LIB@ @CORNER@
 .temp @TEMP@

@@ -1,5 +1,5 @@
 * load_z: small-signal impedance of the active-inductor load (load follower + triode pfet gate resistor),
-* the load devices of cells/gain_stage alone (@LOAD@ keeps only XM4 and XM6, sizes from the schematic).
+* the load devices of cells/gain_stage alone (the included netlist keeps only XM4 and XM6, sizes from the schematic).
 * A bench sink holds the load's DC current; 1 A AC is injected into the output node: Z = V(outp).
 .lib @MODEL_LIB@ @CORNER@
 .temp @TEMP@
@@ -15,7 +15,8 @@ set wr_vecnames
 op
 print v(outp)
 print @m.xl.xm4.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xl.xm4.msky130_fd_pr__nfet_01v8_lvt[cgs] @m.xl.xm4.msky130_fd_pr__nfet_01v8_lvt[cgso] @m.xl.xm4.msky130_fd_pr__nfet_01v8_lvt[gds]
-print @m.xl.xm6.msky130_fd_pr__pfet_01v8[gds]
+print @m.xl.xm4.msky130_fd_pr__nfet_01v8_lvt[cgd] @m.xl.xm4.msky130_fd_pr__nfet_01v8_lvt[cgdo]
+print @m.xl.xm6.msky130_fd_pr__pfet_01v8[gds] @m.xl.xm6.msky130_fd_pr__pfet_01v8[cdb] @m.xl.xm6.msky130_fd_pr__pfet_01v8[cgd] @m.xl.xm6.msky130_fd_pr__pfet_01v8[cgdo]
 ac dec 40 @FSTART@ @FSTOP@
 wrdata load_z.txt real(v(outp)) imag(v(outp))
 .endc

@@ -45,8 +45,14 @@ class StagePoint:
         return 1.0 / self.gm_load
 
     @property
-    def lequ(self) -> float:
+    def lequ_eq3(self) -> float:
+        """Lequ = Cgs R / gm, Eq. 3 as printed."""
         return self.cgs_load * self.r_pfet / self.gm_load
+
+    @property
+    def lequ(self) -> float:
+        """Net inductance once the current through Cgs is kept: Cgs (R - 1/gm) / gm (zero when R = 1/gm)."""
+        return max(self.cgs_load * (self.r_pfet - 1 / self.gm_load) / self.gm_load, 1e-15)
 
     @property
     def gain(self) -> float:
@@ -87,6 +93,8 @@ def point_from_block(corner: str, b: dict) -> StagePoint:
         gm_pair=dev(b, "xdut.xm2", NF, "gm"),
         g_out=dev(b, "xdut.xm2", NF, "gds") + dev(b, "xdut.xm9", PF, "gds") + dev(b, "xdut.xm4", NF, "gds"),
         c_load=(dev(b, "xnext.xm1", NF, "cgg") + abs(dev(b, "xdut.xm2", NF, "cdb"))
+                # Miller: the next pair's gate-drain overlap sees that stage's gain
+                + dev(b, "xdut.xm2", NF, "cgdo") * dev(b, "xdut.xm2", NF, "gm") / dev(b, "xdut.xm4", NF, "gm")
                 + abs(dev(b, "xdut.xm9", PF, "cdb")) + dev(b, "xdut.xm2", NF, "cgdo")
                 + dev(b, "xdut.xm9", PF, "cgdo")),
         vgs_load=dev(b, "xdut.xm4", NF, "vgs"),
@@ -151,3 +159,40 @@ def chain_summary(points: list[StagePoint], n: int, max_peak_db: float) -> dict:
     usable = [r for r in rows if r["peak_db"] <= max_peak_db and np.isfinite(r["bw"])]
     best = max(usable, key=lambda r: r["bw"]) if usable else None
     return {"gain_db": 20 * np.log10(abs(nopeak[0])), "bw_nopeak": bandwidth(f, nopeak), "sweep": rows, "best": best}
+
+
+# Bias and DAC currents on top of the signal path, from 1.5 V: tail reference 0.1 mA (1:10 mirror),
+# bleeder reference 0.05 mA, peaking DAC 0.05 mA, modulation DAC reference 0.1 mA (1:80).
+I_BIAS = 0.3e-3
+# Output stage for Imod = 8 mA, scaled from the gain stage's densities (drawn in issue 3):
+# pair 2 x 200 um / 0.15 um in 28 fingers each, tail 4 x 448 um / 0.5 um in 256 fingers.
+OUTPUT_STAGE = [(200, 0.15, 28), (200, 0.15, 28), (1792, 0.5, 256)]
+ROUTING_FACTOR = 2.0   # wiring channels and spacing between devices, on top of the devices' own area
+
+
+def device_area_um2(w: float, l: float, nf: int) -> float:
+    """Drawn area of one multi-finger device: each finger (L + 0.55 um contacted pitch) x (W/nf + 0.6 um),
+    plus a tap/guard ring 0.7 um wide around it."""
+    x, y = nf * (l + 0.55) + 0.55, w / nf + 0.6
+    return x * y + 2 * (x + y) * 0.7 + 4 * 0.49
+
+
+def devices(spice: str) -> list[tuple[float, float, int]]:
+    """(W, L, nf) of every device of an xschem LVS netlist."""
+    out = []
+    for line in spice.splitlines():
+        if line.startswith("XM"):
+            kv = dict(t.split("=", 1) for t in line.split() if "=" in t)
+            out.append((float(kv["W"]), float(kv["L"]), int(kv.get("nf", 1))))
+    return out
+
+
+def budgets(points: dict[str, list[StagePoint]], stages: int) -> dict:
+    vdd = config.supply()
+    imod = config.design()["modulation_max"]
+    power = {c: vdd * (stages * pts[0].i_tail + imod + I_BIAS) for c, pts in points.items()}
+    stage_devs = devices(netlist.netlist_cell("gain_stage", lvs=True).read_text())
+    stage_area = sum(device_area_um2(*d) for d in stage_devs)
+    out_area = sum(device_area_um2(*d) for d in OUTPUT_STAGE)
+    area_um2 = ROUTING_FACTOR * (stages * stage_area + out_area)
+    return {"power_w": power, "stage_area_um2": stage_area, "area_mm2": area_um2 * 1e-6}

@@ -18,12 +18,13 @@ def eq3(f: np.ndarray, gm: float, cgs: float, r: float) -> np.ndarray:
     return 1 / gm + 2j * np.pi * f * cgs * r / gm
 
 
-def eq3_full(f: np.ndarray, gm: float, cgs: float, r: float, gds: float) -> np.ndarray:
-    """The same Fig. 1(b) circuit solved without dropping the current through Cgs:
-    Ix = (gm + s Cgs) Vgs, so ZL = (1 + s Cgs R) / (gm + s Cgs), in parallel with the load's r_o = 1/gds.
-    It reduces to Eq. 3 when R >> 1/gm and w << gm/Cgs; the net inductance is Cgs (R - 1/gm) / gm."""
+def eq3_full(f: np.ndarray, gm: float, cgs: float, r: float, gds: float, cg: float) -> np.ndarray:
+    """The same Fig. 1(b) circuit solved without dropping the current through Cgs, and with the gate node's
+    capacitance to AC ground Cg (the load's Cgd, the pfet's drain junction and Cgd):
+    ZL = (1 + s R (Cgs + Cg)) / ((gm + s Cgs)(1 + s R Cg)), in parallel with the load's r_o = 1/gds.
+    It reduces to Eq. 3 when R >> 1/gm, w << gm/Cgs and w R Cg << 1; net inductance Cgs (R - 1/gm) / gm."""
     s = 2j * np.pi * f
-    zl = (1 + s * cgs * r) / (gm + s * cgs)
+    zl = (1 + s * r * (cgs + cg)) / ((gm + s * cgs) * (1 + s * r * cg))
     return zl / (1 + gds * zl)
 
 
@@ -42,12 +43,14 @@ def measure(result: ngspice.Result) -> dict:
     cgs = abs(s[f"{NF}[cgs]".lower()]) + s[f"{NF}[cgso]".lower()]
     data = result.table("load_z.txt")
     f, z = data[:, 0], data[:, 1] + 1j * data[:, 2]
-    zm = eq3_full(f, gm, cgs, r, s[f"{NF}[gds]".lower()])
+    cg = (abs(s[f"{NF}[cgd]".lower()]) + s[f"{NF}[cgdo]".lower()] + abs(s[f"{PF}[cdb]".lower()])
+          + abs(s[f"{PF}[cgd]".lower()]) + s[f"{PF}[cgdo]".lower()])
+    zm = eq3_full(f, gm, cgs, r, s[f"{NF}[gds]".lower()], cg)
     err = np.abs(z - zm) / np.abs(zm)
     z3 = eq3(f, gm, cgs, r)
     err3 = np.abs(z - z3) / np.abs(z3)
     return {"tag": result.job.tag, "corner": result.job.corner.name, "vctrl": result.job.params["VCTRL"],
-            "gm": gm, "cgs": cgs, "r": r, "f": f, "z": z, "zm": zm, "max_err_pct": float(100 * err.max()),
+            "gm": gm, "cgs": cgs, "cg": cg, "r": r, "f": f, "z": z, "zm": zm, "max_err_pct": float(100 * err.max()),
             "z3": z3, "eq3_err_pct": float(100 * err3.max())}
 
 
