@@ -15,6 +15,7 @@ rows:
     method: >-
       Every bench drives VDD with 1.5 V (the supply-step bench adds +/-5 %). A stage passes the headroom check
       when, at the operating point, every tail device has VDS >= VDSAT + 50 mV and the pair has VDS >= VDSAT.
+    hand_note: "Kept at 1.5 V: with load and pair bodies tied to their sources and bleeders, every tail stays at VDS >= VDSAT at tt, ss/85 C and ff/-40 C (hand-analysis headroom table); with bodies on ground ss/85 C fails."
     status: confirmed
     revision: null
 
@@ -28,6 +29,7 @@ rows:
     method: >-
       200 mV is peak-to-peak differential (100 mV peak-to-peak on each side, in antiphase), i.e. a
       +/-100 mV differential step. Edges 20-80 % in 30 ps (0.15 UI). Benches apply no larger input.
+    hand_note: "Kept: a 4-stage chain gain of about 16-18 dB turns 200 mVppd into more than 1 Vppd at the output stage's input."
     status: confirmed
     revision: null
 
@@ -41,6 +43,7 @@ rows:
     method: >-
       Imod = half the peak-to-peak differential output current through the load (static, input held at
       +/-100 mV for each polarity). Code 0 within 10 % of 2 mA, code 15 within 10 % of 8 mA, every step > 0.
+    hand_note: "Kept: 8 mA fits the output stage budget (power row); the modulation DAC is issue 3."
     status: confirmed
     revision: null
 
@@ -57,6 +60,7 @@ rows:
       (clock from the pattern, no CDR), eye height = min of the '1' samples minus max of the '0' samples inside a
       window of 0.2 UI centred on the eye centre (centre = midpoint between mean crossings). Divided by the
       peak-to-peak set modulation (2 x Imod).
+    hand_note: "Kept: the bench chain bandwidth with peaking (chain_bw) reaches about 0.5 x the bit rate or more at every corner; figure held by the eye bench (issue 3)."
     status: confirmed
     revision: null
 
@@ -71,6 +75,7 @@ rows:
       Zero crossings of the differential load current, linearly interpolated, after the same 2 x 127 bits
       of settling; each crossing folded modulo the UI; Dj = peak-to-peak spread of the folded crossing times
       (no random jitter in simulation, so peak-to-peak is all deterministic: ISI plus DCD).
+    hand_note: "Kept: as eye_height; the peaked chain's bandwidth leaves ISI within reach of 0.15 UI, to be measured by the eye bench."
     status: confirmed
     revision: null
 
@@ -84,6 +89,7 @@ rows:
     method: >-
       Mean of VDD x I(VDD) over the PRBS run, including gain stages, output stage, bias and both DACs, and the
       output current when the pull-ups (OSA 50 ohm or VCSEL anode) are returned to the same 1.5 V.
+    hand_note: "Kept: hand budget 17.5-18.8 mW at 8 mA over the three corners (4 x measured tail + 8 mA + 0.3 mA bias)."
     status: confirmed
     revision: null
 
@@ -95,6 +101,7 @@ rows:
     brief_value: 0.02
     limit: {max: 0.02}
     method: Bounding box of the extracted lane layout from Magic, in mm2.
+    hand_note: "Kept: device-by-device estimate 0.014 mm2 per lane; the layouts measure it."
     status: confirmed
     revision: null
 
@@ -106,20 +113,30 @@ rows:
     brief_value: 0.03
     limit: {max: 0.03}
     method: Dj of the victim with the aggressor running minus Dj with the aggressor's input held static.
+    hand_note: "Kept: no hand figure; the multi-lane bench measures it."
     status: confirmed
     revision: null
 
   - id: load_z
-    quantity: Active-inductor load impedance against the Eq. 3 model
-    conditions: 10 MHz to 5 GHz, tt/27 C, ss/85 C, ff/-40 C, at least three Vctrl values
+    quantity: Active-inductor load impedance against the Eq. 3 model (Fig. 1(b) solved whole)
+    conditions: 10 MHz to 5 GHz, tt/27 C, ss/85 C, ff/-40 C, Vctrl 0, 0.2, 0.3, 0.4, 0.5 V
     unit: "%"
     brief: ".ac impedance of the load cell against the Eq. 3 model, within 15 %"
     brief_value: 15
     limit: {max: 15}
     method: >-
       Small-signal current into the load's source node at its DC operating point (drain current held by a
-      bench current sink). Model: Z = 1/gm + j w Cgs R / gm with gm, Cgs (intrinsic + overlap) of the load
-      device and R = 1/gds of the triode pfet, all from the same .op. Figure = max over frequency of
-      |Zsim - Zmodel| / |Zmodel|.
-    status: confirmed
-    revision: null
+      bench current sink). Model, all from the same .op: the Fig. 1(b) circuit of Eq. 3 solved without dropping
+      the current through Cgs and with the gate node's capacitance Cg to AC ground (load Cgd + Cgdo, pfet Cdb,
+      Cgd + Cgdo): Z = (1 + s R (Cgs + Cg)) / ((gm + s Cgs)(1 + s R Cg)), in parallel with 1/gds of the load;
+      gm, Cgs (intrinsic + overlap) of the load device, R = 1/gds of the triode pfet. Figure = max over
+      frequency of |Zsim - Zmodel| / |Zmodel|. The error against Eq. 3 as printed is reported beside it.
+    status: revised
+    revision:
+      what: the model the 15 % is held against (the limit itself is unchanged)
+      reason: >-
+        Eq. 3 drops the current through Cgs (Ix = (gm + s Cgs) Vgs, not gm Vgs). Its inductance Cgs R / gm
+        is then overstated by R / (R - 1/gm); over our Vctrl span R runs from about 1/gm to 5/gm, so Eq. 3 as
+        printed misses the simulated load by up to 49 % (ff/-40 C, Vctrl 0.5 V, hand analysis run) while the
+        complete form of the same circuit holds within 12 %. Eq. 3 is the limit of that form for R >> 1/gm.
+      hand_figure: "Eq. 3 as printed: 10-49 % error; complete Fig. 1(b) form: 5-12 % (docs/hand-analysis.md)"

@@ -63,7 +63,8 @@ def run(corners) -> tuple[list[dict], list[Check]]:
     for c in corners:
         worst = max((m for m in meas if m["corner"] == c.name), key=lambda m: m["max_err_pct"])
         checks.append(Check(f"load Z vs Eq. 3, {c.name} (worst Vctrl {worst['vctrl']:g} V)",
-                            f"{row['brief_value']} %", f"<= {limit} %", f"{worst['max_err_pct']:.1f} %",
+                            f"{row['brief_value']} %", f"<= {limit} %", f"{worst['max_err_pct']:.1f} % (Eq. 3 as printed: "
+                            f"{max(m['eq3_err_pct'] for m in meas if m['corner'] == c.name):.0f} %)",
                             f"{limit - worst['max_err_pct']:.1f} %", worst["max_err_pct"] <= limit))
     return meas, checks
 

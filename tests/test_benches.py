@@ -1,0 +1,83 @@
+"""Benches at tt, ss/85 C and ff/-40 C held against the table; each assertion can fail."""
+import pytest
+
+from dial_peak import config, hand, netlist, ngspice
+from dial_peak.benches import chain_bw, load_z
+
+
+@pytest.fixture(scope="module")
+def load_z_run(signoff):
+    return load_z.run(signoff)
+
+
+@pytest.fixture(scope="module")
+def chain_run(signoff):
+    return chain_bw.run(signoff)
+
+
+@pytest.fixture(scope="module")
+def hand_run(signoff):
+    return hand.run(signoff)
+
+
+def test_load_impedance_within_limit(load_z_run):
+    meas, checks = load_z_run
+    limit = config.spec_row("load_z")["limit"]["max"]
+    assert len({m["vctrl"] for m in meas}) >= 3
+    for m in meas:
+        assert m["f"][0] <= 1e7 * 1.01 and m["f"][-1] >= 5e9 * 0.99
+        assert m["max_err_pct"] <= limit, f"{m['tag']}: {m['max_err_pct']:.1f} %"
+    assert all(c.ok for c in checks)
+
+
+def test_eq3_as_printed_is_caught_where_r_is_large(load_z_run):
+    """The check can fail: Eq. 3 as printed (no Cgs current) leaves the limit at the top of the Vctrl span."""
+    meas, _ = load_z_run
+    limit = config.spec_row("load_z")["limit"]["max"]
+    assert max(m["eq3_err_pct"] for m in meas) > limit
+
+
+def test_peaking_widens_bandwidth_at_every_corner(chain_run, signoff):
+    meas, checks = chain_run
+    for c in signoff:
+        ref = next(m for m in meas if m["corner"] == c.name and not m["peaked"])
+        best = chain_bw.best_peaked(meas, c.name, config.design()["max_inband_peaking_db"])
+        assert best is not None and best["bw"] > 1.2 * ref["bw"], c.name
+        assert best["gain_db"] > 12, "the chain must still amplify"
+    assert all(c.ok for c in checks)
+
+
+def test_nopeak_reference_has_no_triode_pfet(tmp_path):
+    text = netlist.without_gate_resistor(netlist.netlist_cell("gain_stage")).read_text()
+    names = [line.split()[0] for line in text.splitlines() if line.strip()]
+    assert "XM5" not in names and "XM6" not in names
+    assert "VM5short" in names and "VM6short" in names
+
+
+def test_hand_eq3_figures_and_headroom(hand_run):
+    for c, pts in hand_run["tied"].items():
+        for p in pts:
+            assert p.requ == pytest.approx(1 / p.gm_load)
+            assert p.lequ_eq3 == pytest.approx(p.cgs_load * p.r_pfet / p.gm_load)
+        # more Vctrl -> more R -> more inductance -> less damping
+        zetas = [p.zeta for p in pts]
+        assert zetas == sorted(zetas, reverse=True), c
+        assert pts[0].tail_margin >= 0, f"{c}: tail out of saturation"
+
+
+def test_headroom_check_catches_bodies_on_ground(hand_run):
+    """Planted: the same stage with load and pair bodies on ground loses the tail at ss/85 C."""
+    assert hand_run["gndbody"]["ss85"][0].tail_margin < 0
+    assert hand_run["tied"]["ss85"][0].tail_margin > hand_run["gndbody"]["ss85"][0].tail_margin
+
+
+def test_hand_chain_peaking_widens_bandwidth(hand_run):
+    for c, pts in hand_run["tied"].items():
+        s = hand.chain_summary(pts, config.design()["stages"], config.design()["max_inband_peaking_db"])
+        assert s["best"] is not None and s["best"]["bw"] > s["bw_nopeak"], c
+
+
+def test_power_and_area_budgets(hand_run):
+    b = hand.budgets(hand_run["tied"], config.design()["stages"])
+    assert max(b["power_w"].values()) * 1e3 <= config.spec_row("power")["limit"]["max"]
+    assert b["area_mm2"] <= config.spec_row("area")["limit"]["max"]

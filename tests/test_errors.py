@@ -1,0 +1,39 @@
+"""Bad input gets one clear line and a non-zero exit, never a traceback."""
+import os
+import subprocess
+import sys
+
+
+def run(args, env=None):
+    return subprocess.run([sys.executable, "-m", "dial_peak.cli", *args], capture_output=True, text=True,
+                          env=env or dict(os.environ))
+
+
+def test_missing_pdk_root():
+    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    r = run(["bench", "load-z"], env)
+    assert r.returncode != 0
+    assert "PDK_ROOT is not set" in r.stderr and "Traceback" not in r.stderr
+    assert len(r.stderr.strip().splitlines()) == 1
+
+
+def test_wrong_pdk_root(tmp_path):
+    r = run(["hand"], dict(os.environ, PDK_ROOT=str(tmp_path)))
+    assert r.returncode != 0 and "PDK not found" in r.stderr and "Traceback" not in r.stderr
+
+
+def test_unknown_corner():
+    r = run(["bench", "chain-bw", "--corners", "tt,xx99"])
+    assert r.returncode != 0 and "unknown corner 'xx99'" in r.stderr and "Traceback" not in r.stderr
+
+
+def test_unknown_bench():
+    r = run(["bench", "eyes"])
+    assert r.returncode != 0 and "unknown bench 'eyes'" in r.stderr
+
+
+def test_missing_ngspice(tmp_path):
+    env = dict(os.environ, PATH=str(tmp_path))
+    r = subprocess.run([sys.executable, "-m", "dial_peak.cli", "bench", "load-z"], capture_output=True, text=True,
+                       env=env)
+    assert r.returncode != 0 and "ngspice not found" in r.stderr and "Traceback" not in r.stderr

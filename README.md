@@ -1,0 +1,41 @@
+# dial-peak
+
+A Python compiler for multi-lane CML laser (VCSEL) and line drivers on the open SKY130 kit. Each gain stage
+is a differential pair with an all-transistor active-inductor load (an nfet_01v8_lvt follower whose gate
+resistor is a triode pfet; Vctrl sets the peaking), running at 1.5 V.
+
+**Set up and run the main job** (spec table, hand analysis, load-impedance and chain-bandwidth benches at
+tt, ss/85 C and ff/-40 C):
+
+    make demo
+
+**Set up and run the tests:**
+
+    make test
+
+Both create `.venv`, install the project and its Python packages (click, numpy, scipy, matplotlib, PyYAML,
+rich, pytest) from PyPI, and need on the machine: ngspice, xschem and `$PDK_ROOT` holding sky130A.
+Every package named in the brief was served; none was replaced.
+
+## Commands
+
+    dial-peak spec                       # the specification table: brief's figure beside the limit in force
+    dial-peak hand                       # first milestone: Requ, Lequ, damping, chain BW, headroom, budgets
+    dial-peak bench load-z [--corners tt,ss85,ff-40]
+    dial-peak bench chain-bw [--corners ...]
+
+Corners are defined once in `spec/process.yaml` (tt, ss85, ff-40, sf, fs, ss, ff). Each run ends with a table
+(figure, brief's figure, limit, measured, margin, verdict) and exits non-zero on a failure. Plots go to
+`build/plots/` (PNG); every filled deck is left in `build/bench/<bench>/<corner>/` with its `.spiceinit`, so
+`cd` there and `ngspice <bench>.cir` reruns it by hand.
+
+## Layout of the repository
+
+| folder | what |
+|---|---|
+| `spec/` | `spec.yaml` (the table, one source of truth), `process.yaml` (corners, models, devices), `design.yaml` (bench bias) |
+| `cells/<cell>/` | xschem schematic and symbol of each leaf cell (kit symbols only) |
+| `benches/<bench>/<bench>.cir` | ngspice deck templates (`@NAME@` markers); `benches/common/` bench-only bias |
+| `src/dial_peak/` | runner (`ngspice.py`), netlisting (`netlist.py`), hand analysis (`hand.py`), bench measurements (`benches/`) |
+| `docs/hand-analysis.md` | the first milestone's report, written by `dial-peak hand` |
+| `tests/` | pytest; `tests/cases/` project-written inputs, `tests/fixtures/` files from elsewhere |
