@@ -72,12 +72,12 @@ Area: drawn area of one gain stage's devices 1064 um2 (fingers, contacts and a g
 
 | row | brief's figure | limit in force | status | reason |
 |---|---|---|---|---|
-| supply | supply 1.5 V | {'nominal': 1.5} | confirmed |  |
-| input | 5 Gbps PRBS-7 with 200 mV differential input | {'max': 200} | confirmed |  |
-| modulation | modulation current 2 to 8 mA in 4-bit steps, monotonic | {'min_at_code0': 2.0, 'max_at_code15': 8.0, 'tolerance': 0.1, 'monotonic': True, 'steps': 16} | confirmed |  |
-| eye_height | eye height at least 70 % of the set modulation at the best peaking code | {'min': 70} | confirmed |  |
-| dj | deterministic jitter at most 0.15 UI | {'max': 0.15} | confirmed |  |
-| power | no more than 20 mW at 8 mA | {'max': 20} | confirmed |  |
-| area | at most 0.02 mm2 | {'max': 0.02} | confirmed |  |
-| crosstalk | crosstalk: an aggressor lane adds at most 0.03 UI of jitter to its neighbour | {'max': 0.03} | confirmed |  |
-| load_z | .ac impedance of the load cell against the Eq. 3 model, within 15 % | {'max': 15} | confirmed |  |
+| supply | supply 1.5 V | {'nominal': 1.5} | confirmed | Kept at 1.5 V: with load and pair bodies tied to their sources and bleeders, every tail stays at VDS >= VDSAT at tt, ss/85 C and ff/-40 C (hand-analysis headroom table); with bodies on ground ss/85 C fails. |
+| input | 5 Gbps PRBS-7 with 200 mV differential input | {'max': 200} | confirmed | Kept: a 4-stage chain gain of about 16-18 dB turns 200 mVppd into more than 1 Vppd at the output stage's input. |
+| modulation | modulation current 2 to 8 mA in 4-bit steps, monotonic | {'min_at_code0': 2.0, 'max_at_code15': 8.0, 'tolerance': 0.1, 'monotonic': True, 'steps': 16} | confirmed | Kept: 8 mA fits the output stage budget (power row); the modulation DAC is issue 3. |
+| eye_height | eye height at least 70 % of the set modulation at the best peaking code | {'min': 70} | confirmed | Kept: the bench chain bandwidth with peaking (chain_bw) reaches about 0.5 x the bit rate or more at every corner; figure held by the eye bench (issue 3). |
+| dj | deterministic jitter at most 0.15 UI | {'max': 0.15} | confirmed | Kept: as eye_height; the peaked chain's bandwidth leaves ISI within reach of 0.15 UI, to be measured by the eye bench. |
+| power | no more than 20 mW at 8 mA | {'max': 20} | confirmed | Kept: hand budget 17.5-18.8 mW at 8 mA over the three corners (4 x measured tail + 8 mA + 0.3 mA bias). |
+| area | at most 0.02 mm2 | {'max': 0.02} | confirmed | Kept: device-by-device estimate 0.014 mm2 per lane; the layouts measure it. |
+| crosstalk | crosstalk: an aggressor lane adds at most 0.03 UI of jitter to its neighbour | {'max': 0.03} | confirmed | Kept: no hand figure; the multi-lane bench measures it. |
+| load_z | .ac impedance of the load cell against the Eq. 3 model, within 15 % | {'max': 15} | revised | Eq. 3 drops the current through Cgs (Ix = (gm + s Cgs) Vgs, not gm Vgs). Its inductance Cgs R / gm is then overstated by R / (R - 1/gm); over our Vctrl span R runs from about 1/gm to 5/gm, so Eq. 3 as printed misses the simulated load by up to 49 % (ff/-40 C, Vctrl 0.5 V, hand analysis run) while the complete form of the same circuit holds within 12 %. Eq. 3 is the limit of that form for R >> 1/gm. |
