@@ -1,7 +1,7 @@
 # Operating conditions around the gain stage for the benches and the hand analysis.
 # Device sizes live in cells/gain_stage/gain_stage.sch (one source of truth); these are the bench's bias.
 stages: 4                  # gain stages in a lane (brief: --stages 4)
-tail_ref_current: 0.6e-3   # A, bench reference into the low-VDS tail replica (tails then run about 1 mA, see hand analysis)
+tail_ref_current: 0.5e-3   # A, bench reference into the low-VDS tail replica (tails then run about 0.9 mA, see hand analysis)
 bleed_ref_current: 0.5e-3  # A, bench reference out of the 2x bleeder replica (0.25 mA per side)
 input_cm: 0.78             # V, common mode into the first stage (about the stage's own output CM)
 vctrl_range: [0.0, 0.2, 0.3, 0.4, 0.5]   # V, the span the peaking DAC will cover (pfet well in triode; see hand analysis)

@@ -11,11 +11,11 @@ rows:
     unit: V
     brief: "supply 1.5 V"
     brief_value: 1.5
-    limit: {nominal: 1.5}
+    limit: {nominal: 1.5, tail_guard_v: 0.05}
     method: >-
       Every bench drives VDD with 1.5 V (the supply-step bench adds +/-5 %). A stage passes the headroom check
       when, at the operating point, every tail device has VDS >= VDSAT + 50 mV and the pair has VDS >= VDSAT.
-    hand_note: "Kept at 1.5 V: with load and pair bodies tied to their sources and bleeders, every tail stays at VDS >= VDSAT at tt, ss/85 C and ff/-40 C (hand-analysis headroom table); with bodies on ground ss/85 C fails."
+    hand_note: "Kept at 1.5 V: with load and pair bodies tied to their sources and bleeders, every tail stays at VDS >= VDSAT + 50 mV at tt, ss/85 C and ff/-40 C (hand-analysis headroom table); with bodies on ground ss/85 C fails."
     status: confirmed
     revision: null
 
@@ -60,7 +60,7 @@ rows:
       (clock from the pattern, no CDR), eye height = min of the '1' samples minus max of the '0' samples inside a
       window of 0.2 UI centred on the eye centre (centre = midpoint between mean crossings). Divided by the
       peak-to-peak set modulation (2 x Imod).
-    hand_note: "Kept: the bench chain bandwidth with peaking (chain_bw) reaches about 0.5 x the bit rate or more at every corner; figure held by the eye bench (issue 3)."
+    hand_note: "Kept, at risk: the peaked 4-stage chain reaches only 1.6-2.2 GHz (0.32-0.44 x the bit rate) at the 0.5 V top of the Vctrl span with the tail headroom guard met; issue 3 must widen the Vctrl span or taper the stages. Held by the eye bench (issue 3)."
     status: confirmed
     revision: null
 
@@ -89,7 +89,7 @@ rows:
     method: >-
       Mean of VDD x I(VDD) over the PRBS run, including gain stages, output stage, bias and both DACs, and the
       output current when the pull-ups (OSA 50 ohm or VCSEL anode) are returned to the same 1.5 V.
-    hand_note: "Kept: hand budget 17.5-18.8 mW at 8 mA over the three corners (4 x measured tail + 8 mA + 0.3 mA bias)."
+    hand_note: "Kept: hand budget 16.8-17.9 mW at 8 mA over the three corners (4 x measured tail + 8 mA + 0.3 mA bias)."
     status: confirmed
     revision: null
 

@@ -62,12 +62,12 @@ def test_hand_eq3_figures_and_headroom(hand_run):
         # more Vctrl -> more R -> more inductance -> less damping
         zetas = [p.zeta for p in pts]
         assert zetas == sorted(zetas, reverse=True), c
-        assert pts[0].tail_margin >= 0, f"{c}: tail out of saturation"
+        assert pts[0].headroom_ok, f"{c}: tail or pair short of the supply row's headroom criterion"
 
 
 def test_headroom_check_catches_bodies_on_ground(hand_run):
     """Planted: the same stage with load and pair bodies on ground loses the tail at ss/85 C."""
-    assert hand_run["gndbody"]["ss85"][0].tail_margin < 0
+    assert not hand_run["gndbody"]["ss85"][0].headroom_ok
     assert hand_run["tied"]["ss85"][0].tail_margin > hand_run["gndbody"]["ss85"][0].tail_margin
 
 

@@ -68,9 +68,10 @@ def hand_cmd(names, report, with_bench):
                             f"x{bw/s['bw_nopeak']:.2f}", bool(best) and bw > s["bw_nopeak"]))
     for c, pts in res["tied"].items():
         p = pts[0]
-        checks.append(Check(f"tail headroom {c}", "supply 1.5 V", "VDS tail >= VDSAT",
-                            f"{p.vds_tail:.3f} V vs {p.vdsat_tail:.3f} V", f"{1e3*p.tail_margin:+.0f} mV",
-                            p.tail_margin >= 0))
+        guard = config.spec_row("supply")["limit"]["tail_guard_v"]
+        checks.append(Check(f"tail headroom {c}", "supply 1.5 V", f"VDS tail >= VDSAT + {guard*1e3:.0f} mV",
+                            f"{p.vds_tail:.3f} V vs {p.vdsat_tail:.3f} V", f"{1e3*(p.tail_margin - guard):+.0f} mV",
+                            p.headroom_ok))
     b = hand.budgets(res["tied"], stages)
     prow, arow = config.spec_row("power"), config.spec_row("area")
     for c, w in b["power_w"].items():

@@ -72,6 +72,12 @@ class StagePoint:
         return self.lequ / (self.requ ** 2 * self.c_load)
 
     @property
+    def headroom_ok(self) -> bool:
+        """The supply row's criterion: tail VDS >= VDSAT + guard, and the pair in saturation."""
+        guard = config.spec_row("supply")["limit"]["tail_guard_v"]
+        return self.tail_margin >= guard and self.vds_pair >= self.vdsat_pair
+
+    @property
     def tail_margin(self) -> float:
         return self.vds_tail - self.vdsat_tail
 
