@@ -29,7 +29,7 @@ rows:
     method: >-
       200 mV is peak-to-peak differential (100 mV peak-to-peak on each side, in antiphase), i.e. a
       +/-100 mV differential step. Edges 20-80 % in 30 ps (0.15 UI). Benches apply no larger input.
-    hand_note: "Kept: a 4-stage chain gain of about 16-18 dB turns 200 mVppd into more than 1 Vppd at the output stage's input."
+    hand_note: "Kept: a 4-stage chain gain of about 22-24 dB (bench) turns 200 mVppd into more than 1 Vppd at the output stage's input."
     status: confirmed
     revision: null
 

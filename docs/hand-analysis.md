@@ -73,7 +73,7 @@ Area: drawn area of one gain stage's devices 1064 um2 (fingers, contacts and a g
 | row | brief's figure | limit in force | status | reason |
 |---|---|---|---|---|
 | supply | supply 1.5 V | {'nominal': 1.5, 'tail_guard_v': 0.05} | confirmed | Kept at 1.5 V: with load and pair bodies tied to their sources and bleeders, every tail stays at VDS >= VDSAT + 50 mV at tt, ss/85 C and ff/-40 C (hand-analysis headroom table); with bodies on ground ss/85 C fails. |
-| input | 5 Gbps PRBS-7 with 200 mV differential input | {'max': 200} | confirmed | Kept: a 4-stage chain gain of about 16-18 dB turns 200 mVppd into more than 1 Vppd at the output stage's input. |
+| input | 5 Gbps PRBS-7 with 200 mV differential input | {'max': 200} | confirmed | Kept: a 4-stage chain gain of about 22-24 dB (bench) turns 200 mVppd into more than 1 Vppd at the output stage's input. |
 | modulation | modulation current 2 to 8 mA in 4-bit steps, monotonic | {'min_at_code0': 2.0, 'max_at_code15': 8.0, 'tolerance': 0.1, 'monotonic': True, 'steps': 16} | confirmed | Kept: 8 mA fits the output stage budget (power row); the modulation DAC is issue 3. |
 | eye_height | eye height at least 70 % of the set modulation at the best peaking code | {'min': 70} | confirmed | Kept, at risk: the peaked 4-stage chain reaches only 1.6-2.2 GHz (0.32-0.44 x the bit rate) at the 0.5 V top of the Vctrl span with the tail headroom guard met; issue 3 must widen the Vctrl span or taper the stages. Held by the eye bench (issue 3). |
 | dj | deterministic jitter at most 0.15 UI | {'max': 0.15} | confirmed | Kept: as eye_height; the peaked chain's bandwidth leaves ISI within reach of 0.15 UI, to be measured by the eye bench. |
