@@ -21,16 +21,16 @@ foreach vc @VCTRLS@
   op
   echo point $vc
   print v(outp) v(xdut.tail) v(ap) v(xdut.g4)
-  print @m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[gmbs] @m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[gds]
-  print @m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[cgs] @m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[cgso] @m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[cgd] @m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[cgdo]
-  print @m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[vgs]
-  print @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  print @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[cgg] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[cgs] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[cgd] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[cgso] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[cgdo] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[cdb]
-  print @m.xdut.xm7.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xm7.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm7.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm7.msky130_fd_pr__nfet_01v8_lvt[gds]
-  print @m.xdut.xm6.msky130_fd_pr__pfet_01v8[gds] @m.xdut.xm6.msky130_fd_pr__pfet_01v8[cdb] @m.xdut.xm6.msky130_fd_pr__pfet_01v8[cgd] @m.xdut.xm6.msky130_fd_pr__pfet_01v8[cgdo]
-  print @m.xnext.xm1.msky130_fd_pr__nfet_01v8_lvt[cgg] @m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[csb] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[cdb]
+  print @m.xdut.xload.xm4.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xload.xm4.msky130_fd_pr__nfet_01v8_lvt[gmbs] @m.xdut.xload.xm4.msky130_fd_pr__nfet_01v8_lvt[gds]
+  print @m.xdut.xload.xm4.msky130_fd_pr__nfet_01v8_lvt[cgs] @m.xdut.xload.xm4.msky130_fd_pr__nfet_01v8_lvt[cgso] @m.xdut.xload.xm4.msky130_fd_pr__nfet_01v8_lvt[cgd] @m.xdut.xload.xm4.msky130_fd_pr__nfet_01v8_lvt[cgdo]
+  print @m.xdut.xload.xm4.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xload.xm4.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xload.xm4.msky130_fd_pr__nfet_01v8_lvt[vgs]
+  print @m.xdut.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xdut.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  print @m.xdut.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[cgg] @m.xdut.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[cgs] @m.xdut.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[cgd] @m.xdut.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[cgso] @m.xdut.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[cgdo] @m.xdut.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[cdb]
+  print @m.xdut.xtail.xm7.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xtail.xm7.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xtail.xm7.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xtail.xm7.msky130_fd_pr__nfet_01v8_lvt[gds]
+  print @m.xdut.xres.xm6.msky130_fd_pr__pfet_01v8[gds] @m.xdut.xres.xm6.msky130_fd_pr__pfet_01v8[cdb] @m.xdut.xres.xm6.msky130_fd_pr__pfet_01v8[cgd] @m.xdut.xres.xm6.msky130_fd_pr__pfet_01v8[cgdo]
+  print @m.xnext.xpair.xm1.msky130_fd_pr__nfet_01v8_lvt[cgg] @m.xdut.xload.xm4.msky130_fd_pr__nfet_01v8_lvt[csb] @m.xdut.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[cdb]
   print i(vdd) v(xb.nr) v(vtb) v(vbp)
-  print @m.xdut.xm9.msky130_fd_pr__pfet_01v8[cgdo] @m.xdut.xm9.msky130_fd_pr__pfet_01v8[id] @m.xdut.xm9.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xm9.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xm9.msky130_fd_pr__pfet_01v8[cdb] @m.xdut.xm9.msky130_fd_pr__pfet_01v8[gds]
+  print @m.xdut.xbleed.xm9.msky130_fd_pr__pfet_01v8[cgdo] @m.xdut.xbleed.xm9.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbleed.xm9.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbleed.xm9.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xbleed.xm9.msky130_fd_pr__pfet_01v8[cdb] @m.xdut.xbleed.xm9.msky130_fd_pr__pfet_01v8[gds]
 end
 .endc
 .end

@@ -90,26 +90,26 @@ class StagePoint:
 
 
 def point_from_block(corner: str, b: dict) -> StagePoint:
-    gds_pfet = dev(b, "xdut.xm6", PF, "gds")
+    gds_pfet = dev(b, "xdut.xres.xm6", PF, "gds")
     return StagePoint(
         corner=corner, vctrl=float(b["_label"]),
-        gm_load=dev(b, "xdut.xm4", NF, "gm"),
-        cgs_load=abs(dev(b, "xdut.xm4", NF, "cgs")) + dev(b, "xdut.xm4", NF, "cgso"),
+        gm_load=dev(b, "xdut.xload.xm4", NF, "gm"),
+        cgs_load=abs(dev(b, "xdut.xload.xm4", NF, "cgs")) + dev(b, "xdut.xload.xm4", NF, "cgso"),
         r_pfet=1.0 / gds_pfet,
-        gm_pair=dev(b, "xdut.xm2", NF, "gm"),
-        g_out=dev(b, "xdut.xm2", NF, "gds") + dev(b, "xdut.xm9", PF, "gds") + dev(b, "xdut.xm4", NF, "gds"),
-        c_load=(dev(b, "xnext.xm1", NF, "cgg") + abs(dev(b, "xdut.xm2", NF, "cdb"))
+        gm_pair=dev(b, "xdut.xpair.xm2", NF, "gm"),
+        g_out=dev(b, "xdut.xpair.xm2", NF, "gds") + dev(b, "xdut.xbleed.xm9", PF, "gds") + dev(b, "xdut.xload.xm4", NF, "gds"),
+        c_load=(dev(b, "xnext.xpair.xm1", NF, "cgg") + abs(dev(b, "xdut.xpair.xm2", NF, "cdb"))
                 # Miller: the next pair's gate-drain overlap sees that stage's gain
-                + dev(b, "xdut.xm2", NF, "cgdo") * dev(b, "xdut.xm2", NF, "gm") / dev(b, "xdut.xm4", NF, "gm")
-                + abs(dev(b, "xdut.xm9", PF, "cdb")) + dev(b, "xdut.xm2", NF, "cgdo")
-                + dev(b, "xdut.xm9", PF, "cgdo")),
-        vgs_load=dev(b, "xdut.xm4", NF, "vgs"),
-        vgs_pair=dev(b, "xdut.xm2", NF, "vgs"),
-        vds_pair=dev(b, "xdut.xm2", NF, "vds"),
-        vdsat_pair=dev(b, "xdut.xm2", NF, "vdsat"),
-        vds_tail=dev(b, "xdut.xm7", NF, "vds"),
-        vdsat_tail=dev(b, "xdut.xm7", NF, "vdsat"),
-        i_tail=dev(b, "xdut.xm7", NF, "id"),
+                + dev(b, "xdut.xpair.xm2", NF, "cgdo") * dev(b, "xdut.xpair.xm2", NF, "gm") / dev(b, "xdut.xload.xm4", NF, "gm")
+                + abs(dev(b, "xdut.xbleed.xm9", PF, "cdb")) + dev(b, "xdut.xpair.xm2", NF, "cgdo")
+                + dev(b, "xdut.xbleed.xm9", PF, "cgdo")),
+        vgs_load=dev(b, "xdut.xload.xm4", NF, "vgs"),
+        vgs_pair=dev(b, "xdut.xpair.xm2", NF, "vgs"),
+        vds_pair=dev(b, "xdut.xpair.xm2", NF, "vds"),
+        vdsat_pair=dev(b, "xdut.xpair.xm2", NF, "vdsat"),
+        vds_tail=dev(b, "xdut.xtail.xm7", NF, "vds"),
+        vdsat_tail=dev(b, "xdut.xtail.xm7", NF, "vdsat"),
+        i_tail=dev(b, "xdut.xtail.xm7", NF, "id"),
         v_out=b["v(outp)"],
     )
 

@@ -22,7 +22,7 @@ def netlist_cell(cell: str, lvs: bool = False) -> Path:
     home = BUILD_DIR / "xschem_home"  # xschem writes ~/.xschem; keep it out of the user's home
     home.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, HOME=str(home))
-    cmd = [xschem, "-n", "-s", "-q", "-x", "--rcfile", str(pdk_file("xschemrc")),
+    cmd = [xschem, "-n", "-s", "-q", "-x", "--rcfile", str(CELLS_DIR / "xschemrc"),
            "--tcl", tcl, "-o", str(out_dir), str(sch)]
     res = subprocess.run(cmd, capture_output=True, text=True, env=env, cwd=sch.parent)
     text = out.read_text() if out.is_file() else ""
@@ -31,58 +31,44 @@ def netlist_cell(cell: str, lvs: bool = False) -> Path:
     return out
 
 
+def _variant(netlist: Path, suffix: str, edit) -> Path:
+    """A copy of a hierarchical netlist with every device line passed through edit(fields) -> line, and every
+    subckt renamed <name><suffix> so the copy can sit in one deck beside the original."""
+    text = netlist.read_text().replace("\n+", " ")
+    names = set(re.findall(r"^\.subckt (\S+)", text, flags=re.M))
+    out = []
+    for line in text.splitlines():
+        f = line.split()
+        if not f:
+            out.append(line)
+        elif f[0] == ".subckt" and f[1] in names:
+            out.append(" ".join([f[0], f[1] + suffix] + f[2:]))
+        elif f[0][0] in "xX" and f[-1] in names:
+            out.append(" ".join(f[:-1] + [f[-1] + suffix]))
+        elif f[0][0] in "xX":
+            out.append(edit(f))
+        else:
+            out.append(line)
+    dst = netlist.with_name(f"{netlist.stem}{suffix}.spice")
+    dst.write_text("\n".join(out) + "\n")
+    return dst
+
+
 def without_gate_resistor(netlist: Path, devices: tuple[str, ...] = ("XM5", "XM6")) -> Path:
     """Bench reference 'without peaking': the triode pfets replaced by 0 V shorts (drain to source).
 
     The load gate then sits at VDD and the load is the plain 1/gm source follower, the RC case of Eq. 3.
-    Only benches use this copy; the cell itself is never changed.
+    Only benches use this copy (subckts renamed *_nopeak); the cells are never changed.
     """
-    lines = netlist.read_text().replace("\n+", " ").splitlines()
-    out = []
-    for line in lines:
-        name = line.split()[0] if line.strip() else ""
-        if name in devices:
-            d, _g, s = line.split()[1:4]
-            out.append(f"V{name[1:]}short {d} {s} 0")
-        else:
-            out.append(line)
-    text = "\n".join(out) + "\n"
-    text = re.sub(r"\.subckt (\S+)", r".subckt \1_nopeak", text, count=1)
-    dst = netlist.with_name(netlist.stem + "_nopeak.spice")
-    dst.write_text(text)
-    return dst
-
-
-def _device_lines(netlist: Path) -> tuple[str, list[str]]:
-    text = netlist.read_text().replace("\n+", " ")
-    return text, text.splitlines()
+    def edit(f):
+        return f"V{f[0][1:]}short {f[1]} {f[3]} 0" if f[0] in devices else " ".join(f)
+    return _variant(netlist, "_nopeak", edit)
 
 
 def with_bodies_grounded(netlist: Path, devices: tuple[str, ...] = ("XM1", "XM2", "XM3", "XM4")) -> Path:
-    """Hand-analysis reference: the same stage with pair and load bodies on vss (no isolated p-well)."""
-    _text, lines = _device_lines(netlist)
-    out = []
-    for line in lines:
-        f = line.split()
-        if f and f[0] in devices:
-            f[4] = "vss"
-            line = " ".join(f)
-        out.append(line)
-    text = re.sub(r"\.subckt (\S+)", r".subckt \1_gndbody", "\n".join(out) + "\n", count=1)
-    dst = netlist.with_name(netlist.stem + "_gndbody.spice")
-    dst.write_text(text)
-    return dst
-
-
-def subset(netlist: Path, keep: tuple[str, ...], name: str) -> Path:
-    """A sub-circuit with only some of the cell's devices (same pins, same sizes): e.g. the load half alone."""
-    _text, lines = _device_lines(netlist)
-    out = []
-    for line in lines:
-        f = line.split()
-        if not f or f[0].startswith(("*", ".")) or f[0] in keep:
-            out.append(line)
-    text = re.sub(r"\.subckt (\S+)", f".subckt {name}", "\n".join(out) + "\n", count=1)
-    dst = netlist.with_name(f"{name}.spice")
-    dst.write_text(text)
-    return dst
+    """Hand-analysis reference: the same stage with pair and load bodies on ground (no isolated p-well)."""
+    def edit(f):
+        if f[0] in devices:
+            f = f[:4] + ["0"] + f[5:]
+        return " ".join(f)
+    return _variant(netlist, "_gndbody", edit)

@@ -10,7 +10,7 @@ from .. import config, netlist, ngspice
 from ..report import Check, plot_dir
 
 NF = "@m.xl.xm4.msky130_fd_pr__nfet_01v8_lvt"
-PF = "@m.xl.xm6.msky130_fd_pr__pfet_01v8"
+PF = "@m.xr.xm6.msky130_fd_pr__pfet_01v8"
 
 
 def eq3(f: np.ndarray, gm: float, cgs: float, r: float) -> np.ndarray:
@@ -29,7 +29,7 @@ def eq3_full(f: np.ndarray, gm: float, cgs: float, r: float, gds: float, cg: flo
 
 
 def jobs(corners) -> list[ngspice.Job]:
-    load = netlist.subset(netlist.netlist_cell("gain_stage"), ("XM4", "XM6"), "ai_load")
+    load = netlist.netlist_cell("gain_stage")  # holds the ai_load and triode_res subckts
     d = config.design()
     f0, f1 = d["load_z_band"]
     return [ngspice.Job("load_z", f"{c.name}-vc{v:g}", {
