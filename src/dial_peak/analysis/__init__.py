@@ -1,0 +1,1 @@
+"""Signal analysis of bench waveforms: eye height, deterministic jitter, duty-cycle distortion."""
