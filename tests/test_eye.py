@@ -1,6 +1,5 @@
 """The eye analysis (spec rows eye_height, dj) on signals whose answer is known by construction."""
 import numpy as np
-import pytest
 from scipy.signal import lfilter
 
 from dial_peak.analysis import eye

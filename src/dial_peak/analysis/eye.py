@@ -65,7 +65,7 @@ def analyse(t: np.ndarray, y: np.ndarray, bits: np.ndarray, ui: float, skip_bits
     k = np.arange(n0, n1)
     centres = np.interp((k + centre) * ui, t, y)
     sym = 2 * bits - 1
-    best = max(range(len(bits) // 2), key=lambda lat: np.dot(np.sign(centres), sym[(k - lat) % len(bits)]))
+    best = max(range(len(bits)), key=lambda lat: np.dot(np.sign(centres), sym[(k - lat) % len(bits)]))
     # fold every sample; keep those inside the window around the centre
     phase_all = (t / ui - centre + 0.5) % 1.0 - 0.5          # 0 = eye centre
     bit_index = np.round(t / ui - centre).astype(int)
