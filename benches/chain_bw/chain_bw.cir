@@ -4,11 +4,11 @@
 .lib @MODEL_LIB@ @CORNER@
 .temp @TEMP@
 .include @STAGE@
-.include @BENCH_DIR@/common/tail_bias.inc
 Vdd vdd 0 @VDD@
 Vc vctrl 0 @VCTRL@
-Xb vtb vdd 0 bench_tail_bias iref=@ITAIL@
-Xbp vbp vdd 0 bench_bleed_bias ibleed=@IBLEED@
+* bias as on chip: the bias_mirror cell with its one external resistor (bench element) from VDD to rref
+Rext vdd rref @REXT@
+Xb rref vtb vdd 0 bias_mirror@SFX@
 Vip o0p 0 dc @VINCM@ ac 0.5
 Vin o0n 0 dc @VINCM@ ac -0.5
 @CHAIN@

@@ -4,17 +4,17 @@
 .lib @MODEL_LIB@ @CORNER@
 .temp @TEMP@
 .include @STAGE@
-.include @BENCH_DIR@/common/tail_bias.inc
-.param vdd=@VDD@ itail=@ITAIL@ ibleed=@IBLEED@
+.param vdd=@VDD@
 Vdd vdd 0 {vdd}
 Vc vctrl 0 0
-Xb vtb vdd 0 bench_tail_bias iref={itail}
-Xbp vbp vdd 0 bench_bleed_bias ibleed={ibleed}
+* bias as on chip: the bias_mirror cell with its one external resistor (bench element) from VDD to rref
+Rext vdd rref @REXT@
+Xb rref vtb vdd 0 bias_mirror@SFX@
 Vip inp 0 @VINCM@
 Vin inn 0 @VINCM@
-Xdrv inp inn ap an vctrl vtb vbp vdd 0 @SUBCKT@
-Xdut ap an outp outn vctrl vtb vbp vdd 0 @SUBCKT@
-Xnext outp outn np nn vctrl vtb vbp vdd 0 @SUBCKT@
+Xdrv inp inn vctrl vtb ap an vdd 0 @SUBCKT@
+Xdut ap an vctrl vtb outp outn vdd 0 @SUBCKT@
+Xnext outp outn vctrl vtb np nn vdd 0 @SUBCKT@
 .control
 foreach vc @VCTRLS@
   alter vc dc = $vc
@@ -29,8 +29,8 @@ foreach vc @VCTRLS@
   print @m.xdut.xtail.xm7.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xtail.xm7.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xtail.xm7.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xtail.xm7.msky130_fd_pr__nfet_01v8_lvt[gds]
   print @m.xdut.xres.xm6.msky130_fd_pr__pfet_01v8[gds] @m.xdut.xres.xm6.msky130_fd_pr__pfet_01v8[cdb] @m.xdut.xres.xm6.msky130_fd_pr__pfet_01v8[cgd] @m.xdut.xres.xm6.msky130_fd_pr__pfet_01v8[cgdo]
   print @m.xnext.xpair.xm1.msky130_fd_pr__nfet_01v8_lvt[cgg] @m.xdut.xload.xm4.msky130_fd_pr__nfet_01v8_lvt[csb] @m.xdut.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[cdb]
-  print i(vdd) v(xb.nr) v(vtb) v(vbp)
-  print @m.xdut.xbleed.xm9.msky130_fd_pr__pfet_01v8[cgdo] @m.xdut.xbleed.xm9.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbleed.xm9.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbleed.xm9.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xbleed.xm9.msky130_fd_pr__pfet_01v8[cdb] @m.xdut.xbleed.xm9.msky130_fd_pr__pfet_01v8[gds]
+  print i(vdd) v(xb.nr) v(vtb) v(rref)
+  print @m.xdut.xka.xm9.msky130_fd_pr__nfet_01v8_lvt[cgdo] @m.xdut.xka.xm9.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xka.xm9.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xka.xm9.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xka.xm9.msky130_fd_pr__nfet_01v8_lvt[cdb] @m.xdut.xka.xm9.msky130_fd_pr__nfet_01v8_lvt[gds]
 end
 .endc
 .end

@@ -3,33 +3,30 @@ K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
 }
-T {@symname} -63 -6 0 0 0.3 0.3 {}
+T {@symname} -49.5 -76 0 0 0.3 0.3 {}
 T {@name} 135 -62 0 0 0.2 0.2 {}
 P 4 5 130 -50 -130 -50 -130 50 130 50 130 -50 {}
-B 5 -152.5 -42.5 -147.5 -37.5 {name=inp dir=in}
-L 4 -150 -40 -130 -40 {}
-T {inp} -125 -44 0 0 0.2 0.2 {}
-B 5 -152.5 -22.5 -147.5 -17.5 {name=inn dir=in}
-L 4 -150 -20 -130 -20 {}
-T {inn} -125 -24 0 0 0.2 0.2 {}
-B 5 147.5 -42.5 152.5 -37.5 {name=outp dir=out}
-L 4 130 -40 150 -40 {}
-T {outp} 125 -44 0 1 0.2 0.2 {}
-B 5 147.5 -22.5 152.5 -17.5 {name=outn dir=out}
-L 4 130 -20 150 -20 {}
-T {outn} 125 -24 0 1 0.2 0.2 {}
-B 5 -152.5 -2.5 -147.5 2.5 {name=vctrl dir=in}
-L 4 -150 0 -130 0 {}
-T {vctrl} -125 -4 0 0 0.2 0.2 {}
-B 5 -152.5 17.5 -147.5 22.5 {name=vtb dir=in}
-L 4 -150 20 -130 20 {}
-T {vtb} -125 16 0 0 0.2 0.2 {}
-B 5 -152.5 37.5 -147.5 42.5 {name=vbp dir=in}
-L 4 -150 40 -130 40 {}
-T {vbp} -125 36 0 0 0.2 0.2 {}
-B 5 147.5 -2.5 152.5 2.5 {name=vdd dir=inout}
-L 7 130 0 150 0 {}
-T {vdd} 125 -4 0 1 0.2 0.2 {}
-B 5 147.5 17.5 152.5 22.5 {name=vss dir=inout}
-L 7 130 20 150 20 {}
-T {vss} 125 16 0 1 0.2 0.2 {}
+B 5 -152.5 -32.5 -147.5 -27.5 {name=inp dir=in}
+L 4 -150 -30 -130 -30 {}
+T {inp} -125 -34 0 0 0.2 0.2 {}
+B 5 -152.5 -12.5 -147.5 -7.5 {name=inn dir=in}
+L 4 -150 -10 -130 -10 {}
+T {inn} -125 -14 0 0 0.2 0.2 {}
+B 5 -152.5 7.5 -147.5 12.5 {name=vctrl dir=in}
+L 4 -150 10 -130 10 {}
+T {vctrl} -125 6 0 0 0.2 0.2 {}
+B 5 -152.5 27.5 -147.5 32.5 {name=vtb dir=in}
+L 4 -150 30 -130 30 {}
+T {vtb} -125 26 0 0 0.2 0.2 {}
+B 5 147.5 -32.5 152.5 -27.5 {name=outp dir=out}
+L 7 130 -30 150 -30 {}
+T {outp} 125 -34 0 1 0.2 0.2 {}
+B 5 147.5 -12.5 152.5 -7.5 {name=outn dir=out}
+L 7 130 -10 150 -10 {}
+T {outn} 125 -14 0 1 0.2 0.2 {}
+B 5 147.5 7.5 152.5 12.5 {name=vdd dir=inout}
+L 7 130 10 150 10 {}
+T {vdd} 125 6 0 1 0.2 0.2 {}
+B 5 147.5 27.5 152.5 32.5 {name=vss dir=inout}
+L 7 130 30 150 30 {}
+T {vss} 125 26 0 1 0.2 0.2 {}

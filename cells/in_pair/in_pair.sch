@@ -5,16 +5,15 @@ V {}
 S {}
 E {}
 T {Input pair: nfet_01v8_lvt, body tied to the tail node (isolated p-well in deep n-well) for headroom.} -40 -400 0 0 0.25 0.25 {}
-T {Drawn as 2 x 12 fingers of 7 um / 0.15 um, interdigitated with dummies in layout.} -40 -370 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -160 0 0 {name=p2 lab=inn}
 C {opin.sym} -400 -120 0 0 {name=p3 lab=outp}
 C {opin.sym} -400 -80 0 0 {name=p4 lab=outn}
 C {iopin.sym} -400 -40 0 0 {name=p5 lab=tail}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 100 0 0 {name=M1
-W=84
+W=112
 L=0.15
-nf=12
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -25,14 +24,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 120 70 0 1 {name=l9 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 80 100 0 0 {name=l10 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 120 130 0 1 {name=l11 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 120 100 0 1 {name=l12 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 120 70 0 1 {name=l1 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 80 100 0 0 {name=l2 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 120 130 0 1 {name=l3 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 120 100 0 1 {name=l4 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 100 0 0 {name=M2
-W=84
+W=112
 L=0.15
-nf=12
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -43,7 +42,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 520 70 0 1 {name=l14 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 480 100 0 0 {name=l15 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 520 130 0 1 {name=l16 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 520 100 0 1 {name=l17 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 520 70 0 1 {name=l5 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 480 100 0 0 {name=l6 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 520 130 0 1 {name=l7 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 520 100 0 1 {name=l8 sig_type=std_logic lab=tail}

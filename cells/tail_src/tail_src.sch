@@ -11,7 +11,7 @@ C {iopin.sym} -400 -120 0 0 {name=p3 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 100 0 0 {name=M7
 W=448
 L=0.5
-nf=64
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

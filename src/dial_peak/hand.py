@@ -97,12 +97,12 @@ def point_from_block(corner: str, b: dict) -> StagePoint:
         cgs_load=abs(dev(b, "xdut.xload.xm4", NF, "cgs")) + dev(b, "xdut.xload.xm4", NF, "cgso"),
         r_pfet=1.0 / gds_pfet,
         gm_pair=dev(b, "xdut.xpair.xm2", NF, "gm"),
-        g_out=dev(b, "xdut.xpair.xm2", NF, "gds") + dev(b, "xdut.xbleed.xm9", PF, "gds") + dev(b, "xdut.xload.xm4", NF, "gds"),
+        g_out=dev(b, "xdut.xpair.xm2", NF, "gds") + dev(b, "xdut.xka.xm9", NF, "gds") + dev(b, "xdut.xload.xm4", NF, "gds"),
         c_load=(dev(b, "xnext.xpair.xm1", NF, "cgg") + abs(dev(b, "xdut.xpair.xm2", NF, "cdb"))
                 # Miller: the next pair's gate-drain overlap sees that stage's gain
                 + dev(b, "xdut.xpair.xm2", NF, "cgdo") * dev(b, "xdut.xpair.xm2", NF, "gm") / dev(b, "xdut.xload.xm4", NF, "gm")
-                + abs(dev(b, "xdut.xbleed.xm9", PF, "cdb")) + dev(b, "xdut.xpair.xm2", NF, "cgdo")
-                + dev(b, "xdut.xbleed.xm9", PF, "cgdo")),
+                + abs(dev(b, "xdut.xka.xm9", NF, "cdb")) + dev(b, "xdut.xpair.xm2", NF, "cgdo")
+                + dev(b, "xdut.xka.xm9", NF, "cgdo")),
         vgs_load=dev(b, "xdut.xload.xm4", NF, "vgs"),
         vgs_pair=dev(b, "xdut.xpair.xm2", NF, "vgs"),
         vds_pair=dev(b, "xdut.xpair.xm2", NF, "vds"),
@@ -137,14 +137,14 @@ def peaking_db(h: np.ndarray) -> float:
 def stage_op_jobs(corners, cell_netlist, subckt: str, tag: str) -> list[ngspice.Job]:
     d = config.design()
     return [ngspice.Job("stage_op", f"{c.name}-{tag}", {
-        "STAGE": cell_netlist, "SUBCKT": subckt, "BENCH_DIR": config.BENCH_DIR, "VDD": config.supply(),
-        "ITAIL": d["tail_ref_current"], "IBLEED": d["bleed_ref_current"], "VINCM": d["input_cm"],
+        "STAGE": cell_netlist, "SUBCKT": subckt, "SFX": subckt.removeprefix("gain_stage"), "BENCH_DIR": config.BENCH_DIR, "VDD": config.supply(),
+        "REXT": d["rext"], "VINCM": d["input_cm"],
         "VCTRLS": " ".join(f"{v:g}" for v in d["vctrl_sweep"])}, c) for c in corners]
 
 
 def run(corners) -> dict:
     """Run the op benches (cell as drawn, and a bodies-on-ground copy) and derive every figure."""
-    cell = netlist.netlist_cell("gain_stage")
+    cell = netlist.netlist_cell("lane")  # the stage with the lane's bias_mirror cell beside it
     gnd = netlist.with_bodies_grounded(cell)
     jobs = stage_op_jobs(corners, cell, "gain_stage", "tied") + stage_op_jobs(corners, gnd, "gain_stage_gndbody", "gndbody")
     results = ngspice.run_all(jobs)
@@ -167,12 +167,13 @@ def chain_summary(points: list[StagePoint], n: int, max_peak_db: float) -> dict:
     return {"gain_db": 20 * np.log10(abs(nopeak[0])), "bw_nopeak": bandwidth(f, nopeak), "sweep": rows, "best": best}
 
 
-# Bias and DAC currents on top of the signal path, from 1.5 V: tail reference 0.1 mA (1:10 mirror),
-# bleeder reference 0.05 mA, peaking DAC 0.05 mA, modulation DAC reference 0.1 mA (1:80).
+# Bias and DAC currents on top of the signal path, from 1.5 V (cells/bias_mirror, cells/peak_dac):
+# master diode 0.1 mA, its pfet-mirror copy 0.1 mA, peaking DAC up to 0.1 mA.
 I_BIAS = 0.3e-3
-# Output stage for Imod = 8 mA, scaled from the gain stage's densities (drawn in issue 3):
-# pair 2 x 200 um / 0.15 um in 28 fingers each, tail 4 x 448 um / 0.5 um in 256 fingers.
-OUTPUT_STAGE = [(200, 0.15, 28), (200, 0.15, 28), (1792, 0.5, 256)]
+# The pre-driver's tail is the stage tail device scaled 960/448 on the same vtb (cells/pre_driver).
+PRE_DRIVER_RATIO = 960 / 448
+# Leaf cells of a lane other than the gain stages, for the area estimate.
+OTHER_CELLS = ("pre_driver", "out_stage", "mod_dac", "peak_dac", "bias_mirror")
 ROUTING_FACTOR = 2.0   # wiring channels and spacing between devices, on top of the devices' own area
 
 
@@ -189,16 +190,17 @@ def devices(spice: str) -> list[tuple[float, float, int]]:
     for line in spice.splitlines():
         if line.startswith("XM"):
             kv = dict(t.split("=", 1) for t in line.split() if "=" in t)
-            out.append((float(kv["W"]), float(kv["L"]), int(kv.get("nf", 1))))
+            out += [(float(kv["W"]), float(kv["L"]), int(kv.get("nf", 1)))] * int(float(kv.get("m", 1)))
     return out
 
 
 def budgets(points: dict[str, list[StagePoint]], stages: int) -> dict:
     vdd = config.supply()
     imod = config.design()["modulation_max"]
-    power = {c: vdd * (stages * pts[0].i_tail + imod + I_BIAS) for c, pts in points.items()}
+    power = {c: vdd * ((stages + PRE_DRIVER_RATIO) * pts[0].i_tail + imod + I_BIAS) for c, pts in points.items()}
     stage_devs = devices(netlist.netlist_cell("gain_stage", lvs=True).read_text())
     stage_area = sum(device_area_um2(*d) for d in stage_devs)
-    out_area = sum(device_area_um2(*d) for d in OUTPUT_STAGE)
+    out_area = sum(device_area_um2(*d) for cell in OTHER_CELLS
+                   for d in devices(netlist.netlist_cell(cell, lvs=True).read_text()))
     area_um2 = ROUTING_FACTOR * (stages * stage_area + out_area)
     return {"power_w": power, "stage_area_um2": stage_area, "area_mm2": area_um2 * 1e-6}

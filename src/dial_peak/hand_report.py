@@ -84,11 +84,12 @@ def write(path, tied, gnd, summaries, budgets, bench_bw, stages) -> None:
         "1. **Bodies tied to sources** for the load followers and the input pair, each in an isolated p-well in deep "
         "n-well (SKY130 offers it for nfet_01v8_lvt). This removes the body effect from the load's VGS, the largest "
         "single term in the stack, and also removes the load's source-body junction from the output node.",
-        "2. **PMOS bleeders** (M8, M9) carry about half of each side's current past the load, so the load runs at "
-        "lower density: lower VGS, and lower gm, which raises the stage gain gm(pair)/gm(load).",
-        "3. **Low current density** in the pair (84 um) and a wide tail (448 um / 0.5 um) so that VDSAT of the tail "
-        "is near 0.1 V; the bench bias forces the tail replica to the tail's own VDS (benches/common/tail_bias.inc), "
-        "as the on-chip bias mirror will.",
+        "2. **No bleeders.** The milestone's PMOS bleeders raised the small-signal gain but wrecked the large-signal "
+        "eye (the off side's bleeder current has nowhere to go once the pair switches fully, and that node runs up "
+        "towards VDD). Small nfet keep-alive sinks (cells/keepalive, about 1 % of the tail) replace them; the stage "
+        "gain is now gm(pair)/gm(load), close to unity, and the pre-driver (cells/pre_driver) supplies the swing.",
+        "3. **Low current density** in the pair (112 um) and a wide tail (448 um / 0.5 um) so that VDSAT of the tail "
+        "is near 0.1 V; the on-chip bias (cells/bias_mirror) holds its tail replica at the tail's own VDS.",
         "",
         f"## The {stages}-stage chain with and without peaking",
         "",
@@ -105,12 +106,12 @@ def write(path, tied, gnd, summaries, budgets, bench_bw, stages) -> None:
         "",
         "## Power and area budgets",
         "",
-        "Power at Imod = 8 mA, from 1.5 V: VDD x (N x I tail (measured) + 8 mA output + 0.3 mA bias and DAC references):",
+        "Power at Imod = 8 mA, from 1.5 V: VDD x ((N + 960/448) x I tail (measured; the pre-driver tail is 960/448 of a stage tail) + 8 mA output + 0.3 mA bias and DAC references):",
         "",
         *[f"- {c}: {w*1e3:.1f} mW" for c, w in p_tt.items()],
         "",
         f"Area: drawn area of one gain stage's devices {budgets['stage_area_um2']:.0f} um2 (fingers, contacts and a "
-        f"guard ring per device, sizes from the LVS netlist); x {stages} stages plus an 8 mA output stage, x 2 for "
+        f"guard ring per device, sizes from the LVS netlist); x {stages} stages plus the pre-driver, output stage, both DACs and the bias cell, x 2 for "
         "routing: "
         f"{budgets['area_mm2']:.4f} mm2 per lane.",
         "",

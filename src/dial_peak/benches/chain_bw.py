@@ -13,23 +13,23 @@ from ..report import Check, plot_dir
 
 def chain_lines(subckt: str, stages: int) -> str:
     """N stages in a row plus one dummy stage, so the last gain stage sees a real input as its load."""
-    lines = [f"X{i} o{i-1}p o{i-1}n o{i}p o{i}n vctrl vtb vbp vdd 0 {subckt}" for i in range(1, stages + 1)]
-    lines.append(f"Xdummy o{stages}p o{stages}n dp dn vctrl vtb vbp vdd 0 {subckt}")
+    lines = [f"X{i} o{i-1}p o{i-1}n vctrl vtb o{i}p o{i}n vdd 0 {subckt}" for i in range(1, stages + 1)]
+    lines.append(f"Xdummy o{stages}p o{stages}n vctrl vtb dp dn vdd 0 {subckt}")
     return "\n".join(lines)
 
 
 def jobs(corners, stages: int) -> list[ngspice.Job]:
     d = config.design()
-    cell = netlist.netlist_cell("gain_stage")
+    cell = netlist.netlist_cell("lane")
     nopeak = netlist.without_gate_resistor(cell)
-    common = {"BENCH_DIR": config.BENCH_DIR, "VDD": config.supply(), "ITAIL": d["tail_ref_current"],
-              "IBLEED": d["bleed_ref_current"], "VINCM": d["input_cm"], "OUTP": f"o{stages}p", "OUTN": f"o{stages}n"}
+    common = {"BENCH_DIR": config.BENCH_DIR, "VDD": config.supply(), "REXT": d["rext"],
+              "VINCM": d["input_cm"], "OUTP": f"o{stages}p", "OUTN": f"o{stages}n"}
     out = []
     for c in corners:
-        out.append(ngspice.Job("chain_bw", f"{c.name}-nopeak", dict(common, STAGE=nopeak, VCTRL=0,
+        out.append(ngspice.Job("chain_bw", f"{c.name}-nopeak", dict(common, STAGE=nopeak, VCTRL=0, SFX="_nopeak",
                                CHAIN=chain_lines("gain_stage_nopeak", stages)), c))
         for v in d["vctrl_range"]:
-            out.append(ngspice.Job("chain_bw", f"{c.name}-vc{v:g}", dict(common, STAGE=cell, VCTRL=v,
+            out.append(ngspice.Job("chain_bw", f"{c.name}-vc{v:g}", dict(common, STAGE=cell, VCTRL=v, SFX="",
                                    CHAIN=chain_lines("gain_stage", stages)), c))
     return out
 

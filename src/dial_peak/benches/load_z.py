@@ -34,7 +34,7 @@ def jobs(corners) -> list[ngspice.Job]:
     f0, f1 = d["load_z_band"]
     return [ngspice.Job("load_z", f"{c.name}-vc{v:g}", {
         "LOAD": load, "VDD": config.supply(), "VCTRL": v, "ILOAD": d["load_z_current"],
-        "FSTART": f0, "FSTOP": f1}, c) for c in corners for v in d["vctrl_range"]]
+        "FSTART": f0, "FSTOP": f1}, c) for c in corners for v in d["load_z_vctrl"]]
 
 
 def measure(result: ngspice.Result) -> dict:

@@ -1,48 +1,0 @@
-v {xschem version=3.4.7 file_version=1.2}
-G {}
-K {}
-V {}
-S {}
-E {}
-T {Bleeders: pfet current sources that carry part of the pair current past the active-inductor load,} -40 -400 0 0 0.25 0.25 {}
-T {so the followers run at a lower current and VGS (headroom at 1.5 V). Gate vbp from the bias mirror.} -40 -370 0 0 0.25 0.25 {}
-C {iopin.sym} -400 -200 0 0 {name=p1 lab=outp}
-C {iopin.sym} -400 -160 0 0 {name=p2 lab=outn}
-C {ipin.sym} -400 -120 0 0 {name=p3 lab=vbp}
-C {iopin.sym} -400 -80 0 0 {name=p4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=M8
-W=24
-L=0.5
-nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 120 130 0 1 {name=l8 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 80 100 0 0 {name=l9 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 120 70 0 1 {name=l10 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 120 100 0 1 {name=l11 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 500 100 0 0 {name=M9
-W=24
-L=0.5
-nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 520 130 0 1 {name=l13 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 480 100 0 0 {name=l14 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 520 70 0 1 {name=l15 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 520 100 0 1 {name=l16 sig_type=std_logic lab=vdd}
