@@ -1,7 +1,7 @@
 # Operating conditions around the gain stage for the benches and the hand analysis.
 # Device sizes live in cells/gain_stage/gain_stage.sch (one source of truth); these are the bench's bias.
 stages: 4                  # gain stages in a lane (brief: --stages 4)
-rext: 8.6e3               # ohm, the one external bias resistor, VDD to pin rref (1 %): Iref about 0.1 mA, tails about 0.73 mA, DAC unit 0.4 mA
+rext: 8.6e+3              # ohm, the one external bias resistor, VDD to pin rref (1 %): Iref about 0.1 mA, tails about 0.73 mA, DAC unit 0.4 mA
 input_cm: 0.80             # V, common mode into the first stage (about the stage's own output CM)
 vctrl_range: [0.3, 0.4, 0.5, 0.6, 0.7]   # V, the span the peaking DAC covers (0.30-0.77 V over the three corners, benches/peak_dac)
 load_z_vctrl: [0.0, 0.2, 0.3, 0.4, 0.5]   # V, the load_z row's stated conditions
@@ -10,3 +10,11 @@ load_z_band: [1.0e7, 5.0e9]   # Hz, band of the Eq. 3 comparison (twice the 2.5 
 max_inband_peaking_db: 1.0    # dB, a peaked response counts as usable only up to this in-band peak
 modulation_max: 8.0e-3     # A, for the power and area budgets of the hand analysis
 load_z_current: 0.37e-3  # A, DC current the load carries in the chain (tail/2 plus the keep-alive sink, from dial-peak hand)
+# Lane benches (benches/eye, modulation, peak_dac, startup, supply_step, mc)
+rate: 5.0e+9               # bit/s, the brief's 5 Gbps
+input_vid: 0.2             # V, differential peak-to-peak input (the input row: 200 mVppd)
+edge_2080: 30.0e-12        # s, input edge 20-80 % (the input row)
+settle_bits: 254           # bits discarded before the eye is folded (2 x 127, the eye_height row)
+eye_bits: 381              # bits simulated: 2 x 127 settling + one full PRBS-7 period measured
+tran_step: 1.0e-12         # s, transient step of the eye benches
+mod_codes: {imod_2ma: 0, imod_8ma: 15}   # modulation codes of the two set Imods the rows are held at

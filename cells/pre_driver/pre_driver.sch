@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Pre-driver: lvt pair with poly loads (res_high_po_5p73, about 480 ohm). Its output common mode sits near VDD,} -40 -400 0 0 0.25 0.25 {}
+T {Pre-driver: lvt pair with poly loads (res_high_po_5p73, about 400 ohm). Its output common mode sits near VDD,} -40 -400 0 0 0.25 0.25 {}
 T {so the output pair's source leaves the modulation DAC room; tail on the stage bias (vtb), 1.6 mA.} -40 -370 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -160 0 0 {name=p2 lab=inn}
@@ -14,9 +14,9 @@ C {opin.sym} -400 -40 0 0 {name=p5 lab=outn}
 C {iopin.sym} -400 0 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 100 0 0 {name=M1
-W=168
+W=84
 L=0.15
-nf=24
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -32,9 +32,9 @@ C {lab_pin.sym} 80 100 0 0 {name=l2 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 120 130 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 120 100 0 1 {name=l4 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 100 0 0 {name=M2
-W=168
+W=84
 L=0.15
-nf=24
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -50,7 +50,7 @@ C {lab_pin.sym} 480 100 0 0 {name=l6 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 520 130 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 520 100 0 1 {name=l8 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/res_high_po_5p73.sym} 900 100 0 0 {name=R1
-L=6.1
+L=4.7
 model=res_high_po_5p73
 spiceprefix=X
 mult=1
@@ -59,7 +59,7 @@ C {lab_pin.sym} 900 130 0 0 {name=l9 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 900 70 0 0 {name=l10 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 100 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1300 100 0 0 {name=R2
-L=6.1
+L=4.7
 model=res_high_po_5p73
 spiceprefix=X
 mult=1

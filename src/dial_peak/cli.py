@@ -11,7 +11,7 @@ from . import config, hand, hand_report
 from .report import Check, print_checks
 
 console = Console(width=160)
-BENCHES = ("load-z", "chain-bw")
+BENCHES = ("load-z", "chain-bw", "eye", "modulation", "peak-dac", "startup", "supply-step", "mc")
 
 
 @click.group()
@@ -97,22 +97,108 @@ def hand_cmd(names, report, with_bench):
         sys.exit(1)
 
 
+def _codes(text: str) -> list[int]:
+    if text == "all":
+        return list(range(16))
+    try:
+        codes = sorted({int(c) for c in text.split(",") if c.strip()})
+    except ValueError:
+        raise config.DialPeakError(f"bad code list '{text}' (give e.g. 6,8,10 or all)")
+    if not codes or not all(0 <= c <= 15 for c in codes):
+        raise config.DialPeakError(f"codes must lie in 0-15: '{text}'")
+    return codes
+
+
+def _imod_codes(which: str) -> list[tuple[str, int]]:
+    m = config.design()["mod_codes"]
+    table = {"2": [("2 mA", m["imod_2ma"])], "8": [("8 mA", m["imod_8ma"])],
+             "both": [("2 mA", m["imod_2ma"]), ("8 mA", m["imod_8ma"])]}
+    return table[which]
+
+
+def eye_checks(corners, codes, imods, load, rate) -> list[Check]:
+    """Trim each corner at each set Imod, print the sweeps, and hold the picked code against the rows."""
+    from . import trim
+    from .benches import eye
+    checks, picked = [], []
+    for label, mcode in imods:
+        console.print(f"eye at Imod {label} (modulation code {mcode}): {len(corners)} corners x {len(codes)} peaking codes")
+        sweeps = trim.sweep(corners, mcode, codes, load, rate)
+        for c in corners:
+            pts = sweeps[c.name]
+            best = trim.pick(pts)
+            trim.print_sweep(c.name, pts, best)
+            picked.append(best.run)
+            checks += eye.row_checks(best.run, best.imod, f"{c.name}, Imod {label}, code {best.pcode}")
+            if mcode == config.design()["mod_codes"]["imod_8ma"] and load == "osa":
+                checks.append(eye.power_check(best.run, f"{c.name}, Imod {label}"))
+            checks.append(eye.soa_check(best.run, f"{c.name}, Imod {label}"))
+    eye.plot_eyes(picked, f"eye_{load}")
+    console.print(f"eye diagrams: {config.BUILD_DIR / 'plots' / f'eye_{load}.png'}")
+    return checks
+
+
 @main.command()
 @click.argument("name")
 @click.option("--corners", "names", default=None, help="comma list, default: the sign-off corners")
-def bench(name, names):
-    """Run a bench (load-z, chain-bw) over corners and hold it against the table."""
+@click.option("--lanes", default=1, show_default=True, help="lanes (the single-lane benches take 1)")
+@click.option("--rate", default="5g", show_default=True, help="bit rate, e.g. 5g")
+@click.option("--prbs", default=7, show_default=True, help="pattern order (PRBS-7)")
+@click.option("--codes", default="all", show_default=True, help="peaking codes the eye sweep visits")
+@click.option("--imod", type=click.Choice(["2", "8", "both"]), default="both", show_default=True,
+              help="set modulation (mA) the eye bench is held at")
+@click.option("--load", type=click.Choice(["osa", "vcsel"]), default="osa", show_default=True)
+@click.option("--runs", default=30, show_default=True, help="Monte Carlo runs (bench mc)")
+def bench(name, names, lanes, rate, prbs, codes, imod, load, runs):
+    """Run a bench over corners and hold it against the table: load-z, chain-bw, eye, modulation, peak-dac,
+    startup, supply-step, mc."""
     if name not in BENCHES:
         raise config.DialPeakError(f"unknown bench '{name}' (known: {', '.join(BENCHES)})")
+    if lanes != 1:
+        raise config.DialPeakError(f"--lanes {lanes}: the lane benches run one lane; multi-lane runs come with the compiler")
+    if prbs != 7:
+        raise config.DialPeakError(f"--prbs {prbs}: only PRBS-7 (the brief's pattern) is implemented")
+    from .benches.lane import parse_rate
+    bit_rate = parse_rate(rate)
     corners = _corners(names)
-    if name == "load-z":
-        from .benches import load_z as mod
-    else:
-        from .benches import chain_bw as mod
     console.print(f"bench {name} at {', '.join(c.name for c in corners)}")
-    _, checks = mod.run(corners)
-    console.print(f"plot: {(config.BUILD_DIR / 'plots' / (mod.__name__.rsplit('.', 1)[1] + '.png'))}")
+    if name == "eye":
+        checks = eye_checks(corners, _codes(codes), _imod_codes(imod), load, bit_rate)
+    elif name == "modulation":
+        from .benches import modulation
+        _, checks = modulation.run(corners)
+    elif name == "peak-dac":
+        from .benches import peak_dac
+        _, checks = peak_dac.run(corners)
+    elif name == "startup":
+        from .benches import startup
+        _, checks = startup.run(corners)
+    elif name == "supply-step":
+        from .benches import supply_step
+        _, checks = supply_step.run(corners, _codes(codes))
+    elif name == "mc":
+        from .benches import mc
+        _, checks = mc.run(corners, runs, _codes(codes))
+    else:
+        mod = __import__(f"dial_peak.benches.{name.replace('-', '_')}", fromlist=["run"])
+        _, checks = mod.run(corners)
     if not print_checks(f"bench {name}", checks):
+        sys.exit(1)
+
+
+@main.command("trim")
+@click.option("--corner", "lib", default="tt", show_default=True, help="model section: tt, ss, ff, sf, fs")
+@click.option("--temp", default=27.0, show_default=True, help="temperature, deg C")
+@click.option("--imod", type=click.Choice(["2", "8"]), default="8", show_default=True, help="set modulation, mA")
+@click.option("--codes", default="all", show_default=True, help="peaking codes to visit")
+@click.option("--load", type=click.Choice(["osa", "vcsel"]), default="osa", show_default=True)
+def trim_cmd(lib, temp, imod, codes, load):
+    """Sweep the peaking code at one corner, print the sweep and the code picked; non-zero exit on a fail."""
+    config.pdk_root()
+    config.require_tool("ngspice")
+    corner = config.corner_by_lib_temp(lib, temp)
+    checks = eye_checks([corner], _codes(codes), _imod_codes(imod), load, config.design()["rate"])
+    if not print_checks(f"trim {corner.name}", checks):
         sys.exit(1)
 
 

@@ -94,3 +94,16 @@ def require_tool(name: str) -> str:
     if not path:
         raise DialPeakError(f"{name} not found on PATH: install it or add it to PATH")
     return path
+
+
+def corner_by_lib_temp(lib: str, temp: float) -> Corner:
+    """The named corner with this model section and temperature, or an unnamed one (e.g. ss at 100 C)."""
+    libs = {v["lib"] for v in process()["corners"].values()}
+    if lib not in libs:
+        raise DialPeakError(f"unknown corner '{lib}' (known model sections: {', '.join(sorted(libs))})")
+    if not -55 <= temp <= 150:
+        raise DialPeakError(f"temperature {temp:g} C is outside the models' -55..150 C")
+    for name, v in process()["corners"].items():
+        if v["lib"] == lib and float(v["temp"]) == float(temp):
+            return Corner(name, lib, float(temp))
+    return Corner(f"{lib}{temp:g}", lib, float(temp))

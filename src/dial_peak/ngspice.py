@@ -21,7 +21,7 @@ from .config import BUILD_DIR, BENCH_DIR, Corner, DialPeakError, pdk_file, requi
 
 console = Console(stderr=True)
 MARKER = re.compile(r"@([A-Z0-9_]+)@")
-ASSIGN = re.compile(r"^\s*([A-Za-z_@][\w.\[\]@()#-]*)\s*=\s*([-+0-9.eE]+|-?nan|-?inf)\s*$")
+ASSIGN = re.compile(r"^\s*([A-Za-z_@][\w.\[\]@()#-]*)\s*=\s*([-+0-9.eE]+|-?nan|-?inf)(?:\s+(?:at|from)=.*)?\s*$")
 
 
 @dataclass

@@ -1,0 +1,122 @@
+"""eye: the lane at 5 Gbps PRBS-7 into the stated package and load; eye height, Dj, DCD, power
+(deck: benches/eye; analysis: analysis/eye.py)."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from .. import config, ngspice
+from ..analysis import eye as eye_an
+from ..report import Check, plot_dir
+from .lane import LOADS, bits, code_sources, common_params, prbs_pwl
+
+
+@dataclass
+class EyeRun:
+    corner: str
+    pcode: int
+    mcode: int
+    load: str
+    t: np.ndarray
+    y: np.ndarray
+    eye: eye_an.Eye | None      # None: no eye at all (fewer than 4 crossings)
+    power_w: float
+    v_drain_max: float
+    v_drain_min: float
+    rate: float
+
+
+def job(corner, pcode: int, mcode: int, load: str = "osa", rate: float | None = None, n_bits: int | None = None,
+        tag: str = "", extra: dict | None = None, bench: str = "eye") -> ngspice.Job:
+    d = config.design()
+    rate = rate or d["rate"]
+    n_bits = n_bits or d["eye_bits"]
+    if load not in LOADS:
+        raise config.DialPeakError(f"unknown load '{load}' (known: {', '.join(LOADS)})")
+    subckt, signal = LOADS[load]
+    tstop = n_bits / rate
+    p = dict(common_params(), RATE_G=f"{rate/1e9:g}", PCODE=pcode, MCODE=mcode,
+             PWL_P=prbs_pwl(n_bits, rate, +1), PWL_N=prbs_pwl(n_bits, rate, -1),
+             CODE_SOURCES=code_sources(pcode, mcode), LOAD=subckt, SIGNAL=signal,
+             TSTEP=f"{d['tran_step']:g}", TSTOP=f"{tstop:.6g}", TMEAS=f"{d['settle_bits'] / rate:.6g}",
+             VDD_WAVE=f"dc {config.supply():g}", MC_PREFIX="")
+    p.update(extra or {})
+    return ngspice.Job(bench, tag or f"{corner.name}-p{pcode}-m{mcode}-{load}", p, corner)
+
+
+def measure(result: ngspice.Result) -> EyeRun:
+    d = config.design()
+    p = result.job.params
+    rate = float(p["RATE_G"]) * 1e9
+    data = np.loadtxt(result.job.run_dir / "eye.txt", ndmin=2)
+    t, y = data[:, 0], data[:, 1]
+    n_bits = int(round(float(p["TSTOP"]) * rate))
+    if p["LOAD"] == "vcsel_load":
+        y = y - y[t >= d["settle_bits"] / rate].mean()
+    try:
+        e = eye_an.analyse(t, y, bits(127), 1 / rate, d["settle_bits"])
+    except ValueError:
+        e = None
+    s = result.scalars()
+    return EyeRun(result.job.corner.name, int(p["PCODE"]), int(p["MCODE"]), p["LOAD"].removesuffix("_load"), t, y, e,
+                  -s["ivdd"] * config.supply(), max(s["voutp_max"], s["voutn_max"]), s["voutn_min"], rate)
+
+
+def height_pct(run: EyeRun, imod: float) -> float:
+    """Eye height as % of the set modulation's peak-to-peak, 2 x Imod (eye_height row)."""
+    return 100 * run.eye.height / (2 * imod) if run.eye else float("-inf")
+
+
+def dj(run: EyeRun) -> float:
+    return run.eye.dj_ui if run.eye else float("inf")
+
+
+def row_checks(run: EyeRun, imod: float, label: str) -> list[Check]:
+    er, jr = config.spec_row("eye_height"), config.spec_row("dj")
+    h = height_pct(run, imod)
+    j = dj(run)
+    return [Check(f"eye height {label}", er["brief"], f">= {er['limit']['min']} % of 2 x Imod",
+                  f"{run.eye.height*1e3:.2f} mA = {h:.0f} % of 2 x {imod*1e3:.2f} mA" if run.eye else "no eye",
+                  f"{h - er['limit']['min']:+.0f} %", h >= er["limit"]["min"]),
+            Check(f"Dj {label}", jr["brief"], f"<= {jr['limit']['max']} UI",
+                  f"{j:.3f} UI ({j / run.rate * 1e12:.1f} ps), DCD {run.eye.dcd_ui:.3f} UI" if run.eye else "no eye",
+                  f"{jr['limit']['max'] - j:+.3f} UI", j <= jr["limit"]["max"])]
+
+
+def power_check(run: EyeRun, label: str) -> Check:
+    pr = config.spec_row("power")
+    mw = run.power_w * 1e3
+    return Check(f"power {label}", pr["brief"], f"<= {pr['limit']['max']} mW",
+                 f"{mw:.1f} mW (gain stages, pre-driver, output, bias, DACs, OSA pull-ups on VDD)",
+                 f"{pr['limit']['max'] - mw:+.1f} mW", mw <= pr["limit"]["max"])
+
+
+def soa_check(run: EyeRun, label: str) -> Check:
+    vmax = 1.8   # the 1.8 V rating of the 01v8 output devices
+    return Check(f"drain SOA {label}", "open drain inside the 1.8 V device rating", f"<= {vmax} V",
+                 f"{run.v_drain_max:.2f} V max, {run.v_drain_min:.2f} V min", f"{vmax - run.v_drain_max:+.2f} V",
+                 run.v_drain_max <= vmax)
+
+
+def plot_eyes(runs: list[EyeRun], name: str) -> None:
+    runs = [r for r in runs if r.eye]
+    if not runs:
+        return
+    fig, axes = plt.subplots(1, len(runs), figsize=(4.5 * len(runs), 3.6), squeeze=False)
+    for ax, r in zip(axes[0], runs):
+        ui = 1 / r.rate
+        keep = r.t >= config.design()["settle_bits"] * ui
+        phase = ((r.t[keep] / ui - r.eye.centre_ui + 1.0) % 2.0) - 1.0
+        order = np.argsort(r.t[keep])
+        ax.plot(phase[order], r.y[keep][order] * 1e3, ",", alpha=0.6)
+        ax.axvspan(-0.1, 0.1, color="green", alpha=0.1)
+        ax.set(title=f"{r.corner} p{r.pcode} m{r.mcode} {r.load}\n{r.eye.height*1e3:.1f} mA, Dj {r.eye.dj_ui:.3f} UI",
+               xlabel="time (UI, 0 = eye centre)", ylabel="load current (mA)")
+        ax.grid(True, alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(plot_dir(name), dpi=100)
+    plt.close(fig)
