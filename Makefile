@@ -13,12 +13,19 @@ $(BIN)/dial-peak: pyproject.toml
 
 setup: $(BIN)/dial-peak
 
-# The main job for now: the spec table, the hand analysis (first milestone) and the two benches.
+# The main job: the spec table, the hand analysis (first milestone), the stage benches and the lane benches.
 demo: setup
 	$(BIN)/dial-peak spec
 	$(BIN)/dial-peak hand
 	$(BIN)/dial-peak bench load-z
 	$(BIN)/dial-peak bench chain-bw
+	$(BIN)/dial-peak bench modulation
+	$(BIN)/dial-peak bench peak-dac
+	$(BIN)/dial-peak bench startup
+	$(BIN)/dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40
+	$(BIN)/dial-peak trim --corner ss --temp 85
+	$(BIN)/dial-peak bench supply-step --codes 3,4,5,6,7,8,9,10,11
+	$(BIN)/dial-peak bench mc --corners tt --runs 30 --codes 5,6,7,8,9,10
 
 test: setup
 	$(BIN)/pytest -q

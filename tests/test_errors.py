@@ -37,3 +37,19 @@ def test_missing_ngspice(tmp_path):
     r = subprocess.run([sys.executable, "-m", "dial_peak.cli", "bench", "load-z"], capture_output=True, text=True,
                        env=env)
     assert r.returncode != 0 and "ngspice not found" in r.stderr and "Traceback" not in r.stderr
+
+
+def one_line_error(r, text):
+    return r.returncode != 0 and text in r.stderr and "Traceback" not in r.stderr and len(r.stderr.strip().splitlines()) == 1
+
+
+def test_lane_bench_bad_options():
+    assert one_line_error(run(["bench", "eye", "--lanes", "2"]), "--lanes 2")
+    assert one_line_error(run(["bench", "eye", "--rate", "fast"]), "unknown rate 'fast'")
+    assert one_line_error(run(["bench", "eye", "--prbs", "31"]), "only PRBS-7")
+    assert one_line_error(run(["bench", "eye", "--codes", "3,19"]), "codes must lie in 0-15")
+
+
+def test_trim_unknown_corner():
+    assert one_line_error(run(["trim", "--corner", "zz", "--temp", "85"]), "unknown corner 'zz'")
+    assert one_line_error(run(["trim", "--corner", "ss", "--temp", "400"]), "outside the models")

@@ -16,10 +16,10 @@ def mc_corner(c: Corner) -> Corner:
     return Corner(f"{c.name}-mm", f"{c.lib}_mm", c.temp)
 
 
-def run(corners, n_runs: int, codes, mcode: int | None = None) -> tuple[list, list[Check]]:
+def run(corners, n_runs: int, codes, mcode: int | None = None, picked: dict | None = None) -> tuple[list, list[Check]]:
     mcode = config.design()["mod_codes"]["imod_8ma"] if mcode is None else mcode
-    sweeps = trim.sweep(corners, mcode, codes)
-    picked = {c: trim.pick(pts) for c, pts in sweeps.items()}
+    if picked is None:
+        picked = {c: trim.pick(pts) for c, pts in trim.sweep(corners, mcode, codes).items()}
     jobs = [eye.job(mc_corner(c), picked[c.name].pcode, mcode, tag=f"{c.name}-mc{i:02d}",
                     extra={"MC_PREFIX": f"setseed {SEED + i}\nmc_source"})
             for c in corners for i in range(n_runs)]

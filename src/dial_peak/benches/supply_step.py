@@ -1,14 +1,24 @@
-"""supply_step: a +/-5 % VDD step during data; eye height and Dj over the window that holds the step and
-what follows it (deck: benches/eye with a stepped VDD source)."""
+"""supply_step: a +/-5 % VDD step during data (deck: benches/eye with a stepped VDD source).
+
+The step lands 26 bits into the table's measured window (bit 280). Two windows are held against the eye and Dj
+rows: 'during' (bits 254-381, holding the step) and 'after' (bits 381-508, from 20 ns after the step on).
+No CDR: a delay shift caused by the step counts as jitter in the 'during' window, as the Dj row's method says.
+"""
 from __future__ import annotations
 
+from dataclasses import replace
+
 from .. import config, ngspice, trim
+from ..analysis import eye as eye_an
 from ..report import Check
-from . import eye, modulation
+from . import eye
+from .lane import bits
 
 STEP = 0.05          # fraction of VDD (the brief's +/-5 %)
 EDGE = 1e-9          # s, rise/fall of the step
-STEP_AT_BIT = 280    # the step lands 26 bits into the measured window
+STEP_AT_BIT = 280
+AFTER_FROM_BIT = 381
+TOTAL_BITS = 508
 
 
 def vdd_wave(sign: int, rate: float) -> str:
@@ -17,20 +27,34 @@ def vdd_wave(sign: int, rate: float) -> str:
     return f"dc {v0:g} pwl(0 {v0:g} {t0:.6g} {v0:g} {t0 + EDGE:.6g} {v0 * (1 + sign * STEP):.6g})"
 
 
-def run(corners, codes, mcode: int | None = None) -> tuple[list, list[Check]]:
-    """Trim each corner at nominal VDD (codes given), then rerun the picked code with the step up and down."""
+def window(run: eye.EyeRun, start_bit: int, stop_bit: int) -> eye.EyeRun:
+    """The same run analysed over bits [start_bit, stop_bit) only."""
+    keep = run.t < stop_bit / run.rate
+    try:
+        e = eye_an.analyse(run.t[keep], run.y[keep], bits(127), 1 / run.rate, start_bit)
+    except ValueError:
+        e = None
+    return replace(run, eye=e)
+
+
+def run(corners, codes, mcode: int | None = None, picked: dict | None = None) -> tuple[list, list[Check]]:
+    """Trim each corner at nominal VDD (unless given the picked codes), then rerun with the step up and down."""
     mcode = config.design()["mod_codes"]["imod_8ma"] if mcode is None else mcode
     rate = config.design()["rate"]
-    sweeps = trim.sweep(corners, mcode, codes)
-    picked = {c: trim.pick(pts) for c, pts in sweeps.items()}
-    jobs = [eye.job(c, picked[c.name].pcode, mcode, tag=f"{c.name}-{'up' if s > 0 else 'down'}",
-                    extra={"VDD_WAVE": vdd_wave(s, rate)}, bench="eye")
+    if picked is None:
+        picked = {c: trim.pick(pts) for c, pts in trim.sweep(corners, mcode, codes).items()}
+    jobs = [eye.job(c, picked[c.name].pcode, mcode, n_bits=TOTAL_BITS, tag=f"{c.name}-step-{'up' if s > 0 else 'down'}",
+                    extra={"VDD_WAVE": vdd_wave(s, rate)})
             for c in corners for s in (+1, -1)]
     runs = [eye.measure(r) for r in ngspice.run_all(jobs)]
-    checks = []
-    for job, run in zip(jobs, runs):
-        imod = picked[run.corner].imod
+    checks, out = [], []
+    settle = config.design()["settle_bits"]
+    for job, r in zip(jobs, runs):
+        imod = picked[r.corner].imod
         direction = job.tag.rsplit("-", 1)[1]
-        checks += eye.row_checks(run, imod, f"{run.corner}, VDD step {direction} {STEP:.0%}, code {run.pcode}")
-    eye.plot_eyes(runs, "supply_step")
-    return runs, checks
+        during, after = window(r, settle, AFTER_FROM_BIT), window(r, AFTER_FROM_BIT, TOTAL_BITS)
+        out.append({"corner": r.corner, "direction": direction, "during": during, "after": after, "imod": imod})
+        for name, w in (("during", during), ("after", after)):
+            checks += eye.row_checks(w, imod, f"{r.corner}, VDD {direction} {STEP:.0%} ({name}), code {r.pcode}")
+    eye.plot_eyes([o["during"] for o in out], "supply_step")
+    return out, checks

@@ -23,6 +23,11 @@ Every package named in the brief was served; none was replaced.
     dial-peak hand                       # first milestone: Requ, Lequ, damping, chain BW, headroom, budgets
     dial-peak bench load-z [--corners tt,ss85,ff-40]
     dial-peak bench chain-bw [--corners ...]
+    dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 [--imod 2|8|both] [--codes all] [--load osa|vcsel]
+    dial-peak bench modulation | peak-dac | startup       # static DAC sweeps; VDD ramps 10 ns and 10 us
+    dial-peak bench supply-step [--codes ...]            # +/-5 % VDD step during data, at the trimmed code
+    dial-peak bench mc [--runs 30]                       # fixed-seed mismatch Monte Carlo, Dj in every run, DCD spread
+    dial-peak trim --corner ss --temp 85 [--imod 8]      # peaking-code sweep and the code it picks
 
 Corners are defined once in `spec/process.yaml` (tt, ss85, ff-40, sf, fs, ss, ff). Each run ends with a table
 (figure, brief's figure, limit, measured, margin, verdict) and exits non-zero on a failure. Plots go to
@@ -34,7 +39,7 @@ Corners are defined once in `spec/process.yaml` (tt, ss85, ff-40, sf, fs, ss, ff
 | folder | what |
 |---|---|
 | `spec/` | `spec.yaml` (the table, one source of truth), `process.yaml` (corners, models, devices), `design.yaml` (bench bias) |
-| `cells/<cell>/` | xschem schematic and symbol of each leaf cell (kit symbols only) |
+| `cells/<cell>/` | xschem schematic and symbol of each leaf cell (kit symbols only); `cells/lane` is the lane top level |
 | `benches/<bench>/<bench>.cir` | ngspice deck templates (`@NAME@` markers); `benches/common/` bench-only bias |
 | `src/dial_peak/` | runner (`ngspice.py`), netlisting (`netlist.py`), hand analysis (`hand.py`), bench measurements (`benches/`) |
 | `docs/hand-analysis.md` | the first milestone's report, written by `dial-peak hand` |
