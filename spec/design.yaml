@@ -3,7 +3,7 @@
 stages: 4                  # gain stages in a lane (brief: --stages 4)
 rext: 8.6e+3              # ohm, the one external bias resistor, VDD to pin rref (1 %): Iref about 0.1 mA, tails about 0.73 mA, DAC unit 0.4 mA
 input_cm: 0.80             # V, common mode into the first stage (about the stage's own output CM)
-vctrl_range: [0.3, 0.4, 0.5, 0.6, 0.7]   # V, the span the peaking DAC covers (0.30-0.77 V over the three corners, benches/peak_dac)
+vctrl_range: [0.3, 0.4, 0.5, 0.6, 0.7]   # V, the span the peaking DAC covers (0.34-0.80 V over the three corners, bench peak-dac)
 load_z_vctrl: [0.0, 0.2, 0.3, 0.4, 0.5]   # V, the load_z row's stated conditions
 vctrl_sweep: [0.0, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8]   # V, wider sweep the hand analysis visits to show where the span ends
 load_z_band: [1.0e7, 5.0e9]   # Hz, band of the Eq. 3 comparison (twice the 2.5 GHz Nyquist frequency)
