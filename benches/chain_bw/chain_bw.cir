@@ -8,7 +8,7 @@ Vdd vdd 0 @VDD@
 Vc vctrl 0 @VCTRL@
 * bias as on chip: the bias_mirror cell with its one external resistor (bench element) from VDD to rref
 Rext vdd rref @REXT@
-Xb rref vtb vdd 0 bias_mirror@SFX@
+Xb rref vmb vtb vdd 0 bias_mirror@SFX@
 Vip o0p 0 dc @VINCM@ ac 0.5
 Vin o0n 0 dc @VINCM@ ac -0.5
 @CHAIN@

@@ -9,7 +9,7 @@ Vdd vdd 0 {vdd}
 Vc vctrl 0 0
 * bias as on chip: the bias_mirror cell with its one external resistor (bench element) from VDD to rref
 Rext vdd rref @REXT@
-Xb rref vtb vdd 0 bias_mirror@SFX@
+Xb rref vmb vtb vdd 0 bias_mirror@SFX@
 Vip inp 0 @VINCM@
 Vin inn 0 @VINCM@
 Xdrv inp inn vctrl vtb ap an vdd 0 @SUBCKT@

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {dial-peak lane: 4 gain stages, pre-driver, open-drain output stage, bias from one external resistor (rref),} -40 -400 0 0 0.25 0.25 {}
+T {dial-peak lane: 4 gain stages, pre-driver, open-drain output stage, bias from one external resistor (rref, supply-independent),} -40 -400 0 0 0.25 0.25 {}
 T {peaking DAC (p3..p0 -> vctrl) and modulation DAC (m3..m0 -> Imod 2 to 8 mA).} -40 -370 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -160 0 0 {name=p2 lab=inn}
@@ -23,13 +23,14 @@ C {iopin.sym} -400 320 0 0 {name=p14 lab=vdd}
 C {iopin.sym} -400 360 0 0 {name=p15 lab=vss}
 C {bias_mirror/bias_mirror.sym} 100 100 0 0 {name=xbias
 }
-C {lab_pin.sym} 250 70 0 1 {name=l1 sig_type=std_logic lab=rref}
-C {lab_pin.sym} 250 90 0 1 {name=l2 sig_type=std_logic lab=vtb}
-C {lab_pin.sym} 250 110 0 1 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 250 130 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 250 60 0 1 {name=l1 sig_type=std_logic lab=rref}
+C {lab_pin.sym} 250 80 0 1 {name=l65 sig_type=std_logic lab=vmb}
+C {lab_pin.sym} 250 100 0 1 {name=l2 sig_type=std_logic lab=vtb}
+C {lab_pin.sym} 250 120 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 250 140 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {peak_dac/peak_dac.sym} 500 100 0 0 {name=xpk
 }
-C {lab_pin.sym} 350 60 0 0 {name=l5 sig_type=std_logic lab=rref}
+C {lab_pin.sym} 350 60 0 0 {name=l5 sig_type=std_logic lab=vmb}
 C {lab_pin.sym} 350 80 0 0 {name=l6 sig_type=std_logic lab=p0}
 C {lab_pin.sym} 350 100 0 0 {name=l7 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 350 120 0 0 {name=l8 sig_type=std_logic lab=p2}
@@ -95,7 +96,7 @@ C {lab_pin.sym} 650 400 0 1 {name=l55 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 650 420 0 1 {name=l56 sig_type=std_logic lab=s}
 C {mod_dac/mod_dac.sym} 900 400 0 0 {name=xmod
 }
-C {lab_pin.sym} 750 360 0 0 {name=l57 sig_type=std_logic lab=rref}
+C {lab_pin.sym} 750 360 0 0 {name=l57 sig_type=std_logic lab=vmb}
 C {lab_pin.sym} 750 380 0 0 {name=l58 sig_type=std_logic lab=m0}
 C {lab_pin.sym} 750 400 0 0 {name=l59 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 750 420 0 0 {name=l60 sig_type=std_logic lab=m2}
