@@ -65,8 +65,9 @@ def test_trim_rejects_codes_outside_the_window(sweep8):
     assert any(not p.passes for pts in sweep8.values() for p in pts)
 
 
-@pytest.mark.xfail(strict=True, reason="known fail, issue 3 open: a -5 % VDD step shifts the lane's delay by about "
-                   "0.1 UI (tail VDS and Iref follow VDD), so Dj over the window holding the step is 0.20-0.26 UI")
+@pytest.mark.xfail(strict=True, reason="known fail, issue 3 open: with the supply-independent bias the static delay "
+                   "shift is 4-7 ps per -5 % VDD and every row passes after the step, but at ss/85 C Dj over the window "
+                   "holding the 1 ns step edge is 0.17 (up) and 0.20 UI (down)")
 def test_supply_step(sweep8, signoff):
     """Every row, during the step and after it, at the trimmed code. Strict xfail: a pass is reported as a failure
     so the marker cannot outlive the fix."""
@@ -90,8 +91,6 @@ def test_monte_carlo_runs_differ_and_report_dcd(mc_short):
     assert "DCD mean" in checks[0].measured
 
 
-@pytest.mark.xfail(strict=True, reason="known fail, issue 3 open: stage offsets from mismatch add up along the "
-                   "chain (DCD 0.01 UI after stage 1, 0.055 UI at the pre-driver in the worst of 4 runs), Dj 0.22 UI")
 def test_monte_carlo_holds_dj_in_every_run(mc_short):
     _, checks = mc_short
     assert all(c.ok for c in checks), [c.measured for c in checks]

@@ -20,11 +20,20 @@ now gm(pair)/gm(load), about 1.1-1.3; the limiting chain and the pre-driver prov
 
 ## Bias and DACs
 
-- `bias_mirror`: one external resistor Rext = 8.6 kohm (1 %) from VDD to pin `rref` sets Iref of about 0.1 mA in
-  the master diode MD (lvt 10/0.5 nf 2, a quarter of a DAC unit). vmb = rref drives both DACs. MC (same as MD)
-  copies Iref into the pfet mirror PD/PM (32/0.5 nf 4), which feeds the low-VDS tail replica MX (lvt 512/0.15
-  nf 32) on MR (lvt 64/0.5 nf 8): MR sees a VDS of about 0.08 V, close to the tails' own, so the tails hold about
-  0.69-0.74 mA over the three corners. There is no loop, so there is no stuck state (bench startup).
+- `bias_mirror`: a supply-independent reference set by one external resistor, Rext = 5.49 kohm (1 %) from VDD to
+  pin `rref`. The sense pfet MS1 (lvt 20/0.35 nf 2) has its gate on rref, so Iref = Vsg(MS1)/Rext; MN returns
+  Iref (copied from the master diode MD, lvt 10/0.5 nf 2, a quarter of a DAC unit) into MS1, and the follower MF
+  (lvt pfet 40/0.35 nf 4, body on source) closes the loop (loop gain gm(MS1) Rext, about 4). Iref is 95-98 uA at
+  the three sign-off corners and moves about 1 % for a 5 % VDD step; the earlier Iref = (VDD - Vgs)/Rext moved 8 %,
+  and with it Vctrl and every tail (measured: 28 ps of lane delay per -5 % VDD at tt, now 4 ps). Start-up: MK
+  (lvt 1/1) with the weak load MKL (pfet 0.42/8) senses vmb; with no current k rises and MST (nfet 1/0.5) pulls
+  node a down, which turns MF on. vmb drives both DACs. sf and fs move Iref by +24 % / -29 % (pfet Vsg against
+  nfet mirror); they are not sign-off corners.
+- Tail bias: MC/PD/PM (lvt) copy Iref; PC, with its gate on node a (which follows VDD), cascodes PM so PM's VDS
+  stays at about Vsg(MS1) whatever VDD does. The replica MFR (lvt 28/0.15 nf 4, an off-side load follower at
+  keep-alive current from MFS) / MX (lvt 8/0.15, an on-side input device at tail density) / MR (lvt 60/0.5 nf 4,
+  a tail slice with the tail's 15 um fingers) sets vtb so the slice carries Iref at the tail's own VDS, which
+  follows VDD. Tails hold 0.70-0.79 mA over the three corners; across a -5 % VDD step they move -1.8 % to +2 %.
 - `peak_dac`: Vctrl = VDD - R (Ibase + code x Iu), R = res_xhigh_po_0p35 L 2 um (about 13 kohm), base lvt 23/4,
   units lvt 1/4 x 1, 2, 4, 8 behind nfet 1/0.15 switches, pfet 8/4 decap on Vctrl. Vctrl is referred to VDD, as
   the triode pfet's resistance is set by VDD - Vctrl. Code 0 gives the most peaking; each code lowers Vctrl by
