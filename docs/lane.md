@@ -59,3 +59,22 @@ now gm(pair)/gm(load), about 1.1-1.3; the limiting chain and the pre-driver prov
 | supply-step | `benches/eye/eye.cir` (stepped VDD) | `benches/supply_step.py` |
 | mc | `benches/eye/eye.cir` (section tt_mm, `setseed` + `mc_source`) | `benches/mc.py` |
 | package and loads | `benches/common/package.inc` | bond wire 1 nH + 0.15 ohm, 0.35 pF pad/ESD, 0.1 pF far end |
+
+## Open items (issue 3), measured 2026-12-16 with the supply-independent bias
+
+- **Supply step.** Static delay shift of the lane per -5 % VDD: 28 ps before the new bias, 4 ps (tt) and 7 ps
+  (ss/85 C) after. Every row now passes in the window after the step at all three corners. In the window holding
+  the 1 ns step edge, ss/85 C still fails: Dj 0.173 UI (up) and 0.204 UI (down); tt down is at the limit, 0.150.
+  Cause, from per-stage crossing times (stages 2-4 carry it, 4-6 ps each): vtb first dips 4-8 mV, coupled by the
+  tails' Cgd from the tail nodes that follow VDD, then climbs to its new value over 20-40 ns (the vtb node is the
+  tails' whole gate capacitance on about 1/gm of the replica). Tried in scratch netlists, not applied: a 13 pF
+  vtb decap halves the dip but slows the recovery (peak shift 34 -> 26 ps); a narrower replica input device
+  (MX 4 um) brings the static shift to 2 ps; tails at L 0.25 with half the width cut the peak to 17 ps but move
+  the trim window. None reached the 10 ps the ss/85 C margin allows. Next: a low-impedance vtb driver (a replica
+  loop with a fast buffer), so vtb settles in a few ns.
+- **Monte Carlo** (tt_mm, 30 runs, seeds 20261216 + run, code 7): Dj passes in 21 of 30 runs, mean 0.171 UI,
+  worst 0.710 UI; DCD mean 0.025 UI, sigma 0.018 UI. The failing runs are not offset runs (their DCD is
+  0.003-0.069 UI): mismatch moves the best peaking code (the peaking DAC's units are lvt 1/4). Re-trimming each
+  failing run over codes 3-11 (scratch script on the eye bench) found a passing code in all nine, Dj 0.061-0.134
+  UI at codes 3, 4, 9, 10 or 11, so with the per-lane trim the product has, every run holds the Dj row; the `mc`
+  bench still holds one code for all runs and does not yet re-trim per run.
