@@ -33,7 +33,8 @@ now gm(pair)/gm(load), about 1.1-1.3; the limiting chain and the pre-driver prov
   stays at about Vsg(MS1) whatever VDD does. The replica MFR (lvt 28/0.15 nf 4, an off-side load follower at
   keep-alive current from MFS) / MX (lvt 8/0.15, an on-side input device at tail density) / MR (lvt 60/0.5 nf 4,
   a tail slice with the tail's 15 um fingers) sets vtb so the slice carries Iref at the tail's own VDS, which
-  follows VDD. Tails hold 0.70-0.79 mA over the three corners; across a -5 % VDD step they move -1.8 % to +2 %.
+  follows VDD. Stage tails hold 0.71-0.74 mA over the three corners (op, input held at +/-100 mV); a -5 % VDD
+  step moves them -1.6 % to +2.3 %, the pre-driver tail (1.51-1.54 mA) -1.9 % to -5.4 %.
 - `peak_dac`: Vctrl = VDD - R (Ibase + code x Iu), R = res_xhigh_po_0p35 L 2 um (about 13 kohm), base lvt 23/4,
   units lvt 1/4 x 1, 2, 4, 8 behind nfet 1/0.15 switches, pfet 8/4 decap on Vctrl. Vctrl is referred to VDD, as
   the triode pfet's resistance is set by VDD - Vctrl. Code 0 gives the most peaking; each code lowers Vctrl by
