@@ -6,7 +6,7 @@ S {}
 E {}
 T {Bias: a supply-independent reference. Rext (pin rref, 1 %, to VDD) carries Iref = Vsg(MS1)/Rext: MS1 senses its} -40 -460 0 0 0.25 0.25 {}
 T {own Vsg across Rext, MN returns Iref (copied from the master diode MD) into MS1, and the follower MF holds rref at} -40 -430 0 0 0.25 0.25 {}
-T {VDD - Vsg(MS1); the loop gain gm(MS1) Rext keeps Iref within 1 % over a 5 % VDD step. vmb (MD) drives both DACs.} -40 -400 0 0 0.25 0.25 {}
+T {VDD - Vsg(MS1); Iref moved under 1 % for a -5 % VDD step (op, tt and ss85). vmb (MD) drives both DACs.} -40 -400 0 0 0.25 0.25 {}
 T {Start-up: MK/MKL sense vmb; with no current k rises and MST pulls node a down, which turns MF on.} -40 -370 0 0 0.25 0.25 {}
 T {Tail bias: MC/PD/PM copy Iref; PC (gate on a, which follows VDD) cascodes PM so its VDS stays at Vsg(MS1).} -40 -340 0 0 0.25 0.25 {}
 T {The replica MFR (an off-side follower at keep-alive current, MFS) / MX (an on-side input device) / MR (a tail} -40 -310 0 0 0.25 0.25 {}

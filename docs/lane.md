@@ -23,8 +23,8 @@ now gm(pair)/gm(load), about 1.1-1.3; the limiting chain and the pre-driver prov
 - `bias_mirror`: a supply-independent reference set by one external resistor, Rext = 5.49 kohm (1 %) from VDD to
   pin `rref`. The sense pfet MS1 (lvt 20/0.35 nf 2) has its gate on rref, so Iref = Vsg(MS1)/Rext; MN returns
   Iref (copied from the master diode MD, lvt 10/0.5 nf 2, a quarter of a DAC unit) into MS1, and the follower MF
-  (lvt pfet 40/0.35 nf 4, body on source) closes the loop (loop gain gm(MS1) Rext, about 4). Iref is 95-98 uA at
-  the three sign-off corners and moves about 1 % for a 5 % VDD step; the earlier Iref = (VDD - Vgs)/Rext moved 8 %,
+  (lvt pfet 40/0.35 nf 4, body on source) closes the loop. Iref is 94-98 uA at the three
+  sign-off corners (op of the cell with Rext 5.49 kohm) and moves 0.6-0.9 % for a -5 % VDD step (op, tt and ss85); the earlier Iref = (VDD - Vgs)/Rext moved 8 %,
   and with it Vctrl and every tail (measured: 28 ps of lane delay per -5 % VDD at tt, now 4 ps). Start-up: MK
   (lvt 1/1) with the weak load MKL (pfet 0.42/8) senses vmb; with no current k rises and MST (nfet 1/0.5) pulls
   node a down, which turns MF on. vmb drives both DACs. sf and fs move Iref by +24 % / -29 % (pfet Vsg against
