@@ -3,6 +3,9 @@ pdk: sky130A
 model_lib: sky130A/libs.tech/combined/sky130.lib.spice   # relative to $PDK_ROOT
 spinit: sky130A/libs.tech/combined/spinit                 # copied to .spiceinit beside each deck
 xschemrc: sky130A/libs.tech/xschem/xschemrc
+magicrc: sky130A/libs.tech/magic/sky130A.magicrc          # layout: drawing, Magic DRC, extraction
+klayout_drc: sky130A/libs.tech/klayout/drc/sky130A_mr.drc  # the kit's KLayout DRC deck (FEOL, BEOL, off-grid on)
+netgen_setup: sky130A/libs.tech/netgen/sky130A_setup.tcl
 devices:
   nfet_lvt: sky130_fd_pr__nfet_01v8_lvt
   pfet: sky130_fd_pr__pfet_01v8

@@ -202,5 +202,48 @@ def trim_cmd(lib, temp, imod, codes, load):
         sys.exit(1)
 
 
+@main.command("cells")
+@click.option("--check", is_flag=True, help="Magic DRC, KLayout DRC, netgen LVS and R-C extraction of each cell")
+@click.option("--draw", is_flag=True, help="rerun each cell's drawing script (cells/<cell>/<cell>.tcl) first")
+@click.option("--only", default=None, help="comma list of cells (default: every leaf cell)")
+def cells_cmd(check, draw, only):
+    """The leaf cells drawn in Magic: redraw them and/or sign them off; non-zero exit on any failure."""
+    from . import cells
+    config.pdk_root()
+    names = cells.LEAF_CELLS if only is None else [c.strip() for c in only.split(",") if c.strip()]
+    for n in names:
+        if n not in cells.LEAF_CELLS:
+            raise config.DialPeakError(f"unknown cell '{n}' (leaf cells: {', '.join(cells.LEAF_CELLS)})")
+    if draw:
+        for n in names:
+            if n in cells.drawn_cells():
+                cells.draw(n)
+                console.print(f"drew {n}")
+    if not check:
+        if not draw:
+            console.print("nothing to do: give --check and/or --draw")
+        return
+    for tool in ("magic", "klayout", "netgen", "xschem"):
+        config.require_tool(tool)
+
+    def progress(i, n, r):
+        console.print(f"  [{i}/{n}] {r.cell}: {'pass' if r.ok else 'FAIL'} ({r.seconds:.1f} s)")
+    console.print(f"cells --check: {len(names)} cells")
+    results = cells.check_all(list(names), progress=progress)
+    t = Table(title="leaf cells: DRC, LVS, extraction")
+    for col in ("cell", "area (um2)", "Magic DRC", "KLayout DRC", "LVS", "extracted", "seconds", "verdict"):
+        t.add_column(col)
+    for r in results:
+        t.add_row(r.cell, f"{r.area_um2:.1f}", str(r.magic_drc) if r.magic_drc >= 0 else "-",
+                  str(r.klayout_drc) if r.klayout_drc >= 0 else "-", r.error or r.lvs,
+                  "yes" if r.extracted else "no", f"{r.seconds:.1f}", "[green]pass[/green]" if r.ok else "[red]FAIL[/red]")
+    console.print(t)
+    for r in results:
+        for rule in r.drc_rules:
+            console.print(f"  {r.cell}: {rule}")
+    if not all(r.ok for r in results):
+        sys.exit(1)
+
+
 if __name__ == "__main__":
     main()

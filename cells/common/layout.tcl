@@ -1,0 +1,187 @@
+# dial-peak layout helpers for the leaf-cell drawing scripts (Magic Tcl, sky130A).
+# A device is drawn by the kit's generator (a process tool); the straps, taps, pins and placement are ours.
+# All coordinates are in microns ("um" suffix on every box), origin at the cell's lower-left corner.
+
+namespace eval dp {
+    # Placement grid of every leaf cell (outline, rails, pins snap to it).
+    variable GRID 0.46
+    # Rules used by the straps (sky130 periphery rules, microns).
+    variable M1W 0.23 ;  # met1 bar width (>= 0.14, wide enough for a via1)
+    variable M2W 0.32 ;  # met2 bar width (via1 contact 0.26 + 0.03 each side: met2.5)
+    variable VIA 0.26 ;  # Magic via1 contact square (0.15 cut + 0.055 enclosure each side)
+    variable SP  0.28 ;  # spacing kept between unrelated metal shapes (rule 0.14; margin)
+}
+
+proc dp::um {v} { return "[format %.3f $v]um" }
+
+proc dp::rect {layer x1 y1 x2 y2} {
+    box [dp::um $x1] [dp::um $y1] [dp::um $x2] [dp::um $y2]
+    paint $layer
+}
+
+# Snap a value up to the placement grid.
+proc dp::ongrid {v} {
+    variable GRID
+    return [expr {ceil($v / $GRID - 1e-9) * $GRID}]
+}
+
+# Parse a generated device's .mag: metal1 and locali rectangles, in microns, device-centred.
+proc dp::_magrects {file layer} {
+    set fh [open $file r]; set txt [read $fh]; close $fh
+    set scale 0.01
+    if {[regexp {magscale 1 2} $txt]} { set scale 0.005 }
+    set out {}; set on 0
+    foreach line [split $txt "\n"] {
+        if {[string match "<< * >>" $line]} { set on [expr {$line eq "<< $layer >>"}]; continue }
+        if {$on && [lindex $line 0] eq "rect"} {
+            lappend out [lmap v [lrange $line 1 4] {expr {$v * $scale}}]
+        }
+    }
+    return $out
+}
+
+# Draw one multi-finger device with the generator and place its centre at (x, y).
+# Returns a dict: cols (list of {x1 y1 x2 y2} S/D met1 columns, left to right),
+# gtop/gbot (gate met1 pads), bbox (instance outline), all in parent microns.
+proc dp::device {inst dev w l nf x y args} {
+    set params [list w [expr {double($w) / $nf}] l $l nf $nf guard 1 {*}$args]
+    set cell [magic::gencell_makecell sky130::$dev {*}$params]
+    set parent [cellname list self]
+    load $cell
+    save $cell
+    load $parent
+    box [dp::um $x] [dp::um $y] [dp::um $x] [dp::um $y]
+    getcell $cell child 0 0
+    identify $inst
+    set m1 [dp::_magrects $cell.mag metal1]
+    set hmax 0
+    foreach r $m1 { set h [expr {[lindex $r 3] - [lindex $r 1]}]; if {$h > $hmax} { set hmax $h } }
+    set cols {}; set gtop {}; set gbot {}; set guard {}
+    # The generator draws each metal1 shape as a frame of rectangles; keep the enclosing ones. Columns are the
+    # tallest shapes; gate pads sit just above or below them; anything further out is the guard ring's metal.
+    set ctop [expr {$hmax / 2.0}]
+    foreach r [dp::_outer $m1] {
+        lassign $r x1 y1 x2 y2
+        set s [list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
+        if {$y2 - $y1 > 0.9 * $hmax} {
+            lappend cols $s
+        } elseif {$y1 >= $ctop && $y1 < $ctop + 0.4} {
+            lappend gtop $s
+        } elseif {$y2 <= -$ctop && $y2 > -$ctop - 0.4} {
+            lappend gbot $s
+        } else {
+            lappend guard $s
+        }
+    }
+    set cols [lsort -real -index 0 $cols]
+    select cell $inst
+    set bb [lmap v [box values] {expr {$v * 0.005}}]
+    select clear
+    return [dict create cell $cell guard $guard cols $cols gtop [lsort -real -index 0 $gtop] gbot [lsort -real -index 0 $gbot] bbox $bb]
+}
+
+# Merge the generator's frame rectangles of one layer into their bounding boxes (touching pieces joined).
+proc dp::_outer {rects} {
+    set groups {}
+    foreach r $rects {
+        set merged 0
+        for {set i 0} {$i < [llength $groups]} {incr i} {
+            lassign [lindex $groups $i] a b c d
+            lassign $r x1 y1 x2 y2
+            if {$x1 <= $c && $x2 >= $a && $y1 <= $d && $y2 >= $b} {
+                lset groups $i [list [expr {min($a,$x1)}] [expr {min($b,$y1)}] [expr {max($c,$x2)}] [expr {max($d,$y2)}]]
+                set merged 1; break
+            }
+        }
+        if {!$merged} { lappend groups $r }
+    }
+    return $groups
+}
+
+# Tie the gate pads: one met1 bar over the top pads, one over the bottom pads, joined by a met1 riser beside
+# the last column on `side` (left or right). Returns the riser rectangle (a place to land the gate pin).
+proc dp::strap_gates {d side} {
+    variable M1W
+    set cols [dict get $d cols]
+    set top [dict get $d gtop]; set bot [dict get $d gbot]
+    if {$side eq "right"} {
+        set rx1 [expr {[lindex [lindex $cols end] 2] + 0.17}]
+    } else {
+        set rx1 [expr {[lindex [lindex $cols 0] 0] - 0.17 - $M1W}]
+    }
+    set rx2 [expr {$rx1 + $M1W}]
+    set ty1 [expr {min([lindex [lindex $top 0] 1], 1e9)}]
+    set ty2 [lindex [lindex $top 0] 3]
+    set by1 [lindex [lindex $bot 0] 1]; set by2 [lindex [lindex $bot 0] 3]
+    foreach {pads y1 y2} [list $top $ty1 $ty2 $bot $by1 $by2] {
+        if {![llength $pads]} continue
+        set xa [expr {min([lindex [lindex $pads 0] 0], $rx1)}]
+        set xb [expr {max([lindex [lindex $pads end] 2], $rx2)}]
+        dp::rect metal1 $xa $y1 $xb $y2
+    }
+    set ylo [expr {[llength $bot] ? $by1 : $ty1}]
+    set yhi [expr {[llength $top] ? $ty2 : $by2}]
+    dp::rect metal1 $rx1 $ylo $rx2 $yhi
+    return [list $rx1 $ylo $rx2 $yhi]
+}
+
+# A via1 centred on (x, y).
+# The met1 landing is stretched to 0.32 in y: via.5a wants 0.085 of met1 beyond the cut in one direction.
+proc dp::via1 {x y} {
+    variable VIA
+    set h [expr {$VIA / 2.0}]
+    dp::rect metal1 [expr {$x - $h}] [expr {$y - 0.16}] [expr {$x + $h}] [expr {$y + 0.16}]
+    dp::rect via1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Strap the source/drain columns in met2: columns 0, 2, 4... on a bar centred at y_even, columns 1, 3... on a
+# bar at y_odd. The bars run from x1 to x2 (default: the device's column span). Returns {even_bar odd_bar}.
+proc dp::strap_sd {d y_even y_odd {x1 ""} {x2 ""}} {
+    variable M2W
+    set cols [dict get $d cols]
+    if {$x1 eq ""} { set x1 [expr {[lindex [lindex $cols 0] 0] - 0.02}] }
+    if {$x2 eq ""} { set x2 [expr {[lindex [lindex $cols end] 2] + 0.02}] }
+    set bars {}
+    foreach {par y} [list 0 $y_even 1 $y_odd] {
+        set i 0
+        foreach c $cols {
+            if {$i % 2 == $par} { dp::via1 [expr {([lindex $c 0] + [lindex $c 2]) / 2.0}] $y }
+            incr i
+        }
+        set b [list $x1 [expr {$y - $M2W / 2.0}] $x2 [expr {$y + $M2W / 2.0}]]
+        dp::rect metal2 {*}$b
+        lappend bars $b
+    }
+    return $bars
+}
+
+# A pin: label `name` on `layer` over the rectangle, made a port (order = index).
+proc dp::pin {name layer rect index {use signal}} {
+    box [dp::um [lindex $rect 0]] [dp::um [lindex $rect 1]] [dp::um [lindex $rect 2]] [dp::um [lindex $rect 3]]
+    label $name c $layer
+    port make $index
+    port use $use
+    port class bidirectional
+}
+
+# Open a leaf cell for drawing (everything in microns from here on; `snap internal` so box values are exact).
+proc dp::begin {cell} {
+    magic::snap internal
+    load $cell -force
+}
+
+# Close the drawing: outline on the grid (a boundary `comment` box is not painted; the FIXED_BBOX property
+# carries the outline the compiler abuts on), then write the cell and the generated device cells beside it.
+proc dp::finish {cell x2 y2} {
+    set x2 [dp::ongrid $x2]; set y2 [dp::ongrid $y2]
+    property FIXED_BBOX "0 0 [expr {round($x2 / 0.005)}] [expr {round($y2 / 0.005)}]"
+    save $cell
+    writeall force
+    puts "OUTLINE $cell $x2 $y2"
+}
+
+# A horizontal power rail across the whole cell width in met1 (abuts the neighbour's rail).
+proc dp::rail {name y1 y2 width index} {
+    dp::rect metal1 0 $y1 $width $y2
+    dp::pin $name metal1 [list 0 $y1 $width $y2] $index power
+}

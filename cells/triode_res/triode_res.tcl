@@ -1,0 +1,46 @@
+# triode_res: the two triode pfets that are the active-inductor gate resistors (schematic triode_res.sch).
+# M5: g3 vctrl vdd vdd, M6: g4 vctrl vdd vdd; pfet_01v8 W 20 (4 fingers of 5) L 0.15, each in its own
+# n-well guard ring (body = vdd). Sources (outer columns) on a met2 vdd strap tied to the vdd rail on top;
+# drains on met2 straps g3/g4; gates tied on met1 to vctrl.
+source [file join [file dirname [info script]] .. common layout.tcl]
+dp::begin triode_res
+
+set W 20; set L 0.15; set NF 4
+# Devices centred 0.5 um above the vss-free bottom edge; the generator's ring is 3.6 um half-height.
+set yc 4.2
+set m5 [dp::device M5 sky130_fd_pr__pfet_01v8 $W $L $NF 2.3 $yc viagt 100]
+set m6 [dp::device M6 sky130_fd_pr__pfet_01v8 $W $L $NF 6.3 $yc viagt 100]
+
+# Gates: M5's riser on its right, M6's on its left, joined by a met1 bar above the top gate pads.
+set g5 [dp::strap_gates $m5 right]
+set g6 [dp::strap_gates $m6 left]
+dp::rect metal1 [lindex $g5 0] [expr {[lindex $g5 3] - 0.23}] [lindex $g6 2] [lindex $g5 3]
+# One n-well under both rings (two wells would need 1.27 um between them).
+set bb5 [dict get $m5 bbox]; set bb6 [dict get $m6 bbox]
+dp::rect nwell [lindex $bb5 0] [lindex $bb5 1] [lindex $bb6 2] [lindex $bb6 3]
+
+# Source/drain straps: even (outer) columns = vdd at y +1.2, odd = drain at y -1.2.
+set b5 [dp::strap_sd $m5 [expr {$yc + 1.2}] [expr {$yc - 1.2}]]
+set b6 [dp::strap_sd $m6 [expr {$yc + 1.2}] [expr {$yc - 1.2}]]
+# One vdd strap across both devices.
+dp::rect metal2 [lindex [lindex $b5 0] 0] [lindex [lindex $b5 0] 1] [lindex [lindex $b6 0] 2] [lindex [lindex $b5 0] 3]
+
+set width [dp::ongrid 8.6]
+set ytop [dp::ongrid [expr {$yc + 3.6 + 0.3}]]
+# vdd rail at the top edge, over the guard rings' top metal; the vdd strap climbs to it in met2.
+set r1 [expr {$ytop - 0.48}]
+dp::rail vdd $r1 $ytop $width 4
+foreach b [list $b5 $b6] {
+    set x [expr {([lindex [lindex $b 0] 0] + [lindex [lindex $b 0] 2]) / 2.0}]
+    dp::rect metal2 [expr {$x - 0.16}] [lindex [lindex $b 0] 1] [expr {$x + 0.16}] [expr {$r1 + 0.4}]
+    dp::via1 $x [expr {$r1 + 0.24}]
+}
+# Guard-ring top metal into the rail.
+foreach m [list $m5 $m6] {
+    foreach gr [dict get $m guard] { dp::rect metal1 [lindex $gr 0] [lindex $gr 1] [lindex $gr 2] $r1 }
+}
+
+dp::pin g3 metal2 [lindex $b5 1] 1
+dp::pin g4 metal2 [lindex $b6 1] 2
+dp::pin vctrl metal1 $g5 3
+dp::finish triode_res $width $ytop

@@ -1,0 +1,162 @@
+"""Leaf-cell sign-off: each cell's Magic drawing (cells/<cell>/<cell>.mag, from <cell>.tcl) is checked with Magic's
+full DRC, the kit's KLayout deck (FEOL, BEOL, off-grid), netgen LVS against the xschem LVS netlist, and Magic
+R-C extraction. Scripts: verification/magic_check.tcl; outputs go to build/cells/<cell>/ (never into git)."""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import time
+import xml.etree.ElementTree as ET
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import netlist
+from .config import BUILD_DIR, CELLS_DIR, ROOT, DialPeakError, pdk_file, require_tool
+
+VERIFY_DIR = ROOT / "verification"
+# The leaf cells of the lane that are drawn in Magic, in the order the table lists them.
+LEAF_CELLS = ("in_pair", "ai_load", "triode_res", "tail_src", "keepalive", "out_stage", "pre_driver",
+              "bias_mirror", "peak_dac", "mod_dac")
+
+
+@dataclass
+class CellResult:
+    cell: str
+    area_um2: float = float("nan")
+    magic_drc: int = -1
+    klayout_drc: int = -1
+    lvs: str = "not run"          # "match", or what went wrong
+    extracted: bool = False
+    seconds: float = 0.0
+    drc_rules: list[str] = field(default_factory=list)
+    error: str = ""
+
+    @property
+    def ok(self) -> bool:
+        return self.magic_drc == 0 and self.klayout_drc == 0 and self.lvs == "match" and self.extracted
+
+
+def drawn_cells() -> list[str]:
+    return [c for c in LEAF_CELLS if (CELLS_DIR / c / f"{c}.tcl").is_file()]
+
+
+def _magic(script: Path, cwd: Path, env: dict | None = None, timeout: int = 900) -> str:
+    magic = require_tool("magic")
+    cmd = [magic, "-dnull", "-noconsole", "-rcfile", str(pdk_file("magicrc")), str(script)]
+    res = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout,
+                         env=dict(os.environ, **(env or {})))
+    return res.stdout + res.stderr
+
+
+def draw(cell: str, src: Path | None = None) -> Path:
+    """Run the cell's drawing script in its folder (src, default cells/<cell>); returns the .mag path."""
+    src = src or CELLS_DIR / cell
+    script = src / f"{cell}.tcl"
+    if not script.is_file():
+        raise DialPeakError(f"cell '{cell}' has no drawing script ({script})")
+    wrapper = VERIFY_DIR / "magic_draw.tcl"
+    log = _magic(wrapper, src, {"DP_SCRIPT": str(script)})
+    if "DRAW_OK" not in log:
+        raise DialPeakError(f"drawing {cell} failed: {_first_error(log)}")
+    return src / f"{cell}.mag"
+
+
+def _first_error(log: str) -> str:
+    for line in log.splitlines():
+        if line.startswith(("MAGIC_ERROR", "DRAW_ERROR")):
+            return line.split(" ", 1)[1]
+    return "see the Magic log"
+
+
+def magic_check(cell: str, src: Path, out: Path, r: CellResult) -> None:
+    log = _magic(VERIFY_DIR / "magic_check.tcl", src, {"DP_CELL": cell, "DP_OUT": str(out)})
+    (out / "magic.log").write_text(log)
+    if "MAGIC_ERROR" in log:
+        r.error = _first_error(log)
+    if m := re.search(r"^DRC_COUNT (\d+)", log, re.M):
+        r.magic_drc = int(m.group(1))
+    r.drc_rules += [f"magic: {x}" for x in re.findall(r"^DRC_RULE (.*)$", log, re.M)]
+    if m := re.search(r"^AREA ([\d.]+)", log, re.M):
+        r.area_um2 = float(m.group(1))
+    rc = out / f"{cell}_rc.spice"
+    r.extracted = rc.is_file() and " sky130_fd_pr__" in rc.read_text()
+
+
+def klayout_drc(cell: str, out: Path, r: CellResult) -> None:
+    gds = out / f"{cell}.gds"
+    if not gds.is_file():
+        return
+    report = out / f"{cell}.lyrdb"
+    report.unlink(missing_ok=True)
+    cmd = [require_tool("klayout"), "-b", "-r", str(pdk_file("klayout_drc")), "-rd", f"input={gds}",
+           "-rd", f"top_cell={cell}", "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1",
+           "-rd", "offgrid=1", "-rd", "floating_met=0"]
+    res = subprocess.run(cmd, cwd=out, capture_output=True, text=True, timeout=900)
+    (out / "klayout.log").write_text(res.stdout + res.stderr)
+    if not report.is_file():
+        r.error = r.error or "KLayout wrote no report"
+        return
+    items = ET.parse(report).getroot().find("items")
+    cats = [i.findtext("category").strip("'") for i in (items if items is not None else [])]
+    r.klayout_drc = len(cats)
+    r.drc_rules += [f"klayout: {c}" for c in sorted(set(cats))]
+
+
+def lvs(cell: str, out: Path, r: CellResult) -> None:
+    layout = out / f"{cell}.spice"
+    if not layout.is_file():
+        r.lvs = "no layout netlist"
+        return
+    schem = netlist.netlist_cell(cell, lvs=True)
+    report = out / "lvs.out"
+    cmd = [require_tool("netgen"), "-batch", "lvs", f"{layout} {cell}", f"{schem} {cell}",
+           str(pdk_file("netgen_setup")), str(report)]
+    res = subprocess.run(cmd, cwd=out, capture_output=True, text=True, timeout=900)
+    (out / "netgen.log").write_text(res.stdout + res.stderr)
+    r.lvs = lvs_verdict(report.read_text() if report.is_file() else "")
+
+
+def lvs_verdict(text: str) -> str:
+    """netgen always exits 0: read its report. Exact match = unique match, no property errors, equal pins."""
+    if not text:
+        return "no netgen report"
+    if "Property errors were found" in text:
+        return "property errors"
+    if "Final result: Circuits match uniquely." not in text:
+        return "netlists do not match"
+    if "Cell pin lists are equivalent" not in text and "pin lists are equivalent" not in text:
+        return "pins do not match"
+    return "match"
+
+
+def check_cell(cell: str, src: Path | None = None, out: Path | None = None) -> CellResult:
+    src = src or CELLS_DIR / cell
+    out = out or BUILD_DIR / "cells" / cell
+    if out.exists():
+        shutil.rmtree(out)
+    out.mkdir(parents=True)
+    r = CellResult(cell)
+    t0 = time.time()
+    if not (src / f"{cell}.mag").is_file():
+        r.error = "not drawn"
+        return r
+    magic_check(cell, src, out, r)
+    klayout_drc(cell, out, r)
+    lvs(cell, out, r)
+    r.seconds = time.time() - t0
+    return r
+
+
+def check_all(cells: list[str], jobs: int | None = None, progress=None) -> list[CellResult]:
+    jobs = jobs or max(1, min(len(cells), os.cpu_count() or 1))
+    with ThreadPoolExecutor(jobs) as ex:
+        futs = {c: ex.submit(check_cell, c) for c in cells}
+        results = []
+        for i, c in enumerate(cells):
+            results.append(futs[c].result())
+            if progress:
+                progress(i + 1, len(cells), results[-1])
+    return results

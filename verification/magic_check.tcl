@@ -1,0 +1,54 @@
+# Magic sign-off of one leaf cell, run in batch from the cell's folder:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic_check.tcl
+# with DP_CELL (cell name) and DP_OUT (output folder, outside git) in the environment.
+# Prints "DRC_COUNT n" (full DRC, every error box of `drc listall why`), writes <out>/<cell>.gds,
+# <out>/<cell>.spice (LVS netlist) and <out>/<cell>_rc.spice (flattened R-C extraction).
+set cell $::env(DP_CELL)
+set out $::env(DP_OUT)
+if {[catch {
+    load $cell
+    select top cell
+    expand
+    drc style drc(full)
+    drc check
+    drc catchup
+    set n 0
+    foreach {why boxes} [drc listall why] {
+        puts "DRC_RULE [llength $boxes] $why"
+        incr n [llength $boxes]
+    }
+    puts "DRC_COUNT $n"
+    magic::snap internal
+    select top cell
+    set bb [box values]
+    puts "AREA [expr {([lindex $bb 2] - [lindex $bb 0]) * ([lindex $bb 3] - [lindex $bb 1]) * 0.005 * 0.005}]"
+
+    gds write $out/$cell.gds
+
+    # LVS netlist: hierarchical extraction, device cells flattened by ext2spice.
+    extract path $out
+    extract all
+    ext2spice lvs
+    ext2spice -p $out -o $out/$cell.spice
+    puts "LVS_NETLIST $out/$cell.spice"
+
+    # R-C extraction on a flattened copy (extresist on a hierarchy leaves dangling resistor nets).
+    flatten ${cell}_flat
+    load ${cell}_flat
+    cd $out
+    extract path $out
+    extract do resistance
+    extract all
+    ext2sim labels on
+    ext2sim
+    extresist tolerance 10
+    extresist all
+    ext2spice lvs
+    ext2spice cthresh 0 rthresh 0
+    ext2spice extresist on
+    ext2spice -o $out/${cell}_rc.spice
+    puts "RC_NETLIST $out/${cell}_rc.spice"
+} err]} {
+    puts "MAGIC_ERROR $err"
+}
+quit -noprompt
