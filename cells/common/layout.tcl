@@ -167,6 +167,8 @@ proc dp::pin {name layer rect index {use signal}} {
 # Open a leaf cell for drawing (everything in microns from here on; `snap internal` so box values are exact).
 proc dp::begin {cell} {
     magic::snap internal
+    # Start from nothing: the cell and its generated device cells are outputs of this script.
+    file delete -force $cell.mag {*}[glob -nocomplain sky130_fd_pr__*.mag]
     load $cell -force
 }
 
@@ -185,3 +187,37 @@ proc dp::rail {name y1 y2 width index} {
     dp::rect metal1 0 $y1 $width $y2
     dp::pin $name metal1 [list 0 $y1 $width $y2] $index power
 }
+
+# The same device dict with every coordinate moved by (dx, dy) (after `move` of the instance).
+proc dp::shifted {d dx dy} {
+    set mv {{r dx dy} {list [expr {[lindex $r 0] + $dx}] [expr {[lindex $r 1] + $dy}] [expr {[lindex $r 2] + $dx}] [expr {[lindex $r 3] + $dy}]}}
+    foreach key {cols gtop gbot guard} {
+        dict set d $key [lmap r [dict get $d $key] {apply $mv $r $dx $dy}]
+    }
+    dict set d bbox [apply $mv [dict get $d bbox] $dx $dy]
+    return $d
+}
+
+# Drop a met2 strap to a met1 rail whose via row is centred at y_rail: met2 risers at both ends of the strap
+# (and one per 10 um between), each with a via1 on the rail.
+proc dp::drop_to_rail {bar y_rail} {
+    lassign $bar x1 y1 x2 y2
+    set n [expr {max(2, int(ceil(($x2 - $x1) / 10.0)) + 1)}]
+    for {set i 0} {$i < $n} {incr i} {
+        set x [expr {$x1 + 0.16 + ($x2 - $x1 - 0.32) * $i / ($n - 1)}]
+        dp::rect metal2 [expr {$x - 0.16}] [expr {min($y_rail, $y1) - 0.16}] [expr {$x + 0.16}] [expr {max($y_rail, $y2)}]
+        dp::via1 $x $y_rail
+    }
+}
+
+# Move a placed device so its outline's lower-left corner is at (x, y); returns the moved dict.
+proc dp::place {d inst x y} {
+    lassign [dict get $d bbox] bx1 by1
+    select cell $inst
+    move to [dp::um $x] [dp::um $y]
+    select clear
+    return [dp::shifted $d [expr {$x - $bx1}] [expr {$y - $by1}]]
+}
+
+proc dp::centre_y {d} { lassign [dict get $d bbox] x1 y1 x2 y2; return [expr {($y1 + $y2) / 2.0}] }
+proc dp::bb {d i} { return [lindex [dict get $d bbox] $i] }

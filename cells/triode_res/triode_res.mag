@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797408644
+timestamp 1797408729
 << checkpaint >>
 rect -1260 300 3008 2916
 rect -1159 -1139 2879 300
@@ -82,11 +82,11 @@ rect 1190 574 1330 626
 rect 1382 574 1479 626
 rect 1041 568 1479 574
 use sky130_fd_pr__pfet_01v8_NKABZL  M5
-timestamp 1797408644
+timestamp 1797408729
 transform 1 0 460 0 1 840
 box -359 -719 359 719
 use sky130_fd_pr__pfet_01v8_NKABZL  M6
-timestamp 1797408644
+timestamp 1797408729
 transform 1 0 1260 0 1 840
 box -359 -719 359 719
 << labels >>
