@@ -135,20 +135,27 @@ proc dp::via1 {x y} {
 }
 
 # Strap the source/drain columns in met2: columns 0, 2, 4... on a bar centred at y_even, columns 1, 3... on a
-# bar at y_odd. The bars run from x1 to x2 (default: the device's column span). Returns {even_bar odd_bar}.
-proc dp::strap_sd {d y_even y_odd {x1 ""} {x2 ""}} {
+# bar at y_odd, each bar bw tall (default one via row) with a via1 every 0.5 um up the column inside it.
+# The bars run from x1 to x2 (default: the device's column span). Returns {even_bar odd_bar}.
+proc dp::strap_sd {d y_even y_odd {x1 ""} {x2 ""} {bw ""}} {
     variable M2W
+    if {$bw eq ""} { set bw $M2W }
     set cols [dict get $d cols]
     if {$x1 eq ""} { set x1 [expr {[lindex [lindex $cols 0] 0] - 0.02}] }
     if {$x2 eq ""} { set x2 [expr {[lindex [lindex $cols end] 2] + 0.02}] }
+    set nv [expr {max(1, int(floor(($bw - 0.06) / 0.5)) + 0)}]
     set bars {}
     foreach {par y} [list 0 $y_even 1 $y_odd] {
         set i 0
         foreach c $cols {
-            if {$i % 2 == $par} { dp::via1 [expr {([lindex $c 0] + [lindex $c 2]) / 2.0}] $y }
+            if {$i % 2 == $par} {
+                for {set k 0} {$k < $nv} {incr k} {
+                    dp::via1 [expr {([lindex $c 0] + [lindex $c 2]) / 2.0}] [expr {$y + ($k - ($nv - 1) / 2.0) * 0.5}]
+                }
+            }
             incr i
         }
-        set b [list $x1 [expr {$y - $M2W / 2.0}] $x2 [expr {$y + $M2W / 2.0}]]
+        set b [list $x1 [expr {$y - $bw / 2.0}] $x2 [expr {$y + $bw / 2.0}]]
         dp::rect metal2 {*}$b
         lappend bars $b
     }
@@ -221,3 +228,31 @@ proc dp::place {d inst x y} {
 
 proc dp::centre_y {d} { lassign [dict get $d bbox] x1 y1 x2 y2; return [expr {($y1 + $y2) / 2.0}] }
 proc dp::bb {d i} { return [lindex [dict get $d bbox] $i] }
+
+# Paint a rectangular ring of `layer` between the outer rectangle and the same rectangle shrunk by w.
+proc dp::ring {layer x1 y1 x2 y2 w} {
+    dp::rect $layer $x1 $y1 $x2 [expr {$y1 + $w}]
+    dp::rect $layer $x1 [expr {$y2 - $w}] $x2 $y2
+    dp::rect $layer $x1 $y1 [expr {$x1 + $w}] $y2
+    dp::rect $layer [expr {$x2 - $w}] $y1 $x2 $y2
+}
+
+# An isolated p-well: deep n-well over the rectangle (the devices inside keep their own p-tap rings, which
+# are the isolated well's body tie) and the n-well ring that closes it (0.4 um outside, 1.03 um inside the
+# deep n-well edge: nwell.5a/7), with an n-tap ring in li and met1 so the ring can be tied to VDD.
+# Returns the met1 tap ring's outer rectangle and its width.
+proc dp::dnw_pocket {x1 y1 x2 y2} {
+    dp::rect dnwell $x1 $y1 $x2 $y2
+    set o 0.4; set i 1.03
+    dp::ring nwell [expr {$x1 - $o}] [expr {$y1 - $o}] [expr {$x2 + $o}] [expr {$y2 + $o}] [expr {$o + $i}]
+    # Tap ring centred on the nwell ring: n+ tap 0.6 wide, contact 0.17, li and met1 0.4.
+    set c [expr {($i - $o) / 2.0}]
+    set tx1 [expr {$x1 - $o + 0.415}]; set ty1 [expr {$y1 - $o + 0.415}]
+    set tx2 [expr {$x2 + $o - 0.415}]; set ty2 [expr {$y2 + $o - 0.415}]
+    dp::ring nsubdiff $tx1 $ty1 $tx2 $ty2 0.6
+    dp::ring nsubdiffcont [expr {$tx1 + 0.215}] [expr {$ty1 + 0.215}] [expr {$tx2 - 0.215}] [expr {$ty2 - 0.215}] 0.17
+    dp::ring locali [expr {$tx1 + 0.1}] [expr {$ty1 + 0.1}] [expr {$tx2 - 0.1}] [expr {$ty2 - 0.1}] 0.4
+    dp::ring viali [expr {$tx1 + 0.215}] [expr {$ty1 + 0.215}] [expr {$tx2 - 0.215}] [expr {$ty2 - 0.215}] 0.17
+    dp::ring metal1 [expr {$tx1 + 0.1}] [expr {$ty1 + 0.1}] [expr {$tx2 - 0.1}] [expr {$ty2 - 0.1}] 0.4
+    return [list [expr {$tx1 + 0.1}] [expr {$ty1 + 0.1}] [expr {$tx2 - 0.1}] [expr {$ty2 - 0.1}]]
+}
