@@ -256,3 +256,23 @@ proc dp::dnw_pocket {x1 y1 x2 y2} {
     dp::ring metal1 [expr {$tx1 + 0.1}] [expr {$ty1 + 0.1}] [expr {$tx2 - 0.1}] [expr {$ty2 - 0.1}] 0.4
     return [list [expr {$tx1 + 0.1}] [expr {$ty1 + 0.1}] [expr {$tx2 - 0.1}] [expr {$ty2 - 0.1}]]
 }
+
+# via1 rows on the columns of one parity (0: even, 1: odd, 2: all) of a device, centred at y, nv vias high.
+proc dp::col_vias {d parity y {nv 1}} {
+    set i 0
+    foreach c [dict get $d cols] {
+        if {$parity == 2 || $i % 2 == $parity} {
+            for {set k 0} {$k < $nv} {incr k} {
+                dp::via1 [expr {([lindex $c 0] + [lindex $c 2]) / 2.0}] [expr {$y + ($k - ($nv - 1) / 2.0) * 0.5}]
+            }
+        }
+        incr i
+    }
+}
+
+# A via1 on a gate strap bar (top or bottom pads' bar) at x, so a met2 line at the pads' height can join it.
+proc dp::gate_via {d which x} {
+    set p [lindex [dict get $d $which] 0]
+    dp::via1 $x [expr {([lindex $p 1] + [lindex $p 3]) / 2.0}]
+    return [expr {([lindex $p 1] + [lindex $p 3]) / 2.0}]
+}
