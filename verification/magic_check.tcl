@@ -1,11 +1,40 @@
 # Magic sign-off of one leaf cell, run in batch from the cell's folder:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic_check.tcl
 # with DP_CELL (cell name) and DP_OUT (output folder, outside git) in the environment.
-# Prints "DRC_COUNT n" (full DRC, every error box of `drc listall why`), writes <out>/<cell>.gds,
-# <out>/<cell>.spice (LVS netlist) and <out>/<cell>_rc.spice (flattened R-C extraction).
+# Writes <out>/<cell>.spice (LVS netlist), <out>/<cell>_rc.spice (flattened R-C extraction) and <out>/<cell>.gds;
+# prints "DRC_COUNT n" (full DRC: every error box of `drc listall why`) and "AREA a" (um2).
+# Order matters: extraction runs before DRC and GDS output. After `expand` + `drc(full)` checks, or after
+# `gds write`, this Magic no longer extracts the poly resistors (seen on 8.3.629).
 set cell $::env(DP_CELL)
 set out $::env(DP_OUT)
 if {[catch {
+    load $cell
+
+    # LVS netlist: hierarchical extraction; the generated device cells are flattened by netgen.
+    extract path $out
+    extract all
+    ext2spice lvs
+    ext2spice -p $out -o $out/$cell.spice
+    puts "LVS_NETLIST $out/$cell.spice"
+
+    # R-C extraction on a flattened copy (extresist on a hierarchy leaves dangling resistor nets).
+    file mkdir $out/rc
+    flatten ${cell}_flat
+    load ${cell}_flat
+    cd $out/rc
+    extract path $out/rc
+    extract do resistance
+    extract all
+    ext2sim labels on
+    ext2sim
+    extresist tolerance 10
+    extresist all
+    ext2spice lvs
+    ext2spice cthresh 0 rthresh 0
+    ext2spice extresist on
+    ext2spice -o $out/${cell}_rc.spice
+    puts "RC_NETLIST $out/${cell}_rc.spice"
+
     load $cell
     select top cell
     expand
@@ -24,30 +53,6 @@ if {[catch {
     puts "AREA [expr {([lindex $bb 2] - [lindex $bb 0]) * ([lindex $bb 3] - [lindex $bb 1]) * 0.005 * 0.005}]"
 
     gds write $out/$cell.gds
-
-    # LVS netlist: hierarchical extraction, device cells flattened by ext2spice.
-    extract path $out
-    extract all
-    ext2spice lvs
-    ext2spice -p $out -o $out/$cell.spice
-    puts "LVS_NETLIST $out/$cell.spice"
-
-    # R-C extraction on a flattened copy (extresist on a hierarchy leaves dangling resistor nets).
-    flatten ${cell}_flat
-    load ${cell}_flat
-    cd $out
-    extract path $out
-    extract do resistance
-    extract all
-    ext2sim labels on
-    ext2sim
-    extresist tolerance 10
-    extresist all
-    ext2spice lvs
-    ext2spice cthresh 0 rthresh 0
-    ext2spice extresist on
-    ext2spice -o $out/${cell}_rc.spice
-    puts "RC_NETLIST $out/${cell}_rc.spice"
 } err]} {
     puts "MAGIC_ERROR $err"
 }

@@ -44,7 +44,15 @@ proc dp::_magrects {file layer} {
 # Returns a dict: cols (list of {x1 y1 x2 y2} S/D met1 columns, left to right),
 # gtop/gbot (gate met1 pads), bbox (instance outline), all in parent microns.
 proc dp::device {inst dev w l nf x y args} {
-    set params [list w [expr {double($w) / $nf}] l $l nf $nf guard 1 {*}$args]
+    return [dp::_generate $inst $dev [list w [expr {double($w) / $nf}] l $l nf $nf guard 1 {*}$args] $x $y]
+}
+
+# A poly resistor (w, l in microns) in its p-tap guard ring (met1 on the ring's bottom side), centred at (x, y).
+proc dp::resistor {inst dev w l x y args} {
+    return [dp::_generate $inst $dev [list w $w l $l guard 1 viagb 100 {*}$args] $x $y]
+}
+
+proc dp::_generate {inst dev params x y} {
     set cell [magic::gencell_makecell sky130::$dev {*}$params]
     set parent [cellname list self]
     load $cell
@@ -60,6 +68,11 @@ proc dp::device {inst dev w l nf x y args} {
     # The generator draws each metal1 shape as a frame of rectangles; keep the enclosing ones. Columns are the
     # tallest shapes; gate pads sit just above or below them; anything further out is the guard ring's metal.
     set ctop [expr {$hmax / 2.0}]
+    set all {}
+    foreach r [dp::_outer $m1] {
+        lassign $r x1 y1 x2 y2
+        lappend all [list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
+    }
     foreach r [dp::_outer $m1] {
         lassign $r x1 y1 x2 y2
         set s [list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
@@ -77,7 +90,7 @@ proc dp::device {inst dev w l nf x y args} {
     select cell $inst
     set bb [lmap v [box values] {expr {$v * 0.005}}]
     select clear
-    return [dict create cell $cell guard $guard cols $cols gtop [lsort -real -index 0 $gtop] gbot [lsort -real -index 0 $gbot] bbox $bb]
+    return [dict create cell $cell m1 $all guard $guard cols $cols gtop [lsort -real -index 0 $gtop] gbot [lsort -real -index 0 $gbot] bbox $bb]
 }
 
 # Merge the generator's frame rectangles of one layer into their bounding boxes (touching pieces joined).
@@ -198,7 +211,7 @@ proc dp::rail {name y1 y2 width index} {
 # The same device dict with every coordinate moved by (dx, dy) (after `move` of the instance).
 proc dp::shifted {d dx dy} {
     set mv {{r dx dy} {list [expr {[lindex $r 0] + $dx}] [expr {[lindex $r 1] + $dy}] [expr {[lindex $r 2] + $dx}] [expr {[lindex $r 3] + $dy}]}}
-    foreach key {cols gtop gbot guard} {
+    foreach key {cols gtop gbot guard m1} {
         dict set d $key [lmap r [dict get $d $key] {apply $mv $r $dx $dy}]
     }
     dict set d bbox [apply $mv [dict get $d bbox] $dx $dy]
@@ -275,4 +288,37 @@ proc dp::gate_via {d which x} {
     set p [lindex [dict get $d $which] 0]
     dp::via1 $x [expr {([lindex $p 1] + [lindex $p 3]) / 2.0}]
     return [expr {([lindex $p 1] + [lindex $p 3]) / 2.0}]
+}
+
+# A poly resistor's two terminal pads {bottom top} (met1, from the generator), in parent microns.
+proc dp::res_pads {d} {
+    set hmax 0
+    foreach r [dict get $d m1] { set h [expr {[lindex $r 3] - [lindex $r 1]}]; if {$h > $hmax} { set hmax $h } }
+    set pads {}
+    foreach r [dict get $d m1] { if {[lindex $r 3] - [lindex $r 1] > 0.9 * $hmax} { lappend pads $r } }
+    return [lsort -real -index 1 $pads]
+}
+
+# A switching pair with a shared source in one isolated p-well (out_stage, pre_driver): two devices side by
+# side with the lower-left of the first ring at (x, y), gates on risers at the outer sides, sources on one met2
+# bar below the centre (the body: each p-tap ring joins it), drains on separate bars above it; bars bw tall.
+# Returns a dict: ma mb (device dicts), ga gb (gate risers), da db (drain bars), src (source bar).
+proc dp::switch_pair {dev w l nf x y bw args} {
+    set ma [dp::device M1 $dev $w $l $nf 0 0 viagb 100 {*}$args]
+    set ma [dp::place $ma M1 $x $y]
+    set mb [dp::device M2 $dev $w $l $nf 0 0 viagb 100 {*}$args]
+    set mb [dp::place $mb M2 [expr {[dp::bb $ma 2] + 1.4}] $y]
+    set cy [dp::centre_y $ma]
+    set ga [dp::strap_gates $ma left]
+    set gb [dp::strap_gates $mb right]
+    set ba [dp::strap_sd $ma [expr {$cy - 1.4}] [expr {$cy + 1.4}] "" "" $bw]
+    set bb [dp::strap_sd $mb [expr {$cy - 1.4}] [expr {$cy + 1.4}] "" "" $bw]
+    set src [list [lindex [lindex $ba 0] 0] [lindex [lindex $ba 0] 1] [lindex [lindex $bb 0] 2] [lindex [lindex $ba 0] 3]]
+    dp::rect metal2 {*}$src
+    foreach m [list $ma $mb] b [list $ba $bb] {
+        foreach gr [dict get $m guard] {
+            if {[lindex $gr 1] < $cy} { dp::drop_to_rail [lindex $b 0] [expr {([lindex $gr 1] + [lindex $gr 3]) / 2.0}] }
+        }
+    }
+    return [dict create ma $ma mb $mb ga $ga gb $gb da [lindex $ba 1] db [lindex $bb 1] src $src]
 }

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797408799
+timestamp 1797409429
 << checkpaint >>
 rect -1054 2070 6390 3722
 rect -2195 -1054 6390 2070
@@ -516,11 +516,11 @@ rect 4456 547 4462 599
 rect 4514 547 4520 599
 rect 4456 541 4520 547
 use sky130_fd_pr__nfet_01v8_lvt_P8CUMT  M1
-timestamp 1797408799
+timestamp 1797409429
 transform 1 0 1575 0 1 1330
 box -935 -810 935 810
 use sky130_fd_pr__nfet_01v8_lvt_P8CUMT  M2
-timestamp 1797408799
+timestamp 1797409429
 transform 1 0 3725 0 1 1330
 box -935 -810 935 810
 << labels >>

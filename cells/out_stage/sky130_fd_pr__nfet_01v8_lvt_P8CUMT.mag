@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797408799
+timestamp 1797409429
 << checkpaint >>
 rect -2195 -2070 2195 2070
 << pwell >>
