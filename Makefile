@@ -25,7 +25,8 @@ demo: setup
 	$(BIN)/dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40
 	$(BIN)/dial-peak trim --corner ss --temp 85
 	$(BIN)/dial-peak bench supply-step --codes 3,4,5,6,7,8,9,10,11
-	$(BIN)/dial-peak bench mc --corners tt --runs 30 --codes 5,6,7,8,9,10
+	$(BIN)/dial-peak bench mc --corners tt --runs 30
+	$(BIN)/dial-peak cells --check
 
 test: setup
 	$(BIN)/pytest -q

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797408729
+timestamp 1797409584
 << checkpaint >>
 rect -1260 300 3008 2916
 rect -1159 -1139 2879 300
@@ -16,85 +16,85 @@ rect 0 1560 1748 1582
 rect 159 1483 761 1560
 rect 959 1483 1561 1560
 rect 383 1381 1433 1427
-rect 242 1106 294 1112
-rect 242 1048 294 1054
-rect 434 1106 486 1112
-rect 434 1048 486 1054
-rect 626 1106 678 1112
-rect 626 1048 678 1054
-rect 338 626 390 632
-rect 338 568 390 574
-rect 530 626 582 632
-rect 530 568 582 574
+rect 242 1116 294 1122
+rect 242 1058 294 1064
+rect 434 1116 486 1122
+rect 434 1058 486 1064
+rect 626 1116 678 1122
+rect 626 1058 678 1064
+rect 338 616 390 622
+rect 338 558 390 564
+rect 530 616 582 622
+rect 530 558 582 564
 rect 709 299 755 1381
 rect 287 253 755 299
 rect 965 299 1011 1381
-rect 1042 1106 1094 1112
-rect 1042 1048 1094 1054
-rect 1234 1106 1286 1112
-rect 1234 1048 1286 1054
-rect 1426 1106 1478 1112
-rect 1426 1048 1478 1054
-rect 1138 626 1190 632
-rect 1138 568 1190 574
-rect 1330 626 1382 632
-rect 1330 568 1382 574
+rect 1042 1116 1094 1122
+rect 1042 1058 1094 1064
+rect 1234 1116 1286 1122
+rect 1234 1058 1286 1064
+rect 1426 1116 1478 1122
+rect 1426 1058 1478 1064
+rect 1138 616 1190 622
+rect 1138 558 1190 564
+rect 1330 616 1382 622
+rect 1330 558 1382 564
 rect 965 253 1337 299
 << via1 >>
 rect 434 1582 486 1634
 rect 1234 1582 1286 1634
-rect 242 1054 294 1106
-rect 434 1054 486 1106
-rect 626 1054 678 1106
-rect 338 574 390 626
-rect 530 574 582 626
-rect 1042 1054 1094 1106
-rect 1234 1054 1286 1106
-rect 1426 1054 1478 1106
-rect 1138 574 1190 626
-rect 1330 574 1382 626
+rect 242 1064 294 1116
+rect 434 1064 486 1116
+rect 626 1064 678 1116
+rect 338 564 390 616
+rect 530 564 582 616
+rect 1042 1064 1094 1116
+rect 1234 1064 1286 1116
+rect 1426 1064 1478 1116
+rect 1138 564 1190 616
+rect 1330 564 1382 616
 << metal2 >>
 rect 428 1634 492 1640
 rect 428 1582 434 1634
 rect 486 1582 492 1634
-rect 428 1112 492 1582
+rect 428 1122 492 1582
 rect 1228 1634 1292 1640
 rect 1228 1582 1234 1634
 rect 1286 1582 1292 1634
-rect 1228 1112 1292 1582
-rect 241 1106 1479 1112
-rect 241 1054 242 1106
-rect 294 1054 434 1106
-rect 486 1054 626 1106
-rect 678 1054 1042 1106
-rect 1094 1054 1234 1106
-rect 1286 1054 1426 1106
-rect 1478 1054 1479 1106
-rect 241 1048 1479 1054
-rect 241 626 679 632
-rect 241 574 338 626
-rect 390 574 530 626
-rect 582 574 679 626
-rect 241 568 679 574
-rect 1041 626 1479 632
-rect 1041 574 1138 626
-rect 1190 574 1330 626
-rect 1382 574 1479 626
-rect 1041 568 1479 574
+rect 1228 1122 1292 1582
+rect 241 1116 1479 1122
+rect 241 1064 242 1116
+rect 294 1064 434 1116
+rect 486 1064 626 1116
+rect 678 1064 1042 1116
+rect 1094 1064 1234 1116
+rect 1286 1064 1426 1116
+rect 1478 1064 1479 1116
+rect 241 1058 1479 1064
+rect 241 616 679 622
+rect 241 564 338 616
+rect 390 564 530 616
+rect 582 564 679 616
+rect 241 558 679 564
+rect 1041 616 1479 622
+rect 1041 564 1138 616
+rect 1190 564 1330 616
+rect 1382 564 1479 616
+rect 1041 558 1479 564
 use sky130_fd_pr__pfet_01v8_NKABZL  M5
-timestamp 1797408729
+timestamp 1797409584
 transform 1 0 460 0 1 840
 box -359 -719 359 719
 use sky130_fd_pr__pfet_01v8_NKABZL  M6
-timestamp 1797408729
+timestamp 1797409584
 transform 1 0 1260 0 1 840
 box -359 -719 359 719
 << labels >>
 rlabel metal1 0 1560 1748 1656 0 vdd
 port 4 nsew power bidirectional
-rlabel metal2 241 568 679 632 0 g3
+rlabel metal2 241 558 679 622 0 g3
 port 1 nsew signal bidirectional
-rlabel metal2 1041 568 1479 632 0 g4
+rlabel metal2 1041 558 1479 622 0 g4
 port 2 nsew signal bidirectional
 rlabel metal1 709 253 755 1427 0 vctrl
 port 3 nsew signal bidirectional

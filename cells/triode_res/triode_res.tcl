@@ -19,9 +19,10 @@ dp::rect metal1 [lindex $g5 0] [expr {[lindex $g5 3] - 0.23}] [lindex $g6 2] [li
 set bb5 [dict get $m5 bbox]; set bb6 [dict get $m6 bbox]
 dp::rect nwell [lindex $bb5 0] [lindex $bb5 1] [lindex $bb6 2] [lindex $bb6 3]
 
-# Source/drain straps: even (outer) columns = vdd at y +1.2, odd = drain at y -1.2.
-set b5 [dp::strap_sd $m5 [expr {$yc + 1.2}] [expr {$yc - 1.2}]]
-set b6 [dp::strap_sd $m6 [expr {$yc + 1.2}] [expr {$yc - 1.2}]]
+# Source/drain straps: even (outer) columns = vdd a quarter finger above the centre, odd = drain below it.
+set dy [expr {$W / $NF / 4.0}]
+set b5 [dp::strap_sd $m5 [expr {$yc + $dy}] [expr {$yc - $dy}]]
+set b6 [dp::strap_sd $m6 [expr {$yc + $dy}] [expr {$yc - $dy}]]
 # One vdd strap across both devices.
 dp::rect metal2 [lindex [lindex $b5 0] 0] [lindex [lindex $b5 0] 1] [lindex [lindex $b6 0] 2] [lindex [lindex $b5 0] 3]
 

@@ -72,8 +72,12 @@ def _first_error(log: str) -> str:
 
 
 def magic_check(cell: str, src: Path, out: Path, r: CellResult) -> None:
-    log = _magic(VERIFY_DIR / "magic_check.tcl", src, {"DP_CELL": cell, "DP_OUT": str(out)})
+    env = {"DP_CELL": cell, "DP_OUT": str(out)}
+    log = _magic(VERIFY_DIR / "magic_check.tcl", src, dict(env, DP_STEP="signoff"))
     (out / "magic.log").write_text(log)
+    rc_log = _magic(VERIFY_DIR / "magic_check.tcl", src, dict(env, DP_STEP="rc"))
+    (out / "magic_rc.log").write_text(rc_log)
+    log += rc_log
     if "MAGIC_ERROR" in log:
         r.error = _first_error(log)
     if m := re.search(r"^DRC_COUNT (\d+)", log, re.M):

@@ -14,7 +14,7 @@ tt, ss/85 C and ff/-40 C):
     make test
 
 Both create `.venv`, install the project and its Python packages (click, numpy, scipy, matplotlib, PyYAML,
-rich, pytest) from PyPI, and need on the machine: ngspice, xschem and `$PDK_ROOT` holding sky130A.
+rich, pytest) from PyPI, and need on the machine: ngspice, xschem, magic, netgen, klayout and `$PDK_ROOT` holding sky130A.
 Every package named in the brief was served; none was replaced.
 
 ## Commands
@@ -28,6 +28,7 @@ Every package named in the brief was served; none was replaced.
     dial-peak bench supply-step [--codes ...]            # +/-5 % VDD step during data, at the trimmed code
     dial-peak bench mc [--runs 30]                       # fixed-seed mismatch Monte Carlo, Dj in every run, DCD spread
     dial-peak trim --corner ss --temp 85 [--imod 8]      # peaking-code sweep and the code it picks
+    dial-peak cells --check [--draw] [--only a,b]        # leaf cells: Magic + KLayout DRC, netgen LVS, R-C extraction
 
 Corners are defined once in `spec/process.yaml` (tt, ss85, ff-40, sf, fs, ss, ff). Each run ends with a table
 (figure, brief's figure, limit, measured, margin, verdict) and exits non-zero on a failure. Plots go to
@@ -39,7 +40,9 @@ Corners are defined once in `spec/process.yaml` (tt, ss85, ff-40, sf, fs, ss, ff
 | folder | what |
 |---|---|
 | `spec/` | `spec.yaml` (the table, one source of truth), `process.yaml` (corners, models, devices), `design.yaml` (bench bias) |
-| `cells/<cell>/` | xschem schematic and symbol of each leaf cell (kit symbols only); `cells/lane` is the lane top level |
+| `cells/<cell>/` | xschem schematic and symbol of each leaf cell (kit symbols only); `cells/lane` is the lane top level; for drawn cells the Magic drawing script `<cell>.tcl` and its output `<cell>.mag` (+ the kit generator's device cells) |
+| `cells/common/layout.tcl` | drawing helpers: generator devices, our straps, rails, deep-n-well pockets, pins, the placement grid |
+| `verification/` | `magic_check.tcl` (full DRC, LVS netlist, R-C extraction, GDS), `magic_draw.tcl`; driven by `src/dial_peak/cells.py` into `build/cells/<cell>/` |
 | `benches/<bench>/<bench>.cir` | ngspice deck templates (`@NAME@` markers); `benches/common/` bench-only bias |
 | `src/dial_peak/` | runner (`ngspice.py`), netlisting (`netlist.py`), hand analysis (`hand.py`), bench measurements (`benches/`) |
 | `docs/hand-analysis.md` | the first milestone's report, written by `dial-peak hand` |
