@@ -322,3 +322,42 @@ proc dp::switch_pair {dev w l nf x y bw args} {
     }
     return [dict create ma $ma mb $mb ga $ga gb $gb da [lindex $ba 1] db [lindex $bb 1] src $src]
 }
+
+# A via2 centred on (x, y) with its met2 and met3 landings.
+proc dp::via2 {x y} {
+    dp::rect metal2 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.2}]
+    dp::rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    dp::rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Column centre x of column i of a device.
+proc dp::col_x {d i} {
+    set c [lindex [dict get $d cols] $i]
+    return [expr {([lindex $c 0] + [lindex $c 2]) / 2.0}]
+}
+
+# A met2 stub from a via1 on column i of device d (at y_on) to a via2 on a met3 line at y_to; with jog != 0
+# the stub first runs jog microns sideways (to clear a neighbouring column's stub), then up.
+proc dp::col_to_met3 {d i y_on y_to {jog 0}} {
+    set x0 [dp::col_x $d $i]
+    set x [expr {$x0 + $jog}]
+    dp::via1 $x0 $y_on
+    dp::rect metal2 [expr {min($x0, $x) - 0.16}] [expr {$y_on - 0.16}] [expr {max($x0, $x) + 0.16}] [expr {$y_on + 0.16}]
+    dp::rect metal2 [expr {$x - 0.16}] [expr {min($y_on, $y_to) - 0.16}] [expr {$x + 0.16}] [expr {max($y_on, $y_to) + 0.16}]
+    dp::via2 $x $y_to
+}
+
+# Grow a lone generator gate pad (met1 0.29 x 0.23) to meet met1 minimum area (met1.6), away from the
+# device (dir -1: a bottom pad grows down, +1: a top pad grows up).
+proc dp::pad_area {pad dir} {
+    lassign $pad x1 y1 x2 y2
+    if {$dir < 0} { dp::rect metal1 $x1 [expr {$y1 - 0.13}] $x2 $y2 } else { dp::rect metal1 $x1 $y1 $x2 [expr {$y2 + 0.13}] }
+}
+
+# A met2 stub from a via1 on column i of device d (at y_on) to a via1 on a met1 rail at y_rail.
+proc dp::col_to_rail {d i y_on y_rail} {
+    set x [dp::col_x $d $i]
+    dp::via1 $x $y_on
+    dp::rect metal2 [expr {$x - 0.16}] [expr {min($y_on, $y_rail) - 0.16}] [expr {$x + 0.16}] [expr {max($y_on, $y_rail) + 0.16}]
+    dp::via1 $x $y_rail
+}

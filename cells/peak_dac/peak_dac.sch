@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {Peaking DAC: Vctrl = VDD - R (Ibase + code Iu), R = res_xhigh_po_0p35 (about 13 kohm). Code 0 gives the} -40 -400 0 0 0.25 0.25 {}
-T {highest Vctrl (most peaking), each step lowers it by about 25 mV. Units lvt 1/4 on vmb; pfet decap on vctrl.} -40 -370 0 0 0.25 0.25 {}
+T {highest Vctrl (most peaking), each step lowers it by about 25 mV. Units lvt 1/4 on vmb; pfet decap on vctrl.
+The 15 units are laid out interleaved (3 2 3 1 3 2 3 0 3 2 3 1 3 2 3) between dummy units MDU1/MDU2 (drain, source on vss).} -40 -370 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=vmb}
 C {ipin.sym} -400 -160 0 0 {name=p2 lab=p0}
 C {ipin.sym} -400 -120 0 0 {name=p3 lab=p1}
@@ -203,3 +204,39 @@ C {lab_pin.sym} 1720 430 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1680 400 0 0 {name=l41 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1720 370 0 1 {name=l42 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 400 0 1 {name=l43 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1000 0 0 {name=MDU1
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 120 970 0 1 {name=ldu1a sig_type=std_logic lab=vss}
+C {lab_pin.sym} 80 1000 0 0 {name=ldu1b sig_type=std_logic lab=vmb}
+C {lab_pin.sym} 120 1030 0 1 {name=ldu1c sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 1000 0 1 {name=ldu1d sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1000 0 0 {name=MDU2
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 520 970 0 1 {name=ldu2a sig_type=std_logic lab=vss}
+C {lab_pin.sym} 480 1000 0 0 {name=ldu2b sig_type=std_logic lab=vmb}
+C {lab_pin.sym} 520 1030 0 1 {name=ldu2c sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 1000 0 1 {name=ldu2d sig_type=std_logic lab=vss}
