@@ -361,3 +361,8 @@ proc dp::col_to_rail {d i y_on y_rail} {
     dp::rect metal2 [expr {$x - 0.16}] [expr {min($y_on, $y_rail) - 0.16}] [expr {$x + 0.16}] [expr {max($y_on, $y_rail) + 0.16}]
     dp::via1 $x $y_rail
 }
+
+# A vertical met2 line at x from y1 to y2 (0.32 wide).
+proc dp::vline2 {x y1 y2} {
+    dp::rect metal2 [expr {$x - 0.16}] [expr {min($y1, $y2) - 0.16}] [expr {$x + 0.16}] [expr {max($y1, $y2) + 0.16}]
+}

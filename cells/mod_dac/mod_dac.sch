@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {Modulation current DAC: Imod = (5 + code) x 0.4 mA, 2 to 8 mA. Unit: lvt 40/0.5 on vmb (the master} -40 -400 0 0 0.25 0.25 {}
-T {diode's gate) under an lvt switch; the base five units have their switch held on for equal VDS.} -40 -370 0 0 0.25 0.25 {}
+T {diode's gate) under an lvt switch; the base five units have their switch held on for equal VDS.
+Sinks laid out D b 3 2 3 1 3 2 3 b 0 b 3 2 3 1 3 2 3 b b D (D: dummies MDS1/MDS2, drain and source on vss).} -40 -370 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=vmb}
 C {ipin.sym} -400 -160 0 0 {name=p2 lab=m0}
 C {ipin.sym} -400 -120 0 0 {name=p3 lab=m1}
@@ -194,3 +195,39 @@ C {lab_pin.sym} 1320 370 0 1 {name=l37 sig_type=std_logic lab=c3}
 C {lab_pin.sym} 1280 400 0 0 {name=l38 sig_type=std_logic lab=vmb}
 C {lab_pin.sym} 1320 430 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 400 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1400 0 0 {name=MDS1
+W=40
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 120 1370 0 1 {name=lds1a sig_type=std_logic lab=vss}
+C {lab_pin.sym} 80 1400 0 0 {name=lds1b sig_type=std_logic lab=vmb}
+C {lab_pin.sym} 120 1430 0 1 {name=lds1c sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 1400 0 1 {name=lds1d sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1400 0 0 {name=MDS2
+W=40
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 520 1370 0 1 {name=lds2a sig_type=std_logic lab=vss}
+C {lab_pin.sym} 480 1400 0 0 {name=lds2b sig_type=std_logic lab=vmb}
+C {lab_pin.sym} 520 1430 0 1 {name=lds2c sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 1400 0 1 {name=lds2d sig_type=std_logic lab=vss}
