@@ -366,3 +366,129 @@ proc dp::col_to_rail {d i y_on y_rail} {
 proc dp::vline2 {x y1 y2} {
     dp::rect metal2 [expr {$x - 0.16}] [expr {min($y1, $y2) - 0.16}] [expr {$x + 0.16}] [expr {max($y1, $y2) + 0.16}]
 }
+
+# --- A row of devices wired through met3 tracks (the bias cell) ---------------------------------------------
+# Each device is placed with its centre on y = cy. Its even columns are strapped in met2 below the centre and
+# leave downward (from the strap's left end), its odd columns above the centre and leave upward (from the
+# strap's middle); the gate leaves upward from the top gate bar, drawn out past column 0; a body that is not a
+# rail leaves upward from the ring's top metal, drawn out past the device's right edge. A body on vss/vdd goes straight in met1 to
+# the rail. Every leaving terminal is a met2 stub to a via2 on its net's met3 track (one per net and side).
+# spec entry: {inst device w l nf even odd gate body {generator args}}
+proc dp::row_device {entry x cy} {
+    lassign $entry inst dev w l nf even odd gate body extra
+    set tap [expr {[string match *pfet* $dev] ? "viagt 100" : "viagb 100"}]
+    if {$body ne "vss" && $body ne "vdd"} { set tap "viagt 100" }
+    set d [dp::device $inst $dev $w $l $nf 0 0 {*}$tap {*}$extra]
+    set h [expr {[dp::bb $d 3] - [dp::bb $d 1]}]
+    set d [dp::place $d $inst $x [expr {$cy - $h / 2.0}]]
+    set g [dp::strap_gates $d right]
+    set legs {}
+    if {$nf == 1} {
+        # One column each side, no strap: a via on each, staggered by 0.5 um when the columns are close.
+        set s [expr {[dp::col_x $d 1] - [dp::col_x $d 0] < 0.8 ? 0.25 : 0.0}]
+        dp::via1 [dp::col_x $d 0] [expr {$cy - $s}]
+        dp::via1 [dp::col_x $d 1] [expr {$cy + $s}]
+        lappend legs [list $even down [dp::col_x $d 0] [expr {$cy - $s}]]
+        lappend legs [list $odd up [dp::col_x $d 1] [expr {$cy + $s}]]
+    } else {
+        set q [expr {double($w) / $nf / 4.0}]
+        set b [dp::strap_sd $d [expr {$cy - $q}] [expr {$cy + $q}]]
+        lappend legs [list $even down [expr {[lindex [lindex $b 0] 0] + 0.16}] [expr {$cy - $q}]]
+        lappend legs [list $odd up [expr {([lindex [lindex $b 1] 0] + [lindex [lindex $b 1] 2]) / 2.0}] [expr {$cy + $q}]]
+    }
+    # Gate via half a micron left of column 0 (clear of the column's end), on the gate bar drawn out: the top
+    # bar, or the bottom one when the ring's metal is on top (it would sit too close to the via).
+    set side [expr {$tap eq "viagt 100" ? "gbot" : "gtop"}]
+    set x0 [expr {[dp::col_x $d 0] - 0.5}]
+    set pt [lindex [dict get $d $side] 0]
+    dp::rect metal1 [expr {$x0 - 0.16}] [lindex $pt 1] [lindex $pt 2] [lindex $pt 3]
+    lappend legs [list $gate up $x0 [dp::gate_via $d $side $x0]]
+    set rings [lsort -real -index 1 [dict get $d guard]]
+    if {$body eq "vss" || $body eq "vdd"} {
+        dict set d rail [list $body [lindex $rings [expr {$body eq "vss" ? 0 : "end"}]]]
+    } else {
+        # Out along the ring's top metal past the outline, then up.
+        set rt [lindex $rings end]
+        set xb [expr {[dp::bb $d 2] + 0.5}]
+        set yb [expr {([lindex $rt 1] + [lindex $rt 3]) / 2.0}]
+        dp::rect metal1 [lindex $rt 0] [lindex $rt 1] [expr {$xb + 0.16}] [lindex $rt 3]
+        dp::via1 $xb $yb
+        lappend legs [list $body up $xb $yb]
+    }
+    dict set d legs $legs
+    return $d
+}
+
+# Legs that end on a rail directly (vss going down, vdd going up) need no track.
+proc dp::_direct {net side} { return [expr {($net eq "vss" && $side eq "down") || ($net eq "vdd" && $side eq "up")}] }
+
+# The (net side) track keys a row needs, sorted.
+proc dp::row_keys {devs} {
+    set keys {}
+    foreach d $devs {
+        foreach leg [dict get $d legs] {
+            lassign $leg net side
+            if {![dp::_direct $net $side] && [lsearch -exact $keys "$net $side"] < 0} { lappend keys "$net $side" }
+        }
+    }
+    return [lsort $keys]
+}
+
+# Draw the stubs and tracks for a placed row: upper tracks from yhi + 0.7 up, lower ones from ylo - 0.7 down
+# (0.9 pitch), rails' via rows at y_vss / y_vdd. A net with tracks on both sides is joined by a met2 column at
+# the right end (from xend, 0.7 apart); a vss track above or vdd track below drops to its rail the same way.
+# Returns a dict "net side" -> {y x1 x2}.
+proc dp::row_tracks {devs ylo yhi y_vss y_vdd xend} {
+    set keys [dp::row_keys $devs]
+    set yt {}; set iu 0; set id 0
+    foreach key $keys {
+        if {[lindex $key 1] eq "up"} { dict set yt $key [expr {$yhi + 0.7 + 0.9 * $iu}]; incr iu } else { dict set yt $key [expr {$ylo - 0.7 - 0.9 * $id}]; incr id }
+    }
+    set xs {}
+    foreach d $devs {
+        foreach leg [dict get $d legs] {
+            lassign $leg net side x y
+            if {[dp::_direct $net $side]} {
+                set yr [expr {$net eq "vss" ? $y_vss : $y_vdd}]
+                dp::vline2 $x $y $yr; dp::via1 $x $yr
+                continue
+            }
+            set ytk [dict get $yt "$net $side"]
+            dp::vline2 $x $y $ytk; dp::via2 $x $ytk
+            dict lappend xs "$net $side" $x
+        }
+        if {[dict exists $d rail]} {
+            lassign [dict get $d rail] rnet ring
+            set yr [expr {$rnet eq "vss" ? $y_vss : $y_vdd}]
+            dp::rect metal1 [lindex $ring 0] [expr {min([lindex $ring 1], $yr)}] [lindex $ring 2] [expr {max([lindex $ring 3], $yr)}]
+        }
+    }
+    set tracks {}; set link {}
+    set xl $xend
+    set ups [lsearch -all -inline $keys "* up"]
+    set downs [lsearch -all -inline $keys "* down"]
+    foreach key [concat $ups $downs] {
+        lassign $key net side
+        set x1 [tcl::mathfunc::min {*}[dict get $xs $key]]
+        set x2 [tcl::mathfunc::max {*}[dict get $xs $key]]
+        set y [dict get $yt $key]
+        set other "$net [expr {$side eq "up" ? "down" : "up"}]"
+        if {$side eq "up" && [dict exists $yt $other]} {
+            dp::vline2 $xl $y [dict get $yt $other]
+            dp::via2 $xl $y; dp::via2 $xl [dict get $yt $other]
+            set x2 $xl
+            dict set link $other $xl
+            set xl [expr {$xl + 0.7}]
+        } elseif {$side eq "down" && [dict exists $link $key]} {
+            set x2 [dict get $link $key]
+        } elseif {($net eq "vss" && $side eq "up") || ($net eq "vdd" && $side eq "down")} {
+            set yr [expr {$net eq "vss" ? $y_vss : $y_vdd}]
+            dp::vline2 $xl $y $yr; dp::via2 $xl $y; dp::via1 $xl $yr
+            set x2 $xl
+            set xl [expr {$xl + 0.7}]
+        }
+        dp::rect metal3 [expr {$x1 - 0.25}] [expr {$y - 0.25}] [expr {$x2 + 0.25}] [expr {$y + 0.25}]
+        dict set tracks $key [list $y [expr {$x1 - 0.25}] [expr {$x2 + 0.25}]]
+    }
+    return $tracks
+}
