@@ -75,3 +75,27 @@ def test_planted_short_between_drains_fails_lvs(tmp_path):
     r = _planted(tmp_path, "out_stage", before_finish=fault)
     assert r.magic_drc == 0
     assert r.lvs == "netlists do not match"
+
+
+# --- after extraction (issue 4, item 3): the extracted cells in the benches ---------------------------------
+
+def test_extracted_load_impedance_within_limit_of_eq3(signoff):
+    from dial_peak.benches import load_z
+    meas, checks = load_z.run(signoff, pex=True)
+    assert len(checks) == len(signoff)
+    assert all(m["r_series"] > 0 and m["c_par"]["cout"] > 0 for m in meas), "the extracted R and C must be read"
+    assert all(c.ok for c in checks), [c.measured for c in checks]
+
+
+def test_extracted_peaking_dac_is_monotonic(signoff):
+    from dial_peak.benches import peak_dac
+    meas, checks = peak_dac.run(signoff, pex=True)
+    assert [m["label"] for m in meas] == [f"{c.name}-pex" for c in signoff]
+    assert all(c.ok for c in checks), [c.measured for c in checks]
+
+
+def test_extracted_modulation_dac_is_monotonic_and_in_range(signoff):
+    from dial_peak.benches import modulation
+    meas, checks = modulation.run(signoff, pex=True)
+    assert len(checks) == 3 * len(signoff)
+    assert all(c.ok for c in checks), [c.measured for c in checks]

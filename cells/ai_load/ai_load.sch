@@ -14,7 +14,7 @@ C {iopin.sym} -400 -40 0 0 {name=p5 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 100 0 0 {name=M3
 W=28
 L=0.15
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -32,7 +32,7 @@ C {lab_pin.sym} 120 100 0 1 {name=l12 sig_type=std_logic lab=outn}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 100 0 0 {name=M4
 W=28
 L=0.15
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

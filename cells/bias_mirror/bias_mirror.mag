@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797410023
+timestamp 1797410703
 << checkpaint >>
 rect -1260 5898 26192 8514
 rect -1160 5676 25903 5898
@@ -1083,78 +1083,78 @@ rect 13072 318 24565 374
 rect 24621 318 24643 374
 rect 12994 296 24643 318
 use sky130_fd_pr__nfet_01v8_lvt_BLSC4L  MCAP
-timestamp 1797410023
+timestamp 1797410703
 transform 1 0 17899 0 1 3516
 box -1883 -710 1883 710
 use sky130_fd_pr__nfet_01v8_lvt_79MD44  MCA
-timestamp 1797410023
+timestamp 1797410702
 transform 1 0 5911 0 1 3516
 box -1025 -710 1025 710
 use sky130_fd_pr__nfet_01v8_lvt_29U4N3  MC
-timestamp 1797410023
+timestamp 1797410703
 transform 1 0 4281 0 1 3516
 box -325 -710 325 710
 use sky130_fd_pr__nfet_01v8_lvt_29U4N3  MD
-timestamp 1797410023
+timestamp 1797410703
 transform 1 0 3351 0 1 3516
 box -325 -710 325 710
 use sky130_fd_pr__nfet_01v8_lvt_6R9XNY  MFR
-timestamp 1797410023
+timestamp 1797410703
 transform 1 0 21321 0 1 3516
 box -359 -910 359 910
 use sky130_fd_pr__nfet_01v8_lvt_CLZPMZ  MFS
-timestamp 1797410023
+timestamp 1797410702
 transform 1 0 14244 0 1 3516
 box -246 -410 246 410
 use sky130_fd_pr__pfet_01v8_lvt_Y8KDKQ  MF
-timestamp 1797410023
+timestamp 1797410703
 transform 1 0 1393 0 1 3516
 box -423 -1219 423 1219
 use sky130_fd_pr__pfet_01v8_4RKC87  MKL
-timestamp 1797410023
+timestamp 1797410702
 transform 1 0 9856 0 1 3516
 box -996 -261 996 261
 use sky130_fd_pr__nfet_01v8_lvt_NTKBPW  MK
-timestamp 1797410023
+timestamp 1797410702
 transform 1 0 7512 0 1 3516
 box -296 -310 296 310
 use sky130_fd_pr__nfet_01v8_lvt_29U4N3  MN
-timestamp 1797410023
+timestamp 1797410703
 transform 1 0 2421 0 1 3516
 box -325 -710 325 710
 use sky130_fd_pr__nfet_01v8_lvt_4ZSPMK  MR
-timestamp 1797410023
+timestamp 1797410703
 transform 1 0 15253 0 1 3516
 box -483 -1710 483 1710
 use sky130_fd_pr__pfet_01v8_lvt_Y8KN2R  MS1
-timestamp 1797410023
+timestamp 1797410703
 transform 1 0 395 0 1 3516
 box -295 -1219 295 1219
 use sky130_fd_pr__nfet_01v8_29U4N3  MST
-timestamp 1797410023
+timestamp 1797410702
 transform 1 0 8334 0 1 3516
 box -246 -310 246 310
 use sky130_fd_pr__nfet_01v8_lvt_EF5ENQ  MX
-timestamp 1797410023
+timestamp 1797410703
 transform 1 0 22611 0 1 3516
 box -211 -1010 211 1010
 use sky130_fd_pr__pfet_01v8_lvt_Y8KDKQ  PC
-timestamp 1797410023
+timestamp 1797410703
 transform 1 0 13295 0 1 3516
 box -423 -1219 423 1219
 use sky130_fd_pr__pfet_01v8_lvt_Y8KN2R  PD
-timestamp 1797410023
+timestamp 1797410703
 transform 1 0 11427 0 1 3516
 box -295 -1219 295 1219
 use sky130_fd_pr__pfet_01v8_lvt_Y8KN2R  PM
-timestamp 1797410023
+timestamp 1797410703
 transform 1 0 12297 0 1 3516
 box -295 -1219 295 1219
 << labels >>
 rlabel metal1 0 78 24932 174 0 vss
-port 4 nsew power bidirectional
-rlabel metal1 0 7158 24932 7254 0 vdd
 port 5 nsew power bidirectional
+rlabel metal1 0 7158 24932 7254 0 vdd
+port 4 nsew power bidirectional
 rlabel metal3 117 6216 1966 6316 0 rref
 port 1 nsew signal bidirectional
 rlabel metal3 2113 6576 24363 6676 0 vmb

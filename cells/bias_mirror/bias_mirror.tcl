@@ -74,9 +74,9 @@ set width [dp::ongrid [expr {$xmax + 1.0}]]
 # Pocket ring to vdd: met1 from its top side up to the rail.
 dp::rect metal1 [lindex $pk 0] [expr {[lindex $pk 3] - 0.4}] [expr {[lindex $pk 0] + 0.4}] $y_vdd
 
-dp::rail vss [expr {$y_vss - 0.24}] [expr {$y_vss + 0.24}] $width 4
+dp::rail vss [expr {$y_vss - 0.24}] [expr {$y_vss + 0.24}] $width 5
 set height [dp::ongrid [expr {$y_vdd + 0.24}]]
-dp::rail vdd [expr {$y_vdd - 0.24}] [expr {$y_vdd + 0.24}] $width 5
+dp::rail vdd [expr {$y_vdd - 0.24}] [expr {$y_vdd + 0.24}] $width 4
 set dy 0
 foreach net {rref vmb vtb} idx {1 2 3} {
     set key [expr {[dict exists $tracks "$net up"] ? "$net up" : "$net down"}]

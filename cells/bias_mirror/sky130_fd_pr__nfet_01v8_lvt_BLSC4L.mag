@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797410023
+timestamp 1797410703
 << checkpaint >>
 rect -3143 -1970 3143 1970
 << pwell >>

@@ -12,6 +12,7 @@ from .report import Check, print_checks
 
 console = Console(width=160)
 BENCHES = ("load-z", "chain-bw", "eye", "modulation", "peak-dac", "startup", "supply-step", "mc")
+PEX_BENCHES = ("load-z", "peak-dac", "modulation")
 
 
 @click.group()
@@ -149,7 +150,8 @@ def eye_checks(corners, codes, imods, load, rate) -> list[Check]:
               help="set modulation (mA) the eye bench is held at")
 @click.option("--load", type=click.Choice(["osa", "vcsel"]), default="osa", show_default=True)
 @click.option("--runs", default=30, show_default=True, help="Monte Carlo runs (bench mc)")
-def bench(name, names, lanes, rate, prbs, codes, imod, load, runs):
+@click.option("--pex", is_flag=True, help="extracted leaf cells in place of the schematic ones (load-z, peak-dac, modulation)")
+def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex):
     """Run a bench over corners and hold it against the table: load-z, chain-bw, eye, modulation, peak-dac,
     startup, supply-step, mc."""
     if name not in BENCHES:
@@ -158,6 +160,9 @@ def bench(name, names, lanes, rate, prbs, codes, imod, load, runs):
         raise config.DialPeakError(f"--lanes {lanes}: the lane benches run one lane; multi-lane runs come with the compiler")
     if prbs != 7:
         raise config.DialPeakError(f"--prbs {prbs}: only PRBS-7 (the brief's pattern) is implemented")
+    if pex and name not in PEX_BENCHES:
+        raise config.DialPeakError(f"--pex: bench {name} needs the extracted lane, which comes with the compiler's layout "
+                                   f"(extracted leaf cells now: {', '.join(PEX_BENCHES)})")
     from .benches.lane import parse_rate
     bit_rate = parse_rate(rate)
     corners = _corners(names)
@@ -166,10 +171,13 @@ def bench(name, names, lanes, rate, prbs, codes, imod, load, runs):
         checks = eye_checks(corners, _codes(codes), _imod_codes(imod), load, bit_rate)
     elif name == "modulation":
         from .benches import modulation
-        _, checks = modulation.run(corners)
+        _, checks = modulation.run(corners, pex=pex)
     elif name == "peak-dac":
         from .benches import peak_dac
-        _, checks = peak_dac.run(corners)
+        _, checks = peak_dac.run(corners, pex=pex)
+    elif name == "load-z":
+        from .benches import load_z
+        _, checks = load_z.run(corners, pex=pex)
     elif name == "startup":
         from .benches import startup
         _, checks = startup.run(corners)

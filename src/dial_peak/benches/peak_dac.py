@@ -4,18 +4,22 @@ from __future__ import annotations
 import numpy as np
 
 from .. import ngspice
+from .. import pex as pex_mod
 from ..report import Check
 from .lane import code_sources, common_params
 
 
-def jobs(corners, codes=range(16)) -> list[ngspice.Job]:
+def jobs(corners, codes=range(16), pex: bool = False) -> list[ngspice.Job]:
+    """pex: the lane with the extracted peak_dac and bias_mirror cells in place of the schematic ones."""
     p = dict(common_params(), CODES=" ".join(str(c) for c in codes), CODE_SOURCES=code_sources(0, 15))
-    return [ngspice.Job("peak_dac", c.name, p, c) for c in corners]
+    if pex:
+        p["LANE"] = pex_mod.lane_with_extracted(["bias_mirror", "peak_dac"])
+    return [ngspice.Job("peak_dac", c.name + ("-pex" if pex else ""), p, c) for c in corners]
 
 
 def measure(result: ngspice.Result) -> dict:
     blocks = result.blocks()
-    return {"corner": result.job.corner.name, "codes": [int(b["_label"]) for b in blocks],
+    return {"corner": result.job.corner.name, "label": result.job.tag, "codes": [int(b["_label"]) for b in blocks],
             "vctrl": np.array([b["v(xl.vctrl)"] for b in blocks])}
 
 
@@ -23,13 +27,13 @@ def checks_for(meas: list[dict]) -> list[Check]:
     out = []
     for m in meas:
         steps = -np.diff(m["vctrl"])   # each code lowers Vctrl (less peaking)
-        out.append(Check(f"Vctrl monotonic, {m['corner']}", "4-bit peaking DAC replaces the Vctrl pin",
+        out.append(Check(f"Vctrl monotonic, {m['label']}", "4-bit peaking DAC replaces the Vctrl pin",
                          "every step lowers Vctrl",
                          f"{m['vctrl'][0]:.3f} .. {m['vctrl'][-1]:.3f} V, step {steps.min()*1e3:.1f}-{steps.max()*1e3:.1f} mV",
                          f"{steps.min()*1e3:.1f} mV", bool((steps > 0).all())))
     return out
 
 
-def run(corners) -> tuple[list[dict], list[Check]]:
-    meas = [measure(r) for r in ngspice.run_all(jobs(corners))]
+def run(corners, pex: bool = False) -> tuple[list[dict], list[Check]]:
+    meas = [measure(r) for r in ngspice.run_all(jobs(corners, pex=pex))]
     return meas, checks_for(meas)
