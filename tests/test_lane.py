@@ -1,7 +1,7 @@
 """The lane (cells/lane) at tt, ss/85 C and ff/-40 C: short forms of every lane bench, held against the table.
 
-Short forms: three peaking codes per corner around each corner's window instead of sixteen, and 4 Monte Carlo
-runs instead of 30; the bit count is the table's own (2 x 127 settling + 127 measured). Each assertion can fail:
+Short forms: four peaking codes per corner around each corner's window instead of sixteen, and 4 Monte Carlo
+runs instead of 30 (each trimmed over the product's window, nominal code +/- 4); the bit count is the table's own (2 x 127 settling + 127 measured). Each assertion can fail:
 the sweeps include codes the checker must reject.
 """
 import numpy as np
@@ -79,8 +79,9 @@ def test_supply_step(sweep8, signoff):
 
 @pytest.fixture(scope="module")
 def mc_short(sweep8, signoff):
+    """Each run is trimmed as the product trims a lane: every code within mc.WINDOW of the nominal pick."""
     tt = [c for c in signoff if c.name == "tt"]
-    return mc.run(tt, MC_RUNS, SHORT_CODES, picked={"tt": trim.pick(sweep8["tt"])})
+    return mc.run(tt, MC_RUNS, range(16), picked={"tt": trim.pick(sweep8["tt"])})
 
 
 def test_monte_carlo_runs_differ_and_report_dcd(mc_short):

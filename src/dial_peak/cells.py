@@ -109,6 +109,20 @@ def klayout_drc(cell: str, out: Path, r: CellResult) -> None:
     r.drc_rules += [f"klayout: {c}" for c in sorted(set(cats))]
 
 
+def render_png(cell: str, out: Path) -> Path | None:
+    """A picture of the drawn cell (kit layer colours) in build/plots/cells/, for a person to look at."""
+    gds = out / f"{cell}.gds"
+    png = BUILD_DIR / "plots" / "cells" / f"{cell}.png"
+    if not gds.is_file():
+        return None
+    png.parent.mkdir(parents=True, exist_ok=True)
+    lyp = pdk_file("klayout_drc").parents[1] / "tech" / "sky130A.lyp"
+    subprocess.run([require_tool("klayout"), "-z", "-r", str(VERIFY_DIR / "klayout_png.py"), "-rd", f"gds={gds}",
+                    "-rd", f"lyp={lyp}", "-rd", f"png={png}"], capture_output=True, timeout=300,
+                   env=dict(os.environ, QT_QPA_PLATFORM="offscreen"))
+    return png if png.is_file() else None
+
+
 def lvs(cell: str, out: Path, r: CellResult) -> None:
     layout = out / f"{cell}.spice"
     if not layout.is_file():
@@ -150,6 +164,8 @@ def check_cell(cell: str, src: Path | None = None, out: Path | None = None) -> C
     magic_check(cell, src, out, r)
     klayout_drc(cell, out, r)
     lvs(cell, out, r)
+    if src == CELLS_DIR / cell:
+        render_png(cell, out)
     r.seconds = time.time() - t0
     return r
 

@@ -249,6 +249,7 @@ def cells_cmd(check, draw, only):
     for r in results:
         for rule in r.drc_rules:
             console.print(f"  {r.cell}: {rule}")
+    console.print(f"pictures: {config.BUILD_DIR / 'plots' / 'cells'}/<cell>.png; reports: {config.BUILD_DIR / 'cells'}/<cell>/")
     if not all(r.ok for r in results):
         sys.exit(1)
 

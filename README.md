@@ -21,7 +21,7 @@ Every package named in the brief was served; none was replaced.
 
     dial-peak spec                       # the specification table: brief's figure beside the limit in force
     dial-peak hand                       # first milestone: Requ, Lequ, damping, chain BW, headroom, budgets
-    dial-peak bench load-z [--corners tt,ss85,ff-40]
+    dial-peak bench load-z [--corners tt,ss85,ff-40] [--pex]   # --pex: extracted leaf cells (load-z, peak-dac, modulation)
     dial-peak bench chain-bw [--corners ...]
     dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 [--imod 2|8|both] [--codes all] [--load osa|vcsel]
     dial-peak bench modulation | peak-dac | startup       # static DAC sweeps; VDD ramps 10 ns and 10 us
