@@ -8,7 +8,7 @@ sits inside a cell.
 
 | cell | devices (W/L in um, fingers) | what it does |
 |---|---|---|
-| `gain_stage` x 4 | `in_pair` lvt 112/0.15 nf 16 (x2, body on tail); `ai_load` lvt 28/0.15 nf 4 (x2, body on source); `triode_res` pfet 20/0.15 nf 4 (x2, gate = Vctrl); `keepalive` lvt 10/0.5 nf 1 (x2, gate vtb); `tail_src` lvt 448/0.5 nf 32 | active-inductor CML stage, about 0.73 mA |
+| `gain_stage` x 4 | `in_pair` lvt 112/0.15 nf 16 (x2, body on tail, plus two dummies lvt 14/0.15 on tail); `ai_load` lvt 28/0.15 nf 8 (x2, body on source); `triode_res` pfet 20/0.15 nf 4 (x2, gate = Vctrl); `keepalive` lvt 10/0.5 nf 1 (x2, gate vtb); `tail_src` lvt 448/0.5 nf 32 | active-inductor CML stage, about 0.73 mA |
 | `pre_driver` | lvt 84/0.15 nf 12 (x2, body on tail); res_high_po_5p73 L 4.7 um (x2, about 400 ohm); tail lvt 960/0.5 nf 48 | lifts the output pair's gate to about 1.2-1.5 V, so the modulation DAC keeps 0.45-0.5 V of VDS |
 | `out_stage` | lvt 96/0.15 nf 16 (x2, body on the common source) | open-drain pair; inp high pulls current through outn |
 | `mod_dac` | unit: lvt 40/0.5 nf 4 under an lvt 40/0.15 nf 4 switch; 5 base units (switch gate on VDD) + 1, 2, 4, 8 units on m0..m3 | Imod = (5 + code) x 0.4 mA |
@@ -61,21 +61,27 @@ now gm(pair)/gm(load), about 1.1-1.3; the limiting chain and the pre-driver prov
 | mc | `benches/eye/eye.cir` (section tt_mm, `setseed` + `mc_source`) | `benches/mc.py` |
 | package and loads | `benches/common/package.inc` | bond wire 1 nH + 0.15 ohm, 0.35 pF pad/ESD, 0.1 pF far end |
 
-## Open items (issue 3), measured 2026-12-16 with the supply-independent bias
+## Open items (issue 3), measured 2026-12-16
 
-- **Supply step.** Static delay shift of the lane per -5 % VDD: 28 ps before the new bias, 4 ps (tt) and 7 ps
-  (ss/85 C) after. Every row now passes in the window after the step at all three corners. In the window holding
-  the 1 ns step edge, ss/85 C still fails: Dj 0.173 UI (up) and 0.204 UI (down); tt down is at the limit, 0.150.
-  Cause, from per-stage crossing times (stages 2-4 carry it, 4-6 ps each): vtb first dips 4-8 mV, coupled by the
-  tails' Cgd from the tail nodes that follow VDD, then climbs to its new value over 20-40 ns (the vtb node is the
-  tails' whole gate capacitance on about 1/gm of the replica). Tried in scratch netlists, not applied: a 13 pF
-  vtb decap halves the dip but slows the recovery (peak shift 34 -> 26 ps); a narrower replica input device
-  (MX 4 um) brings the static shift to 2 ps; tails at L 0.25 with half the width cut the peak to 17 ps but move
-  the trim window. None reached the 10 ps the ss/85 C margin allows. Next: a low-impedance vtb driver (a replica
-  loop with a fast buffer), so vtb settles in a few ns.
-- **Monte Carlo** (tt_mm, 30 runs, seeds 20261216 + run, code 7): Dj passes in 21 of 30 runs, mean 0.171 UI,
-  worst 0.710 UI; DCD mean 0.025 UI, sigma 0.018 UI. The failing runs are not offset runs (their DCD is
-  0.003-0.069 UI): mismatch moves the best peaking code (the peaking DAC's units are lvt 1/4). Re-trimming each
-  failing run over codes 3-11 (scratch script on the eye bench) found a passing code in all nine, Dj 0.061-0.134
-  UI at codes 3, 4, 9, 10 or 11, so with the per-lane trim the product has, every run holds the Dj row; the `mc`
-  bench still holds one code for all runs and does not yet re-trim per run.
+- **Supply step.** Static delay shift of the lane per -5 % VDD: 28 ps before the supply-independent bias, 4 ps
+  (tt) and 7 ps (ss/85 C) after. Every row passes in the window after the step at all three corners. In the
+  window holding the 1 ns step edge, ss/85 C still fails: Dj 0.173 UI (up) and 0.204 UI (down) against 0.098 UI
+  at rest. Decomposition at ss/85 C, step down, code 3, with ideal sources swapped in by scratch netlists:
+  - vtb forced to a constant: 0.183 UI; but the lane at rest then has Dj 0.131 UI (0.098 with the real bias), so
+    vtb's own finite impedance helps the eye, and a low-impedance vtb driver is the wrong cure;
+  - vtb forced to step with VDD to its new value (ideal tracking): 0.167 UI; adding Vctrl forced to VDD - 0.800 V
+    (ideal tracking of the peaking DAC): 0.153 UI. Even a perfect bias leaves 6.5 ps of delay per -5 % VDD;
+  - where it comes from (ideal tracking bias): stage 1 adds 0 ps (its input common mode is the bench's), stages
+    2, 3 and 4 add about 3 ps each, the pre-driver 1.7 ps. Each stage's tail sits at VDS 0.25 V (vdsat 0.10 V)
+    at ss/85 C and 1.5 V, 0.18 V after the step: the load's VGS plus the pair's VGS leave the tail little room;
+  - so the cure is headroom in the stage (lower VGS of load or pair), not the bias. Not done this session.
+  A 13 pF vtb decap, a 4 um replica input device and L 0.25 tails were tried earlier (best: peak 34 -> 17 ps).
+- **Monte Carlo.** The `mc` bench now trims every run as the product trims a lane (peaking code over the nominal
+  pick +/- 4). Before the in_pair/DAC dummies were added to the schematics (commit 5c1577a's tree, tt_mm, 30
+  runs): every run held the Dj row, max 0.134 UI, mean 0.081; DCD mean 0.027, sigma 0.021 UI. On the current
+  tree (the dummies shift ngspice's mismatch draw, so the same seeds are other dies): 28 of 30 hold, max 0.243
+  UI, mean 0.105; DCD mean 0.042, sigma 0.031 UI; eye height min 84 %. Both failures are offset, not peaking:
+  DCD 0.091 and 0.152 UI at their best codes. In the worst run (seed 20261241) the static differential offset is
+  12 mV after stage 1, 32 mV after stage 4, 99 mV after the pre-driver: the load followers (lvt 28/0.15, their
+  VGS mismatch appears directly at the stage output) and the pre-driver's resistor loads dominate. Next: larger
+  load followers (W L up, re-trim) or an offset trim.
