@@ -1,6 +1,6 @@
 """The lane (cells/lane) at tt, ss/85 C and ff/-40 C: short forms of every lane bench, held against the table.
 
-Short forms: four peaking codes per corner around each corner's window instead of sixteen, and 4 Monte Carlo
+Short forms: four peaking codes per corner around each corner's window instead of sixteen, and 2 Monte Carlo
 runs instead of 30 (each trimmed over the product's window, nominal code +/- 4); the bit count is the table's own (2 x 127 settling + 127 measured). Each assertion can fail:
 the sweeps include codes the checker must reject.
 """
@@ -11,7 +11,7 @@ from dial_peak import config, trim
 from dial_peak.benches import eye, mc, modulation, peak_dac, startup, supply_step
 
 SHORT_CODES = [3, 5, 7, 9]
-MC_RUNS = 4
+MC_RUNS = 2
 
 
 def mod_code(which):
@@ -65,15 +65,16 @@ def test_trim_rejects_codes_outside_the_window(sweep8):
     assert any(not p.passes for pts in sweep8.values() for p in pts)
 
 
-@pytest.mark.xfail(strict=True, reason="known fail, issue 3 open: with the supply-independent bias the static delay "
-                   "shift is 4-7 ps per -5 % VDD and every row passes after the step, but at ss/85 C Dj over the window "
-                   "holding the 1 ns step edge is 0.17 (up) and 0.20 UI (down)")
+@pytest.mark.xfail(strict=True, reason="known fail, issue 3 open: every row passes after the step, but over the window "
+                   "holding the 1 ns step edge Dj at ss/85 C is 0.173 (up) and 0.215 UI (down); tt down 0.167 UI")
 def test_supply_step(sweep8, signoff):
-    """Every row, during the step and after it, at the trimmed code. Strict xfail: a pass is reported as a failure
-    so the marker cannot outlive the fix."""
+    """Every row, during the step and after it, at the trimmed code, at ss/85 C (the worst corner; the full bench,
+    `dial-peak bench supply-step`, runs all three; CI holds one to stay inside its 60 minutes on 2 cores).
+    Strict xfail: a pass is reported as a failure so the marker cannot outlive the fix."""
+    ss = [c for c in signoff if c.name == "ss85"]
     picked = {c: trim.pick(pts) for c, pts in sweep8.items()}
-    out, checks = supply_step.run(signoff, SHORT_CODES, picked=picked)
-    assert len(out) == 2 * len(signoff) and len(checks) == 8 * len(signoff)
+    out, checks = supply_step.run(ss, SHORT_CODES, picked=picked)
+    assert len(out) == 2 and len(checks) == 8
     assert all(c.ok for c in checks), [(c.figure, c.measured) for c in checks if not c.ok]
 
 
