@@ -10,7 +10,7 @@ import pytest
 from dial_peak import config, trim
 from dial_peak.benches import eye, mc, modulation, peak_dac, startup, supply_step
 
-SHORT_CODES = [3, 5, 7, 9]
+SHORT_CODES = [3, 6, 9, 12]
 MC_RUNS = 2
 
 
@@ -65,12 +65,9 @@ def test_trim_rejects_codes_outside_the_window(sweep8):
     assert any(not p.passes for pts in sweep8.values() for p in pts)
 
 
-@pytest.mark.xfail(strict=True, reason="known fail, issue 3 open: every row passes after the step, but over the window "
-                   "holding the 1 ns step edge Dj at ss/85 C is 0.173 (up) and 0.215 UI (down); tt down 0.167 UI")
 def test_supply_step(sweep8, signoff):
     """Every row, during the step and after it, at the trimmed code, at ss/85 C (the worst corner; the full bench,
-    `dial-peak bench supply-step`, runs all three; CI holds one to stay inside its 60 minutes on 2 cores).
-    Strict xfail: a pass is reported as a failure so the marker cannot outlive the fix."""
+    `dial-peak bench supply-step`, runs all three; CI holds one to stay inside its 60 minutes on 2 cores)."""
     ss = [c for c in signoff if c.name == "ss85"]
     picked = {c: trim.pick(pts) for c, pts in sweep8.items()}
     out, checks = supply_step.run(ss, SHORT_CODES, picked=picked)

@@ -1,63 +1,63 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797410703
+timestamp 1797428442
 << checkpaint >>
-rect -1260 5898 26192 8514
-rect -1160 5676 25903 5898
-rect -1160 2970 25885 5676
-rect -1743 1970 25885 2970
-rect -3143 1656 25885 1970
-rect -3143 1434 25903 1656
-rect -3143 -1182 26192 1434
-rect -3143 -1970 3143 -1182
-rect -1743 -2970 1743 -1970
+rect -1260 5898 36036 8514
+rect -1160 5676 35783 5898
+rect -1160 2970 35765 5676
+rect -1535 2670 35765 2970
+rect -8291 1656 35765 2670
+rect -8291 1434 35783 1656
+rect -8291 -1182 36036 1434
+rect -8291 -2670 8291 -1182
+rect -1535 -2970 1535 -2670
 << dnwell >>
-rect 20728 2272 23196 4760
+rect 30608 2272 33076 4760
 << nwell >>
-rect 20648 4554 23276 4840
-rect 20648 2478 20934 4554
-rect 21940 2478 22140 4554
-rect 22990 2478 23276 4554
-rect 20648 2192 23276 2478
+rect 30528 4554 33156 4840
+rect 30528 2478 30814 4554
+rect 31820 2478 32020 4554
+rect 32870 2478 33156 4554
+rect 30528 2192 33156 2478
 << nsubdiff >>
-rect 20731 4714 23193 4757
-rect 20731 2318 20774 4714
-rect 20808 4637 23116 4680
-rect 20808 2395 20851 4637
-rect 23073 2395 23116 4637
-rect 20808 2352 23116 2395
-rect 23150 2318 23193 4714
-rect 20731 2275 23193 2318
+rect 30611 4714 33073 4757
+rect 30611 2318 30654 4714
+rect 30688 4637 32996 4680
+rect 30688 2395 30731 4637
+rect 32953 2395 32996 4637
+rect 30688 2352 32996 2395
+rect 33030 2318 33073 4714
+rect 30611 2275 33073 2318
 << nsubdiffcont >>
-rect 20774 4680 23150 4714
-rect 20774 2352 20808 4680
-rect 23116 2352 23150 4680
-rect 20774 2318 23150 2352
+rect 30654 4680 33030 4714
+rect 30654 2352 30688 4680
+rect 32996 2352 33030 4680
+rect 30654 2318 33030 2352
 << locali >>
-rect 20751 4714 23173 4737
-rect 20751 2318 20774 4714
-rect 20808 4657 23116 4680
-rect 20808 2375 20831 4657
-rect 23093 2375 23116 4657
-rect 20808 2352 23116 2375
-rect 23150 2318 23173 4714
-rect 20751 2295 23173 2318
+rect 30631 4714 33053 4737
+rect 30631 2318 30654 4714
+rect 30688 4657 32996 4680
+rect 30688 2375 30711 4657
+rect 32973 2375 32996 4657
+rect 30688 2352 32996 2375
+rect 33030 2318 33053 4714
+rect 30631 2295 33053 2318
 << viali >>
-rect 20774 4680 23150 4714
-rect 20774 2352 20808 4680
-rect 23116 2352 23150 4680
-rect 20774 2318 23150 2352
+rect 30654 4680 33030 4714
+rect 30654 2352 30688 4680
+rect 32996 2352 33030 4680
+rect 30654 2318 33030 2352
 << metal1 >>
-rect 0 7232 24932 7254
+rect 0 7232 34776 7254
 rect 0 7180 369 7232
 rect 421 7180 10659 7232
 rect 10711 7180 11401 7232
 rect 11453 7180 12271 7232
-rect 12323 7180 21003 7232
-rect 21055 7180 21295 7232
-rect 21347 7180 24932 7232
-rect 0 7158 24932 7180
+rect 12323 7180 30883 7232
+rect 30935 7180 31175 7232
+rect 31227 7180 34776 7232
+rect 0 7158 34776 7180
 rect 158 4659 632 7158
 rect 1890 4708 1942 4714
 rect 1028 4659 1890 4705
@@ -141,7 +141,7 @@ rect 11190 4659 11664 7158
 rect 12060 4659 12534 7158
 rect 14811 5097 14863 5103
 rect 14805 5048 14811 5094
-rect 14863 5048 15672 5094
+rect 14863 5048 15256 5094
 rect 14811 5039 14863 5045
 rect 13792 4708 13844 4714
 rect 12930 4659 13792 4705
@@ -224,10 +224,8 @@ rect 12095 2429 12528 2475
 rect 12907 2429 12913 2475
 rect 12043 2420 12095 2426
 rect 13608 2475 13654 4557
-rect 15069 4292 15121 4298
-rect 15069 4234 15121 4240
-rect 15385 4292 15437 4298
-rect 15385 4234 15437 4240
+rect 15019 4292 15071 4298
+rect 15019 4234 15071 4240
 rect 14039 3797 14091 3803
 rect 14033 3748 14039 3794
 rect 14091 3748 14426 3794
@@ -243,74 +241,96 @@ rect 12913 2420 12965 2426
 rect 14056 174 14432 3182
 rect 14911 2792 14963 2798
 rect 14911 2734 14963 2740
-rect 15227 2792 15279 2798
-rect 15227 2734 15279 2740
-rect 15543 2792 15595 2798
-rect 15543 2734 15595 2740
-rect 15626 1984 15672 5048
-rect 20751 4737 20831 7158
-rect 20751 4714 23173 4737
-rect 16057 4097 16109 4103
-rect 16051 4048 16057 4094
-rect 16109 4048 19718 4094
-rect 16057 4039 16109 4045
-rect 17015 3792 17067 3798
-rect 17015 3734 17067 3740
-rect 18731 3792 18783 3798
-rect 18731 3734 18783 3740
-rect 16157 3292 16209 3298
-rect 16157 3234 16209 3240
-rect 17873 3292 17925 3298
-rect 17873 3234 17925 3240
-rect 19589 3292 19641 3298
-rect 19589 3234 19641 3240
-rect 19672 2984 19718 4048
-rect 16216 2938 19718 2984
-rect 14970 1938 15672 1984
-rect 14828 174 15678 1882
-rect 16074 174 19724 2882
-rect 20751 2318 20774 4714
-rect 20808 4657 23116 4680
-rect 20808 2375 20831 4657
-rect 22896 4499 22948 4505
-rect 22458 4450 22896 4496
-rect 22948 4450 22954 4496
-rect 22896 4441 22948 4447
-rect 21754 4399 21806 4405
-rect 21020 4350 21754 4396
-rect 21806 4350 21812 4396
-rect 22582 4348 22758 4394
-rect 21754 4341 21806 4347
-rect 21244 4248 21616 4294
-rect 21199 3892 21251 3898
-rect 21199 3834 21251 3840
-rect 21391 3892 21443 3898
-rect 21391 3834 21443 3840
-rect 21103 3192 21155 3198
-rect 21103 3134 21155 3140
-rect 21295 3192 21347 3198
-rect 21295 3134 21347 3140
-rect 21487 3192 21539 3198
-rect 21487 3134 21539 3140
-rect 21003 2787 21055 2793
-rect 20997 2738 21003 2784
-rect 21570 2784 21616 4248
-rect 22629 3592 22681 3598
-rect 22629 3534 22681 3540
-rect 22541 3492 22593 3498
-rect 22541 3434 22593 3440
-rect 21055 2738 21616 2784
-rect 21003 2729 21055 2735
-rect 22441 2687 22493 2693
-rect 22435 2638 22441 2684
-rect 22712 2684 22758 4348
-rect 22493 2638 22758 2684
-rect 22441 2629 22493 2635
-rect 23093 2375 23116 4657
-rect 20808 2352 23116 2375
-rect 23150 2318 23173 4714
-rect 20751 2295 23173 2318
-rect 0 152 24932 174
+rect 15127 2792 15179 2798
+rect 15127 2734 15179 2740
+rect 15210 1984 15256 5048
+rect 15641 4797 15693 4803
+rect 15635 4748 15641 4794
+rect 15693 4748 29598 4794
+rect 15641 4739 15693 4745
+rect 16599 4142 16651 4148
+rect 16599 4084 16651 4090
+rect 18315 4142 18367 4148
+rect 18315 4084 18367 4090
+rect 20031 4142 20083 4148
+rect 20031 4084 20083 4090
+rect 21747 4142 21799 4148
+rect 21747 4084 21799 4090
+rect 23463 4142 23515 4148
+rect 23463 4084 23515 4090
+rect 25179 4142 25231 4148
+rect 25179 4084 25231 4090
+rect 26895 4142 26947 4148
+rect 26895 4084 26947 4090
+rect 28611 4142 28663 4148
+rect 28611 4084 28663 4090
+rect 15741 2942 15793 2948
+rect 15741 2884 15793 2890
+rect 17457 2942 17509 2948
+rect 17457 2884 17509 2890
+rect 19173 2942 19225 2948
+rect 19173 2884 19225 2890
+rect 20889 2942 20941 2948
+rect 20889 2884 20941 2890
+rect 22605 2942 22657 2948
+rect 22605 2884 22657 2890
+rect 24321 2942 24373 2948
+rect 24321 2884 24373 2890
+rect 26037 2942 26089 2948
+rect 26037 2884 26089 2890
+rect 27753 2942 27805 2948
+rect 27753 2884 27805 2890
+rect 29469 2942 29521 2948
+rect 29469 2884 29521 2890
+rect 29552 2284 29598 4748
+rect 30631 4737 30711 7158
+rect 30631 4714 33053 4737
+rect 30631 2318 30654 4714
+rect 30688 4657 32996 4680
+rect 30688 2375 30711 4657
+rect 32776 4499 32828 4505
+rect 32338 4450 32776 4496
+rect 32828 4450 32834 4496
+rect 32776 4441 32828 4447
+rect 31634 4399 31686 4405
+rect 30900 4350 31634 4396
+rect 31686 4350 31692 4396
+rect 32462 4348 32638 4394
+rect 31634 4341 31686 4347
+rect 31124 4248 31496 4294
+rect 31079 3892 31131 3898
+rect 31079 3834 31131 3840
+rect 31271 3892 31323 3898
+rect 31271 3834 31323 3840
+rect 30983 3192 31035 3198
+rect 30983 3134 31035 3140
+rect 31175 3192 31227 3198
+rect 31175 3134 31227 3140
+rect 31367 3192 31419 3198
+rect 31367 3134 31419 3140
+rect 30883 2787 30935 2793
+rect 30877 2738 30883 2784
+rect 31450 2784 31496 4248
+rect 32509 3592 32561 3598
+rect 32509 3534 32561 3540
+rect 32421 3492 32473 3498
+rect 32421 3434 32473 3440
+rect 30935 2738 31496 2784
+rect 30883 2729 30935 2735
+rect 32321 2687 32373 2693
+rect 32315 2638 32321 2684
+rect 32592 2684 32638 4348
+rect 32373 2638 32638 2684
+rect 32321 2629 32373 2635
+rect 32973 2375 32996 4657
+rect 30688 2352 32996 2375
+rect 33030 2318 33053 4714
+rect 30631 2295 33053 2318
+rect 15800 2238 29598 2284
+rect 14962 1938 15256 1984
+rect 14828 174 15262 1882
+rect 15658 174 29604 2182
+rect 0 152 34776 174
 rect 0 100 2242 152
 rect 2294 100 3172 152
 rect 3224 100 4102 152
@@ -319,17 +339,17 @@ rect 5084 100 7357 152
 rect 7409 100 8229 152
 rect 8281 100 14139 152
 rect 14191 100 14916 152
-rect 14968 100 16162 152
-rect 16214 100 24427 152
-rect 24479 100 24932 152
-rect 0 78 24932 100
+rect 14968 100 15746 152
+rect 15798 100 34307 152
+rect 34359 100 34776 152
+rect 0 78 34776 100
 << via1 >>
 rect 369 7180 421 7232
 rect 10659 7180 10711 7232
 rect 11401 7180 11453 7232
 rect 12271 7180 12323 7232
-rect 21003 7180 21055 7232
-rect 21295 7180 21347 7232
+rect 30883 7180 30935 7232
+rect 31175 7180 31227 7232
 rect 1890 4656 1942 4708
 rect 369 3990 421 4042
 rect 241 2990 293 3042
@@ -382,31 +402,41 @@ rect 13013 2990 13065 3042
 rect 13269 2990 13321 3042
 rect 13525 2990 13577 3042
 rect 12913 2426 12965 2478
-rect 15069 4240 15121 4292
-rect 15385 4240 15437 4292
+rect 15019 4240 15071 4292
 rect 14039 3745 14091 3797
 rect 14297 3540 14349 3592
 rect 14139 3440 14191 3492
 rect 14911 2740 14963 2792
-rect 15227 2740 15279 2792
-rect 15543 2740 15595 2792
-rect 16057 4045 16109 4097
-rect 17015 3740 17067 3792
-rect 18731 3740 18783 3792
-rect 16157 3240 16209 3292
-rect 17873 3240 17925 3292
-rect 19589 3240 19641 3292
-rect 22896 4447 22948 4499
-rect 21754 4347 21806 4399
-rect 21199 3840 21251 3892
-rect 21391 3840 21443 3892
-rect 21103 3140 21155 3192
-rect 21295 3140 21347 3192
-rect 21487 3140 21539 3192
-rect 21003 2735 21055 2787
-rect 22629 3540 22681 3592
-rect 22541 3440 22593 3492
-rect 22441 2635 22493 2687
+rect 15127 2740 15179 2792
+rect 15641 4745 15693 4797
+rect 16599 4090 16651 4142
+rect 18315 4090 18367 4142
+rect 20031 4090 20083 4142
+rect 21747 4090 21799 4142
+rect 23463 4090 23515 4142
+rect 25179 4090 25231 4142
+rect 26895 4090 26947 4142
+rect 28611 4090 28663 4142
+rect 15741 2890 15793 2942
+rect 17457 2890 17509 2942
+rect 19173 2890 19225 2942
+rect 20889 2890 20941 2942
+rect 22605 2890 22657 2942
+rect 24321 2890 24373 2942
+rect 26037 2890 26089 2942
+rect 27753 2890 27805 2942
+rect 29469 2890 29521 2942
+rect 32776 4447 32828 4499
+rect 31634 4347 31686 4399
+rect 31079 3840 31131 3892
+rect 31271 3840 31323 3892
+rect 30983 3140 31035 3192
+rect 31175 3140 31227 3192
+rect 31367 3140 31419 3192
+rect 30883 2735 30935 2787
+rect 32509 3540 32561 3592
+rect 32421 3440 32473 3492
+rect 32321 2635 32373 2687
 rect 2242 100 2294 152
 rect 3172 100 3224 152
 rect 4102 100 4154 152
@@ -415,8 +445,8 @@ rect 7357 100 7409 152
 rect 8229 100 8281 152
 rect 14139 100 14191 152
 rect 14916 100 14968 152
-rect 16162 100 16214 152
-rect 24427 100 24479 152
+rect 15746 100 15798 152
+rect 34307 100 34359 152
 << metal2 >>
 rect 363 7232 427 7238
 rect 363 7180 369 7232
@@ -660,9 +690,9 @@ rect 8995 1206 9059 1218
 rect 11272 914 11336 2984
 rect 12037 2478 12101 6058
 rect 12265 4048 12329 7180
-rect 20997 7232 21061 7238
-rect 20997 7180 21003 7232
-rect 21055 7180 21061 7232
+rect 30877 7232 30941 7238
+rect 30877 7180 30883 7232
+rect 30935 7180 30941 7232
 rect 14805 7014 14869 7026
 rect 14805 6958 14809 7014
 rect 14865 6958 14869 7014
@@ -711,34 +741,39 @@ rect 14291 6418 14295 6474
 rect 14351 6418 14355 6474
 rect 14291 3592 14355 6418
 rect 14805 5097 14869 6958
-rect 16051 7014 16115 7026
-rect 16051 6958 16055 7014
-rect 16111 6958 16115 7014
+rect 15635 7014 15699 7026
+rect 15635 6958 15639 7014
+rect 15695 6958 15699 7014
 rect 14805 5045 14811 5097
 rect 14863 5045 14869 5097
 rect 14805 5039 14869 5045
-rect 15221 5934 15285 5946
-rect 15221 5878 15225 5934
-rect 15281 5878 15285 5934
-rect 15221 4298 15285 5878
-rect 14910 4292 15596 4298
-rect 14910 4240 15069 4292
-rect 15121 4240 15385 4292
-rect 15437 4240 15596 4292
-rect 14910 4234 15596 4240
-rect 16051 4097 16115 6958
-rect 16051 4045 16057 4097
-rect 16109 4045 16115 4097
-rect 16051 4039 16115 4045
-rect 17867 6834 17931 6846
-rect 17867 6778 17871 6834
-rect 17927 6778 17931 6834
-rect 17867 3798 17931 6778
-rect 16156 3792 19642 3798
-rect 16156 3740 17015 3792
-rect 17067 3740 18731 3792
-rect 18783 3740 19642 3792
-rect 16156 3734 19642 3740
+rect 15013 5934 15077 5946
+rect 15013 5878 15017 5934
+rect 15073 5878 15077 5934
+rect 15013 4298 15077 5878
+rect 15635 4797 15699 6958
+rect 15635 4745 15641 4797
+rect 15693 4745 15699 4797
+rect 15635 4739 15699 4745
+rect 22599 6834 22663 6846
+rect 22599 6778 22603 6834
+rect 22659 6778 22663 6834
+rect 14910 4292 15180 4298
+rect 14910 4240 15019 4292
+rect 15071 4240 15180 4292
+rect 14910 4234 15180 4240
+rect 22599 4148 22663 6778
+rect 15740 4142 29522 4148
+rect 15740 4090 16599 4142
+rect 16651 4090 18315 4142
+rect 18367 4090 20031 4142
+rect 20083 4090 21747 4142
+rect 21799 4090 23463 4142
+rect 23515 4090 25179 4142
+rect 25231 4090 26895 4142
+rect 26947 4090 28611 4142
+rect 28663 4090 29522 4142
+rect 15740 4084 29522 4090
 rect 14291 3540 14297 3592
 rect 14349 3540 14355 3592
 rect 14291 3534 14355 3540
@@ -768,150 +803,155 @@ rect 8223 100 8229 152
 rect 8281 100 8287 152
 rect 8223 94 8287 100
 rect 14133 152 14197 3440
-rect 16156 3292 19642 3298
-rect 16156 3240 16157 3292
-rect 16209 3240 17873 3292
-rect 17925 3240 19589 3292
-rect 19641 3240 19642 3292
-rect 16156 3234 19642 3240
+rect 15740 2942 29522 2948
+rect 15740 2890 15741 2942
+rect 15793 2890 17457 2942
+rect 17509 2890 19173 2942
+rect 19225 2890 20889 2942
+rect 20941 2890 22605 2942
+rect 22657 2890 24321 2942
+rect 24373 2890 26037 2942
+rect 26089 2890 27753 2942
+rect 27805 2890 29469 2942
+rect 29521 2890 29522 2942
+rect 15740 2884 29522 2890
 rect 14133 100 14139 152
 rect 14191 100 14197 152
 rect 14133 94 14197 100
-rect 14910 2792 15596 2798
+rect 14910 2792 15180 2798
 rect 14910 2740 14911 2792
-rect 14963 2740 15227 2792
-rect 15279 2740 15543 2792
-rect 15595 2740 15596 2792
-rect 14910 2734 15596 2740
+rect 14963 2740 15127 2792
+rect 15179 2740 15180 2792
+rect 14910 2734 15180 2740
 rect 14910 152 14974 2734
 rect 14910 100 14916 152
 rect 14968 100 14974 152
 rect 14910 94 14974 100
-rect 16156 152 16220 3234
-rect 20997 2787 21061 7180
-rect 21289 7232 21353 7238
-rect 21289 7180 21295 7232
-rect 21347 7180 21353 7232
-rect 21289 3898 21353 7180
-rect 22623 7014 22687 7026
-rect 22623 6958 22627 7014
-rect 22683 6958 22687 7014
-rect 21748 6474 21812 6486
-rect 21748 6418 21752 6474
-rect 21808 6418 21812 6474
-rect 21748 4399 21812 6418
-rect 21748 4347 21754 4399
-rect 21806 4347 21812 4399
-rect 21748 4341 21812 4347
-rect 22435 6474 22499 6486
-rect 22435 6418 22439 6474
-rect 22495 6418 22499 6474
-rect 21102 3892 21540 3898
-rect 21102 3840 21199 3892
-rect 21251 3840 21391 3892
-rect 21443 3840 21540 3892
-rect 21102 3834 21540 3840
-rect 20997 2735 21003 2787
-rect 21055 2735 21061 2787
-rect 20997 2729 21061 2735
-rect 21102 3192 21540 3198
-rect 21102 3140 21103 3192
-rect 21155 3140 21295 3192
-rect 21347 3140 21487 3192
-rect 21539 3140 21540 3192
-rect 21102 3134 21540 3140
-rect 21102 734 21166 3134
-rect 22435 2687 22499 6418
-rect 22623 3592 22687 6958
-rect 24561 7014 24625 7026
-rect 24561 6958 24565 7014
-rect 24621 6958 24625 7014
-rect 24421 6834 24485 6846
-rect 24421 6778 24425 6834
-rect 24481 6778 24485 6834
-rect 24281 6654 24345 6666
-rect 24281 6598 24285 6654
-rect 24341 6598 24345 6654
-rect 24141 6474 24205 6486
-rect 24141 6418 24145 6474
-rect 24201 6418 24205 6474
-rect 24001 6114 24065 6126
-rect 24001 6058 24005 6114
-rect 24061 6058 24065 6114
-rect 22890 5934 22954 5946
-rect 22890 5878 22894 5934
-rect 22950 5878 22954 5934
-rect 22890 4499 22954 5878
-rect 23861 5934 23925 5946
-rect 23861 5878 23865 5934
-rect 23921 5878 23925 5934
-rect 23721 5754 23785 5766
-rect 23721 5698 23725 5754
-rect 23781 5698 23785 5754
-rect 23581 5574 23645 5586
-rect 23581 5518 23585 5574
-rect 23641 5518 23645 5574
-rect 22890 4447 22896 4499
-rect 22948 4447 22954 4499
-rect 22890 4441 22954 4447
-rect 23441 5394 23505 5406
-rect 23441 5338 23445 5394
-rect 23501 5338 23505 5394
-rect 22623 3540 22629 3592
-rect 22681 3540 22687 3592
-rect 22623 3534 22687 3540
-rect 22435 2635 22441 2687
-rect 22493 2635 22499 2687
-rect 22435 2629 22499 2635
-rect 22535 3492 22599 3498
-rect 22535 3440 22541 3492
-rect 22593 3440 22599 3492
-rect 22535 1094 22599 3440
-rect 23441 1634 23505 5338
-rect 23441 1578 23445 1634
-rect 23501 1578 23505 1634
-rect 23441 1566 23505 1578
-rect 23581 1454 23645 5518
-rect 23581 1398 23585 1454
-rect 23641 1398 23645 1454
-rect 23581 1386 23645 1398
-rect 23721 1274 23785 5698
-rect 23721 1218 23725 1274
-rect 23781 1218 23785 1274
-rect 23721 1206 23785 1218
-rect 22535 1038 22539 1094
-rect 22595 1038 22599 1094
-rect 22535 1026 22599 1038
-rect 23861 1094 23925 5878
-rect 23861 1038 23865 1094
-rect 23921 1038 23925 1094
-rect 23861 1026 23925 1038
-rect 24001 914 24065 6058
-rect 24001 858 24005 914
-rect 24061 858 24065 914
-rect 24001 846 24065 858
-rect 21102 678 21106 734
-rect 21162 678 21166 734
-rect 21102 666 21166 678
-rect 24141 734 24205 6418
-rect 24141 678 24145 734
-rect 24201 678 24205 734
-rect 24141 666 24205 678
-rect 24281 554 24345 6598
-rect 24281 498 24285 554
-rect 24341 498 24345 554
-rect 24281 486 24345 498
-rect 16156 100 16162 152
-rect 16214 100 16220 152
-rect 16156 94 16220 100
-rect 24421 152 24485 6778
-rect 24561 374 24625 6958
-rect 24561 318 24565 374
-rect 24621 318 24625 374
-rect 24561 306 24625 318
-rect 24421 100 24427 152
-rect 24479 100 24485 152
-rect 24421 94 24485 100
+rect 15740 152 15804 2884
+rect 30877 2787 30941 7180
+rect 31169 7232 31233 7238
+rect 31169 7180 31175 7232
+rect 31227 7180 31233 7232
+rect 31169 3898 31233 7180
+rect 32503 7014 32567 7026
+rect 32503 6958 32507 7014
+rect 32563 6958 32567 7014
+rect 31628 6474 31692 6486
+rect 31628 6418 31632 6474
+rect 31688 6418 31692 6474
+rect 31628 4399 31692 6418
+rect 31628 4347 31634 4399
+rect 31686 4347 31692 4399
+rect 31628 4341 31692 4347
+rect 32315 6474 32379 6486
+rect 32315 6418 32319 6474
+rect 32375 6418 32379 6474
+rect 30982 3892 31420 3898
+rect 30982 3840 31079 3892
+rect 31131 3840 31271 3892
+rect 31323 3840 31420 3892
+rect 30982 3834 31420 3840
+rect 30877 2735 30883 2787
+rect 30935 2735 30941 2787
+rect 30877 2729 30941 2735
+rect 30982 3192 31420 3198
+rect 30982 3140 30983 3192
+rect 31035 3140 31175 3192
+rect 31227 3140 31367 3192
+rect 31419 3140 31420 3192
+rect 30982 3134 31420 3140
+rect 30982 734 31046 3134
+rect 32315 2687 32379 6418
+rect 32503 3592 32567 6958
+rect 34441 7014 34505 7026
+rect 34441 6958 34445 7014
+rect 34501 6958 34505 7014
+rect 34301 6834 34365 6846
+rect 34301 6778 34305 6834
+rect 34361 6778 34365 6834
+rect 34161 6654 34225 6666
+rect 34161 6598 34165 6654
+rect 34221 6598 34225 6654
+rect 34021 6474 34085 6486
+rect 34021 6418 34025 6474
+rect 34081 6418 34085 6474
+rect 33881 6114 33945 6126
+rect 33881 6058 33885 6114
+rect 33941 6058 33945 6114
+rect 32770 5934 32834 5946
+rect 32770 5878 32774 5934
+rect 32830 5878 32834 5934
+rect 32770 4499 32834 5878
+rect 33741 5934 33805 5946
+rect 33741 5878 33745 5934
+rect 33801 5878 33805 5934
+rect 33601 5754 33665 5766
+rect 33601 5698 33605 5754
+rect 33661 5698 33665 5754
+rect 33461 5574 33525 5586
+rect 33461 5518 33465 5574
+rect 33521 5518 33525 5574
+rect 32770 4447 32776 4499
+rect 32828 4447 32834 4499
+rect 32770 4441 32834 4447
+rect 33321 5394 33385 5406
+rect 33321 5338 33325 5394
+rect 33381 5338 33385 5394
+rect 32503 3540 32509 3592
+rect 32561 3540 32567 3592
+rect 32503 3534 32567 3540
+rect 32315 2635 32321 2687
+rect 32373 2635 32379 2687
+rect 32315 2629 32379 2635
+rect 32415 3492 32479 3498
+rect 32415 3440 32421 3492
+rect 32473 3440 32479 3492
+rect 32415 1094 32479 3440
+rect 33321 1634 33385 5338
+rect 33321 1578 33325 1634
+rect 33381 1578 33385 1634
+rect 33321 1566 33385 1578
+rect 33461 1454 33525 5518
+rect 33461 1398 33465 1454
+rect 33521 1398 33525 1454
+rect 33461 1386 33525 1398
+rect 33601 1274 33665 5698
+rect 33601 1218 33605 1274
+rect 33661 1218 33665 1274
+rect 33601 1206 33665 1218
+rect 32415 1038 32419 1094
+rect 32475 1038 32479 1094
+rect 32415 1026 32479 1038
+rect 33741 1094 33805 5878
+rect 33741 1038 33745 1094
+rect 33801 1038 33805 1094
+rect 33741 1026 33805 1038
+rect 33881 914 33945 6058
+rect 33881 858 33885 914
+rect 33941 858 33945 914
+rect 33881 846 33945 858
+rect 30982 678 30986 734
+rect 31042 678 31046 734
+rect 30982 666 31046 678
+rect 34021 734 34085 6418
+rect 34021 678 34025 734
+rect 34081 678 34085 734
+rect 34021 666 34085 678
+rect 34161 554 34225 6598
+rect 34161 498 34165 554
+rect 34221 498 34225 554
+rect 34161 486 34225 498
+rect 15740 100 15746 152
+rect 15798 100 15804 152
+rect 15740 94 15804 100
+rect 34301 152 34365 6778
+rect 34441 374 34505 6958
+rect 34441 318 34445 374
+rect 34501 318 34505 374
+rect 34441 306 34505 318
+rect 34301 100 34307 152
+rect 34359 100 34365 152
+rect 34301 94 34365 100
 << via2 >>
 rect 139 6238 195 6294
 rect 5883 6778 5939 6834
@@ -941,226 +981,226 @@ rect 13267 5518 13323 5574
 rect 12911 5338 12967 5394
 rect 13790 5518 13846 5574
 rect 14295 6418 14351 6474
-rect 16055 6958 16111 7014
-rect 15225 5878 15281 5934
-rect 17871 6778 17927 6834
+rect 15639 6958 15695 7014
+rect 15017 5878 15073 5934
+rect 22603 6778 22659 6834
 rect 12146 1398 12202 1454
 rect 11276 858 11332 914
 rect 13016 318 13072 374
-rect 22627 6958 22683 7014
-rect 21752 6418 21808 6474
-rect 22439 6418 22495 6474
-rect 24565 6958 24621 7014
-rect 24425 6778 24481 6834
-rect 24285 6598 24341 6654
-rect 24145 6418 24201 6474
-rect 24005 6058 24061 6114
-rect 22894 5878 22950 5934
-rect 23865 5878 23921 5934
-rect 23725 5698 23781 5754
-rect 23585 5518 23641 5574
-rect 23445 5338 23501 5394
-rect 23445 1578 23501 1634
-rect 23585 1398 23641 1454
-rect 23725 1218 23781 1274
-rect 22539 1038 22595 1094
-rect 23865 1038 23921 1094
-rect 24005 858 24061 914
-rect 21106 678 21162 734
-rect 24145 678 24201 734
-rect 24285 498 24341 554
-rect 24565 318 24621 374
+rect 32507 6958 32563 7014
+rect 31632 6418 31688 6474
+rect 32319 6418 32375 6474
+rect 34445 6958 34501 7014
+rect 34305 6778 34361 6834
+rect 34165 6598 34221 6654
+rect 34025 6418 34081 6474
+rect 33885 6058 33941 6114
+rect 32774 5878 32830 5934
+rect 33745 5878 33801 5934
+rect 33605 5698 33661 5754
+rect 33465 5518 33521 5574
+rect 33325 5338 33381 5394
+rect 33325 1578 33381 1634
+rect 33465 1398 33521 1454
+rect 33605 1218 33661 1274
+rect 32419 1038 32475 1094
+rect 33745 1038 33801 1094
+rect 33885 858 33941 914
+rect 30986 678 31042 734
+rect 34025 678 34081 734
+rect 34165 498 34221 554
+rect 34445 318 34501 374
 << metal3 >>
-rect 14787 7014 24643 7036
+rect 14787 7014 34523 7036
 rect 14787 6958 14809 7014
-rect 14865 6958 16055 7014
-rect 16111 6958 22627 7014
-rect 22683 6958 24565 7014
-rect 24621 6958 24643 7014
-rect 14787 6936 24643 6958
-rect 5861 6834 24503 6856
+rect 14865 6958 15639 7014
+rect 15695 6958 32507 7014
+rect 32563 6958 34445 7014
+rect 34501 6958 34523 7014
+rect 14787 6936 34523 6958
+rect 5861 6834 34383 6856
 rect 5861 6778 5883 6834
 rect 5939 6778 8899 6834
-rect 8955 6778 17871 6834
-rect 17927 6778 24425 6834
-rect 24481 6778 24503 6834
-rect 5861 6756 24503 6778
-rect 2113 6654 24363 6676
+rect 8955 6778 22603 6834
+rect 22659 6778 34305 6834
+rect 34361 6778 34383 6834
+rect 5861 6756 34383 6778
+rect 2113 6654 34243 6676
 rect 2113 6598 2135 6654
 rect 2191 6598 3065 6654
 rect 3121 6598 3323 6654
 rect 3379 6598 3995 6654
 rect 4051 6598 7255 6654
 rect 7311 6598 14037 6654
-rect 14093 6598 24285 6654
-rect 24341 6598 24363 6654
-rect 2113 6576 24363 6598
-rect 14273 6474 24223 6496
+rect 14093 6598 34165 6654
+rect 34221 6598 34243 6654
+rect 2113 6576 34243 6598
+rect 14273 6474 34103 6496
 rect 14273 6418 14295 6474
-rect 14351 6418 21752 6474
-rect 21808 6418 22439 6474
-rect 22495 6418 24145 6474
-rect 24201 6418 24223 6474
-rect 14273 6396 24223 6418
+rect 14351 6418 31632 6474
+rect 31688 6418 32319 6474
+rect 32375 6418 34025 6474
+rect 34081 6418 34103 6474
+rect 14273 6396 34103 6418
 rect 117 6294 1966 6316
 rect 117 6238 139 6294
 rect 195 6238 1365 6294
 rect 1421 6238 1888 6294
 rect 1944 6238 1966 6294
 rect 117 6216 1966 6238
-rect 4231 6114 24083 6136
+rect 4231 6114 33963 6136
 rect 4231 6058 4253 6114
 rect 4309 6058 11171 6114
 rect 11227 6058 12041 6114
-rect 12097 6058 24005 6114
-rect 24061 6058 24083 6114
-rect 4231 6036 24083 6058
-rect 15203 5934 23943 5956
-rect 15203 5878 15225 5934
-rect 15281 5878 22894 5934
-rect 22950 5878 23865 5934
-rect 23921 5878 23943 5934
-rect 15203 5856 23943 5878
-rect 7591 5754 23803 5776
+rect 12097 6058 33885 6114
+rect 33941 6058 33963 6114
+rect 4231 6036 33963 6058
+rect 14995 5934 33823 5956
+rect 14995 5878 15017 5934
+rect 15073 5878 32774 5934
+rect 32830 5878 33745 5934
+rect 33801 5878 33823 5934
+rect 14995 5856 33823 5878
+rect 7591 5754 33683 5776
 rect 7591 5698 7613 5754
 rect 7669 5698 8127 5754
-rect 8183 5698 23725 5754
-rect 23781 5698 23803 5754
-rect 7591 5676 23803 5698
-rect 13245 5574 23663 5596
+rect 8183 5698 33605 5754
+rect 33661 5698 33683 5754
+rect 7591 5676 33683 5698
+rect 13245 5574 33543 5596
 rect 13245 5518 13267 5574
 rect 13323 5518 13790 5574
-rect 13846 5518 23585 5574
-rect 23641 5518 23663 5574
-rect 13245 5496 23663 5518
-rect 987 5394 23523 5416
+rect 13846 5518 33465 5574
+rect 33521 5518 33543 5574
+rect 13245 5496 33543 5518
+rect 987 5394 33403 5416
 rect 987 5338 1009 5394
 rect 1065 5338 2393 5394
 rect 2449 5338 4925 5394
 rect 4981 5338 8385 5394
 rect 8441 5338 12911 5394
-rect 12967 5338 23445 5394
-rect 23501 5338 23523 5394
-rect 987 5316 23523 5338
-rect 222 1634 23523 1656
+rect 12967 5338 33325 5394
+rect 33381 5338 33403 5394
+rect 987 5316 33403 5338
+rect 222 1634 33403 1656
 rect 222 1578 244 1634
-rect 300 1578 23445 1634
-rect 23501 1578 23523 1634
-rect 222 1556 23523 1578
-rect 12124 1454 23663 1476
+rect 300 1578 33325 1634
+rect 33381 1578 33403 1634
+rect 222 1556 33403 1578
+rect 12124 1454 33543 1476
 rect 12124 1398 12146 1454
-rect 12202 1398 23585 1454
-rect 23641 1398 23663 1454
-rect 12124 1376 23663 1398
-rect 8977 1274 23803 1296
+rect 12202 1398 33465 1454
+rect 33521 1398 33543 1454
+rect 12124 1376 33543 1398
+rect 8977 1274 33683 1296
 rect 8977 1218 8999 1274
-rect 9055 1218 23725 1274
-rect 23781 1218 23803 1274
-rect 8977 1196 23803 1218
-rect 22517 1094 23943 1116
-rect 22517 1038 22539 1094
-rect 22595 1038 23865 1094
-rect 23921 1038 23943 1094
-rect 22517 1016 23943 1038
-rect 11254 914 24083 936
+rect 9055 1218 33605 1274
+rect 33661 1218 33683 1274
+rect 8977 1196 33683 1218
+rect 32397 1094 33823 1116
+rect 32397 1038 32419 1094
+rect 32475 1038 33745 1094
+rect 33801 1038 33823 1094
+rect 32397 1016 33823 1038
+rect 11254 914 33963 936
 rect 11254 858 11276 914
-rect 11332 858 24005 914
-rect 24061 858 24083 914
-rect 11254 836 24083 858
-rect 21084 734 24223 756
-rect 21084 678 21106 734
-rect 21162 678 24145 734
-rect 24201 678 24223 734
-rect 21084 656 24223 678
-rect 1092 554 24363 576
+rect 11332 858 33885 914
+rect 33941 858 33963 914
+rect 11254 836 33963 858
+rect 30964 734 34103 756
+rect 30964 678 30986 734
+rect 31042 678 34025 734
+rect 34081 678 34103 734
+rect 30964 656 34103 678
+rect 1092 554 34243 576
 rect 1092 498 1114 554
-rect 1170 498 24285 554
-rect 24341 498 24363 554
-rect 1092 476 24363 498
-rect 12994 374 24643 396
+rect 1170 498 34165 554
+rect 34221 498 34243 554
+rect 1092 476 34243 498
+rect 12994 374 34523 396
 rect 12994 318 13016 374
-rect 13072 318 24565 374
-rect 24621 318 24643 374
-rect 12994 296 24643 318
-use sky130_fd_pr__nfet_01v8_lvt_BLSC4L  MCAP
-timestamp 1797410703
-transform 1 0 17899 0 1 3516
-box -1883 -710 1883 710
+rect 13072 318 34445 374
+rect 34501 318 34523 374
+rect 12994 296 34523 318
+use sky130_fd_pr__nfet_01v8_lvt_2ZXAFC  MCAP
+timestamp 1797428442
+transform 1 0 22631 0 1 3516
+box -7031 -1410 7031 1410
 use sky130_fd_pr__nfet_01v8_lvt_79MD44  MCA
-timestamp 1797410702
+timestamp 1797428442
 transform 1 0 5911 0 1 3516
 box -1025 -710 1025 710
 use sky130_fd_pr__nfet_01v8_lvt_29U4N3  MC
-timestamp 1797410703
+timestamp 1797428442
 transform 1 0 4281 0 1 3516
 box -325 -710 325 710
 use sky130_fd_pr__nfet_01v8_lvt_29U4N3  MD
-timestamp 1797410703
+timestamp 1797428442
 transform 1 0 3351 0 1 3516
 box -325 -710 325 710
 use sky130_fd_pr__nfet_01v8_lvt_6R9XNY  MFR
-timestamp 1797410703
-transform 1 0 21321 0 1 3516
+timestamp 1797428442
+transform 1 0 31201 0 1 3516
 box -359 -910 359 910
 use sky130_fd_pr__nfet_01v8_lvt_CLZPMZ  MFS
-timestamp 1797410702
+timestamp 1797428442
 transform 1 0 14244 0 1 3516
 box -246 -410 246 410
 use sky130_fd_pr__pfet_01v8_lvt_Y8KDKQ  MF
-timestamp 1797410703
+timestamp 1797428442
 transform 1 0 1393 0 1 3516
 box -423 -1219 423 1219
 use sky130_fd_pr__pfet_01v8_4RKC87  MKL
-timestamp 1797410702
+timestamp 1797428442
 transform 1 0 9856 0 1 3516
 box -996 -261 996 261
 use sky130_fd_pr__nfet_01v8_lvt_NTKBPW  MK
-timestamp 1797410702
+timestamp 1797428442
 transform 1 0 7512 0 1 3516
 box -296 -310 296 310
 use sky130_fd_pr__nfet_01v8_lvt_29U4N3  MN
-timestamp 1797410703
+timestamp 1797428442
 transform 1 0 2421 0 1 3516
 box -325 -710 325 710
-use sky130_fd_pr__nfet_01v8_lvt_4ZSPMK  MR
-timestamp 1797410703
-transform 1 0 15253 0 1 3516
-box -483 -1710 483 1710
+use sky130_fd_pr__nfet_01v8_lvt_KC4RPW  MR
+timestamp 1797428442
+transform 1 0 15045 0 1 3516
+box -275 -1710 275 1710
 use sky130_fd_pr__pfet_01v8_lvt_Y8KN2R  MS1
-timestamp 1797410703
+timestamp 1797428442
 transform 1 0 395 0 1 3516
 box -295 -1219 295 1219
 use sky130_fd_pr__nfet_01v8_29U4N3  MST
-timestamp 1797410702
+timestamp 1797428442
 transform 1 0 8334 0 1 3516
 box -246 -310 246 310
 use sky130_fd_pr__nfet_01v8_lvt_EF5ENQ  MX
-timestamp 1797410703
-transform 1 0 22611 0 1 3516
+timestamp 1797428442
+transform 1 0 32491 0 1 3516
 box -211 -1010 211 1010
 use sky130_fd_pr__pfet_01v8_lvt_Y8KDKQ  PC
-timestamp 1797410703
+timestamp 1797428442
 transform 1 0 13295 0 1 3516
 box -423 -1219 423 1219
 use sky130_fd_pr__pfet_01v8_lvt_Y8KN2R  PD
-timestamp 1797410703
+timestamp 1797428442
 transform 1 0 11427 0 1 3516
 box -295 -1219 295 1219
 use sky130_fd_pr__pfet_01v8_lvt_Y8KN2R  PM
-timestamp 1797410703
+timestamp 1797428442
 transform 1 0 12297 0 1 3516
 box -295 -1219 295 1219
 << labels >>
-rlabel metal1 0 78 24932 174 0 vss
+rlabel metal1 0 78 34776 174 0 vss
 port 5 nsew power bidirectional
-rlabel metal1 0 7158 24932 7254 0 vdd
+rlabel metal1 0 7158 34776 7254 0 vdd
 port 4 nsew power bidirectional
 rlabel metal3 117 6216 1966 6316 0 rref
 port 1 nsew signal bidirectional
-rlabel metal3 2113 6576 24363 6676 0 vmb
+rlabel metal3 2113 6576 34243 6676 0 vmb
 port 2 nsew signal bidirectional
-rlabel metal3 14787 6936 24643 7036 0 vtb
+rlabel metal3 14787 6936 34523 7036 0 vtb
 port 3 nsew signal bidirectional
 << properties >>
-string FIXED_BBOX 0 0 24932 7268
+string FIXED_BBOX 0 0 34776 7268
 << end >>

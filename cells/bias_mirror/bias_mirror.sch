@@ -11,6 +11,7 @@ T {Start-up: MK/MKL sense vmb; with no current k rises and MST pulls node a down
 T {Tail bias: MC/PD/PM copy Iref; PC (gate on a, which follows VDD) cascodes PM so its VDS stays at Vsg(MS1).} -40 -340 0 0 0.25 0.25 {}
 T {The replica MFR (an off-side follower at keep-alive current, MFS) / MX (an on-side input device) / MR (a tail} -40 -310 0 0 0.25 0.25 {}
 T {slice) sets vtb so the tail slice carries Iref at the tail's own VDS, which follows VDD.} -40 -280 0 0 0.25 0.25 {}
+T {MCAP (lvt 192/4, about 5 pF) holds vtb against the tail drains (they follow VDD) coupling through Cgd in a VDD step.} -40 -250 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=rref}
 C {opin.sym} -400 -160 0 0 {name=p2 lab=vmb}
 C {opin.sym} -400 -120 0 0 {name=p3 lab=vtb}
@@ -287,9 +288,9 @@ C {lab_pin.sym} 880 700 0 0 {name=l58 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 920 730 0 1 {name=l59 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 920 700 0 1 {name=l60 sig_type=std_logic lab=nr}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 700 0 0 {name=MR
-W=60
-L=0.5
-nf=4
+W=30
+L=0.25
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -305,9 +306,9 @@ C {lab_pin.sym} 1280 700 0 0 {name=l62 sig_type=std_logic lab=vtb}
 C {lab_pin.sym} 1320 730 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 700 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 700 0 0 {name=MCAP
-W=20
+W=192
 L=4
-nf=4
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

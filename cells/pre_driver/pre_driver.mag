@@ -1,17 +1,17 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797409431
+timestamp 1797431745
 << checkpaint >>
-rect -1260 8856 9632 11472
-rect 397 8694 9504 8856
-rect 206 6610 9504 8694
-rect 206 5800 6606 6610
-rect 6920 5800 9504 6610
-rect -1200 3470 9504 5800
-rect -5219 1356 9504 3470
-rect -5219 -1260 9632 1356
-rect -5219 -3470 5219 -1260
+rect -1260 9132 7148 11748
+rect 397 8694 7020 9132
+rect 206 5800 7020 8694
+rect -1200 3470 7020 5800
+rect -2723 1870 7020 3470
+rect -2723 1356 4246 1870
+rect 4436 1356 7020 1870
+rect -2723 -1260 7148 1356
+rect -2723 -3470 2723 -1260
 << dnwell >>
 rect 1546 5066 5266 7354
 << nwell >>
@@ -48,22 +48,22 @@ rect 1592 5146 1626 7274
 rect 5186 5146 5220 7274
 rect 1592 5112 5220 5146
 << metal1 >>
-rect 0 10190 8372 10212
-rect 0 10138 1663 10190
-rect 1715 10138 2583 10190
-rect 2635 10138 2683 10190
-rect 2735 10138 4261 10190
-rect 4313 10138 4361 10190
-rect 4413 10138 8372 10190
-rect 0 10116 8372 10138
-rect 2583 9483 2635 9489
-rect 2583 9425 2635 9431
-rect 2683 9483 2735 9489
-rect 2683 9425 2735 9431
-rect 4261 9483 4313 9489
-rect 4261 9425 4313 9431
-rect 4361 9483 4413 9489
-rect 4361 9425 4413 9431
+rect 0 10466 5888 10488
+rect 0 10414 1663 10466
+rect 1715 10414 2583 10466
+rect 2635 10414 2683 10466
+rect 2735 10414 4261 10466
+rect 4313 10414 4361 10466
+rect 4413 10414 5888 10466
+rect 0 10392 5888 10414
+rect 2583 9763 2635 9769
+rect 2583 9705 2635 9711
+rect 2683 9763 2735 9769
+rect 2683 9705 2735 9711
+rect 4261 9763 4313 9769
+rect 4261 9705 4313 9711
+rect 4361 9763 4413 9769
+rect 4361 9705 4413 9711
 rect 2583 8353 2635 8359
 rect 2583 8295 2635 8301
 rect 2683 8353 2735 8359
@@ -72,10 +72,10 @@ rect 4261 8353 4313 8359
 rect 4261 8295 4313 8301
 rect 4361 8353 4413 8359
 rect 4361 8295 4413 8301
-rect 8186 7919 8238 7925
-rect 1978 7870 8186 7916
-rect 8238 7870 8244 7916
-rect 8186 7861 8238 7867
+rect 5702 7919 5754 7925
+rect 1978 7870 5702 7916
+rect 5754 7870 5760 7916
+rect 5702 7861 5754 7867
 rect 1569 7317 5243 7331
 rect 1569 7308 1663 7317
 rect 1715 7308 5243 7317
@@ -154,328 +154,182 @@ rect 5163 5169 5186 7251
 rect 1626 5146 5186 5169
 rect 5220 5112 5243 7308
 rect 1569 5089 5243 5112
-rect 124 4362 7778 4408
+rect 124 4362 2794 4408
 rect 124 298 170 4362
-rect 359 3456 411 3462
-rect 359 3398 411 3404
-rect 675 3456 727 3462
-rect 675 3398 727 3404
-rect 991 3456 1043 3462
-rect 991 3398 1043 3404
-rect 1307 3456 1359 3462
-rect 1307 3398 1359 3404
-rect 1623 3456 1675 3462
-rect 1623 3398 1675 3404
-rect 1939 3456 1991 3462
-rect 1939 3398 1991 3404
-rect 2255 3456 2307 3462
-rect 2255 3398 2307 3404
-rect 2571 3456 2623 3462
-rect 2571 3398 2623 3404
-rect 2887 3456 2939 3462
-rect 2887 3398 2939 3404
-rect 3203 3456 3255 3462
-rect 3203 3398 3255 3404
-rect 3519 3456 3571 3462
-rect 3519 3398 3571 3404
-rect 3835 3456 3887 3462
-rect 3835 3398 3887 3404
-rect 4151 3456 4203 3462
-rect 4151 3398 4203 3404
-rect 4467 3456 4519 3462
-rect 4467 3398 4519 3404
-rect 4783 3456 4835 3462
-rect 4783 3398 4835 3404
-rect 5099 3456 5151 3462
-rect 5099 3398 5151 3404
-rect 5415 3456 5467 3462
-rect 5415 3398 5467 3404
-rect 5731 3456 5783 3462
-rect 5731 3398 5783 3404
-rect 6047 3456 6099 3462
-rect 6047 3398 6099 3404
-rect 6363 3456 6415 3462
-rect 6363 3398 6415 3404
-rect 6679 3456 6731 3462
-rect 6679 3398 6731 3404
-rect 6995 3456 7047 3462
-rect 6995 3398 7047 3404
-rect 7311 3456 7363 3462
-rect 7311 3398 7363 3404
-rect 7627 3456 7679 3462
-rect 7627 3398 7679 3404
-rect 359 3356 411 3362
-rect 359 3298 411 3304
-rect 675 3356 727 3362
-rect 675 3298 727 3304
-rect 991 3356 1043 3362
-rect 991 3298 1043 3304
-rect 1307 3356 1359 3362
-rect 1307 3298 1359 3304
-rect 1623 3356 1675 3362
-rect 1623 3298 1675 3304
-rect 1939 3356 1991 3362
-rect 1939 3298 1991 3304
-rect 2255 3356 2307 3362
-rect 2255 3298 2307 3304
-rect 2571 3356 2623 3362
-rect 2571 3298 2623 3304
-rect 2887 3356 2939 3362
-rect 2887 3298 2939 3304
-rect 3203 3356 3255 3362
-rect 3203 3298 3255 3304
-rect 3519 3356 3571 3362
-rect 3519 3298 3571 3304
-rect 3835 3356 3887 3362
-rect 3835 3298 3887 3304
-rect 4151 3356 4203 3362
-rect 4151 3298 4203 3304
-rect 4467 3356 4519 3362
-rect 4467 3298 4519 3304
-rect 4783 3356 4835 3362
-rect 4783 3298 4835 3304
-rect 5099 3356 5151 3362
-rect 5099 3298 5151 3304
-rect 5415 3356 5467 3362
-rect 5415 3298 5467 3304
-rect 5731 3356 5783 3362
-rect 5731 3298 5783 3304
-rect 6047 3356 6099 3362
-rect 6047 3298 6099 3304
-rect 6363 3356 6415 3362
-rect 6363 3298 6415 3304
-rect 6679 3356 6731 3362
-rect 6679 3298 6731 3304
-rect 6995 3356 7047 3362
-rect 6995 3298 7047 3304
-rect 7311 3356 7363 3362
-rect 7311 3298 7363 3304
-rect 7627 3356 7679 3362
-rect 7627 3298 7679 3304
-rect 359 3256 411 3262
-rect 359 3198 411 3204
-rect 675 3256 727 3262
-rect 675 3198 727 3204
-rect 991 3256 1043 3262
-rect 991 3198 1043 3204
-rect 1307 3256 1359 3262
-rect 1307 3198 1359 3204
-rect 1623 3256 1675 3262
-rect 1623 3198 1675 3204
-rect 1939 3256 1991 3262
-rect 1939 3198 1991 3204
-rect 2255 3256 2307 3262
-rect 2255 3198 2307 3204
-rect 2571 3256 2623 3262
-rect 2571 3198 2623 3204
-rect 2887 3256 2939 3262
-rect 2887 3198 2939 3204
-rect 3203 3256 3255 3262
-rect 3203 3198 3255 3204
-rect 3519 3256 3571 3262
-rect 3519 3198 3571 3204
-rect 3835 3256 3887 3262
-rect 3835 3198 3887 3204
-rect 4151 3256 4203 3262
-rect 4151 3198 4203 3204
-rect 4467 3256 4519 3262
-rect 4467 3198 4519 3204
-rect 4783 3256 4835 3262
-rect 4783 3198 4835 3204
-rect 5099 3256 5151 3262
-rect 5099 3198 5151 3204
-rect 5415 3256 5467 3262
-rect 5415 3198 5467 3204
-rect 5731 3256 5783 3262
-rect 5731 3198 5783 3204
-rect 6047 3256 6099 3262
-rect 6047 3198 6099 3204
-rect 6363 3256 6415 3262
-rect 6363 3198 6415 3204
-rect 6679 3256 6731 3262
-rect 6679 3198 6731 3204
-rect 6995 3256 7047 3262
-rect 6995 3198 7047 3204
-rect 7311 3256 7363 3262
-rect 7311 3198 7363 3204
-rect 7627 3256 7679 3262
-rect 7627 3198 7679 3204
+rect 309 3456 361 3462
+rect 309 3398 361 3404
+rect 525 3456 577 3462
+rect 525 3398 577 3404
+rect 741 3456 793 3462
+rect 741 3398 793 3404
+rect 957 3456 1009 3462
+rect 957 3398 1009 3404
+rect 1173 3456 1225 3462
+rect 1173 3398 1225 3404
+rect 1389 3456 1441 3462
+rect 1389 3398 1441 3404
+rect 1605 3456 1657 3462
+rect 1605 3398 1657 3404
+rect 1821 3456 1873 3462
+rect 1821 3398 1873 3404
+rect 2037 3456 2089 3462
+rect 2037 3398 2089 3404
+rect 2253 3456 2305 3462
+rect 2253 3398 2305 3404
+rect 2469 3456 2521 3462
+rect 2469 3398 2521 3404
+rect 2685 3456 2737 3462
+rect 2685 3398 2737 3404
+rect 309 3356 361 3362
+rect 309 3298 361 3304
+rect 525 3356 577 3362
+rect 525 3298 577 3304
+rect 741 3356 793 3362
+rect 741 3298 793 3304
+rect 957 3356 1009 3362
+rect 957 3298 1009 3304
+rect 1173 3356 1225 3362
+rect 1173 3298 1225 3304
+rect 1389 3356 1441 3362
+rect 1389 3298 1441 3304
+rect 1605 3356 1657 3362
+rect 1605 3298 1657 3304
+rect 1821 3356 1873 3362
+rect 1821 3298 1873 3304
+rect 2037 3356 2089 3362
+rect 2037 3298 2089 3304
+rect 2253 3356 2305 3362
+rect 2253 3298 2305 3304
+rect 2469 3356 2521 3362
+rect 2469 3298 2521 3304
+rect 2685 3356 2737 3362
+rect 2685 3298 2737 3304
+rect 309 3256 361 3262
+rect 309 3198 361 3204
+rect 525 3256 577 3262
+rect 525 3198 577 3204
+rect 741 3256 793 3262
+rect 741 3198 793 3204
+rect 957 3256 1009 3262
+rect 957 3198 1009 3204
+rect 1173 3256 1225 3262
+rect 1173 3198 1225 3204
+rect 1389 3256 1441 3262
+rect 1389 3198 1441 3204
+rect 1605 3256 1657 3262
+rect 1605 3198 1657 3204
+rect 1821 3256 1873 3262
+rect 1821 3198 1873 3204
+rect 2037 3256 2089 3262
+rect 2037 3198 2089 3204
+rect 2253 3256 2305 3262
+rect 2253 3198 2305 3204
+rect 2469 3256 2521 3262
+rect 2469 3198 2521 3204
+rect 2685 3256 2737 3262
+rect 2685 3198 2737 3204
 rect 201 1456 253 1462
 rect 201 1398 253 1404
-rect 517 1456 569 1462
-rect 517 1398 569 1404
-rect 833 1456 885 1462
-rect 833 1398 885 1404
-rect 1149 1456 1201 1462
-rect 1149 1398 1201 1404
-rect 1465 1456 1517 1462
-rect 1465 1398 1517 1404
-rect 1781 1456 1833 1462
-rect 1781 1398 1833 1404
-rect 2097 1456 2149 1462
-rect 2097 1398 2149 1404
-rect 2413 1456 2465 1462
-rect 2413 1398 2465 1404
-rect 2729 1456 2781 1462
-rect 2729 1398 2781 1404
-rect 3045 1456 3097 1462
-rect 3045 1398 3097 1404
-rect 3361 1456 3413 1462
-rect 3361 1398 3413 1404
-rect 3677 1456 3729 1462
-rect 3677 1398 3729 1404
-rect 3993 1456 4045 1462
-rect 3993 1398 4045 1404
-rect 4309 1456 4361 1462
-rect 4309 1398 4361 1404
-rect 4625 1456 4677 1462
-rect 4625 1398 4677 1404
-rect 4941 1456 4993 1462
-rect 4941 1398 4993 1404
-rect 5257 1456 5309 1462
-rect 5257 1398 5309 1404
-rect 5573 1456 5625 1462
-rect 5573 1398 5625 1404
-rect 5889 1456 5941 1462
-rect 5889 1398 5941 1404
-rect 6205 1456 6257 1462
-rect 6205 1398 6257 1404
-rect 6521 1456 6573 1462
-rect 6521 1398 6573 1404
-rect 6837 1456 6889 1462
-rect 6837 1398 6889 1404
-rect 7153 1456 7205 1462
-rect 7153 1398 7205 1404
-rect 7469 1456 7521 1462
-rect 7469 1398 7521 1404
-rect 7785 1456 7837 1462
-rect 7785 1398 7837 1404
+rect 417 1456 469 1462
+rect 417 1398 469 1404
+rect 633 1456 685 1462
+rect 633 1398 685 1404
+rect 849 1456 901 1462
+rect 849 1398 901 1404
+rect 1065 1456 1117 1462
+rect 1065 1398 1117 1404
+rect 1281 1456 1333 1462
+rect 1281 1398 1333 1404
+rect 1497 1456 1549 1462
+rect 1497 1398 1549 1404
+rect 1713 1456 1765 1462
+rect 1713 1398 1765 1404
+rect 1929 1456 1981 1462
+rect 1929 1398 1981 1404
+rect 2145 1456 2197 1462
+rect 2145 1398 2197 1404
+rect 2361 1456 2413 1462
+rect 2361 1398 2413 1404
+rect 2577 1456 2629 1462
+rect 2577 1398 2629 1404
+rect 2793 1456 2845 1462
+rect 2793 1398 2845 1404
 rect 201 1356 253 1362
 rect 201 1298 253 1304
-rect 517 1356 569 1362
-rect 517 1298 569 1304
-rect 833 1356 885 1362
-rect 833 1298 885 1304
-rect 1149 1356 1201 1362
-rect 1149 1298 1201 1304
-rect 1465 1356 1517 1362
-rect 1465 1298 1517 1304
-rect 1781 1356 1833 1362
-rect 1781 1298 1833 1304
-rect 2097 1356 2149 1362
-rect 2097 1298 2149 1304
-rect 2413 1356 2465 1362
-rect 2413 1298 2465 1304
-rect 2729 1356 2781 1362
-rect 2729 1298 2781 1304
-rect 3045 1356 3097 1362
-rect 3045 1298 3097 1304
-rect 3361 1356 3413 1362
-rect 3361 1298 3413 1304
-rect 3677 1356 3729 1362
-rect 3677 1298 3729 1304
-rect 3993 1356 4045 1362
-rect 3993 1298 4045 1304
-rect 4309 1356 4361 1362
-rect 4309 1298 4361 1304
-rect 4625 1356 4677 1362
-rect 4625 1298 4677 1304
-rect 4941 1356 4993 1362
-rect 4941 1298 4993 1304
-rect 5257 1356 5309 1362
-rect 5257 1298 5309 1304
-rect 5573 1356 5625 1362
-rect 5573 1298 5625 1304
-rect 5889 1356 5941 1362
-rect 5889 1298 5941 1304
-rect 6205 1356 6257 1362
-rect 6205 1298 6257 1304
-rect 6521 1356 6573 1362
-rect 6521 1298 6573 1304
-rect 6837 1356 6889 1362
-rect 6837 1298 6889 1304
-rect 7153 1356 7205 1362
-rect 7153 1298 7205 1304
-rect 7469 1356 7521 1362
-rect 7469 1298 7521 1304
-rect 7785 1356 7837 1362
-rect 7785 1298 7837 1304
+rect 417 1356 469 1362
+rect 417 1298 469 1304
+rect 633 1356 685 1362
+rect 633 1298 685 1304
+rect 849 1356 901 1362
+rect 849 1298 901 1304
+rect 1065 1356 1117 1362
+rect 1065 1298 1117 1304
+rect 1281 1356 1333 1362
+rect 1281 1298 1333 1304
+rect 1497 1356 1549 1362
+rect 1497 1298 1549 1304
+rect 1713 1356 1765 1362
+rect 1713 1298 1765 1304
+rect 1929 1356 1981 1362
+rect 1929 1298 1981 1304
+rect 2145 1356 2197 1362
+rect 2145 1298 2197 1304
+rect 2361 1356 2413 1362
+rect 2361 1298 2413 1304
+rect 2577 1356 2629 1362
+rect 2577 1298 2629 1304
+rect 2793 1356 2845 1362
+rect 2793 1298 2845 1304
 rect 201 1256 253 1262
 rect 201 1198 253 1204
-rect 517 1256 569 1262
-rect 517 1198 569 1204
-rect 833 1256 885 1262
-rect 833 1198 885 1204
-rect 1149 1256 1201 1262
-rect 1149 1198 1201 1204
-rect 1465 1256 1517 1262
-rect 1465 1198 1517 1204
-rect 1781 1256 1833 1262
-rect 1781 1198 1833 1204
-rect 2097 1256 2149 1262
-rect 2097 1198 2149 1204
-rect 2413 1256 2465 1262
-rect 2413 1198 2465 1204
-rect 2729 1256 2781 1262
-rect 2729 1198 2781 1204
-rect 3045 1256 3097 1262
-rect 3045 1198 3097 1204
-rect 3361 1256 3413 1262
-rect 3361 1198 3413 1204
-rect 3677 1256 3729 1262
-rect 3677 1198 3729 1204
-rect 3993 1256 4045 1262
-rect 3993 1198 4045 1204
-rect 4309 1256 4361 1262
-rect 4309 1198 4361 1204
-rect 4625 1256 4677 1262
-rect 4625 1198 4677 1204
-rect 4941 1256 4993 1262
-rect 4941 1198 4993 1204
-rect 5257 1256 5309 1262
-rect 5257 1198 5309 1204
-rect 5573 1256 5625 1262
-rect 5573 1198 5625 1204
-rect 5889 1256 5941 1262
-rect 5889 1198 5941 1204
-rect 6205 1256 6257 1262
-rect 6205 1198 6257 1204
-rect 6521 1256 6573 1262
-rect 6521 1198 6573 1204
-rect 6837 1256 6889 1262
-rect 6837 1198 6889 1204
-rect 7153 1256 7205 1262
-rect 7153 1198 7205 1204
-rect 7469 1256 7521 1262
-rect 7469 1198 7521 1204
-rect 7785 1256 7837 1262
-rect 7785 1198 7837 1204
-rect 124 252 7778 298
-rect 118 96 7920 196
-rect 0 74 8372 96
+rect 417 1256 469 1262
+rect 417 1198 469 1204
+rect 633 1256 685 1262
+rect 633 1198 685 1204
+rect 849 1256 901 1262
+rect 849 1198 901 1204
+rect 1065 1256 1117 1262
+rect 1065 1198 1117 1204
+rect 1281 1256 1333 1262
+rect 1281 1198 1333 1204
+rect 1497 1256 1549 1262
+rect 1497 1198 1549 1204
+rect 1713 1256 1765 1262
+rect 1713 1198 1765 1204
+rect 1929 1256 1981 1262
+rect 1929 1198 1981 1204
+rect 2145 1256 2197 1262
+rect 2145 1198 2197 1204
+rect 2361 1256 2413 1262
+rect 2361 1198 2413 1204
+rect 2577 1256 2629 1262
+rect 2577 1198 2629 1204
+rect 2793 1256 2845 1262
+rect 2793 1198 2845 1204
+rect 124 252 2686 298
+rect 118 96 2928 196
+rect 0 74 5888 96
 rect 0 22 206 74
-rect 258 22 2100 74
-rect 2152 22 3993 74
-rect 4045 22 5887 74
-rect 5939 22 7780 74
-rect 7832 22 8186 74
-rect 8238 22 8372 74
-rect 0 0 8372 22
+rect 258 22 1497 74
+rect 1549 22 2788 74
+rect 2840 22 5702 74
+rect 5754 22 5888 74
+rect 0 0 5888 22
 << via1 >>
-rect 1663 10138 1715 10190
-rect 2583 10138 2635 10190
-rect 2683 10138 2735 10190
-rect 4261 10138 4313 10190
-rect 4361 10138 4413 10190
-rect 2583 9431 2635 9483
-rect 2683 9431 2735 9483
-rect 4261 9431 4313 9483
-rect 4361 9431 4413 9483
+rect 1663 10414 1715 10466
+rect 2583 10414 2635 10466
+rect 2683 10414 2735 10466
+rect 4261 10414 4313 10466
+rect 4361 10414 4413 10466
+rect 2583 9711 2635 9763
+rect 2683 9711 2735 9763
+rect 4261 9711 4313 9763
+rect 4361 9711 4413 9763
 rect 2583 8301 2635 8353
 rect 2683 8301 2735 8353
 rect 4261 8301 4313 8353
 rect 4361 8301 4413 8353
-rect 8186 7867 8238 7919
+rect 5702 7867 5754 7919
 rect 1663 7308 1715 7317
 rect 1663 7274 1715 7308
 rect 1663 7265 1715 7274
@@ -509,182 +363,108 @@ rect 1926 5327 1978 5379
 rect 3068 5327 3120 5379
 rect 3692 5327 3744 5379
 rect 4834 5327 4886 5379
-rect 359 3404 411 3456
-rect 675 3404 727 3456
-rect 991 3404 1043 3456
-rect 1307 3404 1359 3456
-rect 1623 3404 1675 3456
-rect 1939 3404 1991 3456
-rect 2255 3404 2307 3456
-rect 2571 3404 2623 3456
-rect 2887 3404 2939 3456
-rect 3203 3404 3255 3456
-rect 3519 3404 3571 3456
-rect 3835 3404 3887 3456
-rect 4151 3404 4203 3456
-rect 4467 3404 4519 3456
-rect 4783 3404 4835 3456
-rect 5099 3404 5151 3456
-rect 5415 3404 5467 3456
-rect 5731 3404 5783 3456
-rect 6047 3404 6099 3456
-rect 6363 3404 6415 3456
-rect 6679 3404 6731 3456
-rect 6995 3404 7047 3456
-rect 7311 3404 7363 3456
-rect 7627 3404 7679 3456
-rect 359 3304 411 3356
-rect 675 3304 727 3356
-rect 991 3304 1043 3356
-rect 1307 3304 1359 3356
-rect 1623 3304 1675 3356
-rect 1939 3304 1991 3356
-rect 2255 3304 2307 3356
-rect 2571 3304 2623 3356
-rect 2887 3304 2939 3356
-rect 3203 3304 3255 3356
-rect 3519 3304 3571 3356
-rect 3835 3304 3887 3356
-rect 4151 3304 4203 3356
-rect 4467 3304 4519 3356
-rect 4783 3304 4835 3356
-rect 5099 3304 5151 3356
-rect 5415 3304 5467 3356
-rect 5731 3304 5783 3356
-rect 6047 3304 6099 3356
-rect 6363 3304 6415 3356
-rect 6679 3304 6731 3356
-rect 6995 3304 7047 3356
-rect 7311 3304 7363 3356
-rect 7627 3304 7679 3356
-rect 359 3204 411 3256
-rect 675 3204 727 3256
-rect 991 3204 1043 3256
-rect 1307 3204 1359 3256
-rect 1623 3204 1675 3256
-rect 1939 3204 1991 3256
-rect 2255 3204 2307 3256
-rect 2571 3204 2623 3256
-rect 2887 3204 2939 3256
-rect 3203 3204 3255 3256
-rect 3519 3204 3571 3256
-rect 3835 3204 3887 3256
-rect 4151 3204 4203 3256
-rect 4467 3204 4519 3256
-rect 4783 3204 4835 3256
-rect 5099 3204 5151 3256
-rect 5415 3204 5467 3256
-rect 5731 3204 5783 3256
-rect 6047 3204 6099 3256
-rect 6363 3204 6415 3256
-rect 6679 3204 6731 3256
-rect 6995 3204 7047 3256
-rect 7311 3204 7363 3256
-rect 7627 3204 7679 3256
+rect 309 3404 361 3456
+rect 525 3404 577 3456
+rect 741 3404 793 3456
+rect 957 3404 1009 3456
+rect 1173 3404 1225 3456
+rect 1389 3404 1441 3456
+rect 1605 3404 1657 3456
+rect 1821 3404 1873 3456
+rect 2037 3404 2089 3456
+rect 2253 3404 2305 3456
+rect 2469 3404 2521 3456
+rect 2685 3404 2737 3456
+rect 309 3304 361 3356
+rect 525 3304 577 3356
+rect 741 3304 793 3356
+rect 957 3304 1009 3356
+rect 1173 3304 1225 3356
+rect 1389 3304 1441 3356
+rect 1605 3304 1657 3356
+rect 1821 3304 1873 3356
+rect 2037 3304 2089 3356
+rect 2253 3304 2305 3356
+rect 2469 3304 2521 3356
+rect 2685 3304 2737 3356
+rect 309 3204 361 3256
+rect 525 3204 577 3256
+rect 741 3204 793 3256
+rect 957 3204 1009 3256
+rect 1173 3204 1225 3256
+rect 1389 3204 1441 3256
+rect 1605 3204 1657 3256
+rect 1821 3204 1873 3256
+rect 2037 3204 2089 3256
+rect 2253 3204 2305 3256
+rect 2469 3204 2521 3256
+rect 2685 3204 2737 3256
 rect 201 1404 253 1456
-rect 517 1404 569 1456
-rect 833 1404 885 1456
-rect 1149 1404 1201 1456
-rect 1465 1404 1517 1456
-rect 1781 1404 1833 1456
-rect 2097 1404 2149 1456
-rect 2413 1404 2465 1456
-rect 2729 1404 2781 1456
-rect 3045 1404 3097 1456
-rect 3361 1404 3413 1456
-rect 3677 1404 3729 1456
-rect 3993 1404 4045 1456
-rect 4309 1404 4361 1456
-rect 4625 1404 4677 1456
-rect 4941 1404 4993 1456
-rect 5257 1404 5309 1456
-rect 5573 1404 5625 1456
-rect 5889 1404 5941 1456
-rect 6205 1404 6257 1456
-rect 6521 1404 6573 1456
-rect 6837 1404 6889 1456
-rect 7153 1404 7205 1456
-rect 7469 1404 7521 1456
-rect 7785 1404 7837 1456
+rect 417 1404 469 1456
+rect 633 1404 685 1456
+rect 849 1404 901 1456
+rect 1065 1404 1117 1456
+rect 1281 1404 1333 1456
+rect 1497 1404 1549 1456
+rect 1713 1404 1765 1456
+rect 1929 1404 1981 1456
+rect 2145 1404 2197 1456
+rect 2361 1404 2413 1456
+rect 2577 1404 2629 1456
+rect 2793 1404 2845 1456
 rect 201 1304 253 1356
-rect 517 1304 569 1356
-rect 833 1304 885 1356
-rect 1149 1304 1201 1356
-rect 1465 1304 1517 1356
-rect 1781 1304 1833 1356
-rect 2097 1304 2149 1356
-rect 2413 1304 2465 1356
-rect 2729 1304 2781 1356
-rect 3045 1304 3097 1356
-rect 3361 1304 3413 1356
-rect 3677 1304 3729 1356
-rect 3993 1304 4045 1356
-rect 4309 1304 4361 1356
-rect 4625 1304 4677 1356
-rect 4941 1304 4993 1356
-rect 5257 1304 5309 1356
-rect 5573 1304 5625 1356
-rect 5889 1304 5941 1356
-rect 6205 1304 6257 1356
-rect 6521 1304 6573 1356
-rect 6837 1304 6889 1356
-rect 7153 1304 7205 1356
-rect 7469 1304 7521 1356
-rect 7785 1304 7837 1356
+rect 417 1304 469 1356
+rect 633 1304 685 1356
+rect 849 1304 901 1356
+rect 1065 1304 1117 1356
+rect 1281 1304 1333 1356
+rect 1497 1304 1549 1356
+rect 1713 1304 1765 1356
+rect 1929 1304 1981 1356
+rect 2145 1304 2197 1356
+rect 2361 1304 2413 1356
+rect 2577 1304 2629 1356
+rect 2793 1304 2845 1356
 rect 201 1204 253 1256
-rect 517 1204 569 1256
-rect 833 1204 885 1256
-rect 1149 1204 1201 1256
-rect 1465 1204 1517 1256
-rect 1781 1204 1833 1256
-rect 2097 1204 2149 1256
-rect 2413 1204 2465 1256
-rect 2729 1204 2781 1256
-rect 3045 1204 3097 1256
-rect 3361 1204 3413 1256
-rect 3677 1204 3729 1256
-rect 3993 1204 4045 1256
-rect 4309 1204 4361 1256
-rect 4625 1204 4677 1256
-rect 4941 1204 4993 1256
-rect 5257 1204 5309 1256
-rect 5573 1204 5625 1256
-rect 5889 1204 5941 1256
-rect 6205 1204 6257 1256
-rect 6521 1204 6573 1256
-rect 6837 1204 6889 1256
-rect 7153 1204 7205 1256
-rect 7469 1204 7521 1256
-rect 7785 1204 7837 1256
+rect 417 1204 469 1256
+rect 633 1204 685 1256
+rect 849 1204 901 1256
+rect 1065 1204 1117 1256
+rect 1281 1204 1333 1256
+rect 1497 1204 1549 1256
+rect 1713 1204 1765 1256
+rect 1929 1204 1981 1256
+rect 2145 1204 2197 1256
+rect 2361 1204 2413 1256
+rect 2577 1204 2629 1256
+rect 2793 1204 2845 1256
 rect 206 22 258 74
-rect 2100 22 2152 74
-rect 3993 22 4045 74
-rect 5887 22 5939 74
-rect 7780 22 7832 74
-rect 8186 22 8238 74
+rect 1497 22 1549 74
+rect 2788 22 2840 74
+rect 5702 22 5754 74
 << metal2 >>
-rect 1657 10190 1721 10212
-rect 1657 10138 1663 10190
-rect 1715 10138 1721 10190
-rect 1657 7317 1721 10138
-rect 2559 10190 2759 10212
-rect 2559 10138 2583 10190
-rect 2635 10138 2683 10190
-rect 2735 10138 2759 10190
-rect 2559 9483 2759 10138
-rect 2559 9431 2583 9483
-rect 2635 9431 2683 9483
-rect 2735 9431 2759 9483
-rect 2559 9397 2759 9431
-rect 4237 10190 4437 10212
-rect 4237 10138 4261 10190
-rect 4313 10138 4361 10190
-rect 4413 10138 4437 10190
-rect 4237 9483 4437 10138
-rect 4237 9431 4261 9483
-rect 4313 9431 4361 9483
-rect 4413 9431 4437 9483
-rect 4237 9397 4437 9431
+rect 1657 10466 1721 10488
+rect 1657 10414 1663 10466
+rect 1715 10414 1721 10466
+rect 1657 7317 1721 10414
+rect 2559 10466 2759 10488
+rect 2559 10414 2583 10466
+rect 2635 10414 2683 10466
+rect 2735 10414 2759 10466
+rect 2559 9763 2759 10414
+rect 2559 9711 2583 9763
+rect 2635 9711 2683 9763
+rect 2735 9711 2759 9763
+rect 2559 9677 2759 9711
+rect 4237 10466 4437 10488
+rect 4237 10414 4261 10466
+rect 4313 10414 4361 10466
+rect 4413 10414 4437 10466
+rect 4237 9763 4437 10414
+rect 4237 9711 4261 9763
+rect 4313 9711 4361 9763
+rect 4413 9711 4437 9763
+rect 4237 9677 4437 9711
 rect 1657 7265 1663 7317
 rect 1715 7265 1721 7317
 rect 1657 7259 1721 7265
@@ -698,9 +478,9 @@ rect 4237 8301 4261 8353
 rect 4313 8301 4361 8353
 rect 4413 8301 4437 8353
 rect 4237 6570 4437 8301
-rect 8180 7919 8244 7925
-rect 8180 7867 8186 7919
-rect 8238 7867 8244 7919
+rect 5696 7919 5760 7925
+rect 5696 7867 5702 7919
+rect 5754 7867 5760 7919
 rect 1920 6516 3126 6570
 rect 1920 6464 2017 6516
 rect 2069 6464 2209 6516
@@ -753,215 +533,135 @@ rect 4828 5379 4892 5850
 rect 4828 5327 4834 5379
 rect 4886 5327 4892 5379
 rect 4828 5321 4892 5327
-rect 200 3456 7838 3530
-rect 200 3404 359 3456
-rect 411 3404 675 3456
-rect 727 3404 991 3456
-rect 1043 3404 1307 3456
-rect 1359 3404 1623 3456
-rect 1675 3404 1939 3456
-rect 1991 3404 2255 3456
-rect 2307 3404 2571 3456
-rect 2623 3404 2887 3456
-rect 2939 3404 3203 3456
-rect 3255 3404 3519 3456
-rect 3571 3404 3835 3456
-rect 3887 3404 4151 3456
-rect 4203 3404 4467 3456
-rect 4519 3404 4783 3456
-rect 4835 3404 5099 3456
-rect 5151 3404 5415 3456
-rect 5467 3404 5731 3456
-rect 5783 3404 6047 3456
-rect 6099 3404 6363 3456
-rect 6415 3404 6679 3456
-rect 6731 3404 6995 3456
-rect 7047 3404 7311 3456
-rect 7363 3404 7627 3456
-rect 7679 3404 7838 3456
-rect 200 3356 7838 3404
-rect 200 3304 359 3356
-rect 411 3304 675 3356
-rect 727 3304 991 3356
-rect 1043 3304 1307 3356
-rect 1359 3304 1623 3356
-rect 1675 3304 1939 3356
-rect 1991 3304 2255 3356
-rect 2307 3304 2571 3356
-rect 2623 3304 2887 3356
-rect 2939 3304 3203 3356
-rect 3255 3304 3519 3356
-rect 3571 3304 3835 3356
-rect 3887 3304 4151 3356
-rect 4203 3304 4467 3356
-rect 4519 3304 4783 3356
-rect 4835 3304 5099 3356
-rect 5151 3304 5415 3356
-rect 5467 3304 5731 3356
-rect 5783 3304 6047 3356
-rect 6099 3304 6363 3356
-rect 6415 3304 6679 3356
-rect 6731 3304 6995 3356
-rect 7047 3304 7311 3356
-rect 7363 3304 7627 3356
-rect 7679 3304 7838 3356
-rect 200 3256 7838 3304
-rect 200 3204 359 3256
-rect 411 3204 675 3256
-rect 727 3204 991 3256
-rect 1043 3204 1307 3256
-rect 1359 3204 1623 3256
-rect 1675 3204 1939 3256
-rect 1991 3204 2255 3256
-rect 2307 3204 2571 3256
-rect 2623 3204 2887 3256
-rect 2939 3204 3203 3256
-rect 3255 3204 3519 3256
-rect 3571 3204 3835 3256
-rect 3887 3204 4151 3256
-rect 4203 3204 4467 3256
-rect 4519 3204 4783 3256
-rect 4835 3204 5099 3256
-rect 5151 3204 5415 3256
-rect 5467 3204 5731 3256
-rect 5783 3204 6047 3256
-rect 6099 3204 6363 3256
-rect 6415 3204 6679 3256
-rect 6731 3204 6995 3256
-rect 7047 3204 7311 3256
-rect 7363 3204 7627 3256
-rect 7679 3204 7838 3256
-rect 200 3130 7838 3204
-rect 200 1456 7838 1530
+rect 200 3456 3506 3530
+rect 200 3404 309 3456
+rect 361 3404 525 3456
+rect 577 3404 741 3456
+rect 793 3404 957 3456
+rect 1009 3404 1173 3456
+rect 1225 3404 1389 3456
+rect 1441 3404 1605 3456
+rect 1657 3404 1821 3456
+rect 1873 3404 2037 3456
+rect 2089 3404 2253 3456
+rect 2305 3404 2469 3456
+rect 2521 3404 2685 3456
+rect 2737 3404 3506 3456
+rect 200 3356 3506 3404
+rect 200 3304 309 3356
+rect 361 3304 525 3356
+rect 577 3304 741 3356
+rect 793 3304 957 3356
+rect 1009 3304 1173 3356
+rect 1225 3304 1389 3356
+rect 1441 3304 1605 3356
+rect 1657 3304 1821 3356
+rect 1873 3304 2037 3356
+rect 2089 3304 2253 3356
+rect 2305 3304 2469 3356
+rect 2521 3304 2685 3356
+rect 2737 3304 3506 3356
+rect 200 3256 3506 3304
+rect 200 3204 309 3256
+rect 361 3204 525 3256
+rect 577 3204 741 3256
+rect 793 3204 957 3256
+rect 1009 3204 1173 3256
+rect 1225 3204 1389 3256
+rect 1441 3204 1605 3256
+rect 1657 3204 1821 3256
+rect 1873 3204 2037 3256
+rect 2089 3204 2253 3256
+rect 2305 3204 2469 3256
+rect 2521 3204 2685 3256
+rect 2737 3204 3506 3256
+rect 200 3130 3506 3204
+rect 200 1456 2846 1530
 rect 200 1404 201 1456
-rect 253 1404 517 1456
-rect 569 1404 833 1456
-rect 885 1404 1149 1456
-rect 1201 1404 1465 1456
-rect 1517 1404 1781 1456
-rect 1833 1404 2097 1456
-rect 2149 1404 2413 1456
-rect 2465 1404 2729 1456
-rect 2781 1404 3045 1456
-rect 3097 1404 3361 1456
-rect 3413 1404 3677 1456
-rect 3729 1404 3993 1456
-rect 4045 1404 4309 1456
-rect 4361 1404 4625 1456
-rect 4677 1404 4941 1456
-rect 4993 1404 5257 1456
-rect 5309 1404 5573 1456
-rect 5625 1404 5889 1456
-rect 5941 1404 6205 1456
-rect 6257 1404 6521 1456
-rect 6573 1404 6837 1456
-rect 6889 1404 7153 1456
-rect 7205 1404 7469 1456
-rect 7521 1404 7785 1456
-rect 7837 1404 7838 1456
-rect 200 1356 7838 1404
+rect 253 1404 417 1456
+rect 469 1404 633 1456
+rect 685 1404 849 1456
+rect 901 1404 1065 1456
+rect 1117 1404 1281 1456
+rect 1333 1404 1497 1456
+rect 1549 1404 1713 1456
+rect 1765 1404 1929 1456
+rect 1981 1404 2145 1456
+rect 2197 1404 2361 1456
+rect 2413 1404 2577 1456
+rect 2629 1404 2793 1456
+rect 2845 1404 2846 1456
+rect 200 1356 2846 1404
 rect 200 1304 201 1356
-rect 253 1304 517 1356
-rect 569 1304 833 1356
-rect 885 1304 1149 1356
-rect 1201 1304 1465 1356
-rect 1517 1304 1781 1356
-rect 1833 1304 2097 1356
-rect 2149 1304 2413 1356
-rect 2465 1304 2729 1356
-rect 2781 1304 3045 1356
-rect 3097 1304 3361 1356
-rect 3413 1304 3677 1356
-rect 3729 1304 3993 1356
-rect 4045 1304 4309 1356
-rect 4361 1304 4625 1356
-rect 4677 1304 4941 1356
-rect 4993 1304 5257 1356
-rect 5309 1304 5573 1356
-rect 5625 1304 5889 1356
-rect 5941 1304 6205 1356
-rect 6257 1304 6521 1356
-rect 6573 1304 6837 1356
-rect 6889 1304 7153 1356
-rect 7205 1304 7469 1356
-rect 7521 1304 7785 1356
-rect 7837 1304 7838 1356
-rect 200 1256 7838 1304
+rect 253 1304 417 1356
+rect 469 1304 633 1356
+rect 685 1304 849 1356
+rect 901 1304 1065 1356
+rect 1117 1304 1281 1356
+rect 1333 1304 1497 1356
+rect 1549 1304 1713 1356
+rect 1765 1304 1929 1356
+rect 1981 1304 2145 1356
+rect 2197 1304 2361 1356
+rect 2413 1304 2577 1356
+rect 2629 1304 2793 1356
+rect 2845 1304 2846 1356
+rect 200 1256 2846 1304
 rect 200 1204 201 1256
-rect 253 1204 517 1256
-rect 569 1204 833 1256
-rect 885 1204 1149 1256
-rect 1201 1204 1465 1256
-rect 1517 1204 1781 1256
-rect 1833 1204 2097 1256
-rect 2149 1204 2413 1256
-rect 2465 1204 2729 1256
-rect 2781 1204 3045 1256
-rect 3097 1204 3361 1256
-rect 3413 1204 3677 1256
-rect 3729 1204 3993 1256
-rect 4045 1204 4309 1256
-rect 4361 1204 4625 1256
-rect 4677 1204 4941 1256
-rect 4993 1204 5257 1256
-rect 5309 1204 5573 1256
-rect 5625 1204 5889 1256
-rect 5941 1204 6205 1256
-rect 6257 1204 6521 1256
-rect 6573 1204 6837 1256
-rect 6889 1204 7153 1256
-rect 7205 1204 7469 1256
-rect 7521 1204 7785 1256
-rect 7837 1204 7838 1256
-rect 200 1130 7838 1204
+rect 253 1204 417 1256
+rect 469 1204 633 1256
+rect 685 1204 849 1256
+rect 901 1204 1065 1256
+rect 1117 1204 1281 1256
+rect 1333 1204 1497 1256
+rect 1549 1204 1713 1256
+rect 1765 1204 1929 1256
+rect 1981 1204 2145 1256
+rect 2197 1204 2361 1256
+rect 2413 1204 2577 1256
+rect 2629 1204 2793 1256
+rect 2845 1204 2846 1256
+rect 200 1130 2846 1204
 rect 200 74 264 1130
 rect 200 22 206 74
 rect 258 22 264 74
 rect 200 16 264 22
-rect 2094 74 2158 1130
-rect 2094 22 2100 74
-rect 2152 22 2158 74
-rect 2094 16 2158 22
-rect 3987 74 4051 1130
-rect 3987 22 3993 74
-rect 4045 22 4051 74
-rect 3987 16 4051 22
-rect 5881 74 5945 1130
-rect 5881 22 5887 74
-rect 5939 22 5945 74
-rect 5881 16 5945 22
-rect 7774 74 7838 1130
-rect 7774 22 7780 74
-rect 7832 22 7838 74
-rect 7774 16 7838 22
-rect 8180 74 8244 7867
-rect 8180 22 8186 74
-rect 8238 22 8244 74
-rect 8180 0 8244 22
+rect 1491 74 1555 1130
+rect 1491 22 1497 74
+rect 1549 22 1555 74
+rect 1491 16 1555 22
+rect 2782 74 2846 1130
+rect 2782 22 2788 74
+rect 2840 22 2846 74
+rect 2782 16 2846 22
+rect 5696 74 5760 7867
+rect 5696 22 5702 74
+rect 5754 22 5760 74
+rect 5696 0 5760 22
 use sky130_fd_pr__nfet_01v8_lvt_9NTKNU  M1
-timestamp 1797409431
+timestamp 1797431745
 transform 1 0 2523 0 1 6210
 box -743 -910 743 910
 use sky130_fd_pr__nfet_01v8_lvt_9NTKNU  M2
-timestamp 1797409431
+timestamp 1797431745
 transform 1 0 4289 0 1 6210
 box -743 -910 743 910
-use sky130_fd_pr__nfet_01v8_lvt_SM5ATE  M7
-timestamp 1797409430
-transform 1 0 4019 0 1 2330
-box -3959 -2210 3959 2210
-use sky130_fd_pr__res_high_po_5p73_BAVS2Y  R1
-timestamp 1797409431
-transform 1 0 2659 0 1 8892
-box -739 -1052 739 1052
-use sky130_fd_pr__res_high_po_5p73_BAVS2Y  R2
-timestamp 1797409431
-transform 1 0 4337 0 1 8892
-box -739 -1052 739 1052
+use sky130_fd_pr__nfet_01v8_lvt_LLTF9C  M7
+timestamp 1797431745
+transform 1 0 1523 0 1 2330
+box -1463 -2210 1463 2210
+use sky130_fd_pr__res_high_po_5p73_MUVQTX  R1
+timestamp 1797431745
+transform 1 0 2659 0 1 9032
+box -739 -1192 739 1192
+use sky130_fd_pr__res_high_po_5p73_MUVQTX  R2
+timestamp 1797431745
+transform 1 0 4337 0 1 9032
+box -739 -1192 739 1192
 << labels >>
-rlabel metal1 0 0 8372 96 0 vss
+rlabel metal1 0 0 5888 96 0 vss
 port 7 nsew power bidirectional
-rlabel metal1 0 10116 8372 10212 0 vdd
+rlabel metal1 0 10392 5888 10488 0 vdd
 port 6 nsew power bidirectional
 rlabel metal1 1844 5432 1890 6988 0 inp
 port 1 nsew signal bidirectional
@@ -974,5 +674,5 @@ port 4 nsew signal bidirectional
 rlabel metal2 1920 6410 3126 6570 0 outn
 port 5 nsew signal bidirectional
 << properties >>
-string FIXED_BBOX 0 0 8372 10212
+string FIXED_BBOX 0 0 5888 10488
 << end >>

@@ -1,13 +1,13 @@
 # pre_driver: the resistor-loaded stage that drives the output switches (schematic pre_driver.sch).
-# Bottom: M7 (tail vtb vss vss), nfet_01v8_lvt W 960 (48 fingers of 20) L 0.5 over the vss rail.
+# Bottom: M7 (tail vtb vss vss), nfet_01v8_lvt W 480 (24 fingers of 20) L 0.25 over the vss rail.
 # Middle: M1 (outn inp tail tail), M2 (outp inn tail tail), lvt W 84 (12 fingers of 7) L 0.15, body = tail,
 # in a deep-n-well pocket whose n-well ring is tied to vdd. Top: R1 (outn-vdd), R2 (outp-vdd),
-# res_high_po_5p73 L 4.7 in p-tap rings (body = vss), under the vdd rail.
+# res_high_po_5p73 L 6.1 (about 520 ohm) in p-tap rings (body = vss), under the vdd rail.
 source [file join [file dirname [info script]] .. common layout.tcl]
 dp::begin pre_driver
 
 # --- tail source over the vss rail
-set m7 [dp::device M7 sky130_fd_pr__nfet_01v8_lvt 960 0.5 48 0 0 viagb 100]
+set m7 [dp::device M7 sky130_fd_pr__nfet_01v8_lvt 480 0.25 24 0 0 viagb 100]
 set m7 [dp::place $m7 M7 0.3 0.6]
 set c7 [dp::centre_y $m7]
 set g7 [dp::strap_gates $m7 left]
@@ -27,13 +27,16 @@ set py2 [expr {[dp::bb $m1 3] + $e}]
 set tap [dp::dnw_pocket [expr {$px1 + 1.43}] [expr {$py1 + 1.43}] [expr {$px2 - 1.43}] [expr {$py2 - 1.43}]]
 # tail: M7's drain strap up to the pair's source strap (met2, 1 um wide, over the pocket ring's met1).
 set tx [expr {([lindex $tbar 0] + [lindex $tbar 2]) / 2.0}]
-dp::rect metal2 [expr {$tx - 0.5}] [lindex [lindex $b7 1] 1] [expr {$tx + 0.5}] [lindex $tbar 3]
+lassign [lindex $b7 1] dx1 dy1 dx2 dy2
+dp::rect metal2 [expr {$tx - 0.5}] $dy1 [expr {$tx + 0.5}] [lindex $tbar 3]
+# M7 (24 fingers) is narrower than the pair: its drain strap runs on, right, under the riser.
+if {$tx + 0.5 > $dx2} { dp::rect metal2 [expr {$dx2 - 1.0}] $dy1 [expr {$tx + 0.5}] $dy2 }
 
 # --- load resistors above the pocket
 set ry [expr {$py2 + 1.0}]
-set r1 [dp::resistor R1 sky130_fd_pr__res_high_po_5p73 5.73 4.7 0 0]
+set r1 [dp::resistor R1 sky130_fd_pr__res_high_po_5p73 5.73 6.1 0 0]
 set r1 [dp::place $r1 R1 [lindex $tbar 0] $ry]
-set r2 [dp::resistor R2 sky130_fd_pr__res_high_po_5p73 5.73 4.7 0 0]
+set r2 [dp::resistor R2 sky130_fd_pr__res_high_po_5p73 5.73 6.1 0 0]
 set r2 [dp::place $r2 R2 [expr {[dp::bb $r1 2] + 1.0}] $ry]
 
 set width [dp::ongrid [expr {max([dp::bb $m7 2], [dp::bb $r2 2], $px2) + 1.6}]]

@@ -170,8 +170,8 @@ def chain_summary(points: list[StagePoint], n: int, max_peak_db: float) -> dict:
 # Bias and DAC currents on top of the signal path, from 1.5 V (cells/bias_mirror, cells/peak_dac):
 # master diode 0.1 mA, its pfet-mirror copy 0.1 mA, peaking DAC up to 0.1 mA.
 I_BIAS = 0.3e-3
-# The pre-driver's tail is the stage tail device scaled 960/448 on the same vtb (cells/pre_driver).
-PRE_DRIVER_RATIO = 960 / 448
+# The pre-driver's tail is the stage tail device scaled 480/224 on the same vtb (cells/pre_driver).
+PRE_DRIVER_RATIO = 480 / 224
 # Leaf cells of a lane other than the gain stages, for the area estimate.
 OTHER_CELLS = ("pre_driver", "out_stage", "mod_dac", "peak_dac", "bias_mirror")
 ROUTING_FACTOR = 2.0   # wiring channels and spacing between devices, on top of the devices' own area

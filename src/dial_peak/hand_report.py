@@ -86,10 +86,12 @@ def write(path, tied, gnd, summaries, budgets, bench_bw, stages) -> None:
         "single term in the stack, and also removes the load's source-body junction from the output node.",
         "2. **No bleeders.** The milestone's PMOS bleeders raised the small-signal gain but wrecked the large-signal "
         "eye (the off side's bleeder current has nowhere to go once the pair switches fully, and that node runs up "
-        "towards VDD). Small nfet keep-alive sinks (cells/keepalive, about 1 % of the tail) replace them; the stage "
+        "towards VDD). Small nfet keep-alive sinks (cells/keepalive, a few % of the tail) replace them; the stage "
         "gain is now gm(pair)/gm(load), close to unity, and the pre-driver (cells/pre_driver) supplies the swing.",
-        "3. **Low current density** in the pair (112 um) and a wide tail (448 um / 0.5 um) so that VDSAT of the tail "
-        "is near 0.1 V; the on-chip bias (cells/bias_mirror) holds its tail replica at the tail's own VDS.",
+        "3. **Low current density** in the pair (112 um) and a tail of 224 um / 0.25 um: VDSAT near 0.1 V with little "
+        "drain and gate capacitance, so the tail node and the shared vtb line stay fast (the earlier 448 / 0.5 tail "
+        "cost 0.08 UI of Dj at ss/85 C and most of the supply-step error); the on-chip bias (cells/bias_mirror) holds "
+        "its tail replica at the tail's own VDS.",
         "",
         f"## The {stages}-stage chain with and without peaking",
         "",
@@ -106,7 +108,7 @@ def write(path, tied, gnd, summaries, budgets, bench_bw, stages) -> None:
         "",
         "## Power and area budgets",
         "",
-        "Power at Imod = 8 mA, from 1.5 V: VDD x ((N + 960/448) x I tail (measured; the pre-driver tail is 960/448 of a stage tail) + 8 mA output + 0.3 mA bias and DAC references):",
+        "Power at Imod = 8 mA, from 1.5 V: VDD x ((N + 480/224) x I tail (measured; the pre-driver tail is 480/224 of a stage tail) + 8 mA output + 0.3 mA bias and DAC references):",
         "",
         *[f"- {c}: {w*1e3:.1f} mW" for c, w in p_tt.items()],
         "",

@@ -1,4 +1,4 @@
-"""trim: sweep the peaking code at one corner and pick the code that best clears the eye and Dj rows."""
+"""trim: sweep the peaking code at one corner and pick the code with the least Dj that clears both rows."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -31,7 +31,7 @@ class CodePoint:
 
     @property
     def score(self) -> float:
-        """The smaller of the two rows' relative margins: the code that clears both by most wins."""
+        """The smaller of the two rows' relative margins (pick falls back to it when no code passes)."""
         hmin, jmax = config.spec_row("eye_height")["limit"]["min"], config.spec_row("dj")["limit"]["max"]
         return min((self.height_pct - hmin) / hmin, (jmax - self.dj) / jmax)
 
@@ -50,8 +50,24 @@ def sweep(corners, mcode: int, codes=range(16), load: str = "osa", rate: float |
     return out
 
 
+# Codes whose Dj differ by less than this are equal (1 ps at 5 Gbps, the crossing interpolation's resolution).
+DJ_TIE_UI = 0.005
+
+
 def pick(points: list[CodePoint]) -> CodePoint:
-    return max(points, key=lambda p: p.score)
+    """Among the codes that pass both rows, the one with the least Dj (near-ties: the larger eye).
+
+    The peaking code sets the equalisation, so Dj is the figure it trades; across the passing codes the eye height
+    moves by a few points only. Dj is also the margin that the trim at nominal VDD cannot see being spent: a supply
+    step or a bias transient shifts the chain's delay, and mismatch adds offset. Picking by the smaller relative
+    margin of the two rows chose, at ss/85 C, a code with 4x the Dj for 2 points of eye (0.098 UI vs 0.024 UI) and
+    that code failed the supply step. If no code passes, the one that misses by least.
+    """
+    ok = [p for p in points if p.passes]
+    if not ok:
+        return max(points, key=lambda p: p.score)
+    least = min(p.dj for p in ok)
+    return max((p for p in ok if p.dj <= least + DJ_TIE_UI), key=lambda p: p.height_pct)
 
 
 def print_sweep(corner: str, points: list[CodePoint], chosen: CodePoint) -> None:

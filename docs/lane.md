@@ -8,14 +8,14 @@ sits inside a cell.
 
 | cell | devices (W/L in um, fingers) | what it does |
 |---|---|---|
-| `gain_stage` x 4 | `in_pair` lvt 112/0.15 nf 16 (x2, body on tail, plus two dummies lvt 14/0.15 on tail); `ai_load` lvt 28/0.15 nf 8 (x2, body on source); `triode_res` pfet 20/0.15 nf 4 (x2, gate = Vctrl); `keepalive` lvt 10/0.5 nf 1 (x2, gate vtb); `tail_src` lvt 448/0.5 nf 32 | active-inductor CML stage, about 0.73 mA |
-| `pre_driver` | lvt 84/0.15 nf 12 (x2, body on tail); res_high_po_5p73 L 4.7 um (x2, about 400 ohm); tail lvt 960/0.5 nf 48 | lifts the output pair's gate to about 1.2-1.5 V, so the modulation DAC keeps 0.45-0.5 V of VDS |
+| `gain_stage` x 4 | `in_pair` lvt 112/0.15 nf 16 (x2, body on tail, plus two dummies lvt 14/0.15 on tail); `ai_load` lvt 28/0.15 nf 8 (x2, body on source); `triode_res` pfet 20/0.15 nf 4 (x2, gate = Vctrl); `keepalive` lvt 10/0.5 nf 1 (x2, gate vtb); `tail_src` lvt 224/0.25 nf 16 | active-inductor CML stage, about 0.73 mA |
+| `pre_driver` | lvt 84/0.15 nf 12 (x2, body on tail); res_high_po_5p73 L 6.1 um (x2, about 520 ohm); tail lvt 480/0.25 nf 24 | lifts the output pair's gate to about 1.2-1.5 V, so the modulation DAC keeps 0.45-0.5 V of VDS |
 | `out_stage` | lvt 96/0.15 nf 16 (x2, body on the common source) | open-drain pair; inp high pulls current through outn |
 | `mod_dac` | unit: lvt 40/0.5 nf 4 under an lvt 40/0.15 nf 4 switch; 5 base units (switch gate on VDD) + 1, 2, 4, 8 units on m0..m3 | Imod = (5 + code) x 0.4 mA |
 
 The milestone's pfet bleeders are gone: they raised the small-signal gain, but once a pair switches fully the
 off side's bleeder current has nowhere to go and that node runs up towards VDD (measured: the eye closed). The
-keep-alive sinks (about 2 % of the tail per side) keep the off-side follower conducting instead. Stage gain is
+keep-alive sinks (lvt 10/0.5 on vtb: 42-45 uA per side at the three corners, op, about 6 % of the tail) keep the off-side follower conducting instead. Stage gain is
 now gm(pair)/gm(load), about 1.1-1.3; the limiting chain and the pre-driver provide the swing.
 
 ## Bias and DACs
@@ -31,10 +31,13 @@ now gm(pair)/gm(load), about 1.1-1.3; the limiting chain and the pre-driver prov
   nfet mirror); they are not sign-off corners.
 - Tail bias: MC/PD/PM (lvt) copy Iref; PC, with its gate on node a (which follows VDD), cascodes PM so PM's VDS
   stays at about Vsg(MS1) whatever VDD does. The replica MFR (lvt 28/0.15 nf 4, an off-side load follower at
-  keep-alive current from MFS) / MX (lvt 8/0.15, an on-side input device at tail density) / MR (lvt 60/0.5 nf 4,
-  a tail slice with the tail's 15 um fingers) sets vtb so the slice carries Iref at the tail's own VDS, which
-  follows VDD. Stage tails hold 0.71-0.74 mA over the three corners (op, input held at +/-100 mV); a -5 % VDD
-  step moves them -1.6 % to +2.3 %, the pre-driver tail (1.51-1.54 mA) -1.9 % to -5.4 %.
+  keep-alive current from MFS) / MX (lvt 8/0.15, an on-side input device at tail density) / MR (lvt 30/0.25 nf 2,
+  a tail slice with the tail's L and 15 um fingers) sets vtb so the slice carries Iref at the tail's own VDS, which
+  follows VDD. Stage tails hold 0.70-0.73 mA over the three corners (op, input held at +/-100 mV); a -5 % VDD
+  step moves them -2.1 % to -2.9 % (stages 2-4; stage 1, whose input common mode is the bench's, +1.6 % to +3.5 %),
+  the pre-driver tail (1.47-1.48 mA) -2.6 % (ff/-40 C) to -10 % (ss/85 C, where its VDS falls below VDSAT): the
+  pre-driver's 520 ohm loads leave enough swing to switch the output pair fully after that sag. MCAP (lvt 192/4,
+  about 5 pF) holds vtb when VDD steps: every tail's drain follows VDD and couples into vtb through Cgd.
 - `peak_dac`: Vctrl = VDD - R (Ibase + code x Iu), R = res_xhigh_po_0p35 L 2 um (about 13 kohm), base lvt 23/4,
   units lvt 1/4 x 1, 2, 4, 8 behind nfet 1/0.15 switches, pfet 8/4 decap on Vctrl. Vctrl is referred to VDD, as
   the triode pfet's resistance is set by VDD - Vctrl. Code 0 gives the most peaking; each code lowers Vctrl by
