@@ -53,3 +53,13 @@ def test_lane_bench_bad_options():
 def test_trim_unknown_corner():
     assert one_line_error(run(["trim", "--corner", "zz", "--temp", "85"]), "unknown corner 'zz'")
     assert one_line_error(run(["trim", "--corner", "ss", "--temp", "400"]), "outside the models")
+
+
+def test_eye_run_without_output_is_one_clear_error():
+    """A run folder emptied under a bench (a second run in the same build folder) is named, not a traceback."""
+    import pytest
+    from dial_peak import config, ngspice
+    from dial_peak.benches import eye
+    job = ngspice.Job("eye", "no-such-run-folder", {"RATE_G": "5"})
+    with pytest.raises(config.DialPeakError, match="ngspice wrote no eye.txt"):
+        eye.measure(ngspice.Result(job, "", 0.0))

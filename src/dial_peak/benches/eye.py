@@ -52,7 +52,11 @@ def measure(result: ngspice.Result) -> EyeRun:
     d = config.design()
     p = result.job.params
     rate = float(p["RATE_G"]) * 1e9
-    data = np.loadtxt(result.job.run_dir / "eye.txt", ndmin=2)
+    out = result.job.run_dir / "eye.txt"
+    if not out.is_file():
+        raise config.DialPeakError(f"{result.job.run_dir}: ngspice wrote no eye.txt (see ngspice.log there; "
+                                   "two runs sharing one build folder overwrite each other: set DIAL_PEAK_BUILD)")
+    data = np.loadtxt(out, ndmin=2)
     t, y = data[:, 0], data[:, 1]
     n_bits = int(round(float(p["TSTOP"]) * rate))
     if p["LOAD"] == "vcsel_load":

@@ -64,27 +64,25 @@ now gm(pair)/gm(load), about 1.1-1.3; the limiting chain and the pre-driver prov
 | mc | `benches/eye/eye.cir` (section tt_mm, `setseed` + `mc_source`) | `benches/mc.py` |
 | package and loads | `benches/common/package.inc` | bond wire 1 nH + 0.15 ohm, 0.35 pF pad/ESD, 0.1 pF far end |
 
-## Open items (issue 3), measured 2026-12-16
+## Supply step and the tail (issue 3), measured 2026-12-16
 
-- **Supply step.** Static delay shift of the lane per -5 % VDD: 28 ps before the supply-independent bias, 4 ps
-  (tt) and 7 ps (ss/85 C) after. Every row passes in the window after the step at all three corners. In the
-  window holding the 1 ns step edge, ss/85 C still fails: Dj 0.173 UI (up) and 0.204 UI (down) against 0.098 UI
-  at rest. Decomposition at ss/85 C, step down, code 3, with ideal sources swapped in by scratch netlists:
-  - vtb forced to a constant: 0.183 UI; but the lane at rest then has Dj 0.131 UI (0.098 with the real bias), so
-    vtb's own finite impedance helps the eye, and a low-impedance vtb driver is the wrong cure;
-  - vtb forced to step with VDD to its new value (ideal tracking): 0.167 UI; adding Vctrl forced to VDD - 0.800 V
-    (ideal tracking of the peaking DAC): 0.153 UI. Even a perfect bias leaves 6.5 ps of delay per -5 % VDD;
-  - where it comes from (ideal tracking bias): stage 1 adds 0 ps (its input common mode is the bench's), stages
-    2, 3 and 4 add about 3 ps each, the pre-driver 1.7 ps. Each stage's tail sits at VDS 0.25 V (vdsat 0.10 V)
-    at ss/85 C and 1.5 V, 0.18 V after the step: the load's VGS plus the pair's VGS leave the tail little room;
-  - so the cure is headroom in the stage (lower VGS of load or pair), not the bias. Not done this session.
-  A 13 pF vtb decap, a 4 um replica input device and L 0.25 tails were tried earlier (best: peak 34 -> 17 ps).
-- **Monte Carlo.** The `mc` bench now trims every run as the product trims a lane (peaking code over the nominal
-  pick +/- 4). Before the in_pair/DAC dummies were added to the schematics (commit 5c1577a's tree, tt_mm, 30
-  runs): every run held the Dj row, max 0.134 UI, mean 0.081; DCD mean 0.027, sigma 0.021 UI. On the current
-  tree (the dummies shift ngspice's mismatch draw, so the same seeds are other dies): 28 of 30 hold, max 0.243
-  UI, mean 0.105; DCD mean 0.042, sigma 0.031 UI; eye height min 84 %. Both failures are offset, not peaking:
-  DCD 0.091 and 0.152 UI at their best codes. In the worst run (seed 20261241) the static differential offset is
-  12 mV after stage 1, 32 mV after stage 4, 99 mV after the pre-driver: the load followers (lvt 28/0.15, their
-  VGS mismatch appears directly at the stage output) and the pre-driver's resistor loads dominate. Next: larger
-  load followers (W L up, re-trim) or an offset trim.
+- **What was wrong.** With the 448/0.5 stage tails (960/0.5 in the pre-driver) the supply step failed in the
+  window holding the 1 ns edge: Dj 0.173 (up) / 0.215 UI (down) at ss/85 C, 0.167 UI (down) at tt. Scratch runs at
+  ss/85 C with every tail replaced by an ideal current source cut the delay excursion from 35 to 6 ps: the tails
+  were the cause. Two mechanisms: (1) every tail's drain follows VDD and couples into the shared vtb through Cgd
+  (vtb dipped 8 mV and the replica loop, 12 pF of tail gates on about 1 kohm, took some 20 ns to restore it); (2)
+  the big tail node and vtb line also cost the eye at rest (Dj 0.102 UI at ss/85 C).
+- **What changed.** Tails 224/0.25 (16 fingers of 14 um; VDSAT still about 0.10 V), the replica slice MR 30/0.25,
+  the pre-driver tail 480/0.25, MCAP on vtb 192/4 (about 5 pF), and the pre-driver loads 520 ohm (the L 0.25
+  pre-driver tail runs below VDSAT at ss/85 C and VDD - 5 %, and sags 10 %; the larger swing keeps the output pair
+  switched). The earlier trial of L 0.25 tails was judged at the old code; re-trimmed, the chain is equalised
+  far better (Dj 0.017-0.024 UI at ss/85 C against 0.098).
+- **The trim's pick.** The trim now picks the passing code with the least Dj (near-ties within 0.005 UI go to the
+  larger eye). The earlier rule, the larger of the two rows' smaller relative margins, picked code 4 at ss/85 C
+  (Dj 0.094 UI, eye 92 %) over code 6 (0.017 UI, 89 %), and code 4 failed the supply step (0.180 UI during the
+  step down, scratch run).
+- **Result** (`dial-peak bench supply-step`, codes 9 / 6 / 11 picked by the trim at 8 mA): every row passes at every
+  corner, during and after the step. Worst: ss/85 C, step down, during: Dj 0.112 UI (margin 0.038), eye height
+  71 % (margin 1 point). At 1.425 V the static differential output current is 4.1 % lower (op, ss/85 C: the
+  modulation DAC's VDS falls from 0.45 to 0.39 V), and the step's delay excursion closes the folded eye further.
+  The closing note of issue 3 has the table.
