@@ -8,49 +8,49 @@ Eq. 3 of the reference (000_b9bc29466ea786ef.txt) gives ZL = 1/gm + j w Cgs R / 
 
 | corner | Vctrl (V) | gm load (mS) | Requ = 1/gm (ohm) | Cgs+Cgso (fF) | R pfet (ohm) | Lequ Eq. 3 (nH) | L net (nH) | C load (fF) | zeta | m = L/(R^2 C) | stage gain |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 5.80 | 172 | 23.2 | 191 | 0.76 | 0.07 | 145.7 | 3.82 | 0.02 | 1.10 |
-| tt | 0.2 | 5.80 | 172 | 23.2 | 263 | 1.05 | 0.36 | 145.7 | 1.73 | 0.08 | 1.10 |
-| tt | 0.3 | 5.80 | 172 | 23.2 | 331 | 1.32 | 0.63 | 145.7 | 1.31 | 0.15 | 1.10 |
-| tt | 0.4 | 5.80 | 172 | 23.2 | 445 | 1.78 | 1.09 | 145.7 | 1.00 | 0.25 | 1.10 |
-| tt | 0.5 | 5.80 | 172 | 23.2 | 672 | 2.68 | 1.99 | 145.7 | 0.74 | 0.46 | 1.10 |
-| tt | 0.6 | 5.80 | 172 | 23.2 | 1226 | 4.90 | 4.21 | 145.7 | 0.51 | 0.97 | 1.10 |
-| tt | 0.7 | 5.80 | 172 | 23.2 | 2988 | 11.93 | 11.24 | 145.7 | 0.31 | 2.60 | 1.10 |
-| tt | 0.8 | 5.80 | 172 | 23.2 | 9734 | 38.87 | 38.19 | 145.7 | 0.17 | 8.82 | 1.10 |
-| ss85 | 0 | 4.96 | 202 | 22.5 | 212 | 0.96 | 0.05 | 142.9 | 5.46 | 0.01 | 1.13 |
-| ss85 | 0.2 | 4.96 | 202 | 22.5 | 282 | 1.28 | 0.37 | 142.9 | 1.99 | 0.06 | 1.13 |
-| ss85 | 0.3 | 4.96 | 202 | 22.5 | 343 | 1.55 | 0.64 | 142.9 | 1.51 | 0.11 | 1.13 |
-| ss85 | 0.4 | 4.96 | 202 | 22.5 | 437 | 1.98 | 1.07 | 142.9 | 1.17 | 0.18 | 1.13 |
-| ss85 | 0.5 | 4.96 | 202 | 22.5 | 599 | 2.72 | 1.80 | 142.9 | 0.90 | 0.31 | 1.13 |
-| ss85 | 0.6 | 4.96 | 202 | 22.5 | 920 | 4.17 | 3.26 | 142.9 | 0.67 | 0.56 | 1.13 |
-| ss85 | 0.7 | 4.96 | 202 | 22.5 | 1677 | 7.60 | 6.69 | 142.9 | 0.47 | 1.15 | 1.13 |
-| ss85 | 0.8 | 4.96 | 202 | 22.5 | 3826 | 17.35 | 16.43 | 142.9 | 0.30 | 2.83 | 1.13 |
-| ff-40 | 0 | 6.82 | 147 | 24.2 | 170 | 0.60 | 0.08 | 149.2 | 3.09 | 0.03 | 1.03 |
-| ff-40 | 0.2 | 6.82 | 147 | 24.2 | 252 | 0.89 | 0.38 | 149.2 | 1.46 | 0.12 | 1.03 |
-| ff-40 | 0.3 | 6.82 | 147 | 24.2 | 342 | 1.21 | 0.69 | 149.2 | 1.07 | 0.22 | 1.03 |
-| ff-40 | 0.4 | 6.82 | 147 | 24.2 | 532 | 1.89 | 1.37 | 149.2 | 0.77 | 0.43 | 1.03 |
-| ff-40 | 0.5 | 6.82 | 147 | 24.2 | 1079 | 3.83 | 3.31 | 149.2 | 0.49 | 1.03 | 1.03 |
-| ff-40 | 0.6 | 6.82 | 147 | 24.2 | 3459 | 12.27 | 11.75 | 149.2 | 0.26 | 3.67 | 1.03 |
-| ff-40 | 0.7 | 6.82 | 147 | 24.2 | 16894 | 59.93 | 59.41 | 149.2 | 0.12 | 18.54 | 1.03 |
-| ff-40 | 0.8 | 6.82 | 147 | 24.2 | 94193 | 334.14 | 333.62 | 149.2 | 0.05 | 104.12 | 1.03 |
+| tt | 0 | 5.61 | 178 | 22.4 | 191 | 0.76 | 0.05 | 144.3 | 4.77 | 0.01 | 1.07 |
+| tt | 0.2 | 5.61 | 178 | 22.4 | 263 | 1.05 | 0.34 | 144.3 | 1.83 | 0.07 | 1.07 |
+| tt | 0.3 | 5.61 | 178 | 22.4 | 331 | 1.32 | 0.61 | 144.3 | 1.37 | 0.13 | 1.07 |
+| tt | 0.4 | 5.61 | 178 | 22.4 | 445 | 1.78 | 1.07 | 144.3 | 1.04 | 0.23 | 1.07 |
+| tt | 0.5 | 5.61 | 178 | 22.4 | 672 | 2.69 | 1.98 | 144.3 | 0.76 | 0.43 | 1.07 |
+| tt | 0.6 | 5.61 | 178 | 22.4 | 1226 | 4.91 | 4.19 | 144.3 | 0.52 | 0.91 | 1.07 |
+| tt | 0.7 | 5.61 | 178 | 22.4 | 2988 | 11.96 | 11.25 | 144.3 | 0.32 | 2.45 | 1.07 |
+| tt | 0.8 | 5.61 | 178 | 22.4 | 9734 | 38.96 | 38.25 | 144.3 | 0.17 | 8.33 | 1.07 |
+| ss85 | 0 | 4.90 | 204 | 22.0 | 212 | 0.95 | 0.04 | 141.2 | 6.32 | 0.01 | 1.08 |
+| ss85 | 0.2 | 4.90 | 204 | 22.0 | 282 | 1.27 | 0.35 | 141.2 | 2.04 | 0.06 | 1.08 |
+| ss85 | 0.3 | 4.90 | 204 | 22.0 | 343 | 1.54 | 0.62 | 141.2 | 1.54 | 0.11 | 1.08 |
+| ss85 | 0.4 | 4.90 | 204 | 22.0 | 437 | 1.96 | 1.05 | 141.2 | 1.19 | 0.18 | 1.08 |
+| ss85 | 0.5 | 4.90 | 204 | 22.0 | 599 | 2.69 | 1.77 | 141.2 | 0.91 | 0.30 | 1.08 |
+| ss85 | 0.6 | 4.90 | 204 | 22.0 | 920 | 4.13 | 3.21 | 141.2 | 0.68 | 0.55 | 1.08 |
+| ss85 | 0.7 | 4.90 | 204 | 22.0 | 1677 | 7.52 | 6.61 | 141.2 | 0.47 | 1.12 | 1.08 |
+| ss85 | 0.8 | 4.90 | 204 | 22.0 | 3826 | 17.17 | 16.25 | 141.2 | 0.30 | 2.76 | 1.08 |
+| ff-40 | 0 | 6.68 | 150 | 23.3 | 170 | 0.59 | 0.07 | 149.3 | 3.42 | 0.02 | 1.04 |
+| ff-40 | 0.2 | 6.68 | 150 | 23.3 | 252 | 0.88 | 0.36 | 149.3 | 1.53 | 0.11 | 1.04 |
+| ff-40 | 0.3 | 6.68 | 150 | 23.3 | 342 | 1.19 | 0.67 | 149.3 | 1.12 | 0.20 | 1.04 |
+| ff-40 | 0.4 | 6.68 | 150 | 23.3 | 532 | 1.85 | 1.33 | 149.3 | 0.79 | 0.40 | 1.04 |
+| ff-40 | 0.5 | 6.68 | 150 | 23.3 | 1079 | 3.76 | 3.23 | 149.3 | 0.51 | 0.97 | 1.04 |
+| ff-40 | 0.6 | 6.68 | 150 | 23.3 | 3459 | 12.04 | 11.52 | 149.3 | 0.27 | 3.45 | 1.04 |
+| ff-40 | 0.7 | 6.68 | 150 | 23.3 | 16894 | 58.83 | 58.31 | 149.3 | 0.12 | 17.45 | 1.04 |
+| ff-40 | 0.8 | 6.68 | 150 | 23.3 | 94193 | 328.01 | 327.49 | 149.3 | 0.05 | 98.01 | 1.04 |
 
 ## Headroom at 1.5 V: the crux
 
 | corner | bodies | VGS load (V) | VGS pair (V) | VDS pair / VDSAT (V) | VDS tail (V) | VDSAT tail (V) | tail margin (mV) | I tail (mA) | output CM (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | tied to source (as drawn) | 0.679 | 0.604 | 0.603 / 0.080 | 0.215 | 0.087 | +128 | 0.74 | 0.819 |
-| ss85 | tied to source (as drawn) | 0.710 | 0.619 | 0.620 / 0.098 | 0.167 | 0.105 | +62 | 0.74 | 0.788 |
-| ff-40 | tied to source (as drawn) | 0.636 | 0.578 | 0.576 / 0.059 | 0.285 | 0.067 | +219 | 0.70 | 0.862 |
-| tt | on ground (reference) | 0.736 | 0.616 | 0.617 / 0.080 | 0.144 | 0.087 | +57 | 0.70 | 0.762 |
-| ss85 | on ground (reference) | 0.767 | 0.624 | 0.631 / 0.095 | 0.099 | 0.105 | -5 | 0.66 | 0.731 |
-| ff-40 | on ground (reference) | 0.688 | 0.595 | 0.594 / 0.060 | 0.215 | 0.067 | +148 | 0.67 | 0.810 |
+| tt | tied to source (as drawn) | 0.690 | 0.600 | 0.599 / 0.078 | 0.207 | 0.082 | +125 | 0.68 | 0.808 |
+| ss85 | tied to source (as drawn) | 0.716 | 0.616 | 0.616 / 0.096 | 0.164 | 0.101 | +62 | 0.69 | 0.782 |
+| ff-40 | tied to source (as drawn) | 0.667 | 0.577 | 0.575 / 0.059 | 0.255 | 0.061 | +193 | 0.68 | 0.832 |
+| tt | on ground (reference) | 0.747 | 0.611 | 0.613 / 0.078 | 0.137 | 0.082 | +55 | 0.64 | 0.751 |
+| ss85 | on ground (reference) | 0.773 | 0.619 | 0.627 / 0.093 | 0.097 | 0.101 | -5 | 0.60 | 0.725 |
+| ff-40 | on ground (reference) | 0.721 | 0.591 | 0.591 / 0.059 | 0.185 | 0.061 | +124 | 0.64 | 0.777 |
 
 Stack at VDD = 1.5 V: VGS(load) + VDS(pair) + VDS(tail) = VDD (the load's gate sits at VDD: no DC current flows in the triode pfet).
 
 With the pair and load bodies on ground the load's VGS carries the body effect (its source sits near 0.8 V) and at ss/85 C the tail is pushed below VDSAT: the margin column goes negative, the tail current falls and the stage loses gain. The remedy chosen, keeping the brief's 1.5 V:
 
 1. **Bodies tied to sources** for the load followers and the input pair, each in an isolated p-well in deep n-well (SKY130 offers it for nfet_01v8_lvt). This removes the body effect from the load's VGS, the largest single term in the stack, and also removes the load's source-body junction from the output node.
-2. **No bleeders.** The milestone's PMOS bleeders raised the small-signal gain but wrecked the large-signal eye (the off side's bleeder current has nowhere to go once the pair switches fully, and that node runs up towards VDD). Small nfet keep-alive sinks (cells/keepalive, about 1 % of the tail) replace them; the stage gain is now gm(pair)/gm(load), close to unity, and the pre-driver (cells/pre_driver) supplies the swing.
-3. **Low current density** in the pair (112 um) and a wide tail (448 um / 0.5 um) so that VDSAT of the tail is near 0.1 V; the on-chip bias (cells/bias_mirror) holds its tail replica at the tail's own VDS.
+2. **No bleeders.** The milestone's PMOS bleeders raised the small-signal gain but wrecked the large-signal eye (the off side's bleeder current has nowhere to go once the pair switches fully, and that node runs up towards VDD). Small nfet keep-alive sinks (cells/keepalive, a few % of the tail) replace them; the stage gain is now gm(pair)/gm(load), close to unity, and the pre-driver (cells/pre_driver) supplies the swing.
+3. **Low current density** in the pair (112 um) and a tail of 224 um / 0.25 um: VDSAT near 0.1 V with little drain and gate capacitance, so the tail node and the shared vtb line stay fast (the earlier 448 / 0.5 tail cost 0.08 UI of Dj at ss/85 C and most of the supply-step error); the on-chip bias (cells/bias_mirror) holds its tail replica at the tail's own VDS.
 
 ## The 4-stage chain with and without peaking
 
@@ -58,21 +58,21 @@ Hand model: each stage is gm(pair) x [(Requ + s L net) || C load || other output
 
 | corner | chain DC gain (dB) | hand BW no peaking (GHz) | hand BW best peaking (GHz) @ Vctrl | bench BW no peaking (GHz) | bench BW best peaking (GHz) @ Vctrl |
 |---|---|---|---|---|---|
-| tt | 3.3 | 3.20 | 8.63 @ 0.5 V | 1.70 | 3.94 @ 0.5 V |
-| ss85 | 4.3 | 2.70 | 4.85 @ 0.5 V | 1.39 | 3.40 @ 0.6 V |
-| ff-40 | 1.0 | 3.96 | 9.94 @ 0.4 V | 2.21 | 5.03 @ 0.4 V |
+| tt | 2.3 | 3.11 | 7.93 @ 0.5 V | 1.65 | 3.66 @ 0.5 V |
+| ss85 | 2.8 | 2.69 | 4.70 @ 0.5 V | 1.39 | 3.36 @ 0.6 V |
+| ff-40 | 1.4 | 3.83 | 9.06 @ 0.4 V | 2.14 | 4.79 @ 0.4 V |
 
 The hand model is optimistic against the bench (it leaves out the pair's intrinsic Miller charge and the distributed wiring of the chain): the bench figure is the one the table is held to. Peaking widens the bandwidth at every corner in both.
 
 ## Power and area budgets
 
-Power at Imod = 8 mA, from 1.5 V: VDD x ((N + 960/448) x I tail (measured; the pre-driver tail is 960/448 of a stage tail) + 8 mA output + 0.3 mA bias and DAC references):
+Power at Imod = 8 mA, from 1.5 V: VDD x ((N + 480/224) x I tail (measured; the pre-driver tail is 480/224 of a stage tail) + 8 mA output + 0.3 mA bias and DAC references):
 
-- tt: 19.2 mW
-- ss85: 19.2 mW
-- ff-40: 18.9 mW
+- tt: 18.7 mW
+- ss85: 18.8 mW
+- ff-40: 18.7 mW
 
-Area: drawn area of one gain stage's devices 1030 um2 (fingers, contacts and a guard ring per device, sizes from the LVS netlist); x 4 stages plus the pre-driver, output stage, both DACs and the bias cell, x 2 for routing: 0.0192 mm2 per lane.
+Area: drawn area of one gain stage's devices 755 um2 (fingers, contacts and a guard ring per device, sizes from the LVS netlist); x 4 stages plus the pre-driver, output stage, both DACs and the bias cell, x 2 for routing: 0.0175 mm2 per lane.
 
 ## Rows of the table
 

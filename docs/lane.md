@@ -86,3 +86,14 @@ now gm(pair)/gm(load), about 1.1-1.3; the limiting chain and the pre-driver prov
   71 % (margin 1 point). At 1.425 V the static differential output current is 4.1 % lower (op, ss/85 C: the
   modulation DAC's VDS falls from 0.45 to 0.39 V), and the step's delay excursion closes the folded eye further.
   The closing note of issue 3 has the table.
+
+## Monte Carlo (issue 3, still open), measured 2026-12-16
+
+`dial-peak bench mc --corners tt` (tt_mm, 27 C, 30 runs, seeds 20261216 + i, Imod code 15; each run trimmed over
+codes 5-13, the nominal pick 9 +/- 4): 29 of 30 runs hold the Dj row. Dj max 0.168 UI, mean 0.057 (0.105 on the
+previous tree); DCD mean 0.043 UI, sigma 0.031 UI; eye height min 83 %, mean 95 %. The one failure is run 25 (seed
+20261241, the die that also failed on the previous tree, then at 0.243 UI): Dj 0.168 UI at its best code 11, of
+which DCD is 0.145 UI. It is offset, not peaking: on the previous tree that die's static differential offset was
+12 mV after stage 1, 32 mV after stage 4 and 99 mV after the pre-driver (load followers lvt 28/0.15, whose VGS
+mismatch appears directly at each stage output, and the pre-driver's resistor loads). Next: larger load
+followers (W L up, re-trim) or an offset trim.

@@ -57,8 +57,9 @@ and out_stage).
   output) it is 10.3 / 8.9 / 12.4 % at tt / ss85 / ff-40 C, inside the 15 % row. The table prints both.
 - Peaking DAC (with the extracted bias_mirror): Vctrl 0.761-0.396 V (tt), 0.756-0.405 (ss85), 0.718-0.324
   (ff-40), steps 23.3-25.0, 22.2-24.1 and 24.6-27.3 mV, every step down.
-- Modulation DAC (with the extracted bias_mirror and out_stage): code 0 / 15 = 2.01 / 7.71 mA (tt),
-  2.07 / 7.83 (ss85), 2.01 / 7.68 (ff-40), every step up, DNL within -0.11/+0.06 LSB.
+- Modulation DAC (with the extracted bias_mirror and out_stage): code 0 / 15 = 2.00 / 7.63 mA (tt),
+  2.06 / 7.77 (ss85), 2.00 / 7.51 (ff-40), every step up, DNL within -0.13/+0.07 LSB (rerun after the bias_mirror
+  gained MCAP 192/4 and MR 30/0.25; before: 2.01 / 7.71, 2.07 / 7.83, 2.01 / 7.68 mA).
 
 The 27.5 fF on each load output is the cost of putting the follower in its own p-well; the lane's figures after
 extraction come with the compiler's layout.
