@@ -1,4 +1,5 @@
-"""The trim's pick rule on stated sweep points (figures from the ss/85 C and ff/-40 C sweeps at 8 mA)."""
+"""The trim's pick rule on stated sweep points (figures from the ss/85 C and ff/-40 C sweeps at 8 mA, 2026-12-16,
+224/0.25 tails with the 400 ohm pre-driver loads)."""
 from dataclasses import dataclass
 
 from dial_peak import trim

@@ -50,7 +50,7 @@ def sweep(corners, mcode: int, codes=range(16), load: str = "osa", rate: float |
     return out
 
 
-# Codes whose Dj differ by less than this are equal (1 ps at 5 Gbps, the crossing interpolation's resolution).
+# Codes whose Dj differ by less than this count as equal: 1 ps at 5 Gbps, one transient step of the eye bench.
 DJ_TIE_UI = 0.005
 
 
@@ -60,8 +60,9 @@ def pick(points: list[CodePoint]) -> CodePoint:
     The peaking code sets the equalisation, so Dj is the figure it trades; across the passing codes the eye height
     moves by a few points only. Dj is also the margin that the trim at nominal VDD cannot see being spent: a supply
     step or a bias transient shifts the chain's delay, and mismatch adds offset. Picking by the smaller relative
-    margin of the two rows chose, at ss/85 C, a code with 4x the Dj for 2 points of eye (0.098 UI vs 0.024 UI) and
-    that code failed the supply step. If no code passes, the one that misses by least.
+    margin of the two rows chose, at ss/85 C and 8 mA, code 4 (Dj 0.094 UI, eye 92 %) over code 6 (0.017 UI, 89 %);
+    code 4 failed the supply step (0.180 UI during the step down). Measured 2026-12-16 on the 224/0.25 tails before
+    the 520 ohm pre-driver loads (docs/lane.md). If no code passes, the one that misses by least.
     """
     ok = [p for p in points if p.passes]
     if not ok:

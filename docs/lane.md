@@ -75,8 +75,8 @@ now gm(pair)/gm(load), about 1.1-1.3; the limiting chain and the pre-driver prov
 - **What changed.** Tails 224/0.25 (16 fingers of 14 um; VDSAT still about 0.10 V), the replica slice MR 30/0.25,
   the pre-driver tail 480/0.25, MCAP on vtb 192/4 (about 5 pF), and the pre-driver loads 520 ohm (the L 0.25
   pre-driver tail runs below VDSAT at ss/85 C and VDD - 5 %, and sags 10 %; the larger swing keeps the output pair
-  switched). The earlier trial of L 0.25 tails was judged at the old code; re-trimmed, the chain is equalised
-  far better (Dj 0.017-0.024 UI at ss/85 C against 0.098).
+  switched). An earlier session tried L 0.25 tails without this result (its code is not recorded); re-trimmed
+  over all 16 codes, the chain is equalised far better (Dj 0.017-0.024 UI at ss/85 C against 0.098).
 - **The trim's pick.** The trim now picks the passing code with the least Dj (near-ties within 0.005 UI go to the
   larger eye). The earlier rule, the larger of the two rows' smaller relative margins, picked code 4 at ss/85 C
   (Dj 0.094 UI, eye 92 %) over code 6 (0.017 UI, 89 %), and code 4 failed the supply step (0.180 UI during the
