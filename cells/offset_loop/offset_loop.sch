@@ -1,0 +1,232 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Offset-cancellation loop: RP/CP, RN/CN low-pass the pre-driver outputs (sp, sn; about 90 ns); the OTA (A1/A2, P1/P2, AT)} -40 -440 0 0 0.25 0.25 {}
+T {integrates their difference on CO; Q1/Q2 steer up to the QT current (about 0.12 mA) out of the first stage's outputs (cp, cn)} -40 -410 0 0 0.25 0.25 {}
+T {so the loop nulls the chain's static offset (mismatch) and, with data, the pre-driver's duty-cycle error. Kit devices only.} -40 -380 0 0 0.25 0.25 {}
+C {ipin.sym} -400 -200 0 0 {name=p1 lab=sp}
+C {ipin.sym} -400 -160 0 0 {name=p2 lab=sn}
+C {opin.sym} -400 -120 0 0 {name=p3 lab=cp}
+C {opin.sym} -400 -80 0 0 {name=p4 lab=cn}
+C {ipin.sym} -400 -40 0 0 {name=p5 lab=vtb}
+C {iopin.sym} -400 0 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -400 40 0 0 {name=p7 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 100 0 0 {name=RP
+L=30
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 100 70 0 0 {name=l1 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 100 130 0 0 {name=l2 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 80 100 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 100 0 0 {name=RN
+L=30
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 500 70 0 0 {name=l4 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 500 130 0 0 {name=l5 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 480 100 0 0 {name=l6 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 100 0 0 {name=MCP
+W=16
+L=4
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 920 70 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 100 0 0 {name=l8 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 920 130 0 1 {name=l9 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 100 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 100 0 0 {name=MCN
+W=16
+L=4
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 70 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 100 0 0 {name=l12 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 1320 130 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 100 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=MA1
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 70 0 1 {name=l15 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 1680 100 0 0 {name=l16 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 1720 130 0 1 {name=l17 sig_type=std_logic lab=ta}
+C {lab_pin.sym} 1720 100 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 100 0 0 {name=MA2
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 70 0 1 {name=l19 sig_type=std_logic lab=o}
+C {lab_pin.sym} 2080 100 0 0 {name=l20 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 2120 130 0 1 {name=l21 sig_type=std_logic lab=ta}
+C {lab_pin.sym} 2120 100 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 100 0 0 {name=MP1
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2520 130 0 1 {name=l23 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 2480 100 0 0 {name=l24 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 2520 70 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2520 100 0 1 {name=l26 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 100 0 0 {name=MP2
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2920 130 0 1 {name=l27 sig_type=std_logic lab=o}
+C {lab_pin.sym} 2880 100 0 0 {name=l28 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 2920 70 0 1 {name=l29 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2920 100 0 1 {name=l30 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 100 0 0 {name=MAT
+W=2
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3320 70 0 1 {name=l31 sig_type=std_logic lab=ta}
+C {lab_pin.sym} 3280 100 0 0 {name=l32 sig_type=std_logic lab=vtb}
+C {lab_pin.sym} 3320 130 0 1 {name=l33 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3320 100 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 100 0 0 {name=MCO
+W=60
+L=4
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3720 70 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3680 100 0 0 {name=l36 sig_type=std_logic lab=o}
+C {lab_pin.sym} 3720 130 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3720 100 0 1 {name=l38 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4100 100 0 0 {name=MQ1
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 4120 70 0 1 {name=l39 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 4080 100 0 0 {name=l40 sig_type=std_logic lab=o}
+C {lab_pin.sym} 4120 130 0 1 {name=l41 sig_type=std_logic lab=tq}
+C {lab_pin.sym} 4120 100 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4500 100 0 0 {name=MQ2
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 4520 70 0 1 {name=l43 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 4480 100 0 0 {name=l44 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 4520 130 0 1 {name=l45 sig_type=std_logic lab=tq}
+C {lab_pin.sym} 4520 100 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4900 100 0 0 {name=MQT
+W=40
+L=0.25
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 4920 70 0 1 {name=l47 sig_type=std_logic lab=tq}
+C {lab_pin.sym} 4880 100 0 0 {name=l48 sig_type=std_logic lab=vtb}
+C {lab_pin.sym} 4920 130 0 1 {name=l49 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4920 100 0 1 {name=l50 sig_type=std_logic lab=vss}
