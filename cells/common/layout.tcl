@@ -492,3 +492,25 @@ proc dp::row_tracks {devs ylo yhi y_vss y_vdd xend} {
     }
     return $tracks
 }
+
+# A poly resistor in a row (offset_loop): centred on y = cy like dp::row_device; the bottom pad's net leaves
+# downward, the top pad's upward (met2 stubs from a via1 on each pad); the p-tap ring's bottom metal goes to vss.
+# spec entry: {inst device w l bottom top}
+proc dp::row_resistor {entry x cy} {
+    lassign $entry inst dev w l bottom top
+    set d [dp::resistor $inst $dev $w $l 0 0]
+    set h [expr {[dp::bb $d 3] - [dp::bb $d 1]}]
+    set d [dp::place $d $inst $x [expr {$cy - $h / 2.0}]]
+    set legs {}
+    foreach pad [dp::res_pads $d] net [list $bottom $top] side {down up} {
+        set px [expr {([lindex $pad 0] + [lindex $pad 2]) / 2.0}]
+        set py [expr {([lindex $pad 1] + [lindex $pad 3]) / 2.0}]
+        # The pad is narrower than the via's landing: widen the met1 under it (via.5a at the landing's corners).
+        dp::rect metal1 [expr {$px - 0.2}] [expr {$py - 0.2}] [expr {$px + 0.2}] [expr {$py + 0.2}]
+        dp::via1 $px $py
+        lappend legs [list $net $side $px $py]
+    }
+    dict set d rail [list vss [lindex [lsort -real -index 1 [dict get $d m1]] 0]]
+    dict set d legs $legs
+    return $d
+}
