@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797440321
+timestamp 1797441159
 << checkpaint >>
 rect -1556 -1679 1556 1679
 << nwell >>
