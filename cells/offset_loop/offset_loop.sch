@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Offset-cancellation loop. MA1/MA2 (behind RP/CP, RN/CN: the pre-driver outputs sp, sn see no gate load at the bit rate), mirror MP1/MP2 and tail MAT} -40 -470 0 0 0.25 0.25 {}
-T {form an OTA whose output o integrates on MCO (d1 filtered by MCD; both to vdd, so a supply step moves them alike). MQ1/MQ2 steer up to the MQT current} -40 -440 0 0 0.25 0.25 {}
+T {form an OTA whose output o integrates on MCO (d1 held by the mirror's gates; both to vdd, so a supply step moves them alike). MQ1/MQ2 steer up to the MQT current} -40 -440 0 0 0.25 0.25 {}
 T {(about 0.12 mA) between the first stage's outputs cp, cn; MPS1/MPS2 (mirrored from MB via MPB) return its common mode, so the stage's bias is unchanged.} -40 -410 0 0 0.25 0.25 {}
 T {The loop nulls the chain's static offset (mismatch) and, with data, the duty-cycle error at the pre-driver output. Kit devices only.} -40 -380 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=sp}
@@ -70,8 +70,8 @@ C {lab_pin.sym} 1280 100 0 0 {name=l12 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 1320 130 0 1 {name=l13 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 100 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=MA1
-W=1
-L=1
+W=4
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -88,8 +88,8 @@ C {lab_pin.sym} 1680 100 0 0 {name=l16 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 1720 130 0 1 {name=l17 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 1720 100 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 100 0 0 {name=MA2
-W=1
-L=1
+W=4
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -124,8 +124,8 @@ C {lab_pin.sym} 2480 100 0 0 {name=l24 sig_type=std_logic lab=vtb}
 C {lab_pin.sym} 2520 130 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2520 100 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 100 0 0 {name=MP1
-W=2
-L=1
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -142,8 +142,8 @@ C {lab_pin.sym} 2880 100 0 0 {name=l28 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 2920 70 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2920 100 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 100 0 0 {name=MP2
-W=2
-L=1
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -159,24 +159,6 @@ C {lab_pin.sym} 3320 130 0 1 {name=l31 sig_type=std_logic lab=o}
 C {lab_pin.sym} 3280 100 0 0 {name=l32 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 3320 70 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3320 100 0 1 {name=l34 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 100 0 0 {name=MCD
-W=10
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 3720 130 0 1 {name=l35 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3680 100 0 0 {name=l36 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 3720 70 0 1 {name=l37 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3720 100 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4100 100 0 0 {name=MCO
 W=30
 L=4

@@ -1,8 +1,8 @@
 # offset_loop: the lane's offset-cancellation loop (schematic offset_loop.sch).
-# All eighteen devices stand in one row, centres on one line, wired through met3 tracks above and below the row
+# All seventeen devices stand in one row, centres on one line, wired through met3 tracks above and below the row
 # (dp::row_resistor / dp::row_device / dp::row_tracks); vss rail at the bottom, vdd rail on top. Left to right:
 # the input filter (RP, RN and their MOS caps MCP, MCN), the OTA (pair MA1/MA2, tail MAT), the pfets (mirror
-# MP1/MP2, filter caps MCD/MCO to vdd, common-mode return MPB, MPS1/MPS2), then the correction pair MQ1/MQ2,
+# MP1/MP2, filter cap MCO to vdd, common-mode return MPB, MPS1/MPS2), then the correction pair MQ1/MQ2,
 # its tail MQT and the return's bias MB.
 source [file join [file dirname [info script]] .. common layout.tcl]
 dp::begin offset_loop
@@ -17,12 +17,11 @@ set res [list [list RP   $R  0.35  5    fp     sp] \
 set row [list \
     [list MCP  $N                       4    4    1  vss  vss  fp   vss] \
     [list MCN  $N                       4    4    1  vss  vss  fn   vss] \
-    [list MA1  sky130_fd_pr__nfet_01v8  1    1    1  ta   d1   fp   vss] \
-    [list MA2  sky130_fd_pr__nfet_01v8  1    1    1  ta   o    fn   vss] \
+    [list MA1  sky130_fd_pr__nfet_01v8  4    4    1  ta   d1   fp   vss] \
+    [list MA2  sky130_fd_pr__nfet_01v8  4    4    1  ta   o    fn   vss] \
     [list MAT  $N                       2    4    1  vss  ta   vtb  vss] \
-    [list MP1  $P                       2    1    1  d1   vdd  d1   vdd] \
-    [list MP2  $P                       2    1    1  o    vdd  d1   vdd] \
-    [list MCD  $P                       10   4    1  vdd  vdd  d1   vdd] \
+    [list MP1  $P                       8    4    1  d1   vdd  d1   vdd] \
+    [list MP2  $P                       8    4    1  o    vdd  d1   vdd] \
     [list MCO  $P                       30   4    3  vdd  vdd  o    vdd] \
     [list MPB  $P                       4    0.5  1  pb   vdd  pb   vdd] \
     [list MPS1 $P                       8    0.5  1  cp   vdd  pb   vdd] \
