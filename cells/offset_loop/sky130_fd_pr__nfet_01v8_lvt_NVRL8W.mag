@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797441158
+timestamp 1797441351
 << checkpaint >>
 rect -1856 -1670 1856 1670
 << pwell >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797441159
+timestamp 1797441351
 << checkpaint >>
 rect -1506 -1879 1506 1879
 << nwell >>
