@@ -93,3 +93,30 @@ def test_monte_carlo_runs_differ_and_report_dcd(mc_short):
 def test_monte_carlo_holds_dj_in_every_run(mc_short):
     _, checks = mc_short
     assert all(c.ok for c in checks), [c.measured for c in checks]
+
+
+# --- the offset-cancellation loop (cells/offset_loop) -------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def offset_dies(signoff):
+    """30 Monte Carlo dies (the mc bench's seeds) solved with the loop closed, opened and, planted, crossed."""
+    from dial_peak.benches import offset
+    return offset.run(signoff, 30, variants=("closed", "open", "reversed"))
+
+
+def test_offset_loop_shrinks_every_corners_die_offsets(offset_dies, signoff):
+    meas, checks = offset_dies
+    assert len(checks) == len(signoff)
+    assert all(c.ok for c in checks), [c.measured for c in checks if not c.ok]
+    opened = [m for m in meas if m["tag"].endswith("-open")]
+    assert all(abs(m["vos_b"]).max() > 0.03 for m in opened), "mismatch must give the open chain a real offset"
+
+
+def test_planted_reversed_offset_loop_is_caught(offset_dies, signoff):
+    """Planted: the loop's outputs crossed (positive feedback). The same check must fail at every corner."""
+    from dial_peak.benches import offset
+    meas, _ = offset_dies
+    by_tag = {m["tag"]: m for m in meas}
+    for c in signoff:
+        check = offset.loop_check(by_tag[f"{c.name}-reversed"], by_tag[f"{c.name}-open"], c.name)
+        assert not check.ok, check.measured

@@ -49,5 +49,5 @@ def loop_check(closed: dict, opened: dict, corner: str) -> Check:
 def run(corners, n_dies: int = 30, variants=("closed", "open")) -> tuple[list[dict], list[Check]]:
     meas = [measure(r) for r in ngspice.run_all(jobs(corners, n_dies, variants))]
     by_tag = {m["tag"]: m for m in meas}
-    checks = [loop_check(by_tag[f"{c.name}-{variants[0]}"], by_tag[f"{c.name}-open"], c.name) for c in corners]
+    checks = [loop_check(by_tag[f"{c.name}-closed"], by_tag[f"{c.name}-open"], c.name) for c in corners]
     return meas, checks
