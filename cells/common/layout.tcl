@@ -514,3 +514,54 @@ proc dp::row_resistor {entry x cy} {
     dict set d legs $legs
     return $d
 }
+
+# --- One-row cells (bias_mirror, offset_loop): centre line, bounds and closing ------------------------------
+# The row's centre line: above the vss rail, one lower track per net that leaves downward and is not vss, then
+# the tallest element's lower half (a MOS: finger width / 2 + 1.2 um of ring; a resistor: length / 2 + 2.7 um of
+# pads). Returns {cy ndown}.
+proc dp::row_centre {row {res {}}} {
+    set down {}; set half 0
+    foreach e $res {
+        if {[lsearch -exact $down [lindex $e 4]] < 0} { lappend down [lindex $e 4] }
+        set half [expr {max($half, [lindex $e 3] / 2.0 + 2.7)}]
+    }
+    foreach e $row {
+        lassign $e inst dev w l nf even
+        if {$even ne "vss" && [lsearch -exact $down $even] < 0} { lappend down $even }
+        set half [expr {max($half, double($w) / $nf / 2.0 + 1.2)}]
+    }
+    return [list [expr {0.48 + 0.2 + 0.9 * [llength $down] + 0.7 + 0.3 + $half}] [llength $down]]
+}
+
+# The placed row's bounds and rail heights: {ylo yhi y_vss y_vdd}; an error if the lower tracks do not fit.
+proc dp::row_bounds {cell devs ndown} {
+    set ylo 1e9; set yhi -1e9
+    foreach d $devs { set ylo [expr {min($ylo, [dp::bb $d 1])}]; set yhi [expr {max($yhi, [dp::bb $d 3])}] }
+    set ylo [expr {$ylo - 0.3}]
+    set keys [dp::row_keys $devs]
+    set nup [llength [lsearch -all $keys "* up"]]
+    set nd [llength [lsearch -all $keys "* down"]]
+    set y_vss [expr {$ylo - 0.7 - 0.9 * $nd - 0.2}]
+    if {$nd != $ndown || $y_vss < 0.24} { error "$cell: lower tracks $nd, expected $ndown; vss rail at $y_vss" }
+    return [list $ylo $yhi $y_vss [expr {$yhi + 0.7 + 0.9 * $nup + 0.2}]]
+}
+
+# Tracks, outline, rails (port indices vdd_idx, vss_idx) and the signal pins on their met3 tracks (pins: a list
+# of {net index}); then the cell is written.
+proc dp::row_close {cell devs bounds xend pins vdd_idx vss_idx} {
+    lassign $bounds ylo yhi y_vss y_vdd
+    set tracks [dp::row_tracks $devs $ylo $yhi $y_vss $y_vdd $xend]
+    set xmax $xend
+    dict for {k t} $tracks { set xmax [expr {max($xmax, [lindex $t 2])}] }
+    set width [dp::ongrid [expr {$xmax + 1.0}]]
+    dp::rail vss [expr {$y_vss - 0.24}] [expr {$y_vss + 0.24}] $width $vss_idx
+    set height [dp::ongrid [expr {$y_vdd + 0.24}]]
+    dp::rail vdd [expr {$y_vdd - 0.24}] [expr {$y_vdd + 0.24}] $width $vdd_idx
+    foreach p $pins {
+        lassign $p net idx
+        set key [expr {[dict exists $tracks "$net up"] ? "$net up" : "$net down"}]
+        lassign [dict get $tracks $key] y x1 x2
+        dp::pin $net metal3 [list $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]] $idx
+    }
+    dp::finish $cell $width $height
+}

@@ -31,19 +31,7 @@ set row [list \
     [list MQT  $N                       40   0.25 4  vss  tq   vtb  vss] \
     [list MB   $N                       10   0.25 1  vss  pb   vtb  vss] ]
 
-# Row centre line: the vss rail, the lower tracks (one per net leaving downward that is not vss), then the
-# tallest element's lower half (finger width / 2 + 1.2 um of ring; a resistor: length / 2 + 2.7 um of pads).
-set down {}; set half 0
-foreach e $res {
-    if {[lsearch -exact $down [lindex $e 4]] < 0} { lappend down [lindex $e 4] }
-    set half [expr {max($half, [lindex $e 3] / 2.0 + 2.7)}]
-}
-foreach e $row {
-    lassign $e inst dev w l nf even
-    if {$even ne "vss" && [lsearch -exact $down $even] < 0} { lappend down $even }
-    set half [expr {max($half, double($w) / $nf / 2.0 + 1.2)}]
-}
-set cy [expr {0.48 + 0.2 + 0.9 * [llength $down] + 0.7 + 0.3 + $half}]
+lassign [dp::row_centre $row $res] cy ndown
 set x 0.5
 set devs {}
 foreach e $res {
@@ -56,27 +44,5 @@ foreach e $row {
     lappend devs $d
     set x [expr {[dp::bb $d 2] + 1.4}]
 }
-set ylo 1e9; set yhi -1e9
-foreach d $devs { set ylo [expr {min($ylo, [dp::bb $d 1])}]; set yhi [expr {max($yhi, [dp::bb $d 3])}] }
-set ylo [expr {$ylo - 0.3}]
-set keys [dp::row_keys $devs]
-set nup [llength [lsearch -all $keys "* up"]]
-set ndown [llength [lsearch -all $keys "* down"]]
-set y_vss [expr {$ylo - 0.7 - 0.9 * $ndown - 0.2}]
-if {$ndown != [llength $down] || $y_vss < 0.24} { error "offset_loop: lower tracks $ndown, expected [llength $down]; vss rail at $y_vss" }
-set y_vdd [expr {$yhi + 0.7 + 0.9 * $nup + 0.2}]
-
-set xend [expr {$x + 0.1}]
-set tracks [dp::row_tracks $devs $ylo $yhi $y_vss $y_vdd $xend]
-set xmax $xend
-dict for {k t} $tracks { set xmax [expr {max($xmax, [lindex $t 2])}] }
-set width [dp::ongrid [expr {$xmax + 1.0}]]
-dp::rail vss [expr {$y_vss - 0.24}] [expr {$y_vss + 0.24}] $width 7
-set height [dp::ongrid [expr {$y_vdd + 0.24}]]
-dp::rail vdd [expr {$y_vdd - 0.24}] [expr {$y_vdd + 0.24}] $width 6
-foreach net {sp sn cp cn vtb} idx {1 2 3 4 5} {
-    set key [expr {[dict exists $tracks "$net up"] ? "$net up" : "$net down"}]
-    lassign [dict get $tracks $key] y x1 x2
-    dp::pin $net metal3 [list $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]] $idx
-}
-dp::finish offset_loop $width $height
+dp::row_close offset_loop $devs [dp::row_bounds offset_loop $devs $ndown] [expr {$x + 0.1}] \
+    {{sp 1} {sn 2} {cp 3} {cn 4} {vtb 5}} 6 7
