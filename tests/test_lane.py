@@ -10,7 +10,10 @@ import pytest
 from dial_peak import config, trim
 from dial_peak.benches import eye, mc, modulation, peak_dac, startup, supply_step
 
-SHORT_CODES = [3, 6, 9, 12]
+# The short sweep holds the full trim's 8 mA picks at tt (9) and ss/85 C (5, where the supply step is held) on this
+# tree; ff/-40 C's pick, 10, is not in it and its short pick, 12, also clears both rows (full sweep: 0.031 UI, 90 %).
+# Code 3 over-peaks at tt and ff/-40 C, so the rejection test keeps a failing code.
+SHORT_CODES = [3, 5, 9, 12]
 MC_RUNS = 2
 
 

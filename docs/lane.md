@@ -12,6 +12,7 @@ sits inside a cell.
 | `pre_driver` | lvt 84/0.15 nf 12 (x2, body on tail); res_high_po_5p73 L 6.1 um (x2, about 520 ohm); tail lvt 480/0.25 nf 24 | lifts the output pair's gate to about 1.2-1.5 V, so the modulation DAC keeps 0.45-0.5 V of VDS |
 | `out_stage` | lvt 96/0.15 nf 16 (x2, body on the common source) | open-drain pair; inp high pulls current through outn |
 | `mod_dac` | unit: lvt 40/0.5 nf 4 under an lvt 40/0.15 nf 4 switch; 5 base units (switch gate on VDD) + 1, 2, 4, 8 units on m0..m3 | Imod = (5 + code) x 0.4 mA |
+| `offset_loop` | RP/RN res_xhigh_po_0p35 L 5 um with MCP/MCN lvt 4/4 (input filter); OTA: nfet 4/4 pair MA1/MA2, lvt pfet 8/4 mirror MP1/MP2, tail lvt 2/4 on vtb (about 2 uA), MCO lvt pfet 30/4 nf 3 to vdd (about 1 pF); correction pair MQ1/MQ2 lvt 4/0.5, tail MQT lvt 40/0.25 nf 4 on vtb (about 0.12 mA); common-mode return MB lvt 10/0.25 -> MPB lvt pfet 4/0.5 -> MPS1/MPS2 lvt pfet 8/0.5 | senses the pre-driver outputs, steers a correction current between the first stage's outputs: nulls the chain's offset |
 
 The milestone's pfet bleeders are gone: they raised the small-signal gain, but once a pair switches fully the
 off side's bleeder current has nowhere to go and that node runs up towards VDD (measured: the eye closed). The
@@ -62,6 +63,7 @@ now gm(pair)/gm(load), about 1.1-1.3; the limiting chain and the pre-driver prov
 | startup | `benches/startup/startup.cir` | `benches/startup.py` |
 | supply-step | `benches/eye/eye.cir` (stepped VDD) | `benches/supply_step.py` |
 | mc | `benches/eye/eye.cir` (section tt_mm, `setseed` + `mc_source`) | `benches/mc.py` |
+| offset | `benches/offset/offset.cir` (the mc bench's dies, op, loop closed / opened) | `benches/offset.py` |
 | package and loads | `benches/common/package.inc` | bond wire 1 nH + 0.15 ohm, 0.35 pF pad/ESD, 0.1 pF far end |
 
 ## Supply step and the tail (issue 3), measured 2026-12-16
