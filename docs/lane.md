@@ -83,11 +83,13 @@ now gm(pair)/gm(load), about 1.1-1.3; the limiting chain and the pre-driver prov
   larger eye). The earlier rule, the larger of the two rows' smaller relative margins, picked code 4 at ss/85 C
   (Dj 0.094 UI, eye 92 %) over code 6 (0.017 UI, 89 %), and code 4 failed the supply step (0.180 UI during the
   step down, scratch run).
-- **Result** (`dial-peak bench supply-step`, codes 9 / 6 / 11 picked by the trim at 8 mA): every row passes at every
-  corner, during and after the step. Worst: ss/85 C, step down, during: Dj 0.112 UI (margin 0.038), eye height
-  71 % (margin 1 point). At 1.425 V the static differential output current is 4.1 % lower (op, ss/85 C: the
-  modulation DAC's VDS falls from 0.45 to 0.39 V), and the step's delay excursion closes the folded eye further.
-  The closing note of issue 3 has the table.
+- **Result before the offset loop** (codes 9 / 6 / 11): every row passed; worst ss/85 C, step down, during:
+  Dj 0.112 UI, eye height 71 % (margin 1 point). At 1.425 V the static differential output current is 4.1 % lower
+  (op, ss/85 C: the modulation DAC's current falls 2.4 % as its VDS falls from 0.45 to 0.39 V, and the pre-driver,
+  its tail at 92 mV of VDS, leaves 1.7 % on the off side), and the step's delay excursion closes the folded eye further.
+- **Result with the offset loop** (`dial-peak bench supply-step`, codes 9 / 5 / 10 picked by the trim at 8 mA):
+  every row passes at every corner, during and after the step. Worst: ss/85 C, step down, during: Dj 0.122 UI
+  (margin 0.028), eye height 75 % (margin 5 points). The closing note of issue 3 has the table.
 
 ## Monte Carlo (issue 3, still open), measured 2026-12-16
 
