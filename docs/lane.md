@@ -91,6 +91,41 @@ now gm(pair)/gm(load), about 1.1-1.3; the limiting chain and the pre-driver prov
   every row passes at every corner, during and after the step. Worst: ss/85 C, step down, during: Dj 0.122 UI
   (margin 0.028), eye height 75 % (margin 5 points). The closing note of issue 3 has the table.
 
+## Offset-cancellation loop (issue 3), measured 2026-12-16
+
+- **Why.** On the tree before the loop, 29 of 30 Monte Carlo runs held the Dj row; run 25 (seed 20261241) had Dj
+  0.168 UI at its best code, DCD 0.145 UI of it. An op of that die with the inputs idle: static offset 12 mV after
+  stage 1, 29 mV after stage 4, 101 mV at the pre-driver output. Its devices' threshold differences (op, `vth`):
+  load followers 12.5 mV (stage 1) and 10.0 mV (stage 2) against sigma 3.8 mV for the pair of lvt 28/0.15
+  followers (the kit's 5.456 mV um over sqrt(WL), times sqrt 2); pre-driver pair 7.7 mV, which its gain of about
+  4.8 carries to the output. A follower's VGS mismatch lands directly on its stage's output and the stage gain is
+  only 1.1-1.3, so every stage adds its own; larger followers were tried on the earlier tree and slowed the chain.
+- **What.** `offset_loop` senses the pre-driver outputs through RP/CP, RN/CN (L 5 um of xhigh_po, about 30 kohm at
+  2 kohm/sq, and 16 um2 of gate: the outputs see a poly resistor, not the OTA's gates), integrates their difference in a small OTA (about 2 uA) onto
+  MCO, and steers up to the MQT current (about 0.12 mA) between the first stage's outputs with MQ1/MQ2. MPS1/MPS2
+  return that current's common mode, so the first stage's followers carry their own current and its output common
+  mode stays (ss/85 C op, inputs idle: 0.7836 V against 0.7807 V without the loop; a scratch form without the
+  return lost 11.5 mV there and its supply-step eye at ss/85 C fell to 66 % at its trimmed code, 7). MCO and the mirror's gates hold o and d1 to vdd, so a supply
+  step moves both alike. Closed, the link's low-frequency corner is 2.2 MHz (ac, tt, idle: 15.1 dB mid-band, -20
+  dB at 1 kHz); PRBS-7's lowest spectral line is 39 MHz. A longer pattern would see baseline wander from it.
+- **Benches with the loop.** Eye runs start with both inputs at the common mode, the state DC-balanced data leaves
+  the loop in; a static input is what the loop removes, so the modulation bench opens it (Imod is the DAC's current,
+  unchanged: 7.74 / 7.87 / 7.68 mA at code 15). The eye deck solves its operating point by plain Newton (itl1 500,
+  no gmin stepping): after gmin stepping the transient failed at its first timepoint (tt, code 0).
+- **Offsets** (`dial-peak bench offset`, the mc bench's 30 dies, op, inputs idle; |bp - bn|):
+
+  | corner | loop opened: max / mean | closed: max / mean |
+  |---|---|---|
+  | tt | 100.6 / 31.8 mV | 13.8 / 1.9 mV |
+  | ss85 | 104.2 / 31.5 mV | 7.4 / 1.7 mV |
+  | ff-40 | 86.8 / 28.9 mV | 22.8 / 2.2 mV |
+
+  The largest closed-loop residues are dies whose offset needs more than the MQT current (run 25 at tt). With
+  the loop's outputs crossed (planted positive feedback) the tt dies reach 183.8 mV max, 118.1 mean.
+- **Cost.** Supply current +0.16 mA (ss/85 C op, inputs idle: 13.016 against 12.857 mA); power at 8 mA 19.6 /
+  19.9 / 19.7 mW (was 19.3 / 19.6 / 19.4; margin 0.1 mW at ss/85 C); the
+  trimmed codes at 8 mA move from 9 / 6 / 11 to 9 / 5 / 10; layout 3949 um2 (docs/layout.md).
+
 ## Monte Carlo (issue 3, still open), measured 2026-12-16
 
 `dial-peak bench mc --corners tt` (tt_mm, 27 C, 30 runs, seeds 20261216 + i, Imod code 15; each run trimmed over
