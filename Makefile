@@ -26,7 +26,6 @@ demo: setup
 	$(BIN)/dial-peak trim --corner ss --temp 85
 	$(BIN)/dial-peak bench supply-step --codes 3,4,5,6,7,8,9,10,11
 	$(BIN)/dial-peak bench mc --corners tt --runs 30
-	$(BIN)/dial-peak bench offset
 	$(BIN)/dial-peak cells --check
 	$(BIN)/dial-peak bench load-z --pex
 	$(BIN)/dial-peak bench peak-dac --pex

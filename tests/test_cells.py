@@ -99,10 +99,3 @@ def test_extracted_modulation_dac_is_monotonic_and_in_range(signoff):
     meas, checks = modulation.run(signoff, pex=True)
     assert len(checks) == 3 * len(signoff)
     assert all(c.ok for c in checks), [c.measured for c in checks]
-
-
-def test_planted_open_in_offset_loop_fails_lvs(tmp_path):
-    # MQ1's drain stub taken to a track of its own instead of cp: the correction into the first stage is open.
-    r = _planted(tmp_path, "offset_loop", edit=lambda t: t.replace("1  tq   cp   o    vss]", "1  tq   cpx  o    vss]"))
-    assert r.magic_drc == 0 and r.klayout_drc == 0
-    assert r.lvs == "netlists do not match"

@@ -10,10 +10,7 @@ import pytest
 from dial_peak import config, trim
 from dial_peak.benches import eye, mc, modulation, peak_dac, startup, supply_step
 
-# The short sweep holds the full trim's 8 mA picks at tt (9) and ss/85 C (5, where the supply step is held) on this
-# tree; ff/-40 C's pick, 10, is not in it and its short pick, 12, also clears both rows (full sweep: 0.031 UI, 90 %).
-# Code 3 over-peaks at tt and ff/-40 C, so the rejection test keeps a failing code.
-SHORT_CODES = [3, 5, 9, 12]
+SHORT_CODES = [3, 6, 9, 12]
 MC_RUNS = 2
 
 
@@ -96,30 +93,3 @@ def test_monte_carlo_runs_differ_and_report_dcd(mc_short):
 def test_monte_carlo_holds_dj_in_every_run(mc_short):
     _, checks = mc_short
     assert all(c.ok for c in checks), [c.measured for c in checks]
-
-
-# --- the offset-cancellation loop (cells/offset_loop) -------------------------------------------------------
-
-@pytest.fixture(scope="module")
-def offset_dies(signoff):
-    """30 Monte Carlo dies (the mc bench's seeds) solved with the loop closed, opened and, planted, crossed."""
-    from dial_peak.benches import offset
-    return offset.run(signoff, 30, variants=("closed", "open", "reversed"))
-
-
-def test_offset_loop_shrinks_every_corners_die_offsets(offset_dies, signoff):
-    meas, checks = offset_dies
-    assert len(checks) == len(signoff)
-    assert all(c.ok for c in checks), [c.measured for c in checks if not c.ok]
-    opened = [m for m in meas if m["tag"].endswith("-open")]
-    assert all(abs(m["vos_b"]).max() > 0.03 for m in opened), "mismatch must give the open chain a real offset"
-
-
-def test_planted_reversed_offset_loop_is_caught(offset_dies, signoff):
-    """Planted: the loop's outputs crossed (positive feedback). The same check must fail at every corner."""
-    from dial_peak.benches import offset
-    meas, _ = offset_dies
-    by_tag = {m["tag"]: m for m in meas}
-    for c in signoff:
-        check = offset.loop_check(by_tag[f"{c.name}-reversed"], by_tag[f"{c.name}-open"], c.name)
-        assert not check.ok, check.measured

@@ -3,9 +3,6 @@
 * Writes the load current (eye.txt) for the eye analysis; prints mean supply current and the drain extremes.
 .lib @MODEL_LIB@ @CORNER@
 .temp @TEMP@
-* The offset loop makes the idle operating point a high-gain solve: plain Newton with room to converge; after
-* dynamic gmin stepping ngspice's transient failed at its first timepoint (tt, code 0, measured 2026-12-16).
-.option itl1=500 gminsteps=0
 .include @LANE@
 .include @BENCH_DIR@/common/package.inc
 Vdd vdd 0 @VDD_WAVE@

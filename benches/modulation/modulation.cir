@@ -1,5 +1,4 @@
-* modulation: Imod for every modulation code, the lane (cells/lane) as drawn with its offset loop opened (see
-* benches/modulation.py), OSA load at DC.
+* modulation: Imod for every modulation code, the lane (cells/lane) as drawn, OSA load at DC.
 * For each code the input is held at +100 mV and then -100 mV differential; Imod is half the difference of
 * the differential load current I(outn load) - I(outp load) between the two (spec row 'modulation').
 .lib @MODEL_LIB@ @CORNER@

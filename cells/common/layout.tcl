@@ -493,38 +493,11 @@ proc dp::row_tracks {devs ylo yhi y_vss y_vdd xend} {
     return $tracks
 }
 
-# A poly resistor in a row (offset_loop): centred on y = cy like dp::row_device; the bottom pad's net leaves
-# downward, the top pad's upward (met2 stubs from a via1 on each pad); the p-tap ring's bottom metal goes to vss.
-# spec entry: {inst device w l bottom top}
-proc dp::row_resistor {entry x cy} {
-    lassign $entry inst dev w l bottom top
-    set d [dp::resistor $inst $dev $w $l 0 0]
-    set h [expr {[dp::bb $d 3] - [dp::bb $d 1]}]
-    set d [dp::place $d $inst $x [expr {$cy - $h / 2.0}]]
-    set legs {}
-    foreach pad [dp::res_pads $d] net [list $bottom $top] side {down up} {
-        set px [expr {([lindex $pad 0] + [lindex $pad 2]) / 2.0}]
-        set py [expr {([lindex $pad 1] + [lindex $pad 3]) / 2.0}]
-        # The pad is narrower than the via's landing: widen the met1 under it (via.5a at the landing's corners).
-        dp::rect metal1 [expr {$px - 0.2}] [expr {$py - 0.2}] [expr {$px + 0.2}] [expr {$py + 0.2}]
-        dp::via1 $px $py
-        lappend legs [list $net $side $px $py]
-    }
-    dict set d rail [list vss [lindex [lsort -real -index 1 [dict get $d m1]] 0]]
-    dict set d legs $legs
-    return $d
-}
-
-# --- One-row cells (bias_mirror, offset_loop): centre line, bounds and closing ------------------------------
+# --- One-row cells (bias_mirror): centre line, bounds and closing -----------------------------------------
 # The row's centre line: above the vss rail, one lower track per net that leaves downward and is not vss, then
-# the tallest element's lower half (a MOS: finger width / 2 + 1.2 um of ring; a resistor: length / 2 + 2.7 um of
-# pads). Returns {cy ndown}.
-proc dp::row_centre {row {res {}}} {
+# the tallest device's lower half (finger width / 2 + 1.2 um of ring). Returns {cy ndown}.
+proc dp::row_centre {row} {
     set down {}; set half 0
-    foreach e $res {
-        if {[lsearch -exact $down [lindex $e 4]] < 0} { lappend down [lindex $e 4] }
-        set half [expr {max($half, [lindex $e 3] / 2.0 + 2.7)}]
-    }
     foreach e $row {
         lassign $e inst dev w l nf even
         if {$even ne "vss" && [lsearch -exact $down $even] < 0} { lappend down $even }

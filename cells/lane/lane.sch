@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {dial-peak lane: 4 gain stages, pre-driver, open-drain output stage, bias from one external resistor (rref, supply-independent),} -40 -400 0 0 0.25 0.25 {}
-T {peaking DAC (p3..p0 -> vctrl), modulation DAC (m3..m0 -> Imod 2 to 8 mA), offset-cancellation loop (pre-driver outputs -> first stage outputs).} -40 -370 0 0 0.25 0.25 {}
+T {peaking DAC (p3..p0 -> vctrl) and modulation DAC (m3..m0 -> Imod 2 to 8 mA).} -40 -370 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -160 0 0 {name=p2 lab=inn}
 C {ipin.sym} -400 -120 0 0 {name=p3 lab=p0}
@@ -104,12 +104,3 @@ C {lab_pin.sym} 750 440 0 0 {name=l61 sig_type=std_logic lab=m3}
 C {lab_pin.sym} 1050 360 0 1 {name=l62 sig_type=std_logic lab=s}
 C {lab_pin.sym} 1050 380 0 1 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1050 400 0 1 {name=l64 sig_type=std_logic lab=vss}
-C {offset_loop/offset_loop.sym} 1300 400 0 0 {name=xocl
-}
-C {lab_pin.sym} 1150 350 0 0 {name=l65 sig_type=std_logic lab=bp}
-C {lab_pin.sym} 1150 370 0 0 {name=l66 sig_type=std_logic lab=bn}
-C {lab_pin.sym} 1150 390 0 0 {name=l67 sig_type=std_logic lab=vtb}
-C {lab_pin.sym} 1450 350 0 1 {name=l68 sig_type=std_logic lab=a1p}
-C {lab_pin.sym} 1450 370 0 1 {name=l69 sig_type=std_logic lab=a1n}
-C {lab_pin.sym} 1450 390 0 1 {name=l70 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1450 410 0 1 {name=l71 sig_type=std_logic lab=vss}

@@ -11,7 +11,7 @@ from . import config, hand, hand_report
 from .report import Check, print_checks
 
 console = Console(width=160)
-BENCHES = ("load-z", "chain-bw", "eye", "modulation", "peak-dac", "startup", "supply-step", "mc", "offset")
+BENCHES = ("load-z", "chain-bw", "eye", "modulation", "peak-dac", "startup", "supply-step", "mc")
 PEX_BENCHES = ("load-z", "peak-dac", "modulation")
 
 
@@ -149,11 +149,11 @@ def eye_checks(corners, codes, imods, load, rate) -> list[Check]:
 @click.option("--imod", type=click.Choice(["2", "8", "both"]), default="both", show_default=True,
               help="set modulation (mA) the eye bench is held at")
 @click.option("--load", type=click.Choice(["osa", "vcsel"]), default="osa", show_default=True)
-@click.option("--runs", default=30, show_default=True, help="Monte Carlo runs (bench mc) or dies (bench offset)")
+@click.option("--runs", default=30, show_default=True, help="Monte Carlo runs (bench mc)")
 @click.option("--pex", is_flag=True, help="extracted leaf cells in place of the schematic ones (load-z, peak-dac, modulation)")
 def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex):
     """Run a bench over corners and hold it against the table: load-z, chain-bw, eye, modulation, peak-dac,
-    startup, supply-step, mc, offset."""
+    startup, supply-step, mc."""
     if name not in BENCHES:
         raise config.DialPeakError(f"unknown bench '{name}' (known: {', '.join(BENCHES)})")
     if lanes != 1:
@@ -187,9 +187,6 @@ def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex):
     elif name == "mc":
         from .benches import mc
         _, checks = mc.run(corners, runs, _codes(codes))
-    elif name == "offset":
-        from .benches import offset
-        _, checks = offset.run(corners, runs)
     else:
         mod = __import__(f"dial_peak.benches.{name.replace('-', '_')}", fromlist=["run"])
         _, checks = mod.run(corners)

@@ -72,18 +72,3 @@ def with_bodies_grounded(netlist: Path, devices: tuple[str, ...] = ("XM1", "XM2"
             f = f[:4] + ["0"] + f[5:]
         return " ".join(f)
     return _variant(netlist, "_gndbody", edit)
-
-
-def with_offset_loop_open(netlist: Path, reverse: bool = False) -> Path:
-    """Bench reference: the lane with its offset-cancellation loop opened, the loop's outputs (cp, cn) on vdd so
-    they carry nothing into the first stage; every device, and so every mismatch draw, stays. reverse=True instead
-    crosses the outputs (a planted polarity fault: positive feedback)."""
-    text = netlist.read_text()
-    outs = "a1n a1p" if reverse else "vdd vdd"
-    new = re.sub(r"^(x\S*\s+bp\s+bn\s+)a1p\s+a1n(\s+\S+\s+\S+\s+\S+\s+offset_loop)\s*$", rf"\g<1>{outs}\2",
-                 text, flags=re.M)
-    if new == text:
-        raise DialPeakError(f"{netlist.name}: no offset_loop instance on bp bn a1p a1n")
-    dst = netlist.with_name(f"{netlist.stem}_{'loopreversed' if reverse else 'loopopen'}.spice")
-    dst.write_text(new)
-    return dst

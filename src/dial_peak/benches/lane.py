@@ -54,10 +54,7 @@ def prbs_pwl(n_bits: int, rate: float, sign: int) -> str:
     ui, ramp = 1 / rate, d["edge_2080"] / 0.6
     level = lambda b: d["input_cm"] + sign * d["input_vid"] / 2 * (1 if b else -1)
     b = bits(n_bits)
-    # The deck's operating point sees both inputs at the common mode: an idle link before data. The offset loop
-    # then starts where DC-balanced data (PRBS-7: 64 ones, 63 zeros) leaves it, so the run needs no loop settling;
-    # a static input level at t = 0 would be taken for offset and nulled (the link's low corner is about 2 MHz).
-    pts = [(0.0, d["input_cm"]), (ramp, level(b[0]))]
+    pts = [(0.0, level(b[0]))]
     for i in range(1, len(b)):
         if b[i] != b[i - 1]:
             pts += [(i * ui, level(b[i - 1])), (i * ui + ramp, level(b[i]))]

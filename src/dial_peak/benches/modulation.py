@@ -6,23 +6,17 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from .. import config, netlist, ngspice
+from .. import config, ngspice
 from .. import pex as pex_mod
 from ..report import Check, plot_dir
 from .lane import code_sources, common_params
 
 
 def jobs(corners, codes=range(16), pcode: int = 8, pex: bool = False) -> list[ngspice.Job]:
-    """pex: the lane with the extracted mod_dac, out_stage and bias_mirror cells (the modulation path).
-
-    The offset loop is opened here: a static input is exactly what the loop removes (it high-passes the link below
-    about 1 MHz), so with it closed the held +/-100 mV would no longer switch the output stage. During data the
-    loop holds its idle value; opened, the chain switches the output stage as it does then, and Imod is the
-    DAC's current (the eye rows divide by it)."""
+    """pex: the lane with the extracted mod_dac, out_stage and bias_mirror cells (the modulation path)."""
     p = dict(common_params(), CODES=" ".join(str(c) for c in codes), CODE_SOURCES=code_sources(pcode, 0))
     if pex:
         p["LANE"] = pex_mod.lane_with_extracted(["bias_mirror", "mod_dac", "out_stage"])
-    p["LANE"] = netlist.with_offset_loop_open(p["LANE"])
     return [ngspice.Job("modulation", c.name + ("-pex" if pex else ""), p, c) for c in corners]
 
 

@@ -27,7 +27,6 @@ Every package named in the brief was served; none was replaced.
     dial-peak bench modulation | peak-dac | startup       # static DAC sweeps; VDD ramps 10 ns and 10 us
     dial-peak bench supply-step [--codes ...]            # +/-5 % VDD step during data, at the trimmed code
     dial-peak bench mc [--runs 30]                       # fixed-seed mismatch Monte Carlo, Dj in every run, DCD spread
-    dial-peak bench offset [--runs 30]                   # each MC die's static offset with the offset loop closed and opened
     dial-peak trim --corner ss --temp 85 [--imod 8]      # peaking-code sweep and the code it picks
     dial-peak cells --check [--draw] [--only a,b]        # leaf cells: Magic + KLayout DRC, netgen LVS, R-C extraction
 

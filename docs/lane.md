@@ -12,7 +12,6 @@ sits inside a cell.
 | `pre_driver` | lvt 84/0.15 nf 12 (x2, body on tail); res_high_po_5p73 L 6.1 um (x2, about 520 ohm); tail lvt 480/0.25 nf 24 | lifts the output pair's gate to about 1.2-1.5 V, so the modulation DAC keeps 0.45-0.5 V of VDS |
 | `out_stage` | lvt 96/0.15 nf 16 (x2, body on the common source) | open-drain pair; inp high pulls current through outn |
 | `mod_dac` | unit: lvt 40/0.5 nf 4 under an lvt 40/0.15 nf 4 switch; 5 base units (switch gate on VDD) + 1, 2, 4, 8 units on m0..m3 | Imod = (5 + code) x 0.4 mA |
-| `offset_loop` | RP/RN res_xhigh_po_0p35 L 5 um with MCP/MCN lvt 4/4 (input filter); OTA: nfet 4/4 pair MA1/MA2, lvt pfet 8/4 mirror MP1/MP2, tail lvt 2/4 on vtb (about 2 uA), MCO lvt pfet 30/4 nf 3 to vdd (about 1 pF); correction pair MQ1/MQ2 lvt 4/0.5, tail MQT lvt 40/0.25 nf 4 on vtb (about 0.12 mA); common-mode return MB lvt 10/0.25 -> MPB lvt pfet 4/0.5 -> MPS1/MPS2 lvt pfet 8/0.5 | senses the pre-driver outputs, steers a correction current between the first stage's outputs: nulls the chain's offset |
 
 The milestone's pfet bleeders are gone: they raised the small-signal gain, but once a pair switches fully the
 off side's bleeder current has nowhere to go and that node runs up towards VDD (measured: the eye closed). The
@@ -63,7 +62,6 @@ now gm(pair)/gm(load), about 1.1-1.3; the limiting chain and the pre-driver prov
 | startup | `benches/startup/startup.cir` | `benches/startup.py` |
 | supply-step | `benches/eye/eye.cir` (stepped VDD) | `benches/supply_step.py` |
 | mc | `benches/eye/eye.cir` (section tt_mm, `setseed` + `mc_source`) | `benches/mc.py` |
-| offset | `benches/offset/offset.cir` (the mc bench's dies, op, loop closed / opened) | `benches/offset.py` |
 | package and loads | `benches/common/package.inc` | bond wire 1 nH + 0.15 ohm, 0.35 pF pad/ESD, 0.1 pF far end |
 
 ## Supply step and the tail (issue 3), measured 2026-12-16
@@ -83,48 +81,11 @@ now gm(pair)/gm(load), about 1.1-1.3; the limiting chain and the pre-driver prov
   larger eye). The earlier rule, the larger of the two rows' smaller relative margins, picked code 4 at ss/85 C
   (Dj 0.094 UI, eye 92 %) over code 6 (0.017 UI, 89 %), and code 4 failed the supply step (0.180 UI during the
   step down, scratch run).
-- **Result before the offset loop** (codes 9 / 6 / 11): every row passed; worst ss/85 C, step down, during:
-  Dj 0.112 UI, eye height 71 % (margin 1 point). At 1.425 V the static differential output current is 4.1 % lower
-  (op, ss/85 C: the modulation DAC's current falls 2.4 % as its VDS falls from 0.45 to 0.39 V, and the pre-driver,
-  its tail at 92 mV of VDS, leaves 1.7 % on the off side), and the step's delay excursion closes the folded eye further.
-- **Result with the offset loop** (`dial-peak bench supply-step`, codes 9 / 5 / 10 picked by the trim at 8 mA):
-  every row passes at every corner, during and after the step. Worst: ss/85 C, step down, during: Dj 0.122 UI
-  (margin 0.028), eye height 75 % (margin 5 points). The closing note of issue 3 has the table.
-
-## Offset-cancellation loop (issue 3), measured 2026-12-16
-
-- **Why.** On the tree before the loop, 29 of 30 Monte Carlo runs held the Dj row; run 25 (seed 20261241) had Dj
-  0.168 UI at its best code, DCD 0.145 UI of it. An op of that die with the inputs idle: static offset 12 mV after
-  stage 1, 29 mV after stage 4, 101 mV at the pre-driver output. Its devices' threshold differences (op, `vth`):
-  load followers 12.5 mV (stage 1) and 10.0 mV (stage 2) against sigma 3.8 mV for the pair of lvt 28/0.15
-  followers (the kit's 5.456 mV um over sqrt(WL), times sqrt 2); pre-driver pair 7.7 mV, which its gain of about
-  4.8 carries to the output. A follower's VGS mismatch lands directly on its stage's output and the stage gain is
-  only 1.1-1.3, so every stage adds its own; larger followers were tried on the earlier tree and slowed the chain.
-- **What.** `offset_loop` senses the pre-driver outputs through RP/CP, RN/CN (L 5 um of xhigh_po, about 30 kohm at
-  2 kohm/sq, and 16 um2 of gate: the outputs see a poly resistor, not the OTA's gates), integrates their difference in a small OTA (about 2 uA) onto
-  MCO, and steers up to the MQT current (about 0.12 mA) between the first stage's outputs with MQ1/MQ2. MPS1/MPS2
-  return that current's common mode, so the first stage's followers carry their own current and its output common
-  mode stays (ss/85 C op, inputs idle: 0.7836 V against 0.7807 V without the loop; a scratch form without the
-  return lost 11.5 mV there and its supply-step eye at ss/85 C fell to 66 % at its trimmed code, 7). MCO and the mirror's gates hold o and d1 to vdd, so a supply
-  step moves both alike. Closed, the link's low-frequency corner is 2.2 MHz (ac, tt, idle: 15.1 dB mid-band, -20
-  dB at 1 kHz); PRBS-7's lowest spectral line is 39 MHz. A longer pattern would see baseline wander from it.
-- **Benches with the loop.** Eye runs start with both inputs at the common mode, the state DC-balanced data leaves
-  the loop in; a static input is what the loop removes, so the modulation bench opens it (Imod is the DAC's current,
-  unchanged: 7.74 / 7.87 / 7.68 mA at code 15). The eye deck solves its operating point by plain Newton (itl1 500,
-  no gmin stepping): after gmin stepping the transient failed at its first timepoint (tt, code 0).
-- **Offsets** (`dial-peak bench offset`, the mc bench's 30 dies, op, inputs idle; |bp - bn|):
-
-  | corner | loop opened: max / mean | closed: max / mean |
-  |---|---|---|
-  | tt | 100.6 / 31.8 mV | 13.8 / 1.9 mV |
-  | ss85 | 104.2 / 31.5 mV | 7.4 / 1.7 mV |
-  | ff-40 | 86.8 / 28.9 mV | 22.8 / 2.2 mV |
-
-  The largest closed-loop residues are dies whose offset needs more than the MQT current (run 25 at tt). With
-  the loop's outputs crossed (planted positive feedback) the tt dies reach 183.8 mV max, 118.1 mean.
-- **Cost.** Supply current +0.16 mA (ss/85 C op, inputs idle: 13.016 against 12.857 mA); power at 8 mA 19.6 /
-  19.9 / 19.7 mW (was 19.3 / 19.6 / 19.4; margin 0.1 mW at ss/85 C); the
-  trimmed codes at 8 mA move from 9 / 6 / 11 to 9 / 5 / 10; layout 3949 um2 (docs/layout.md).
+- **Result** (`dial-peak bench supply-step`, codes 9 / 6 / 11 picked by the trim at 8 mA): every row passes at every
+  corner, during and after the step. Worst: ss/85 C, step down, during: Dj 0.112 UI (margin 0.038), eye height
+  71 % (margin 1 point). At 1.425 V the static differential output current is 4.1 % lower (op, ss/85 C: the
+  modulation DAC's VDS falls from 0.45 to 0.39 V), and the step's delay excursion closes the folded eye further.
+  The closing note of issue 3 has the table.
 
 ## Monte Carlo (issue 3, still open), measured 2026-12-16
 
@@ -136,3 +97,41 @@ which DCD is 0.145 UI. It is offset, not peaking: on the previous tree that die'
 12 mV after stage 1, 32 mV after stage 4 and 99 mV after the pre-driver (load followers lvt 28/0.15, whose VGS
 mismatch appears directly at each stage output, and the pre-driver's resistor loads). Next: larger load
 followers (W L up, re-trim) or an offset trim.
+
+## Offset-cancellation loop: built, measured, not adopted (issue 3), 2026-12-16
+
+The run-25 die's failure is offset, so a classic offset-cancellation loop was designed, drawn and benched on this
+tree (commits up to 2e860c4; the cell, its bench and tests are in git history). It is not in the lane: measured,
+it made the worst die worse and costs power and area the table does not have.
+
+- **The die.** An op of run 25 (seed 20261241) with the inputs idle: offset 12 mV after stage 1, 29 mV after
+  stage 4, 101 mV at the pre-driver output. Threshold differences (op, `vth`): load followers 12.5 mV (stage 1)
+  and 10.0 mV (stage 2), against a sigma of 3.8 mV for a pair of lvt 28/0.15 (the kit's 5.456 mV um over
+  sqrt(WL), times sqrt 2); pre-driver pair 7.7 mV, carried to its output by a gain of about 4.8. Over the 30
+  dies the offset at the pre-driver output is 100.6 mV at most, 31.8 mV on average (tt).
+- **The loop.** Sense the pre-driver outputs through a poly-R / MOS-C filter (xhigh_po L 5 um, lvt 4/4), integrate
+  their difference in an OTA (nfet 4/4 pair, lvt pfet 8/4 mirror, about 2 uA) onto a 1 pF lvt pfet MOS cap to vdd,
+  and steer up to 0.12 mA (lvt 40/0.25 tail on vtb) between the first stage's outputs with an lvt 4/0.5 pair;
+  pfet sources (lvt 8/0.5, mirrored from an lvt 10/0.25 sink) returned that current's common mode. Drawn as one
+  row through met3 tracks: Magic DRC 0, KLayout DRC 0, LVS match, extracted, 3949 um2.
+- **What it did.** Static offsets at the pre-driver output over the 30 dies (op), loop opened / closed: tt
+  100.6 / 13.8 mV max, 31.8 / 1.9 mean; ss/85 C 104.2 / 7.4, 31.5 / 1.7; ff/-40 C 86.8 / 22.8, 28.9 / 2.2 (crossed,
+  as a planted fault: 183.8 mV max at tt). The link's low-frequency corner became 2.2 MHz (ac, tt). Every eye,
+  power and SOA row passed at tt, ss/85 C and ff/-40 C for 2 and 8 mA (8 mA codes 9 / 5 / 10: Dj 0.020 / 0.031 /
+  0.017 UI, eye 95 / 93 / 100 %); the supply step passed at all three (worst ss/85 C down, during: 0.122 UI, 75 %).
+- **Why not adopted.**
+  - Monte Carlo (30 runs, tt_mm, each trimmed over codes 5-13): still 29 of 30. DCD mean 0.024 UI, sigma 0.019
+    (0.043 / 0.031 without the loop), but Dj mean 0.055 UI (0.057 without) and run 25 worse: 0.208 UI at its best
+    code (DCD 0.095), against 0.168 (DCD 0.145) without the loop. Run 25 needs more correction than 0.12 mA (its
+    loop sits at the rail), and the correction itself unbalances stage 1: it is a differential current through the
+    two follower loads, so their currents, gm and active-inductor values differ, and the non-DCD part of that die's
+    jitter rose from about 0.02 to 0.11 UI. Doubling the correction current (scratch) cut its DCD to 0.057 UI but
+    left Dj at 0.172 UI. Slowing the loop tenfold (scratch) changed nothing (0.200 UI), so it is not the loop moving
+    during the run.
+  - Power at 8 mA rose 0.3 mW (19.6 / 19.9 / 19.7 mW): 0.1 mW of margin left at ss/85 C.
+  - Area: the sum of the leaf cells' outlines per lane of a 4-lane build (bias shared) goes from 16542 to 20536 um2,
+    over the 0.02 mm2 row before any routing.
+- **Next.** Correct on the follower gates, not the outputs: a current into the gate node of a stage-1 follower
+  (through its triode pfet) moves the output without changing the follower's current, so the loads stay balanced.
+  The correction range must cover the worst die (about 0.15 mA-equivalent at the output for run 25) within the
+  power row. Test with a start from the loop's data-settled state, not only the idle operating point.

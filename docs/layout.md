@@ -30,11 +30,9 @@ GDS output.
   with an n-tap ring in li and met1. The ring is the vdd pin where the cell has one (ai_load, pre_driver), else
   it carries the label `vdd_ring` for the compiler to strap to VDD.
 - pfets whose body is not vdd (MF, PC in bias_mirror) have their own n-wells, 1.4 um from any other well.
-- One-row cells (bias_mirror, offset_loop): every device and poly resistor centred on one line, each terminal
-  a met2 stub to its net's met3 track above or below the row (`dp::row_device`, `dp::row_resistor`,
-  `dp::row_tracks`; the centre line, bounds and closing in `dp::row_centre`, `dp::row_bounds`, `dp::row_close`).
-  offset_loop is 3949 um2: its met3 tracks take more height than its devices. A denser drawing (two rows,
-  fewer tracks) is open; the lane's area row is measured when the compiler abuts the cells.
+- bias_mirror is drawn as one row: every device centred on one line, each terminal a met2 stub to its net's met3
+  track above or below the row (`dp::row_device`, `dp::row_tracks`; the centre line, bounds and closing in
+  `dp::row_centre`, `dp::row_bounds`, `dp::row_close`, shared helpers for any further one-row cell).
 
 ## Matching
 
@@ -44,7 +42,6 @@ GDS output.
 | peak_dac | 15 unit sinks interleaved 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 (bit k has 2^k units), a dummy unit at each end |
 | mod_dac | 22 unit sinks D b 3 2 3 1 3 2 3 b 0 b 3 2 3 1 3 2 3 b b D (b: base units), each bit's switch above its sink |
 | bias_mirror | the vmb mirror MN, MD, MC side by side (MD in the middle); PD, PM side by side |
-| offset_loop | the input filters RP/RN and MCP/MCN, the OTA pair MA1/MA2, its mirror MP1/MP2, the common-mode sources MPS1/MPS2 and the correction pair MQ1/MQ2 each side by side in one row (the loop nulls what they mismatch, to within the OTA pair's own offset) |
 
 The dummies are in the schematics too (in_pair MD1/MD2, peak_dac MDU1/MDU2, mod_dac MDS1/MDS2), so LVS checks them.
 
