@@ -121,17 +121,16 @@ it made the worst die worse and costs power and area the table does not have.
   0.017 UI, eye 95 / 93 / 100 %); the supply step passed at all three (worst ss/85 C down, during: 0.122 UI, 75 %).
 - **Why not adopted.**
   - Monte Carlo (30 runs, tt_mm, each trimmed over codes 5-13): still 29 of 30. DCD mean 0.024 UI, sigma 0.019
-    (0.043 / 0.031 without the loop), but Dj mean 0.055 UI (0.057 without) and run 25 worse: 0.208 UI at its best
-    code (DCD 0.095), against 0.168 (DCD 0.145) without the loop. Run 25 needs more correction than 0.12 mA (its
+    (the previous stop's run without the loop: 0.043 / 0.031), but Dj mean 0.055 UI (then 0.057) and run 25 worse:
+    0.208 UI at its best code (DCD 0.095), against 0.168 (DCD 0.145, rerun this session) without the loop. Run 25 needs more correction than 0.12 mA (its
     loop sits at the rail), and the correction itself unbalances stage 1: it is a differential current through the
     two follower loads, so their currents, gm and active-inductor values differ, and the non-DCD part of that die's
-    jitter rose from about 0.02 to 0.11 UI. Doubling the correction current (scratch) cut its DCD to 0.057 UI but
-    left Dj at 0.172 UI. Slowing the loop tenfold (scratch) changed nothing (0.200 UI), so it is not the loop moving
-    during the run.
+    jitter (Dj minus DCD) rose from 0.023 to 0.113 UI. Doubling the correction current (scratch) cut its DCD to 0.057 UI but
+    left Dj at 0.172 UI. An OTA tail of a tenth the W/L (scratch) changed nothing (0.200 UI), so it is not the loop
+    moving during the run.
   - Power at 8 mA rose 0.3 mW (19.6 / 19.9 / 19.7 mW): 0.1 mW of margin left at ss/85 C.
   - Area: the sum of the leaf cells' outlines per lane of a 4-lane build (bias shared) goes from 16542 to 20536 um2,
     over the 0.02 mm2 row before any routing.
 - **Next.** Correct on the follower gates, not the outputs: a current into the gate node of a stage-1 follower
   (through its triode pfet) moves the output without changing the follower's current, so the loads stay balanced.
-  The correction range must cover the worst die (about 0.15 mA-equivalent at the output for run 25) within the
-  power row. Test with a start from the loop's data-settled state, not only the idle operating point.
+  The correction range must cover the worst die within the power row. Test with a start from the loop's data-settled state, not only the idle operating point.
