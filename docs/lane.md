@@ -134,8 +134,8 @@ it made the worst die worse and costs power and area the table does not have.
 - **Next.** Correct on the follower gates, not the outputs: a current into the gate node of a stage-1 follower
   (through its triode pfet) moves the output without changing the follower's current, so the loads stay balanced.
   The correction range must cover the worst die within the power row. Test with a start from the loop's
-  data-settled state, not only the idle operating point. First scratch try (same OTA, 13/0.25 correction tail,
-  about 40 uA, drains on stage 1's follower gates, no common-mode return): run 25's static offset at the
-  pre-driver output fell to 3.7 mV with the loop off its rail, but in transients the nominal ss/85 C lane showed
-  DCD 0.31-0.38 UI at codes 4-6 (not yet understood; the gate node's impedance raises the loop gain, so check the
-  loop's stability and bandwidth first).
+  data-settled state, not only the idle operating point. First scratch try (same OTA, an lvt 13/0.25 correction
+  tail on vtb, about 40 uA by W/L from the 30/0.25 replica, drains on stage 1's follower gates, no common-mode
+  return): run 25's static offset at the pre-driver output fell to 3.7 mV with the loop off its rail, but in
+  transients the nominal ss/85 C lane showed DCD 0.31-0.38 UI at codes 4-6 (not yet understood; the gate node's
+  impedance raises the loop gain, so check the loop's stability and bandwidth first).
