@@ -30,7 +30,15 @@ set row [list \
     [list MFR  $N                       28   0.15  4  vcm  vdd  vdd  vcm] \
     [list MX   $N                       8    0.15  1  nr   vtb  vcm  nr] ]
 
-lassign [dp::row_centre $row] cy ndown
+# Row centre line: the vss rail at the bottom edge, then the lower tracks (one per net leaving downward that
+# is not vss: the even-column nets), then the tallest device's lower half (finger width / 2 + 1.2 um of ring).
+set down {}; set half 0
+foreach e $row {
+    lassign $e inst dev w l nf even
+    if {$even ne "vss" && [lsearch -exact $down $even] < 0} { lappend down $even }
+    set half [expr {max($half, double($w) / $nf / 2.0 + 1.2)}]
+}
+set cy [expr {0.48 + 0.2 + 0.9 * [llength $down] + 0.7 + 0.3 + $half}]
 set x 0.5
 set devs {}
 foreach e $row {
@@ -41,7 +49,15 @@ foreach e $row {
     lappend devs $d
     set x [expr {[dp::bb $d 2] + 1.4}]
 }
-set bounds [dp::row_bounds bias_mirror $devs $ndown]
+set ylo 1e9; set yhi -1e9
+foreach d $devs { set ylo [expr {min($ylo, [dp::bb $d 1])}]; set yhi [expr {max($yhi, [dp::bb $d 3])}] }
+set ylo [expr {$ylo - 0.3}]
+set keys [dp::row_keys $devs]
+set nup [llength [lsearch -all $keys "* up"]]
+set ndown [llength [lsearch -all $keys "* down"]]
+set y_vss [expr {$ylo - 0.7 - 0.9 * $ndown - 0.2}]
+if {$ndown != [llength $down] || $y_vss < 0.24} { error "bias_mirror: lower tracks $ndown, expected [llength $down]; vss rail at $y_vss" }
+set y_vdd [expr {$yhi + 0.7 + 0.9 * $nup + 0.2}]
 
 # The pocket around MFR and MX (their rings sit 2.6 um inside its edge), with the stripe between them.
 set mfr [lindex $devs end-1]; set mx [lindex $devs end]
@@ -50,6 +66,21 @@ set pk [dp::dnw_pocket [expr {$xpocket + 1.43}] [expr {min([dp::bb $mfr 1], [dp:
 set sx [expr {([dp::bb $mfr 2] + [dp::bb $mx 0]) / 2.0}]
 dp::rect nwell [expr {$sx - 0.5}] [expr {[lindex $pk 1] - 0.5}] [expr {$sx + 0.5}] [expr {[lindex $pk 3] + 0.5}]
 
+set xend [expr {[lindex $pk 2] + 1.5}]
+set tracks [dp::row_tracks $devs $ylo $yhi $y_vss $y_vdd $xend]
+set xmax $xend
+dict for {k t} $tracks { set xmax [expr {max($xmax, [lindex $t 2])}] }
+set width [dp::ongrid [expr {$xmax + 1.0}]]
 # Pocket ring to vdd: met1 from its top side up to the rail.
-dp::rect metal1 [lindex $pk 0] [expr {[lindex $pk 3] - 0.4}] [expr {[lindex $pk 0] + 0.4}] [lindex $bounds 3]
-dp::row_close bias_mirror $devs $bounds [expr {[lindex $pk 2] + 1.5}] {{rref 1} {vmb 2} {vtb 3}} 4 5
+dp::rect metal1 [lindex $pk 0] [expr {[lindex $pk 3] - 0.4}] [expr {[lindex $pk 0] + 0.4}] $y_vdd
+
+dp::rail vss [expr {$y_vss - 0.24}] [expr {$y_vss + 0.24}] $width 5
+set height [dp::ongrid [expr {$y_vdd + 0.24}]]
+dp::rail vdd [expr {$y_vdd - 0.24}] [expr {$y_vdd + 0.24}] $width 4
+set dy 0
+foreach net {rref vmb vtb} idx {1 2 3} {
+    set key [expr {[dict exists $tracks "$net up"] ? "$net up" : "$net down"}]
+    lassign [dict get $tracks $key] y x1 x2
+    dp::pin $net metal3 [list $x1 [expr {$y + $dy - 0.25}] $x2 [expr {$y + $dy + 0.25}]] $idx
+}
+dp::finish bias_mirror $width $height

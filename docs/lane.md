@@ -101,41 +101,48 @@ followers (W L up, re-trim) or an offset trim.
 ## Offset-cancellation loop: built, measured, not adopted (issue 3), 2026-12-16
 
 The run-25 die's failure is offset, so a classic offset-cancellation loop was designed, drawn and benched on this
-tree (commits up to 2e860c4; the cell, its bench and tests are in git history). It is not in the lane: measured,
-it made the worst die worse and costs power and area the table does not have.
+tree (commits ff3563f..2e860c4; the cell, its bench and tests are in git history). It is not in the lane: measured,
+it made the worst die worse and costs power and area the table does not have. Figures below are from runs made
+this session unless marked; MC dies are tt_mm at 27 C, seeds 20261216 + i, modulation code 15 (8 mA) throughout.
 
-- **The die.** An op of run 25 (seed 20261241) with the inputs idle: offset 12 mV after stage 1, 29 mV after
-  stage 4, 101 mV at the pre-driver output. Threshold differences (op, `vth`): load followers 12.5 mV (stage 1)
-  and 10.0 mV (stage 2), against a sigma of 3.8 mV for a pair of lvt 28/0.15 (the kit's 5.456 mV um over
-  sqrt(WL), times sqrt 2); pre-driver pair 7.7 mV, carried to its output by a gain of about 4.8. Over the 30
-  dies the offset at the pre-driver output is 100.6 mV at most, 31.8 mV on average (tt).
+- **The die.** Op of run 25 (seed 20261241), inputs idle, peaking code 11: offset 12.1 mV after stage 1, 28.6 mV
+  after stage 4, 100.6 mV at the pre-driver output. Threshold differences (op, `vth`): load followers 12.5 mV
+  (stage 1) and 10.0 mV (stage 2), against a sigma of 3.8 mV for a pair of lvt 28/0.15 (the kit's 5.456 mV um
+  over sqrt(WL), times sqrt 2); pre-driver pair 7.7 mV, carried to its output by a gain of about 4.8. Its eye at
+  code 11: Dj 0.168 UI, DCD 0.145 UI. Over the 30 dies (op, peaking code 8) the offset at the pre-driver output is
+  100.6 mV at most, 31.8 mV on average.
 - **The loop.** Sense the pre-driver outputs through a poly-R / MOS-C filter (xhigh_po L 5 um, lvt 4/4), integrate
   their difference in an OTA (nfet 4/4 pair, lvt pfet 8/4 mirror, about 2 uA) onto a 1 pF lvt pfet MOS cap to vdd,
   and steer up to 0.12 mA (lvt 40/0.25 tail on vtb) between the first stage's outputs with an lvt 4/0.5 pair;
   pfet sources (lvt 8/0.5, mirrored from an lvt 10/0.25 sink) returned that current's common mode. Drawn as one
   row through met3 tracks: Magic DRC 0, KLayout DRC 0, LVS match, extracted, 3949 um2.
-- **What it did.** Static offsets at the pre-driver output over the 30 dies (op), loop opened / closed: tt
-  100.6 / 13.8 mV max, 31.8 / 1.9 mean; ss/85 C 104.2 / 7.4, 31.5 / 1.7; ff/-40 C 86.8 / 22.8, 28.9 / 2.2 (crossed,
-  as a planted fault: 183.8 mV max at tt). The link's low-frequency corner became 2.2 MHz (ac, tt). Every eye,
-  power and SOA row passed at tt, ss/85 C and ff/-40 C for 2 and 8 mA (8 mA codes 9 / 5 / 10: Dj 0.020 / 0.031 /
-  0.017 UI, eye 95 / 93 / 100 %); the supply step passed at all three (worst ss/85 C down, during: 0.122 UI, 75 %).
+- **What it did.**
+  - Static offset at the pre-driver output, 30 dies, op, peaking code 8, loop opened / closed (max, mean):
+    tt_mm 27 C 100.6 / 13.8 mV, 31.8 / 1.9; ss_mm 85 C 104.2 / 7.4, 31.5 / 1.7; ff_mm -40 C 86.8 / 22.8,
+    28.9 / 2.2. With the loop crossed (planted fault), tt_mm 27 C: 183.8 mV max.
+  - The link's low-frequency corner: 2.2 MHz (ac, tt 27 C, inputs idle, peaking code 9).
+  - Eye bench, tt 27 C / ss 85 C / ff -40 C, every row passing: 8 mA at codes 9 / 5 / 10, Dj 0.020 / 0.031 /
+    0.017 UI, eye 95 / 93 / 100 %, power 19.6 / 19.9 / 19.7 mW; 2 mA at codes 9 / 6 / 11, Dj 0.012 / 0.032 /
+    0.012 UI, eye 94 / 88 / 96 %.
+  - Supply step, same corners and 8 mA codes: every row passes; worst ss 85 C, step down, during: 0.122 UI, 75 %.
 - **Why not adopted.**
-  - Monte Carlo (30 runs, tt_mm, each trimmed over codes 5-13): still 29 of 30. DCD mean 0.024 UI, sigma 0.019
-    (the previous stop's run without the loop: 0.043 / 0.031), but Dj mean 0.055 UI (then 0.057) and run 25 worse:
-    0.208 UI at its best code (DCD 0.095), against 0.168 (DCD 0.145, rerun this session) without the loop. Run 25 needs more correction than 0.12 mA (its
-    loop sits at the rail), and the correction itself unbalances stage 1: it is a differential current through the
-    two follower loads, so their currents, gm and active-inductor values differ, and the non-DCD part of that die's
-    jitter (Dj minus DCD) rose from 0.023 to 0.113 UI. Doubling the correction current (scratch) cut its DCD to 0.057 UI but
-    left Dj at 0.172 UI. An OTA tail of a tenth the W/L (scratch) changed nothing (0.200 UI), so it is not the loop
-    moving during the run.
-  - Power at 8 mA rose 0.3 mW (19.6 / 19.9 / 19.7 mW): 0.1 mW of margin left at ss/85 C.
-  - Area: the sum of the leaf cells' outlines per lane of a 4-lane build (bias shared) goes from 16542 to 20536 um2,
-    over the 0.02 mm2 row before any routing.
+  - Monte Carlo (30 runs, each trimmed over codes 5-13): still 29 of 30. DCD mean 0.024 UI, sigma 0.019 (the
+    previous stop's run without the loop, not rerun: 0.043 / 0.031); Dj mean 0.055 UI (then 0.057). Run 25 worse:
+    0.208 UI at its pick, code 10 (DCD 0.095), against 0.168 at code 11 without the loop. Its loop sits at the rail
+    (it needs more than 0.12 mA), and the correction itself unbalances stage 1: a differential current through the
+    two follower loads makes their currents, gm and active-inductor values differ. Dj minus DCD rose from 0.023
+    (code 11, no loop) to 0.113 UI (code 10). Scratch, run 25 at code 10: doubling the correction current cut DCD
+    to 0.057 UI but left Dj at 0.172 UI; an OTA tail of a tenth the W/L gave 0.200 UI, so it is not the loop
+    moving during the run. Next worst run: 13, 0.132 UI at code 10.
+  - Power at 8 mA rose 0.3 mW against the previous stop's 19.3 / 19.6 / 19.4 mW (not rerun): 0.1 mW of margin
+    left at ss 85 C.
+  - Area: the sum of the leaf cells' outlines (FIXED_BBOX) per lane of a 4-lane build, bias shared, goes from
+    16542 to 20536 um2, over the 0.02 mm2 row before any routing.
 - **Next.** Correct on the follower gates, not the outputs: a current into the gate node of a stage-1 follower
   (through its triode pfet) moves the output without changing the follower's current, so the loads stay balanced.
   The correction range must cover the worst die within the power row. Test with a start from the loop's
   data-settled state, not only the idle operating point. First scratch try (same OTA, an lvt 13/0.25 correction
   tail on vtb, about 40 uA by W/L from the 30/0.25 replica, drains on stage 1's follower gates, no common-mode
-  return): run 25's static offset at the pre-driver output fell to 3.7 mV with the loop off its rail, but in
-  transients the nominal ss/85 C lane showed DCD 0.31-0.38 UI at codes 4-6 (not yet understood; the gate node's
-  impedance raises the loop gain, so check the loop's stability and bandwidth first).
+  return): run 25's static offset at the pre-driver output (op, code 11) fell to 3.7 mV with the loop off its
+  rail, but in transients the nominal lane at ss 85 C showed DCD 0.31-0.38 UI at codes 4-6 (not yet understood;
+  the gate node's impedance raises the loop gain, so check the loop's stability and bandwidth first).

@@ -30,9 +30,6 @@ GDS output.
   with an n-tap ring in li and met1. The ring is the vdd pin where the cell has one (ai_load, pre_driver), else
   it carries the label `vdd_ring` for the compiler to strap to VDD.
 - pfets whose body is not vdd (MF, PC in bias_mirror) have their own n-wells, 1.4 um from any other well.
-- bias_mirror is drawn as one row: every device centred on one line, each terminal a met2 stub to its net's met3
-  track above or below the row (`dp::row_device`, `dp::row_tracks`; the centre line, bounds and closing in
-  `dp::row_centre`, `dp::row_bounds`, `dp::row_close`, shared helpers for any further one-row cell).
 
 ## Matching
 
