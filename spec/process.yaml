@@ -1,14 +1,21 @@
 # Process facts, defined once. Read by the runner, the hand analysis and the benches.
-pdk: sky130A
-model_lib: sky130A/libs.tech/combined/sky130.lib.spice   # relative to $PDK_ROOT
-spinit: sky130A/libs.tech/combined/spinit                 # copied to .spiceinit beside each deck
-xschemrc: sky130A/libs.tech/xschem/xschemrc
-magicrc: sky130A/libs.tech/magic/sky130A.magicrc          # layout: drawing, Magic DRC, extraction
-klayout_drc: sky130A/libs.tech/klayout/drc/sky130A_mr.drc  # the kit's KLayout DRC deck (FEOL, BEOL, off-grid on)
-netgen_setup: sky130A/libs.tech/netgen/sky130A_setup.tcl
+pdk: sky130A               # the kit the cells are drawn for: $PDK_ROOT/sky130A (env PDK, if set, must name it)
+# kit files, relative to $PDK_ROOT/<pdk>
+model_lib: libs.tech/combined/sky130.lib.spice
+spinit: libs.tech/combined/spinit                 # copied to .spiceinit beside each deck
+xschemrc: libs.tech/xschem/xschemrc
+magicrc: libs.tech/magic/sky130A.magicrc          # layout: drawing, Magic DRC, extraction
+klayout_drc: libs.tech/klayout/drc/sky130A_mr.drc  # the kit's KLayout DRC deck (FEOL, BEOL, off-grid on)
+klayout_lyp: libs.tech/klayout/tech/sky130A.lyp    # layer colours for the cell pictures
+netgen_setup: libs.tech/netgen/sky130A_setup.tcl
+# A tool that has not exited after this many minutes is reported as hung (an error, never a figure's verdict):
+# longer than CI's whole run, so no correct run on 2 cores can meet it.
+tool_hang_guard_min: 120
 devices:
   nfet_lvt: sky130_fd_pr__nfet_01v8_lvt
   pfet: sky130_fd_pr__pfet_01v8
+# Drain-source rating of the 01v8 devices the output stage is built from (the drain SOA gate).
+device_vds_max: 1.8
 # name -> model section and temperature (deg C). CI and the demo hold figures at the first three.
 corners:
   tt:    {lib: tt, temp: 27}

@@ -15,7 +15,7 @@ rows:
     method: >-
       Every bench drives VDD with 1.5 V (the supply-step bench adds +/-5 %). A stage passes the headroom check
       when, at the operating point, every tail device has VDS >= VDSAT + 50 mV and the pair has VDS >= VDSAT.
-    hand_note: "Kept at 1.5 V: with load and pair bodies tied to their sources and bleeders, every tail stays at VDS >= VDSAT + 50 mV at tt, ss/85 C and ff/-40 C (hand-analysis headroom table); with bodies on ground ss/85 C fails."
+    hand_note: "Kept at 1.5 V: with load and pair bodies tied to their sources (no bleeders), the tail margin VDS - VDSAT is {tail_margin_mv_by_corner} mV against the {tail_guard_mv} mV guard, and {headroom_ok_count} of {n_corners} corners meet the headroom criterion (hand-analysis headroom table); with bodies on ground the margin is {gndbody_margin_mv_by_corner} mV and {gndbody_fail_corners} fails."
     status: confirmed
     revision: null
 
@@ -25,25 +25,31 @@ rows:
     unit: mVppd
     brief: "5 Gbps PRBS-7 with 200 mV differential input"
     brief_value: 200
-    limit: {max: 200}
+    limit: {vppd: 200, rate_bps: 5.0e+9, prbs: 7, edge_2080_s: 30.0e-12}
     method: >-
-      200 mV is peak-to-peak differential (100 mV peak-to-peak on each side, in antiphase), i.e. a
-      +/-100 mV differential step. Edges 20-80 % in 30 ps (0.15 UI). Benches apply no larger input.
-    hand_note: "Kept: a 4-stage chain gain of about 22-24 dB (bench) turns 200 mVppd into more than 1 Vppd at the output stage's input."
+      200 mV is peak-to-peak differential (100 mV peak-to-peak on each side, in antiphase, +/-50 mV about the
+      common mode), i.e. a +/-100 mV differential step. Edges 20-80 % in 30 ps (0.15 UI). Every bench applies
+      exactly this input: tests/test_stimulus.py reads the generated decks and measures it.
+    hand_note: "Kept: the {stages}-stage chain's small-signal gain is {chain_gain_db_min}-{chain_gain_db_max} dB (hand; stage gain {stage_gain_min}-{stage_gain_max}), so the chain passes 200 mVppd on at about {chain_out_mvppd_min}-{chain_out_mvppd_max} mVppd (linear estimate); the pre-driver, not the chain, supplies the output stage's swing, which the modulation and eye benches hold."
     status: confirmed
     revision: null
 
   - id: modulation
     quantity: Modulation current Imod, set by the 4-bit modulation code
-    conditions: codes 0..15, each corner
+    conditions: codes 0..15, every sign-off corner
     unit: mA
     brief: "modulation current 2 to 8 mA in 4-bit steps, monotonic"
     brief_value: [2, 8]
-    limit: {min_at_code0: 2.0, max_at_code15: 8.0, tolerance: 0.10, monotonic: true, steps: 16}
+    limit: {max_at_code0: 2.0, min_at_code15: 8.0, monotonic: true, steps: 16, dnl_lsb: 0.5}
     method: >-
-      Imod = half the peak-to-peak differential output current through the load (static, input held at
-      +/-100 mV for each polarity). Code 0 within 10 % of 2 mA, code 15 within 10 % of 8 mA, every step > 0.
-    hand_note: "Kept: 8 mA fits the output stage budget (power row); the modulation DAC is issue 3."
+      Imod = half the peak-to-peak differential output current through the load (static, the input held at
+      each of its two levels, +/-100 mV differential: the input row's 200 mVppd). The 16 codes cover 2 to 8 mA:
+      code 0 at or below 2.0 mA, code 15 at or above 8.0 mA, every step positive, DNL (each step against the
+      mean step) within +/-0.5 LSB. Power (row power) is held at code 15.
+    correction: >-
+      Until 2026-12-16 this row carried a 10 % tolerance on both ends that the brief does not give and the first
+      milestone never declared (code 15 passed at 7.2 mA). Removed: the limits are the brief's 2 and 8 mA.
+    hand_note: "Kept: {imod_ma} mA of output current fits the power budget (hand {power_mw_min}-{power_mw_max} mW, power row); the modulation DAC's codes are held by the modulation bench."
     status: confirmed
     revision: null
 
@@ -60,7 +66,7 @@ rows:
       (clock from the pattern, no CDR), eye height = min of the '1' samples minus max of the '0' samples inside a
       window of 0.2 UI centred on the eye centre (centre = midpoint between mean crossings). Divided by the
       peak-to-peak set modulation (2 x Imod).
-    hand_note: "Kept, at risk: the peaked 4-stage chain reaches only 1.6-2.2 GHz (0.32-0.44 x the bit rate) at the 0.5 V top of the Vctrl span with the tail headroom guard met; issue 3 must widen the Vctrl span or taper the stages. Held by the eye bench (issue 3)."
+    hand_note: "Kept: with in-band peaking within {max_inband_peaking_db} dB the peaked {stages}-stage chain reaches {bw_peak_ghz_min}-{bw_peak_ghz_max} GHz in the hand model ({bw_peak_rate_min}-{bw_peak_rate_max} x the bit rate; best Vctrl {bw_peak_vctrl_by_corner}) against {bw_nopeak_ghz_min}-{bw_nopeak_ghz_max} GHz unpeaked; the hand model is {hand_vs_bench} the chain bench (hand-analysis chain table). Held by the eye bench."
     status: confirmed
     revision: null
 
@@ -75,7 +81,7 @@ rows:
       Zero crossings of the differential load current, linearly interpolated, after the same 2 x 127 bits
       of settling; each crossing folded modulo the UI; Dj = peak-to-peak spread of the folded crossing times
       (no random jitter in simulation, so peak-to-peak is all deterministic: ISI plus DCD).
-    hand_note: "Kept: as eye_height; the peaked chain's bandwidth leaves ISI within reach of 0.15 UI, to be measured by the eye bench."
+    hand_note: "Kept: as eye_height; the ISI the peaked chain's bandwidth ({bw_peak_rate_min}-{bw_peak_rate_max} x the bit rate, hand) leaves is measured by the eye bench against 0.15 UI."
     status: confirmed
     revision: null
 
@@ -89,7 +95,7 @@ rows:
     method: >-
       Mean of VDD x I(VDD) over the PRBS run, including gain stages, output stage, bias and both DACs, and the
       output current when the pull-ups (OSA 50 ohm or VCSEL anode) are returned to the same 1.5 V.
-    hand_note: "Kept: hand budget 16.8-17.9 mW at 8 mA over the three corners (4 x measured tail + 8 mA + 0.3 mA bias)."
+    hand_note: "Kept: hand budget {power_mw_min}-{power_mw_max} mW at {imod_ma} mA over the {n_corners} corners ({stages} x measured stage current + {pre_driver_ratio} x measured tail for the pre-driver + {imod_ma} mA + {i_bias_ma_min}-{i_bias_ma_max} mA measured bias + {i_peak_dac_ma} mA peaking DAC)."
     status: confirmed
     revision: null
 
@@ -101,7 +107,7 @@ rows:
     brief_value: 0.02
     limit: {max: 0.02}
     method: Bounding box of the extracted lane layout from Magic, in mm2.
-    hand_note: "Kept: device-by-device estimate 0.014 mm2 per lane; the layouts measure it."
+    hand_note: "Kept: device-by-device estimate {area_mm2} mm2 per lane ({stages} gain stages, pre-driver, output stage, both DACs and the bias cell, x {routing_factor} for routing); the layouts measure it."
     status: confirmed
     revision: null
 
@@ -140,3 +146,50 @@ rows:
         printed misses the simulated load by up to 49 % (ff/-40 C, Vctrl 0.5 V, hand analysis run) while the
         complete form of the same circuit holds within 12 %. Eq. 3 is the limit of that form for R >> 1/gm.
       hand_figure: "Eq. 3 as printed: 10-49 % error; complete Fig. 1(b) form: 5-12 % (docs/hand-analysis.md)"
+
+# Bench figures that are not rows of the brief's table: what each gate holds, its limit and why. Checked by
+# src/dial_peak/gates.py; a row of spec/open.yaml may name one of these ids as well as a row id above.
+gates:
+  startup:
+    quantity: "bias start-up: the bias reaches its final value at every corner, no stuck state"
+    bench: startup
+    limit: {tolerance: 0.01}
+    reason: >-
+      After a fast (10 ns) and a slow (10 us) VDD ramp, vtb, rref, Vctrl and the output current must end within
+      1 % of the DC operating point at full VDD, and settle inside the simulated time. A stuck or half-started
+      bias misses by tens of %, while 1 % is above the transient's own residue.
+  peak_dac:
+    quantity: "4-bit peaking DAC replaces the Vctrl pin: monotonic, spans the peaking window"
+    bench: peak-dac
+    limit: {monotonic: true, min_span_v: 0.3}
+    reason: >-
+      Each code must lower Vctrl (less peaking), and the 16 codes must span at least 0.3 V of Vctrl: the trimmed
+      codes of the three sign-off corners lie that far apart (design.yaml vctrl_range, the chain bench).
+  chain_bw:
+    quantity: "chain bandwidth with and without peaking"
+    bench: chain-bw
+    limit: {min_ratio: 1.2}
+    reason: >-
+      At the best Vctrl whose in-band peaking stays within design.yaml's max_inband_peaking_db, the peaked
+      chain's -3 dB bandwidth must be at least 1.2 x the unpeaked chain's at every corner: less would leave the
+      peaking DAC with nothing to trim.
+  drain_soa:
+    quantity: "open drain inside the device rating (process.yaml device_vds_max)"
+    bench: eye
+    limit: {max_from: process.yaml device_vds_max}
+    reason: No device of the output stage may see more than its rated drain-source voltage at any corner.
+  drc:
+    quantity: "errors on the kit's full DRC deck (Magic and KLayout)"
+    bench: cells
+    limit: {max: 0}
+    reason: The brief asks zero errors on the kit's full deck.
+  lvs:
+    quantity: "netgen LVS against the schematic: pins, devices and sizes"
+    bench: cells
+    limit: {verdict: match}
+    reason: Circuits match uniquely, no property errors, equal pin lists; no black box.
+  views:
+    quantity: "views a client reads: LEF, Liberty, Verilog, Verilog-A and the datasheet"
+    bench: views
+    limit: {read_by: [openroad, sta, iverilog, openvaf]}
+    reason: The brief's `dial-peak views` writes them; each must load in its client.

@@ -1,8 +1,54 @@
-import pytest
+import os
+from pathlib import Path
 
-from dial_peak import config
+# The tests' own build folder, set before dial_peak is imported: `make test` and `make demo` can run side by side.
+os.environ.setdefault("DIAL_PEAK_BUILD", str(Path(__file__).resolve().parents[1] / "build" / "tests"))
+
+import pytest  # noqa: E402
+
+from dial_peak import config  # noqa: E402
 
 
 @pytest.fixture(scope="session")
 def signoff():
     return config.corners()
+
+
+# --- nothing is skipped; an xfail names a row of the open list (spec/open.yaml) --------------------------------
+
+def open_ids_in(reason: str) -> list[str]:
+    """The ids an xfail reason names: 'open: id1, id2 ...' (the reason's first line)."""
+    head = reason.split("\n")[0].strip()
+    if "open: " not in head:
+        return []
+    return [x.strip() for x in head.split("open: ", 1)[1].split(",") if x.strip()]
+
+
+def pytest_collection_modifyitems(config, items):
+    from dial_peak import open_list
+    known = {e.id for e in open_list.entries()}
+    for item in items:
+        for mark in item.iter_markers():
+            if mark.name in ("skip", "skipif"):
+                raise pytest.UsageError(f"{item.nodeid}: nothing may be skipped (put the figure on spec/open.yaml)")
+            if mark.name == "xfail":
+                ids = open_ids_in(mark.kwargs.get("reason", ""))
+                if not mark.kwargs.get("strict") or not ids or not set(ids) <= known:
+                    raise pytest.UsageError(f"{item.nodeid}: an xfail must be strict and its reason name open rows "
+                                            f"('open: <id>', ids of spec/open.yaml)")
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    outcome = yield
+    rep = outcome.get_result()
+    if not rep.skipped:
+        return
+    from dial_peak import open_list
+    known = {e.id for e in open_list.entries()}
+    reason = getattr(rep, "wasxfail", None)
+    if reason is None:
+        rep.outcome, rep.longrepr = "failed", f"{item.nodeid}: skipped; nothing may be skipped"
+    elif not (ids := open_ids_in(reason)) or not set(ids) <= known:
+        del rep.wasxfail        # a failure, counted as one (pytest skips reports that carry wasxfail)
+        rep.outcome, rep.longrepr = "failed", f"{item.nodeid}: xfail '{reason}' names no row of spec/open.yaml"

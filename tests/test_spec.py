@@ -29,7 +29,7 @@ def test_every_brief_row_with_figure_and_method():
 
 
 def test_limits_equal_brief_unless_revised_with_reason():
-    expected = {"supply": ("nominal", 1.5), "input": ("max", 200), "eye_height": ("min", 70), "dj": ("max", 0.15),
+    expected = {"supply": ("nominal", 1.5), "input": ("vppd", 200), "eye_height": ("min", 70), "dj": ("max", 0.15),
                 "power": ("max", 20), "area": ("max", 0.02), "crosstalk": ("max", 0.03), "load_z": ("max", 15)}
     for rid, (key, value) in expected.items():
         r = config.spec_row(rid)

@@ -4,7 +4,7 @@
 .lib @MODEL_LIB@ @CORNER@
 .temp @TEMP@
 .include @LANE@
-.include @BENCH_DIR@/common/package.inc
+.include @PACKAGE@
 Vdd vdd 0 @VDD_WAVE@
 Rext vdd rref @REXT@
 Vinp inp 0 pwl(

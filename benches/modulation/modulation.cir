@@ -1,15 +1,15 @@
 * modulation: Imod for every modulation code, the lane (cells/lane) as drawn, OSA load at DC.
-* For each code the input is held at +100 mV and then -100 mV differential; Imod is half the difference of
-* the differential load current I(outn load) - I(outp load) between the two (spec row 'modulation').
+* For each code the input is held at a '1' (inp - inn = +100 mV) and then a '0' (-100 mV): the two levels of the
+* input row's 200 mVppd. Imod is half the difference of the differential load current I(outn load) - I(outp load)
+* between the two (spec row 'modulation').
 .lib @MODEL_LIB@ @CORNER@
 .temp @TEMP@
 .include @LANE@
-.include @BENCH_DIR@/common/package.inc
-.param vdd=@VDD@ vcm=@VINCM@ vid=@VID@
-Vdd vdd 0 {vdd}
+.include @PACKAGE@
+Vdd vdd 0 @VDD@
 Rext vdd rref @REXT@
-Vinp inp 0 {vcm + vid/2}
-Vinn inn 0 {vcm - vid/2}
+Vinp inp 0 @VINP_1@
+Vinn inn 0 @VINN_1@
 @CODE_SOURCES@
 XL inp inn p0 p1 p2 p3 m0 m1 m2 m3 outp outn rref vdd 0 lane
 Xload outp outn vdd osa_load
@@ -23,14 +23,14 @@ foreach code @CODES@
   alter vm1 dc = $&b1
   alter vm2 dc = $&b2
   alter vm3 dc = $&b3
-  alter vinp dc = @VINCM@ + @VID@ / 2
-  alter vinn dc = @VINCM@ - @VID@ / 2
+  alter vinp dc = @VINP_1@
+  alter vinn dc = @VINN_1@
   op
   echo point $code
   let ipos = i(v.xload.vsn) - i(v.xload.vsp)
   print ipos v(xl.s) v(outp) v(outn) i(vdd)
-  alter vinp dc = @VINCM@ - @VID@ / 2
-  alter vinn dc = @VINCM@ + @VID@ / 2
+  alter vinp dc = @VINP_0@
+  alter vinn dc = @VINN_0@
   op
   let ineg = i(v.xload.vsn) - i(v.xload.vsp)
   print ineg

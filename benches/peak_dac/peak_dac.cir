@@ -2,7 +2,7 @@
 .lib @MODEL_LIB@ @CORNER@
 .temp @TEMP@
 .include @LANE@
-.include @BENCH_DIR@/common/package.inc
+.include @PACKAGE@
 Vdd vdd 0 @VDD@
 Rext vdd rref @REXT@
 Vinp inp 0 @VINCM@

@@ -3,18 +3,16 @@ full DRC, the kit's KLayout deck (FEOL, BEOL, off-grid), netgen LVS against the 
 R-C extraction. Scripts: verification/magic_check.tcl; outputs go to build/cells/<cell>/ (never into git)."""
 from __future__ import annotations
 
-import os
 import re
 import shutil
-import subprocess
 import time
 import xml.etree.ElementTree as ET
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import netlist
-from .config import BUILD_DIR, CELLS_DIR, ROOT, DialPeakError, pdk_file, require_tool
+from . import gates, netlist, tools
+from .config import BUILD_DIR, CELLS_DIR, ROOT, DialPeakError, pdk_file, usable_cores
 
 VERIFY_DIR = ROOT / "verification"
 # The leaf cells of the lane that are drawn in Magic, in the order the table lists them.
@@ -34,20 +32,23 @@ class CellResult:
     drc_rules: list[str] = field(default_factory=list)
     error: str = ""
 
+    def checks(self) -> list[gates.Check]:
+        """DRC on both decks and the LVS verdict, held by the gates."""
+        return [gates.drc(self.magic_drc, "Magic", corner="", cond=self.cell),
+                gates.drc(self.klayout_drc, "KLayout", corner="", cond=self.cell),
+                gates.lvs(self.lvs, cond=self.cell)]
+
     @property
     def ok(self) -> bool:
-        return self.magic_drc == 0 and self.klayout_drc == 0 and self.lvs == "match" and self.extracted
+        return all(c.ok for c in self.checks()) and self.extracted
 
 
 def drawn_cells() -> list[str]:
     return [c for c in LEAF_CELLS if (CELLS_DIR / c / f"{c}.tcl").is_file()]
 
 
-def _magic(script: Path, cwd: Path, env: dict | None = None, timeout: int = 900) -> str:
-    magic = require_tool("magic")
-    cmd = [magic, "-dnull", "-noconsole", "-rcfile", str(pdk_file("magicrc")), str(script)]
-    res = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout,
-                         env=dict(os.environ, **(env or {})))
+def _magic(script: Path, cwd: Path, env: dict | None = None) -> str:
+    res = tools.run("magic", ["-dnull", "-noconsole", "-rcfile", pdk_file("magicrc"), script], cwd, env)
     return res.stdout + res.stderr
 
 
@@ -89,16 +90,16 @@ def magic_check(cell: str, src: Path, out: Path, r: CellResult) -> None:
     r.extracted = rc.is_file() and " sky130_fd_pr__" in rc.read_text()
 
 
-def klayout_drc(cell: str, out: Path, r: CellResult) -> None:
+def klayout_drc(cell: str, out: Path, r: CellResult, threads: int = 1) -> None:
+    """The kit's KLayout deck with FEOL and BEOL on (off by default: it would check nothing), `threads` threads."""
     gds = out / f"{cell}.gds"
     if not gds.is_file():
         return
     report = out / f"{cell}.lyrdb"
     report.unlink(missing_ok=True)
-    cmd = [require_tool("klayout"), "-b", "-r", str(pdk_file("klayout_drc")), "-rd", f"input={gds}",
-           "-rd", f"top_cell={cell}", "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1",
-           "-rd", "offgrid=1", "-rd", "floating_met=0"]
-    res = subprocess.run(cmd, cwd=out, capture_output=True, text=True, timeout=900)
+    res = tools.run("klayout", ["-b", "-r", pdk_file("klayout_drc"), "-rd", f"input={gds}", "-rd", f"top_cell={cell}",
+                                "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
+                                "-rd", "floating_met=0", "-rd", f"thr={threads}"], out)
     (out / "klayout.log").write_text(res.stdout + res.stderr)
     if not report.is_file():
         r.error = r.error or "KLayout wrote no report"
@@ -116,10 +117,9 @@ def render_png(cell: str, out: Path) -> Path | None:
     if not gds.is_file():
         return None
     png.parent.mkdir(parents=True, exist_ok=True)
-    lyp = pdk_file("klayout_drc").parents[1] / "tech" / "sky130A.lyp"
-    subprocess.run([require_tool("klayout"), "-z", "-r", str(VERIFY_DIR / "klayout_png.py"), "-rd", f"gds={gds}",
-                    "-rd", f"lyp={lyp}", "-rd", f"png={png}"], capture_output=True, timeout=300,
-                   env=dict(os.environ, QT_QPA_PLATFORM="offscreen"))
+    tools.run("klayout", ["-z", "-r", VERIFY_DIR / "klayout_png.py", "-rd", f"gds={gds}",
+                          "-rd", f"lyp={pdk_file('klayout_lyp')}", "-rd", f"png={png}"], out,
+              {"QT_QPA_PLATFORM": "offscreen"})
     return png if png.is_file() else None
 
 
@@ -130,27 +130,37 @@ def lvs(cell: str, out: Path, r: CellResult) -> None:
         return
     schem = netlist.netlist_cell(cell, lvs=True)
     report = out / "lvs.out"
-    cmd = [require_tool("netgen"), "-batch", "lvs", f"{layout} {cell}", f"{schem} {cell}",
-           str(pdk_file("netgen_setup")), str(report)]
-    res = subprocess.run(cmd, cwd=out, capture_output=True, text=True, timeout=900)
+    res = tools.run("netgen", ["-batch", "lvs", f"{layout} {cell}", f"{schem} {cell}", pdk_file("netgen_setup"),
+                               report], out)
     (out / "netgen.log").write_text(res.stdout + res.stderr)
     r.lvs = lvs_verdict(report.read_text() if report.is_file() else "")
 
 
+# What netgen 1.5 writes for a pin problem in the top cell (tests/cases/lvs/: an extra unconnected layout pin
+# still ends "Circuits match uniquely", a missing one "failed pin matching" without "Property errors were found").
+PIN_TROUBLE = ("Final result: Top level cell failed pin matching.", "with port errors.",
+               "with port and property errors.", "(no matching pin)", "(no pin, node is", "altered to match.")
+
+
 def lvs_verdict(text: str) -> str:
-    """netgen always exits 0: read its report. Exact match = unique match, no property errors, equal pins."""
-    if not text:
+    """netgen always exits 0: read its report (out.txt). Exact match = unique match, equal pins, no property
+    errors. Only the top cell's part counts: the device cells' pin tables always read "equivalent"."""
+    if not text or "Final result:" not in text:
         return "no netgen report"
-    if "Property errors were found" in text:
-        return "property errors"
-    if "Final result: Circuits match uniquely." not in text:
+    top = text[text.rfind("Subcircuit summary:"):]
+    final = top[top.rfind("Final result:"):]
+    if "Netlists do not match." in top:        # a miswire also leaves pins unmatched: name it first
         return "netlists do not match"
-    if "Cell pin lists are equivalent" not in text and "pin lists are equivalent" not in text:
+    if any(s in top for s in PIN_TROUBLE):
         return "pins do not match"
-    return "match"
+    if "Property errors were found." in final:
+        return "property errors"
+    if "Final result: Circuits match uniquely." in final:
+        return "match"
+    return "netlists do not match"
 
 
-def check_cell(cell: str, src: Path | None = None, out: Path | None = None) -> CellResult:
+def check_cell(cell: str, src: Path | None = None, out: Path | None = None, threads: int = 1) -> CellResult:
     src = src or CELLS_DIR / cell
     out = out or BUILD_DIR / "cells" / cell
     if out.exists():
@@ -162,7 +172,7 @@ def check_cell(cell: str, src: Path | None = None, out: Path | None = None) -> C
         r.error = "not drawn"
         return r
     magic_check(cell, src, out, r)
-    klayout_drc(cell, out, r)
+    klayout_drc(cell, out, r, threads)
     lvs(cell, out, r)
     if src == CELLS_DIR / cell:
         render_png(cell, out)
@@ -171,9 +181,11 @@ def check_cell(cell: str, src: Path | None = None, out: Path | None = None) -> C
 
 
 def check_all(cells: list[str], jobs: int | None = None, progress=None) -> list[CellResult]:
-    jobs = jobs or max(1, min(len(cells), os.cpu_count() or 1))
+    cores = usable_cores()
+    jobs = jobs or max(1, min(len(cells), cores))
+    threads = max(1, cores // jobs)          # KLayout's threads per cell, so the cells share the cores
     with ThreadPoolExecutor(jobs) as ex:
-        futs = {c: ex.submit(check_cell, c) for c in cells}
+        futs = {c: ex.submit(check_cell, c, threads=threads) for c in cells}
         results = []
         for i, c in enumerate(cells):
             results.append(futs[c].result())

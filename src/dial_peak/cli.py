@@ -23,14 +23,41 @@ def main():
 
 @main.command()
 def spec():
-    """Print the specification table: the brief's figure beside the limit in force."""
+    """Print the specification table: the brief's figure beside the limit in force, and each row's state
+    (met / open / not measured) from the open list, spec/open.yaml."""
+    from . import open_list
     t = Table(title="dial-peak specification (per lane, extracted)")
-    for col in ("row", "quantity", "brief's figure", "limit in force", "unit", "status"):
+    for col in ("row", "quantity", "brief's figure", "limit in force", "unit", "milestone", "state"):
         t.add_column(col)
     for r in config.spec()["rows"]:
         limit = ", ".join(f"{k} {v}" for k, v in r["limit"].items())
-        t.add_row(r["id"], r["quantity"], r["brief"], limit, r["unit"], r["status"])
+        t.add_row(r["id"], r["quantity"], r["brief"], limit, r["unit"], r["status"], open_list.row_state(r["id"]))
     console.print(t)
+    t = Table(title="bench figures (spec.yaml gates)")
+    for col in ("figure", "quantity", "limit", "state"):
+        t.add_column(col)
+    for gid, g in config.spec()["gates"].items():
+        t.add_row(gid, g["quantity"], ", ".join(f"{k} {v}" for k, v in g["limit"].items()), open_list.row_state(gid))
+    console.print(t)
+
+
+@main.command("signoff")
+@click.option("--corners", "names", default=None, help="comma list, default: the sign-off corners")
+def signoff_cmd(names):
+    """The main job: every bench, the cells' DRC/LVS/extraction and the extracted benches, to the end; then the
+    summary of every check and the open list. Non-zero exit only for a failing figure the open list lacks."""
+    from . import flow
+    config.pdk_root()
+    for tool in ("ngspice", "xschem", "magic", "netgen", "klayout"):
+        config.require_tool(tool)
+    sys.exit(flow.run(names))
+
+
+@main.command("open")
+def open_cmd():
+    """Print the list of figures not yet met or not yet measured (spec/open.yaml)."""
+    from .report import print_open_list
+    print_open_list()
 
 
 def _corners(names: str | None):
@@ -41,9 +68,10 @@ def _corners(names: str | None):
 
 @main.command("hand")
 @click.option("--corners", "names", default=None, help="comma list, default: the sign-off corners")
-@click.option("--report/--no-report", default=True, help="write docs/hand-analysis.md")
+@click.option("--report/--no-report", default=True, help="write the report to build/reports/hand-analysis.md")
+@click.option("--docs", "to_docs", is_flag=True, default=False, help="also write it to docs/hand-analysis.md (changes the checkout)")
 @click.option("--bench/--no-bench", "with_bench", default=True, help="also run the chain bench for comparison")
-def hand_cmd(names, report, with_bench):
+def hand_cmd(names, report, to_docs, with_bench):
     """First milestone: Requ, Lequ, damping and chain bandwidth from ngspice .op values."""
     corners = _corners(names)
     stages = config.design()["stages"]
@@ -89,11 +117,13 @@ def hand_cmd(names, report, with_bench):
         for c in corners:
             ref = next(m for m in meas if m["corner"] == c.name and not m["peaked"])
             best = chain_bw.best_peaked(meas, c.name, max_pk)
-            bench_bw[c.name] = (f"{ref['bw']/1e9:.2f}", f"{best['bw']/1e9:.2f} @ {best['vctrl']:g} V" if best else "none")
-    if report:
-        path = config.ROOT / "docs" / "hand-analysis.md"
-        hand_report.write(path, res["tied"], res["gndbody"], summaries, b, bench_bw, stages)
-        console.print(f"wrote {path.relative_to(config.ROOT)}")
+            bench_bw[c.name] = {"bw_nopeak": ref["bw"], "gain_db": ref["gain_db"],
+                                "best": {"bw": best["bw"], "vctrl": best["vctrl"]} if best else None}
+    if report or to_docs:
+        paths = ([hand_report.DEFAULT_PATH] if report else []) + ([hand_report.DOCS_PATH] if to_docs else [])
+        hand_report.write(paths, res["tied"], res["gndbody"], summaries, b, bench_bw, stages)
+        for path in paths:
+            console.print(f"wrote {path}")
     if not print_checks("hand analysis against the table", checks):
         sys.exit(1)
 
@@ -108,35 +138,6 @@ def _codes(text: str) -> list[int]:
     if not codes or not all(0 <= c <= 15 for c in codes):
         raise config.DialPeakError(f"codes must lie in 0-15: '{text}'")
     return codes
-
-
-def _imod_codes(which: str) -> list[tuple[str, int]]:
-    m = config.design()["mod_codes"]
-    table = {"2": [("2 mA", m["imod_2ma"])], "8": [("8 mA", m["imod_8ma"])],
-             "both": [("2 mA", m["imod_2ma"]), ("8 mA", m["imod_8ma"])]}
-    return table[which]
-
-
-def eye_checks(corners, codes, imods, load, rate) -> list[Check]:
-    """Trim each corner at each set Imod, print the sweeps, and hold the picked code against the rows."""
-    from . import trim
-    from .benches import eye
-    checks, picked = [], []
-    for label, mcode in imods:
-        console.print(f"eye at Imod {label} (modulation code {mcode}): {len(corners)} corners x {len(codes)} peaking codes")
-        sweeps = trim.sweep(corners, mcode, codes, load, rate)
-        for c in corners:
-            pts = sweeps[c.name]
-            best = trim.pick(pts)
-            trim.print_sweep(c.name, pts, best)
-            picked.append(best.run)
-            checks += eye.row_checks(best.run, best.imod, f"{c.name}, Imod {label}, code {best.pcode}")
-            if mcode == config.design()["mod_codes"]["imod_8ma"] and load == "osa":
-                checks.append(eye.power_check(best.run, f"{c.name}, Imod {label}"))
-            checks.append(eye.soa_check(best.run, f"{c.name}, Imod {label}"))
-    eye.plot_eyes(picked, f"eye_{load}")
-    console.print(f"eye diagrams: {config.BUILD_DIR / 'plots' / f'eye_{load}.png'}")
-    return checks
 
 
 @main.command()
@@ -168,7 +169,8 @@ def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex):
     corners = _corners(names)
     console.print(f"bench {name} at {', '.join(c.name for c in corners)}")
     if name == "eye":
-        checks = eye_checks(corners, _codes(codes), _imod_codes(imod), load, bit_rate)
+        from . import trim
+        _, checks = trim.hold(corners, _codes(codes), trim.imod_codes(imod), load, bit_rate)
     elif name == "modulation":
         from .benches import modulation
         _, checks = modulation.run(corners, pex=pex)
@@ -205,7 +207,8 @@ def trim_cmd(lib, temp, imod, codes, load):
     config.pdk_root()
     config.require_tool("ngspice")
     corner = config.corner_by_lib_temp(lib, temp)
-    checks = eye_checks([corner], _codes(codes), _imod_codes(imod), load, config.design()["rate"])
+    from . import trim
+    _, checks = trim.hold([corner], _codes(codes), trim.imod_codes(imod), load)
     if not print_checks(f"trim {corner.name}", checks):
         sys.exit(1)
 

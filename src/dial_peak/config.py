@@ -49,6 +49,11 @@ def supply() -> float:
     return float(spec_row("supply")["limit"]["nominal"])
 
 
+def bit_rate() -> float:
+    """bit/s, the input row's 5 Gbps."""
+    return float(spec_row("input")["limit"]["rate_bps"])
+
+
 def device(key: str) -> str:
     return process()["devices"][key]
 
@@ -75,18 +80,34 @@ def corners(names: str | list[str] | None = None) -> list[Corner]:
     return out
 
 
+def kit() -> str:
+    """The kit the cells are drawn for (process.yaml); an environment's PDK naming another one is an error."""
+    drawn_for = process()["pdk"]
+    asked = os.environ.get("PDK", drawn_for)
+    if asked != drawn_for:
+        raise DialPeakError(f"kit '{asked}' (PDK): dial-peak's cells are drawn for {drawn_for} only")
+    return drawn_for
+
+
 def pdk_root() -> Path:
+    """$PDK_ROOT, checked to hold the kit's model library."""
+    name = kit()
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise DialPeakError("PDK_ROOT is not set: point it at the folder holding sky130A")
-    lib = Path(root) / process()["model_lib"]
+        raise DialPeakError(f"PDK_ROOT is not set: point it at the folder holding {name}")
+    lib = Path(root) / name / process()["model_lib"]
     if not lib.is_file():
         raise DialPeakError(f"PDK not found: {lib} is missing (check PDK_ROOT={root})")
     return Path(root)
 
 
 def pdk_file(key: str) -> Path:
-    return pdk_root() / process()[key]
+    return pdk_root() / kit() / process()[key]
+
+
+def usable_cores() -> int:
+    """Cores this process may run on (honours taskset and CI's pinning; os.cpu_count() does not)."""
+    return len(os.sched_getaffinity(0))
 
 
 def require_tool(name: str) -> str:

@@ -39,6 +39,14 @@ class StagePoint:
     vdsat_tail: float
     i_tail: float
     v_out: float
+    i_keepalive: float  # one keep-alive sink's current (cells/keepalive), A
+    i_supply: float     # the op bench's whole supply current: the bias cell, its external resistor, every stage
+    vds_replica: float  # VDS of the bias cell's tail replica (cells/bias_mirror MR, node nr)
+
+    @property
+    def i_stage(self) -> float:
+        """Supply current of one stage: its tail plus the two keep-alive sinks (the pfet carries no DC)."""
+        return self.i_tail + 2 * self.i_keepalive
 
     @property
     def requ(self) -> float:
@@ -111,6 +119,9 @@ def point_from_block(corner: str, b: dict) -> StagePoint:
         vdsat_tail=dev(b, "xdut.xtail.xm7", NF, "vdsat"),
         i_tail=dev(b, "xdut.xtail.xm7", NF, "id"),
         v_out=b["v(outp)"],
+        i_keepalive=dev(b, "xdut.xka.xm9", NF, "id"),
+        i_supply=-b["i(vdd)"],
+        vds_replica=b["v(xb.nr)"],
     )
 
 
@@ -137,7 +148,7 @@ def peaking_db(h: np.ndarray) -> float:
 def stage_op_jobs(corners, cell_netlist, subckt: str, tag: str) -> list[ngspice.Job]:
     d = config.design()
     return [ngspice.Job("stage_op", f"{c.name}-{tag}", {
-        "STAGE": cell_netlist, "SUBCKT": subckt, "SFX": subckt.removeprefix("gain_stage"), "BENCH_DIR": config.BENCH_DIR, "VDD": config.supply(),
+        "STAGE": cell_netlist, "SUBCKT": subckt, "SFX": subckt.removeprefix("gain_stage"), "VDD": config.supply(),
         "REXT": d["rext"], "VINCM": d["input_cm"],
         "VCTRLS": " ".join(f"{v:g}" for v in d["vctrl_sweep"])}, c) for c in corners]
 
@@ -167,14 +178,12 @@ def chain_summary(points: list[StagePoint], n: int, max_peak_db: float) -> dict:
     return {"gain_db": 20 * np.log10(abs(nopeak[0])), "bw_nopeak": bandwidth(f, nopeak), "sweep": rows, "best": best}
 
 
-# Bias and DAC currents on top of the signal path, from 1.5 V (cells/bias_mirror, cells/peak_dac):
-# master diode 0.1 mA, its pfet-mirror copy 0.1 mA, peaking DAC up to 0.1 mA.
-I_BIAS = 0.3e-3
-# The pre-driver's tail is the stage tail device scaled 480/224 on the same vtb (cells/pre_driver).
-PRE_DRIVER_RATIO = 480 / 224
 # Leaf cells of a lane other than the gain stages, for the area estimate.
 OTHER_CELLS = ("pre_driver", "out_stage", "mod_dac", "peak_dac", "bias_mirror")
 ROUTING_FACTOR = 2.0   # wiring channels and spacing between devices, on top of the devices' own area
+# The devices the op bench reads (point_from_block), as (subckt, instance) of the gain stage's LVS netlist.
+PAIR, LOAD, TAIL, KEEPALIVE, PFET = (("in_pair", "XM2"), ("ai_load", "XM4"), ("tail_src", "XM7"),
+                                     ("keepalive", "XM9"), ("triode_res", "XM6"))
 
 
 def device_area_um2(w: float, l: float, nf: int) -> float:
@@ -194,13 +203,76 @@ def devices(spice: str) -> list[tuple[float, float, int]]:
     return out
 
 
+def subckt_devices(spice: str) -> dict[str, dict[str, dict]]:
+    """Every XM device of an xschem LVS netlist, per subckt: instance -> nodes, model, W, L, nf, m."""
+    out: dict[str, dict[str, dict]] = {}
+    cur = None
+    for line in spice.splitlines():
+        f = line.split()
+        if f and f[0] == ".subckt":
+            cur = out.setdefault(f[1], {})
+        elif f and f[0] == ".ends":
+            cur = None
+        elif f and f[0].startswith("XM") and cur is not None:
+            kv = dict(t.split("=", 1) for t in f if "=" in t)
+            pos = [t for t in f[1:] if "=" not in t]
+            cur[f[0]] = {"nodes": pos[:4], "model": pos[4], "W": float(kv["W"]), "L": float(kv["L"]),
+                         "nf": int(kv.get("nf", 1)), "m": int(float(kv.get("m", 1)))}
+    return out
+
+
+def sizes() -> dict[str, dict]:
+    """Sizes of the devices the hand analysis names, read from the LVS netlists (cells/*.sch, one source of truth):
+    the stage's pair, load, tail, keep-alive sink and triode pfet, and the pre-driver's tail (its device on vtb)."""
+    stage = subckt_devices(netlist.netlist_cell("gain_stage", lvs=True).read_text())
+    out = {name: stage[cell][inst] for name, (cell, inst) in
+           zip(("pair", "load", "tail", "keepalive", "pfet"), (PAIR, LOAD, TAIL, KEEPALIVE, PFET))}
+    pre = subckt_devices(netlist.netlist_cell("pre_driver", lvs=True).read_text())["pre_driver"]
+    on_vtb = [d for d in pre.values() if d["nodes"][1] == "vtb"]
+    if len(on_vtb) != 1:
+        raise config.DialPeakError(f"pre_driver: expected one tail device on vtb, found {len(on_vtb)}")
+    out["pre_tail"] = on_vtb[0]
+    return out
+
+
+def op_bench_stages() -> int:
+    """Gain stages the stage_op bench instantiates (driver, device under test, next stage), counted from its deck."""
+    deck = (config.BENCH_DIR / "stage_op" / "stage_op.cir").read_text()
+    return sum(1 for line in deck.splitlines() if line[:1] in "xX" and line.split()[-1] == "@SUBCKT@")
+
+
 def budgets(points: dict[str, list[StagePoint]], stages: int) -> dict:
+    """Power at the largest Imod and the area estimate.
+
+    Supply current per corner, each term measured or read from the design:
+    - N stages x (tail + two keep-alive sinks), measured in the op bench;
+    - the pre-driver's tail: the stage tail's measured current x (W/L of the pre-driver's tail) / (W/L of a stage
+      tail), both on the same vtb (LVS netlists);
+    - Imod (spec/design.yaml modulation_max);
+    - the bias cell with its external resistor: the op bench's supply current less its stages' (measured);
+    - the peaking DAC's largest current (spec/design.yaml peak_dac_current_max).
+    """
     vdd = config.supply()
-    imod = config.design()["modulation_max"]
-    power = {c: vdd * ((stages + PRE_DRIVER_RATIO) * pts[0].i_tail + imod + I_BIAS) for c, pts in points.items()}
+    d = config.design()
+    imod, i_dac = d["modulation_max"], d["peak_dac_current_max"]
+    sz = sizes()
+    ratio = (sz["pre_tail"]["W"] / sz["pre_tail"]["L"]) / (sz["tail"]["W"] / sz["tail"]["L"])
+    n_op = op_bench_stages()
+    currents = {}
+    for c, pts in points.items():
+        p = pts[0]
+        i_bias = p.i_supply - n_op * p.i_stage
+        if i_bias <= 0:
+            raise config.DialPeakError(f"{c}: the op bench's supply current ({p.i_supply*1e3:.3f} mA) does not exceed "
+                                       f"its {n_op} stages' ({n_op * p.i_stage*1e3:.3f} mA)")
+        currents[c] = {"stages": stages * p.i_stage, "pre_driver": ratio * p.i_tail, "output": imod,
+                       "bias": i_bias, "peak_dac": i_dac}
+    power = {c: vdd * sum(i.values()) for c, i in currents.items()}
     stage_devs = devices(netlist.netlist_cell("gain_stage", lvs=True).read_text())
     stage_area = sum(device_area_um2(*d) for d in stage_devs)
     out_area = sum(device_area_um2(*d) for cell in OTHER_CELLS
                    for d in devices(netlist.netlist_cell(cell, lvs=True).read_text()))
     area_um2 = ROUTING_FACTOR * (stages * stage_area + out_area)
-    return {"power_w": power, "stage_area_um2": stage_area, "area_mm2": area_um2 * 1e-6}
+    return {"power_w": power, "currents_a": currents, "pre_driver_ratio": ratio, "op_bench_stages": n_op,
+            "imod_a": imod, "peak_dac_a": i_dac, "sizes": sz, "routing_factor": ROUTING_FACTOR,
+            "stage_area_um2": stage_area, "area_mm2": area_um2 * 1e-6}

@@ -1,30 +1,28 @@
 """xschem batch netlisting of the hand-drawn cells into the build folder."""
 from __future__ import annotations
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
-from .config import BUILD_DIR, CELLS_DIR, DialPeakError, pdk_file, require_tool
+from . import tools
+from .config import BUILD_DIR, CELLS_DIR, DialPeakError
 
 
-def netlist_cell(cell: str, lvs: bool = False) -> Path:
-    """Netlist cells/<cell>/<cell>.sch; a real .subckt either way (simulation or LVS form)."""
-    sch = CELLS_DIR / cell / f"{cell}.sch"
+def netlist_cell(cell: str, lvs: bool = False, cells_dir: Path = CELLS_DIR, out_dir: Path | None = None) -> Path:
+    """Netlist <cells_dir>/<cell>/<cell>.sch; a real .subckt either way (simulation or LVS form).
+    cells_dir: another copy of cells/ (a planted fault is netlisted from a temporary copy, never from cells/)."""
+    sch = cells_dir / cell / f"{cell}.sch"
     if not sch.is_file():
         raise DialPeakError(f"no schematic for cell '{cell}' ({sch})")
-    xschem = require_tool("xschem")
-    out_dir = BUILD_DIR / "netlist" / ("lvs" if lvs else "sim")
+    out_dir = out_dir or BUILD_DIR / "netlist" / ("lvs" if lvs else "sim")
     out_dir.mkdir(parents=True, exist_ok=True)
     out = out_dir / f"{cell}.spice"
+    out.unlink(missing_ok=True)
     tcl = "set lvs_netlist 1" if lvs else "set top_is_subckt 1"
     home = BUILD_DIR / "xschem_home"  # xschem writes ~/.xschem; keep it out of the user's home
     home.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, HOME=str(home))
-    cmd = [xschem, "-n", "-s", "-q", "-x", "--rcfile", str(CELLS_DIR / "xschemrc"),
-           "--tcl", tcl, "-o", str(out_dir), str(sch)]
-    res = subprocess.run(cmd, capture_output=True, text=True, env=env, cwd=sch.parent)
+    res = tools.run("xschem", ["-n", "-s", "-q", "-x", "--rcfile", cells_dir / "xschemrc", "--tcl", tcl,
+                               "-o", out_dir, sch], sch.parent, {"HOME": str(home)})
     text = out.read_text() if out.is_file() else ""
     if res.returncode != 0 or ".subckt" not in text or "IS MISSING" in text:
         raise DialPeakError(f"xschem failed to netlist {sch.name} (see {out})")

@@ -1,14 +1,14 @@
 """Fill ngspice deck templates, run them in parallel over corners, read the results back.
 
 A template is a plain ngspice deck with @NAME@ markers; the filled deck is written beside a .spiceinit
-under build/bench/<bench>/<tag>/ so a designer can rerun it by hand with `ngspice <deck>.cir`.
+under build/bench/<bench>/<tag>/ so a designer can rerun it by hand with `ngspice <deck>.cir`. Every file a
+deck includes (netlists, the package model) is copied into that folder, so each run folder is self-contained:
+a later netlisting or another run cannot change what a finished run read.
 """
 from __future__ import annotations
 
-import os
 import re
 import shutil
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
@@ -17,7 +17,8 @@ from pathlib import Path
 import numpy as np
 from rich.console import Console
 
-from .config import BUILD_DIR, BENCH_DIR, Corner, DialPeakError, pdk_file, require_tool
+from . import tools
+from .config import BUILD_DIR, BENCH_DIR, Corner, DialPeakError, pdk_file, usable_cores
 
 console = Console(stderr=True)
 MARKER = re.compile(r"@([A-Z0-9_]+)@")
@@ -82,14 +83,27 @@ def fill(template: str, params: dict) -> str:
     return MARKER.sub(sub, template)
 
 
+def copy_inputs(params: dict, run_dir: Path) -> dict:
+    """Every file-valued parameter (a netlist, the package model) copied into the run folder, by its name."""
+    out, taken = dict(params), {}
+    for key, value in params.items():
+        if isinstance(value, Path) and value.is_file():
+            if taken.get(value.name, value) != value:
+                raise DialPeakError(f"two deck inputs share the name {value.name}: {taken[value.name]} and {value}")
+            taken[value.name] = value
+            shutil.copyfile(value, run_dir / value.name)
+            out[key] = value.name
+    return out
+
+
 def write_deck(job: Job) -> Path:
     template = (BENCH_DIR / job.bench / f"{job.bench}.cir").read_text()
-    params = dict(job.params)
-    if job.corner is not None:
-        params.update(corner_params(job.corner))
     if job.run_dir.exists():
         shutil.rmtree(job.run_dir)
     job.run_dir.mkdir(parents=True)
+    params = copy_inputs(job.params, job.run_dir)
+    if job.corner is not None:
+        params.update(corner_params(job.corner))
     spinit = pdk_file("spinit").read_text()
     # ngspice's own threading slows parallel runs badly (TOOLNOTES): one thread per process.
     (job.run_dir / ".spiceinit").write_text(spinit + "\nset num_threads=1\n")
@@ -98,15 +112,10 @@ def write_deck(job: Job) -> Path:
     return deck
 
 
-def run_one(job: Job, timeout: float = 900) -> Result:
-    ngspice = require_tool("ngspice")
+def run_one(job: Job) -> Result:
     deck = write_deck(job)
-    t0 = time.monotonic()
-    try:
-        res = subprocess.run([ngspice, "-b", deck.name], cwd=job.run_dir, capture_output=True,
-                             text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise DialPeakError(f"{job.bench}/{job.tag}: ngspice timed out after {timeout:.0f} s")
+    t0 = time.monotonic()       # reported beside the progress line only; no verdict reads it
+    res = tools.run("ngspice", ["-b", deck.name], job.run_dir)
     (job.run_dir / "ngspice.log").write_text(res.stdout + res.stderr)
     if res.returncode != 0:
         raise DialPeakError(f"{job.bench}/{job.tag}: ngspice failed (log: {job.run_dir / 'ngspice.log'})")
@@ -115,7 +124,7 @@ def run_one(job: Job, timeout: float = 900) -> Result:
 
 def run_all(jobs: list[Job], workers: int | None = None) -> list[Result]:
     """Run jobs in parallel, one ngspice process each, printing progress; results in job order."""
-    workers = workers or max(1, min(len(jobs), os.cpu_count() or 1))
+    workers = workers or max(1, min(len(jobs), usable_cores()))
     results: dict[int, Result] = {}
     with ThreadPoolExecutor(workers) as pool:
         futures = {pool.submit(run_one, job): i for i, job in enumerate(jobs)}

@@ -5,8 +5,9 @@ from dataclasses import dataclass
 
 from rich.table import Table
 
-from . import config, ngspice
+from . import config, gates, ngspice
 from .benches import eye, modulation
+from .gates import Check
 from .report import console
 
 
@@ -24,10 +25,18 @@ class CodePoint:
     def dj(self) -> float:
         return eye.dj(self.run)
 
+    def checks(self, cond: str = "", bench: str = "eye") -> list[Check]:
+        """The eye height and Dj rows at this code, held by the gates."""
+        run = self.run
+        dcd = run.eye.dcd_ui if run is not None and run.eye else None
+        corner, rate = (run.corner, run.rate) if run is not None else ("", config.bit_rate())
+        return [gates.eye_height(self.height_pct / 100 * 2 * self.imod, self.imod, bench, corner, cond),
+                gates.dj(self.dj, rate, dcd, bench, corner, cond)]
+
     @property
     def passes(self) -> bool:
-        return (self.height_pct >= config.spec_row("eye_height")["limit"]["min"]
-                and self.dj <= config.spec_row("dj")["limit"]["max"])
+        """Both rows at this code (the gates' verdicts)."""
+        return all(c.ok for c in self.checks())
 
     @property
     def score(self) -> float:
@@ -83,3 +92,35 @@ def print_sweep(corner: str, points: list[CodePoint], chosen: CodePoint) -> None
                   f"{p.run.eye.height*1e3:.2f}" if p.run.eye else "-", f"{p.height_pct:.0f}" if p.run.eye else "-",
                   ok(p.dj <= jmax), ok(p.height_pct >= hmin), "<- picked" if p is chosen else "")
     console.print(t)
+
+
+def imod_codes(which: str) -> list[tuple[str, int]]:
+    """The set modulations the eye rows are held at: '2', '8' or 'both' -> [(label, modulation code)]."""
+    m = config.design()["mod_codes"]
+    table = {"2": [("2 mA", m["imod_2ma"])], "8": [("8 mA", m["imod_8ma"])],
+             "both": [("2 mA", m["imod_2ma"]), ("8 mA", m["imod_8ma"])]}
+    return table[which]
+
+
+def hold(corners, codes, imods, load: str = "osa", rate: float | None = None,
+         ) -> tuple[dict[tuple[str, str], CodePoint], list[Check]]:
+    """Trim each corner at each set Imod, print the sweeps, and hold the picked code against the rows (eye
+    height, Dj; power at the top modulation code with the OSA load; the drain SOA). Returns the picks by
+    (corner, Imod label) and the checks."""
+    rate = rate or config.bit_rate()
+    picks, checks = {}, []
+    for label, mcode in imods:
+        console.print(f"eye at Imod {label} (modulation code {mcode}): {len(corners)} corners x {len(codes)} peaking codes")
+        sweeps = sweep(corners, mcode, codes, load, rate)
+        for c in corners:
+            best = pick(sweeps[c.name])
+            print_sweep(c.name, sweeps[c.name], best)
+            picks[(c.name, label)] = best
+            cond = f"{label}, {load}, modulation code {mcode}, peaking code {best.pcode}"
+            checks += best.checks(cond)
+            if mcode == config.design()["mod_codes"]["imod_8ma"] and load == "osa":
+                checks.append(eye.power_check(best.run, cond))
+            checks.append(eye.soa_check(best.run, cond))
+    eye.plot_eyes([p.run for p in picks.values()], f"eye_{load}")
+    console.print(f"eye diagrams: {config.BUILD_DIR / 'plots' / f'eye_{load}.png'}")
+    return picks, checks

@@ -6,9 +6,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from .. import config, netlist, ngspice
+from .. import config, gates, netlist, ngspice
 from ..hand import bandwidth, peaking_db
-from ..report import Check, plot_dir
+from ..gates import Check
+from ..report import plot_dir
 
 
 def chain_lines(subckt: str, stages: int) -> str:
@@ -22,7 +23,7 @@ def jobs(corners, stages: int) -> list[ngspice.Job]:
     d = config.design()
     cell = netlist.netlist_cell("lane")
     nopeak = netlist.without_gate_resistor(cell)
-    common = {"BENCH_DIR": config.BENCH_DIR, "VDD": config.supply(), "REXT": d["rext"],
+    common = {"VDD": config.supply(), "REXT": d["rext"],
               "VINCM": d["input_cm"], "OUTP": f"o{stages}p", "OUTN": f"o{stages}n"}
     out = []
     for c in corners:
@@ -58,16 +59,9 @@ def run(corners, stages: int | None = None) -> tuple[list[dict], list[Check]]:
     for c in corners:
         ref = next(m for m in meas if m["corner"] == c.name and not m["peaked"])
         best = best_peaked(meas, c.name, d["max_inband_peaking_db"])
-        if best is None:
-            checks.append(Check(f"chain BW with peaking, {c.name}", "bandwidth with and without peaking",
-                                "> without", f"no Vctrl within {d['max_inband_peaking_db']} dB peaking", "-", False))
-            continue
-        gain = best["bw"] / ref["bw"]
-        checks.append(Check(
-            f"{stages}-stage BW, {c.name}: peaked (Vctrl {best['vctrl']:g} V, {best['peak_db']:.1f} dB) vs none",
-            "bandwidth with and without peaking", "peaked > unpeaked",
-            f"{best['bw']/1e9:.2f} vs {ref['bw']/1e9:.2f} GHz, gain {best['gain_db']:.1f} dB",
-            f"x{gain:.2f}", gain > 1.0))
+        cond = (f"{stages} stages, Vctrl {best['vctrl']:g} V ({best['peak_db']:.1f} dB peaking, gain {best['gain_db']:.1f} dB)"
+                if best else f"{stages} stages, no Vctrl within {d['max_inband_peaking_db']} dB peaking")
+        checks.append(gates.chain_bw(best["bw"] if best else None, ref["bw"], "chain-bw", c.name, cond))
     return meas, checks
 
 

@@ -9,9 +9,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from .. import config, ngspice
+from .. import config, gates, ngspice
 from ..analysis import eye as eye_an
-from ..report import Check, plot_dir
+from ..gates import Check
+from ..report import plot_dir
 from .lane import LOADS, bits, code_sources, common_params, prbs_pwl
 
 
@@ -33,7 +34,7 @@ class EyeRun:
 def job(corner, pcode: int, mcode: int, load: str = "osa", rate: float | None = None, n_bits: int | None = None,
         tag: str = "", extra: dict | None = None, bench: str = "eye") -> ngspice.Job:
     d = config.design()
-    rate = rate or d["rate"]
+    rate = rate or config.bit_rate()
     n_bits = n_bits or d["eye_bits"]
     if load not in LOADS:
         raise config.DialPeakError(f"unknown load '{load}' (known: {', '.join(LOADS)})")
@@ -79,31 +80,19 @@ def dj(run: EyeRun) -> float:
     return run.eye.dj_ui if run.eye else float("inf")
 
 
-def row_checks(run: EyeRun, imod: float, label: str) -> list[Check]:
-    er, jr = config.spec_row("eye_height"), config.spec_row("dj")
-    h = height_pct(run, imod)
-    j = dj(run)
-    return [Check(f"eye height {label}", er["brief"], f">= {er['limit']['min']} % of 2 x Imod",
-                  f"{run.eye.height*1e3:.2f} mA = {h:.0f} % of 2 x {imod*1e3:.2f} mA" if run.eye else "no eye",
-                  f"{h - er['limit']['min']:+.0f} %", h >= er["limit"]["min"]),
-            Check(f"Dj {label}", jr["brief"], f"<= {jr['limit']['max']} UI",
-                  f"{j:.3f} UI ({j / run.rate * 1e12:.1f} ps), DCD {run.eye.dcd_ui:.3f} UI" if run.eye else "no eye",
-                  f"{jr['limit']['max'] - j:+.3f} UI", j <= jr["limit"]["max"])]
+def row_checks(run: EyeRun, imod: float, cond: str, bench: str = "eye") -> list[Check]:
+    """The eye height and Dj rows for one run (its corner; cond names Imod, code, window...)."""
+    return [gates.eye_height(run.eye.height if run.eye else float("-inf"), imod, bench, run.corner, cond),
+            gates.dj(dj(run), run.rate, run.eye.dcd_ui if run.eye else None, bench, run.corner, cond)]
 
 
-def power_check(run: EyeRun, label: str) -> Check:
-    pr = config.spec_row("power")
-    mw = run.power_w * 1e3
-    return Check(f"power {label}", pr["brief"], f"<= {pr['limit']['max']} mW",
-                 f"{mw:.1f} mW (gain stages, pre-driver, output, bias, DACs, OSA pull-ups on VDD)",
-                 f"{pr['limit']['max'] - mw:+.1f} mW", mw <= pr["limit"]["max"])
+def power_check(run: EyeRun, cond: str, bench: str = "eye") -> Check:
+    """Mean supply power over the measured bits: gain stages, pre-driver, output, bias, DACs, OSA pull-ups."""
+    return gates.power(run.power_w, bench, run.corner, cond)
 
 
-def soa_check(run: EyeRun, label: str) -> Check:
-    vmax = 1.8   # the 1.8 V rating of the 01v8 output devices
-    return Check(f"drain SOA {label}", "open drain inside the 1.8 V device rating", f"<= {vmax} V",
-                 f"{run.v_drain_max:.2f} V max, {run.v_drain_min:.2f} V min", f"{vmax - run.v_drain_max:+.2f} V",
-                 run.v_drain_max <= vmax)
+def soa_check(run: EyeRun, cond: str, bench: str = "eye") -> Check:
+    return gates.drain_soa(run.v_drain_max, bench, run.corner, cond)
 
 
 def plot_eyes(runs: list[EyeRun], name: str) -> None:

@@ -10,6 +10,7 @@ LOADS = {"osa": ("osa_load", "i(v.xload.vsn) - i(v.xload.vsp)"),
          # open drain: the laser current minus its mean (the mean is removed in the analysis)
          "vcsel": ("vcsel_load", "i(v.xload.vsl)")}
 CODE_PINS = ("p0", "p1", "p2", "p3", "m0", "m1", "m2", "m3")
+PACKAGE = config.BENCH_DIR / "common" / "package.inc"   # the stated bond-wire, pad and load models
 
 
 def parse_rate(text: str) -> float:
@@ -37,10 +38,25 @@ def code_sources(pcode: int = 0, mcode: int = 0) -> str:
     return "\n".join(f"V{p} {p} 0 {v:g}" for p, v in zip(CODE_PINS, levels))
 
 
+def input_vppd() -> float:
+    """The input row's differential peak-to-peak amplitude, in V (200 mVppd: +/-50 mV on each side)."""
+    return float(config.spec_row("input")["limit"]["vppd"]) * 1e-3
+
+
+def input_level(sign: int, bit: int) -> float:
+    """One input side's level for a data bit: the common mode +/- a quarter of the differential peak-to-peak
+    (each side swings half of it, in antiphase), so inp - inn steps between -vppd/2 and +vppd/2."""
+    cm = config.design()["input_cm"]
+    return cm + sign * input_vppd() / 4 * (1 if bit else -1)
+
+
 def common_params() -> dict:
     d = config.design()
-    return {"LANE": netlist.netlist_cell("lane"), "BENCH_DIR": config.BENCH_DIR, "VDD": config.supply(),
-            "REXT": d["rext"], "VINCM": d["input_cm"], "VID": d["input_vid"]}
+    return {"LANE": netlist.netlist_cell("lane"), "PACKAGE": PACKAGE, "VDD": config.supply(),
+            "REXT": d["rext"], "VINCM": d["input_cm"],
+            # static input of the DC benches: each side's level with a '1' and with a '0' held at the input
+            **{f"VIN{side}_{bit}": f"{input_level(sign, bit):.6g}" for side, sign in (("P", +1), ("N", -1))
+               for bit in (0, 1)}}
 
 
 def bits(n_bits: int) -> np.ndarray:
@@ -48,11 +64,10 @@ def bits(n_bits: int) -> np.ndarray:
 
 
 def prbs_pwl(n_bits: int, rate: float, sign: int) -> str:
-    """PWL points (continuation lines) of one input side: +/- vid/2 around the common mode, linear edges
-    whose 20-80 % time is the input row's 30 ps."""
-    d = config.design()
-    ui, ramp = 1 / rate, d["edge_2080"] / 0.6
-    level = lambda b: d["input_cm"] + sign * d["input_vid"] / 2 * (1 if b else -1)
+    """PWL points (continuation lines) of one input side: input_level() around the common mode, linear edges
+    whose 20-80 % time is the input row's 30 ps (a linear ramp spends 60 % of its time between 20 and 80 %)."""
+    ui, ramp = 1 / rate, float(config.spec_row("input")["limit"]["edge_2080_s"]) / 0.6
+    level = lambda b: input_level(sign, b)
     b = bits(n_bits)
     pts = [(0.0, level(b[0]))]
     for i in range(1, len(b)):

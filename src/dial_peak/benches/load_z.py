@@ -6,10 +6,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from .. import config, netlist, ngspice
+from .. import config, gates, netlist, ngspice
 from .. import pex as pex_mod
 from ..config import BUILD_DIR
-from ..report import Check, plot_dir
+from ..gates import Check
+from ..report import plot_dir
 
 NFET, PFET = "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8"
 NF_PARAMS = ("gm", "cgs", "cgso", "gds", "cgd", "cgdo")
@@ -107,18 +108,16 @@ def measure(result: ngspice.Result) -> dict:
 def run(corners, pex: bool = False) -> tuple[list[dict], list[Check]]:
     meas = [measure(r) for r in ngspice.run_all(jobs(corners, pex))]
     plot(meas, "load_z_pex" if pex else "load_z")
-    row = config.spec_row("load_z")
-    limit = row["limit"]["max"]
     checks = []
     for c in corners:
         worst = max((m for m in meas if m["corner"] == c.name), key=lambda m: m["max_err_pct"])
-        checks.append(Check(f"load Z vs Eq. 3{' (extracted)' if pex else ''}, {c.name} (worst Vctrl {worst['vctrl']:g} V)",
-                            f"{row['brief_value']} %", f"<= {limit} %", f"{worst['max_err_pct']:.1f} % (Eq. 3 as printed: "
-                            f"{max(m['eq3_err_pct'] for m in meas if m['corner'] == c.name):.0f} %"
-                            + (f"; op values without the extracted C: {worst['err_op_pct']:.0f} %; extracted R in series "
-                               f"{worst['r_series']:.0f} ohm, C gs/g/out +{worst['c_par']['cgs']*1e15:.1f}/"
-                               f"{worst['c_par']['cg']*1e15:.1f}/{worst['c_par']['cout']*1e15:.1f} fF" if pex else "") + ")",
-                            f"{limit - worst['max_err_pct']:.1f} %", worst["max_err_pct"] <= limit))
+        check = gates.load_z(worst["max_err_pct"], "load-z-pex" if pex else "load-z", c.name,
+                             f"worst Vctrl {worst['vctrl']:g} V")
+        check.measured += (f" (Eq. 3 as printed: {max(m['eq3_err_pct'] for m in meas if m['corner'] == c.name):.0f} %"
+                           + (f"; op values without the extracted C: {worst['err_op_pct']:.0f} %; extracted R in series "
+                              f"{worst['r_series']:.0f} ohm, C gs/g/out +{worst['c_par']['cgs']*1e15:.1f}/"
+                              f"{worst['c_par']['cg']*1e15:.1f}/{worst['c_par']['cout']*1e15:.1f} fF" if pex else "") + ")")
+        checks.append(check)
     return meas, checks
 
 

@@ -6,18 +6,24 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from .. import config, ngspice
+from .. import gates, ngspice
 from .. import pex as pex_mod
-from ..report import Check, plot_dir
+from ..gates import Check
+from ..report import plot_dir
 from .lane import code_sources, common_params
 
 
-def jobs(corners, codes=range(16), pcode: int = 8, pex: bool = False) -> list[ngspice.Job]:
-    """pex: the lane with the extracted mod_dac, out_stage and bias_mirror cells (the modulation path)."""
+def jobs(corners, codes=range(16), pcode: int = 8, pex: bool = False, lane=None, tag: str = "") -> list[ngspice.Job]:
+    """pex: the lane with the extracted mod_dac, out_stage and bias_mirror cells (the modulation path).
+    lane: another lane netlist (a planted fault's); tag: its run-folder suffix."""
     p = dict(common_params(), CODES=" ".join(str(c) for c in codes), CODE_SOURCES=code_sources(pcode, 0))
     if pex:
         p["LANE"] = pex_mod.lane_with_extracted(["bias_mirror", "mod_dac", "out_stage"])
-    return [ngspice.Job("modulation", c.name + ("-pex" if pex else ""), p, c) for c in corners]
+        tag = tag or "-pex"
+    if lane is not None:
+        p["LANE"] = lane
+    p["_BENCH"] = "modulation" + tag          # e.g. modulation-pex
+    return [ngspice.Job("modulation", c.name + tag, p, c) for c in corners]
 
 
 def measure(result: ngspice.Result) -> dict:
@@ -29,27 +35,14 @@ def measure(result: ngspice.Result) -> dict:
     imod = np.array(imod)
     steps = np.diff(imod)
     dnl = steps / steps.mean() - 1 if len(steps) else np.array([])
-    return {"corner": result.job.corner.name, "label": result.job.tag, "codes": codes, "imod": imod, "steps": steps, "dnl": dnl,
+    return {"corner": result.job.corner.name, "label": result.job.tag, "bench": result.job.params["_BENCH"], "codes": codes, "imod": imod, "steps": steps, "dnl": dnl,
             "v_s": np.array(vs)}
 
 
 def checks_for(meas: list[dict]) -> list[Check]:
-    row = config.spec_row("modulation")
-    lim = row["limit"]
-    tol = lim["tolerance"]
     out = []
     for m in meas:
-        by_code = dict(zip(m["codes"], m["imod"]))
-        for code, target in ((0, lim["min_at_code0"]), (15, lim["max_at_code15"])):
-            if code in by_code:
-                i = by_code[code] * 1e3
-                err = (i - target) / target
-                out.append(Check(f"Imod code {code}, {m['label']}", row["brief"], f"{target:g} mA +/- {tol:.0%}",
-                                 f"{i:.2f} mA ({err:+.1%})", f"{tol - abs(err):+.1%}", abs(err) <= tol))
-        if len(m["steps"]):
-            out.append(Check(f"Imod monotonic, {m['label']}", row["brief"], "every step > 0",
-                             f"min step {m['steps'].min()*1e3:.3f} mA, DNL {m['dnl'].min():+.2f}/{m['dnl'].max():+.2f} LSB",
-                             f"{m['steps'].min()*1e3:.3f} mA", bool((m["steps"] > 0).all())))
+        out += gates.modulation(m["codes"], m["imod"], m["bench"], m["corner"])
     return out
 
 
@@ -65,7 +58,7 @@ def plot(meas: list[dict], name: str = "modulation") -> None:
     plt.close(fig)
 
 
-def run(corners, codes=range(16), pex: bool = False) -> tuple[list[dict], list[Check]]:
-    meas = [measure(r) for r in ngspice.run_all(jobs(corners, codes, pex=pex))]
+def run(corners, codes=range(16), pex: bool = False, lane=None, tag: str = "") -> tuple[list[dict], list[Check]]:
+    meas = [measure(r) for r in ngspice.run_all(jobs(corners, codes, pex=pex, lane=lane, tag=tag))]
     plot(meas, "modulation_pex" if pex else "modulation")
     return meas, checks_for(meas)

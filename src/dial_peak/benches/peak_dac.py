@@ -3,9 +3,9 @@ from __future__ import annotations
 
 import numpy as np
 
-from .. import ngspice
+from .. import gates, ngspice
 from .. import pex as pex_mod
-from ..report import Check
+from ..gates import Check
 from .lane import code_sources, common_params
 
 
@@ -26,11 +26,8 @@ def measure(result: ngspice.Result) -> dict:
 def checks_for(meas: list[dict]) -> list[Check]:
     out = []
     for m in meas:
-        steps = -np.diff(m["vctrl"])   # each code lowers Vctrl (less peaking)
-        out.append(Check(f"Vctrl monotonic, {m['label']}", "4-bit peaking DAC replaces the Vctrl pin",
-                         "every step lowers Vctrl",
-                         f"{m['vctrl'][0]:.3f} .. {m['vctrl'][-1]:.3f} V, step {steps.min()*1e3:.1f}-{steps.max()*1e3:.1f} mV",
-                         f"{steps.min()*1e3:.1f} mV", bool((steps > 0).all())))
+        out += gates.peak_dac(m["codes"], m["vctrl"], "peak-dac" + ("-pex" if m["label"].endswith("-pex") else ""),
+                              m["corner"])
     return out
 
 

@@ -5,13 +5,12 @@ from __future__ import annotations
 
 import numpy as np
 
-from .. import ngspice
-from ..report import Check
+from .. import gates, ngspice
+from ..gates import Check
 from .lane import code_sources, common_params
 
 RAMPS = {"fast": 10e-9, "slow": 10e-6}     # s, VDD 0 -> 1.5 V
 SETTLE_AFTER = {"fast": 200e-9, "slow": 500e-9}   # s simulated after the ramp ends
-TOLERANCE = 0.01   # final value within 1 % of the operating point
 NAMES = ("vtb", "rref", "vctrl", "i_outn")
 
 
@@ -35,7 +34,7 @@ def measure(result: ngspice.Result) -> dict:
     err = np.abs(final - ref) / np.abs(ref)
     # settle time: after VDD reaches 99 %, the last time any signal is outside 1 % of its reference
     t_up = t[np.argmax(vdd >= 0.99 * vdd[-1])]
-    outside = (np.abs(sig - ref) > TOLERANCE * np.abs(ref)).any(axis=1)
+    outside = (np.abs(sig - ref) > gates.gate_spec("startup")["limit"]["tolerance"] * np.abs(ref)).any(axis=1)
     t_settle = (t[outside][-1] - t_up) if outside.any() else 0.0
     corner, ramp = result.job.tag.rsplit("-", 1)
     return {"corner": corner, "ramp": ramp, "ref": ref, "final": final, "err": err,
@@ -43,15 +42,10 @@ def measure(result: ngspice.Result) -> dict:
 
 
 def checks_for(meas: list[dict]) -> list[Check]:
-    out = []
-    for m in meas:
-        worst = int(np.argmax(m["err"]))
-        ok = bool((m["err"] <= TOLERANCE).all()) and m["t_settle"] < m["t_end"]
-        out.append(Check(f"start-up {m['corner']}, {m['ramp']} ramp ({RAMPS[m['ramp']]*1e9:g} ns)",
-                         "bias reaches its final value, no stuck state", f"all within {TOLERANCE:.0%} of the op",
-                         f"worst {NAMES[worst]} {m['err'][worst]:.2%}, settled {m['t_settle']*1e9:.0f} ns after VDD",
-                         f"{TOLERANCE - m['err'].max():+.2%}", ok))
-    return out
+    """Settled: the last excursion outside the tolerance lies before the end of the simulated time."""
+    return [gates.startup(m["err"], m["t_settle"] < m["t_end"], NAMES, "startup", m["corner"],
+                          f"{m['ramp']} ramp ({RAMPS[m['ramp']]*1e9:g} ns), settled {m['t_settle']*1e9:.0f} ns after VDD")
+            for m in meas]
 
 
 def run(corners) -> tuple[list[dict], list[Check]]:

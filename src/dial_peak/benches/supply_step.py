@@ -10,7 +10,7 @@ from dataclasses import replace
 
 from .. import config, ngspice, trim
 from ..analysis import eye as eye_an
-from ..report import Check
+from ..gates import Check
 from . import eye
 from .lane import bits
 
@@ -40,7 +40,7 @@ def window(run: eye.EyeRun, start_bit: int, stop_bit: int) -> eye.EyeRun:
 def run(corners, codes, mcode: int | None = None, picked: dict | None = None) -> tuple[list, list[Check]]:
     """Trim each corner at nominal VDD (unless given the picked codes), then rerun with the step up and down."""
     mcode = config.design()["mod_codes"]["imod_8ma"] if mcode is None else mcode
-    rate = config.design()["rate"]
+    rate = config.bit_rate()
     if picked is None:
         picked = {c: trim.pick(pts) for c, pts in trim.sweep(corners, mcode, codes).items()}
     jobs = [eye.job(c, picked[c.name].pcode, mcode, n_bits=TOTAL_BITS, tag=f"{c.name}-step-{'up' if s > 0 else 'down'}",
@@ -55,6 +55,7 @@ def run(corners, codes, mcode: int | None = None, picked: dict | None = None) ->
         during, after = window(r, settle, AFTER_FROM_BIT), window(r, AFTER_FROM_BIT, TOTAL_BITS)
         out.append({"corner": r.corner, "direction": direction, "during": during, "after": after, "imod": imod})
         for name, w in (("during", during), ("after", after)):
-            checks += eye.row_checks(w, imod, f"{r.corner}, VDD {direction} {STEP:.0%} ({name}), code {r.pcode}")
+            checks += eye.row_checks(w, imod, f"{direction}, {name}, VDD {'+' if direction == 'up' else '-'}{STEP:.0%}, "
+                                              f"modulation code {mcode}, peaking code {r.pcode}", bench="supply-step")
     eye.plot_eyes([o["during"] for o in out], "supply_step")
     return out, checks

@@ -1,0 +1,223 @@
+"""Gates: every check of a measured figure against its limit, in one place.
+
+One function per kind of figure. Limits are read from spec/ (spec.yaml's rows and its `gates` section,
+process.yaml's device rating), never typed here. Each gate returns a Check naming the row it holds (a spec row
+or a bench figure of spec.yaml's `gates`), the bench, the corner and the condition, so that a failing check can
+be matched against the list of figures not yet met (spec/open.yaml). Every verdict passes through _verdict();
+tests/test_gates.py drives each gate just inside and just past its limit, and forces _verdict both ways.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import config
+
+
+@dataclass
+class Check:
+    figure: str            # what was measured, where (printed)
+    brief: str             # the brief's figure (printed beside the limit)
+    limit: str             # the limit in force (printed)
+    measured: str
+    margin: str
+    ok: bool
+    row: str = ""          # spec row id, or a bench figure of spec.yaml's `gates`
+    bench: str = ""        # the bench that measured it
+    corner: str = ""       # corner name (tt, ss85, ff-40, tt-mm, ...), "" if none
+    cond: str = ""         # condition within the bench (e.g. "8 mA", "down, during", "code 15")
+
+
+def _verdict(ok) -> bool:
+    """The one place a comparison becomes a pass or a fail."""
+    return bool(ok)
+
+
+def row_limit(row_id: str) -> dict:
+    return config.spec_row(row_id)["limit"]
+
+
+def gate_spec(gate_id: str) -> dict:
+    """A bench figure's entry in spec.yaml's `gates` section (quantity, limit, reason)."""
+    gates = config.spec().get("gates", {})
+    if gate_id not in gates:
+        raise KeyError(gate_id)
+    return gates[gate_id]
+
+
+def known_ids() -> set[str]:
+    """Every id a check may name: the spec rows and the bench figures."""
+    return {r["id"] for r in config.spec()["rows"]} | set(config.spec().get("gates", {}))
+
+
+def _brief(row_id: str) -> str:
+    try:
+        return config.spec_row(row_id)["brief"]
+    except KeyError:
+        return gate_spec(row_id)["quantity"]
+
+
+def _where(bench: str, corner: str, cond: str) -> str:
+    return ", ".join(x for x in (bench, corner, cond) if x)
+
+
+def _check(row, name, limit, measured, margin, ok, bench, corner, cond) -> Check:
+    return Check(f"{name}, {_where(bench, corner, cond)}", _brief(row), limit, measured, margin, _verdict(ok),
+                 row, bench, corner, cond)
+
+
+# --- the brief's rows ------------------------------------------------------------------------------------------
+
+def eye_height(height_a: float, imod_a: float, bench: str = "eye", corner: str = "", cond: str = "") -> Check:
+    """Eye height as % of the set modulation's peak-to-peak, 2 x Imod (row eye_height). -inf: no eye."""
+    lim = row_limit("eye_height")["min"]
+    pct = 100 * height_a / (2 * imod_a) if np.isfinite(height_a) else float("-inf")
+    measured = f"{height_a*1e3:.2f} mA = {pct:.1f} % of 2 x {imod_a*1e3:.2f} mA" if np.isfinite(pct) else "no eye"
+    return _check("eye_height", "eye height", f">= {lim:g} % of 2 x Imod", measured, f"{pct - lim:+.1f} %",
+                  pct >= lim, bench, corner, cond)
+
+
+def dj(dj_ui: float, rate: float, dcd_ui: float | None = None, bench: str = "eye", corner: str = "",
+       cond: str = "") -> Check:
+    """Deterministic jitter, peak-to-peak of the folded crossings, in UI (row dj). inf: no eye."""
+    lim = row_limit("dj")["max"]
+    if np.isfinite(dj_ui):
+        measured = f"{dj_ui:.3f} UI ({dj_ui / rate * 1e12:.1f} ps)" + (f", DCD {dcd_ui:.3f} UI" if dcd_ui is not None else "")
+    else:
+        measured = "no eye"
+    return _check("dj", "Dj", f"<= {lim:g} UI", measured, f"{lim - dj_ui:+.3f} UI", dj_ui <= lim, bench, corner, cond)
+
+
+def power(watts: float, bench: str = "eye", corner: str = "", cond: str = "") -> Check:
+    lim = row_limit("power")["max"]
+    mw = watts * 1e3
+    return _check("power", "power", f"<= {lim:g} mW", f"{mw:.2f} mW", f"{lim - mw:+.2f} mW", mw <= lim,
+                  bench, corner, cond)
+
+
+def area(mm2: float, bench: str = "layout", corner: str = "", cond: str = "") -> Check:
+    lim = row_limit("area")["max"]
+    return _check("area", "area per lane", f"<= {lim:g} mm2", f"{mm2:.5f} mm2", f"{lim - mm2:+.5f} mm2", mm2 <= lim,
+                  bench, corner, cond)
+
+
+def modulation(codes: list[int], imod_a: np.ndarray, bench: str = "modulation", corner: str = "",
+               cond: str = "") -> list[Check]:
+    """The modulation row as the brief states it: code 0 at or below 2 mA, the top code at or above 8 mA (the 16
+    codes cover 2 to 8 mA), every step positive, DNL within the row's +/- LSB (steps against their mean)."""
+    lim = row_limit("modulation")
+    by_code = dict(zip(codes, np.asarray(imod_a) * 1e3))
+    out = []
+    lo, hi = 0, lim["steps"] - 1
+    if lo in by_code:
+        i = by_code[lo]
+        out.append(_check("modulation", f"Imod code {lo}", f"<= {lim['max_at_code0']:g} mA", f"{i:.3f} mA",
+                          f"{lim['max_at_code0'] - i:+.3f} mA", i <= lim["max_at_code0"], bench, corner,
+                          _join(cond, f"code {lo}")))
+    if hi in by_code:
+        i = by_code[hi]
+        out.append(_check("modulation", f"Imod code {hi}", f">= {lim['min_at_code15']:g} mA", f"{i:.3f} mA",
+                          f"{i - lim['min_at_code15']:+.3f} mA", i >= lim["min_at_code15"], bench, corner,
+                          _join(cond, f"code {hi}")))
+    steps = np.diff([by_code[c] for c in sorted(by_code)])
+    if len(steps):
+        out.append(_check("modulation", "Imod steps", "every step > 0 (monotonic)", f"min step {steps.min():.3f} mA",
+                          f"{steps.min():+.3f} mA", (steps > 0).all(), bench, corner, _join(cond, "steps")))
+    if len(steps) > 1:
+        dnl = steps / steps.mean() - 1
+        worst = float(np.abs(dnl).max())
+        out.append(_check("modulation", "Imod DNL", f"within +/- {lim['dnl_lsb']:g} LSB",
+                          f"{dnl.min():+.2f} / {dnl.max():+.2f} LSB", f"{lim['dnl_lsb'] - worst:+.2f} LSB",
+                          worst <= lim["dnl_lsb"], bench, corner, _join(cond, "DNL")))
+    return out
+
+
+def load_z(err_pct: float, bench: str = "load-z", corner: str = "", cond: str = "") -> Check:
+    lim = row_limit("load_z")["max"]
+    return _check("load_z", "load Z vs Eq. 3", f"<= {lim:g} %", f"{err_pct:.1f} %", f"{lim - err_pct:+.1f} %",
+                  err_pct <= lim, bench, corner, cond)
+
+
+def tail_headroom(vds_tail: float, vdsat_tail: float, vds_pair: float, vdsat_pair: float, bench: str = "hand",
+                  corner: str = "", cond: str = "") -> Check:
+    """The supply row's headroom criterion: tail VDS >= VDSAT + guard and pair VDS >= VDSAT."""
+    guard = row_limit("supply")["tail_guard_v"]
+    margin = min(vds_tail - vdsat_tail - guard, vds_pair - vdsat_pair)
+    return _check("supply", "tail headroom", f"tail VDS >= VDSAT + {guard*1e3:g} mV, pair VDS >= VDSAT",
+                  f"tail {vds_tail:.3f} V vs {vdsat_tail:.3f} V, pair {vds_pair:.3f} V vs {vdsat_pair:.3f} V",
+                  f"{margin*1e3:+.0f} mV", margin >= 0, bench, corner, cond)
+
+
+# --- bench figures (spec.yaml `gates`) ---------------------------------------------------------------------------
+
+def drain_soa(v_max: float, bench: str = "eye", corner: str = "", cond: str = "") -> Check:
+    lim = config.process()["device_vds_max"]
+    return _check("drain_soa", "drain SOA", f"<= {lim:g} V", f"{v_max:.3f} V max", f"{lim - v_max:+.3f} V",
+                  v_max <= lim, bench, corner, cond)
+
+
+def peak_dac(codes: list[int], vctrl: np.ndarray, bench: str = "peak-dac", corner: str = "",
+             cond: str = "") -> list[Check]:
+    """Each code lowers Vctrl (less peaking), and the codes span at least the gate's Vctrl range."""
+    lim = gate_spec("peak_dac")["limit"]
+    v = np.asarray(vctrl)[np.argsort(codes)]
+    steps = -np.diff(v)
+    span = float(v[0] - v[-1])
+    return [_check("peak_dac", "Vctrl monotonic", "every code lowers Vctrl",
+                   f"{v[0]:.3f} .. {v[-1]:.3f} V, step {steps.min()*1e3:.1f}-{steps.max()*1e3:.1f} mV",
+                   f"{steps.min()*1e3:+.1f} mV", (steps > 0).all(), bench, corner, _join(cond, "monotonic")),
+            _check("peak_dac", "Vctrl span", f">= {lim['min_span_v']:g} V", f"{span:.3f} V",
+                   f"{span - lim['min_span_v']:+.3f} V", span >= lim["min_span_v"], bench, corner, _join(cond, "span"))]
+
+
+def startup(rel_err: np.ndarray, settled: bool, names: tuple[str, ...], bench: str = "startup", corner: str = "",
+            cond: str = "") -> Check:
+    """After the ramp every watched signal ends within the gate's tolerance of its operating point, and it got
+    there before the run ended (settled: the last excursion lies inside the simulated time)."""
+    tol = gate_spec("startup")["limit"]["tolerance"]
+    err = np.asarray(rel_err)
+    worst = int(np.argmax(err))
+    return _check("startup", "start-up", f"every signal within {tol:.1%} of its op, settled in the run",
+                  f"worst {names[worst]} {err[worst]:.2%}" + ("" if settled else ", still moving at the end"),
+                  f"{tol - err.max():+.2%}", (err <= tol).all() and settled, bench, corner, cond)
+
+
+def chain_bw(bw_peaked: float | None, bw_nopeak: float, bench: str = "chain-bw", corner: str = "",
+             cond: str = "") -> Check:
+    """The peaked chain's -3 dB bandwidth (None: no Vctrl within the in-band peaking bound) against the
+    unpeaked one's."""
+    lim = gate_spec("chain_bw")["limit"]["min_ratio"]
+    ratio = bw_peaked / bw_nopeak if bw_peaked else 0.0
+    measured = (f"{bw_peaked/1e9:.2f} vs {bw_nopeak/1e9:.2f} GHz" if bw_peaked else
+                f"no usable peaking vs {bw_nopeak/1e9:.2f} GHz")
+    return _check("chain_bw", "chain bandwidth, peaked / unpeaked", f">= x{lim:g}", measured,
+                  f"x{ratio:.2f} (limit x{lim:g})", ratio >= lim, bench, corner, cond)
+
+
+def drc(count: int, deck: str, bench: str = "cells", corner: str = "", cond: str = "") -> Check:
+    """Errors on the kit's full deck (count < 0: the deck did not run)."""
+    lim = gate_spec("drc")["limit"]["max"]
+    return _check("drc", f"DRC ({deck})", f"<= {lim} errors", "did not run" if count < 0 else f"{count} errors",
+                  f"{lim - count:+d}" if count >= 0 else "-", 0 <= count <= lim, bench, corner, _join(cond, deck))
+
+
+def lvs(verdict: str, bench: str = "cells", corner: str = "", cond: str = "") -> Check:
+    """netgen's outcome as read by verification (cells.lvs_verdict): only an exact match passes."""
+    need = gate_spec("lvs")["limit"]["verdict"]
+    return _check("lvs", "LVS", need, verdict, "-", verdict == need, bench, corner, cond)
+
+
+def every_run(values, gate, worst_of=np.argmax) -> Check:
+    """A gate held in every Monte Carlo run (one die each): the worst run's check (worst_of picks its index:
+    argmax for a maximum row, argmin for a minimum row), with the count of runs that pass."""
+    checks = [gate(v) for v in values]
+    worst = checks[int(worst_of(np.asarray(values, dtype=float)))]
+    fails = sum(not c.ok for c in checks)
+    return Check(worst.figure, worst.brief, worst.limit + " in every run",
+                 f"{len(checks) - fails} of {len(checks)} runs pass; " + worst.measured, worst.margin,
+                 _verdict(fails == 0), worst.row, worst.bench, worst.corner, worst.cond)
+
+
+def _join(*parts: str) -> str:
+    return ", ".join(p for p in parts if p)

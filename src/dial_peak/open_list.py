@@ -1,0 +1,107 @@
+"""The one list of figures not yet met or not yet measured: spec/open.yaml.
+
+Each entry names the row it concerns (a spec row id or a bench figure of spec.yaml's `gates`), the bench, the
+corners and the condition, what was measured and where, the limit and since when. A failing check matches an
+entry when row and bench are equal, its corner is one of the entry's corners (or the entry names none) and its
+condition starts with the entry's (or the entry names none). An entry whose `measured` is null is a figure not
+yet measured; the others are measured and unmet. CI prints the list on every run; the main job exits non-zero
+only for a failing figure that is not on it; a test fails on an entry whose figure is met (stale).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from functools import cache
+
+import yaml
+
+from .config import SPEC_DIR, DialPeakError
+from .gates import Check, known_ids
+
+PATH = SPEC_DIR / "open.yaml"
+FIELDS = ("id", "row", "bench", "condition", "measured", "where", "limit", "since")
+
+
+@dataclass(frozen=True)
+class Entry:
+    id: str
+    row: str
+    bench: str
+    condition: str        # prose: what is not met, under which conditions
+    measured: str | None  # None: not yet measured
+    where: str            # the run that measured it (command, corner, temperature, code)
+    limit: str
+    since: str
+    corners: tuple[str, ...] = ()
+    cond: str = ""        # the checks' condition prefix it covers ("" = any)
+
+    @property
+    def measured_yet(self) -> bool:
+        return self.measured is not None
+
+    def covers(self, c: Check) -> bool:
+        return (c.row == self.row and c.bench == self.bench and (not self.corners or c.corner in self.corners)
+                and c.cond.startswith(self.cond))
+
+
+@cache
+def entries() -> tuple[Entry, ...]:
+    data = yaml.safe_load(PATH.read_text()) or {}
+    out = []
+    for raw in data.get("open", []):
+        missing = [f for f in FIELDS if f not in raw]
+        if missing:
+            raise DialPeakError(f"spec/open.yaml: entry {raw.get('id', '?')} lacks {', '.join(missing)}")
+        if raw["row"] not in known_ids():
+            raise DialPeakError(f"spec/open.yaml: entry {raw['id']} names unknown row '{raw['row']}'")
+        out.append(Entry(raw["id"], raw["row"], raw["bench"], raw["condition"],
+                         None if raw["measured"] is None else str(raw["measured"]), raw["where"], str(raw["limit"]),
+                         str(raw["since"]), tuple(raw.get("corners", ())), raw.get("cond", "")))
+    ids = [e.id for e in out]
+    if len(set(ids)) != len(ids):
+        raise DialPeakError("spec/open.yaml: entry ids must be unique")
+    return tuple(out)
+
+
+def by_id(entry_id: str) -> Entry:
+    for e in entries():
+        if e.id == entry_id:
+            return e
+    raise KeyError(entry_id)
+
+
+def covering(c: Check) -> Entry | None:
+    return next((e for e in entries() if e.covers(c)), None)
+
+
+def row_state(row_id: str) -> str:
+    """'open' (measured, unmet), 'not measured', or 'met' (no entry names it)."""
+    mine = [e for e in entries() if e.row == row_id]
+    if any(e.measured_yet for e in mine):
+        return "open"
+    return "not measured" if mine else "met"
+
+
+@dataclass
+class Sorted:
+    passed: list[Check]
+    open_fails: list[tuple[Check, Entry]]     # failing, and on the list
+    new_fails: list[Check]                    # failing, not on the list: these fail a run
+    stale: list[Entry]                        # measured entries whose every covered check passed
+
+
+def sort(checks: list[Check]) -> Sorted:
+    passed, open_fails, new_fails = [], [], []
+    for c in checks:
+        if c.ok:
+            passed.append(c)
+        elif (e := covering(c)) is not None:
+            open_fails.append((c, e))
+        else:
+            new_fails.append(c)
+    covered = {}
+    for c in checks:
+        for e in entries():
+            if e.measured_yet and e.covers(c):
+                covered.setdefault(e.id, []).append(c.ok)
+    stale = [by_id(i) for i, oks in covered.items() if all(oks)]
+    return Sorted(passed, open_fails, new_fails, stale)

@@ -1,0 +1,252 @@
+"""Every gate (each check of a figure against its limit), driven just inside and just past its limit, on each side
+the row has and for every kind of failure. No simulator: synthetic figures, the limits read from spec/.
+
+test_verdicts_forced_either_way_fail_this_module reruns this module with gates._verdict forced to pass and then
+to fail (tests/cases/force_verdict.py): each run must fail, case by case, where a gate was bypassed."""
+import os
+import subprocess
+import sys
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dial_peak import cells, config, gates, open_list
+from dial_peak.analysis import eye as eye_an
+from dial_peak.benches import eye as eye_bench
+from dial_peak.benches import supply_step
+
+CASES_DIR = Path(__file__).parent / "cases"
+EPS = 1e-6        # relative: "just" inside / past a limit
+RATE = config.bit_rate()
+IMOD = 8e-3
+
+
+def lim(row, key):
+    return config.spec_row(row)["limit"][key]
+
+
+def glim(gate, key):
+    return config.spec()["gates"][gate]["limit"][key]
+
+
+def inside(limit, kind):
+    """A value just on the passing side of a max or min limit."""
+    return limit * (1 - EPS) if kind == "max" else limit * (1 + EPS)
+
+
+def past(limit, kind):
+    return limit * (1 + EPS) if kind == "max" else limit * (1 - EPS)
+
+
+def only(checks, cond_part):
+    """The one check of a list whose condition names cond_part."""
+    got = [c for c in checks if cond_part in c.cond]
+    assert len(got) == 1, [c.cond for c in checks]
+    return got[0]
+
+
+def mod_codes(imod_ma):
+    """A clean 16-code modulation sweep from 2 to 8 mA (equal steps), in A."""
+    return list(range(16)), np.asarray(imod_ma, dtype=float) * 1e-3
+
+
+def vctrl_sweep(top, span):
+    return list(range(16)), np.linspace(top, top - span, 16)
+
+
+def eye_h(pct):
+    """Eye height in A giving pct % of 2 x IMOD."""
+    return pct / 100 * 2 * IMOD
+
+
+# (id, thunk -> the one Check under test, expected verdict). Each gate: inside passes, past fails, per side/kind.
+CASES = [
+    # eye height (min, % of 2 x Imod); a closed eye
+    ("eye_height inside", lambda: gates.eye_height(eye_h(inside(lim("eye_height", "min"), "min")), IMOD), True),
+    ("eye_height past", lambda: gates.eye_height(eye_h(past(lim("eye_height", "min"), "min")), IMOD), False),
+    ("eye_height no eye", lambda: gates.eye_height(float("-inf"), IMOD), False),
+    # Dj (max, UI); no eye
+    ("dj inside", lambda: gates.dj(inside(lim("dj", "max"), "max"), RATE), True),
+    ("dj past", lambda: gates.dj(past(lim("dj", "max"), "max"), RATE), False),
+    ("dj no eye", lambda: gates.dj(float("inf"), RATE), False),
+    # power (max, mW)
+    ("power inside", lambda: gates.power(inside(lim("power", "max"), "max") * 1e-3), True),
+    ("power past", lambda: gates.power(past(lim("power", "max"), "max") * 1e-3), False),
+    # area (max, mm2)
+    ("area inside", lambda: gates.area(inside(lim("area", "max"), "max")), True),
+    ("area past", lambda: gates.area(past(lim("area", "max"), "max")), False),
+    # load Z (max, %)
+    ("load_z inside", lambda: gates.load_z(inside(lim("load_z", "max"), "max")), True),
+    ("load_z past", lambda: gates.load_z(past(lim("load_z", "max"), "max")), False),
+    # modulation: code 0 at or below 2 mA, code 15 at or above 8 mA, steps positive, DNL within +/- LSB
+    ("modulation code 0 inside", lambda: only(gates.modulation(*mod_codes(
+        np.linspace(inside(lim("modulation", "max_at_code0"), "max"), 8.5, 16))), "code 0"), True),
+    ("modulation code 0 past", lambda: only(gates.modulation(*mod_codes(
+        np.linspace(past(lim("modulation", "max_at_code0"), "max"), 8.5, 16))), "code 0"), False),
+    ("modulation code 15 inside", lambda: only(gates.modulation(*mod_codes(
+        np.linspace(1.5, inside(lim("modulation", "min_at_code15"), "min"), 16))), "code 15"), True),
+    ("modulation code 15 past", lambda: only(gates.modulation(*mod_codes(
+        np.linspace(1.5, past(lim("modulation", "min_at_code15"), "min"), 16))), "code 15"), False),
+    ("modulation steps monotonic", lambda: only(gates.modulation(*mod_codes(np.linspace(2, 8, 16))), "steps"), True),
+    ("modulation steps one flat", lambda: only(gates.modulation(*mod_codes(
+        np.r_[np.linspace(2, 5, 8), 5.0, np.linspace(5.4, 8, 7)])), "steps"), False),
+    ("modulation steps one negative", lambda: only(gates.modulation(*mod_codes(
+        np.r_[np.linspace(2, 5, 8), 4.99, np.linspace(5.4, 8, 7)])), "steps"), False),
+]
+
+
+def _dnl_sweep(dnl):
+    """16 codes whose steps are all equal but one pair: +d and -d LSB, so the mean step is unchanged."""
+    steps = np.full(15, 0.4)
+    steps[4] *= 1 + dnl
+    steps[10] *= 1 - dnl
+    return mod_codes(np.r_[2.0, 2.0 + np.cumsum(steps)])
+
+
+CASES += [
+    ("modulation DNL inside", lambda: only(gates.modulation(*_dnl_sweep(inside(lim("modulation", "dnl_lsb"), "max"))),
+                                           "DNL"), True),
+    ("modulation DNL past", lambda: only(gates.modulation(*_dnl_sweep(past(lim("modulation", "dnl_lsb"), "max"))),
+                                         "DNL"), False),
+    # peaking DAC: every code lowers Vctrl; span at least the gate's
+    ("peak_dac monotonic", lambda: only(gates.peak_dac(*vctrl_sweep(0.8, 0.4)), "monotonic"), True),
+    ("peak_dac one step up", lambda: only(gates.peak_dac(list(range(16)), np.r_[np.linspace(0.8, 0.6, 8), 0.61,
+                                                                               np.linspace(0.58, 0.4, 7)]),
+                                          "monotonic"), False),
+    ("peak_dac span inside", lambda: only(gates.peak_dac(*vctrl_sweep(0.8, inside(glim("peak_dac", "min_span_v"),
+                                                                                   "min"))), "span"), True),
+    ("peak_dac span past", lambda: only(gates.peak_dac(*vctrl_sweep(0.8, past(glim("peak_dac", "min_span_v"), "min"))),
+                                        "span"), False),
+    # start-up: every signal within the tolerance, and settled inside the run
+    ("startup inside", lambda: gates.startup(np.array([0, 0, inside(glim("startup", "tolerance"), "max"), 0]), True,
+                                             ("a", "b", "c", "d")), True),
+    ("startup past", lambda: gates.startup(np.array([0, 0, past(glim("startup", "tolerance"), "max"), 0]), True,
+                                           ("a", "b", "c", "d")), False),
+    ("startup not settled", lambda: gates.startup(np.zeros(4), False, ("a", "b", "c", "d")), False),
+    # chain bandwidth: peaked / unpeaked at least the gate's ratio; no usable peaking
+    ("chain_bw inside", lambda: gates.chain_bw(inside(glim("chain_bw", "min_ratio"), "min") * 1e9, 1e9), True),
+    ("chain_bw past", lambda: gates.chain_bw(past(glim("chain_bw", "min_ratio"), "min") * 1e9, 1e9), False),
+    ("chain_bw none usable", lambda: gates.chain_bw(None, 1e9), False),
+    # tail headroom (supply row): the tail's guard, and the pair's own VDS >= VDSAT
+    ("tail headroom inside", lambda: gates.tail_headroom(0.1 + lim("supply", "tail_guard_v") + 1e-6, 0.1, 0.6, 0.08), True),
+    ("tail headroom past", lambda: gates.tail_headroom(0.1 + lim("supply", "tail_guard_v") - 1e-6, 0.1, 0.6, 0.08), False),
+    ("pair headroom past", lambda: gates.tail_headroom(0.3, 0.1, 0.08 - 1e-6, 0.08), False),
+    # drain SOA (max, the device rating)
+    ("drain_soa inside", lambda: gates.drain_soa(inside(config.process()["device_vds_max"], "max")), True),
+    ("drain_soa past", lambda: gates.drain_soa(past(config.process()["device_vds_max"], "max")), False),
+    # DRC: zero errors; one error; a deck that did not run
+    ("drc clean", lambda: gates.drc(0, "Magic"), True),
+    ("drc one error", lambda: gates.drc(1, "KLayout"), False),
+    ("drc did not run", lambda: gates.drc(-1, "Magic"), False),
+    # Monte Carlo: the row held in every run
+    ("mc dj every run inside", lambda: gates.every_run(np.full(30, inside(lim("dj", "max"), "max")),
+                                                       lambda v: gates.dj(v, RATE, bench="mc")), True),
+    ("mc dj one run past", lambda: gates.every_run(np.r_[np.full(29, 0.01), past(lim("dj", "max"), "max")],
+                                                   lambda v: gates.dj(v, RATE, bench="mc")), False),
+    ("mc eye one run past", lambda: gates.every_run(np.r_[np.full(29, eye_h(95)), eye_h(past(lim("eye_height", "min"), "min"))],
+                                                    lambda v: gates.eye_height(v, IMOD, bench="mc"), np.argmin), False),
+    ("mc eye every run inside", lambda: gates.every_run(np.full(30, eye_h(inside(lim("eye_height", "min"), "min"))),
+                                                        lambda v: gates.eye_height(v, IMOD, bench="mc"), np.argmin), True),
+]
+
+# LVS: each kind of netgen outcome, from real netgen reports (tests/cases/lvs/, make_cases.sh)
+LVS_CASES = {"match": True, "property": False, "mismatch": False, "mismatch_source": False,
+             "pins_missing": False, "pins_extra": False, "pins_renamed": False}
+CASES += [(f"lvs {name}", (lambda n=name: gates.lvs(cells.lvs_verdict((CASES_DIR / "lvs" / f"{n}.out").read_text()))),
+           ok) for name, ok in LVS_CASES.items()]
+CASES += [("lvs no report", lambda: gates.lvs(cells.lvs_verdict("")), False)]
+
+
+@pytest.mark.parametrize("make, expect", [c[1:] for c in CASES], ids=[c[0] for c in CASES])
+def test_gate(make, expect):
+    check = make()
+    assert check.ok is expect, f"{check.figure}: {check.measured} against {check.limit}"
+
+
+def test_every_row_and_bench_figure_with_a_limit_has_a_gate_case():
+    """Each spec row held by a gate and each bench figure of spec.yaml's gates appears in CASES, both ways."""
+    held = {"eye_height", "dj", "power", "area", "load_z", "modulation", "supply", "peak_dac", "startup",
+            "chain_bw", "drain_soa", "drc", "lvs"}
+    rows = {}
+    for _, make, expect in CASES:
+        rows.setdefault(make().row, set()).add(expect)
+    for r in held:
+        assert rows.get(r) == {True, False}, f"{r}: needs a passing and a failing case"
+    assert set(config.spec()["gates"]) - {"views"} <= held     # views: no figure yet (spec/open.yaml)
+
+
+def test_lvs_cases_read_as_their_kind():
+    kinds = {name: cells.lvs_verdict((CASES_DIR / "lvs" / f"{name}.out").read_text()) for name in LVS_CASES}
+    assert kinds["match"] == "match" and kinds["property"] == "property errors"
+    assert kinds["mismatch"] == kinds["mismatch_source"] == "netlists do not match"
+    assert kinds["pins_missing"] == kinds["pins_extra"] == kinds["pins_renamed"] == "pins do not match"
+
+
+# --- the supply step's two windows: a delay excursion during the step, a clean eye after it -------------------
+
+def _stepped_nrz(shift_ui: float):
+    """PRBS-7, 508 bits, 1 ps steps, 10 ps edges; bits 280-340 delayed by shift_ui (a supply step's excursion)."""
+    ui, dt = 1 / RATE, 1e-12
+    bits = eye_an.prbs7(508)
+    t = np.arange(int(508 * ui / dt)) * dt
+    idx = t / ui
+    shift = np.where((idx >= 280) & (idx < 340), shift_ui, 0.0)
+    k = np.clip(np.floor(idx - shift).astype(int), 0, 507)
+    frac = (idx - shift) - np.floor(idx - shift)
+    prev = np.clip(k - 1, 0, 507)
+    level = lambda b: 2.0 * b - 1
+    ramp = np.clip(frac / (10e-12 / ui), 0, 1)
+    y = IMOD * (level(bits[prev]) + (level(bits[k]) - level(bits[prev])) * ramp)
+    return eye_bench.EyeRun("tt", 9, 15, "osa", t, y, None, 0.0, 0.0, 0.0, RATE)
+
+
+@pytest.mark.parametrize("shift_ui, during_ok", [(0.05, True), (0.3, False)])
+def test_supply_step_windows(shift_ui, during_ok):
+    run = _stepped_nrz(shift_ui)
+    settle = config.design()["settle_bits"]
+    during = supply_step.window(run, settle, supply_step.AFTER_FROM_BIT)
+    after = supply_step.window(run, supply_step.AFTER_FROM_BIT, supply_step.TOTAL_BITS)
+    d = eye_bench.row_checks(during, IMOD, "down, during", "supply-step")
+    a = eye_bench.row_checks(after, IMOD, "down, after", "supply-step")
+    assert all(c.ok for c in a), [c.measured for c in a]
+    assert d[1].ok is during_ok, d[1].measured            # Dj row: the excursion is jitter in the 'during' window
+
+
+# --- the open list's verdict: only a failure it does not list fails a run -----------------------------------
+
+def test_open_list_sorts_listed_and_new_failures():
+    e = open_list.entries()[0]
+    corner = e.corners[0] if e.corners else "tt"
+    listed = gates.Check("x", "-", "-", "-", "-", False, e.row, e.bench, corner, e.cond)
+    new = gates.Check("x", "-", "-", "-", "-", False, e.row, e.bench + "-elsewhere", corner, e.cond)
+    s = open_list.sort([listed, new])
+    assert [c for c, _ in s.open_fails] == [listed] and s.new_fails == [new]
+
+
+# --- the module itself must fail when the verdicts are bypassed ------------------------------------------------
+
+def _forced_outcomes(mode: str, tmp_path) -> dict[str, str]:
+    xml = tmp_path / f"forced_{mode}.xml"
+    env = dict(os.environ, DIAL_PEAK_FORCE_VERDICT=mode,
+               PYTHONPATH=os.pathsep.join([str(CASES_DIR), os.environ.get("PYTHONPATH", "")]))
+    r = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "force_verdict", __file__, "-k", "test_gate[",
+                        f"--junitxml={xml}", "-p", "no:cacheprovider"], capture_output=True, text=True, env=env,
+                       cwd=Path(__file__).parents[1], stdin=subprocess.DEVNULL)
+    assert r.returncode != 0, f"forced {mode}: the module still passed\n{r.stdout[-2000:]}"
+    out = {}
+    for case in ET.parse(xml).getroot().iter("testcase"):
+        name = case.get("name")
+        out[name[name.index("[") + 1:-1]] = "failed" if case.find("failure") is not None else "passed"
+    return out
+
+
+@pytest.mark.parametrize("mode", ["pass", "fail"])
+def test_verdicts_forced_either_way_fail_this_module(mode, tmp_path):
+    """Forced to pass, every case that must fail fails; forced to fail, every case that must pass fails."""
+    outcomes = _forced_outcomes(mode, tmp_path)
+    assert len(outcomes) == len(CASES)
+    for name, _, expect in CASES:
+        should_fail = (not expect) if mode == "pass" else expect
+        assert outcomes[name] == ("failed" if should_fail else "passed"), (mode, name)
