@@ -13,23 +13,12 @@ $(BIN)/dial-peak: pyproject.toml
 
 setup: $(BIN)/dial-peak
 
-# The main job: the spec table, the hand analysis (first milestone), the stage benches and the lane benches.
+# The main job: the spec table with each row's state, then every bench at tt, ss/85 C and ff/-40 C, the leaf
+# cells' DRC/LVS/extraction and the extracted benches, to the end; one summary of every check and the open list.
+# Exits non-zero only for a failing figure that spec/open.yaml does not list. Writes only under build/.
 demo: setup
 	$(BIN)/dial-peak spec
-	$(BIN)/dial-peak hand
-	$(BIN)/dial-peak bench load-z
-	$(BIN)/dial-peak bench chain-bw
-	$(BIN)/dial-peak bench modulation
-	$(BIN)/dial-peak bench peak-dac
-	$(BIN)/dial-peak bench startup
-	$(BIN)/dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40
-	$(BIN)/dial-peak trim --corner ss --temp 85
-	$(BIN)/dial-peak bench supply-step --codes 3,4,5,6,7,8,9,10,11
-	$(BIN)/dial-peak bench mc --corners tt --runs 30
-	$(BIN)/dial-peak cells --check
-	$(BIN)/dial-peak bench load-z --pex
-	$(BIN)/dial-peak bench peak-dac --pex
-	$(BIN)/dial-peak bench modulation --pex
+	$(BIN)/dial-peak signoff
 
 test: setup
 	$(BIN)/pytest -q

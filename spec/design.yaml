@@ -12,7 +12,6 @@ modulation_max: 8.0e-3     # A, for the power and area budgets of the hand analy
 peak_dac_current_max: 0.1e-3   # A, the peaking DAC's largest current (code 15: (VDD - lowest Vctrl) / R, R about 13 kohm), hand power budget
 load_z_current: 0.37e-3  # A, DC current the load carries in the chain (tail/2 plus the keep-alive sink, from dial-peak hand)
 # Lane benches (benches/eye, modulation, peak_dac, startup, supply_step, mc)
-rate: 5.0e+9               # bit/s, the brief's 5 Gbps
 settle_bits: 254           # bits discarded before the eye is folded (2 x 127, the eye_height row)
 eye_bits: 381              # bits simulated: 2 x 127 settling + one full PRBS-7 period measured
 tran_step: 1.0e-12         # s, transient step of the eye benches

@@ -142,10 +142,11 @@ rows:
       what: the model the 15 % is held against (the limit itself is unchanged)
       reason: >-
         Eq. 3 drops the current through Cgs (Ix = (gm + s Cgs) Vgs, not gm Vgs). Its inductance Cgs R / gm
-        is then overstated by R / (R - 1/gm); over our Vctrl span R runs from about 1/gm to 5/gm, so Eq. 3 as
-        printed misses the simulated load by up to 49 % (ff/-40 C, Vctrl 0.5 V, hand analysis run) while the
-        complete form of the same circuit holds within 12 %. Eq. 3 is the limit of that form for R >> 1/gm.
-      hand_figure: "Eq. 3 as printed: 10-49 % error; complete Fig. 1(b) form: 5-12 % (docs/hand-analysis.md)"
+        is then overstated by R / (R - 1/gm); over the row's Vctrl span R runs from {load_z_r_over_requ_min} to
+        {load_z_r_over_requ_max} x 1/gm, so Eq. 3 as printed misses the simulated load by up to
+        {load_z_eq3_err_pct_max} % ({load_z_eq3_worst}) while the complete form of the same circuit holds within
+        {load_z_err_pct_max} %. Eq. 3 is the limit of that form for R >> 1/gm.
+      hand_figure: "Eq. 3 as printed: {load_z_eq3_err_pct_min}-{load_z_eq3_err_pct_max} % error; complete Fig. 1(b) form: {load_z_err_pct_min}-{load_z_err_pct_max} % (load-z bench, run by dial-peak hand)"
 
 # Bench figures that are not rows of the brief's table: what each gate holds, its limit and why. Checked by
 # src/dial_peak/gates.py; a row of spec/open.yaml may name one of these ids as well as a row id above.

@@ -63,3 +63,16 @@ def test_eye_run_without_output_is_one_clear_error():
     job = ngspice.Job("eye", "no-such-run-folder", {"RATE_G": "5"})
     with pytest.raises(config.DialPeakError, match="ngspice wrote no eye.txt"):
         eye.measure(ngspice.Result(job, "", 0.0))
+
+
+def test_unknown_kit_is_one_clear_line():
+    """A kit this flow is not drawn for (PDK set to a made-up name) stops every command with one line."""
+    for args in (["bench", "load-z"], ["cells", "--check", "--only", "in_pair"], ["trim", "--corner", "ss"]):
+        assert one_line_error(run(args, dict(os.environ, PDK="nokit")), "kit 'nokit'"), args
+
+
+def test_unknown_fault_is_one_clear_error(tmp_path):
+    import pytest
+    from dial_peak import config, faults
+    with pytest.raises(config.DialPeakError, match="unknown fault 'nofault'"):
+        faults.planted_lane("nofault", tmp_path)

@@ -250,3 +250,23 @@ def test_verdicts_forced_either_way_fail_this_module(mode, tmp_path):
     for name, _, expect in CASES:
         should_fail = (not expect) if mode == "pass" else expect
         assert outcomes[name] == ("failed" if should_fail else "passed"), (mode, name)
+
+
+def _scaled(tree, factor, skip=("steps", "prbs", "max_at_code0_count")):
+    """A copy of a spec/process tree with every float limit scaled (integers such as code counts kept)."""
+    if isinstance(tree, dict):
+        return {k: (v if k in skip else _scaled(v, factor, skip)) for k, v in tree.items()}
+    if isinstance(tree, list):
+        return [_scaled(v, factor, skip) for v in tree]
+    return tree * factor if isinstance(tree, float) else tree
+
+
+def test_gates_read_their_limits_from_spec(monkeypatch):
+    """Every limit of spec.yaml and the device rating of process.yaml moved by 10 %: each case, built from the moved
+    limits, must keep its verdict. A gate with a limit typed into the code would disagree."""
+    spec, proc = _scaled(config.spec(), 1.1), _scaled(config.process(), 1.1)
+    assert spec["rows"] != config.spec()["rows"]
+    monkeypatch.setattr(config, "spec", lambda: spec)
+    monkeypatch.setattr(config, "process", lambda: proc)
+    for name, make, expect in CASES:
+        assert make().ok is expect, name

@@ -10,7 +10,7 @@ from dial_peak.cli import hand_cmd
 from dial_peak.hand import StagePoint
 
 PLACEHOLDER = re.compile(r"\{[^{}]*\}")
-CITATION = re.compile(r"\b(?:Eq|Fig)\. \d+(?:\([a-z]\))?")  # "Eq. 3", "Fig. 1(b)": labels of the reference, not figures
+CITATION = re.compile(r"\b(?:Eq|Fig)\. \d+(?:\([a-z]\))?|\b1/gm\b")  # "Eq. 3", "Fig. 1(b)", "1/gm": labels and formulas
 NUMBER = re.compile(r"\d+(?:\.\d+)?")
 
 
@@ -36,6 +36,8 @@ def templates() -> list[tuple[str, str]]:
             out.append((f"{r['id']}.hand_note", r["hand_note"]))
         if (r.get("revision") or {}).get("hand_figure"):
             out.append((f"{r['id']}.revision.hand_figure", r["revision"]["hand_figure"]))
+        if (r.get("revision") or {}).get("reason"):
+            out.append((f"{r['id']}.revision.reason", r["revision"]["reason"]))
     return out
 
 
@@ -141,7 +143,7 @@ def test_report_renders_every_note_filled(run):
         assert f[key] in text, key
     tied, gnd, summaries, budgets, _, stages = run
     text = hand_report.render(tied, gnd, summaries, budgets, None, stages)   # --no-bench still renders
-    assert "not compared with" in text
+    assert "chain bench was not run" in text
 
 
 def test_fill_fails_loudly_on_an_unknown_placeholder(run):

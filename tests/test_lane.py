@@ -1,17 +1,20 @@
-"""The lane (cells/lane) at tt, ss/85 C and ff/-40 C: short forms of every lane bench, held against the table.
+"""The lane (cells/lane) at tt, ss/85 C and ff/-40 C: the short form of every lane bench, held against the table
+by the gates. A failing figure must be on the open list (spec/open.yaml): the test is then an xfail naming its
+row, and a listed figure that passes fails the test (tests/open_rows.py).
 
-Short forms: four peaking codes per corner around each corner's window instead of sixteen, and 2 Monte Carlo
-runs instead of 30 (each trimmed over the product's window, nominal code +/- 4); the bit count is the table's own (2 x 127 settling + 127 measured). Each assertion can fail:
-the sweeps include codes the checker must reject.
-"""
+Short forms: four peaking codes per corner instead of sixteen (the trim's pick among them; the sweeps hold codes
+the checker must reject), and a Monte Carlo of two dies instead of thirty: the worst die of the 30-run bench
+(run 25) beside a passing one (run 0), each trimmed over the product's window (nominal pick +/- mc.WINDOW).
+The bit count is the table's own (2 x 127 settling + 127 measured)."""
 import numpy as np
 import pytest
+from open_rows import hold
 
 from dial_peak import config, trim
-from dial_peak.benches import eye, mc, modulation, peak_dac, startup, supply_step
+from dial_peak.benches import mc, modulation, peak_dac, startup, supply_step
 
 SHORT_CODES = [3, 6, 9, 12]
-MC_RUNS = 2
+MC_RUNS = [0, 25]        # run 25 (seed mc.SEED + 25): the worst die of the 30-run bench; run 0 passes
 
 
 def mod_code(which):
@@ -19,77 +22,68 @@ def mod_code(which):
 
 
 @pytest.fixture(scope="module")
-def sweep8(signoff):
-    return trim.sweep(signoff, mod_code("imod_8ma"), SHORT_CODES)
-
-
-@pytest.fixture(scope="module")
-def sweep2(signoff):
-    return trim.sweep(signoff, mod_code("imod_2ma"), SHORT_CODES)
+def trimmed(signoff):
+    """trim.hold at both set Imods over the short codes: sweeps and picks by (corner, Imod), and their checks."""
+    return trim.hold(signoff, SHORT_CODES, trim.imod_codes("both"))
 
 
 def test_modulation_row(signoff):
     meas, checks = modulation.run(signoff)
-    assert all(c.ok for c in checks), [c.figure for c in checks if not c.ok]
-    for m in meas:
-        assert len(m["imod"]) == 16 and (np.diff(m["imod"]) > 0).all()
-        assert abs(m["dnl"]).max() < 0.5, f"{m['corner']}: DNL {m['dnl']}"
+    assert len(checks) == 4 * len(signoff) and all(len(m["imod"]) == 16 for m in meas)
+    hold(checks)
 
 
 def test_peaking_dac_monotonic_and_spans_the_window(signoff):
-    meas, checks = peak_dac.run(signoff)
-    assert all(c.ok for c in checks)
-    for m in meas:
-        assert m["vctrl"][0] - m["vctrl"][-1] > 0.3, "the DAC must span at least 0.3 V of Vctrl"
+    _, checks = peak_dac.run(signoff)
+    assert len(checks) == 2 * len(signoff)
+    hold(checks)
 
 
 def test_startup_fast_and_slow(signoff):
     meas, checks = startup.run(signoff)
     assert len(meas) == 2 * len(signoff)
-    assert all(c.ok for c in checks), [c.measured for c in checks if not c.ok]
+    hold(checks)
 
 
-@pytest.mark.parametrize("which", ["sweep8", "sweep2"])
-def test_eye_rows_at_the_trimmed_code(which, request, signoff):
-    sweeps = request.getfixturevalue(which)
-    for c in signoff:
-        best = trim.pick(sweeps[c.name])
-        checks = eye.row_checks(best.run, best.imod, c.name) + [eye.soa_check(best.run, c.name)]
-        if which == "sweep8":
-            checks.append(eye.power_check(best.run, c.name))
-        assert all(k.ok for k in checks), [(k.figure, k.measured) for k in checks if not k.ok]
+@pytest.mark.parametrize("imod", ["8 mA", "2 mA"])
+def test_eye_rows_at_the_trimmed_code(imod, trimmed, signoff):
+    """Eye height and Dj at each corner's pick, the drain SOA, and power at 8 mA."""
+    mine = [c for c in trimmed.checks if c.cond.startswith(imod)]
+    kinds = {c.row for c in mine}
+    assert kinds == ({"eye_height", "dj", "drain_soa", "power"} if imod == "8 mA" else {"eye_height", "dj", "drain_soa"})
+    assert {c.corner for c in mine} == {c.name for c in signoff}
+    hold(mine)
 
 
-def test_trim_rejects_codes_outside_the_window(sweep8):
-    """Planted: the short sweep holds codes that over- or under-peak; the checker must fail at least one."""
-    assert any(not p.passes for pts in sweep8.values() for p in pts)
+def test_trim_rejects_codes_outside_the_window(trimmed):
+    """The short sweep holds codes that over- or under-peak: the checker must reject one at every corner."""
+    for key, pts in trimmed.sweeps.items():
+        assert any(not p.passes for p in pts), key
 
 
-def test_supply_step(sweep8, signoff):
-    """Every row, during the step and after it, at the trimmed code, at ss/85 C (the worst corner; the full bench,
-    `dial-peak bench supply-step`, runs all three; CI holds one to stay inside its 60 minutes on 2 cores)."""
-    ss = [c for c in signoff if c.name == "ss85"]
-    picked = {c: trim.pick(pts) for c, pts in sweep8.items()}
-    out, checks = supply_step.run(ss, SHORT_CODES, picked=picked)
-    assert len(out) == 2 and len(checks) == 8
-    assert all(c.ok for c in checks), [(c.figure, c.measured) for c in checks if not c.ok]
+def test_supply_step(trimmed, signoff):
+    """Every row during the step and after it, up and down, at each corner's trimmed code (8 mA)."""
+    picked = {c.name: trimmed.picks[(c.name, "8 mA")] for c in signoff}
+    out, checks = supply_step.run(signoff, SHORT_CODES, picked=picked)
+    assert len(out) == 2 * len(signoff) and len(checks) == 8 * len(signoff)
+    hold(checks)
 
 
 @pytest.fixture(scope="module")
-def mc_short(sweep8, signoff):
-    """Each run is trimmed as the product trims a lane: every code within mc.WINDOW of the nominal pick."""
+def mc_short(trimmed, signoff):
     tt = [c for c in signoff if c.name == "tt"]
-    return mc.run(tt, MC_RUNS, range(16), picked={"tt": trim.pick(sweep8["tt"])})
+    return mc.run(tt, MC_RUNS, range(16), picked={"tt": trimmed.picks[("tt", "8 mA")]})
 
 
 def test_monte_carlo_runs_differ_and_report_dcd(mc_short):
     runs, checks = mc_short
-    assert len(runs) == MC_RUNS and all(r.eye for r in runs)
+    assert len(runs) == len(MC_RUNS) and all(r.eye for r in runs)
     dcd = [r.eye.dcd_ui for r in runs]
     assert np.ptp(dcd) > 0.005, "mismatch must move the runs apart (mc_source reseeds each run)"
-    assert "DCD mean" in checks[0].measured
+    assert "DCD mean" in checks[0].measured and "runs 0,25" in checks[0].cond
 
 
-def test_monte_carlo_holds_dj_in_every_run(mc_short):
+def test_monte_carlo_holds_dj_and_eye_in_every_run(mc_short):
     _, checks = mc_short
-    assert all(c.ok for c in checks), [c.measured for c in checks]
+    assert {c.row for c in checks} == {"dj", "eye_height"}
+    hold(checks)

@@ -50,3 +50,23 @@ def test_spec_command_prints_brief_beside_limit():
     assert out.exit_code == 0
     for rid, (words, _) in BRIEF_ROWS.items():
         assert rid in out.output
+
+
+def test_signoff_corners_and_temperatures_come_from_process_yaml():
+    """What the benches, the main job and CI run at is process.yaml's sign-off list, with its model sections and
+    temperatures (none retyped); the Monte Carlo runs the same corners' mismatch sections."""
+    import yaml
+    from dial_peak.benches import mc
+    raw = yaml.safe_load((config.SPEC_DIR / "process.yaml").read_text())
+    got = config.corners()
+    assert [c.name for c in got] == raw["signoff_corners"]
+    for c in got:
+        assert (c.lib, c.temp) == (raw["corners"][c.name]["lib"], float(raw["corners"][c.name]["temp"]))
+        m = mc.mc_corner(c)
+        assert (m.lib, m.temp) == (f"{c.lib}_mm", c.temp)
+
+
+def test_input_row_is_what_the_benches_read():
+    from dial_peak.benches import lane
+    row = config.spec_row("input")["limit"]
+    assert lane.input_vppd() == row["vppd"] * 1e-3 and config.bit_rate() == row["rate_bps"]

@@ -7,8 +7,8 @@ import click
 from rich.console import Console
 from rich.table import Table
 
-from . import config, hand, hand_report
-from .report import Check, print_checks
+from . import config
+from .report import print_checks
 
 console = Console(width=160)
 BENCHES = ("load-z", "chain-bw", "eye", "modulation", "peak-dac", "startup", "supply-step", "mc")
@@ -70,61 +70,13 @@ def _corners(names: str | None):
 @click.option("--corners", "names", default=None, help="comma list, default: the sign-off corners")
 @click.option("--report/--no-report", default=True, help="write the report to build/reports/hand-analysis.md")
 @click.option("--docs", "to_docs", is_flag=True, default=False, help="also write it to docs/hand-analysis.md (changes the checkout)")
-@click.option("--bench/--no-bench", "with_bench", default=True, help="also run the chain bench for comparison")
+@click.option("--bench/--no-bench", "with_bench", default=True, help="also run the chain and load-z benches")
 def hand_cmd(names, report, to_docs, with_bench):
     """First milestone: Requ, Lequ, damping and chain bandwidth from ngspice .op values."""
+    from . import hand_report, milestone
     corners = _corners(names)
-    stages = config.design()["stages"]
-    console.print(f"hand analysis: stage op at {len(corners)} corners x 2 body ties")
-    res = hand.run(corners)
-    max_pk = config.design()["max_inband_peaking_db"]
-    summaries = {c: hand.chain_summary(pts, stages, max_pk) for c, pts in res["tied"].items()}
-    t = Table(title="hand analysis (bodies tied, as drawn)")
-    for col in ("corner", "Vctrl V", "Requ ohm", "Lequ Eq.3 nH", "L net nH", "zeta", "stage gain",
-                "tail margin mV"):
-        t.add_column(col)
-    for c, pts in res["tied"].items():
-        for p in pts:
-            t.add_row(c, f"{p.vctrl:g}", f"{p.requ:.0f}", f"{p.lequ_eq3*1e9:.2f}", f"{p.lequ*1e9:.2f}",
-                      f"{p.zeta:.2f}", f"{p.gain:.2f}", f"{1e3*p.tail_margin:+.0f}")
-    console.print(t)
-    checks = []
-    for c, s in summaries.items():
-        best = s["best"]
-        bw = best["bw"] if best else float("nan")
-        checks.append(Check(f"hand chain BW {c}", "bandwidth with and without peaking", "peaked > unpeaked",
-                            f"{bw/1e9:.2f} vs {s['bw_nopeak']/1e9:.2f} GHz" + (f" @ {best['vctrl']:g} V" if best else ""),
-                            f"x{bw/s['bw_nopeak']:.2f}", bool(best) and bw > s["bw_nopeak"]))
-    for c, pts in res["tied"].items():
-        p = pts[0]
-        guard = config.spec_row("supply")["limit"]["tail_guard_v"]
-        checks.append(Check(f"tail headroom {c}", "supply 1.5 V", f"VDS tail >= VDSAT + {guard*1e3:.0f} mV",
-                            f"{p.vds_tail:.3f} V vs {p.vdsat_tail:.3f} V", f"{1e3*(p.tail_margin - guard):+.0f} mV",
-                            p.headroom_ok))
-    b = hand.budgets(res["tied"], stages)
-    prow, arow = config.spec_row("power"), config.spec_row("area")
-    for c, w in b["power_w"].items():
-        checks.append(Check(f"power budget {c}", prow["brief"], f"<= {prow['limit']['max']} mW", f"{w*1e3:.1f} mW",
-                            f"{prow['limit']['max'] - w*1e3:.1f} mW", w * 1e3 <= prow["limit"]["max"]))
-    checks.append(Check("area estimate", arow["brief"], f"<= {arow['limit']['max']} mm2", f"{b['area_mm2']:.4f} mm2",
-                        f"{arow['limit']['max'] - b['area_mm2']:.4f} mm2", b["area_mm2"] <= arow["limit"]["max"]))
-    bench_bw = None
-    if with_bench:
-        from .benches import chain_bw
-        console.print("chain bench for comparison")
-        meas, _ = chain_bw.run(corners, stages)
-        bench_bw = {}
-        for c in corners:
-            ref = next(m for m in meas if m["corner"] == c.name and not m["peaked"])
-            best = chain_bw.best_peaked(meas, c.name, max_pk)
-            bench_bw[c.name] = {"bw_nopeak": ref["bw"], "gain_db": ref["gain_db"],
-                                "best": {"bw": best["bw"], "vctrl": best["vctrl"]} if best else None}
-    if report or to_docs:
-        paths = ([hand_report.DEFAULT_PATH] if report else []) + ([hand_report.DOCS_PATH] if to_docs else [])
-        hand_report.write(paths, res["tied"], res["gndbody"], summaries, b, bench_bw, stages)
-        for path in paths:
-            console.print(f"wrote {path}")
-    if not print_checks("hand analysis against the table", checks):
+    paths = ((hand_report.DEFAULT_PATH,) if report else ()) + ((hand_report.DOCS_PATH,) if to_docs else ())
+    if not print_checks("hand analysis against the table", milestone.run(corners, with_bench, paths)):
         sys.exit(1)
 
 
@@ -170,7 +122,7 @@ def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex):
     console.print(f"bench {name} at {', '.join(c.name for c in corners)}")
     if name == "eye":
         from . import trim
-        _, checks = trim.hold(corners, _codes(codes), trim.imod_codes(imod), load, bit_rate)
+        checks = trim.hold(corners, _codes(codes), trim.imod_codes(imod), load, bit_rate).checks
     elif name == "modulation":
         from .benches import modulation
         _, checks = modulation.run(corners, pex=pex)
@@ -208,7 +160,7 @@ def trim_cmd(lib, temp, imod, codes, load):
     config.require_tool("ngspice")
     corner = config.corner_by_lib_temp(lib, temp)
     from . import trim
-    _, checks = trim.hold([corner], _codes(codes), trim.imod_codes(imod), load)
+    checks = trim.hold([corner], _codes(codes), trim.imod_codes(imod), load).checks
     if not print_checks(f"trim {corner.name}", checks):
         sys.exit(1)
 

@@ -21,13 +21,13 @@ class Step:
 
 def steps(corners) -> list[Step]:
     """The main job's steps, in order. Later steps reuse the eye step's trimmed codes (no sweep run twice)."""
-    from .benches import chain_bw, load_z, mc, modulation, peak_dac, startup, supply_step
+    from .benches import load_z, mc, modulation, peak_dac, startup, supply_step
     picks: dict = {}
 
     def eye_step():
-        p, checks = trim.hold(corners, range(16), trim.imod_codes("both"))
-        picks.update(p)
-        return checks
+        t = trim.hold(corners, range(16), trim.imod_codes("both"))
+        picks.update(t.picks)
+        return t.checks
 
     def picked_8ma(names):
         if not picks:
@@ -43,9 +43,7 @@ def steps(corners) -> list[Step]:
 
     tt = [c for c in corners if c.name == "tt"] or corners[:1]
     return [
-        Step("hand analysis", lambda: _hand(corners)),
-        Step("load-z", lambda: load_z.run(corners)[1]),
-        Step("chain-bw", lambda: chain_bw.run(corners)[1]),
+        Step("hand analysis, with the load-z and chain-bw benches", lambda: _hand(corners)),
         Step("modulation", lambda: modulation.run(corners)[1]),
         Step("peak-dac", lambda: peak_dac.run(corners)[1]),
         Step("startup", lambda: startup.run(corners)[1]),
@@ -60,8 +58,8 @@ def steps(corners) -> list[Step]:
 
 
 def _hand(corners) -> list[Check]:
-    from . import hand
-    return hand.signoff_checks(corners)
+    from . import hand_report, milestone
+    return milestone.run(corners, with_bench=True, paths=(hand_report.DEFAULT_PATH,))
 
 
 def _error(what: str, bench: str) -> Check:

@@ -10,7 +10,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import config, netlist, ngspice
+from . import config, gates, netlist, ngspice
 
 NF = "msky130_fd_pr__nfet_01v8_lvt"
 PF = "msky130_fd_pr__pfet_01v8"
@@ -79,11 +79,14 @@ class StagePoint:
         """Shunt-peaking ratio L / (R^2 C)."""
         return self.lequ / (self.requ ** 2 * self.c_load)
 
+    def headroom_check(self, bench: str = "hand", cond: str = "") -> gates.Check:
+        """The supply row's criterion (tail VDS >= VDSAT + guard, the pair in saturation), held by its gate."""
+        return gates.tail_headroom(self.vds_tail, self.vdsat_tail, self.vds_pair, self.vdsat_pair, bench,
+                                   self.corner, cond)
+
     @property
     def headroom_ok(self) -> bool:
-        """The supply row's criterion: tail VDS >= VDSAT + guard, and the pair in saturation."""
-        guard = config.spec_row("supply")["limit"]["tail_guard_v"]
-        return self.tail_margin >= guard and self.vds_pair >= self.vdsat_pair
+        return self.headroom_check().ok
 
     @property
     def tail_margin(self) -> float:

@@ -54,8 +54,22 @@ def _hand_vs_bench(summaries: dict, bench: dict | None) -> str:
     return "neither uniformly above nor below"
 
 
+def load_z_figures(load_z: list[dict] | None) -> dict[str, str]:
+    """The load-z bench's figures for the load_z row's revision: its error against Eq. 3 as printed and against
+    the complete Fig. 1(b) form, and R / (1/gm) over the row's Vctrl span ('not run' without the bench)."""
+    keys = ("load_z_eq3_err_pct_min", "load_z_eq3_err_pct_max", "load_z_err_pct_min", "load_z_err_pct_max",
+            "load_z_eq3_worst", "load_z_r_over_requ_min", "load_z_r_over_requ_max")
+    if not load_z:
+        return {k: "(not run)" for k in keys}
+    worst = max(load_z, key=lambda m: m["eq3_err_pct"])
+    ratio = [m["r"] * m["gm"] for m in load_z]
+    return dict(zip(keys, (f"{min(m['eq3_err_pct'] for m in load_z):.0f}", f"{worst['eq3_err_pct']:.0f}",
+                           f"{min(m['max_err_pct'] for m in load_z):.0f}", f"{max(m['max_err_pct'] for m in load_z):.0f}",
+                           f"{worst['corner']}, Vctrl {worst['vctrl']:g} V", f"{min(ratio):.1f}", f"{max(ratio):.1f}")))
+
+
 def figures(tied: dict[str, list[StagePoint]], gnd: dict[str, list[StagePoint]], summaries: dict, budgets: dict,
-            bench: dict | None, stages: int) -> dict[str, str]:
+            bench: dict | None, stages: int, load_z: list[dict] | None = None) -> dict[str, str]:
     """Every figure the report's prose and the spec's hand notes may quote, formatted, by name."""
     d = config.design()
     guard = config.spec_row("supply")["limit"]["tail_guard_v"]
@@ -105,13 +119,13 @@ def figures(tied: dict[str, list[StagePoint]], gnd: dict[str, list[StagePoint]],
         "chain_out_mvppd_min": f"{vin * 10 ** (min(gains) / 20):.0f}",
         "chain_out_mvppd_max": f"{vin * 10 ** (max(gains) / 20):.0f}",
         "max_inband_peaking_db": _g(d["max_inband_peaking_db"]),
-        "rate_gbps": _g(d["rate"] / 1e9),
+        "rate_gbps": _g(config.bit_rate() / 1e9),
         "bw_nopeak_ghz_min": f"{min(s['bw_nopeak'] for s in summaries.values()) / 1e9:.2f}",
         "bw_nopeak_ghz_max": f"{max(s['bw_nopeak'] for s in summaries.values()) / 1e9:.2f}",
         "bw_peak_ghz_min": f"{min(peaked) / 1e9:.2f}" if peaked else "none",
         "bw_peak_ghz_max": f"{max(peaked) / 1e9:.2f}" if peaked else "none",
-        "bw_peak_rate_min": f"{min(peaked) / d['rate']:.2f}" if peaked else "none",
-        "bw_peak_rate_max": f"{max(peaked) / d['rate']:.2f}" if peaked else "none",
+        "bw_peak_rate_min": f"{min(peaked) / config.bit_rate():.2f}" if peaked else "none",
+        "bw_peak_rate_max": f"{max(peaked) / config.bit_rate():.2f}" if peaked else "none",
         "bw_peak_vctrl_by_corner": ", ".join(f"{c} {_g(b['vctrl']) + ' V' if b else 'none'}" for c, b in best.items()),
         "hand_vs_bench": _hand_vs_bench(summaries, bench),
         # power and area
@@ -128,6 +142,7 @@ def figures(tied: dict[str, list[StagePoint]], gnd: dict[str, list[StagePoint]],
         "stage_area_um2": f"{budgets['stage_area_um2']:.0f}",
         "area_mm2": f"{budgets['area_mm2']:.4f}",
         "routing_factor": _g(budgets["routing_factor"]),
+        **load_z_figures(load_z),
     }
 
 
@@ -195,8 +210,7 @@ def rows_table(figs: dict[str, str]) -> list[str]:
     for r in config.spec()["rows"]:
         if r["status"] == "revised":
             rev = r.get("revision") or {}
-            reason = (f"{rev.get('reason', '')} (The figures in this reason are typed in spec/spec.yaml; "
-                      "`dial-peak hand` does not produce them.)")
+            reason = f"{fill(rev.get('reason', ''), figs)} {fill(rev.get('hand_figure', ''), figs)}"
         else:
             reason = fill(r.get("hand_note", ""), figs)
         out.append(f"| {r['id']} | {r['brief']} | {r['limit']} | {r['status']} | {reason} |".replace("\n", " "))
@@ -233,9 +247,12 @@ def _largest_stack_term(tied: dict) -> bool:
 
 def _chain_prose(summaries: dict, bench: dict | None, f: dict) -> str:
     hand_widens = [c for c, s in summaries.items() if s["best"] and s["best"]["bw"] > s["bw_nopeak"]]
-    text = (f"The hand model is {f['hand_vs_bench']} the bench at every corner"
-            if f["hand_vs_bench"] in ("optimistic against", "pessimistic against") else
-            f"The hand model is {f['hand_vs_bench']} the bench")
+    if not bench:
+        text = "The chain bench was not run (--no-bench)"
+    elif f["hand_vs_bench"] in ("optimistic against", "pessimistic against"):
+        text = f"The hand model is {f['hand_vs_bench']} the bench at every corner"
+    else:
+        text = f"The hand model is {f['hand_vs_bench']} the bench"
     text += (" (it leaves out the pair's intrinsic Miller charge and the distributed wiring of the chain): the bench "
              "figure is the one the table is held to. ") if bench else ". "
     hand_part = ("at every corner" if len(hand_widens) == len(summaries)
@@ -245,7 +262,7 @@ def _chain_prose(summaries: dict, bench: dict | None, f: dict) -> str:
         bench_widens = [c for c, b in bench.items() if b["best"] and b["best"]["bw"] > b["bw_nopeak"]]
         bench_part = ("at every corner" if len(bench_widens) == len(bench)
                       else f"only at {', '.join(bench_widens) or 'no corner'}")
-        text += f"; on the bench {bench_part}"
+        text += f"; on the bench it does so {bench_part}"
     return text + "."
 
 
@@ -267,8 +284,8 @@ def _power_lines(budgets: dict, f: dict) -> list[str]:
     return lines
 
 
-def render(tied, gnd, summaries, budgets, bench, stages) -> str:
-    f = figures(tied, gnd, summaries, budgets, bench, stages)
+def render(tied, gnd, summaries, budgets, bench, stages, load_z=None) -> str:
+    f = figures(tied, gnd, summaries, budgets, bench, stages, load_z)
     lines = [
         "# Hand analysis: the first milestone",
         "",
@@ -336,8 +353,8 @@ def render(tied, gnd, summaries, budgets, bench, stages) -> str:
     return "\n".join(lines)
 
 
-def write(paths: list[Path], tied, gnd, summaries, budgets, bench, stages) -> None:
-    text = render(tied, gnd, summaries, budgets, bench, stages)
+def write(paths: list[Path], tied, gnd, summaries, budgets, bench, stages, load_z=None) -> None:
+    text = render(tied, gnd, summaries, budgets, bench, stages, load_z)
     for path in paths:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)

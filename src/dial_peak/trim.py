@@ -45,11 +45,14 @@ class CodePoint:
         return min((self.height_pct - hmin) / hmin, (jmax - self.dj) / jmax)
 
 
-def sweep(corners, mcode: int, codes=range(16), load: str = "osa", rate: float | None = None,
-          ) -> dict[str, list[CodePoint]]:
-    """Eye runs for every (corner, peaking code) plus one modulation run per corner, all in parallel."""
-    eye_jobs = [eye.job(c, p, mcode, load, rate) for c in corners for p in codes]
-    mod_jobs = modulation.jobs(corners, codes=[mcode])
+def sweep(corners, mcode: int, codes=range(16), load: str = "osa", rate: float | None = None, lane=None,
+          tag: str = "") -> dict[str, list[CodePoint]]:
+    """Eye runs for every (corner, peaking code) plus one modulation run per corner, all in parallel.
+    lane: another lane netlist (a planted fault's), its runs tagged with tag."""
+    extra = {"LANE": lane} if lane is not None else None
+    eye_jobs = [eye.job(c, p, mcode, load, rate, extra=extra,
+                        tag=f"{c.name}-p{p}-m{mcode}-{load}{tag}" if tag else "") for c in corners for p in codes]
+    mod_jobs = modulation.jobs(corners, codes=[mcode], lane=lane, tag=tag)
     results = ngspice.run_all(eye_jobs + mod_jobs)
     imod = {r.job.corner.name: modulation.measure(r)["imod"][0] for r in results[len(eye_jobs):]}
     out: dict[str, list[CodePoint]] = {c.name: [] for c in corners}
@@ -102,13 +105,19 @@ def imod_codes(which: str) -> list[tuple[str, int]]:
     return table[which]
 
 
-def hold(corners, codes, imods, load: str = "osa", rate: float | None = None,
-         ) -> tuple[dict[tuple[str, str], CodePoint], list[Check]]:
+@dataclass
+class Trimmed:
+    sweeps: dict[tuple[str, str], list[CodePoint]]     # by (corner, Imod label)
+    picks: dict[tuple[str, str], CodePoint]
+    checks: list[Check]
+
+
+def hold(corners, codes, imods, load: str = "osa", rate: float | None = None) -> Trimmed:
     """Trim each corner at each set Imod, print the sweeps, and hold the picked code against the rows (eye
-    height, Dj; power at the top modulation code with the OSA load; the drain SOA). Returns the picks by
-    (corner, Imod label) and the checks."""
+    height, Dj; power at the top modulation code with the OSA load; the drain SOA)."""
     rate = rate or config.bit_rate()
-    picks, checks = {}, []
+    out = Trimmed({}, {}, [])
+    picks, checks = out.picks, out.checks
     for label, mcode in imods:
         console.print(f"eye at Imod {label} (modulation code {mcode}): {len(corners)} corners x {len(codes)} peaking codes")
         sweeps = sweep(corners, mcode, codes, load, rate)
@@ -116,6 +125,7 @@ def hold(corners, codes, imods, load: str = "osa", rate: float | None = None,
             best = pick(sweeps[c.name])
             print_sweep(c.name, sweeps[c.name], best)
             picks[(c.name, label)] = best
+            out.sweeps[(c.name, label)] = sweeps[c.name]
             cond = f"{label}, {load}, modulation code {mcode}, peaking code {best.pcode}"
             checks += best.checks(cond)
             if mcode == config.design()["mod_codes"]["imod_8ma"] and load == "osa":
@@ -123,4 +133,4 @@ def hold(corners, codes, imods, load: str = "osa", rate: float | None = None,
             checks.append(eye.soa_check(best.run, cond))
     eye.plot_eyes([p.run for p in picks.values()], f"eye_{load}")
     console.print(f"eye diagrams: {config.BUILD_DIR / 'plots' / f'eye_{load}.png'}")
-    return picks, checks
+    return out

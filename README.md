@@ -4,23 +4,28 @@ A Python compiler for multi-lane CML laser (VCSEL) and line drivers on the open 
 is a differential pair with an all-transistor active-inductor load (an nfet_01v8_lvt follower whose gate
 resistor is a triode pfet; Vctrl sets the peaking), running at 1.5 V.
 
-**Set up and run the main job** (spec table, hand analysis, load-impedance and chain-bandwidth benches at
-tt, ss/85 C and ff/-40 C):
+**Set up and run the main job** (the spec table with each row's state, then every bench at tt, ss/85 C and
+ff/-40 C, the trim, the supply step, the 30-run Monte Carlo, the leaf cells' DRC/LVS/extraction and the
+extracted benches, to the end; it closes with one summary of every check and the list of figures not yet met,
+and exits non-zero only for a failing figure that list does not hold):
 
     make demo
 
-**Set up and run the tests:**
+**Set up and run the tests** (CI runs `.ci/run`: the open list, then this):
 
     make test
 
 Both create `.venv`, install the project and its Python packages (click, numpy, scipy, matplotlib, PyYAML,
 rich, pytest) from PyPI, and need on the machine: ngspice, xschem, magic, netgen, klayout and `$PDK_ROOT` holding sky130A.
-Every package named in the brief was served; none was replaced.
+Every package named in the brief was served; none was replaced. The main job writes only under `build/`
+(`DIAL_PEAK_BUILD` moves it; the tests use `build/tests/`, so both can run side by side).
 
 ## Commands
 
-    dial-peak spec                       # the specification table: brief's figure beside the limit in force
-    dial-peak hand                       # first milestone: Requ, Lequ, damping, chain BW, headroom, budgets
+    dial-peak spec                       # the table: brief's figure beside the limit, each row met / open / not measured
+    dial-peak open                       # the list of figures not yet met or not yet measured (spec/open.yaml)
+    dial-peak signoff                    # the main job (make demo): every step to the end, summary, open list
+    dial-peak hand [--docs]              # first milestone: Requ, Lequ, damping, chain BW, headroom, budgets
     dial-peak bench load-z [--corners tt,ss85,ff-40] [--pex]   # --pex: extracted leaf cells (load-z, peak-dac, modulation)
     dial-peak bench chain-bw [--corners ...]
     dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 [--imod 2|8|both] [--codes all] [--load osa|vcsel]
@@ -29,6 +34,11 @@ Every package named in the brief was served; none was replaced.
     dial-peak bench mc [--runs 30]                       # fixed-seed mismatch Monte Carlo, Dj in every run, DCD spread
     dial-peak trim --corner ss --temp 85 [--imod 8]      # peaking-code sweep and the code it picks
     dial-peak cells --check [--draw] [--only a,b]        # leaf cells: Magic + KLayout DRC, netgen LVS, R-C extraction
+
+Every bench applies the input row's stimulus: 5 Gbps PRBS-7, 200 mVppd differential (+/-50 mV on each side about
+the common mode), 30 ps edges 20-80 % (`tests/test_stimulus.py` reads it back from the decks). Every figure is
+held by `src/dial_peak/gates.py` against `spec/spec.yaml` (its rows and its `gates` section); a failing check
+that `spec/open.yaml` lists is printed as `FAIL (open: <id>)`.
 
 Corners are defined once in `spec/process.yaml` (tt, ss85, ff-40, sf, fs, ss, ff). Each run ends with a table
 (figure, brief's figure, limit, measured, margin, verdict) and exits non-zero on a failure. Plots go to
@@ -39,11 +49,11 @@ Corners are defined once in `spec/process.yaml` (tt, ss85, ff-40, sf, fs, ss, ff
 
 | folder | what |
 |---|---|
-| `spec/` | `spec.yaml` (the table, one source of truth), `process.yaml` (corners, models, devices), `design.yaml` (bench bias) |
+| `spec/` | `spec.yaml` (the table and the bench figures' gates, one source of truth), `open.yaml` (figures not yet met), `process.yaml` (kit, corners, devices), `design.yaml` (bench bias) |
 | `cells/<cell>/` | xschem schematic and symbol of each leaf cell (kit symbols only); `cells/lane` is the lane top level; for drawn cells the Magic drawing script `<cell>.tcl` and its output `<cell>.mag` (+ the kit generator's device cells) |
 | `cells/common/layout.tcl` | drawing helpers: generator devices, our straps, rails, deep-n-well pockets, pins, the placement grid |
 | `verification/` | `magic_check.tcl` (full DRC, LVS netlist, R-C extraction, GDS), `magic_draw.tcl`; driven by `src/dial_peak/cells.py` into `build/cells/<cell>/` |
 | `benches/<bench>/<bench>.cir` | ngspice deck templates (`@NAME@` markers); `benches/common/` bench-only bias |
-| `src/dial_peak/` | runner (`ngspice.py`), netlisting (`netlist.py`), hand analysis (`hand.py`), bench measurements (`benches/`) |
-| `docs/hand-analysis.md` | the first milestone's report, written by `dial-peak hand` |
-| `tests/` | pytest; `tests/cases/` project-written inputs, `tests/fixtures/` files from elsewhere |
+| `src/dial_peak/` | tools (`tools.py`), runner (`ngspice.py`), netlisting (`netlist.py`), planted faults (`faults.py`), gates (`gates.py`), open list (`open_list.py`), hand analysis (`hand.py`), bench measurements (`benches/`), trim (`trim.py`), the main job (`flow.py`) |
+| `docs/hand-analysis.md` | the first milestone's report, written by `dial-peak hand --docs` (the main job writes it to `build/reports/`) |
+| `tests/` | pytest; `tests/cases/` project-written inputs (netgen LVS reports of each kind, the verdict-forcing plugin, open-list probes), `tests/fixtures/` files from elsewhere |

@@ -1,10 +1,10 @@
 # Hand analysis: the first milestone
 
-Written by `dial-peak hand` from ngspice .op values of the gain stage (cells/gain_stage) inside its chain (benches/stage_op: a driver stage in front, the next stage as load). Every figure below was measured by that run; rerun it to regenerate this file.
+Written by `dial-peak hand --docs` from ngspice .op values of the gain stage (cells/gain_stage) inside its chain (benches/stage_op: a driver stage in front, the next stage as load). Every figure below was measured by that run or read from the cells' LVS netlists and spec/design.yaml; rerun it to regenerate this file.
 
 ## The load, Eq. 3, and what Eq. 3 leaves out
 
-Eq. 3 of the reference (000_b9bc29466ea786ef.txt) gives ZL = 1/gm + j w Cgs R / gm: Requ = 1/gm and Lequ = Cgs R / gm. Solving the same Fig. 1(b) circuit without dropping the current through Cgs gives ZL = (1 + s R Cgs) / (gm + s Cgs), whose net inductance is Cgs (R - 1/gm) / gm: the load is inductive only where R > 1/gm, and Eq. 3 overstates L by the factor R / (R - 1/gm). With our pfet at Vctrl = 0, R is close to 1/gm, so Eq. 3 predicts peaking that the circuit does not have; the column 'L net' is what the RLC below uses.
+Eq. 3 of the reference (000_b9bc29466ea786ef.txt) gives ZL = 1/gm + j w Cgs R / gm: Requ = 1/gm and Lequ = Cgs R / gm. Solving the same Fig. 1(b) circuit without dropping the current through Cgs gives ZL = (1 + s R Cgs) / (gm + s Cgs), whose net inductance is Cgs (R - 1/gm) / gm: the load is inductive only where R > 1/gm, and Eq. 3 overstates L by the factor R / (R - 1/gm). With our pfet at Vctrl = 0 V, R is 1.04-1.14 x 1/gm over the corners, so Eq. 3 puts 0.59-0.95 nH there against a net 0.04-0.07 nH; the column 'L net' is what the RLC below uses.
 
 | corner | Vctrl (V) | gm load (mS) | Requ = 1/gm (ohm) | Cgs+Cgso (fF) | R pfet (ohm) | Lequ Eq. 3 (nH) | L net (nH) | C load (fF) | zeta | m = L/(R^2 C) | stage gain |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -46,31 +46,31 @@ Eq. 3 of the reference (000_b9bc29466ea786ef.txt) gives ZL = 1/gm + j w Cgs R / 
 
 Stack at VDD = 1.5 V: VGS(load) + VDS(pair) + VDS(tail) = VDD (the load's gate sits at VDD: no DC current flows in the triode pfet).
 
-With the pair and load bodies on ground the load's VGS carries the body effect (its source sits near 0.8 V) and at ss/85 C the tail is pushed below VDSAT: the margin column goes negative, the tail current falls and the stage loses gain. The remedy chosen, keeping the brief's 1.5 V:
+With the pair and load bodies on ground the load's VGS carries the body effect (its source, the output node, sits at 0.72-0.78 V; the load's VGS is 54-57 mV higher than with bodies tied) and at ss85 the stage fails the supply row's headroom criterion (tail VDS >= VDSAT + 50 mV, pair in saturation), bodies tied against bodies on ground: ss85: tail margin -5 mV, tail current 0.69 -> 0.60 mA, stage gain 1.08 -> 1.02. The remedy chosen, keeping the brief's 1.5 V:
 
-1. **Bodies tied to sources** for the load followers and the input pair, each in an isolated p-well in deep n-well (SKY130 offers it for nfet_01v8_lvt). This removes the body effect from the load's VGS, the largest single term in the stack, and also removes the load's source-body junction from the output node.
-2. **No bleeders.** The milestone's PMOS bleeders raised the small-signal gain but wrecked the large-signal eye (the off side's bleeder current has nowhere to go once the pair switches fully, and that node runs up towards VDD). Small nfet keep-alive sinks (cells/keepalive, a few % of the tail) replace them; the stage gain is now gm(pair)/gm(load), close to unity, and the pre-driver (cells/pre_driver) supplies the swing.
-3. **Low current density** in the pair (112 um) and a tail of 224 um / 0.25 um: VDSAT near 0.1 V with little drain and gate capacitance, so the tail node and the shared vtb line stay fast (the earlier 448 / 0.5 tail cost 0.08 UI of Dj at ss/85 C and most of the supply-step error); the on-chip bias (cells/bias_mirror) holds its tail replica at the tail's own VDS.
+1. **Bodies tied to sources** for the load followers and the input pair, each in an isolated p-well in deep n-well (SKY130 offers it for nfet_01v8_lvt). This removes the body effect from the load's VGS, the largest single term in the stack at every corner, and also removes the load's source-body junction from the output node.
+2. **No bleeders.** The milestone's PMOS bleeders raised the small-signal gain but wrecked the large-signal eye (the off side's bleeder current has nowhere to go once the pair switches fully, and that node runs up towards VDD). Small nfet keep-alive sinks (cells/keepalive, 6-7 % of the tail each) replace them; the stage gain is now about gm(pair)/gm(load), 1.04-1.08, and the pre-driver (cells/pre_driver) supplies the swing.
+3. **Low current density** in the pair (112 um / 0.15 um, 16 fingers) and a tail of 224 um / 0.25 um: tail VDSAT 0.06-0.10 V with little drain and gate capacitance, so the tail node and the shared vtb line stay fast. The on-chip bias (cells/bias_mirror) holds its tail replica at VDS tt 0.273, ss85 0.244, ff-40 0.309 V against the stage tail's tt 0.207, ss85 0.164, ff-40 0.255 V.
 
 ## The 4-stage chain with and without peaking
 
-Hand model: each stage is gm(pair) x [(Requ + s L net) || C load || other output conductances], C load the next pair's gate (with Miller on its overlap) and the drain junctions; chain = stage^N. Best peaking = widest bandwidth with in-band peaking within 1.0 dB. Bench: benches/chain_bw (transistor level, same cell).
+Hand model: each stage is gm(pair) x [(Requ + s L net) || C load || other output conductances], C load the next pair's gate (with Miller on its overlap) and the drain junctions; chain = stage^N. Best peaking = widest bandwidth with in-band peaking within 1 dB. Bench: benches/chain_bw (transistor level, same cell).
 
-| corner | chain DC gain (dB) | hand BW no peaking (GHz) | hand BW best peaking (GHz) @ Vctrl | bench BW no peaking (GHz) | bench BW best peaking (GHz) @ Vctrl |
-|---|---|---|---|---|---|
-| tt | 2.3 | 3.11 | 7.93 @ 0.5 V | 1.65 | 3.66 @ 0.5 V |
-| ss85 | 2.8 | 2.69 | 4.70 @ 0.5 V | 1.39 | 3.36 @ 0.6 V |
-| ff-40 | 1.4 | 3.83 | 9.06 @ 0.4 V | 2.14 | 4.79 @ 0.4 V |
+| corner | chain DC gain (dB) | hand BW no peaking (GHz) | hand BW best peaking (GHz) @ Vctrl | bench gain (dB) | bench BW no peaking (GHz) | bench BW best peaking (GHz) @ Vctrl |
+|---|---|---|---|---|---|---|
+| tt | 2.3 | 3.11 | 7.93 @ 0.5 V | 3.0 | 1.65 | 3.66 @ 0.5 V |
+| ss85 | 2.8 | 2.69 | 4.70 @ 0.5 V | 3.5 | 1.39 | 3.36 @ 0.6 V |
+| ff-40 | 1.4 | 3.83 | 9.06 @ 0.4 V | 2.2 | 2.14 | 4.79 @ 0.4 V |
 
-The hand model is optimistic against the bench (it leaves out the pair's intrinsic Miller charge and the distributed wiring of the chain): the bench figure is the one the table is held to. Peaking widens the bandwidth at every corner in both.
+The hand model is optimistic against the bench at every corner (it leaves out the pair's intrinsic Miller charge and the distributed wiring of the chain): the bench figure is the one the table is held to. In the hand model peaking widens the bandwidth at every corner; on the bench it does so at every corner.
 
 ## Power and area budgets
 
-Power at Imod = 8 mA, from 1.5 V: VDD x ((N + 480/224) x I tail (measured; the pre-driver tail is 480/224 of a stage tail) + 8 mA output + 0.3 mA bias and DAC references):
+Power at Imod = 8 mA, from 1.5 V: VDD x (N x I stage + k x I tail + Imod + I bias + I peak DAC), with I stage = I tail + two keep-alive sinks = 0.766-0.774 mA (measured), k = 2.14 the W/L of the pre-driver's tail (480 um / 0.25 um) over a stage tail's (224 um / 0.25 um), both on the same vtb (LVS netlists; the pre-driver tail's own VDS is not simulated here), I bias = the op bench's supply current less its 3 stages' = 0.38-0.42 mA (measured: the bias cell and its external resistor), I peak DAC = 0.1 mA (the DAC's largest current, spec/design.yaml peak_dac_current_max):
 
-- tt: 18.7 mW
-- ss85: 18.8 mW
-- ff-40: 18.7 mW
+- tt: 19.5 mW (stages 3.06, pre driver 1.46, output 8.00, bias 0.39, peak dac 0.10 mA)
+- ss85: 19.6 mW (stages 3.09, pre driver 1.48, output 8.00, bias 0.42, peak dac 0.10 mA)
+- ff-40: 19.5 mW (stages 3.08, pre driver 1.46, output 8.00, bias 0.38, peak dac 0.10 mA)
 
 Area: drawn area of one gain stage's devices 755 um2 (fingers, contacts and a guard ring per device, sizes from the LVS netlist); x 4 stages plus the pre-driver, output stage, both DACs and the bias cell, x 2 for routing: 0.0175 mm2 per lane.
 
@@ -78,12 +78,12 @@ Area: drawn area of one gain stage's devices 755 um2 (fingers, contacts and a gu
 
 | row | brief's figure | limit in force | status | reason |
 |---|---|---|---|---|
-| supply | supply 1.5 V | {'nominal': 1.5, 'tail_guard_v': 0.05} | confirmed | Kept at 1.5 V: with load and pair bodies tied to their sources and bleeders, every tail stays at VDS >= VDSAT + 50 mV at tt, ss/85 C and ff/-40 C (hand-analysis headroom table); with bodies on ground ss/85 C fails. |
-| input | 5 Gbps PRBS-7 with 200 mV differential input | {'max': 200} | confirmed | Kept: a 4-stage chain gain of about 22-24 dB (bench) turns 200 mVppd into more than 1 Vppd at the output stage's input. |
-| modulation | modulation current 2 to 8 mA in 4-bit steps, monotonic | {'min_at_code0': 2.0, 'max_at_code15': 8.0, 'tolerance': 0.1, 'monotonic': True, 'steps': 16} | confirmed | Kept: 8 mA fits the output stage budget (power row); the modulation DAC is issue 3. |
-| eye_height | eye height at least 70 % of the set modulation at the best peaking code | {'min': 70} | confirmed | Kept, at risk: the peaked 4-stage chain reaches only 1.6-2.2 GHz (0.32-0.44 x the bit rate) at the 0.5 V top of the Vctrl span with the tail headroom guard met; issue 3 must widen the Vctrl span or taper the stages. Held by the eye bench (issue 3). |
-| dj | deterministic jitter at most 0.15 UI | {'max': 0.15} | confirmed | Kept: as eye_height; the peaked chain's bandwidth leaves ISI within reach of 0.15 UI, to be measured by the eye bench. |
-| power | no more than 20 mW at 8 mA | {'max': 20} | confirmed | Kept: hand budget 16.8-17.9 mW at 8 mA over the three corners (4 x measured tail + 8 mA + 0.3 mA bias). |
-| area | at most 0.02 mm2 | {'max': 0.02} | confirmed | Kept: device-by-device estimate 0.014 mm2 per lane; the layouts measure it. |
+| supply | supply 1.5 V | {'nominal': 1.5, 'tail_guard_v': 0.05} | confirmed | Kept at 1.5 V: with load and pair bodies tied to their sources (no bleeders), the tail margin VDS - VDSAT is tt +125, ss85 +62, ff-40 +193 mV against the 50 mV guard, and 3 of 3 corners meet the headroom criterion (hand-analysis headroom table); with bodies on ground the margin is tt +55, ss85 -5, ff-40 +124 mV and ss85 fails. |
+| input | 5 Gbps PRBS-7 with 200 mV differential input | {'vppd': 200, 'rate_bps': 5000000000.0, 'prbs': 7, 'edge_2080_s': 3e-11} | confirmed | Kept: the 4-stage chain's small-signal gain is 1.4-2.8 dB (hand; stage gain 1.04-1.08), so the chain passes 200 mVppd on at about 235-275 mVppd (linear estimate); the pre-driver, not the chain, supplies the output stage's swing, which the modulation and eye benches hold. |
+| modulation | modulation current 2 to 8 mA in 4-bit steps, monotonic | {'max_at_code0': 2.0, 'min_at_code15': 8.0, 'monotonic': True, 'steps': 16, 'dnl_lsb': 0.5} | confirmed | Kept: 8 mA of output current fits the power budget (hand 19.5-19.6 mW, power row); the modulation DAC's codes are held by the modulation bench. |
+| eye_height | eye height at least 70 % of the set modulation at the best peaking code | {'min': 70} | confirmed | Kept: with in-band peaking within 1 dB the peaked 4-stage chain reaches 4.70-9.06 GHz in the hand model (0.94-1.81 x the bit rate; best Vctrl tt 0.5 V, ss85 0.5 V, ff-40 0.4 V) against 2.69-3.83 GHz unpeaked; the hand model is optimistic against the chain bench (hand-analysis chain table). Held by the eye bench. |
+| dj | deterministic jitter at most 0.15 UI | {'max': 0.15} | confirmed | Kept: as eye_height; the ISI the peaked chain's bandwidth (0.94-1.81 x the bit rate, hand) leaves is measured by the eye bench against 0.15 UI. |
+| power | no more than 20 mW at 8 mA | {'max': 20} | confirmed | Kept: hand budget 19.5-19.6 mW at 8 mA over the 3 corners (4 x measured stage current + 2.14 x measured tail for the pre-driver + 8 mA + 0.38-0.42 mA measured bias + 0.1 mA peaking DAC). |
+| area | at most 0.02 mm2 | {'max': 0.02} | confirmed | Kept: device-by-device estimate 0.0175 mm2 per lane (4 gain stages, pre-driver, output stage, both DACs and the bias cell, x 2 for routing); the layouts measure it. |
 | crosstalk | crosstalk: an aggressor lane adds at most 0.03 UI of jitter to its neighbour | {'max': 0.03} | confirmed | Kept: no hand figure; the multi-lane bench measures it. |
-| load_z | .ac impedance of the load cell against the Eq. 3 model, within 15 % | {'max': 15} | revised | Eq. 3 drops the current through Cgs (Ix = (gm + s Cgs) Vgs, not gm Vgs). Its inductance Cgs R / gm is then overstated by R / (R - 1/gm); over our Vctrl span R runs from about 1/gm to 5/gm, so Eq. 3 as printed misses the simulated load by up to 49 % (ff/-40 C, Vctrl 0.5 V, hand analysis run) while the complete form of the same circuit holds within 12 %. Eq. 3 is the limit of that form for R >> 1/gm. |
+| load_z | .ac impedance of the load cell against the Eq. 3 model, within 15 % | {'max': 15} | revised | Eq. 3 drops the current through Cgs (Ix = (gm + s Cgs) Vgs, not gm Vgs). Its inductance Cgs R / gm is then overstated by R / (R - 1/gm); over the row's Vctrl span R runs from 1.0 to 7.0 x 1/gm, so Eq. 3 as printed misses the simulated load by up to 49 % (ff-40, Vctrl 0.5 V) while the complete form of the same circuit holds within 13 %. Eq. 3 is the limit of that form for R >> 1/gm. Eq. 3 as printed: 9-49 % error; complete Fig. 1(b) form: 6-13 % (load-z bench, run by dial-peak hand) |
