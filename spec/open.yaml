@@ -7,6 +7,7 @@ open:
   - id: area-lane-layout
     row: area
     bench: layout
+    state: not measured
     condition: the lane's cell bounding box from the whole-lane layout (build --lanes 1), shared bias divided by the lanes
     measured: null
     where: "not measured: the lane has never been laid out whole (issue 15)"

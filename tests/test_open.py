@@ -18,7 +18,8 @@ def test_every_entry_is_complete_and_names_a_known_row():
     assert entries, "the list is read"
     for e in entries:
         assert e.row in gates.known_ids()
-        assert e.where and e.limit and e.since and e.condition
+        assert e.where and e.limit and e.since and e.condition and e.state in open_list.STATES
+        assert e.measured or not e.is_open, f"{e.id}: an open entry says what was measured"
         assert set(e.corners) <= set(config.process()["corners"]), e.id
 
 
@@ -40,15 +41,16 @@ def test_spec_shows_each_rows_state_from_the_list():
 
 
 def test_row_state_reads_the_list(monkeypatch):
-    e = open_list.Entry("x", "dj", "eye", "c", "0.2 UI", "w", "l", "s")
+    e = open_list.Entry("x", "dj", "eye", "open", "c", "0.2 UI", "w", "l", "s")
     monkeypatch.setattr(open_list, "entries", lambda: (e,))
     assert open_list.row_state("dj") == "open" and open_list.row_state("power") == "met"
-    monkeypatch.setattr(open_list, "entries", lambda: (open_list.Entry("y", "dj", "eye", "c", None, "w", "l", "s"),))
+    monkeypatch.setattr(open_list, "entries", lambda: (open_list.Entry("y", "dj", "eye", "not measured", "c", None, "w",
+                                                                       "l", "s"),))
     assert open_list.row_state("dj") == "not measured"
 
 
 def test_a_met_entry_is_stale(monkeypatch):
-    e = open_list.Entry("x", "dj", "eye", "c", "0.2 UI", "w", "l", "s", ("tt",), "8 mA")
+    e = open_list.Entry("x", "dj", "eye", "open", "c", "0.2 UI", "w", "l", "s", ("tt",), "8 mA")
     monkeypatch.setattr(open_list, "entries", lambda: (e,))
     ok = gates.Check("f", "-", "-", "-", "-", True, "dj", "eye", "tt", "8 mA, code 9")
     other = gates.Check("f", "-", "-", "-", "-", False, "dj", "eye", "ss85", "8 mA, code 9")

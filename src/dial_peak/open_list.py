@@ -3,9 +3,10 @@
 Each entry names the row it concerns (a spec row id or a bench figure of spec.yaml's `gates`), the bench, the
 corners and the condition, what was measured and where, the limit and since when. A failing check matches an
 entry when row and bench are equal, its corner is one of the entry's corners (or the entry names none) and its
-condition starts with the entry's (or the entry names none). An entry whose `measured` is null is a figure not
-yet measured; the others are measured and unmet. CI prints the list on every run; the main job exits non-zero
-only for a failing figure that is not on it; a test fails on an entry whose figure is met (stale).
+condition starts with the entry's (or the entry names none). State 'open': measured and unmet; 'not measured':
+the figure has not been measured under the row's conditions (`measured` then says what is known, or is null).
+CI prints the list on every run; the main job exits non-zero only for a failing figure that is not on it; a test
+fails on an open entry whose figure is met (stale).
 """
 from __future__ import annotations
 
@@ -18,7 +19,8 @@ from .config import SPEC_DIR, DialPeakError
 from .gates import Check, known_ids
 
 PATH = SPEC_DIR / "open.yaml"
-FIELDS = ("id", "row", "bench", "condition", "measured", "where", "limit", "since")
+FIELDS = ("id", "row", "bench", "state", "condition", "measured", "where", "limit", "since")
+STATES = ("open", "not measured")
 
 
 @dataclass(frozen=True)
@@ -26,8 +28,9 @@ class Entry:
     id: str
     row: str
     bench: str
+    state: str            # 'open' or 'not measured'
     condition: str        # prose: what is not met, under which conditions
-    measured: str | None  # None: not yet measured
+    measured: str | None  # what was measured (None: nothing yet)
     where: str            # the run that measured it (command, corner, temperature, code)
     limit: str
     since: str
@@ -35,8 +38,9 @@ class Entry:
     cond: str = ""        # the checks' condition prefix it covers ("" = any)
 
     @property
-    def measured_yet(self) -> bool:
-        return self.measured is not None
+    def is_open(self) -> bool:
+        """Measured and unmet (as opposed to not yet measured under the row's conditions)."""
+        return self.state == "open"
 
     def covers(self, c: Check) -> bool:
         return (c.row == self.row and c.bench == self.bench and (not self.corners or c.corner in self.corners)
@@ -53,7 +57,10 @@ def entries() -> tuple[Entry, ...]:
             raise DialPeakError(f"spec/open.yaml: entry {raw.get('id', '?')} lacks {', '.join(missing)}")
         if raw["row"] not in known_ids():
             raise DialPeakError(f"spec/open.yaml: entry {raw['id']} names unknown row '{raw['row']}'")
-        out.append(Entry(raw["id"], raw["row"], raw["bench"], raw["condition"],
+        if raw["state"] not in STATES or (raw["state"] == "open" and raw["measured"] is None):
+            raise DialPeakError(f"spec/open.yaml: entry {raw['id']}: state must be one of {STATES}, "
+                                "and an open entry says what was measured")
+        out.append(Entry(raw["id"], raw["row"], raw["bench"], raw["state"], raw["condition"],
                          None if raw["measured"] is None else str(raw["measured"]), raw["where"], str(raw["limit"]),
                          str(raw["since"]), tuple(raw.get("corners", ())), raw.get("cond", "")))
     ids = [e.id for e in out]
@@ -76,7 +83,7 @@ def covering(c: Check) -> Entry | None:
 def row_state(row_id: str) -> str:
     """'open' (measured, unmet), 'not measured', or 'met' (no entry names it)."""
     mine = [e for e in entries() if e.row == row_id]
-    if any(e.measured_yet for e in mine):
+    if any(e.is_open for e in mine):
         return "open"
     return "not measured" if mine else "met"
 
@@ -86,7 +93,7 @@ class Sorted:
     passed: list[Check]
     open_fails: list[tuple[Check, Entry]]     # failing, and on the list
     new_fails: list[Check]                    # failing, not on the list: these fail a run
-    stale: list[Entry]                        # measured entries whose every covered check passed
+    stale: list[Entry]                        # open entries whose every covered check passed
 
 
 def sort(checks: list[Check]) -> Sorted:
@@ -101,7 +108,7 @@ def sort(checks: list[Check]) -> Sorted:
     covered = {}
     for c in checks:
         for e in entries():
-            if e.measured_yet and e.covers(c):
+            if e.is_open and e.covers(c):
                 covered.setdefault(e.id, []).append(c.ok)
     stale = [by_id(i) for i, oks in covered.items() if all(oks)]
     return Sorted(passed, open_fails, new_fails, stale)

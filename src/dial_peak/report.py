@@ -32,11 +32,11 @@ def print_checks(title: str, checks: list[Check]) -> bool:
 def print_open_list() -> None:
     """spec/open.yaml as a table: every figure not yet met or not yet measured."""
     t = Table(title=f"figures not yet met ({len(open_list.entries())} rows, spec/open.yaml)")
-    for col in ("id", "row", "bench", "corners", "condition", "measured", "where", "limit", "since"):
+    for col in ("id", "row", "state", "bench", "corners", "condition", "measured", "where", "limit", "since"):
         t.add_column(col)
     for e in open_list.entries():
-        t.add_row(e.id, e.row, e.bench, ",".join(e.corners) or "all", e.condition,
-                  e.measured if e.measured_yet else "not measured", e.where, e.limit, e.since)
+        t.add_row(e.id, e.row, e.state, e.bench, ",".join(e.corners) or "all", e.condition,
+                  e.measured or "-", e.where, e.limit, e.since)
     console.print(t)
 
 
