@@ -13,3 +13,88 @@ open:
     where: "not measured: the lane has never been laid out whole (issue 15)"
     limit: "<= 0.02 mm2"
     since: 2026-12-16
+
+  - id: modulation-code0-above-2ma
+    row: modulation
+    bench: modulation
+    state: open
+    cond: code 0
+    condition: code 0 must give at most 2.0 mA (the 16 codes cover 2 to 8 mA); static, input at its two 200 mVppd levels
+    measured: "2.02 / 2.06 / 2.02 mA at tt / ss85 / ff-40"
+    where: "dial-peak bench modulation, tt 27 C, ss 85 C, ff -40 C, peaking code 8, 2026-12-16"
+    limit: "<= 2.0 mA"
+    since: 2026-12-16
+
+  - id: modulation-code15-below-8ma
+    row: modulation
+    bench: modulation
+    state: open
+    cond: code 15
+    condition: code 15 must give at least 8.0 mA; static, input at its two 200 mVppd levels
+    measured: "7.50 / 7.49 / 7.40 mA at tt / ss85 / ff-40"
+    where: "dial-peak bench modulation, tt 27 C, ss 85 C, ff -40 C, peaking code 8, 2026-12-16"
+    limit: ">= 8.0 mA"
+    since: 2026-12-16
+
+  - id: power-at-8ma
+    row: power
+    bench: eye
+    state: not measured
+    cond: 8 mA
+    condition: power at Imod = 8 mA; held at modulation code 15, which does not reach 8 mA (modulation-code15-below-8ma)
+    measured: "19.2 / 19.5 / 19.3 mW at code 15, where Imod is 7.50 / 7.49 / 7.40 mA"
+    where: "dial-peak bench eye, tt 27 C / ss 85 C / ff -40 C, peaking codes 11 / 8 / 12, 2026-12-16"
+    limit: "<= 20 mW"
+    since: 2026-12-16
+
+  - id: eye-height-extracted
+    row: eye_height
+    bench: eye-pex
+    state: not measured
+    condition: eye height of the extracted lane at the trimmed code (bench eye --pex), tt, ss85, ff-40
+    measured: null
+    where: "not measured: the lane has not been laid out whole, so it cannot be extracted (issue 18)"
+    limit: ">= 70 % of 2 x Imod"
+    since: 2026-12-16
+
+  - id: dj-extracted
+    row: dj
+    bench: eye-pex
+    state: not measured
+    condition: Dj of the extracted lane at the trimmed code (bench eye --pex), tt, ss85, ff-40
+    measured: null
+    where: "not measured: the lane has not been laid out whole, so it cannot be extracted (issue 18)"
+    limit: "<= 0.15 UI"
+    since: 2026-12-16
+
+  - id: crosstalk
+    row: crosstalk
+    bench: array
+    state: not measured
+    condition: jitter an aggressor lane adds to its neighbour at the array's fixed pitch
+    measured: null
+    where: "not measured: no multi-lane build or bench yet (issue 19)"
+    limit: "<= 0.03 UI"
+    since: 2026-12-16
+
+  - id: views
+    row: views
+    bench: views
+    state: not measured
+    condition: LEF, Liberty, Verilog, Verilog-A and the datasheet, each read by its client
+    measured: null
+    where: "not made: dial-peak views does not exist yet (issue 20)"
+    limit: each view loads in its client
+    since: 2026-12-16
+
+  - id: supply-step-ss85-down
+    row: eye_height
+    bench: supply-step
+    state: open
+    corners: [ss85]
+    cond: down
+    condition: eye height with VDD stepped down 5 % during PRBS-7 data, ss 85 C, 8 mA, trimmed code; in the window holding the step and after it (at 1.425 V)
+    measured: "during 59 % (8.90 mA of 2 x 7.49 mA), after 69 % (10.38 mA); Dj 0.101 / 0.017 UI passes"
+    where: "dial-peak bench supply-step, ss 85 C, modulation code 15, peaking code 8 (the trim's pick), 2026-12-16"
+    limit: ">= 70 % of 2 x Imod"
+    since: 2026-12-16

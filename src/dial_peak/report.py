@@ -30,18 +30,13 @@ def print_checks(title: str, checks: list[Check]) -> bool:
 
 
 def print_open_list() -> None:
-    """spec/open.yaml as a table: every figure not yet met or not yet measured."""
-    t = Table(title=f"figures not yet met ({len(open_list.entries())} rows, spec/open.yaml)")
-    for col in ("id", "row", "state", "bench", "corners", "condition", "measured", "where", "limit", "since"):
-        t.add_column(col)
-    for e in open_list.entries():
-        t.add_row(e.id, e.row, e.state, e.bench, ",".join(e.corners) or "all", e.condition,
-                  e.measured or "-", e.where, e.limit, e.since)
-    console.print(t)
-
-
-def plot_dir(bench: str):
-    from .config import BUILD_DIR
-    d = BUILD_DIR / "plots"
-    d.mkdir(parents=True, exist_ok=True)
-    return d / f"{bench}.png"
+    """spec/open.yaml, one block an entry: every figure not yet met or not yet measured."""
+    entries = open_list.entries()
+    console.print(f"[bold]figures not yet met: {len(entries)} rows (spec/open.yaml)[/bold]")
+    for e in entries:
+        corners = ",".join(e.corners) or "all corners"
+        console.print(f"  [bold]{e.id}[/bold]  ({e.state})  row {e.row}, bench {e.bench}, {corners}"
+                      + (f", condition '{e.cond}...'" if e.cond else ""), soft_wrap=True)
+        console.print(f"      {e.condition}", soft_wrap=True)
+        console.print(f"      measured: {e.measured or '-'}   limit: {e.limit}   since {e.since}", soft_wrap=True)
+        console.print(f"      where: {e.where}", soft_wrap=True)
