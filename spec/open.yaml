@@ -98,3 +98,26 @@ open:
     where: "dial-peak bench supply-step, ss 85 C, modulation code 15, peaking code 8 (the trim's pick), 2026-12-16"
     limit: ">= 70 % of 2 x Imod"
     since: 2026-12-16
+
+  - id: modulation-pex-code0-above-2ma
+    row: modulation
+    bench: modulation-pex
+    state: open
+    corners: [ss85]
+    cond: code 0
+    condition: code 0 of the lane with the extracted modulation DAC, output stage and bias cell must give at most 2.0 mA
+    measured: "2.039 mA at ss85 (tt 1.988, ff-40 1.987 mA pass)"
+    where: "dial-peak bench modulation --pex, ss 85 C, peaking code 8, 2026-12-16"
+    limit: "<= 2.0 mA"
+    since: 2026-12-16
+
+  - id: modulation-pex-code15-below-8ma
+    row: modulation
+    bench: modulation-pex
+    state: open
+    cond: code 15
+    condition: code 15 of the lane with the extracted modulation DAC, output stage and bias cell must give at least 8.0 mA
+    measured: "7.403 / 7.430 / 7.255 mA at tt / ss85 / ff-40"
+    where: "dial-peak bench modulation --pex, tt 27 C, ss 85 C, ff -40 C, peaking code 8, 2026-12-16"
+    limit: ">= 8.0 mA"
+    since: 2026-12-16

@@ -5,6 +5,7 @@ under cells/ are never touched."""
 import shutil
 
 import pytest
+from open_rows import hold
 
 from dial_peak import cells
 from dial_peak.config import CELLS_DIR
@@ -84,18 +85,19 @@ def test_extracted_load_impedance_within_limit_of_eq3(signoff):
     meas, checks = load_z.run(signoff, pex=True)
     assert len(checks) == len(signoff)
     assert all(m["r_series"] > 0 and m["c_par"]["cout"] > 0 for m in meas), "the extracted R and C must be read"
-    assert all(c.ok for c in checks), [c.measured for c in checks]
+    hold(checks)
 
 
 def test_extracted_peaking_dac_is_monotonic(signoff):
     from dial_peak.benches import peak_dac
     meas, checks = peak_dac.run(signoff, pex=True)
     assert [m["label"] for m in meas] == [f"{c.name}-pex" for c in signoff]
-    assert all(c.ok for c in checks), [c.measured for c in checks]
+    assert len(checks) == 2 * len(signoff) and {c.bench for c in checks} == {"peak-dac-pex"}
+    hold(checks)
 
 
 def test_extracted_modulation_dac_is_monotonic_and_in_range(signoff):
     from dial_peak.benches import modulation
     meas, checks = modulation.run(signoff, pex=True)
-    assert len(checks) == 3 * len(signoff)
-    assert all(c.ok for c in checks), [c.measured for c in checks]
+    assert len(checks) == 4 * len(signoff) and {c.bench for c in checks} == {"modulation-pex"}
+    hold(checks)

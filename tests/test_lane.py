@@ -2,9 +2,11 @@
 by the gates. A failing figure must be on the open list (spec/open.yaml): the test is then an xfail naming its
 row, and a listed figure that passes fails the test (tests/open_rows.py).
 
-Short forms: four peaking codes per corner instead of sixteen (the trim's pick among them; the sweeps hold codes
-the checker must reject), and a Monte Carlo of two dies instead of thirty: the worst die of the 30-run bench
-(run 25) beside a passing one (run 0), each trimmed over the product's window (nominal pick +/- mc.WINDOW).
+Short forms: four peaking codes per corner instead of sixteen, and a Monte Carlo of two dies instead of thirty: the
+worst die of the 30-run bench (run 25) beside a passing one (run 0), each trimmed over the product's window
+(nominal pick +/- mc.WINDOW). The four codes hold the full 16-code trim's picks at 8 mA (11 / 8 / 12 at tt / ss85 /
+ff-40, `dial-peak bench eye`, 2026-12-16), so the supply step and the Monte Carlo run where the full benches do,
+and code 3, which over-peaks and fails a row at every corner and both Imods, so the checker must reject a code.
 The bit count is the table's own (2 x 127 settling + 127 measured)."""
 import numpy as np
 import pytest
@@ -13,7 +15,7 @@ from open_rows import hold
 from dial_peak import config, trim
 from dial_peak.benches import mc, modulation, peak_dac, startup, supply_step
 
-SHORT_CODES = [3, 6, 9, 12]
+SHORT_CODES = [3, 8, 11, 12]
 MC_RUNS = [0, 25]        # run 25 (seed mc.SEED + 25): the worst die of the 30-run bench; run 0 passes
 
 

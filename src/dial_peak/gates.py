@@ -112,22 +112,22 @@ def modulation(codes: list[int], imod_a: np.ndarray, bench: str = "modulation", 
     lo, hi = 0, lim["steps"] - 1
     if lo in by_code:
         i = by_code[lo]
-        out.append(_check("modulation", f"Imod code {lo}", f"<= {lim['max_at_code0']:g} mA", f"{i:.3f} mA",
+        out.append(_check("modulation", "Imod", f"<= {lim['max_at_code0']:g} mA", f"{i:.3f} mA",
                           f"{lim['max_at_code0'] - i:+.3f} mA", i <= lim["max_at_code0"], bench, corner,
                           _join(cond, f"code {lo}")))
     if hi in by_code:
         i = by_code[hi]
-        out.append(_check("modulation", f"Imod code {hi}", f">= {lim['min_at_code15']:g} mA", f"{i:.3f} mA",
+        out.append(_check("modulation", "Imod", f">= {lim['min_at_code15']:g} mA", f"{i:.3f} mA",
                           f"{i - lim['min_at_code15']:+.3f} mA", i >= lim["min_at_code15"], bench, corner,
                           _join(cond, f"code {hi}")))
     steps = np.diff([by_code[c] for c in sorted(by_code)])
     if len(steps):
-        out.append(_check("modulation", "Imod steps", "every step > 0 (monotonic)", f"min step {steps.min():.3f} mA",
+        out.append(_check("modulation", "Imod", "every step > 0 (monotonic)", f"min step {steps.min():.3f} mA",
                           f"{steps.min():+.3f} mA", (steps > 0).all(), bench, corner, _join(cond, "steps")))
     if len(steps) > 1:
         dnl = steps / steps.mean() - 1
         worst = float(np.abs(dnl).max())
-        out.append(_check("modulation", "Imod DNL", f"within +/- {lim['dnl_lsb']:g} LSB",
+        out.append(_check("modulation", "Imod", f"DNL within +/- {lim['dnl_lsb']:g} LSB",
                           f"{dnl.min():+.2f} / {dnl.max():+.2f} LSB", f"{lim['dnl_lsb'] - worst:+.2f} LSB",
                           worst <= lim["dnl_lsb"], bench, corner, _join(cond, "DNL")))
     return out

@@ -40,3 +40,10 @@ def print_open_list() -> None:
         console.print(f"      {e.condition}", soft_wrap=True)
         console.print(f"      measured: {e.measured or '-'}   limit: {e.limit}   since {e.since}", soft_wrap=True)
         console.print(f"      where: {e.where}", soft_wrap=True)
+
+
+def plot_dir(bench: str):
+    from .config import BUILD_DIR
+    d = BUILD_DIR / "plots"
+    d.mkdir(parents=True, exist_ok=True)
+    return d / f"{bench}.png"
