@@ -29,14 +29,22 @@ def test_triode_pfet_at_one_fifth_width_no_code_meets_dj(tmp_path):
     assert not any(c.ok for c in dj_checks), [(p.pcode, round(p.dj, 3)) for p in pts]
 
 
-def test_tail_halved_fails_the_modulation_row(tmp_path, signoff):
-    """The output stage's tail (the modulation DAC's sinks) at half width: Imod halves at every code, and the
-    top code falls short of 8 mA at every corner, far below the nominal lane's."""
-    lane = faults.planted_lane("tail_half", tmp_path)
-    meas, checks = modulation.run(signoff, lane=lane, tag="-fault-tail-half")
-    nominal, _ = modulation.run(signoff, codes=[15])
-    for m, n in zip(meas, nominal):
+@pytest.fixture(scope="module")
+def nominal_top(signoff):
+    """Imod at code 15 of the lane as drawn, by corner."""
+    meas, _ = modulation.run(signoff, codes=[15], tag="-nominal-top")
+    return {m["corner"]: m["imod"][0] for m in meas}
+
+
+@pytest.mark.parametrize("fault, at_most", [("stage_tail_half", 0.7), ("out_tail_half", 0.55)])
+def test_tail_halved_fails_the_modulation_row(fault, at_most, tmp_path, signoff, nominal_top):
+    """Either tail at half width (faults.py says why each one): the top code falls short of 8 mA at every corner,
+    far below the nominal lane's (measured 2026-12-16, tt: 4.78 mA for the stage tails, 3.71 mA for the output
+    stage's, against 7.50 mA), while the DAC stays monotonic: the fault is in the current, not in the order."""
+    lane = faults.planted_lane(fault, tmp_path)
+    meas, checks = modulation.run(signoff, lane=lane, tag=f"-fault-{fault}")
+    for m in meas:
         top = next(c for c in checks if c.corner == m["corner"] and c.cond == "code 15")
         assert not top.ok, top.measured
-        assert m["imod"][15] < 0.6 * n["imod"][0], (m["corner"], m["imod"][15], n["imod"][0])
-        assert np.all(np.diff(m["imod"]) > 0)          # still a monotonic DAC: the fault is the current, not the order
+        assert m["imod"][15] < at_most * nominal_top[m["corner"]], (m["corner"], m["imod"][15])
+        assert np.all(np.diff(m["imod"]) > 0)

@@ -3,10 +3,14 @@ resized, and the lane netlisted from that copy. The sources under cells/ are nev
 
 - triode_fifth: the triode pfets of the active-inductor loads (cells/triode_res, M5 and M6) at one fifth of
   their width: R = 1/gds five times larger, so Lequ = Cgs R / gm too, and every stage over-peaks.
-- tail_half: the output stage's tail, the modulation DAC's current sinks (cells/mod_dac, MCb and MC0..MC3, lvt
-  40/0.5), at half their width. In this CML output stage the tail current is the modulation current (the pair
-  steers it between outp and outn), so this is the tail whose halving fails the modulation row; the gain
-  stages' tails (cells/tail_src) set their swing, not the output current.
+- "tail device halved", planted both ways the lane has a tail:
+  - stage_tail_half: the brief's tail-source leaf cell (cells/tail_src, M7, lvt 224/0.25), the gain stages' tail,
+    at half its width. The bias replica still sets vtb for the full device, so each stage carries half its
+    current and swing; the chain and pre-driver no longer switch the output pair fully at the input row's
+    +/-100 mV, and the modulation current falls at every code.
+  - out_tail_half: the output stage's tail, which in this lane is the modulation DAC's current sinks
+    (cells/mod_dac, MCb and MC0..MC3, lvt 40/0.5), at half their width: Imod, the tail current the output pair
+    steers, halves at every code.
 """
 from __future__ import annotations
 
@@ -19,7 +23,8 @@ from .config import CELLS_DIR, DialPeakError
 
 FAULTS = {  # name -> (cell, device names (regex), width factor)
     "triode_fifth": ("triode_res", r"M[56]", 1 / 5),
-    "tail_half": ("mod_dac", r"MC(b|\d)", 1 / 2),
+    "stage_tail_half": ("tail_src", r"M7", 1 / 2),
+    "out_tail_half": ("mod_dac", r"MC(b|\d)", 1 / 2),
 }
 
 

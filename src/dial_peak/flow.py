@@ -78,6 +78,9 @@ def run(corner_names: str | None = None) -> int:
         except config.DialPeakError as e:
             console.print(f"[red]{step.name} failed to run:[/red] {e.message}")
             got = [_error(step.name, step.name)]
+        except Exception as e:        # a fault in our own code: name it, and still run the remaining steps
+            console.print(f"[red]{step.name} failed to run:[/red] {type(e).__name__}: {e}")
+            got = [_error(step.name, step.name)]
         print_checks(step.name, got)
         checks += got
     return summarise(checks)
