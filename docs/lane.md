@@ -4,6 +4,57 @@ Top level: `cells/lane/lane.sch`. Every block is a leaf cell in `cells/<cell>/` 
 devices only). The benches drive the lane's pins with ideal sources and a stated package and load; nothing ideal
 sits inside a cell.
 
+## At the brief's input, 200 mVppd (issue 13), measured 2026-12-16
+
+Until issue 13 every lane bench drove each input side +/-100 mV about the common mode: 400 mVppd differential,
+twice the input row's 200 mVppd. The benches now drive +/-50 mV per side (`benches/lane.py input_level`, read
+from the input row); `tests/test_stimulus.py` reads the generated decks back (PWL and DC sources) and measures
+200 mVppd, 30 ps edges 20-80 %, 200 ps UI and the PRBS-7 recurrence, and refuses the old doubled amplitude. The
+sections below this one that predate it (supply step, Monte Carlo, offset loop) were measured at 400 mVppd.
+
+Every figure below is from `dial-peak bench ...` runs at 200 mVppd on this tree (tt 27 C, ss 85 C, ff -40 C);
+Imod is the modulation bench's static figure at the same input, and eye height is in % of 2 x that Imod.
+
+| figure | tt | ss85 | ff-40 | row |
+|---|---|---|---|---|
+| trimmed code at 8 mA (modulation code 15) | 11 | 8 | 12 | |
+| Dj at 8 mA | 0.004 UI | 0.009 UI | 0.005 UI | <= 0.15 UI |
+| eye height at 8 mA | 85 % (12.76 mA) | 81 % (12.11 mA) | 89 % (13.21 mA) | >= 70 % |
+| power at code 15 | 19.2 mW | 19.5 mW | 19.3 mW | <= 20 mW at 8 mA |
+| drain max / min at 8 mA | 1.49 / 1.10 V | 1.49 / 1.09 V | 1.49 / 1.10 V | <= 1.8 V |
+| trimmed code at 2 mA (modulation code 0) | 12 | 9 | 14 | |
+| Dj at 2 mA | 0.005 UI | 0.014 UI | 0.003 UI | <= 0.15 UI |
+| eye height at 2 mA | 91 % | 87 % | 97 % | >= 70 % |
+| Imod code 0 | 2.016 mA | 2.056 mA | 2.024 mA | <= 2.0 mA: fails |
+| Imod code 15 | 7.500 mA | 7.490 mA | 7.399 mA | >= 8.0 mA: fails |
+| Imod smallest step, DNL | 0.312 mA, -0.15/+0.08 LSB | 0.297 mA, -0.18/+0.11 | 0.283 mA, -0.21/+0.11 | > 0, +/-0.5 LSB |
+| Vctrl, codes 0..15 | 0.774..0.417 V | 0.770..0.428 V | 0.728..0.341 V | monotonic, span >= 0.3 V |
+| start-up, fast / slow ramp | settled 76 / 52 ns | 80 / 52 ns | 74 / 58 ns | within 1 % |
+
+- **Supply step** (+/-5 %, 1 ns edge, at the 8 mA codes): up, during / after: tt Dj 0.047 / 0.007 UI, eye 84 / 88 %;
+  ss85 0.061 / 0.010 UI, 78 / 85 %; ff-40 0.044 / 0.003 UI, 89 / 91 %. Down, during / after: tt 0.067 / 0.005 UI,
+  70.4 / 81 %; **ss85 0.101 / 0.017 UI, 59 / 69 % (both eye heights fail)**; ff-40 0.049 / 0.010 UI, 77 / 88 %. At
+  ss85 the eye fails even after the step has settled, at 1.425 V (at 400 mVppd issue 3 measured the static output
+  current 4.1 % lower there, the modulation DAC's VDS falling from 0.45 to 0.39 V; not rerun at 200 mVppd).
+- **Monte Carlo** (tt_mm, 30 dies, seeds 20261216 + i, 8 mA, each die trimmed over codes 7-15, the nominal pick 11
+  +/- 4): 29 of 30 dies hold the Dj row. Dj max 0.229 UI (run 25, seed 20261241, at its best code 13; DCD 0.215
+  UI: offset, as on the earlier tree), next worst run 1 0.146 UI and run 13 0.141 UI; Dj mean 0.067 UI; DCD mean
+  0.057 UI, sigma 0.044 UI; eye height min 72 % (run 25), mean 88 %. Codes picked: 7:4, 8:3, 9:5, 10:4, 11:5, 12:3,
+  13:3, 14:1, 15:2.
+- **Extracted modulation path** (`bench modulation --pex`): code 0 1.988 / 2.039 / 1.987 mA, code 15 7.403 / 7.430 /
+  7.255 mA.
+- **Planted faults** (tests/test_faults.py). Triode pfets at one fifth of their width, tt, 8 mA: over-peaked at
+  every code, Dj from 0.991 UI (code 8) down to 0.329 UI at the least-peaking code 15 (eye 11.0 mA); no code meets
+  the Dj row. Tails halved: the output stage's tail (the modulation DAC's sinks) gives code 15 3.71 / 3.79 /
+  3.70 mA and code 0 0.95 / 0.97 / 0.94 mA; the gain stages' tails (cells/tail_src, the brief's tail source) give
+  code 15 4.78 / 4.84 / 4.27 mA (scratch run; CI holds the fault below 0.7 x the nominal lane's), because the
+  chain then no longer switches the output pair fully at +/-100 mV. Both fail the modulation row and both are
+  planted in CI.
+
+What is not met is on `spec/open.yaml` (`dial-peak open`): modulation code 0 and code 15 (schematic and
+extracted), the supply step down at ss85, the Monte Carlo's run 25; power at 8 mA, the extracted eye, lane area,
+crosstalk and views are not measured yet.
+
 ## Signal path
 
 | cell | devices (W/L in um, fingers) | what it does |
@@ -64,7 +115,7 @@ now gm(pair)/gm(load), about 1.1-1.3; the limiting chain and the pre-driver prov
 | mc | `benches/eye/eye.cir` (section tt_mm, `setseed` + `mc_source`) | `benches/mc.py` |
 | package and loads | `benches/common/package.inc` | bond wire 1 nH + 0.15 ohm, 0.35 pF pad/ESD, 0.1 pF far end |
 
-## Supply step and the tail (issue 3), measured 2026-12-16
+## Supply step and the tail (issue 3), measured 2026-12-16 at 400 mVppd
 
 - **What was wrong.** With the 448/0.5 stage tails (960/0.5 in the pre-driver) the supply step failed in the
   window holding the 1 ns edge: Dj 0.173 (up) / 0.215 UI (down) at ss/85 C, 0.167 UI (down) at tt. Scratch runs at
@@ -87,7 +138,7 @@ now gm(pair)/gm(load), about 1.1-1.3; the limiting chain and the pre-driver prov
   modulation DAC's VDS falls from 0.45 to 0.39 V), and the step's delay excursion closes the folded eye further.
   The closing note of issue 3 has the table.
 
-## Monte Carlo (issue 3, still open), measured 2026-12-16
+## Monte Carlo (issue 3), measured 2026-12-16 at 400 mVppd
 
 `dial-peak bench mc --corners tt` (tt_mm, 27 C, 30 runs, seeds 20261216 + i, Imod code 15; each run trimmed over
 codes 5-13, the nominal pick 9 +/- 4): 29 of 30 runs hold the Dj row. Dj max 0.168 UI, mean 0.057 (0.105 on the
@@ -98,7 +149,7 @@ which DCD is 0.145 UI. It is offset, not peaking: on the previous tree that die'
 mismatch appears directly at each stage output, and the pre-driver's resistor loads). Next: larger load
 followers (W L up, re-trim) or an offset trim.
 
-## Offset-cancellation loop: built, measured, not adopted (issue 3), 2026-12-16
+## Offset-cancellation loop: built, measured, not adopted (issue 3), 2026-12-16, at 400 mVppd
 
 The run-25 die's failure is offset, so a classic offset-cancellation loop was designed, drawn and benched on this
 tree (commits ff3563f..2e860c4; the cell, its bench and tests are in git history). It is not in the lane: measured,
