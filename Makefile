@@ -21,7 +21,7 @@ demo: setup
 	$(BIN)/dial-peak signoff
 
 test: setup
-	$(BIN)/pytest -q
+	$(BIN)/pytest -q -rx
 
 clean:
 	rm -rf build
