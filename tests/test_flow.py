@@ -14,7 +14,7 @@ def _steps(*results):
 
 
 def listed_failure() -> gates.Check:
-    e = open_list.entries()[0]
+    e = next(e for e in open_list.entries() if e.is_open)
     return gates.Check("f", "-", "-", "-", "-", False, e.row, e.bench, e.corners[0] if e.corners else "tt", e.cond)
 
 

@@ -98,18 +98,24 @@ CASES = [
 
 
 def _dnl_sweep(dnl):
-    """16 codes whose steps are all equal but one pair: +d and -d LSB, so the mean step is unchanged."""
-    steps = np.full(15, 0.4)
-    steps[4] *= 1 + dnl
-    steps[10] *= 1 - dnl
+    """16 codes whose 15 steps are equal but one, sized so that its DNL (against the mean step) is exactly dnl;
+    the other steps then sit a little on the other side of zero, well inside the limit."""
+    n = 15
+    k = n * dnl / (n - 1 - dnl)             # solves (1 + k) / (1 + k / n) - 1 = dnl
+    steps = np.full(n, 0.4)
+    steps[7] *= 1 + k
     return mod_codes(np.r_[2.0, 2.0 + np.cumsum(steps)])
 
 
 CASES += [
-    ("modulation DNL inside", lambda: only(gates.modulation(*_dnl_sweep(inside(lim("modulation", "dnl_lsb"), "max"))),
-                                           "DNL"), True),
-    ("modulation DNL past", lambda: only(gates.modulation(*_dnl_sweep(past(lim("modulation", "dnl_lsb"), "max"))),
-                                         "DNL"), False),
+    ("modulation DNL + inside", lambda: only(gates.modulation(*_dnl_sweep(inside(lim("modulation", "dnl_lsb"), "max"))),
+                                             "DNL"), True),
+    ("modulation DNL + past", lambda: only(gates.modulation(*_dnl_sweep(past(lim("modulation", "dnl_lsb"), "max"))),
+                                           "DNL"), False),
+    ("modulation DNL - inside", lambda: only(gates.modulation(*_dnl_sweep(-inside(lim("modulation", "dnl_lsb"), "max"))),
+                                             "DNL"), True),
+    ("modulation DNL - past", lambda: only(gates.modulation(*_dnl_sweep(-past(lim("modulation", "dnl_lsb"), "max"))),
+                                           "DNL"), False),
     # peaking DAC: every code lowers Vctrl; span at least the gate's
     ("peak_dac monotonic", lambda: only(gates.peak_dac(*vctrl_sweep(0.8, 0.4)), "monotonic"), True),
     ("peak_dac one step up", lambda: only(gates.peak_dac(list(range(16)), np.r_[np.linspace(0.8, 0.6, 8), 0.61,
@@ -132,6 +138,7 @@ CASES += [
     # tail headroom (supply row): the tail's guard, and the pair's own VDS >= VDSAT
     ("tail headroom inside", lambda: gates.tail_headroom(0.1 + lim("supply", "tail_guard_v") + 1e-6, 0.1, 0.6, 0.08), True),
     ("tail headroom past", lambda: gates.tail_headroom(0.1 + lim("supply", "tail_guard_v") - 1e-6, 0.1, 0.6, 0.08), False),
+    ("pair headroom inside", lambda: gates.tail_headroom(0.3, 0.1, 0.08 + 1e-6, 0.08), True),
     ("pair headroom past", lambda: gates.tail_headroom(0.3, 0.1, 0.08 - 1e-6, 0.08), False),
     # drain SOA (max, the device rating)
     ("drain_soa inside", lambda: gates.drain_soa(inside(config.process()["device_vds_max"], "max")), True),
@@ -217,7 +224,7 @@ def test_supply_step_windows(shift_ui, during_ok):
 # --- the open list's verdict: only a failure it does not list fails a run -----------------------------------
 
 def test_open_list_sorts_listed_and_new_failures():
-    e = open_list.entries()[0]
+    e = next(e for e in open_list.entries() if e.is_open)
     corner = e.corners[0] if e.corners else "tt"
     listed = gates.Check("x", "-", "-", "-", "-", False, e.row, e.bench, corner, e.cond)
     new = gates.Check("x", "-", "-", "-", "-", False, e.row, e.bench + "-elsewhere", corner, e.cond)
@@ -270,3 +277,12 @@ def test_gates_read_their_limits_from_spec(monkeypatch):
     monkeypatch.setattr(config, "process", lambda: proc)
     for name, make, expect in CASES:
         assert make().ok is expect, name
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_dnl_sweep_puts_the_named_step_at_the_named_dnl(sign):
+    """The DNL cases above test the gate only if their sweep has the DNL they claim (and no larger one)."""
+    codes, imod = _dnl_sweep(sign * 0.5)
+    steps = np.diff(imod)
+    dnl = steps / steps.mean() - 1
+    assert dnl[np.argmax(np.abs(dnl))] == pytest.approx(sign * 0.5) and np.sort(np.abs(dnl))[-2] < 0.1

@@ -49,6 +49,13 @@ def test_row_state_reads_the_list(monkeypatch):
     assert open_list.row_state("dj") == "not measured"
 
 
+def test_a_not_measured_entry_excuses_no_failure(monkeypatch):
+    e = open_list.Entry("x", "power", "eye", "not measured", "c", "19 mW at 7.5 mA", "w", "l", "s", (), "8 mA")
+    monkeypatch.setattr(open_list, "entries", lambda: (e,))
+    over = gates.power(0.021, "eye", "tt", "8 mA, osa")
+    assert not over.ok and open_list.sort([over]).new_fails == [over]
+
+
 def test_a_met_entry_is_stale(monkeypatch):
     e = open_list.Entry("x", "dj", "eye", "open", "c", "0.2 UI", "w", "l", "s", ("tt",), "8 mA")
     monkeypatch.setattr(open_list, "entries", lambda: (e,))

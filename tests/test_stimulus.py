@@ -55,6 +55,33 @@ def holds_input_row(fig: dict) -> list[str]:
     return wrong
 
 
+GOOD = {"vppd": ROW["vppd"] * 1e-3, "edge": np.full(4, ROW["edge_2080_s"]), "ui": 1 / ROW["rate_bps"]}
+
+
+def _prbs7(n):
+    """The recurrence b[n] = b[n-7] xor b[n-6], seeded with ones: an independent PRBS-7 for the cases below."""
+    b = [1] * 7
+    while len(b) < n:
+        b.append(b[-7] ^ b[-6])
+    return np.array(b)
+
+
+@pytest.mark.parametrize("key, factor", [("vppd", 1 + 2 * TOL), ("vppd", 1 - 2 * TOL), ("edge", 1 + 2 * TOL),
+                                         ("edge", 1 - 2 * TOL), ("ui", 1 + 2 * TOL), ("ui", 1 - 2 * TOL)])
+def test_stimulus_check_fails_just_past_each_side(key, factor):
+    fig = dict(GOOD, bits=_prbs7(381))
+    assert holds_input_row(fig) == []
+    inside = dict(fig, **{key: fig[key] * (1 + (factor - 1) / 4)})
+    assert holds_input_row(inside) == [], key
+    assert holds_input_row(dict(fig, **{key: fig[key] * factor})) != [], (key, factor)
+
+
+def test_stimulus_check_fails_on_a_wrong_pattern():
+    bits = _prbs7(381)
+    bits[200] ^= 1
+    assert holds_input_row(dict(GOOD, bits=bits)) != []
+
+
 def deck_text(job) -> str:
     return ngspice.write_deck(job).read_text()
 

@@ -106,7 +106,7 @@ def pdk_file(key: str) -> Path:
 
 
 def usable_cores() -> int:
-    """Cores this process may run on (honours taskset and CI's pinning; os.cpu_count() does not)."""
+    """Cores this process may run on: its affinity mask, so taskset and CI's pinning are honoured."""
     return len(os.sched_getaffinity(0))
 
 

@@ -77,7 +77,9 @@ def by_id(entry_id: str) -> Entry:
 
 
 def covering(c: Check) -> Entry | None:
-    return next((e for e in entries() if e.covers(c)), None)
+    """The open entry that records this failing check. A 'not measured' entry excuses no failure: a figure that
+    fails under related conditions is a new failure, not a missing measurement."""
+    return next((e for e in entries() if e.is_open and e.covers(c)), None)
 
 
 def row_state(row_id: str) -> str:

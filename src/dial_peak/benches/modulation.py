@@ -32,11 +32,8 @@ def measure(result: ngspice.Result) -> dict:
         codes.append(int(b["_label"]))
         imod.append((b["ipos"] - b["ineg"]) / 2)
         vs.append(b["v(xl.s)"])
-    imod = np.array(imod)
-    steps = np.diff(imod)
-    dnl = steps / steps.mean() - 1 if len(steps) else np.array([])
-    return {"corner": result.job.corner.name, "label": result.job.tag, "bench": result.job.params["_BENCH"], "codes": codes, "imod": imod, "steps": steps, "dnl": dnl,
-            "v_s": np.array(vs)}
+    return {"corner": result.job.corner.name, "label": result.job.tag, "bench": result.job.params["_BENCH"],
+            "codes": codes, "imod": np.array(imod), "v_s": np.array(vs)}
 
 
 def checks_for(meas: list[dict]) -> list[Check]:
