@@ -174,6 +174,22 @@ gates:
       At the best Vctrl whose in-band peaking stays within design.yaml's max_inband_peaking_db, the peaked
       chain's -3 dB bandwidth must be at least 1.2 x the unpeaked chain's at every corner: less would leave the
       peaking DAC with nothing to trim.
+  out_switching:
+    quantity: "the output pair switches fully: share of the modulation current on the on side, input static"
+    bench: budget
+    limit: {min_share: 0.99}
+    reason: >-
+      Imod is the on side's current less the off side's, so an output pair that leaves a fraction x on its off side
+      loses 2x of the DAC's current from the modulation row and costs eye height. Held at each sign-off corner at
+      VDD and at VDD - 5 % (the supply step's low level), with the input at one of its two 200 mVppd levels.
+  offset_trim:
+    quantity: "crossing-point (offset) trim: the code trim picks lies inside its range"
+    bench: offset
+    limit: {max_abs_code: 14}
+    reason: >-
+      The trim (sign and 4 bits, codes -15..+15) nulls the idle output of each die before the peaking sweep. A pick
+      of +/-15, the end of the range, says the die may need more correction than the trim holds, so the range is
+      held one code short of its end.
   drain_soa:
     quantity: "open drain inside the device rating (process.yaml device_vds_max)"
     bench: eye

@@ -11,8 +11,10 @@ FAULT_CORNER = "tt"       # one corner, all 16 codes: enough to show that no cod
 
 def test_fault_edit_resizes_only_the_named_devices():
     sch = (config.CELLS_DIR / "mod_dac" / "mod_dac.sch").read_text()
-    out = faults.scale_widths(sch, r"MC(b|\d)", 0.5)
-    assert out.count("W=20\n") == 5 and out.count("W=40\n") == sch.count("W=40\n") - 5
+    out = faults.scale_widths(sch, faults.FAULTS["out_tail_half"][1], 0.5)
+    # the five unit sinks (base and bits) and the quarter unit halve; the switches and dummies keep their width
+    assert out.count("W=21.6\n") == 5 and out.count("W=5.4\n") == 1
+    assert out.count("W=43.2\n") == sch.count("W=43.2\n") - 5 and out.count("W=10.8\n") == sch.count("W=10.8\n") - 1
     with pytest.raises(config.DialPeakError):
         faults.scale_widths(sch, r"NOSUCH", 0.5)
 

@@ -147,6 +147,14 @@ CASES += [
     ("drc clean", lambda: gates.drc(0, "Magic"), True),
     ("drc one error", lambda: gates.drc(1, "KLayout"), False),
     ("drc did not run", lambda: gates.drc(-1, "Magic"), False),
+    # output pair switching (min share on the on side)
+    ("out_switching inside", lambda: gates.out_switching(inside(glim("out_switching", "min_share"), "min")), True),
+    ("out_switching past", lambda: gates.out_switching(past(glim("out_switching", "min_share"), "min")), False),
+    # offset trim: the picked code inside its range, on the positive and the negative side
+    ("offset_trim + inside", lambda: gates.offset_trim(glim("offset_trim", "max_abs_code"), 1e-5, 3e-3), True),
+    ("offset_trim + past", lambda: gates.offset_trim(glim("offset_trim", "max_abs_code") + 1, 1e-5, 3e-3), False),
+    ("offset_trim - inside", lambda: gates.offset_trim(-glim("offset_trim", "max_abs_code"), -1e-5, -3e-3), True),
+    ("offset_trim - past", lambda: gates.offset_trim(-glim("offset_trim", "max_abs_code") - 1, -1e-5, -3e-3), False),
     # Monte Carlo: the row held in every run
     ("mc dj every run inside", lambda: gates.every_run(np.full(30, inside(lim("dj", "max"), "max")),
                                                        lambda v: gates.dj(v, RATE, bench="mc")), True),
@@ -175,7 +183,7 @@ def test_gate(make, expect):
 def test_every_row_and_bench_figure_with_a_limit_has_a_gate_case():
     """Each spec row held by a gate and each bench figure of spec.yaml's gates appears in CASES, both ways."""
     held = {"eye_height", "dj", "power", "area", "load_z", "modulation", "supply", "peak_dac", "startup",
-            "chain_bw", "drain_soa", "drc", "lvs"}
+            "chain_bw", "drain_soa", "drc", "lvs", "offset_trim", "out_switching"}
     rows = {}
     for _, make, expect in CASES:
         rows.setdefault(make().row, set()).add(expect)
@@ -206,7 +214,7 @@ def _stepped_nrz(shift_ui: float):
     level = lambda b: 2.0 * b - 1
     ramp = np.clip(frac / (10e-12 / ui), 0, 1)
     y = IMOD * (level(bits[prev]) + (level(bits[k]) - level(bits[prev])) * ramp)
-    return eye_bench.EyeRun("tt", 9, 15, "osa", t, y, None, 0.0, 0.0, 0.0, RATE)
+    return eye_bench.EyeRun("tt", 9, 15, 0, "osa", t, y, None, 0.0, 0.0, 0.0, RATE)
 
 
 @pytest.mark.parametrize("shift_ui, during_ok", [(0.05, True), (0.3, False)])

@@ -1,5 +1,6 @@
 * eye: the lane (cells/lane) at @RATE_G@ Gbps PRBS-7, 200 mVppd differential input (edges 30 ps 20-80 %),
-* stated bond-wire/pad model and load (benches/common/package.inc), peaking code @PCODE@, modulation code @MCODE@.
+* stated bond-wire/pad model and load (benches/common/package.inc), peaking code @PCODE@, modulation code @MCODE@,
+* offset (crossing-point) trim code @OCODE@.
 * Writes the load current (eye.txt) for the eye analysis; prints mean supply current and the drain extremes.
 .lib @MODEL_LIB@ @CORNER@
 .temp @TEMP@
@@ -14,7 +15,7 @@ Vinn inn 0 pwl(
 @PWL_N@
 + )
 @CODE_SOURCES@
-XL inp inn p0 p1 p2 p3 m0 m1 m2 m3 outp outn rref vdd 0 lane
+XL inp inn p0 p1 p2 p3 m0 m1 m2 m3 o0 o1 o2 o3 os outp outn rref vdd 0 lane
 Xload outp outn vdd @LOAD@
 .control
 set wr_singlescale

@@ -8,7 +8,7 @@
 Vdd vdd 0 @VDD@
 Vc vctrl 0 @VCTRL@
 Xl outp outn g3 g4 vdd @AI_LOAD@
-Xr g3 g4 vctrl vdd @TRIODE_RES@
+Xr g3 g4 vctrl vdd vdd vdd @TRIODE_RES@
 Isink outp 0 dc @ILOAD@
 Isinkn outn 0 dc @ILOAD@
 Iac 0 outp dc 0 ac 1

@@ -11,7 +11,7 @@ Rext vdd rref @REXT@
 Vinp inp 0 @VINP_1@
 Vinn inn 0 @VINN_1@
 @CODE_SOURCES@
-XL inp inn p0 p1 p2 p3 m0 m1 m2 m3 outp outn rref vdd 0 lane
+XL inp inn p0 p1 p2 p3 m0 m1 m2 m3 o0 o1 o2 o3 os outp outn rref vdd 0 lane
 Xload outp outn vdd osa_load
 .control
 foreach code @CODES@

@@ -8,7 +8,7 @@ Rext vdd rref @REXT@
 Vinp inp 0 @VINCM@
 Vinn inn 0 @VINCM@
 @CODE_SOURCES@
-XL inp inn p0 p1 p2 p3 m0 m1 m2 m3 outp outn rref vdd 0 lane
+XL inp inn p0 p1 p2 p3 m0 m1 m2 m3 o0 o1 o2 o3 os outp outn rref vdd 0 lane
 Xload outp outn vdd osa_load
 .control
 foreach code @CODES@

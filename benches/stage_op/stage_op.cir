@@ -1,6 +1,7 @@
 * stage_op: operating point of one gain stage inside the chain, over Vctrl.
 * Xdrv drives the DUT with the stage's own output common mode; Xnext loads it with the next stage's input.
-* Prints, per Vctrl, the .op values the hand analysis (dial-peak hand) needs.
+* Prints, per Vctrl, the .op values the hand analysis (dial-peak hand) needs. The follower gates' DC level (sp, sn)
+* is VDD, as in every stage but the lane's first (offset trim at code 0 gives the same).
 .lib @MODEL_LIB@ @CORNER@
 .temp @TEMP@
 .include @STAGE@
@@ -12,9 +13,9 @@ Rext vdd rref @REXT@
 Xb rref vmb vtb vdd 0 bias_mirror@SFX@
 Vip inp 0 @VINCM@
 Vin inn 0 @VINCM@
-Xdrv inp inn vctrl vtb ap an vdd 0 @SUBCKT@
-Xdut ap an vctrl vtb outp outn vdd 0 @SUBCKT@
-Xnext outp outn vctrl vtb np nn vdd 0 @SUBCKT@
+Xdrv inp inn vctrl vtb ap an vdd 0 vdd vdd @SUBCKT@
+Xdut ap an vctrl vtb outp outn vdd 0 vdd vdd @SUBCKT@
+Xnext outp outn vctrl vtb np nn vdd 0 vdd vdd @SUBCKT@
 .control
 foreach vc @VCTRLS@
   alter vc dc = $vc

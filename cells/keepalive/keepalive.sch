@@ -11,7 +11,7 @@ C {iopin.sym} -400 -160 0 0 {name=p2 lab=outp}
 C {iopin.sym} -400 -120 0 0 {name=p3 lab=outn}
 C {iopin.sym} -400 -80 0 0 {name=p4 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 100 0 0 {name=M8
-W=10
+W=5
 L=0.5
 nf=1
 mult=1
@@ -29,7 +29,7 @@ C {lab_pin.sym} 80 100 0 0 {name=l2 sig_type=std_logic lab=vtb}
 C {lab_pin.sym} 120 130 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 100 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 100 0 0 {name=M9
-W=10
+W=5
 L=0.5
 nf=1
 mult=1

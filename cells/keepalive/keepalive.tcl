@@ -1,12 +1,12 @@
 # keepalive: the small current sinks that keep each load follower on (schematic keepalive.sch).
-# M8: outn vtb vss vss, M9: outp vtb vss vss; nfet_01v8_lvt W 10 (1 finger) L 0.5, each in a p-tap ring.
+# M8: outn vtb vss vss, M9: outp vtb vss vss; nfet_01v8_lvt W 5 (1 finger) L 0.5, each in a p-tap ring.
 # Sources on met2 to the vss rail at the bottom edge, drains on met2 pins outn/outp, gates tied on met1 = vtb.
 source [file join [file dirname [info script]] .. common layout.tcl]
 dp::begin keepalive
 
-set m8 [dp::device M8 sky130_fd_pr__nfet_01v8_lvt 10 0.5 1 0 0 viagb 100]
+set m8 [dp::device M8 sky130_fd_pr__nfet_01v8_lvt 5 0.5 1 0 0 viagb 100]
 set m8 [dp::place $m8 M8 0.3 0.6]
-set m9 [dp::device M9 sky130_fd_pr__nfet_01v8_lvt 10 0.5 1 0 0 viagb 100]
+set m9 [dp::device M9 sky130_fd_pr__nfet_01v8_lvt 5 0.5 1 0 0 viagb 100]
 set m9 [dp::place $m9 M9 [expr {[dp::bb $m8 2] + 1.2}] 0.6]
 set cy [dp::centre_y $m8]
 

@@ -1,259 +1,259 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797409429
+timestamp 1797473395
 << checkpaint >>
-rect -1054 2070 6390 3722
-rect -2195 -1054 6390 2070
-rect -2195 -2070 2195 -1054
+rect -1054 2220 6390 4090
+rect -2195 -1054 6390 2220
+rect -2195 -2220 2195 -1054
 << dnwell >>
-rect 286 286 5050 2382
+rect 286 286 5050 2750
 << nwell >>
-rect 206 2176 5130 2462
-rect 206 492 492 2176
-rect 4844 492 5130 2176
+rect 206 2544 5130 2830
+rect 206 492 492 2544
+rect 4844 492 5130 2544
 rect 206 206 5130 492
 << nsubdiff >>
-rect 289 2336 5047 2379
-rect 289 332 332 2336
-rect 366 2259 4970 2302
-rect 366 409 409 2259
-rect 4927 409 4970 2259
+rect 289 2704 5047 2747
+rect 289 332 332 2704
+rect 366 2627 4970 2670
+rect 366 409 409 2627
+rect 4927 409 4970 2627
 rect 366 366 4970 409
-rect 5004 332 5047 2336
+rect 5004 332 5047 2704
 rect 289 289 5047 332
 << nsubdiffcont >>
-rect 332 2302 5004 2336
-rect 332 366 366 2302
-rect 4970 366 5004 2302
+rect 332 2670 5004 2704
+rect 332 366 366 2670
+rect 4970 366 5004 2670
 rect 332 332 5004 366
 << locali >>
-rect 309 2336 5027 2359
-rect 309 332 332 2336
-rect 366 2279 4970 2302
-rect 366 389 389 2279
-rect 4947 389 4970 2279
+rect 309 2704 5027 2727
+rect 309 332 332 2704
+rect 366 2647 4970 2670
+rect 366 389 389 2647
+rect 4947 389 4970 2647
 rect 366 366 4970 389
-rect 5004 332 5027 2336
+rect 5004 332 5027 2704
 rect 309 309 5027 332
 << viali >>
-rect 332 2302 5004 2336
-rect 332 366 366 2302
-rect 4970 366 5004 2302
+rect 332 2670 5004 2704
+rect 332 366 366 2670
+rect 4970 366 5004 2670
 rect 332 332 5004 366
 << metal1 >>
-rect 309 2336 5027 2359
-rect 309 332 332 2336
-rect 366 2279 4970 2302
-rect 366 389 389 2279
-rect 704 1962 2324 2008
-rect 3072 1962 4596 2008
-rect 704 698 750 1962
-rect 877 1736 929 1742
-rect 877 1678 929 1684
-rect 1069 1736 1121 1742
-rect 1069 1678 1121 1684
-rect 1261 1736 1313 1742
-rect 1261 1678 1313 1684
-rect 1453 1736 1505 1742
-rect 1453 1678 1505 1684
-rect 1645 1736 1697 1742
-rect 1645 1678 1697 1684
-rect 1837 1736 1889 1742
-rect 1837 1678 1889 1684
-rect 2029 1736 2081 1742
-rect 2029 1678 2081 1684
-rect 2221 1736 2273 1742
-rect 2221 1678 2273 1684
-rect 3027 1736 3079 1742
-rect 3027 1678 3079 1684
-rect 3219 1736 3271 1742
-rect 3219 1678 3271 1684
-rect 3411 1736 3463 1742
-rect 3411 1678 3463 1684
-rect 3603 1736 3655 1742
-rect 3603 1678 3655 1684
-rect 3795 1736 3847 1742
-rect 3795 1678 3847 1684
-rect 3987 1736 4039 1742
-rect 3987 1678 4039 1684
-rect 4179 1736 4231 1742
-rect 4179 1678 4231 1684
-rect 4371 1736 4423 1742
-rect 4371 1678 4423 1684
-rect 877 1636 929 1642
-rect 877 1578 929 1584
-rect 1069 1636 1121 1642
-rect 1069 1578 1121 1584
-rect 1261 1636 1313 1642
-rect 1261 1578 1313 1584
-rect 1453 1636 1505 1642
-rect 1453 1578 1505 1584
-rect 1645 1636 1697 1642
-rect 1645 1578 1697 1584
-rect 1837 1636 1889 1642
-rect 1837 1578 1889 1584
-rect 2029 1636 2081 1642
-rect 2029 1578 2081 1584
-rect 2221 1636 2273 1642
-rect 2221 1578 2273 1584
-rect 3027 1636 3079 1642
-rect 3027 1578 3079 1584
-rect 3219 1636 3271 1642
-rect 3219 1578 3271 1584
-rect 3411 1636 3463 1642
-rect 3411 1578 3463 1584
-rect 3603 1636 3655 1642
-rect 3603 1578 3655 1584
-rect 3795 1636 3847 1642
-rect 3795 1578 3847 1584
-rect 3987 1636 4039 1642
-rect 3987 1578 4039 1584
-rect 4179 1636 4231 1642
-rect 4179 1578 4231 1584
-rect 4371 1636 4423 1642
-rect 4371 1578 4423 1584
-rect 877 1536 929 1542
-rect 877 1478 929 1484
-rect 1069 1536 1121 1542
-rect 1069 1478 1121 1484
-rect 1261 1536 1313 1542
-rect 1261 1478 1313 1484
-rect 1453 1536 1505 1542
-rect 1453 1478 1505 1484
-rect 1645 1536 1697 1542
-rect 1645 1478 1697 1484
-rect 1837 1536 1889 1542
-rect 1837 1478 1889 1484
-rect 2029 1536 2081 1542
-rect 2029 1478 2081 1484
-rect 2221 1536 2273 1542
-rect 2221 1478 2273 1484
-rect 3027 1536 3079 1542
-rect 3027 1478 3079 1484
-rect 3219 1536 3271 1542
-rect 3219 1478 3271 1484
-rect 3411 1536 3463 1542
-rect 3411 1478 3463 1484
-rect 3603 1536 3655 1542
-rect 3603 1478 3655 1484
-rect 3795 1536 3847 1542
-rect 3795 1478 3847 1484
-rect 3987 1536 4039 1542
-rect 3987 1478 4039 1484
-rect 4179 1536 4231 1542
-rect 4179 1478 4231 1484
-rect 4371 1536 4423 1542
-rect 4371 1478 4423 1484
-rect 781 1176 833 1182
-rect 781 1118 833 1124
-rect 973 1176 1025 1182
-rect 973 1118 1025 1124
-rect 1165 1176 1217 1182
-rect 1165 1118 1217 1124
-rect 1357 1176 1409 1182
-rect 1357 1118 1409 1124
-rect 1549 1176 1601 1182
-rect 1549 1118 1601 1124
-rect 1741 1176 1793 1182
-rect 1741 1118 1793 1124
-rect 1933 1176 1985 1182
-rect 1933 1118 1985 1124
-rect 2125 1176 2177 1182
-rect 2125 1118 2177 1124
-rect 2317 1176 2369 1182
-rect 2317 1118 2369 1124
-rect 2931 1176 2983 1182
-rect 2931 1118 2983 1124
-rect 3123 1176 3175 1182
-rect 3123 1118 3175 1124
-rect 3315 1176 3367 1182
-rect 3315 1118 3367 1124
-rect 3507 1176 3559 1182
-rect 3507 1118 3559 1124
-rect 3699 1176 3751 1182
-rect 3699 1118 3751 1124
-rect 3891 1176 3943 1182
-rect 3891 1118 3943 1124
-rect 4083 1176 4135 1182
-rect 4083 1118 4135 1124
-rect 4275 1176 4327 1182
-rect 4275 1118 4327 1124
-rect 4467 1176 4519 1182
-rect 4467 1118 4519 1124
-rect 781 1076 833 1082
-rect 781 1018 833 1024
-rect 973 1076 1025 1082
-rect 973 1018 1025 1024
-rect 1165 1076 1217 1082
-rect 1165 1018 1217 1024
-rect 1357 1076 1409 1082
-rect 1357 1018 1409 1024
-rect 1549 1076 1601 1082
-rect 1549 1018 1601 1024
-rect 1741 1076 1793 1082
-rect 1741 1018 1793 1024
-rect 1933 1076 1985 1082
-rect 1933 1018 1985 1024
-rect 2125 1076 2177 1082
-rect 2125 1018 2177 1024
-rect 2317 1076 2369 1082
-rect 2317 1018 2369 1024
-rect 2931 1076 2983 1082
-rect 2931 1018 2983 1024
-rect 3123 1076 3175 1082
-rect 3123 1018 3175 1024
-rect 3315 1076 3367 1082
-rect 3315 1018 3367 1024
-rect 3507 1076 3559 1082
-rect 3507 1018 3559 1024
-rect 3699 1076 3751 1082
-rect 3699 1018 3751 1024
-rect 3891 1076 3943 1082
-rect 3891 1018 3943 1024
-rect 4083 1076 4135 1082
-rect 4083 1018 4135 1024
-rect 4275 1076 4327 1082
-rect 4275 1018 4327 1024
-rect 4467 1076 4519 1082
-rect 4467 1018 4519 1024
-rect 781 976 833 982
-rect 781 918 833 924
-rect 973 976 1025 982
-rect 973 918 1025 924
-rect 1165 976 1217 982
-rect 1165 918 1217 924
-rect 1357 976 1409 982
-rect 1357 918 1409 924
-rect 1549 976 1601 982
-rect 1549 918 1601 924
-rect 1741 976 1793 982
-rect 1741 918 1793 924
-rect 1933 976 1985 982
-rect 1933 918 1985 924
-rect 2125 976 2177 982
-rect 2125 918 2177 924
-rect 2317 976 2369 982
-rect 2317 918 2369 924
-rect 2931 976 2983 982
-rect 2931 918 2983 924
-rect 3123 976 3175 982
-rect 3123 918 3175 924
-rect 3315 976 3367 982
-rect 3315 918 3367 924
-rect 3507 976 3559 982
-rect 3507 918 3559 924
-rect 3699 976 3751 982
-rect 3699 918 3751 924
-rect 3891 976 3943 982
-rect 3891 918 3943 924
-rect 4083 976 4135 982
-rect 4083 918 4135 924
-rect 4275 976 4327 982
-rect 4275 918 4327 924
-rect 4467 976 4519 982
-rect 4467 918 4519 924
-rect 4550 698 4596 1962
+rect 309 2704 5027 2727
+rect 309 332 332 2704
+rect 366 2647 4970 2670
+rect 366 389 389 2647
+rect 704 2262 2324 2308
+rect 3072 2262 4596 2308
+rect 704 698 750 2262
+rect 877 1886 929 1892
+rect 877 1828 929 1834
+rect 1069 1886 1121 1892
+rect 1069 1828 1121 1834
+rect 1261 1886 1313 1892
+rect 1261 1828 1313 1834
+rect 1453 1886 1505 1892
+rect 1453 1828 1505 1834
+rect 1645 1886 1697 1892
+rect 1645 1828 1697 1834
+rect 1837 1886 1889 1892
+rect 1837 1828 1889 1834
+rect 2029 1886 2081 1892
+rect 2029 1828 2081 1834
+rect 2221 1886 2273 1892
+rect 2221 1828 2273 1834
+rect 3027 1886 3079 1892
+rect 3027 1828 3079 1834
+rect 3219 1886 3271 1892
+rect 3219 1828 3271 1834
+rect 3411 1886 3463 1892
+rect 3411 1828 3463 1834
+rect 3603 1886 3655 1892
+rect 3603 1828 3655 1834
+rect 3795 1886 3847 1892
+rect 3795 1828 3847 1834
+rect 3987 1886 4039 1892
+rect 3987 1828 4039 1834
+rect 4179 1886 4231 1892
+rect 4179 1828 4231 1834
+rect 4371 1886 4423 1892
+rect 4371 1828 4423 1834
+rect 877 1786 929 1792
+rect 877 1728 929 1734
+rect 1069 1786 1121 1792
+rect 1069 1728 1121 1734
+rect 1261 1786 1313 1792
+rect 1261 1728 1313 1734
+rect 1453 1786 1505 1792
+rect 1453 1728 1505 1734
+rect 1645 1786 1697 1792
+rect 1645 1728 1697 1734
+rect 1837 1786 1889 1792
+rect 1837 1728 1889 1734
+rect 2029 1786 2081 1792
+rect 2029 1728 2081 1734
+rect 2221 1786 2273 1792
+rect 2221 1728 2273 1734
+rect 3027 1786 3079 1792
+rect 3027 1728 3079 1734
+rect 3219 1786 3271 1792
+rect 3219 1728 3271 1734
+rect 3411 1786 3463 1792
+rect 3411 1728 3463 1734
+rect 3603 1786 3655 1792
+rect 3603 1728 3655 1734
+rect 3795 1786 3847 1792
+rect 3795 1728 3847 1734
+rect 3987 1786 4039 1792
+rect 3987 1728 4039 1734
+rect 4179 1786 4231 1792
+rect 4179 1728 4231 1734
+rect 4371 1786 4423 1792
+rect 4371 1728 4423 1734
+rect 877 1686 929 1692
+rect 877 1628 929 1634
+rect 1069 1686 1121 1692
+rect 1069 1628 1121 1634
+rect 1261 1686 1313 1692
+rect 1261 1628 1313 1634
+rect 1453 1686 1505 1692
+rect 1453 1628 1505 1634
+rect 1645 1686 1697 1692
+rect 1645 1628 1697 1634
+rect 1837 1686 1889 1692
+rect 1837 1628 1889 1634
+rect 2029 1686 2081 1692
+rect 2029 1628 2081 1634
+rect 2221 1686 2273 1692
+rect 2221 1628 2273 1634
+rect 3027 1686 3079 1692
+rect 3027 1628 3079 1634
+rect 3219 1686 3271 1692
+rect 3219 1628 3271 1634
+rect 3411 1686 3463 1692
+rect 3411 1628 3463 1634
+rect 3603 1686 3655 1692
+rect 3603 1628 3655 1634
+rect 3795 1686 3847 1692
+rect 3795 1628 3847 1634
+rect 3987 1686 4039 1692
+rect 3987 1628 4039 1634
+rect 4179 1686 4231 1692
+rect 4179 1628 4231 1634
+rect 4371 1686 4423 1692
+rect 4371 1628 4423 1634
+rect 781 1326 833 1332
+rect 781 1268 833 1274
+rect 973 1326 1025 1332
+rect 973 1268 1025 1274
+rect 1165 1326 1217 1332
+rect 1165 1268 1217 1274
+rect 1357 1326 1409 1332
+rect 1357 1268 1409 1274
+rect 1549 1326 1601 1332
+rect 1549 1268 1601 1274
+rect 1741 1326 1793 1332
+rect 1741 1268 1793 1274
+rect 1933 1326 1985 1332
+rect 1933 1268 1985 1274
+rect 2125 1326 2177 1332
+rect 2125 1268 2177 1274
+rect 2317 1326 2369 1332
+rect 2317 1268 2369 1274
+rect 2931 1326 2983 1332
+rect 2931 1268 2983 1274
+rect 3123 1326 3175 1332
+rect 3123 1268 3175 1274
+rect 3315 1326 3367 1332
+rect 3315 1268 3367 1274
+rect 3507 1326 3559 1332
+rect 3507 1268 3559 1274
+rect 3699 1326 3751 1332
+rect 3699 1268 3751 1274
+rect 3891 1326 3943 1332
+rect 3891 1268 3943 1274
+rect 4083 1326 4135 1332
+rect 4083 1268 4135 1274
+rect 4275 1326 4327 1332
+rect 4275 1268 4327 1274
+rect 4467 1326 4519 1332
+rect 4467 1268 4519 1274
+rect 781 1226 833 1232
+rect 781 1168 833 1174
+rect 973 1226 1025 1232
+rect 973 1168 1025 1174
+rect 1165 1226 1217 1232
+rect 1165 1168 1217 1174
+rect 1357 1226 1409 1232
+rect 1357 1168 1409 1174
+rect 1549 1226 1601 1232
+rect 1549 1168 1601 1174
+rect 1741 1226 1793 1232
+rect 1741 1168 1793 1174
+rect 1933 1226 1985 1232
+rect 1933 1168 1985 1174
+rect 2125 1226 2177 1232
+rect 2125 1168 2177 1174
+rect 2317 1226 2369 1232
+rect 2317 1168 2369 1174
+rect 2931 1226 2983 1232
+rect 2931 1168 2983 1174
+rect 3123 1226 3175 1232
+rect 3123 1168 3175 1174
+rect 3315 1226 3367 1232
+rect 3315 1168 3367 1174
+rect 3507 1226 3559 1232
+rect 3507 1168 3559 1174
+rect 3699 1226 3751 1232
+rect 3699 1168 3751 1174
+rect 3891 1226 3943 1232
+rect 3891 1168 3943 1174
+rect 4083 1226 4135 1232
+rect 4083 1168 4135 1174
+rect 4275 1226 4327 1232
+rect 4275 1168 4327 1174
+rect 4467 1226 4519 1232
+rect 4467 1168 4519 1174
+rect 781 1126 833 1132
+rect 781 1068 833 1074
+rect 973 1126 1025 1132
+rect 973 1068 1025 1074
+rect 1165 1126 1217 1132
+rect 1165 1068 1217 1074
+rect 1357 1126 1409 1132
+rect 1357 1068 1409 1074
+rect 1549 1126 1601 1132
+rect 1549 1068 1601 1074
+rect 1741 1126 1793 1132
+rect 1741 1068 1793 1074
+rect 1933 1126 1985 1132
+rect 1933 1068 1985 1074
+rect 2125 1126 2177 1132
+rect 2125 1068 2177 1074
+rect 2317 1126 2369 1132
+rect 2317 1068 2369 1074
+rect 2931 1126 2983 1132
+rect 2931 1068 2983 1074
+rect 3123 1126 3175 1132
+rect 3123 1068 3175 1074
+rect 3315 1126 3367 1132
+rect 3315 1068 3367 1074
+rect 3507 1126 3559 1132
+rect 3507 1068 3559 1074
+rect 3699 1126 3751 1132
+rect 3699 1068 3751 1074
+rect 3891 1126 3943 1132
+rect 3891 1068 3943 1074
+rect 4083 1126 4135 1132
+rect 4083 1068 4135 1074
+rect 4275 1126 4327 1132
+rect 4275 1068 4327 1074
+rect 4467 1126 4519 1132
+rect 4467 1068 4519 1074
+rect 4550 698 4596 2262
 rect 704 652 2228 698
 rect 2976 652 4596 698
 rect 786 599 838 605
@@ -264,277 +264,277 @@ rect 2936 599 2988 605
 rect 2936 541 2988 547
 rect 4462 599 4514 605
 rect 4462 541 4514 547
-rect 4947 389 4970 2279
+rect 4947 389 4970 2647
 rect 366 366 4970 389
-rect 5004 332 5027 2336
+rect 5004 332 5027 2704
 rect 309 309 5027 332
 << via1 >>
-rect 877 1684 929 1736
-rect 1069 1684 1121 1736
-rect 1261 1684 1313 1736
-rect 1453 1684 1505 1736
-rect 1645 1684 1697 1736
-rect 1837 1684 1889 1736
-rect 2029 1684 2081 1736
-rect 2221 1684 2273 1736
-rect 3027 1684 3079 1736
-rect 3219 1684 3271 1736
-rect 3411 1684 3463 1736
-rect 3603 1684 3655 1736
-rect 3795 1684 3847 1736
-rect 3987 1684 4039 1736
-rect 4179 1684 4231 1736
-rect 4371 1684 4423 1736
-rect 877 1584 929 1636
-rect 1069 1584 1121 1636
-rect 1261 1584 1313 1636
-rect 1453 1584 1505 1636
-rect 1645 1584 1697 1636
-rect 1837 1584 1889 1636
-rect 2029 1584 2081 1636
-rect 2221 1584 2273 1636
-rect 3027 1584 3079 1636
-rect 3219 1584 3271 1636
-rect 3411 1584 3463 1636
-rect 3603 1584 3655 1636
-rect 3795 1584 3847 1636
-rect 3987 1584 4039 1636
-rect 4179 1584 4231 1636
-rect 4371 1584 4423 1636
-rect 877 1484 929 1536
-rect 1069 1484 1121 1536
-rect 1261 1484 1313 1536
-rect 1453 1484 1505 1536
-rect 1645 1484 1697 1536
-rect 1837 1484 1889 1536
-rect 2029 1484 2081 1536
-rect 2221 1484 2273 1536
-rect 3027 1484 3079 1536
-rect 3219 1484 3271 1536
-rect 3411 1484 3463 1536
-rect 3603 1484 3655 1536
-rect 3795 1484 3847 1536
-rect 3987 1484 4039 1536
-rect 4179 1484 4231 1536
-rect 4371 1484 4423 1536
-rect 781 1124 833 1176
-rect 973 1124 1025 1176
-rect 1165 1124 1217 1176
-rect 1357 1124 1409 1176
-rect 1549 1124 1601 1176
-rect 1741 1124 1793 1176
-rect 1933 1124 1985 1176
-rect 2125 1124 2177 1176
-rect 2317 1124 2369 1176
-rect 2931 1124 2983 1176
-rect 3123 1124 3175 1176
-rect 3315 1124 3367 1176
-rect 3507 1124 3559 1176
-rect 3699 1124 3751 1176
-rect 3891 1124 3943 1176
-rect 4083 1124 4135 1176
-rect 4275 1124 4327 1176
-rect 4467 1124 4519 1176
-rect 781 1024 833 1076
-rect 973 1024 1025 1076
-rect 1165 1024 1217 1076
-rect 1357 1024 1409 1076
-rect 1549 1024 1601 1076
-rect 1741 1024 1793 1076
-rect 1933 1024 1985 1076
-rect 2125 1024 2177 1076
-rect 2317 1024 2369 1076
-rect 2931 1024 2983 1076
-rect 3123 1024 3175 1076
-rect 3315 1024 3367 1076
-rect 3507 1024 3559 1076
-rect 3699 1024 3751 1076
-rect 3891 1024 3943 1076
-rect 4083 1024 4135 1076
-rect 4275 1024 4327 1076
-rect 4467 1024 4519 1076
-rect 781 924 833 976
-rect 973 924 1025 976
-rect 1165 924 1217 976
-rect 1357 924 1409 976
-rect 1549 924 1601 976
-rect 1741 924 1793 976
-rect 1933 924 1985 976
-rect 2125 924 2177 976
-rect 2317 924 2369 976
-rect 2931 924 2983 976
-rect 3123 924 3175 976
-rect 3315 924 3367 976
-rect 3507 924 3559 976
-rect 3699 924 3751 976
-rect 3891 924 3943 976
-rect 4083 924 4135 976
-rect 4275 924 4327 976
-rect 4467 924 4519 976
+rect 877 1834 929 1886
+rect 1069 1834 1121 1886
+rect 1261 1834 1313 1886
+rect 1453 1834 1505 1886
+rect 1645 1834 1697 1886
+rect 1837 1834 1889 1886
+rect 2029 1834 2081 1886
+rect 2221 1834 2273 1886
+rect 3027 1834 3079 1886
+rect 3219 1834 3271 1886
+rect 3411 1834 3463 1886
+rect 3603 1834 3655 1886
+rect 3795 1834 3847 1886
+rect 3987 1834 4039 1886
+rect 4179 1834 4231 1886
+rect 4371 1834 4423 1886
+rect 877 1734 929 1786
+rect 1069 1734 1121 1786
+rect 1261 1734 1313 1786
+rect 1453 1734 1505 1786
+rect 1645 1734 1697 1786
+rect 1837 1734 1889 1786
+rect 2029 1734 2081 1786
+rect 2221 1734 2273 1786
+rect 3027 1734 3079 1786
+rect 3219 1734 3271 1786
+rect 3411 1734 3463 1786
+rect 3603 1734 3655 1786
+rect 3795 1734 3847 1786
+rect 3987 1734 4039 1786
+rect 4179 1734 4231 1786
+rect 4371 1734 4423 1786
+rect 877 1634 929 1686
+rect 1069 1634 1121 1686
+rect 1261 1634 1313 1686
+rect 1453 1634 1505 1686
+rect 1645 1634 1697 1686
+rect 1837 1634 1889 1686
+rect 2029 1634 2081 1686
+rect 2221 1634 2273 1686
+rect 3027 1634 3079 1686
+rect 3219 1634 3271 1686
+rect 3411 1634 3463 1686
+rect 3603 1634 3655 1686
+rect 3795 1634 3847 1686
+rect 3987 1634 4039 1686
+rect 4179 1634 4231 1686
+rect 4371 1634 4423 1686
+rect 781 1274 833 1326
+rect 973 1274 1025 1326
+rect 1165 1274 1217 1326
+rect 1357 1274 1409 1326
+rect 1549 1274 1601 1326
+rect 1741 1274 1793 1326
+rect 1933 1274 1985 1326
+rect 2125 1274 2177 1326
+rect 2317 1274 2369 1326
+rect 2931 1274 2983 1326
+rect 3123 1274 3175 1326
+rect 3315 1274 3367 1326
+rect 3507 1274 3559 1326
+rect 3699 1274 3751 1326
+rect 3891 1274 3943 1326
+rect 4083 1274 4135 1326
+rect 4275 1274 4327 1326
+rect 4467 1274 4519 1326
+rect 781 1174 833 1226
+rect 973 1174 1025 1226
+rect 1165 1174 1217 1226
+rect 1357 1174 1409 1226
+rect 1549 1174 1601 1226
+rect 1741 1174 1793 1226
+rect 1933 1174 1985 1226
+rect 2125 1174 2177 1226
+rect 2317 1174 2369 1226
+rect 2931 1174 2983 1226
+rect 3123 1174 3175 1226
+rect 3315 1174 3367 1226
+rect 3507 1174 3559 1226
+rect 3699 1174 3751 1226
+rect 3891 1174 3943 1226
+rect 4083 1174 4135 1226
+rect 4275 1174 4327 1226
+rect 4467 1174 4519 1226
+rect 781 1074 833 1126
+rect 973 1074 1025 1126
+rect 1165 1074 1217 1126
+rect 1357 1074 1409 1126
+rect 1549 1074 1601 1126
+rect 1741 1074 1793 1126
+rect 1933 1074 1985 1126
+rect 2125 1074 2177 1126
+rect 2317 1074 2369 1126
+rect 2931 1074 2983 1126
+rect 3123 1074 3175 1126
+rect 3315 1074 3367 1126
+rect 3507 1074 3559 1126
+rect 3699 1074 3751 1126
+rect 3891 1074 3943 1126
+rect 4083 1074 4135 1126
+rect 4275 1074 4327 1126
+rect 4467 1074 4519 1126
 rect 786 547 838 599
 rect 2312 547 2364 599
 rect 2936 547 2988 599
 rect 4462 547 4514 599
 << metal2 >>
-rect 780 1736 2370 1810
-rect 780 1684 877 1736
-rect 929 1684 1069 1736
-rect 1121 1684 1261 1736
-rect 1313 1684 1453 1736
-rect 1505 1684 1645 1736
-rect 1697 1684 1837 1736
-rect 1889 1684 2029 1736
-rect 2081 1684 2221 1736
-rect 2273 1684 2370 1736
-rect 780 1636 2370 1684
-rect 780 1584 877 1636
-rect 929 1584 1069 1636
-rect 1121 1584 1261 1636
-rect 1313 1584 1453 1636
-rect 1505 1584 1645 1636
-rect 1697 1584 1837 1636
-rect 1889 1584 2029 1636
-rect 2081 1584 2221 1636
-rect 2273 1584 2370 1636
-rect 780 1536 2370 1584
-rect 780 1484 877 1536
-rect 929 1484 1069 1536
-rect 1121 1484 1261 1536
-rect 1313 1484 1453 1536
-rect 1505 1484 1645 1536
-rect 1697 1484 1837 1536
-rect 1889 1484 2029 1536
-rect 2081 1484 2221 1536
-rect 2273 1484 2370 1536
-rect 780 1410 2370 1484
-rect 2930 1736 4520 1810
-rect 2930 1684 3027 1736
-rect 3079 1684 3219 1736
-rect 3271 1684 3411 1736
-rect 3463 1684 3603 1736
-rect 3655 1684 3795 1736
-rect 3847 1684 3987 1736
-rect 4039 1684 4179 1736
-rect 4231 1684 4371 1736
-rect 4423 1684 4520 1736
-rect 2930 1636 4520 1684
-rect 2930 1584 3027 1636
-rect 3079 1584 3219 1636
-rect 3271 1584 3411 1636
-rect 3463 1584 3603 1636
-rect 3655 1584 3795 1636
-rect 3847 1584 3987 1636
-rect 4039 1584 4179 1636
-rect 4231 1584 4371 1636
-rect 4423 1584 4520 1636
-rect 2930 1536 4520 1584
-rect 2930 1484 3027 1536
-rect 3079 1484 3219 1536
-rect 3271 1484 3411 1536
-rect 3463 1484 3603 1536
-rect 3655 1484 3795 1536
-rect 3847 1484 3987 1536
-rect 4039 1484 4179 1536
-rect 4231 1484 4371 1536
-rect 4423 1484 4520 1536
-rect 2930 1410 4520 1484
-rect 780 1176 4520 1250
-rect 780 1124 781 1176
-rect 833 1124 973 1176
-rect 1025 1124 1165 1176
-rect 1217 1124 1357 1176
-rect 1409 1124 1549 1176
-rect 1601 1124 1741 1176
-rect 1793 1124 1933 1176
-rect 1985 1124 2125 1176
-rect 2177 1124 2317 1176
-rect 2369 1124 2931 1176
-rect 2983 1124 3123 1176
-rect 3175 1124 3315 1176
-rect 3367 1124 3507 1176
-rect 3559 1124 3699 1176
-rect 3751 1124 3891 1176
-rect 3943 1124 4083 1176
-rect 4135 1124 4275 1176
-rect 4327 1124 4467 1176
-rect 4519 1124 4520 1176
-rect 780 1076 4520 1124
-rect 780 1024 781 1076
-rect 833 1024 973 1076
-rect 1025 1024 1165 1076
-rect 1217 1024 1357 1076
-rect 1409 1024 1549 1076
-rect 1601 1024 1741 1076
-rect 1793 1024 1933 1076
-rect 1985 1024 2125 1076
-rect 2177 1024 2317 1076
-rect 2369 1024 2931 1076
-rect 2983 1024 3123 1076
-rect 3175 1024 3315 1076
-rect 3367 1024 3507 1076
-rect 3559 1024 3699 1076
-rect 3751 1024 3891 1076
-rect 3943 1024 4083 1076
-rect 4135 1024 4275 1076
-rect 4327 1024 4467 1076
-rect 4519 1024 4520 1076
-rect 780 976 4520 1024
-rect 780 924 781 976
-rect 833 924 973 976
-rect 1025 924 1165 976
-rect 1217 924 1357 976
-rect 1409 924 1549 976
-rect 1601 924 1741 976
-rect 1793 924 1933 976
-rect 1985 924 2125 976
-rect 2177 924 2317 976
-rect 2369 924 2931 976
-rect 2983 924 3123 976
-rect 3175 924 3315 976
-rect 3367 924 3507 976
-rect 3559 924 3699 976
-rect 3751 924 3891 976
-rect 3943 924 4083 976
-rect 4135 924 4275 976
-rect 4327 924 4467 976
-rect 4519 924 4520 976
-rect 780 850 4520 924
-rect 780 599 844 850
+rect 780 1886 2370 1960
+rect 780 1834 877 1886
+rect 929 1834 1069 1886
+rect 1121 1834 1261 1886
+rect 1313 1834 1453 1886
+rect 1505 1834 1645 1886
+rect 1697 1834 1837 1886
+rect 1889 1834 2029 1886
+rect 2081 1834 2221 1886
+rect 2273 1834 2370 1886
+rect 780 1786 2370 1834
+rect 780 1734 877 1786
+rect 929 1734 1069 1786
+rect 1121 1734 1261 1786
+rect 1313 1734 1453 1786
+rect 1505 1734 1645 1786
+rect 1697 1734 1837 1786
+rect 1889 1734 2029 1786
+rect 2081 1734 2221 1786
+rect 2273 1734 2370 1786
+rect 780 1686 2370 1734
+rect 780 1634 877 1686
+rect 929 1634 1069 1686
+rect 1121 1634 1261 1686
+rect 1313 1634 1453 1686
+rect 1505 1634 1645 1686
+rect 1697 1634 1837 1686
+rect 1889 1634 2029 1686
+rect 2081 1634 2221 1686
+rect 2273 1634 2370 1686
+rect 780 1560 2370 1634
+rect 2930 1886 4520 1960
+rect 2930 1834 3027 1886
+rect 3079 1834 3219 1886
+rect 3271 1834 3411 1886
+rect 3463 1834 3603 1886
+rect 3655 1834 3795 1886
+rect 3847 1834 3987 1886
+rect 4039 1834 4179 1886
+rect 4231 1834 4371 1886
+rect 4423 1834 4520 1886
+rect 2930 1786 4520 1834
+rect 2930 1734 3027 1786
+rect 3079 1734 3219 1786
+rect 3271 1734 3411 1786
+rect 3463 1734 3603 1786
+rect 3655 1734 3795 1786
+rect 3847 1734 3987 1786
+rect 4039 1734 4179 1786
+rect 4231 1734 4371 1786
+rect 4423 1734 4520 1786
+rect 2930 1686 4520 1734
+rect 2930 1634 3027 1686
+rect 3079 1634 3219 1686
+rect 3271 1634 3411 1686
+rect 3463 1634 3603 1686
+rect 3655 1634 3795 1686
+rect 3847 1634 3987 1686
+rect 4039 1634 4179 1686
+rect 4231 1634 4371 1686
+rect 4423 1634 4520 1686
+rect 2930 1560 4520 1634
+rect 780 1326 4520 1400
+rect 780 1274 781 1326
+rect 833 1274 973 1326
+rect 1025 1274 1165 1326
+rect 1217 1274 1357 1326
+rect 1409 1274 1549 1326
+rect 1601 1274 1741 1326
+rect 1793 1274 1933 1326
+rect 1985 1274 2125 1326
+rect 2177 1274 2317 1326
+rect 2369 1274 2931 1326
+rect 2983 1274 3123 1326
+rect 3175 1274 3315 1326
+rect 3367 1274 3507 1326
+rect 3559 1274 3699 1326
+rect 3751 1274 3891 1326
+rect 3943 1274 4083 1326
+rect 4135 1274 4275 1326
+rect 4327 1274 4467 1326
+rect 4519 1274 4520 1326
+rect 780 1226 4520 1274
+rect 780 1174 781 1226
+rect 833 1174 973 1226
+rect 1025 1174 1165 1226
+rect 1217 1174 1357 1226
+rect 1409 1174 1549 1226
+rect 1601 1174 1741 1226
+rect 1793 1174 1933 1226
+rect 1985 1174 2125 1226
+rect 2177 1174 2317 1226
+rect 2369 1174 2931 1226
+rect 2983 1174 3123 1226
+rect 3175 1174 3315 1226
+rect 3367 1174 3507 1226
+rect 3559 1174 3699 1226
+rect 3751 1174 3891 1226
+rect 3943 1174 4083 1226
+rect 4135 1174 4275 1226
+rect 4327 1174 4467 1226
+rect 4519 1174 4520 1226
+rect 780 1126 4520 1174
+rect 780 1074 781 1126
+rect 833 1074 973 1126
+rect 1025 1074 1165 1126
+rect 1217 1074 1357 1126
+rect 1409 1074 1549 1126
+rect 1601 1074 1741 1126
+rect 1793 1074 1933 1126
+rect 1985 1074 2125 1126
+rect 2177 1074 2317 1126
+rect 2369 1074 2931 1126
+rect 2983 1074 3123 1126
+rect 3175 1074 3315 1126
+rect 3367 1074 3507 1126
+rect 3559 1074 3699 1126
+rect 3751 1074 3891 1126
+rect 3943 1074 4083 1126
+rect 4135 1074 4275 1126
+rect 4327 1074 4467 1126
+rect 4519 1074 4520 1126
+rect 780 1000 4520 1074
+rect 780 599 844 1000
 rect 780 547 786 599
 rect 838 547 844 599
 rect 780 541 844 547
-rect 2306 599 2370 850
+rect 2306 599 2370 1000
 rect 2306 547 2312 599
 rect 2364 547 2370 599
 rect 2306 541 2370 547
-rect 2930 599 2994 850
+rect 2930 599 2994 1000
 rect 2930 547 2936 599
 rect 2988 547 2994 599
 rect 2930 541 2994 547
-rect 4456 599 4520 850
+rect 4456 599 4520 1000
 rect 4456 547 4462 599
 rect 4514 547 4520 599
 rect 4456 541 4520 547
-use sky130_fd_pr__nfet_01v8_lvt_P8CUMT  M1
-timestamp 1797409429
-transform 1 0 1575 0 1 1330
-box -935 -810 935 810
-use sky130_fd_pr__nfet_01v8_lvt_P8CUMT  M2
-timestamp 1797409429
-transform 1 0 3725 0 1 1330
-box -935 -810 935 810
+use sky130_fd_pr__nfet_01v8_lvt_PZ7LY8  M1
+timestamp 1797473395
+transform 1 0 1575 0 1 1480
+box -935 -960 935 960
+use sky130_fd_pr__nfet_01v8_lvt_PZ7LY8  M2
+timestamp 1797473395
+transform 1 0 3725 0 1 1480
+box -935 -960 935 960
 << labels >>
 rlabel metal1 309 309 389 389 0 vdd_ring
-rlabel metal1 704 652 750 2008 0 inp
+rlabel metal1 704 652 750 2308 0 inp
 port 1 nsew signal bidirectional
-rlabel metal1 4550 652 4596 2008 0 inn
+rlabel metal1 4550 652 4596 2308 0 inn
 port 2 nsew signal bidirectional
-rlabel metal2 2930 1410 4520 1810 0 outp
+rlabel metal2 2930 1560 4520 1960 0 outp
 port 3 nsew signal bidirectional
-rlabel metal2 780 1410 2370 1810 0 outn
+rlabel metal2 780 1560 2370 1960 0 outn
 port 4 nsew signal bidirectional
-rlabel metal2 780 850 4520 1250 0 s
+rlabel metal2 780 1000 4520 1400 0 s
 port 5 nsew signal bidirectional
 << properties >>
-string FIXED_BBOX 0 0 5336 2668
+string FIXED_BBOX 0 0 5336 3036
 << end >>

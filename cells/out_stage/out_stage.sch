@@ -12,7 +12,7 @@ C {iopin.sym} -400 -120 0 0 {name=p3 lab=outp}
 C {iopin.sym} -400 -80 0 0 {name=p4 lab=outn}
 C {iopin.sym} -400 -40 0 0 {name=p5 lab=s}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 100 0 0 {name=M1
-W=96
+W=120
 L=0.15
 nf=16
 mult=1
@@ -30,7 +30,7 @@ C {lab_pin.sym} 80 100 0 0 {name=l2 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 120 130 0 1 {name=l3 sig_type=std_logic lab=s}
 C {lab_pin.sym} 120 100 0 1 {name=l4 sig_type=std_logic lab=s}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 100 0 0 {name=M2
-W=96
+W=120
 L=0.15
 nf=16
 mult=1

@@ -1,12 +1,12 @@
 # out_stage: the open-drain / differential output switch pair (schematic out_stage.sch).
-# M1: outn inp s s, M2: outp inn s s; nfet_01v8_lvt W 96 (16 fingers of 6) L 0.15. Body = s (the modulation
+# M1: outn inp s s, M2: outp inn s s; nfet_01v8_lvt W 120 (16 fingers of 7.5) L 0.15. Body = s (the modulation
 # DAC's node), so both sit in one isolated p-well: a deep n-well pocket whose n-well ring is tapped in met1
 # (label vdd_ring: the compiler straps it to VDD). Drains and the s node carry the modulation current (up to
-# 8 mA): 2 um met2 straps with three via1 per column.
+# 8.5 mA): 2 um met2 straps with three via1 per column.
 source [file join [file dirname [info script]] .. common layout.tcl]
 dp::begin out_stage
 
-set W 96; set L 0.15; set NF 16
+set W 120; set L 0.15; set NF 16
 # Device rings start 2.6 um in from the cell edge: 0.4 + 1.03 of n-well ring, then 1.17 um clear to the p-taps.
 set e 2.6
 # s: one 2 um strap across both devices below the centre (the rings join it: body = s); drains on 2 um straps.

@@ -1,10 +1,11 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797431745
+timestamp 1797473655
 << checkpaint >>
-rect -1260 9132 7148 11748
-rect 397 8694 7020 9132
+rect -1260 9408 7148 12024
+rect 397 9165 6336 9408
+rect 397 8694 7020 9165
 rect 206 5800 7020 8694
 rect -1200 3470 7020 5800
 rect -2723 1870 7020 3470
@@ -48,34 +49,34 @@ rect 1592 5146 1626 7274
 rect 5186 5146 5220 7274
 rect 1592 5112 5220 5146
 << metal1 >>
-rect 0 10466 5888 10488
-rect 0 10414 1663 10466
-rect 1715 10414 2583 10466
-rect 2635 10414 2683 10466
-rect 2735 10414 4261 10466
-rect 4313 10414 4361 10466
-rect 4413 10414 5888 10466
-rect 0 10392 5888 10414
-rect 2583 9763 2635 9769
-rect 2583 9705 2635 9711
-rect 2683 9763 2735 9769
-rect 2683 9705 2735 9711
-rect 4261 9763 4313 9769
-rect 4261 9705 4313 9711
-rect 4361 9763 4413 9769
-rect 4361 9705 4413 9711
-rect 2583 8353 2635 8359
-rect 2583 8295 2635 8301
-rect 2683 8353 2735 8359
-rect 2683 8295 2735 8301
-rect 4261 8353 4313 8359
-rect 4261 8295 4313 8301
-rect 4361 8353 4413 8359
-rect 4361 8295 4413 8301
-rect 5702 7919 5754 7925
-rect 1978 7870 5702 7916
-rect 5754 7870 5760 7916
-rect 5702 7861 5754 7867
+rect 0 10742 5888 10764
+rect 0 10690 1663 10742
+rect 1715 10690 2583 10742
+rect 2635 10690 2683 10742
+rect 2735 10690 4261 10742
+rect 4313 10690 4361 10742
+rect 4413 10690 5888 10742
+rect 0 10668 5888 10690
+rect 2583 10103 2635 10109
+rect 2583 10045 2635 10051
+rect 2683 10103 2735 10109
+rect 2683 10045 2735 10051
+rect 4261 10103 4313 10109
+rect 4261 10045 4313 10051
+rect 4361 10103 4413 10109
+rect 4361 10045 4413 10051
+rect 2583 8333 2635 8339
+rect 2583 8275 2635 8281
+rect 2683 8333 2735 8339
+rect 2683 8275 2735 8281
+rect 4261 8333 4313 8339
+rect 4261 8275 4313 8281
+rect 4361 8333 4413 8339
+rect 4361 8275 4413 8281
+rect 5702 7899 5754 7905
+rect 1978 7850 5702 7896
+rect 5754 7850 5760 7896
+rect 5702 7841 5754 7847
 rect 1569 7317 5243 7331
 rect 1569 7308 1663 7317
 rect 1715 7308 5243 7317
@@ -316,20 +317,20 @@ rect 2840 22 5702 74
 rect 5754 22 5888 74
 rect 0 0 5888 22
 << via1 >>
-rect 1663 10414 1715 10466
-rect 2583 10414 2635 10466
-rect 2683 10414 2735 10466
-rect 4261 10414 4313 10466
-rect 4361 10414 4413 10466
-rect 2583 9711 2635 9763
-rect 2683 9711 2735 9763
-rect 4261 9711 4313 9763
-rect 4361 9711 4413 9763
-rect 2583 8301 2635 8353
-rect 2683 8301 2735 8353
-rect 4261 8301 4313 8353
-rect 4361 8301 4413 8353
-rect 5702 7867 5754 7919
+rect 1663 10690 1715 10742
+rect 2583 10690 2635 10742
+rect 2683 10690 2735 10742
+rect 4261 10690 4313 10742
+rect 4361 10690 4413 10742
+rect 2583 10051 2635 10103
+rect 2683 10051 2735 10103
+rect 4261 10051 4313 10103
+rect 4361 10051 4413 10103
+rect 2583 8281 2635 8333
+rect 2683 8281 2735 8333
+rect 4261 8281 4313 8333
+rect 4361 8281 4413 8333
+rect 5702 7847 5754 7899
 rect 1663 7308 1715 7317
 rect 1663 7274 1715 7308
 rect 1663 7265 1715 7274
@@ -443,44 +444,44 @@ rect 1497 22 1549 74
 rect 2788 22 2840 74
 rect 5702 22 5754 74
 << metal2 >>
-rect 1657 10466 1721 10488
-rect 1657 10414 1663 10466
-rect 1715 10414 1721 10466
-rect 1657 7317 1721 10414
-rect 2559 10466 2759 10488
-rect 2559 10414 2583 10466
-rect 2635 10414 2683 10466
-rect 2735 10414 2759 10466
-rect 2559 9763 2759 10414
-rect 2559 9711 2583 9763
-rect 2635 9711 2683 9763
-rect 2735 9711 2759 9763
-rect 2559 9677 2759 9711
-rect 4237 10466 4437 10488
-rect 4237 10414 4261 10466
-rect 4313 10414 4361 10466
-rect 4413 10414 4437 10466
-rect 4237 9763 4437 10414
-rect 4237 9711 4261 9763
-rect 4313 9711 4361 9763
-rect 4413 9711 4437 9763
-rect 4237 9677 4437 9711
+rect 1657 10742 1721 10764
+rect 1657 10690 1663 10742
+rect 1715 10690 1721 10742
+rect 1657 7317 1721 10690
+rect 2559 10742 2759 10764
+rect 2559 10690 2583 10742
+rect 2635 10690 2683 10742
+rect 2735 10690 2759 10742
+rect 2559 10103 2759 10690
+rect 2559 10051 2583 10103
+rect 2635 10051 2683 10103
+rect 2735 10051 2759 10103
+rect 2559 10017 2759 10051
+rect 4237 10742 4437 10764
+rect 4237 10690 4261 10742
+rect 4313 10690 4361 10742
+rect 4413 10690 4437 10742
+rect 4237 10103 4437 10690
+rect 4237 10051 4261 10103
+rect 4313 10051 4361 10103
+rect 4413 10051 4437 10103
+rect 4237 10017 4437 10051
 rect 1657 7265 1663 7317
 rect 1715 7265 1721 7317
 rect 1657 7259 1721 7265
-rect 2559 8353 2759 8387
-rect 2559 8301 2583 8353
-rect 2635 8301 2683 8353
-rect 2735 8301 2759 8353
-rect 2559 6570 2759 8301
-rect 4237 8353 4437 8387
-rect 4237 8301 4261 8353
-rect 4313 8301 4361 8353
-rect 4413 8301 4437 8353
-rect 4237 6570 4437 8301
-rect 5696 7919 5760 7925
-rect 5696 7867 5702 7919
-rect 5754 7867 5760 7919
+rect 2559 8333 2759 8367
+rect 2559 8281 2583 8333
+rect 2635 8281 2683 8333
+rect 2735 8281 2759 8333
+rect 2559 6570 2759 8281
+rect 4237 8333 4437 8367
+rect 4237 8281 4261 8333
+rect 4313 8281 4361 8333
+rect 4413 8281 4437 8333
+rect 4237 6570 4437 8281
+rect 5696 7899 5760 7905
+rect 5696 7847 5702 7899
+rect 5754 7847 5760 7899
 rect 1920 6516 3126 6570
 rect 1920 6464 2017 6516
 rect 2069 6464 2209 6516
@@ -634,34 +635,34 @@ rect 2782 74 2846 1130
 rect 2782 22 2788 74
 rect 2840 22 2846 74
 rect 2782 16 2846 22
-rect 5696 74 5760 7867
+rect 5696 74 5760 7847
 rect 5696 22 5702 74
 rect 5754 22 5760 74
 rect 5696 0 5760 22
 use sky130_fd_pr__nfet_01v8_lvt_9NTKNU  M1
-timestamp 1797431745
+timestamp 1797473655
 transform 1 0 2523 0 1 6210
 box -743 -910 743 910
 use sky130_fd_pr__nfet_01v8_lvt_9NTKNU  M2
-timestamp 1797431745
+timestamp 1797473655
 transform 1 0 4289 0 1 6210
 box -743 -910 743 910
 use sky130_fd_pr__nfet_01v8_lvt_LLTF9C  M7
-timestamp 1797431745
+timestamp 1797473655
 transform 1 0 1523 0 1 2330
 box -1463 -2210 1463 2210
-use sky130_fd_pr__res_high_po_5p73_MUVQTX  R1
-timestamp 1797431745
-transform 1 0 2659 0 1 9032
-box -739 -1192 739 1192
-use sky130_fd_pr__res_high_po_5p73_MUVQTX  R2
-timestamp 1797431745
-transform 1 0 4337 0 1 9032
-box -739 -1192 739 1192
+use sky130_fd_pr__res_high_po_5p73_P5NQVW  R1
+timestamp 1797473655
+transform 1 0 2659 0 1 9192
+box -739 -1372 739 1372
+use sky130_fd_pr__res_high_po_5p73_P5NQVW  R2
+timestamp 1797473655
+transform 1 0 4337 0 1 9192
+box -739 -1372 739 1372
 << labels >>
 rlabel metal1 0 0 5888 96 0 vss
 port 7 nsew power bidirectional
-rlabel metal1 0 10392 5888 10488 0 vdd
+rlabel metal1 0 10668 5888 10764 0 vdd
 port 6 nsew power bidirectional
 rlabel metal1 1844 5432 1890 6988 0 inp
 port 1 nsew signal bidirectional
@@ -674,5 +675,5 @@ port 4 nsew signal bidirectional
 rlabel metal2 1920 6410 3126 6570 0 outn
 port 5 nsew signal bidirectional
 << properties >>
-string FIXED_BBOX 0 0 5888 10488
+string FIXED_BBOX 0 0 5888 10764
 << end >>

@@ -2,7 +2,8 @@
 # Bottom: M7 (tail vtb vss vss), nfet_01v8_lvt W 480 (24 fingers of 20) L 0.25 over the vss rail.
 # Middle: M1 (outn inp tail tail), M2 (outp inn tail tail), lvt W 84 (12 fingers of 7) L 0.15, body = tail,
 # in a deep-n-well pocket whose n-well ring is tied to vdd. Top: R1 (outn-vdd), R2 (outp-vdd),
-# res_high_po_5p73 L 6.1 (about 520 ohm) in p-tap rings (body = vss), under the vdd rail.
+# res_high_po_5p73 L 7.9 (about 520 ohm at tt: kit model 68 ohm + 56.5 ohm/um) in p-tap rings (body = vss),
+# under the vdd rail.
 source [file join [file dirname [info script]] .. common layout.tcl]
 dp::begin pre_driver
 
@@ -32,11 +33,13 @@ dp::rect metal2 [expr {$tx - 0.5}] $dy1 [expr {$tx + 0.5}] [lindex $tbar 3]
 # M7 (24 fingers) is narrower than the pair: its drain strap runs on, right, under the riser.
 if {$tx + 0.5 > $dx2} { dp::rect metal2 [expr {$dx2 - 1.0}] $dy1 [expr {$tx + 0.5}] $dy2 }
 
-# --- load resistors above the pocket
-set ry [expr {$py2 + 1.0}]
-set r1 [dp::resistor R1 sky130_fd_pr__res_high_po_5p73 5.73 6.1 0 0]
+# --- load resistors above the pocket. Their L sets the cell height (the outline is R1's ring top + 1.0, on the
+# grid); their rings sit 0.9 um above the pocket edge (1.93 um above its n-well ring), so L 7.9 costs 3 grid rows.
+set rl 7.9
+set ry [expr {$py2 + 0.9}]
+set r1 [dp::resistor R1 sky130_fd_pr__res_high_po_5p73 5.73 $rl 0 0]
 set r1 [dp::place $r1 R1 [lindex $tbar 0] $ry]
-set r2 [dp::resistor R2 sky130_fd_pr__res_high_po_5p73 5.73 6.1 0 0]
+set r2 [dp::resistor R2 sky130_fd_pr__res_high_po_5p73 5.73 $rl 0 0]
 set r2 [dp::place $r2 R2 [expr {[dp::bb $r1 2] + 1.0}] $ry]
 
 set width [dp::ongrid [expr {max([dp::bb $m7 2], [dp::bb $r2 2], $px2) + 1.6}]]

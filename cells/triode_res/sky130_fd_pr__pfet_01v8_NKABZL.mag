@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797409584
+timestamp 1797473397
 << checkpaint >>
 rect -1619 -1979 1619 1979
 << nwell >>

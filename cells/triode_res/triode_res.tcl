@@ -1,7 +1,8 @@
 # triode_res: the two triode pfets that are the active-inductor gate resistors (schematic triode_res.sch).
-# M5: g3 vctrl vdd vdd, M6: g4 vctrl vdd vdd; pfet_01v8 W 20 (4 fingers of 5) L 0.15, each in its own
-# n-well guard ring (body = vdd). Sources (outer columns) on a met2 vdd strap tied to the vdd rail on top;
-# drains on met2 straps g3/g4; gates tied on met1 to vctrl.
+# M5: g3 vctrl sn vdd, M6: g4 vctrl sp vdd; pfet_01v8 W 20 (4 fingers of 5) L 0.15, each in its own
+# n-tap guard ring (body = vdd, tied to the vdd rail on top). Each device's sources (outer columns) are on
+# their own met2 strap, the pins sn (M5) and sp (M6), not tied to vdd: the first gain stage holds them a few
+# tens of mV below VDD (per-lane offset trim). Drains on met2 straps g3/g4; gates tied on met1 to vctrl.
 source [file join [file dirname [info script]] .. common layout.tcl]
 dp::begin triode_res
 
@@ -19,23 +20,17 @@ dp::rect metal1 [lindex $g5 0] [expr {[lindex $g5 3] - 0.23}] [lindex $g6 2] [li
 set bb5 [dict get $m5 bbox]; set bb6 [dict get $m6 bbox]
 dp::rect nwell [lindex $bb5 0] [lindex $bb5 1] [lindex $bb6 2] [lindex $bb6 3]
 
-# Source/drain straps: even (outer) columns = vdd a quarter finger above the centre, odd = drain below it.
+# Source/drain straps: even (outer) columns = source a quarter finger above the centre, odd = drain below it.
+# The two source straps stay apart (sn, sp): the gap between the devices carries only the met1 gate risers.
 set dy [expr {$W / $NF / 4.0}]
 set b5 [dp::strap_sd $m5 [expr {$yc + $dy}] [expr {$yc - $dy}]]
 set b6 [dp::strap_sd $m6 [expr {$yc + $dy}] [expr {$yc - $dy}]]
-# One vdd strap across both devices.
-dp::rect metal2 [lindex [lindex $b5 0] 0] [lindex [lindex $b5 0] 1] [lindex [lindex $b6 0] 2] [lindex [lindex $b5 0] 3]
 
 set width [dp::ongrid 8.6]
 set ytop [dp::ongrid [expr {$yc + 3.6 + 0.3}]]
-# vdd rail at the top edge, over the guard rings' top metal; the vdd strap climbs to it in met2.
+# vdd rail at the top edge, over the guard rings' top metal (the bodies).
 set r1 [expr {$ytop - 0.48}]
 dp::rail vdd $r1 $ytop $width 4
-foreach b [list $b5 $b6] {
-    set x [expr {([lindex [lindex $b 0] 0] + [lindex [lindex $b 0] 2]) / 2.0}]
-    dp::rect metal2 [expr {$x - 0.16}] [lindex [lindex $b 0] 1] [expr {$x + 0.16}] [expr {$r1 + 0.4}]
-    dp::via1 $x [expr {$r1 + 0.24}]
-}
 # Guard-ring top metal into the rail.
 foreach m [list $m5 $m6] {
     foreach gr [dict get $m guard] { dp::rect metal1 [lindex $gr 0] [lindex $gr 1] [lindex $gr 2] $r1 }
@@ -44,4 +39,6 @@ foreach m [list $m5 $m6] {
 dp::pin g3 metal2 [lindex $b5 1] 1
 dp::pin g4 metal2 [lindex $b6 1] 2
 dp::pin vctrl metal1 $g5 3
+dp::pin sp metal2 [lindex $b6 0] 5
+dp::pin sn metal2 [lindex $b5 0] 6
 dp::finish triode_res $width $ytop

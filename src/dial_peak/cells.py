@@ -17,7 +17,7 @@ from .config import BUILD_DIR, CELLS_DIR, ROOT, DialPeakError, pdk_file, usable_
 VERIFY_DIR = ROOT / "verification"
 # The leaf cells of the lane that are drawn in Magic, in the order the table lists them.
 LEAF_CELLS = ("in_pair", "ai_load", "triode_res", "tail_src", "keepalive", "out_stage", "pre_driver",
-              "bias_mirror", "peak_dac", "mod_dac")
+              "bias_mirror", "peak_dac", "mod_dac", "offset_dac")
 
 
 @dataclass

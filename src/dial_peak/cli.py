@@ -11,7 +11,7 @@ from . import config
 from .report import print_checks
 
 console = Console(width=160)
-BENCHES = ("load-z", "chain-bw", "eye", "modulation", "peak-dac", "startup", "supply-step", "mc")
+BENCHES = ("load-z", "chain-bw", "eye", "modulation", "peak-dac", "offset", "budget", "startup", "supply-step", "mc")
 PEX_BENCHES = ("load-z", "peak-dac", "modulation")
 
 
@@ -92,6 +92,17 @@ def _codes(text: str) -> list[int]:
     return codes
 
 
+def _codes_per_corner(text: str, corners) -> dict[str, int]:
+    """One peaking code for every corner, or one a corner in the order of --corners (budget)."""
+    codes = [int(c) for c in text.split(",")] if text != "all" else []
+    if len(codes) == 1:
+        codes *= len(corners)
+    if len(codes) != len(corners) or not all(0 <= c <= 15 for c in codes):
+        raise config.DialPeakError(f"--codes '{text}': give one peaking code 0-15, or one a corner in the order of "
+                                   f"--corners ({len(corners)})")
+    return {c.name: code for c, code in zip(corners, codes)}
+
+
 @main.command()
 @click.argument("name")
 @click.option("--corners", "names", default=None, help="comma list, default: the sign-off corners")
@@ -104,7 +115,9 @@ def _codes(text: str) -> list[int]:
 @click.option("--load", type=click.Choice(["osa", "vcsel"]), default="osa", show_default=True)
 @click.option("--runs", default=30, show_default=True, help="Monte Carlo runs (bench mc)")
 @click.option("--pex", is_flag=True, help="extracted leaf cells in place of the schematic ones (load-z, peak-dac, modulation)")
-def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex):
+@click.option("--docs", "to_docs", is_flag=True, default=False,
+              help="budget: also write the report to docs/gain-budget.md (changes the checkout)")
+def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex, to_docs):
     """Run a bench over corners and hold it against the table: load-z, chain-bw, eye, modulation, peak-dac,
     startup, supply-step, mc."""
     if name not in BENCHES:
@@ -135,6 +148,9 @@ def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex):
     elif name == "startup":
         from .benches import startup
         _, checks = startup.run(corners)
+    elif name == "budget":
+        from .benches import budget
+        checks = budget.report(corners, _codes_per_corner(codes, corners), to_docs)
     elif name == "supply-step":
         from .benches import supply_step
         _, checks = supply_step.run(corners, _codes(codes))

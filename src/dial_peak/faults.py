@@ -9,8 +9,8 @@ resized, and the lane netlisted from that copy. The sources under cells/ are nev
     current and swing; the chain and pre-driver no longer switch the output pair fully at the input row's
     +/-100 mV, and the modulation current falls at every code.
   - out_tail_half: the output stage's tail, which in this lane is the modulation DAC's current sinks
-    (cells/mod_dac, MCb and MC0..MC3, lvt 40/0.5), at half their width: Imod, the tail current the output pair
-    steers, halves at every code.
+    (cells/mod_dac, MCb, MCq and MC0..MC3, lvt 43.2/0.5 and the quarter unit 10.8/0.5), at half their width: Imod,
+    the tail current the output pair steers, halves at every code.
 """
 from __future__ import annotations
 
@@ -24,7 +24,7 @@ from .config import CELLS_DIR, DialPeakError
 FAULTS = {  # name -> (cell, device names (regex), width factor)
     "triode_fifth": ("triode_res", r"M[56]", 1 / 5),
     "stage_tail_half": ("tail_src", r"M7", 1 / 2),
-    "out_tail_half": ("mod_dac", r"MC(b|\d)", 1 / 2),
+    "out_tail_half": ("mod_dac", r"MC(b|q|\d)", 1 / 2),
 }
 
 

@@ -208,6 +208,24 @@ def lvs(verdict: str, bench: str = "cells", corner: str = "", cond: str = "") ->
     return _check("lvs", "LVS", need, verdict, "-", verdict == need, bench, corner, cond)
 
 
+def out_switching(share_on: float, bench: str = "budget", corner: str = "", cond: str = "") -> Check:
+    """The output pair steers the modulation current: the share that flows on the on side with the input held at
+    one of its two levels (I(on) / (I(on) + I(off)))."""
+    lim = gate_spec("out_switching")["limit"]["min_share"]
+    return _check("out_switching", "output pair switching", f">= {lim:.0%} of Imod on the on side",
+                  f"{share_on:.2%}", f"{100 * (share_on - lim):+.2f} points", share_on >= lim, bench, corner, cond)
+
+
+def offset_trim(code: int, residual_a: float, untrimmed_a: float, bench: str = "offset", corner: str = "",
+                cond: str = "") -> Check:
+    """The crossing-point trim's pick lies inside its range: a pick at the end of the range (the gate's
+    max_abs_code + 1) says the die may need more correction than the trim holds."""
+    lim = gate_spec("offset_trim")["limit"]["max_abs_code"]
+    return _check("offset_trim", "offset trim code", f"|code| <= {lim}",
+                  f"code {code:+d}: idle {untrimmed_a*1e3:+.3f} -> {residual_a*1e3:+.3f} mA",
+                  f"{lim - abs(code):+d} codes", abs(code) <= lim, bench, corner, cond)
+
+
 def every_run(values, gate, worst_of=np.argmax) -> Check:
     """A gate held in every Monte Carlo run (one die each): the worst run's check (worst_of picks its index:
     argmax for a maximum row, argmin for a minimum row), with the count of runs that pass."""

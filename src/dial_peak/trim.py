@@ -1,4 +1,5 @@
-"""trim: sweep the peaking code at one corner and pick the code with the least Dj that clears both rows."""
+"""trim: null the lane's idle output with the crossing-point (offset) code, then sweep the peaking code at one
+corner and pick the code with the least Dj that clears both rows."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -6,7 +7,7 @@ from dataclasses import dataclass
 from rich.table import Table
 
 from . import config, gates, ngspice
-from .benches import eye, modulation
+from .benches import eye, modulation, offset
 from .gates import Check
 from .report import console
 
@@ -16,6 +17,10 @@ class CodePoint:
     pcode: int
     run: eye.EyeRun
     imod: float          # set modulation at this corner and modulation code (static, modulation bench)
+
+    @property
+    def ocode(self) -> int:
+        return self.run.ocode
 
     @property
     def height_pct(self) -> float:
@@ -46,11 +51,13 @@ class CodePoint:
 
 
 def sweep(corners, mcode: int, codes=range(16), load: str = "osa", rate: float | None = None, lane=None,
-          tag: str = "") -> dict[str, list[CodePoint]]:
+          tag: str = "", ocodes: dict[str, int] | None = None) -> dict[str, list[CodePoint]]:
     """Eye runs for every (corner, peaking code) plus one modulation run per corner, all in parallel.
-    lane: another lane netlist (a planted fault's), its runs tagged with tag."""
+    lane: another lane netlist (a planted fault's), its runs tagged with tag. ocodes: the offset code per corner
+    (default 0: untrimmed)."""
     extra = {"LANE": lane} if lane is not None else None
-    eye_jobs = [eye.job(c, p, mcode, load, rate, extra=extra,
+    oc = ocodes or {}
+    eye_jobs = [eye.job(c, p, mcode, load, rate, extra=extra, ocode=oc.get(c.name, 0),
                         tag=f"{c.name}-p{p}-m{mcode}-{load}{tag}" if tag else "") for c in corners for p in codes]
     mod_jobs = modulation.jobs(corners, codes=[mcode], lane=lane, tag=tag)
     results = ngspice.run_all(eye_jobs + mod_jobs)
@@ -84,7 +91,8 @@ def pick(points: list[CodePoint]) -> CodePoint:
 
 
 def print_sweep(corner: str, points: list[CodePoint], chosen: CodePoint) -> None:
-    t = Table(title=f"peaking-code sweep, {corner}, Imod {points[0].imod*1e3:.2f} mA (modulation code {points[0].run.mcode})")
+    t = Table(title=f"peaking-code sweep, {corner}, Imod {points[0].imod*1e3:.2f} mA (modulation code "
+                    f"{points[0].run.mcode}, offset code {points[0].ocode:+d})")
     for col in ("code", "Dj (ps)", "Dj (UI)", "eye (mA)", "eye (% of 2 Imod)", "Dj row", "eye row", ""):
         t.add_column(col)
     jmax, hmin = config.spec_row("dj")["limit"]["max"], config.spec_row("eye_height")["limit"]["min"]
@@ -110,23 +118,36 @@ class Trimmed:
     sweeps: dict[tuple[str, str], list[CodePoint]]     # by (corner, Imod label)
     picks: dict[tuple[str, str], CodePoint]
     checks: list[Check]
+    offsets: dict[str, offset.OffsetTrim] | None = None   # the crossing-point trim per corner
+
+
+def trim_offsets(corners) -> tuple[dict[str, offset.OffsetTrim], list[Check]]:
+    """The crossing-point trim at each corner (idle input, every offset code): the code nearest a zero idle output."""
+    trims, checks = offset.run(corners)
+    for t in trims:
+        console.print(f"offset trim, {t.corner}: code {t.code:+d} (idle output {t.untrimmed_a*1e3:+.3f} mA at code 0, "
+                      f"{t.residual_a*1e3:+.3f} mA at the pick)")
+    return {t.corner: t for t in trims}, checks
 
 
 def hold(corners, codes, imods, load: str = "osa", rate: float | None = None) -> Trimmed:
-    """Trim each corner at each set Imod, print the sweeps, and hold the picked code against the rows (eye
-    height, Dj; power at the top modulation code with the OSA load; the drain SOA)."""
+    """Trim each corner: the offset code first, then the peaking code at each set Imod; print the sweeps, and hold
+    the picked codes against the rows (eye height, Dj; power at the top modulation code with the OSA load; the
+    drain SOA) and the offset trim's range."""
     rate = rate or config.bit_rate()
-    out = Trimmed({}, {}, [])
+    offsets, offset_checks = trim_offsets(corners)
+    out = Trimmed({}, {}, list(offset_checks), offsets)
     picks, checks = out.picks, out.checks
+    ocodes = {name: t.code for name, t in offsets.items()}
     for label, mcode in imods:
         console.print(f"eye at Imod {label} (modulation code {mcode}): {len(corners)} corners x {len(codes)} peaking codes")
-        sweeps = sweep(corners, mcode, codes, load, rate)
+        sweeps = sweep(corners, mcode, codes, load, rate, ocodes=ocodes)
         for c in corners:
             best = pick(sweeps[c.name])
             print_sweep(c.name, sweeps[c.name], best)
             picks[(c.name, label)] = best
             out.sweeps[(c.name, label)] = sweeps[c.name]
-            cond = f"{label}, {load}, modulation code {mcode}, peaking code {best.pcode}"
+            cond = f"{label}, {load}, modulation code {mcode}, peaking code {best.pcode}, offset code {best.ocode:+d}"
             checks += best.checks(cond)
             if mcode == config.design()["mod_codes"]["imod_8ma"] and load == "osa":
                 checks.append(eye.power_check(best.run, cond))

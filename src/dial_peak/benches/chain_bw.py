@@ -13,9 +13,10 @@ from ..report import plot_dir
 
 
 def chain_lines(subckt: str, stages: int) -> str:
-    """N stages in a row plus one dummy stage, so the last gain stage sees a real input as its load."""
-    lines = [f"X{i} o{i-1}p o{i-1}n vctrl vtb o{i}p o{i}n vdd 0 {subckt}" for i in range(1, stages + 1)]
-    lines.append(f"Xdummy o{stages}p o{stages}n vctrl vtb dp dn vdd 0 {subckt}")
+    """N stages in a row plus one dummy stage, so the last gain stage sees a real input as its load. Each stage's
+    follower gates sit at VDD (sp, sn: the lane's offset trim moves them in the first stage only, at code 0 not)."""
+    lines = [f"X{i} o{i-1}p o{i-1}n vctrl vtb o{i}p o{i}n vdd 0 vdd vdd {subckt}" for i in range(1, stages + 1)]
+    lines.append(f"Xdummy o{stages}p o{stages}n vctrl vtb dp dn vdd 0 vdd vdd {subckt}")
     return "\n".join(lines)
 
 

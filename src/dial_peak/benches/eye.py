@@ -21,6 +21,7 @@ class EyeRun:
     corner: str
     pcode: int
     mcode: int
+    ocode: int                  # crossing-point (offset) trim code
     load: str
     t: np.ndarray
     y: np.ndarray
@@ -32,7 +33,7 @@ class EyeRun:
 
 
 def job(corner, pcode: int, mcode: int, load: str = "osa", rate: float | None = None, n_bits: int | None = None,
-        tag: str = "", extra: dict | None = None, bench: str = "eye") -> ngspice.Job:
+        tag: str = "", extra: dict | None = None, bench: str = "eye", ocode: int = 0) -> ngspice.Job:
     d = config.design()
     rate = rate or config.bit_rate()
     n_bits = n_bits or d["eye_bits"]
@@ -42,11 +43,12 @@ def job(corner, pcode: int, mcode: int, load: str = "osa", rate: float | None = 
     tstop = n_bits / rate
     p = dict(common_params(), RATE_G=f"{rate/1e9:g}", PCODE=pcode, MCODE=mcode,
              PWL_P=prbs_pwl(n_bits, rate, +1), PWL_N=prbs_pwl(n_bits, rate, -1),
-             CODE_SOURCES=code_sources(pcode, mcode), LOAD=subckt, SIGNAL=signal,
+             OCODE=ocode, CODE_SOURCES=code_sources(pcode, mcode, ocode), LOAD=subckt, SIGNAL=signal,
              TSTEP=f"{d['tran_step']:g}", TSTOP=f"{tstop:.6g}", TMEAS=f"{d['settle_bits'] / rate:.6g}",
              VDD_WAVE=f"dc {config.supply():g}", MC_PREFIX="")
     p.update(extra or {})
-    return ngspice.Job(bench, tag or f"{corner.name}-p{pcode}-m{mcode}-{load}", p, corner)
+    return ngspice.Job(bench, tag or f"{corner.name}-p{pcode}-m{mcode}-{load}" + (f"-o{ocode:+d}" if ocode else ""),
+                       p, corner)
 
 
 def measure(result: ngspice.Result) -> EyeRun:
@@ -67,7 +69,7 @@ def measure(result: ngspice.Result) -> EyeRun:
     except ValueError:
         e = None
     s = result.scalars()
-    return EyeRun(result.job.corner.name, int(p["PCODE"]), int(p["MCODE"]), p["LOAD"].removesuffix("_load"), t, y, e,
+    return EyeRun(result.job.corner.name, int(p["PCODE"]), int(p["MCODE"]), int(p["OCODE"]), p["LOAD"].removesuffix("_load"), t, y, e,
                   -s["ivdd"] * config.supply(), max(s["voutp_max"], s["voutn_max"]), s["voutn_min"], rate)
 
 
@@ -107,7 +109,7 @@ def plot_eyes(runs: list[EyeRun], name: str) -> None:
         order = np.argsort(r.t[keep])
         ax.plot(phase[order], r.y[keep][order] * 1e3, ",", alpha=0.6)
         ax.axvspan(-0.1, 0.1, color="green", alpha=0.1)
-        ax.set(title=f"{r.corner} p{r.pcode} m{r.mcode} {r.load}\n{r.eye.height*1e3:.1f} mA, Dj {r.eye.dj_ui:.3f} UI",
+        ax.set(title=f"{r.corner} p{r.pcode} m{r.mcode} o{r.ocode:+d} {r.load}\n{r.eye.height*1e3:.1f} mA, Dj {r.eye.dj_ui:.3f} UI",
                xlabel="time (UI, 0 = eye centre)", ylabel="load current (mA)")
         ax.grid(True, alpha=0.3)
     fig.tight_layout()

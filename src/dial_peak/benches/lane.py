@@ -9,7 +9,8 @@ from ..analysis.eye import prbs7
 LOADS = {"osa": ("osa_load", "i(v.xload.vsn) - i(v.xload.vsp)"),
          # open drain: the laser current minus its mean (the mean is removed in the analysis)
          "vcsel": ("vcsel_load", "i(v.xload.vsl)")}
-CODE_PINS = ("p0", "p1", "p2", "p3", "m0", "m1", "m2", "m3")
+CODE_PINS = ("p0", "p1", "p2", "p3", "m0", "m1", "m2", "m3", "o0", "o1", "o2", "o3", "os")
+OFFSET_MAX = 15     # the crossing-point trim: sign (os) and a 4-bit magnitude (o3..o0), codes -15..+15
 PACKAGE = config.BENCH_DIR / "common" / "package.inc"   # the stated bond-wire, pad and load models
 
 
@@ -31,10 +32,19 @@ def code_bits(code: int) -> list[int]:
     return [(code >> k) & 1 for k in range(4)]
 
 
-def code_sources(pcode: int = 0, mcode: int = 0) -> str:
-    """Ideal sources driving the 8 digital code pins at 0 / VDD (bench only)."""
+def offset_bits(ocode: int) -> list[int]:
+    """A signed offset code -> [o0, o1, o2, o3, os]: magnitude bits, then the sign (1: positive). A positive code
+    sinks the trim current from sn, which lowers the first stage's outn follower gate, so inp - inn effectively
+    rises: the idle output current I(outn load) - I(outp load) moves up."""
+    if not -OFFSET_MAX <= ocode <= OFFSET_MAX:
+        raise config.DialPeakError(f"offset code {ocode} is outside -{OFFSET_MAX}..{OFFSET_MAX}")
+    return code_bits(abs(ocode)) + [1 if ocode > 0 else 0]
+
+
+def code_sources(pcode: int = 0, mcode: int = 0, ocode: int = 0) -> str:
+    """Ideal sources driving the 13 digital code pins at 0 / VDD (bench only): peaking, modulation, offset."""
     vdd = config.supply()
-    levels = [b * vdd for b in code_bits(pcode) + code_bits(mcode)]
+    levels = [b * vdd for b in code_bits(pcode) + code_bits(mcode) + offset_bits(ocode)]
     return "\n".join(f"V{p} {p} 0 {v:g}" for p, v in zip(CODE_PINS, levels))
 
 

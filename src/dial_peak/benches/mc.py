@@ -1,7 +1,7 @@
 """mc: fixed-seed Monte Carlo (the kit's mismatch models, section <lib>_mm) of the lane's eye. Each run is one die:
-the lane is trimmed as the product trims it (per-lane peaking code, `trim`), over a window of codes around the
-code trim picks at nominal; DCD mean and spread and the Dj and eye-height rows are held in every run
-(deck: benches/eye)."""
+the lane is trimmed as the product trims it (`trim`): first its crossing-point (offset) code, which nulls the die's
+idle output (deck: benches/offset), then its peaking code over a window of codes around the code trim picks at
+nominal (deck: benches/eye). DCD mean and spread and the Dj and eye-height rows are held in every run."""
 from __future__ import annotations
 
 from collections import Counter
@@ -11,7 +11,7 @@ import numpy as np
 from .. import config, gates, ngspice, trim
 from ..config import Corner
 from ..gates import Check
-from . import eye
+from . import eye, offset
 
 SEED = 20261216
 WINDOW = 4          # codes either side of the nominal pick; mismatch moved the best code by up to 4 in 30 runs
@@ -33,8 +33,9 @@ def run(corners, runs, codes, mcode: int | None = None, picked: dict | None = No
     if picked is None:
         picked = {c: trim.pick(pts) for c, pts in trim.sweep(corners, mcode, codes).items()}
     window = {c.name: trim_window(codes, picked[c.name].pcode) for c in corners}
-    jobs = [eye.job(mc_corner(c), p, mcode, tag=f"{c.name}-mc{i:02d}-p{p}",
-                    extra={"MC_PREFIX": f"setseed {SEED + i}\nmc_source"})
+    die_trims = trim_dies(corners, runs, mcode, picked)
+    jobs = [eye.job(mc_corner(c), p, mcode, tag=f"{c.name}-mc{i:02d}-p{p}", extra={"MC_PREFIX": die_prefix(i)},
+                    ocode=die_trims[(c.name, i)].code)
             for c in corners for i in runs for p in window[c.name]]
     results = [eye.measure(r) for r in ngspice.run_all(jobs)]
     chosen_all, checks = [], []
@@ -50,15 +51,37 @@ def run(corners, runs, codes, mcode: int | None = None, picked: dict | None = No
         h = np.array([p.run.eye.height if p.run.eye else -np.inf for p in chosen])
         dcd = np.array([p.run.eye.dcd_ui if p.run.eye else np.nan for p in chosen])
         spread = ", ".join(f"{k}:{n}" for k, n in sorted(Counter(p.pcode for p in chosen).items()))
+        ocodes = [die_trims[(c.name, i)].code for i in runs]
+        ospread = ", ".join(f"{k:+d}:{n}" for k, n in sorted(Counter(ocodes).items()))
         worst = runs[int(np.argmax(dj))]
-        cond = (f"modulation code {mcode}, runs {_runs_text(runs)} (seed {SEED} + run), each trimmed over codes "
-                f"{window[c.name][0]}-{window[c.name][-1]} (picked {spread}); worst run {worst}")
+        cond = (f"modulation code {mcode}, runs {_runs_text(runs)} (seed {SEED} + run), each offset-trimmed (codes "
+                f"{ospread}) and trimmed over peaking codes {window[c.name][0]}-{window[c.name][-1]} (picked {spread}); "
+                f"worst run {worst}")
         dj_check = gates.every_run(dj, lambda v: gates.dj(v, chosen[0].run.rate, None, "mc", c.name, cond))
         dj_check.measured += f"; mean {dj.mean():.3f} UI; DCD mean {np.nanmean(dcd):.4f} UI, sigma {np.nanstd(dcd):.4f} UI"
         checks.append(dj_check)
         checks.append(gates.every_run(h, lambda v: gates.eye_height(v, imod, "mc", c.name, cond), np.argmin))
+        checks.append(offset_range_check([die_trims[(c.name, i)] for i in runs], runs, c.name))
     return chosen_all, checks
 
 
-def _runs_text(runs: list[int]) -> str:
-    return f"{runs[0]}-{runs[-1]}" if runs == list(range(runs[0], runs[-1] + 1)) else ",".join(map(str, runs))
+def die_prefix(run: int) -> str:
+    """The control lines that make run `run` one fixed die: the seed, then the mismatch draw (TOOLNOTES)."""
+    return f"setseed {SEED + run}\nmc_source"
+
+
+def trim_dies(corners, runs, mcode: int, picked: dict) -> dict[tuple[str, int], offset.OffsetTrim]:
+    """Each die's crossing-point trim (idle input, every offset code) at its corner's nominal peaking pick."""
+    keys = [(c, i) for c in corners for i in runs]
+    jobs = [offset.job(mc_corner(c), f"{c.name}-mc{i:02d}", picked[c.name].pcode, mcode, die_prefix(i))
+            for c, i in keys]
+    return {(c.name, i): offset.measure(r) for (c, i), r in zip(keys, ngspice.run_all(jobs))}
+
+
+def offset_range_check(trims: list[offset.OffsetTrim], runs: list[int], corner: str) -> Check:
+    """The offset trim's range held in every die; the reported die is the one whose pick lies furthest out."""
+    worst = int(np.argmax([abs(t.code) for t in trims]))
+    return gates.every_run(list(range(len(trims))),
+                           lambda k: gates.offset_trim(trims[int(k)].code, trims[int(k)].residual_a,
+                                                       trims[int(k)].untrimmed_a, "mc", corner, f"run {runs[int(k)]}"),
+                           worst_of=lambda _: worst)

@@ -43,7 +43,8 @@ def run(corners, codes, mcode: int | None = None, picked: dict | None = None) ->
     rate = config.bit_rate()
     if picked is None:
         picked = {c: trim.pick(pts) for c, pts in trim.sweep(corners, mcode, codes).items()}
-    jobs = [eye.job(c, picked[c.name].pcode, mcode, n_bits=TOTAL_BITS, tag=f"{c.name}-step-{'up' if s > 0 else 'down'}",
+    jobs = [eye.job(c, picked[c.name].pcode, mcode, n_bits=TOTAL_BITS, ocode=picked[c.name].ocode,
+                    tag=f"{c.name}-step-{'up' if s > 0 else 'down'}",
                     extra={"VDD_WAVE": vdd_wave(s, rate)})
             for c in corners for s in (+1, -1)]
     runs = [eye.measure(r) for r in ngspice.run_all(jobs)]
