@@ -1,7 +1,7 @@
 * offset: the lane's crossing-point (offset) trim. Input idle (both sides at the common mode), the static
 * differential load current I(outn load) - I(outp load) for every offset code (signed: sign pin os, magnitude
 * o3..o0). A balanced die crosses at zero; the trim picks the code whose idle current is nearest zero.
-* Peaking code @PCODE@, modulation code @MCODE@; Monte Carlo dies add `setseed` + `mc_source` (@MC_PREFIX@).
+* Peaking code @PCODE@, modulation code @MCODE@; a Monte Carlo die adds `setseed` and `mc_source` before the sweep.
 .lib @MODEL_LIB@ @CORNER@
 .temp @TEMP@
 .include @LANE@

@@ -8,6 +8,11 @@
 # Between the rows, met3 buses c_b, c0..c3 join each bit's sink drains and switch sources (one met2 line per
 # unit, via2 on its own bus); the quarter unit's c node (cq) is its met2 line alone, under the buses.
 # Above the switches met3 gate lines (m0..m3, vdd) and the 2 um s bus.
+# Low source resistance (up to 8.3 mA): the sinks' sources (even columns) have a via1 every 0.5 um up most of the
+# column into one met2 sheet that covers the whole sink row from the vss rail up to just below the drain bars
+# (two via rows at the column tops), and the sheet sits on the rail (and on each ring's bottom metal) on via1
+# rows every 0.5 um. The switches' straps are 3.6 um tall (seven via rows a column) and each drain bar rises to
+# the s bus as a 2 um met2 strap with a via2 array.
 source [file join [file dirname [info script]] .. common layout.tcl]
 dp::begin mod_dac
 
@@ -37,20 +42,46 @@ set width [dp::ongrid [expr {$x + 0.3}]]
 foreach y $ybus { dp::rect metal3 0.3 [expr {$y - 0.25}] [expr {$width - 0.3}] [expr {$y + 0.25}] }
 
 dp::rail vss 0 1.6 $width 8
-# Sinks: sources to the rail, gates on one vmb line over the bottom pads, rings' bottom metal into the rail.
+# Sinks: sources (even columns) into the met2 sheet on the rail, drains (odd) on a bar at the column tops, gates on
+# one vmb line over the bottom pads, rings' bottom metal into the rail. Column span cb..ct; via rows every 0.5 um
+# from cb + 0.2 up to ct - 1.6 into the sheet (top ct - 1.38), drain rows at ct - 0.85 and ct - 0.35 (bar
+# ct - 1.1 .. ct - 0.1). A dummy has every column on the sheet.
+set c0 [lindex [dict get [lindex $sinks 0] cols] 0]
+set cb [lindex $c0 1]; set ct [lindex $c0 3]
+set nsrc [expr {int(floor(($ct - 1.6 - $cb - 0.2) / 0.5 + 1e-6)) + 1}]
+set ysrc [expr {$cb + 0.2 + ($nsrc - 1) * 0.25}]
+set sheet_top [expr {$ct - 1.38}]
+set ydrn [expr {$ct - 0.6}]
 foreach d $sinks {
-    if {[dict get $d bit] eq "q"} {
-        # One finger: the bars reach out to the c line at xc - 0.5.
+    set k [dict get $d bit]
+    set cols [dict get $d cols]
+    set xa [expr {[lindex [lindex $cols 0] 0] - 0.02}]; set xb2 [expr {[lindex [lindex $cols end] 2] + 0.02}]
+    if {$k eq "q"} {
         set xc [expr {([dp::bb $d 0] + [dp::bb $d 2]) / 2.0}]
-        set b [dp::strap_sd $d [expr {$cy1 - 3.0}] [expr {$cy1 + 3.0}] [expr {$xc - 0.66}] [expr {$xc + 0.66}] 0.8]
-    } else {
-        set b [dp::strap_sd $d [expr {$cy1 - 3.0}] [expr {$cy1 + 3.0}] "" "" 0.8]
+        set xa [expr {$xc - 0.66}]; set xb2 [expr {$xc + 0.66}]
     }
-    dp::drop_to_rail [lindex $b 0] 0.8
+    if {$k eq "D"} {
+        dp::col_vias $d 2 $ysrc $nsrc
+        set b [list {} {}]
+    } else {
+        dp::col_vias $d 0 $ysrc $nsrc
+        dp::col_vias $d 1 $ydrn 2
+        set bar [list $xa [expr {$ct - 1.1}] $xb2 [expr {$ct - 0.1}]]
+        dp::rect metal2 {*}$bar
+        set b [list {} $bar]
+    }
     set gr [lindex [lsort -real -index 1 [dict get $d guard]] 0]
     dp::rect metal1 [lindex $gr 0] 1.0 [lindex $gr 2] [lindex $gr 3]
+    # via1 row on the ring's bottom metal (joined to the rail) into the sheet
+    set yr [expr {[lindex $gr 3] - 0.48}]
+    for {set xv [expr {[lindex $gr 0] + 0.35}]} {$xv < [lindex $gr 2] - 0.3} {set xv [expr {$xv + 0.5}]} { dp::via1 $xv $yr }
     dict set d sbars $b
     lappend sinks2 $d
+}
+# The met2 sheet over the rail and the sink row, on via1 rows on the rail (every 0.5 um).
+dp::rect metal2 0.3 0.15 [expr {$width - 0.3}] $sheet_top
+foreach yv {0.4 0.9 1.4} {
+    for {set xv 0.5} {$xv < $width - 0.45} {set xv [expr {$xv + 0.5}]} { dp::via1 $xv $yv }
 }
 set sinks $sinks2
 set p0 [lindex [dict get [lindex $sinks 0] gbot] 0]
@@ -77,28 +108,35 @@ set ys [expr {[lindex $yg end] + 1.6}]
 foreach d $sinks s $sws {
     set k [dict get $d bit]
     set sb [dict get $d sbars]
-    if {$k eq "D"} {
-        dp::drop_to_rail [lindex $sb 1] 0.8
-        continue
-    }
+    if {$k eq "D"} continue
     set xc [expr {([dp::bb $d 0] + [dp::bb $d 2]) / 2.0}]
     set cy2 [dp::centre_y $s]
     set g [dp::strap_gates $s right]
     if {$k eq "q"} {
-        set b [dp::strap_sd $s [expr {$cy2 - 3.0}] [expr {$cy2 + 3.0}] [expr {$xc - 0.66}] [expr {$xc + 0.66}] 0.8]
+        set b [dp::strap_sd $s [expr {$cy2 - 3.0}] [expr {$cy2 + 3.0}] [expr {$xc - 0.66}] [expr {$xc + 0.66}] 3.6]
     } else {
-        set b [dp::strap_sd $s [expr {$cy2 - 3.0}] [expr {$cy2 + 3.0}] "" "" 0.8]
+        set b [dp::strap_sd $s [expr {$cy2 - 3.0}] [expr {$cy2 + 3.0}] "" "" 3.6]
     }
     # c node: one met2 line from the sink's drain strap up into the switch's source strap, via2 on bus k
     # (the quarter unit's line is its whole c node).
     set xcn [expr {$xc - 0.5}]
-    dp::vline2 $xcn [lindex [lindex $sb 1] 1] [lindex [lindex $b 0] 3]
+    dp::vline2 $xcn [expr {([lindex [lindex $sb 1] 1] + [lindex [lindex $sb 1] 3]) / 2.0}] [lindex [lindex $b 0] 3]
     if {$k ne "q"} { dp::via2 $xcn [lindex $ybus [lsearch $buskey $k]] }
     # Drain to the s bus; gate (top gate bar) to its gate line: at the riser, or for the one-finger quarter
     # switch (riser too close to the drain line) on the top bar drawn out to the left, clear of column 0.
-    set xd [expr {$xc + 0.5}]
-    dp::vline2 $xd [lindex [lindex $b 1] 1] $ys
-    dp::via2 $xd $ys
+    set db [lindex $b 1]
+    if {$k eq "q"} {
+        set xd [expr {$xc + 0.5}]
+        dp::vline2 $xd [lindex $db 1] $ys
+        foreach dy {-0.5 0.5} { dp::via2 $xd [expr {$ys + $dy}] }
+    } else {
+        # 2 um met2 strap from the drain bar up through the gate lines into the s bus (clear of the gate riser)
+        set xd1 [lindex $db 0]; set xd2 [expr {$xc + 0.9}]
+        dp::rect metal2 $xd1 [lindex $db 1] $xd2 [expr {$ys + 0.8}]
+        for {set xv [expr {$xd1 + 0.3}]} {$xv < $xd2 - 0.25} {set xv [expr {$xv + 0.6}]} {
+            foreach dy {-0.5 0.1 0.7} { dp::via2 $xv [expr {$ys + $dy - 0.1}] }
+        }
+    }
     if {$k eq "q"} {
         set xg [expr {$xc - 0.7}]
         set pt [lindex [dict get $s gtop] 0]

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797473682
+timestamp 1797474433
 << checkpaint >>
 rect -1471 -2550 1471 2550
 << pwell >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797473681
+timestamp 1797474431
 << checkpaint >>
 rect -1506 -2550 1506 2550
 << pwell >>

@@ -30,9 +30,12 @@ Every package named in the brief was served; none was replaced. The main job wri
     dial-peak bench chain-bw [--corners ...]
     dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 [--imod 2|8|both] [--codes all] [--load osa|vcsel]
     dial-peak bench modulation | peak-dac | startup       # static DAC sweeps; VDD ramps 10 ns and 10 us
+    dial-peak bench offset                               # idle output per crossing-point (offset) code, the code trim picks
+    dial-peak bench budget --corners ss85 --codes 4 [--docs]   # gain and swing budget at VDD and VDD - 5 % (docs/gain-budget.md)
     dial-peak bench supply-step [--codes ...]            # +/-5 % VDD step during data, at the trimmed code
-    dial-peak bench mc [--runs 30]                       # fixed-seed mismatch Monte Carlo, Dj in every run, DCD spread
-    dial-peak trim --corner ss --temp 85 [--imod 8]      # peaking-code sweep and the code it picks
+    dial-peak bench mc [--runs 30]                       # fixed-seed mismatch Monte Carlo: each die offset- and peaking-trimmed,
+                                                         # Dj and eye in every run, DCD spread
+    dial-peak trim --corner ss --temp 85 [--imod 8]      # offset code, then the peaking-code sweep and the code it picks
     dial-peak cells --check [--draw] [--only a,b]        # leaf cells: Magic + KLayout DRC, netgen LVS, R-C extraction
 
 Every bench applies the input row's stimulus: 5 Gbps PRBS-7, 200 mVppd differential (+/-50 mV on each side about
