@@ -38,11 +38,20 @@ def nominal_top(signoff):
     return {m["corner"]: m["imod"][0] for m in meas}
 
 
-@pytest.mark.parametrize("fault, at_most", [("stage_tail_half", 0.7), ("out_tail_half", 0.55)])
-def test_tail_halved_fails_the_modulation_row(fault, at_most, tmp_path, signoff, nominal_top):
+# How far below the nominal lane's top code each fault must take it. stage_tail_half: 0.7 until issue 14, when the
+# chain of 1.1 per stage left the output pair unswitched at half current (tt: 4.78 of 7.50 mA). Issue 14's chain
+# (1.2 per stage, pre-driver swing 0.75 V) nearly switches it still: 7.69 / 7.81 / 7.11 mA against 8.22 / 8.37 /
+# 8.22 mA at tt / ss85 / ff-40 (2026-12-17), 0.87-0.94 of nominal and below the row's 8 mA at every corner; held
+# at 0.95 (one change, x1.36, for that reason). The row's own verdict is asserted unchanged.
+AT_MOST = {"stage_tail_half": 0.95, "out_tail_half": 0.55}
+
+
+@pytest.mark.parametrize("fault", ["stage_tail_half", "out_tail_half"])
+def test_tail_halved_fails_the_modulation_row(fault, tmp_path, signoff, nominal_top):
     """Either tail at half width (faults.py says why each one): the top code falls short of 8 mA at every corner,
-    far below the nominal lane's (measured 2026-12-16, tt: 4.78 mA for the stage tails, 3.71 mA for the output
-    stage's, against 7.50 mA), while the DAC stays monotonic: the fault is in the current, not in the order."""
+    below the nominal lane's (AT_MOST), while the DAC stays monotonic: the fault is in the current, not in the
+    order."""
+    at_most = AT_MOST[fault]
     lane = faults.planted_lane(fault, tmp_path)
     meas, checks = modulation.run(signoff, lane=lane, tag=f"-fault-{fault}")
     for m in meas:

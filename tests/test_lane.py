@@ -3,19 +3,20 @@ by the gates. A failing figure must be on the open list (spec/open.yaml): the te
 row, and a listed figure that passes fails the test (tests/open_rows.py).
 
 Short forms: four peaking codes per corner instead of sixteen, and a Monte Carlo of two dies instead of thirty: the
-worst die of the 30-run bench (run 25) beside a passing one (run 0), each trimmed over the product's window
-(nominal pick +/- mc.WINDOW). The four codes hold the full 16-code trim's picks at 8 mA (11 / 8 / 12 at tt / ss85 /
-ff-40, `dial-peak bench eye`, 2026-12-16), so the supply step and the Monte Carlo run where the full benches do,
-and code 3, which over-peaks and fails a row at every corner and both Imods, so the checker must reject a code.
-The bit count is the table's own (2 x 127 settling + 127 measured)."""
+worst die of the 30-run bench beside a passing one (run 0), each offset-trimmed and then trimmed over the product's
+peaking window (nominal pick +/- mc.WINDOW). The four codes 4, 6, 7, 10 hold the full 16-code trim's picks (8 mA:
+7 / 4 / 10 at tt / ss85 / ff-40; 2 mA: 7 / 6 / 10; `dial-peak bench eye`, 2026-12-17), so the supply step and the
+Monte Carlo run where the full benches do, and each corner's sweep at each Imod holds a code that fails a row
+(4 over-peaks at tt and ff-40; 4 closes the 2 mA eye and 10 under-peaks the 8 mA chain at ss85), so the checker
+must reject a code. The bit count is the table's own (2 x 127 settling + 127 measured)."""
 import numpy as np
 import pytest
 from open_rows import hold
 
 from dial_peak import config, trim
-from dial_peak.benches import mc, modulation, peak_dac, startup, supply_step
+from dial_peak.benches import budget, mc, modulation, peak_dac, startup, supply_step
 
-SHORT_CODES = [3, 8, 11, 12]
+SHORT_CODES = [4, 6, 7, 10]
 MC_RUNS = [0, 25]        # run 25 (seed mc.SEED + 25): the worst die of the 30-run bench; run 0 passes
 
 
@@ -78,14 +79,38 @@ def mc_short(trimmed, signoff):
 
 
 def test_monte_carlo_runs_differ_and_report_dcd(mc_short):
+    """Mismatch moves the dies apart (mc_source reseeds each run): their offset trims differ, or, trimmed alike,
+    their crossings do."""
     runs, checks = mc_short
     assert len(runs) == len(MC_RUNS) and all(r.eye for r in runs)
-    dcd = [r.eye.dcd_ui for r in runs]
-    assert np.ptp(dcd) > 0.005, "mismatch must move the runs apart (mc_source reseeds each run)"
-    assert "DCD mean" in checks[0].measured and "runs 0,25" in checks[0].cond
+    assert len({r.ocode for r in runs}) > 1 or np.ptp([r.eye.dcd_ui for r in runs]) > 0.005
+    assert "DCD mean" in checks[0].measured and f"runs {','.join(map(str, MC_RUNS))}" in checks[0].cond
 
 
 def test_monte_carlo_holds_dj_and_eye_in_every_run(mc_short):
     _, checks = mc_short
-    assert {c.row for c in checks} == {"dj", "eye_height"}
+    assert {c.row for c in checks} == {"dj", "eye_height", "offset_trim"}
+    hold(checks)
+
+
+def test_offset_trim_nulls_the_worst_die(trimmed, signoff):
+    """The crossing-point trim moves the idle output monotonically with the code, and on the worst die it picks a
+    code that leaves a small part of the die's own idle offset (a balanced lane picks code 0 at every corner)."""
+    assert {t.code for t in trimmed.offsets.values()} == {0}
+    tt = [c for c in signoff if c.name == "tt"]
+    dies = mc.trim_dies(tt, MC_RUNS, mod_code("imod_8ma"), {"tt": trimmed.picks[("tt", "8 mA")]})
+    for die in dies.values():
+        assert np.all(np.diff(die.idle_a) > 0), "each code step must raise the idle output"
+    worst = dies[("tt", MC_RUNS[-1])]
+    assert worst.code != 0 and abs(worst.residual_a) < abs(worst.untrimmed_a) / 5, (worst.code, worst.untrimmed_a)
+
+
+def test_output_pair_switches_fully_at_vdd_and_5_percent_low(trimmed, signoff):
+    """The gain budget at each corner's 8 mA pick, at VDD and VDD - 5 %: the output pair steers the modulation
+    current fully (out_switching gate), and the pre-driver's .ac gain is what lifts the chain's swing."""
+    picks = {c.name: trimmed.picks[(c.name, "8 mA")].pcode for c in signoff}
+    budgets, checks = budget.run(signoff, picks)
+    assert len(budgets) == 2 * len(signoff) and {c.row for c in checks} == {"out_switching"}
+    for b in budgets:
+        assert b.ac_gain["b"] > 2 * max(b.ac_gain[f"a{k}"] for k in range(1, 5)), (b.corner, b.vdd, b.ac_gain)
     hold(checks)

@@ -1,7 +1,7 @@
 * budget: gain and swing budget of the lane's signal path (cells/lane) at VDD = @VDD@ V, peaking code @PCODE@,
 * modulation code @MCODE@, OSA load. Three parts in one run:
-*  1. .op at balance (both inputs at the common mode): gm of each stage's input pair and load follower, the
-*     pre-driver's pair and load, for the hand gains; then .ac (differential 1 V at the input): the gain and -3 dB
+*  1. .op at balance (both inputs at the common mode): gm and gds of each stage's input pair, load follower and
+*     keep-alive sink, and of the pre-driver's pair, with its load, for the hand gains; then .ac (differential 1 V at the input): the gain and -3 dB
 *     bandwidth at each stage output, the pre-driver output and the load current.
 *  2. .op with the input held at its two levels (+/-100 mV differential): the static swing at each node and the
 *     share of the modulation current the output pair steers.
@@ -26,11 +26,11 @@ set wr_singlescale
 set wr_vecnames
 op
 echo point balance
-print @m.xl.x1.xpair.xm1.@NLVT@[gm] @m.xl.x1.xload.xm3.@NLVT@[gm] @m.xl.x1.xpair.xm1.@NLVT@[id]
-print @m.xl.x2.xpair.xm1.@NLVT@[gm] @m.xl.x2.xload.xm3.@NLVT@[gm]
-print @m.xl.x3.xpair.xm1.@NLVT@[gm] @m.xl.x3.xload.xm3.@NLVT@[gm]
-print @m.xl.x4.xpair.xm1.@NLVT@[gm] @m.xl.x4.xload.xm3.@NLVT@[gm]
-print @m.xl.xpre.xm1.@NLVT@[gm] @m.xl.xpre.xm1.@NLVT@[id] v(xl.bp)
+print @m.xl.x1.xpair.xm1.@NLVT@[gm] @m.xl.x1.xload.xm3.@NLVT@[gm] @m.xl.x1.xpair.xm1.@NLVT@[gds] @m.xl.x1.xload.xm3.@NLVT@[gds] @m.xl.x1.xka.xm8.@NLVT@[gds]
+print @m.xl.x2.xpair.xm1.@NLVT@[gm] @m.xl.x2.xload.xm3.@NLVT@[gm] @m.xl.x2.xpair.xm1.@NLVT@[gds] @m.xl.x2.xload.xm3.@NLVT@[gds] @m.xl.x2.xka.xm8.@NLVT@[gds]
+print @m.xl.x3.xpair.xm1.@NLVT@[gm] @m.xl.x3.xload.xm3.@NLVT@[gm] @m.xl.x3.xpair.xm1.@NLVT@[gds] @m.xl.x3.xload.xm3.@NLVT@[gds] @m.xl.x3.xka.xm8.@NLVT@[gds]
+print @m.xl.x4.xpair.xm1.@NLVT@[gm] @m.xl.x4.xload.xm3.@NLVT@[gm] @m.xl.x4.xpair.xm1.@NLVT@[gds] @m.xl.x4.xload.xm3.@NLVT@[gds] @m.xl.x4.xka.xm8.@NLVT@[gds]
+print @m.xl.xpre.xm1.@NLVT@[gm] @m.xl.xpre.xm1.@NLVT@[gds] @m.xl.xpre.xm1.@NLVT@[id] v(xl.bp)
 print v(xl.x1.tail) v(xl.x4.tail) v(xl.xpre.tail)
 ac dec 40 1e6 20e9
 let g1 = mag(v(xl.a1p) - v(xl.a1n))

@@ -7,7 +7,7 @@ resized, and the lane netlisted from that copy. The sources under cells/ are nev
   - stage_tail_half: the brief's tail-source leaf cell (cells/tail_src, M7, lvt 224/0.25), the gain stages' tail,
     at half its width. The bias replica still sets vtb for the full device, so each stage carries half its
     current and swing; the chain and pre-driver no longer switch the output pair fully at the input row's
-    +/-100 mV, and the modulation current falls at every code.
+    +/-100 mV, and the modulation current falls at every code (issue 14's chain: by 6-13 %, below the row).
   - out_tail_half: the output stage's tail, which in this lane is the modulation DAC's current sinks
     (cells/mod_dac, MCb, MCq and MC0..MC3, lvt 43.2/0.5 and the quarter unit 10.8/0.5), at half their width: Imod,
     the tail current the output pair steers, halves at every code.

@@ -1,7 +1,8 @@
 """budget: the lane's gain and swing budget (deck: benches/budget), at each corner at VDD and at VDD - 5 %.
 
 For each stage output (a1..a4), the pre-driver output (b) and the load current: the hand gain from .op values
-(an active-inductor stage gm(pair) / gm(load follower); the pre-driver gm(pair) x R, R = (VDD - V(bp)) / I(side)
+(an active-inductor stage gm(pair) / (gm + gds of the load follower + gds of the pair and the keep-alive sink: the
+follower's body is its source, so no gmb); the pre-driver gm(pair) / (1/R + gds(pair)), R = (VDD - V(bp)) / I(side)
 at balance), the .ac gain and -3 dB bandwidth, the static swing with the input held at +/-100 mV (.op), and the
 peak-to-peak swing during PRBS-7 data (.tran). The share of the modulation current that the output pair steers
 to its on side is held by the out_switching gate."""
@@ -55,9 +56,11 @@ def measure(result: ngspice.Result) -> Budget:
     blocks = {b["_label"]: b for b in result.blocks()}
     bal, one = blocks["balance"], blocks["one"]
     key = lambda dev, q: f"@m.xl.{dev}.{p['NLVT']}[{q}]"
-    hand = {f"a{k}": bal[key(f"x{k}.xpair.xm1", "gm")] / bal[key(f"x{k}.xload.xm3", "gm")] for k in range(1, 5)}
+    hand = {f"a{k}": bal[key(f"x{k}.xpair.xm1", "gm")]
+            / (bal[key(f"x{k}.xload.xm3", "gm")] + bal[key(f"x{k}.xload.xm3", "gds")]
+               + bal[key(f"x{k}.xpair.xm1", "gds")] + bal[key(f"x{k}.xka.xm8", "gds")]) for k in range(1, 5)}
     r_load = (vdd - bal["v(xl.bp)"]) / bal[key("xpre.xm1", "id")]
-    hand["b"] = bal[key("xpre.xm1", "gm")] * r_load
+    hand["b"] = bal[key("xpre.xm1", "gm")] / (1 / r_load + bal[key("xpre.xm1", "gds")])
     ac = result.table("budget_ac.txt")
     f, mags = ac[:, 0], ac[:, 1:]
     dc = mags[0]
@@ -115,7 +118,8 @@ def report(corners, pcodes: dict[str, int], to_docs: bool = False) -> list[Check
             + (" --docs" if to_docs else "") + f" --corners {','.join(c.name for c in corners)} --codes "
             + ",".join(str(pcodes[c.name]) for c in corners) + "` (benches/budget, src/dial_peak/benches/budget.py): "
             "modulation code 15, OSA load, offset code 0, each corner at VDD and at VDD - 5 %. Hand gains from the "
-            ".op values at balance: stage gm(pair) / gm(load follower); pre-driver gm(pair) x R.\n\n" + markdown(budgets))
+            ".op values at balance: stage gm(pair) / (gm + gds of the load follower, gds of the pair and keep-alive sink); "
+            "pre-driver gm(pair) / (1/R + gds(pair)).\n\n" + markdown(budgets))
     paths = [config.BUILD_DIR / "reports" / "gain-budget.md"] + ([DOCS_PATH] if to_docs else [])
     for path in paths:
         path.parent.mkdir(parents=True, exist_ok=True)

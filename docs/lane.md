@@ -1,4 +1,4 @@
-# The lane at transistor level (issue 3)
+# The lane at transistor level (issues 3 and 14)
 
 Top level: `cells/lane/lane.sch`. Every block is a leaf cell in `cells/<cell>/` (schematic and symbol, kit
 devices only). The benches drive the lane's pins with ideal sources and a stated package and load; nothing ideal
@@ -59,21 +59,26 @@ crosstalk and views are not measured yet.
 
 | cell | devices (W/L in um, fingers) | what it does |
 |---|---|---|
-| `gain_stage` x 4 | `in_pair` lvt 112/0.15 nf 16 (x2, body on tail, plus two dummies lvt 14/0.15 on tail); `ai_load` lvt 28/0.15 nf 8 (x2, body on source); `triode_res` pfet 20/0.15 nf 4 (x2, gate = Vctrl); `keepalive` lvt 10/0.5 nf 1 (x2, gate vtb); `tail_src` lvt 224/0.25 nf 16 | active-inductor CML stage, about 0.73 mA |
-| `pre_driver` | lvt 84/0.15 nf 12 (x2, body on tail); res_high_po_5p73 L 6.1 um (x2, about 520 ohm); tail lvt 480/0.25 nf 24 | lifts the output pair's gate to about 1.2-1.5 V, so the modulation DAC keeps 0.45-0.5 V of VDS |
-| `out_stage` | lvt 96/0.15 nf 16 (x2, body on the common source) | open-drain pair; inp high pulls current through outn |
-| `mod_dac` | unit: lvt 40/0.5 nf 4 under an lvt 40/0.15 nf 4 switch; 5 base units (switch gate on VDD) + 1, 2, 4, 8 units on m0..m3 | Imod = (5 + code) x 0.4 mA |
+Sizes since issue 14 (the section above says what changed and why):
+
+| cell | devices (W/L in um, fingers) | what it does |
+|---|---|---|
+| `gain_stage` x 4 | `in_pair` lvt 112/0.15 nf 16 (x2, body on tail, plus two dummies lvt 14/0.15 on tail); `ai_load` lvt 24/0.15 nf 8 (x2, body on source); `triode_res` pfet 20/0.15 nf 4 (x2, gate = Vctrl, sources on pins sp / sn: VDD in stages 2-4, the offset trim's nodes in stage 1); `keepalive` lvt 5/0.5 nf 1 (x2, gate vtb); `tail_src` lvt 224/0.25 nf 16 | active-inductor CML stage, about 0.71 mA |
+| `pre_driver` | lvt 84/0.15 nf 12 (x2, body on tail); res_high_po_5p73 L 7.9 um (x2, about 520 ohm at tt); tail lvt 480/0.25 nf 24 | lifts the output pair's gate to about 1.4-1.5 V and swings it about 0.75 V, so the modulation DAC keeps 0.5 V of VDS and the pair switches fully |
+| `out_stage` | lvt 120/0.15 nf 16 (x2, body on the common source) | open-drain pair; inp high pulls current through outn |
+| `mod_dac` | unit: lvt 43.2/0.5 nf 4 under an lvt 43.2/0.15 nf 4 switch; base 4 units + a quarter unit (10.8/0.5 under 10.8/0.15), switch gates on VDD; 1, 2, 4, 8 units on m0..m3 | Imod = (4.25 + code) x about 0.43 mA: 1.87-1.91 to 8.22-8.37 mA |
+| `offset_dac` | res_high_po_0p35 L 1.5 (x2, vdd to sp / sn, about 3.1 kohm); nfet 16/4 nf 4 decaps on sp / sn; 15 units lvt 1/4 on vmb behind nfet 1/0.15 switches (o0..o3); steering nfets on os / its complement (inverter) | crossing-point trim: sp or sn sits code x about 4.3 mV below VDD (codes -15..+15) |
 
 The milestone's pfet bleeders are gone: they raised the small-signal gain, but once a pair switches fully the
 off side's bleeder current has nowhere to go and that node runs up towards VDD (measured: the eye closed). The
-keep-alive sinks (lvt 10/0.5 on vtb: 42-45 uA per side at the three corners, op, about 6 % of the tail) keep the off-side follower conducting instead. Stage gain is
-now gm(pair)/gm(load), about 1.1-1.3; the limiting chain and the pre-driver provide the swing.
+keep-alive sinks (lvt 5/0.5 on vtb, about 19 uA per side, op) keep the off-side follower conducting instead. Stage
+gain is gm(pair)/gm(load), 1.13-1.22 by .ac (docs/gain-budget.md); the pre-driver provides the swing.
 
 ## Bias and DACs
 
 - `bias_mirror`: a supply-independent reference set by one external resistor, Rext = 5.49 kohm (1 %) from VDD to
   pin `rref`. The sense pfet MS1 (lvt 20/0.35 nf 2) has its gate on rref, so Iref = Vsg(MS1)/Rext; MN returns
-  Iref (copied from the master diode MD, lvt 10/0.5 nf 2, a quarter of a DAC unit) into MS1, and the follower MF
+  Iref (copied from the master diode MD, lvt 10/0.5 nf 2; a modulation DAC unit is 43.2/0.5) into MS1, and the follower MF
   (lvt pfet 40/0.35 nf 4, body on source) closes the loop. Iref is 94-98 uA at the three
   sign-off corners (op of the cell with Rext 5.49 kohm) and moves 0.6-0.9 % for a -5 % VDD step (op, tt and ss85); the earlier Iref = (VDD - Vgs)/Rext moved 8 %,
   and with it Vctrl and every tail (measured: 28 ps of lane delay per -5 % VDD at tt, now 4 ps). Start-up: MK
@@ -87,7 +92,8 @@ now gm(pair)/gm(load), about 1.1-1.3; the limiting chain and the pre-driver prov
   follows VDD. Stage tails hold 0.70-0.73 mA over the three corners (op, input held at +/-100 mV); a -5 % VDD
   step moves them -2.1 % to -2.9 % (stages 2-4; stage 1, whose input common mode is the bench's, +1.6 % to +3.5 %),
   the pre-driver tail (1.47-1.48 mA) -2.6 % (ff/-40 C) to -10 % (ss/85 C, where its VDS falls below VDSAT): the
-  pre-driver's 520 ohm loads leave enough swing to switch the output pair fully after that sag. MCAP (lvt 192/4,
+  pre-driver's loads leave enough swing to switch the output pair fully after that sag (issue 14: 520 ohm at tt,
+  res_high_po_5p73 L 7.9 um; the output pair steers 99.84 % of Imod at ss/85 C and VDD - 5 %, docs/gain-budget.md). MCAP (lvt 192/4,
   about 5 pF) holds vtb when VDD steps: every tail's drain follows VDD and couples into vtb through Cgd.
 - `peak_dac`: Vctrl = VDD - R (Ibase + code x Iu), R = res_xhigh_po_0p35 L 2 um (about 13 kohm), base lvt 23/4,
   units lvt 1/4 x 1, 2, 4, 8 behind nfet 1/0.15 switches, pfet 8/4 decap on Vctrl. Vctrl is referred to VDD, as
@@ -112,7 +118,9 @@ now gm(pair)/gm(load), about 1.1-1.3; the limiting chain and the pre-driver prov
 | peak-dac | `benches/peak_dac/peak_dac.cir` | `benches/peak_dac.py` |
 | startup | `benches/startup/startup.cir` | `benches/startup.py` |
 | supply-step | `benches/eye/eye.cir` (stepped VDD) | `benches/supply_step.py` |
-| mc | `benches/eye/eye.cir` (section tt_mm, `setseed` + `mc_source`) | `benches/mc.py` |
+| offset | `benches/offset/offset.cir` (idle input, every offset code; MC dies add `setseed` + `mc_source`) | `benches/offset.py` |
+| budget | `benches/budget/budget.cir` (.op, .ac and .tran of the signal path at VDD and VDD - 5 %) | `benches/budget.py`, `docs/gain-budget.md` |
+| mc | `benches/offset/offset.cir`, then `benches/eye/eye.cir` (section tt_mm, `setseed` + `mc_source`) | `benches/mc.py` |
 | package and loads | `benches/common/package.inc` | bond wire 1 nH + 0.15 ohm, 0.35 pF pad/ESD, 0.1 pF far end |
 
 ## Supply step and the tail (issue 3), measured 2026-12-16 at 400 mVppd
