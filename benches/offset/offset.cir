@@ -1,6 +1,7 @@
 * offset: the lane's crossing-point (offset) trim. Input idle (both sides at the common mode), the static
 * differential load current I(outn load) - I(outp load) for every offset code (signed: sign pin os, magnitude
-* o3..o0). A balanced die crosses at zero; the trim picks the code whose idle current is nearest zero.
+* o3..o0). A balanced die crosses at zero; the trim picks the code whose idle current is nearest zero. (In the
+* control language `>` redirects output: comparisons are written gt.)
 * Peaking code @PCODE@, modulation code @MCODE@; a Monte Carlo die adds `setseed` and `mc_source` before the sweep.
 .lib @MODEL_LIB@ @CORNER@
 .temp @TEMP@
@@ -21,7 +22,7 @@ foreach code @CODES@
   let b1 = (floor(mag / 2) % 2) * @VDD@
   let b2 = (floor(mag / 4) % 2) * @VDD@
   let b3 = (floor(mag / 8) % 2) * @VDD@
-  let bs = ($code > 0) * @VDD@
+  let bs = ($code gt 0) * @VDD@
   alter vo0 dc = $&b0
   alter vo1 dc = $&b1
   alter vo2 dc = $&b2

@@ -58,7 +58,9 @@ def run(corners, runs, codes, mcode: int | None = None, picked: dict | None = No
                 f"{ospread}) and trimmed over peaking codes {window[c.name][0]}-{window[c.name][-1]} (picked {spread}); "
                 f"worst run {worst}")
         dj_check = gates.every_run(dj, lambda v: gates.dj(v, chosen[0].run.rate, None, "mc", c.name, cond))
-        dj_check.measured += f"; mean {dj.mean():.3f} UI; DCD mean {np.nanmean(dcd):.4f} UI, sigma {np.nanstd(dcd):.4f} UI"
+        dj_check.measured += (f"; mean {dj.mean():.3f} UI, mean + 3 sigma {dj.mean() + 3 * dj.std():.3f} UI; DCD mean "
+                              f"{np.nanmean(dcd):.4f} UI, sigma {np.nanstd(dcd):.4f} UI, mean + 3 sigma "
+                              f"{np.nanmean(dcd) + 3 * np.nanstd(dcd):.3f} UI")
         checks.append(dj_check)
         checks.append(gates.every_run(h, lambda v: gates.eye_height(v, imod, "mc", c.name, cond), np.argmin))
         checks.append(offset_range_check([die_trims[(c.name, i)] for i in runs], runs, c.name))
@@ -85,3 +87,7 @@ def offset_range_check(trims: list[offset.OffsetTrim], runs: list[int], corner: 
                            lambda k: gates.offset_trim(trims[int(k)].code, trims[int(k)].residual_a,
                                                        trims[int(k)].untrimmed_a, "mc", corner, f"run {runs[int(k)]}"),
                            worst_of=lambda _: worst)
+
+
+def _runs_text(runs: list[int]) -> str:
+    return f"{runs[0]}-{runs[-1]}" if runs == list(range(runs[0], runs[-1] + 1)) else ",".join(map(str, runs))

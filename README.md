@@ -59,4 +59,6 @@ Corners are defined once in `spec/process.yaml` (tt, ss85, ff-40, sf, fs, ss, ff
 | `benches/<bench>/<bench>.cir` | ngspice deck templates (`@NAME@` markers); `benches/common/` bench-only bias |
 | `src/dial_peak/` | tools (`tools.py`), runner (`ngspice.py`), netlisting (`netlist.py`), planted faults (`faults.py`), gates (`gates.py`), open list (`open_list.py`), hand analysis (`hand.py`), bench measurements (`benches/`), trim (`trim.py`), the main job (`flow.py`) |
 | `docs/hand-analysis.md` | the first milestone's report, written by `dial-peak hand --docs` (the main job writes it to `build/reports/`) |
+| `docs/gain-budget.md` | the lane's gain and swing budget at each corner, VDD and VDD - 5 %, written by `dial-peak bench budget --docs` |
+| `docs/lane.md`, `docs/layout.md` | the lane's design record with its measured figures; the leaf cells' drawing conventions and extracted figures |
 | `tests/` | pytest; `tests/cases/` project-written inputs (netgen LVS reports of each kind, the verdict-forcing plugin, open-list probes), `tests/fixtures/` files from elsewhere |

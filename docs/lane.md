@@ -4,7 +4,94 @@ Top level: `cells/lane/lane.sch`. Every block is a leaf cell in `cells/<cell>/` 
 devices only). The benches drive the lane's pins with ideal sources and a stated package and load; nothing ideal
 sits inside a cell.
 
+## The redesign at 200 mVppd (issue 14), measured 2026-12-17
+
+At the brief's input the lane of issue 13 was a chain of near-unity buffers in front of a gain of 4: each
+active-inductor stage gave 1.1 (its gain is gm(pair) / gm(follower), and both carry about the same current), so
++/-100 mV reached the pre-driver as +/-0.11 V (ss/85 C, static, .op), which switched the pre-driver 80/20 and the
+output pair only 97 %: 0.23 mA stayed on the off side, and Imod at code 15 read 7.49 mA from a DAC of 7.96 mA. At
+VDD - 5 % (ss/85 C) the off side carried 0.42 mA. The same small swing made every die's offset count: run 25's
+offsets (load followers 12.5 and 10 mV apart in stages 1 and 2, issue 3's record below) reached the pre-driver as a quarter of its swing.
+
+What changed, and why (scratch sweeps of each size first, then the benches below on the drawn cells):
+
+- **More gain per stage, same current.** Load followers lvt 28 -> 24 um (a larger overdrive: lower gm at the same
+  current) and keep-alive sinks 10 -> 5 um (19 instead of 45 uA per side, so the off-side follower sits lower and
+  the stage swings further). Stage gain 1.13-1.22 (.ac), chain to the pre-driver +/-0.15 V static at ss/85 C. A
+  smaller follower gave more gain but less speed (scratch, ss/85 C: 20 um, with 6.8 um pre-driver loads, 0.157 UI
+  during the supply step against 0.138 at 24 um; 14 um left 0.09 UI at its best code in the plain eye).
+- **A larger pre-driver swing.** Pre-driver loads res_high_po_5p73 L 6.1 -> 7.9 um (418 -> 520 ohm at tt), and the
+  output pair 96 -> 120 um, which needs less gate swing for 8 mA and lifts the DAC's node s by about 45 mV. The
+  pair now steers 99.84-99.97 % of Imod at every corner, at VDD and at VDD - 5 % (out_switching gate,
+  docs/gain-budget.md).
+- **The modulation DAC covers 2 to 8 mA with room at both ends.** With a base of 5 units, code 15 / code 0 is 4.0
+  exactly: no unit size meets both ends at every corner. The base is now 4.25 units (4 units and a quarter unit)
+  and the unit 43.2/0.5 (was 40/0.5): Imod = (4.25 + code) x about 0.43 mA.
+- **A crossing-point (offset) trim, picked by `trim` before the peaking code.** `offset_dac` holds one of the first
+  stage's two follower gates a little below VDD: each triode pfet's source now has its own pin (sp, sn), and a
+  sign-and-4-bit current DAC (units lvt 1/4 on vmb, as the peaking DAC's) sinks code x Iu through a 3.1 kohm
+  poly resistor (decoupled by an nfet 16/4 MOS cap). No DC current flows into a follower's gate, so the shift is
+  VDD - code x 4.3 mV (tt) whatever the peaking code, and it moves the stage's output without unbalancing its
+  follower currents (the offset loop of issue 3 injected current into the outputs and did). Range +/-63 mV at the
+  gate, about 5 sigma of the chain's offset referred there. `trim` (and every Monte Carlo die) first sweeps the 31
+  codes with the input idle and keeps the one whose idle output current is nearest zero (bench offset), as a
+  tester nulls the output with the input shorted; a balanced lane picks 0 at every corner. The decap matters: with
+  a pfet cap to VDD (off, since its gate sits at VDD) the first stage's gate path gained 3 kohm and Dj at tt rose
+  from 0.03 to 0.08 UI (scratch).
+
+Cost: power 19.42 / 19.68 / 19.51 mW at tt / ss85 / ff-40 (code 15, now 8.22-8.37 mA; was 19.2-19.5 mW at
+7.40-7.50 mA). Area: the resized cells together lose 60 um2 (ai_load -8.6, keepalive -34.5 each of four; out_stage
++45.3, pre_driver +40.7, mod_dac +26.0); offset_dac adds 806.8 um2 (56.6 x 14.3 um), once a lane.
+
+### The table at the trimmed codes (schematic lane, OSA load)
+
+Sources: `dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40` (all 16 codes, both Imods;
+offset code 0 picked at every corner), `bench modulation`, `bench modulation --pex`, `bench peak-dac`, `bench
+startup`, `bench supply-step --codes 7,4,10`, `bench budget --codes 7,4,10`. tt is 27 C, ss85 85 C, ff-40 -40 C.
+Eye height is in % of 2 x the static Imod at the same corner.
+
+| figure | tt | ss85 | ff-40 | row |
+|---|---|---|---|---|
+| 8 mA (modulation code 15): trimmed peaking code | 7 | 4 | 10 | |
+| eye height | 90.4 % (14.85 mA) | 85.5 % (14.31 mA) | 98.0 % (16.11 mA) | >= 70 % |
+| Dj | 0.036 UI | 0.060 UI | 0.018 UI | <= 0.15 UI |
+| power | 19.42 mW | 19.68 mW | 19.51 mW | <= 20 mW |
+| drain max | 1.506 V | 1.505 V | 1.506 V | <= 1.8 V |
+| 2 mA (modulation code 0): trimmed peaking code | 7 | 6 | 10 | |
+| eye height | 72.6 % (2.71 mA) | 71.5 % (2.73 mA) | 87.0 % (3.25 mA) | >= 70 % |
+| Dj | 0.037 UI | 0.110 UI | 0.015 UI | <= 0.15 UI |
+| Imod code 0 / code 15 (peaking code 8) | 1.866 / 8.216 mA | 1.908 / 8.367 mA | 1.869 / 8.222 mA | <= 2.0 / >= 8.0 |
+| smallest step, DNL | 0.411 mA, -0.03/+0.03 LSB | 0.415 mA, -0.04/+0.03 | 0.411 mA, -0.03/+0.03 | > 0, +/-0.5 LSB |
+| extracted DAC path: code 0 / 15 | 1.895 / 8.256 mA | 1.927 / 8.427 mA | 1.905 / 8.213 mA | <= 2.0 / >= 8.0 |
+| Vctrl, codes 0..15 | 0.774..0.417 V | 0.770..0.428 V | 0.728..0.341 V | monotonic, span >= 0.3 V |
+| start-up, fast / slow ramp | settled 77 / 52 ns | 80 / 52 ns | 76 / 58 ns | within 1 % |
+| output pair, share on the on side, VDD / VDD - 5 % | 99.97 / 99.96 % | 99.95 / 99.84 % | 99.93 / 99.92 % | >= 99 % |
+
+Supply step (+/-5 %, 1 ns edge, 8 mA, at the codes above), during / after:
+
+| corner, step | Dj | eye height |
+|---|---|---|
+| tt, up | 0.079 / 0.035 UI | 93.4 / 92.9 % |
+| tt, down | 0.088 / 0.038 UI | 86.2 / 86.9 % |
+| ss85, up | 0.106 / 0.055 UI | 87.2 / 88.0 % |
+| ss85, down | 0.136 / 0.076 UI | 71.9 / 78.7 % |
+| ff-40, up | 0.053 / 0.022 UI | 97.0 / 99.9 % |
+| ff-40, down | 0.056 / 0.014 UI | 86.9 / 95.3 % |
+
+The thinnest margins: the step down at ss/85 C during the step (eye 71.9 %, Dj 0.136 UI: the chain's delay moves by
+about 20 ps as the tails' VDS falls, scratch), and 2 mA at ss/85 C (71.5 %). At 2 mA the output current
+overshoots each edge by about half of Imod: the output pair's common source s carries the DAC's switch and sink
+capacitance, and the larger gate swing moves it further at each crossing (scratch, ss/85 C, peaking code 6, on the
+lane with the 6.1 um loads: 3.08 mA of eye; with an ideal current sink in place of the DAC 3.51 mA; with 1 pF more
+on s 2.87 mA). Shorter loads trade one margin for the other (scratch, ss/85 C: L 7.0 um gave 76 % at 2 mA but
+71.5 % during the step).
+
+@@MC@@
+
 ## At the brief's input, 200 mVppd (issue 13), measured 2026-12-16
+
+The lane as it stood before issue 14 (its sizes: load followers 28 um, keep-alive sinks 10 um, output pair 96 um,
+pre-driver loads L 6.1 um, modulation DAC (5 + code) x 0.4 mA, no offset trim).
 
 Until issue 13 every lane bench drove each input side +/-100 mV about the common mode: 400 mVppd differential,
 twice the input row's 200 mVppd. The benches now drive +/-50 mV per side (`benches/lane.py input_level`, read
