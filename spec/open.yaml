@@ -53,15 +53,3 @@ open:
     where: "not made: dial-peak views does not exist yet (issue 20)"
     limit: each view loads in its client
     since: 2026-12-16
-
-  - id: mc-dj-run25
-    row: dj
-    bench: mc
-    state: open
-    corners: [tt]
-    cond: modulation code 15
-    condition: Dj in every Monte Carlo die (tt_mm, 27 C, 8 mA), each die trimmed over the nominal pick +/- 4
-    measured: "29 of 30 dies pass; run 25 (seed 20261241) 0.229 UI at its best code 13 (DCD 0.215 UI: offset); next worst run 1 0.146 UI, run 13 0.141 UI"
-    where: "dial-peak bench mc --corners tt --runs 30, codes 7-15 around the nominal pick 11, 2026-12-16"
-    limit: "<= 0.15 UI in every run"
-    since: 2026-12-16

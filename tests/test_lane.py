@@ -3,7 +3,7 @@ by the gates. A failing figure must be on the open list (spec/open.yaml): the te
 row, and a listed figure that passes fails the test (tests/open_rows.py).
 
 Short forms: four peaking codes per corner instead of sixteen, and a Monte Carlo of two dies instead of thirty: the
-worst die of the 30-run bench beside a passing one (run 0), each offset-trimmed and then trimmed over the product's
+30-run bench's two extreme dies (MC_RUNS), each offset-trimmed and then trimmed over the product's
 peaking window (nominal pick +/- mc.WINDOW). The four codes 4, 6, 7, 10 hold the full 16-code trim's picks (8 mA:
 7 / 4 / 10 at tt / ss85 / ff-40; 2 mA: 7 / 6 / 10; `dial-peak bench eye`, 2026-12-17), so the supply step and the
 Monte Carlo run where the full benches do, and each corner's sweep at each Imod holds a code that fails a row
@@ -17,7 +17,9 @@ from dial_peak import config, trim
 from dial_peak.benches import budget, mc, modulation, peak_dac, startup, supply_step
 
 SHORT_CODES = [4, 6, 7, 10]
-MC_RUNS = [0, 25]        # run 25 (seed mc.SEED + 25): the worst die of the 30-run bench; run 0 passes
+# The 30-run bench's extremes (2026-12-17, seed mc.SEED + run): run 0 has the largest Dj (0.073 UI at offset code +2),
+# run 25 the largest offset (code -7: 4.66 mA idle) and the smallest eye (81.5 %).
+MC_RUNS = [0, 25]
 
 
 def mod_code(which):

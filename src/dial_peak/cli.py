@@ -119,7 +119,7 @@ def _codes_per_corner(text: str, corners) -> dict[str, int]:
               help="budget: also write the report to docs/gain-budget.md (changes the checkout)")
 def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex, to_docs):
     """Run a bench over corners and hold it against the table: load-z, chain-bw, eye, modulation, peak-dac,
-    startup, supply-step, mc."""
+    offset, budget (--codes: one peaking code, or one a corner), startup, supply-step, mc."""
     if name not in BENCHES:
         raise config.DialPeakError(f"unknown bench '{name}' (known: {', '.join(BENCHES)})")
     if lanes != 1:

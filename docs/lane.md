@@ -86,7 +86,22 @@ lane with the 6.1 um loads: 3.08 mA of eye; with an ideal current sink in place 
 on s 2.87 mA). Shorter loads trade one margin for the other (scratch, ss/85 C: L 7.0 um gave 76 % at 2 mA but
 71.5 % during the step).
 
-@@MC@@
+### Monte Carlo: every die offset-trimmed, then peaking-trimmed
+
+`dial-peak bench mc --corners tt --runs 30` (tt_mm, 27 C, seeds 20261216 + run, modulation code 15). Each die is
+first offset-trimmed (bench offset: the code of its 31 whose idle output is nearest zero), then trimmed over the
+peaking codes 3-11 (the nominal pick 7 +/- 4):
+
+- **30 of 30 dies hold the Dj row**: Dj max 0.073 UI (run 0, offset code +2, peaking code 11), mean 0.041 UI,
+  mean + 3 sigma 0.070 UI. DCD mean 0.0073 UI, sigma 0.0049 UI, mean + 3 sigma 0.022 UI (issue 13's lane: DCD mean
+  0.057, sigma 0.044 UI, run 25 at 0.229 UI).
+- **30 of 30 hold the eye row**: minimum 81.5 % (run 25, 13.39 mA of 2 x 8.22 mA).
+- **Offset codes picked**: -7:1, -5:1, -3:3, -2:3, -1:8, 0:5, +1:3, +2:5, +4:1 (the largest, run 25: its idle output
+  4.66 mA at code 0, 0.21 mA at -7; the range holds +/-15). Peaking codes picked: 4:2, 5:4, 6:4, 7:6, 8:7, 9:4,
+  10:1, 11:2.
+- A first 30-run pass found the offset deck's sign bit written with '>' (output redirection in the control
+  language): every positive code ran as its negative, so the dies needing a positive correction kept code 0 and
+  run 13 failed at 0.157 UI (DCD 0.117). With 'gt' run 13 picks +4 and reaches 0.041 UI.
 
 ## At the brief's input, 200 mVppd (issue 13), measured 2026-12-16
 
