@@ -231,9 +231,11 @@ def test_supply_step_windows(shift_ui, during_ok):
 
 # --- the open list's verdict: only a failure it does not list fails a run -----------------------------------
 
-def test_open_list_sorts_listed_and_new_failures():
-    e = next(e for e in open_list.entries() if e.is_open)
-    corner = e.corners[0] if e.corners else "tt"
+def test_open_list_sorts_listed_and_new_failures(monkeypatch):
+    """An open entry (made here: the list may hold none) covers its own failure and no other bench's."""
+    e = open_list.Entry("x", "dj", "mc", "open", "c", "0.2 UI", "w", "l", "s", ("tt",), "modulation code 15")
+    monkeypatch.setattr(open_list, "entries", lambda: (e,))
+    corner = e.corners[0]
     listed = gates.Check("x", "-", "-", "-", "-", False, e.row, e.bench, corner, e.cond)
     new = gates.Check("x", "-", "-", "-", "-", False, e.row, e.bench + "-elsewhere", corner, e.cond)
     s = open_list.sort([listed, new])
