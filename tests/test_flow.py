@@ -13,9 +13,13 @@ def _steps(*results):
     return lambda corners: [flow.Step(f"step {i}", make(r)) for i, r in enumerate(results)]
 
 
+LISTED = open_list.Entry("x", "dj", "mc", "open", "c", "0.2 UI", "w", "l", "s", ("tt",), "modulation code 15")
+
+
 def listed_failure() -> gates.Check:
-    e = next(e for e in open_list.entries() if e.is_open)
-    return gates.Check("f", "-", "-", "-", "-", False, e.row, e.bench, e.corners[0] if e.corners else "tt", e.cond)
+    """A failure that the open list holds (an entry made here: the real list may hold no open row)."""
+    e = LISTED
+    return gates.Check("f", "-", "-", "-", "-", False, e.row, e.bench, e.corners[0], e.cond)
 
 
 def passing() -> gates.Check:
@@ -23,6 +27,7 @@ def passing() -> gates.Check:
 
 
 def test_listed_failures_exit_zero(monkeypatch):
+    monkeypatch.setattr(open_list, "entries", lambda: (LISTED,))
     monkeypatch.setattr(flow, "steps", _steps([passing()], [listed_failure()]))
     assert flow.run("tt") == 0
 

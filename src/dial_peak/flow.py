@@ -21,7 +21,7 @@ class Step:
 
 def steps(corners) -> list[Step]:
     """The main job's steps, in order. Later steps reuse the eye step's trimmed codes (no sweep run twice)."""
-    from .benches import load_z, mc, modulation, peak_dac, startup, supply_step
+    from .benches import budget, load_z, mc, modulation, peak_dac, startup, supply_step
     picks: dict = {}
 
     def eye_step():
@@ -49,6 +49,8 @@ def steps(corners) -> list[Step]:
         Step("startup", lambda: startup.run(corners)[1]),
         Step("eye and trim (16 codes, 2 and 8 mA)", eye_step),
         Step("supply-step", lambda: supply_step.run(corners, range(16), picked=picked_8ma([c.name for c in corners]))[1]),
+        Step("budget (gain and swing, VDD and VDD - 5 %)",
+             lambda: budget.run(corners, {n: p.pcode for n, p in picked_8ma([c.name for c in corners]).items()})[1]),
         Step(f"mc ({MC_RUNS} runs)", lambda: mc.run(tt, MC_RUNS, range(16), picked=picked_8ma([c.name for c in tt]))[1]),
         Step("cells --check", cells_step),
         Step("load-z --pex", lambda: load_z.run(corners, pex=True)[1]),
