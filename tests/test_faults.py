@@ -40,7 +40,7 @@ def nominal_top(signoff):
 
 # How far below the nominal lane's top code each fault must take it. stage_tail_half: 0.7 until issue 14, when the
 # chain of 1.1 per stage left the output pair unswitched at half current (tt: 4.78 of 7.50 mA). Issue 14's chain
-# (1.2 per stage, pre-driver swing 0.75 V) nearly switches it still: 7.69 / 7.81 / 7.11 mA against 8.22 / 8.37 /
+# (1.2 per stage, pre-driver +/-0.57 V static at ss/85 C, docs/gain-budget.md) nearly switches it still: 7.69 / 7.81 / 7.11 mA against 8.22 / 8.37 /
 # 8.22 mA at tt / ss85 / ff-40 (2026-12-17), 0.87-0.94 of nominal and below the row's 8 mA at every corner; held
 # at 0.95 (one change, x1.36, for that reason). The row's own verdict is asserted unchanged.
 AT_MOST = {"stage_tail_half": 0.95, "out_tail_half": 0.55}

@@ -81,11 +81,12 @@ def mc_short(trimmed, signoff):
 
 
 def test_monte_carlo_runs_differ_and_report_dcd(mc_short):
-    """Mismatch moves the dies apart (mc_source reseeds each run): their offset trims differ, or, trimmed alike,
-    their crossings do."""
+    """Mismatch moves the dies apart (mc_source reseeds each run). Until issue 14 their DCD showed it (ptp > 0.005
+    UI); the offset trim now nulls most of it (0.005 and 0.012 UI, runs 0 and 25), so the dies' own offsets, which
+    the trim reads, are the test: each die picks its own offset code (+2 and -7 measured, 2026-12-17)."""
     runs, checks = mc_short
     assert len(runs) == len(MC_RUNS) and all(r.eye for r in runs)
-    assert len({r.ocode for r in runs}) > 1 or np.ptp([r.eye.dcd_ui for r in runs]) > 0.005
+    assert len({r.ocode for r in runs}) == len(runs), [r.ocode for r in runs]
     assert "DCD mean" in checks[0].measured and f"runs {','.join(map(str, MC_RUNS))}" in checks[0].cond
 
 

@@ -40,7 +40,7 @@ What changed, and why (scratch sweeps of each size first, then the benches below
   from 0.03 to 0.08 UI (scratch).
 
 Cost: power 19.42 / 19.68 / 19.51 mW at tt / ss85 / ff-40 (code 15, now 8.22-8.37 mA; was 19.2-19.5 mW at
-7.40-7.50 mA). Area: the resized cells together lose 60 um2 (ai_load -8.6, keepalive -34.5 each of four; out_stage
+7.40-7.50 mA). Area (outlines from `dial-peak cells --check` before and after the redraws): the resized cells together lose 60 um2 (ai_load -8.6, keepalive -34.5 each of four; out_stage
 +45.3, pre_driver +40.7, mod_dac +26.0); offset_dac adds 806.8 um2 (56.6 x 14.3 um), once a lane.
 
 ### The table at the trimmed codes (schematic lane, OSA load)
@@ -166,7 +166,7 @@ Sizes since issue 14 (the section above says what changed and why):
 | cell | devices (W/L in um, fingers) | what it does |
 |---|---|---|
 | `gain_stage` x 4 | `in_pair` lvt 112/0.15 nf 16 (x2, body on tail, plus two dummies lvt 14/0.15 on tail); `ai_load` lvt 24/0.15 nf 8 (x2, body on source); `triode_res` pfet 20/0.15 nf 4 (x2, gate = Vctrl, sources on pins sp / sn: VDD in stages 2-4, the offset trim's nodes in stage 1); `keepalive` lvt 5/0.5 nf 1 (x2, gate vtb); `tail_src` lvt 224/0.25 nf 16 | active-inductor CML stage, about 0.71 mA |
-| `pre_driver` | lvt 84/0.15 nf 12 (x2, body on tail); res_high_po_5p73 L 7.9 um (x2, about 520 ohm at tt); tail lvt 480/0.25 nf 24 | lifts the output pair's gate to about 1.4-1.5 V and swings it about 0.75 V, so the modulation DAC keeps 0.5 V of VDS and the pair switches fully |
+| `pre_driver` | lvt 84/0.15 nf 12 (x2, body on tail); res_high_po_5p73 L 7.9 um (x2, about 520 ohm at tt); tail lvt 480/0.25 nf 24 | lifts the output pair's gate towards VDD and swings it +/-0.41 to +/-0.57 V (static, +/-100 mV in; docs/gain-budget.md), so the pair switches fully and the DAC's node s keeps about 0.5 V |
 | `out_stage` | lvt 120/0.15 nf 16 (x2, body on the common source) | open-drain pair; inp high pulls current through outn |
 | `mod_dac` | unit: lvt 43.2/0.5 nf 4 under an lvt 43.2/0.15 nf 4 switch; base 4 units + a quarter unit (10.8/0.5 under 10.8/0.15), switch gates on VDD; 1, 2, 4, 8 units on m0..m3 | Imod = (4.25 + code) x about 0.43 mA: 1.87-1.91 to 8.22-8.37 mA |
 | `offset_dac` | res_high_po_0p35 L 1.5 (x2, vdd to sp / sn, about 3.1 kohm); nfet 16/4 nf 4 decaps on sp / sn; 15 units lvt 1/4 on vmb behind nfet 1/0.15 switches (o0..o3); steering nfets on os / its complement (inverter) | crossing-point trim: sp or sn sits code x about 4.3 mV below VDD (codes -15..+15) |
