@@ -1,16 +1,27 @@
-# Magic sign-off of one leaf cell, run in batch from the cell's folder:
+# Magic sign-off of one leaf cell, run in batch from the cell's folder, or of a generated top cell (dial-peak
+# build's <top>.mag) run from its out folder:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic_check.tcl
-# with DP_CELL (cell name), DP_OUT (output folder, outside git) and DP_STEP in the environment:
+# with DP_CELL (cell name), DP_OUT (output folder, outside git), DP_STEP and, for a top cell, DP_PATHS
+# (space-separated folders to `addpath`: the leaf cells' folders, cells/<cell>/) in the environment:
 #   DP_STEP=signoff  LVS netlist, full DRC, GDS;   DP_STEP=rc  flattened R-C extraction.
 # The R-C step runs in its own process: on a shorted layout extresist can end Magic, and that must not
 # cost the DRC count.
 # Writes <out>/<cell>.spice (LVS netlist), <out>/<cell>_rc.spice (flattened R-C extraction) and <out>/<cell>.gds;
-# prints "DRC_COUNT n" (full DRC: every error box of `drc listall why`) and "AREA a" (um2).
+# prints "DRC_COUNT n" (full DRC: every error box of `drc listall why`), "AREA a" (um2) and "BBOX x1 y1 x2 y2" (um).
+# The LVS netlist is hierarchical: a top cell's leaf cells stay subcircuits.
+#
+# DRC on a hierarchy (checked on 8.3.629 with planted faults, tests/test_verify_layout.py): after
+# `select top cell; expand; drc check; drc catchup` in the top, `drc listall why` lists, in the top's coordinates,
+# every error of the whole hierarchy: top paint against subcell geometry, subcell against subcell, and errors wholly
+# inside a subcell or a subcell's subcell, even 80 um away from anything else. It leaves out what a parent's paint
+# makes legal (the generated devices' lone met1 gate pads, met1.6 in the device cell alone, strapped in the leaf).
+# So the top's list is the count; summing each cell's own list as well would count a subcell's error twice.
 # Order matters: extraction runs before DRC and GDS output. After `expand` + `drc(full)` checks, or after
 # `gds write`, this Magic no longer extracts the poly resistors (seen on 8.3.629).
 set cell $::env(DP_CELL)
 set out $::env(DP_OUT)
 if {[catch {
+  if {[info exists ::env(DP_PATHS)]} { foreach p $::env(DP_PATHS) { addpath $p } }
   load $cell
   if {$::env(DP_STEP) eq "signoff"} {
     # LVS netlist: hierarchical extraction; the generated device cells are flattened by netgen.
@@ -55,6 +66,7 @@ if {[catch {
     select top cell
     set bb [box values]
     puts "AREA [expr {([lindex $bb 2] - [lindex $bb 0]) * ([lindex $bb 3] - [lindex $bb 1]) * 0.005 * 0.005}]"
+    puts "BBOX [join [lmap v $bb {format %.3f [expr {$v * 0.005}]}] { }]"
 
     gds write $out/$cell.gds
   }

@@ -81,13 +81,18 @@ def magic_check(cell: str, src: Path, out: Path, r: CellResult) -> None:
     log += rc_log
     if "MAGIC_ERROR" in log:
         r.error = _first_error(log)
-    if m := re.search(r"^DRC_COUNT (\d+)", log, re.M):
-        r.magic_drc = int(m.group(1))
-    r.drc_rules += [f"magic: {x}" for x in re.findall(r"^DRC_RULE (.*)$", log, re.M)]
+    r.magic_drc, rules = magic_drc_counts(log)
+    r.drc_rules += [f"magic: {x}" for x in rules]
     if m := re.search(r"^AREA ([\d.]+)", log, re.M):
         r.area_um2 = float(m.group(1))
     rc = out / f"{cell}_rc.spice"
     r.extracted = rc.is_file() and " sky130_fd_pr__" in rc.read_text()
+
+
+def magic_drc_counts(log: str) -> tuple[int, list[str]]:
+    """A Magic sign-off log's full-DRC count ("DRC_COUNT n", -1 if absent) and its "DRC_RULE n why" lines."""
+    m = re.search(r"^DRC_COUNT (\d+)", log, re.M)
+    return (int(m.group(1)) if m else -1), re.findall(r"^DRC_RULE (.*)$", log, re.M)
 
 
 def klayout_drc(cell: str, out: Path, r: CellResult, threads: int = 1) -> None:
@@ -95,19 +100,28 @@ def klayout_drc(cell: str, out: Path, r: CellResult, threads: int = 1) -> None:
     gds = out / f"{cell}.gds"
     if not gds.is_file():
         return
-    report = out / f"{cell}.lyrdb"
+    found = run_klayout_drc(gds, cell, out, threads)
+    if found is None:
+        r.error = r.error or "KLayout wrote no report"
+        return
+    r.klayout_drc, cats = found
+    r.drc_rules += [f"klayout: {c}" for c in sorted(set(cats))]
+
+
+def run_klayout_drc(gds: Path, top: str, out: Path, threads: int = 1) -> tuple[int, list[str]] | None:
+    """The kit's deck (FEOL, BEOL, off-grid on; floating_met off) on cell `top` of `gds`, run in `out`: writes
+    <out>/<top>.lyrdb and <out>/klayout.log. Returns (item count, each item's category), None without a report."""
+    report = out / f"{top}.lyrdb"
     report.unlink(missing_ok=True)
-    res = tools.run("klayout", ["-b", "-r", pdk_file("klayout_drc"), "-rd", f"input={gds}", "-rd", f"top_cell={cell}",
+    res = tools.run("klayout", ["-b", "-r", pdk_file("klayout_drc"), "-rd", f"input={gds}", "-rd", f"top_cell={top}",
                                 "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
                                 "-rd", "floating_met=0", "-rd", f"thr={threads}"], out)
     (out / "klayout.log").write_text(res.stdout + res.stderr)
     if not report.is_file():
-        r.error = r.error or "KLayout wrote no report"
-        return
+        return None
     items = ET.parse(report).getroot().find("items")
     cats = [i.findtext("category").strip("'") for i in (items if items is not None else [])]
-    r.klayout_drc = len(cats)
-    r.drc_rules += [f"klayout: {c}" for c in sorted(set(cats))]
+    return len(cats), cats
 
 
 def render_png(cell: str, out: Path) -> Path | None:
@@ -116,9 +130,14 @@ def render_png(cell: str, out: Path) -> Path | None:
     png = BUILD_DIR / "plots" / "cells" / f"{cell}.png"
     if not gds.is_file():
         return None
+    return render_gds(gds, png, out)
+
+
+def render_gds(gds: Path, png: Path, cwd: Path) -> Path | None:
+    """verification/klayout_png.py: `gds` drawn with the kit's layer colours into `png` (KLayout run in `cwd`)."""
     png.parent.mkdir(parents=True, exist_ok=True)
     tools.run("klayout", ["-z", "-r", VERIFY_DIR / "klayout_png.py", "-rd", f"gds={gds}",
-                          "-rd", f"lyp={pdk_file('klayout_lyp')}", "-rd", f"png={png}"], out,
+                          "-rd", f"lyp={pdk_file('klayout_lyp')}", "-rd", f"png={png}"], cwd,
               {"QT_QPA_PLATFORM": "offscreen"})
     return png if png.is_file() else None
 
