@@ -7,12 +7,16 @@ open:
   - id: area-lane-layout
     row: area
     bench: layout
-    state: not measured
-    condition: the lane's cell bounding box from the whole-lane layout (build --lanes 1), shared bias divided by the lanes
-    measured: null
-    where: "not measured: the lane has never been laid out whole (issue 15)"
+    state: open
+    cond: 1-lane driver
+    condition: >-
+      the lane's outline from the whole-lane layout (build --lanes 1): a 1-lane driver carries its bias whole; the
+      leaf cells alone add up to 22,070 um2 (bias 6,319, modulation DAC 4,692, peaking DAC 3,841), over the row
+      before any routing
+    measured: "0.03739 mm2 (outline 213.90 x 174.80 um; leaf cells 22,070 um2, routing and white space 41 %)"
+    where: "dial-peak build --lanes 1 --stages 4 --imod-bits 4 --out build/drv1, 2026-12-17 (the shrink is issue 16)"
     limit: "<= 0.02 mm2"
-    since: 2026-12-16
+    since: 2026-12-17
 
   - id: eye-height-extracted
     row: eye_height

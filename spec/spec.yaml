@@ -205,6 +205,23 @@ gates:
     bench: cells
     limit: {verdict: match}
     reason: Circuits match uniquely, no property errors, equal pin lists; no black box.
+  extraction:
+    quantity: "Magic R-C extraction of the whole laid-out lane runs to the end"
+    bench: layout
+    limit: {min_devices: 1, min_resistors: 1, min_capacitors: 1}
+    reason: >-
+      The extracted benches (issue 18) need the lane's R-C netlist; an extraction that ends early (extresist has
+      ended Magic on a shorted layout) or writes no resistors or no capacitors has not extracted the lane.
+  diff_routes:
+    quantity: "stage-to-stage differential nets drawn symmetrically: the same layers, lengths matched"
+    bench: layout
+    limit: {max_mismatch_um: 30}
+    reason: >-
+      A length mismatch is a capacitance mismatch between the two sides of a differential node. The straps are
+      0.3 um met3 / met4: 0.086 / 0.076 fF per um (the kit's technology LEF, sky130_fd_sc_hd__nom.tlef:
+      CPERSQDIST x 0.3 um + 2 x EDGECAPACITANCE), so 30 um is at most 2.6 fF, under 10 % of the 27.5 fF that
+      one load output alone carries after extraction (docs/layout.md) and a skew near 1 ps (0.005 UI at 5 Gbps)
+      at a stage's ~45 ps time constant. Both sides must use the same layers.
   views:
     quantity: "views a client reads: LEF, Liberty, Verilog, Verilog-A and the datasheet"
     bench: views

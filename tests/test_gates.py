@@ -47,6 +47,15 @@ def only(checks, cond_part):
     return got[0]
 
 
+M34 = {"metal3", "metal4"}
+
+
+def ext_counts(**less):
+    """Element counts at the extraction gate's minimums, `less` subtracted per kind."""
+    lim_ = config.spec()["gates"]["extraction"]["limit"]
+    return {k: lim_[f"min_{k}"] + less.get(k, 0) for k in ("devices", "resistors", "capacitors")}
+
+
 def mod_codes(imod_ma):
     """A clean 16-code modulation sweep from 2 to 8 mA (equal steps), in A."""
     return list(range(16)), np.asarray(imod_ma, dtype=float) * 1e-3
@@ -147,6 +156,18 @@ CASES += [
     ("drc clean", lambda: gates.drc(0, "Magic"), True),
     ("drc one error", lambda: gates.drc(1, "KLayout"), False),
     ("drc did not run", lambda: gates.drc(-1, "Magic"), False),
+    # whole-lane R-C extraction: each element kind at its minimum count, and one short of it; no netlist
+    ("extraction at minimum", lambda: gates.extraction(ext_counts()), True),
+    ("extraction no devices", lambda: gates.extraction(ext_counts(devices=-1)), False),
+    ("extraction no resistors", lambda: gates.extraction(ext_counts(resistors=-1)), False),
+    ("extraction no capacitors", lambda: gates.extraction(ext_counts(capacitors=-1)), False),
+    ("extraction no netlist", lambda: gates.extraction({}), False),
+    # differential straps: mismatch just inside / past, p longer and n longer; different layers
+    ("diff_routes p longer inside", lambda: gates.diff_routes(50 + inside(glim("diff_routes", "max_mismatch_um"), "max"), 50, M34, M34), True),
+    ("diff_routes p longer past", lambda: gates.diff_routes(50 + past(glim("diff_routes", "max_mismatch_um"), "max"), 50, M34, M34), False),
+    ("diff_routes n longer inside", lambda: gates.diff_routes(50, 50 + inside(glim("diff_routes", "max_mismatch_um"), "max"), M34, M34), True),
+    ("diff_routes n longer past", lambda: gates.diff_routes(50, 50 + past(glim("diff_routes", "max_mismatch_um"), "max"), M34, M34), False),
+    ("diff_routes other layers", lambda: gates.diff_routes(50, 50, M34, {"metal3"}), False),
     # output pair switching (min share on the on side)
     ("out_switching inside", lambda: gates.out_switching(inside(glim("out_switching", "min_share"), "min")), True),
     ("out_switching past", lambda: gates.out_switching(past(glim("out_switching", "min_share"), "min")), False),
@@ -183,7 +204,7 @@ def test_gate(make, expect):
 def test_every_row_and_bench_figure_with_a_limit_has_a_gate_case():
     """Each spec row held by a gate and each bench figure of spec.yaml's gates appears in CASES, both ways."""
     held = {"eye_height", "dj", "power", "area", "load_z", "modulation", "supply", "peak_dac", "startup",
-            "chain_bw", "drain_soa", "drc", "lvs", "offset_trim", "out_switching"}
+            "chain_bw", "drain_soa", "drc", "lvs", "offset_trim", "out_switching", "extraction", "diff_routes"}
     rows = {}
     for _, make, expect in CASES:
         rows.setdefault(make().row, set()).add(expect)

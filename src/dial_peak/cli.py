@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import sys
+from pathlib import Path
 
 import click
 from rich.console import Console
@@ -178,6 +179,26 @@ def trim_cmd(lib, temp, imod, codes, load):
     from . import trim
     checks = trim.hold([corner], _codes(codes), trim.imod_codes(imod), load).checks
     if not print_checks(f"trim {corner.name}", checks):
+        sys.exit(1)
+
+
+@main.command("build")
+@click.option("--lanes", default=1, show_default=True, help="lanes (the compiler builds 1)")
+@click.option("--stages", default=4, show_default=True, help="gain stages")
+@click.option("--imod-bits", default=4, show_default=True, help="modulation DAC bits")
+@click.option("--out", "out", default="build/drv1", show_default=True, help="out folder (new, empty or a finished build)")
+def build_cmd(lanes, stages, imod_bits, out):
+    """Lay out the lane whole from the committed leaf cells and sign it off: Magic and KLayout DRC, LVS of the
+    layout against the generated top and of the top against the xschem lane, R-C extraction, area. Writes the
+    placement, the Magic script, the SPICE top, a report and a picture into the out folder."""
+    from . import build, open_list
+    res = build.run(Path(out), lanes, stages, imod_bits)
+    print_checks(f"build {out}", res.checks)
+    console.print(f"report: {Path(out) / 'report.md'}; picture: {Path(out) / 'lane.png'}")
+    s = open_list.sort(res.checks)
+    for c in s.new_fails:
+        console.print(f"[red]not on the open list:[/red] {c.figure}: {c.measured} (limit {c.limit})")
+    if s.new_fails:
         sys.exit(1)
 
 

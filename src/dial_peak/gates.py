@@ -208,6 +208,28 @@ def lvs(verdict: str, bench: str = "cells", corner: str = "", cond: str = "") ->
     return _check("lvs", "LVS", need, verdict, "-", verdict == need, bench, corner, cond)
 
 
+def extraction(counts: dict, bench: str = "layout", corner: str = "", cond: str = "") -> Check:
+    """The R-C extraction ran to the end: its netlist holds devices, resistors and capacitors ({} if none)."""
+    lim = gate_spec("extraction")["limit"]
+    got = [(k, counts.get(k, 0), lim[f"min_{k}"]) for k in ("devices", "resistors", "capacitors")]
+    short = [f"{k} {n} < {m}" for k, n, m in got if n < m]
+    return _check("extraction", "R-C extraction", ", ".join(f"{k} >= {m}" for k, _, m in got),
+                  ", ".join(f"{n} {k}" for k, n, _ in got) if counts else "no R-C netlist",
+                  "; ".join(short) or "-", not short, bench, corner, cond)
+
+
+def diff_routes(len_p: float, len_n: float, layers_p: set, layers_n: set, bench: str = "layout", corner: str = "",
+                cond: str = "") -> Check:
+    """One differential pair of straps: |length p - length n| within the limit, and the same layers."""
+    lim = gate_spec("diff_routes")["limit"]["max_mismatch_um"]
+    d = abs(len_p - len_n)
+    same = set(layers_p) == set(layers_n)
+    return _check("diff_routes", "differential straps", f"|Lp - Ln| <= {lim:g} um, same layers",
+                  f"{len_p:.1f} / {len_n:.1f} um ({d:.1f} um)" + ("" if same else
+                  f"; layers {'+'.join(sorted(layers_p))} / {'+'.join(sorted(layers_n))}"),
+                  f"{lim - d:+.1f} um", d <= lim and same, bench, corner, cond)
+
+
 def out_switching(share_on: float, bench: str = "budget", corner: str = "", cond: str = "") -> Check:
     """The output pair steers the modulation current: the share that flows on the on side with the input held at
     one of its two levels (I(on) / (I(on) + I(off)))."""

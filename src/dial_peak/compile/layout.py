@@ -23,6 +23,9 @@ from .structure import Lane
 # ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef, DCCURRENTDENSITY AVERAGE).
 CURRENT_DENSITY = {"metal1": 2.8, "metal2": 2.8, "metal3": 6.8, "metal4": 6.8, "metal5": 10.17}
 VIA_CURRENT = {"via1": 0.29, "via2": 0.48, "via3": 0.48, "via4": 2.49}
+# Straps are sized to 70 % of those figures: margin for Imod's spread over dies and codes above the measured
+# code-15 current, and for the LEF's figures being averages at Tj = 90 C.
+DESIGN_FRACTION = 0.7
 
 MARGIN_X = 6.44          # left / right margin holding the supply trunks
 MARGIN_Y = 2.3           # top / bottom margin (boundary pins)
@@ -103,8 +106,8 @@ def _stack_down(lay: LaneLayout, r: Rect, top: str, net: str) -> dict:
 
 
 def width_for(current_ma: float, layer: str, minimum: float) -> float:
-    """Strap width for a current at the layer's density, rounded up to 0.1 um."""
-    return max(minimum, math.ceil(current_ma / CURRENT_DENSITY[layer] * 10 - 1e-9) / 10)
+    """Strap width for a current at DESIGN_FRACTION of the layer's density, rounded up to 0.1 um."""
+    return max(minimum, math.ceil(current_ma / (DESIGN_FRACTION * CURRENT_DENSITY[layer]) * 10 - 1e-9) / 10)
 
 
 def supplies(lay: LaneLayout, obst: Obstacles, currents: dict[str, dict[str, float]]) -> None:
@@ -148,7 +151,7 @@ def supplies(lay: LaneLayout, obst: Obstacles, currents: dict[str, dict[str, flo
             lay.straps.append({"what": f"row {k} {net} bus", "layer": "metal1", "width": round(bus.h, 2),
                                "current_ma": round(i, 3), "density": round(i / bus.h, 3),
                                "limit": CURRENT_DENSITY["metal1"],
-                               "vias": counts, "via_ma": {v: round(i / n, 3) for v, n in counts.items()}})
+                               "vias": counts})
         for p in r.leaves:
             _cell_straps(lay, obst, p, lay.lane.instance(p.name).nets, y0, top, currents.get(p.name, {}))
     lay.trunks = trunk
@@ -175,9 +178,13 @@ def _cell_straps(lay: LaneLayout, obst: Obstacles, p: place.Placed, nets: dict, 
             if layer == "metal1" and obst.clear("metal1", strap, own=[g]):
                 lay.add("metal1", strap, net)
                 obst.add("metal1", strap)
+                i = cur.get(net, 0.0)
+                lay.straps.append({"what": f"{p.name}.{pin} to its {net} bus", "layer": "metal1",
+                                   "width": round(strap.w, 2), "current_ma": round(i, 3),
+                                   "density": round(i / strap.w, 3), "limit": CURRENT_DENSITY["metal1"]})
                 continue
             if layer == "metal3" and net == "vdd":
-                _met4_strap(lay, obst, p, g, y_top, net)
+                _met4_strap(lay, obst, p, g, y_top, net, cur.get(net, 0.0))
                 continue
             if layer == "metal2":
                 _met3_strap(lay, obst, p, pin, g, y_bot if net == "vss" else y_top, net)
@@ -208,7 +215,8 @@ def _met3_strap(lay: LaneLayout, obst: Obstacles, p: place.Placed, pin: str, g: 
     raise DialPeakError(f"no clear met3 path from {p.name}.{pin} to its {net} bus")
 
 
-def _met4_strap(lay: LaneLayout, obst: Obstacles, p: place.Placed, g: Rect, y_bus: float, net: str) -> None:
+def _met4_strap(lay: LaneLayout, obst: Obstacles, p: place.Placed, g: Rect, y_bus: float, net: str,
+                current: float) -> None:
     """A met3 supply pin under other met3: via3 onto met4 at the pin's left end, a met4 strap up to the bus,
     a via stack down to the met1 bus."""
     x1 = g.x1 + 0.5
@@ -220,11 +228,12 @@ def _met4_strap(lay: LaneLayout, obst: Obstacles, p: place.Placed, g: Rect, y_bu
     lay.add("metal4", strap, net)
     end = Rect(x1, y_bus, x2, y_bus + 0.8)
     _stack_down(lay, end, "metal4", net)
-    lay.straps.append({"what": f"{p.name} {net} (met3 pin) to bus", "layer": "metal4", "width": 2.0,
-                       "vias": {"via3": n}})
+    lay.straps.append({"what": f"{p.name}.{net} (a met3 pin) to its bus", "layer": "metal4", "width": 2.0,
+                       "current_ma": round(current, 3), "density": round(current / 2.0, 3),
+                       "limit": CURRENT_DENSITY["metal4"], "vias": {"via3": n}})
 
 
-def sheets(lay: LaneLayout, obst: Obstacles) -> None:
+def sheets(lay: LaneLayout, obst: Obstacles, imod: float) -> None:
     """The modulation current's path: out_stage.s to mod_dac.s, and the outputs to the top edge, in met3 sheets
     with via2 arrays on the output stage's met2 straps."""
     fp = lay.fp
@@ -249,7 +258,10 @@ def sheets(lay: LaneLayout, obst: Obstacles) -> None:
         obst.add("metal3", f)
         x += fw + fgap
     n = _via_array(lay, "via2", Rect(sh.x1, s_out.y1, sh.x2, s_out.y2), "s")
-    lay.straps.append({"what": "s sheet (out_stage.s to mod_dac.s)", "layer": "metal3", "width": round(sh.w, 2),
+    fingers = nf * fw
+    lay.straps.append({"what": f"s sheet (out_stage.s to mod_dac.s; {nf} fingers of {fw} um onto the DAC)",
+                       "layer": "metal3", "width": round(fingers, 2), "current_ma": round(imod, 3),
+                       "density": round(imod / fingers, 3), "limit": CURRENT_DENSITY["metal3"],
                        "vias": {"via2": n}})
     for net in ("outp", "outn"):
         o = pin(og, out, net)
@@ -259,7 +271,8 @@ def sheets(lay: LaneLayout, obst: Obstacles) -> None:
         n = _via_array(lay, "via2", Rect(sh.x1, o.y1, sh.x2, o.y2), net)
         lay.labels.append((net, "metal3", Rect(sh.x1, fp.height - 1.0, sh.x2, fp.height), "signal"))
         lay.straps.append({"what": f"{net} sheet (to the top edge)", "layer": "metal3", "width": round(sh.w, 2),
-                           "vias": {"via2": n}})
+                           "current_ma": round(imod, 3), "density": round(imod / sh.w, 3),
+                           "limit": CURRENT_DENSITY["metal3"], "vias": {"via2": n}})
 
 
 def route_signals(lay: LaneLayout, obst: Obstacles, order: list[str]) -> None:
@@ -361,7 +374,8 @@ def build_layout(lane: Lane, currents: dict[str, dict[str, float]]) -> LaneLayou
     lay = LaneLayout(lane, fp)
     obst = Obstacles(fp.leaves)
     supplies(lay, obst, currents)
-    sheets(lay, obst)
+    # the modulation current: what the DAC sinks (its vss current at code 15), all of it through s and one output
+    sheets(lay, obst, currents.get("xmod", {}).get("vss", 0.0))
     route_signals(lay, obst, signal_order(lane))
     lay.shapes += fill_notches(lay.shapes)
     return lay

@@ -98,6 +98,9 @@ class Route:
         """Wire length on the grid (um), vias not counted."""
         return sum(PITCH for a, b in self.edges if a[0] == b[0])
 
+    def layers(self) -> set[str]:
+        return {LAYERS[a[0]] for a, b in self.edges if a[0] == b[0]}
+
 
 def route_net(grid: Grid, net: str, terminals: list[Terminal], extra_targets: list[tuple] | None = None) -> Route:
     """Join every terminal of the net (and, if given, reach one node of extra_targets: a boundary pin)."""

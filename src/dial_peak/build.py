@@ -1,0 +1,215 @@
+"""`dial-peak build`: the lane laid out whole and signed off (issue 15).
+
+One structure (compile/structure.py) and one placement give both outputs: the Magic layout (placement.yaml, the
+generated Tcl, <top>.mag) and the SPICE top level. The supply straps are sized from the currents the supply bench
+measures. Sign-off, each step a check: Magic full DRC and the kit's KLayout deck on the whole lane, netgen LVS of
+the layout against the generated top (hierarchical, every leaf compared) and of the generated top against the
+xschem lane, the whole lane's R-C extraction with its element counts, the differential straps' symmetry and the
+area against its row. Everything is written into a temporary folder beside the out folder and renamed to it only
+at the end, so an interrupted build leaves nothing that looks finished."""
+from __future__ import annotations
+
+import os
+import shutil
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from . import cells, config, gates, tools, verify_layout, verify_lvs
+from .compile import layout as lane_layout
+from .compile import magic_tcl, spice_top, structure
+from .config import CELLS_DIR, DialPeakError
+from .gates import Check
+from .report import console
+
+TOP = "lane"
+MARKER = "build.yaml"           # written last: a folder holding it is a finished build
+
+
+@dataclass
+class BuildResult:
+    out: Path
+    checks: list[Check] = field(default_factory=list)
+    seconds: dict[str, float] = field(default_factory=dict)
+    area: dict = field(default_factory=dict)
+    routes: dict = field(default_factory=dict)
+    straps: list = field(default_factory=list)
+    rc_counts: dict = field(default_factory=dict)
+    currents: dict = field(default_factory=dict)
+
+
+def check_out_folder(out: Path) -> None:
+    """An out folder may be new, empty, or a finished build (replaced); anything else is refused."""
+    if out.exists() and not out.is_dir():
+        raise DialPeakError(f"out folder {out} is a file")
+    if out.is_dir() and any(out.iterdir()) and not (out / MARKER).is_file():
+        raise DialPeakError(f"out folder {out} holds something else (no {MARKER}): give a new or empty folder")
+    parent = out.resolve().parent
+    if not os.access(parent if parent.exists() else parent.parent, os.W_OK):
+        raise DialPeakError(f"cannot write beside {out}: {parent} is not writable")
+
+
+def _step(res: BuildResult, i: int, n: int, name: str, fn):
+    console.rule(f"[{i}/{n}] {name}")
+    t0 = time.time()
+    try:
+        return fn()
+    finally:
+        res.seconds[name] = round(time.time() - t0, 1)
+
+
+def run(out: Path, lanes: int = 1, stages: int = 4, imod_bits: int = 4, corners=None) -> BuildResult:
+    lane = structure.lane(stages, imod_bits, lanes)          # refuses unsupported sizes first
+    out = Path(out)
+    check_out_folder(out)
+    for tool in ("magic", "netgen", "klayout", "xschem", "ngspice"):
+        config.require_tool(tool)
+    config.pdk_root()
+    corners = corners or config.corners()
+    tmp = out.parent / f".{out.name}.building-{os.getpid()}"
+    try:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        if tmp.exists():
+            shutil.rmtree(tmp)
+        tmp.mkdir()
+    except OSError as e:
+        raise DialPeakError(f"cannot create the build folder beside {out}: {e.strerror}")
+    try:
+        res = _build(lane, tmp, corners)
+        res.out = out
+        (tmp / MARKER).write_text(yaml.safe_dump(_summary(lane, res), sort_keys=False))
+        if out.exists():
+            shutil.rmtree(out)
+        tmp.rename(out)
+        return res
+    finally:
+        if tmp.exists():
+            shutil.rmtree(tmp, ignore_errors=True)
+
+
+def _build(lane: structure.Lane, tmp: Path, corners) -> BuildResult:
+    from .benches import supply_current
+    res = BuildResult(tmp)
+    n = 7
+    res.currents = _step(res, 1, n, f"supply currents (.op at {', '.join(c.name for c in corners)}, "
+                         "modulation code 15): the straps' sizing", lambda: supply_current.run(corners))
+    lay = _step(res, 2, n, "placement and straps (grid router on met3/met4)",
+                lambda: lane_layout.build_layout(lane, res.currents))
+    _write_placement(lay, tmp)
+    _step(res, 3, n, "Magic: draw the lane from the generated script", lambda: _draw(lay, tmp))
+    top = spice_top.write_top(lane, tmp / "spice", TOP)
+    refs = spice_top.ref_paths(top)
+    so = _step(res, 4, n, "Magic full DRC, KLayout DRC, LVS netlist, R-C extraction",
+               lambda: verify_layout.signoff(TOP, tmp, _leaf_paths(lane), threads=config.usable_cores()))
+    res.rc_counts = so.rc_counts
+    if so.error:
+        console.print(f"[red]sign-off: {so.error}[/red]")
+    res.checks += so.checks()
+    v1 = _step(res, 5, n, "netgen: layout against the generated top (hierarchical, every leaf compared)",
+               lambda: verify_lvs.compare_layout_to_top(so.layout_netlist, refs["layout"], tmp / "lvs_layout", TOP)
+               if so.layout_netlist else "no layout netlist")
+    v2 = _step(res, 6, n, "netgen: generated top against the xschem lane (cells/lane/lane.sch)",
+               lambda: verify_lvs.compare_top_to_schematic(refs["schematic"], tmp / "lvs_schematic", TOP))
+    res.checks += [gates.lvs(v1, bench="layout", cond="layout vs generated top"),
+                   gates.lvs(v2, bench="layout", cond="generated top vs lane.sch"),
+                   gates.extraction(so.rc_counts if so.rc_netlist else {}, cond=f"{TOP}_rc.spice")]
+    res.checks += _route_checks(lay, res)
+    res.area = area(lay)
+    res.checks.append(gates.area(res.area["per_lane_mm2"], cond="1-lane driver with its bias, outline"))
+    res.straps = lay.straps
+    _step(res, 7, n, "report and picture", lambda: _report(lane, lay, so, res, tmp))
+    return res
+
+
+def _leaf_paths(lane) -> list[Path]:
+    return [CELLS_DIR / c for c in sorted({i.cell for i in lane.instances})]
+
+
+def _write_placement(lay, tmp: Path) -> None:
+    """The placement as data (instance, cell, origin, orientation) and each routed net's grid segments."""
+    data = {"top": TOP, "outline_um": [0, 0, round(lay.width, 3), round(lay.height, 3)],
+            "grid_um": 0.46, "instances": [p.as_row() for p in lay.fp.leaves]}
+    (tmp / "placement.yaml").write_text(yaml.safe_dump(data, sort_keys=False))
+    g = lay.grid
+    routes = {net: [[("metal3", "metal4")[a[0]], round(g.x(a[1]), 3), round(g.y(a[2]), 3),
+                     round(g.x(b[1]), 3), round(g.y(b[2]), 3)] for a, b in sorted(r.edges) if a[0] == b[0]]
+              for net, r in lay.routes.items()}
+    (tmp / "routes.yaml").write_text(yaml.safe_dump(routes, sort_keys=False, default_flow_style=None))
+
+
+def _draw(lay, tmp: Path) -> None:
+    script = magic_tcl.write(lay, tmp, TOP)
+    log = cells._magic(script, tmp)
+    (tmp / "draw.log").write_text(log)
+    if "BUILD_OK" not in log or not (tmp / f"{TOP}.mag").is_file():
+        raise DialPeakError(f"Magic did not draw the lane (see {tmp / 'draw.log'})")
+
+
+DIFF_PAIRS = ("a{k}", "bp/bn", "tsp/tsn")
+
+
+def diff_pairs(lane) -> list[tuple[str, str]]:
+    pairs = [(f"a{k}p", f"a{k}n") for k in range(1, lane.stages + 1)]
+    return pairs + [("bp", "bn"), ("tsp", "tsn")]
+
+
+def _route_checks(lay, res: BuildResult) -> list[Check]:
+    out = []
+    for p, n in diff_pairs(lay.lane):
+        rp, rn = lay.routes[p], lay.routes[n]
+        res.routes[f"{p}/{n}"] = {"p_um": round(rp.length(), 1), "n_um": round(rn.length(), 1),
+                                  "layers": sorted(rp.layers() | rn.layers())}
+        out.append(gates.diff_routes(rp.length(), rn.length(), rp.layers(), rn.layers(), cond=f"{p}/{n}"))
+    return out
+
+
+def area(lay) -> dict:
+    """The lane's outline (the placement's bounding box, trunks and margins included) per lane, and the leaf
+    cells' outlines by cell; the rest is routing and white space."""
+    box = lay.width * lay.height
+    by_cell: dict[str, float] = {}
+    for p in lay.fp.leaves:
+        by_cell[p.cell] = by_cell.get(p.cell, 0.0) + p.w * p.h
+    cells_um2 = sum(by_cell.values())
+    lanes = 1
+    return {"width_um": round(lay.width, 2), "height_um": round(lay.height, 2), "outline_um2": round(box, 1),
+            "per_lane_mm2": round(box / lanes * 1e-6, 5),
+            "cells_um2": {k: round(v, 1) for k, v in sorted(by_cell.items(), key=lambda kv: -kv[1])},
+            "cells_total_um2": round(cells_um2, 1), "routing_share": round(1 - cells_um2 / box, 3)}
+
+
+def _summary(lane, res: BuildResult) -> dict:
+    return {"top": TOP, "lanes": 1, "stages": lane.stages, "imod_bits": lane.imod_bits,
+            "checks": [{"figure": c.figure, "limit": c.limit, "measured": c.measured, "ok": c.ok} for c in res.checks],
+            "area": res.area, "routes": res.routes, "rc_counts": res.rc_counts, "seconds": res.seconds,
+            "straps": res.straps}
+
+
+def _report(lane, lay, so, res: BuildResult, tmp: Path) -> None:
+    png = verify_layout.render_png(tmp / f"{TOP}.gds", tmp / f"{TOP}.png")
+    a = res.area
+    lines = [f"# dial-peak build: {lane.stages}-stage lane, {lane.imod_bits}-bit modulation DAC, 1 lane", "",
+             "| check | limit | measured | verdict |", "|---|---|---|---|"]
+    lines += [f"| {c.figure} | {c.limit} | {c.measured} | {'pass' if c.ok else 'FAIL'} |" for c in res.checks]
+    lines += ["", f"## Area", "",
+              f"Outline {a['width_um']} x {a['height_um']} um = {a['outline_um2']} um2 "
+              f"({a['per_lane_mm2']} mm2 per lane; the 1-lane build carries the whole bias). Leaf cells "
+              f"{a['cells_total_um2']} um2; routing and white space {a['routing_share']:.1%}.", "",
+              "| cell | um2 (all instances) |", "|---|---|"]
+    lines += [f"| {k} | {v} |" for k, v in a["cells_um2"].items()]
+    lines += ["", "## Supply straps", "", "Current density limits: the kit's technology LEF (sky130_fd_sc_hd__nom.tlef,"
+              " DCCURRENTDENSITY AVERAGE at Tj = 90 C): met1/met2 2.8 mA/um, met3/met4 6.8 mA/um; via1 0.29, "
+              "via2/via3 0.48 mA per via.", "", "| strap | layer | width um | current mA | mA/um | limit |",
+              "|---|---|---|---|---|---|"]
+    for s in res.straps:
+        lines.append(f"| {s['what']} | {s['layer']} | {s.get('width', '-')} | {s.get('current_ma', '-')} | "
+                     f"{s.get('density', '-')} | {s.get('limit', '-')} |")
+    lines += ["", "## Differential straps", "", "| pair | p um | n um | layers |", "|---|---|---|---|"]
+    lines += [f"| {k} | {v['p_um']} | {v['n_um']} | {'+'.join(v['layers'])} |" for k, v in res.routes.items()]
+    lines += ["", f"## R-C extraction", "", f"{res.rc_counts}", "", "## Step times (s)", ""]
+    lines += [f"- {k}: {v}" for k, v in res.seconds.items()]
+    if png:
+        lines += ["", f"![layout]({png.name})"]
+    (tmp / "report.md").write_text("\n".join(lines) + "\n")

@@ -1,0 +1,113 @@
+"""Faults planted in temporary copies of a finished build (issue 15), each of which a sign-off step must catch:
+
+  vctrl_to_vdd   a met1 bar from stage 1's triode vctrl riser to the cell's vdd rail: LVS (layout vs top) fails
+  out_stage_gap  a met2 bar 0.07 um from two met2 straps inside a copy of the output stage: DRC fails on both decks
+  strap_open     one wire of a stage-to-stage strap (a2p) cut: LVS (layout vs top) fails
+  swapped_nets   outp and outn of stage 2's pair swapped in the generated SPICE top: top vs lane.sch fails
+
+Each works in its own folder (a copy of the build's lane.mag, generated top, or leaf cell); the build and
+cells/ are never changed."""
+from __future__ import annotations
+
+import shutil
+from pathlib import Path
+
+import yaml
+
+from . import cells, verify_layout, verify_lvs
+from .compile.geometry import UNIT_UM, cell_geometry
+from .config import CELLS_DIR, DialPeakError
+
+TOP = "lane"
+
+
+def _copy_build(build: Path, dst: Path) -> Path:
+    if dst.exists():
+        shutil.rmtree(dst)
+    dst.mkdir(parents=True)
+    shutil.copy(build / f"{TOP}.mag", dst)
+    return dst
+
+
+def _instances(build: Path) -> dict:
+    return {r["instance"]: r for r in yaml.safe_load((build / "placement.yaml").read_text())["instances"]}
+
+
+def _edit(dst: Path, paths: list[Path], tcl: list[str]) -> None:
+    """Load the copied lane in Magic, run the edit, save it in place."""
+    script = dst / "plant.tcl"
+    script.write_text("\n".join(["drc off", "snap internal", *(f"addpath {p}" for p in paths), f"load {TOP}",
+                                 *tcl, f"save {TOP}", 'puts "PLANT_OK"', "quit -noprompt"]) + "\n")
+    log = cells._magic(script, dst)
+    if "PLANT_OK" not in log:
+        raise DialPeakError(f"planting the fault failed (see {script})")
+
+
+def _box(x1, y1, x2, y2) -> str:
+    return " ".join(f"{round(v / UNIT_UM) * UNIT_UM:.3f}um" for v in (x1, y1, x2, y2))
+
+
+def leaf_paths(build: Path) -> list[Path]:
+    return [CELLS_DIR / c for c in sorted({r["cell"] for r in _instances(build).values()})]
+
+
+def vctrl_to_vdd(build: Path, dst: Path, inst: str = "x1_xres") -> str:
+    """Short Vctrl to VDD inside stage 1's triode resistor: LVS of the layout against the generated top."""
+    dst = _copy_build(build, dst)
+    p = _instances(build)[inst]
+    geo = cell_geometry(p["cell"])
+    v = geo.pin_shapes("vctrl")[0].rect.moved(p["x"], p["y"])
+    d = geo.pin_shapes("vdd")[0].rect.moved(p["x"], p["y"])
+    _edit(dst, leaf_paths(build), [f"box {_box(v.x1, v.y2 - 0.1, v.x2, d.y1 + 0.1)}", "paint metal1"])
+    so = verify_layout.signoff(TOP, dst, leaf_paths(build))
+    if so.layout_netlist is None:
+        return "no layout netlist"
+    return verify_lvs.compare_layout_to_top(so.layout_netlist, build / "spice" / f"{TOP}_layout_ref.spice",
+                                            dst / "lvs", TOP)
+
+
+def strap_open(build: Path, dst: Path, net: str = "a2p") -> str:
+    """Cut one grid wire of a stage-to-stage strap (in its middle, so the pads at its ends stay)."""
+    dst = _copy_build(build, dst)
+    segs = yaml.safe_load((build / "routes.yaml").read_text())[net]
+    layer, x1, y1, x2, y2 = segs[len(segs) // 2]
+    if x1 == x2:
+        box = _box(x1 - 0.3, min(y1, y2) + 0.3, x1 + 0.3, max(y1, y2) - 0.3)
+    else:
+        box = _box(min(x1, x2) + 0.3, y1 - 0.3, max(x1, x2) - 0.3, y1 + 0.3)
+    _edit(dst, leaf_paths(build), [f"box {box}", f"erase {layer}"])
+    so = verify_layout.signoff(TOP, dst, leaf_paths(build))
+    if so.layout_netlist is None:
+        return "no layout netlist"
+    return verify_lvs.compare_layout_to_top(so.layout_netlist, build / "spice" / f"{TOP}_layout_ref.spice",
+                                            dst / "lvs", TOP)
+
+
+def out_stage_gap(build: Path, dst: Path) -> tuple[int, int]:
+    """A copy of the output stage with a met2 bar 0.07 um below its outn strap and above its s strap (met2
+    spacing is 0.14 um), placed in the lane in its stead: (Magic DRC count, KLayout DRC count)."""
+    dst = _copy_build(build, dst)
+    cell_dir = dst / "cells" / "out_stage"
+    shutil.copytree(CELLS_DIR / "out_stage", cell_dir)
+    geo = cell_geometry("out_stage")
+    outn, s = geo.pin_shapes("outn")[0].rect, geo.pin_shapes("s")[0].rect
+    y1, y2 = s.y2 + 0.07, outn.y1 - 0.07
+    if y2 - y1 < 0.14:
+        raise DialPeakError("out_stage: no gap between its s and outn straps to plant the fault in")
+    x1 = max(s.x1, outn.x1) + 1.0
+    mag = cell_dir / "out_stage.mag"
+    text = mag.read_text()
+    rect = "rect " + " ".join(str(round(v / UNIT_UM)) for v in (x1, y1, x1 + 1.0, y2))
+    if "<< metal2 >>\n" not in text:
+        raise DialPeakError("out_stage.mag has no metal2 section")
+    mag.write_text(text.replace("<< metal2 >>\n", f"<< metal2 >>\n{rect}\n", 1))
+    paths = [cell_dir] + [p for p in leaf_paths(build) if p.name != "out_stage"]
+    so = verify_layout.signoff(TOP, dst, paths)
+    return so.magic_drc, so.klayout_drc
+
+
+def swapped_nets(build: Path, dst: Path, inst: str = "x2_xpair") -> str:
+    """Swap outp and outn of one instance in a copy of the generated top: the compare with lane.sch."""
+    dst.mkdir(parents=True, exist_ok=True)
+    bad = verify_lvs.swap_nets(build / "spice" / f"{TOP}_ref.spice", inst, "outp", "outn", dst / f"{TOP}_ref.spice")
+    return verify_lvs.compare_top_to_schematic(bad, dst / "lvs", TOP)

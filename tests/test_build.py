@@ -1,0 +1,169 @@
+"""`dial-peak build --lanes 1`: the lane laid out whole and signed off (issue 15), and the four faults planted in
+temporary copies of the finished build, each caught by its sign-off step. The build runs once (session fixture)
+into the tests' build folder; every fault works on its own copy."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+import yaml
+
+from dial_peak import build, config, gates, layout_faults, open_list
+from dial_peak.compile import place, structure
+
+OUT = config.BUILD_DIR / "drv1"
+
+
+@pytest.fixture(scope="session")
+def built():
+    res = build.run(OUT, 1, 4, 4)
+    return res
+
+
+def by_cond(res, text):
+    got = [c for c in res.checks if text in c.cond or text in c.figure]
+    assert got, [c.cond for c in res.checks]
+    return got
+
+
+def test_build_signs_off(built):
+    """Magic and KLayout DRC 0, both LVS compares an exact match, the R-C extraction finished: every check passes
+    but the ones the open list holds (the area row, until the shrink)."""
+    s = open_list.sort(built.checks)
+    assert not s.new_fails, [(c.figure, c.measured) for c in s.new_fails]
+    drc = [c for c in built.checks if c.row == "drc"]
+    assert len(drc) == 2 and all(c.ok for c in drc), [(c.figure, c.measured) for c in drc]
+    lvs = [c for c in built.checks if c.row == "lvs"]
+    assert [c.measured for c in lvs] == ["match", "match"]
+    assert all(v > 0 for v in built.rc_counts.values()) and set(built.rc_counts) == {"devices", "resistors",
+                                                                                       "capacitors"}
+
+
+def test_build_folder(built):
+    """The out folder holds the placement as data, the script, the SPICE top, the report, the picture and the
+    marker written last; nothing of the temporary folder is left beside it."""
+    for f in ("placement.yaml", "routes.yaml", "lane.tcl", "lane.mag", "lane.gds", "spice/lane.spice", "report.md",
+              "lane.png", build.MARKER):
+        assert (OUT / f).is_file(), f
+    assert not list(OUT.parent.glob(f".{OUT.name}.building-*"))
+    marker = yaml.safe_load((OUT / build.MARKER).read_text())
+    assert marker["stages"] == 4 and marker["imod_bits"] == 4
+
+
+def test_placement_and_top_from_one_structure(built):
+    """Every instance of the structure is placed once, on the 0.46 um grid, and is an X line of the generated top;
+    the layout's extracted top has the same instances (LVS matched them)."""
+    lane = structure.lane()
+    rows = yaml.safe_load((OUT / "placement.yaml").read_text())["instances"]
+    assert sorted(r["instance"] for r in rows) == sorted(i.name for i in lane.instances)
+    for r in rows:
+        for v in (r["x"], r["y"]):
+            assert abs(v / place.GRID - round(v / place.GRID)) < 1e-6, (r["instance"], v)
+        assert r["orientation"] == "N"
+    top = (OUT / "spice" / "lane.spice").read_text()
+    xs = {line.split()[0] for line in top.splitlines() if line.startswith("X")}
+    assert xs == {f"X{i.name}" for i in lane.instances} or xs == {i.name for i in lane.instances} or \
+        {x.lstrip("Xx") for x in xs} == {i.name.lstrip("Xx") for i in lane.instances}
+
+
+def test_area_measured_against_its_row(built):
+    """The outline per lane against the area row; over it, the open list holds the row with its figure."""
+    a = built.area
+    c = [c for c in built.checks if c.row == "area"]
+    assert len(c) == 1
+    assert abs(a["per_lane_mm2"] - a["width_um"] * a["height_um"] * 1e-6) < 1e-5
+    assert 0 < a["routing_share"] < 1
+    assert abs(sum(a["cells_um2"].values()) - a["cells_total_um2"]) < 1
+    if not c[0].ok:
+        e = open_list.covering(c[0])
+        assert e is not None and e.is_open, "the area row fails and the open list does not hold it"
+
+
+def test_supply_straps_within_current_density(built):
+    """Every strap carrying a measured current (supply buses, trunks, cell straps, the modulation current's
+    sheets) stays within the kit's technology LEF density, and so does each of its via arrays."""
+    from dial_peak.compile import layout
+    sized = [s for s in built.straps if "current_ma" in s]
+    assert len(sized) >= 10 and any(s["current_ma"] > 8 for s in sized), built.straps
+    for s in sized:
+        assert s["density"] <= s["limit"] == layout.CURRENT_DENSITY[s["layer"]], s
+        for via, n in s.get("vias", {}).items():
+            assert s["current_ma"] / n <= layout.VIA_CURRENT[via], (s, via)
+
+
+def test_diff_routes_reported(built):
+    """Each stage-to-stage differential pair is routed, its lengths reported and held by the gate."""
+    lane = structure.lane()
+    assert set(built.routes) == {f"{p}/{n}" for p, n in build.diff_pairs(lane)}
+    for k, v in built.routes.items():
+        assert v["p_um"] > 0 and v["n_um"] > 0, k
+
+
+# --- the four planted faults --------------------------------------------------------------------------------
+
+def test_fault_vctrl_shorted_to_vdd(built, tmp_path):
+    assert layout_faults.vctrl_to_vdd(OUT, tmp_path / "vctrl") != "match"
+
+
+def test_fault_stage_strap_open(built, tmp_path):
+    assert layout_faults.strap_open(OUT, tmp_path / "open") != "match"
+
+
+def test_fault_spacing_in_output_stage(built, tmp_path):
+    magic, klayout = layout_faults.out_stage_gap(OUT, tmp_path / "gap")
+    assert magic > 0 and klayout > 0, (magic, klayout)
+
+
+def test_fault_swapped_nets_in_top(built, tmp_path):
+    assert layout_faults.swapped_nets(OUT, tmp_path / "swap") != "match"
+
+
+# --- bad input: one line, non-zero exit, no traceback ---------------------------------------------------------
+
+def _cli(*args, cwd=None):
+    return subprocess.run([sys.executable, "-m", "dial_peak.cli", "build", *args], capture_output=True, text=True,
+                          cwd=cwd, env=dict(os.environ))
+
+
+@pytest.mark.parametrize("args, says", [
+    (["--lanes", "0"], "--lanes 0"),
+    (["--stages", "3"], "supports 4 gain stages"),
+    (["--imod-bits", "5"], "have 4 bits"),
+])
+def test_bad_sizes_refused(args, says, tmp_path):
+    r = _cli(*args, "--out", str(tmp_path / "x"))
+    assert r.returncode != 0 and says in r.stderr and "Traceback" not in r.stderr, r.stderr
+    assert not (tmp_path / "x").exists()
+
+
+def test_out_folder_holding_something_else_refused(tmp_path):
+    (tmp_path / "mine").mkdir()
+    (tmp_path / "mine" / "notes.txt").write_text("mine")
+    r = _cli("--out", str(tmp_path / "mine"))
+    assert r.returncode != 0 and "holds something else" in r.stderr and "Traceback" not in r.stderr, r.stderr
+    assert (tmp_path / "mine" / "notes.txt").read_text() == "mine"
+
+
+def test_unwritable_place_refused(tmp_path, monkeypatch):
+    """An out folder whose parent cannot be written (CI runs as root, which writes anywhere: the permission is
+    reported as denied here), or whose parent is a file: one line each."""
+    monkeypatch.setattr(os, "access", lambda *a, **k: False)
+    with pytest.raises(config.DialPeakError, match="not writable"):
+        build.check_out_folder(tmp_path / "drv")
+    monkeypatch.undo()
+    (tmp_path / "afile").write_text("x")
+    r = _cli("--out", str(tmp_path / "afile" / "drv"))
+    assert r.returncode != 0 and "Traceback" not in r.stderr and len(r.stderr.strip().splitlines()) == 1, r.stderr
+
+
+def test_interrupted_build_leaves_no_finished_folder(tmp_path, monkeypatch):
+    """A build stopped part-way (here: the placement step raises) leaves neither the out folder nor its
+    temporary folder."""
+    def stop(*a, **k):
+        raise KeyboardInterrupt
+    monkeypatch.setattr(build, "_build", stop)
+    with pytest.raises(KeyboardInterrupt):
+        build.run(tmp_path / "drv", 1, 4, 4)
+    assert not (tmp_path / "drv").exists()
+    assert not list(tmp_path.glob(".drv.building-*"))
