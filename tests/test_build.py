@@ -62,9 +62,8 @@ def test_placement_and_top_from_one_structure(built):
             assert abs(v / place.GRID - round(v / place.GRID)) < 1e-6, (r["instance"], v)
         assert r["orientation"] == "N"
     top = (OUT / "spice" / "lane.spice").read_text()
-    xs = {line.split()[0] for line in top.splitlines() if line.startswith("X")}
-    assert xs == {f"X{i.name}" for i in lane.instances} or xs == {i.name for i in lane.instances} or \
-        {x.lstrip("Xx") for x in xs} == {i.name.lstrip("Xx") for i in lane.instances}
+    xs = [line.split()[0] for line in top.splitlines() if line[:1] in "xX"]
+    assert sorted(xs) == sorted(i.name for i in lane.instances)
 
 
 def test_area_measured_against_its_row(built):
@@ -128,7 +127,7 @@ def _cli(*args, cwd=None):
 
 @pytest.mark.parametrize("args, says", [
     (["--lanes", "0"], "--lanes 0"),
-    (["--stages", "3"], "supports 4 gain stages"),
+    (["--stages", "3"], "support 4 gain stages"),
     (["--imod-bits", "5"], "have 4 bits"),
 ])
 def test_bad_sizes_refused(args, says, tmp_path):

@@ -133,8 +133,11 @@ def _write_placement(lay, tmp: Path) -> None:
             "grid_um": 0.46, "instances": [p.as_row() for p in lay.fp.leaves]}
     (tmp / "placement.yaml").write_text(yaml.safe_dump(data, sort_keys=False))
     g = lay.grid
-    routes = {net: [[("metal3", "metal4")[a[0]], round(g.x(a[1]), 3), round(g.y(a[2]), 3),
-                     round(g.x(b[1]), 3), round(g.y(b[2]), 3)] for a, b in sorted(r.edges) if a[0] == b[0]]
+    r4 = lambda r: [round(v, 3) for v in (r.x1, r.y1, r.x2, r.y2)]
+    routes = {net: {"wires": [[("metal3", "metal4")[a[0]], round(g.x(a[1]), 3), round(g.y(a[2]), 3),
+                               round(g.x(b[1]), 3), round(g.y(b[2]), 3)] for a, b in sorted(r.edges) if a[0] == b[0]],
+                    "pins": {t.what: {s.layer: r4(s.rect) for s in t.shapes if s.layer.startswith("via")}
+                             for t in lay.terminals.get(net, [])}}
               for net, r in lay.routes.items()}
     (tmp / "routes.yaml").write_text(yaml.safe_dump(routes, sort_keys=False, default_flow_style=None))
 

@@ -2,7 +2,7 @@
 
   vctrl_to_vdd   a met1 bar from stage 1's triode vctrl riser to the cell's vdd rail: LVS (layout vs top) fails
   out_stage_gap  a met2 bar 0.07 um from two met2 straps inside a copy of the output stage: DRC fails on both decks
-  strap_open     one wire of a stage-to-stage strap (a2p) cut: LVS (layout vs top) fails
+  strap_open     a stage-to-stage strap (a2p) opened at the next stage's input: LVS (layout vs top) fails
   swapped_nets   outp and outn of stage 2's pair swapped in the generated SPICE top: top vs lane.sch fails
 
 Each works in its own folder (a copy of the build's lane.mag, generated top, or leaf cell); the build and
@@ -66,16 +66,13 @@ def vctrl_to_vdd(build: Path, dst: Path, inst: str = "x1_xres") -> str:
                                             dst / "lvs", TOP)
 
 
-def strap_open(build: Path, dst: Path, net: str = "a2p") -> str:
-    """Cut one grid wire of a stage-to-stage strap (in its middle, so the pads at its ends stay)."""
+def strap_open(build: Path, dst: Path, net: str = "a2p", pin: str = "x3_xpair.inp") -> str:
+    """Open a stage-to-stage strap where it reaches the next stage's input: the via of its stack on the pin
+    erased (a wire cut elsewhere can leave a path through a pin reached twice, such as a pair's output strap)."""
     dst = _copy_build(build, dst)
-    segs = yaml.safe_load((build / "routes.yaml").read_text())[net]
-    layer, x1, y1, x2, y2 = segs[len(segs) // 2]
-    if x1 == x2:
-        box = _box(x1 - 0.3, min(y1, y2) + 0.3, x1 + 0.3, max(y1, y2) - 0.3)
-    else:
-        box = _box(min(x1, x2) + 0.3, y1 - 0.3, max(x1, x2) - 0.3, y1 + 0.3)
-    _edit(dst, leaf_paths(build), [f"box {box}", f"erase {layer}"])
+    vias = yaml.safe_load((build / "routes.yaml").read_text())[net]["pins"][pin]
+    layer, (x1, y1, x2, y2) = min(vias.items())          # the lowest via of the stack (via1 or via2)
+    _edit(dst, leaf_paths(build), [f"box {_box(x1, y1, x2, y2)}", f"erase {layer}"])
     so = verify_layout.signoff(TOP, dst, leaf_paths(build))
     if so.layout_netlist is None:
         return "no layout netlist"
@@ -102,6 +99,13 @@ def out_stage_gap(build: Path, dst: Path) -> tuple[int, int]:
         raise DialPeakError("out_stage.mag has no metal2 section")
     mag.write_text(text.replace("<< metal2 >>\n", f"<< metal2 >>\n{rect}\n", 1))
     paths = [cell_dir] + [p for p in leaf_paths(build) if p.name != "out_stage"]
+    # the lane names each subcell's folder: point the output stage's at the copy
+    lane_mag = dst / f"{TOP}.mag"
+    text = lane_mag.read_text()
+    orig = f" {CELLS_DIR / 'out_stage'}\n"
+    if orig not in text:
+        raise DialPeakError(f"{lane_mag} does not name {CELLS_DIR / 'out_stage'}")
+    lane_mag.write_text(text.replace(orig, f" {cell_dir}\n"))
     so = verify_layout.signoff(TOP, dst, paths)
     return so.magic_drc, so.klayout_drc
 

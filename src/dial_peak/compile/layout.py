@@ -44,6 +44,7 @@ class LaneLayout:
     shapes: list[Shape] = field(default_factory=list)
     labels: list[tuple[str, str, Rect, str]] = field(default_factory=list)   # name, layer, rect, use
     routes: dict[str, Route] = field(default_factory=dict)
+    terminals: dict[str, list[Terminal]] = field(default_factory=dict)
     straps: list[dict] = field(default_factory=list)     # supply pieces: what, layer, width, current, density
     grid: Grid | None = None
 
@@ -311,6 +312,7 @@ def route_signals(lay: LaneLayout, obst: Obstacles, order: list[str]) -> None:
             extra = [(1, i, j) for i in range(grid.nx) for j in (0, grid.ny - 1) if grid.owner[1, i, j] == -1]
         r = route_net(grid, net, tl, extra)
         lay.routes[net] = r
+        lay.terminals[net] = tl
         for t in tl:
             lay.shapes += t.shapes
         lay.shapes += route_shapes(grid, r, stubs={n for t in tl for n in t.nodes})
