@@ -37,7 +37,7 @@ def test_spec_shows_each_rows_state_from_the_list():
         state = open_list.row_state(r["id"])
         line = next(line for line in out.output.splitlines() if f" {r['id']} " in line)
         assert state in line, (r["id"], state)
-    assert open_list.row_state("area") == "not measured"     # never laid out whole yet
+    assert open_list.row_state("area") == "open"     # laid out whole (build --lanes 1): measured, over the row
 
 
 def test_row_state_reads_the_list(monkeypatch):

@@ -186,15 +186,16 @@ def trim_cmd(lib, temp, imod, codes, load):
 @click.option("--lanes", default=1, show_default=True, help="lanes (the compiler builds 1)")
 @click.option("--stages", default=4, show_default=True, help="gain stages")
 @click.option("--imod-bits", default=4, show_default=True, help="modulation DAC bits")
-@click.option("--out", "out", default="build/drv1", show_default=True, help="out folder (new, empty or a finished build)")
+@click.option("--out", "out", default=None, help="out folder: new, empty or a finished build [default: build/drv1]")
 def build_cmd(lanes, stages, imod_bits, out):
     """Lay out the lane whole from the committed leaf cells and sign it off: Magic and KLayout DRC, LVS of the
     layout against the generated top and of the top against the xschem lane, R-C extraction, area. Writes the
     placement, the Magic script, the SPICE top, a report and a picture into the out folder."""
     from . import build, open_list
-    res = build.run(Path(out), lanes, stages, imod_bits)
+    out = Path(out) if out else config.BUILD_DIR / "drv1"
+    res = build.run(out, lanes, stages, imod_bits)
     print_checks(f"build {out}", res.checks)
-    console.print(f"report: {Path(out) / 'report.md'}; picture: {Path(out) / 'lane.png'}")
+    console.print(f"report: {out / 'report.md'}; picture: {out / 'lane.png'}")
     s = open_list.sort(res.checks)
     for c in s.new_fails:
         console.print(f"[red]not on the open list:[/red] {c.figure}: {c.measured} (limit {c.limit})")

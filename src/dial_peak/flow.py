@@ -41,6 +41,10 @@ def steps(corners) -> list[Step]:
         out += [_error(f"extraction of {r.cell}", "cells") for r in results if not r.extracted]
         return out
 
+    def build_step():
+        from . import build
+        return build.run(config.BUILD_DIR / "drv1", 1, 4, 4, corners).checks
+
     tt = [c for c in corners if c.name == "tt"] or corners[:1]
     return [
         Step("hand analysis, with the load-z and chain-bw benches", lambda: _hand(corners)),
@@ -53,6 +57,7 @@ def steps(corners) -> list[Step]:
              lambda: budget.run(corners, {n: p.pcode for n, p in picked_8ma([c.name for c in corners]).items()})[1]),
         Step(f"mc ({MC_RUNS} runs)", lambda: mc.run(tt, MC_RUNS, range(16), picked=picked_8ma([c.name for c in tt]))[1]),
         Step("cells --check", cells_step),
+        Step("build --lanes 1 (the lane laid out whole: DRC, both LVS compares, R-C extraction, area)", build_step),
         Step("load-z --pex", lambda: load_z.run(corners, pex=True)[1]),
         Step("peak-dac --pex", lambda: peak_dac.run(corners, pex=True)[1]),
         Step("modulation --pex", lambda: modulation.run(corners, pex=True)[1]),

@@ -5,8 +5,8 @@ is a differential pair with an all-transistor active-inductor load (an nfet_01v8
 resistor is a triode pfet; Vctrl sets the peaking), running at 1.5 V.
 
 **Set up and run the main job** (the spec table with each row's state, then every bench at tt, ss/85 C and
-ff/-40 C, the trim, the supply step, the 30-run Monte Carlo, the leaf cells' DRC/LVS/extraction and the
-extracted benches, to the end; it closes with one summary of every check and the list of figures not yet met,
+ff/-40 C, the trim, the supply step, the 30-run Monte Carlo, the leaf cells' DRC/LVS/extraction, the lane laid
+out whole (`build --lanes 1`) and the extracted benches, to the end; it closes with one summary of every check and the list of figures not yet met,
 and exits non-zero only for a failing figure that list does not hold):
 
     make demo
@@ -37,6 +37,10 @@ Every package named in the brief was served; none was replaced. The main job wri
                                                          # Dj and eye in every run, DCD spread
     dial-peak trim --corner ss --temp 85 [--imod 8]      # offset code, then the peaking-code sweep and the code it picks
     dial-peak cells --check [--draw] [--only a,b]        # leaf cells: Magic + KLayout DRC, netgen LVS, R-C extraction
+    dial-peak build --lanes 1 --stages 4 --imod-bits 4 --out build/drv1
+                                                         # the lane laid out whole from the leaf cells and signed off:
+                                                         # Magic + KLayout DRC, LVS (layout vs generated top, top vs
+                                                         # cells/lane/lane.sch), R-C extraction, area; report + PNG
 
 Every bench applies the input row's stimulus: 5 Gbps PRBS-7, 200 mVppd differential (+/-50 mV on each side about
 the common mode), 30 ps edges 20-80 % (`tests/test_stimulus.py` reads it back from the decks). Every figure is
@@ -57,7 +61,8 @@ Corners are defined once in `spec/process.yaml` (tt, ss85, ff-40, sf, fs, ss, ff
 | `cells/common/layout.tcl` | drawing helpers: generator devices, our straps, rails, deep-n-well pockets, pins, the placement grid |
 | `verification/` | `magic_check.tcl` (full DRC, LVS netlist, R-C extraction, GDS), `magic_draw.tcl`; driven by `src/dial_peak/cells.py` into `build/cells/<cell>/` |
 | `benches/<bench>/<bench>.cir` | ngspice deck templates (`@NAME@` markers); `benches/common/` bench-only bias |
-| `src/dial_peak/` | tools (`tools.py`), runner (`ngspice.py`), netlisting (`netlist.py`), planted faults (`faults.py`), gates (`gates.py`), open list (`open_list.py`), hand analysis (`hand.py`), bench measurements (`benches/`), trim (`trim.py`), the main job (`flow.py`) |
+| `src/dial_peak/` | tools (`tools.py`), runner (`ngspice.py`), netlisting (`netlist.py`), planted faults (`faults.py`, `layout_faults.py`), gates (`gates.py`), open list (`open_list.py`), hand analysis (`hand.py`), bench measurements (`benches/`), trim (`trim.py`), the main job (`flow.py`) |
+| `src/dial_peak/compile/` | the compiler: the lane's structure (`structure.py`, one source), the leaf cells' geometry read from their `.mag` (`geometry.py`), placement (`place.py`), supply straps, sheets and the grid router (`layout.py`, `access.py`, `route.py`), the Magic script (`magic_tcl.py`) and the SPICE top (`spice_top.py`); `build.py` runs it and the sign-off (`verify_layout.py`, `verify_lvs.py`) |
 | `docs/hand-analysis.md` | the first milestone's report, written by `dial-peak hand --docs` (the main job writes it to `build/reports/`) |
 | `docs/gain-budget.md` | the lane's gain and swing budget at each corner, VDD and VDD - 5 %, written by `dial-peak bench budget --docs` |
 | `docs/lane.md`, `docs/layout.md` | the lane's design record with its measured figures; the leaf cells' drawing conventions and extracted figures |
