@@ -60,7 +60,7 @@ def test_placement_and_top_from_one_structure(built):
     for r in rows:
         for v in (r["x"], r["y"]):
             assert abs(v / place.GRID - round(v / place.GRID)) < 1e-6, (r["instance"], v)
-        assert r["orientation"] == "N"
+        assert r["orientation"] in place.ORIENTATIONS
     top = (OUT / "spice" / "lane.spice").read_text()
     xs = [line.split()[0] for line in top.splitlines() if line[:1] in "xX"]
     assert sorted(xs) == sorted(i.name for i in lane.instances)
@@ -74,6 +74,10 @@ def test_area_measured_against_its_row(built):
     assert abs(a["per_lane_mm2"] - a["width_um"] * a["height_um"] * 1e-6) < 1e-5
     assert 0 < a["routing_share"] < 1
     assert abs(sum(a["cells_um2"].values()) - a["cells_total_um2"]) < 1
+    # Magic's own measure of the drawn layout lies inside the outline and fills nearly all of it
+    x1, y1, x2, y2 = a["magic_bbox_um"]
+    assert x1 >= 0 and y1 >= 0 and x2 <= a["width_um"] + 1e-6 and y2 <= a["height_um"] + 1e-6
+    assert (x2 - x1) * (y2 - y1) >= 0.95 * a["outline_um2"]
     if not c[0].ok:
         e = open_list.covering(c[0])
         assert e is not None and e.is_open, "the area row fails and the open list does not hold it"

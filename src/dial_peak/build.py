@@ -117,6 +117,7 @@ def _build(lane: structure.Lane, tmp: Path, corners) -> BuildResult:
                    gates.extraction(so.rc_counts if so.rc_netlist else {}, cond=f"{TOP}_rc.spice")]
     res.checks += _route_checks(lay, res)
     res.area = area(lay)
+    res.area["magic_bbox_um"] = list(so.bbox) if so.bbox else None
     res.checks.append(gates.area(res.area["per_lane_mm2"], cond="1-lane driver with its bias, outline"))
     res.straps = lay.straps
     _step(res, 7, n, "report and picture", lambda: _report(lane, lay, so, res, tmp))
@@ -150,10 +151,9 @@ def _draw(lay, tmp: Path) -> None:
         raise DialPeakError(f"Magic did not draw the lane (see {tmp / 'draw.log'})")
 
 
-DIFF_PAIRS = ("a{k}", "bp/bn", "tsp/tsn")
-
-
 def diff_pairs(lane) -> list[tuple[str, str]]:
+    """The differential straps held to the symmetry gate: stage to stage, pre-driver to output stage, and the
+    offset trim's pair into stage 1."""
     pairs = [(f"a{k}p", f"a{k}n") for k in range(1, lane.stages + 1)]
     return pairs + [("bp", "bn"), ("tsp", "tsn")]
 
@@ -199,7 +199,8 @@ def _report(lane, lay, so, res: BuildResult, tmp: Path) -> None:
     lines += ["", f"## Area", "",
               f"Outline {a['width_um']} x {a['height_um']} um = {a['outline_um2']} um2 "
               f"({a['per_lane_mm2']} mm2 per lane; the 1-lane build carries the whole bias). Leaf cells "
-              f"{a['cells_total_um2']} um2; routing and white space {a['routing_share']:.1%}.", "",
+              f"{a['cells_total_um2']} um2; routing and white space {a['routing_share']:.1%}. Magic's drawn extent: "
+              f"{a['magic_bbox_um']} um.", "",
               "| cell | um2 (all instances) |", "|---|---|"]
     lines += [f"| {k} | {v} |" for k, v in a["cells_um2"].items()]
     lines += ["", "## Supply straps", "", "Current density limits: the kit's technology LEF (sky130_fd_sc_hd__nom.tlef,"

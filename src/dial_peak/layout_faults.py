@@ -16,6 +16,7 @@ import yaml
 
 from . import cells, verify_layout, verify_lvs
 from .compile.geometry import UNIT_UM, cell_geometry
+from .compile.place import Placed
 from .config import CELLS_DIR, DialPeakError
 
 TOP = "lane"
@@ -54,10 +55,11 @@ def leaf_paths(build: Path) -> list[Path]:
 def vctrl_to_vdd(build: Path, dst: Path, inst: str = "x1_xres") -> str:
     """Short Vctrl to VDD inside stage 1's triode resistor: LVS of the layout against the generated top."""
     dst = _copy_build(build, dst)
-    p = _instances(build)[inst]
-    geo = cell_geometry(p["cell"])
-    v = geo.pin_shapes("vctrl")[0].rect.moved(p["x"], p["y"])
-    d = geo.pin_shapes("vdd")[0].rect.moved(p["x"], p["y"])
+    r = _instances(build)[inst]
+    p = Placed(inst, r["cell"], r["x"], r["y"], r["w"], r["h"], r["orientation"])
+    geo = cell_geometry(p.cell)
+    v = p.map(geo.pin_shapes("vctrl")[0].rect)
+    d = p.map(geo.pin_shapes("vdd")[0].rect)
     _edit(dst, leaf_paths(build), [f"box {_box(v.x1, v.y2 - 0.1, v.x2, d.y1 + 0.1)}", "paint metal1"])
     so = verify_layout.signoff(TOP, dst, leaf_paths(build))
     if so.layout_netlist is None:

@@ -27,7 +27,7 @@ class Obstacles:
             geo = cell_geometry(p.cell)
             for layer in ("metal1", "metal2", "metal3"):
                 for r in geo.rects(layer):
-                    self.add(layer, r.moved(p.x, p.y))
+                    self.add(layer, p.map(r))
 
     def add(self, layer: str, r: Rect) -> None:
         d = self.b.setdefault(layer, defaultdict(list))
@@ -116,7 +116,7 @@ def access(grid: Grid, obst: Obstacles, p: Placed, pin_name: str, net: str, coun
     what = f"{p.name}.{pin_name}"
     out: list[Terminal] = []
     for pp in pins:
-        rect = pp.rect.moved(p.x, p.y)
+        rect = p.map(pp.rect)
         for a in range(count - len(out)):
             t = _one(grid, obst, rect, pp.layer, net, nid, (a + 0.5) / count, what, [rect])
             if t:

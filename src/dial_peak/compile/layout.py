@@ -114,15 +114,7 @@ def width_for(current_ma: float, layer: str, minimum: float) -> float:
 def supplies(lay: LaneLayout, obst: Obstacles, currents: dict[str, dict[str, float]]) -> None:
     """Row buses, cell straps, trunks. currents: instance -> {vdd: mA, vss: mA} (magnitudes)."""
     fp = lay.fp
-    inst_row = {}
-    for k, r in enumerate(fp.rows):
-        for p in r.leaves:
-            inst_row[p.name] = k
-    by_name = {p.name: p for p in fp.leaves}
-    row_i = {"vdd": [0.0] * len(fp.rows), "vss": [0.0] * len(fp.rows)}
-    for name, cur in currents.items():
-        for net in ("vdd", "vss"):
-            row_i[net][inst_row[name]] += cur.get(net, 0.0)
+    row_i = _row_currents(fp.rows, currents)
     total = {net: sum(v) for net, v in row_i.items()}
     tw = {net: width_for(total[net], "metal4", 2.0) for net in ("vdd", "vss")}
     x_vss = (MARGIN_X - tw["vss"]) / 2
@@ -155,7 +147,6 @@ def supplies(lay: LaneLayout, obst: Obstacles, currents: dict[str, dict[str, flo
                                "vias": counts})
         for p in r.leaves:
             _cell_straps(lay, obst, p, lay.lane.instance(p.name).nets, y0, top, currents.get(p.name, {}))
-    lay.trunks = trunk
 
 
 def _cell_straps(lay: LaneLayout, obst: Obstacles, p: place.Placed, nets: dict, y_bot: float, y_top: float,
@@ -168,7 +159,7 @@ def _cell_straps(lay: LaneLayout, obst: Obstacles, p: place.Placed, nets: dict, 
         shapes = geo.pin_shapes(pin)
         for s in shapes:
             rect = s.rect if pin != "vdd_ring" else _ring_top(geo, s.rect)
-            g = rect.moved(p.x, p.y)
+            g = p.map(rect)
             layer = s.layer if pin != "vdd_ring" else "metal1"
             if net == "vss":
                 strap = Rect(g.x1, y_bot, g.x2, g.y1)
@@ -241,7 +232,7 @@ def sheets(lay: LaneLayout, obst: Obstacles, imod: float) -> None:
     by = {p.name: p for p in fp.leaves}
     out, mod = by["xout"], by["xmod"]
     og, mg = cell_geometry(out.cell), cell_geometry(mod.cell)
-    pin = lambda geo, p, n: geo.pin_shapes(n)[0].rect.moved(p.x, p.y)
+    pin = lambda geo, p, n: p.map(geo.pin_shapes(n)[0].rect)
     s_out, s_mod = pin(og, out, "s"), pin(mg, mod, "s")
     inset = 0.6
     # The sheet is wide metal (met3.3c/d: 0.4 um to unrelated met3, also for what is attached within 0.4 um);
@@ -359,16 +350,21 @@ def signal_order(lane: Lane) -> list[str]:
     return [n for n in local + chain + shared + rest if n in nets and n not in skip]
 
 
-def build_layout(lane: Lane, currents: dict[str, dict[str, float]]) -> LaneLayout:
-    row_currents = currents
-    # channels: below each row its vss bus, above it its vdd bus (widths from the currents), plus spacing
-    fp0 = place.floorplan(lane, [0.0] * 6, MARGIN_X, MARGIN_Y)
-    rows = place.lane_rows(lane)
+def _row_currents(rows: list[place.Block], currents: dict) -> dict[str, list[float]]:
+    """Each row's vdd and vss current: the sum over its cells (mA)."""
     inst_row = {p.name: k for k, r in enumerate(rows) for p in r.leaves}
-    ri = {"vdd": [0.0] * len(rows), "vss": [0.0] * len(rows)}
-    for name, cur in row_currents.items():
-        for net in ri:
-            ri[net][inst_row[name]] += cur.get(net, 0.0)
+    out = {"vdd": [0.0] * len(rows), "vss": [0.0] * len(rows)}
+    for name, cur in currents.items():
+        for net in out:
+            out[net][inst_row[name]] += cur.get(net, 0.0)
+    return out
+
+
+def build_layout(lane: Lane, currents: dict[str, dict[str, float]]) -> LaneLayout:
+    """Place, strap and route the lane. currents: instance -> {vdd, vss} in mA (the supply bench's)."""
+    rows = place.lane_rows(lane)
+    ri = _row_currents(rows, currents)
+    # channels: below each row its vss bus, above it its vdd bus (widths from the currents), and the spacing
     wv = [width_for(i, "metal1", MIN_BUS) for i in ri["vss"]]
     wd = [width_for(i, "metal1", MIN_BUS) for i in ri["vdd"]]
     channel = [wv[0] + 1.0] + [wd[k - 1] + BUS_SPACE + wv[k] for k in range(1, len(rows))] + [wd[-1] + 1.0]

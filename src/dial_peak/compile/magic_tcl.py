@@ -27,6 +27,12 @@ def write(lay: LaneLayout, out: Path, top: str = "lane", cells_dir: Path = CELLS
     lines += [f"load {top} -force", "select top cell", "erase *"]
     for p in lay.fp.leaves:
         lines += [f"box {_q(p.x)} {_q(p.y)} {_q(p.x)} {_q(p.y)}", f"getcell {p.cell} child 0 0", f"identify {p.name}"]
+        if p.orient == "MY":
+            # Mirror left to right, then move so the outline (the cell's FIXED_BBOX, x .. x + w) is where it
+            # was: Magic selects the drawn extent [b0, b2], which must land on [2x + w - b2, 2x + w - b0].
+            px, w = round(p.x / UNIT), round(p.w / UNIT)
+            lines += [f"select cell {p.name}", "set b [box values]", "sideways",
+                      f"move to [expr {{{2 * px + w} - [lindex $b 2]}}] [lindex $b 1]", "select clear"]
     # paint, grouped by layer (contacts after metals, as Magic wants both)
     order = ["metal1", "metal2", "metal3", "metal4", "via1", "via2", "via3"]
     for layer in order:

@@ -7,7 +7,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 
-from .geometry import CellGeometry, cell_geometry
+from .geometry import CellGeometry, Rect, cell_geometry
 from .structure import Lane
 
 GRID = 0.46          # the leaf cells' outline grid (cells/common/layout.tcl, dp::GRID)
@@ -40,6 +40,13 @@ class Placed:
     h: float
     orient: str = "N"
 
+    def map(self, r: Rect) -> Rect:
+        """A rectangle of the cell (its own coordinates) in lane coordinates. MY: mirrored about the cell's
+        vertical centre line, so its outline stays where it is."""
+        if self.orient == "MY":
+            return Rect(self.x + self.w - r.x2, self.y + r.y1, self.x + self.w - r.x1, self.y + r.y2)
+        return r.moved(self.x, self.y)
+
     def as_row(self) -> dict:
         return {"instance": self.name, "cell": self.cell, "x": round(self.x, 3), "y": round(self.y, 3),
                 "orientation": self.orient, "w": round(self.w, 3), "h": round(self.h, 3)}
@@ -69,9 +76,16 @@ def _edges(geo: CellGeometry) -> dict[str, tuple[float, float, float, float]]:
     return out
 
 
-def leaf(name: str, cell: str) -> Block:
+ORIENTATIONS = ("N", "MY")
+
+
+def leaf(name: str, cell: str, orient: str = "N") -> Block:
+    """One cell, as drawn (N) or mirrored left to right (MY)."""
     geo = cell_geometry(cell)
-    return Block(geo.width, geo.height, [Placed(name, cell, 0.0, 0.0, geo.width, geo.height)], _edges(geo))
+    edges = _edges(geo)
+    if orient == "MY":
+        edges = {k: (r, b, l, t) for k, (l, b, r, t) in edges.items()}
+    return Block(geo.width, geo.height, [Placed(name, cell, 0.0, 0.0, geo.width, geo.height, orient)], edges)
 
 
 def rule_gap(a: Block, b: Block, side_a: int, side_b: int) -> float:
@@ -137,7 +151,8 @@ class Floorplan:
 def lane_rows(lane: Lane) -> list[Block]:
     """The lane's rows, bottom to top: bias; peaking and offset DACs; stages 1-2; stages 4-3 (the chain turns
     back); the pre-driver beside the modulation DAC with the output stage on it (their `s` joined by one
-    sheet, the outputs leaving at the top edge)."""
+    sheet, the outputs leaving at the top edge). The output stage is mirrored: its inn gate then faces the
+    pre-driver's outn and its inp the pre-driver's outp, so bp and bn come out nearly equal in length."""
     n = lane.stages
     stages = [gain_stage(k) for k in range(1, n + 1)]
     half = (n + 1) // 2
@@ -146,7 +161,7 @@ def lane_rows(lane: Lane) -> list[Block]:
         row(leaf("xpk", "peak_dac"), leaf("xos", "offset_dac")),
         row(*stages[:half]),
         row(*reversed(stages[half:])),
-        row(leaf("xpre", "pre_driver"), col(leaf("xmod", "mod_dac"), leaf("xout", "out_stage"))),
+        row(leaf("xpre", "pre_driver"), col(leaf("xmod", "mod_dac"), leaf("xout", "out_stage", "MY"))),
     ]
 
 
