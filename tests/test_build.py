@@ -85,14 +85,16 @@ def test_area_measured_against_its_row(built):
 
 def test_supply_straps_within_current_density(built):
     """Every strap carrying a measured current (supply buses, trunks, cell straps, the modulation current's
-    sheets) stays within the kit's technology LEF density, and so does each of its via arrays."""
+    sheets) stays within the fraction of the kit's technology LEF density it is sized to, and so does each of
+    its via arrays."""
     from dial_peak.compile import layout
     sized = [s for s in built.straps if "current_ma" in s]
     assert len(sized) >= 10 and any(s["current_ma"] > 8 for s in sized), built.straps
     for s in sized:
-        assert s["density"] <= s["limit"] == layout.CURRENT_DENSITY[s["layer"]], s
+        assert s["limit"] == layout.CURRENT_DENSITY[s["layer"]], s
+        assert s["density"] <= layout.DESIGN_FRACTION * s["limit"], s
         for via, n in s.get("vias", {}).items():
-            assert s["current_ma"] / n <= layout.VIA_CURRENT[via], (s, via)
+            assert s["current_ma"] / n <= layout.DESIGN_FRACTION * layout.VIA_CURRENT[via], (s, via)
 
 
 def test_diff_routes_reported(built):

@@ -25,10 +25,12 @@ if {[catch {
   load $cell
   if {$::env(DP_STEP) eq "signoff"} {
     # LVS netlist: hierarchical extraction; the generated device cells are flattened by netgen.
-    extract path $out
+    # .ext files of every cell of the hierarchy in their own folder
+    file mkdir $out/ext
+    extract path $out/ext
     extract all
     ext2spice lvs
-    ext2spice -p $out -o $out/$cell.spice
+    ext2spice -p $out/ext -o $out/$cell.spice
     puts "LVS_NETLIST $out/$cell.spice"
   } elseif {$::env(DP_STEP) eq "rc"} {
     # R-C extraction on a flattened copy (extresist on a hierarchy leaves dangling resistor nets).

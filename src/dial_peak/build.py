@@ -17,7 +17,7 @@ from pathlib import Path
 
 import yaml
 
-from . import cells, config, gates, tools, verify_layout, verify_lvs
+from . import cells, config, gates, open_list, verify_layout, verify_lvs
 from .compile import layout as lane_layout
 from .compile import magic_tcl, spice_top, structure
 from .config import CELLS_DIR, DialPeakError
@@ -190,29 +190,44 @@ def _summary(lane, res: BuildResult) -> dict:
             "straps": res.straps}
 
 
+def _verdict(c: Check) -> str:
+    if c.ok:
+        return "pass"
+    e = open_list.covering(c)
+    return f"FAIL (open: {e.id})" if e else "FAIL"
+
+
 def _report(lane, lay, so, res: BuildResult, tmp: Path) -> None:
     png = verify_layout.render_png(tmp / f"{TOP}.gds", tmp / f"{TOP}.png")
     a = res.area
     lines = [f"# dial-peak build: {lane.stages}-stage lane, {lane.imod_bits}-bit modulation DAC, 1 lane", "",
-             "| check | limit | measured | verdict |", "|---|---|---|---|"]
-    lines += [f"| {c.figure} | {c.limit} | {c.measured} | {'pass' if c.ok else 'FAIL'} |" for c in res.checks]
-    lines += ["", f"## Area", "",
+             "| check | brief's figure | limit | measured | margin | verdict |", "|---|---|---|---|---|---|"]
+    lines += [f"| {c.figure} | {c.brief} | {c.limit} | {c.measured} | {c.margin} | {_verdict(c)} |"
+              for c in res.checks]
+    lines += ["", "## Area", "",
               f"Outline {a['width_um']} x {a['height_um']} um = {a['outline_um2']} um2 "
               f"({a['per_lane_mm2']} mm2 per lane; the 1-lane build carries the whole bias). Leaf cells "
               f"{a['cells_total_um2']} um2; routing and white space {a['routing_share']:.1%}. Magic's drawn extent: "
               f"{a['magic_bbox_um']} um.", "",
               "| cell | um2 (all instances) |", "|---|---|"]
     lines += [f"| {k} | {v} |" for k, v in a["cells_um2"].items()]
-    lines += ["", "## Supply straps", "", "Current density limits: the kit's technology LEF (sky130_fd_sc_hd__nom.tlef,"
-              " DCCURRENTDENSITY AVERAGE at Tj = 90 C): met1/met2 2.8 mA/um, met3/met4 6.8 mA/um; via1 0.29, "
-              "via2/via3 0.48 mA per via.", "", "| strap | layer | width um | current mA | mA/um | limit |",
-              "|---|---|---|---|---|---|"]
+    lines += ["", "## Supply and modulation-current straps", "",
+              "Current density limits: the kit's technology LEF (sky130_fd_sc_hd__nom.tlef, DCCURRENTDENSITY AVERAGE "
+              "at Tj = 90 C): met1/met2 2.8 mA/um, met3/met4 6.8 mA/um; via1 0.29, via2/via3 0.48 mA per via. Widths "
+              f"are sized to {lane_layout.DESIGN_FRACTION:.0%} of them; the currents are the supply bench's largest "
+              "over the corners (modulation, peaking and offset codes 15).", "",
+              "| strap | layer | width um | current mA | mA/um | limit mA/um | vias: count (mA each; limit) |",
+              "|---|---|---|---|---|---|---|"]
     for s in res.straps:
+        vias = ", ".join(f"{v} x{n} ({s['current_ma'] / n:.3f}; {lane_layout.VIA_CURRENT[v]})"
+                         if "current_ma" in s else f"{v} x{n}" for v, n in s.get("vias", {}).items())
         lines.append(f"| {s['what']} | {s['layer']} | {s.get('width', '-')} | {s.get('current_ma', '-')} | "
-                     f"{s.get('density', '-')} | {s.get('limit', '-')} |")
+                     f"{s.get('density', '-')} | {s.get('limit', '-')} | {vias or '-'} |")
     lines += ["", "## Differential straps", "", "| pair | p um | n um | layers |", "|---|---|---|---|"]
     lines += [f"| {k} | {v['p_um']} | {v['n_um']} | {'+'.join(v['layers'])} |" for k, v in res.routes.items()]
-    lines += ["", f"## R-C extraction", "", f"{res.rc_counts}", "", "## Step times (s)", ""]
+    rc = res.rc_counts
+    lines += ["", "## R-C extraction", "", f"Whole lane, flattened ({TOP}_rc.spice): {rc.get('devices', 0)} devices, "
+              f"{rc.get('resistors', 0)} resistors, {rc.get('capacitors', 0)} capacitors.", "", "## Step times (s)", ""]
     lines += [f"- {k}: {v}" for k, v in res.seconds.items()]
     if png:
         lines += ["", f"![layout]({png.name})"]

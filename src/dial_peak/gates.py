@@ -224,7 +224,7 @@ def diff_routes(len_p: float, len_n: float, layers_p: set, layers_n: set, bench:
     lim = gate_spec("diff_routes")["limit"]["max_mismatch_um"]
     d = abs(len_p - len_n)
     same = set(layers_p) == set(layers_n)
-    return _check("diff_routes", "differential straps", f"|Lp - Ln| <= {lim:g} um, same layers",
+    return _check("diff_routes", "differential straps", f"length mismatch <= {lim:g} um, same layers",
                   f"{len_p:.1f} / {len_n:.1f} um ({d:.1f} um)" + ("" if same else
                   f"; layers {'+'.join(sorted(layers_p))} / {'+'.join(sorted(layers_n))}"),
                   f"{lim - d:+.1f} um", d <= lim and same, bench, corner, cond)

@@ -77,13 +77,20 @@ def _ring_top(geo, label_rect: Rect) -> Rect:
     return max(seen, key=lambda r: (r.y2, r.w))
 
 
+VIA_RULES = {"via1": (0.26, 0.06), "via2": (0.28, 0.12), "via3": (0.32, 0.08)}    # drawn size, spacing (um)
+
+
+def _via_counts(via: str, r: Rect) -> tuple[int, int]:
+    size, space = VIA_RULES[via]
+    pitch, enc = size + space + 0.02, 0.06
+    return max(1, int((r.w - 2 * enc - size) / pitch) + 1), max(1, int((r.h - 2 * enc - size) / pitch) + 1)
+
+
 def _via_array(lay: LaneLayout, via: str, r: Rect, net: str) -> int:
     """Fill r with `via` contacts at the rules' pitch; returns how many."""
-    size, space = {"via1": (0.26, 0.06), "via2": (0.28, 0.12), "via3": (0.32, 0.08)}[via]
-    enc = 0.06
+    size, space = VIA_RULES[via]
     pitch = size + space + 0.02
-    nx = max(1, int((r.w - 2 * enc - size) / pitch) + 1)
-    ny = max(1, int((r.h - 2 * enc - size) / pitch) + 1)
+    nx, ny = _via_counts(via, r)
     x0 = r.cx - (nx - 1) * pitch / 2
     y0 = r.cy - (ny - 1) * pitch / 2
     for a in range(nx):
@@ -138,15 +145,27 @@ def supplies(lay: LaneLayout, obst: Obstacles, currents: dict[str, dict[str, flo
         vdd_bus = Rect(x1, top, trunk["vdd"].x2, top + wd)
         for net, bus, t in (("vss", vss_bus, trunk["vss"]), ("vdd", vdd_bus, trunk["vdd"])):
             lay.add("metal1", bus, net)
-            end = Rect(t.x1, bus.y1, t.x2, bus.y2)
-            counts = _stack_down(lay, end, "metal4", net)
             i = row_i[net][k]
+            end = _bus_end(t, bus, i, fp.width)
+            counts = _stack_down(lay, end, "metal4", net)
             lay.straps.append({"what": f"row {k} {net} bus", "layer": "metal1", "width": round(bus.h, 2),
                                "current_ma": round(i, 3), "density": round(i / bus.h, 3),
                                "limit": CURRENT_DENSITY["metal1"],
                                "vias": counts})
         for p in r.leaves:
             _cell_straps(lay, obst, p, lay.lane.instance(p.name).nets, y0, top, currents.get(p.name, {}))
+
+
+def _bus_end(t: Rect, bus: Rect, current: float, width: float) -> Rect:
+    """Where a bus meets its trunk: the trunk's span, drawn out along the bus (into the margin, short of the
+    cells) until every via array of the stack carries at most DESIGN_FRACTION of its per-via rating."""
+    left = t.x1 < width / 2
+    for extra in [0.1 * k for k in range(0, int((MARGIN_X - t.w) / 0.1))]:
+        r = Rect(t.x1, bus.y1, t.x2 + extra, bus.y2) if left else Rect(t.x1 - extra, bus.y1, t.x2, bus.y2)
+        if all(math.prod(_via_counts(v, r)) * DESIGN_FRACTION * VIA_CURRENT[v] >= current
+               for v in ("via1", "via2", "via3")):
+            return r
+    raise DialPeakError(f"a {current:.2f} mA bus end needs more vias than the margin holds")
 
 
 def _cell_straps(lay: LaneLayout, obst: Obstacles, p: place.Placed, nets: dict, y_bot: float, y_top: float,

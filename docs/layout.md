@@ -71,3 +71,93 @@ and out_stage).
 
 The 27.5 fF on each load output is the cost of putting the follower in its own p-well; the lane's figures after
 extraction come with the compiler's layout.
+
+# The lane laid out whole (issue 15)
+
+`dial-peak build --lanes 1 --stages 4 --imod-bits 4 --out build/drv1` (`src/dial_peak/build.py`) lays the lane
+out from the committed leaf cells and signs it off. Measured 2026-12-17; the build folder holds the same
+figures in `report.md`, with `lane.png`.
+
+**One structure, one placement, two outputs.** `compile/structure.py` is the one place that says which cells,
+how many, and the net on every pin (a gain stage is the five cells of `gain_stage.sch`, its internal nets
+prefixed `x<k>_`). `compile/place.py` computes the placement from it; `placement.yaml` records it (instance,
+cell, origin, orientation) and both the Magic script (`lane.tcl`, `compile/magic_tcl.py`) and the SPICE top
+(`spice/lane.spice`, `compile/spice_top.py`) are written from it.
+
+**Placement.** Rows of cells, bottom to top: bias; peaking and offset DACs; stages 1-2; stages 4-3 (the chain
+turns back); pre-driver beside the modulation DAC with the output stage on it. A gain stage is tail source, input
+pair, load, and the keep-alive sinks under the triode resistors. The gap between two neighbours is the least
+the rules allow across their outlines, from the layers each cell draws near its facing edges (deep n-well to
+deep n-well 6.3 um, n-well to deep n-well 4.5 um, n-well 1.27 um, wide met1/met2 0.28 um, ...), snapped to the
+0.46 um grid, so cells abut where their drawings allow. The output stage is mirrored (Magic `sideways`, its
+outline kept in place) so that its inn gate faces the pre-driver's outn: bp / bn then run 48.8 / 37.6 um
+(28.8 / 56.8 um unmirrored).
+
+**Supplies.** Each row has a met1 vss bus along its bottom edge and a met1 vdd bus along its top; a cell's rail
+meets its bus by abutment or by a met1 strap across its own margin (the n-well rings of in_pair and out_stage by
+a strap from the ring's top side; mod_dac's vdd, a met3 track under its `s` track, by via3 and a met4 strap).
+The vss buses run left into a met4 trunk, the vdd buses right into a met4 trunk, each end through via1, via2
+and via3 arrays; the trunks are the lane's vdd and vss pins. Current density: the kit's technology LEF
+(`sky130_fd_sc_hd__nom.tlef`, DCCURRENTDENSITY AVERAGE at Tj = 90 C): met1/met2 2.8 mA/um, met3/met4
+6.8 mA/um, via1 0.29 mA, via2/via3 0.48 mA per via. Every strap and via array is sized to 70 % of those for
+the largest current the supply bench (`benches/supply_op`, `.op` of the generated top with a 0 V probe on every
+supply pin, modulation, peaking and offset codes 15, tt / ss 85 C / ff -40 C) measures:
+
+| strap | layer | width | current | density |
+|---|---|---|---|---|
+| vss trunk | met4 | 2.9 um | 13.44 mA | 4.64 mA/um |
+| vdd trunk | met4 | 2.0 um | 4.91 mA | 2.46 mA/um |
+| stage rows' buses (2 stages each) | met1 | 0.8 um | 1.49-1.53 mA | 1.86-1.91 mA/um |
+| pre-driver / modulation DAC row, vss bus | met1 | 5.1 um | 9.91 mA | 1.94 mA/um (via1 x112, 0.088 mA each) |
+| `s` sheet, output stage to DAC | met3 | 6 fingers of 2.4 um | 8.42 mA | 0.59 mA/um (via2 x164) |
+| outp / outn sheets to the top edge | met3 | 6.75 um | 8.42 mA | 1.25 mA/um (via2 x64 each) |
+
+The `s` sheet is wide metal (met3.3c/d: 0.4 um to unrelated met3, and for what is attached within 0.4 um): it
+stops 0.5 um above the DAC's `s` track and lands on it in fingers narrower than 3 um, so the track keeps its own
+0.35 um to the DAC's vdd track.
+
+**Signals.** A grid router (`compile/route.py`) on met3 (vertical preferred) and met4 (horizontal), 0.3 um wires
+on a 0.8 um pitch (a 0.5 um pad on one track clears a wire on the next by 0.4 um). The cells' own met3 and every
+strap already drawn are obstacles. A pin is reached by a via stack on its own metal (via1 + via2 for met1, via2
+for met2, via3 for met3) where every landing clears the cell's other shapes; a met1 pin under a met2 sheet
+(mod_dac's vmb) is drawn out past the cell's edge and reached there. Pins that carry a stage's DC current get
+more than one stack (the pair's and the tail source's `tail`: 3; the pair's and the load's outputs: 2). Code
+bits, data, rref and the outputs end on named pins at the top or bottom edge. Jogs and stubs are as wide as the
+pads, and gaps under 0.3 um between two shapes of one net are bridged: both otherwise leave notches that the
+spacing rules flag.
+
+**Differential straps.** Each stage-to-stage pair, bp/bn and tsp/tsn uses met3 and met4 on both sides; the gate
+(`diff_routes` in spec.yaml) holds the length mismatch to 30 um: at 0.086 / 0.076 fF per um (met3 / met4, from
+the LEF's CPERSQDIST and EDGECAPACITANCE) that is at most 2.6 fF, under 10 % of the 27.5 fF a load output alone
+carries. Measured (p / n): a1 104.8 / 99.2, a2 89.6 / 76.8, a3 147.2 / 141.6, a4 124.8 / 108.0, bp/bn
+48.8 / 37.6, tsp/tsn 112.8 / 135.2 um.
+
+**Sign-off** (each a check; a miss fails the build): Magic `drc(full)` 0 over the whole hierarchy; the kit's
+KLayout deck (FEOL, BEOL, off-grid) 0; netgen of the layout (hierarchical; every leaf cell compared) against
+the generated top: match; netgen of the generated top against the xschem lane (`cells/lane/lane.sch`, gain_stage
+flattened): match; the whole lane's R-C extraction: 665 devices, 6628 resistors, 1733 capacitors. Two things the
+compare had to learn:
+- the n-well rings of in_pair and out_stage carry no device, so against a top that gives those cells their
+  schematic pins netgen drops the ring as a disconnected node and would call a floating or misplaced strap a
+  match. The layout compare therefore uses a second reference (`spice/lane_layout_ref.spice`) in which the two
+  cells have the ring as a pin and the top ties it to vdd; a ring left unstrapped or strapped to another net
+  then fails.
+- Magic exports an isolated p-well that the top's extraction touches (pre_driver's and bias_mirror's) as a pin
+  named `w_..#`. netgen adds the pin to the schematic cell ("altered to match"); that is accepted only when every
+  such pin is a Magic-named internal node facing "(no pin, node is X)", and the top's compare then holds what
+  it connects to.
+
+**Area.** Outline 213.9 x 174.8 um = 0.0374 mm2 for the 1-lane driver with its whole bias (Magic's drawn
+extent 1.77-211.68 x 0-174.8 um), over the 0.02 mm2 row: on the open list (issue 16 shrinks the bias and the
+DACs). Leaf cells 22,070 um2 (bias_mirror 6,319, mod_dac 4,692, peak_dac 3,841, in_pair 4 x 569, pre_driver 1,585,
+ai_load 4 x 219, offset_dac 807, tail_src 4 x 188, out_stage 405, triode_res 4 x 72, keepalive 4 x 57); routing
+and white space 41 %.
+
+**Time** (8 cores): supply currents 9 s, placement and routing 6 s, drawing 1 s, Magic DRC + KLayout DRC +
+extraction 26 s, both LVS compares under 1 s.
+
+**Faults planted in copies** (`src/dial_peak/layout_faults.py`, `tests/test_build.py`): Vctrl shorted to vdd in
+stage 1's triode cell: layout LVS "netlists do not match"; a met2 bar 0.07 um from two met2 straps inside a copy
+of the output stage: Magic 8 errors (met2.2), KLayout 2 (m2.2); a2p opened where it reaches stage 3's input:
+layout LVS "netlists do not match"; outp and outn of stage 2's pair swapped in the generated top: the compare
+with lane.sch "netlists do not match".
