@@ -94,7 +94,7 @@ def _build(lane: structure.Lane, tmp: Path, corners) -> BuildResult:
     res = BuildResult(tmp)
     n = 7
     res.currents = _step(res, 1, n, f"supply currents (.op at {', '.join(c.name for c in corners)}, "
-                         "modulation code 15): the straps' sizing", lambda: supply_current.run(corners))
+                         "modulation, peaking and offset codes 15): the straps' sizing", lambda: supply_current.run(corners))
     lay = _step(res, 2, n, "placement and straps (grid router on met3/met4)",
                 lambda: lane_layout.build_layout(lane, res.currents))
     _write_placement(lay, tmp)
@@ -104,6 +104,10 @@ def _build(lane: structure.Lane, tmp: Path, corners) -> BuildResult:
     so = _step(res, 4, n, "Magic full DRC, KLayout DRC, LVS netlist, R-C extraction",
                lambda: verify_layout.signoff(TOP, tmp, _leaf_paths(lane), threads=config.usable_cores()))
     res.rc_counts = so.rc_counts
+    for k, what in (("magic", "of which Magic (LVS netlist, full DRC, GDS)"), ("klayout", "of which KLayout DRC"),
+                    ("rc", "of which R-C extraction")):
+        if k in so.seconds:
+            res.seconds[what] = round(so.seconds[k], 1)
     if so.error:
         console.print(f"[red]sign-off: {so.error}[/red]")
     res.checks += so.checks()
