@@ -162,6 +162,12 @@ def test_unwritable_place_refused(tmp_path, monkeypatch):
     assert r.returncode != 0 and "Traceback" not in r.stderr and len(r.stderr.strip().splitlines()) == 1, r.stderr
 
 
+def test_out_folder_under_folders_not_yet_made_accepted(tmp_path):
+    """On a clean clone neither build/ nor build/tests/ exists yet: the nearest existing folder is the one that
+    must be writable, and the folders below it are made."""
+    build.check_out_folder(tmp_path / "a" / "b" / "drv")
+
+
 def test_interrupted_build_leaves_no_finished_folder(tmp_path, monkeypatch):
     """A build stopped part-way (here: the placement step raises) leaves neither the out folder nor its
     temporary folder."""

@@ -69,7 +69,7 @@ def test_rc_netlist_has_devices_resistors_capacitors(clean):
 
 def test_every_output_stays_in_the_out_folder(clean):
     out = clean.layout_netlist.parent
-    for name in ("pair_top.gds", "pair_top.lyrdb", "pair_top_rc.spice", "tail_src.ext", "keepalive.ext"):
+    for name in ("pair_top.gds", "pair_top.lyrdb", "pair_top_rc.spice", "ext/tail_src.ext", "ext/keepalive.ext"):
         assert (out / name).is_file(), name
     for cell in LEAVES:                       # Magic wrote nothing beside the committed leaf cells
         assert not list((CELLS_DIR / cell).glob("*.ext")), cell

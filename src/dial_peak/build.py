@@ -47,8 +47,9 @@ def check_out_folder(out: Path) -> None:
     if out.is_dir() and any(out.iterdir()) and not (out / MARKER).is_file():
         raise DialPeakError(f"out folder {out} holds something else (no {MARKER}): give a new or empty folder")
     parent = out.resolve().parent
-    if not os.access(parent if parent.exists() else parent.parent, os.W_OK):
-        raise DialPeakError(f"cannot write beside {out}: {parent} is not writable")
+    existing = next(p for p in (parent, *parent.parents) if p.exists())   # the folders below it are made
+    if not os.access(existing, os.W_OK):
+        raise DialPeakError(f"cannot write beside {out}: {existing} is not writable")
 
 
 def _step(res: BuildResult, i: int, n: int, name: str, fn):

@@ -61,7 +61,7 @@ def vctrl_to_vdd(build: Path, dst: Path, inst: str = "x1_xres") -> str:
     v = p.map(geo.pin_shapes("vctrl")[0].rect)
     d = p.map(geo.pin_shapes("vdd")[0].rect)
     _edit(dst, leaf_paths(build), [f"box {_box(v.x1, v.y2 - 0.1, v.x2, d.y1 + 0.1)}", "paint metal1"])
-    so = verify_layout.signoff(TOP, dst, leaf_paths(build))
+    so = verify_layout.signoff(TOP, dst, leaf_paths(build), steps=("magic",))
     if so.layout_netlist is None:
         return "no layout netlist"
     return verify_lvs.compare_layout_to_top(so.layout_netlist, build / "spice" / f"{TOP}_layout_ref.spice",
@@ -75,7 +75,7 @@ def strap_open(build: Path, dst: Path, net: str = "a2p", pin: str = "x3_xpair.in
     vias = yaml.safe_load((build / "routes.yaml").read_text())[net]["pins"][pin]
     layer, (x1, y1, x2, y2) = min(vias.items())          # the lowest via of the stack (via1 or via2)
     _edit(dst, leaf_paths(build), [f"box {_box(x1, y1, x2, y2)}", f"erase {layer}"])
-    so = verify_layout.signoff(TOP, dst, leaf_paths(build))
+    so = verify_layout.signoff(TOP, dst, leaf_paths(build), steps=("magic",))
     if so.layout_netlist is None:
         return "no layout netlist"
     return verify_lvs.compare_layout_to_top(so.layout_netlist, build / "spice" / f"{TOP}_layout_ref.spice",
@@ -108,7 +108,7 @@ def out_stage_gap(build: Path, dst: Path) -> tuple[int, int]:
     if orig not in text:
         raise DialPeakError(f"{lane_mag} does not name {CELLS_DIR / 'out_stage'}")
     lane_mag.write_text(text.replace(orig, f" {cell_dir}\n"))
-    so = verify_layout.signoff(TOP, dst, paths)
+    so = verify_layout.signoff(TOP, dst, paths, steps=("magic", "klayout"))
     return so.magic_drc, so.klayout_drc
 
 

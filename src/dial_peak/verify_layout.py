@@ -62,8 +62,13 @@ def _magic_step(step: str, env: dict, out: Path, log_name: str) -> str:
     return log
 
 
-def signoff(top: str, out: Path, paths: list[Path], threads: int = 1) -> LayoutResult:
-    """Sign off <out>/<top>.mag, whose subcells are found in `paths` (Magic `addpath`, in this order)."""
+STEPS = ("magic", "klayout", "rc")
+
+
+def signoff(top: str, out: Path, paths: list[Path], threads: int = 1, steps: tuple[str, ...] = STEPS) -> LayoutResult:
+    """Sign off <out>/<top>.mag, whose subcells are found in `paths` (Magic `addpath`, in this order). `steps`:
+    all three for a build; a planted fault runs only the step that must catch it (Magic's step always runs: it
+    writes the LVS netlist and the GDS)."""
     out = Path(out).resolve()
     paths = [Path(p).resolve() for p in paths]
     r = LayoutResult(top)
@@ -92,6 +97,14 @@ def signoff(top: str, out: Path, paths: list[Path], threads: int = 1) -> LayoutR
     if spice.is_file() and re.search(rf"^\.subckt {re.escape(top)}\b", spice.read_text(), re.M):
         r.layout_netlist = spice
 
+    if "klayout" in steps:
+        _klayout(r, top, out, threads)
+    if "rc" in steps:
+        _rc(r, top, out, env)
+    return r
+
+
+def _klayout(r: LayoutResult, top: str, out: Path, threads: int) -> None:
     t0 = time.time()
     gds = out / f"{top}.gds"
     if gds.is_file():
@@ -105,6 +118,8 @@ def signoff(top: str, out: Path, paths: list[Path], threads: int = 1) -> LayoutR
         r.error = r.error or "Magic wrote no GDS"
     r.seconds["klayout"] = time.time() - t0
 
+
+def _rc(r: LayoutResult, top: str, out: Path, env: dict) -> None:
     t0 = time.time()
     rc_log = _magic_step("rc", env, out, "signoff_rc.log")
     r.seconds["rc"] = time.time() - t0
@@ -119,7 +134,6 @@ def signoff(top: str, out: Path, paths: list[Path], threads: int = 1) -> LayoutR
         r.error = r.error or "Magic ended during the R-C extraction (see signoff_rc.log)"
     else:
         r.error = r.error or "Magic wrote no R-C netlist"
-    return r
 
 
 def render_png(gds: Path, png: Path) -> Path | None:
