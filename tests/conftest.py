@@ -14,6 +14,13 @@ def signoff():
     return config.corners()
 
 
+@pytest.fixture(scope="session")
+def lane():
+    """The lane's structure (compile/structure.py), as the build reads it."""
+    from dial_peak.compile import structure
+    return structure.lane()
+
+
 # --- nothing is skipped; an xfail names a row of the open list (spec/open.yaml) --------------------------------
 
 def open_ids_in(reason: str) -> list[str]:

@@ -4,12 +4,11 @@ into the tests' build folder; every fault works on its own copy."""
 import os
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 import yaml
 
-from dial_peak import build, config, gates, layout_faults, open_list
+from dial_peak import build, config, layout_faults, open_list
 from dial_peak.compile import place, structure
 
 OUT = config.BUILD_DIR / "drv1"

@@ -7,20 +7,12 @@ import pytest
 
 from dial_peak import cells, verify_lvs
 from dial_peak.compile import spice_top, structure
+from spice_text import subckt_heads
 from dial_peak.config import DialPeakError
 
 
 def _x_lines(text: str) -> dict[str, list[str]]:
     return {f[0]: f[1:] for f in (ln.split() for ln in text.splitlines()) if f and f[0][0] in "xX"}
-
-
-def _subckts(text: str) -> dict[str, list[str]]:
-    return {f[1]: f[2:] for f in (ln.split() for ln in text.splitlines()) if f and f[0] == ".subckt"}
-
-
-@pytest.fixture(scope="module")
-def lane():
-    return structure.lane()
 
 
 @pytest.fixture(scope="module")
@@ -31,7 +23,7 @@ def top(lane, tmp_path_factory):
 def test_top_has_every_instance_and_pin(lane, top):
     text = top.read_text()
     assert not re.search(r"^\s*\.(include|lib)\b", text, flags=re.M | re.I)     # nothing machine-specific
-    subs = _subckts(text)
+    subs = subckt_heads(text)
     assert list(subs) == ["lane"] and tuple(subs["lane"]) == lane.pins
     xs = _x_lines(text)
     assert list(xs) == [i.name for i in lane.instances]
@@ -53,12 +45,12 @@ def test_reference_netlists_are_self_contained(lane, top):
     for view, path in refs.items():
         text = path.read_text()
         assert not re.search(r"^\s*\.(include|lib)\b", text, flags=re.M | re.I)
-        subs = _subckts(text)
+        subs = subckt_heads(text)
         assert set(subs) == cells_used | {"lane"}, view
         xs = _x_lines(text.split(".subckt lane", 1)[1])
         for inst in lane.instances:            # each X line has as many nets as its cell has pins in this file
             assert len(xs[inst.name]) - 1 == len(subs[inst.cell]), (view, inst.name)
-    sch, lay = _subckts(refs["schematic"].read_text()), _subckts(refs["layout"].read_text())
+    sch, lay = subckt_heads(refs["schematic"].read_text()), subckt_heads(refs["layout"].read_text())
     assert lay["in_pair"] == sch["in_pair"] + ["vdd_ring"] and lay["out_stage"] == sch["out_stage"] + ["vdd_ring"]
     assert all(lay[c] == sch[c] for c in cells_used - {"in_pair", "out_stage"})
     xs = _x_lines(refs["layout"].read_text().split(".subckt lane", 1)[1])

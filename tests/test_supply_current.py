@@ -8,21 +8,13 @@ import pytest
 
 from dial_peak import config, ngspice
 from dial_peak.benches import supply_current
-from dial_peak.compile import spice_top, structure
-
-
-def _subckts(text: str) -> dict[str, list[str]]:
-    return {f[1]: f[2:] for f in (ln.split() for ln in text.splitlines()) if f and f[0] == ".subckt"}
+from dial_peak.compile import spice_top
+from spice_text import subckt_heads
 
 
 def _lane_block(text: str, name: str) -> list[list[str]]:
     block = text.split(f".subckt {name} ", 1)[1].split("\n.ends", 1)[0]
     return [ln.split() for ln in block.splitlines()[1:] if ln.strip() and not ln.startswith("*")]
-
-
-@pytest.fixture(scope="module")
-def lane():
-    return structure.lane()
 
 
 @pytest.fixture(scope="module")
@@ -46,7 +38,7 @@ def tt_runs(lane, tmp_path_factory):
 def test_probed_top_has_a_probe_on_every_supply_pin(lane, probed, tmp_path):
     text = probed.read_text()
     assert not re.search(r"^\s*\.(include|lib)\b", text, flags=re.M | re.I)       # self-contained
-    subs = _subckts(text)
+    subs = subckt_heads(text)
     assert set(subs) == {i.cell for i in lane.instances} | {"lane_probed"}
     assert tuple(subs["lane_probed"]) == lane.pins                                 # write_top's pins
     lines = _lane_block(text, "lane_probed")

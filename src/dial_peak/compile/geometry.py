@@ -41,9 +41,6 @@ class Rect:
     def touches(self, o: "Rect") -> bool:
         return self.x1 <= o.x2 and o.x1 <= self.x2 and self.y1 <= o.y2 and o.y1 <= self.y2
 
-    def contains(self, o: "Rect") -> bool:
-        return self.x1 <= o.x1 and self.y1 <= o.y1 and o.x2 <= self.x2 and o.y2 <= self.y2
-
     @property
     def w(self) -> float:
         return self.x2 - self.x1
@@ -83,11 +80,6 @@ class CellGeometry:
 
     def pin_shapes(self, name: str) -> list[Pin]:
         return [p for p in self.pins + self.labels if p.name == name]
-
-    @property
-    def pin_names(self) -> list[str]:
-        return list(dict.fromkeys(p.name for p in self.pins))
-
 
 def _transform(t: tuple[int, ...], x: int, y: int) -> tuple[int, int]:
     a, b, c, d, e, f = t
