@@ -206,12 +206,16 @@ gates:
     limit: {verdict: match}
     reason: Circuits match uniquely, no property errors, equal pin lists; no black box.
   extraction:
-    quantity: "Magic R-C extraction of the whole laid-out lane runs to the end"
+    quantity: "Magic R-C extraction of a laid-out cell: the circuit its LVS netlist holds, with R and C"
     bench: layout
-    limit: {min_devices: 1, min_resistors: 1, min_capacitors: 1}
+    limit: {devices: "as the LVS netlist", nets: "as the LVS netlist", ports: "in the reference's order",
+            min_resistors: 1, min_capacitors: 1}
     reason: >-
-      The extracted benches (issue 18) need the lane's R-C netlist; an extraction that ends early (extresist has
-      ended Magic on a shorted layout) or writes no resistors or no capacitors has not extracted the lane.
+      The extracted benches (issue 18) connect the R-C netlist by position and trust it to be the laid-out
+      circuit. An extraction that ends early (extresist has ended Magic on a shorted layout), drops or splits a
+      device or a net, lists its ports in another order than the reference, or writes no resistors or no
+      capacitors has not extracted the cell. Nets are compared by netgen on a copy with every parasitic
+      resistor shorted.
   diff_routes:
     quantity: "stage-to-stage differential nets drawn symmetrically: the same layers, lengths matched"
     bench: layout

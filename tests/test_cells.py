@@ -30,8 +30,9 @@ def test_cell_is_clean_and_matches(results, cell):
     r = results[cell]
     assert r.magic_drc == 0, r.drc_rules
     assert r.klayout_drc == 0, r.drc_rules
-    assert r.lvs == "match", f"{cell}: {r.lvs} (see build/cells/{cell}/lvs.out)"
-    assert r.extracted
+    assert r.lvs == "match", f"{cell}: {r.lvs} (see build/cells/{cell}/lvs/lvs.out)"
+    assert r.extracted, r.error
+    assert all(c.ok for c in r.checks()), [(c.figure, c.measured) for c in r.checks() if not c.ok]
     assert r.area_um2 > 10
 
 

@@ -12,7 +12,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dial_peak import cells, config, gates, open_list
+from dial_peak import config, gates, open_list
+from dial_peak.verify import extraction, lvs
 from dial_peak.analysis import eye as eye_an
 from dial_peak.benches import eye as eye_bench
 from dial_peak.benches import supply_step
@@ -50,10 +51,12 @@ def only(checks, cond_part):
 M34 = {"metal3", "metal4"}
 
 
-def ext_counts(**less):
-    """Element counts at the extraction gate's minimums, `less` subtracted per kind."""
+def ext_held(problems=(), **less):
+    """An R-C netlist held to its LVS netlist (verify.extraction.Held): 665 devices as the LVS netlist, resistors
+    and capacitors at the gate's minimums, `less` subtracted per kind; `problems` as hold() names them."""
     lim_ = config.spec()["gates"]["extraction"]["limit"]
-    return {k: lim_[f"min_{k}"] + less.get(k, 0) for k in ("devices", "resistors", "capacitors")}
+    counts = {"devices": 665, **{k: lim_[f"min_{k}"] + less.get(k, 0) for k in ("resistors", "capacitors")}}
+    return extraction.Held(counts, 665, list(problems))
 
 
 def mod_codes(imod_ma):
@@ -156,12 +159,16 @@ CASES += [
     ("drc clean", lambda: gates.drc(0, "Magic"), True),
     ("drc one error", lambda: gates.drc(1, "KLayout"), False),
     ("drc did not run", lambda: gates.drc(-1, "Magic"), False),
-    # whole-lane R-C extraction: each element kind at its minimum count, and one short of it; no netlist
-    ("extraction at minimum", lambda: gates.extraction(ext_counts()), True),
-    ("extraction no devices", lambda: gates.extraction(ext_counts(devices=-1)), False),
-    ("extraction no resistors", lambda: gates.extraction(ext_counts(resistors=-1)), False),
-    ("extraction no capacitors", lambda: gates.extraction(ext_counts(capacitors=-1)), False),
-    ("extraction no netlist", lambda: gates.extraction({}), False),
+    ("drc count 0 from a run that failed", lambda: gates.drc(0, "KLayout", problem="klayout exited 1: 'ERROR'"), False),
+    # R-C extraction held to the LVS netlist: R and C at their minimum counts, and one short of each; each term
+    # hold() judges failing alone (devices, nets, ports: tests/test_extraction.py makes them from real netlists)
+    ("extraction at minimum", lambda: gates.extraction(ext_held()), True),
+    ("extraction no resistors", lambda: gates.extraction(ext_held(resistors=-1)), False),
+    ("extraction no capacitors", lambda: gates.extraction(ext_held(capacitors=-1)), False),
+    ("extraction devices differ", lambda: gates.extraction(ext_held(["R-C netlist has 664 devices, the LVS netlist 665"])), False),
+    ("extraction nets differ", lambda: gates.extraction(ext_held(["R-C netlist, resistors shorted, against the LVS netlist: netlists do not match"])), False),
+    ("extraction ports out of order", lambda: gates.extraction(ext_held(["pin order: position 1 of lane is inn, the reference has inp"])), False),
+    ("extraction no netlist", lambda: gates.extraction(None), False),
     # differential straps: mismatch just inside / past, p longer and n longer; different layers
     ("diff_routes p longer inside", lambda: gates.diff_routes(50 + inside(glim("diff_routes", "max_mismatch_um"), "max"), 50, M34, M34), True),
     ("diff_routes p longer past", lambda: gates.diff_routes(50 + past(glim("diff_routes", "max_mismatch_um"), "max"), 50, M34, M34), False),
@@ -190,9 +197,9 @@ CASES += [
 # LVS: each kind of netgen outcome, from real netgen reports (tests/cases/lvs/, make_cases.sh)
 LVS_CASES = {"match": True, "property": False, "mismatch": False, "mismatch_source": False,
              "pins_missing": False, "pins_extra": False, "pins_renamed": False}
-CASES += [(f"lvs {name}", (lambda n=name: gates.lvs(cells.lvs_verdict((CASES_DIR / "lvs" / f"{n}.out").read_text()))),
+CASES += [(f"lvs {name}", (lambda n=name: gates.lvs(lvs.top_verdict((CASES_DIR / "lvs" / f"{n}.out").read_text()))),
            ok) for name, ok in LVS_CASES.items()]
-CASES += [("lvs no report", lambda: gates.lvs(cells.lvs_verdict("")), False)]
+CASES += [("lvs no report", lambda: gates.lvs(lvs.top_verdict("")), False)]
 
 
 @pytest.mark.parametrize("make, expect", [c[1:] for c in CASES], ids=[c[0] for c in CASES])
@@ -214,7 +221,7 @@ def test_every_row_and_bench_figure_with_a_limit_has_a_gate_case():
 
 
 def test_lvs_cases_read_as_their_kind():
-    kinds = {name: cells.lvs_verdict((CASES_DIR / "lvs" / f"{name}.out").read_text()) for name in LVS_CASES}
+    kinds = {name: lvs.top_verdict((CASES_DIR / "lvs" / f"{name}.out").read_text()) for name in LVS_CASES}
     assert kinds["match"] == "match" and kinds["property"] == "property errors"
     assert kinds["mismatch"] == kinds["mismatch_source"] == "netlists do not match"
     assert kinds["pins_missing"] == kinds["pins_extra"] == kinds["pins_renamed"] == "pins do not match"

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from dial_peak import cells, verify_lvs
+from dial_peak.verify import lvs as verify_lvs
 from dial_peak.compile import spice_top, structure
 from spice_text import subckt_heads
 from dial_peak.config import DialPeakError
@@ -96,8 +96,8 @@ def test_layout_view_holds_the_ring_strap(top, tmp_path):
     assert verify_lvs.compare_layout_to_top(moved, refs["layout"], tmp_path / "moved") == "netlists do not match"
     with pytest.raises(DialPeakError, match="layout-view"):
         verify_lvs.compare_layout_to_top(refs["layout"], refs["schematic"], tmp_path / "refused")
-    text = verify_lvs.run_netgen(refs["layout"], "lane", refs["schematic"], "lane", tmp_path / "views")
-    assert cells.lvs_verdict(text) == "match"
+    text, problem = verify_lvs.run_netgen(refs["layout"], "lane", refs["schematic"], "lane", tmp_path / "views")
+    assert not problem and verify_lvs.top_verdict(text) == "match"
     assert {c for c, _ in verify_lvs.subcell_problems(text)} == {"in_pair", "out_stage"}
     assert verify_lvs.verdict(text).startswith("pins do not match (subcell ")
 

@@ -11,7 +11,8 @@ import shutil
 
 import pytest
 
-from dial_peak import cells, verify_layout
+from dial_peak.verify import layout as verify_layout
+from dial_peak.verify import magic
 from dial_peak.config import CELLS_DIR, ROOT
 
 FIXTURE = ROOT / "tests" / "cases" / "layout" / "pair_top.tcl"
@@ -23,8 +24,8 @@ def _draw(out, paths, plant=""):
     out.mkdir(parents=True, exist_ok=True)
     script = out / "pair_top.tcl"
     script.write_text("".join(f"addpath {p}\n" for p in paths) + FIXTURE.read_text())
-    log = cells._magic(cells.VERIFY_DIR / "magic_draw.tcl", out, {"DP_SCRIPT": str(script), "DP_PLANT": plant})
-    assert "DRAW_OK" in log and (out / "pair_top.mag").is_file(), log[-2000:]
+    run = magic.draw(script, out, extra_env={"DP_PLANT": plant})
+    assert run.ok and (out / "pair_top.mag").is_file(), run.problem() or run.output[-2000:]
     return paths
 
 
@@ -107,6 +108,7 @@ def test_planted_fault_inside_a_leaf_is_counted_once(tmp_path):
 def test_missing_top_is_an_error_not_a_count(tmp_path):
     r = verify_layout.signoff("pair_top", tmp_path, [CELLS_DIR / c for c in LEAVES])
     assert r.error and r.magic_drc == -1 and r.klayout_drc == -1 and not r.ok
+    assert all(not c.ok and "did not run" in c.measured for c in r.checks())
 
 
 def test_render_png(clean, tmp_path):

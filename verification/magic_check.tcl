@@ -7,7 +7,8 @@
 # The R-C step runs in its own process: on a shorted layout extresist can end Magic, and that must not
 # cost the DRC count.
 # Writes <out>/<cell>.spice (LVS netlist), <out>/<cell>_rc.spice (flattened R-C extraction) and <out>/<cell>.gds;
-# prints "DRC_COUNT n" (full DRC: every error box of `drc listall why`), "AREA a" (um2) and "BBOX x1 y1 x2 y2" (um).
+# prints "DRC_RULE n why" per rule, "DRC_COUNT n" (full DRC: every error box of `drc listall why`), "AREA a" (um2),
+# "BBOX x1 y1 x2 y2" (um), and last "CHECK_DONE <step>" (src/dial_peak/verify/magic.py reads them).
 # The LVS netlist is hierarchical: a top cell's leaf cells stay subcircuits.
 #
 # DRC on a hierarchy (checked on 8.3.629 with planted faults, tests/test_verify_layout.py): after
@@ -50,6 +51,8 @@ if {[catch {
     ext2spice extresist on
     ext2spice -o $out/${cell}_rc.spice
     puts "RC_NETLIST $out/${cell}_rc.spice"
+  } else {
+    error "DP_STEP must be signoff or rc, not '$::env(DP_STEP)'"
   }
   if {$::env(DP_STEP) eq "signoff"} {
     # Full DRC after the extraction (see above), GDS last.
@@ -74,5 +77,8 @@ if {[catch {
   }
 } err]} {
     puts "MAGIC_ERROR $err"
+} else {
+    # the end marker: a run that stopped early (extresist has ended Magic) never prints it
+    puts "CHECK_DONE $::env(DP_STEP)"
 }
 quit -noprompt

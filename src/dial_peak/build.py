@@ -17,12 +17,15 @@ from pathlib import Path
 
 import yaml
 
-from . import cells, config, gates, open_list, verify_layout, verify_lvs
+from . import config, gates, open_list
 from .compile import layout as lane_layout
 from .compile import magic_tcl, spice_top, structure
 from .config import CELLS_DIR, DialPeakError
 from .gates import Check
 from .report import console
+from .verify import layout as verify_layout
+from .verify import lvs as verify_lvs
+from .verify import magic, runner
 
 TOP = "lane"
 MARKER = "build.yaml"           # written last: a folder holding it is a finished build
@@ -63,10 +66,10 @@ def _step(res: BuildResult, i: int, n: int, name: str, fn):
 
 def run(out: Path, lanes: int = 1, stages: int = 4, imod_bits: int = 4, corners=None) -> BuildResult:
     lane = structure.lane(stages, imod_bits, lanes)          # refuses unsupported sizes first
-    out = Path(out)
+    out = Path(out).resolve()
     check_out_folder(out)
-    for tool in ("magic", "netgen", "klayout", "xschem", "ngspice"):
-        config.require_tool(tool)
+    for tool in runner.TOOLS:
+        runner.require(tool)
     config.pdk_root()
     corners = corners or config.corners()
     tmp = out.parent / f".{out.name}.building-{os.getpid()}"
@@ -85,6 +88,15 @@ def run(out: Path, lanes: int = 1, stages: int = 4, imod_bits: int = 4, corners=
             shutil.rmtree(out)
         tmp.rename(out)
         return res
+    except DialPeakError as e:
+        # A build that failed keeps what it wrote (its logs) where the error line points: beside the out folder,
+        # under a name that says so; the out folder itself is not made.
+        failed = out.parent / f".{out.name}.failed"
+        if failed.exists():
+            shutil.rmtree(failed)
+        tmp.rename(failed)
+        e.message = e.message.replace(str(tmp), str(failed)) + f" (the failed build is kept in {failed})"
+        raise
     finally:
         if tmp.exists():
             shutil.rmtree(tmp, ignore_errors=True)
@@ -103,14 +115,15 @@ def _build(lane: structure.Lane, tmp: Path, corners) -> BuildResult:
     top = spice_top.write_top(lane, tmp / "spice", TOP)
     refs = spice_top.ref_paths(top)
     so = _step(res, 4, n, "Magic full DRC, KLayout DRC, LVS netlist, R-C extraction",
-               lambda: verify_layout.signoff(TOP, tmp, _leaf_paths(lane), threads=config.usable_cores()))
+               lambda: verify_layout.signoff(TOP, tmp, _leaf_paths(lane), threads=config.usable_cores(),
+                                             ref=(top, TOP)))
     res.rc_counts = so.rc_counts
     for k, what in (("magic", "of which Magic (LVS netlist, full DRC, GDS)"), ("klayout", "of which KLayout DRC"),
                     ("rc", "of which R-C extraction")):
         if k in so.seconds:
             res.seconds[what] = round(so.seconds[k], 1)
-    if so.error:
-        console.print(f"[red]sign-off: {so.error}[/red]")
+    for step, problem in so.problems.items():
+        console.print(f"[red]sign-off, {step}: {problem}[/red]")
     res.checks += so.checks()
     v1 = _step(res, 5, n, "netgen: layout against the generated top (hierarchical, every leaf compared)",
                lambda: verify_lvs.compare_layout_to_top(so.layout_netlist, refs["layout"], tmp / "lvs_layout", TOP)
@@ -119,7 +132,7 @@ def _build(lane: structure.Lane, tmp: Path, corners) -> BuildResult:
                lambda: verify_lvs.compare_top_to_schematic(refs["schematic"], tmp / "lvs_schematic", TOP))
     res.checks += [gates.lvs(v1, bench="layout", cond="layout vs generated top"),
                    gates.lvs(v2, bench="layout", cond="generated top vs lane.sch"),
-                   gates.extraction(so.rc_counts if so.rc_netlist else {}, cond=f"{TOP}_rc.spice")]
+                   so.extraction_check()]
     res.checks += _route_checks(lay, res)
     res.area = area(lay)
     res.area["magic_bbox_um"] = list(so.bbox) if so.bbox else None
@@ -150,10 +163,9 @@ def _write_placement(lay, tmp: Path) -> None:
 
 def _draw(lay, tmp: Path) -> None:
     script = magic_tcl.write(lay, tmp, TOP)
-    log = cells._magic(script, tmp)
-    (tmp / "draw.log").write_text(log)
-    if "BUILD_OK" not in log or not (tmp / f"{TOP}.mag").is_file():
-        raise DialPeakError(f"Magic did not draw the lane (see {tmp / 'draw.log'})")
+    run = magic.run(script, tmp, log=tmp / "draw.log", done="BUILD_OK", outputs=[tmp / f"{TOP}.mag"])
+    if p := run.problem():
+        raise DialPeakError(f"Magic did not draw the lane: {p}")
 
 
 def diff_pairs(lane) -> list[tuple[str, str]]:

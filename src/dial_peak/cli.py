@@ -212,6 +212,9 @@ def cells_cmd(check, draw, only):
     from . import cells
     config.pdk_root()
     names = cells.LEAF_CELLS if only is None else [c.strip() for c in only.split(",") if c.strip()]
+    if not names:
+        raise config.DialPeakError(f"--only '{only}' names no cell: a check over no cell is not a pass "
+                                   f"(leaf cells: {', '.join(cells.LEAF_CELLS)})")
     for n in names:
         if n not in cells.LEAF_CELLS:
             raise config.DialPeakError(f"unknown cell '{n}' (leaf cells: {', '.join(cells.LEAF_CELLS)})")
@@ -236,12 +239,14 @@ def cells_cmd(check, draw, only):
         t.add_column(col)
     for r in results:
         t.add_row(r.cell, f"{r.area_um2:.1f}", str(r.magic_drc) if r.magic_drc >= 0 else "-",
-                  str(r.klayout_drc) if r.klayout_drc >= 0 else "-", r.error or r.lvs,
+                  str(r.klayout_drc) if r.klayout_drc >= 0 else "-", r.lvs,
                   "yes" if r.extracted else "no", f"{r.seconds:.1f}", "[green]pass[/green]" if r.ok else "[red]FAIL[/red]")
     console.print(t)
     for r in results:
         for rule in r.drc_rules:
             console.print(f"  {r.cell}: {rule}")
+        if r.error:
+            console.print(f"  [red]{r.cell}: {r.error}[/red]", soft_wrap=True)
     console.print(f"pictures: {config.BUILD_DIR / 'plots' / 'cells'}/<cell>.png; reports: {config.BUILD_DIR / 'cells'}/<cell>/")
     if not all(r.ok for r in results):
         sys.exit(1)

@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import os
-import shutil
 from dataclasses import dataclass
 from functools import cache
 from pathlib import Path
@@ -72,6 +71,9 @@ def corners(names: str | list[str] | None = None) -> list[Corner]:
         names = process()["signoff_corners"]
     if isinstance(names, str):
         names = [n.strip() for n in names.split(",") if n.strip()]
+    if not names:
+        raise DialPeakError("no corners given: a check over no corner is not a pass (known: "
+                            f"{', '.join(table)})")
     out = []
     for n in names:
         if n not in table:
@@ -111,10 +113,8 @@ def usable_cores() -> int:
 
 
 def require_tool(name: str) -> str:
-    path = shutil.which(name)
-    if not path:
-        raise DialPeakError(f"{name} not found on PATH: install it or add it to PATH")
-    return path
+    from .verify import runner
+    return runner.require(name)
 
 
 def corner_by_lib_temp(lib: str, temp: float) -> Corner:

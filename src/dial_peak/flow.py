@@ -37,9 +37,7 @@ def steps(corners) -> list[Step]:
     def cells_step():
         from . import cells
         results = cells.check_all(list(cells.LEAF_CELLS))
-        out = [c for r in results for c in r.checks()]
-        out += [_error(f"extraction of {r.cell}", "cells") for r in results if not r.extracted]
-        return out
+        return [c for r in results for c in r.checks()]
 
     def build_step():
         from . import build

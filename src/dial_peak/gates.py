@@ -195,27 +195,40 @@ def chain_bw(bw_peaked: float | None, bw_nopeak: float, bench: str = "chain-bw",
                   f"x{ratio:.2f} (limit x{lim:g})", ratio >= lim, bench, corner, cond)
 
 
-def drc(count: int, deck: str, bench: str = "cells", corner: str = "", cond: str = "") -> Check:
-    """Errors on the kit's full deck (count < 0: the deck did not run)."""
+def drc(count: int, deck: str, bench: str = "cells", corner: str = "", cond: str = "", problem: str = "") -> Check:
+    """Errors on the kit's full deck (count < 0, or a problem: the deck did not run whole; the problem is shown)."""
     lim = gate_spec("drc")["limit"]["max"]
-    return _check("drc", f"DRC ({deck})", f"<= {lim} errors", "did not run" if count < 0 else f"{count} errors",
-                  f"{lim - count:+d}" if count >= 0 else "-", 0 <= count <= lim, bench, corner, _join(cond, deck))
+    ran = count >= 0 and not problem
+    measured = f"{count} errors" if ran else f"did not run: {problem}" if problem else "did not run"
+    return _check("drc", f"DRC ({deck})", f"<= {lim} errors", measured, f"{lim - count:+d}" if ran else "-",
+                  ran and count <= lim, bench, corner, _join(cond, deck))
 
 
 def lvs(verdict: str, bench: str = "cells", corner: str = "", cond: str = "") -> Check:
-    """netgen's outcome as read by verification (cells.lvs_verdict): only an exact match passes."""
+    """The verdict of verify.lvs (netgen's report read whole, then the pin order): only an exact match passes."""
     need = gate_spec("lvs")["limit"]["verdict"]
     return _check("lvs", "LVS", need, verdict, "-", verdict == need, bench, corner, cond)
 
 
-def extraction(counts: dict, bench: str = "layout", corner: str = "", cond: str = "") -> Check:
-    """The R-C extraction ran to the end: its netlist holds devices, resistors and capacitors ({} if none)."""
+def extraction(held, bench: str = "layout", corner: str = "", cond: str = "", problem: str = "") -> Check:
+    """The R-C netlist held to the layout's LVS netlist (verify.extraction.hold; None: no R-C netlist): the same
+    device count, every net (netgen match with the parasitic R shorted), the reference's port order, and at least
+    the resistors and capacitors spec.yaml asks."""
     lim = gate_spec("extraction")["limit"]
-    got = [(k, counts.get(k, 0), lim[f"min_{k}"]) for k in ("devices", "resistors", "capacitors")]
-    short = [f"{k} {n} < {m}" for k, n, m in got if n < m]
-    return _check("extraction", "R-C extraction", ", ".join(f"{k} >= {m}" for k, _, m in got),
-                  ", ".join(f"{n} {k}" for k, n, _ in got) if counts else "no R-C netlist",
-                  "; ".join(short) or "-", not short, bench, corner, cond)
+    limit = (f"devices {lim['devices']}, nets {lim['nets']}, ports {lim['ports']}, resistors >= "
+             f"{lim['min_resistors']}, capacitors >= {lim['min_capacitors']}")
+    if held is None:
+        return _check("extraction", "R-C extraction", limit, f"no R-C netlist{': ' + problem if problem else ''}",
+                      "-", False, bench, corner, cond)
+    n = held.counts
+    short = list(held.problems)
+    for k in ("resistors", "capacitors"):
+        if n.get(k, 0) < lim[f"min_{k}"]:
+            short.append(f"{k} {n.get(k, 0)} < {lim[f'min_{k}']}")
+    measured = (f"{n.get('devices', 0)} devices (LVS netlist {held.lvs_devices}), {n.get('resistors', 0)} resistors, "
+                f"{n.get('capacitors', 0)} capacitors")
+    return _check("extraction", "R-C extraction", limit, measured + ("; " + "; ".join(short) if short else
+                  "; nets and ports as the LVS netlist"), "-", not short, bench, corner, cond)
 
 
 def diff_routes(len_p: float, len_n: float, layers_p: set, layers_n: set, bench: str = "layout", corner: str = "",

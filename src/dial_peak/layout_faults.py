@@ -14,7 +14,9 @@ from pathlib import Path
 
 import yaml
 
-from . import cells, verify_layout, verify_lvs
+from .verify import layout as verify_layout
+from .verify import lvs as verify_lvs
+from .verify import magic
 from .compile.geometry import UNIT_UM, cell_geometry
 from .compile.place import Placed
 from .config import CELLS_DIR, DialPeakError
@@ -39,9 +41,9 @@ def _edit(dst: Path, paths: list[Path], tcl: list[str]) -> None:
     script = dst / "plant.tcl"
     script.write_text("\n".join(["drc off", "snap internal", *(f"addpath {p}" for p in paths), f"load {TOP}",
                                  *tcl, f"save {TOP}", 'puts "PLANT_OK"', "quit -noprompt"]) + "\n")
-    log = cells._magic(script, dst)
-    if "PLANT_OK" not in log:
-        raise DialPeakError(f"planting the fault failed (see {script})")
+    run = magic.run(script, dst, log=dst / "plant.log", done="PLANT_OK")
+    if p := run.problem():
+        raise DialPeakError(f"planting the fault failed: {p}")
 
 
 def _box(x1, y1, x2, y2) -> str:

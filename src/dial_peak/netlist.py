@@ -4,8 +4,8 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from . import tools
 from .config import BUILD_DIR, CELLS_DIR, DialPeakError
+from .verify import runner
 
 
 def netlist_cell(cell: str, lvs: bool = False, cells_dir: Path = CELLS_DIR, out_dir: Path | None = None) -> Path:
@@ -21,11 +21,21 @@ def netlist_cell(cell: str, lvs: bool = False, cells_dir: Path = CELLS_DIR, out_
     tcl = "set lvs_netlist 1" if lvs else "set top_is_subckt 1"
     home = BUILD_DIR / "xschem_home"  # xschem writes ~/.xschem; keep it out of the user's home
     home.mkdir(parents=True, exist_ok=True)
-    res = tools.run("xschem", ["-n", "-s", "-q", "-x", "--rcfile", cells_dir / "xschemrc", "--tcl", tcl,
-                               "-o", out_dir, sch], sch.parent, {"HOME": str(home)})
-    text = out.read_text() if out.is_file() else ""
-    if res.returncode != 0 or ".subckt" not in text or "IS MISSING" in text:
-        raise DialPeakError(f"xschem failed to netlist {sch.name} (see {out})")
+    log = out_dir / f"{cell}.xschem.log"
+    res = runner.run("xschem", ["-n", "-s", "-q", "-x", "--rcfile", cells_dir / "xschemrc", "--tcl", tcl,
+                                "-o", out_dir, sch], sch.parent, {"HOME": str(home)}, log=log, outputs=[out])
+    if p := res.problem():
+        out.unlink(missing_ok=True)
+        raise DialPeakError(f"xschem could not netlist {sch.name}: {p}")
+    text = out.read_text()
+    for bad in ("IS MISSING", "IS NOT DEFINED"):
+        if bad in text:
+            line = next(ln for ln in text.splitlines() if bad in ln)
+            out.unlink()
+            raise DialPeakError(f"xschem could not netlist {sch.name}: '{line.strip()}' (log: {log})")
+    if not re.search(rf"^\.subckt {re.escape(cell)}\b", text, re.M):
+        out.unlink()
+        raise DialPeakError(f"xschem's netlist of {sch.name} has no '.subckt {cell}' (log: {log})")
     return out
 
 

@@ -17,8 +17,8 @@ from pathlib import Path
 import numpy as np
 from rich.console import Console
 
-from . import tools
 from .config import BUILD_DIR, BENCH_DIR, Corner, DialPeakError, pdk_file, usable_cores
+from .verify import runner
 
 console = Console(stderr=True)
 MARKER = re.compile(r"@([A-Z0-9_]+)@")
@@ -115,15 +115,17 @@ def write_deck(job: Job) -> Path:
 def run_one(job: Job) -> Result:
     deck = write_deck(job)
     t0 = time.monotonic()       # reported beside the progress line only; no verdict reads it
-    res = tools.run("ngspice", ["-b", deck.name], job.run_dir)
-    (job.run_dir / "ngspice.log").write_text(res.stdout + res.stderr)
-    if res.returncode != 0:
-        raise DialPeakError(f"{job.bench}/{job.tag}: ngspice failed (log: {job.run_dir / 'ngspice.log'})")
-    return Result(job, res.stdout, time.monotonic() - t0)
+    res = runner.run("ngspice", ["-b", deck.name], job.run_dir, log=job.run_dir / "ngspice.log")
+    if p := res.problem():
+        raise DialPeakError(f"{job.bench}/{job.tag}: {p}")
+    return Result(job, res.output, time.monotonic() - t0)
 
 
 def run_all(jobs: list[Job], workers: int | None = None) -> list[Result]:
-    """Run jobs in parallel, one ngspice process each, printing progress; results in job order."""
+    """Run jobs in parallel, one ngspice process each, printing progress; results in job order. No jobs is an
+    error: a bench over no corner, code or die has checked nothing."""
+    if not jobs:
+        raise DialPeakError("no simulation to run: a check over no corner, code or die is not a pass")
     workers = workers or max(1, min(len(jobs), usable_cores()))
     results: dict[int, Result] = {}
     with ThreadPoolExecutor(workers) as pool:

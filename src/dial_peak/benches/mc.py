@@ -9,7 +9,7 @@ from collections import Counter
 import numpy as np
 
 from .. import config, gates, ngspice, trim
-from ..config import Corner
+from ..config import Corner, DialPeakError
 from ..gates import Check
 from . import eye, offset
 
@@ -29,6 +29,8 @@ def run(corners, runs, codes, mcode: int | None = None, picked: dict | None = No
     """runs: a count (runs 0..n-1) or the list of run indices (seed SEED + i each). Returns the eye run at each
     MC run's trimmed code, and the checks (Dj and eye height held in every run; DCD mean and spread reported)."""
     runs = list(range(runs)) if isinstance(runs, int) else list(runs)
+    if not runs or not corners or not list(codes):
+        raise DialPeakError("bench mc: no dies, corners or codes to run: a check over nothing is not a pass")
     mcode = config.design()["mod_codes"]["imod_8ma"] if mcode is None else mcode
     if picked is None:
         picked = {c: trim.pick(pts) for c, pts in trim.sweep(corners, mcode, codes).items()}
