@@ -14,6 +14,37 @@ def signoff():
     return config.corners()
 
 
+def readme_build_command() -> list[str]:
+    """The build command as the README's command list gives it (`dial-peak build ... --out <relative folder>`)."""
+    import re
+    text = (Path(__file__).resolve().parents[1] / "README.md").read_text()
+    m = re.search(r"^\s*(dial-peak build [^#\n]*)", text, re.M)
+    assert m, "README.md gives no 'dial-peak build' command"
+    return m.group(1).split()
+
+
+@pytest.fixture(scope="session")
+def built():
+    """The lane built by the README's own command, as written (relative --out), run from the tests' build folder
+    as a new user runs it from theirs; the finished build read back from its build.yaml."""
+    import subprocess
+    import sys
+    from dial_peak import build
+    cmd = readme_build_command()
+    out = config.BUILD_DIR / cmd[cmd.index("--out") + 1]
+    assert not Path(cmd[cmd.index("--out") + 1]).is_absolute(), cmd
+    config.BUILD_DIR.mkdir(parents=True, exist_ok=True)
+    exe = Path(sys.executable).parent / "dial-peak"
+    r = subprocess.run([str(exe), *cmd[1:]], cwd=config.BUILD_DIR, capture_output=True, text=True,
+                       env=dict(os.environ), stdin=subprocess.DEVNULL)
+    assert "Traceback" not in r.stderr, r.stderr[-3000:]
+    res = build.load(out)
+    from dial_peak import open_list
+    # exit 0 unless a failing check is missing from the open list (the area row is on it until issue 16)
+    assert r.returncode == (1 if open_list.sort(res.checks).new_fails else 0), (r.stdout[-3000:], r.stderr[-3000:])
+    return res
+
+
 @pytest.fixture(scope="session")
 def lane():
     """The lane's structure (compile/structure.py), as the build reads it."""

@@ -11,14 +11,6 @@ import yaml
 from dial_peak import build, config, layout_faults, open_list
 from dial_peak.compile import place, structure
 
-OUT = config.BUILD_DIR / "drv1"
-
-
-@pytest.fixture(scope="session")
-def built():
-    res = build.run(OUT, 1, 4, 4)
-    return res
-
 
 def by_cond(res, text):
     got = [c for c in res.checks if text in c.cond or text in c.figure]
@@ -44,9 +36,9 @@ def test_build_folder(built):
     marker written last; nothing of the temporary folder is left beside it."""
     for f in ("placement.yaml", "routes.yaml", "lane.tcl", "lane.mag", "lane.gds", "spice/lane.spice", "report.md",
               "lane.png", build.MARKER):
-        assert (OUT / f).is_file(), f
-    assert not list(OUT.parent.glob(f".{OUT.name}.building-*"))
-    marker = yaml.safe_load((OUT / build.MARKER).read_text())
+        assert (built.out / f).is_file(), f
+    assert not list(built.out.parent.glob(f".{built.out.name}.building-*"))
+    marker = yaml.safe_load((built.out / build.MARKER).read_text())
     assert marker["stages"] == 4 and marker["imod_bits"] == 4
 
 
@@ -54,13 +46,13 @@ def test_placement_and_top_from_one_structure(built):
     """Every instance of the structure is placed once, on the 0.46 um grid, and is an X line of the generated top;
     the layout's extracted top has the same instances (LVS matched them)."""
     lane = structure.lane()
-    rows = yaml.safe_load((OUT / "placement.yaml").read_text())["instances"]
+    rows = yaml.safe_load((built.out / "placement.yaml").read_text())["instances"]
     assert sorted(r["instance"] for r in rows) == sorted(i.name for i in lane.instances)
     for r in rows:
         for v in (r["x"], r["y"]):
             assert abs(v / place.GRID - round(v / place.GRID)) < 1e-6, (r["instance"], v)
         assert r["orientation"] in place.ORIENTATIONS
-    top = (OUT / "spice" / "lane.spice").read_text()
+    top = (built.out / "spice" / "lane.spice").read_text()
     xs = [line.split()[0] for line in top.splitlines() if line[:1] in "xX"]
     assert sorted(xs) == sorted(i.name for i in lane.instances)
 
@@ -107,20 +99,20 @@ def test_diff_routes_reported(built):
 # --- the four planted faults --------------------------------------------------------------------------------
 
 def test_fault_vctrl_shorted_to_vdd(built, tmp_path):
-    assert layout_faults.vctrl_to_vdd(OUT, tmp_path / "vctrl") != "match"
+    assert layout_faults.vctrl_to_vdd(built.out, tmp_path / "vctrl") != "match"
 
 
 def test_fault_stage_strap_open(built, tmp_path):
-    assert layout_faults.strap_open(OUT, tmp_path / "open") != "match"
+    assert layout_faults.strap_open(built.out, tmp_path / "open") != "match"
 
 
 def test_fault_spacing_in_output_stage(built, tmp_path):
-    magic, klayout = layout_faults.out_stage_gap(OUT, tmp_path / "gap")
+    magic, klayout = layout_faults.out_stage_gap(built.out, tmp_path / "gap")
     assert magic > 0 and klayout > 0, (magic, klayout)
 
 
 def test_fault_swapped_nets_in_top(built, tmp_path):
-    assert layout_faults.swapped_nets(OUT, tmp_path / "swap") != "match"
+    assert layout_faults.swapped_nets(built.out, tmp_path / "swap") != "match"
 
 
 # --- bad input: one line, non-zero exit, no traceback ---------------------------------------------------------

@@ -9,6 +9,7 @@ area against its row. Everything is written into a temporary folder beside the o
 at the end, so an interrupted build leaves nothing that looks finished."""
 from __future__ import annotations
 
+import dataclasses
 import os
 import shutil
 import time
@@ -163,9 +164,11 @@ def _write_placement(lay, tmp: Path) -> None:
 
 def _draw(lay, tmp: Path) -> None:
     script = magic_tcl.write(lay, tmp, TOP)
-    run = magic.run(script, tmp, log=tmp / "draw.log", done="BUILD_OK", outputs=[tmp / f"{TOP}.mag"])
+    run = magic.draw(script, tmp, log=tmp / "draw.log")
     if p := run.problem():
         raise DialPeakError(f"Magic did not draw the lane: {p}")
+    if not (tmp / f"{TOP}.mag").is_file():
+        raise DialPeakError(f"Magic did not draw the lane: no {TOP}.mag (log: {tmp / 'draw.log'})")
 
 
 def diff_pairs(lane) -> list[tuple[str, str]]:
@@ -202,9 +205,24 @@ def area(lay) -> dict:
 
 def _summary(lane, res: BuildResult) -> dict:
     return {"top": TOP, "lanes": 1, "stages": lane.stages, "imod_bits": lane.imod_bits,
-            "checks": [{"figure": c.figure, "limit": c.limit, "measured": c.measured, "ok": c.ok} for c in res.checks],
+            "checks": [dataclasses.asdict(c) for c in res.checks],
             "area": res.area, "routes": res.routes, "rc_counts": res.rc_counts, "seconds": res.seconds,
-            "straps": res.straps}
+            "straps": res.straps, "currents": res.currents}
+
+
+def load(out: Path) -> BuildResult:
+    """A finished build folder read back (its build.yaml, written last): what a later command or test holds."""
+    out = Path(out)
+    marker = out / MARKER
+    if not marker.is_file():
+        raise DialPeakError(f"{out} is not a finished build (no {MARKER})")
+    try:
+        d = yaml.safe_load(marker.read_text())
+        checks = [Check(**c) for c in d["checks"]]
+        return BuildResult(out, checks, d["seconds"], d["area"], d["routes"], d["straps"], d["rc_counts"],
+                           d["currents"])
+    except (yaml.YAMLError, KeyError, TypeError) as e:
+        raise DialPeakError(f"{marker} is not a build summary this dial-peak reads ({type(e).__name__}: {e})")
 
 
 def _verdict(c: Check) -> str:

@@ -36,6 +36,12 @@ def netlist_cell(cell: str, lvs: bool = False, cells_dir: Path = CELLS_DIR, out_
     if not re.search(rf"^\.subckt {re.escape(cell)}\b", text, re.M):
         out.unlink()
         raise DialPeakError(f"xschem's netlist of {sch.name} has no '.subckt {cell}' (log: {log})")
+    # A subcell whose schematic xschem could not find is written as an empty .subckt, exit 0, nothing logged.
+    for name, body in re.findall(r"^\.subckt (\S+)[^\n]*\n(.*?)^\.ends\b", text.replace("\n+", " "), re.M | re.S):
+        if not any(ln.strip() and not ln.lstrip().startswith(("*", ".")) for ln in body.splitlines()):
+            out.unlink()
+            raise DialPeakError(f"xschem's netlist of {sch.name}: .subckt {name} is empty (its schematic is "
+                                f"missing or holds nothing; log: {log})")
     return out
 
 

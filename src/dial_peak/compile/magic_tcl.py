@@ -1,5 +1,7 @@
 """Write the lane's layout as a Magic Tcl script: place the committed leaf cells, paint the straps, label the
-pins. Run in batch from the out folder (verification/magic_check.tcl signs the saved cell off)."""
+pins, save. Run in batch from the out folder through verification/magic_draw.tcl (which prints DRAW_OK or the
+error; verify/magic.py judges the run), or by hand in Magic from that folder; verification/magic_check.tcl signs
+the saved cell off."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -44,7 +46,7 @@ def write(lay: LaneLayout, out: Path, top: str = "lane", cells_dir: Path = CELLS
         lines += [_box(r), f"label {name} c {layer}", f"port make {pins.index(name) + 1}", f"port use {use}",
                   "port class bidirectional"]
     lines += [f"property FIXED_BBOX \"0 0 {int(round(lay.width / UNIT))} {int(round(lay.height / UNIT))}\"",
-              f"save {top}", "puts \"BUILD_OK\"", "quit -noprompt"]
+              f"save {top}"]
     path = out / f"{top}.tcl"
     path.write_text("\n".join(lines) + "\n")
     return path

@@ -12,7 +12,7 @@ lvs=True)), so the top carries nothing of its own about pin order. The files wri
                            `vdd_ring` of in_pair and out_stage) as extra pins that hold no device, and the top's
                            X lines giving them their lane net (vdd). Magic makes such a label a port of the leaf as
                            soon as the top cell straps it, so this is what a hierarchical extraction of the lane is
-                           compared with (verify_lvs.compare_layout_to_top): a missing or misplaced strap then fails.
+                           compared with (verify.lvs.compare_layout_to_top): a missing or misplaced strap then fails.
 
 A structure pin that is neither a port of the leaf's subckt nor a non-port label of its drawing, or a subckt pin
 the structure leaves unconnected, is refused.

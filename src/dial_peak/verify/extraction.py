@@ -18,7 +18,9 @@ from pathlib import Path
 
 from . import lvs
 
-VALUE = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?[a-zA-Z]*$")
+# A parasitic's value: positive, with an optional exponent or SPICE scale suffix (ext2spice writes 386.286 for
+# ohms and 0.72778f for farads).
+VALUE = re.compile(r"^(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(meg|[fpnumkgt])?$", re.I)
 
 
 @dataclass
@@ -140,6 +142,8 @@ def hold(rc_path: Path, lvs_netlist: Path, cell: str, ref: Path, ref_cell: str, 
     if rc.problem:
         return Held({}, None, [rc.problem])
     problems = []
+    if rc.cell not in (cell, f"{cell}_flat"):
+        problems.append(f"R-C netlist is of cell {rc.cell}, not {cell}")
     if not Path(lvs_netlist).is_file():
         return Held(rc.counts(), None, [f"no LVS netlist ({Path(lvs_netlist).name})"])
     want = flat_device_count(Path(lvs_netlist).read_text(), cell)

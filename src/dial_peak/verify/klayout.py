@@ -10,6 +10,7 @@ from __future__ import annotations
 
 import re
 import xml.etree.ElementTree as ET
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -41,8 +42,10 @@ def check_log(text: str) -> str:
     if not started:
         return "KLayout log has no rule group (no 'START:' line)"
     if sorted(started) != sorted(ended):
-        left = [s for s in started if s not in ended] or started
-        return f"KLayout log: rule group '{left[-1].strip()}' started and never ended"
+        left = Counter(started) - Counter(ended)
+        if left:
+            return f"KLayout log: rule group '{next(iter(left)).strip()}' started and never ended"
+        return f"KLayout log: rule group '{next(iter(Counter(ended) - Counter(started))).strip()}' ended, never started"
     if not FINISHED.search(text):
         return "KLayout log has no closing 'Total elapsed' line: the deck did not finish"
     return ""

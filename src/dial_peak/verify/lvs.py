@@ -39,6 +39,9 @@ FINAL_RESULTS = ("Circuits match uniquely.", "Netlists do not match.", "Top leve
 PIN_TROUBLE = ("Final result: Top level cell failed pin matching.", "with port errors.",
                "with port and property errors.", "(no matching pin)", "(no pin, node is", "altered to match.")
 
+# netgen's line for one property out of tolerance: " w circuit1: 20.24   circuit2: 20   (delta=1.19%, cutoff=1%)"
+PROPERTY_LINE = re.compile(r"^\s*\S+ circuit1: \S+\s+circuit2: \S+\s+\(delta=", re.M)
+
 # A matched subcell's part of the report that is not an exact match (netgen 1.5 wording).
 SUBCELL_TROUBLE = (
     ("Netlists do not match.", "netlists do not match"),
@@ -62,15 +65,22 @@ def top_verdict(text: str) -> str:
         return "netgen report has no final result"
     top = text[text.rfind("Subcircuit summary:"):]
     final = top[top.rfind("Final result:"):]
-    first = final.splitlines()[0][len("Final result:"):].strip()
-    if not first.startswith(FINAL_RESULTS):
+    lines = [ln.strip() for ln in final.splitlines() if ln.strip()]
+    first = lines[0][len("Final result:"):].strip()
+    if first not in FINAL_RESULTS:
         return f"netgen report: unknown final result '{first}'"
+    if first == "Circuits match uniquely." and lines[1:2] not in (["."], ["Property errors were found."]):
+        # netgen 1.5 closes a match with a line "." (or names the property errors): a report cut after the
+        # final result could be hiding them
+        return "netgen report ends after its final result line (cut short)"
     if "Netlists do not match." in top:        # a miswire also leaves pins unmatched: name it first
         return "netlists do not match"
+    # A size error in a symmetric pair makes netgen swap the pair's pins to match ("altered to match", "failed pin
+    # matching") without "Property errors were found.": its property lines name the cause, so they come first.
+    if "Property errors were found." in final or PROPERTY_LINE.search(top):
+        return "property errors"
     if any(s in top for s in PIN_TROUBLE):
         return "pins do not match"
-    if "Property errors were found." in final:
-        return "property errors"
     if first.startswith("Circuits match uniquely."):
         return MATCH
     return "netlists do not match"
@@ -124,9 +134,19 @@ def black_boxes(text: str) -> list[str]:
     return sorted({c for c in named if not is_primitive(c)})
 
 
-def verdict(text: str, log: str = "") -> str:
-    """The whole report (and netgen's log, for black boxes): "match" only if the top and every subcell are clean."""
-    if boxes := black_boxes(text + "\n" + log):
+def undefined_calls(log: str, netlists: list[str]) -> list[str]:
+    """Cells netgen's log says were called before any definition ("Call to undefined subcircuit X": xschem's
+    netlists call a cell before defining it, so the line alone means nothing) that neither netlist defines."""
+    called = set(re.findall(r"^Call to undefined subcircuit (\S+)", log, re.M))
+    defined = {m.lower() for text in netlists for m in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
+    return sorted(c for c in called if c.lower() not in defined and not is_primitive(c))
+
+
+def verdict(text: str, log: str = "", netlists: list[str] | None = None) -> str:
+    """The whole report (and netgen's log with the two netlists' texts, for black boxes): "match" only if the top
+    and every subcell are clean and every cell called is defined."""
+    boxes = black_boxes(text + "\n" + log) + (undefined_calls(log, netlists) if netlists is not None else [])
+    if boxes := sorted(set(boxes)):
         return f"black box: {', '.join(boxes)} (called, defined nowhere)"
     v = top_verdict(text)
     if v != MATCH:
@@ -196,7 +216,7 @@ def compare(a: Path, a_cell: str, ref: Path, ref_cell: str, out: Path) -> str:
     text, problem = run_netgen(a, a_cell, ref, ref_cell, out)
     if problem:
         return problem
-    v = verdict(text, (Path(out) / "netgen.log").read_text())
+    v = verdict(text, (Path(out) / "netgen.log").read_text(), [Path(a).read_text(), Path(ref).read_text()])
     if v != MATCH:
         return v
     return pin_order(a, a_cell, ref, ref_cell) or MATCH

@@ -108,6 +108,8 @@ def run(tool: str, args: list, cwd: Path, env: dict | None = None, log: Path | N
                              timeout=guard_min * 60)
     except subprocess.TimeoutExpired:
         raise DialPeakError(f"{tool} hung: no exit after {guard_min:g} min (run folder {cwd})")
+    except OSError as e:            # on PATH but cannot start (a wrapper whose interpreter is gone, no exec bit)
+        raise DialPeakError(f"{tool} ({exe}) cannot start: {e.strerror or e}")
     out = (res.stdout or "") + (res.stderr or "")
     if log is not None:
         Path(log).write_text(out)

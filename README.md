@@ -11,7 +11,7 @@ and exits non-zero only for a failing figure that list does not hold):
 
     make demo
 
-**Set up and run the tests** (CI runs `.ci/run`: the open list, then this):
+**Set up and run the tests** (CI runs `.ci/run`: a HOME of its own, the tools and `$PDK_ROOT/sky130A` checked first, the open list, then this):
 
     make test
 
@@ -59,10 +59,11 @@ Corners are defined once in `spec/process.yaml` (tt, ss85, ff-40, sf, fs, ss, ff
 | `spec/` | `spec.yaml` (the table and the bench figures' gates, one source of truth), `open.yaml` (figures not yet met), `process.yaml` (kit, corners, devices), `design.yaml` (bench bias) |
 | `cells/<cell>/` | xschem schematic and symbol of each leaf cell (kit symbols only); `cells/lane` is the lane top level; for drawn cells the Magic drawing script `<cell>.tcl` and its output `<cell>.mag` (+ the kit generator's device cells) |
 | `cells/common/layout.tcl` | drawing helpers: generator devices, our straps, rails, deep-n-well pockets, pins, the placement grid |
-| `verification/` | `magic_check.tcl` (full DRC, LVS netlist, R-C extraction, GDS), `magic_draw.tcl`; driven by `src/dial_peak/cells.py` into `build/cells/<cell>/` |
+| `verification/` | `magic_check.tcl` (full DRC, LVS netlist, R-C extraction, GDS), `magic_draw.tcl`; driven by `src/dial_peak/verify/` for `cells --check` (into `build/cells/<cell>/`) and for `build` |
 | `benches/<bench>/<bench>.cir` | ngspice deck templates (`@NAME@` markers); `benches/common/` bench-only bias |
-| `src/dial_peak/` | tools (`tools.py`), runner (`ngspice.py`), netlisting (`netlist.py`), planted faults (`faults.py`, `layout_faults.py`), gates (`gates.py`), open list (`open_list.py`), hand analysis (`hand.py`), bench measurements (`benches/`), trim (`trim.py`), the main job (`flow.py`) |
-| `src/dial_peak/compile/` | the compiler: the lane's structure (`structure.py`, one source), the leaf cells' geometry read from their `.mag` (`geometry.py`), placement (`place.py`), supply straps, sheets and the grid router (`layout.py`, `access.py`, `route.py`), the Magic script (`magic_tcl.py`) and the SPICE top (`spice_top.py`); `build.py` runs it and the sign-off (`verify_layout.py`, `verify_lvs.py`) |
+| `src/dial_peak/` | leaf-cell sign-off (`cells.py`), simulation runs (`ngspice.py`), netlisting (`netlist.py`), planted faults (`faults.py`, `layout_faults.py`), gates (`gates.py`), open list (`open_list.py`), hand analysis (`hand.py`), bench measurements (`benches/`), trim (`trim.py`), the main job (`flow.py`) |
+| `src/dial_peak/verify/` | sign-off in one place, called by `cells --check` and `build`: the runner that starts every tool and judges each run whole (`runner.py`), Magic (`magic.py`), the KLayout deck (`klayout.py`), netgen LVS with the pin-order check (`lvs.py`), the R-C netlist held to the LVS netlist (`extraction.py`), a cell's sign-off (`layout.py`) |
+| `src/dial_peak/compile/` | the compiler: the lane's structure (`structure.py`, one source), the leaf cells' geometry read from their `.mag` (`geometry.py`), placement (`place.py`), supply straps, sheets and the grid router (`layout.py`, `access.py`, `route.py`), the Magic script (`magic_tcl.py`) and the SPICE top (`spice_top.py`); `build.py` (in `src/dial_peak/`) runs it and the sign-off (`verify/`) |
 | `docs/hand-analysis.md` | the first milestone's report, written by `dial-peak hand --docs` (the main job writes it to `build/reports/`) |
 | `docs/gain-budget.md` | the lane's gain and swing budget at each corner, VDD and VDD - 5 %, written by `dial-peak bench budget --docs` |
 | `docs/lane.md`, `docs/layout.md` | the lane's design record with its measured figures; the leaf cells' drawing conventions and extracted figures |

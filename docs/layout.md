@@ -6,12 +6,26 @@ tool); the placement, gate and source/drain straps, taps, deep-n-well pockets, r
 helpers in `cells/common/layout.tcl`. The script's output, `<cell>.mag`, and the generator's device cells beside
 it are committed; GDS, extraction and reports are written to `build/cells/<cell>/`.
 
-`dial-peak cells --check` signs each cell off (`src/dial_peak/cells.py`, `verification/magic_check.tcl`):
+`dial-peak cells --check` signs each cell off (`src/dial_peak/cells.py`, which calls the `verify` package as
+`dial-peak build` does for the lane; `verification/magic_check.tcl`):
 
-- Magic full DRC (`drc(full)`), every error box counted;
-- the kit's KLayout deck `sky130A_mr.drc` with FEOL, BEOL and off-grid checks on;
-- netgen LVS against the xschem LVS netlist of the cell: unique match, no property errors, equal pin lists;
-- Magic R-C extraction of a flattened copy (`<cell>_rc.spice`), in its own Magic process.
+- Magic full DRC (`drc(full)`), every error box counted; the log must hold one count equal to the sum of its
+  rule lines and the script's end marker;
+- the kit's KLayout deck `sky130A_mr.drc` with FEOL, BEOL and off-grid checks on; the run counts only if KLayout
+  exited 0, printed no error, logged every section (DRC, FEOL, BEOL, OFFGRID-ANGLES) with each rule group ended
+  and its closing line, and left a report that parses whole;
+- netgen LVS against the xschem LVS netlist of the cell: unique match, no property errors, equal pin lists, every
+  subcell's part clean, no black box of our own cells; then the `.subckt` line's pin order held against the
+  schematic's, name by name and position by position (netgen matches pins by name only);
+- Magic R-C extraction of a flattened copy (`<cell>_rc.spice`), in its own Magic process, held to the LVS
+  netlist: the same device count, the same nets (netgen on a copy with every parasitic resistor shorted), the
+  ports in the schematic's order.
+
+Every tool run goes through one runner (`src/dial_peak/verify/runner.py`): a non-zero exit, an error line of the
+tool, a missing end marker or a missing output is a failed check that quotes the tool's own line, never a count
+of 0 or a match. Tests: `tests/test_verify_inputs.py` (each input removed or garbled, fake and missing tools),
+`tests/test_lvs_damage.py` (W and L just past and just inside the kit's 1 % tolerance, swapped ports, a subcell
+property error under a matching top, black boxes; each damage a patch in `tests/cases/lvs_damage/`).
 
 Order inside Magic matters (found by bisecting on Magic 8.3.629): after `expand` plus a `drc(full)` check, or
 after `gds write`, Magic stopped extracting the poly resistors. Extraction therefore runs first, then DRC, then
