@@ -92,19 +92,23 @@ def test_failed_build_keeps_its_logs_where_the_error_points(built, tmp_path, mon
 # --- .ci/run on a machine that lacks something: one line each, non-zero, before any install or test ---------------
 
 def _path_without(tool: str, tmp_path: Path) -> str:
-    """A PATH holding every tool .ci/run checks but `tool`, and the system's own commands."""
+    """A PATH of one folder holding every tool .ci/run checks but `tool`, Python and the few commands the script
+    runs before its checks. No `make`: were a check to let the machine through, the script stops at `make setup`
+    instead of running the test suite inside the test suite (klayout is also in /usr/bin here, so the system's
+    folders are left out)."""
     bin_ = tmp_path / "bin"
     bin_.mkdir()
-    for t in ("ngspice", "magic", "netgen", "klayout", "xschem", "python3", "make"):
-        if t != tool and (p := shutil.which(t)):
-            (bin_ / t).symlink_to(p)
-    return f"{bin_}:/usr/bin:/bin"
+    for t in ("ngspice", "magic", "netgen", "klayout", "xschem", "mktemp", "rm", "dirname"):
+        if t != tool:
+            (bin_ / t).symlink_to(shutil.which(t))
+    (bin_ / "python3").symlink_to(sys.executable)
+    return str(bin_)
 
 
 @pytest.mark.parametrize("tool", ["ngspice", "magic", "netgen", "klayout", "xschem"])
 def test_ci_refuses_a_missing_tool(tool, tmp_path):
     env = dict(os.environ, PATH=_path_without(tool, tmp_path))
-    r = subprocess.run(["bash", str(ROOT / ".ci" / "run")], capture_output=True, text=True, env=env,
+    r = subprocess.run([shutil.which("bash"), str(ROOT / ".ci" / "run")], capture_output=True, text=True, env=env,
                        stdin=subprocess.DEVNULL)
     assert r.returncode == 2, (r.stdout, r.stderr)
     assert r.stderr.strip() == f"ci: {tool} not found on PATH (dial-peak needs ngspice, magic, netgen, klayout and xschem)"
@@ -113,12 +117,12 @@ def test_ci_refuses_a_missing_tool(tool, tmp_path):
 
 @pytest.mark.parametrize("pdk", [None, "nokit"])
 def test_ci_refuses_a_missing_kit(pdk, tmp_path):
-    env = dict(os.environ)
+    env = dict(os.environ, PATH=_path_without("", tmp_path))
     env.pop("PDK_ROOT", None)
     if pdk:
         (tmp_path / pdk).mkdir()
         env["PDK_ROOT"] = str(tmp_path / pdk)
-    r = subprocess.run(["bash", str(ROOT / ".ci" / "run")], capture_output=True, text=True, env=env,
+    r = subprocess.run([shutil.which("bash"), str(ROOT / ".ci" / "run")], capture_output=True, text=True, env=env,
                        stdin=subprocess.DEVNULL)
     assert r.returncode == 2 and r.stdout == "", (r.stdout, r.stderr)
     assert len(r.stderr.strip().splitlines()) == 1 and ("PDK_ROOT is not set" in r.stderr or "sky130A is missing"

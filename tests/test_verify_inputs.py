@@ -350,6 +350,22 @@ def test_signoff_of_top_with_klayout_stopping_before_any_rule_fails(pair_top, tm
     assert not r.checks()[1].ok and not r.ok
 
 
+def test_lane_signoff_with_failing_klayout_fails_quoting_its_line(built, tmp_path, monkeypatch):
+    """The lane's own sign-off (verify.layout.signoff on a copy of the built lane.mag, Magic and KLayout steps)
+    with a KLayout that prints ERROR, leaves an empty report and exits 1: Magic's count stands, KLayout's check
+    fails and quotes the line."""
+    from dial_peak import build, layout_faults
+    work = tmp_path / "lane"
+    work.mkdir()
+    shutil.copy(built.out / f"{build.TOP}.mag", work)
+    monkeypatch.setenv("PATH", f"{_fake_bin(tmp_path, 'klayout_error.sh')}{os.pathsep}{os.environ['PATH']}")
+    r = verify_layout.signoff(build.TOP, work, layout_faults.leaf_paths(built.out), steps=("magic", "klayout"))
+    assert r.magic_drc == 0 and "magic" not in r.problems, r.error
+    assert r.klayout_drc == -1 and FAKE_ERROR_LINE in r.problems["klayout"], r.problems
+    magic_check, klayout_check = r.checks()
+    assert magic_check.ok and not klayout_check.ok and FAKE_ERROR_LINE in klayout_check.measured, klayout_check
+
+
 @pytest.mark.parametrize("script, said", [("klayout_error.sh", FAKE_ERROR_LINE),
                                           ("klayout_no_rules.sh", "no 'FEOL section'")])
 def test_cells_check_with_failing_klayout_exits_non_zero(tmp_path, script, said):
