@@ -510,6 +510,8 @@ RC_GARBLED = {
     "resistor value missing": (lambda t: t.replace("R3 vtb.t1 vtb.n1 428.812", "R3 vtb.t1 vtb.n1"), "does not know"),
     "resistor value negative": (lambda t: t.replace("R3 vtb.t1 vtb.n1 428.812", "R3 vtb.t1 vtb.n1 -428.812"),
                                 "does not know"),
+    "capacitor value with two signs": (lambda t: re.sub(r"^(C0 \S+ \S+) \S+", r"\1 --1.5f", t, flags=re.M),
+                                       "does not know"),
     "resistor value with letters after it": (lambda t: t.replace("R3 vtb.t1 vtb.n1 428.812", "R3 vtb.t1 vtb.n1 428abc"),
                                              "does not know"),
     "capacitor value with a comma": (lambda t: re.sub(r"^(C0 \S+ \S+) \S+", r"\1 1,5f", t, flags=re.M),
@@ -532,6 +534,14 @@ def test_rc_garbled_netlist_is_refused(tmp_path, rc, case):
     assert not h.ok and h.problems == [r.problem], h
     check = gates.extraction(h)
     assert not check.ok and r.problem in check.measured, check
+
+
+def test_rc_negative_coupling_capacitor_is_read(tmp_path, rc):
+    """Magic writes a few small negative coupling capacitors (ai_load: 'C10 g4 w_206_200# -3.32242f'): read, held."""
+    text = re.sub(r"^(C0 \S+ \S+) \S+", r"\1 -3.32242f", rc[0], flags=re.M)
+    assert text != rc[0]
+    assert not extraction.read(_write(tmp_path, text)).problem
+    assert _hold(tmp_path, rc, text).ok
 
 
 def test_rc_netlist_of_another_cell_is_refused(tmp_path, rc):
@@ -693,9 +703,17 @@ NGSPICE_RUNS = {
     "Error line, exit 0": "Circuit: stage_op\nError: unknown subckt: xdut inp inn gain_stage\nop done\n",
     "timestep too small, exit 0": "Circuit: eye\ndoAnalyses: TRAN:  Timestep too small; time = 1e-9\n",
     "aborted, exit 0": "Circuit: eye\nsimulation(s) aborted\n",
-    "singular matrix, exit 0": "Circuit: x\nWarning: singular matrix:  check node xdut.tail\n",
+    "singular matrix it could not resolve, exit 0": ("Circuit: x\nWarning: singular matrix:  check node xdut.tail\n"
+                                                     "doAnalyses: iteration limit reached\n"),
     "fatal, exit 0": "ERROR: fatal error in ngspice, exit(1)\n",
 }
+
+
+def test_ngspice_warning_alone_is_no_problem(tmp_path):
+    """A warning ngspice resolves itself (the extracted modulation bench's floating n-well ring, seen in a real run:
+    gmin stepping finds the operating point) is not an error line; the run stands on its exit code and output."""
+    out = "Circuit: modulation\nWarning: singular matrix:  check node xl.xout.vdd_ring\nimod = 8.2e-3\n"
+    assert runner.ToolRun("ngspice", ["-b", "x.cir"], tmp_path, 0, out).problem() == ""
 
 
 @pytest.mark.parametrize("case", NGSPICE_RUNS)

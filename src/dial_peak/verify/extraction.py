@@ -18,9 +18,12 @@ from pathlib import Path
 
 from . import lvs
 
-# A parasitic's value: positive, with an optional exponent or SPICE scale suffix (ext2spice writes 386.286 for
-# ohms and 0.72778f for farads).
-VALUE = re.compile(r"^(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(meg|[fpnumkgt])?$", re.I)
+# A parasitic's value, with an optional exponent or SPICE scale suffix (ext2spice writes 386.286 for ohms and
+# 0.72778f for farads). A resistor is positive; a coupling capacitor may be negative (Magic's extraction writes a
+# few small negative ones where its shielding correction exceeds the coupling, e.g. ai_load's
+# 'C10 g4 w_206_200# -3.32242f').
+R_VALUE = re.compile(r"^(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(meg|[fpnumkgt])?$", re.I)
+C_VALUE = re.compile(r"^-?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(meg|[fpnumkgt])?$", re.I)
 
 
 @dataclass
@@ -62,9 +65,9 @@ def read(path: Path) -> RcNetlist:
                 r.problem = f"{path.name} line {n}: unreadable device line '{line.strip()[:80]}'"
                 return r
             r.devices.append(f)
-        elif state == "in" and head[0] == "r" and len(f) == 4 and VALUE.match(f[3]):
+        elif state == "in" and head[0] == "r" and len(f) == 4 and R_VALUE.match(f[3]):
             r.resistors.append((f[1], f[2]))
-        elif state == "in" and head[0] == "c" and len(f) == 4 and VALUE.match(f[3]):
+        elif state == "in" and head[0] == "c" and len(f) == 4 and C_VALUE.match(f[3]):
             r.capacitors += 1
         else:
             r.problem = f"{path.name} line {n}: a line the R-C reader does not know: '{line.strip()[:80]}'"

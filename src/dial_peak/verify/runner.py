@@ -24,8 +24,10 @@ TOOLS = ("ngspice", "xschem", "magic", "netgen", "klayout")
 # Each tool's own error lines (checked on the clean runs of every cell, the lane and every bench: none of them
 # prints one). Our Tcl scripts catch every error and print it behind MAGIC_ERROR / DRAW_ERROR / BUILD_ERROR.
 ERROR_LINES = {
+    # ngspice: its warnings ("Warning: singular matrix: check node ...", which gmin stepping then resolves) are
+    # not errors; a singular matrix it cannot resolve ends in "doAnalyses:" / "Error:" lines, which are.
     "ngspice": re.compile(r"^\s*(Error\b|ERROR\b|Fatal\b|fatal error)|doAnalyses:|simulation\(s\) aborted|"
-                          r"[Tt]imestep too small|singular matrix|Could not find|Unknown (model|subckt)"),
+                          r"[Tt]imestep too small|Could not find|Unknown (model|subckt)"),
     "xschem": re.compile(r"IS MISSING|^\s*(Error|ERROR)\b|can't read \"|invalid command name"),
     "magic": re.compile(r"^(MAGIC_ERROR|DRAW_ERROR|BUILD_ERROR|PLANT_ERROR)\b|Segmentation fault|"
                         r"^Error while reading|^Error:"),
