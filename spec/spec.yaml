@@ -1,7 +1,8 @@
 # dial-peak specification table, per lane, extracted layout. The one source of truth for every limit.
-# Each row keeps the brief's figure verbatim beside the limit in force. A limit may be revised once,
-# at the first milestone (docs/hand-analysis.md), with the reason and the hand-analysis figure it rests on.
-# After that milestone the table is fixed.
+# Each row keeps the brief's figure verbatim beside its limit, which is that figure: no limit is ever eased or
+# moved. A row's `revision` records only a change of how its figure is measured, never of its limit (load_z: the
+# model the 15 % is held against, with the reason and the hand-analysis figure it rests on, and the error against
+# Eq. 3 as printed reported beside it).
 milestone: first (hand analysis, 2026-12-16)
 fixed: true
 rows:

@@ -576,6 +576,16 @@ def test_rc_device_dropped_fails_on_the_device_count(tmp_path, rc):
     assert not h.ok and not gates.extraction(h).ok
 
 
+def test_rc_device_added_fails_on_the_device_count(tmp_path, rc):
+    """The other side of the device count: one device more than the LVS netlist (X1 written twice, as X99)."""
+    line = re.search(r"^X1 .*$", rc[0], re.M).group(0)
+    text = rc[0].replace(line, line + "\nX99" + line[2:])
+    assert text != rc[0] and not extraction.read(_write(tmp_path, text)).problem
+    h = _hold(tmp_path, rc, text)
+    assert "R-C netlist has 3 devices, the LVS netlist 2" in h.problems, h.problems
+    assert not h.ok and not gates.extraction(h).ok
+
+
 def test_rc_device_terminal_on_a_new_node_fails_through_netgen(tmp_path, rc):
     """A net split: X0's gate moved from vtb to a node no resistor reaches. Device count and ports unchanged."""
     text = rc[0].replace("X0 outn.t0 vtb.t1 ", "X0 outn.t0 vtb.split ")
@@ -646,27 +656,19 @@ def test_xschem_clean_copy_netlists(cells_copy, tmp_path):
     assert re.search(r"^\.subckt keepalive vtb outp outn vss$", p.read_text(), re.M)
 
 
-def test_xschem_schematic_with_a_missing_symbol_is_an_error(cells_copy, tmp_path):
-    sch = cells_copy / "keepalive" / "keepalive.sch"
+@pytest.mark.parametrize("cell, symbol, bad", [
+    ("keepalive", "C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 100", "nfet_01v8_nosuch"),     # a kit symbol
+    ("gain_stage", "C {keepalive/keepalive.sym}", "keepalive_nosuch"),                  # one of our cells
+], ids=["kit symbol", "cell symbol"])
+def test_xschem_schematic_with_a_missing_symbol_is_an_error(cells_copy, tmp_path, cell, symbol, bad):
+    sch = cells_copy / cell / f"{cell}.sch"
     text = sch.read_text()
-    bad = text.replace("C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 100", "C {sky130_fd_pr/nfet_01v8_nosuch.sym} 500 100")
-    assert bad != text
-    sch.write_text(bad)
-    msg = _one_line_error(lambda: netlist.netlist_cell("keepalive", lvs=True, cells_dir=cells_copy,
-                                                      out_dir=tmp_path / "net"))
-    assert "IS MISSING" in msg and "nfet_01v8_nosuch" in msg, msg
-    assert not (tmp_path / "net" / "keepalive.spice").exists()
-
-
-def test_xschem_schematic_with_a_missing_cell_symbol_is_an_error(cells_copy, tmp_path):
-    sch = cells_copy / "gain_stage" / "gain_stage.sch"
-    text = sch.read_text()
-    bad = text.replace("C {keepalive/keepalive.sym}", "C {keepalive/keepalive_nosuch.sym}")
-    assert bad != text
-    sch.write_text(bad)
-    msg = _one_line_error(lambda: netlist.netlist_cell("gain_stage", lvs=True, cells_dir=cells_copy,
-                                                      out_dir=tmp_path / "net"))
-    assert "keepalive_nosuch" in msg and "IS MISSING" in msg, msg
+    damaged = text.replace(symbol, symbol.replace(symbol.split("/")[1].split(".sym")[0], bad))
+    assert damaged != text and bad in damaged
+    sch.write_text(damaged)
+    msg = _one_line_error(lambda: netlist.netlist_cell(cell, lvs=True, cells_dir=cells_copy, out_dir=tmp_path / "net"))
+    assert "IS MISSING" in msg and bad in msg, msg
+    assert not (tmp_path / "net" / f"{cell}.spice").exists()
 
 
 def test_xschem_cell_with_no_schematic_is_an_error(cells_copy, tmp_path):

@@ -295,7 +295,8 @@ def render(tied, gnd, summaries, budgets, bench, stages, load_z=None) -> str:
         "",
         "## The load, Eq. 3, and what Eq. 3 leaves out",
         "",
-        "Eq. 3 of the reference (000_b9bc29466ea786ef.txt) gives ZL = 1/gm + j w Cgs R / gm: Requ = 1/gm and "
+        "Eq. 3 of *All-transistor active inductor shunt peaking in an 8-Gbps VCSEL driver* (section 2) gives "
+        "ZL = 1/gm + j w Cgs R / gm: Requ = 1/gm and "
         "Lequ = Cgs R / gm. Solving the same Fig. 1(b) circuit without dropping the current through Cgs gives "
         "ZL = (1 + s R Cgs) / (gm + s Cgs), whose net inductance is Cgs (R - 1/gm) / gm: the load is inductive only "
         "where R > 1/gm, and Eq. 3 overstates L by the factor R / (R - 1/gm). With our pfet at Vctrl = "

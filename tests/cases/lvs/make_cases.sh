@@ -1,11 +1,11 @@
 #!/bin/sh
 # Regenerate the netgen LVS reports (<case>.out) from the netlist pairs in this folder.
 # Each case: <case>_layout.spice vs <case>_schem.spice, top cell "dp".
-# Usage: sh make_cases.sh   (PDK_ROOT defaults to /opt/pdk; SCRATCH to /tmp/helperA)
+# Usage: PDK_ROOT=<kit root> sh make_cases.sh   (SCRATCH: a work folder; default, a new temporary one)
 set -eu
 HERE=$(cd "$(dirname "$0")" && pwd)
-PDK_ROOT=${PDK_ROOT:-/opt/pdk}
-SCRATCH=${SCRATCH:-/tmp/helperA}
+: "${PDK_ROOT:?set PDK_ROOT to the folder holding sky130A}"
+SCRATCH=${SCRATCH:-$(mktemp -d)}
 SETUP=$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl
 for c in match property mismatch mismatch_source pins_missing pins_extra pins_renamed; do
     d=$SCRATCH/$c

@@ -11,7 +11,7 @@ and what LVS must answer. A patch that no longer applies fails its test: when Ma
 writes another netlist, rerun this script and check every verdict again.
 
 Usage (never into the repository's build/):
-  DIAL_PEAK_BUILD=/tmp/some_build .venv/bin/python tests/cases/lvs_damage/make_patches.py <lane build folder>
+  DIAL_PEAK_BUILD=<a scratch folder> .venv/bin/python tests/cases/lvs_damage/make_patches.py <lane build folder>
 The leaves are checked (cells.check_cell) into $DIAL_PEAK_BUILD/lvs_damage/cells, xschem's netlists go to
 $DIAL_PEAK_BUILD/netlist/lvs."""
 from __future__ import annotations

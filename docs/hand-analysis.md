@@ -4,7 +4,7 @@ Written by `dial-peak hand --docs` from ngspice .op values of the gain stage (ce
 
 ## The load, Eq. 3, and what Eq. 3 leaves out
 
-Eq. 3 of the reference (000_b9bc29466ea786ef.txt) gives ZL = 1/gm + j w Cgs R / gm: Requ = 1/gm and Lequ = Cgs R / gm. Solving the same Fig. 1(b) circuit without dropping the current through Cgs gives ZL = (1 + s R Cgs) / (gm + s Cgs), whose net inductance is Cgs (R - 1/gm) / gm: the load is inductive only where R > 1/gm, and Eq. 3 overstates L by the factor R / (R - 1/gm). With our pfet at Vctrl = 0 V, R is 0.94-1.05 x 1/gm over the corners, so Eq. 3 puts 0.57-0.91 nH there against a net 0.00-0.03 nH; the column 'L net' is what the RLC below uses.
+Eq. 3 of *All-transistor active inductor shunt peaking in an 8-Gbps VCSEL driver* (section 2) gives ZL = 1/gm + j w Cgs R / gm: Requ = 1/gm and Lequ = Cgs R / gm. Solving the same Fig. 1(b) circuit without dropping the current through Cgs gives ZL = (1 + s R Cgs) / (gm + s Cgs), whose net inductance is Cgs (R - 1/gm) / gm: the load is inductive only where R > 1/gm, and Eq. 3 overstates L by the factor R / (R - 1/gm). With our pfet at Vctrl = 0 V, R is 0.94-1.05 x 1/gm over the corners, so Eq. 3 puts 0.57-0.91 nH there against a net 0.00-0.03 nH; the column 'L net' is what the RLC below uses.
 
 | corner | Vctrl (V) | gm load (mS) | Requ = 1/gm (ohm) | Cgs+Cgso (fF) | R pfet (ohm) | Lequ Eq. 3 (nH) | L net (nH) | C load (fF) | zeta | m = L/(R^2 C) | stage gain |
 |---|---|---|---|---|---|---|---|---|---|---|---|
