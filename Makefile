@@ -3,7 +3,7 @@ PY ?= python3
 VENV ?= .venv
 BIN = $(VENV)/bin
 
-.PHONY: setup demo test clean
+.PHONY: setup demo test bench-ci clean
 
 $(BIN)/dial-peak: pyproject.toml
 	$(PY) -m venv $(VENV)
@@ -22,6 +22,12 @@ demo: setup
 
 test: setup
 	$(BIN)/pytest -q -rx
+
+# A benchmark, not a test: the whole suite with its wall time and tool runs (ngspice, Magic, netgen, KLayout,
+# xschem; reused results apart) per module, test and fixture, printed at the end and written beside the tests'
+# build folder. Nothing fails on seconds. Pin it as CI is pinned: taskset -c 0,1 make bench-ci
+bench-ci: setup
+	$(BIN)/pytest -q -rx --ci-profile $${DIAL_PEAK_BUILD:-build/tests}/ci-profile.md
 
 clean:
 	rm -rf build

@@ -90,3 +90,17 @@ def pytest_runtest_makereport(item, call):
     elif not (ids := open_ids_in(reason)) or not set(ids) <= known:
         del rep.wasxfail        # a failure, counted as one (pytest skips reports that carry wasxfail)
         rep.outcome, rep.longrepr = "failed", f"{item.nodeid}: xfail '{reason}' names no row of spec/open.yaml"
+
+
+# --- the CI profile (`make bench-ci`): wall time per test and fixture, tool runs per test; a benchmark, no verdict --
+
+def pytest_addoption(parser):
+    parser.addoption("--ci-profile", default=None, metavar="PATH",
+                     help="write the run counts and wall times per module, test and fixture to PATH (markdown)")
+
+
+def pytest_configure(config):
+    path = config.getoption("--ci-profile", None)
+    if path:
+        import ci_profile
+        config.pluginmanager.register(ci_profile.Profile(Path(path)), "ci_profile")

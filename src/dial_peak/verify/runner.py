@@ -10,10 +10,12 @@ ending in extresist, prints none), then the outputs the caller names (missing or
 tool's own line, so a failed check says what the tool said."""
 from __future__ import annotations
 
+import json
 import os
 import re
 import shutil
 import subprocess
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -104,6 +106,7 @@ def run(tool: str, args: list, cwd: Path, env: dict | None = None, log: Path | N
         raise DialPeakError(f"unknown tool {tool}")
     exe = require(tool)
     guard_min = float(process()["tool_hang_guard_min"])
+    t0 = time.monotonic()
     try:
         res = subprocess.run([exe, *map(str, args)], cwd=cwd, env=dict(os.environ, **(env or {})),
                              stdin=subprocess.DEVNULL, capture_output=True, text=True, errors="replace",
@@ -113,7 +116,21 @@ def run(tool: str, args: list, cwd: Path, env: dict | None = None, log: Path | N
     except OSError as e:            # on PATH but cannot start (a wrapper whose interpreter is gone, no exec bit)
         raise DialPeakError(f"{tool} ({exe}) cannot start: {e.strerror or e}")
     out = (res.stdout or "") + (res.stderr or "")
+    record(tool, cwd, time.monotonic() - t0)
     if log is not None:
         Path(log).write_text(out)
     return ToolRun(tool, [str(a) for a in args], Path(cwd), res.returncode, out, Path(log) if log else None,
                    done, [Path(p) for p in outputs])
+
+
+def record(tool: str, cwd, seconds: float, reused: bool = False) -> None:
+    """One line in the run ledger, when DIAL_PEAK_RUN_LEDGER names one (`make bench-ci` sets it): the tool, its
+    folder, its wall time, whether a stored result was reused, and the test that caused it (pytest's own
+    PYTEST_CURRENT_TEST, inherited by the commands a test starts). A count for the profile; no verdict reads it."""
+    path = os.environ.get("DIAL_PEAK_RUN_LEDGER")
+    if not path:
+        return
+    line = json.dumps({"tool": tool, "cwd": str(cwd), "s": round(seconds, 3), "reused": reused,
+                       "test": os.environ.get("PYTEST_CURRENT_TEST", "")})
+    with open(path, "a") as f:
+        f.write(line + "\n")
