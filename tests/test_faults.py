@@ -3,10 +3,18 @@ caught by the gates. The layout faults (a spacing cut, a short, a device at the 
 import numpy as np
 import pytest
 
-from dial_peak import config, faults, trim
+from dial_peak import config, faults, ngspice, trim
 from dial_peak.benches import modulation
 
-FAULT_CORNER = "tt"       # one corner, all 16 codes: enough to show that no code meets the Dj row
+FAULT_CORNER = "tt"
+# The codes that decide the triode fault. Its whole 16-code sweep at tt, 8 mA (2026-12-17, trim.sweep over codes 0-15 on
+# the planted lane, modulation code 15, offset code 0): Dj 0.95 / 0.99 / 0.92 / 0.93 / 0.96 / 0.96 / 0.91 / 1.00 UI at codes 0-7 (no eye),
+# then falling with every code: 0.68 / 0.55 / 0.45 / 0.39 / 0.35 / 0.31 / 0.27 / 0.24 UI at codes 8-15; only codes
+# 13-15 open the eye enough to pass its row. The codes nearest to passing the Dj row are the top ones, so the short
+# form runs 13, 14 and 15 (and 7, the nominal lane's trim pick at tt) and holds the falling trend that makes 15 the
+# nearest; a design change that moved the least Dj away from the top code would fail that assertion, and the
+# whole sweep would be measured again.
+FAULT_CODES = [7, 13, 14, 15]
 
 
 def test_fault_edit_resizes_only_the_named_devices():
@@ -19,23 +27,46 @@ def test_fault_edit_resizes_only_the_named_devices():
         faults.scale_widths(sch, r"NOSUCH", 0.5)
 
 
-def test_triode_pfet_at_one_fifth_width_no_code_meets_dj(tmp_path):
-    """R = 1/gds five times larger: every stage over-peaks. At all 16 codes the Dj row fails."""
-    lane = faults.planted_lane("triode_fifth", tmp_path)
-    assert " W=4 " in lane.read_text().split(".subckt triode_res", 1)[1].split(".ends")[0]
-    corner = config.corners(FAULT_CORNER)
-    pts = trim.sweep(corner, config.design()["mod_codes"]["imod_8ma"], range(16), lane=lane,
-                     tag="-fault-triode-fifth")[FAULT_CORNER]
-    dj_checks = [p.checks(f"triode at W/5, peaking code {p.pcode}")[1] for p in pts]
-    assert len(dj_checks) == 16
-    assert not any(c.ok for c in dj_checks), [(p.pcode, round(p.dj, 3)) for p in pts]
+TAIL_FAULTS = ["stage_tail_half", "out_tail_half"]
 
 
 @pytest.fixture(scope="module")
-def nominal_top(signoff):
-    """Imod at code 15 of the lane as drawn, by corner."""
-    meas, _ = modulation.run(signoff, codes=[15], tag="-nominal-top")
-    return {m["corner"]: m["imod"][0] for m in meas}
+def planted(signoff, tmp_path_factory):
+    """Every planted fault's runs and the nominal lane's modulation sweep, asked for at once (ngspice.batch): the
+    triode fault's eye sweep at tt over FAULT_CODES, each halved tail's modulation sweep at every corner. Each fault
+    is netlisted from a copy of cells/ in a folder of its own. Read one by name; a failing one fails its own test."""
+    scratch = {f: tmp_path_factory.mktemp(f) for f in ["triode_fifth", *TAIL_FAULTS]}
+
+    def triode():
+        lane = faults.planted_lane("triode_fifth", scratch["triode_fifth"])
+        pts = trim.sweep(config.corners(FAULT_CORNER), config.design()["mod_codes"]["imod_8ma"], FAULT_CODES,
+                         lane=lane, tag="-fault-triode-fifth")[FAULT_CORNER]
+        return lane, pts
+
+    def tail(fault):
+        lane = faults.planted_lane(fault, scratch[fault])
+        return modulation.run(signoff, lane=lane, tag=f"-fault-{fault}")
+
+    return ngspice.batch({"triode_fifth": triode, "nominal": lambda: modulation.run(signoff),
+                          **{f: (lambda f=f: tail(f)) for f in TAIL_FAULTS}})
+
+
+def test_triode_pfet_at_one_fifth_width_no_code_meets_dj(planted):
+    """R = 1/gds five times larger: no code meets the Dj row. Held on the deciding codes (FAULT_CODES)."""
+    lane, pts = planted["triode_fifth"]
+    assert " W=4 " in lane.read_text().split(".subckt triode_res", 1)[1].split(".ends")[0]
+    dj = {p.pcode: p.dj for p in pts}
+    dj_checks = [p.checks(f"triode at W/5, peaking code {p.pcode}")[1] for p in pts]
+    assert sorted(dj) == FAULT_CODES and len(dj_checks) == len(FAULT_CODES)
+    assert not any(c.ok for c in dj_checks), dj
+    assert dj[13] > dj[14] > dj[15], f"the least Dj is no longer at the top code: {dj}"
+
+
+@pytest.fixture(scope="module")
+def nominal_top(planted):
+    """Imod at code 15 of the lane as drawn, by corner (the modulation row's own sweep, reused by test_lane)."""
+    meas, _ = planted["nominal"]
+    return {m["corner"]: m["imod"][15] for m in meas}
 
 
 # How far below the nominal lane's top code each fault must take it. stage_tail_half: 0.7 until issue 14, when the
@@ -46,14 +77,14 @@ def nominal_top(signoff):
 AT_MOST = {"stage_tail_half": 0.95, "out_tail_half": 0.55}
 
 
-@pytest.mark.parametrize("fault", ["stage_tail_half", "out_tail_half"])
-def test_tail_halved_fails_the_modulation_row(fault, tmp_path, signoff, nominal_top):
+@pytest.mark.parametrize("fault", TAIL_FAULTS)
+def test_tail_halved_fails_the_modulation_row(fault, planted, signoff, nominal_top):
     """Either tail at half width (faults.py says why each one): the top code falls short of 8 mA at every corner,
     below the nominal lane's (AT_MOST), while the DAC stays monotonic: the fault is in the current, not in the
     order."""
     at_most = AT_MOST[fault]
-    lane = faults.planted_lane(fault, tmp_path)
-    meas, checks = modulation.run(signoff, lane=lane, tag=f"-fault-{fault}")
+    meas, checks = planted[fault]
+    assert {m["corner"] for m in meas} == {c.name for c in signoff}
     for m in meas:
         top = next(c for c in checks if c.corner == m["corner"] and c.cond == "code 15")
         assert not top.ok, top.measured

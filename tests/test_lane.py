@@ -2,18 +2,25 @@
 by the gates. A failing figure must be on the open list (spec/open.yaml): the test is then an xfail naming its
 row, and a listed figure that passes fails the test (tests/open_rows.py).
 
-Short forms: four peaking codes per corner instead of sixteen, and a Monte Carlo of two dies instead of thirty: the
-30-run bench's two extreme dies (MC_RUNS), each offset-trimmed and then trimmed over the product's
-peaking window (nominal pick +/- mc.WINDOW). The four codes 4, 6, 7, 10 hold the full 16-code trim's picks (8 mA:
-7 / 4 / 10 at tt / ss85 / ff-40; 2 mA: 7 / 6 / 10; `dial-peak bench eye`, 2026-12-17), so the supply step and the
-Monte Carlo run where the full benches do, and each corner's sweep at each Imod holds a code that fails a row
-(4 over-peaks at tt and ff-40; 4 closes the 2 mA eye and 10 under-peaks the 8 mA chain at ss85), so the checker
-must reject a code. The bit count is the table's own (2 x 127 settling + 127 measured)."""
+What each short form must catch, and why it still does:
+- The trim: four peaking codes per corner instead of sixteen. The codes 4, 6, 7, 10 hold the full 16-code trim's
+  picks (8 mA: 7 / 4 / 10 at tt / ss85 / ff-40; 2 mA: 7 / 6 / 10; `dial-peak bench eye --codes all`, 2026-12-17,
+  tests/cases/trim_search/sweeps.yaml), so every row is held at the code the full trim picks, and the supply step,
+  the budget and the Monte Carlo run where the full benches do; and each corner's sweep at each Imod holds a code
+  that fails a row (4 at tt and ff-40; 4 closes the 2 mA eye and 10 fails the 8 mA Dj at ss85), so the checker
+  must reject a code (test_trim_rejects_codes_outside_the_window).
+- The Monte Carlo: the 30-run bench's two extreme dies (MC_RUNS) instead of thirty: the die with the largest Dj and
+  the die with the largest offset and smallest eye, the ones that decide the Dj, eye and offset-range rows. Each is
+  offset-trimmed and then peaking-trimmed over the product's window (nominal pick +/- mc.WINDOW) by the product's own
+  walk (trim.search), which ran 11 codes where the window sweep ran 18 and picks the same codes (11 and 9; the
+  measured windows are in tests/cases/trim_search/sweeps.yaml).
+- Every corner, row and the table's bit count (2 x 127 settling + 127 measured) stay as they are.
+Every bench of the module asks for its runs at once (first_wave, second_wave): see ngspice.batch."""
 import numpy as np
 import pytest
 from open_rows import hold
 
-from dial_peak import config, trim
+from dial_peak import config, ngspice, trim
 from dial_peak.benches import budget, mc, modulation, peak_dac, startup, supply_step
 
 SHORT_CODES = [4, 6, 7, 10]
@@ -27,25 +34,51 @@ def mod_code(which):
 
 
 @pytest.fixture(scope="module")
-def trimmed(signoff):
+def first_wave(signoff):
+    """Every bench of this module that does not wait for the trim's picks, asked for at once (ngspice.batch): the
+    trim at both set Imods over the short codes (trim.hold: offset code, then the peaking sweeps), the modulation and
+    peaking DACs, and the start-up. Their runs share the workers, so no core idles while another finishes."""
+    return ngspice.batch({
+        "trimmed": lambda: trim.hold(signoff, SHORT_CODES, trim.imod_codes("both")),
+        "modulation": lambda: modulation.run(signoff),
+        "peak_dac": lambda: peak_dac.run(signoff),
+        "startup": lambda: startup.run(signoff),
+    })
+
+
+@pytest.fixture(scope="module")
+def trimmed(first_wave):
     """trim.hold at both set Imods over the short codes: sweeps and picks by (corner, Imod), and their checks."""
-    return trim.hold(signoff, SHORT_CODES, trim.imod_codes("both"))
+    return first_wave["trimmed"]
 
 
-def test_modulation_row(signoff):
-    meas, checks = modulation.run(signoff)
+@pytest.fixture(scope="module")
+def second_wave(trimmed, signoff):
+    """Every bench that runs at the trim's 8 mA picks, asked for at once: the supply step, the Monte Carlo's two
+    extreme dies at tt, and the gain budget at VDD and VDD - 5 %."""
+    picked = {c.name: trimmed.picks[(c.name, "8 mA")] for c in signoff}
+    tt = [c for c in signoff if c.name == "tt"]
+    return ngspice.batch({
+        "supply_step": lambda: supply_step.run(signoff, SHORT_CODES, picked=picked),
+        "mc": lambda: mc.run(tt, MC_RUNS, range(16), picked={"tt": picked["tt"]}),
+        "budget": lambda: budget.run(signoff, {name: p.pcode for name, p in picked.items()}),
+    })
+
+
+def test_modulation_row(signoff, first_wave):
+    meas, checks = first_wave["modulation"]
     assert len(checks) == 4 * len(signoff) and all(len(m["imod"]) == 16 for m in meas)
     hold(checks)
 
 
-def test_peaking_dac_monotonic_and_spans_the_window(signoff):
-    _, checks = peak_dac.run(signoff)
+def test_peaking_dac_monotonic_and_spans_the_window(signoff, first_wave):
+    _, checks = first_wave["peak_dac"]
     assert len(checks) == 2 * len(signoff)
     hold(checks)
 
 
-def test_startup_fast_and_slow(signoff):
-    meas, checks = startup.run(signoff)
+def test_startup_fast_and_slow(signoff, first_wave):
+    meas, checks = first_wave["startup"]
     assert len(meas) == 2 * len(signoff)
     hold(checks)
 
@@ -66,18 +99,16 @@ def test_trim_rejects_codes_outside_the_window(trimmed):
         assert any(not p.passes for p in pts), key
 
 
-def test_supply_step(trimmed, signoff):
+def test_supply_step(second_wave, signoff):
     """Every row during the step and after it, up and down, at each corner's trimmed code (8 mA)."""
-    picked = {c.name: trimmed.picks[(c.name, "8 mA")] for c in signoff}
-    out, checks = supply_step.run(signoff, SHORT_CODES, picked=picked)
+    out, checks = second_wave["supply_step"]
     assert len(out) == 2 * len(signoff) and len(checks) == 8 * len(signoff)
     hold(checks)
 
 
 @pytest.fixture(scope="module")
-def mc_short(trimmed, signoff):
-    tt = [c for c in signoff if c.name == "tt"]
-    return mc.run(tt, MC_RUNS, range(16), picked={"tt": trimmed.picks[("tt", "8 mA")]})
+def mc_short(second_wave):
+    return second_wave["mc"]
 
 
 def test_monte_carlo_runs_differ_and_report_dcd(mc_short):
@@ -108,11 +139,10 @@ def test_offset_trim_nulls_the_worst_die(trimmed, signoff):
     assert worst.code != 0 and abs(worst.residual_a) < abs(worst.untrimmed_a) / 5, (worst.code, worst.untrimmed_a)
 
 
-def test_output_pair_switches_fully_at_vdd_and_5_percent_low(trimmed, signoff):
+def test_output_pair_switches_fully_at_vdd_and_5_percent_low(second_wave, signoff):
     """The gain budget at each corner's 8 mA pick, at VDD and VDD - 5 %: the output pair steers the modulation
     current fully (out_switching gate), and the pre-driver's .ac gain is what lifts the chain's swing."""
-    picks = {c.name: trimmed.picks[(c.name, "8 mA")].pcode for c in signoff}
-    budgets, checks = budget.run(signoff, picks)
+    budgets, checks = second_wave["budget"]
     assert len(budgets) == 2 * len(signoff) and {c.row for c in checks} == {"out_switching"}
     for b in budgets:
         assert b.ac_gain["b"] > 2 * max(b.ac_gain[f"a{k}"] for k in range(1, 5)), (b.corner, b.vdd, b.ac_gain)

@@ -2,6 +2,8 @@
 224/0.25 tails with the 400 ohm pre-driver loads)."""
 from dataclasses import dataclass
 
+import pytest
+
 from dial_peak import trim
 
 
@@ -40,3 +42,59 @@ def test_a_code_failing_the_eye_row_is_never_picked():
 
 def test_none_passing_gives_the_least_miss():
     assert trim.pick(pts((0, 0.45, 60), (1, 0.32, 76), (2, 0.20, 86))).pcode == 2
+
+
+# --- the walk (trim.search) against measured whole sweeps (tests/cases/trim_search/sweeps.yaml) ------------------
+
+def _recorded():
+    import yaml
+    from pathlib import Path
+    path = Path(__file__).parent / "cases" / "trim_search" / "sweeps.yaml"
+    return yaml.safe_load(path.read_text())["sweeps"]
+
+
+def _walk(points: dict, start: int):
+    ran = []
+
+    def run_codes(codes):
+        ran.extend(codes)
+        return [points[c] for c in codes]
+    return trim.pick(trim.search(run_codes, list(points), start)), ran
+
+
+
+@pytest.mark.parametrize("name", list(_recorded()))
+def test_walk_finds_the_sweeps_own_pick_from_the_nominal_pick(name):
+    """From the code the product starts at (a corner's nominal pick; for a Monte Carlo die, its corner's), the walk
+    picks what trim.pick chose over the whole measured sweep, running each code once."""
+    rec = _recorded()[name]
+    points = {c: pts((c, dj, h))[0] for c, (dj, h) in rec["points"].items()}
+    assert trim.pick(list(points.values())).pcode == rec["pick"]
+    chosen, ran = _walk(points, rec["start"])
+    assert chosen.pcode == rec["pick"], (name, chosen.pcode, ran)
+    assert len(ran) == len(set(ran)) and set(ran) <= set(points)
+
+
+def test_walk_runs_fewer_codes_than_the_monte_carlo_window():
+    recs = _recorded()
+    runs = [len(_walk({c: pts((c, *v))[0] for c, v in recs[d]["points"].items()}, recs[d]["start"])[1])
+            for d in ("tt-mc00", "tt-mc25")]
+    assert sum(runs) < 2 * 9, runs
+
+
+def test_walk_stuck_in_a_closed_eye_is_stricter_never_looser():
+    """Started inside the closed-eye codes (ff/-40 C, 8 mA, code 0: no eye at codes 0-3) the walk stops among
+    failing codes: its pick fails the rows, where the sweep's pick passes. The walk can miss a passing code; it cannot
+    pass a failing one (its pick is a code that ran, held as measured)."""
+    rec = _recorded()["ff-40-8mA"]
+    points = {c: pts((c, dj, h))[0] for c, (dj, h) in rec["points"].items()}
+    chosen, _ = _walk(points, 0)
+    assert chosen.pcode != rec["pick"] and not chosen.passes and points[rec["pick"]].passes
+
+
+def test_walk_over_no_codes_is_an_error():
+    from dial_peak.config import DialPeakError
+    with pytest.raises(DialPeakError):
+        trim.search(lambda codes: [], [], 7)
+    with pytest.raises(DialPeakError, match="did not run"):
+        trim.search(lambda codes: [], [6, 7, 8], 7)

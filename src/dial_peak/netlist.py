@@ -1,11 +1,42 @@
 """xschem batch netlisting of the hand-drawn cells into the build folder."""
 from __future__ import annotations
 
+import hashlib
+import os
 import re
+import threading
 from pathlib import Path
 
 from .config import BUILD_DIR, CELLS_DIR, DialPeakError
 from .verify import runner
+
+_locks: dict[Path, threading.Lock] = {}
+_locks_lock = threading.Lock()
+_digests: dict[tuple, str] = {}
+
+
+def _lock(path: Path) -> threading.Lock:
+    with _locks_lock:
+        return _locks.setdefault(path, threading.Lock())
+
+
+def _digest(path: Path) -> str:
+    st = path.stat()
+    memo = (str(path), st.st_size, st.st_mtime_ns)
+    if memo not in _digests:
+        _digests[memo] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return _digests[memo]
+
+
+def source_key(cell: str, lvs: bool, cells_dir: Path) -> str:
+    """What a netlist is made from: every schematic and symbol under cells_dir and its xschemrc (names and
+    contents), the form (simulation or LVS), the kit xschemrc points at, and the xschem executable."""
+    exe = Path(runner.require("xschem")).resolve()
+    h = hashlib.sha256(f"{cell}\0{lvs}\0{os.environ.get('PDK_ROOT', '')}\0{exe}\0{exe.stat().st_mtime_ns}".encode())
+    for f in sorted(cells_dir.rglob("*")):
+        if f.is_file() and (f.suffix in (".sch", ".sym") or f.name == "xschemrc"):
+            h.update(f"\0{f.relative_to(cells_dir)}\0{_digest(f)}".encode())
+    return h.hexdigest()
 
 
 def netlist_cell(cell: str, lvs: bool = False, cells_dir: Path = CELLS_DIR, out_dir: Path | None = None) -> Path:
@@ -17,6 +48,18 @@ def netlist_cell(cell: str, lvs: bool = False, cells_dir: Path = CELLS_DIR, out_
     out_dir = out_dir or BUILD_DIR / "netlist" / ("lvs" if lvs else "sim")
     out_dir.mkdir(parents=True, exist_ok=True)
     out = out_dir / f"{cell}.spice"
+    with _lock(out.resolve()):
+        key = source_key(cell, lvs, cells_dir)
+        stamp = out.with_name(out.name + ".key")       # the sources the netlist there was made from
+        if out.is_file() and stamp.is_file() and stamp.read_text().strip() == key:
+            return out                                  # made from these very sources: not netlisted twice
+        stamp.unlink(missing_ok=True)
+        made = _netlist(cell, lvs, cells_dir, sch, out_dir, out)
+        stamp.write_text(key + "\n")
+        return made
+
+
+def _netlist(cell: str, lvs: bool, cells_dir: Path, sch: Path, out_dir: Path, out: Path) -> Path:
     out.unlink(missing_ok=True)
     tcl = "set lvs_netlist 1" if lvs else "set top_is_subckt 1"
     home = BUILD_DIR / "xschem_home"  # xschem writes ~/.xschem; keep it out of the user's home

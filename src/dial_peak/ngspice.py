@@ -1,16 +1,32 @@
-"""Fill ngspice deck templates, run them in parallel over corners, read the results back.
+"""Fill ngspice deck templates, run them on every allowed core, read the results back; no simulation runs twice.
 
-A template is a plain ngspice deck with @NAME@ markers; the filled deck is written beside a .spiceinit
-under build/bench/<bench>/<tag>/ so a designer can rerun it by hand with `ngspice <deck>.cir`. Every file a
-deck includes (netlists, the package model) is copied into that folder, so each run folder is self-contained:
-a later netlisting or another run cannot change what a finished run read.
+A template is a plain ngspice deck with @NAME@ markers; the filled deck is written beside a .spiceinit and a copy
+of every file it includes (netlists, the package model), so each run folder is self-contained: a later netlisting
+or another run cannot change what a finished run read.
+
+A run is known by its content: the filled deck, its .spiceinit, every file it includes, followed down through the
+kit's model library (.include and .lib, as ngspice reads them), and the ngspice executable itself. A finished,
+judged run is stored once under build/runs/<key>/ (its folder whole: deck, inputs, outputs, log); a later request
+for the same content, in the same command or a later one on the same build folder, reuses it and starts no
+simulator; any change of content runs again. Only a run that ended well is stored. The designer's view stays
+build/bench/<bench>/<tag>/, a copy of the stored folder, so `ngspice <bench>.cir` there reruns it by hand.
+
+All runs of the process share one pool of workers, one per core the process may use (its affinity mask), and one
+thread per ngspice; independent benches can ask for their runs at the same time (`batch`) so no core idles while
+another finishes. Ctrl-C stops it all at once: nothing queued starts, the running simulators are killed, and the
+interrupted runs leave no folder behind.
 """
 from __future__ import annotations
 
+import fcntl
+import hashlib
+import os
 import re
 import shutil
+import threading
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
+import uuid
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -41,7 +57,13 @@ class Job:
 class Result:
     job: Job
     stdout: str
-    seconds: float
+    seconds: float             # the simulation's wall time (0 when reused); progress only, no verdict reads it
+    dir: Path | None = None    # the stored run folder the outputs are read from (never rewritten once stored)
+    reused: bool = False
+
+    @property
+    def out_dir(self) -> Path:
+        return self.dir or self.job.run_dir
 
     def scalars(self) -> dict[str, float]:
         """Every `name = value` line ngspice printed (print / meas), last one wins."""
@@ -64,7 +86,7 @@ class Result:
 
     def table(self, name: str) -> np.ndarray:
         """A wrdata file written by the deck (wr_singlescale, wr_vecnames): a 2-D array, header dropped."""
-        path = self.job.run_dir / name
+        path = self.out_dir / name
         if not path.is_file():
             raise DialPeakError(f"{self.job.bench}/{self.job.tag}: ngspice wrote no {name} (see {self.job.run_dir})")
         return np.loadtxt(path, skiprows=1, ndmin=2)
@@ -96,42 +118,263 @@ def copy_inputs(params: dict, run_dir: Path) -> dict:
     return out
 
 
-def write_deck(job: Job) -> Path:
+DONE = ".stored"        # written last into a stored run folder: its content key
+
+
+def store_dir() -> Path:
+    return BUILD_DIR / "runs"
+
+
+def fill_deck(job: Job, folder: Path) -> Path:
+    """The filled deck, its .spiceinit and a copy of every file-valued input, written into an empty folder."""
     template = (BENCH_DIR / job.bench / f"{job.bench}.cir").read_text()
-    if job.run_dir.exists():
-        shutil.rmtree(job.run_dir)
-    job.run_dir.mkdir(parents=True)
-    params = copy_inputs(job.params, job.run_dir)
+    folder.mkdir(parents=True)
+    params = copy_inputs(job.params, folder)
     if job.corner is not None:
         params.update(corner_params(job.corner))
     spinit = pdk_file("spinit").read_text()
     # ngspice's own threading slows parallel runs badly (TOOLNOTES): one thread per process.
-    (job.run_dir / ".spiceinit").write_text(spinit + "\nset num_threads=1\n")
-    deck = job.run_dir / f"{job.bench}.cir"
+    (folder / ".spiceinit").write_text(spinit + "\nset num_threads=1\n")
+    deck = folder / f"{job.bench}.cir"
     deck.write_text(fill(template, params))
     return deck
 
 
+def write_deck(job: Job) -> Path:
+    """The filled deck in the job's own run folder (emptied first), for a designer to read or rerun by hand."""
+    if job.run_dir.exists():
+        shutil.rmtree(job.run_dir)
+    return fill_deck(job, job.run_dir)
+
+
+# --- the content key ----------------------------------------------------------------------------------------------
+
+INCLUDE = re.compile(r'^\s*\.inc(?:lude)?\s+"?([^"\s]+)"?', re.I | re.M)
+LIB_CALL = re.compile(r'^\s*\.lib\s+"?([^"\s]+)"?\s+\S+', re.I | re.M)      # .lib <file> <section>; not a section header
+_digests: dict[tuple, tuple[str, list[str]]] = {}
+_digest_lock = threading.Lock()
+
+
+def _file_entry(path: Path) -> tuple[str, list[str]]:
+    """(sha256 of the file, the files it includes as written), memoised by path, size and modification time."""
+    st = path.stat()
+    memo = (str(path), st.st_size, st.st_mtime_ns)
+    with _digest_lock:
+        if memo in _digests:
+            return _digests[memo]
+    data = path.read_bytes()
+    text = data.decode("utf-8", "replace")
+    entry = (hashlib.sha256(data).hexdigest(), INCLUDE.findall(text) + LIB_CALL.findall(text))
+    with _digest_lock:
+        _digests[memo] = entry
+    return entry
+
+
+def _walk(path: Path, h, seen: set) -> None:
+    """Hash a file and, depth first, every file it includes (relative names resolved from its own folder, as
+    ngspice resolves them); a missing file is hashed as missing, so it keys apart from any present one."""
+    path = path.resolve()
+    h.update(f"\0file {path.name}\0".encode())
+    if path in seen:
+        h.update(b"seen")
+        return
+    seen.add(path)
+    if not path.is_file():
+        h.update(b"missing")
+        return
+    digest, includes = _file_entry(path)
+    h.update(digest.encode())
+    for name in includes:
+        inc = Path(os.path.expanduser(name))
+        _walk(inc if inc.is_absolute() else path.parent / inc, h, seen)
+
+
+def simulator_identity() -> str:
+    exe = Path(runner.require("ngspice")).resolve()
+    st = exe.stat()
+    return f"{exe} {st.st_size} {st.st_mtime_ns}"
+
+
+def content_key(deck: Path) -> str:
+    """The run's content: ngspice itself, the .spiceinit beside the deck, the deck and all it includes."""
+    h = hashlib.sha256(simulator_identity().encode())
+    spiceinit = deck.parent / ".spiceinit"
+    h.update(spiceinit.read_bytes() if spiceinit.is_file() else b"no .spiceinit")
+    _walk(deck, h, set())
+    return h.hexdigest()
+
+
+# --- running, storing, reusing --------------------------------------------------------------------------------------
+
+_path_locks: dict[Path, threading.Lock] = {}
+_path_locks_lock = threading.Lock()
+
+
+def _path_lock(path: Path) -> threading.Lock:
+    with _path_locks_lock:
+        return _path_locks.setdefault(path, threading.Lock())
+
+
+class _KeyLock:
+    """One run of a given content at a time, across threads and processes sharing the build folder."""
+    def __init__(self, key: str):
+        self.path = store_dir() / ".locks" / f"{key}.lock"
+
+    def __enter__(self):
+        self.path.parent.mkdir(parents=True, exist_ok=True)
+        self.f = open(self.path, "w")
+        fcntl.flock(self.f, fcntl.LOCK_EX)
+        return self
+
+    def __exit__(self, *exc):
+        fcntl.flock(self.f, fcntl.LOCK_UN)
+        self.f.close()
+
+
+def stage(job: Job) -> tuple[str, Path]:
+    """The job's deck filled in a private folder of the store; its content key."""
+    folder = store_dir() / ".stage" / uuid.uuid4().hex
+    deck = fill_deck(job, folder)
+    return content_key(deck), folder
+
+
+def _execute(job: Job, key: str, folder: Path) -> tuple[Path, float, bool]:
+    """Run the staged deck unless its content is stored already; store it if it ended well."""
+    stored = store_dir() / key
+    with _KeyLock(key):
+        if (stored / DONE).is_file():
+            shutil.rmtree(folder, ignore_errors=True)
+            runner.record("ngspice", stored, 0.0, reused=True)
+            return stored, 0.0, True
+        t0 = time.monotonic()       # reported beside the progress line only; no verdict reads it
+        try:
+            res = runner.run("ngspice", ["-b", f"{job.bench}.cir"], folder, log=folder / "ngspice.log")
+        except BaseException:
+            shutil.rmtree(folder, ignore_errors=True)
+            raise
+        seconds = time.monotonic() - t0
+        if runner.STOP.is_set():                # killed by Ctrl-C: its output is partial
+            shutil.rmtree(folder, ignore_errors=True)
+            raise Interrupted(f"{job.bench}/{job.tag}: interrupted")
+        if p := res.problem():
+            with _path_lock(job.run_dir):       # the failed run kept where the designer looks
+                if job.run_dir.exists():
+                    shutil.rmtree(job.run_dir)
+                job.run_dir.parent.mkdir(parents=True, exist_ok=True)
+                shutil.move(str(folder), job.run_dir)
+            raise DialPeakError(f"{job.bench}/{job.tag}: {p.replace(str(folder), str(job.run_dir))}")
+        (folder / DONE).write_text(key + "\n")
+        if stored.exists():                     # an earlier folder that never got its DONE
+            shutil.rmtree(stored)
+        os.rename(folder, stored)
+        return stored, seconds, False
+
+
+def _publish(job: Job, stored: Path) -> None:
+    """The designer's copy of the stored run in build/bench/<bench>/<tag>/."""
+    with _path_lock(job.run_dir):
+        if job.run_dir.exists():
+            shutil.rmtree(job.run_dir)
+        shutil.copytree(stored, job.run_dir, ignore=shutil.ignore_patterns(DONE))
+
+
+class Interrupted(DialPeakError):
+    """Ctrl-C: the batch was stopped; no result of it stands."""
+
+
+_pool: ThreadPoolExecutor | None = None
+_pool_lock = threading.Lock()
+
+
+def pool() -> ThreadPoolExecutor:
+    """The process's workers, one per core it may use; every run of every batch goes through them."""
+    global _pool
+    with _pool_lock:
+        if _pool is None:
+            _pool = ThreadPoolExecutor(max(1, usable_cores()), thread_name_prefix="ngspice")
+        return _pool
+
+
+def stop(futures=()) -> None:
+    """Stop everything: no queued run starts, every running tool is killed."""
+    runner.stop_all()
+    for f in futures:
+        f.cancel()
+
+
 def run_one(job: Job) -> Result:
-    deck = write_deck(job)
-    t0 = time.monotonic()       # reported beside the progress line only; no verdict reads it
-    res = runner.run("ngspice", ["-b", deck.name], job.run_dir, log=job.run_dir / "ngspice.log")
-    if p := res.problem():
-        raise DialPeakError(f"{job.bench}/{job.tag}: {p}")
-    return Result(job, res.output, time.monotonic() - t0)
+    return run_all([job])[0]
 
 
-def run_all(jobs: list[Job], workers: int | None = None) -> list[Result]:
-    """Run jobs in parallel, one ngspice process each, printing progress; results in job order. No jobs is an
-    error: a bench over no corner, code or die has checked nothing."""
+def run_all(jobs: list[Job]) -> list[Result]:
+    """Run jobs on the shared workers, one ngspice process each, printing progress; results in job order.
+    Identical content runs once; stored content is reused. No jobs is an error: a bench over no corner, code or
+    die has checked nothing."""
     if not jobs:
         raise DialPeakError("no simulation to run: a check over no corner, code or die is not a pass")
-    workers = workers or max(1, min(len(jobs), usable_cores()))
-    results: dict[int, Result] = {}
-    with ThreadPoolExecutor(workers) as pool:
-        futures = {pool.submit(run_one, job): i for i, job in enumerate(jobs)}
-        for n, fut in enumerate(as_completed(futures), 1):
-            i = futures[fut]
-            results[i] = fut.result()
-            console.print(f"  [{n}/{len(jobs)}] {jobs[i].bench} {jobs[i].tag} ({results[i].seconds:.1f} s)")
-    return [results[i] for i in range(len(jobs))]
+    dirs = {}
+    for j in jobs:
+        if j.run_dir in dirs and dirs[j.run_dir].params != j.params:
+            raise DialPeakError(f"two runs of one batch share the folder {j.run_dir} with different decks")
+        dirs[j.run_dir] = j
+    staged = [stage(j) for j in jobs]
+    first: dict[str, int] = {}
+    for i, (key, folder) in enumerate(staged):
+        if key in first:
+            shutil.rmtree(folder, ignore_errors=True)
+        else:
+            first[key] = i
+    futures = {pool().submit(_execute, jobs[i], key, staged[i][1]): key for key, i in first.items()}
+    done: dict[str, tuple[Path, float, bool]] = {}
+    pending = set(futures)
+    try:
+        while pending:
+            finished, pending = wait(pending, return_when=FIRST_EXCEPTION)
+            for fut in finished:
+                key = futures[fut]
+                done[key] = fut.result()
+                j = jobs[first[key]]
+                how = "reused" if done[key][2] else f"{done[key][1]:.1f} s"
+                console.print(f"  [{len(done)}/{len(futures)}] {j.bench} {j.tag} ({how})")
+    except KeyboardInterrupt:
+        stop(futures)
+        for j, (_, folder) in zip(jobs, staged):   # no folder of the stopped batch stays to be read as its result
+            shutil.rmtree(j.run_dir, ignore_errors=True)
+            shutil.rmtree(folder, ignore_errors=True)
+        raise
+    except BaseException:
+        for f in pending:
+            if f.cancel():
+                shutil.rmtree(staged[first[futures[f]]][1], ignore_errors=True)
+        if runner.STOP.is_set():                # stopped from another thread (a batch): as above
+            for j in jobs:
+                shutil.rmtree(j.run_dir, ignore_errors=True)
+        raise
+    results = []
+    for j, (key, _) in zip(jobs, staged):
+        stored, seconds, reused = done[key]
+        _publish(j, stored)
+        results.append(Result(j, (stored / "ngspice.log").read_text(), seconds, stored, reused))
+    return results
+
+
+class Batch(dict):
+    """The finished calls of a batch by name; reading one gives its result, or raises the error it ended in (so a
+    failing bench fails where it is read, not the whole batch)."""
+    def __getitem__(self, name):
+        return dict.__getitem__(self, name).result()
+
+
+def batch(calls: dict) -> Batch:
+    """Independent bench calls asked for at once, each in a thread of its own: their simulations share the workers,
+    so every core stays busy until the whole batch is done. Ctrl-C stops them all."""
+    if not calls:
+        raise DialPeakError("an empty batch: nothing to run")
+    with ThreadPoolExecutor(len(calls), thread_name_prefix="bench") as callers:
+        futs = {name: callers.submit(fn) for name, fn in calls.items()}
+        try:
+            wait(futs.values())
+        except KeyboardInterrupt:
+            stop(futs.values())
+            raise
+    return Batch(futs)

@@ -47,3 +47,14 @@ def plot_dir(bench: str):
     d = BUILD_DIR / "plots"
     d.mkdir(parents=True, exist_ok=True)
     return d / f"{bench}.png"
+
+
+def save_plot(fig, name: str, dpi: int = 110) -> None:
+    """Write build/plots/<name>.png whole: drawn to a file of its own, then renamed into place, so benches running
+    side by side (ngspice.batch) never leave a half-written picture."""
+    import os
+    import threading
+    path = plot_dir(name)
+    tmp = path.with_name(f".{path.stem}.{os.getpid()}.{threading.get_ident()}.png")
+    fig.savefig(tmp, dpi=dpi)
+    os.replace(tmp, path)

@@ -90,6 +90,31 @@ def pick(points: list[CodePoint]) -> CodePoint:
     return max((p for p in ok if p.dj <= least + DJ_TIE_UI), key=lambda p: p.height_pct)
 
 
+def search(run_codes, codes, start: int) -> list[CodePoint]:
+    """The pick found by a walk instead of a sweep: run the start code and its neighbours, then the unvisited
+    neighbours of whichever code `pick` prefers among those run so far, until both neighbours of the preferred code
+    have run. Returns every point run (pick(points) is the choice). run_codes(list of codes) -> their CodePoints.
+
+    It finds the sweep's own pick when Dj falls and then rises along the codes with the passing codes one run of
+    codes (every measured sweep so far: tests/cases/trim_search.yaml). Where a sweep had two separate minima, the
+    walk could stop in the worse one; its pick is then a code that was run and is held by the rows as measured, so
+    a walk can only be stricter than the sweep, never looser."""
+    allowed = sorted(set(codes))
+    if not allowed:
+        raise config.DialPeakError("trim search over no codes: a check over nothing is not a pass")
+    start = min(allowed, key=lambda c: (abs(c - start), c))
+    points: dict[int, CodePoint] = {}
+    want = [c for c in (start - 1, start, start + 1) if c in allowed]
+    while want:
+        for p in run_codes(want):
+            points[p.pcode] = p
+        if not set(want) <= set(points):
+            raise config.DialPeakError(f"trim search: codes {sorted(set(want) - set(points))} did not run")
+        best = pick(list(points.values()))
+        want = [c for c in (best.pcode - 1, best.pcode + 1) if c in allowed and c not in points]
+    return [points[c] for c in sorted(points)]
+
+
 def print_sweep(corner: str, points: list[CodePoint], chosen: CodePoint) -> None:
     t = Table(title=f"peaking-code sweep, {corner}, Imod {points[0].imod*1e3:.2f} mA (modulation code "
                     f"{points[0].run.mcode}, offset code {points[0].ocode:+d})")
@@ -141,7 +166,11 @@ def hold(corners, codes, imods, load: str = "osa", rate: float | None = None) ->
     ocodes = {name: t.code for name, t in offsets.items()}
     for label, mcode in imods:
         console.print(f"eye at Imod {label} (modulation code {mcode}): {len(corners)} corners x {len(codes)} peaking codes")
-        sweeps = sweep(corners, mcode, codes, load, rate, ocodes=ocodes)
+    # every Imod's sweep asked for at once: the workers stay busy across them
+    by_imod = ngspice.batch({label: (lambda m=mcode: sweep(corners, m, codes, load, rate, ocodes=ocodes))
+                             for label, mcode in imods})
+    for label, mcode in imods:
+        sweeps = by_imod[label]
         for c in corners:
             best = pick(sweeps[c.name])
             print_sweep(c.name, sweeps[c.name], best)

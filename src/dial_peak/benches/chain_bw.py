@@ -1,15 +1,13 @@
 """chain_bw: -3 dB bandwidth and DC gain of the N-stage chain with and without peaking (deck: benches/chain_bw)."""
 from __future__ import annotations
 
-import matplotlib
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
+from matplotlib.figure import Figure       # no pyplot: benches run side by side in threads (ngspice.batch)
 import numpy as np
 
 from .. import config, gates, netlist, ngspice
 from ..hand import bandwidth, peaking_db
 from ..gates import Check
-from ..report import plot_dir
+from ..report import save_plot
 
 
 def chain_lines(subckt: str, stages: int) -> str:
@@ -68,7 +66,8 @@ def run(corners, stages: int | None = None) -> tuple[list[dict], list[Check]]:
 
 def plot(meas: list[dict], stages: int) -> None:
     corners = list(dict.fromkeys(m["corner"] for m in meas))
-    fig, axes = plt.subplots(1, len(corners), figsize=(5 * len(corners), 4), squeeze=False)
+    fig = Figure(figsize=(5 * len(corners), 4))
+    axes = fig.subplots(1, len(corners), squeeze=False)
     for ax, c in zip(axes[0], corners):
         for m in (m for m in meas if m["corner"] == c):
             label = f"Vctrl {m['vctrl']:g} V" if m["peaked"] else "no peaking (R = 0)"
@@ -79,5 +78,4 @@ def plot(meas: list[dict], stages: int) -> None:
         ax.grid(True, which="both", alpha=0.3)
         ax.legend(fontsize=7)
     fig.tight_layout()
-    fig.savefig(plot_dir("chain_bw"), dpi=110)
-    plt.close(fig)
+    save_plot(fig, "chain_bw")

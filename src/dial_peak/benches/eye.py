@@ -4,15 +4,13 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-import matplotlib
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
+from matplotlib.figure import Figure       # no pyplot: benches run side by side in threads (ngspice.batch)
 import numpy as np
 
 from .. import config, gates, ngspice
 from ..analysis import eye as eye_an
 from ..gates import Check
-from ..report import plot_dir
+from ..report import save_plot
 from .lane import LOADS, bits, code_sources, common_params, prbs_pwl
 
 
@@ -55,10 +53,9 @@ def measure(result: ngspice.Result) -> EyeRun:
     d = config.design()
     p = result.job.params
     rate = float(p["RATE_G"]) * 1e9
-    out = result.job.run_dir / "eye.txt"
+    out = result.out_dir / "eye.txt"
     if not out.is_file():
-        raise config.DialPeakError(f"{result.job.run_dir}: ngspice wrote no eye.txt (see ngspice.log there; "
-                                   "two runs sharing one build folder overwrite each other: set DIAL_PEAK_BUILD)")
+        raise config.DialPeakError(f"{result.job.run_dir}: ngspice wrote no eye.txt (see ngspice.log there)")
     data = np.loadtxt(out, ndmin=2)
     t, y = data[:, 0], data[:, 1]
     n_bits = int(round(float(p["TSTOP"]) * rate))
@@ -101,7 +98,8 @@ def plot_eyes(runs: list[EyeRun], name: str) -> None:
     runs = [r for r in runs if r.eye]
     if not runs:
         return
-    fig, axes = plt.subplots(1, len(runs), figsize=(4.5 * len(runs), 3.6), squeeze=False)
+    fig = Figure(figsize=(4.5 * len(runs), 3.6))
+    axes = fig.subplots(1, len(runs), squeeze=False)
     for ax, r in zip(axes[0], runs):
         ui = 1 / r.rate
         keep = r.t >= config.design()["settle_bits"] * ui
@@ -113,5 +111,4 @@ def plot_eyes(runs: list[EyeRun], name: str) -> None:
                xlabel="time (UI, 0 = eye centre)", ylabel="load current (mA)")
         ax.grid(True, alpha=0.3)
     fig.tight_layout()
-    fig.savefig(plot_dir(name), dpi=100)
-    plt.close(fig)
+    save_plot(fig, name, dpi=100)

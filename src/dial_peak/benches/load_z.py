@@ -1,16 +1,14 @@
 """load_z: .ac impedance of the active-inductor load against the Eq. 3 model (deck: benches/load_z)."""
 from __future__ import annotations
 
-import matplotlib
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
+from matplotlib.figure import Figure       # no pyplot: benches run side by side in threads (ngspice.batch)
 import numpy as np
 
 from .. import config, gates, netlist, ngspice
 from .. import pex as pex_mod
 from ..config import BUILD_DIR
 from ..gates import Check
-from ..report import plot_dir
+from ..report import save_plot
 
 NFET, PFET = "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8"
 NF_PARAMS = ("gm", "cgs", "cgso", "gds", "cgd", "cgdo")
@@ -123,7 +121,8 @@ def run(corners, pex: bool = False) -> tuple[list[dict], list[Check]]:
 
 def plot(meas: list[dict], name: str = "load_z") -> None:
     corners = sorted({m["corner"] for m in meas}, key=[m["corner"] for m in meas].index)
-    fig, axes = plt.subplots(1, len(corners), figsize=(5 * len(corners), 4), squeeze=False)
+    fig = Figure(figsize=(5 * len(corners), 4))
+    axes = fig.subplots(1, len(corners), squeeze=False)
     for ax, c in zip(axes[0], corners):
         for m in (m for m in meas if m["corner"] == c):
             line, = ax.loglog(m["f"], np.abs(m["z"]), label=f"Vctrl {m['vctrl']:g} V sim")
@@ -132,5 +131,4 @@ def plot(meas: list[dict], name: str = "load_z") -> None:
         ax.grid(True, which="both", alpha=0.3)
         ax.legend(fontsize=7)
     fig.tight_layout()
-    fig.savefig(plot_dir(name), dpi=110)
-    plt.close(fig)
+    save_plot(fig, name)

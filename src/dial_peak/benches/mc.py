@@ -1,7 +1,7 @@
 """mc: fixed-seed Monte Carlo (the kit's mismatch models, section <lib>_mm) of the lane's eye. Each run is one die:
 the lane is trimmed as the product trims it (`trim`): first its crossing-point (offset) code, which nulls the die's
 idle output (deck: benches/offset), then its peaking code over a window of codes around the code trim picks at
-nominal (deck: benches/eye). DCD mean and spread and the Dj and eye-height rows are held in every run."""
+nominal (deck: benches/eye), found by a walk from the nominal pick (trim.search) rather than a sweep of the window. DCD mean and spread and the Dj and eye-height rows are held in every run."""
 from __future__ import annotations
 
 from collections import Counter
@@ -36,18 +36,24 @@ def run(corners, runs, codes, mcode: int | None = None, picked: dict | None = No
         picked = {c: trim.pick(pts) for c, pts in trim.sweep(corners, mcode, codes).items()}
     window = {c.name: trim_window(codes, picked[c.name].pcode) for c in corners}
     die_trims = trim_dies(corners, runs, mcode, picked)
-    jobs = [eye.job(mc_corner(c), p, mcode, tag=f"{c.name}-mc{i:02d}-p{p}", extra={"MC_PREFIX": die_prefix(i)},
-                    ocode=die_trims[(c.name, i)].code)
-            for c in corners for i in runs for p in window[c.name]]
-    results = [eye.measure(r) for r in ngspice.run_all(jobs)]
+
+    def die_walk(c, i):
+        """One die's peaking trim: a walk (trim.search) over its window from the nominal pick."""
+        imod = picked[c.name].imod     # set modulation at the nominal corner (modulation bench)
+
+        def run_codes(pcodes):
+            jobs = [eye.job(mc_corner(c), p, mcode, tag=f"{c.name}-mc{i:02d}-p{p}", extra={"MC_PREFIX": die_prefix(i)},
+                            ocode=die_trims[(c.name, i)].code) for p in pcodes]
+            return [trim.CodePoint(r.pcode, r, imod) for r in map(eye.measure, ngspice.run_all(jobs))]
+        return trim.search(run_codes, window[c.name], picked[c.name].pcode)
+
+    # every die's walk at once: the workers stay busy across dies
+    walks = ngspice.batch({(c.name, i): (lambda c=c, i=i: die_walk(c, i)) for c in corners for i in runs})
     chosen_all, checks = [], []
     for c in corners:
-        imod = picked[c.name].imod     # set modulation at the nominal corner (modulation bench)
-        chosen = []
-        for i in runs:
-            pts = [trim.CodePoint(r.pcode, r, imod) for j, r in zip(jobs, results)
-                   if j.tag.startswith(f"{c.name}-mc{i:02d}-")]
-            chosen.append(trim.pick(pts))
+        imod = picked[c.name].imod
+        chosen = [trim.pick(walks[(c.name, i)]) for i in runs]
+        visited = sum(len(walks[(c.name, i)]) for i in runs)
         chosen_all += [p.run for p in chosen]
         dj = np.array([p.dj for p in chosen])
         h = np.array([p.run.eye.height if p.run.eye else -np.inf for p in chosen])
@@ -57,8 +63,8 @@ def run(corners, runs, codes, mcode: int | None = None, picked: dict | None = No
         ospread = ", ".join(f"{k:+d}:{n}" for k, n in sorted(Counter(ocodes).items()))
         worst = runs[int(np.argmax(dj))]
         cond = (f"modulation code {mcode}, runs {_runs_text(runs)} (seed {SEED} + run), each offset-trimmed (codes "
-                f"{ospread}) and trimmed over peaking codes {window[c.name][0]}-{window[c.name][-1]} (picked {spread}); "
-                f"worst run {worst}")
+                f"{ospread}) and trimmed over peaking codes {window[c.name][0]}-{window[c.name][-1]} by a walk "
+                f"({visited} codes run over {len(runs)} dies; picked {spread}); worst run {worst}")
         dj_check = gates.every_run(dj, lambda v: gates.dj(v, chosen[0].run.rate, None, "mc", c.name, cond))
         dj_check.measured += (f"; mean {dj.mean():.3f} UI, mean + 3 sigma {dj.mean() + 3 * dj.std():.3f} UI; DCD mean "
                               f"{np.nanmean(dcd):.4f} UI, sigma {np.nanstd(dcd):.4f} UI, mean + 3 sigma "

@@ -1,15 +1,13 @@
 """modulation: Imod per modulation code, monotonic, step and DNL (deck: benches/modulation)."""
 from __future__ import annotations
 
-import matplotlib
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
+from matplotlib.figure import Figure       # no pyplot: benches run side by side in threads (ngspice.batch)
 import numpy as np
 
 from .. import gates, ngspice
 from .. import pex as pex_mod
 from ..gates import Check
-from ..report import plot_dir
+from ..report import save_plot
 from .lane import code_sources, common_params
 
 
@@ -44,15 +42,15 @@ def checks_for(meas: list[dict]) -> list[Check]:
 
 
 def plot(meas: list[dict], name: str = "modulation") -> None:
-    fig, ax = plt.subplots(figsize=(6, 4))
+    fig = Figure(figsize=(6, 4))
+    ax = fig.subplots()
     for m in meas:
         ax.plot(m["codes"], m["imod"] * 1e3, "o-", label=m["label"])
     ax.set(title="modulation current per code (OSA load, static)", xlabel="modulation code", ylabel="Imod (mA)")
     ax.grid(True, alpha=0.3)
     ax.legend()
     fig.tight_layout()
-    fig.savefig(plot_dir(name), dpi=110)
-    plt.close(fig)
+    save_plot(fig, name)
 
 
 def run(corners, codes=range(16), pex: bool = False, lane=None, tag: str = "") -> tuple[list[dict], list[Check]]:

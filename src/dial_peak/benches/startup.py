@@ -28,7 +28,7 @@ def jobs(corners, pcode: int = 8, mcode: int = 15) -> list[ngspice.Job]:
 def measure(result: ngspice.Result) -> dict:
     s = result.scalars()
     ref = np.array([s["v(xl.vtb)"], s["v(rref)"], s["v(xl.vctrl)"], s["i(v.xload.vsn)"]])
-    d = np.loadtxt(result.job.run_dir / "startup.txt", ndmin=2)
+    d = np.loadtxt(result.out_dir / "startup.txt", ndmin=2)
     t, vdd, sig = d[:, 0], d[:, 1], d[:, 2:6]
     final = sig[-1]
     err = np.abs(final - ref) / np.abs(ref)

@@ -15,6 +15,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -36,6 +37,23 @@ ERROR_LINES = {
     "netgen": re.compile(r"^\s*(Error|ERROR)\b|[Ee]rror (in|reading)|couldn't (read|open)|No such file"),
     "klayout": re.compile(r"\bERROR\b|^\s*\*\*\* Error|^Error\b|\(RuntimeError\)|\(NameError\)|No such file"),
 }
+
+
+# Ctrl-C (ngspice.stop): no tool starts after it, and every running one is killed.
+STOP = threading.Event()
+_live: set[subprocess.Popen] = set()
+_live_lock = threading.Lock()
+
+
+def stop_all() -> None:
+    STOP.set()
+    with _live_lock:
+        procs = list(_live)
+    for p in procs:
+        try:
+            p.kill()
+        except OSError:
+            pass
 
 
 def require(tool: str) -> str:
@@ -106,15 +124,29 @@ def run(tool: str, args: list, cwd: Path, env: dict | None = None, log: Path | N
         raise DialPeakError(f"unknown tool {tool}")
     exe = require(tool)
     guard_min = float(process()["tool_hang_guard_min"])
+    if STOP.is_set():
+        raise DialPeakError(f"{tool}: interrupted, no new run starts")
     t0 = time.monotonic()
     try:
-        res = subprocess.run([exe, *map(str, args)], cwd=cwd, env=dict(os.environ, **(env or {})),
-                             stdin=subprocess.DEVNULL, capture_output=True, text=True, errors="replace",
-                             timeout=guard_min * 60)
-    except subprocess.TimeoutExpired:
-        raise DialPeakError(f"{tool} hung: no exit after {guard_min:g} min (run folder {cwd})")
+        proc = subprocess.Popen([exe, *map(str, args)], cwd=cwd, env=dict(os.environ, **(env or {})),
+                                stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                                text=True, errors="replace")
     except OSError as e:            # on PATH but cannot start (a wrapper whose interpreter is gone, no exec bit)
         raise DialPeakError(f"{tool} ({exe}) cannot start: {e.strerror or e}")
+    with _live_lock:
+        _live.add(proc)
+    if STOP.is_set():               # stopped while it was starting
+        proc.kill()
+    try:
+        stdout, stderr = proc.communicate(timeout=guard_min * 60)
+    except subprocess.TimeoutExpired:
+        proc.kill()
+        proc.communicate()
+        raise DialPeakError(f"{tool} hung: no exit after {guard_min:g} min (run folder {cwd})")
+    finally:
+        with _live_lock:
+            _live.discard(proc)
+    res = subprocess.CompletedProcess(proc.args, proc.returncode, stdout, stderr)
     out = (res.stdout or "") + (res.stderr or "")
     record(tool, cwd, time.monotonic() - t0)
     if log is not None:
