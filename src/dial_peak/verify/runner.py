@@ -164,5 +164,8 @@ def record(tool: str, cwd, seconds: float, reused: bool = False) -> None:
         return
     line = json.dumps({"tool": tool, "cwd": str(cwd), "s": round(seconds, 3), "reused": reused,
                        "test": os.environ.get("PYTEST_CURRENT_TEST", "")})
-    with open(path, "a") as f:
-        f.write(line + "\n")
+    try:
+        with open(path, "a") as f:
+            f.write(line + "\n")
+    except OSError as e:
+        raise DialPeakError(f"cannot write the run ledger DIAL_PEAK_RUN_LEDGER={path}: {e.strerror or e}")
