@@ -6,18 +6,25 @@ from dial_peak.benches import chain_bw, load_z
 
 
 @pytest.fixture(scope="module")
-def load_z_run(signoff):
-    return load_z.run(signoff)
+def benches(signoff):
+    """The module's three benches asked for at once (ngspice.batch): their runs share the workers."""
+    return ngspice.batch({"load_z": lambda: load_z.run(signoff), "chain": lambda: chain_bw.run(signoff),
+                          "hand": lambda: hand.run(signoff)})
 
 
 @pytest.fixture(scope="module")
-def chain_run(signoff):
-    return chain_bw.run(signoff)
+def load_z_run(benches):
+    return benches["load_z"]
 
 
 @pytest.fixture(scope="module")
-def hand_run(signoff):
-    return hand.run(signoff)
+def chain_run(benches):
+    return benches["chain"]
+
+
+@pytest.fixture(scope="module")
+def hand_run(benches):
+    return benches["hand"]
 
 
 def test_load_impedance_within_limit(load_z_run):

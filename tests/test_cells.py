@@ -81,24 +81,31 @@ def test_planted_short_between_drains_fails_lvs(tmp_path):
 
 # --- after extraction (issue 4, item 3): the extracted cells in the benches ---------------------------------
 
-def test_extracted_load_impedance_within_limit_of_eq3(signoff):
-    from dial_peak.benches import load_z
-    meas, checks = load_z.run(signoff, pex=True)
+@pytest.fixture(scope="module")
+def extracted(results, signoff):
+    """The three extracted benches asked for at once (ngspice.batch), after the cells' sign-off has extracted them."""
+    from dial_peak import ngspice
+    from dial_peak.benches import load_z, modulation, peak_dac
+    return ngspice.batch({"load_z": lambda: load_z.run(signoff, pex=True),
+                          "peak_dac": lambda: peak_dac.run(signoff, pex=True),
+                          "modulation": lambda: modulation.run(signoff, pex=True)})
+
+
+def test_extracted_load_impedance_within_limit_of_eq3(signoff, extracted):
+    meas, checks = extracted["load_z"]
     assert len(checks) == len(signoff)
     assert all(m["r_series"] > 0 and m["c_par"]["cout"] > 0 for m in meas), "the extracted R and C must be read"
     hold(checks)
 
 
-def test_extracted_peaking_dac_is_monotonic(signoff):
-    from dial_peak.benches import peak_dac
-    meas, checks = peak_dac.run(signoff, pex=True)
+def test_extracted_peaking_dac_is_monotonic(signoff, extracted):
+    meas, checks = extracted["peak_dac"]
     assert [m["label"] for m in meas] == [f"{c.name}-pex" for c in signoff]
     assert len(checks) == 2 * len(signoff) and {c.bench for c in checks} == {"peak-dac-pex"}
     hold(checks)
 
 
-def test_extracted_modulation_dac_is_monotonic_and_in_range(signoff):
-    from dial_peak.benches import modulation
-    meas, checks = modulation.run(signoff, pex=True)
+def test_extracted_modulation_dac_is_monotonic_and_in_range(signoff, extracted):
+    meas, checks = extracted["modulation"]
     assert len(checks) == 4 * len(signoff) and {c.bench for c in checks} == {"modulation-pex"}
     hold(checks)

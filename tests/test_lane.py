@@ -3,17 +3,18 @@ by the gates. A failing figure must be on the open list (spec/open.yaml): the te
 row, and a listed figure that passes fails the test (tests/open_rows.py).
 
 What each short form must catch, and why it still does:
-- The trim: four peaking codes per corner instead of sixteen. The codes 4, 6, 7, 10 hold the full 16-code trim's
-  picks (8 mA: 7 / 4 / 10 at tt / ss85 / ff-40; 2 mA: 7 / 6 / 10; `dial-peak bench eye --codes all`, 2026-12-17,
-  tests/cases/trim_search/sweeps.yaml), so every row is held at the code the full trim picks, and the supply step,
-  the budget and the Monte Carlo run where the full benches do; and each corner's sweep at each Imod holds a code
-  that fails a row (4 at tt and ff-40; 4 closes the 2 mA eye and 10 fails the 8 mA Dj at ss85), so the checker
-  must reject a code (test_trim_rejects_codes_outside_the_window).
+- The trim: a walk (trim.search) from each corner's and Imod's pick of the full 16-code trim (STARTS: 8 mA 7 / 4 /
+  10 at tt / ss85 / ff-40, 2 mA 7 / 6 / 10; `dial-peak bench eye --codes all`, 2026-12-17,
+  tests/cases/trim_search/sweeps.yaml) instead of a sweep: it runs the start and both neighbours and moves on while
+  a neighbour is preferred, so each pick is held against both neighbours as measured in this run, and every row is
+  held at the code the full trim picks. 18 eye runs where the earlier short form swept 4 fixed codes (24 runs). It
+  must catch a row just failing at a corner: at ss85, 2 mA, the walk runs code 5, whose eye is 69.5 % of 2 x Imod
+  (the row's 70 %), and the checker must reject it (test_trim_rejects_the_code_just_short_of_the_eye_row).
 - The Monte Carlo: the 30-run bench's two extreme dies (MC_RUNS) instead of thirty: the die with the largest Dj and
   the die with the largest offset and smallest eye, the ones that decide the Dj, eye and offset-range rows. Each is
   offset-trimmed and then peaking-trimmed over the product's window (nominal pick +/- mc.WINDOW) by the product's own
-  walk (trim.search), which ran 11 codes where the window sweep ran 18 and picks the same codes (11 and 9; the
-  measured windows are in tests/cases/trim_search/sweeps.yaml).
+  walk, which on their measured windows (tests/cases/trim_search/sweeps.yaml) runs 11 codes where the window
+  sweep ran 18 and picks the same codes (11 and 9).
 - Every corner, row and the table's bit count (2 x 127 settling + 127 measured) stay as they are.
 Every bench of the module asks for its runs at once (first_wave, second_wave): see ngspice.batch."""
 import numpy as np
@@ -23,7 +24,9 @@ from open_rows import hold
 from dial_peak import config, ngspice, trim
 from dial_peak.benches import budget, mc, modulation, peak_dac, startup, supply_step
 
-SHORT_CODES = [4, 6, 7, 10]
+# Where each walk starts: the full 16-code trim's pick at each corner and Imod (see above).
+STARTS = {("tt", "8 mA"): 7, ("ss85", "8 mA"): 4, ("ff-40", "8 mA"): 10,
+          ("tt", "2 mA"): 7, ("ss85", "2 mA"): 6, ("ff-40", "2 mA"): 10}
 # The 30-run bench's extremes (2026-12-17, seed mc.SEED + run): run 0 has the largest Dj (0.073 UI at offset code +2),
 # run 25 the largest offset (code -7: 4.66 mA idle) and the smallest eye (81.5 %).
 MC_RUNS = [0, 25]
@@ -36,10 +39,9 @@ def mod_code(which):
 @pytest.fixture(scope="module")
 def first_wave(signoff):
     """Every bench of this module that does not wait for the trim's picks, asked for at once (ngspice.batch): the
-    trim at both set Imods over the short codes (trim.hold: offset code, then the peaking sweeps), the modulation and
-    peaking DACs, and the start-up. Their runs share the workers, so no core idles while another finishes."""
+    trim at both set Imods (trim.hold: offset code, then the peaking walks), the modulation and peaking DACs, and the start-up. Their runs share the workers, so no core idles while another finishes."""
     return ngspice.batch({
-        "trimmed": lambda: trim.hold(signoff, SHORT_CODES, trim.imod_codes("both")),
+        "trimmed": lambda: trim.hold(signoff, range(16), trim.imod_codes("both"), starts=STARTS),
         "modulation": lambda: modulation.run(signoff),
         "peak_dac": lambda: peak_dac.run(signoff),
         "startup": lambda: startup.run(signoff),
@@ -48,7 +50,7 @@ def first_wave(signoff):
 
 @pytest.fixture(scope="module")
 def trimmed(first_wave):
-    """trim.hold at both set Imods over the short codes: sweeps and picks by (corner, Imod), and their checks."""
+    """trim.hold at both set Imods by walks: the codes run and picks by (corner, Imod), and their checks."""
     return first_wave["trimmed"]
 
 
@@ -59,7 +61,7 @@ def second_wave(trimmed, signoff):
     picked = {c.name: trimmed.picks[(c.name, "8 mA")] for c in signoff}
     tt = [c for c in signoff if c.name == "tt"]
     return ngspice.batch({
-        "supply_step": lambda: supply_step.run(signoff, SHORT_CODES, picked=picked),
+        "supply_step": lambda: supply_step.run(signoff, range(16), picked=picked),
         "mc": lambda: mc.run(tt, MC_RUNS, range(16), picked={"tt": picked["tt"]}),
         "budget": lambda: budget.run(signoff, {name: p.pcode for name, p in picked.items()}),
     })
@@ -93,10 +95,24 @@ def test_eye_rows_at_the_trimmed_code(imod, trimmed, signoff):
     hold(mine)
 
 
-def test_trim_rejects_codes_outside_the_window(trimmed):
-    """The short sweep holds codes that over- or under-peak: the checker must reject one at every corner."""
+def test_trim_walk_holds_each_pick_against_both_neighbours(trimmed, signoff):
+    """Each pick ran beside both its neighbours (inside 0-15) in this run, and is the pick over every code run."""
+    assert set(trimmed.sweeps) == set(STARTS) == {(c.name, label) for c in signoff for label in ("8 mA", "2 mA")}
     for key, pts in trimmed.sweeps.items():
-        assert any(not p.passes for p in pts), key
+        chosen, ran = trimmed.picks[key], {p.pcode for p in pts}
+        assert {c for c in (chosen.pcode - 1, chosen.pcode + 1) if 0 <= c <= 15} <= ran, (key, sorted(ran))
+        assert trim.pick(pts) is chosen and len(ran) == len(pts)
+
+
+def test_trim_rejects_the_code_just_short_of_the_eye_row(trimmed):
+    """ss/85 C, 2 mA: code 5 has the lower Dj but its eye falls just short of the row (69.5 % of 2 x Imod against
+    70 %, measured 2026-12-17); the checker must reject it and the walk pick the neighbour above."""
+    pts = {p.pcode: p for p in trimmed.sweeps[("ss85", "2 mA")]}
+    assert 5 in pts, sorted(pts)
+    height, dj = pts[5].checks()
+    limit = config.spec_row("eye_height")["limit"]["min"]
+    assert not height.ok and dj.ok and limit - 2 < pts[5].height_pct < limit, (pts[5].height_pct, pts[5].dj)
+    assert not pts[5].passes and trimmed.picks[("ss85", "2 mA")].pcode != 5
 
 
 def test_supply_step(second_wave, signoff):

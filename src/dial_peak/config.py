@@ -107,6 +107,17 @@ def pdk_file(key: str) -> Path:
     return pdk_root() / kit() / process()[key]
 
 
+def write_whole(path: Path, text: str) -> Path:
+    """Write a file whole: into a file of its own beside it, then renamed into place, so a bench reading it from
+    another thread (ngspice.batch) sees the old file or the new one, never half of one."""
+    import threading
+    path = Path(path)
+    tmp = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
+    tmp.write_text(text)
+    os.replace(tmp, path)
+    return path
+
+
 def usable_cores() -> int:
     """Cores this process may run on: its affinity mask, so taskset and CI's pinning are honoured."""
     return len(os.sched_getaffinity(0))

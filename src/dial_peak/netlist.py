@@ -7,7 +7,7 @@ import re
 import threading
 from pathlib import Path
 
-from .config import BUILD_DIR, CELLS_DIR, DialPeakError
+from .config import BUILD_DIR, CELLS_DIR, DialPeakError, write_whole
 from .verify import runner
 
 _locks: dict[Path, threading.Lock] = {}
@@ -106,9 +106,7 @@ def _variant(netlist: Path, suffix: str, edit) -> Path:
             out.append(edit(f))
         else:
             out.append(line)
-    dst = netlist.with_name(f"{netlist.stem}{suffix}.spice")
-    dst.write_text("\n".join(out) + "\n")
-    return dst
+    return write_whole(netlist.with_name(f"{netlist.stem}{suffix}.spice"), "\n".join(out) + "\n")
 
 
 def without_gate_resistor(netlist: Path, devices: tuple[str, ...] = ("XM5", "XM6")) -> Path:

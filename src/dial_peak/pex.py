@@ -9,7 +9,7 @@ import re
 from pathlib import Path
 
 from . import cells, netlist
-from .config import BUILD_DIR, CELLS_DIR, DialPeakError
+from .config import BUILD_DIR, CELLS_DIR, DialPeakError, write_whole
 
 
 def extracted(cell: str) -> Path:
@@ -68,8 +68,7 @@ def lane_with_extracted(swap: list[str]) -> Path:
         lines.append(line)
     out = BUILD_DIR / "netlist" / "pex" / f"lane_{'_'.join(swap)}.spice"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(lines) + "\n" + "\n".join(subckt_text(c) for c in swap))
-    return out
+    return write_whole(out, "\n".join(lines) + "\n" + "\n".join(subckt_text(c) for c in swap))
 
 
 def _raw_devices(cell: str) -> list[list[str]]:

@@ -155,20 +155,30 @@ def trim_offsets(corners) -> tuple[dict[str, offset.OffsetTrim], list[Check]]:
     return {t.corner: t for t in trims}, checks
 
 
-def hold(corners, codes, imods, load: str = "osa", rate: float | None = None) -> Trimmed:
+def hold(corners, codes, imods, load: str = "osa", rate: float | None = None,
+         starts: dict[tuple[str, str], int] | None = None) -> Trimmed:
     """Trim each corner: the offset code first, then the peaking code at each set Imod; print the sweeps, and hold
     the picked codes against the rows (eye height, Dj; power at the top modulation code with the OSA load; the
-    drain SOA) and the offset trim's range."""
+    drain SOA) and the offset trim's range. starts: instead of sweeping `codes`, walk them (search) from the given
+    code at each (corner, Imod label)."""
     rate = rate or config.bit_rate()
     offsets, offset_checks = trim_offsets(corners)
     out = Trimmed({}, {}, list(offset_checks), offsets)
     picks, checks = out.picks, out.checks
     ocodes = {name: t.code for name, t in offsets.items()}
     for label, mcode in imods:
-        console.print(f"eye at Imod {label} (modulation code {mcode}): {len(corners)} corners x {len(codes)} peaking codes")
-    # every Imod's sweep asked for at once: the workers stay busy across them
-    by_imod = ngspice.batch({label: (lambda m=mcode: sweep(corners, m, codes, load, rate, ocodes=ocodes))
-                             for label, mcode in imods})
+        how = "a walk over" if starts else f"{len(corners)} corners x"
+        console.print(f"eye at Imod {label} (modulation code {mcode}): {how} {len(list(codes))} peaking codes")
+    # every Imod's sweep (or every corner's walk) asked for at once: the workers stay busy across them
+    if starts is None:
+        by_imod = ngspice.batch({label: (lambda m=mcode: sweep(corners, m, codes, load, rate, ocodes=ocodes))
+                                 for label, mcode in imods})
+    else:
+        def walk(c, m, start):
+            return search(lambda cs: sweep([c], m, cs, load, rate, ocodes=ocodes)[c.name], codes, start)
+        walks = ngspice.batch({(c.name, label): (lambda c=c, m=mcode, s=starts[(c.name, label)]: walk(c, m, s))
+                               for label, mcode in imods for c in corners})
+        by_imod = {label: {c.name: walks[(c.name, label)] for c in corners} for label, _ in imods}
     for label, mcode in imods:
         sweeps = by_imod[label]
         for c in corners:

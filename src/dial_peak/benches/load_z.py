@@ -47,7 +47,7 @@ def jobs(corners, pex: bool = False) -> list[ngspice.Job]:
     if pex:
         load = BUILD_DIR / "netlist" / "pex" / "load_z.spice"
         load.parent.mkdir(parents=True, exist_ok=True)
-        load.write_text(pex_mod.subckt_text("ai_load") + "\n" + pex_mod.subckt_text("triode_res"))
+        config.write_whole(load, pex_mod.subckt_text("ai_load") + "\n" + pex_mod.subckt_text("triode_res"))
     else:
         load = netlist.netlist_cell("gain_stage")  # holds the ai_load and triode_res subckts
     nf, pf = _op_refs(pex)

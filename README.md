@@ -20,6 +20,21 @@ rich, pytest) from PyPI, and need on the machine: ngspice, xschem, magic, netgen
 Every package named in the brief was served; none was replaced. The main job writes only under `build/`
 (`DIAL_PEAK_BUILD` moves it; the tests use `build/tests/`, so both can run side by side).
 
+**No simulation runs twice.** A run is known by its content: the filled deck, its `.spiceinit`, every file it
+includes (netlists, the package model, the kit's model library followed down through its `.include`s) and the
+ngspice executable. A run that ended well is stored once in `build/runs/<key>/`; the same content asked for again,
+in the same command or a later one on the same build folder, is read from there and starts no simulator; any
+change of content runs again (`tests/test_run_store.py` holds both sides). All runs of a command share one worker
+per core the process may use (its affinity mask: `taskset` is honoured), one ngspice thread each, and benches that
+do not wait on each other ask for their runs at once. Ctrl-C stops the batch at once: the running simulators are
+killed, no queued run starts, and no folder of the stopped batch is left to be read as a result.
+
+**CI time** (`.ci/run` on a clean clone, empty HOME, pinned to 2 cores with `taskset -c 0,1`): 58 min 09 s and
+46 min 52 s at a259ed4 (232 tests), 56 min 17 s at b767160 (434 tests); after the run store, the batches and the
+short forms: CI_AFTER. `make bench-ci` prints the wall time and the tool runs (ngspice, Magic, netgen, KLayout,
+xschem; reused runs apart) per test module, test and fixture: a benchmark, no test fails on seconds. The profile
+before and after: `docs/ci-profile.md`.
+
 ## Commands
 
     dial-peak spec                       # the table: brief's figure beside the limit, each row met / open / not measured
