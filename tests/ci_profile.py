@@ -24,7 +24,7 @@ def _module(nodeid: str) -> str:
 class Profile:
     def __init__(self, out: Path):
         self.out = Path(out).resolve()      # the commands a test starts run in other folders
-        self.ledger = out.with_suffix(".ledger.jsonl")
+        self.ledger = self.out.with_suffix(".ledger.jsonl")
         self.phases: dict[str, dict[str, float]] = defaultdict(dict)     # nodeid -> {setup, call, teardown}
         self.fixtures: list[tuple[str, str, str, float]] = []            # (fixture, scope, first test, seconds)
         self.t0 = 0.0
