@@ -7,13 +7,13 @@ from dial_peak import config, faults, ngspice, trim
 from dial_peak.benches import modulation
 
 FAULT_CORNER = "tt"
-# The codes that decide the triode fault. Its whole 16-code sweep at tt, 8 mA (2026-12-17, trim.sweep over codes 0-15 on
-# the planted lane, modulation code 15, offset code 0): Dj 0.95 / 0.99 / 0.92 / 0.93 / 0.96 / 0.96 / 0.91 / 1.00 UI at codes 0-7 (no eye),
-# then falling with every code: 0.68 / 0.55 / 0.45 / 0.39 / 0.35 / 0.31 / 0.27 / 0.24 UI at codes 8-15; only codes
-# 13-15 open the eye enough to pass its row. The codes nearest to passing the Dj row are the top ones, so the short
-# form runs 13, 14 and 15 (and 7, the nominal lane's trim pick at tt) and holds the falling trend that makes 15 the
-# nearest; a design change that moved the least Dj away from the top code would fail that assertion, and the
-# whole sweep would be measured again.
+# The codes that decide the triode fault. Its whole 16-code sweep at tt, 8 mA (2026-12-17, trim.sweep over codes 0-15
+# on the planted lane, modulation code 15, offset code 0; tests/cases/trim_search/sweeps.yaml): Dj 0.95 / 0.99 / 0.92
+# / 0.93 / 0.96 / 0.96 / 0.91 / 1.00 UI at codes 0-7 (no eye), then falling with every code: 0.68 / 0.55 / 0.45 /
+# 0.39 / 0.35 / 0.31 / 0.27 / 0.24 UI at codes 8-15, against the row's 0.15 UI; only codes 13-15 open the eye enough
+# to pass its row. The codes nearest to passing the Dj row are the top ones, so the short form runs 13, 14 and 15
+# (and 7, the nominal lane's trim pick at tt) and holds the falling trend that makes 15 the nearest: a design change
+# that moved the least Dj away from the top code fails that assertion, and the whole sweep is measured again.
 FAULT_CODES = [7, 13, 14, 15]
 
 

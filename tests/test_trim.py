@@ -66,13 +66,16 @@ def _walk(points: dict, start: int):
 @pytest.mark.parametrize("name", list(_recorded()))
 def test_walk_finds_the_sweeps_own_pick_from_the_nominal_pick(name):
     """From the code the product starts at (a corner's nominal pick; for a Monte Carlo die, its corner's), the walk
-    picks what trim.pick chose over the whole measured sweep, running each code once."""
+    picks what trim.pick chose over the whole measured sweep, running each code once; from the pick itself too."""
     rec = _recorded()[name]
     points = {c: pts((c, dj, h))[0] for c, (dj, h) in rec["points"].items()}
     assert trim.pick(list(points.values())).pcode == rec["pick"]
     chosen, ran = _walk(points, rec["start"])
     assert chosen.pcode == rec["pick"], (name, chosen.pcode, ran)
     assert len(ran) == len(set(ran)) and set(ran) <= set(points)
+    # started at the pick itself (test_lane's Monte Carlo dies): it stays, after running both neighbours
+    chosen, ran = _walk(points, rec["pick"])
+    assert chosen.pcode == rec["pick"] and {rec["pick"] - 1, rec["pick"] + 1} & set(points) <= set(ran), ran
 
 
 def test_walk_runs_fewer_codes_than_the_monte_carlo_window():

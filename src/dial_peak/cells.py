@@ -14,6 +14,7 @@ from . import gates, netlist
 from .config import BUILD_DIR, CELLS_DIR, DialPeakError, usable_cores
 from .verify import layout as verify_layout
 from .verify import lvs as verify_lvs
+from .verify import runner
 from .verify import magic
 
 # The leaf cells of the lane that are drawn in Magic, in the order the table lists them.
@@ -106,8 +107,14 @@ def check_all(cells: list[str], jobs: int | None = None, progress=None) -> list[
     with ThreadPoolExecutor(jobs) as ex:
         futs = {c: ex.submit(check_cell, c, threads=threads) for c in cells}
         results = []
-        for i, c in enumerate(cells):
-            results.append(futs[c].result())
-            if progress:
-                progress(i + 1, len(cells), results[-1])
+        try:
+            for i, c in enumerate(cells):
+                results.append(futs[c].result())
+                if progress:
+                    progress(i + 1, len(cells), results[-1])
+        except KeyboardInterrupt:       # Ctrl-C: no queued cell starts, the running tools are killed
+            for f in futs.values():
+                f.cancel()
+            runner.stop_all()
+            raise
     return results

@@ -156,11 +156,11 @@ def trim_offsets(corners) -> tuple[dict[str, offset.OffsetTrim], list[Check]]:
 
 
 def hold(corners, codes, imods, load: str = "osa", rate: float | None = None,
-         starts: dict[tuple[str, str], int] | None = None) -> Trimmed:
+         starts: dict[tuple[str, str], int | list[int]] | None = None) -> Trimmed:
     """Trim each corner: the offset code first, then the peaking code at each set Imod; print the sweeps, and hold
     the picked codes against the rows (eye height, Dj; power at the top modulation code with the OSA load; the
-    drain SOA) and the offset trim's range. starts: instead of sweeping `codes`, walk them (search) from the given
-    code at each (corner, Imod label)."""
+    drain SOA) and the offset trim's range. starts: instead of sweeping `codes` at every corner, per (corner, Imod
+    label) either a code to walk `codes` from (search), or the list of codes to run as they are."""
     rate = rate or config.bit_rate()
     offsets, offset_checks = trim_offsets(corners)
     out = Trimmed({}, {}, list(offset_checks), offsets)
@@ -175,7 +175,8 @@ def hold(corners, codes, imods, load: str = "osa", rate: float | None = None,
                                  for label, mcode in imods})
     else:
         def walk(c, m, start):
-            return search(lambda cs: sweep([c], m, cs, load, rate, ocodes=ocodes)[c.name], codes, start)
+            run_codes = lambda cs: sweep([c], m, cs, load, rate, ocodes=ocodes)[c.name]
+            return run_codes(list(start)) if isinstance(start, (list, tuple)) else search(run_codes, codes, start)
         walks = ngspice.batch({(c.name, label): (lambda c=c, m=mcode, s=starts[(c.name, label)]: walk(c, m, s))
                                for label, mcode in imods for c in corners})
         by_imod = {label: {c.name: walks[(c.name, label)] for c in corners} for label, _ in imods}

@@ -1,7 +1,8 @@
 """mc: fixed-seed Monte Carlo (the kit's mismatch models, section <lib>_mm) of the lane's eye. Each run is one die:
 the lane is trimmed as the product trims it (`trim`): first its crossing-point (offset) code, which nulls the die's
 idle output (deck: benches/offset), then its peaking code over a window of codes around the code trim picks at
-nominal (deck: benches/eye), found by a walk from the nominal pick (trim.search) rather than a sweep of the window. DCD mean and spread and the Dj and eye-height rows are held in every run."""
+nominal (deck: benches/eye), found by a walk from the nominal pick (trim.search) rather than a sweep of the window.
+DCD mean and spread and the Dj and eye-height rows are held in every run."""
 from __future__ import annotations
 
 from collections import Counter
@@ -25,9 +26,11 @@ def trim_window(codes, centre: int) -> list[int]:
     return [p for p in codes if abs(p - centre) <= WINDOW]
 
 
-def run(corners, runs, codes, mcode: int | None = None, picked: dict | None = None) -> tuple[list, list[Check]]:
+def run(corners, runs, codes, mcode: int | None = None, picked: dict | None = None,
+        starts: dict[tuple[str, int], int] | None = None) -> tuple[list, list[Check]]:
     """runs: a count (runs 0..n-1) or the list of run indices (seed SEED + i each). Returns the eye run at each
-    MC run's trimmed code, and the checks (Dj and eye height held in every run; DCD mean and spread reported)."""
+    MC run's trimmed code, and the checks (Dj and eye height held in every run; DCD mean and spread reported).
+    starts: where a die's walk starts, by (corner, run) (default: the corner's nominal pick)."""
     runs = list(range(runs)) if isinstance(runs, int) else list(runs)
     if not runs or not corners or not list(codes):
         raise DialPeakError("bench mc: no dies, corners or codes to run: a check over nothing is not a pass")
@@ -45,7 +48,7 @@ def run(corners, runs, codes, mcode: int | None = None, picked: dict | None = No
             jobs = [eye.job(mc_corner(c), p, mcode, tag=f"{c.name}-mc{i:02d}-p{p}", extra={"MC_PREFIX": die_prefix(i)},
                             ocode=die_trims[(c.name, i)].code) for p in pcodes]
             return [trim.CodePoint(r.pcode, r, imod) for r in map(eye.measure, ngspice.run_all(jobs))]
-        return trim.search(run_codes, window[c.name], picked[c.name].pcode)
+        return trim.search(run_codes, window[c.name], (starts or {}).get((c.name, i), picked[c.name].pcode))
 
     # every die's walk at once: the workers stay busy across dies
     walks = ngspice.batch({(c.name, i): (lambda c=c, i=i: die_walk(c, i)) for c in corners for i in runs})

@@ -143,6 +143,9 @@ def run(tool: str, args: list, cwd: Path, env: dict | None = None, log: Path | N
         proc.kill()
         proc.communicate()
         raise DialPeakError(f"{tool} hung: no exit after {guard_min:g} min (run folder {cwd})")
+    except BaseException:           # Ctrl-C while waiting: the tool does not outlive the command
+        proc.kill()
+        raise
     finally:
         with _live_lock:
             _live.discard(proc)
