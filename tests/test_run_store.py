@@ -1,6 +1,7 @@
 """No simulation runs twice (ngspice.py): a run is known by the content of its filled deck and everything it
 includes. Both sides: an identical request starts no simulator and gives the stored result; a changed netlist,
 model file, model section or stimulus starts one. Counted at the runner, where every tool process starts."""
+import json
 import os
 import re
 import signal
@@ -162,7 +163,9 @@ def test_ctrl_c_stops_the_batch_and_its_simulators(tmp_path):
     assert "Traceback" not in err and "Aborted" in err, err[-2000:]
     for pid in sims:
         assert not Path(f"/proc/{pid}").exists() or "zombie" in Path(f"/proc/{pid}/status").read_text().lower()
-    eye_runs = [ln for ln in ledger.read_text().splitlines() if '"ngspice"' in ln and "eye" in ln]
+    runs_done = [json.loads(ln) for ln in ledger.read_text().splitlines()]
+    assert any(r["tool"] == "ngspice" and "offset.cir" in r["args"] for r in runs_done), runs_done
+    eye_runs = [r for r in runs_done if r["tool"] == "ngspice" and "eye.cir" in r["args"]]
     assert len(eye_runs) <= 1, eye_runs          # the killed one, if its end was recorded; no queued run started
     runs = build / "runs"
     stored = [p for p in runs.iterdir() if not p.name.startswith(".")]
@@ -196,8 +199,9 @@ def test_a_later_command_on_the_same_build_folder_reuses_the_run(tmp_path):
         r = subprocess.run([str(exe), "bench", "offset", "--corners", "tt"], env=env, capture_output=True, text=True,
                            stdin=subprocess.DEVNULL)
         assert r.returncode == 0, r.stderr[-2000:]
-        lines = [ln for ln in ledger.read_text().splitlines() if '"ngspice"' in ln]
-        return r.stdout, sum('"reused": false' in ln for ln in lines), sum('"reused": true' in ln for ln in lines)
+        runs = [json.loads(ln) for ln in ledger.read_text().splitlines()]
+        sims = [x for x in runs if x["tool"] == "ngspice" and "offset.cir" in x["args"]]
+        return r.stdout, sum(not x["reused"] for x in sims), sum(x["reused"] for x in sims)
 
     out1, ran1, reused1 = bench(tmp_path / "a")
     out2, ran2, reused2 = bench(tmp_path / "a")

@@ -244,7 +244,7 @@ def _execute(job: Job, key: str, folder: Path) -> tuple[Path, float, bool]:
     with _KeyLock(key):
         if (stored / DONE).is_file():
             shutil.rmtree(folder, ignore_errors=True)
-            runner.record("ngspice", stored, 0.0, reused=True)
+            runner.record("ngspice", stored, 0.0, reused=True, args=["-b", f"{job.bench}.cir"])
             return stored, 0.0, True
         t0 = time.monotonic()       # reported beside the progress line only; no verdict reads it
         try:

@@ -151,21 +151,22 @@ def run(tool: str, args: list, cwd: Path, env: dict | None = None, log: Path | N
             _live.discard(proc)
     res = subprocess.CompletedProcess(proc.args, proc.returncode, stdout, stderr)
     out = (res.stdout or "") + (res.stderr or "")
-    record(tool, cwd, time.monotonic() - t0)
+    record(tool, cwd, time.monotonic() - t0, args=args)
     if log is not None:
         Path(log).write_text(out)
     return ToolRun(tool, [str(a) for a in args], Path(cwd), res.returncode, out, Path(log) if log else None,
                    done, [Path(p) for p in outputs])
 
 
-def record(tool: str, cwd, seconds: float, reused: bool = False) -> None:
+def record(tool: str, cwd, seconds: float, reused: bool = False, args=()) -> None:
     """One line in the run ledger, when DIAL_PEAK_RUN_LEDGER names one (`make bench-ci` sets it): the tool, its
-    folder, its wall time, whether a stored result was reused, and the test that caused it (pytest's own
+    folder and arguments, its wall time, whether a stored result was reused, and the test that caused it (pytest's own
     PYTEST_CURRENT_TEST, inherited by the commands a test starts). A count for the profile; no verdict reads it."""
     path = os.environ.get("DIAL_PEAK_RUN_LEDGER")
     if not path:
         return
-    line = json.dumps({"tool": tool, "cwd": str(cwd), "s": round(seconds, 3), "reused": reused,
+    line = json.dumps({"tool": tool, "cwd": str(cwd), "args": [str(a) for a in args], "s": round(seconds, 3),
+                       "reused": reused,
                        "test": os.environ.get("PYTEST_CURRENT_TEST", "")})
     try:
         with open(path, "a") as f:
