@@ -27,10 +27,11 @@ def trim_window(codes, centre: int) -> list[int]:
 
 
 def run(corners, runs, codes, mcode: int | None = None, picked: dict | None = None,
-        starts: dict[tuple[str, int], int] | None = None) -> tuple[list, list[Check]]:
+        starts: dict[tuple[str, int], int | list[int]] | None = None) -> tuple[list, list[Check]]:
     """runs: a count (runs 0..n-1) or the list of run indices (seed SEED + i each). Returns the eye run at each
     MC run's trimmed code, and the checks (Dj and eye height held in every run; DCD mean and spread reported).
-    starts: where a die's walk starts, by (corner, run) (default: the corner's nominal pick)."""
+    starts: by (corner, run), where a die's walk starts (default: the corner's nominal pick), or the list of codes to
+    run as they are."""
     runs = list(range(runs)) if isinstance(runs, int) else list(runs)
     if not runs or not corners or not list(codes):
         raise DialPeakError("bench mc: no dies, corners or codes to run: a check over nothing is not a pass")
@@ -48,7 +49,8 @@ def run(corners, runs, codes, mcode: int | None = None, picked: dict | None = No
             jobs = [eye.job(mc_corner(c), p, mcode, tag=f"{c.name}-mc{i:02d}-p{p}", extra={"MC_PREFIX": die_prefix(i)},
                             ocode=die_trims[(c.name, i)].code) for p in pcodes]
             return [trim.CodePoint(r.pcode, r, imod) for r in map(eye.measure, ngspice.run_all(jobs))]
-        return trim.search(run_codes, window[c.name], (starts or {}).get((c.name, i), picked[c.name].pcode))
+        start = (starts or {}).get((c.name, i), picked[c.name].pcode)
+        return run_codes(list(start)) if isinstance(start, (list, tuple)) else trim.search(run_codes, window[c.name], start)
 
     # every die's walk at once: the workers stay busy across dies
     walks = ngspice.batch({(c.name, i): (lambda c=c, i=i: die_walk(c, i)) for c in corners for i in runs})
@@ -66,7 +68,7 @@ def run(corners, runs, codes, mcode: int | None = None, picked: dict | None = No
         ospread = ", ".join(f"{k:+d}:{n}" for k, n in sorted(Counter(ocodes).items()))
         worst = runs[int(np.argmax(dj))]
         cond = (f"modulation code {mcode}, runs {_runs_text(runs)} (seed {SEED} + run), each offset-trimmed (codes "
-                f"{ospread}) and trimmed over peaking codes {window[c.name][0]}-{window[c.name][-1]} by a walk "
+                f"{ospread}) and peaking-trimmed in the window {window[c.name][0]}-{window[c.name][-1]} "
                 f"({visited} codes run over {len(runs)} dies; picked {spread}); worst run {worst}")
         dj_check = gates.every_run(dj, lambda v: gates.dj(v, chosen[0].run.rate, None, "mc", c.name, cond))
         dj_check.measured += (f"; mean {dj.mean():.3f} UI, mean + 3 sigma {dj.mean() + 3 * dj.std():.3f} UI; DCD mean "
