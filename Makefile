@@ -20,16 +20,8 @@ demo: setup
 	$(BIN)/dial-peak spec
 	$(BIN)/dial-peak signoff
 
-# The suite as two pytest processes side by side, each in a build folder of its own and each taking its worker
-# count from the cores it may use: the lane's simulation modules, and the layout sign-off with everything else,
-# whose tools mostly run one at a time. Both must pass.
-SIM_TESTS = tests/test_lane.py tests/test_faults.py tests/test_benches.py tests/test_supply_current.py
 test: setup
-	@mkdir -p build; DIAL_PEAK_BUILD=$(CURDIR)/build/tests/sim $(BIN)/pytest -q -rx -p no:cacheprovider $(SIM_TESTS) \
-	    > build/test-sim.out 2>&1 & sims=$$!; \
-	DIAL_PEAK_BUILD=$(CURDIR)/build/tests/rest $(BIN)/pytest -q -rx $(addprefix --ignore=,$(SIM_TESTS)); rest=$$?; \
-	wait $$sims; sims=$$?; echo "--- the simulation modules ($(SIM_TESTS)):"; cat build/test-sim.out; \
-	echo "make test: simulation modules exit $$sims, the rest exit $$rest"; [ $$sims -eq 0 ] && [ $$rest -eq 0 ]
+	$(BIN)/pytest -q -rx
 
 # A benchmark, not a test: the whole suite with its wall time and tool runs (ngspice, Magic, netgen, KLayout,
 # xschem; reused results apart) per module, test and fixture, printed at the end and written beside the tests'

@@ -18,9 +18,7 @@ and exits non-zero only for a failing figure that list does not hold):
 Both create `.venv`, install the project and its Python packages (click, numpy, scipy, matplotlib, PyYAML,
 rich, pytest) from PyPI, and need on the machine: ngspice, xschem, magic, netgen, klayout and `$PDK_ROOT` holding sky130A.
 Every package named in the brief was served; none was replaced. The main job writes only under `build/`
-(`DIAL_PEAK_BUILD` moves it; the tests use `build/tests/`, so both can run side by side). `make test` runs the suite
-as two pytest processes side by side (the lane's simulation modules in `build/tests/sim`, the rest in
-`build/tests/rest`); `make bench-ci` runs it as one, with the profile.
+(`DIAL_PEAK_BUILD` moves it; the tests use `build/tests/`, so both can run side by side).
 
 **No simulation runs twice.** A run is known by its content: the filled deck, its `.spiceinit`, every file it
 includes (netlists, the package model, the kit's model library followed down through its `.include`s) and the
