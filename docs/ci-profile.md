@@ -19,7 +19,9 @@ idle machine: see "CI on two idle cores" below.
   the ledger fixed (19:49-20:58, cores 0-1, stopped at 33 % to free the machine; its other rows agree with the
   first run's: test_cells 21 ngspice / 31 Magic / 27 netgen / 25 KLayout / 25 xschem, test_benches 39 / 12 xschem).
 - **After**: b638753, 2026-12-17 20:15-21:11, cores 2-3, the second before-run on cores 0-1 until 20:58; 453
-  passed in 3219 s.
+  passed in 3219 s. Later short forms (1ab49e0) took test_lane's trim from 13 to 7 eye runs and the Monte Carlo's
+  dies from 5 to 2, and the triode fault from 4 codes to 3; the profile was not repeated on that tree (its CI run
+  on idle cores is below).
 
 ## Per module
 
@@ -72,6 +74,27 @@ Slowest tests after (their setup holds the module's batch):
 
 ## CI on two idle cores
 
-`.ci/run` on a clean clone, empty HOME, `taskset -c 0,1`, nothing else running on the machine:
+`.ci/run` on a clean clone, empty HOME, `taskset -c 0,1`, nothing else running on the machine, 2026-12-17:
 
-CI_RUNS
+| tree | what ran | wall time |
+|---|---|---|
+| b14949e (trim 13 eye runs, Monte Carlo 5, triode fault 4 codes) | stopped by hand in test_lane at 22 min 20 s to try the next form | setup 1.5 min, test_benches 1.7 min, test_build and test_cells 10 min (the three extracted benches 5.3 min of it), test_faults 4.5 min, then test_lane |
+| 1ab49e0 (as below, `make test` as two pytest processes side by side) | stopped by hand at 19 min: the two processes slowed each other's eye transients to 2-3 min each, and 19 min held only the trim | - |
+| 943a6ac (trim 7 eye runs, Monte Carlo 2, triode fault 3 codes; one pytest process) | under way when this table was written | setup 1.5 min, test_benches 1.7 min, test_build and test_cells 9.5 min (extracted benches 5.3), test_faults 4 min, test_lane 9 min first wave (offset trims, 7 trim eye runs, DACs, start-up) then its second wave (Monte Carlo, supply step, budget), then the rest |
+
+The bound this issue sets, 30 minutes twice, is **not met**: the run on 943a6ac had passed 20 minutes inside test_lane (see below). Where the rest of the
+time goes, read off that run's stored simulations (their finish times):
+
+- An eye transient of the lane takes about 95 s for two side by side on the two cores (47 s each); the supply step's
+  508-bit runs about 125 s. test_lane still holds 7 + 2 eye runs, 6 supply-step runs and 6 budget transients.
+- The extracted modulation bench runs about 3.5 min per corner (32 operating points on the lane with three
+  extracted cells). Its ngspice.log (tt, b638753) warns 12 times "singular matrix: check node xl.xout.vdd_ring" (the
+  extracted out_stage's n-well ring, which reaches the rest of the lane only through capacitance) and shows dynamic
+  gmin, true gmin and source stepping failing twice; how much of the 3.5 min that costs was not measured. Tying the
+  ring in the cell is a layout change (issue 18's territory).
+- The layout modules (build, leaf-cell sign-off, the LVS damages, the input checks) run their tools one at a time
+  for about 10 minutes with one core idle. Running them as a second pytest process beside the simulations was tried
+  (1ab49e0) and was slower; starting the simulation modules' batches in the background at the start of the session,
+  while those modules run, is the next step to try.
+- KLU (`.option klu`, ngspice-45 has it) was timed on the same two decks side by side: extracted modulation 76 s
+  against 44 s with the default solver, eye 92.6 s against 93.5 s; not used.
