@@ -31,7 +31,7 @@ killed, no queued run starts, and no folder of the stopped batch is left to be r
 
 **CI time** (`.ci/run` on a clean clone, empty HOME, pinned to 2 cores with `taskset -c 0,1`): 58 min 09 s and
 46 min 52 s at a259ed4 (232 tests), 56 min 17 s at b767160 (434 tests); after the run store, the batches and the
-short forms: (a run at 943a6ac on two idle cores was under way when this was written; docs/ci-profile.md), still above the 30 minutes issue 26 asks for (where the
+short forms: 43 min 24 s at 943a6ac (2026-12-17, one run, 453 passed), still above the 30 minutes issue 26 asks for (where the
 time goes: `docs/ci-profile.md`). `make bench-ci` prints the wall time and the tool runs (ngspice, Magic, netgen, KLayout,
 xschem; reused runs apart) per test module, test and fixture: a benchmark, no test fails on seconds. The profile
 before and after: `docs/ci-profile.md`.

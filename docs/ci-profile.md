@@ -80,9 +80,9 @@ Slowest tests after (their setup holds the module's batch):
 |---|---|---|
 | b14949e (trim 13 eye runs, Monte Carlo 5, triode fault 4 codes) | stopped by hand in test_lane at 22 min 20 s to try the next form | setup 1.5 min, test_benches 1.7 min, test_build and test_cells 10 min (the three extracted benches 5.3 min of it), test_faults 4.5 min, then test_lane |
 | 1ab49e0 (as below, `make test` as two pytest processes side by side) | stopped by hand at 19 min: the two processes slowed each other's eye transients to 2-3 min each, and 19 min held only the trim | - |
-| 943a6ac (trim 7 eye runs, Monte Carlo 2, triode fault 3 codes; one pytest process) | under way when this table was written | setup 1.5 min, test_benches 1.7 min, test_build and test_cells 9.5 min (extracted benches 5.3), test_faults 4 min, test_lane 9 min first wave (offset trims, 7 trim eye runs, DACs, start-up) then its second wave (Monte Carlo, supply step, budget), then the rest |
+| 943a6ac (trim 7 eye runs, Monte Carlo 2, triode fault 3 codes; one pytest process) | 453 passed; 43 min 24 s (pytest 2564 s) | setup 1.5 min, test_benches 1.7 min, test_build and test_cells 9.5 min (extracted benches 5.3), test_faults 4 min, test_lane 9 min first wave (offset trims, 7 trim eye runs, DACs, start-up) then its second wave (Monte Carlo, supply step, budget), then the rest |
 
-The bound this issue sets, 30 minutes twice, is **not met**: the run on 943a6ac had passed 20 minutes inside test_lane (see below). Where the rest of the
+The bound this issue sets, 30 minutes twice, is **not met**: the run on 943a6ac took 43 min 24 s (pytest 2564 s), once. Where the rest of the
 time goes, read off that run's stored simulations (their finish times):
 
 - An eye transient of the lane takes about 95 s for two side by side on the two cores (47 s each); the supply step's
