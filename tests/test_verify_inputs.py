@@ -9,6 +9,7 @@ LVS and R-C netlists, netgen's report), the netgen reports of tests/cases/lvs/, 
 the small top tests/cases/layout/pair_top.tcl. The fake `klayout` scripts under tests/cases/verify_inputs/ are
 deliberate test bugs: each is copied into a tmp folder put first on PATH. A tool missing from PATH is shown with the
 venv's absolute dial-peak and PATH reduced to a folder holding only the other tools."""
+import concurrent.futures
 import os
 import re
 import shutil
@@ -688,6 +689,26 @@ def test_xschem_subcell_with_no_schematic_is_an_error(cells_copy, tmp_path, lvs_
     msg = _one_line_error(lambda: netlist.netlist_cell("gain_stage", lvs=lvs_form, cells_dir=cells_copy,
                                                       out_dir=tmp_path / "net"))
     assert "keepalive" in msg, msg
+
+
+def test_xschem_runs_side_by_side_each_have_a_home_of_their_own(cells_copy, tmp_path, monkeypatch):
+    """Two xschem starts on one fresh HOME race while setting up ~/.xschem and one exits 1 with nothing printed
+    (a CI run lost test_benches' load_z this way). Three cells netlisted at once from a fresh build folder: each
+    run has a HOME no other run had, every netlist is made, and no HOME is left behind."""
+    monkeypatch.setattr(netlist, "BUILD_DIR", tmp_path / "build")
+    homes, real = [], netlist.runner.run
+
+    def run(tool, args, cwd, env=None, **kw):
+        homes.append(env["HOME"])
+        return real(tool, args, cwd, env, **kw)
+    monkeypatch.setattr(netlist.runner, "run", run)
+    cells = ["gain_stage", "lane", "pre_driver"]
+    with concurrent.futures.ThreadPoolExecutor(len(cells)) as pool:
+        made = list(pool.map(lambda c: netlist.netlist_cell(c, cells_dir=cells_copy, out_dir=tmp_path / "net"),
+                             cells))
+    assert all(p.is_file() for p in made)
+    assert len(homes) == len(cells) == len(set(homes)), homes
+    assert not any(Path(h).exists() for h in homes), homes
 
 
 # --- ngspice (ngspice.run_one / runner) --------------------------------------------------------------------------

@@ -4,6 +4,8 @@ from __future__ import annotations
 import hashlib
 import os
 import re
+import shutil
+import tempfile
 import threading
 from pathlib import Path
 
@@ -62,11 +64,18 @@ def netlist_cell(cell: str, lvs: bool = False, cells_dir: Path = CELLS_DIR, out_
 def _netlist(cell: str, lvs: bool, cells_dir: Path, sch: Path, out_dir: Path, out: Path) -> Path:
     out.unlink(missing_ok=True)
     tcl = "set lvs_netlist 1" if lvs else "set top_is_subckt 1"
-    home = BUILD_DIR / "xschem_home"  # xschem writes ~/.xschem; keep it out of the user's home
-    home.mkdir(parents=True, exist_ok=True)
+    # xschem sets up ~/.xschem on its first start; two starts on one fresh HOME race there and one exits 1
+    # with nothing printed (reproduced with three netlists side by side on new HOMEs: 5 of 90 exited 1).
+    # Each run gets a HOME of its own, out of the user's home, removed afterwards.
+    homes = BUILD_DIR / "xschem_home"
+    homes.mkdir(parents=True, exist_ok=True)
+    home = Path(tempfile.mkdtemp(prefix=f"{cell}.", dir=homes))
     log = out_dir / f"{cell}.xschem.log"
-    res = runner.run("xschem", ["-n", "-s", "-q", "-x", "--rcfile", cells_dir / "xschemrc", "--tcl", tcl,
-                                "-o", out_dir, sch], sch.parent, {"HOME": str(home)}, log=log, outputs=[out])
+    try:
+        res = runner.run("xschem", ["-n", "-s", "-q", "-x", "--rcfile", cells_dir / "xschemrc", "--tcl", tcl,
+                                    "-o", out_dir, sch], sch.parent, {"HOME": str(home)}, log=log, outputs=[out])
+    finally:
+        shutil.rmtree(home, ignore_errors=True)
     if p := res.problem():
         out.unlink(missing_ok=True)
         raise DialPeakError(f"xschem could not netlist {sch.name}: {p}")
