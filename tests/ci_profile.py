@@ -72,20 +72,24 @@ class Profile:
         lines = [f"# CI profile: commit {commit}, {date.today().isoformat()}, {cores} cores "
                  f"({platform.node()}), pytest wall {wall:.0f} s", "",
                  "## Per module", "",
-                 "| module | tests | wall s | " + " | ".join(TOOLS) + " | reused | tool s |",
-                 "|---|---:|---:|" + "---:|" * (len(TOOLS) + 2)]
+                 "| module | tests | wall s | " + " | ".join(TOOLS) + " | reused | tool s | tools at once |",
+                 "|---|---:|---:|" + "---:|" * (len(TOOLS) + 3)]
         tot = defaultdict(float)
         for m in sorted(mods, key=lambda m: -mods[m]["wall"]):
             d = mods[m]
             tool_s = sum(d.get(t + "_s", 0) for t in TOOLS)
             lines.append(f"| {m} | {d['tests']:.0f} | {d['wall']:.0f} | "
-                         + " | ".join(f"{d.get(t, 0):.0f}" for t in TOOLS) + f" | {d.get('reused', 0):.0f} | {tool_s:.0f} |")
+                         + " | ".join(f"{d.get(t, 0):.0f}" for t in TOOLS) + f" | {d.get('reused', 0):.0f} | {tool_s:.0f} | "
+                         f"{tool_s / d['wall'] if d['wall'] else 0:.2f} |")
             for k, v in d.items():
                 tot[k] += v
         lines.append(f"| **all** | {tot['tests']:.0f} | {tot['wall']:.0f} | "
                      + " | ".join(f"{tot.get(t, 0):.0f}" for t in TOOLS)
-                     + f" | {tot.get('reused', 0):.0f} | {sum(tot.get(t + '_s', 0) for t in TOOLS):.0f} |")
-        lines += ["", "## Slowest tests (setup + call + teardown; setup holds the fixtures first used there)", "",
+                     + f" | {tot.get('reused', 0):.0f} | {sum(tot.get(t + '_s', 0) for t in TOOLS):.0f} | "
+                     f"{sum(tot.get(t + '_s', 0) for t in TOOLS) / tot['wall'] if tot['wall'] else 0:.2f} |")
+        lines += ["", f"'tools at once': tool seconds over wall seconds, the mean number of tool processes running "
+                  f"(at most {cores} keeps every core busy; less leaves a core idle).", "",
+                  "## Slowest tests (setup + call + teardown; setup holds the fixtures first used there)", "",
                   "| test | wall s | setup s | " + " | ".join(TOOLS) + " | reused |",
                   "|---|---:|---:|" + "---:|" * (len(TOOLS) + 1)]
         for nodeid in sorted(self.phases, key=lambda n: -sum(self.phases[n].values()))[:25]:

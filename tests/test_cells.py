@@ -2,12 +2,13 @@
 
 Faults are planted into copies of a cell's drawing script in a temporary folder and redrawn there; the sources
 under cells/ are never touched."""
+import re
 import shutil
 
 import pytest
 from open_rows import hold
 
-from dial_peak import cells
+from dial_peak import cells, config
 from dial_peak.config import CELLS_DIR
 
 
@@ -109,3 +110,16 @@ def test_extracted_modulation_dac_is_monotonic_and_in_range(signoff, extracted):
     meas, checks = extracted["modulation"]
     assert len(checks) == 4 * len(signoff) and {c.bench for c in checks} == {"modulation-pex"}
     hold(checks)
+
+
+def test_extracted_out_stage_ring_is_strapped_as_in_the_lane(signoff, extracted):
+    """The extracted out_stage's n-well ring (label vdd_ring, no port of the schematic) is tied to vdd as the
+    compiler straps it; left floating it was held only by capacitance and every operating point of the extracted
+    modulation bench logged 'singular matrix' at it (12 times at tt, b638753)."""
+    extracted["modulation"]
+    text = (config.BUILD_DIR / "netlist" / "pex" / "lane_bias_mirror_mod_dac_out_stage.spice").read_text()
+    assert re.search(r"^\.subckt out_stage_pex inp inn outp outn s vdd_ring$", text, re.M)
+    assert re.search(r"^xout bp bn outp outn s vdd out_stage_pex$", text, re.M)
+    logs = [config.BUILD_DIR / "bench" / "modulation" / f"{c.name}-pex" / "ngspice.log" for c in signoff]
+    assert all(p.is_file() for p in logs), logs
+    assert not [p for p in logs if "singular matrix" in p.read_text()]

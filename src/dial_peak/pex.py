@@ -31,9 +31,21 @@ def substrate_node(cell: str) -> str | None:
     return m.group(1) if m else None
 
 
-def subckt_text(cell: str) -> str:
-    """The extracted subckt, renamed <cell>_pex (ports in the schematic's order: the drawing's port indices).
-    The p-substrate node (capacitances to substrate) is tied to the bench's ground, node 0."""
+def strapped_labels(cell: str) -> dict[str, str]:
+    """The drawn cell's labels that are no port of its schematic but that the compiler straps in the lane (the
+    n-well ring vdd_ring of in_pair and out_stage, to vdd), label -> lane net; as compile/structure.py places them."""
+    from .compile import structure
+    sch = set(re.search(rf"^\.subckt {cell} (.*)$", netlist.netlist_cell(cell, lvs=True).read_text(),
+                        re.M).group(1).split())
+    inst = next((i for i in structure.lane().instances if i.cell == cell), None)
+    return {pin: net for pin, net in inst.nets.items() if pin not in sch} if inst else {}
+
+
+def subckt_text(cell: str, straps: tuple[str, ...] = ()) -> str:
+    """The extracted subckt, renamed <cell>_pex (ports in the schematic's order: the drawing's port indices, then
+    the strapped labels named in straps, which the instance then ties as the lane does: without the strap the
+    extracted n-well ring of out_stage floats, held only by capacitance, and each operating point of the bench
+    fights a singular matrix). The p-substrate node (capacitances to substrate) is tied to the bench's ground, 0."""
     text = extracted(cell).read_text().replace("\n+", " ")
     sub = substrate_node(cell)
     ports = re.search(rf"^\.subckt {cell}_flat (.*)$", text, re.M)
@@ -44,7 +56,10 @@ def subckt_text(cell: str) -> str:
     head = re.search(rf"^\.subckt {cell}_flat (.*)$", text, re.M)
     if head is None or sorted(head.group(1).split()) != sorted(sch):
         raise DialPeakError(f"--pex: the extracted {cell} has pins {head.group(1) if head else '?'}, the schematic {sch}")
-    return text.replace(head.group(0), f".subckt {cell}_pex {' '.join(sch)}")
+    for label in straps:
+        if not re.search(rf"(?<=\s){re.escape(label)}(?=[\s.]|$)", text):
+            raise DialPeakError(f"--pex: the extracted {cell} has no node {label}, the label the lane straps")
+    return text.replace(head.group(0), f".subckt {cell}_pex {' '.join(sch + list(straps))}")
 
 
 def devices(cell: str) -> list[list[str]]:
@@ -58,17 +73,19 @@ def devices(cell: str) -> list[list[str]]:
 
 
 def lane_with_extracted(swap: list[str]) -> Path:
-    """The lane's simulation netlist with the named cells' instances pointing at their extracted subckts."""
+    """The lane's simulation netlist with the named cells' instances pointing at their extracted subckts, each
+    strapped label (vdd_ring) tied to the lane net the compiler straps it to."""
     text = netlist.netlist_cell("lane").read_text()
+    straps = {c: strapped_labels(c) for c in swap}
     lines = []
     for line in text.splitlines():
         f = line.split()
         if f and f[0][0] in "xX" and f[-1] in swap:
-            line = " ".join(f[:-1] + [f[-1] + "_pex"])
+            line = " ".join(f[:-1] + list(straps[f[-1]].values()) + [f[-1] + "_pex"])
         lines.append(line)
     out = BUILD_DIR / "netlist" / "pex" / f"lane_{'_'.join(swap)}.spice"
     out.parent.mkdir(parents=True, exist_ok=True)
-    return write_whole(out, "\n".join(lines) + "\n" + "\n".join(subckt_text(c) for c in swap))
+    return write_whole(out, "\n".join(lines) + "\n" + "\n".join(subckt_text(c, tuple(straps[c])) for c in swap))
 
 
 def _raw_devices(cell: str) -> list[list[str]]:
