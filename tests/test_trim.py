@@ -78,6 +78,18 @@ def test_walk_finds_the_sweeps_own_pick_from_the_nominal_pick(name):
     assert chosen.pcode == rec["pick"] and {rec["pick"] - 1, rec["pick"] + 1} & set(points) <= set(ran), ran
 
 
+def test_walk_goes_down_the_dj_valley_in_both_orders():
+    """Unequal Dj along the codes, every eye passing: a valley at code 9 (Dj 0.02 UI, rising by 0.01 to 0.03 UI per
+    code on each side). From code 4 the walk climbs to 9; on the mirrored sweep (code c -> 15 - c) from 11 it goes
+    down to 6. A walk that preferred the larger Dj would end at an edge code (0 or 15) in both."""
+    dj = {c: 0.02 + 0.01 * abs(c - 9) + 0.002 * (c > 9) for c in range(16)}
+    for valley, start, order in ((9, 4, lambda c: c), (6, 11, lambda c: 15 - c)):
+        points = {order(c): pts((order(c), dj[c], 85))[0] for c in range(16)}
+        chosen, ran = _walk(points, start)
+        assert chosen.pcode == valley, (chosen.pcode, ran)
+        assert len(ran) < 16 and len(ran) == len(set(ran)), ran
+
+
 def test_walk_runs_fewer_codes_than_the_monte_carlo_window():
     recs = _recorded()
     runs = [len(_walk({c: pts((c, *v))[0] for c, v in recs[d]["points"].items()}, recs[d]["start"])[1])
