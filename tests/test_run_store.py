@@ -145,7 +145,7 @@ def test_ctrl_c_stops_the_batch_and_its_simulators(tmp_path):
     exe = Path(sys.executable).parent / "dial-peak"
     proc = subprocess.Popen(["taskset", "-c", str(cpu), str(exe), "bench", "eye", "--corners", "tt", "--imod", "8",
                              "--codes", "all"], env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
-                            stdin=subprocess.DEVNULL)
+                            stdin=subprocess.DEVNULL, preexec_fn=_sigint_default)
     try:
         sims = []
         for _ in range(6000):          # polled by count, 0.1 s apart, until an eye transient runs
@@ -172,6 +172,13 @@ def test_ctrl_c_stops_the_batch_and_its_simulators(tmp_path):
     assert all(not (p / "eye.cir").exists() for p in stored), stored     # the offset trim's run alone is stored
     assert not any((runs / ".stage").iterdir())
     assert not (build / "bench" / "eye").exists() or not any((build / "bench" / "eye").iterdir())
+
+
+def _sigint_default():
+    """Ctrl-C as a terminal delivers it. A job a non-interactive shell starts in the background (`make test &`)
+    inherits SIGINT ignored, and Python then installs no KeyboardInterrupt handler: the command would run on after
+    the test's SIGINT (seen 2026-12-18, the whole 17-run batch ran on one core)."""
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
 
 
 def ngspice_children(pid: int, deck: str) -> list[int]:
