@@ -14,5 +14,6 @@ load_z_current: 0.37e-3  # A, DC current the load carries in the chain (tail/2 p
 # Lane benches (benches/eye, modulation, peak_dac, startup, supply_step, mc)
 settle_bits: 254           # bits discarded before the eye is folded (2 x 127, the eye_height row)
 eye_bits: 381              # bits simulated: 2 x 127 settling + one full PRBS-7 period measured
-tran_step: 1.0e-12         # s, transient step of the eye benches
+tran_step: 1.0e-12         # s, transient step of the eye benches (ngspice TSTEP: its first step and its output hint)
+tran_max_step: 3.0e-12     # s, the largest internal step of those transients (ngspice TMAX): against 1 ps, eye height within 0.07 % of 2 x Imod and Dj within 0.0002 UI (docs/ci-profile.md, 'The transient's step')
 mod_codes: {imod_2ma: 0, imod_8ma: 15}   # modulation codes of the two set Imods the rows are held at

@@ -38,3 +38,15 @@ def test_inverted_output_reads_as_closed_eye():
     t, y = nrz(tau=5e-12)
     e = eye.analyse(t, -y, eye.prbs7(127), UI, 254)
     assert e.height < 0
+
+
+def test_height_does_not_hang_on_where_the_time_points_fall():
+    """The simulator's time points are uneven (ngspice takes what its step control allows, up to the benches'
+    largest step). The same waveform read on a 1 ps grid and on a 7 ps grid that puts no point on the window's
+    edges must give one eye height: the '1' minimum of a slow edge lies on the window's edge, where a reading from
+    the points alone is up to half a step optimistic (here 0.4 % of 2 x Imod, read from the points alone)."""
+    t, y = nrz(tau=120e-12)
+    fine = eye.analyse(t, y, eye.prbs7(127), UI, 254)
+    coarse = eye.analyse(t[3::7], y[3::7], eye.prbs7(127), UI, 254)
+    assert abs(coarse.height - fine.height) < 0.0005 * 16e-3, (coarse.height, fine.height)
+    assert abs(coarse.dj_ui - fine.dj_ui) < 0.002, (coarse.dj_ui, fine.dj_ui)

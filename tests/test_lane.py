@@ -4,12 +4,13 @@ row, and a listed figure that passes fails the test (tests/open_rows.py).
 
 What each short form must catch, and why it still does:
 - The trim: at each corner and Imod, the code the full 16-code trim picks (8 mA: 7 / 4 / 10 at tt / ss85 / ff-40;
-  2 mA: 7 / 6 / 10; `dial-peak bench eye --codes all`, 2026-12-17, tests/cases/trim_search/sweeps.yaml), where
+  2 mA: 7 / 6 / 10; `dial-peak bench eye --codes all`, 2026-12-17 with a 1 ps transient step and again 2026-12-18
+  with the 3 ps step, the same picks both times; tests/cases/trim_search/sweeps.yaml), where
   every row is held: eye height and Dj at both Imods, the drain SOA, power at 8 mA. Rows that pass at a code mean
   the trim's own pick passes the eye and Dj rows too (it is the passing code with the least Dj); that the trim
   finds that code is held by the product's full trim in `make demo` and, on the measured sweeps, by the walk's tests
   (tests/test_trim.py). 7 eye runs where the earlier short form swept 4 fixed codes (24 runs). It must catch a row
-  just failing at a corner: at ss85, 2 mA, code 5 runs beside the pick; its eye is 69.5 % of 2 x Imod against the
+  just failing at a corner: at ss85, 2 mA, code 5 runs beside the pick; its eye is 69.4 % of 2 x Imod against the
   row's 70 % (its Dj is lower than the pick's), and the checker must reject it
   (test_trim_rejects_the_code_just_short_of_the_eye_row).
 - The Monte Carlo: the 30-run bench's two extreme dies (MC_RUNS) instead of thirty: the die with the largest Dj and
@@ -109,8 +110,9 @@ def test_trim_ran_as_planned(trimmed, signoff):
 
 
 def test_trim_rejects_the_code_just_short_of_the_eye_row(trimmed):
-    """ss/85 C, 2 mA: code 5 has the lower Dj but its eye falls just short of the row (69.5 % of 2 x Imod against
-    70 %, measured 2026-12-17); the checker must reject it and the trim pick the code above."""
+    """ss/85 C, 2 mA: code 5 has the lower Dj but its eye falls just short of the row (69.4 % of 2 x Imod against
+    70 %, measured 2026-12-18; 69.5 % with the 1 ps step, 2026-12-17); the checker must reject it and the trim pick
+    the code above."""
     pts = {p.pcode: p for p in trimmed.sweeps[("ss85", "2 mA")]}
     assert 5 in pts, sorted(pts)
     height, dj = pts[5].checks()

@@ -54,7 +54,7 @@ let ioff = i(v.xload.vsp)
 print d1 d2 d3 d4 db ion ioff
 alter vinp dc = @VINCM@
 alter vinn dc = @VINCM@
-tran @TSTEP@ @TSTOP@
+tran @TSTEP@ @TSTOP@ 0 @TMAX@
 let d1 = v(xl.a1p) - v(xl.a1n)
 let d2 = v(xl.a2p) - v(xl.a2n)
 let d3 = v(xl.a3p) - v(xl.a3n)

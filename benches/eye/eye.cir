@@ -20,7 +20,7 @@ Xload outp outn vdd @LOAD@
 .control
 set wr_singlescale
 @MC_PREFIX@
-tran @TSTEP@ @TSTOP@
+tran @TSTEP@ @TSTOP@ 0 @TMAX@
 let sig = @SIGNAL@
 wrdata eye.txt sig
 meas tran ivdd avg i(vdd) from=@TMEAS@ to=@TSTOP@

@@ -69,7 +69,8 @@ def sweep(corners, mcode: int, codes=range(16), load: str = "osa", rate: float |
     return out
 
 
-# Codes whose Dj differ by less than this count as equal: 1 ps at 5 Gbps, one transient step of the eye bench.
+# Codes whose Dj differ by less than this count as equal: 1 ps at 5 Gbps, 25 times the most the eye bench's 3 ps
+# transient step moved Dj against a 1 ps step (0.0002 UI, seven runs, 2026-12-18; spec/design.yaml tran_max_step).
 DJ_TIE_UI = 0.005
 
 

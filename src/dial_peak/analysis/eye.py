@@ -71,6 +71,14 @@ def analyse(t: np.ndarray, y: np.ndarray, bits: np.ndarray, ui: float, skip_bits
     bit_index = np.round(t / ui - centre).astype(int)
     in_win = np.abs(phase_all) <= window_ui / 2
     level = sym[(bit_index - best) % len(bits)]
-    ones, zeros = y[in_win & (level > 0)], y[in_win & (level < 0)]
+    # the waveform at each bit's window edges too (linear between the simulator's points, as the crossings are):
+    # the extremes inside the window are at its edges or at points, so the height does not hang on where the
+    # simulator's time points happen to fall
+    edge_t = np.concatenate([(k + centre - window_ui / 2) * ui, (k + centre + window_ui / 2) * ui])
+    edge_t = edge_t[(edge_t >= t[0]) & (edge_t <= t[-1])]
+    edge_y = np.interp(edge_t, t, y)
+    edge_level = sym[(np.round(edge_t / ui - centre).astype(int) - best) % len(bits)]
+    ones = np.concatenate([y[in_win & (level > 0)], edge_y[edge_level > 0]])
+    zeros = np.concatenate([y[in_win & (level < 0)], edge_y[edge_level < 0]])
     height = float(ones.min() - zeros.max()) if len(ones) and len(zeros) else float("-inf")
     return Eye(height, dj, dcd, float(centre), int(best), int(len(tc)), phase_all, y)

@@ -41,7 +41,7 @@ def job(corner, vdd: float, pcode: int, mcode: int | None = None) -> ngspice.Job
     rate = config.bit_rate()
     p = dict(common_params(), VDD=f"{vdd:g}", PCODE=pcode, MCODE=mcode, CODE_SOURCES=code_sources(pcode, mcode),
              PWL_P=prbs_pwl(N_BITS, rate, +1), PWL_N=prbs_pwl(N_BITS, rate, -1), NLVT="m" + config.device("nfet_lvt"),
-             TSTEP=f"{d['tran_step']:g}", TSTOP=f"{N_BITS / rate:.6g}", TMEAS=f"{127 / rate:.6g}")
+             TSTEP=f"{d['tran_step']:g}", TMAX=f"{d['tran_max_step']:g}", TSTOP=f"{N_BITS / rate:.6g}", TMEAS=f"{127 / rate:.6g}")
     return ngspice.Job("budget", f"{corner.name}-vdd{vdd:g}-p{pcode}", p, corner)
 
 

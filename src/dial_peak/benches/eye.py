@@ -42,7 +42,7 @@ def job(corner, pcode: int, mcode: int, load: str = "osa", rate: float | None = 
     p = dict(common_params(), RATE_G=f"{rate/1e9:g}", PCODE=pcode, MCODE=mcode,
              PWL_P=prbs_pwl(n_bits, rate, +1), PWL_N=prbs_pwl(n_bits, rate, -1),
              OCODE=ocode, CODE_SOURCES=code_sources(pcode, mcode, ocode), LOAD=subckt, SIGNAL=signal,
-             TSTEP=f"{d['tran_step']:g}", TSTOP=f"{tstop:.6g}", TMEAS=f"{d['settle_bits'] / rate:.6g}",
+             TSTEP=f"{d['tran_step']:g}", TMAX=f"{d['tran_max_step']:g}", TSTOP=f"{tstop:.6g}", TMEAS=f"{d['settle_bits'] / rate:.6g}",
              VDD_WAVE=f"dc {config.supply():g}", MC_PREFIX="")
     p.update(extra or {})
     return ngspice.Job(bench, tag or f"{corner.name}-p{pcode}-m{mcode}-{load}" + (f"-o{ocode:+d}" if ocode else ""),

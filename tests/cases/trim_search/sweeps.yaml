@@ -16,3 +16,16 @@ sweeps:
   tt-mc00:   {pick: 11, start: 7, points: {3: [0.976, -86.4], 4: [0.884, -35.3], 5: [0.733, 14.5], 6: [0.553, 42.8], 7: [0.397, 65.4], 8: [0.271, 77.4], 9: [0.188, 84.2], 10: [0.125, 88.8], 11: [0.073, 91.5]}}
   tt-mc25:   {pick: 9, start: 7, points: {3: [0.858, -13.8], 4: [0.600, 32.6], 5: [0.427, 55.0], 6: [0.286, 68.5], 7: [0.181, 75.0], 8: [0.109, 79.0], 9: [0.054, 81.5], 10: [0.067, 83.0], 11: [0.090, 79.6]}}
   triode-fifth: {pick: 15, start: 7, points: {0: [0.9528, -129.1], 1: [0.9863, -126.3], 2: [0.9205, -131.3], 3: [0.9345, -121.2], 4: [0.9641, -115.5], 5: [0.9633, -125.3], 6: [0.9124, -106.1], 7: [0.9984, -48.8], 8: [0.6767, -3.7], 9: [0.5549, 29.3], 10: [0.4537, 52.2], 11: [0.3859, 59.5], 12: [0.345, 65.8], 13: [0.3063, 71.4], 14: [0.2734, 75.9], 15: [0.2433, 79.1]}}
+# The same sweeps with the 3 ps transient step (spec/design.yaml tran_max_step) and the eye read at the window
+# edges too (analysis/eye.py), 2026-12-18: the lane sweeps from `dial-peak bench eye --lanes 1 --rate 5g --prbs 7
+# --corners tt,ss85,ff-40 --imod both --codes all` (eye.txt of each run folder, % of 2 x the set Imod it printed),
+# the dies' windows (codes 3-11) and the triode fault's 16 codes from mc.run and trim.sweep on the same build folder.
+  tt-2mA-3ps: {pick: 7, start: 7, points: {0: [0.9500, -62.5], 1: [0.8047, -4.7], 2: [0.5619, 20.7], 3: [0.3841, 37.5], 4: [0.2400, 51.5], 5: [0.1394, 63.0], 6: [0.0728, 69.2], 7: [0.0365, 72.4], 8: [0.0571, 74.3], 9: [0.0747, 75.4], 10: [0.0887, 76.0], 11: [0.1013, 76.1], 12: [0.1157, 75.9], 13: [0.1284, 75.6], 14: [0.1388, 75.2], 15: [0.1476, 74.9]}}
+  ss85-2mA-3ps: {pick: 6, start: 6, points: {0: [0.3451, 37.5], 1: [0.2216, 48.8], 2: [0.1299, 56.3], 3: [0.0658, 62.4], 4: [0.0766, 66.6], 5: [0.0940, 69.4], 6: [0.1100, 71.1], 7: [0.1293, 72.0], 8: [0.1493, 72.5], 9: [0.1706, 72.7], 10: [0.1894, 72.7], 11: [0.2055, 72.7], 12: [0.2194, 72.5], 13: [0.2316, 72.4], 14: [0.2419, 72.2], 15: [0.2510, 72.1]}}
+  ff-40-2mA-3ps: {pick: 10, start: 10, points: {0: [0.9380, -141.5], 1: [0.9222, -109.8], 2: [0.9249, -130.7], 3: [0.8544, -42.7], 4: [0.6176, 17.9], 5: [0.4223, 46.4], 6: [0.2489, 69.1], 7: [0.1387, 75.9], 8: [0.0722, 81.6], 9: [0.0335, 85.1], 10: [0.0146, 86.9], 11: [0.0294, 87.4], 12: [0.0399, 87.4], 13: [0.0478, 87.0], 14: [0.0537, 86.4], 15: [0.0587, 85.9]}}
+  tt-8mA-3ps: {pick: 7, start: 7, points: {0: [0.9541, -48.8], 1: [0.7550, 9.7], 2: [0.5340, 42.3], 3: [0.3642, 66.4], 4: [0.2370, 76.6], 5: [0.1525, 83.5], 6: [0.0868, 87.6], 7: [0.0365, 89.8], 8: [0.0433, 90.9], 9: [0.0633, 90.8], 10: [0.0796, 86.8], 11: [0.0954, 83.3], 12: [0.1129, 80.2], 13: [0.1275, 77.3], 14: [0.1398, 74.9], 15: [0.1502, 72.7]}}
+  ss85-8mA-3ps: {pick: 4, start: 4, points: {0: [0.3383, 63.3], 1: [0.2284, 73.8], 2: [0.1434, 79.2], 3: [0.0759, 83.0], 4: [0.0599, 85.4], 5: [0.0816, 84.8], 6: [0.1009, 79.3], 7: [0.1245, 73.7], 8: [0.1502, 67.9], 9: [0.1752, 62.8], 10: [0.1966, 58.3], 11: [0.2152, 54.3], 12: [0.2311, 50.9], 13: [0.2449, 47.9], 14: [0.2568, 45.4], 15: [0.2672, 43.2]}}
+  ff-40-8mA-3ps: {pick: 10, start: 10, points: {0: [0.8671, -102.6], 1: [0.9653, -90.3], 2: [0.9684, -36.8], 3: [0.7408, -5.7], 4: [0.5530, 39.1], 5: [0.3574, 73.0], 6: [0.2196, 86.2], 7: [0.1253, 93.8], 8: [0.0670, 96.7], 9: [0.0301, 97.6], 10: [0.0180, 97.8], 11: [0.0337, 93.4], 12: [0.0452, 89.7], 13: [0.0541, 86.9], 14: [0.0616, 84.9], 15: [0.0676, 83.4]}}
+  tt-mc00-3ps: {pick: 11, start: 7, points: {3: [0.976, -86.7], 4: [0.885, -36.5], 5: [0.734, 13.8], 6: [0.553, 42.1], 7: [0.397, 65.1], 8: [0.272, 76.8], 9: [0.188, 83.8], 10: [0.125, 88.3], 11: [0.073, 91.2]}}
+  tt-mc25-3ps: {pick: 9, start: 7, points: {3: [0.856, -14.3], 4: [0.600, 31.8], 5: [0.428, 53.9], 6: [0.286, 68.2], 7: [0.181, 74.5], 8: [0.109, 78.7], 9: [0.055, 81.4], 10: [0.067, 82.9], 11: [0.090, 79.2]}}
+  triode-fifth-3ps: {pick: 15, start: 7, points: {0: [0.9526, -129.1], 1: [0.9865, -126.4], 2: [0.9206, -131.4], 3: [0.9332, -121.3], 4: [0.9643, -115.8], 5: [0.9631, -125.7], 6: [0.9123, -106.9], 7: [0.9980, -48.9], 8: [0.6775, -5.6], 9: [0.5560, 28.5], 10: [0.4546, 51.7], 11: [0.3864, 59.2], 12: [0.3456, 65.4], 13: [0.3071, 70.6], 14: [0.2742, 75.0], 15: [0.2442, 78.6]}}

@@ -98,3 +98,45 @@ time goes, read off that run's stored simulations (their finish times):
   while those modules run, is the next step to try.
 - KLU (`.option klu`, ngspice-45 has it) was timed on the same two decks side by side: extracted modulation 76 s
   against 44 s with the default solver, eye 92.6 s against 93.5 s; not used.
+
+## The transient's step (2026-12-18)
+
+An eye transient of the lane took 78-83 s on one core: `tran 1p ...` with no TMAX caps ngspice's internal step at
+TSTEP, so 381 bits (76.2 ns) took over 76,000 steps. The benches now give the step a ceiling of its own,
+`tran_max_step` in spec/design.yaml (3 ps; `tran 1p <tstop> 0 3p` in benches/eye and benches/budget), and the eye
+analysis reads the waveform at each bit's window edges as well as at the simulator's points.
+
+**The analysis first.** The eye height is the least '1' minus the greatest '0' inside the 0.2 UI window. Read from
+the simulator's points alone, a slope at the window's edge made it depend on where the points fell: the same 1 ps
+waveform read at every 3rd or 5th point moved by up to +1.06 % of 2 x Imod, and at tt, 8 mA, code 7 the 1 ps
+reading was 0.4 % optimistic (90.31 % of 2 x 8.22 mA against 89.89 % with the edges; the least '1' lay at phase 0.096 of the
+0.1 edge, on a slope of 0.04 mA/ps). `analysis/eye.py` now adds the waveform, linear between points as the zero
+crossings already were, at both edges of every bit's window: reading every 3rd or 5th point then moves the height
+by at most 0.05 %. `tests/test_eye.py::test_height_does_not_hang_on_where_the_time_points_fall` holds it (the
+points-only reading fails it by 0.4 %).
+
+**Then the step.** Seven eye decks of the lane, each run whole with TMAX 1 ps, 3 ps and 5 ps (the same filled deck
+otherwise; cores 2-7, 2026-12-17/18). Eye in % of the nominal 2 x Imod (4 or 16 mA), from `analysis/eye.py` with the
+edges; waveform: the greatest difference of the load current from the 1 ps run's, over the whole run.
+
+| deck (corner, Imod, peaking code) | 1 ps: eye, Dj | 3 ps: eye, Dj, waveform | 5 ps: eye, Dj, waveform |
+|---|---|---|---|
+| tt, 8 mA, 7 | 92.36 %, 0.0363 UI | -0.07 %, +0.0002 UI, 0.0175 mA | -0.14 %, +0.0004 UI, 0.0326 mA |
+| ss85, 8 mA, 4 | 89.42 %, 0.0601 UI | -0.03 %, -0.0001 UI, 0.0079 mA | -0.08 %, -0.0002 UI, 0.0196 mA |
+| ff-40, 8 mA, 10 | 100.51 %, 0.0180 UI | -0.06 %, -0.0000 UI, 0.0113 mA | -0.17 %, -0.0000 UI, 0.0285 mA |
+| tt, 2 mA, 7 | 67.67 %, 0.0368 UI | +0.02 %, -0.0002 UI, 0.0035 mA | +0.06 %, -0.0009 UI, 0.0096 mA |
+| ss85, 2 mA, 5 | 66.28 %, 0.0942 UI | +0.01 %, -0.0002 UI, 0.0038 mA | +0.06 %, -0.0002 UI, 0.0092 mA |
+| ss85, 2 mA, 6 | 67.87 %, 0.1101 UI | +0.01 %, -0.0001 UI, 0.0033 mA | +0.04 %, -0.0004 UI, 0.0082 mA |
+| ff-40, 2 mA, 10 | 81.27 %, 0.0148 UI | -0.06 %, -0.0002 UI, 0.0032 mA | -0.19 %, -0.0007 UI, 0.0093 mA |
+
+One core each, six side by side: 1 ps 78-83 s, 3 ps 36-42 s, 5 ps 23-32 s. The 3 ps step moves no eye by more than
+0.07 % of 2 x Imod and no Dj by more than 0.0002 UI (a twenty-fifth of the trim's 0.005 UI tie); it is the one
+taken. `tests/test_tran_step.py` runs a 64-bit deck at tt, 8 mA, code 7 with the design's step, with 1 ps and with
+6 ps, and holds the waveform to 0.15 % of 2 x Imod of the 1 ps run: 3 ps moved it 0.0135 mA (0.082 %), 6 ps
+0.0368 mA (0.224 %, which the test requires to fail the bound).
+
+**The whole trim again** at the new step and analysis (`dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners
+tt,ss85,ff-40 --imod both --codes all`, cores 2-7, 2026-12-18, 96 eye runs in about 8.5 min): every pick is the
+1 ps sweep's (8 mA: 7 / 4 / 10, 2 mA: 7 / 6 / 10 at tt / ss85 / ff-40) and ss/85 C, 2 mA, code 5 still falls just
+short of the eye row (69.4 % of 2 x 1.91 mA, Dj 0.094 UI; the pick, code 6: 71.1 %, 0.110 UI). Every code's
+figures are in tests/cases/trim_search/sweeps.yaml beside the 1 ps sweeps.
