@@ -14,7 +14,7 @@ FAULT_CORNER = "tt"
 # to pass its row. The codes nearest to passing the Dj row are the top ones, so the short form runs 13, 14 and 15
 # and holds the falling trend that makes 15 the nearest: a design change that moved the least Dj away from the top
 # code fails that assertion, and the whole sweep is measured again. Measured again with the 3 ps transient step
-# (2026-12-18, triode-fifth-3ps in sweeps.yaml): the same shape, 0.68 ... 0.307 / 0.274 / 0.244 UI at codes 8-15.
+# (2026-12-18, triode-fifth-3ps in sweeps.yaml): 0.68 / 0.56 / 0.45 / 0.39 / 0.35 / 0.31 / 0.27 / 0.24 UI at 8-15.
 FAULT_CODES = [13, 14, 15]
 
 

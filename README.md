@@ -30,11 +30,11 @@ do not wait on each other ask for their runs at once. Ctrl-C stops the batch at 
 killed, no queued run starts, and no folder of the stopped batch is left to be read as a result.
 
 **CI time** (`.ci/run` on a clean clone, empty HOME, pinned to 2 cores with `taskset -c 0,1`): 58 min 09 s and
-46 min 52 s at a259ed4 (232 tests), 56 min 17 s at b767160 (434 tests); after the run store, the batches and the
-short forms: 43 min 24 s at 943a6ac (2026-12-17, one run, 453 passed), still above the 30 minutes issue 26 asks for (where the
-time goes: `docs/ci-profile.md`). `make bench-ci` prints the wall time and the tool runs (ngspice, Magic, netgen, KLayout,
-xschem; reused runs apart) per test module, test and fixture: a benchmark, no test fails on seconds. The profile
-before and after: `docs/ci-profile.md`.
+46 min 52 s at a259ed4 (232 tests), 56 min 17 s at b767160 (434 tests), 43 min 24 s at 943a6ac (453 passed,
+2026-12-17; the run store, the batches and the short forms); 20 min 20 s and 17 min 59 s at afe1a38 (468 passed
+both times, 2026-12-18; the eye transients' 3 ps step, the extracted out_stage's ring strapped). `make bench-ci`
+prints the wall time and the tool runs (ngspice, Magic, netgen, KLayout, xschem; reused runs apart) per test module,
+test and fixture: a benchmark, no test fails on seconds. The profile before and after: `docs/ci-profile.md`.
 
 ## Commands
 
