@@ -160,6 +160,11 @@ taken. `tests/test_tran_step.py` runs a 64-bit deck at tt, 8 mA, code 7 with the
 6 ps, and holds the waveform to 0.15 % of 2 x Imod of the 1 ps run: 3 ps moved it 0.0135 mA (0.082 %), 6 ps
 0.0368 mA (0.224 %, which the test requires to fail the bound).
 
+The budget deck (benches/budget) runs with the same step. At tt, VDD 1.5 V, peaking code 7, 8 mA, its .tran
+peak-to-peak swings at 3 ps against 1 ps (2026-12-18, 27 s against 60 s): -0.05 % to +0.04 % at every node (stage 1
+244.58 against 244.70 mV, pre-driver 1087.3 against 1087.6 mV, load current 20.184 against 20.183 mA); the output
+pair's share, read at .op, is the same.
+
 **The whole trim again** at the new step and analysis (`dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners
 tt,ss85,ff-40 --imod both --codes all`, cores 2-7, 2026-12-18, 96 eye runs in about 8.5 min): every pick is the
 1 ps sweep's (8 mA: 7 / 4 / 10, 2 mA: 7 / 6 / 10 at tt / ss85 / ff-40) and ss/85 C, 2 mA, code 5 still falls just
