@@ -12,10 +12,11 @@ FAULT_CORNER = "tt"
 # / 0.93 / 0.96 / 0.96 / 0.91 / 1.00 UI at codes 0-7 (no eye), then falling with every code: 0.68 / 0.55 / 0.45 /
 # 0.39 / 0.35 / 0.31 / 0.27 / 0.24 UI at codes 8-15, against the row's 0.15 UI; only codes 13-15 open the eye enough
 # to pass its row. The codes nearest to passing the Dj row are the top ones, so the short form runs 13, 14 and 15
-# and holds the falling trend that makes 15 the nearest: a design change that moved the least Dj away from the top
-# code fails that assertion, and the whole sweep is measured again. Measured again with the 3 ps transient step
-# (2026-12-18, triode-fifth-3ps in sweeps.yaml): 0.68 / 0.56 / 0.45 / 0.39 / 0.35 / 0.31 / 0.27 / 0.24 UI at 8-15.
-FAULT_CODES = [13, 14, 15]
+# (and 7, the nominal lane's trim pick at tt) and holds the falling trend that makes 15 the nearest: a design change
+# that moved the least Dj away from the top code fails that assertion, and the whole sweep is measured again.
+# Measured again with the 3 ps transient step (2026-12-18, triode-fifth-3ps in sweeps.yaml): 0.68 / 0.56 / 0.45 /
+# 0.39 / 0.35 / 0.31 / 0.27 / 0.24 UI at codes 8-15.
+FAULT_CODES = [7, 13, 14, 15]
 
 
 def test_fault_edit_resizes_only_the_named_devices():

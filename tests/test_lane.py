@@ -3,21 +3,24 @@ by the gates. A failing figure must be on the open list (spec/open.yaml): the te
 row, and a listed figure that passes fails the test (tests/open_rows.py).
 
 What each short form must catch, and why it still does:
-- The trim: at each corner and Imod, the code the full 16-code trim picks (8 mA: 7 / 4 / 10 at tt / ss85 / ff-40;
-  2 mA: 7 / 6 / 10; `dial-peak bench eye --codes all`, 2026-12-17 with a 1 ps transient step and again 2026-12-18
-  with the 3 ps step, the same picks both times; tests/cases/trim_search/sweeps.yaml), where
-  every row is held: eye height and Dj at both Imods, the drain SOA, power at 8 mA. Rows that pass at a code mean
-  the trim's own pick passes the eye and Dj rows too (it is the passing code with the least Dj); that the trim
-  finds that code is held by the product's full trim in `make demo` and, on the measured sweeps, by the walk's tests
-  (tests/test_trim.py). 7 eye runs where the earlier short form swept 4 fixed codes (24 runs). It must catch a row
-  just failing at a corner: at ss85, 2 mA, code 5 runs beside the pick; its eye is 69.4 % of 2 x Imod against the
-  row's 70 % (its Dj is lower than the pick's), and the checker must reject it
+- The trim at 8 mA, whose picks the supply step, the budget, the power row and the Monte Carlo run at: a walk
+  (trim.search) from each corner's pick of the full 16-code trim (7 / 4 / 10 at tt / ss85 / ff-40; `dial-peak bench
+  eye --codes all`, 2026-12-17 with a 1 ps transient step and again 2026-12-18 with the 3 ps step, the same picks
+  both times; tests/cases/trim_search/sweeps.yaml) instead of a sweep: it runs the start and both
+  neighbours and moves on while a neighbour is preferred, so each pick is held against both neighbours as measured
+  in this run. The trim at 2 mA: the full trim's picks alone (7 / 6 / 10), where the eye, Dj and drain-SOA rows are
+  held; rows that pass at a code mean the trim's own pick passes the eye and Dj rows too (it is the passing code
+  with the least Dj). 13 eye runs in all, where the earlier short form swept 4 fixed codes (24 runs).
+  It must catch a row just failing at a corner: at ss85, 2 mA, code 5 runs beside the pick; its eye is 69.4 % of
+  2 x Imod against the row's 70 % (2026-12-18; 69.5 % with the 1 ps step; its Dj is lower than the pick's), and
+  the checker must reject it
   (test_trim_rejects_the_code_just_short_of_the_eye_row).
 - The Monte Carlo: the 30-run bench's two extreme dies (MC_RUNS) instead of thirty: the die with the largest Dj and
   the die with the largest offset and smallest eye, the ones that decide the Dj, eye and offset-range rows. Each is
-  offset-trimmed as the product trims it (every offset code), then run at its own pick of the product's window
-  sweep (MC_STARTS: 2 eye runs where the window sweep ran 18), where the Dj and eye rows are held; it must catch a
-  die whose Dj or eye fails at its trimmed code.
+  offset-trimmed and then peaking-trimmed over the product's window (nominal pick +/- mc.WINDOW) by the product's own
+  walk, started at the die's own pick of the window sweep (MC_STARTS): 5 eye runs where the window sweep ran 18.
+  It must catch a die whose Dj or eye fails at its trimmed code: the rows are held at the pick, and the pick
+  against both its neighbours inside the window, as measured in this run.
 - Every corner, row and the table's bit count (2 x 127 settling + 127 measured) stay as they are.
 Every bench of the module asks for its runs at once (first_wave, second_wave): see ngspice.batch."""
 import numpy as np
@@ -27,14 +30,17 @@ from open_rows import hold
 from dial_peak import config, ngspice, trim
 from dial_peak.benches import budget, mc, modulation, peak_dac, startup, supply_step
 
-# The trim's plan (see above): the full trim's picks, and at ss85, 2 mA, code 5 just short of the eye row.
-STARTS = {("tt", "8 mA"): [7], ("ss85", "8 mA"): [4], ("ff-40", "8 mA"): [10],
+# The trim's plan (see above): at 8 mA a walk from the full trim's pick; at 2 mA the full trim's pick (and, at ss85,
+# code 5 just short of the eye row).
+STARTS = {("tt", "8 mA"): 7, ("ss85", "8 mA"): 4, ("ff-40", "8 mA"): 10,
           ("tt", "2 mA"): [7], ("ss85", "2 mA"): [5, 6], ("ff-40", "2 mA"): [10]}
 # The 30-run bench's extremes (2026-12-17, seed mc.SEED + run): run 0 has the largest Dj (0.073 UI at offset code +2),
 # run 25 the largest offset (code -7: 4.66 mA idle) and the smallest eye (81.5 %).
 MC_RUNS = [0, 25]
-# Each die's own pick over the product's window (11 and 9; tests/cases/trim_search/sweeps.yaml).
-MC_STARTS = {("tt", 0): [11], ("tt", 25): [9]}
+# Where each die's walk starts: its own pick over the product's window (11 and 9; tests/cases/trim_search/sweeps.yaml).
+# The walk then runs the start and its neighbours inside the window (10-11 and 8-10: 5 eye runs where the window
+# sweep ran 18), so each die's pick is held against both neighbours as measured in this run.
+MC_STARTS = {("tt", 0): 11, ("tt", 25): 9}
 
 
 def mod_code(which):
@@ -44,8 +50,7 @@ def mod_code(which):
 @pytest.fixture(scope="module")
 def first_wave(signoff):
     """Every bench of this module that does not wait for the trim's picks, asked for at once (ngspice.batch): the
-    trim at both set Imods (trim.hold: offset code, then the planned peaking codes), the modulation and peaking DACs,
-    and the start-up. Their runs share the workers, so no core idles while another finishes."""
+    trim at both set Imods (trim.hold: offset code, then the peaking walks), the modulation and peaking DACs, and the start-up. Their runs share the workers, so no core idles while another finishes."""
     return ngspice.batch({
         "trimmed": lambda: trim.hold(signoff, range(16), trim.imod_codes("both"), starts=STARTS),
         "modulation": lambda: modulation.run(signoff),
@@ -56,7 +61,7 @@ def first_wave(signoff):
 
 @pytest.fixture(scope="module")
 def trimmed(first_wave):
-    """trim.hold at both set Imods on the planned codes: the codes run and picks by (corner, Imod), and their checks."""
+    """trim.hold at both set Imods by walks: the codes run and picks by (corner, Imod), and their checks."""
     return first_wave["trimmed"]
 
 
@@ -101,18 +106,23 @@ def test_eye_rows_at_the_trimmed_code(imod, trimmed, signoff):
     hold(mine)
 
 
-def test_trim_ran_as_planned(trimmed, signoff):
-    """Every corner and Imod ran its planned codes, and the pick over them is the full trim's."""
+def test_trim_walk_holds_each_pick_against_both_neighbours(trimmed, signoff):
+    """At 8 mA each pick ran beside both its neighbours (inside 0-15) in this run, and is the pick over every code
+    run; at 2 mA the planned codes ran and the pick is the full trim's."""
     assert set(trimmed.sweeps) == set(STARTS) == {(c.name, label) for c in signoff for label in ("8 mA", "2 mA")}
     for key, pts in trimmed.sweeps.items():
         chosen, ran = trimmed.picks[key], {p.pcode for p in pts}
-        assert trim.pick(pts) is chosen and ran == set(STARTS[key]) and chosen.pcode == max(STARTS[key]), key
+        assert trim.pick(pts) is chosen and len(ran) == len(pts)
+        if isinstance(STARTS[key], list):
+            assert ran == set(STARTS[key]) and chosen.pcode == max(STARTS[key]), (key, sorted(ran))
+        else:
+            assert {c for c in (chosen.pcode - 1, chosen.pcode + 1) if 0 <= c <= 15} <= ran, (key, sorted(ran))
 
 
 def test_trim_rejects_the_code_just_short_of_the_eye_row(trimmed):
     """ss/85 C, 2 mA: code 5 has the lower Dj but its eye falls just short of the row (69.4 % of 2 x Imod against
-    70 %, measured 2026-12-18; 69.5 % with the 1 ps step, 2026-12-17); the checker must reject it and the trim pick
-    the code above."""
+    70 %, measured 2026-12-18; 69.5 % with the 1 ps step, 2026-12-17); the checker must reject it and the walk pick
+    the neighbour above."""
     pts = {p.pcode: p for p in trimmed.sweeps[("ss85", "2 mA")]}
     assert 5 in pts, sorted(pts)
     height, dj = pts[5].checks()
