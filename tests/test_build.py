@@ -8,8 +8,13 @@ import sys
 import pytest
 import yaml
 
-from dial_peak import build, config, layout_faults, open_list
+from dial_peak import build, config, open_list
 from dial_peak.compile import place, structure
+from dial_peak.verify import layout as verify_layout
+from dial_peak.verify import lvs as verify_lvs
+
+import planted
+from planted import CASES
 
 
 def by_cond(res, text):
@@ -96,23 +101,66 @@ def test_diff_routes_reported(built):
         assert v["p_um"] > 0 and v["n_um"] > 0, k
 
 
-# --- the four planted faults --------------------------------------------------------------------------------
+# --- the four planted faults: deliberate test bugs, patches applied to copies (tests/cases/layout_faults) ------
 
-def test_fault_vctrl_shorted_to_vdd(built, tmp_path):
-    assert layout_faults.vctrl_to_vdd(built.out, tmp_path / "vctrl") != "match"
+LAYOUT_FAULTS = CASES / "layout_faults"
 
 
-def test_fault_stage_strap_open(built, tmp_path):
-    assert layout_faults.strap_open(built.out, tmp_path / "open") != "match"
+def _layout_lvs(work, leaves):
+    so = verify_layout.signoff(build.TOP, work, leaves, steps=("magic",))
+    assert so.layout_netlist is not None, so.error
+    return verify_lvs.compare_layout_to_top(so.layout_netlist, work / f"{build.TOP}_layout_ref.spice", work / "lvs",
+                                            build.TOP)
+
+
+def test_unpatched_copy_signs_off(built, tmp_path):
+    """The copy the layout faults are planted in, unpatched: LVS of the layout against the top matches and both
+    DRC decks are clean, so what the faults' tests catch is the fault."""
+    work = tmp_path / "copy"
+    leaves = planted.layout_copy(built.out, work)
+    so = verify_layout.signoff(build.TOP, work, leaves, steps=("magic", "klayout"))
+    assert so.magic_drc == 0 and so.klayout_drc == 0, so.error
+    assert verify_lvs.compare_layout_to_top(so.layout_netlist, work / f"{build.TOP}_layout_ref.spice",
+                                            work / "lvs", build.TOP) == "match"
+
+
+@pytest.mark.parametrize("fault", ["vctrl_to_vdd", "strap_open"])
+def test_fault_in_the_lane_fails_lvs(built, tmp_path, fault):
+    """vctrl_to_vdd: Vctrl shorted to VDD inside stage 1's triode resistor; strap_open: the a2p strap opened at the
+    next stage's input. LVS of the layout against the generated top must fail."""
+    work = tmp_path / fault
+    leaves = planted.layout_copy(built.out, work)
+    planted.apply(LAYOUT_FAULTS / f"{fault}.patch", work)
+    assert _layout_lvs(work, leaves) != "match"
 
 
 def test_fault_spacing_in_output_stage(built, tmp_path):
-    magic, klayout = layout_faults.out_stage_gap(built.out, tmp_path / "gap")
-    assert magic > 0 and klayout > 0, (magic, klayout)
+    """A met2 bar 0.07 um from two met2 straps inside the output stage's copy: both DRC decks count it."""
+    work = tmp_path / "gap"
+    leaves = planted.layout_copy(built.out, work)
+    planted.apply(LAYOUT_FAULTS / "out_stage_gap.patch", work)
+    so = verify_layout.signoff(build.TOP, work, leaves, steps=("magic", "klayout"))
+    assert so.magic_drc > 0 and so.klayout_drc > 0, (so.magic_drc, so.klayout_drc, so.error)
 
 
 def test_fault_swapped_nets_in_top(built, tmp_path):
-    assert layout_faults.swapped_nets(built.out, tmp_path / "swap") != "match"
+    work = tmp_path / "swap"
+    planted.layout_copy(built.out, work)
+    planted.apply(LAYOUT_FAULTS / "swapped_nets.patch", work)
+    assert verify_lvs.compare_top_to_schematic(work / f"{build.TOP}_ref.spice", work / "lvs", build.TOP) != "match"
+
+
+def test_a_layout_fault_that_no_longer_applies_fails(built, tmp_path):
+    """The via strap_open erases, moved in the copy first: the patch must fail to apply, never plant nothing."""
+    work = tmp_path / "moved"
+    planted.layout_copy(built.out, work)
+    mag = work / f"{build.TOP}.mag"
+    line = next(ln for ln in (LAYOUT_FAULTS / "strap_open.patch").read_text().splitlines() if ln.startswith("-rect"))
+    text = mag.read_text()
+    assert line[1:] + "\n" in text
+    mag.write_text(text.replace(line[1:] + "\n", line[1:].replace("rect ", "rect 1") + "\n", 1))
+    with pytest.raises(planted.NotApplied, match="does not apply"):
+        planted.apply(LAYOUT_FAULTS / "strap_open.patch", work)
 
 
 # --- bad input: one line, non-zero exit, no traceback ---------------------------------------------------------

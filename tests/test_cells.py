@@ -1,11 +1,12 @@
 """Leaf cells drawn in Magic: DRC on both decks, exact LVS, R-C extraction; planted faults must be caught.
 
-Faults are planted into copies of a cell's drawing script in a temporary folder and redrawn there; the sources
+Faults are deliberate test bugs: patches in tests/cases/faults/ applied to copies of a cell's drawing script in a temporary folder (tests/planted.py) and redrawn there; the sources
 under cells/ are never touched."""
 import re
 import shutil
 
 import pytest
+import planted
 from open_rows import hold
 
 from dial_peak import cells, config
@@ -37,45 +38,34 @@ def test_cell_is_clean_and_matches(results, cell):
     assert r.area_um2 > 10
 
 
-def _planted(tmp_path, cell: str, before_finish: str = "", edit=None):
-    """Copy cells/common and cells/<cell> into tmp_path, plant the fault in the drawing script, redraw there."""
+def _planted(tmp_path, cell: str, patch: str):
+    """Copy cells/common and cells/<cell> into tmp_path, apply tests/cases/faults/<patch>.patch (a deliberate test
+    bug in the drawing script), redraw there and sign the copy off."""
     shutil.copytree(CELLS_DIR / "common", tmp_path / "common")
     src = tmp_path / cell
     shutil.copytree(CELLS_DIR / cell, src)
-    script = src / f"{cell}.tcl"
-    text = script.read_text()
-    if edit:
-        new = edit(text)
-        assert new != text, "the fault was not planted"
-        text = new
-    if before_finish:
-        text = text.replace(f"dp::finish {cell}", before_finish + f"\ndp::finish {cell}")
-    script.write_text(text)
+    planted.apply(planted.CASES / "faults" / f"{patch}.patch", tmp_path)
+    assert (src / f"{cell}.tcl").read_text() != (CELLS_DIR / cell / f"{cell}.tcl").read_text()
     cells.draw(cell, src)
     return cells.check_cell(cell, src, tmp_path / "out")
 
 
 def test_planted_triode_pfet_at_one_fifth_width_fails_lvs_on_property(tmp_path):
-    r = _planted(tmp_path, "triode_res", edit=lambda t: t.replace("set W 20;", "set W 4;"))
+    r = _planted(tmp_path, "triode_res", "triode_res_w_fifth_drawn")
     assert r.magic_drc == 0 and r.klayout_drc == 0     # the drawing is still legal ...
     assert r.lvs == "property errors"                  # ... but it is not the schematic's device
 
 
 def test_planted_spacing_cut_in_output_stage_fails_both_drc_decks(tmp_path):
     # A met1 sliver 0.10 um beside M1's gate riser (met1.2 wants 0.14).
-    fault = ("set ga [dict get $p ga]\n"
-             "dp::rect metal1 [expr {[lindex $ga 0] - 0.40}] [expr {[lindex $ga 1] + 2.0}] "
-             "[expr {[lindex $ga 0] - 0.10}] [expr {[lindex $ga 1] + 3.0}]")
-    r = _planted(tmp_path, "out_stage", before_finish=fault)
+    r = _planted(tmp_path, "out_stage", "out_stage_met1_sliver")
     assert r.magic_drc > 0 and any("met1.2" in x for x in r.drc_rules if x.startswith("magic"))
     assert r.klayout_drc > 0 and any("m1.2" in x for x in r.drc_rules if x.startswith("klayout"))
 
 
 def test_planted_short_between_drains_fails_lvs(tmp_path):
     # A met2 bridge from outn's drain strap (M1) to outp's (M2).
-    fault = ("set da [dict get $p da]; set db [dict get $p db]\n"
-             "dp::rect metal2 [lindex $da 2] [lindex $da 1] [lindex $db 0] [lindex $da 3]")
-    r = _planted(tmp_path, "out_stage", before_finish=fault)
+    r = _planted(tmp_path, "out_stage", "out_stage_drain_short")
     assert r.magic_drc == 0
     assert r.lvs == "netlists do not match"
 

@@ -70,9 +70,3 @@ def test_unknown_kit_is_one_clear_line():
     for args in (["bench", "load-z"], ["cells", "--check", "--only", "in_pair"], ["trim", "--corner", "ss"]):
         assert one_line_error(run(args, dict(os.environ, PDK="nokit")), "kit 'nokit'"), args
 
-
-def test_unknown_fault_is_one_clear_error(tmp_path):
-    import pytest
-    from dial_peak import config, faults
-    with pytest.raises(config.DialPeakError, match="unknown fault 'nofault'"):
-        faults.planted_lane("nofault", tmp_path)

@@ -1,9 +1,12 @@
-"""The brief's schematic-level planted faults, planted in a temporary copy of cells/ (src/dial_peak/faults.py) and
+"""The brief's schematic-level planted faults: deliberate test bugs, patches in tests/cases/faults/ (each opens with
+what it breaks and why) applied to a temporary copy of cells/ by tests/planted.py, and
 caught by the gates. The layout faults (a spacing cut, a short, a device at the wrong size) are in test_cells.py."""
-import numpy as np
-import pytest
+from pathlib import Path
 
-from dial_peak import config, faults, ngspice, trim
+import numpy as np
+import planted as bugs
+import pytest
+from dial_peak import config, ngspice, trim
 from dial_peak.benches import modulation
 
 FAULT_CORNER = "tt"
@@ -19,14 +22,42 @@ FAULT_CORNER = "tt"
 FAULT_CODES = [7, 13, 14, 15]
 
 
-def test_fault_edit_resizes_only_the_named_devices():
+def test_fault_patch_resizes_only_the_named_devices(tmp_path):
+    """out_tail_half on a copy of cells/: the five unit sinks (base and bits) and the quarter unit of mod_dac halve;
+    the switches and dummies keep their width, and no other file changes."""
+    cells = bugs.copy_cells(tmp_path)
+    bugs.apply(bugs.CASES / "faults" / "out_tail_half.patch", cells)
     sch = (config.CELLS_DIR / "mod_dac" / "mod_dac.sch").read_text()
-    out = faults.scale_widths(sch, faults.FAULTS["out_tail_half"][1], 0.5)
-    # the five unit sinks (base and bits) and the quarter unit halve; the switches and dummies keep their width
+    out = (cells / "mod_dac" / "mod_dac.sch").read_text()
     assert out.count("W=21.6\n") == 5 and out.count("W=5.4\n") == 1
     assert out.count("W=43.2\n") == sch.count("W=43.2\n") - 5 and out.count("W=10.8\n") == sch.count("W=10.8\n") - 1
-    with pytest.raises(config.DialPeakError):
-        faults.scale_widths(sch, r"NOSUCH", 0.5)
+    changed = [p.relative_to(cells) for p in cells.rglob("*") if p.is_file()
+               and p.read_bytes() != (config.CELLS_DIR / p.relative_to(cells)).read_bytes()]
+    assert changed == [Path("mod_dac/mod_dac.sch")], changed
+
+
+def test_every_planted_fault_is_a_patch_that_says_it_is_a_test_bug():
+    """The schematic and layout faults are patches under tests/cases/, each opening with 'Deliberate test bug'."""
+    patches = sorted((bugs.CASES / "faults").glob("*.patch")) + sorted((bugs.CASES / "layout_faults").glob("*.patch"))
+    assert {p.stem for p in patches} == {"triode_fifth", "stage_tail_half", "out_tail_half", "triode_res_w_fifth_drawn",
+                                         "out_stage_met1_sliver", "out_stage_drain_short", "keepalive_lone_met1",
+                                         "vctrl_to_vdd",
+                                         "strap_open", "out_stage_gap", "swapped_nets", "ring_moved"}
+    assert [p.name for p in patches if not p.read_text().startswith("Deliberate test bug")] == []
+
+
+def test_a_fault_patch_that_no_longer_applies_fails(tmp_path):
+    """triode_res's M5 already at another width in the copy: the patch must fail, never plant nothing; and a fault
+    with no patch is an error too."""
+    cells = bugs.copy_cells(tmp_path)
+    sch = cells / "triode_res" / "triode_res.sch"
+    text = sch.read_text()
+    assert "{name=M5\nW=20\n" in text
+    sch.write_text(text.replace("{name=M5\nW=20\n", "{name=M5\nW=21\n"))
+    with pytest.raises(bugs.NotApplied, match="does not apply"):
+        bugs.apply(bugs.CASES / "faults" / "triode_fifth.patch", cells)
+    with pytest.raises(bugs.NotApplied, match="no patch"):
+        bugs.planted_lane("nofault", tmp_path / "none")
 
 
 TAIL_FAULTS = ["stage_tail_half", "out_tail_half"]
@@ -40,13 +71,13 @@ def planted(signoff, tmp_path_factory):
     scratch = {f: tmp_path_factory.mktemp(f) for f in ["triode_fifth", *TAIL_FAULTS]}
 
     def triode():
-        lane = faults.planted_lane("triode_fifth", scratch["triode_fifth"])
+        lane = bugs.planted_lane("triode_fifth", scratch["triode_fifth"])
         pts = trim.sweep(config.corners(FAULT_CORNER), config.design()["mod_codes"]["imod_8ma"], FAULT_CODES,
                          lane=lane, tag="-fault-triode-fifth")[FAULT_CORNER]
         return lane, pts
 
     def tail(fault):
-        lane = faults.planted_lane(fault, scratch[fault])
+        lane = bugs.planted_lane(fault, scratch[fault])
         return modulation.run(signoff, lane=lane, tag=f"-fault-{fault}")
 
     return ngspice.batch({"triode_fifth": triode, "nominal": lambda: modulation.run(signoff),
@@ -81,7 +112,7 @@ AT_MOST = {"stage_tail_half": 0.95, "out_tail_half": 0.55}
 
 @pytest.mark.parametrize("fault", TAIL_FAULTS)
 def test_tail_halved_fails_the_modulation_row(fault, planted, signoff, nominal_top):
-    """Either tail at half width (faults.py says why each one): the top code falls short of 8 mA at every corner,
+    """Either tail at half width (its patch says why): the top code falls short of 8 mA at every corner,
     below the nominal lane's (AT_MOST), while the DAC stays monotonic: the fault is in the current, not in the
     order."""
     at_most = AT_MOST[fault]

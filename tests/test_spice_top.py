@@ -2,11 +2,13 @@
 structure is in the top; the top matches the independent xschem lane; a copy with two nets swapped on one
 instance does not; the layout view carries the strapped n-well ring, and the verdict reads the subcells too."""
 import re
+import shutil
 
 import pytest
 
 from dial_peak.verify import lvs as verify_lvs
 from dial_peak.compile import spice_top, structure
+import planted
 from spice_text import subckt_heads
 from dial_peak.config import DialPeakError
 
@@ -67,22 +69,21 @@ def test_top_matches_xschem_lane(top, tmp_path):
     assert sorted(a for a, b in pins if a == b) == sorted(structure.lane().pins)
 
 
+def _patched(ref, patch: str, tmp_path):
+    """A copy of the generated top with tests/cases/layout_faults/<patch>.patch (a deliberate test bug) applied."""
+    work = tmp_path / patch
+    work.mkdir()
+    shutil.copy(ref, work / ref.name)
+    planted.apply(planted.CASES / "layout_faults" / f"{patch}.patch", work)
+    return work / ref.name
+
+
 def test_swapped_nets_do_not_match(top, tmp_path):
     ref = spice_top.ref_paths(top)["schematic"]
-    bad = verify_lvs.swap_nets(ref, "x2_xpair", "outp", "outn", tmp_path / "swapped.spice")
+    bad = _patched(ref, "swapped_nets", tmp_path)
     diff = [(a, b) for a, b in zip(ref.read_text().splitlines(), bad.read_text().splitlines()) if a != b]
     assert diff == [("x2_xpair a1p a1n a2p a2n x2_tail in_pair", "x2_xpair a1p a1n a2n a2p x2_tail in_pair")]
     assert verify_lvs.compare_top_to_schematic(bad, tmp_path / "lvs") == "netlists do not match"
-
-
-def test_swap_nets_refuses_what_it_cannot_swap(top, tmp_path):
-    ref = spice_top.ref_paths(top)["schematic"]
-    with pytest.raises(DialPeakError, match="no pin"):
-        verify_lvs.swap_nets(ref, "x2_xpair", "outp", "vdd", tmp_path / "a.spice")
-    with pytest.raises(DialPeakError, match="0 lines"):
-        verify_lvs.swap_nets(ref, "x9_xpair", "outp", "outn", tmp_path / "b.spice")
-    with pytest.raises(DialPeakError, match="changes nothing"):      # x2's triode sources both sit on vdd
-        verify_lvs.swap_nets(ref, "x2_xres", "sp", "sn", tmp_path / "c.spice")
 
 
 def test_layout_view_holds_the_ring_strap(top, tmp_path):
@@ -92,7 +93,7 @@ def test_layout_view_holds_the_ring_strap(top, tmp_path):
     (no device) unmatched in the subcells, while the top still ends 'Circuits match uniquely'."""
     refs = spice_top.ref_paths(top)
     assert verify_lvs.compare_layout_to_top(refs["layout"], refs["layout"], tmp_path / "ok") == "match"
-    moved = verify_lvs.swap_nets(refs["layout"], "xout", "vdd_ring", "outp", tmp_path / "moved.spice")
+    moved = _patched(refs["layout"], "ring_moved", tmp_path)
     assert verify_lvs.compare_layout_to_top(moved, refs["layout"], tmp_path / "moved") == "netlists do not match"
     with pytest.raises(DialPeakError, match="layout-view"):
         verify_lvs.compare_layout_to_top(refs["layout"], refs["schematic"], tmp_path / "refused")

@@ -355,12 +355,12 @@ def test_lane_signoff_with_failing_klayout_fails_quoting_its_line(built, tmp_pat
     """The lane's own sign-off (verify.layout.signoff on a copy of the built lane.mag, Magic and KLayout steps)
     with a KLayout that prints ERROR, leaves an empty report and exits 1: Magic's count stands, KLayout's check
     fails and quotes the line."""
-    from dial_peak import build, layout_faults
+    import planted
+    from dial_peak import build
     work = tmp_path / "lane"
-    work.mkdir()
-    shutil.copy(built.out / f"{build.TOP}.mag", work)
+    leaves = planted.layout_copy(built.out, work)
     monkeypatch.setenv("PATH", f"{_fake_bin(tmp_path, 'klayout_error.sh')}{os.pathsep}{os.environ['PATH']}")
-    r = verify_layout.signoff(build.TOP, work, layout_faults.leaf_paths(built.out), steps=("magic", "klayout"))
+    r = verify_layout.signoff(build.TOP, work, leaves, steps=("magic", "klayout"))
     assert r.magic_drc == 0 and "magic" not in r.problems, r.error
     assert r.klayout_drc == -1 and FAKE_ERROR_LINE in r.problems["klayout"], r.problems
     magic_check, klayout_check = r.checks()

@@ -9,6 +9,7 @@ dial-peak build's script carries them); the leaf cells under cells/ are only rea
 import re
 import shutil
 
+import planted
 import pytest
 
 from dial_peak.verify import layout as verify_layout
@@ -96,10 +97,7 @@ def test_planted_fault_inside_a_leaf_is_counted_once(tmp_path):
     # paint: Magic's list in the top reports it once (the leaf's own error plane is not added again).
     leaf = tmp_path / "leaves" / "keepalive"
     shutil.copytree(CELLS_DIR / "keepalive", leaf)
-    mag = leaf / "keepalive.mag"
-    text = mag.read_text()
-    assert "<< metal1 >>\n" in text
-    mag.write_text(text.replace("<< metal1 >>\n", "<< metal1 >>\nrect 1200 1500 1240 1540\n", 1))
+    planted.apply(planted.CASES / "faults" / "keepalive_lone_met1.patch", leaf.parent)
     r = _signoff(tmp_path, paths=[CELLS_DIR / "tail_src", leaf])
     assert r.magic_drc == 1 and "met1.6" in r.magic_rules[0], r.magic_rules
     assert r.klayout_drc > 0 and any("m1.6" in x for x in r.klayout_rules), r.klayout_rules

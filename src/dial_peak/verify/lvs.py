@@ -5,7 +5,6 @@
   compare_cell                a leaf's Magic layout netlist against its xschem LVS netlist
   compare_top_to_schematic    the generated lane top against the xschem drawing cells/lane/lane.sch
   compare_layout_to_top       the Magic-extracted (hierarchical) lane against the generated top (layout view)
-  swap_nets                   a copy of a netlist with two nets swapped on one instance
 
 The report (netgen always exits 0) is read in parts split at "Subcircuit summary:": the last part is the top
 cell's, each earlier one a matched subcell's (the leaf cells of the lane; the generator's device cells of a leaf).
@@ -260,35 +259,3 @@ def compare_layout_to_top(layout_spice: Path, top_ref: Path, out: Path, cell: st
         raise DialPeakError(f"{top_ref} is not a layout-view reference ({view or 'no view tag'}): pass the "
                             f"<name>_layout_ref.spice that spice_top.write_top writes")
     return compare(layout_spice, cell, top_ref, cell, Path(out))
-
-
-def swap_nets(top: Path, inst: str, pin_a: str, pin_b: str, dst: Path) -> Path:
-    """A copy of the netlist `top` with the nets on pins pin_a and pin_b of instance `inst` exchanged.
-
-    The pin order is read from the instance's cell: its `.subckt` in the same file (a reference netlist), else
-    xschem's LVS netlist of the leaf. The rest of the file is copied unchanged."""
-    from ..compile import spice_top
-    text = join_continuations(Path(top).read_text())
-    lines = text.splitlines()
-    hits = [i for i, ln in enumerate(lines) if ln.split() and ln.split()[0].lower() == inst.lower()]
-    if len(hits) != 1:
-        raise DialPeakError(f"{top}: {len(hits)} lines for instance {inst} (want exactly one)")
-    f = lines[hits[0]].split()
-    params = [x for x in f[1:] if "=" in x]
-    fields = [x for x in f[1:] if "=" not in x]
-    nets, cell = fields[:-1], fields[-1]
-    pins = subckt_pins(text, cell) or spice_top.leaf_netlist(cell).pins
-    if len(pins) != len(nets):
-        raise DialPeakError(f"{inst}: {len(nets)} nets on the X line, {cell} has {len(pins)} pins ({' '.join(pins)})")
-    for p in (pin_a, pin_b):
-        if p not in pins:
-            raise DialPeakError(f"{inst} ({cell}) has no pin {p} (pins: {' '.join(pins)})")
-    ia, ib = pins.index(pin_a), pins.index(pin_b)
-    if nets[ia] == nets[ib]:
-        raise DialPeakError(f"{inst}: {pin_a} and {pin_b} are both on {nets[ia]}: swapping them changes nothing")
-    nets[ia], nets[ib] = nets[ib], nets[ia]
-    lines[hits[0]] = " ".join([f[0], *nets, cell, *params])
-    dst = Path(dst)
-    dst.parent.mkdir(parents=True, exist_ok=True)
-    dst.write_text("\n".join(lines) + "\n")
-    return dst

@@ -77,11 +77,11 @@ Corners are defined once in `spec/process.yaml` (tt, ss85, ff-40, sf, fs, ss, ff
 | `cells/common/layout.tcl` | drawing helpers: generator devices, our straps, rails, deep-n-well pockets, pins, the placement grid |
 | `verification/` | `magic_check.tcl` (full DRC, LVS netlist, R-C extraction, GDS), `magic_draw.tcl`; driven by `src/dial_peak/verify/` for `cells --check` (into `build/cells/<cell>/`) and for `build` |
 | `benches/<bench>/<bench>.cir` | ngspice deck templates (`@NAME@` markers); `benches/common/` bench-only bias |
-| `src/dial_peak/` | leaf-cell sign-off (`cells.py`), simulation runs, each content run once and stored, on one worker per core (`ngspice.py`), netlisting (`netlist.py`), planted faults (`faults.py`, `layout_faults.py`), gates (`gates.py`), open list (`open_list.py`), hand analysis (`hand.py`), bench measurements (`benches/`), trim, by sweep or by walk (`trim.py`), the main job (`flow.py`) |
+| `src/dial_peak/` | leaf-cell sign-off (`cells.py`), simulation runs, each content run once and stored, on one worker per core (`ngspice.py`), netlisting (`netlist.py`), gates (`gates.py`), open list (`open_list.py`), hand analysis (`hand.py`), bench measurements (`benches/`), trim, by sweep or by walk (`trim.py`), the main job (`flow.py`) |
 | `src/dial_peak/verify/` | sign-off in one place, called by `cells --check` and `build`: the runner that starts every tool and judges each run whole (`runner.py`), Magic (`magic.py`), the KLayout deck (`klayout.py`), netgen LVS with the pin-order check (`lvs.py`), the R-C netlist held to the LVS netlist (`extraction.py`), a cell's sign-off (`layout.py`) |
 | `src/dial_peak/compile/` | the compiler: the lane's structure (`structure.py`, one source), the leaf cells' geometry read from their `.mag` (`geometry.py`), placement (`place.py`), supply straps, sheets and the grid router (`layout.py`, `access.py`, `route.py`), the Magic script (`magic_tcl.py`) and the SPICE top (`spice_top.py`); `build.py` (in `src/dial_peak/`) runs it and the sign-off (`verify/`) |
 | `docs/hand-analysis.md` | the first milestone's report, written by `dial-peak hand --docs` (the main job writes it to `build/reports/`) |
 | `docs/gain-budget.md` | the lane's gain and swing budget at each corner, VDD and VDD - 5 %, written by `dial-peak bench budget --docs` |
 | `docs/ci-profile.md` | the test suite's wall time and tool runs per module before and after issue 26 (`make bench-ci`), and the CI time on two idle cores |
 | `docs/lane.md`, `docs/layout.md` | the lane's design record with its measured figures; the leaf cells' drawing conventions and extracted figures |
-| `tests/` | pytest; `tests/cases/` project-written inputs (netgen LVS reports of each kind, the verdict-forcing plugin, open-list probes, the measured sweeps the trim's walk is held to), `tests/fixtures/` files from elsewhere; `tests/ci_profile.py` the profile behind `make bench-ci` |
+| `tests/` | pytest; `tests/cases/` project-written inputs (netgen LVS reports of each kind, the verdict-forcing plugin, open-list probes, the measured sweeps the trim's walk is held to, the planted faults: deliberate test bugs as patches applied to copies by `tests/planted.py`), `tests/fixtures/` files from elsewhere; `tests/ci_profile.py` the profile behind `make bench-ci` |
