@@ -17,16 +17,18 @@ class NotApplied(Exception):
     """A patch that no longer applies exactly: the source it was made against has changed."""
 
 
-def apply(patch: Path, root: Path) -> None:
-    """`patch -p1` in root, every hunk where it was made (no fuzz); anything else is an error, with patch's line."""
+def apply(patch: Path, root: Path, target: Path | None = None) -> None:
+    """`patch -p1` in root (or onto the one file target), every hunk where it was made (no fuzz; -f: never taken as
+    reversed); anything else is an error, with patch's own last line."""
     if not patch.is_file():
         raise NotApplied(f"no patch {patch}")
-    r = subprocess.run(["patch", "-p1", "-f", "--fuzz=0", "--no-backup-if-mismatch", "-d", str(root), "-i",
-                        str(patch)], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    where = [str(target)] if target else ["-p1", "-d", str(root)]
+    r = subprocess.run(["patch", "-f", "--fuzz=0", "--no-backup-if-mismatch", "-i", str(patch), *where],
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if r.returncode != 0:
         last = (r.stdout + r.stderr).strip().splitlines()
-        raise NotApplied(f"{patch.name} does not apply in {root}: {last[-1] if last else 'patch exited ' + str(r.returncode)}"
-                         " (rerun its make_patches.py or remake it)")
+        raise NotApplied(f"{patch.name} does not apply in {target or root}: "
+                         f"{last[-1] if last else 'patch exited ' + str(r.returncode)} (remake it; see its folder)")
 
 
 def copy_cells(dst: Path, with_layout: bool = False) -> Path:

@@ -23,9 +23,9 @@ Damages (netgen's tolerance in the kit setup is 1 % on W and on L, the delta tak
 The line netgen printed for each damage is quoted in a comment beside its case."""
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
+import planted
 import pytest
 
 from dial_peak import netlist
@@ -89,9 +89,7 @@ def damaged(patch: str, base: Path, tmp: Path) -> Path:
     dst = tmp / patch / base.name
     dst.parent.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(base, dst)
-    r = subprocess.run(["patch", "-f", "--fuzz=0", "--no-backup-if-mismatch", "-i", str(src), str(dst)],
-                       capture_output=True, text=True)
-    assert r.returncode == 0, f"{src.name} no longer applies to {base.name}: {r.stdout}{r.stderr}"
+    planted.apply(src, dst.parent, target=dst)
     text = dst.read_text()
     assert text != base.read_text(), f"{src.name} changed nothing"
     diff = src.read_text().split("\n--- ", 1)[1].splitlines()

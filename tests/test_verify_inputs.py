@@ -813,3 +813,23 @@ def test_cells_check_with_a_tool_that_cannot_start_is_one_clear_line(tmp_path):
     assert r.returncode != 0, out[-3000:]
     assert "Traceback" not in out, out[-3000:]
     assert any(line.startswith("Error: ") and "klayout" in line for line in r.stderr.splitlines()), out[-3000:]
+
+
+# --- extracted cells in the benches (pex.subckt_text) --------------------------------------------------------------
+
+@pytest.mark.parametrize("has_ring", [True, False], ids=["ring", "no ring node"])
+def test_extracted_strap_needs_the_node_it_ties(tmp_path, monkeypatch, has_ring):
+    """The lane straps out_stage's n-well ring (vdd_ring) to vdd, so the extracted subckt carries it as a port. An
+    extracted netlist without that node is an error (the strap would tie nothing), never a silent extra port."""
+    from dial_peak import pex
+    rc = tmp_path / "out_stage_rc.spice"
+    ring = "C2 vdd_ring VSUBS 43f\n" if has_ring else ""
+    rc.write_text(".subckt out_stage_flat inp inn outp outn s\nC1 outp VSUBS 1f\n" + ring + ".ends\n")
+    monkeypatch.setattr(pex, "extracted", lambda cell: rc)
+    assert pex.strapped_labels("out_stage") == {"vdd_ring": "vdd"}
+    if has_ring:
+        text = pex.subckt_text("out_stage", ("vdd_ring",))
+        assert ".subckt out_stage_pex inp inn outp outn s vdd_ring\n" in text
+    else:
+        msg = _one_line_error(lambda: pex.subckt_text("out_stage", ("vdd_ring",)))
+        assert "has no node vdd_ring" in msg, msg
