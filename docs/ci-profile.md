@@ -53,16 +53,21 @@ tools ran). `(+n)`: test_build's runs from the second before-run, not in the fir
 
 ## Where the time went, and what changed
 
-- **test_lane** (the trim, the supply step, the Monte Carlo, the budget): 79 -> 41 ngspice runs. The trim ran 4 fixed
-  codes at 3 corners and 2 Imods (24 eye transients); it now runs each corner's full-trim pick at both Imods, with
-  ss/85 C's code 5 at 2 mA that falls just short of the eye row (7). The Monte Carlo swept a 9-code window on each of
-  its two dies (18); each die now runs at its own pick of that window (2). The dies' offset trims ran twice (the
-  Monte Carlo and test_offset_trim_nulls_the_worst_die): now stored once and reused. 71 xschem runs (one per eye
-  deck) -> 0: netlists are made once per content of their sources. Each eye-type transient (trim, Monte Carlo,
-  supply step, budget) runs with the 3 ps step: 431 s for the module, 1.94 tools at once.
+- **test_lane** (the trim, the supply step, the Monte Carlo, the budget): 79 -> 41 ngspice runs in the after-profile.
+  The trim ran 4 fixed codes at 3 corners and 2 Imods (24 eye transients). In the profiled tree (afe1a38) it ran each
+  corner's full-trim pick at both Imods, with ss/85 C's code 5 at 2 mA that falls just short of the eye row (7), and
+  each Monte Carlo die at its own pick of the 9-code window (2, where the window sweep ran 18). Those picks-only
+  forms (1ab49e0) were looser than b14949e's and are undone in 12320b7: at 8 mA the trim walks from each corner's
+  pick (the pick and both neighbours run, so the pick is held against them as measured), and each die walks from
+  its pick inside the window: 13 trim and 5 Monte Carlo eye runs, 9 more than the profile shows. The dies' offset
+  trims ran twice (the Monte Carlo and test_offset_trim_nulls_the_worst_die): now stored once and reused. 71 xschem
+  runs (one per eye deck) -> 0: netlists are made once per content of their sources. Each eye-type transient
+  (trim, Monte Carlo, supply step, budget) runs with the 3 ps step: 431 s for the module, 1.94 tools at once.
 - **test_faults**: the triode fault swept all 16 codes (17 runs, each about twice as long as a nominal eye run); it
-  now runs the codes that decide it (13-15, from its measured 16-code sweep, with their falling trend held). The
-  nominal lane's modulation is the modulation row's own sweep, stored once for test_lane.
+  runs the codes that decide it, 7 and 13-15 (13-15 in the profiled tree; code 7, the nominal lane's pick, is
+  back since 12320b7), from its measured 16-code sweep, with their falling trend held. The nominal lane's
+  modulation is the modulation row's own sweep, stored once for test_lane. Every planted fault is a patch applied
+  to a copy (tests/cases/faults, tests/cases/layout_faults; 504c9b2).
 - **test_cells**: the extracted out_stage's n-well ring is strapped in the extracted benches as the compiler straps
   it (see below); the three extracted benches took 110 s (381 s in the b638753 profile, beside another run).
 - **Batches**: test_lane (two waves), test_faults, test_benches and test_cells' extracted benches ask for all their
