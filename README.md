@@ -32,7 +32,8 @@ killed, no queued run starts, and no folder of the stopped batch is left to be r
 **CI time** (`.ci/run` on a clean clone, empty HOME, pinned to 2 cores with `taskset -c 0,1`): 58 min 09 s and
 46 min 52 s at a259ed4 (232 tests), 56 min 17 s at b767160 (434 tests), 43 min 24 s at 943a6ac (453 passed,
 2026-12-17; the run store, the batches and the short forms); 20 min 20 s and 17 min 59 s at afe1a38 (468 passed
-both times, 2026-12-18; the eye transients' 3 ps step, the extracted out_stage's ring strapped). `make bench-ci`
+both times, 2026-12-18; the eye transients' 3 ps step, the extracted out_stage's ring strapped); 27 min 31 s and
+26 min 36 s at 68df1a2 (472 passed both times, 2026-12-18; the trim's and the dies' walks back, the faults as patches). `make bench-ci`
 prints the wall time and the tool runs (ngspice, Magic, netgen, KLayout, xschem; reused runs apart) per test module,
 test and fixture: a benchmark, no test fails on seconds. The profile before and after: `docs/ci-profile.md`.
 

@@ -18,10 +18,11 @@ apart, with `.ci/run`: see "CI on two idle cores" below.
   did not run, so those rows are short. test_build.py's counts below come from a second run of the same tree with
   the ledger fixed (19:49-20:58, cores 0-1, stopped at 33 % to free the machine; its other rows agree with the
   first run's: test_cells 21 ngspice / 31 Magic / 27 netgen / 25 KLayout / 25 xschem, test_benches 39 / 12 xschem).
-- **After**: afe1a38, 2026-12-18 01:18-01:38, cores 0-1, nothing else running; 468 passed, pytest wall 1159 s
-  (`make bench-ci` on a clean clone, empty HOME, setup included: 1193 s). An earlier after-profile, b638753
-  (2026-12-17, cores 2-3 beside the second before-run), took 3219 s with 453 passed; the later short forms
-  (1ab49e0), the strapped extracted ring (ccdf1ae) and the 3 ps step (afe1a38) came after it.
+- **After**: 68df1a2 (the final tree of this issue), 2026-12-18 03:42-04:07, cores 0-1, nothing else running;
+  472 passed, pytest wall 1445 s (`make bench-ci` on a clean clone, empty HOME, setup included: 1477 s). Earlier
+  after-profiles: afe1a38 (2026-12-18 01:18-01:38, same setup, 468 passed, pytest 1159 s), before 12320b7 put back
+  the 8 mA trim walks and the dies' walks (9 eye runs more) and 504c9b2 made the faults patches; b638753
+  (2026-12-17, cores 2-3 beside the second before-run), 3219 s with 453 passed.
 
 ## Per module
 
@@ -30,60 +31,63 @@ running; 2 keeps both cores busy.
 
 | module | tests before / after | wall s before / after | ngspice | Magic | netgen | KLayout | xschem | reused after | tools at once after |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| test_lane | 11 / 12 | 2915 / 431 | 79 / 41 | 0 / 0 | 0 / 0 | 0 / 0 | 71 / 0 | 5 | 1.94 |
-| test_faults | 4 / 4 | 1072 / 103 | 26 / 13 | 0 / 0 | 0 / 0 | 0 / 0 | 23 / 3 | 0 | 1.79 |
-| test_cells | 18 / 19 | 491 / 193 | 21 / 21 | 31 / 31 | 27 / 27 | 25 / 25 | 25 / 0 | 0 | 1.83 |
-| test_benches | 8 / 8 | 139 / 123 | 39 / 39 | 0 / 0 | 0 / 0 | 0 / 0 | 12 / 8 | 0 | 1.88 |
-| test_build | 17 / 17 | (148) / 96 | 3 / 3 | 8 / 8 | 6 / 6 | 3 / 3 | 47 / 18 | 0 | 0.96 |
-| test_run_store (new) | - / 6 | - / 85 | - / 9 | - | - | - | - | 5 | 0.67 |
-| test_tran_step (new) | - / 2 | - / 19 | - / 3 | - | - | - | - | 0 | 1.97 |
-| test_verify_layout | 9 / 9 | 37 / 30 | 0 / 0 | 12 / 12 | 4 / 4 | 5 / 5 | 0 / 0 | 0 | 1.00 |
-| test_verify_inputs | 147 / 148 | 18* / 33 | 2 / 2 | 6* / 12 | 17* / 21 | 7* / 12 | 7 / 11 | 0 | 0.92 |
-| test_spine | 17 / 17 | 4* / 12 | 0 / 0 | 0* / 1 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | 0.11 |
-| test_lvs_damage | 35 / 35 | 5* / 8 | 0 / 0 | 2 / 2 | 17* / 39 | 0 / 0 | 13 / 0 | 0 | 0.92 |
-| test_supply_current | 6 / 6 | 12 / 7 | 2 / 1 | 0 / 0 | 0 / 0 | 0 / 0 | 56 / 0 | 1 | 0.96 |
-| test_spice_top | 7 / 7 | 6 / 1 | 0 / 0 | 0 / 0 | 5 / 5 | 0 / 0 | 61 / 0 | 0 | 0.60 |
+| test_lane | 11 / 12 | 2915 / 654 | 79 / 50 | 0 / 0 | 0 / 0 | 0 / 0 | 71 / 0 | 5 | 1.94 |
+| test_faults | 4 / 6 | 1072 / 118 | 26 / 14 | 0 / 0 | 0 / 0 | 0 / 0 | 23 / 3 | 0 | 2.00 |
+| test_cells | 18 / 19 | 491 / 206 | 21 / 21 | 31 / 31 | 27 / 27 | 25 / 25 | 25 / 0 | 0 | 1.85 |
+| test_benches | 8 / 8 | 139 / 131 | 39 / 39 | 0 / 0 | 0 / 0 | 0 / 0 | 12 / 8 | 0 | 1.92 |
+| test_build | 17 / 19 | (148) / 134 | 3 / 3 | 8 / 7 | 6 / 7 | 3 / 4 | 47 / 18 | 0 | 0.98 |
+| test_run_store (new) | - / 6 | - / 77 | - / 9 | - | - | - | - | 5 | 0.68 |
+| test_tran_step (new) | - / 2 | - / 19 | - / 3 | - | - | - | - | 0 | 1.95 |
+| test_verify_layout | 9 / 9 | 37 / 29 | 0 / 0 | 12 / 12 | 4 / 4 | 5 / 5 | 0 / 0 | 0 | 0.99 |
+| test_verify_inputs | 147 / 150 | 18* / 36 | 2 / 2 | 6* / 12 | 17* / 21 | 7* / 12 | 7 / 11 | 0 | 0.92 |
+| test_spine | 17 / 17 | 4* / 11 | 0 / 0 | 0* / 1 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | 0.12 |
+| test_lvs_damage | 35 / 35 | 5* / 6 | 0 / 0 | 2 / 2 | 17* / 39 | 0 / 0 | 13 / 0 | 0 | 0.94 |
+| test_supply_current | 6 / 6 | 12 / 6 | 2 / 1 | 0 / 0 | 0 / 0 | 0 / 0 | 56 / 0 | 1 | 0.96 |
+| test_spice_top | 7 / 6 | 6 / 1 | 0 / 0 | 0 / 0 | 5 / 5 | 0 / 0 | 61 / 0 | 0 | 0.67 |
 | test_stimulus | 11 / 11 | 1 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 5 / 0 | 0 | - |
 | test_trim | 4 / 26 | 0 / 1 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | - |
-| test_gates, test_errors, test_open, test_compile, test_flow, test_hand_notes, test_spec, test_eye | 140 / 141 | 20 / 12 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | - |
-| **all** | 434 / 468 | 4722 / 1154 | 169 (+3) / 132 | 51 (+8) / 66 | 70 (+6) / 102 | 37 (+3) / 45 | 273 (+47) / 40 | 11 | 1.62 |
+| test_gates, test_errors, test_open, test_compile, test_flow, test_hand_notes, test_spec, test_eye | 140 / 140 | 20 / 12 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | - |
+| **all** | 434 / 472 | 4722 / 1441 | 169 (+3) / 142 | 51 (+8) / 65 | 70 (+6) / 103 | 37 (+3) / 46 | 273 (+47) / 40 | 11 | 1.69 |
 
 `*`: short in the before-run (tests that start the command line failed on the profile's ledger, before their
 tools ran). `(+n)`: test_build's runs from the second before-run, not in the first run's total.
 
 ## Where the time went, and what changed
 
-- **test_lane** (the trim, the supply step, the Monte Carlo, the budget): 79 -> 41 ngspice runs in the after-profile.
-  The trim ran 4 fixed codes at 3 corners and 2 Imods (24 eye transients). In the profiled tree (afe1a38) it ran each
-  corner's full-trim pick at both Imods, with ss/85 C's code 5 at 2 mA that falls just short of the eye row (7), and
-  each Monte Carlo die at its own pick of the 9-code window (2, where the window sweep ran 18). Those picks-only
-  forms (1ab49e0) were looser than b14949e's and are undone in 12320b7: at 8 mA the trim walks from each corner's
-  pick (the pick and both neighbours run, so the pick is held against them as measured), and each die walks from
-  its pick inside the window: 13 trim and 5 Monte Carlo eye runs, 9 more than the profile shows. The dies' offset
-  trims ran twice (the Monte Carlo and test_offset_trim_nulls_the_worst_die): now stored once and reused. 71 xschem
-  runs (one per eye deck) -> 0: netlists are made once per content of their sources. Each eye-type transient
-  (trim, Monte Carlo, supply step, budget) runs with the 3 ps step: 431 s for the module, 1.94 tools at once.
+- **test_lane** (the trim, the supply step, the Monte Carlo, the budget): 79 -> 50 ngspice runs. The trim ran 4
+  fixed codes at 3 corners and 2 Imods (24 eye transients); at 8 mA it now walks from each corner's full-trim pick
+  (the pick and both neighbours run, so the pick is held against them as measured), at 2 mA it runs the full trim's
+  picks and ss/85 C's code 5, which falls just short of the eye row: 13 eye runs. Each Monte Carlo die walks from its
+  own pick inside the 9-code window: 5 eye runs where the window sweep ran 18. (1ab49e0 had cut both to the picks
+  alone, 7 and 2 runs; afe1a38's profile, 41 runs and 431 s, was made on that form; 12320b7 put the walks back.) The
+  dies' offset trims ran twice (the Monte Carlo and test_offset_trim_nulls_the_worst_die): now stored once and
+  reused. 71 xschem runs (one per eye deck) -> 0: netlists are made once per content of their sources. Every
+  eye-type transient (trim, Monte Carlo, supply step, budget) runs with the 3 ps step: the module's 50 runs took
+  1265 tool-seconds (eye decks 31-53 s each, budget 23-29 s), 654 s of wall time at 1.94 tools at once.
 - **test_faults**: the triode fault swept all 16 codes (17 runs, each about twice as long as a nominal eye run); it
-  runs the codes that decide it, 7 and 13-15 (13-15 in the profiled tree; code 7, the nominal lane's pick, is
-  back since 12320b7), from its measured 16-code sweep, with their falling trend held. The nominal lane's
-  modulation is the modulation row's own sweep, stored once for test_lane. Every planted fault is a patch applied
-  to a copy (tests/cases/faults, tests/cases/layout_faults; 504c9b2).
+  runs the codes that decide it, 7 and 13-15, from its measured 16-code sweep, with their falling trend held. The
+  nominal lane's modulation is the modulation row's own sweep, stored once for test_lane. Every planted fault is a
+  patch applied to a copy (tests/cases/faults, tests/cases/layout_faults; 504c9b2).
 - **test_cells**: the extracted out_stage's n-well ring is strapped in the extracted benches as the compiler straps
-  it (see below); the three extracted benches took 110 s (381 s in the b638753 profile, beside another run).
+  it (see below); the three extracted benches took 122 s (381 s in the b638753 profile, beside another run).
+- **test_build**: two tests more than before (the unpatched copy's sign-off, the control of the layout faults, and
+  a patch that no longer applies); its tools run one at a time (0.98 at once).
 - **Batches**: test_lane (two waves), test_faults, test_benches and test_cells' extracted benches ask for all their
   runs at once; the runs of every bench share one worker per core.
 - **test_run_store** is new: the store's two-sided tests, Ctrl-C, a later command on the same build folder;
   **test_tran_step** is new: the benches' 3 ps step against 1 ps and 6 ps.
 
-Slowest tests after (afe1a38; their setup holds the module's batch):
+Slowest tests after (68df1a2; their setup holds the module's batch):
 
-| test | wall s | ngspice | reused |
-|---|---:|---:|---:|
-| test_lane::test_supply_step (second wave: supply step, Monte Carlo, budget) | 243 | 16 | 0 |
-| test_lane::test_modulation_row (first wave: offset trims, the trim's 7 eye runs, modulation, peaking DAC, start-up) | 188 | 25 | 3 |
-| test_benches::test_load_impedance_within_limit (load-Z, chain, hand analysis) | 123 | 39 | 0 |
-| test_cells::test_extracted_load_impedance_within_limit_of_eq3 (the three extracted benches) | 110 | 21 | 0 |
-| test_faults::test_triode_pfet_at_one_fifth_width_no_code_meets_dj (every planted fault) | 103 | 13 | 0 |
+| test | wall s | ngspice | other tools | reused |
+|---|---:|---:|---|---:|
+| test_lane::test_modulation_row (first wave: offset trims, the trim's 13 eye runs, modulation, peaking DAC, start-up) | 329 | 31 | - | 3 |
+| test_lane::test_supply_step (second wave: supply step, the Monte Carlo's 5 eye runs, budget) | 325 | 19 | - | 0 |
+| test_benches::test_load_impedance_within_limit (load-Z, chain, hand analysis) | 130 | 39 | 2 xschem | 0 |
+| test_cells::test_extracted_load_impedance_within_limit_of_eq3 (the three extracted benches) | 122 | 21 | - | 0 |
+| test_faults::test_triode_pfet_at_one_fifth_width_no_code_meets_dj (every planted fault) | 118 | 14 | 3 xschem | 0 |
+| test_cells::test_cell_is_clean_and_matches[in_pair] (every leaf cell's sign-off) | 64 | 0 | 22 Magic, 22 netgen, 22 KLayout | 0 |
+| test_build::test_build_signs_off (the README's build) | 53 | 3 | 3 Magic, 3 netgen, 2 KLayout, 18 xschem | 0 |
 
 ## CI on two idle cores
 
@@ -120,8 +124,11 @@ On 2026-12-18, same setup, nothing else running on the machine:
 |---|---|---|
 | afe1a38 (3 ps step, window edges read, extracted ring strapped, the xschem and Ctrl-C fixes) | `.ci/run`, 00:33-00:54: 468 passed | 20 min 20 s (pytest 1191 s) |
 | afe1a38 | `.ci/run`, 00:54-01:12: 468 passed | 17 min 59 s (pytest 1052 s) |
+| 68df1a2 (the final tree: 12320b7's walks back, the faults as patches) | `.ci/run`, 03:08-03:36: 472 passed | 27 min 31 s (pytest 1606 s) |
+| 68df1a2 | `.ci/run`, 04:07-04:34: 472 passed | 26 min 36 s (pytest 1561 s) |
 
-Both runs are within the 30 minutes. CI's own machine ran f73bd83 (stop 32) in 1603 s and failed it: 451 passed and
+All four runs are within the 30 minutes. The final tree's runs are 6-9 minutes longer than afe1a38's: the 8 mA
+trim walks and the dies' walks (12320b7) run 9 eye transients more, test_lane 654 s against 431 s in the profiles. CI's own machine ran f73bd83 (stop 32) in 1603 s and failed it: 451 passed and
 two test_benches errors, xschem exiting 1 with nothing printed. Two xschem starts on one fresh HOME race while
 setting up ~/.xschem (reproduced here: three netlists side by side on new HOMEs, 5 of 90 exited 1); each xschem run
 now has a HOME of its own (2c30f3b), and `test_verify_inputs.py::test_xschem_runs_side_by_side_each_have_a_home_of_their_own`
