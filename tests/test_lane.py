@@ -14,7 +14,9 @@ What each short form must catch, and why it still does:
   It must catch a row just failing at a corner: at ss85, 2 mA, code 5 runs beside the pick; its eye is 69.4 % of
   2 x Imod against the row's 70 % (2026-12-18; 69.5 % with the 1 ps step; its Dj is lower than the pick's), and
   the checker must reject it
-  (test_trim_rejects_the_code_just_short_of_the_eye_row).
+  (test_trim_rejects_the_code_just_short_of_the_eye_row). In every sweep, at each corner and Imod, the pick's own
+  measured eye moved just past either row must be rejected and moved just inside both must pass
+  (test_trim_rejects_each_pick_moved_just_past_either_row_in_every_sweep).
 - The Monte Carlo: the 30-run bench's two extreme dies (MC_RUNS) instead of thirty: the die with the largest Dj and
   the die with the largest offset and smallest eye, the ones that decide the Dj, eye and offset-range rows. Each is
   offset-trimmed and then peaking-trimmed over the product's window (nominal pick +/- mc.WINDOW) by the product's own
@@ -23,6 +25,8 @@ What each short form must catch, and why it still does:
   against both its neighbours inside the window, as measured in this run.
 - Every corner, row and the table's bit count (2 x 127 settling + 127 measured) stay as they are.
 Every bench of the module asks for its runs at once (first_wave, second_wave): see ngspice.batch."""
+from dataclasses import replace
+
 import numpy as np
 import pytest
 from open_rows import hold
@@ -129,6 +133,32 @@ def test_trim_rejects_the_code_just_short_of_the_eye_row(trimmed):
     limit = config.spec_row("eye_height")["limit"]["min"]
     assert not height.ok and dj.ok and limit - 2 < pts[5].height_pct < limit, (pts[5].height_pct, pts[5].dj)
     assert not pts[5].passes and trimmed.picks[("ss85", "2 mA")].pcode != 5
+
+
+def test_trim_rejects_each_pick_moved_just_past_either_row_in_every_sweep(trimmed):
+    """Every (corner, Imod) sweep of this run: the pick's own measured eye, its height moved to just under the eye
+    row or its Dj to just over the Dj row (the other figure as measured), fails that row's check alone and loses to
+    any passing code that ran beside it; moved to just inside both rows it passes. In place of a259ed4's
+    test_trim_rejects_codes_outside_the_window, which asked each 4-code sweep for a code far off the rows: the walks
+    run codes near the picks, so the limit is planted on this run's figures, at every corner and Imod."""
+    hmin, jmax = config.spec_row("eye_height")["limit"]["min"], config.spec_row("dj")["limit"]["max"]
+
+    def moved(p, pct=None, dj=None):
+        e = replace(p.run.eye, height=(p.height_pct if pct is None else pct) / 100 * 2 * p.imod,
+                    dj_ui=p.run.eye.dj_ui if dj is None else dj)
+        return replace(p, run=replace(p.run, eye=e))
+
+    assert len(trimmed.sweeps) == 6
+    for key, pts in trimmed.sweeps.items():
+        chosen = trimmed.picks[key]
+        assert chosen.passes, key
+        rest = [q for q in pts if q is not chosen]
+        for bad, verdict in ((moved(chosen, pct=hmin - 0.05), [False, True]), (moved(chosen, dj=jmax + 0.0005), [True, False])):
+            assert [c.ok for c in bad.checks()] == verdict and not bad.passes, (key, bad.height_pct, bad.dj)
+            if any(q.passes for q in rest):
+                assert trim.pick(rest + [bad]) is not bad, key
+        good = moved(chosen, pct=hmin + 0.05, dj=jmax - 0.0005)
+        assert good.passes and [c.ok for c in good.checks()] == [True, True], key
 
 
 def test_supply_step(second_wave, signoff):
