@@ -127,11 +127,11 @@ def test_unpatched_copy_signs_off(built, tmp_path):
 @pytest.mark.parametrize("fault", ["vctrl_to_vdd", "strap_open"])
 def test_fault_in_the_lane_fails_lvs(built, tmp_path, fault):
     """vctrl_to_vdd: Vctrl shorted to VDD inside stage 1's triode resistor; strap_open: the a2p strap opened at the
-    next stage's input. LVS of the layout against the generated top must fail."""
+    next stage's input. LVS of the layout against the generated top must answer "netlists do not match"."""
     work = tmp_path / fault
     leaves = planted.layout_copy(built.out, work)
     planted.apply(LAYOUT_FAULTS / f"{fault}.patch", work)
-    assert _layout_lvs(work, leaves) != "match"
+    assert _layout_lvs(work, leaves) == "netlists do not match"
 
 
 def test_fault_spacing_in_output_stage(built, tmp_path):
@@ -147,7 +147,7 @@ def test_fault_swapped_nets_in_top(built, tmp_path):
     work = tmp_path / "swap"
     planted.layout_copy(built.out, work)
     planted.apply(LAYOUT_FAULTS / "swapped_nets.patch", work)
-    assert verify_lvs.compare_top_to_schematic(work / f"{build.TOP}_ref.spice", work / "lvs", build.TOP) != "match"
+    assert verify_lvs.compare_top_to_schematic(work / f"{build.TOP}_ref.spice", work / "lvs", build.TOP) == "netlists do not match"
 
 
 def test_a_layout_fault_that_no_longer_applies_fails(built, tmp_path):

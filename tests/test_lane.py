@@ -111,8 +111,8 @@ def test_eye_rows_at_the_trimmed_code(imod, trimmed, signoff):
 
 
 def test_trim_walk_holds_each_pick_against_both_neighbours(trimmed, signoff):
-    """At 8 mA each pick ran beside both its neighbours (inside 0-15) in this run, and is the pick over every code
-    run; at 2 mA the planned codes ran and the pick is the full trim's."""
+    """At 8 mA each pick ran beside both its neighbours (inside 0-15) in this run, is the pick over every code run,
+    and is the full trim's pick (its start); at 2 mA the planned codes ran and the pick is the full trim's."""
     assert set(trimmed.sweeps) == set(STARTS) == {(c.name, label) for c in signoff for label in ("8 mA", "2 mA")}
     for key, pts in trimmed.sweeps.items():
         chosen, ran = trimmed.picks[key], {p.pcode for p in pts}
@@ -121,6 +121,7 @@ def test_trim_walk_holds_each_pick_against_both_neighbours(trimmed, signoff):
             assert ran == set(STARTS[key]) and chosen.pcode == max(STARTS[key]), (key, sorted(ran))
         else:
             assert {c for c in (chosen.pcode - 1, chosen.pcode + 1) if 0 <= c <= 15} <= ran, (key, sorted(ran))
+            assert chosen.pcode == STARTS[key], (key, chosen.pcode)
 
 
 def test_trim_rejects_the_code_just_short_of_the_eye_row(trimmed):

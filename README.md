@@ -16,7 +16,8 @@ and exits non-zero only for a failing figure that list does not hold):
     make test
 
 Both create `.venv`, install the project and its Python packages (click, numpy, scipy, matplotlib, PyYAML,
-rich, pytest) from PyPI, and need on the machine: ngspice, xschem, magic, netgen, klayout and `$PDK_ROOT` holding sky130A.
+rich, pytest) from PyPI, and need on the machine: ngspice, xschem, magic, netgen, klayout and `$PDK_ROOT` holding sky130A;
+the tests also use GNU patch (`.ci/run` installs it when it is missing).
 Every package named in the brief was served; none was replaced. The main job writes only under `build/`
 (`DIAL_PEAK_BUILD` moves it; the tests use `build/tests/`, so both can run side by side).
 
