@@ -26,3 +26,23 @@ corners:
   ss:    {lib: ss, temp: 27}
   ff:    {lib: ff, temp: 27}
 signoff_corners: [tt, ss85, ff-40]
+# R-C extraction corners, paired with the device corners by model section (Magic styles of the kit's tech file,
+# sky130A.tech `style ngspice variants (),(orig),(si),(hrhc),(lrhc),(hrlc),(lrlc)`): the slow devices with high R
+# and high C, the slowest wiring; the fast devices with low R and low C; tt and the skewed sections (one device
+# slow, the other fast) with the nominal style. (orig) and (si) are the nominal values in other units, (hrlc) and
+# (lrhc) the wiring's own skews. Magic's R carries no temperature coefficient: the styles are the process spread
+# of R and C at one temperature (docs/extraction.md).
+rc_styles:
+  tt: ngspice()
+  sf: ngspice()
+  fs: ngspice()
+  ss: ngspice(hrhc)
+  ff: ngspice(lrlc)
+# The extracted lane as the benches simulate it (dial-peak bench eye --pex), settings chosen from their measured
+# effect on the eye (docs/extraction.md): the R-C netlist Magic writes (R on the nets with a drive point, every
+# port net), every parasitic resistor below r_short_ohm shorted and every capacitor below c_min_f dropped, run with
+# the solver options given (checked against ngspice's defaults on the schematic lane).
+extraction:
+  r_short_ohm: 1.0
+  c_min_f: 0.0
+  solver: ".option klu method=gear"

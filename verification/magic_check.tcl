@@ -3,10 +3,15 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic_check.tcl
 # with DP_CELL (cell name), DP_OUT (output folder, outside git), DP_STEP and, for a top cell, DP_PATHS
 # (space-separated folders to `addpath`: the leaf cells' folders, cells/<cell>/) in the environment:
-#   DP_STEP=signoff  LVS netlist, full DRC, GDS;   DP_STEP=rc  flattened R-C extraction.
+#   DP_STEP=signoff  LVS netlist, full DRC, GDS;   DP_STEP=rc  flattened R-C extraction in the extraction style
+#   DP_STYLE (one of the tech file's, e.g. ngspice(hrhc); spec/process.yaml rc_styles pairs them with the device
+#   corners). Magic does not fail on an unknown style: the caller reads the style line of the .ext it wrote.
+#   DP_DRIVE (optional, rc): a Tcl file of port labels, one a net, sourced into the flattened copy: extresist
+#   gives R only to a net with a drive point (a port), so without them only the cell's own ports get R.
 # The R-C step runs in its own process: on a shorted layout extresist can end Magic, and that must not
 # cost the DRC count.
-# Writes <out>/<cell>.spice (LVS netlist), <out>/<cell>_rc.spice (flattened R-C extraction) and <out>/<cell>.gds;
+# Writes <out>/<cell>.spice (LVS netlist), <out>/<cell>_rc_magic.spice and <out>/<cell>_c_magic.spice (flattened R-C
+# extraction, and the same with lumped capacitances only; the caller writes <cell>_rc.spice from them) and <out>/<cell>.gds;
 # prints "DRC_RULE n why" per rule, "DRC_COUNT n" (full DRC: every error box of `drc listall why`), "AREA a" (um2),
 # "BBOX x1 y1 x2 y2" (um), and last "CHECK_DONE <step>" (src/dial_peak/verify/magic.py reads them).
 # The LVS netlist is hierarchical: a top cell's leaf cells stay subcircuits.
@@ -38,8 +43,10 @@ if {[catch {
     file mkdir $out/rc
     flatten ${cell}_flat
     load ${cell}_flat
+    if {[info exists ::env(DP_DRIVE)]} { source $::env(DP_DRIVE) }
     cd $out/rc
     extract path $out/rc
+    extract style $::env(DP_STYLE)
     extract do resistance
     extract all
     ext2sim labels on
@@ -49,8 +56,13 @@ if {[catch {
     ext2spice lvs
     ext2spice cthresh 0 rthresh 0
     ext2spice extresist on
-    ext2spice -o $out/${cell}_rc.spice
-    puts "RC_NETLIST $out/${cell}_rc.spice"
+    ext2spice -o $out/${cell}_rc_magic.spice
+    # The same extraction without extresist: Magic's lumped capacitances, net to net. This Magic's extresist adds
+    # each net's coupling capacitance to its ground capacitance and drops the coupling of a net it renames
+    # (magic issue 550), so the R-C netlist takes its capacitances from here (verify/extraction.py rebuild).
+    ext2spice extresist off
+    ext2spice -o $out/${cell}_c_magic.spice
+    puts "RC_NETLIST $out/${cell}_rc_magic.spice"
   } else {
     error "DP_STEP must be signoff or rc, not '$::env(DP_STEP)'"
   }

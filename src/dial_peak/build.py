@@ -42,6 +42,9 @@ class BuildResult:
     straps: list = field(default_factory=list)
     rc_counts: dict = field(default_factory=dict)
     currents: dict = field(default_factory=dict)
+    # per R-C corner (Magic style) of the sign-off corners: its netlist (relative to out), the corners it is paired
+    # with, element counts, and the capacitance of each watched net (watched_nets)
+    rc_corners: dict = field(default_factory=dict)
 
 
 def check_out_folder(out: Path) -> None:
@@ -115,10 +118,16 @@ def _build(lane: structure.Lane, tmp: Path, corners) -> BuildResult:
     _step(res, 3, n, "Magic: draw the lane from the generated script", lambda: _draw(lay, tmp))
     top = spice_top.write_top(lane, tmp / "spice", TOP)
     refs = spice_top.ref_paths(top)
-    so = _step(res, 4, n, "Magic full DRC, KLayout DRC, LVS netlist, R-C extraction",
+    styles = {}
+    for c in corners:
+        styles.setdefault(config.rc_style(c), []).append(c.name)
+    drive = drive_points(lane, lay)
+    so = _step(res, 4, n, "Magic full DRC, KLayout DRC, LVS netlist, R-C extraction at "
+               + ", ".join(f"{s} ({'/'.join(cs)})" for s, cs in styles.items()),
                lambda: verify_layout.signoff(TOP, tmp, _leaf_paths(lane), threads=config.usable_cores(),
-                                             ref=(top, TOP)))
+                                             ref=(top, TOP), rc_styles=tuple(styles), rc_drive=drive))
     res.rc_counts = so.rc_counts
+    res.rc_corners = _rc_corners(lane, so, styles, tmp)
     for k, what in (("magic", "of which Magic (LVS netlist, full DRC, GDS)"), ("klayout", "of which KLayout DRC"),
                     ("rc", "of which R-C extraction")):
         if k in so.seconds:
@@ -133,7 +142,7 @@ def _build(lane: structure.Lane, tmp: Path, corners) -> BuildResult:
                lambda: verify_lvs.compare_top_to_schematic(refs["schematic"], tmp / "lvs_schematic", TOP))
     res.checks += [gates.lvs(v1, bench="layout", cond="layout vs generated top"),
                    gates.lvs(v2, bench="layout", cond="generated top vs lane.sch"),
-                   so.extraction_check()]
+                   *so.extraction_checks()]
     res.checks += _route_checks(lay, res)
     res.area = area(lay)
     res.area["magic_bbox_um"] = list(so.bbox) if so.bbox else None
@@ -141,6 +150,74 @@ def _build(lane: structure.Lane, tmp: Path, corners) -> BuildResult:
     res.straps = lay.straps
     _step(res, 7, n, "report and picture", lambda: _report(lane, lay, so, res, tmp))
     return res
+
+
+def drive_points(lane, lay) -> list[tuple[str, str, float, float]]:
+    """A drive point for every net of the lane that is no pin: (net, layer, x, y in um), the centre of the first
+    leaf pin on it (its label's rectangle in the cell, placed). Magic's extresist gives R only to a net it has a
+    drive point for: without these only the lane's pins got R (docs/extraction.md)."""
+    from .compile.geometry import cell_geometry
+    placed = {p.name: p for p in lay.fp.leaves}
+    out = []
+    for net, pins in lane.nets().items():
+        if net in lane.pins:
+            continue
+        for inst, pin in pins:
+            p = placed.get(inst)
+            shapes = cell_geometry(p.cell).pin_shapes(pin) if p else []
+            if shapes:
+                r = p.map(shapes[0].rect)
+                out.append((net, shapes[0].layer, round((r.x1 + r.x2) / 2, 3), round((r.y1 + r.y2) / 2, 3)))
+                break
+        else:
+            raise DialPeakError(f"R-C extraction: lane net {net} has no leaf pin drawn to place its drive point on")
+    return out
+
+
+def watched_nets(lane) -> dict[str, str]:
+    """The nets whose parasitic capacitance the report gives, lane net -> what it is: every stage-to-stage net
+    (stage k's outputs a<k>p/n, the last into the pre-driver), the pre-driver's outputs, Vctrl, the tail bias and
+    the output stage's source node."""
+    out = {}
+    for k in range(1, lane.stages + 1):
+        into = f"stage {k + 1}" if k < lane.stages else "the pre-driver"
+        out[f"a{k}p"], out[f"a{k}n"] = f"stage {k} to {into}, +", f"stage {k} to {into}, -"
+    out.update({"bp": "pre-driver to output stage, +", "bn": "pre-driver to output stage, -",
+                "vctrl": "Vctrl (peaking DAC to the triode gates)", "vtb": "tail bias (every tail source)",
+                "s": "output stage's source node (modulation DAC)"})
+    return out
+
+
+def extracted_net_name(lane, net: str, names: set[str]) -> str:
+    """The name the extraction gave a lane net: the net itself (a port) or one of its leaf pins, <instance>.<pin>
+    (Magic names a net by one of its labels); none or two of them present is an error."""
+    found = {c for c in [net] + [f"{i}.{p}" for i, p in lane.nets().get(net, [])] if c in names}
+    if len(found) != 1:
+        raise DialPeakError(f"R-C netlist: lane net {net} is {'not found' if not found else 'split: ' + ', '.join(sorted(found))}")
+    return found.pop()
+
+
+def _rc_corners(lane, so, styles: dict[str, list[str]], out: Path) -> dict:
+    from .verify import extraction
+    table = {}
+    for style, corner_names in styles.items():
+        rc = so.rc_corners.get(style)
+        entry = {"corners": corner_names, "netlist": None, "counts": {}, "nets": {}}
+        table[style] = entry
+        if rc is None or rc.netlist is None or not rc.ok:
+            continue
+        entry["netlist"] = str(rc.netlist.relative_to(out))
+        entry["counts"] = dict(rc.held.counts)
+        _, fields = extraction._elements(rc.netlist)
+        names = set(extraction.net_names(fields).values())
+        named = {net: extracted_net_name(lane, net, names) for net in watched_nets(lane)}
+        caps = extraction.net_capacitance(rc.netlist, list(named.values()))
+        for net, name in named.items():
+            c = caps[name]
+            entry["nets"][net] = {"extracted_as": name, "total_ff": round(c.total * 1e15, 2),
+                                  "to_ground_ff": round(c.to_ground * 1e15, 2), "coupling_ff": round(c.coupling * 1e15, 2),
+                                  "largest": [[k, round(v * 1e15, 2)] for k, v in c.largest()]}
+    return table
 
 
 def _leaf_paths(lane) -> list[Path]:
@@ -206,7 +283,8 @@ def area(lay) -> dict:
 def _summary(lane, res: BuildResult) -> dict:
     return {"top": TOP, "lanes": 1, "stages": lane.stages, "imod_bits": lane.imod_bits,
             "checks": [dataclasses.asdict(c) for c in res.checks],
-            "area": res.area, "routes": res.routes, "rc_counts": res.rc_counts, "seconds": res.seconds,
+            "area": res.area, "routes": res.routes, "rc_counts": res.rc_counts, "rc_corners": res.rc_corners,
+            "seconds": res.seconds,
             "straps": res.straps, "currents": res.currents}
 
 
@@ -220,7 +298,7 @@ def load(out: Path) -> BuildResult:
         d = yaml.safe_load(marker.read_text())
         checks = [Check(**c) for c in d["checks"]]
         return BuildResult(out, checks, d["seconds"], d["area"], d["routes"], d["straps"], d["rc_counts"],
-                           d["currents"])
+                           d["currents"], d["rc_corners"])
     except (yaml.YAMLError, KeyError, TypeError) as e:
         raise DialPeakError(f"{marker} is not a build summary this dial-peak reads ({type(e).__name__}: {e})")
 
@@ -262,7 +340,25 @@ def _report(lane, lay, so, res: BuildResult, tmp: Path) -> None:
     lines += [f"| {k} | {v['p_um']} | {v['n_um']} | {'+'.join(v['layers'])} |" for k, v in res.routes.items()]
     rc = res.rc_counts
     lines += ["", "## R-C extraction", "", f"Whole lane, flattened ({TOP}_rc.spice): {rc.get('devices', 0)} devices, "
-              f"{rc.get('resistors', 0)} resistors, {rc.get('capacitors', 0)} capacitors.", "", "## Step times (s)", ""]
+              f"{rc.get('resistors', 0)} resistors, {rc.get('capacitors', 0)} capacitors.", "",
+              "At each R-C corner paired with a sign-off corner (spec/process.yaml rc_styles):", "",
+              "| R-C corner | device corners | netlist | devices | resistors | capacitors |", "|---|---|---|---|---|---|"]
+    for style, e in res.rc_corners.items():
+        n = e["counts"]
+        lines.append(f"| {style} | {', '.join(e['corners'])} | {e['netlist'] or 'not extracted'} | "
+                     f"{n.get('devices', '-')} | {n.get('resistors', '-')} | {n.get('capacitors', '-')} |")
+    lines += ["", "Capacitance of the watched nets (fF; to ground is to vss, the substrate's net; coupling is to every "
+              "other net, the three largest named):", "",
+              "| net | what | extracted as | R-C corner | total | to ground | coupling | largest couplings |",
+              "|---|---|---|---|---|---|---|---|"]
+    for net, what in watched_nets(lane).items():
+        for style, e in res.rc_corners.items():
+            c = e["nets"].get(net)
+            if c:
+                big = ", ".join(f"{k} {v}" for k, v in c["largest"])
+                lines.append(f"| {net} | {what} | {c['extracted_as']} | {style} | {c['total_ff']} | "
+                             f"{c['to_ground_ff']} | {c['coupling_ff']} | {big} |")
+    lines += ["", "## Step times (s)", ""]
     lines += [f"- {k}: {v}" for k, v in res.seconds.items()]
     if png:
         lines += ["", f"![layout]({png.name})"]

@@ -13,7 +13,7 @@ from .report import print_checks
 
 console = Console(width=160)
 BENCHES = ("load-z", "chain-bw", "eye", "modulation", "peak-dac", "offset", "budget", "startup", "supply-step", "mc")
-PEX_BENCHES = ("load-z", "peak-dac", "modulation")
+PEX_BENCHES = ("load-z", "peak-dac", "modulation", "eye")
 
 
 @click.group()
@@ -115,10 +115,13 @@ def _codes_per_corner(text: str, corners) -> dict[str, int]:
               help="set modulation (mA) the eye bench is held at")
 @click.option("--load", type=click.Choice(["osa", "vcsel"]), default="osa", show_default=True)
 @click.option("--runs", default=30, show_default=True, help="Monte Carlo runs (bench mc)")
-@click.option("--pex", is_flag=True, help="extracted leaf cells in place of the schematic ones (load-z, peak-dac, modulation)")
+@click.option("--pex", is_flag=True, help="extracted netlists in place of the schematic ones: the leaf cells (load-z, "
+              "peak-dac, modulation) or the whole built lane at each corner's paired R-C corner (eye)")
+@click.option("--build", "build_dir", default=None, type=click.Path(file_okay=False),
+              help="eye --pex: a finished build to extract from [default: build the lane into build/drv1 first]")
 @click.option("--docs", "to_docs", is_flag=True, default=False,
               help="budget: also write the report to docs/gain-budget.md (changes the checkout)")
-def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex, to_docs):
+def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex, build_dir, to_docs):
     """Run a bench over corners and hold it against the table: load-z, chain-bw, eye, modulation, peak-dac,
     offset, budget (--codes: one peaking code, or one a corner), startup, supply-step, mc."""
     if name not in BENCHES:
@@ -128,13 +131,20 @@ def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex, to_docs)
     if prbs != 7:
         raise config.DialPeakError(f"--prbs {prbs}: only PRBS-7 (the brief's pattern) is implemented")
     if pex and name not in PEX_BENCHES:
-        raise config.DialPeakError(f"--pex: bench {name} needs the extracted lane, which comes with the compiler's layout "
-                                   f"(extracted leaf cells now: {', '.join(PEX_BENCHES)})")
+        raise config.DialPeakError(f"--pex: bench {name} has no extracted form yet (benches with one: "
+                                   f"{', '.join(PEX_BENCHES)})")
+    if build_dir is not None and not (pex and name == "eye"):
+        raise config.DialPeakError("--build: only bench eye --pex reads a build")
     from .benches.lane import parse_rate
     bit_rate = parse_rate(rate)
     corners = _corners(names)
     console.print(f"bench {name} at {', '.join(c.name for c in corners)}")
-    if name == "eye":
+    if name == "eye" and pex:
+        from . import trim
+        from .benches import eye_pex
+        checks = eye_pex.run(corners, _codes(codes), trim.imod_codes(imod), load, bit_rate,
+                             Path(build_dir) if build_dir else None).checks
+    elif name == "eye":
         from . import trim
         checks = trim.hold(corners, _codes(codes), trim.imod_codes(imod), load, bit_rate).checks
     elif name == "modulation":

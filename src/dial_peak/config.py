@@ -82,6 +82,24 @@ def corners(names: str | list[str] | None = None) -> list[Corner]:
     return out
 
 
+def rc_style(corner: Corner) -> str:
+    """The R-C extraction style paired with a device corner (process.yaml rc_styles, by its model section)."""
+    styles = process()["rc_styles"]
+    if corner.lib not in styles:
+        raise DialPeakError(f"corner {corner.name}: model section '{corner.lib}' has no R-C extraction corner in "
+                            f"spec/process.yaml rc_styles (paired: {', '.join(styles)})")
+    return styles[corner.lib]
+
+
+def rc_tag(style: str) -> str:
+    """A style's short name for folders: ngspice() -> nom, ngspice(hrhc) -> hrhc."""
+    import re
+    m = re.fullmatch(r"ngspice\((\w*)\)", style)
+    if not m:
+        raise DialPeakError(f"R-C extraction style '{style}' is not one of Magic's ngspice(...) styles")
+    return m.group(1) or "nom"
+
+
 def kit() -> str:
     """The kit the cells are drawn for (process.yaml); an environment's PDK naming another one is an error."""
     drawn_for = process()["pdk"]

@@ -1,6 +1,6 @@
 """The main job (`dial-peak signoff`, run by `make demo`): every bench at the sign-off corners, the leaf cells'
-DRC/LVS/extraction and the extracted benches, one after the other to the end, then one summary of every check
-and the open list. A step that fails to run is a failing check of its own; the job exits non-zero only for a
+DRC/LVS/extraction, the lane built and its extracted benches (the eye included), one after the other to the end,
+then one summary of every check and the open list. A step that fails to run is a failing check of its own; the job exits non-zero only for a
 failing figure that spec/open.yaml does not list."""
 from __future__ import annotations
 
@@ -59,7 +59,14 @@ def steps(corners) -> list[Step]:
         Step("load-z --pex", lambda: load_z.run(corners, pex=True)[1]),
         Step("peak-dac --pex", lambda: peak_dac.run(corners, pex=True)[1]),
         Step("modulation --pex", lambda: modulation.run(corners, pex=True)[1]),
+        Step("eye --pex (the built lane's R-C netlist at each corner's paired R-C corner, beside the schematic lane)",
+             lambda: _eye_pex(corners)),
     ]
+
+
+def _eye_pex(corners) -> list[Check]:
+    from .benches import eye_pex
+    return eye_pex.run(corners, range(16), trim.imod_codes("both"), build_dir=config.BUILD_DIR / "drv1").checks
 
 
 def _hand(corners) -> list[Check]:

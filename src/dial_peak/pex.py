@@ -139,3 +139,80 @@ def coupling(cell: str, net: str, other: str | None = None) -> float:
         if other is None or far == other:
             total += float(f[3].lower().rstrip("f")) * 1e-15 if f[3].lower().endswith("f") else float(f[3])
     return total
+
+
+# --- the whole built lane, extracted (dial-peak bench eye --pex) --------------------------------------------------
+
+def settings() -> dict:
+    """The extraction settings the benches simulate with (spec/process.yaml extraction)."""
+    from .config import process
+    s = process()["extraction"]
+    return {"r_short_ohm": float(s["r_short_ohm"]), "c_min_f": float(s["c_min_f"]), "solver": str(s["solver"])}
+
+
+def lane_rc(build_dir: Path, corner) -> Path:
+    """The built lane's R-C netlist at the R-C corner paired with `corner` (spec/process.yaml rc_styles), checked to
+    be of that style (the style line of the .ext Magic wrote beside it)."""
+    from . import build
+    from .config import rc_style
+    from .verify import layout as verify_layout
+    b = build.load(build_dir)
+    style = rc_style(corner)
+    entry = b.rc_corners.get(style)
+    if not entry or not entry.get("netlist"):
+        raise DialPeakError(f"--pex: the build in {build_dir} has no R-C netlist at {style}, the R-C corner of "
+                            f"{corner.name} (it extracted {', '.join(b.rc_corners) or 'none'}): build it again")
+    rc = Path(build_dir) / entry["netlist"]
+    got = verify_layout.extracted_style(rc.parent / "rc" / f"{build.TOP}_flat.ext")
+    if not rc.is_file() or got != style:
+        raise DialPeakError(f"--pex: {rc} is {'missing' if not rc.is_file() else f'of style {got}'}, not the "
+                            f"{style} extraction the build recorded")
+    return rc
+
+
+def lane_extracted(build_dir: Path, corner) -> Path:
+    """The lane the benches include in place of the schematic one: the built lane's R-C netlist at the corner's
+    paired R-C corner, simplified as spec/process.yaml `extraction` says and held again (devices, nets; the
+    simplification only merges nodes within a net), then wrapped as `.subckt lane` with the schematic lane's pins,
+    mapped by name and held by the pin-order check, after the solver options the settings name."""
+    from . import build
+    from .config import rc_style, rc_tag
+    from .verify import extraction, lvs
+    rc = lane_rc(build_dir, corner)
+    top = build.TOP
+    sch = netlist.netlist_cell("lane", lvs=True)
+    if p := lvs.pin_order(rc, f"{top}_flat", sch, "lane"):
+        raise DialPeakError(f"--pex: {rc.name} against the schematic lane: {p}")
+    s = settings()
+    tag = rc_tag(rc_style(corner))
+    out = BUILD_DIR / "netlist" / "pex" / f"lane_rc_{tag}"
+    simple = extraction.simplify(rc, out / f"{top}_rc_sim.spice", s["r_short_ohm"], s["c_min_f"])
+    held = extraction.hold(simple.path, Path(build_dir) / f"{top}.spice", top, sch, "lane", out / "held")
+    if not held.ok:
+        raise DialPeakError(f"--pex: the simplified R-C netlist ({simple.path}) no longer holds: {'; '.join(held.problems)}")
+    pins = list(lvs.subckt_pins(sch.read_text(), "lane"))
+    # The lane's internal nets brought out of the flat subckt under the lane's own names (a node added to a
+    # .subckt line changes no circuit), so a bench's probe of the schematic lane, v(xl.s), v(xl.tsp), v(xl.vctrl)
+    # ..., reads the same net of the extracted one.
+    inner = exposed_nets(simple.path, pins)
+    text = simple.path.read_text()
+    flat_head = re.search(rf"^\.subckt {top}_flat .*$", text, re.M)
+    text = text.replace(flat_head.group(0), flat_head.group(0) + " " + " ".join(inner.values()), 1)
+    head = (f"* The built lane, extracted at {rc_style(corner)} (the R-C corner paired "
+            f"with {corner.name}),\n* simplified: resistors below {s['r_short_ohm']:g} ohm shorted, capacitors below "
+            f"{s['c_min_f']:g} F dropped: {simple.before} -> {simple.counts}\n"
+            f"* (spec/process.yaml extraction; docs/extraction.md). Pins mapped by name; the lane's inner nets "
+            f"brought out by name.\n{s['solver']}\n"
+            f".subckt lane {' '.join(pins)}\nXrc {' '.join(pins + list(inner))} {top}_flat\n.ends lane\n")
+    return write_whole(out.with_suffix(".spice"), head + text)
+
+
+def exposed_nets(rc: Path, pins: list[str]) -> dict[str, str]:
+    """lane net -> its node in the extracted netlist, for every net of the lane's structure that is no pin."""
+    from .build import extracted_net_name
+    from .compile import structure
+    from .verify import extraction
+    lane = structure.lane()
+    _, fields = extraction._elements(rc)
+    names = set(extraction.net_names(fields).values())
+    return {net: extracted_net_name(lane, net, names) for net in lane.nets() if net not in pins}

@@ -16,6 +16,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..config import DialPeakError
 from . import lvs
 
 # A parasitic's value, with an optional exponent or SPICE scale suffix (ext2spice writes 386.286 for ohms and
@@ -99,24 +100,36 @@ def flat_device_count(text: str, cell: str) -> int | None:
     return count(cell) if cell in blocks else None
 
 
+class _Merge:
+    """Nodes joined into one (union-find); a joined set is named by one of its `named` nodes where it holds one."""
+
+    def __init__(self, named: set[str]):
+        self.parent: dict[str, str] = {}
+        self.named = named
+
+    def find(self, x: str) -> str:
+        p = self.parent
+        p.setdefault(x, x)
+        while p[x] != x:
+            p[x] = p[p[x]]
+            x = p[x]
+        return x
+
+    def join(self, a: str, b: str) -> None:
+        ra, rb = self.find(a), self.find(b)
+        if ra != rb:
+            if rb in self.named and ra not in self.named:
+                ra, rb = rb, ra
+            self.parent[rb] = ra
+
+
 def shorted(rc: RcNetlist, dst: Path) -> Path:
     """A copy of the R-C netlist with every parasitic resistor shorted (its two nodes one net, named by a port when
     it holds one) and the capacitors left out: the circuit as LVS sees it."""
-    parent: dict[str, str] = {}
-
-    def find(x: str) -> str:
-        parent.setdefault(x, x)
-        while parent[x] != x:
-            parent[x] = parent[parent[x]]
-            x = parent[x]
-        return x
-    ports = set(rc.ports)
+    merged = _Merge(set(rc.ports))
     for a, b in rc.resistors:
-        ra, rb = find(a), find(b)
-        if ra != rb:
-            if rb in ports and ra not in ports:
-                ra, rb = rb, ra
-            parent[rb] = ra
+        merged.join(a, b)
+    find = merged.find
     lines = [f"* {rc.path.name} with its parasitic resistors shorted and capacitors left out (dial-peak verify)",
              f".subckt {rc.cell} {' '.join(rc.ports)}"]
     for f in rc.devices:
@@ -166,3 +179,235 @@ def hold(rc_path: Path, lvs_netlist: Path, cell: str, ref: Path, ref_cell: str, 
     if v != lvs.MATCH and not v.startswith("pin order"):     # names differ (<cell>_flat): the order is held above
         problems.append(f"R-C netlist, resistors shorted, against the LVS netlist: {v}")
     return Held(rc.counts(), want, problems)
+
+
+# --- reading the parasitics: each net's capacitance, the netlist the benches simulate -----------------------------
+
+SUB_NODE = re.compile(r"^(.+)\.[tn]\d+$")     # extresist's sub-nodes of a net: <net>.t<k> (terminals), .n<k>
+
+
+def _value(text: str) -> float:
+    m = C_VALUE.match(text)
+    if not m:
+        raise ValueError(text)
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+    return float(text[:len(text) - len(m.group(3) or "")]) * scale.get((m.group(3) or "").lower(), 1.0)
+
+
+def _elements(path: Path) -> tuple[RcNetlist, list[list[str]]]:
+    """The R-C netlist read whole (read()'s checks), and its lines' fields in order."""
+    rc = read(path)
+    if rc.problem:
+        raise DialPeakError(f"R-C netlist: {rc.problem}")
+    text = lvs.join_continuations(Path(path).read_text())
+    return rc, [line.split(" $ ")[0].split() for line in text.splitlines()]
+
+
+def _model_at(f: list[str]) -> int:
+    """Index of a device line's model name (its nodes are the fields before it)."""
+    return next(i for i, x in enumerate(f) if i and x.startswith(lvs.PRIMITIVE))
+
+
+def net_names(fields: list[list[str]]) -> dict[str, str]:
+    """node -> its net: extresist names the nodes of a net's R network <net>.t<k> (device terminals) and
+    <net>.n<k>, and drops the '#' of a generated name (a_9998_27230# -> a_9998_27230.t3), so the net is the node's
+    name without that suffix and without a trailing '#'. (No pin of the lane's cells is named t<k> or n<k>.)"""
+    nodes = set()
+    for f in fields:
+        if f and f[0][0] in "RrCc" and len(f) == 4:
+            nodes.update(f[1:3])
+        elif f and f[0][0] in "Xx":
+            nodes.update(f[1:_model_at(f)])
+    out = {}
+    for n in nodes:
+        m = SUB_NODE.match(n)
+        out[n] = (m.group(1) if m else n).rstrip("#")
+    return out
+
+
+@dataclass
+class NetC:
+    """A net's extracted capacitance (F): to every other net, by name; `ground` is the substrate's net."""
+    net: str
+    to: dict[str, float]
+    ground: str = "vss"
+
+    @property
+    def total(self) -> float:
+        return sum(self.to.values())
+
+    @property
+    def to_ground(self) -> float:
+        return self.to.get(self.ground, 0.0)
+
+    @property
+    def coupling(self) -> float:
+        return self.total - self.to_ground
+
+    def largest(self, n: int = 3) -> list[tuple[str, float]]:
+        """The n nets it couples to most (the ground net apart), largest first."""
+        return sorted(((k, v) for k, v in self.to.items() if k != self.ground), key=lambda kv: -kv[1])[:n]
+
+
+def net_capacitance(path: Path, nets: list[str], ground: str = "vss") -> dict[str, NetC]:
+    """Each named net's capacitance from an R-C netlist: every capacitor with one end on the net (any of its
+    sub-nodes), summed by the net at its other end. A net the netlist does not hold is an error."""
+    rc, fields = _elements(path)
+    of = net_names(fields)
+    known = set(of.values())
+    for n in nets:
+        if n not in known:
+            raise DialPeakError(f"{Path(path).name}: no net {n}")
+    out = {n: NetC(n, {}, ground) for n in nets}
+    for f in fields:
+        if not f or f[0][0] not in "Cc" or len(f) != 4:
+            continue
+        a, b, v = of[f[1]], of[f[2]], _value(f[3])
+        if a == b:
+            continue
+        for here, there in ((a, b), (b, a)):
+            if here in out:
+                out[here].to[there] = out[here].to.get(there, 0.0) + v
+    return out
+
+
+@dataclass
+class Simplified:
+    path: Path
+    counts: dict[str, int]            # devices, resistors, capacitors, nodes after
+    before: dict[str, int]            # the same, before
+    shorted: int                      # resistors below r_short merged
+    dropped: int                      # capacitors below c_min (and those left across one node) dropped
+
+
+def simplify(src: Path, dst: Path, r_short: float, c_min: float, keep: tuple[str, ...] = ()) -> Simplified:
+    """The netlist the benches simulate: every parasitic resistor below r_short ohm shorted (its two nodes merged,
+    named by the net's own node or a port where one is among them), every capacitor below c_min farad (in size)
+    dropped, and a capacitor whose ends the merging joined dropped. Devices and nets are untouched: a parasitic
+    resistor joins two nodes of one net. `keep`: nodes never merged away (ports)."""
+    rc, fields = _elements(src)
+    of = net_names(fields)
+    merged = _Merge(set(rc.ports) | set(keep) | {n for n, net in of.items() if n == net})
+    find = merged.find
+    shorted = 0
+    for f in fields:
+        if f and f[0][0] in "Rr" and len(f) == 4 and _value(f[3]) < r_short:
+            merged.join(f[1], f[2])
+            shorted += 1
+    lines, dropped, nodes = [], 0, set()
+    counts = {"devices": 0, "resistors": 0, "capacitors": 0}
+    text = lvs.join_continuations(Path(src).read_text())
+    for line, f in zip(text.splitlines(), fields):
+        if f and f[0][0] in "Rr" and len(f) == 4:
+            if _value(f[3]) < r_short:
+                continue
+            a, b = find(f[1]), find(f[2])
+            if a == b:                          # in parallel with a shorted path: carries nothing
+                continue
+            lines.append(f"{f[0]} {a} {b} {f[3]}")
+            counts["resistors"] += 1
+            nodes.update((a, b))
+        elif f and f[0][0] in "Cc" and len(f) == 4:
+            a, b = find(f[1]), find(f[2])
+            if a == b or abs(_value(f[3])) < c_min:
+                dropped += 1
+                continue
+            lines.append(f"{f[0]} {a} {b} {f[3]}")
+            counts["capacitors"] += 1
+            nodes.update((a, b))
+        elif f and f[0][0] in "Xx":
+            k = _model_at(f)
+            g = [f[0], *(find(x) for x in f[1:k]), *f[k:]]
+            lines.append(" ".join(g))
+            counts["devices"] += 1
+            nodes.update(g[1:k])
+        else:
+            lines.append(line)
+    counts["nodes"] = len(nodes)
+    before_nodes = {x for f in fields if f and f[0][0] in "RrCcXx"
+                    for x in (f[1:3] if f[0][0] in "RrCc" else f[1:_model_at(f)])}
+    before = dict(rc.counts(), nodes=len(before_nodes))
+    Path(dst).parent.mkdir(parents=True, exist_ok=True)
+    Path(dst).write_text("\n".join(lines) + "\n")
+    return Simplified(Path(dst), counts, before, shorted, dropped)
+
+
+# --- the capacitances of the R-C netlist, from Magic's lumped extraction --------------------------------------------
+
+def pair_capacitance(path: Path) -> dict[tuple[str, str], float]:
+    """Capacitance (F) between every two nets of a netlist, the nets' sub-nodes folded in (net_names); a
+    capacitor within one net is left out."""
+    _, fields = _elements(path)
+    of = net_names(fields)
+    out: dict[tuple[str, str], float] = {}
+    for f in fields:
+        if f and f[0][0] in "Cc" and len(f) == 4:
+            a, b = of[f[1]], of[f[2]]
+            if a != b:
+                k = (a, b) if a < b else (b, a)
+                out[k] = out.get(k, 0.0) + _value(f[3])
+    return out
+
+
+@dataclass
+class Rebuilt:
+    path: Path
+    pairs: int                # net pairs with capacitance
+    scaled: int               # pairs whose distributed capacitors were scaled to the lumped value
+    added: int                # pairs the R-C netlist had lost, added between the nets' main nodes
+    dropped: int              # capacitors of pairs the lumped extraction does not have, or within one net
+    rc_total: float           # F, all capacitance of the R-C netlist as Magic wrote it
+    lumped_total: float       # F, all capacitance of the lumped extraction (the rebuilt netlist's total)
+
+
+def rebuild(rc_path: Path, lumped_path: Path, dst: Path) -> Rebuilt:
+    """The R-C netlist with Magic's lumped capacitances: extresist's resistor network, each net pair's capacitors
+    scaled so their sum is the lumped extraction's capacitance between the two nets, and the pairs the R-C netlist
+    lost added between the nets' main nodes (the node named as the net, or the sub-node with most capacitance).
+
+    Magic 8.3's extresist moves a net's coupling capacitance onto its ground capacitance while ext2spice keeps the
+    coupling capacitors too (counted twice), and drops the coupling capacitors of a net whose node it renames
+    (magic issue 550): on the lane, 6.2 pF in all against the lumped 3.65 pF, a1p to vss 72.8 fF against 2.5 fF,
+    s to the modulation DAC 0 against 65.5 fF. extresist's spreading of a net's ground capacitance along its
+    resistors is kept; its sum is not."""
+    rc, fields = _elements(rc_path)
+    _, lfields = _elements(lumped_path)
+    if set(rc.ports) != set(read(lumped_path).ports):
+        raise DialPeakError(f"{Path(rc_path).name} and {Path(lumped_path).name} have other ports")
+    of, lof = net_names(fields), net_names(lfields)
+    target = pair_capacitance(lumped_path)
+    have = {k: v for k, v in pair_capacitance(rc_path).items() if v != 0.0}
+    unknown = {n for k in target for n in k} - set(of.values())
+    if unknown:
+        raise DialPeakError(f"{Path(rc_path).name}: nets of the lumped extraction it lacks: {' '.join(sorted(unknown))}")
+    # each net's main node: the node named as the net, else its node with the most capacitance
+    weight: dict[str, float] = {}
+    for f in fields:
+        if f and f[0][0] in "Cc" and len(f) == 4:
+            for n in f[1:3]:
+                weight[n] = weight.get(n, 0.0) + abs(_value(f[3]))
+    main: dict[str, str] = {}
+    for node, net in of.items():
+        if node == net:
+            main[net] = node
+        elif main.get(net) != net and weight.get(node, 0.0) >= weight.get(main.get(net, ""), -1.0):
+            main[net] = node
+    text = lvs.join_continuations(Path(rc_path).read_text())
+    lines, dropped = [], 0
+    for line, f in zip(text.splitlines(), fields):
+        if f and f[0][0] in "Cc" and len(f) == 4:
+            a, b = of[f[1]], of[f[2]]
+            k = (a, b) if a < b else (b, a)
+            if a == b or k not in target or k not in have:
+                dropped += 1
+                continue
+            lines.append(f"{f[0]} {f[1]} {f[2]} {_value(f[3]) * target[k] / have[k] * 1e15:.6g}f")
+        elif f and f[0].lower() == ".ends":
+            for i, k in enumerate(sorted(set(target) - set(have))):
+                lines.append(f"Clumped{i} {main[k[0]]} {main[k[1]]} {target[k] * 1e15:.6g}f")
+            lines.append(line)
+        else:
+            lines.append(line)
+    Path(dst).write_text("\n".join(lines) + "\n")
+    return Rebuilt(Path(dst), len(target), len(set(target) & set(have)), len(set(target) - set(have)), dropped,
+                   sum(have.values()), sum(target.values()))

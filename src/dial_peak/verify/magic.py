@@ -32,9 +32,16 @@ def draw(script: Path, cwd: Path, log: Path | None = None, extra_env: dict | Non
     return run(DRAW_SCRIPT, cwd, dict({"DP_SCRIPT": str(Path(script).resolve())}, **(extra_env or {})), log, "DRAW_OK")
 
 
-def check_step(step: str, cell: str, out: Path, cwd: Path, log: Path, paths: list[Path] = ()) -> runner.ToolRun:
-    """One step of magic_check.tcl on <cwd>/<cell>.mag, outputs into `out`: 'signoff' or 'rc'."""
+def check_step(step: str, cell: str, out: Path, cwd: Path, log: Path, paths: list[Path] = (),
+               style: str | None = None, drive: Path | None = None) -> runner.ToolRun:
+    """One step of magic_check.tcl on <cwd>/<cell>.mag, outputs into `out`: 'signoff' or 'rc' (in the extraction
+    style given, by default the nominal one: the style spec/process.yaml pairs with tt)."""
     env = {"DP_CELL": cell, "DP_OUT": str(Path(out).resolve()), "DP_STEP": step}
+    if step == "rc":
+        from ..config import corners, rc_style
+        env["DP_STYLE"] = style or rc_style(corners("tt")[0])
+        if drive is not None:
+            env["DP_DRIVE"] = str(Path(drive).resolve())
     if paths:
         env["DP_PATHS"] = " ".join(str(Path(p).resolve()) for p in paths)
     return run(CHECK_SCRIPT, cwd, env, log, f"CHECK_DONE {step}")

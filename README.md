@@ -47,6 +47,12 @@ test and fixture: a benchmark, no test fails on seconds. The profile before and 
     dial-peak bench load-z [--corners tt,ss85,ff-40] [--pex]   # --pex: extracted leaf cells (load-z, peak-dac, modulation)
     dial-peak bench chain-bw [--corners ...]
     dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 [--imod 2|8|both] [--codes all] [--load osa|vcsel]
+    dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --pex [--build build/drv1]
+                                                         # the built lane's R-C netlist at each corner's paired R-C
+                                                         # corner in the same deck, beside the schematic lane: each
+                                                         # trimmed on its own, the figures side by side, both eyes
+                                                         # plotted (build/reports/eye-pex.md, build/plots/eye_pex.png);
+                                                         # without --build it builds the lane first
     dial-peak bench modulation | peak-dac | startup       # static DAC sweeps; VDD ramps 10 ns and 10 us
     dial-peak bench offset                               # idle output per crossing-point (offset) code, the code trim picks
     dial-peak bench budget --corners ss85 --codes 4 [--docs]   # gain and swing budget at VDD and VDD - 5 % (docs/gain-budget.md)
@@ -58,14 +64,18 @@ test and fixture: a benchmark, no test fails on seconds. The profile before and 
     dial-peak build --lanes 1 --stages 4 --imod-bits 4 --out build/drv1
                                                          # the lane laid out whole from the leaf cells and signed off:
                                                          # Magic + KLayout DRC, LVS (layout vs generated top, top vs
-                                                         # cells/lane/lane.sch), R-C extraction, area; report + PNG
+                                                         # cells/lane/lane.sch), R-C extraction at the R-C corner
+                                                         # paired with each sign-off corner, area; report + PNG
 
 Every bench applies the input row's stimulus: 5 Gbps PRBS-7, 200 mVppd differential (+/-50 mV on each side about
 the common mode), 30 ps edges 20-80 % (`tests/test_stimulus.py` reads it back from the decks). Every figure is
 held by `src/dial_peak/gates.py` against `spec/spec.yaml` (its rows and its `gates` section); a failing check
 that `spec/open.yaml` lists is printed as `FAIL (open: <id>)`.
 
-Corners are defined once in `spec/process.yaml` (tt, ss85, ff-40, sf, fs, ss, ff). Each run ends with a table
+Corners are defined once in `spec/process.yaml` (tt, ss85, ff-40, sf, fs, ss, ff), and with them the R-C extraction
+corner each is paired with (`rc_styles`: ss with Magic's `ngspice(hrhc)`, ff with `ngspice(lrlc)`, the others with the
+nominal `ngspice()`) and the settings the extracted lane is simulated with (`extraction`; their measured effect:
+`docs/extraction.md`). Each run ends with a table
 (figure, brief's figure, limit, measured, margin, verdict) and exits non-zero on a failure. Plots go to
 `build/plots/` (PNG); every filled deck is left in `build/bench/<bench>/<corner>/` with its `.spiceinit`, so
 `cd` there and `ngspice <bench>.cir` reruns it by hand.
@@ -74,7 +84,7 @@ Corners are defined once in `spec/process.yaml` (tt, ss85, ff-40, sf, fs, ss, ff
 
 | folder | what |
 |---|---|
-| `spec/` | `spec.yaml` (the table and the bench figures' gates, one source of truth), `open.yaml` (figures not yet met), `process.yaml` (kit, corners, devices), `design.yaml` (bench bias) |
+| `spec/` | `spec.yaml` (the table and the bench figures' gates, one source of truth), `open.yaml` (figures not yet met), `process.yaml` (kit, corners and their R-C corners, devices, extraction settings), `design.yaml` (bench bias) |
 | `cells/<cell>/` | xschem schematic and symbol of each leaf cell (kit symbols only); `cells/lane` is the lane top level; for drawn cells the Magic drawing script `<cell>.tcl` and its output `<cell>.mag` (+ the kit generator's device cells) |
 | `cells/common/layout.tcl` | drawing helpers: generator devices, our straps, rails, deep-n-well pockets, pins, the placement grid |
 | `verification/` | `magic_check.tcl` (full DRC, LVS netlist, R-C extraction, GDS), `magic_draw.tcl`; driven by `src/dial_peak/verify/` for `cells --check` (into `build/cells/<cell>/`) and for `build` |
