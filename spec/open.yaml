@@ -21,20 +21,27 @@ open:
   - id: eye-height-extracted
     row: eye_height
     bench: eye-pex
-    state: not measured
-    condition: eye height of the extracted lane at the trimmed code (bench eye --pex), tt, ss85, ff-40
-    measured: null
-    where: "not measured: the lane has not been laid out whole, so it cannot be extracted (issue 18)"
+    state: open
+    corners: [tt, ss85]
+    condition: >-
+      eye height of the built lane's R-C netlist (R on every net of the lane's structure, capacitances of Magic's
+      lumped extraction) at each corner's paired R-C corner, at its own trimmed peaking code, 8 and 2 mA
+      (bench eye --pex): below the row at tt and ss/85 C; the extracted eye and where it goes is issue 28
+    measured: "PROVISIONAL"
+    where: "PROVISIONAL"
     limit: ">= 70 % of 2 x Imod"
     since: 2026-12-16
 
   - id: dj-extracted
     row: dj
     bench: eye-pex
-    state: not measured
-    condition: Dj of the extracted lane at the trimmed code (bench eye --pex), tt, ss85, ff-40
-    measured: null
-    where: "not measured: the lane has not been laid out whole, so it cannot be extracted (issue 18)"
+    state: open
+    corners: [tt, ss85]
+    condition: >-
+      Dj of the built lane's R-C netlist at each corner's paired R-C corner, at its own trimmed peaking code, 8 and
+      2 mA (bench eye --pex): above the row at tt and ss/85 C
+    measured: "PROVISIONAL"
+    where: "PROVISIONAL"
     limit: "<= 0.15 UI"
     since: 2026-12-16
 

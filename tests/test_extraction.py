@@ -138,3 +138,85 @@ def test_simplify_refuses_a_garbled_netlist(rc, tmp_path):
     bad.write_text(rc.read_text().replace(".ends", "L1 vtb vss 1n\n.ends"))
     with pytest.raises(DialPeakError, match="does not know"):
         extraction.simplify(bad, tmp_path / "s.spice", 1.0, 0.0)
+
+
+# --- the R-C netlist's capacitances from the lumped extraction (extraction.rebuild) -------------------------------
+
+def test_rebuilt_netlist_has_the_lumped_capacitance_between_every_two_nets(keepalive):
+    """keepalive's R-C netlist as the sign-off writes it: its resistors are Magic's, and between every two nets its
+    capacitance is the lumped extraction's (Magic's own R-C netlist counts vtb's coupling twice)."""
+    raw, lumped, rc = (keepalive / f"keepalive_{k}.spice" for k in ("rc_magic", "c_magic", "rc"))
+    want, got, magic = (extraction.pair_capacitance(p) for p in (lumped, rc, raw))
+    assert set(got) == set(want) and all(got[k] == pytest.approx(want[k], rel=1e-5, abs=1e-21) for k in want)
+    assert _r_values(rc) == _r_values(raw)
+    assert sum(magic.values()) > 1.2 * sum(want.values()), (sum(magic.values()), sum(want.values()))
+
+
+def test_rebuild_refuses_a_lumped_netlist_of_other_ports_or_nets(keepalive, tmp_path):
+    raw, lumped = keepalive / "keepalive_rc_magic.spice", keepalive / "keepalive_c_magic.spice"
+    text = lumped.read_text()
+    other = tmp_path / "other_ports.spice"
+    other.write_text(re.sub(r"^(\.subckt keepalive_flat .*)$", r"\1 extra", text, count=1, flags=re.M))
+    with pytest.raises(DialPeakError, match="have other ports"):
+        extraction.rebuild(raw, other, tmp_path / "out.spice")
+    lost = tmp_path / "lost_net.spice"
+    lost.write_text(text.replace(".ends", "C999 vtb ghost 1f\n.ends"))
+    with pytest.raises(DialPeakError, match="nets of the lumped extraction it lacks: ghost"):
+        extraction.rebuild(raw, lost, tmp_path / "out.spice")
+    assert not (tmp_path / "out.spice").exists()
+
+
+def test_rebuild_adds_a_pair_the_rc_netlist_lost_between_the_main_nodes(keepalive, tmp_path):
+    """A coupling the R-C netlist lacks (as Magic drops a renamed net's) is added once, between the nets' main
+    nodes; a coupling of the R-C netlist the lumped extraction lacks is dropped."""
+    raw, lumped = keepalive / "keepalive_rc_magic.spice", keepalive / "keepalive_c_magic.spice"
+    cut = tmp_path / "cut.spice"
+    pairs = extraction.pair_capacitance(raw)
+    assert ("outn", "outp") in pairs
+    text = raw.read_text()
+    kept = [ln for ln in text.splitlines() if not (ln.startswith("C") and {x.split(".")[0] for x in ln.split()[1:3]}
+                                                   == {"outn", "outp"})]
+    cut.write_text("\n".join(kept) + "\n")
+    assert ("outn", "outp") not in extraction.pair_capacitance(cut)
+    r = extraction.rebuild(cut, lumped, tmp_path / "out.spice")
+    got = extraction.pair_capacitance(r.path)
+    want = extraction.pair_capacitance(lumped)
+    assert got[("outn", "outp")] == pytest.approx(want[("outn", "outp")], rel=1e-5) and r.added == 1
+    assert re.search(r"^Clumped0 outn outp \S+$", r.path.read_text(), re.M)
+
+
+# --- drive points: taken off the .subckt line again, each with its resistors (verify/layout.undrive) -------------
+
+def test_undrive_takes_the_drive_ports_off_the_subckt_line(rc, tmp_path):
+    from dial_peak.verify import layout as verify_layout
+    p = tmp_path / "keepalive_rc.spice"
+    p.write_text(rc.read_text())
+    assert verify_layout.undrive(p, "keepalive", ["outp"]) == ""
+    assert extraction.read(p).ports == ("vtb", "outn", "vss")
+
+
+@pytest.mark.parametrize("case", ["not a port", "no resistor"])
+def test_undrive_refuses_a_drive_point_that_did_not_take(rc, tmp_path, case):
+    from dial_peak.verify import layout as verify_layout
+    p = tmp_path / "keepalive_rc.spice"
+    text = rc.read_text()
+    if case == "no resistor":
+        text = re.sub(r"^(\.subckt keepalive_flat .*)$", r"\1 ghost", text, count=1, flags=re.M)
+        text = text.replace(".ends", "C999 ghost vss 1f\n.ends")
+    p.write_text(text)
+    said = verify_layout.undrive(p, "keepalive", ["ghost"])
+    assert said.startswith({"not a port": "drive points that did not become ports: ghost",
+                            "no resistor": "nets with a drive point but no resistor: ghost"}[case]), said
+    assert p.read_text() == text
+
+
+def test_extracted_style_is_read_from_the_ext_file(keepalive, tmp_path):
+    from dial_peak.verify import layout as verify_layout
+    ext = keepalive / "rc" / "keepalive_flat.ext"
+    assert verify_layout.extracted_style(ext) == "ngspice()"
+    other = tmp_path / "x.ext"
+    other.write_text(ext.read_text().replace("style ngspice()", "style ngspice(hrhc)", 1))
+    assert verify_layout.extracted_style(other) == "ngspice(hrhc)"
+    other.write_text(re.sub(r"^style .*\n", "", ext.read_text(), flags=re.M))
+    assert verify_layout.extracted_style(other) is None
+    assert verify_layout.extracted_style(tmp_path / "missing.ext") is None

@@ -1,0 +1,139 @@
+"""The extracted lane in the flow (issue 27): the built lane's R-C netlist at each sign-off corner's paired R-C corner,
+in the eye deck in place of the schematic lane.
+
+- The pairs of device corner and R-C corner are spec/process.yaml's, and the flow follows them: the build extracts
+  each sign-off corner's style (the style line of the .ext Magic wrote says so), and the eye bench at a corner
+  includes the netlist of that corner's style. The slow corner's wiring carries more capacitance than tt's, the fast
+  one's less, on every watched net (a swapped pair fails).
+- The extracted lane is wrapped with the schematic lane's pins, mapped by name and held by the pin-order check: two
+  ports swapped on the R-C netlist's .subckt line are refused.
+- The eye, CI's short form: at each sign-off corner, 8 mA, the extracted lane's pick of the full run (PICKS), its own
+  crossing-point trim first; the schematic lane at the same code beside it. A failing row is an xfail naming the
+  open list's entry (tests/open_rows.py)."""
+import re
+import shutil
+
+import pytest
+from open_rows import hold
+
+from dial_peak import build, config, pex, trim
+from dial_peak.benches import eye_pex
+from dial_peak.config import DialPeakError
+from dial_peak.verify import layout as verify_layout
+from dial_peak.verify import lvs
+
+# Each corner's pick of the extracted lane at 8 mA (the code with the least Dj among those that pass both rows, or
+# the one that misses by least): `dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --pex`.
+PICKS = {"tt": 5, "ss85": 5, "ff-40": 7}
+# What a spec/process.yaml pairing must be: the slow model section with the slowest wiring, the fast with the fastest.
+PAIRS = {"tt": "ngspice()", "sf": "ngspice()", "fs": "ngspice()", "ss": "ngspice(hrhc)", "ff": "ngspice(lrlc)"}
+
+
+def test_rc_corners_in_spec_pair_slow_with_slow_and_fast_with_fast(signoff):
+    assert config.process()["rc_styles"] == PAIRS
+    assert [config.rc_style(c) for c in signoff] == ["ngspice()", "ngspice(hrhc)", "ngspice(lrlc)"]
+    odd = config.Corner("xx", "nokit", 27.0)
+    with pytest.raises(DialPeakError, match="no R-C extraction corner"):
+        config.rc_style(odd)
+
+
+def test_build_extracts_each_signoff_corner_at_its_paired_style(built, signoff):
+    for c in signoff:
+        style = config.rc_style(c)
+        entry = built.rc_corners[style]
+        assert c.name in entry["corners"], (style, entry["corners"])
+        rc = built.out / entry["netlist"]
+        assert verify_layout.extracted_style(rc.parent / "rc" / "lane_flat.ext") == style
+        assert pex.lane_rc(built.out, c) == rc
+    nom, slow, fast = (built.rc_corners[s]["nets"] for s in ("ngspice()", "ngspice(hrhc)", "ngspice(lrlc)"))
+    assert set(nom) == set(build.watched_nets(build.structure.lane()))
+    for net in nom:
+        assert fast[net]["total_ff"] < nom[net]["total_ff"] < slow[net]["total_ff"], net
+
+
+def test_every_lane_net_has_resistors_in_the_extraction(built):
+    """Each net of the lane's structure got a drive point, so extresist gave it resistors (without them only the
+    pins did: 20 of 76 nets)."""
+    from dial_peak.compile import structure
+    from dial_peak.verify import extraction
+    rc = built.out / built.rc_corners["ngspice()"]["netlist"]
+    _, fields = extraction._elements(rc)
+    of = extraction.net_names(fields)
+    with_r = {of[n] for f in fields if f and f[0][0] == "R" for n in f[1:3]}
+    assert set(structure.lane().nets()) <= with_r, sorted(set(structure.lane().nets()) - with_r)
+
+
+def test_rc_capacitances_are_the_lumped_extractions(built):
+    """Between every two nets, the R-C netlist's capacitance is the lumped extraction's (extraction.rebuild)."""
+    from dial_peak.verify import extraction
+    entry = built.rc_corners["ngspice()"]
+    rc = built.out / entry["netlist"]
+    got, want = extraction.pair_capacitance(rc), extraction.pair_capacitance(rc.parent / "lane_c_magic.spice")
+    assert set(got) == set(want)
+    assert all(abs(got[k] - want[k]) <= 1e-5 * abs(want[k]) + 1e-21 for k in want)   # 6 digits a capacitor
+
+
+def test_extracted_lane_keeps_the_schematic_pins_by_name(built, signoff):
+    sch = lvs.subckt_pins(pex.netlist.netlist_cell("lane", lvs=True).read_text(), "lane")
+    for c in signoff:
+        text = pex.lane_extracted(built.out, c).read_text()
+        assert re.search(rf"^\.subckt lane {' '.join(sch)}$", text, re.M)
+        x = re.search(r"^Xrc (.*) lane_flat$", text, re.M).group(1).split()
+        assert x[:len(sch)] == list(sch)
+        assert pex.settings()["solver"] in text
+
+
+def test_extracted_lane_with_two_ports_swapped_is_refused(built, tmp_path, monkeypatch):
+    """A copy of the build whose R-C netlist has inp and inn swapped on its .subckt line: refused, one line."""
+    copy = tmp_path / "drv"
+    shutil.copytree(built.out, copy, symlinks=True)
+    rc = copy / built.rc_corners["ngspice()"]["netlist"]
+    text = rc.read_text()
+    head = re.search(r"^\.subckt lane_flat .*$", text, re.M).group(0)
+    assert " inp inn " in head
+    rc.write_text(text.replace(head, head.replace(" inp inn ", " inn inp "), 1))
+    with pytest.raises(DialPeakError, match="pin order: position 1 of lane_flat is inn"):
+        pex.lane_extracted(copy, config.corners("tt")[0])
+
+
+def test_extracted_lane_of_a_style_the_build_did_not_extract_is_refused(built, tmp_path):
+    copy = tmp_path / "drv"
+    shutil.copytree(built.out, copy, symlinks=True)
+    ext = copy / "rc-hrhc" / "rc" / "lane_flat.ext"
+    ext.write_text(ext.read_text().replace("style ngspice(hrhc)", "style ngspice()", 1))
+    with pytest.raises(DialPeakError, match="of style ngspice\\(\\), not the ngspice\\(hrhc\\) extraction"):
+        pex.lane_extracted(copy, config.corners("ss85")[0])
+    with pytest.raises(DialPeakError, match="not a finished build"):
+        pex.lane_extracted(tmp_path / "nothing", config.corners("tt")[0])
+
+
+@pytest.fixture(scope="module")
+def pex_eye(built, signoff):
+    return eye_pex.run(signoff, range(16), trim.imod_codes("8"), build_dir=built.out, picks=PICKS)
+
+
+def test_extracted_eye_at_each_corners_pick(pex_eye, signoff):
+    """Each corner's extracted pick, 8 mA, its own offset trim first, held by the rows; a failing row is listed."""
+    assert [s.corner for s in pex_eye.sides] == [c.name for c in signoff]
+    for s in pex_eye.sides:
+        assert list(s.pex) == list(s.sch) == [PICKS[s.corner]]
+        assert s.style == config.rc_style(config.corners(s.corner)[0])
+    rows = {c.row for c in pex_eye.checks if c.bench == "eye-pex"}
+    assert rows == {"eye_height", "dj", "power", "drain_soa"}, rows
+    assert len([c for c in pex_eye.checks if c.bench == "offset-pex"]) == len(signoff)
+    hold(pex_eye.checks)
+
+
+def test_extracted_runs_included_the_extracted_lane(pex_eye):
+    """Each extracted eye deck that ran included its corner's extracted lane, the schematic one the schematic lane
+    (read back from the run folders)."""
+    runs = config.BUILD_DIR / "bench" / "eye"
+    for s in pex_eye.sides:
+        code = PICKS[s.corner]
+        pex_deck = (runs / f"{s.corner}-p{code}-m{s.mcode}-osa{eye_pex.TAG}" / "eye.cir").read_text()
+        sch_deck = (runs / f"{s.corner}-p{code}-m{s.mcode}-osa" / "eye.cir").read_text()
+        assert f".include lane_rc_{config.rc_tag(s.style)}.spice" in pex_deck, pex_deck[:800]
+        assert ".include lane.spice" in sch_deck, sch_deck[:800]
+        # nothing else of the deck differs but the offset code (each level is trimmed on its own)
+        strip = lambda d: [ln for ln in d.splitlines() if not re.match(r"^(Vo[0-3s] |\* offset)", ln)]
+        assert strip(pex_deck.replace(f"lane_rc_{config.rc_tag(s.style)}.spice", "lane.spice")) == strip(sch_deck)
