@@ -22,13 +22,19 @@ open:
     row: eye_height
     bench: eye-pex
     state: open
-    corners: [tt, ss85]
+    corners: [tt, ss85, ff-40]
     condition: >-
-      eye height of the built lane's R-C netlist (R on every net of the lane's structure, capacitances of Magic's
-      lumped extraction) at each corner's paired R-C corner, at its own trimmed peaking code, 8 and 2 mA
-      (bench eye --pex): below the row at tt and ss/85 C; the extracted eye and where it goes is issue 28
-    measured: "PROVISIONAL"
-    where: "PROVISIONAL"
+      eye height of the built lane's R-C netlist (R on every net of the lane's structure, the capacitances of
+      Magic's lumped extraction, resistors below 1 ohm shorted) at each corner's paired R-C corner, at its own
+      trimmed peaking code (bench eye --pex): below the row at tt and ss/85 C at both set Imods, and at ff/-40 C at
+      2 mA (ff/-40 C at 8 mA passes); where the eye goes is issue 28, the fix issue 18
+    measured: >-
+      8 mA: tt code 5 44.9 % (no code of 16 reaches the row; schematic at its pick 89.9 %), ss85 code 3 -13.6 %: no
+      eye at any of the 16 codes, ff-40 code 7 81.6 % (passes); 2 mA at those codes: tt 53.9 %, ss85 -13.3 %, ff-40
+      60.5 %
+    where: >-
+      dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --pex, 2026-12-18, the code of
+      7ecc451 (build/reports/eye-pex.md; docs/extraction.md)
     limit: ">= 70 % of 2 x Imod"
     since: 2026-12-16
 
@@ -39,9 +45,13 @@ open:
     corners: [tt, ss85]
     condition: >-
       Dj of the built lane's R-C netlist at each corner's paired R-C corner, at its own trimmed peaking code, 8 and
-      2 mA (bench eye --pex): above the row at tt and ss/85 C
-    measured: "PROVISIONAL"
-    where: "PROVISIONAL"
+      2 mA (bench eye --pex): above the row at tt and ss/85 C (ff/-40 C passes at both)
+    measured: >-
+      8 mA: tt code 5 0.245 UI (the least of 16 codes), ss85 code 3 0.453 UI, ff-40 code 7 0.067 UI (passes);
+      2 mA: tt 0.241 UI, ss85 0.970 UI, ff-40 0.069 UI (passes)
+    where: >-
+      dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --pex, 2026-12-18, the code of
+      7ecc451 (build/reports/eye-pex.md; docs/extraction.md)
     limit: "<= 0.15 UI"
     since: 2026-12-16
 

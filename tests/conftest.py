@@ -46,6 +46,25 @@ def built():
 
 
 @pytest.fixture(scope="session")
+def lane_first_wave(signoff, built):
+    """The lane benches that wait on nothing (tests/test_lane.py: the trim's walks at both set Imods, the modulation
+    and peaking DACs, the start-up) and the extracted lane's eye at each corner's pick (tests/test_eye_pex.py), asked
+    for at once (ngspice.batch): the three extracted transients, each some 20 times a schematic one, keep the cores
+    busy while the trim's walks wait on each other. Whichever module asks first runs it; the other reads it."""
+    from plans import PEX_PICKS, STARTS
+    from dial_peak import ngspice, trim
+    from dial_peak.benches import eye_pex, modulation, peak_dac, startup
+    return ngspice.batch({
+        "pex_eye": lambda: eye_pex.run(signoff, range(16), trim.imod_codes("8"), build_dir=built.out,
+                                       picks=PEX_PICKS),
+        "trimmed": lambda: trim.hold(signoff, range(16), trim.imod_codes("both"), starts=STARTS),
+        "modulation": lambda: modulation.run(signoff),
+        "peak_dac": lambda: peak_dac.run(signoff),
+        "startup": lambda: startup.run(signoff),
+    })
+
+
+@pytest.fixture(scope="session")
 def lane():
     """The lane's structure (compile/structure.py), as the build reads it."""
     from dial_peak.compile import structure

@@ -15,16 +15,14 @@ import shutil
 
 import pytest
 from open_rows import hold
+from plans import PEX_PICKS as PICKS   # each corner's pick of the full --pex run (tests/plans.py)
 
-from dial_peak import build, config, pex, trim
+from dial_peak import build, config, pex
 from dial_peak.benches import eye_pex
 from dial_peak.config import DialPeakError
 from dial_peak.verify import layout as verify_layout
 from dial_peak.verify import lvs
 
-# Each corner's pick of the extracted lane at 8 mA (the code with the least Dj among those that pass both rows, or
-# the one that misses by least): `dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --pex`.
-PICKS = {"tt": 5, "ss85": 5, "ff-40": 7}
 # What a spec/process.yaml pairing must be: the slow model section with the slowest wiring, the fast with the fastest.
 PAIRS = {"tt": "ngspice()", "sf": "ngspice()", "fs": "ngspice()", "ss": "ngspice(hrhc)", "ff": "ngspice(lrlc)"}
 
@@ -108,8 +106,9 @@ def test_extracted_lane_of_a_style_the_build_did_not_extract_is_refused(built, t
 
 
 @pytest.fixture(scope="module")
-def pex_eye(built, signoff):
-    return eye_pex.run(signoff, range(16), trim.imod_codes("8"), build_dir=built.out, picks=PICKS)
+def pex_eye(lane_first_wave):
+    """eye_pex.run at PICKS, 8 mA, asked for together with the lane's first wave (conftest.py)."""
+    return lane_first_wave["pex_eye"]
 
 
 def test_extracted_eye_at_each_corners_pick(pex_eye, signoff):

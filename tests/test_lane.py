@@ -24,27 +24,19 @@ What each short form must catch, and why it still does:
   It must catch a die whose Dj or eye fails at its trimmed code: the rows are held at the pick, and the pick
   against both its neighbours inside the window, as measured in this run.
 - Every corner, row and the table's bit count (2 x 127 settling + 127 measured) stay as they are.
-Every bench of the module asks for its runs at once (first_wave, second_wave): see ngspice.batch."""
+Every bench of the module asks for its runs at once (first_wave, second_wave): see ngspice.batch. The first wave is
+shared with the extracted lane's eye (tests/test_eye_pex.py; conftest.py lane_first_wave), so its three long
+transients fill the cores while the trim's walks wait on each other."""
 from dataclasses import replace
 
 import numpy as np
 import pytest
 from open_rows import hold
+from plans import MC_RUNS, MC_STARTS, STARTS   # the trim's and the dies' plans, explained above
 
 from dial_peak import config, ngspice, trim
 from dial_peak.benches import budget, mc, modulation, peak_dac, startup, supply_step
 
-# The trim's plan (see above): at 8 mA a walk from the full trim's pick; at 2 mA the full trim's pick (and, at ss85,
-# code 5 just short of the eye row).
-STARTS = {("tt", "8 mA"): 7, ("ss85", "8 mA"): 4, ("ff-40", "8 mA"): 10,
-          ("tt", "2 mA"): [7], ("ss85", "2 mA"): [5, 6], ("ff-40", "2 mA"): [10]}
-# The 30-run bench's extremes (2026-12-17, seed mc.SEED + run): run 0 has the largest Dj (0.073 UI at offset code +2),
-# run 25 the largest offset (code -7: 4.66 mA idle) and the smallest eye (81.5 %).
-MC_RUNS = [0, 25]
-# Where each die's walk starts: its own pick over the product's window (11 and 9; tests/cases/trim_search/sweeps.yaml).
-# The walk then runs the start and its neighbours inside the window (10-11 and 8-10: 5 eye runs where the window
-# sweep ran 18), so each die's pick is held against both neighbours as measured in this run.
-MC_STARTS = {("tt", 0): 11, ("tt", 25): 9}
 
 
 def mod_code(which):
@@ -52,15 +44,10 @@ def mod_code(which):
 
 
 @pytest.fixture(scope="module")
-def first_wave(signoff):
-    """Every bench of this module that does not wait for the trim's picks, asked for at once (ngspice.batch): the
-    trim at both set Imods (trim.hold: offset code, then the peaking walks), the modulation and peaking DACs, and the start-up. Their runs share the workers, so no core idles while another finishes."""
-    return ngspice.batch({
-        "trimmed": lambda: trim.hold(signoff, range(16), trim.imod_codes("both"), starts=STARTS),
-        "modulation": lambda: modulation.run(signoff),
-        "peak_dac": lambda: peak_dac.run(signoff),
-        "startup": lambda: startup.run(signoff),
-    })
+def first_wave(lane_first_wave):
+    """Every bench of this module that does not wait for the trim's picks, asked for at once with the extracted
+    lane's eye (conftest.py lane_first_wave)."""
+    return lane_first_wave
 
 
 @pytest.fixture(scope="module")

@@ -1,0 +1,180 @@
+# The extracted lane: what Magic writes, the settings the benches simulate with, and their measured effect
+
+Issue 27. The lane is built whole (`dial-peak build --lanes 1`), extracted flat with R and C by Magic 8.3.629 at
+the R-C corner paired with each sign-off corner (`spec/process.yaml` `rc_styles`), and the R-C netlist replaces the
+schematic lane in the eye deck (`dial-peak bench eye ... --pex`, `src/dial_peak/benches/eye_pex.py`). Nothing else of
+the deck changes: stimulus, package and load, models, codes. The extracted lane is wrapped as `.subckt lane` with the
+schematic lane's pins, mapped by name and held by the pin-order check; the lane's inner nets are brought out under the
+lane's own names (a node added to a `.subckt` line changes no circuit), so a bench's probe such as `v(xl.s)` reads
+the same net on both levels.
+
+Figures below: eye height in mA (the rows hold it as % of each level's own 2 x Imod) and Dj in UI at 5 Gbps,
+PRBS-7, 381 bits, the 3 ps transient step; "one transient" is its wall time on one core with five to six such
+runs side by side on this 8-core machine. Corner names: tt = tt at 27 C, ss85 = ss at 85 C, ff-40 = ff at -40 C;
+8 mA = modulation code 15; "code" = the peaking code; offset code 0 unless given.
+
+## 1. Which nets get R: a drive point on every net of the lane
+
+Magic's extresist gives R only to a net it has a drive point for. With the recipe of the tool notes
+(`extresist tolerance 10; extresist all`) on the flattened lane that is 20 nets of 76: the lane's pins ("Nets
+extracted: 20"). The stage-to-stage nets, Vctrl, the tail bias and the output stage's source node got C only. No
+setting of extresist changes that: tolerance 0, 1, 10, 100, 10^4 and 10^6, `threshold 1` and `threshold 1000`, and
+`simplify off` all wrote 665 devices, 6652 resistors and 1745 capacitors, the same sorted list of resistor values
+and the same total capacitance (3627.04 fF), measured 2026-12-18 on the build of 766721e.
+
+The build now puts a drive point on every net of the lane's structure that is no pin (28 nets: stage to stage,
+pre-driver to output stage, the stages' tails and follower gates, Vctrl, the tail bias, the mirror bias, the offset
+DAC's outputs, the output stage's source node `s`): a port label at the centre of the first leaf pin on the net,
+on the flattened copy only (`build.drive_points`, `verify/layout.drive_script`); the labels are taken off the
+netlist's `.subckt` line again after the extraction, and every one of those nets must have got resistors
+(`verify/layout.undrive`; a drive point that did not take is a failed extraction). 48 of the 76 nets then carry R.
+The other 28 are inside leaf cells: 24 unnamed nets of the DACs and the bias (no lane net, no pin to place a label
+on) and 4 well nets.
+
+## 2. The capacitances: taken from Magic's lumped extraction
+
+This Magic's extresist adds each net's coupling capacitance to its ground capacitance while ext2spice keeps the
+coupling capacitors too, and drops the coupling capacitors of a net whose node it renames (magic issue 550,
+"`extresist` converts coupling capacitance to substrate capacitance and can double-count preserved coupling caps").
+On the lane with drive points on every lane net: 6205 fF in all against 3650 fF lumped; a1p (stage 1 to stage 2)
+to vss 72.8 fF against 2.5 fF (its coupling, 70.3 fF, counted again as ground); `s` to the modulation DAC's node
+0 against 65.5 fF. The build of 766721e had the same fault on its 20 pins: inp to vss 28.6 fF against 4.3 fF,
+outp 29.1 against 0.44 fF; the figures of the issue's measurement carry it.
+
+The same Magic run now also writes the lumped netlist (`ext2spice extresist off`), and the R-C netlist the build
+keeps is extresist's resistor network with each pair of nets' capacitors scaled so their sum is the lumped
+extraction's capacitance between those nets; a pair the R-C netlist lost is added between the two nets' main nodes
+(`verify/extraction.rebuild`). Between every two nets the result equals the lumped extraction
+(`tests/test_eye_pex.py::test_rc_capacitances_are_the_lumped_extractions`,
+`tests/test_extraction.py::test_rebuilt_netlist_has_the_lumped_capacitance_between_every_two_nets`). The leaf
+cells' extractions (`cells --check`, the extracted load-z, peak-dac and modulation benches) are rebuilt the same way.
+
+## 3. The settings, against the fullest extraction that runs
+
+The runs of this section are scratch variants of one build's extraction (the build of this issue's code, before
+the settings were written into `spec/process.yaml`), each put into the project's eye deck in place of the
+schematic lane with `eye.job` (`src/dial_peak/benches/eye.py`) and analysed by the project's eye analysis; tt,
+8 mA, code 7 (the schematic lane's pick), offset code 0, 2026-12-18, `.option klu method=gear` unless a row says
+otherwise. "R < x shorted" merges the two nodes of every parasitic resistor below x ohm
+(`verify/extraction.simplify`); a parasitic resistor always joins two nodes of one net, so devices and nets stay
+(the simplified netlist is held again against the LVS netlist before a bench uses it).
+
+| netlist | nets with R | resistors | capacitors | nodes | eye (mA) | Dj (UI) | one transient |
+|---|---|---|---|---|---|---|---|
+| schematic lane (the same deck) | - | - | - | - | 14.765 | 0.037 | 32 s |
+| lumped C only, no R | 0 | 0 | 643 | 74 | 12.461 | 0.123 | 279 s |
+| R on the 20 pins (the earlier build's), capacitances as Magic wrote them | 20 | 6652 | 1745 | 4457 | 10.767 | 0.146 | 590 s |
+| R on the 20 pins, capacitances of the lumped extraction (`.option method=gear`: KLU stopped at the first time point) | 20 | 6652 | 1745 | 4457 | 10.812 | 0.146 | 2221 s |
+| R on every net (a first try, labels at ext2sim's node points), capacitances as Magic wrote them, R < 1 ohm shorted | 76 | 8185 | 6338 | 5570 | -0.912 (no eye) | 0.933 | 653 s |
+| **R on every lane net, capacitances of the lumped extraction (the build's), no simplification** | 48 | 12511 | 6310 | 9041 | 4.366 | 0.350 | 990 s |
+| the same, **R < 1 ohm shorted (the setting)** | 48 | 8125 | 6310 | 5517 | 4.509 | 0.346 | 663 s |
+| the same, R < 10 ohm shorted | 48 | 5080 | 6310 | 3514 | 5.593 | 0.300 | 555 s |
+| fullest that runs: R also on the 24 leaf-internal nets, R < 1 ohm shorted | 72 | 8148 | 6338 | 5545 | 4.509 | 0.346 | 887 s |
+| fullest, no simplification | 72 | 12544 | 6338 | 9079 | no result: stopped after 71 min | | > 4276 s |
+
+(The third row reproduces the issue's measurement of a259ed4: 10.77 mA is 67 % of 2 x 8 mA, Dj 0.146 UI. The fourth
+row has R on every net but the capacitances Magic wrote: the eye closes; with the capacitances of the lumped
+extraction (sixth row) it is open, if small.)
+
+The setting is held to the issue's bound, each figure within 1 % of the fullest extraction that ran, reading 1 % in
+the units of its row: eye height within 1 % of 2 x Imod (0.167 mA; the extracted Imod at tt is 8.34 mA), Dj within
+0.01 UI.
+- R < 1 ohm shorted against no simplification: eye +0.143 mA (0.86 % of 2 x Imod), Dj -0.004 UI; 5517 nodes
+  against 9041, the transient 663 s against 990 s. Kept.
+- R < 10 ohm shorted: eye +1.084 mA (6.5 %), Dj -0.050 UI. Rejected; R < 1 ohm is the largest limit tried that
+  holds the bound.
+- R on the 24 leaf-internal nets as well (the fullest extraction that ran): eye and Dj the same to 0.00003 mA and
+  0.000002 UI; these nets are DAC and bias internals that carry no signal. Left without drive points.
+- Capacitors: no limit (`c_min_f: 0`). Dropping every capacitor below 0.1 fF (3906 of 6310, with R < 1 ohm shorted)
+  moved the eye at tt, code 5 from 7.524 to 7.784 mA (+1.6 % of 2 x Imod) and Dj from 0.245 to 0.238 UI, beyond the
+  bound; the transient took 655 s against 838 s (both beside five other runs). Not taken.
+- The pins-only netlist of the earlier build is about as good on the eye with Magic's capacitances as with the lumped
+  ones (10.77 against 10.81 mA): its pins carry little coupling. The eye is lost to the resistance of the inner nets
+  (lumped C alone: 12.46 mA; R on every lane net: 4.37 mA); which nets, is issue 28.
+
+Every extracted figure in this issue was made with the setting: `spec/process.yaml` `extraction` (`r_short_ohm: 1.0`,
+`c_min_f: 0.0`, `solver: .option klu method=gear`).
+
+## 4. The solver
+
+On the schematic lane (tt, 8 mA, code 7, the same deck, 2026-12-18, one core each, four side by side):
+
+| solver | eye (mA) | Dj (UI) | transient |
+|---|---|---|---|
+| ngspice's default (sparse LU, trapezoidal) | 14.7655 | 0.03650 | 32 s |
+| `.option klu` | 14.7655 | 0.03650 | 30 s |
+| `.option method=gear` | 14.7507 | 0.03670 | 31 s |
+| `.option klu method=gear` | 14.7507 | 0.03670 | 32 s |
+
+KLU agrees with the default to 5e-9 mA; gear moves the eye by -0.015 mA (0.09 % of 2 x Imod) and Dj by +0.0002 UI.
+The schematic benches keep the default; the extracted lane carries `.option klu method=gear` in its netlist.
+
+On the extracted lane the default integration does not run: with the default solver the transient of the lane-net
+netlist (R < 1 ohm shorted, 20 bits) stopped at 0.53 ns ("Timestep too small ... trouble with node
+xl.xrc.vss.t358"); with `method=gear` it ran (76 s), and with KLU and gear in 36 s. KLU without gear stopped at
+0.1 ps on the earlier 20-pin netlist (as the tool notes found). KLU with gear stopped at the first time point once,
+on the 20-pin netlist with the rebuilt capacitances ("trouble with node vos#branch"), where gear alone ran; on the
+lane-net netlists it ran in every one of the 64 transients of this issue (three R-C corners, codes 0-15). A
+transient that stops is an error of the bench, never a figure.
+
+Time ratio: one extracted eye transient (lane nets, R < 1 ohm shorted, KLU and gear) took 650-860 s against 32-36 s
+for the schematic lane in the same deck, about 20 times, both with six runs side by side on this machine.
+
+## 5. R-C corners
+
+`spec/process.yaml` `rc_styles` pairs each model section with one of the tech file's extraction styles
+(`style ngspice variants (),(orig),(si),(hrhc),(lrhc),(hrlc),(lrlc)` in sky130A.tech): ss with `ngspice(hrhc)`
+(high R, high C: the slowest wiring beside the slowest devices), ff with `ngspice(lrlc)`, tt, sf and fs with the
+nominal `ngspice()`. (orig) and (si) are the nominal values in other units; (hrlc) and (lrhc) skew the wiring's R
+against its C and have no device corner of the same sense. Magic's resistances carry no temperature coefficient: the
+hrhc style at ss/85 C is the process spread of R at one temperature, not R at 85 C. `dial-peak build` extracts each
+sign-off corner's style (`lane_rc.spice`, `rc-hrhc/lane_rc.spice`, `rc-lrlc/lane_rc.spice`); the style line of
+the `.ext` Magic wrote is checked against the style asked (Magic does not fail on an unknown style), and the eye
+bench at a corner includes its style's netlist (`tests/test_eye_pex.py`).
+
+Element counts are the same in all three styles (665 devices, 12511 resistors, 6310 capacitors; 48 nets with R);
+the values differ. Capacitance of the watched nets at tt's nominal style (fF, `dial-peak build`, 2026-12-18; the
+report gives all three styles: hrhc 21-34 % more, lrlc 11-19 % less on each of them):
+
+| net | what | total | to ground (vss) | coupling | largest couplings |
+|---|---|---|---|---|---|
+| a1p / a1n | stage 1 to stage 2 | 72.8 / 73.1 | 2.5 / 1.0 | 70.3 / 72.1 | x1_tail 23.4 / 25.7, vdd 12.4 / 11.7, x2_tail 10.1 / 9.5 |
+| a2p / a2n | stage 2 to stage 3 | 71.6 / 68.2 | 1.5 / 0.8 | 70.1 / 67.3 | x2_tail 23.4 / 25.9, vdd 12.5 / 12.4 |
+| a3p / a3n | stage 3 to stage 4 | 74.5 / 74.7 | 3.9 / 3.2 | 70.6 / 71.5 | x3_tail 25.5 / 26.6, vdd 13.8 / 12.6 |
+| a4p / a4n | stage 4 to the pre-driver | 69.3 / 66.2 | 3.5 / 1.7 | 65.9 / 64.5 | x4_tail 23.5 / 25.8, vdd 12.7 / 12.6 |
+| bp / bn | pre-driver to output stage | 36.7 / 33.8 | 4.2 / 4.4 | 32.5 / 29.4 | pre-driver's p-well pocket 15.4, s 8.8 / 7.6 |
+| vctrl | Vctrl | 72.5 | 14.2 | 58.3 | vdd 25.5, tsn 6.1, vtb 4.6 |
+| vtb | tail bias | 314.0 | 207.3 | 106.7 | pre-driver's p-well pocket 11.6, vmb 11.1, vdd 9.0 |
+| s | output stage's source node | 345.6 | 23.6 | 322.0 | the modulation DAC's inner nodes 65.5 and 32.7, vdd 57.8 |
+
+## 6. The extracted eye at three corners (`dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --pex`)
+
+Run 2026-12-18 07:29-09:20 (from the working tree that became 7ecc451; six cores), 41 extracted eye transients
+(651-874 s each) and the schematic lane at the same codes. Each level trimmed on its own: the offset code (0 at
+every corner on both levels; the extracted lane's idle output 0.000 / -0.002 / +0.003 mA at tt / ss85 / ff-40), then
+the peaking code: a walk from the schematic lane's pick, every code where no code of the walk passes both rows.
+Eye in % of each level's own 2 x Imod (extracted Imod at code 15: 8.379 / 8.659 / 8.332 mA).
+
+| corner, 8 mA | extracted pick | eye | Dj | schematic at the same code | schematic pick |
+|---|---|---|---|---|---|
+| tt (R-C nominal) | 5 (of 16: no code passes) | 44.9 % | 0.245 UI | 83.5 %, 0.153 UI | 7: 89.9 %, 0.037 UI |
+| ss85 (hrhc) | 3 (of 16: no eye at any code) | -13.6 % | 0.453 UI | 83.0 %, 0.076 UI | 4: 85.5 %, 0.060 UI |
+| ff-40 (lrlc) | 7 (of 6 run: 6-11) | 81.6 % | 0.067 UI | 93.7 %, 0.125 UI | 10: 97.7 %, 0.018 UI |
+
+At 2 mA, at those codes: tt 53.9 %, 0.241 UI; ss85 -13.3 %, 0.970 UI; ff-40 60.5 %, 0.069 UI. Power at 8 mA
+19.42 / 19.55 / 19.56 mW (schematic 19.46 / 19.70 / 19.55 at the same codes). Every code's figures:
+`build/reports/eye-pex.md` of the run, the closing note of issue 27. The failing rows are on `spec/open.yaml`
+(eye-height-extracted, dj-extracted). The extracted lane's best peaking code is two codes below the schematic
+lane's at tt and three at ff-40; why is issue 28's question.
+
+CI runs the extracted eye at these picks (`tests/test_eye_pex.py`, `tests/plans.py` PEX_PICKS), 8 mA, with each
+level's offset trim, in one batch with the lane's first wave (`tests/conftest.py` lane_first_wave).
+
+## Not done
+
+- The unsimplified fullest extraction (R on 72 nets, 9079 nodes) did not finish one transient: it was stopped after
+  71 min, where the same extraction of the lane nets alone took 990 s. Its simplified form (R < 1 ohm shorted) ran.
+- Four well nets have no drive point (a label at ext2sim's node point in a well does not stay there) and carry C
+  only.
+- The pick of the extracted lane at ss85 is the code that misses by least; no code has an eye there.
+- Why the extracted eye is lost, net by net, is issue 28; the fix with the compact floorplan, issue 18.
