@@ -43,6 +43,6 @@ rc_styles:
 # port net), every parasitic resistor below r_short_ohm shorted and every capacitor below c_min_f dropped, run with
 # the solver options given (checked against ngspice's defaults on the schematic lane).
 extraction:
-  r_short_ohm: 1.0
+  r_short_ohm: 0.3
   c_min_f: 0.0
   solver: ".option klu method=gear"

@@ -67,7 +67,9 @@ otherwise. "R < x shorted" merges the two nodes of every parasitic resistor belo
 | R on the 20 pins, capacitances of the lumped extraction (`.option method=gear`: KLU stopped at the first time point) | 20 | 6652 | 1745 | 4457 | 10.812 | 0.146 | 2221 s |
 | R on every net (a first try, labels at ext2sim's node points), capacitances as Magic wrote them, R < 1 ohm shorted | 76 | 8185 | 6338 | 5570 | -0.912 (no eye) | 0.933 | 653 s |
 | **R on every lane net, capacitances of the lumped extraction (the build's), no simplification** | 48 | 12511 | 6310 | 9041 | 4.366 | 0.350 | 990 s |
-| the same, **R < 1 ohm shorted (the setting)** | 48 | 8125 | 6310 | 5517 | 4.509 | 0.346 | 663 s |
+| the same, R < 0.1 ohm shorted | 48 | 10156 | 6310 | 6950 | 4.366 | 0.352 | 822 s |
+| the same, **R < 0.3 ohm shorted (the setting)** | 48 | 9160 | 6310 | 6092 | 4.380 | 0.350 | 776 s |
+| the same, R < 1 ohm shorted | 48 | 8125 | 6310 | 5517 | 4.509 | 0.346 | 663 s |
 | the same, R < 10 ohm shorted | 48 | 5080 | 6310 | 3514 | 5.593 | 0.300 | 555 s |
 | fullest that runs: R also on the 24 leaf-internal nets, R < 1 ohm shorted | 72 | 8148 | 6338 | 5545 | 4.509 | 0.346 | 887 s |
 | fullest, no simplification | 72 | 12544 | 6338 | 9079 | no result: stopped after 71 min | | > 4276 s |
@@ -77,14 +79,24 @@ row has R on every net but the capacitances Magic wrote: the eye closes; with th
 extraction (sixth row) it is open, if small.)
 
 The setting is held to the issue's bound, each figure within 1 % of the fullest extraction that ran, reading 1 % in
-the units of its row: eye height within 1 % of 2 x Imod (0.167 mA; the extracted Imod at tt is 8.34 mA), Dj within
-0.01 UI.
-- R < 1 ohm shorted against no simplification: eye +0.143 mA (0.86 % of 2 x Imod), Dj -0.004 UI; 5517 nodes
-  against 9041, the transient 663 s against 990 s. Kept.
-- R < 10 ohm shorted: eye +1.084 mA (6.5 %), Dj -0.050 UI. Rejected; R < 1 ohm is the largest limit tried that
-  holds the bound.
+the units of its row: eye height within 1 % of 2 x Imod (0.168 mA; the extracted Imod at tt is 8.38 mA), Dj within
+0.01 UI; at two codes, 7 (above) and 5 (the extracted lane's own pick at tt), against the unsimplified netlist
+(code 5: 7.321 mA, 0.2405 UI, 1263 s):
+
+| R shorted below | code 7: eye, Dj (change) | code 5: eye, Dj (change) | nodes |
+|---|---|---|---|
+| 0.1 ohm | 4.366 mA (-0.000), 0.352 UI (+0.002) | 7.363 mA (+0.042: 0.25 %), 0.2415 UI (+0.001) | 6950 |
+| **0.3 ohm** | 4.380 mA (+0.014: 0.09 %), 0.350 UI (+0.000) | 7.387 mA (+0.066: 0.39 %), 0.2417 UI (+0.001) | 6092 |
+| 1 ohm | 4.509 mA (+0.143: 0.86 %), 0.346 UI (-0.004) | 7.524 mA (+0.203: 1.21 %), 0.2449 UI (+0.004) | 5517 |
+| 10 ohm | 5.593 mA (+1.227: 7.3 %), 0.300 UI (-0.050) | - | 3514 |
+
+- R < 1 ohm shorted held the bound at code 7 and was the setting of the full `--pex` run below; at code 5 it is
+  1.21 % off, past the bound, so the setting is **R < 0.3 ohm shorted** (`r_short_ohm: 0.3`), the largest limit
+  tried that holds it at both codes: 6092 nodes against 9041, one transient 776 s against 990 s (the timings of
+  these rows are with four to six runs side by side and move by some 10 % with the load).
 - R on the 24 leaf-internal nets as well (the fullest extraction that ran): eye and Dj the same to 0.00003 mA and
-  0.000002 UI; these nets are DAC and bias internals that carry no signal. Left without drive points.
+  0.000002 UI (both with R < 1 ohm shorted); these nets are DAC and bias internals that carry no signal. Left
+  without drive points.
 - Capacitors: no limit (`c_min_f: 0`). Dropping every capacitor below 0.1 fF (3906 of 6310, with R < 1 ohm shorted)
   moved the eye at tt, code 5 from 7.524 to 7.784 mA (+1.6 % of 2 x Imod) and Dj from 0.245 to 0.238 UI, beyond the
   bound; the transient took 655 s against 838 s (both beside five other runs). Not taken.
@@ -92,8 +104,9 @@ the units of its row: eye height within 1 % of 2 x Imod (0.167 mA; the extracted
   ones (10.77 against 10.81 mA): its pins carry little coupling. The eye is lost to the resistance of the inner nets
   (lumped C alone: 12.46 mA; R on every lane net: 4.37 mA); which nets, is issue 28.
 
-Every extracted figure in this issue was made with the setting: `spec/process.yaml` `extraction` (`r_short_ohm: 1.0`,
-`c_min_f: 0.0`, `solver: .option klu method=gear`).
+The settings in force: `spec/process.yaml` `extraction` (`r_short_ohm: 0.3`, `c_min_f: 0.0`, `solver: .option klu
+method=gear`). The full `--pex` run of section 6 was made with R < 1 ohm shorted; CI's run of the picks and the
+rows on the open list are with R < 0.3 ohm (section 6).
 
 ## 4. The solver
 
