@@ -34,7 +34,8 @@ open:
       60.5 %
     where: >-
       dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --pex, 2026-12-18, the code of
-      7ecc451 (build/reports/eye-pex.md; docs/extraction.md)
+      7ecc451 with resistors below 1 ohm shorted (docs/eye-pex-run.md); the setting is now 0.3 ohm, which moves
+      the eye by under 0.4 % of 2 x Imod (docs/extraction.md)
     limit: ">= 70 % of 2 x Imod"
     since: 2026-12-16
 
@@ -51,7 +52,8 @@ open:
       2 mA: tt 0.241 UI, ss85 0.970 UI, ff-40 0.069 UI (passes)
     where: >-
       dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --pex, 2026-12-18, the code of
-      7ecc451 (build/reports/eye-pex.md; docs/extraction.md)
+      7ecc451 with resistors below 1 ohm shorted (docs/eye-pex-run.md); the setting is now 0.3 ohm, which moves Dj
+      by under 0.005 UI (docs/extraction.md)
     limit: "<= 0.15 UI"
     since: 2026-12-16
 
