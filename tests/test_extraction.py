@@ -220,3 +220,21 @@ def test_extracted_style_is_read_from_the_ext_file(keepalive, tmp_path):
     other.write_text(re.sub(r"^style .*\n", "", ext.read_text(), flags=re.M))
     assert verify_layout.extracted_style(other) is None
     assert verify_layout.extracted_style(tmp_path / "missing.ext") is None
+
+
+def test_one_rc_corner_failing_fails_its_own_check_alone(tmp_path):
+    """keepalive extracted at three R-C corners, one of them a style Magic does not have (it keeps the previous style
+    and says nothing): that corner's check fails on the .ext's style line, the two real ones pass."""
+    from dial_peak import gates
+    from dial_peak.config import CELLS_DIR
+    from dial_peak.verify import layout as verify_layout
+    ref = netlist.netlist_cell("keepalive", lvs=True)
+    r = verify_layout.signoff("keepalive", tmp_path, src=CELLS_DIR / "keepalive", ref=(ref, "keepalive"),
+                              steps=("magic", "rc"),
+                              rc_styles=("ngspice()", "ngspice(hrhc)", "ngspice(nokit)"))
+    checks = {c.cond: c for c in r.extraction_checks()}
+    assert [c.ok for c in checks.values()] == [True, True, False], [(k, c.measured) for k, c in checks.items()]
+    bad = r.rc_corners["ngspice(nokit)"]
+    assert "not ngspice(nokit)" in bad.problem and bad.held is None
+    assert not gates.extraction(bad.held, problem=bad.problem).ok
+    assert "ngspice(nokit)" in r.problems["rc"] and r.rc_corners["ngspice(hrhc)"].ok

@@ -178,7 +178,7 @@ def drive_script(points, path: Path) -> Path:
     lines = ["# drive points for extresist, one port label a net (dial-peak build; the flattened copy only)"]
     for k, (net, layer, x, y) in enumerate(points):
         if not re.fullmatch(r"[A-Za-z_][\w.]*", net) or not re.fullmatch(r"\w+", layer):
-            raise ValueError(f"drive point {net} on {layer}: not a name Magic can take")
+            raise DialPeakError(f"drive point {net} on {layer}: not a name Magic can take")
         lines += [f"box {x}um {y}um {x}um {y}um", f"label {net} c {layer}", f"port make {DRIVE_INDEX + k} n"]
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
