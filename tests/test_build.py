@@ -5,6 +5,7 @@ import os
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 import yaml
 
@@ -107,8 +108,9 @@ LAYOUT_FAULTS = CASES / "layout_faults"
 
 
 def _layout_lvs(work, leaves):
+    """Magic's step on the copy (LVS netlist, full DRC, GDS), which must run whole, then LVS against the top."""
     so = verify_layout.signoff(build.TOP, work, leaves, steps=("magic",))
-    assert so.layout_netlist is not None, so.error
+    assert so.layout_netlist is not None and not so.problems and so.magic_drc >= 0, so.error
     return verify_lvs.compare_layout_to_top(so.layout_netlist, work / f"{build.TOP}_layout_ref.spice", work / "lvs",
                                             build.TOP)
 
@@ -134,13 +136,68 @@ def test_fault_in_the_lane_fails_lvs(built, tmp_path, fault):
     assert _layout_lvs(work, leaves) == "netlists do not match"
 
 
+# The requirement's "Vctrl shorted to VDD in layout: LVS and bandwidth both fail": the LVS half is above; the
+# bandwidth half runs the chain-bandwidth bench (chain_bw.lane_run) on the faulted copy's own R-C extraction at tt
+# beside the lane as built, extracted the same way.
+SHORT_CORNER = "tt"
+CHAIN_OUT = ("a4p", "a4n")      # the nets the chain bench probes: the last gain stage's outputs
+
+
+@pytest.fixture(scope="module")
+def vctrl_short_bw(built, tmp_path_factory):
+    """The faulted copy extracted (Magic: LVS netlist, DRC, R-C at tt's R-C corner, with the build's drive points on
+    every inner net that is still a net of its own: Vctrl is VDD here, and a second port label on the vdd net ends
+    Magic's extresist, 'Ports "vctrl" and "vdd" are electrically shorted', exit -11), wrapped as the benches include
+    an extracted lane; then the chain bench on it and on the lane as built (its R-C netlist at the same corner),
+    asked for at once. A tool failure anywhere fails the fixture, never passes as a caught fault."""
+    from dial_peak import ngspice, pex
+    from dial_peak.benches import chain_bw
+    corner = config.corners(SHORT_CORNER)[0]
+    work = tmp_path_factory.mktemp("vctrl_short")
+    leaves = planted.layout_copy(built.out, work)
+    planted.apply(LAYOUT_FAULTS / "vctrl_to_vdd.patch", work)
+    drive = [p for p in built.rc_drive if p[0] != "vctrl"]
+    assert len(drive) == len(built.rc_drive) - 1, built.rc_drive
+    so = verify_layout.signoff(build.TOP, work, leaves, steps=("magic", "rc"), ref=(work / f"{build.TOP}_ref.spice",
+                                                                                     build.TOP), rc_drive=drive)
+    assert not so.problems and so.rc is not None and so.rc.ok, so.error
+    style = config.rc_style(corner)
+    faulted = pex.lane_wrapped(so.rc_netlist, so.layout_netlist, style, corner.name, work / "pex" / "lane_rc",
+                               nets=CHAIN_OUT)
+    return ngspice.batch({
+        "fault": lambda: chain_bw.lane_run([corner], {corner.name: faulted}, tag="-vctrl-short"),
+        "as built": lambda: chain_bw.lane_run([corner], {corner.name: pex.lane_extracted(built.out, corner)}),
+    })
+
+
+def test_fault_vctrl_shorted_to_vdd_fails_the_chain_bandwidth(vctrl_short_bw):
+    """Vctrl at VDD turns every triode pfet off: the follower gates float, so the loads lose their peaking (and the
+    peaking DAC its hold on them) and the chain's bandwidth collapses. The chain-bandwidth row must fail on the
+    faulted copy and pass on the lane as built, extracted alike; every code of the faulted copy ran, and none of
+    them moves its response."""
+    fmeas, (fcheck,) = vctrl_short_bw["fault"]
+    nmeas, (ncheck,) = vctrl_short_bw["as built"]
+    assert ncheck.ok, (ncheck.measured, ncheck.margin)
+    assert not fcheck.ok and fcheck.bench == "chain-bw-pex", (fcheck.measured, fcheck.margin)
+    peaked = [m for m in fmeas if m["peaked"]]
+    assert sorted(m["code"] for m in peaked) == list(range(16))
+    bws = np.array([m["bw"] for m in peaked])
+    assert np.all(np.isfinite(bws)) and bws.max() / bws.min() < 1.01, bws
+    best = max(m["bw"] for m in nmeas if m["peaked"] and m["peak_db"] <= config.design()["max_inband_peaking_db"])
+    assert bws.max() < 0.5 * best, (bws.max(), best)
+
+
 def test_fault_spacing_in_output_stage(built, tmp_path):
-    """A met2 bar 0.07 um from two met2 straps inside the output stage's copy: both DRC decks count it."""
+    """A met2 bar 0.07 um from two met2 straps inside the output stage's copy: both decks ran whole and both name
+    the met2 spacing rule (Magic met2.2, KLayout m2.2) and no other."""
     work = tmp_path / "gap"
     leaves = planted.layout_copy(built.out, work)
     planted.apply(LAYOUT_FAULTS / "out_stage_gap.patch", work)
     so = verify_layout.signoff(build.TOP, work, leaves, steps=("magic", "klayout"))
-    assert so.magic_drc > 0 and so.klayout_drc > 0, (so.magic_drc, so.klayout_drc, so.error)
+    assert not so.problems, so.error
+    assert so.magic_drc > 0 and [r.split(" ", 1)[1] for r in so.magic_rules] == ["Metal2 spacing < 0.14um (met2.2)"], \
+        so.magic_rules
+    assert so.klayout_drc > 0 and so.klayout_rules == ["m2.2"], so.klayout_rules
 
 
 def test_fault_swapped_nets_in_top(built, tmp_path):

@@ -136,3 +136,33 @@ def test_extracted_runs_included_the_extracted_lane(pex_eye):
         # nothing else of the deck differs but the offset code (each level is trimmed on its own)
         strip = lambda d: [ln for ln in d.splitlines() if not re.match(r"^(Vo[0-3s] |\* offset)", ln)]
         assert strip(pex_deck.replace(f"lane_rc_{config.rc_tag(s.style)}.spice", "lane.spice")) == strip(sch_deck)
+
+
+@pytest.fixture(scope="module")
+def pex_chain_bw(built, signoff):
+    """The chain inside the lane (chain_bw.lane_run), the built lane's R-C netlist at each sign-off corner's paired
+    R-C corner, every peaking code; the schematic lane beside it, asked for at once."""
+    from dial_peak import ngspice
+    from dial_peak.benches import chain_bw
+    lanes = {c.name: pex.lane_extracted(built.out, c) for c in signoff}
+    return ngspice.batch({"pex": lambda: chain_bw.lane_run(signoff, lanes),
+                          "sch": lambda: chain_bw.lane_run(signoff)})
+
+
+def test_extracted_chain_bandwidth_with_and_without_peaking(pex_chain_bw, signoff):
+    """Every code ran at every corner on both levels, each level's decks included its own lane, and the chain
+    bandwidth row holds the extracted lane (a failing corner is listed) against the schematic chain without
+    peaking, the reference both levels share."""
+    for level, bench in (("pex", "chain-bw-pex"), ("sch", "chain-bw-lane")):
+        meas, checks = pex_chain_bw[level]
+        assert [c.corner for c in checks] == [c.name for c in signoff] and {c.bench for c in checks} == {bench}
+        for c in signoff:
+            mine = [m for m in meas if m["corner"] == c.name]
+            assert sorted(m["code"] for m in mine if m["peaked"]) == list(range(16))
+            assert len([m for m in mine if not m["peaked"]]) == 1
+    runs = config.BUILD_DIR / "bench" / "chain_bw_lane"
+    for c in signoff:
+        assert f".include lane_rc_{config.rc_tag(config.rc_style(c))}.spice" in (runs / f"{c.name}-pex" / "chain_bw_lane.cir").read_text()
+        assert ".include lane.spice" in (runs / c.name / "chain_bw_lane.cir").read_text()
+        assert ".include lane_nopeak.spice" in (runs / f"{c.name}-nopeak" / "chain_bw_lane.cir").read_text()
+    hold(pex_chain_bw["pex"][1] + pex_chain_bw["sch"][1])

@@ -44,6 +44,9 @@ def test_every_planted_fault_is_a_patch_that_says_it_is_a_test_bug():
                                          "vctrl_to_vdd",
                                          "strap_open", "out_stage_gap", "swapped_nets", "ring_moved"}
     assert [p.name for p in patches if not p.read_text().startswith("Deliberate test bug")] == []
+    # and each names, ahead of its diff, the check that must catch it
+    heads = {p.name: p.read_text().split("\n--- ", 1)[0] for p in patches}
+    assert [n for n, h in heads.items() if "\nIt must be caught by " not in h] == []
 
 
 def test_a_fault_patch_that_no_longer_applies_fails(tmp_path):
@@ -89,6 +92,8 @@ def test_triode_pfet_at_one_fifth_width_no_code_meets_dj(planted):
     lane, pts = planted["triode_fifth"]
     assert " W=4 " in lane.read_text().split(".subckt triode_res", 1)[1].split(".ends")[0]
     dj = {p.pcode: p.dj for p in pts}
+    # every code's transient ran and was measured: a run that crashed or left no eye is no caught fault
+    assert all(np.isfinite(p.dj) and np.isfinite(p.height_pct) for p in pts), [(p.pcode, p.dj, p.height_pct) for p in pts]
     dj_checks = [p.checks(f"triode at W/5, peaking code {p.pcode}")[1] for p in pts]
     assert sorted(dj) == FAULT_CODES and len(dj_checks) == len(FAULT_CODES)
     assert not any(c.ok for c in dj_checks), dj

@@ -45,6 +45,8 @@ class BuildResult:
     # per R-C corner (Magic style) of the sign-off corners: its netlist (relative to out), the corners it is paired
     # with, element counts, and the capacitance of each watched net (watched_nets)
     rc_corners: dict = field(default_factory=dict)
+    # the drive points the R-C extraction put on the lane's inner nets: [net, layer, x um, y um] (drive_points)
+    rc_drive: list = field(default_factory=list)
 
 
 def check_out_folder(out: Path) -> None:
@@ -122,6 +124,7 @@ def _build(lane: structure.Lane, tmp: Path, corners) -> BuildResult:
     for c in corners:
         styles.setdefault(config.rc_style(c), []).append(c.name)
     drive = drive_points(lane, lay)
+    res.rc_drive = [list(p) for p in drive]
     so = _step(res, 4, n, "Magic full DRC, KLayout DRC, LVS netlist, R-C extraction at "
                + ", ".join(f"{s} ({'/'.join(cs)})" for s, cs in styles.items()),
                lambda: verify_layout.signoff(TOP, tmp, _leaf_paths(lane), threads=config.usable_cores(),
@@ -284,7 +287,7 @@ def _summary(lane, res: BuildResult) -> dict:
     return {"top": TOP, "lanes": 1, "stages": lane.stages, "imod_bits": lane.imod_bits,
             "checks": [dataclasses.asdict(c) for c in res.checks],
             "area": res.area, "routes": res.routes, "rc_counts": res.rc_counts, "rc_corners": res.rc_corners,
-            "seconds": res.seconds,
+            "rc_drive": res.rc_drive, "seconds": res.seconds,
             "straps": res.straps, "currents": res.currents}
 
 
@@ -298,7 +301,7 @@ def load(out: Path) -> BuildResult:
         d = yaml.safe_load(marker.read_text())
         checks = [Check(**c) for c in d["checks"]]
         return BuildResult(out, checks, d["seconds"], d["area"], d["routes"], d["straps"], d["rc_counts"],
-                           d["currents"], d["rc_corners"])
+                           d["currents"], d["rc_corners"], [tuple(p) for p in d["rc_drive"]])
     except (yaml.YAMLError, KeyError, TypeError) as e:
         raise DialPeakError(f"{marker} is not a build summary this dial-peak reads ({type(e).__name__}: {e})")
 

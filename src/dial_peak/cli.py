@@ -13,7 +13,7 @@ from .report import print_checks
 
 console = Console(width=160)
 BENCHES = ("load-z", "chain-bw", "eye", "modulation", "peak-dac", "offset", "budget", "startup", "supply-step", "mc")
-PEX_BENCHES = ("load-z", "peak-dac", "modulation", "eye")
+PEX_BENCHES = ("load-z", "peak-dac", "modulation", "eye", "chain-bw")
 
 
 @click.group()
@@ -116,9 +116,10 @@ def _codes_per_corner(text: str, corners) -> dict[str, int]:
 @click.option("--load", type=click.Choice(["osa", "vcsel"]), default="osa", show_default=True)
 @click.option("--runs", default=30, show_default=True, help="Monte Carlo runs (bench mc)")
 @click.option("--pex", is_flag=True, help="extracted netlists in place of the schematic ones: the leaf cells (load-z, "
-              "peak-dac, modulation) or the whole built lane at each corner's paired R-C corner (eye)")
+              "peak-dac, modulation) or the whole built lane at each corner's paired R-C corner (eye; chain-bw: the "
+              "chain inside the lane, beside the schematic lane's)")
 @click.option("--build", "build_dir", default=None, type=click.Path(file_okay=False),
-              help="eye --pex: a finished build to extract from [default: build the lane into build/drv1 first]")
+              help="eye / chain-bw --pex: a finished build to extract from [default: build the lane into build/drv1 first]")
 @click.option("--docs", "to_docs", is_flag=True, default=False,
               help="budget: also write the report to docs/gain-budget.md (changes the checkout)")
 def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex, build_dir, to_docs):
@@ -133,8 +134,8 @@ def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex, build_di
     if pex and name not in PEX_BENCHES:
         raise config.DialPeakError(f"--pex: bench {name} has no extracted form yet (benches with one: "
                                    f"{', '.join(PEX_BENCHES)})")
-    if build_dir is not None and not (pex and name == "eye"):
-        raise config.DialPeakError("--build: only bench eye --pex reads a build")
+    if build_dir is not None and not (pex and name in ("eye", "chain-bw")):
+        raise config.DialPeakError("--build: only bench eye --pex and chain-bw --pex read a build")
     from .benches.lane import parse_rate
     bit_rate = parse_rate(rate)
     corners = _corners(names)
@@ -144,6 +145,11 @@ def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex, build_di
         from .benches import eye_pex
         checks = eye_pex.run(corners, _codes(codes), trim.imod_codes(imod), load, bit_rate,
                              Path(build_dir) if build_dir else None).checks
+    elif name == "chain-bw" and pex:
+        from . import pex as extracted
+        from .benches import chain_bw
+        _, lanes = extracted.built_lanes(corners, Path(build_dir) if build_dir else None)
+        checks = chain_bw.lane_run(corners)[1] + chain_bw.lane_run(corners, lanes)[1]
     elif name == "eye":
         from . import trim
         checks = trim.hold(corners, _codes(codes), trim.imod_codes(imod), load, bit_rate).checks

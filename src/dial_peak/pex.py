@@ -170,49 +170,83 @@ def lane_rc(build_dir: Path, corner) -> Path:
     return rc
 
 
+def built_lanes(corners, build_dir: Path | None = None) -> tuple[Path, dict[str, Path]]:
+    """The build folder, and corner -> the extracted lane the benches include at that corner (lane_extracted), from a finished build
+    (build_dir), or, without one, from the lane built first into build/drv1 from the committed cells; a build
+    that fails a check the open list does not hold is not measured (one clear error)."""
+    from . import build, open_list
+    from .report import console
+    if build_dir is None:
+        build_dir = BUILD_DIR / "drv1"
+        console.print(f"the lane is built first, from the committed cells: dial-peak build --lanes 1 --out {build_dir}")
+        res = build.run(build_dir)
+        if new := open_list.sort(res.checks).new_fails:
+            raise DialPeakError(f"--pex: the build fails {', '.join(c.figure for c in new)} (report: "
+                                f"{Path(build_dir) / 'report.md'}): an extracted lane that does not sign off is not "
+                                "measured")
+    else:
+        build.load(build_dir)                    # a finished build, or one clear error
+    return Path(build_dir), {c.name: lane_extracted(build_dir, c) for c in corners}
+
+
 def lane_extracted(build_dir: Path, corner) -> Path:
     """The lane the benches include in place of the schematic one: the built lane's R-C netlist at the corner's
-    paired R-C corner, simplified as spec/process.yaml `extraction` says and held again (devices, nets; the
-    simplification only merges nodes within a net), then wrapped as `.subckt lane` with the schematic lane's pins,
-    mapped by name and held by the pin-order check, after the solver options the settings name."""
+    paired R-C corner (lane_rc), wrapped as lane_wrapped says, every inner net of the lane brought out."""
     from . import build
     from .config import rc_style, rc_tag
-    from .verify import extraction, lvs
     rc = lane_rc(build_dir, corner)
+    return lane_wrapped(rc, Path(build_dir) / f"{build.TOP}.spice", rc_style(corner), corner.name,
+                        BUILD_DIR / "netlist" / "pex" / f"lane_rc_{rc_tag(rc_style(corner))}")
+
+
+def lane_wrapped(rc: Path, layout_netlist: Path, style: str, corner_name: str, out: Path,
+                 nets: tuple[str, ...] | None = None) -> Path:
+    """An R-C netlist of a lane layout (`.subckt lane_flat`, extracted at `style`) as the benches include it:
+    simplified as spec/process.yaml `extraction` says and held again to the LVS netlist of the same layout
+    (devices, nets; the simplification only merges nodes within a net), then wrapped as `.subckt lane` with the
+    schematic lane's pins, mapped by name and held by the pin-order check, after the solver options the settings
+    name. `nets`: the lane's inner nets to bring out by name (default: every one; a net the extraction does not
+    hold as a net of its own is an error); a bench that probes a few nets may name just those. Written to
+    <out>.spice, work files under out."""
+    from . import build
+    from .verify import extraction, lvs
     top = build.TOP
     sch = netlist.netlist_cell("lane", lvs=True)
     if p := lvs.pin_order(rc, f"{top}_flat", sch, "lane"):
         raise DialPeakError(f"--pex: {rc.name} against the schematic lane: {p}")
     s = settings()
-    tag = rc_tag(rc_style(corner))
-    out = BUILD_DIR / "netlist" / "pex" / f"lane_rc_{tag}"
     simple = extraction.simplify(rc, out / f"{top}_rc_sim.spice", s["r_short_ohm"], s["c_min_f"])
-    held = extraction.hold(simple.path, Path(build_dir) / f"{top}.spice", top, sch, "lane", out / "held")
+    held = extraction.hold(simple.path, layout_netlist, top, sch, "lane", out / "held")
     if not held.ok:
         raise DialPeakError(f"--pex: the simplified R-C netlist ({simple.path}) no longer holds: {'; '.join(held.problems)}")
     pins = list(lvs.subckt_pins(sch.read_text(), "lane"))
     # The lane's internal nets brought out of the flat subckt under the lane's own names (a node added to a
     # .subckt line changes no circuit), so a bench's probe of the schematic lane, v(xl.s), v(xl.tsp), v(xl.vctrl)
     # ..., reads the same net of the extracted one.
-    inner = exposed_nets(simple.path, pins)
+    inner = exposed_nets(simple.path, pins, nets)
     text = simple.path.read_text()
     flat_head = re.search(rf"^\.subckt {top}_flat .*$", text, re.M)
     text = text.replace(flat_head.group(0), flat_head.group(0) + " " + " ".join(inner.values()), 1)
-    head = (f"* The built lane, extracted at {rc_style(corner)} (the R-C corner paired "
-            f"with {corner.name}),\n* simplified: resistors below {s['r_short_ohm']:g} ohm shorted, capacitors below "
+    head = (f"* The built lane, extracted at {style} (the R-C corner paired "
+            f"with {corner_name}),\n* simplified: resistors below {s['r_short_ohm']:g} ohm shorted, capacitors below "
             f"{s['c_min_f']:g} F dropped: {simple.before} -> {simple.counts}\n"
             f"* (spec/process.yaml extraction; docs/extraction.md). Pins mapped by name; the lane's inner nets "
-            f"brought out by name.\n{s['solver']}\n"
+            f"brought out by name{'' if nets is None else ': ' + ' '.join(inner)}.\n{s['solver']}\n"
             f".subckt lane {' '.join(pins)}\nXrc {' '.join(pins + list(inner))} {top}_flat\n.ends lane\n")
     return write_whole(out.with_suffix(".spice"), head + text)
 
 
-def exposed_nets(rc: Path, pins: list[str]) -> dict[str, str]:
-    """lane net -> its node in the extracted netlist, for every net of the lane's structure that is no pin."""
+def exposed_nets(rc: Path, pins: list[str], nets: tuple[str, ...] | None = None) -> dict[str, str]:
+    """lane net -> its node in the extracted netlist, for every net of the lane's structure that is no pin (or the
+    ones named in nets)."""
     from .build import extracted_net_name
     from .compile import structure
     from .verify import extraction
     lane = structure.lane()
     _, fields = extraction._elements(rc)
     names = set(extraction.net_names(fields).values())
-    return {net: extracted_net_name(lane, net, names) for net in lane.nets() if net not in pins}
+    wanted = [net for net in lane.nets() if net not in pins] if nets is None else list(nets)
+    unknown = [n for n in wanted if n not in lane.nets() or n in pins]
+    if unknown:
+        raise DialPeakError(f"--pex: {', '.join(unknown)}: no inner net of the lane")
+    return {net: extracted_net_name(lane, net, names) for net in wanted}

@@ -1,5 +1,9 @@
-"""chain_bw: -3 dB bandwidth and DC gain of the N-stage chain with and without peaking (deck: benches/chain_bw)."""
+"""chain_bw: -3 dB bandwidth and DC gain of the N-stage chain with and without peaking: the stages alone (deck:
+benches/chain_bw, Vctrl from a bench source), and the chain inside the lane, schematic or extracted, with Vctrl
+from the lane's own peaking DAC at each code (deck: benches/chain_bw_lane)."""
 from __future__ import annotations
+
+from pathlib import Path
 
 from matplotlib.figure import Figure       # no pyplot: benches run side by side in threads (ngspice.batch)
 import numpy as np
@@ -8,6 +12,7 @@ from .. import config, gates, netlist, ngspice
 from ..hand import bandwidth, peaking_db
 from ..gates import Check
 from ..report import save_plot
+from . import lane as lane_bench
 
 
 def chain_lines(subckt: str, stages: int) -> str:
@@ -79,3 +84,97 @@ def plot(meas: list[dict], stages: int) -> None:
         ax.legend(fontsize=7)
     fig.tight_layout()
     save_plot(fig, "chain_bw")
+
+
+# --- the chain inside the lane (deck: benches/chain_bw_lane) --------------------------------------------------
+
+LANE_DECK = "chain_bw_lane"
+LANE_BENCH = {False: "chain-bw-lane", True: "chain-bw-pex"}     # the schematic lane / an extracted lane
+AC = {"PPD": 40, "FSTART": "1e6", "FSTOP": "50e9"}             # points per decade, band: as the chain's own deck
+
+
+def _sweep(codes, outp: str, outn: str) -> str:
+    """The control lines of one run: per peaking code, the code pins set (0 / VDD), then the ac sweep written."""
+    vdd = config.supply()
+    lines = []
+    for code in codes:
+        lines += [f"alter vp{k} dc = {b * vdd:g}" for k, b in enumerate(lane_bench.code_bits(code))]
+        lines += [f"ac dec {AC['PPD']} {AC['FSTART']} {AC['FSTOP']}",
+                  f"wrdata chain_bw_{code}.txt mag(v(xl.{outp}) - v(xl.{outn}))", f"echo point {code}"]
+    return "\n".join(lines)
+
+
+def lane_job(corner, lane: Path | None = None, codes=range(16), tag: str = "", nopeak: bool = False) -> ngspice.Job:
+    """The chain inside the lane at each peaking code of `codes` (one ngspice run). lane: a lane netlist whose
+    `.subckt lane` takes the schematic lane's pins (default: the schematic lane); nopeak: the schematic lane with
+    its triode pfets shorted (netlist.without_gate_resistor), the reference without peaking."""
+    stages = config.design()["stages"]
+    codes = list(codes)
+    if nopeak:
+        lane, cell = netlist.without_gate_resistor(netlist.netlist_cell("lane")), "lane_nopeak"
+    else:
+        lane, cell = (lane or netlist.netlist_cell("lane")), "lane"
+    p = dict(lane_bench.common_params(), LANE=lane, LANE_CELL=cell, CODES=" ".join(map(str, codes)),
+             MCODE=config.design()["mod_codes"]["imod_8ma"], OUTP=f"a{stages}p", OUTN=f"a{stages}n",
+             CODE_SOURCES=lane_bench.code_sources(codes[0], config.design()["mod_codes"]["imod_8ma"]),
+             SWEEP=_sweep(codes, f"a{stages}p", f"a{stages}n"))
+    return ngspice.Job(LANE_DECK, tag or f"{corner.name}{'-nopeak' if nopeak else ''}", p, corner)
+
+
+def lane_measure(result: ngspice.Result) -> list[dict]:
+    """One entry a code the run swept (a code whose file is missing is an error, never left out)."""
+    codes = [int(c) for c in result.job.params["CODES"].split()]
+    nopeak = result.job.params["LANE_CELL"] == "lane_nopeak"
+    out = []
+    for code in codes:
+        data = result.table(f"chain_bw_{code}.txt")
+        f, mag = data[:, 0], data[:, 1]
+        out.append({"corner": result.job.corner.name, "peaked": not nopeak, "code": code, "f": f, "mag": mag,
+                    "gain_db": float(20 * np.log10(mag[0])), "bw": bandwidth(f, mag), "peak_db": peaking_db(mag)})
+    return out
+
+
+def lane_run(corners, lanes: dict[str, Path] | None = None, codes=range(16), tag: str = "",
+             plot_name: str | None = None) -> tuple[list[dict], list[Check]]:
+    """The chain bandwidth with and without peaking, measured in the lane: at each corner the lane (lanes[corner]:
+    an extracted lane netlist, pex.lane_extracted or pex.lane_wrapped; default: the schematic lane) over the
+    peaking codes, against the schematic lane with its triode pfets shorted. The row's check (gates.chain_bw): the
+    widest bandwidth among the codes whose in-band peaking stays within design.yaml's max_inband_peaking_db, at
+    least min_ratio x the unpeaked one. An extracted lane is held against the schematic's unpeaked chain (its
+    own triode pfets cannot be shorted): extraction only slows an unpeaked chain, so that reference asks more."""
+    d = config.design()
+    bench = LANE_BENCH[lanes is not None]
+    jobs = []
+    for c in corners:
+        jobs.append(lane_job(c, nopeak=True, codes=[0]))
+        jobs.append(lane_job(c, lanes[c.name] if lanes is not None else None, codes,
+                             tag=f"{c.name}{'-pex' if lanes is not None else ''}{tag}"))
+    meas = [m for r in ngspice.run_all(jobs) for m in lane_measure(r)]
+    checks = []
+    for c in corners:
+        ref = next(m for m in meas if m["corner"] == c.name and not m["peaked"])
+        best = best_peaked(meas, c.name, d["max_inband_peaking_db"])
+        cond = (f"{d['stages']} stages in the lane, peaking code {best['code']} ({best['peak_db']:.1f} dB peaking, "
+                f"gain {best['gain_db']:.1f} dB)" if best else
+                f"{d['stages']} stages in the lane, no peaking code within {d['max_inband_peaking_db']} dB peaking")
+        checks.append(gates.chain_bw(best["bw"] if best else None, ref["bw"], bench, c.name,
+                                     cond + (f", {tag.lstrip('-')}" if tag else "")))
+    plot_lane(meas, plot_name or bench.replace("-", "_") + tag.replace("-", "_"), "extracted" if lanes else "schematic")
+    return meas, checks
+
+
+def plot_lane(meas: list[dict], name: str, level: str) -> None:
+    corners = list(dict.fromkeys(m["corner"] for m in meas))
+    fig = Figure(figsize=(5 * len(corners), 4))
+    axes = fig.subplots(1, len(corners), squeeze=False)
+    for ax, c in zip(axes[0], corners):
+        for m in (m for m in meas if m["corner"] == c):
+            label = f"code {m['code']}" if m["peaked"] else "schematic, no peaking (R = 0)"
+            ax.semilogx(m["f"], 20 * np.log10(m["mag"]), "k--" if not m["peaked"] else "-", lw=0.8,
+                        label=f"{label}: {m['bw']/1e9:.2f} GHz")
+        ax.set(title=f"chain in the lane ({level}), {c}, 8 mA", xlabel="frequency (Hz)",
+               ylabel="differential gain (dB)", xlim=(1e7, 5e10))
+        ax.grid(True, which="both", alpha=0.3)
+        ax.legend(fontsize=6)
+    fig.tight_layout()
+    save_plot(fig, name)

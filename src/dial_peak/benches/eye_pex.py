@@ -20,7 +20,7 @@ from pathlib import Path
 from matplotlib.figure import Figure
 import numpy as np
 
-from .. import build, config, gates, ngspice, pex, trim
+from .. import config, gates, ngspice, pex, trim
 from ..gates import Check
 from ..report import console, save_plot
 from . import eye, offset
@@ -68,18 +68,7 @@ def run(corners, codes=range(16), imods=None, load: str = "osa", rate: float | N
     rate = rate or config.bit_rate()
     imods = imods or trim.imod_codes("both")
     codes = sorted(set(codes))
-    if build_dir is None:
-        build_dir = config.BUILD_DIR / "drv1"
-        console.print(f"the lane is built first, from the committed cells: dial-peak build --lanes 1 --out {build_dir}")
-        res = build.run(build_dir)
-        from .. import open_list
-        if new := open_list.sort(res.checks).new_fails:
-            raise config.DialPeakError(f"--pex: the build fails {', '.join(c.figure for c in new)} (report: "
-                                       f"{build_dir / 'report.md'}): an extracted lane that does not sign off is not "
-                                       "measured")
-    else:
-        build.load(build_dir)                    # a finished build, or one clear error
-    lanes = {c.name: pex.lane_extracted(build_dir, c) for c in corners}
+    build_dir, lanes = pex.built_lanes(corners, build_dir)
     for c in corners:
         console.print(f"{c.name}: extracted lane {lanes[c.name].name} ({config.rc_style(c)})")
 

@@ -13,7 +13,7 @@ from .lane import code_sources, common_params
 
 def jobs(corners, codes=range(16), pcode: int = 8, pex: bool = False, lane=None, tag: str = "") -> list[ngspice.Job]:
     """pex: the lane with the extracted mod_dac, out_stage and bias_mirror cells (the modulation path).
-    lane: another lane netlist (a planted fault's); tag: its run-folder suffix."""
+    lane: another lane netlist (any whose `.subckt lane` takes the schematic lane's pins); tag: its run-folder suffix."""
     p = dict(common_params(), CODES=" ".join(str(c) for c in codes), CODE_SOURCES=code_sources(pcode, 0))
     if pex:
         p["LANE"] = pex_mod.lane_with_extracted(["bias_mirror", "mod_dac", "out_stage"])

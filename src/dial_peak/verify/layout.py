@@ -99,8 +99,8 @@ def signoff(top: str, out: Path, paths: list[Path] = (), threads: int = 1, steps
             rc_styles: tuple[str, ...] | None = None,
             rc_drive: list[tuple[str, str, float, float]] = ()) -> LayoutResult:
     """Sign off <src>/<top>.mag (src: default out), whose subcells are found in `paths` (Magic `addpath`, in this
-    order); outputs into out. `steps`: all three for a sign-off; a planted fault runs only the step that must catch
-    it (Magic's step always runs: it writes the LVS netlist and the GDS). `ref`: (netlist, cell) whose .subckt line
+    order); outputs into out. `steps`: all three for a sign-off; a check that needs only some of them (an LVS
+    compare, DRC alone) names those (Magic's step always runs: it writes the LVS netlist and the GDS). `ref`: (netlist, cell) whose .subckt line
     the R-C netlist's ports must follow (default: the layout's own LVS netlist). `rc_styles`: the R-C corners to
     extract (default: the nominal one alone); the nominal one is always among them, first: it is the sign-off's.
     `rc_drive`: drive points (net, layer, x, y um) for the nets that are no port, so that extresist gives them R

@@ -81,7 +81,8 @@ def main(build: Path) -> None:
     v, d = p.map(geo.pin_shapes("vctrl")[0].rect), p.map(geo.pin_shapes("vdd")[0].rect)
     patch("vctrl_to_vdd", "lane.mag", mag, add_rect(mag, "metal1", (v.x1, v.y2 - 0.1, v.x2, d.y1 + 0.1)),
           "tests/test_build.py", "Vctrl shorted to VDD inside stage 1's triode resistor (a met1 bar, pin to rail)",
-          "LVS of the layout against the generated top")
+          'LVS of the layout against the generated top: "netlists do not match"; and by the chain bandwidth with and '
+          "without peaking (gate chain_bw, bench chain-bw-pex) on the copy's own R-C extraction at tt")
 
     vias = yaml.safe_load((build / "routes.yaml").read_text())["a2p"]["pins"]["x3_xpair.inp"]
     layer, box = min(vias.items())
@@ -93,7 +94,7 @@ def main(build: Path) -> None:
         raise SystemExit(f"no {layer} rect {line.strip()} in lane.mag")
     patch("strap_open", "lane.mag", mag, mag[:at] + mag[at + len(line):],
           "tests/test_build.py", f"the a2p strap opened at x3_xpair.inp (its {layer} erased there)",
-          "LVS of the layout against the generated top")
+          'LVS of the layout against the generated top: "netlists do not match"')
 
     out = (CELLS_DIR / "out_stage" / "out_stage.mag").read_text()
     g = cell_geometry("out_stage")
@@ -104,16 +105,16 @@ def main(build: Path) -> None:
     x1 = max(s.x1, outn.x1) + 1.0
     patch("out_stage_gap", "cells/out_stage/out_stage.mag", out, add_rect(out, "metal2", (x1, y1, x1 + 1.0, y2)),
           "tests/test_build.py", "a met2 bar 0.07 um from the output stage's s and outn straps (met2 spacing 0.14 um)",
-          "DRC of the lane on both decks (Magic and KLayout)")
+          "DRC of the lane on both decks: Magic met2.2, KLayout m2.2, and no other rule")
 
     ref = (build / "spice" / "lane_ref.spice").read_text()
     patch("swapped_nets", "lane_ref.spice", ref, swap(ref, "x2_xpair", "outp", "outn"),
           "tests/test_build.py and tests/test_spice_top.py", "outp and outn of stage 2's pair swapped in the top",
-          "LVS of the generated top against cells/lane/lane.sch")
+          'LVS of the generated top against cells/lane/lane.sch: "netlists do not match"')
     lay = (build / "spice" / "lane_layout_ref.spice").read_text()
     patch("ring_moved", "lane_layout_ref.spice", lay, swap(lay, "xout", "vdd_ring", "outp"),
           "tests/test_spice_top.py", "the output stage's n-well ring pin moved to outp in the layout-view top",
-          "LVS of the layout against the generated top")
+          'LVS of the layout against the generated top: "netlists do not match"')
 
 
 if __name__ == "__main__":

@@ -45,7 +45,11 @@ test and fixture: a benchmark, no test fails on seconds. The profile before and 
     dial-peak signoff                    # the main job (make demo): every step to the end, summary, open list
     dial-peak hand [--docs]              # first milestone: Requ, Lequ, damping, chain BW, headroom, budgets
     dial-peak bench load-z [--corners tt,ss85,ff-40] [--pex]   # --pex: extracted leaf cells (load-z, peak-dac, modulation)
-    dial-peak bench chain-bw [--corners ...]
+    dial-peak bench chain-bw [--corners ...] [--pex [--build build/drv1]]
+                                                         # the stages alone (Vctrl from a bench source); --pex: the
+                                                         # chain inside the lane, its peaking DAC at every code, the
+                                                         # schematic lane beside the built lane's R-C netlist, each
+                                                         # against the schematic chain without peaking
     dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 [--imod 2|8|both] [--codes all] [--load osa|vcsel]
     dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --pex [--build build/drv1]
                                                          # the built lane's R-C netlist at each corner's paired R-C
