@@ -1,8 +1,12 @@
-# The one list of figures not yet met or not yet measured (src/dial_peak/open_list.py reads it).
+# The one list of what is not yet met, not yet measured or not yet built (src/dial_peak/open_list.py reads it).
 # CI prints it on every run (`dial-peak open`); `dial-peak spec` shows each row's state from it. A failing check
 # matches an entry when row and bench are equal, its corner is one of `corners` (none: any) and its condition
-# starts with `cond` (none: any). measured: null = not yet measured. A test fails on an entry that is met.
-# No release is cut while this list holds a row.
+# starts with `cond` (none: any). States: 'open' = measured and unmet (`measured` says what); 'not measured' = the
+# figure has not been measured under the row's conditions (measured: null, or what is known); 'not built' = a
+# command, size, view, bench form or next-release item of the requirement that nothing builds yet (row: the
+# specification row or gate it would be held by, or null). Every item of the requirement is listed in
+# spec/requirement.yaml with the test that builds it or its entry here (tests/test_requirement.py).
+# A test fails on an open entry that is met. No release is cut while this list holds a row.
 open:
   - id: area-lane-layout
     row: area
@@ -25,17 +29,20 @@ open:
     corners: [tt, ss85, ff-40]
     condition: >-
       eye height of the built lane's R-C netlist (R on every net of the lane's structure, the capacitances of
-      Magic's lumped extraction, resistors below 1 ohm shorted) at each corner's paired R-C corner, at its own
-      trimmed peaking code (bench eye --pex): below the row at tt and ss/85 C at both set Imods, and at ff/-40 C at
-      2 mA (ff/-40 C at 8 mA passes); where the eye goes is issue 28, the fix issue 18
+      Magic's lumped extraction, resistors below 0.3 ohm shorted: spec/process.yaml extraction) at each corner's
+      paired R-C corner, at its own trimmed peaking code (bench eye --pex): below the row at tt and ss/85 C at both
+      set Imods, and at ff/-40 C at 2 mA (ff/-40 C at 8 mA passes); where the eye goes is issue 28, the fix issues
+      36 and 37
     measured: >-
-      8 mA: tt code 5 44.9 % (no code of 16 reaches the row; schematic at its pick 89.9 %), ss85 code 3 -13.6 %: no
+      with the setting in force (0.3 ohm), 8 mA at each corner's pick: tt code 5 44.1 % of 2 x 8.38 mA, ss85 code 3
+      -14.4 % of 2 x 8.66 mA, ff-40 code 7 passes. The full 16-code run, made with resistors below 1 ohm shorted:
+      8 mA tt code 5 44.9 % (no code of 16 reaches the row; schematic at its pick 89.9 %), ss85 code 3 -13.6 %: no
       eye at any of the 16 codes, ff-40 code 7 81.6 % (passes); 2 mA at those codes: tt 53.9 %, ss85 -13.3 %, ff-40
       60.5 %
     where: >-
-      dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --pex, 2026-12-18, the code of
-      7ecc451 with resistors below 1 ohm shorted (docs/eye-pex-run.md); the setting is now 0.3 ohm, which moves
-      the eye by under 0.4 % of 2 x Imod (docs/extraction.md)
+      the picks: tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick (make test on cores 2-7,
+      2026-12-18, main at 8c027e1); the 16 codes: dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners
+      tt,ss85,ff-40 --pex, 2026-12-18, the code of 7ecc451 with the 1 ohm limit (docs/eye-pex-run.md)
     limit: ">= 70 % of 2 x Imod"
     since: 2026-12-16
 
@@ -45,15 +52,18 @@ open:
     state: open
     corners: [tt, ss85]
     condition: >-
-      Dj of the built lane's R-C netlist at each corner's paired R-C corner, at its own trimmed peaking code, 8 and
-      2 mA (bench eye --pex): above the row at tt and ss/85 C (ff/-40 C passes at both)
+      Dj of the built lane's R-C netlist (resistors below 0.3 ohm shorted: spec/process.yaml extraction) at each
+      corner's paired R-C corner, at its own trimmed peaking code, 8 and 2 mA (bench eye --pex): above the row at
+      tt and ss/85 C (ff/-40 C passes at both)
     measured: >-
-      8 mA: tt code 5 0.245 UI (the least of 16 codes), ss85 code 3 0.453 UI, ff-40 code 7 0.067 UI (passes);
-      2 mA: tt 0.241 UI, ss85 0.970 UI, ff-40 0.069 UI (passes)
+      with the setting in force (0.3 ohm), 8 mA at each corner's pick: tt code 5 0.242 UI, ss85 code 3 0.459 UI,
+      ff-40 code 7 passes. The full 16-code run, made with resistors below 1 ohm shorted: 8 mA tt code 5 0.245 UI
+      (the least of 16 codes), ss85 code 3 0.453 UI, ff-40 code 7 0.067 UI (passes); 2 mA: tt 0.241 UI, ss85
+      0.970 UI, ff-40 0.069 UI (passes)
     where: >-
-      dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --pex, 2026-12-18, the code of
-      7ecc451 with resistors below 1 ohm shorted (docs/eye-pex-run.md); the setting is now 0.3 ohm, which moves Dj
-      by under 0.005 UI (docs/extraction.md)
+      the picks: tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick (make test on cores 2-7,
+      2026-12-18, main at 8c027e1); the 16 codes: dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners
+      tt,ss85,ff-40 --pex, 2026-12-18, the code of 7ecc451 with the 1 ohm limit (docs/eye-pex-run.md)
     limit: "<= 0.15 UI"
     since: 2026-12-16
 
@@ -67,12 +77,165 @@ open:
     limit: "<= 0.03 UI"
     since: 2026-12-16
 
-  - id: views
+  - id: view-lef
     row: views
     bench: views
-    state: not measured
-    condition: LEF, Liberty, Verilog, Verilog-A and the datasheet, each read by its client
+    state: not built
+    condition: "the LEF view of a build (`dial-peak views build/drv4`), read by OpenROAD with the kit's technology LEF"
     measured: null
-    where: "not made: dial-peak views does not exist yet (issue 20)"
-    limit: each view loads in its client
+    where: "not built: there is no `dial-peak views` command (issue 20)"
+    limit: loads in openroad (read_lef)
+    since: 2026-12-16
+
+  - id: view-liberty
+    row: views
+    bench: views
+    state: not built
+    condition: "the Liberty view of a build, each entry from a measured figure, read by OpenSTA"
+    measured: null
+    where: "not built: there is no `dial-peak views` command (issue 20)"
+    limit: loads in sta (read_liberty)
+    since: 2026-12-16
+
+  - id: view-verilog
+    row: views
+    bench: views
+    state: not built
+    condition: "the behavioural Verilog view of a build, read by Icarus and Verilator"
+    measured: null
+    where: "not built: there is no `dial-peak views` command (issue 20)"
+    limit: compiles in iverilog and verilator --lint-only
+    since: 2026-12-16
+
+  - id: view-verilog-a
+    row: views
+    bench: views
+    state: not built
+    condition: "the Verilog-A view of a build, compiled by OpenVAF and loaded by ngspice"
+    measured: null
+    where: "not built: there is no `dial-peak views` command (issue 20)"
+    limit: compiles in openvaf and loads in ngspice
+    since: 2026-12-16
+
+  - id: view-datasheet
+    row: views
+    bench: views
+    state: not built
+    condition: "the datasheet: the specification table with each row's measured figure and the code trim picks at tt, ss/85 C and ff/-40 C"
+    measured: null
+    where: "not built: there is no `dial-peak views` command (issue 20)"
+    limit: every row and the trimmed code printed from measured results
+    since: 2026-12-16
+
+  - id: array
+    row: null
+    bench: build
+    state: not built
+    condition: >-
+      `dial-peak build --lanes 4` (and 2): an array of open-drain outputs at a fixed lane pitch, with shared bias
+      and per-lane trim, signed off like the lane (DRC on both decks, LVS, R-C extraction); the area row counts the
+      shared bias once, divided by the lane count
+    measured: null
+    where: "not built: the compiler refuses any --lanes but 1 (compile/structure.py SUPPORTED_LANES; issue 19)"
+    limit: the array signed off; each row held per lane
+    since: 2026-12-16
+
+  - id: trim-extracted
+    row: null
+    bench: trim
+    state: not built
+    condition: >-
+      `dial-peak trim` on the extracted lane (the requirement's table is per lane, extracted): a code that meets
+      every row at tt, ss/85 C and ff/-40 C. bench eye --pex walks the extracted lane's codes for eye height and
+      Dj; no trim command runs the extracted lane and holds every row at its pick
+    measured: null
+    where: "not built: dial-peak trim has no --pex form (issue 18)"
+    limit: a code meeting every row at each sign-off corner, after extraction
+    since: 2026-12-18
+
+  - id: modulation-extracted-lane
+    row: modulation
+    bench: modulation-pex
+    state: not built
+    condition: >-
+      the modulation row (codes 0 to 15, 2 to 8 mA, monotonic) on the built lane's R-C netlist; bench modulation
+      --pex holds it on the lane with the extracted leaf cells of the modulation path (mod_dac, out_stage,
+      bias_mirror), not on the whole extracted lane
+    measured: null
+    where: "not built: the modulation bench does not take the built lane's R-C netlist yet (issue 18)"
+    limit: "code 0 <= 2.0 mA, code 15 >= 8.0 mA, monotonic, DNL within 0.5 LSB"
+    since: 2026-12-18
+
+  - id: supply-step-extracted
+    row: eye_height
+    bench: supply-step-pex
+    state: not built
+    condition: the supply-step bench (+/-5 % VDD step during data) on the built lane's R-C netlist at its trimmed code
+    measured: null
+    where: "not built: the supply-step bench runs the schematic lane only (issue 18)"
+    limit: the eye and Dj rows through the step
+    since: 2026-12-18
+
+  - id: startup-extracted
+    row: startup
+    bench: startup-pex
+    state: not built
+    condition: the bias start-up bench (10 ns and 10 us VDD ramps) on the built lane's R-C netlist
+    measured: null
+    where: "not built: the start-up bench runs the schematic lane only (issue 18)"
+    limit: every bias node within 1 % of its DC value, settled
+    since: 2026-12-18
+
+  - id: supply-headroom-extracted
+    row: supply
+    bench: stage-op-pex
+    state: not built
+    condition: >-
+      the supply row's headroom (every tail VDS >= VDSAT + 50 mV, each pair VDS >= VDSAT at 1.5 V) on the built
+      lane's R-C netlist; the operating-point bench holds it on the schematic stage only
+    measured: null
+    where: "not built: no operating-point bench takes the extracted lane (issue 37, item 4)"
+    limit: "tail VDS - VDSAT >= 50 mV, pair VDS >= VDSAT, at each sign-off corner"
+    since: 2026-12-18
+
+  - id: next-de-emphasis
+    row: null
+    bench: next release
+    state: not built
+    condition: "next release: a de-emphasis tap"
+    measured: null
+    where: "not built"
+    limit: a design and its benches, signed off as the lane is
+    since: 2026-12-16
+
+  - id: next-8-lanes
+    row: null
+    bench: next release
+    state: not built
+    condition: "next release: an 8-lane build (`build --lanes 8`), on the array of entry 'array'"
+    measured: null
+    where: "not built: the compiler builds 1 lane (issue 19)"
+    limit: the 8-lane array signed off; each row held per lane
+    since: 2026-12-16
+
+  - id: next-nvt-load
+    row: null
+    bench: next release
+    state: not built
+    condition: "next release: nfet_03v3_nvt as an optional active-inductor device, compared against the lvt load"
+    measured: null
+    where: "not built: the load is drawn with nfet_01v8_lvt only"
+    limit: the load-impedance bench and the lane's rows with each device, side by side
+    since: 2026-12-16
+
+  - id: next-padded-tile
+    row: null
+    bench: next release
+    state: not built
+    condition: >-
+      next release: a padded test tile using the kit's sky130_fd_io cells as peers; the finished tile is where the
+      full DRC deck's density and fill rules apply
+    measured: null
+    where: "not built"
+    limit: the tile clean on the kit's full DRC deck, density and fill included
     since: 2026-12-16

@@ -9,12 +9,13 @@ import numpy as np
 import pytest
 import yaml
 
-from dial_peak import build, config, open_list
+from dial_peak import build, config
 from dial_peak.compile import place, structure
 from dial_peak.verify import layout as verify_layout
 from dial_peak.verify import lvs as verify_lvs
 
 import planted
+from open_rows import hold
 from planted import CASES
 
 
@@ -25,10 +26,11 @@ def by_cond(res, text):
 
 
 def test_build_signs_off(built):
-    """Magic and KLayout DRC 0, both LVS compares an exact match, the R-C extraction finished: every check passes
-    but the ones the open list holds (the area row, until the shrink)."""
-    s = open_list.sort(built.checks)
-    assert not s.new_fails, [(c.figure, c.measured) for c in s.new_fails]
+    """Magic and KLayout DRC 0, both LVS compares an exact match, the R-C extraction finished, the routes held:
+    every check but the area row's passes (test_area_measured_against_its_row holds that one)."""
+    failing = [(c.figure, c.measured) for c in built.checks if c.row != "area" and not c.ok]
+    assert not failing, failing
+    assert len([c for c in built.checks if c.row == "area"]) == 1
     drc = [c for c in built.checks if c.row == "drc"]
     assert len(drc) == 2 and all(c.ok for c in drc), [(c.figure, c.measured) for c in drc]
     lvs = [c for c in built.checks if c.row == "lvs"]
@@ -75,9 +77,7 @@ def test_area_measured_against_its_row(built):
     x1, y1, x2, y2 = a["magic_bbox_um"]
     assert x1 >= 0 and y1 >= 0 and x2 <= a["width_um"] + 1e-6 and y2 <= a["height_um"] + 1e-6
     assert (x2 - x1) * (y2 - y1) >= 0.95 * a["outline_um2"]
-    if not c[0].ok:
-        e = open_list.covering(c[0])
-        assert e is not None and e.is_open, "the area row fails and the open list does not hold it"
+    hold(c)             # over the row: a listed miss (xfail naming its entry); met: passes, and a stale entry fails
 
 
 def test_supply_straps_within_current_density(built):

@@ -25,21 +25,26 @@ def main():
 @main.command()
 def spec():
     """Print the specification table: the brief's figure beside the limit in force, and each row's state
-    (met / open / not measured) from the open list, spec/open.yaml."""
-    from . import open_list
+    (met / open / not measured / not built, with the open list's entries that name it) from spec/open.yaml."""
     t = Table(title="dial-peak specification (per lane, extracted)")
     for col in ("row", "quantity", "brief's figure", "limit in force", "unit", "milestone", "state"):
         t.add_column(col)
     for r in config.spec()["rows"]:
         limit = ", ".join(f"{k} {v}" for k, v in r["limit"].items())
-        t.add_row(r["id"], r["quantity"], r["brief"], limit, r["unit"], r["status"], open_list.row_state(r["id"]))
+        t.add_row(r["id"], r["quantity"], r["brief"], limit, r["unit"], r["status"], _state(r["id"]))
     console.print(t)
     t = Table(title="bench figures (spec.yaml gates)")
     for col in ("figure", "quantity", "limit", "state"):
         t.add_column(col)
     for gid, g in config.spec()["gates"].items():
-        t.add_row(gid, g["quantity"], ", ".join(f"{k} {v}" for k, v in g["limit"].items()), open_list.row_state(gid))
+        t.add_row(gid, g["quantity"], ", ".join(f"{k} {v}" for k, v in g["limit"].items()), _state(gid))
     console.print(t)
+
+
+def _state(row_id: str) -> str:
+    from . import open_list
+    ids = [e.id for e in open_list.entries() if e.row == row_id]
+    return open_list.row_state(row_id) + (f" ({', '.join(ids)})" if ids else "")
 
 
 @main.command("signoff")
@@ -56,9 +61,10 @@ def signoff_cmd(names):
 
 @main.command("open")
 def open_cmd():
-    """Print the list of figures not yet met or not yet measured (spec/open.yaml)."""
-    from .report import print_open_list
+    """Print the list of what is not yet met, not yet measured or not yet built (spec/open.yaml)."""
+    from .report import print_open_list, print_requirement_items
     print_open_list()
+    print_requirement_items()
 
 
 def _corners(names: str | None):

@@ -1,12 +1,14 @@
-"""The one list of figures not yet met or not yet measured: spec/open.yaml.
+"""The one list of what is not yet met, not yet measured or not yet built: spec/open.yaml.
 
-Each entry names the row it concerns (a spec row id or a bench figure of spec.yaml's `gates`), the bench, the
-corners and the condition, what was measured and where, the limit and since when. A failing check matches an
-entry when row and bench are equal, its corner is one of the entry's corners (or the entry names none) and its
-condition starts with the entry's (or the entry names none). State 'open': measured and unmet; 'not measured':
-the figure has not been measured under the row's conditions (`measured` then says what is known, or is null).
-CI prints the list on every run; the main job exits non-zero only for a failing figure that is not on it; a test
-fails on an open entry whose figure is met (stale).
+Each entry names the row it concerns (a spec row id or a bench figure of spec.yaml's `gates`; null only for an
+item not built that no row holds), the bench, the corners and the condition, what was measured and where, the
+limit and since when. A failing check matches an entry when row and bench are equal, its corner is one of the
+entry's corners (or the entry names none) and its condition starts with the entry's (or the entry names none).
+State 'open': measured and unmet; 'not measured': the figure has not been measured under the row's conditions
+(`measured` then says what is known, or is null); 'not built': a command, size, view, bench form or next-release
+item of the requirement that nothing builds yet (spec/requirement.yaml lists every item with its test or its
+entry here). CI prints the list on every run; the main job exits non-zero only for a failing figure that is not
+on it; a test fails on an open entry whose figure is met (stale).
 """
 from __future__ import annotations
 
@@ -20,15 +22,15 @@ from .gates import Check, known_ids
 
 PATH = SPEC_DIR / "open.yaml"
 FIELDS = ("id", "row", "bench", "state", "condition", "measured", "where", "limit", "since")
-STATES = ("open", "not measured")
+STATES = ("open", "not measured", "not built")
 
 
 @dataclass(frozen=True)
 class Entry:
     id: str
-    row: str
+    row: str | None       # None: an item not built that no row holds
     bench: str
-    state: str            # 'open' or 'not measured'
+    state: str            # 'open', 'not measured' or 'not built'
     condition: str        # prose: what is not met, under which conditions
     measured: str | None  # what was measured (None: nothing yet)
     where: str            # the run that measured it (command, corner, temperature, code)
@@ -43,7 +45,7 @@ class Entry:
         return self.state == "open"
 
     def covers(self, c: Check) -> bool:
-        return (c.row == self.row and c.bench == self.bench and (not self.corners or c.corner in self.corners)
+        return (self.row is not None and c.row == self.row and c.bench == self.bench and (not self.corners or c.corner in self.corners)
                 and c.cond.startswith(self.cond))
 
 
@@ -55,11 +57,14 @@ def entries() -> tuple[Entry, ...]:
         missing = [f for f in FIELDS if f not in raw]
         if missing:
             raise DialPeakError(f"spec/open.yaml: entry {raw.get('id', '?')} lacks {', '.join(missing)}")
-        if raw["row"] not in known_ids():
-            raise DialPeakError(f"spec/open.yaml: entry {raw['id']} names unknown row '{raw['row']}'")
+        if raw["row"] not in known_ids() and not (raw["row"] is None and raw["state"] == "not built"):
+            raise DialPeakError(f"spec/open.yaml: entry {raw['id']} names unknown row '{raw['row']}' (null only for "
+                                "an item not built)")
         if raw["state"] not in STATES or (raw["state"] == "open" and raw["measured"] is None):
             raise DialPeakError(f"spec/open.yaml: entry {raw['id']}: state must be one of {STATES}, "
                                 "and an open entry says what was measured")
+        if raw["state"] == "not built" and raw["measured"] is not None:
+            raise DialPeakError(f"spec/open.yaml: entry {raw['id']}: an item not built has no measured figure")
         out.append(Entry(raw["id"], raw["row"], raw["bench"], raw["state"], raw["condition"],
                          None if raw["measured"] is None else str(raw["measured"]), raw["where"], str(raw["limit"]),
                          str(raw["since"]), tuple(raw.get("corners", ())), raw.get("cond", "")))
@@ -83,11 +88,14 @@ def covering(c: Check) -> Entry | None:
 
 
 def row_state(row_id: str) -> str:
-    """'open' (measured, unmet), 'not measured', or 'met' (no entry names it)."""
+    """'open' (measured, unmet), 'not measured', 'not built' (every entry naming it is of an item not built), or
+    'met' (no entry names it)."""
     mine = [e for e in entries() if e.row == row_id]
     if any(e.is_open for e in mine):
         return "open"
-    return "not measured" if mine else "met"
+    if any(e.state == "not measured" for e in mine):
+        return "not measured"
+    return "not built" if mine else "met"
 
 
 @dataclass

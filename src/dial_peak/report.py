@@ -30,16 +30,30 @@ def print_checks(title: str, checks: list[Check]) -> bool:
 
 
 def print_open_list() -> None:
-    """spec/open.yaml, one block an entry: every figure not yet met or not yet measured."""
+    """spec/open.yaml, one block an entry: every figure not yet met or not yet measured, every item of the
+    requirement not yet built."""
     entries = open_list.entries()
-    console.print(f"[bold]figures not yet met: {len(entries)} rows (spec/open.yaml)[/bold]")
+    counts = ", ".join(f"{sum(e.state == s for e in entries)} {s}" for s in open_list.STATES)
+    console.print(f"[bold]not yet met, measured or built: {len(entries)} entries ({counts}; spec/open.yaml)[/bold]")
     for e in entries:
         corners = ",".join(e.corners) or "all corners"
-        console.print(f"  [bold]{e.id}[/bold]  ({e.state})  row {e.row}, bench {e.bench}, {corners}"
+        console.print(f"  [bold]{e.id}[/bold]  ({e.state})  row {e.row or '-'}, bench {e.bench}, {corners}"
                       + (f", condition '{e.cond}...'" if e.cond else ""), soft_wrap=True)
         console.print(f"      {e.condition}", soft_wrap=True)
         console.print(f"      measured: {e.measured or '-'}   limit: {e.limit}   since {e.since}", soft_wrap=True)
         console.print(f"      where: {e.where}", soft_wrap=True)
+
+
+def print_requirement_items() -> None:
+    """The requirement's items (spec/requirement.yaml) any part of which the open list holds, in its words."""
+    from . import requirement
+    items = requirement.items()
+    todo = requirement.not_built()
+    console.print(f"[bold]items of the requirement not yet met, measured or built: {len(todo)} of {len(items)} "
+                  "(spec/requirement.yaml)[/bold]")
+    for i in todo:
+        console.print(f"  [bold]{i.id}[/bold] ({i.kind}) \"{i.says}\" -> {', '.join(i.open)}"
+                      + (f"; built: {len(i.built_by)} tests" if i.built_by else "; nothing built"), soft_wrap=True)
 
 
 def plot_dir(bench: str):

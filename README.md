@@ -41,7 +41,8 @@ test and fixture: a benchmark, no test fails on seconds. The profile before and 
 ## Commands
 
     dial-peak spec                       # the table: brief's figure beside the limit, each row met / open / not measured
-    dial-peak open                       # the list of figures not yet met or not yet measured (spec/open.yaml)
+    dial-peak open                       # what is not yet met, measured or built (spec/open.yaml), and the
+                                         # requirement's items it holds (spec/requirement.yaml)
     dial-peak signoff                    # the main job (make demo): every step to the end, summary, open list
     dial-peak hand [--docs]              # first milestone: Requ, Lequ, damping, chain BW, headroom, budgets
     dial-peak bench load-z [--corners tt,ss85,ff-40] [--pex]   # --pex: extracted leaf cells (load-z, peak-dac, modulation)

@@ -183,6 +183,41 @@ lane's at tt and three at ff-40; why is issue 28's question.
 CI runs the extracted eye at these picks (`tests/test_eye_pex.py`, `tests/plans.py` PEX_PICKS), 8 mA, with each
 level's offset trim, in one batch with the lane's first wave (`tests/conftest.py` lane_first_wave).
 
+## 7. The chain bandwidth in the lane, extracted (`dial-peak bench chain-bw --pex`)
+
+Deck `benches/chain_bw_lane`: the four gain stages inside the lane, with the lane's own bias, peaking DAC and
+pre-driver around them; the differential small-signal response from the lane's input pins (at their common mode)
+to stage 4's outputs a4p / a4n, the peaking DAC at each of the 16 codes (it drives Vctrl as on chip), modulation code
+15, offset code 0, the eye bench's package and load. The figure is the chain bandwidth gate's (spec.yaml `gates`
+chain_bw): the widest -3 dB bandwidth among the codes whose in-band peaking stays within 1 dB, at least 1.2 x the
+chain's without peaking. The reference without peaking is the schematic lane with its triode pfets shorted
+(`netlist.without_gate_resistor`) for both levels: an extracted lane's triode pfets cannot be shorted, and since
+extraction only slows an unpeaked chain, the schematic reference asks more of the extracted lane than its own
+would. 40 points a decade, 1 MHz to 50 GHz; one ngspice run a level and corner, about 36 s on one core for the R-C
+netlist (16 codes), 4 s for the schematic.
+
+Measured 2026-12-18 with `dial-peak bench chain-bw --pex --build <build>` (the code of 3929c06), the build being a copy
+of the one the `make test` run on main at 8c027e1 made (build/tests/build/drv1; the lane as drawn is unchanged since):
+
+| corner (R-C corner) | no peaking, schematic | schematic lane: best code, bandwidth, ratio | extracted lane: best code, bandwidth, ratio |
+|---|---|---|---|
+| tt (nominal) | 1.52 GHz | 8 (1.0 dB peaking): 3.85 GHz, x2.53 | 6 (0.7 dB): 2.12 GHz, x1.39 |
+| ss85 (hrhc) | 1.27 GHz | 5 (0.9 dB): 3.10 GHz, x2.44 | 2 (0.6 dB): 1.63 GHz, x1.28 |
+| ff-40 (lrlc) | 2.02 GHz | 10 (0.9 dB): 4.96 GHz, x2.45 | 9 (0.4 dB): 2.78 GHz, x1.37 |
+
+The extracted lane passes this gate at all three corners, with 7-19 % margin on x1.2, while its eye fails at tt and
+ss85 (section 6): the gate holds that the peaking still buys bandwidth after extraction, not that the bandwidth is
+enough for the eye. Extraction takes the best usable bandwidth from 3.85 to 2.12 GHz at tt and from 3.10 to 1.63 GHz
+at ss85 (x0.53-0.56): where the eye goes is issue 28. CI runs this bench at the three corners on both levels
+(`tests/test_eye_pex.py::test_extracted_chain_bandwidth_with_and_without_peaking`).
+
+**The planted Vctrl short** (`tests/cases/layout_faults/vctrl_to_vdd.patch`, `tests/test_build.py`): the faulted
+copy extracted the same way (its drive points but Vctrl's, which is VDD there), at tt: every code gives the same
+response, 0.495-0.497 GHz with no peaking and 26.6-26.7 dB of gain (the follower gates float with their triode pfets
+off, so each load is 1/gm scaled up by the gate's capacitive divider, and slower): x0.33 against the x1.2 limit,
+while the lane as built, extracted alike, passes at x1.39 (`tests/test_build.py`, run 2026-12-18 on the same build
+copy as the table).
+
 ## Not done
 
 - The unsimplified fullest extraction (R on 72 nets, 9079 nodes) did not finish one transient: it was stopped after

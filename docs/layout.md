@@ -171,7 +171,8 @@ and white space 41 %.
 extraction 26 s, both LVS compares under 1 s.
 
 **Faults planted in copies** (deliberate test bugs: patches in `tests/cases/layout_faults/`, applied to copies by `tests/planted.py`; `tests/test_build.py`): Vctrl shorted to vdd in
-stage 1's triode cell: layout LVS "netlists do not match"; a met2 bar 0.07 um from two met2 straps inside a copy
+stage 1's triode cell: layout LVS "netlists do not match", and on the copy's own R-C extraction the chain
+bandwidth with and without peaking fails, x0.33 against x1.2 (docs/extraction.md section 7); a met2 bar 0.07 um from two met2 straps inside a copy
 of the output stage: Magic 8 errors (met2.2), KLayout 2 (m2.2); a2p opened where it reaches stage 3's input:
 layout LVS "netlists do not match"; outp and outn of stage 2's pair swapped in the generated top: the compare
 with lane.sch "netlists do not match".
