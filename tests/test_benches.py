@@ -57,6 +57,19 @@ def test_peaking_widens_bandwidth_at_every_corner(chain_run, signoff):
     assert all(c.ok for c in checks)
 
 
+def test_best_peaked_takes_the_widest_usable_code_in_either_order():
+    """The widest bandwidth among the points within the in-band peaking bound, whichever order they come in; a wider
+    point past the bound, another corner's and the unpeaked reference never win (fails with min for max)."""
+    pts = [{"corner": "tt", "peaked": True, "code": 3, "bw": 2.0e9, "peak_db": 0.4},
+           {"corner": "tt", "peaked": True, "code": 5, "bw": 2.5e9, "peak_db": 0.9},
+           {"corner": "tt", "peaked": True, "code": 7, "bw": 3.5e9, "peak_db": 1.1},
+           {"corner": "tt", "peaked": False, "code": 0, "bw": 9.0e9, "peak_db": 0.0},
+           {"corner": "ss85", "peaked": True, "code": 1, "bw": 4.0e9, "peak_db": 0.1}]
+    for order in (pts, pts[::-1]):
+        assert chain_bw.best_peaked(order, "tt", 1.0)["code"] == 5
+    assert chain_bw.best_peaked(pts, "tt", 0.3) is None
+
+
 def test_nopeak_reference_has_no_triode_pfet(tmp_path):
     text = netlist.without_gate_resistor(netlist.netlist_cell("gain_stage")).read_text()
     names = [line.split()[0] for line in text.splitlines() if line.strip()]

@@ -129,6 +129,10 @@ def lane_measure(result: ngspice.Result) -> list[dict]:
     for code in codes:
         data = result.table(f"chain_bw_{code}.txt")
         f, mag = data[:, 0], data[:, 1]
+        if len(f) < 2 or not np.all(np.isfinite(mag)) or mag[0] <= 0 or not np.isfinite(bandwidth(f, mag)):
+            raise config.DialPeakError(f"{result.job.bench}/{result.job.tag}, code {code}: no -3 dB point in "
+                                       f"{AC['FSTART']}-{AC['FSTOP']} Hz, or a response that does not read "
+                                       f"(see {result.job.run_dir})")
         out.append({"corner": result.job.corner.name, "peaked": not nopeak, "code": code, "f": f, "mag": mag,
                     "gain_db": float(20 * np.log10(mag[0])), "bw": bandwidth(f, mag), "peak_db": peaking_db(mag)})
     return out
