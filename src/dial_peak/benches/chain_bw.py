@@ -58,7 +58,8 @@ def run(corners, stages: int | None = None) -> tuple[list[dict], list[Check]]:
     d = config.design()
     stages = stages or d["stages"]
     meas = [measure(r) for r in ngspice.run_all(jobs(corners, stages))]
-    plot(meas, stages)
+    plot(meas, "chain_bw", lambda c: f"{stages}-stage chain, {c}",
+         lambda m: f"Vctrl {m['vctrl']:g} V" if m["peaked"] else "no peaking (R = 0)")
     checks = []
     for c in corners:
         ref = next(m for m in meas if m["corner"] == c.name and not m["peaked"])
@@ -69,21 +70,20 @@ def run(corners, stages: int | None = None) -> tuple[list[dict], list[Check]]:
     return meas, checks
 
 
-def plot(meas: list[dict], stages: int) -> None:
+def plot(meas: list[dict], name: str, title, label) -> None:
+    """One panel a corner (title(corner)), one curve a point (label(point)), the unpeaked reference dashed."""
     corners = list(dict.fromkeys(m["corner"] for m in meas))
     fig = Figure(figsize=(5 * len(corners), 4))
     axes = fig.subplots(1, len(corners), squeeze=False)
     for ax, c in zip(axes[0], corners):
         for m in (m for m in meas if m["corner"] == c):
-            label = f"Vctrl {m['vctrl']:g} V" if m["peaked"] else "no peaking (R = 0)"
-            ax.semilogx(m["f"], 20 * np.log10(m["mag"]), "k--" if not m["peaked"] else "-",
-                        label=f"{label}: {m['bw']/1e9:.2f} GHz")
-        ax.set(title=f"{stages}-stage chain, {c}", xlabel="frequency (Hz)", ylabel="differential gain (dB)",
-               xlim=(1e7, 5e10))
+            ax.semilogx(m["f"], 20 * np.log10(m["mag"]), "k--" if not m["peaked"] else "-", lw=0.8,
+                        label=f"{label(m)}: {m['bw']/1e9:.2f} GHz")
+        ax.set(title=title(c), xlabel="frequency (Hz)", ylabel="differential gain (dB)", xlim=(1e7, 5e10))
         ax.grid(True, which="both", alpha=0.3)
-        ax.legend(fontsize=7)
+        ax.legend(fontsize=6)
     fig.tight_layout()
-    save_plot(fig, "chain_bw")
+    save_plot(fig, name)
 
 
 # --- the chain inside the lane (deck: benches/chain_bw_lane) --------------------------------------------------
@@ -163,22 +163,8 @@ def lane_run(corners, lanes: dict[str, Path] | None = None, codes=range(16), tag
                 f"{d['stages']} stages in the lane, no peaking code within {d['max_inband_peaking_db']} dB peaking")
         checks.append(gates.chain_bw(best["bw"] if best else None, ref["bw"], bench, c.name,
                                      cond + (f", {tag.lstrip('-')}" if tag else "")))
-    plot_lane(meas, plot_name or bench.replace("-", "_") + tag.replace("-", "_"), "extracted" if lanes else "schematic")
+    level = "extracted" if lanes is not None else "schematic"
+    plot(meas, plot_name or bench.replace("-", "_") + tag.replace("-", "_"),
+         lambda c: f"chain in the lane ({level}), {c} ({config.corners(c)[0].temp:g} C), 8 mA",
+         lambda m: f"code {m['code']}" if m["peaked"] else "schematic, no peaking (R = 0)")
     return meas, checks
-
-
-def plot_lane(meas: list[dict], name: str, level: str) -> None:
-    corners = list(dict.fromkeys(m["corner"] for m in meas))
-    fig = Figure(figsize=(5 * len(corners), 4))
-    axes = fig.subplots(1, len(corners), squeeze=False)
-    for ax, c in zip(axes[0], corners):
-        for m in (m for m in meas if m["corner"] == c):
-            label = f"code {m['code']}" if m["peaked"] else "schematic, no peaking (R = 0)"
-            ax.semilogx(m["f"], 20 * np.log10(m["mag"]), "k--" if not m["peaked"] else "-", lw=0.8,
-                        label=f"{label}: {m['bw']/1e9:.2f} GHz")
-        ax.set(title=f"chain in the lane ({level}), {c}, 8 mA", xlabel="frequency (Hz)",
-               ylabel="differential gain (dB)", xlim=(1e7, 5e10))
-        ax.grid(True, which="both", alpha=0.3)
-        ax.legend(fontsize=6)
-    fig.tight_layout()
-    save_plot(fig, name)
