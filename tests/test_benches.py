@@ -104,3 +104,27 @@ def test_power_and_area_budgets(hand_run):
     b = hand.budgets(hand_run["tied"], config.design()["stages"])
     assert max(b["power_w"].values()) * 1e3 <= config.spec_row("power")["limit"]["max"]
     assert b["area_mm2"] <= config.spec_row("area")["limit"]["max"]
+
+
+def test_lane_chain_response_that_does_not_read_is_an_error(tmp_path):
+    """chain_bw.lane_measure: every code the run swept has its file and a -3 dB point inside the band; a flat or
+    missing response is one clear error, never a figure or a code left out."""
+    import numpy as np
+    from dial_peak.config import DialPeakError
+    job = ngspice.Job("chain_bw_lane", "probe", {"CODES": "0 1", "LANE_CELL": "lane"}, config.corners("tt")[0])
+    f = np.logspace(6, np.log10(50e9), 80)
+    rolled = 2.0 / np.sqrt(1 + (f / 2e9) ** 2)
+
+    def write(code, mag):
+        (tmp_path / f"chain_bw_{code}.txt").write_text("frequency mag\n" + "".join(
+            f"{x:.6e} {y:.6e}\n" for x, y in zip(f, mag)))
+    write(0, rolled)
+    write(1, rolled)
+    got = chain_bw.lane_measure(ngspice.Result(job, "", 0.0, dir=tmp_path))
+    assert [m["code"] for m in got] == [0, 1] and abs(got[0]["bw"] / 2e9 - 1) < 0.02
+    write(1, np.full_like(f, 2.0))
+    with pytest.raises(DialPeakError, match="code 1: no -3 dB point"):
+        chain_bw.lane_measure(ngspice.Result(job, "", 0.0, dir=tmp_path))
+    (tmp_path / "chain_bw_1.txt").unlink()
+    with pytest.raises(DialPeakError, match="wrote no chain_bw_1.txt"):
+        chain_bw.lane_measure(ngspice.Result(job, "", 0.0, dir=tmp_path))
