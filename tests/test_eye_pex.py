@@ -166,3 +166,18 @@ def test_extracted_chain_bandwidth_with_and_without_peaking(pex_chain_bw, signof
         assert ".include lane.spice" in (runs / c.name / "chain_bw_lane.cir").read_text()
         assert ".include lane_nopeak.spice" in (runs / f"{c.name}-nopeak" / "chain_bw_lane.cir").read_text()
     hold(pex_chain_bw["pex"][1] + pex_chain_bw["sch"][1])
+
+
+def test_extracted_lane_brings_out_only_the_nets_asked_and_refuses_others(built, tmp_path):
+    """pex.lane_wrapped with nets: just those inner nets on the wrapper's Xrc line after the pins; a pin or a name
+    that is no net of the lane is refused, one line."""
+    c = config.corners("tt")[0]
+    rc = pex.lane_rc(built.out, c)
+    sch = lvs.subckt_pins(pex.netlist.netlist_cell("lane", lvs=True).read_text(), "lane")
+    text = pex.lane_wrapped(rc, built.out / "lane.spice", config.rc_style(c), c.name, tmp_path / "two",
+                            nets=("a4p", "a4n")).read_text()
+    x = re.search(r"^Xrc (.*) lane_flat$", text, re.M).group(1).split()
+    assert x[:len(sch)] == list(sch) and len(x) == len(sch) + 2 and "brought out by name: a4p a4n." in text
+    for bad in (("inp",), ("nosuch",)):
+        with pytest.raises(DialPeakError, match=f"{bad[0]}: no inner net of the lane"):
+            pex.lane_wrapped(rc, built.out / "lane.spice", config.rc_style(c), c.name, tmp_path / bad[0], nets=bad)

@@ -24,7 +24,7 @@ def main():
 
 @main.command()
 def spec():
-    """Print the specification table: the brief's figure beside the limit in force, and each row's state
+    """Print the specification table: the required figure beside the limit in force, and each row's state
     (met / open / not measured / not built, with the open list's entries that name it) from spec/open.yaml."""
     t = Table(title="dial-peak specification (per lane, extracted)")
     for col in ("row", "quantity", "brief's figure", "limit in force", "unit", "milestone", "state"):

@@ -171,9 +171,9 @@ def lane_rc(build_dir: Path, corner) -> Path:
 
 
 def built_lanes(corners, build_dir: Path | None = None) -> tuple[Path, dict[str, Path]]:
-    """The build folder, and corner -> the extracted lane the benches include at that corner (lane_extracted), from a finished build
-    (build_dir), or, without one, from the lane built first into build/drv1 from the committed cells; a build
-    that fails a check the open list does not hold is not measured (one clear error)."""
+    """The build folder, and corner -> the extracted lane the benches include at that corner (lane_extracted):
+    from a finished build (build_dir), or, without one, from the lane built first into build/drv1 from the
+    committed cells; a build that fails a check the open list does not hold is not measured (one clear error)."""
     from . import build, open_list
     from .report import console
     if build_dir is None:

@@ -145,7 +145,8 @@ def lane_run(corners, lanes: dict[str, Path] | None = None, codes=range(16), tag
     peaking codes, against the schematic lane with its triode pfets shorted. The row's check (gates.chain_bw): the
     widest bandwidth among the codes whose in-band peaking stays within design.yaml's max_inband_peaking_db, at
     least min_ratio x the unpeaked one. An extracted lane is held against the schematic's unpeaked chain (its
-    own triode pfets cannot be shorted): extraction only slows an unpeaked chain, so that reference asks more."""
+    own triode pfets cannot be shorted): extraction adds R and C to an unpeaked chain too, which slows it, so that
+    reference asks more of the extracted lane than its own would."""
     d = config.design()
     bench = LANE_BENCH[lanes is not None]
     jobs = []

@@ -18,7 +18,7 @@ and exits non-zero only for a failing figure that list does not hold):
 Both create `.venv`, install the project and its Python packages (click, numpy, scipy, matplotlib, PyYAML,
 rich, pytest) from PyPI, and need on the machine: ngspice, xschem, magic, netgen, klayout and `$PDK_ROOT` holding sky130A;
 the tests also use GNU patch (`.ci/run` installs it when it is missing).
-Every package named in the brief was served; none was replaced. The main job writes only under `build/`
+Every package the requirement names was served; none was replaced. The main job writes only under `build/`
 (`DIAL_PEAK_BUILD` moves it; the tests use `build/tests/`, so both can run side by side).
 
 **No simulation runs twice.** A run is known by its content: the filled deck, its `.spiceinit`, every file it
@@ -40,7 +40,7 @@ test and fixture: a benchmark, no test fails on seconds. The profile before and 
 
 ## Commands
 
-    dial-peak spec                       # the table: brief's figure beside the limit, each row met / open / not measured
+    dial-peak spec                       # the table: the required figure beside the limit, each row met / open / not measured / not built
     dial-peak open                       # what is not yet met, measured or built (spec/open.yaml), and the
                                          # requirement's items it holds (spec/requirement.yaml)
     dial-peak signoff                    # the main job (make demo): every step to the end, summary, open list
@@ -81,7 +81,7 @@ Corners are defined once in `spec/process.yaml` (tt, ss85, ff-40, sf, fs, ss, ff
 corner each is paired with (`rc_styles`: ss with Magic's `ngspice(hrhc)`, ff with `ngspice(lrlc)`, the others with the
 nominal `ngspice()`) and the settings the extracted lane is simulated with (`extraction`; their measured effect:
 `docs/extraction.md`). Each run ends with a table
-(figure, brief's figure, limit, measured, margin, verdict) and exits non-zero on a failure. Plots go to
+(figure, the required figure, limit, measured, margin, verdict) and exits non-zero on a failure. Plots go to
 `build/plots/` (PNG); every filled deck is left in `build/bench/<bench>/<corner>/` with its `.spiceinit`, so
 `cd` there and `ngspice <bench>.cir` reruns it by hand.
 

@@ -15,7 +15,7 @@ runs side by side on this 8-core machine. Corner names: tt = tt at 27 C, ss85 = 
 
 ## 1. Which nets get R: a drive point on every net of the lane
 
-Magic's extresist gives R only to a net it has a drive point for. With the recipe of the tool notes
+Magic's extresist gives R only to a net it has a drive point for. With the plain recipe
 (`extresist tolerance 10; extresist all`) on the flattened lane that is 20 nets of 76: the lane's pins ("Nets
 extracted: 20"). The stage-to-stage nets, Vctrl, the tail bias and the output stage's source node got C only. No
 setting of extresist changes that: tolerance 0, 1, 10, 100, 10^4 and 10^6, `threshold 1` and `threshold 1000`, and
@@ -125,7 +125,7 @@ The schematic benches keep the default; the extracted lane carries `.option klu 
 On the extracted lane the default integration does not run: with the default solver the transient of the lane-net
 netlist (R < 1 ohm shorted, 20 bits) stopped at 0.53 ns ("Timestep too small ... trouble with node
 xl.xrc.vss.t358"); with `method=gear` it ran (76 s), and with KLU and gear in 36 s. KLU without gear stopped at
-0.1 ps on the earlier 20-pin netlist (as the tool notes found). KLU with gear stopped at the first time point once,
+0.1 ps on the earlier 20-pin netlist. KLU with gear stopped at the first time point once,
 on the 20-pin netlist with the rebuilt capacitances ("trouble with node vos#branch"), where gear alone ran; on the
 lane-net netlists it ran in every one of the 64 transients of this issue (three R-C corners, codes 0-15). A
 transient that stops is an error of the bench, never a figure.
@@ -192,8 +192,8 @@ to stage 4's outputs a4p / a4n, the peaking DAC at each of the 16 codes (it driv
 chain_bw): the widest -3 dB bandwidth among the codes whose in-band peaking stays within 1 dB, at least 1.2 x the
 chain's without peaking. The reference without peaking is the schematic lane with its triode pfets shorted
 (`netlist.without_gate_resistor`) for both levels: an extracted lane's triode pfets cannot be shorted, and since
-extraction only slows an unpeaked chain, the schematic reference asks more of the extracted lane than its own
-would. 40 points a decade, 1 MHz to 50 GHz; one ngspice run a level and corner, about 36 s on one core for the R-C
+extraction adds R and C to an unpeaked chain too, which slows it, the schematic reference asks more of the extracted
+lane than its own would (reasoned, not measured: the extracted unpeaked chain cannot be simulated). 40 points a decade, 1 MHz to 50 GHz; one ngspice run a level and corner, about 36 s on one core for the R-C
 netlist (16 codes), 4 s for the schematic.
 
 Measured 2026-12-18 with `dial-peak bench chain-bw --pex --build <build>` (the code of 3929c06), the build being a copy
