@@ -12,7 +12,8 @@ from . import config
 from .report import print_checks
 
 console = Console(width=160)
-BENCHES = ("load-z", "chain-bw", "eye", "modulation", "peak-dac", "offset", "budget", "startup", "supply-step", "mc")
+BENCHES = ("load-z", "chain-bw", "eye", "modulation", "peak-dac", "offset", "budget", "startup", "supply-step", "mc",
+           "attribution")
 PEX_BENCHES = ("load-z", "peak-dac", "modulation", "eye", "chain-bw")
 
 
@@ -130,7 +131,8 @@ def _codes_per_corner(text: str, corners) -> dict[str, int]:
               help="budget: also write the report to docs/gain-budget.md (changes the checkout)")
 def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex, build_dir, to_docs):
     """Run a bench over corners and hold it against the table: load-z, chain-bw, eye, modulation, peak-dac,
-    offset, budget (--codes: one peaking code, or one a corner), startup, supply-step, mc."""
+    offset, budget (--codes: one peaking code, or one a corner), startup, supply-step, mc. attribution (--codes as
+    budget's): the extracted lane's eye with its parasitics taken out group by group, a table, no verdict."""
     if name not in BENCHES:
         raise config.DialPeakError(f"unknown bench '{name}' (known: {', '.join(BENCHES)})")
     if lanes != 1:
@@ -140,8 +142,8 @@ def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex, build_di
     if pex and name not in PEX_BENCHES:
         raise config.DialPeakError(f"--pex: bench {name} has no extracted form yet (benches with one: "
                                    f"{', '.join(PEX_BENCHES)})")
-    if build_dir is not None and not (pex and name in ("eye", "chain-bw")):
-        raise config.DialPeakError("--build: only bench eye --pex and chain-bw --pex read a build")
+    if build_dir is not None and not (pex and name in ("eye", "chain-bw") or name == "attribution"):
+        raise config.DialPeakError("--build: only bench eye --pex, chain-bw --pex and attribution read a build")
     from .benches.lane import parse_rate
     bit_rate = parse_rate(rate)
     corners = _corners(names)
@@ -156,6 +158,14 @@ def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex, build_di
         from .benches import chain_bw
         _, lanes = extracted.built_lanes(corners, Path(build_dir) if build_dir else None)
         checks = chain_bw.lane_run(corners)[1] + chain_bw.lane_run(corners, lanes)[1]
+    elif name == "attribution":
+        from . import pex as extracted
+        from .benches import attribution
+        picks = _codes_per_corner(codes, corners)
+        build, _ = extracted.built_lanes(corners, Path(build_dir) if build_dir else None)
+        attribution.report(attribution.run(build, corners, picks, config.BUILD_DIR / "bench" / "attribution"),
+                           [c.name for c in corners], build)
+        return
     elif name == "eye":
         from . import trim
         checks = trim.hold(corners, _codes(codes), trim.imod_codes(imod), load, bit_rate).checks

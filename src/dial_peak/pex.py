@@ -200,14 +200,15 @@ def lane_extracted(build_dir: Path, corner) -> Path:
 
 
 def lane_wrapped(rc: Path, layout_netlist: Path, style: str, corner_name: str, out: Path,
-                 nets: tuple[str, ...] | None = None) -> Path:
+                 nets: tuple[str, ...] | None = None, need: tuple[str, ...] = ("resistors", "capacitors")) -> Path:
     """An R-C netlist of a lane layout (`.subckt lane_flat`, extracted at `style`) as the benches include it:
     simplified as spec/process.yaml `extraction` says and held again to the LVS netlist of the same layout
     (devices, nets; the simplification only merges nodes within a net), then wrapped as `.subckt lane` with the
     schematic lane's pins, mapped by name and held by the pin-order check, after the solver options the settings
     name. `nets`: the lane's inner nets to bring out by name (default: every one; a net the extraction does not
-    hold as a net of its own is an error); a bench that probes a few nets may name just those. Written to
-    <out>.spice, work files under out."""
+    hold as a net of its own is an error); a bench that probes a few nets may name just those. need: the kinds of
+    parasitic the netlist must hold (extraction.hold; a variant with one kind taken out on purpose names the
+    other). Written to <out>.spice, work files under out."""
     from . import build
     from .verify import extraction, lvs
     top = build.TOP
@@ -216,7 +217,7 @@ def lane_wrapped(rc: Path, layout_netlist: Path, style: str, corner_name: str, o
         raise DialPeakError(f"--pex: {rc.name} against the schematic lane: {p}")
     s = settings()
     simple = extraction.simplify(rc, out / f"{top}_rc_sim.spice", s["r_short_ohm"], s["c_min_f"])
-    held = extraction.hold(simple.path, layout_netlist, top, sch, "lane", out / "held")
+    held = extraction.hold(simple.path, layout_netlist, top, sch, "lane", out / "held", need)
     if not held.ok:
         raise DialPeakError(f"--pex: the simplified R-C netlist ({simple.path}) no longer holds: {'; '.join(held.problems)}")
     pins = list(lvs.subckt_pins(sch.read_text(), "lane"))

@@ -151,9 +151,11 @@ class Held:
         return not self.problems
 
 
-def hold(rc_path: Path, lvs_netlist: Path, cell: str, ref: Path, ref_cell: str, out: Path) -> Held:
+def hold(rc_path: Path, lvs_netlist: Path, cell: str, ref: Path, ref_cell: str, out: Path,
+         need: tuple[str, ...] = ("resistors", "capacitors")) -> Held:
     """The R-C netlist (`.subckt <cell>_flat` or `<cell>`) against the LVS netlist of the same layout (cell) and the
-    port order of the reference (`.subckt ref_cell` of ref). Work files and netgen's report go into out."""
+    port order of the reference (`.subckt ref_cell` of ref). Work files and netgen's report go into out. need: the
+    kinds of parasitic it must hold (an extraction both; a variant with a kind taken out on purpose, less)."""
     rc = read(rc_path)
     if rc.problem:
         return Held({}, None, [rc.problem])
@@ -167,7 +169,7 @@ def hold(rc_path: Path, lvs_netlist: Path, cell: str, ref: Path, ref_cell: str, 
         problems.append(f"no .subckt {cell} in {Path(lvs_netlist).name}")
     elif len(rc.devices) != want:
         problems.append(f"R-C netlist has {len(rc.devices)} devices, the LVS netlist {want}")
-    for kind in ("resistors", "capacitors"):
+    for kind in need:
         if rc.counts()[kind] == 0:
             problems.append(f"R-C netlist has no {kind}")
     if p := lvs.pin_order(rc_path, rc.cell, ref, ref_cell):
