@@ -178,3 +178,23 @@ def test_stage_responses_multiply_to_the_chain_the_chain_bench_measures(signoff)
     assert sum(s["gain_db"] for s in st["stages"][:4]) == pytest.approx(ch["gain_db"], abs=0.05)
     assert 0 < st["delay_s"] < 1 / config.bit_rate(), "the chain's delay is under one bit"
     assert all(s["bw"] > st["chain_bw"] for s in st["stages"][:4]), "each stage is faster than the four in a row"
+
+
+@pytest.mark.parametrize("text", ["ff-40=2", "ss85=", "ss85=16", "ss85=2:x", "tt"])
+def test_change_codes_that_name_no_asked_corner_or_no_code_are_refused(signoff, text):
+    with pytest.raises(DialPeakError, match="--change-codes"):
+        att.change_codes(text, signoff[:2])
+    assert att.change_codes("ss85=2:4, tt=6", signoff[:2]) == {"ss85": [2, 4], "tt": [6]}
+    assert att.change_codes("", signoff[:2]) == {}
+
+
+def test_the_tables_keep_the_other_codes_out_of_the_shares():
+    cases = [case("schematic", "ss85", 80.0, 0.10), case("extracted", "ss85", -10.0, 0.45),
+             case("change: x", "ss85", 30.0, 0.30)]
+    more = att.Case("change: x", "ss85", 6, eye_pct=50.0, dj_ui=0.2, main=False)
+    table = "\n".join(att.table_lines(cases + [more], ["ss85"]))
+    assert "| change: x | 30.0 | +44 % | 0.300 | +43 % |" in table, table
+    assert "50.0" not in table
+    changes = "\n".join(att.change_lines(cases + [more], ["ss85"]))
+    assert "| change: x | 30.0 / 0.300 | 50.0 / 0.200 |" in changes, changes
+    assert att.shares(cases + [more], "ss85")["change: x"] == pytest.approx(40 / 90)

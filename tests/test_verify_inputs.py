@@ -635,6 +635,23 @@ def test_rc_without_resistors_or_capacitors_fails(tmp_path, rc):
     assert not gates.extraction(h).ok
 
 
+def test_rc_held_without_the_kind_a_variant_took_out_but_not_without_the_other(tmp_path, rc):
+    """need: a variant with its resistors taken out on purpose (benches/attribution.py) is held without them, still
+    with its capacitors; the same netlist without capacitors is refused."""
+    _, lvs_netlist, ref = rc
+    src = _write(tmp_path, rc[0])
+    no_r = extraction.simplify(src, tmp_path / "no_r.spice", 1e12, 0.0).path.read_text()   # every resistor shorted
+    assert "\nR" not in no_r and "\nC" in no_r
+    for name, text, problems in (("r", no_r, []), ("rc", re.sub(r"^C\d+ .*\n", "", no_r, flags=re.M),
+                                                    ["R-C netlist has no capacitors"])):
+        path = tmp_path / name / "keepalive_rc.spice"
+        path.parent.mkdir()
+        path.write_text(text)
+        h = extraction.hold(path, lvs_netlist, "keepalive", ref, "keepalive", tmp_path / name / "held",
+                            need=("capacitors",))
+        assert h.problems == problems
+
+
 # --- xschem netlist (netlist.netlist_cell) -----------------------------------------------------------------------
 
 @pytest.fixture

@@ -226,6 +226,7 @@ class Case:
     best_code: int = -1               # the chain's widest bandwidth within the in-band peaking limit, all codes
     best_bw_hz: float = float("nan")
     stages: list = field(default_factory=list)    # stages_measure's entries, every code (STAGE_CASES only)
+    main: bool = True                 # at the corner's code (the table of shares); False: another code (changes)
 
 
 def plans(order: list[str] | None = None) -> list[tuple[str, tuple[str, ...]]]:
@@ -289,10 +290,30 @@ CHANGES: list[tuple[str, dict[str, float], object]] = [
 STAGE_CASES = ("schematic", "extracted", "without gate-R", "without gate-R .. other-R")
 
 
+def change_codes(text: str, corners) -> dict[str, list[int]]:
+    """--change-codes 'ss85=2:4:5,tt=6' -> {'ss85': [2, 4, 5], 'tt': [6]}; a corner not asked or a code out of 0-15
+    is an error."""
+    out: dict[str, list[int]] = {}
+    names = [c.name for c in corners]
+    for part in filter(None, (p.strip() for p in text.split(","))):
+        corner, _, codes = part.partition("=")
+        try:
+            got = [int(x) for x in codes.split(":")]
+        except ValueError:
+            got = []
+        if corner not in names or not got or not all(0 <= x <= 15 for x in got):
+            raise DialPeakError(f"--change-codes '{part}': give <corner>=<code>[:<code>...], a corner of --corners "
+                                f"({', '.join(names)}) and codes 0-15")
+        out[corner] = got
+    return out
+
+
 def run(build_dir: Path, corners, codes: dict[str, int], work: Path, order: list[str] | None = None,
-        changes=None) -> list[Case]:
+        changes=None, change_codes: dict[str, list[int]] | None = None) -> list[Case]:
     """Every plan at every corner (its code), the schematic lane beside, then each design change (CHANGES, or
-    the list given: (name, scale, pick) as variant() takes them). All runs in one batch on the shared workers."""
+    the list given: (name, scale, pick) as variant() takes them); change_codes: corner -> more codes at which the
+    changes, the extraction and the schematic are run too (a change moves the code the trim would pick). All runs
+    in one batch on the shared workers."""
     from concurrent.futures import ThreadPoolExecutor
     import yaml
     from .. import build, pex
@@ -326,9 +347,14 @@ def run(build_dir: Path, corners, codes: dict[str, int], work: Path, order: list
     for c in corners:                                       # each corner's schematic first, then its variants
         at = next(i for i, k in enumerate(cases) if k.corner == c.name)
         cases[at + 1:at + 1] = [m for m in made if m.corner == c.name]
+    change_names = {"schematic", "extracted"} | {n for n, _, _ in changes}
+    for corner, more in (change_codes or {}).items():
+        for k in [k for k in cases if k.corner == corner and k.name in change_names and k.main]:
+            cases += [Case(k.name, corner, code, k.removed, k.scale, k.lane, main=False)
+                      for code in sorted(set(more)) if code != k.code]
     by_name = {c.name: c for c in corners}
     jobs = [j for case in cases for j in jobs_for(case, by_name[case.corner], mcode)]
-    staged = [k for k in cases if k.name in STAGE_CASES]
+    staged = [k for k in cases if k.name in STAGE_CASES and k.main]
     jobs += [stages_job(by_name[k.corner], k.lane, range(16), f"{k.corner}-att-stages-{slug(k.name)}") for k in staged]
     console.print(f"attribution: {len(cases)} netlists, {len(jobs)} runs")
     results = ngspice.run_all(jobs)
@@ -340,7 +366,7 @@ def run(build_dir: Path, corners, codes: dict[str, int], work: Path, order: list
 def shares(cases: list[Case], corner: str, key: str = "eye_pct") -> dict[str, float]:
     """Each case's figure minus the full extraction's, as a fraction of the loss (schematic minus extracted) at
     that corner. Dj's loss is extracted minus schematic, so a share is positive where the change helps."""
-    by = {c.name: c for c in cases if c.corner == corner}
+    by = {c.name: c for c in cases if c.corner == corner and c.main}
     if "schematic" not in by or "extracted" not in by:
         raise DialPeakError(f"attribution at {corner}: the schematic and the extracted cases are both needed")
     sign = -1.0 if key == "dj_ui" else 1.0
@@ -353,7 +379,7 @@ def shares(cases: list[Case], corner: str, key: str = "eye_pct") -> dict[str, fl
 # --- the record and the report ---------------------------------------------------------------------------------------
 
 FIELDS = ("name", "corner", "code", "removed", "scale", "eye_pct", "dj_ui", "imod_a", "power_w", "bw_hz", "peak_db",
-          "gain_db", "best_code", "best_bw_hz", "stages")
+          "gain_db", "best_code", "best_bw_hz", "stages", "main")
 
 
 def save(cases: list[Case], path: Path, meta: dict) -> Path:
@@ -385,6 +411,7 @@ def table_lines(cases: list[Case], corners: list[str]) -> list[str]:
     bandwidth and peaking at the code, and the best code of the chain over all codes."""
     head = "| netlist |"
     rule = "|---|"
+    cases = [k for k in cases if k.main]
     for c in corners:
         code = next(k.code for k in cases if k.corner == c)
         head += (f" {c} eye % | share | {c} Dj UI | share | chain GHz / dB at {code} | best code: GHz |")
@@ -415,7 +442,7 @@ def print_table(cases: list[Case], corners: list[str]) -> None:
         t.add_column(col)
     for c in corners:
         e, d = shares(cases, c, "eye_pct"), shares(cases, c, "dj_ui")
-        for k in (x for x in cases if x.corner == c):
+        for k in (x for x in cases if x.corner == c and x.main):
             t.add_row(k.name, c, str(k.code), _f(k.eye_pct, ".1f"), _f(100 * e[k.name], "+.0f"), _f(k.dj_ui, ".3f"),
                       _f(100 * d[k.name], "+.0f"), _f(k.imod_a * 1e3, ".3f"), _f(k.power_w * 1e3, ".2f"),
                       _f(k.bw_hz / 1e9, ".2f"), _f(k.peak_db, ".1f"), f"{k.best_code}: {_f(k.best_bw_hz / 1e9, '.2f')}")
@@ -454,6 +481,27 @@ def stage_lines(cases: list[Case], corners: list[str]) -> list[str]:
     return lines
 
 
+def change_lines(cases: list[Case], corners: list[str]) -> list[str]:
+    """The changes (and both levels) at every code they ran, per corner: eye, Dj, the chain at that code."""
+    lines = []
+    for c in corners:
+        more = sorted({k.code for k in cases if k.corner == c and not k.main})
+        if not more:
+            continue
+        names = list(dict.fromkeys(k.name for k in cases if k.corner == c and not k.main))
+        allc = sorted(set(more) | {k.code for k in cases if k.corner == c and k.main})
+        lines += [f"The design changes at {c}, codes {', '.join(map(str, allc))} (eye % / Dj UI):", "",
+                  "| netlist | " + " | ".join(f"code {x}" for x in allc) + " |", "|---|" + "---|" * len(allc)]
+        for n in names:
+            row = []
+            for x in allc:
+                k = next((k for k in cases if k.corner == c and k.name == n and k.code == x), None)
+                row.append("-" if k is None else f"{_f(k.eye_pct, '.1f')} / {_f(k.dj_ui, '.3f')}")
+            lines.append(f"| {n} | " + " | ".join(row) + " |")
+        lines.append("")
+    return lines
+
+
 def split_lines(split: list[dict]) -> list[str]:
     lines = ["| net | in the lane fF | in the cells fF | between the cells fF | strap um | the cells' pins (fF) |",
              "|---|---|---|---|---|---|"]
@@ -470,7 +518,8 @@ def report(cases: list[Case], corners: list[str], build_dir: Path) -> Path:
     from .. import pex
     print_table(cases, corners)
     meta = {"build": str(build_dir), "date": datetime.date.today().isoformat(),
-            "codes": {c: next(k.code for k in cases if k.corner == c) for c in corners}, "settings": pex.settings()}
+            "codes": {c: next(k.code for k in cases if k.corner == c and k.main) for c in corners},
+            "settings": pex.settings()}
     out = config.BUILD_DIR / "reports"
     save(cases, out / "attribution.json", meta)
     stages = config.design()["stages"]
@@ -478,7 +527,7 @@ def report(cases: list[Case], corners: list[str], build_dir: Path) -> Path:
     lines = ["# where the extracted eye goes (dial-peak bench attribution)", "",
              f"Build: {build_dir}; {meta['date']}; 8 mA; each corner at its code ({meta['codes']}). Share: the "
              "netlist's figure minus the full extraction's, over the schematic's minus the full extraction's.", "",
-             *table_lines(cases, corners), "", *stage_lines(cases, corners),
+             *table_lines(cases, corners), "", *change_lines(cases, corners), *stage_lines(cases, corners),
              "Where the signal nets' capacitance is drawn (nominal R-C corner):", "",
              *split_lines(net_split(build_dir, nets)), "", "Groups:", ""]
     lines += [f"- {g}: {what}" for g, what in GROUPS.items()]
