@@ -227,6 +227,8 @@ class Case:
     best_bw_hz: float = float("nan")
     stages: list = field(default_factory=list)    # stages_measure's entries, every code (STAGE_CASES only)
     main: bool = True                 # at the corner's code (the table of shares); False: another code (changes)
+    solver: str = ""                  # the solver line the extracted runs used (FALLBACK where the setting's stopped)
+    failed: str = ""                  # why the case has no figures (both solvers stopped): never a zero
 
 
 def plans(order: list[str] | None = None) -> list[tuple[str, tuple[str, ...]]]:
@@ -241,7 +243,9 @@ def plans(order: list[str] | None = None) -> list[tuple[str, tuple[str, ...]]]:
 
 def jobs_for(case: Case, corner, mcode: int) -> list[ngspice.Job]:
     """The eye run, the modulation run (static Imod, the eye's scale) and the chain's ac run of one case."""
-    tag = f"-att-{slug(case.name)}"
+    from .. import pex
+    tag = f"-att-{slug(case.name)}" + (f"-{slug(case.solver)}" if case.solver and case.solver != pex.settings()["solver"]
+                                       else "")
     extra = {"LANE": case.lane} if case.lane is not None else None
     return [eye.job(corner, case.code, mcode, "osa", extra=extra, tag=f"{corner.name}-p{case.code}-m{mcode}-osa{tag}"),
             modulation.jobs([corner], codes=[mcode], lane=case.lane, tag=tag)[0],
@@ -353,14 +357,65 @@ def run(build_dir: Path, corners, codes: dict[str, int], work: Path, order: list
             cases += [Case(k.name, corner, code, k.removed, k.scale, k.lane, main=False)
                       for code in sorted(set(more)) if code != k.code]
     by_name = {c.name: c for c in corners}
-    jobs = [j for case in cases for j in jobs_for(case, by_name[case.corner], mcode)]
-    staged = [k for k in cases if k.name in STAGE_CASES and k.main]
-    jobs += [stages_job(by_name[k.corner], k.lane, range(16), f"{k.corner}-att-stages-{slug(k.name)}") for k in staged]
-    console.print(f"attribution: {len(cases)} netlists, {len(jobs)} runs")
-    results = ngspice.run_all(jobs)
-    for k, r in zip(staged, results[3 * len(cases):]):
-        k.stages = stages_measure(r)
-    return [fill(case, results[3 * i: 3 * i + 3]) for i, case in enumerate(cases)]
+    staged = {id(k) for k in cases if k.name in STAGE_CASES and k.main}
+    console.print(f"attribution: {len(cases)} netlists, {3 * len(cases) + len(staged)} runs")
+    done = ngspice.batch({i: (lambda k=k: measure_case(k, by_name[k.corner], mcode, id(k) in staged))
+                          for i, k in enumerate(cases)})
+    return [done[i] for i in range(len(cases))]
+
+
+# The solver a case falls back to where the setting's (spec/process.yaml extraction: KLU with gear) stops a
+# transient at its first time point: gear with ngspice's own sparse LU, which agrees with KLU on the schematic lane
+# to 5e-9 mA of eye (docs/extraction.md section 4). Recorded per case; a case where both stop has no figures.
+FALLBACK = ".option method=gear"
+
+
+def with_solver(lane: Path, solver: str) -> Path:
+    """A copy of a wrapped extracted lane with its solver line replaced."""
+    from .. import pex
+    text = Path(lane).read_text()
+    line = pex.settings()["solver"]
+    if f"\n{line}\n" not in text:
+        raise DialPeakError(f"{lane}: no solver line '{line}' to replace")
+    out = Path(lane).with_name(Path(lane).stem + "_" + slug(solver) + ".spice")
+    return write_whole(out, text.replace(f"\n{line}\n", f"\n{solver}\n", 1))
+
+
+def measure_case(case: Case, corner, mcode: int, stages: bool) -> Case:
+    """One case's runs (eye, modulation, chain; every stage at every code if `stages`), with the fallback solver
+    where the setting's stops at the first time point."""
+    from .. import pex
+
+    def runs(k: Case) -> Case:
+        jobs = jobs_for(k, corner, mcode)
+        if stages:
+            jobs.append(stages_job(corner, k.lane, range(16), f"{k.corner}-att-stages-{slug(k.name)}"
+                                   + (f"-{slug(k.solver)}" if k.solver and k.solver != pex.settings()["solver"]
+                                      else "")))
+        results = ngspice.run_all(jobs)
+        if stages:
+            k.stages = stages_measure(results[3])
+        return fill(k, results[:3])
+    if case.lane is None:
+        return runs(case)
+    case.solver = pex.settings()["solver"]
+    try:
+        return runs(case)
+    except DialPeakError as e:
+        if "Timestep too small" not in str(e):
+            raise
+        first = str(e)
+    console.print(f"attribution: {case.corner} {case.name} code {case.code}: the transient stopped with "
+                  f"'{case.solver}'; run again with '{FALLBACK}'")
+    again = Case(case.name, case.corner, case.code, case.removed, case.scale, with_solver(case.lane, FALLBACK),
+                 main=case.main, solver=FALLBACK)
+    try:
+        return runs(again)
+    except DialPeakError as e:
+        if "Timestep too small" not in str(e):
+            raise
+        case.failed = f"stopped with both solvers: {first[:120]}; {str(e)[:120]}"
+        return case
 
 
 def shares(cases: list[Case], corner: str, key: str = "eye_pct") -> dict[str, float]:
@@ -379,7 +434,7 @@ def shares(cases: list[Case], corner: str, key: str = "eye_pct") -> dict[str, fl
 # --- the record and the report ---------------------------------------------------------------------------------------
 
 FIELDS = ("name", "corner", "code", "removed", "scale", "eye_pct", "dj_ui", "imod_a", "power_w", "bw_hz", "peak_db",
-          "gain_db", "best_code", "best_bw_hz", "stages", "main")
+          "gain_db", "best_code", "best_bw_hz", "stages", "main", "solver", "failed")
 
 
 def save(cases: list[Case], path: Path, meta: dict) -> Path:
@@ -502,6 +557,19 @@ def change_lines(cases: list[Case], corners: list[str]) -> list[str]:
     return lines
 
 
+def solver_lines(cases: list[Case]) -> list[str]:
+    """The cases that ran with the fallback solver, and those that have no figures, named."""
+    lines = []
+    for k in cases:
+        if k.failed:
+            lines.append(f"- {k.corner} {k.name}, code {k.code}: no figures: {k.failed}")
+        elif k.solver == FALLBACK:
+            lines.append(f"- {k.corner} {k.name}, code {k.code}: ran with '{FALLBACK}' (the setting's solver "
+                         "stopped its transient at the first time point)")
+    return (["Solver: every extracted case with the setting's solver line, except:", "", *lines, ""] if lines
+            else ["Solver: every extracted case with the setting's solver line.", ""])
+
+
 def split_lines(split: list[dict]) -> list[str]:
     lines = ["| net | in the lane fF | in the cells fF | between the cells fF | strap um | the cells' pins (fF) |",
              "|---|---|---|---|---|---|"]
@@ -529,7 +597,7 @@ def report(cases: list[Case], corners: list[str], build_dir: Path) -> Path:
              "netlist's figure minus the full extraction's, over the schematic's minus the full extraction's.", "",
              *table_lines(cases, corners), "", *change_lines(cases, corners), *stage_lines(cases, corners),
              "Where the signal nets' capacitance is drawn (nominal R-C corner):", "",
-             *split_lines(net_split(build_dir, nets)), "", "Groups:", ""]
+             *split_lines(net_split(build_dir, nets)), "", *solver_lines(cases), "Groups:", ""]
     lines += [f"- {g}: {what}" for g, what in GROUPS.items()]
     path = write_whole(out / "attribution.md", "\n".join(lines) + "\n")
     console.print(f"report: {path}; record: {out / 'attribution.json'}")

@@ -58,6 +58,11 @@ test and fixture: a benchmark, no test fails on seconds. The profile before and 
                                                          # trimmed on its own, the figures side by side, both eyes
                                                          # plotted (build/reports/eye-pex.md, build/plots/eye_pex.png);
                                                          # without --build it builds the lane first
+    dial-peak bench attribution --build build/drv1 --corners tt,ss85 --codes 5,3 [--change-codes ss85=2:4]
+                                                         # where the extracted eye goes: the built lane's parasitics
+                                                         # taken out group by group (alone, then one after another)
+                                                         # and the design changes, eye, Dj and each stage's response
+                                                         # beside the schematic (build/reports/attribution.md)
     dial-peak bench modulation | peak-dac | startup       # static DAC sweeps; VDD ramps 10 ns and 10 us
     dial-peak bench offset                               # idle output per crossing-point (offset) code, the code trim picks
     dial-peak bench budget --corners ss85 --codes 4 [--docs]   # gain and swing budget at VDD and VDD - 5 % (docs/gain-budget.md)
@@ -100,5 +105,6 @@ nominal `ngspice()`) and the settings the extracted lane is simulated with (`ext
 | `docs/hand-analysis.md` | the first milestone's report, written by `dial-peak hand --docs` (the main job writes it to `build/reports/`) |
 | `docs/gain-budget.md` | the lane's gain and swing budget at each corner, VDD and VDD - 5 %, written by `dial-peak bench budget --docs` |
 | `docs/ci-profile.md` | the test suite's wall time and tool runs per module before and after issue 26 (`make bench-ci`), and the CI time on two idle cores |
+| `docs/attribution.md` | where the extracted lane's eye goes: the loss by group of parasitics, each stage before and after extraction, where the capacitance is drawn, and the design changes ranked (`dial-peak bench attribution`) |
 | `docs/lane.md`, `docs/layout.md` | the lane's design record with its measured figures; the leaf cells' drawing conventions and extracted figures |
 | `tests/` | pytest; `tests/cases/` project-written inputs (netgen LVS reports of each kind, the verdict-forcing plugin, open-list probes, the measured sweeps the trim's walk is held to, the planted faults: deliberate test bugs as patches applied to copies by `tests/planted.py`), `tests/fixtures/` files from elsewhere; `tests/ci_profile.py` the profile behind `make bench-ci` |
