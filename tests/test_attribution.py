@@ -198,3 +198,14 @@ def test_the_tables_keep_the_other_codes_out_of_the_shares():
     changes = "\n".join(att.change_lines(cases + [more], ["ss85"]))
     assert "| change: x | 30.0 / 0.300 | 50.0 / 0.200 |" in changes, changes
     assert att.shares(cases + [more], "ss85")["change: x"] == pytest.approx(40 / 90)
+
+
+def test_the_splits_of_a_group_partition_it_and_name_the_driving_stage():
+    assert att._driving_tail(("a1p", "x1_tail"), "sig-tail-C") and not att._driving_tail(("a1p", "x2_tail"), "")
+    assert att._driving_tail(("x4_tail", "a4n"), "") and not att._driving_tail(("a4n", "w_1_2"), "")
+    assert att._driving_tail(("bp", "w_1_2"), "") and not att._driving_tail(("bp", "s"), "")
+    assert att._driving_tail(("outp", "s"), "") and not att._driving_tail(("inp", "x1_tail"), "")
+    for nets in (("x1_g4", "vdd"), ("vctrl", "x2_g3"), ("vtb", "vss"), ("x1_tail", "vdd"), ("vctrl", "x1_tail")):
+        hits = [f for f in (att._follower, att._vctrl_bias, att._tails) if f(nets, "bias-C")]
+        assert len(hits) == 1, (nets, hits)
+    assert att._follower(("vctrl", "x2_g3"), "") and att._vctrl_bias(("vctrl", "x1_tail"), "")

@@ -38,6 +38,7 @@ from pathlib import Path
 import numpy as np
 
 import json
+import re
 
 from .. import config, ngspice
 from ..config import DialPeakError, write_whole
@@ -312,6 +313,41 @@ def change_codes(text: str, corners) -> dict[str, list[int]]:
     return out
 
 
+def _follower(nets: tuple[str, str], group: str) -> bool:
+    return any(re.fullmatch(r"x\d+_g\d+", n) for n in nets)
+
+
+def _vctrl_bias(nets: tuple[str, str], group: str) -> bool:
+    return not _follower(nets, group) and any(n in BIAS for n in nets)
+
+
+def _tails(nets: tuple[str, str], group: str) -> bool:
+    return not _follower(nets, group) and not _vctrl_bias(nets, group)
+
+
+def _driving_tail(nets: tuple[str, str], group: str) -> bool:
+    """A signal net's capacitor to the tail of the stage that drives it (a<k> to x<k>_tail, bp/bn to the
+    pre-driver's pocket, outp/outn to s), not to the tail of the stage it drives."""
+    for net, tail in (nets, nets[::-1]):
+        if m := re.fullmatch(r"a(\d+)[pn]", net):
+            return tail == f"x{m.group(1)}_tail"
+        if net in ("bp", "bn"):
+            return tail != "s"
+        if net in ("outp", "outn"):
+            return tail == "s"
+    return False
+
+
+# Parts of two groups, taken out alone at each corner's code: where bias-C and sig-tail-C sit.
+SPLITS: list[tuple[str, dict[str, float], object]] = [
+    ("without bias-C: follower gates", {"bias-C": 0.0}, _follower),
+    ("without bias-C: Vctrl and bias", {"bias-C": 0.0}, _vctrl_bias),
+    ("without bias-C: tails", {"bias-C": 0.0}, _tails),
+    ("without sig-tail-C: driving stage's", {"sig-tail-C": 0.0}, _driving_tail),
+    ("without sig-tail-C: driven stage's", {"sig-tail-C": 0.0}, lambda nets, g: not _driving_tail(nets, g)),
+]
+
+
 def run(build_dir: Path, corners, codes: dict[str, int], work: Path, order: list[str] | None = None,
         changes=None, change_codes: dict[str, list[int]] | None = None) -> list[Case]:
     """Every plan at every corner (its code), the schematic lane beside, then each design change (CHANGES, or
@@ -326,7 +362,8 @@ def run(build_dir: Path, corners, codes: dict[str, int], work: Path, order: list
     stages = int(yaml.safe_load((Path(build_dir) / build.MARKER).read_text())["stages"])
     mcode = config.design()["mod_codes"]["imod_8ma"]
     changes = CHANGES if changes is None else changes
-    todo = [(n, rm, {}, None) for n, rm in plans(order)] + [(n, (), sc, pk) for n, sc, pk in changes]
+    todo = ([(n, rm, {}, None) for n, rm in plans(order)] + [(n, (), sc, pk) for n, sc, pk in SPLITS]
+            + [(n, (), sc, pk) for n, sc, pk in changes])
     cases: list[Case] = []
     prep = []
     for c in corners:
