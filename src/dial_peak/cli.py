@@ -131,7 +131,9 @@ def _codes_per_corner(text: str, corners) -> dict[str, int]:
               help="budget: also write the report to docs/gain-budget.md (changes the checkout)")
 @click.option("--change-codes", "change_codes", default="",
               help="attribution: more codes for the design changes, per corner, e.g. 'ss85=2:4:5,tt=6'")
-def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex, build_dir, to_docs, change_codes):
+@click.option("--own-code", "own_code", default="",
+              help="attribution: corners at which each netlist's eye is also run at its chain's best code")
+def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex, build_dir, to_docs, change_codes, own_code):
     """Run a bench over corners and hold it against the table: load-z, chain-bw, eye, modulation, peak-dac,
     offset, budget (--codes: one peaking code, or one a corner), startup, supply-step, mc. attribution (--codes as
     budget's): the extracted lane's eye with its parasitics taken out group by group, a table, no verdict."""
@@ -144,8 +146,8 @@ def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex, build_di
     if pex and name not in PEX_BENCHES:
         raise config.DialPeakError(f"--pex: bench {name} has no extracted form yet (benches with one: "
                                    f"{', '.join(PEX_BENCHES)})")
-    if change_codes and name != "attribution":
-        raise config.DialPeakError("--change-codes: only bench attribution takes it")
+    if (change_codes or own_code) and name != "attribution":
+        raise config.DialPeakError("--change-codes, --own-code: only bench attribution takes them")
     if build_dir is not None and not (pex and name in ("eye", "chain-bw") or name == "attribution"):
         raise config.DialPeakError("--build: only bench eye --pex, chain-bw --pex and attribution read a build")
     from .benches.lane import parse_rate
@@ -166,9 +168,14 @@ def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex, build_di
         from . import pex as extracted
         from .benches import attribution
         picks = _codes_per_corner(codes, corners)
+        own = [c.strip() for c in own_code.split(",") if c.strip()]
+        if not set(own) <= {c.name for c in corners}:
+            raise config.DialPeakError(f"--own-code '{own_code}': name corners of --corners "
+                                       f"({', '.join(c.name for c in corners)})")
         build, _ = extracted.built_lanes(corners, Path(build_dir) if build_dir else None)
         attribution.report(attribution.run(build, corners, picks, config.BUILD_DIR / "bench" / "attribution",
-                                           change_codes=attribution.change_codes(change_codes, corners)),
+                                           change_codes=attribution.change_codes(change_codes, corners),
+                                           own_code=own),
                            [c.name for c in corners], build)
         return
     elif name == "eye":

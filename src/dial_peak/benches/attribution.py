@@ -230,6 +230,9 @@ class Case:
     main: bool = True                 # at the corner's code (the table of shares); False: another code (changes)
     solver: str = ""                  # the solver line the extracted runs used (FALLBACK where the setting's stopped)
     failed: str = ""                  # why the case has no figures (both solvers stopped): never a zero
+    own_code: int = -1                # --own-code: the eye also at the chain's best code (best_code), if another
+    own_eye_pct: float = float("nan")
+    own_dj_ui: float = float("nan")
 
 
 def plans(order: list[str] | None = None) -> list[tuple[str, tuple[str, ...]]]:
@@ -349,11 +352,12 @@ SPLITS: list[tuple[str, dict[str, float], object]] = [
 
 
 def run(build_dir: Path, corners, codes: dict[str, int], work: Path, order: list[str] | None = None,
-        changes=None, change_codes: dict[str, list[int]] | None = None) -> list[Case]:
+        changes=None, change_codes: dict[str, list[int]] | None = None, own_code=()) -> list[Case]:
     """Every plan at every corner (its code), the schematic lane beside, then each design change (CHANGES, or
     the list given: (name, scale, pick) as variant() takes them); change_codes: corner -> more codes at which the
-    changes, the extraction and the schematic are run too (a change moves the code the trim would pick). All runs
-    in one batch on the shared workers."""
+    changes, the extraction and the schematic are run too (a change moves the code the trim would pick); own_code:
+    the corners at which each netlist's eye is also run at its chain's best code. All runs in one batch on the
+    shared workers."""
     from concurrent.futures import ThreadPoolExecutor
     import yaml
     from .. import build, pex
@@ -396,7 +400,8 @@ def run(build_dir: Path, corners, codes: dict[str, int], work: Path, order: list
     by_name = {c.name: c for c in corners}
     staged = {id(k) for k in cases if k.name in STAGE_CASES and k.main}
     console.print(f"attribution: {len(cases)} netlists, {3 * len(cases) + len(staged)} runs")
-    done = ngspice.batch({i: (lambda k=k: measure_case(k, by_name[k.corner], mcode, id(k) in staged))
+    done = ngspice.batch({i: (lambda k=k: measure_case(k, by_name[k.corner], mcode, id(k) in staged,
+                                                       k.corner in (own_code or ())))
                           for i, k in enumerate(cases)})
     return [done[i] for i in range(len(cases))]
 
@@ -418,10 +423,20 @@ def with_solver(lane: Path, solver: str) -> Path:
     return write_whole(out, text.replace(f"\n{line}\n", f"\n{solver}\n", 1))
 
 
-def measure_case(case: Case, corner, mcode: int, stages: bool) -> Case:
+def measure_case(case: Case, corner, mcode: int, stages: bool, own: bool = False) -> Case:
     """One case's runs (eye, modulation, chain; every stage at every code if `stages`), with the fallback solver
-    where the setting's stops at the first time point."""
+    where the setting's stops at the first time point; own: then the eye again at the chain's best code, where that
+    is another code (the code a trim would move to, as the small-signal bench sees it)."""
     from .. import pex
+
+    def at_own(k: Case) -> Case:
+        if not own or not k.main or k.best_code < 0 or k.best_code == k.code:
+            return k
+        other = Case(k.name, k.corner, k.best_code, k.removed, k.scale, k.lane, solver=k.solver)
+        r_eye, r_mod = ngspice.run_all(jobs_for(other, corner, mcode)[:2])
+        run = eye.measure(r_eye)
+        k.own_code, k.own_eye_pct, k.own_dj_ui = k.best_code, eye.height_pct(run, k.imod_a), eye.dj(run)
+        return k
 
     def runs(k: Case) -> Case:
         jobs = jobs_for(k, corner, mcode)
@@ -432,7 +447,7 @@ def measure_case(case: Case, corner, mcode: int, stages: bool) -> Case:
         results = ngspice.run_all(jobs)
         if stages:
             k.stages = stages_measure(results[3])
-        return fill(k, results[:3])
+        return at_own(fill(k, results[:3]))
     if case.lane is None:
         return runs(case)
     case.solver = pex.settings()["solver"]
@@ -471,7 +486,8 @@ def shares(cases: list[Case], corner: str, key: str = "eye_pct") -> dict[str, fl
 # --- the record and the report ---------------------------------------------------------------------------------------
 
 FIELDS = ("name", "corner", "code", "removed", "scale", "eye_pct", "dj_ui", "imod_a", "power_w", "bw_hz", "peak_db",
-          "gain_db", "best_code", "best_bw_hz", "stages", "main", "solver", "failed")
+          "gain_db", "best_code", "best_bw_hz", "stages", "main", "solver", "failed", "own_code", "own_eye_pct",
+          "own_dj_ui")
 
 
 def save(cases: list[Case], path: Path, meta: dict) -> Path:
@@ -506,8 +522,9 @@ def table_lines(cases: list[Case], corners: list[str]) -> list[str]:
     cases = [k for k in cases if k.main]
     for c in corners:
         code = next(k.code for k in cases if k.corner == c)
-        head += (f" {c} eye % | share | {c} Dj UI | share | chain GHz / dB at {code} | best code: GHz |")
-        rule += "---|---|---|---|---|---|"
+        head += (f" {c} eye % | share | {c} Dj UI | share | chain GHz / dB at {code} | best code: GHz | "
+                 f"at the best code: eye % / Dj UI |")
+        rule += "---|---|---|---|---|---|---|"
     lines = [head, rule]
     sh = {c: (shares(cases, c, "eye_pct"), shares(cases, c, "dj_ui")) for c in corners}
     names = list(dict.fromkeys(k.name for k in cases))
@@ -516,12 +533,14 @@ def table_lines(cases: list[Case], corners: list[str]) -> list[str]:
         for c in corners:
             k = next((x for x in cases if x.corner == c and x.name == n), None)
             if k is None:
-                row += " - | - | - | - | - | - |"
+                row += " - | - | - | - | - | - | - |"
                 continue
             e, d = sh[c][0].get(n), sh[c][1].get(n)
             row += (f" {_f(k.eye_pct, '.1f')} | {_f(100 * e, '+.0f')} % | {_f(k.dj_ui, '.3f')} | "
                     f"{_f(100 * d, '+.0f')} % | {_f(k.bw_hz / 1e9, '.2f')} / {_f(k.peak_db, '.1f')} | "
-                    f"{k.best_code}: {_f(k.best_bw_hz / 1e9, '.2f')} |")
+                    f"{k.best_code}: {_f(k.best_bw_hz / 1e9, '.2f')} | "
+                    + (f"{_f(k.own_eye_pct, '.1f')} / {_f(k.own_dj_ui, '.3f')} |" if k.own_code >= 0 else
+                       ("(the same code) |" if k.best_code == k.code else "- |")))
         lines.append(row)
     return lines
 
