@@ -70,3 +70,15 @@ def test_unknown_kit_is_one_clear_line():
     for args in (["bench", "load-z"], ["cells", "--check", "--only", "in_pair"], ["trim", "--corner", "ss"]):
         assert one_line_error(run(args, dict(os.environ, PDK="nokit")), "kit 'nokit'"), args
 
+
+
+def test_attribution_inputs_that_name_nothing_it_runs_are_refused(tmp_path):
+    for args, msg in ((["--codes", "all"], "--codes 'all'"),
+                      (["--codes", "5", "--own-code", "ss85"], "--own-code 'ss85'"),
+                      (["--codes", "5", "--change-codes", "ss85=3"], "--change-codes 'ss85=3'"),
+                      (["--codes", "5", "--build", str(tmp_path)], "not a finished build")):
+        r = run(["bench", "attribution", "--corners", "tt", *args])
+        assert r.returncode != 0 and msg in r.stderr and "Traceback" not in r.stderr, (args, r.stderr)
+        assert len(r.stderr.strip().splitlines()) == 1, r.stderr
+    r = run(["bench", "eye", "--own-code", "tt"])
+    assert r.returncode != 0 and "only bench attribution" in r.stderr

@@ -172,9 +172,10 @@ def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex, build_di
         if not set(own) <= {c.name for c in corners}:
             raise config.DialPeakError(f"--own-code '{own_code}': name corners of --corners "
                                        f"({', '.join(c.name for c in corners)})")
+        more = attribution.change_codes(change_codes, corners)      # refused before anything is built
         build, _ = extracted.built_lanes(corners, Path(build_dir) if build_dir else None)
         attribution.report(attribution.run(build, corners, picks, config.BUILD_DIR / "bench" / "attribution",
-                                           change_codes=attribution.change_codes(change_codes, corners),
+                                           change_codes=more,
                                            own_code=own),
                            [c.name for c in corners], build)
         return
