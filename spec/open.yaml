@@ -31,7 +31,7 @@ open:
       eye height of the built lane's R-C netlist (R on every net of the lane's structure, the capacitances of
       Magic's lumped extraction, resistors below 0.3 ohm shorted: spec/process.yaml extraction) at each corner's
       paired R-C corner, at its own trimmed peaking code (bench eye --pex): below the row at tt and ss/85 C at both
-      set Imods, and at ff/-40 C at 2 mA (ff/-40 C at 8 mA passes); where the eye goes is issue 28, the fix issues
+      set Imods, and at ff/-40 C at 2 mA (ff/-40 C at 8 mA passes); where the eye goes: docs/attribution.md (issue 28), the fix issues
       36 and 37
     measured: >-
       with the setting in force (0.3 ohm), 8 mA at each corner's pick: tt code 5 44.1 % of 2 x 8.38 mA, ss85 code 3

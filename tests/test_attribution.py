@@ -125,7 +125,7 @@ def test_shares_need_both_levels_and_a_loss():
 def test_the_record_reads_back_with_a_closed_eye(tmp_path):
     cases = [case("schematic", "ss85", 85.0, 0.06), case("extracted", "ss85", -math.inf, math.inf)]
     cases[0].stages = [{"code": 3, "chain_bw": 2.2e9, "stages": [{"bw": math.nan}]}]
-    path = att.save(cases, tmp_path / "a.json", {"date": "x"})
+    path = att.save(cases, tmp_path / "reports" / "a.json", {"date": "x"})    # a folder not made yet
     back, meta = att.load(path)
     assert meta == {"date": "x"}
     assert back[1].eye_pct == -math.inf and back[1].dj_ui == math.inf

@@ -491,6 +491,7 @@ FIELDS = ("name", "corner", "code", "removed", "scale", "eye_pct", "dj_ui", "imo
 
 
 def save(cases: list[Case], path: Path, meta: dict) -> Path:
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
     data = {"meta": meta, "cases": [{k: getattr(c, k) for k in FIELDS} for c in cases]}
     for c in data["cases"]:
         c["removed"] = list(c["removed"])     # a closed eye's -inf and a missing -3 dB point's nan as Python writes them

@@ -102,7 +102,7 @@ the units of its row: eye height within 1 % of 2 x Imod (0.168 mA; the extracted
   bound; the transient took 655 s against 838 s (both beside five other runs). Not taken.
 - The pins-only netlist of the earlier build is about as good on the eye with Magic's capacitances as with the lumped
   ones (10.77 against 10.81 mA): its pins carry little coupling. The eye is lost to the resistance of the inner nets
-  (lumped C alone: 12.46 mA; R on every lane net: 4.37 mA); which nets, is issue 28.
+  (lumped C alone: 12.46 mA; R on every lane net: 4.37 mA); which nets: `docs/attribution.md`.
 
 The settings in force: `spec/process.yaml` `extraction` (`r_short_ohm: 0.3`, `c_min_f: 0.0`, `solver: .option klu
 method=gear`). The full `--pex` run of section 6 was made with R < 1 ohm shorted; CI's run of the picks and the
@@ -178,7 +178,7 @@ At 2 mA, at those codes: tt 53.9 %, 0.241 UI; ss85 -13.3 %, 0.970 UI; ff-40 60.5
 19.42 / 19.55 / 19.56 mW (schematic 19.46 / 19.70 / 19.55 at the same codes). Every code's figures:
 `docs/eye-pex-run.md` (the run's report). The failing rows are on `spec/open.yaml`
 (eye-height-extracted, dj-extracted). The extracted lane's best peaking code is two codes below the schematic
-lane's at tt and three at ff-40; why is issue 28's question.
+lane's at tt and three at ff-40; why: `docs/attribution.md` (the chain's peaking left at each code).
 
 CI runs the extracted eye at these picks (`tests/test_eye_pex.py`, `tests/plans.py` PEX_PICKS), 8 mA, with each
 level's offset trim, in one batch with the lane's first wave (`tests/conftest.py` lane_first_wave).
@@ -208,7 +208,7 @@ of the one the `make test` run on main at 8c027e1 made (build/tests/build/drv1; 
 The extracted lane passes this gate at all three corners, with 7-19 % margin on x1.2, while its eye fails at tt and
 ss85 (section 6): the gate holds that the peaking still buys bandwidth after extraction, not that the bandwidth is
 enough for the eye. Extraction takes the best usable bandwidth from 3.85 to 2.12 GHz at tt and from 3.10 to 1.63 GHz
-at ss85 (x0.53-0.56): where the eye goes is issue 28. CI runs this bench at the three corners on both levels
+at ss85 (x0.53-0.56): where the eye goes: `docs/attribution.md`. CI runs this bench at the three corners on both levels
 (`tests/test_eye_pex.py::test_extracted_chain_bandwidth_with_and_without_peaking`).
 
 **The planted Vctrl short** (`tests/cases/layout_faults/vctrl_to_vdd.patch`, `tests/test_build.py`): the faulted
@@ -225,4 +225,5 @@ copy as the table).
 - Four well nets have no drive point (a label at ext2sim's node point in a well does not stay there) and carry C
   only.
 - The pick of the extracted lane at ss85 is the code that misses by least; no code has an eye there.
-- Why the extracted eye is lost, net by net, is issue 28; the fix with the compact floorplan, issue 18.
+- Why the extracted eye is lost, group by group of parasitics: `docs/attribution.md`; the fixes are issues 36, 37, 18
+  and 16.
