@@ -572,8 +572,9 @@ def stage_lines(cases: list[Case], corners: list[str]) -> list[str]:
         if not staged:
             continue
         code = staged[0].code
-        lines += [f"Each stage at {c}, code {code} (gain dB / -3 dB GHz / peaking dB; chain: the lane's inputs to "
-                  f"a{stages}, delay from the phase at 100 MHz):", "",
+        lines += [f"Each stage at {c}, code {code} (gain dB / -3 dB GHz / peaking dB up to "
+                  f"{STAGE_BAND_HZ / 1e9:g} GHz; chain: the lane's inputs to a{stages}, delay from the phase at "
+                  "100 MHz):", "",
                   "| netlist | " + " | ".join(names) + " | chain GHz / peaking dB | delay ps | to bp/bn GHz |",
                   "|---|" + "---|" * (len(names) + 3)]
         for k in staged:
@@ -685,9 +686,15 @@ def stages_job(corner, lane: Path | None, codes, tag: str) -> ngspice.Job:
     return j
 
 
+# A stage's peaking is read up to twice the bit rate: above it the ratio of two stages' outputs, both far down,
+# is set by the wiring's feed-through, not by the stage (stage 4 of the extracted lane: 5-9 dB at tens of GHz).
+STAGE_BAND_HZ = 10e9
+
+
 def stages_measure(result: ngspice.Result) -> list[dict]:
-    """Per code: each stage's -3 dB bandwidth and peaking (its output over its input, the lane's input for the
-    first), the chain's to a<N> and to bp/bn, and the chain's delay to a<N> (phase slope at 100 MHz)."""
+    """Per code: each stage's -3 dB bandwidth and peaking up to STAGE_BAND_HZ (its output over its input, the lane's
+    input for the first), the chain's to a<N> and to bp/bn (the chain bench's reading: the whole band), and the
+    chain's delay to a<N> (phase slope at 100 MHz)."""
     from ..hand import bandwidth, peaking_db
     codes = [int(c) for c in result.job.params["CODES"].split()]
     out = []
@@ -702,9 +709,11 @@ def stages_measure(result: ngspice.Result) -> list[dict]:
         h = [cols[:, 2 * k] + 1j * cols[:, 2 * k + 1] for k in range(want // 2)]
         prev = np.ones_like(h[0])
         stage = []
+        band = f <= STAGE_BAND_HZ
         for hk in h:
             g = hk / prev
-            stage.append({"gain_db": float(20 * np.log10(abs(g[0]))), "bw": bandwidth(f, g), "peak_db": peaking_db(g)})
+            stage.append({"gain_db": float(20 * np.log10(abs(g[0]))), "bw": bandwidth(f, g),
+                          "peak_db": peaking_db(g[band])})
             prev = hk
         chain = h[-2]
         i = int(np.searchsorted(f, 1e8))
