@@ -196,7 +196,8 @@ def variant(src: Path, dst: Path, stages: int, remove=(), scale: dict[str, float
 
 
 def group_totals(src: Path, stages: int) -> dict[str, dict[str, float]]:
-    """Each group's count and sum: resistors (ohm, in series terms only a sum) or capacitors (F)."""
+    """Each group's count and sum of values: capacitors in F (the group's capacitance); for resistors the sum (ohm)
+    has no circuit meaning and serves the tests only."""
     _, fields = extraction._elements(src)
     cl = classify(fields, extraction.net_names(fields), stages)
     out = {g: {"count": 0, "sum": 0.0} for g in GROUPS}

@@ -11,8 +11,10 @@ each estimated by a run of the netlist it would leave. Nothing is redrawn here (
 ngspice runs side by side) with the code of this issue's commits b645011 to 0c746f0 (each later commit added cases,
 the fallback solver or a reading of the report; no case's decks changed):
 
-    DIAL_PEAK_BUILD=/tmp/runs/att/build dial-peak bench attribution --build /tmp/runs/att/drv1 \
+    DIAL_PEAK_BUILD=$RUN/build dial-peak bench attribution --build $RUN/drv1 \
         --corners tt,ss85 --codes 5,3 --change-codes ss85=4:5 --own-code ss85
+
+($RUN: a run folder of its own under /tmp; $RUN/drv1 the build copied there.)
 
 The simulations ran 18:40-21:07 UTC over five invocations, each reusing what the earlier ones had stored: the first
 stopped at the transient that stopped (section 1, solver), the second was stopped to add the splits of section 2,
