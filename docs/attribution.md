@@ -272,7 +272,7 @@ The chain's peaking (dB) and bandwidth (GHz) at every code, ss85:
 
 - **Every gain stage loses about 40 % of its bandwidth**: at tt, code 5, 5.8-7.0 GHz as a schematic, 3.4-4.1 GHz
   extracted; at ss85, code 3, 5.1-5.8 against 2.6-3.0 GHz. Taking out the gate poly gives back a fifth of that
-  (4.0-4.6 GHz at tt), every resistor a quarter (4.1-4.8 GHz): the rest is the capacitance.
+  (4.0-4.6 GHz at tt), every resistor under a third (4.1-4.8 GHz): the rest is the capacitance.
 - **The pre-driver is the slowest block on both levels** (12-13 dB of gain into the output switches' gates): 1.85
   -> 1.28 GHz at tt and 1.63 -> 1.05 GHz at ss85. The lane's input to bp/bn (what drives the output switches):
   2.91 -> 1.51 GHz at tt, 2.29 -> 0.94 GHz at ss85. Its own chain-bandwidth gate (inputs to a4) still passes after
@@ -314,10 +314,10 @@ routes, met3/met4 straps). From the command's report:
 | outp | 29.1 | 25.3 | 3.8 | - | out_stage.outp 25.3 |
 | s | 345.6 | 340.8 | 4.8 | - | out_stage.s 91.4, mod_dac.s 249.4 |
 
-- **The stage-to-stage nets' 66-75 fF are 76-79 % drawn inside the cells.** Of a1p's 72.8 fF, 56.4 fF is the cells':
+- **The stage-to-stage nets' 66-75 fF are 73-81 % drawn inside the cells.** Of a1p's 72.8 fF, 56.4 fF is the cells':
   the driving pair's drain (in_pair outp, 28.1 fF, 22.1 fF of it to its own tail), the active-inductor load's drain
   (ai_load outp, 13.9 fF, 11.0 fF of it to vdd), the keep-alive sink (1.4 fF) and the next pair's gate (in_pair inp,
-  13.0 fF, 8.7 fF of it to its tail). The floorplan adds 15-19 fF, and that part hardly follows the strap length:
+  13.0 fF, 8.7 fF of it to its tail). The floorplan adds 13-19 fF, and that part hardly follows the strap length:
   a2p with 89.6 um of strap carries 15.1 fF between the cells, a3p with 147.2 um 18.1 fF (about 0.05 fF/um, the rest
   fixed at the cells' edges). Halving every strap would take some 3-4 fF off a stage net, 5 %.
 - **The pair's drain-to-tail coupling is the largest single part**: 22-23 fF a side in `in_pair` (the cell's own
