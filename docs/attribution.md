@@ -179,7 +179,7 @@ ss85, at codes 4 and 5 and at its chain's best code too; "best" is the best eye 
 |---|---|---|---|
 | none: the extraction as built | -14.4 / 0.459 | -7.1 / 0.901 (code 2) | 44.1 / 0.242 |
 | gate poly x0.25: contacts at both ends of each finger and half-width fingers (issue 36; its own estimate) | 6.9 / 0.595 | 6.9 / 0.595 (code 3; codes 4, 5: -22.8, -18.6) | 60.2 / 0.179 |
-| the gate poly gone (upper bound of the same change) | 12.8 / 0.477 | 12.8 / 0.477 (code 3) | 65.1 / 0.160 |
+| the gate poly gone (upper bound of the same change; ss85 with the fallback solver) | 12.8 / 0.477 | 12.8 / 0.477 (code 3) | 65.1 / 0.160 |
 | pockets x0.5: the signal nets' capacitance to the tails halved (the pair's drain bars and columns drawn away from its source side, smaller pockets) | -48.3 / 0.714 | 2.5 / 0.706 (code 2) | 51.7 / 0.214 |
 | straps x0.5: strap R halved, the signal nets' C to the supplies and to other nets halved (15.6 fF off a1p: about the whole 16.4 fF the floorplan adds, so this stands for stages abutted; halved straps alone would take 3-4 fF) | -45.7 / 0.727 | 3.5 / 0.667 (code 2) | 50.8 / 0.204 |
 | the two sides of each pair shielded or spaced (diff-C out) | -7.5 / 0.936 | 0.7 / 0.774 (code 2) | 50.5 / 0.214 |
@@ -188,12 +188,12 @@ ss85, at codes 4 and 5 and at its chain's best code too; "best" is the best eye 
 
 Ranked by what each buys at ss85 (eye first, the row being 70 %; Dj 0.15 UI):
 
-1. **The gate poly** (issue 36): the only single change that opens the eye at ss85 (6.9 %, 12.8 % with the gate R
-   gone), and at tt the largest (+16 points; +21 with it gone). Dj at ss85 does not improve with it alone
-   (0.595 UI): the eye opens but its crossings stay spread.
+1. **The gate poly** (issue 36): the single change that buys most at ss85 (6.9 %, 12.8 % with the gate R gone; the
+   others below 4 %), and at tt the most (+16 points; +21 with it gone). Dj at ss85 gets worse with it alone (0.595
+   against 0.459 UI at code 3): the eye opens a little but its crossings spread.
 2. **The pair's drain-to-tail coupling** (the in_pair drawing: 22 fF a side of the stage net's 33 fF to tails) and
-   **the floorplan's share of the stage nets** (abutted stages): each alone leaves ss85 closed (2.5 % and 3.5 % at
-   their best code), +7.6 and +6.7 points at tt.
+   **the floorplan's share of the stage nets** (abutted stages): each alone leaves ss85 barely open (2.5 % and 3.5 %
+   at their best code, code 2, against the 70 % row; at code 3 both close it further), +7.6 and +6.7 points at tt.
 3. **The differential coupling**: 0.7 % at ss85 at its best code, +6.4 points at tt.
 4. **The output stage's source node** off the DAC: nothing measurable at either corner (s-C alone also 0 %).
 
@@ -203,7 +203,8 @@ capacitance to the tails and across the pair goes too (section 2), so the layout
 row at ss85 on their own; the chain needs bandwidth margin for its own layout (issue 37: the pre-driver first,
 section 4). **More gain per stage or another split of the stages** was not estimated by a run here: each gain stage
 gives 1.4-1.8 dB and loses the same 40 % of its bandwidth, and the pre-driver is the slowest block on both levels,
-which points issue 37's sizing at the pre-driver and at fewer, faster stage nets rather than at more stages.
+which points issue 37's sizing at the pre-driver and at lighter stage nets rather than at more stages (reasoned from
+these figures, not run).
 
 ## 4. Each stage before and after extraction, the peaking left, the delay
 
