@@ -44,5 +44,10 @@ rc_styles:
 # the solver options given (checked against ngspice's defaults on the schematic lane).
 extraction:
   r_short_ohm: 0.3
+  r_short_apart: []        # nets whose resistors are never shorted, whatever their value
   c_min_f: 0.0
   solver: ".option klu method=gear"
+  # The bounds a setting is held to against the unsimplified R-C netlist (bench simplification), in each row's
+  # unit: eye height in points of % of 2 x Imod, Dj in UI, the static Imod (modulation codes 0 and 15) and the
+  # power in % of the unsimplified netlist's.
+  hold: {eye_pct: 1.0, dj_ui: 0.01, imod_pct: 1.0, power_pct: 1.0}

@@ -211,6 +211,7 @@ def _rc_corners(lane, so, styles: dict[str, list[str]], out: Path) -> dict:
             continue
         entry["netlist"] = str(rc.netlist.relative_to(out))
         entry["counts"] = dict(rc.held.counts)
+        entry["account"] = dataclasses.asdict(extraction.account(rc.netlist))
         _, fields = extraction._elements(rc.netlist)
         names = set(extraction.net_names(fields).values())
         named = {net: extracted_net_name(lane, net, names) for net in watched_nets(lane)}
@@ -345,11 +346,15 @@ def _report(lane, lay, so, res: BuildResult, tmp: Path) -> None:
     lines += ["", "## R-C extraction", "", f"Whole lane, flattened ({TOP}_rc.spice): {rc.get('devices', 0)} devices, "
               f"{rc.get('resistors', 0)} resistors, {rc.get('capacitors', 0)} capacitors.", "",
               "At each R-C corner paired with a sign-off corner (spec/process.yaml rc_styles):", "",
-              "| R-C corner | device corners | netlist | devices | resistors | capacitors |", "|---|---|---|---|---|---|"]
+              "| R-C corner | device corners | netlist | devices | resistors | capacitors | nodes | nets | nets with R "
+              "| nets with inner nodes | negative capacitors |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     for style, e in res.rc_corners.items():
-        n = e["counts"]
+        n = e.get("account") or {}
         lines.append(f"| {style} | {', '.join(e['corners'])} | {e['netlist'] or 'not extracted'} | "
-                     f"{n.get('devices', '-')} | {n.get('resistors', '-')} | {n.get('capacitors', '-')} |")
+                     + " | ".join(str(n.get(k, '-')) for k in ("devices", "resistors", "capacitors", "nodes", "nets",
+                                                               "with_r", "with_inner", "negative")) + " |")
+    lines += ["", "(extraction.account on each netlist: a net with R holds at least one resistor; an inner node is a "
+              "node of extresist's network between terminals, <net>.n<k>.)"]
     lines += ["", "Capacitance of the watched nets (fF; to ground is to vss, the substrate's net; coupling is to every "
               "other net, the three largest named):", "",
               "| net | what | extracted as | R-C corner | total | to ground | coupling | largest couplings |",

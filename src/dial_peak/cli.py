@@ -13,7 +13,7 @@ from .report import print_checks
 
 console = Console(width=160)
 BENCHES = ("load-z", "chain-bw", "eye", "modulation", "peak-dac", "offset", "budget", "startup", "supply-step", "mc",
-           "attribution")
+           "attribution", "simplification", "orientation")
 PEX_BENCHES = ("load-z", "peak-dac", "modulation", "eye", "chain-bw")
 
 
@@ -133,10 +133,18 @@ def _codes_per_corner(text: str, corners) -> dict[str, int]:
               help="attribution: more codes for the design changes, per corner, e.g. 'ss85=2:4:5,tt=6'")
 @click.option("--own-code", "own_code", default="",
               help="attribution: corners at which each netlist's eye is also run at its chain's best code")
-def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex, build_dir, to_docs, change_codes, own_code):
+@click.option("--settings", "settings", default="",
+              help="simplification: the settings held to the unsimplified netlist, e.g. '0.3,0.3/vss+vdd,0.1' "
+              "[default: spec/process.yaml's]")
+@click.option("--dc-only", "dc_only", is_flag=True, default=False,
+              help="simplification: the static Imod only, no eye runs")
+def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex, build_dir, to_docs, change_codes, own_code,
+          settings, dc_only):
     """Run a bench over corners and hold it against the table: load-z, chain-bw, eye, modulation, peak-dac,
     offset, budget (--codes: one peaking code, or one a corner), startup, supply-step, mc. attribution (--codes as
-    budget's): the extracted lane's eye with its parasitics taken out group by group, a table, no verdict."""
+    budget's): the extracted lane's eye with its parasitics taken out group by group, a table, no verdict.
+    simplification (--codes 'tt=5:6,ss85=3:4'): the extraction settings against the unsimplified R-C netlist.
+    orientation (--codes as budget's): the triode pfets' orientation forced each way, schematic and extracted."""
     if name not in BENCHES:
         raise config.DialPeakError(f"unknown bench '{name}' (known: {', '.join(BENCHES)})")
     if lanes != 1:
@@ -148,8 +156,11 @@ def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex, build_di
                                    f"{', '.join(PEX_BENCHES)})")
     if (change_codes or own_code) and name != "attribution":
         raise config.DialPeakError("--change-codes, --own-code: only bench attribution takes them")
-    if build_dir is not None and not (pex and name in ("eye", "chain-bw") or name == "attribution"):
-        raise config.DialPeakError("--build: only bench eye --pex, chain-bw --pex and attribution read a build")
+    if build_dir is not None and not (pex and name in ("eye", "chain-bw") or name in ("attribution", "simplification", "orientation")):
+        raise config.DialPeakError("--build: only bench eye --pex, chain-bw --pex, attribution, simplification and "
+                                   "orientation read a build")
+    if (settings or dc_only) and name != "simplification":
+        raise config.DialPeakError("--settings, --dc-only: only bench simplification takes them")
     from .benches.lane import parse_rate
     bit_rate = parse_rate(rate)
     corners = _corners(names)
@@ -178,6 +189,24 @@ def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex, build_di
                                            change_codes=more,
                                            own_code=own),
                            [c.name for c in corners], build)
+        return
+    elif name == "simplification":
+        from . import pex as extracted
+        from .benches import attribution, simplification
+        chosen = simplification.parse_settings(settings) if settings else [simplification.setting_of_spec()]
+        picks = {} if dc_only else attribution.change_codes(codes if codes != "all" else "", corners, "--codes")
+        if not dc_only and set(picks) != {c.name for c in corners}:
+            raise config.DialPeakError(f"--codes '{codes}': give the eye runs' codes of every corner, e.g. "
+                                       "'tt=5:6,ss85=3:4,ff-40=7:8' (or --dc-only)")
+        build, _ = extracted.built_lanes(corners, Path(build_dir) if build_dir else None)
+        res = simplification.run(build, corners, picks, chosen)
+        if any(res.misses.values()):
+            sys.exit(1)
+        return
+    elif name == "orientation":
+        from .benches import orientation
+        picks = _codes_per_corner(codes, corners)
+        orientation.run(corners, picks, Path(build_dir) if build_dir else None)
         return
     elif name == "eye":
         from . import trim

@@ -65,6 +65,13 @@ class Result:
     def out_dir(self) -> Path:
         return self.dir or self.job.run_dir
 
+    @property
+    def ran_seconds(self) -> float | None:
+        """The wall time of the simulation when it ran, reused or not (None for a run stored before it was kept):
+        a cost, never a verdict."""
+        p = self.out_dir / WALL
+        return float(p.read_text()) if p.is_file() else None
+
     def scalars(self) -> dict[str, float]:
         """Every `name = value` line ngspice printed (print / meas), last one wins."""
         out = {}
@@ -119,6 +126,7 @@ def copy_inputs(params: dict, run_dir: Path) -> dict:
 
 
 DONE = ".stored"        # written last into a stored run folder: its content key
+WALL = "wall_seconds"   # the simulation's wall time when it ran (one thread; the machine's load moves it)
 
 
 def store_dir() -> Path:
@@ -263,6 +271,7 @@ def _execute(job: Job, key: str, folder: Path) -> tuple[Path, float, bool]:
                 job.run_dir.parent.mkdir(parents=True, exist_ok=True)
                 shutil.move(str(folder), job.run_dir)
             raise DialPeakError(f"{job.bench}/{job.tag}: {p.replace(str(folder), str(job.run_dir))}")
+        (folder / WALL).write_text(f"{seconds:.1f}\n")     # the run's cost, read back by reports of cost only
         (folder / DONE).write_text(key + "\n")
         if stored.exists():                     # an earlier folder that never got its DONE
             shutil.rmtree(stored)

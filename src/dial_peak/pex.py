@@ -147,7 +147,8 @@ def settings() -> dict:
     """The extraction settings the benches simulate with (spec/process.yaml extraction)."""
     from .config import process
     s = process()["extraction"]
-    return {"r_short_ohm": float(s["r_short_ohm"]), "c_min_f": float(s["c_min_f"]), "solver": str(s["solver"])}
+    return {"r_short_ohm": float(s["r_short_ohm"]), "r_short_apart": tuple(s.get("r_short_apart") or ()),
+            "c_min_f": float(s["c_min_f"]), "solver": str(s["solver"])}
 
 
 def lane_rc(build_dir: Path, corner) -> Path:
@@ -200,7 +201,8 @@ def lane_extracted(build_dir: Path, corner) -> Path:
 
 
 def lane_wrapped(rc: Path, layout_netlist: Path, style: str, corner_name: str, out: Path,
-                 nets: tuple[str, ...] | None = None, need: tuple[str, ...] = ("resistors", "capacitors")) -> Path:
+                 nets: tuple[str, ...] | None = None, need: tuple[str, ...] = ("resistors", "capacitors"),
+                 setting: dict | None = None) -> Path:
     """An R-C netlist of a lane layout (`.subckt lane_flat`, extracted at `style`) as the benches include it:
     simplified as spec/process.yaml `extraction` says and held again to the LVS netlist of the same layout
     (devices, nets; the simplification only merges nodes within a net), then wrapped as `.subckt lane` with the
@@ -208,15 +210,17 @@ def lane_wrapped(rc: Path, layout_netlist: Path, style: str, corner_name: str, o
     name. `nets`: the lane's inner nets to bring out by name (default: every one; a net the extraction does not
     hold as a net of its own is an error); a bench that probes a few nets may name just those. need: the kinds of
     parasitic the netlist must hold (extraction.hold; a variant with one kind taken out on purpose names the
-    other). Written to <out>.spice, work files under out."""
+    other). setting: other simplification settings than spec/process.yaml's (the keys of settings(); the bench
+    that compares settings, benches/simplification.py). Written to <out>.spice, work files under out."""
     from . import build
     from .verify import extraction, lvs
     top = build.TOP
     sch = netlist.netlist_cell("lane", lvs=True)
     if p := lvs.pin_order(rc, f"{top}_flat", sch, "lane"):
         raise DialPeakError(f"--pex: {rc.name} against the schematic lane: {p}")
-    s = settings()
-    simple = extraction.simplify(rc, out / f"{top}_rc_sim.spice", s["r_short_ohm"], s["c_min_f"])
+    s = dict(settings(), **(setting or {}))
+    simple = extraction.simplify(rc, out / f"{top}_rc_sim.spice", s["r_short_ohm"], s["c_min_f"],
+                                 apart=tuple(s["r_short_apart"]))
     held = extraction.hold(simple.path, layout_netlist, top, sch, "lane", out / "held", need)
     if not held.ok:
         raise DialPeakError(f"--pex: the simplified R-C netlist ({simple.path}) no longer holds: {'; '.join(held.problems)}")
@@ -229,12 +233,13 @@ def lane_wrapped(rc: Path, layout_netlist: Path, style: str, corner_name: str, o
     flat_head = re.search(rf"^\.subckt {top}_flat .*$", text, re.M)
     text = text.replace(flat_head.group(0), flat_head.group(0) + " " + " ".join(inner.values()), 1)
     head = (f"* The built lane, extracted at {style} (the R-C corner paired "
-            f"with {corner_name}),\n* simplified: resistors below {s['r_short_ohm']:g} ohm shorted, capacitors below "
+            f"with {corner_name}),\n* simplified: resistors below {s['r_short_ohm']:g} ohm shorted"
+            f"{' (none on ' + ', '.join(s['r_short_apart']) + ')' if s['r_short_apart'] else ''}, capacitors below "
             f"{s['c_min_f']:g} F dropped: {simple.before} -> {simple.counts}\n"
             f"* (spec/process.yaml extraction; docs/extraction.md). Pins mapped by name; the lane's inner nets "
             f"brought out by name{'' if nets is None else ': ' + ' '.join(inner)}.\n{s['solver']}\n"
             f".subckt lane {' '.join(pins)}\nXrc {' '.join(pins + list(inner))} {top}_flat\n.ends lane\n")
-    return write_whole(out.with_suffix(".spice"), head + text)
+    return write_whole(out.parent / f"{out.name}.spice", head + text)     # (out may hold a dot)
 
 
 def exposed_nets(rc: Path, pins: list[str], nets: tuple[str, ...] | None = None) -> dict[str, str]:

@@ -299,7 +299,7 @@ CHANGES: list[tuple[str, dict[str, float], object]] = [
 STAGE_CASES = ("schematic", "extracted", "without gate-R", "without gate-R .. other-R")
 
 
-def change_codes(text: str, corners) -> dict[str, list[int]]:
+def change_codes(text: str, corners, flag: str = "--change-codes") -> dict[str, list[int]]:
     """--change-codes 'ss85=2:4:5,tt=6' -> {'ss85': [2, 4, 5], 'tt': [6]}; a corner not asked or a code out of 0-15
     is an error."""
     out: dict[str, list[int]] = {}
@@ -311,7 +311,7 @@ def change_codes(text: str, corners) -> dict[str, list[int]]:
         except ValueError:
             got = []
         if corner not in names or not got or not all(0 <= x <= 15 for x in got):
-            raise DialPeakError(f"--change-codes '{part}': give <corner>=<code>[:<code>...], a corner of --corners "
+            raise DialPeakError(f"{flag} '{part}': give <corner>=<code>[:<code>...], a corner of --corners "
                                 f"({', '.join(names)}) and codes 0-15")
         out[corner] = got
     return out

@@ -228,6 +228,44 @@ def net_names(fields: list[list[str]]) -> dict[str, str]:
 
 
 @dataclass
+class Account:
+    """What an R-C netlist holds, counted from its lines (the figures docs/extraction.md gives)."""
+    devices: int
+    resistors: int
+    capacitors: int
+    negative: int                     # capacitors of negative value
+    nodes: int                        # distinct nodes of devices, resistors and capacitors
+    nets: int                         # nets (a net's sub-nodes folded in, net_names)
+    with_r: int                       # nets with at least one resistor
+    with_inner: int                   # nets with a sub-node of extresist's network between terminals (<net>.n<k>)
+
+    def line(self) -> str:
+        return (f"{self.devices} devices, {self.resistors} resistors, {self.capacitors} capacitors "
+                f"({self.negative} negative), {self.nodes} nodes; {self.nets} nets, {self.with_r} with resistors, "
+                f"{self.with_inner} with inner nodes")
+
+
+def account(path: Path) -> Account:
+    """The R-C netlist's counts (read()'s checks first: an unreadable line is an error, never a count)."""
+    rc, fields = _elements(path)
+    of = net_names(fields)
+    nodes, with_r, neg, caps = set(), set(), 0, 0
+    for f in fields:
+        if f and f[0][0] in "Rr" and len(f) == 4:
+            nodes.update(f[1:3])
+            with_r.add(of[f[1]])
+        elif f and f[0][0] in "Cc" and len(f) == 4:
+            nodes.update(f[1:3])
+            caps += 1
+            neg += _value(f[3]) < 0
+        elif f and f[0][0] in "Xx":
+            nodes.update(f[1:_model_at(f)])
+    inner = {of[n] for n in nodes if re.match(r"^.+\.n\d+$", n)}
+    return Account(len(rc.devices), len(rc.resistors), caps, neg, len(nodes), len(set(of[n] for n in nodes)),
+                   len(with_r), len(inner))
+
+
+@dataclass
 class NetC:
     """A net's extracted capacitance (F): to every other net, by name; `ground` is the substrate's net."""
     net: str
@@ -282,18 +320,24 @@ class Simplified:
     dropped: int                      # capacitors below c_min (and those left across one node) dropped
 
 
-def simplify(src: Path, dst: Path, r_short: float, c_min: float, keep: tuple[str, ...] = ()) -> Simplified:
+def simplify(src: Path, dst: Path, r_short: float, c_min: float, keep: tuple[str, ...] = (),
+             apart: tuple[str, ...] = ()) -> Simplified:
     """The netlist the benches simulate: every parasitic resistor below r_short ohm shorted (its two nodes merged,
     named by the net's own node or a port where one is among them), every capacitor below c_min farad (in size)
     dropped, and a capacitor whose ends the merging joined dropped. Devices and nets are untouched: a parasitic
-    resistor joins two nodes of one net. `keep`: nodes never merged away (ports)."""
+    resistor joins two nodes of one net. `keep`: nodes never merged away (ports). `apart`: nets whose resistors are
+    never shorted, whatever their value (a net named here that the netlist does not hold is an error)."""
     rc, fields = _elements(src)
     of = net_names(fields)
+    if missing := sorted(set(apart) - set(of.values())):
+        raise DialPeakError(f"{Path(src).name}: no net {', '.join(missing)} to keep apart")
     merged = _Merge(set(rc.ports) | set(keep) | {n for n, net in of.items() if n == net})
     find = merged.find
+    apart_set = set(apart)
+    short = lambda f: _value(f[3]) < r_short and of[f[1]] not in apart_set
     shorted = 0
     for f in fields:
-        if f and f[0][0] in "Rr" and len(f) == 4 and _value(f[3]) < r_short:
+        if f and f[0][0] in "Rr" and len(f) == 4 and short(f):
             merged.join(f[1], f[2])
             shorted += 1
     lines, dropped, nodes = [], 0, set()
@@ -301,7 +345,7 @@ def simplify(src: Path, dst: Path, r_short: float, c_min: float, keep: tuple[str
     text = lvs.join_continuations(Path(src).read_text())
     for line, f in zip(text.splitlines(), fields):
         if f and f[0][0] in "Rr" and len(f) == 4:
-            if _value(f[3]) < r_short:
+            if short(f):
                 continue
             a, b = find(f[1]), find(f[2])
             if a == b:                          # in parallel with a shorted path: carries nothing
@@ -356,8 +400,10 @@ class Rebuilt:
     path: Path
     pairs: int                # net pairs with capacitance
     scaled: int               # pairs whose distributed capacitors were scaled to the lumped value
-    added: int                # pairs the R-C netlist had lost, added between the nets' main nodes
+    added: int                # pairs the R-C netlist had lost (or held only of the other sign), added at main nodes
     dropped: int              # capacitors of pairs the lumped extraction does not have, or within one net
+    folded: int               # capacitors of the other sign than their pair's lumped value, left out (the pair's
+                              # value is carried by its capacitors of the same sign)
     rc_total: float           # F, all capacitance of the R-C netlist as Magic wrote it
     lumped_total: float       # F, all capacitance of the lumped extraction (the rebuilt netlist's total)
 
@@ -371,7 +417,14 @@ def rebuild(rc_path: Path, lumped_path: Path, dst: Path) -> Rebuilt:
     coupling capacitors too (counted twice), and drops the coupling capacitors of a net whose node it renames
     (magic issue 550): on the lane, 6.2 pF in all against the lumped 3.65 pF, a1p to vss 72.8 fF against 2.5 fF,
     s to the modulation DAC 0 against 65.5 fF. extresist's spreading of a net's ground capacitance along its
-    resistors is kept; its sum is not."""
+    resistors is kept; its sum is not.
+
+    extresist also splits a net's ground capacitance tile by tile after the coupling to the nets above and beside
+    it has been taken out tile by tile, so a tile that another net shields gets a negative share: on the lane, 35
+    of the 37 sub-node capacitors of the modulation DAC's MSB switch-source node to vss are negative (-73.9 fF
+    against +86.5 fF on two tiles; the lumped value is +12.6 fF), and 11 more single ones on other nets
+    (docs/extraction.md). A negative capacitor to ground is no circuit: each pair's lumped value is spread over
+    its capacitors of the same sign only, in their proportion; the others are left out (`folded`)."""
     rc, fields = _elements(rc_path)
     _, lfields = _elements(lumped_path)
     if set(rc.ports) != set(read(lumped_path).ports):
@@ -382,6 +435,17 @@ def rebuild(rc_path: Path, lumped_path: Path, dst: Path) -> Rebuilt:
     unknown = {n for k in target for n in k} - set(of.values())
     if unknown:
         raise DialPeakError(f"{Path(rc_path).name}: nets of the lumped extraction it lacks: {' '.join(sorted(unknown))}")
+
+    def pair(f):
+        a, b = of[f[1]], of[f[2]]
+        return a, b, ((a, b) if a < b else (b, a))
+    # each pair's capacitors of its lumped value's sign, summed: what that value is spread over
+    same: dict[tuple[str, str], float] = {}
+    for f in fields:
+        if f and f[0][0] in "Cc" and len(f) == 4:
+            a, b, k = pair(f)
+            if a != b and k in target and _value(f[3]) * target[k] > 0:
+                same[k] = same.get(k, 0.0) + _value(f[3])
     # each net's main node: the node named as the net, else its node with the most capacitance
     weight: dict[str, float] = {}
     for f in fields:
@@ -395,21 +459,24 @@ def rebuild(rc_path: Path, lumped_path: Path, dst: Path) -> Rebuilt:
         elif main.get(net) != net and weight.get(node, 0.0) >= weight.get(main.get(net, ""), -1.0):
             main[net] = node
     text = lvs.join_continuations(Path(rc_path).read_text())
-    lines, dropped = [], 0
+    lines, dropped, folded = [], 0, 0
+    lost = sorted(k for k in target if k not in same)       # a pair of no capacitance is written as 0f, as Magic
     for line, f in zip(text.splitlines(), fields):
         if f and f[0][0] in "Cc" and len(f) == 4:
-            a, b = of[f[1]], of[f[2]]
-            k = (a, b) if a < b else (b, a)
-            if a == b or k not in target or k not in have:
+            a, b, k = pair(f)
+            v = _value(f[3])
+            if a == b or k not in target or target[k] == 0.0:
                 dropped += 1
-                continue
-            lines.append(f"{f[0]} {f[1]} {f[2]} {_value(f[3]) * target[k] / have[k] * 1e15:.6g}f")
+            elif k not in same or v * target[k] <= 0:
+                folded += 1
+            else:
+                lines.append(f"{f[0]} {f[1]} {f[2]} {v * target[k] / same[k] * 1e15:.6g}f")
         elif f and f[0].lower() == ".ends":
-            for i, k in enumerate(sorted(set(target) - set(have))):
+            for i, k in enumerate(lost):
                 lines.append(f"Clumped{i} {main[k[0]]} {main[k[1]]} {target[k] * 1e15:.6g}f")
             lines.append(line)
         else:
             lines.append(line)
     Path(dst).write_text("\n".join(lines) + "\n")
-    return Rebuilt(Path(dst), len(target), len(set(target) & set(have)), len(set(target) - set(have)), dropped,
+    return Rebuilt(Path(dst), len(target), len(same), len(lost), dropped, folded,
                    sum(have.values()), sum(target.values()))

@@ -1,0 +1,212 @@
+"""The extracted lane's settings held (issue 35): the simplification against the unsimplified R-C netlist, the R-C
+account, the capacitances' signs, and the triode pfets' orientation.
+
+- judge (benches/simplification.py): one corner's figure just past its bound, on each side, in each unit, while the
+  rest hold, is a miss; just inside it holds; a point without a reference, a figure not measured, or no point at
+  all is a miss.
+- The DC hold on the built lane (CI): the static Imod at modulation codes 0 and 15, at the three sign-off corners,
+  of the netlist the benches simulate (spec/process.yaml extraction) within extraction.hold of the unsimplified
+  one; and the same check fails on copies of spec/ with a deliberate test bug: the supplies' resistors shorted
+  like the rest, and the limit raised to 1 ohm on every net (tests/cases/spec_faults/).
+- extraction.rebuild leaves no capacitor of the other sign than its pair's lumped value; extraction.account
+  counts what the netlist holds; the docs' account of the built lane is the function's.
+- orientation.oriented finds every triode and no other device, on both levels."""
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from dial_peak import config, netlist
+from dial_peak.benches import orientation, simplification
+from dial_peak.benches.simplification import Point, Setting
+from dial_peak.config import DialPeakError
+from dial_peak.verify import extraction
+
+CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+LIM = {"eye_pct": 1.0, "dj_ui": 0.01, "imod_pct": 1.0, "power_pct": 1.0}
+
+
+def test_hold_bounds_are_the_specs():
+    assert simplification.bounds() == LIM
+
+
+# --- the verdict ----------------------------------------------------------------------------------------------------
+
+def _ref():
+    out = []
+    for corner, i15 in (("tt", 8.0e-3), ("ss85", 8.4e-3), ("ff-40", 7.9e-3)):
+        out.append(Point("unsimplified", corner, None, 1.9e-3, i15))
+        out.append(Point("unsimplified", corner, 5, 1.9e-3, i15, 60.0, 0.20, 19.5e-3))
+    return out
+
+
+def _moved(field, corner, code, value):
+    got = []
+    for p in _ref():
+        q = Point("x", p.corner, p.code, p.imod0_a, p.imod15_a, p.eye_pct, p.dj_ui, p.power_w)
+        if (p.corner, p.code) == (corner, code):
+            setattr(q, field, value(getattr(q, field)))
+        got.append(q)
+    return got
+
+
+PAST = [("imod0_a", None, lambda v, s: v * (1 + s * 0.0101)), ("imod15_a", None, lambda v, s: v * (1 + s * 0.0101)),
+        ("imod15_a", 5, lambda v, s: v * (1 + s * 0.0101)),
+        ("eye_pct", 5, lambda v, s: v + s * 1.01), ("dj_ui", 5, lambda v, s: v + s * 0.0101),
+        ("power_w", 5, lambda v, s: v * (1 + s * 0.0101))]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss85", "ff-40"])
+@pytest.mark.parametrize("side", [+1, -1])
+@pytest.mark.parametrize("field,code,move", PAST, ids=[f"{f}-{c}" for f, c, _ in PAST])
+def test_one_figure_just_past_its_bound_at_one_corner_is_a_miss(field, code, move, side, corner):
+    miss = simplification.judge(_ref(), _moved(field, corner, code, lambda v: move(v, side)), LIM)
+    assert len(miss) == 1 and miss[0].startswith(corner), miss
+    inside = simplification.judge(_ref(), _moved(field, corner, code, lambda v: move(v, side * 0.98)), LIM)
+    assert inside == [], inside
+
+
+def test_a_point_without_reference_or_figure_and_no_point_are_misses():
+    assert simplification.judge(_ref(), [], LIM) == ["no point measured"]
+    lone = [Point("x", "ss", 5, 1.9e-3, 8e-3, 60.0, 0.2, 19.5e-3)]
+    assert simplification.judge(_ref(), lone, LIM) == ["ss code 5: no reference point"]
+    for field in ("eye_pct", "dj_ui", "power_w"):
+        miss = simplification.judge(_ref(), _moved(field, "tt", 5, lambda v: float("nan")), LIM)
+        assert miss == ["tt code 5: a figure of the eye run not measured"], (field, miss)
+    miss = simplification.judge(_ref(), _moved("imod15_a", "ss85", None, lambda v: float("inf")), LIM)
+    assert miss == ["ss85: Imod code 15 not measured"], miss
+
+
+@pytest.mark.parametrize("text,want", [("0.3", [Setting(0.3)]), ("0.3/vss+vdd,1", [Setting(0.3, ("vss", "vdd")),
+                                                                                     Setting(1.0)]),
+                                       ("0", [Setting(0.0)])])
+def test_settings_read(text, want):
+    assert simplification.parse_settings(text) == want
+
+
+@pytest.mark.parametrize("text", ["", "x", "-1", "0.3/", "0.3/vss+", "nan", "0.3/v$s"])
+def test_bad_settings_are_refused(text):
+    with pytest.raises(DialPeakError, match="--settings"):
+        simplification.parse_settings(text)
+
+
+def test_setting_folders_hold_no_dot():
+    """A setting's slug names a folder and <folder>.spice: a '.' in it would be read as a suffix, and two settings
+    (0.3 and 0.1) would write one file."""
+    slugs = {Setting(r, a).slug for r in (0.0, 0.01, 0.1, 0.3, 1.0) for a in ((), ("vss", "vdd"))}
+    assert len(slugs) == 10 and not any("." in s for s in slugs), slugs
+
+
+# --- simplify: nets kept apart --------------------------------------------------------------------------------------
+
+def test_simplify_keeps_every_resistor_of_a_net_kept_apart(tmp_path):
+    src = CASES / "extraction" / "signs_rc.spice"
+    every = extraction.simplify(src, tmp_path / "a.spice", 100.0, 0.0)
+    assert every.counts["resistors"] == 0 and every.shorted == 3
+    apart = extraction.simplify(src, tmp_path / "b.spice", 100.0, 0.0, apart=("x",))
+    assert apart.shorted == 1 and apart.counts["resistors"] == 2
+    assert re.search(r"^R0 x\.t0 x\.n1 10$", apart.path.read_text(), re.M)
+    with pytest.raises(DialPeakError, match="no net nowhere to keep apart"):
+        extraction.simplify(src, tmp_path / "c.spice", 1.0, 0.0, apart=("nowhere",))
+
+
+# --- the capacitances' signs and the account -------------------------------------------------------------------------
+
+def test_rebuild_spreads_each_pair_over_its_capacitors_of_the_lumped_sign(tmp_path):
+    raw, lumped = CASES / "extraction" / "signs_rc.spice", CASES / "extraction" / "signs_lumped.spice"
+    r = extraction.rebuild(raw, lumped, tmp_path / "out.spice")
+    text = r.path.read_text()
+    caps = {f[0]: (f[1], f[2], extraction._value(f[3])) for f in (ln.split() for ln in text.splitlines())
+            if f and f[0][0] == "C"}
+    assert caps["C0"][2] == pytest.approx(2e-15) and caps["C2"][2] == pytest.approx(1e-15)   # 3 fF over 4 : 2
+    assert "C1" not in caps and "C4" not in caps                    # the other sign: left out
+    assert caps["C5"][2] == pytest.approx(-0.2e-15)                 # a negative lumped value over the negative one
+    assert caps["Clumped0"] == ("x", "y", pytest.approx(0.5e-15))   # the lost pair at the main nodes
+    assert (r.folded, r.added, r.scaled) == (2, 1, 3)
+    assert extraction.pair_capacitance(r.path) == pytest.approx(extraction.pair_capacitance(lumped))
+
+
+def test_account_counts_what_the_netlist_holds():
+    a = extraction.account(CASES / "extraction" / "signs_rc.spice")
+    assert (a.devices, a.resistors, a.capacitors, a.negative) == (1, 3, 6, 2)
+    assert (a.nodes, a.nets, a.with_r, a.with_inner) == (7, 4, 2, 1)
+
+
+def test_account_of_a_garbled_netlist_is_an_error(tmp_path):
+    bad = tmp_path / "bad.spice"
+    bad.write_text((CASES / "extraction" / "signs_rc.spice").read_text().replace("R1 x.n1 x 5", "R1 x.n1 x five"))
+    with pytest.raises(DialPeakError, match="a line the R-C reader does not know"):
+        extraction.account(bad)
+
+
+DOC_ROW = re.compile(r"^\| (ngspice\([a-z]*\)) \| (\d+) \| (\d+) \| (\d+) \| (\d+) \| (\d+) \| (\d+) \| (\d+) \| (\d+) \|$",
+                     re.M)
+
+
+def test_docs_account_of_the_built_lane_is_the_functions(built):
+    """docs/extraction.md's account table (R-C corner | devices | resistors | capacitors | negative | nodes | nets |
+    with R | with inner nodes) against extraction.account on each netlist the build wrote."""
+    doc = (ROOT / "docs" / "extraction.md").read_text()
+    rows = {m.group(1): tuple(int(x) for x in m.groups()[1:]) for m in DOC_ROW.finditer(doc)}
+    assert set(rows) == set(built.rc_corners), (rows, list(built.rc_corners))
+    for style, e in built.rc_corners.items():
+        a = extraction.account(built.out / e["netlist"])
+        assert rows[style] == (a.devices, a.resistors, a.capacitors, a.negative, a.nodes, a.nets, a.with_r,
+                               a.with_inner), style
+        assert a.negative == 0, style
+
+
+# --- the DC hold on the built lane -----------------------------------------------------------------------------------
+
+def _spec_copy(tmp_path, fault: str | None) -> Path:
+    import planted
+    spec = tmp_path / "spec"
+    shutil.copytree(config.SPEC_DIR, spec)
+    if fault:
+        planted.apply(CASES / "spec_faults" / f"{fault}.patch", tmp_path)
+    return spec
+
+
+@pytest.fixture(scope="module")
+def dc_hold(built, signoff, tmp_path_factory):
+    """The DC hold of the spec's setting and of each planted copy, one after another (config.SPEC_DIR pointed at
+    each copy in turn: nothing else runs meanwhile)."""
+    out = {}
+    for fault in (None, "supplies_shorted", "limit_1_ohm"):
+        spec = _spec_copy(tmp_path_factory.mktemp(f"spec_{fault or 'as_is'}"), fault)
+        with pytest.MonkeyPatch.context() as mp:
+            mp.setattr(config, "SPEC_DIR", spec)
+            out[fault] = simplification.run(built.out, signoff, {}, [simplification.setting_of_spec()])
+    return out
+
+
+def test_dc_hold_of_the_setting_in_force(dc_hold, signoff):
+    res = dc_hold[None]
+    assert list(res.misses.values()) == [[]], res.misses
+    ref = [p for p in res.points if p.setting == "unsimplified"]
+    assert sorted(p.corner for p in ref) == sorted(c.name for c in signoff) and all(p.code is None for p in ref)
+    assert all(1e-3 < p.imod0_a < 3e-3 and 7e-3 < p.imod15_a < 10e-3 for p in res.points), res.points
+
+
+@pytest.mark.parametrize("fault", ["supplies_shorted", "limit_1_ohm"])
+def test_dc_hold_fails_on_a_planted_setting(dc_hold, fault):
+    (miss,) = dc_hold[fault].misses.values()
+    assert miss and all("Imod code" in m for m in miss), miss
+    assert {m.split(":")[0] for m in miss} == {"tt", "ss85", "ff-40"}, miss
+
+
+# --- the triode pfets' orientation ------------------------------------------------------------------------------------
+
+def test_orientation_sources_one_per_triode_on_the_schematic_lane():
+    text = netlist.netlist_cell("lane").read_text()
+    up = orientation.oriented(text, +1, orientation.gate_nets("schematic"))
+    added = [ln.split() for ln in up.splitlines() if ln.startswith("Iorient")]
+    assert sorted((f[1], f[2]) for f in added) == [("sn", "g3"), ("sp", "g4")], added
+    assert all(float(f[3]) == pytest.approx(orientation.FORCE_A) for f in added)
+    down = orientation.oriented(text, -1, orientation.gate_nets("schematic"))
+    assert all(float(ln.split()[3]) == pytest.approx(-orientation.FORCE_A) for ln in down.splitlines()
+               if ln.startswith("Iorient"))
+    with pytest.raises(DialPeakError, match="expected one on each"):
+        orientation.oriented(text, +1, orientation.gate_nets("extracted"))
