@@ -8,6 +8,11 @@ load_z_vctrl: [0.0, 0.2, 0.3, 0.4, 0.5]   # V, the load_z row's stated condition
 vctrl_sweep: [0.0, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8]   # V, wider sweep the hand analysis visits to show where the span ends
 load_z_band: [1.0e7, 5.0e9]   # Hz, band of the Eq. 3 comparison (twice the 2.5 GHz Nyquist frequency)
 max_inband_peaking_db: 1.0    # dB, a peaked response counts as usable only up to this in-band peak
+# The triode pfets' source/drain orientation a small-signal bench forces (netlist.ac_oriented; 'gate high' or 'gate
+# low'): at Vds = 0 the operating point leaves it to a numerical residue, and the chain's bandwidth moves by up to
+# 9 % between the two (bench orientation, docs/extraction.md 'The triode pfets' orientation'); the eye does not
+# move. The benches take the way of the lower bandwidth at every sign-off corner on both levels.
+ac_triode_orientation: gate low
 modulation_max: 8.0e-3     # A, for the power and area budgets of the hand analysis
 peak_dac_current_max: 0.1e-3   # A, the peaking DAC's largest current (code 15: (VDD - lowest Vctrl) / R, R about 13 kohm), hand power budget
 load_z_current: 0.37e-3  # A, DC current the load carries in the chain (tail/2 plus the keep-alive sink, from dial-peak hand)

@@ -38,13 +38,15 @@ rc_styles:
   fs: ngspice()
   ss: ngspice(hrhc)
   ff: ngspice(lrlc)
-# The extracted lane as the benches simulate it (dial-peak bench eye --pex), settings chosen from their measured
-# effect on the eye (docs/extraction.md): the R-C netlist Magic writes (R on the nets with a drive point, every
-# port net), every parasitic resistor below r_short_ohm shorted and every capacitor below c_min_f dropped, run with
-# the solver options given (checked against ngspice's defaults on the schematic lane).
+# The extracted lane as the benches simulate it (dial-peak bench eye --pex), the setting chosen from its measured
+# effect at the three sign-off corners in each row's unit (dial-peak bench simplification; docs/extraction.md): the
+# R-C netlist Magic writes, every parasitic resistor below r_short_ohm shorted except on the nets of r_short_apart
+# (the supplies: their many sub-0.3-ohm strap segments in series set the modulation DAC's source nodes, ~3 % of
+# Imod when shorted), every capacitor below c_min_f dropped, run with the solver options given (checked against
+# ngspice's defaults on the schematic lane).
 extraction:
   r_short_ohm: 0.3
-  r_short_apart: []        # nets whose resistors are never shorted, whatever their value
+  r_short_apart: [vss, vdd]   # nets whose resistors are never shorted, whatever their value
   c_min_f: 0.0
   solver: ".option klu method=gear"
   # The bounds a setting is held to against the unsimplified R-C netlist (bench simplification), in each row's

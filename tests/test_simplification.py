@@ -210,3 +210,53 @@ def test_orientation_sources_one_per_triode_on_the_schematic_lane():
                if ln.startswith("Iorient"))
     with pytest.raises(DialPeakError, match="expected one on each"):
         orientation.oriented(text, +1, orientation.gate_nets("extracted"))
+
+
+def test_ac_oriented_follows_the_spec_and_refuses_another_way(tmp_path, monkeypatch):
+    lane = netlist.netlist_cell("lane")
+    forced = netlist.ac_oriented(lane, "schematic").read_text()
+    sign = netlist.TRIODE_WAYS[config.design()["ac_triode_orientation"]]
+    added = [ln.split() for ln in forced.splitlines() if ln.startswith("Iorient")]
+    assert len(added) == 2 and all(float(f[3]) == pytest.approx(sign * netlist.TRIODE_FORCE_A) for f in added)
+    monkeypatch.setitem(config.design(), "ac_triode_orientation", "sideways")
+    with pytest.raises(DialPeakError, match="ac_triode_orientation 'sideways'"):
+        netlist.ac_oriented(lane, "schematic")
+    with pytest.raises(DialPeakError, match="lane level 'flat'"):
+        netlist.triode_gates("flat")
+
+
+def test_the_chain_bench_forces_the_specs_way_on_both_levels():
+    """chain_bw.lane_run's decks include the lane forced (schematic by default; an extracted lane given as one)."""
+    from dial_peak.benches import chain_bw
+    tt = config.corners(["tt"])[0]
+    sign = netlist.TRIODE_WAYS[config.design()["ac_triode_orientation"]]
+    job = chain_bw.lane_job(tt, None, [5], orient="schematic")
+    assert f"{sign * netlist.TRIODE_FORCE_A:g}" in {ln.split()[3] for ln in Path(job.params["LANE"]).read_text()
+                                                     .splitlines() if ln.startswith("Iorient")}
+    assert "Iorient" not in Path(chain_bw.lane_job(tt, None, [5]).params["LANE"]).read_text()
+    assert "Iorient" in Path(chain_bw.jobs([tt], 4)[1].params["STAGE"]).read_text()
+
+
+@pytest.fixture(scope="module")
+def schematic_orientation():
+    """The schematic lane at tt, the extracted lane's pick there (code 5), as is and forced each way: eye at 8 mA and
+    the chain inside the lane at every code (bench orientation)."""
+    tt = config.corners(["tt"])[0]
+    return orientation.run([tt], {"tt": 5}, None, levels=("schematic",))
+
+
+def test_the_eye_does_not_move_with_the_triodes_orientation(schematic_orientation):
+    hold = config.process()["extraction"]["hold"]
+    (s,) = orientation.spreads(schematic_orientation)
+    assert abs(s["eye_pct"]) < hold["eye_pct"] and abs(s["dj_ui"]) < hold["dj_ui"], s
+    assert all(r.eye_pct > 50 for r in schematic_orientation), schematic_orientation
+
+
+def test_the_specs_way_is_the_lower_chain_bandwidth_and_the_spread_is_real(schematic_orientation):
+    """The small-signal benches force the way of the lower bandwidth; the spread between the ways is larger than
+    the eye bound's worth of anything (several %), which is why they force it at all."""
+    rows = {r.way: r for r in schematic_orientation}
+    way = config.design()["ac_triode_orientation"]
+    other = next(w for w in netlist.TRIODE_WAYS if w != way)
+    assert rows[way].row_bw_hz < rows[other].row_bw_hz and rows[way].bw_hz < rows[other].bw_hz, rows
+    assert abs(rows["gate high"].bw_hz / rows["gate low"].bw_hz - 1) > 0.02, rows

@@ -9,7 +9,7 @@ import tempfile
 import threading
 from pathlib import Path
 
-from .config import BUILD_DIR, CELLS_DIR, DialPeakError, write_whole
+from .config import BUILD_DIR, CELLS_DIR, DialPeakError, design, write_whole
 from .verify import runner
 
 _locks: dict[Path, threading.Lock] = {}
@@ -136,3 +136,93 @@ def with_bodies_grounded(netlist: Path, devices: tuple[str, ...] = ("XM1", "XM2"
             f = f[:4] + ["0"] + f[5:]
         return " ".join(f)
     return _variant(netlist, "_gndbody", edit)
+
+
+# --- the triode pfets' orientation (issue 35) -------------------------------------------------------------------------
+# The triode pfet that sets a stage's peaking (triode_res: between the follower's gate g3/g4 and the stage output
+# sp/sn, gate on Vctrl) carries no DC current, so its Vds is 0 at the operating point. BSIM4 orders source and drain
+# by the sign of Vds and splits the channel charge unevenly between them, so at Vds = 0 the side that gets the larger
+# share, and with it every small-signal response through the load, is set by the sign of a numerical residue.
+# A bench that linearises the lane forces it: TRIODE_FORCE_A through each triode pfet, from the stage output to the
+# follower's gate (sign +1, 'gate high': the gate side sits FORCE_A x R above the output) or back (-1, 'gate low'),
+# from a current source beside it in a copy of the netlist. At 10 nA and the triode's few kohm that is tens of
+# microvolts: far above the residue, far below any signal.
+
+TRIODE_FORCE_A = 10e-9
+TRIODE_WAYS = {"gate high": +1, "gate low": -1}
+_FOLLOWER_GATE = re.compile(r"^(.*_)?g[34]$")     # the follower's gate net: g3/g4 in triode_res, x<k>_g3 extracted
+
+
+def _net_of(node: str) -> str:
+    return re.sub(r"\.[tn]\d+$", "", node).rstrip("#")
+
+
+def oriented_text(text: str, sign: int, gates: set[str]) -> str:
+    """The lane netlist with a current source beside each triode pfet (model sky130_fd_pr__pfet_01v8, drain or
+    source on a follower's gate net; its gate is Vctrl, or whatever a planted fault tied it to): TRIODE_FORCE_A
+    from the other terminal into the gate-side one (sign +1) or out of it (-1), one source a triode (its fingers,
+    extracted one device line each, share it: placed at the first finger's nodes). Every follower gate net named in
+    `gates` must have its triode found, and no other (else an error: a netlist whose triodes are not all seen is not
+    measured). A pfet with neither drain nor source on a follower gate (the MOS capacitors on vctrl) is no triode
+    and is left alone."""
+    if sign not in (-1, 1):
+        raise DialPeakError(f"triode orientation {sign}: +1 (gate high) or -1 (gate low)")
+    out, done = [], {}
+    statements: list[list[str]] = []            # each statement with its '+' continuation lines
+    for line in text.splitlines():
+        if line.startswith("+") and statements:
+            statements[-1].append(line)
+        else:
+            statements.append([line])
+    for lines in statements:
+        out += lines
+        f = " ".join([lines[0]] + [ln[1:] for ln in lines[1:]]).split()
+        if not f or f[0][0] not in "Xx" or "sky130_fd_pr__pfet_01v8" not in f:
+            continue
+        nodes = f[1:f.index("sky130_fd_pr__pfet_01v8")]
+        if len(nodes) != 4:
+            continue
+        d, s = nodes[0], nodes[2]
+        gate_side = [n for n in (d, s) if _FOLLOWER_GATE.match(_net_of(n))]
+        if not gate_side:
+            continue
+        if len(gate_side) != 1:
+            raise DialPeakError(f"triode {f[0]}: both its drain and source on a follower gate")
+        g = gate_side[0]
+        other = s if g == d else d
+        key = (_net_of(g), _net_of(other))
+        if key in done:
+            continue
+        done[key] = len(done) + 1
+        out.append(f"Iorient{done[key]} {other} {g} {sign * TRIODE_FORCE_A:g}")
+    found = {g for g, _ in done}
+    if found != set(gates) or len(done) != len(gates):
+        raise DialPeakError(f"triodes found on {sorted(found)} ({len(done)}), expected one on each of {sorted(gates)}")
+    return "\n".join(out) + "\n"
+
+
+def triode_gates(level: str) -> set[str]:
+    """The follower gate nets a lane netlist of that level holds: the schematic lane defines triode_res once (one
+    triode a side, in every stage); the extracted lane is flat (x<k>_g3, x<k>_g4 for each of the stages)."""
+    if level == "schematic":
+        return {"g3", "g4"}
+    if level != "extracted":
+        raise DialPeakError(f"lane level '{level}': schematic or extracted")
+    return {f"x{k}_g{j}" for k in range(1, design()["stages"] + 1) for j in (3, 4)}
+
+
+def oriented(lane: Path, sign: int, level: str, dst: Path | None = None) -> Path:
+    """A copy of a lane netlist with its triode pfets' orientation forced (oriented_text); default place: beside the
+    netlist, <stem>_gate_high / _gate_low."""
+    dst = dst or lane.with_name(f"{lane.stem}_{'gate_high' if sign > 0 else 'gate_low'}.spice")
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    return write_whole(dst, oriented_text(lane.read_text(), sign, triode_gates(level)))
+
+
+def ac_oriented(lane: Path, level: str) -> Path:
+    """The lane netlist a small-signal bench linearises: its triode pfets forced the way spec/design.yaml
+    ac_triode_orientation names."""
+    way = design()["ac_triode_orientation"]
+    if way not in TRIODE_WAYS:
+        raise DialPeakError(f"spec/design.yaml ac_triode_orientation '{way}': one of {', '.join(TRIODE_WAYS)}")
+    return oriented(lane, TRIODE_WAYS[way], level)

@@ -25,8 +25,8 @@ def chain_lines(subckt: str, stages: int) -> str:
 
 def jobs(corners, stages: int) -> list[ngspice.Job]:
     d = config.design()
-    cell = netlist.netlist_cell("lane")
-    nopeak = netlist.without_gate_resistor(cell)
+    nopeak = netlist.without_gate_resistor(netlist.netlist_cell("lane"))
+    cell = netlist.ac_oriented(netlist.netlist_cell("lane"), "schematic")
     common = {"VDD": config.supply(), "REXT": d["rext"],
               "VINCM": d["input_cm"], "OUTP": f"o{stages}p", "OUTN": f"o{stages}n"}
     out = []
@@ -104,16 +104,22 @@ def _sweep(codes, outp: str, outn: str) -> str:
     return "\n".join(lines)
 
 
-def lane_job(corner, lane: Path | None = None, codes=range(16), tag: str = "", nopeak: bool = False) -> ngspice.Job:
+def lane_job(corner, lane: Path | None = None, codes=range(16), tag: str = "", nopeak: bool = False,
+             orient: str | None = None) -> ngspice.Job:
     """The chain inside the lane at each peaking code of `codes` (one ngspice run). lane: a lane netlist whose
     `.subckt lane` takes the schematic lane's pins (default: the schematic lane); nopeak: the schematic lane with
-    its triode pfets shorted (netlist.without_gate_resistor), the reference without peaking."""
+    its triode pfets shorted (netlist.without_gate_resistor), the reference without peaking. orient: the lane's
+    level ('schematic', 'extracted') to force its triode pfets' orientation as spec/design.yaml
+    ac_triode_orientation names (netlist.ac_oriented; the row's bench, lane_run, always does); None: as the
+    operating point leaves it."""
     stages = config.design()["stages"]
     codes = list(codes)
     if nopeak:
         lane, cell = netlist.without_gate_resistor(netlist.netlist_cell("lane")), "lane_nopeak"
     else:
         lane, cell = (lane or netlist.netlist_cell("lane")), "lane"
+        if orient:
+            lane = netlist.ac_oriented(lane, orient)
     p = dict(lane_bench.common_params(), LANE=lane, LANE_CELL=cell, CODES=" ".join(map(str, codes)),
              MCODE=config.design()["mod_codes"]["imod_8ma"], OUTP=f"a{stages}p", OUTN=f"a{stages}n",
              CODE_SOURCES=lane_bench.code_sources(codes[0], config.design()["mod_codes"]["imod_8ma"]),
@@ -153,6 +159,7 @@ def lane_run(corners, lanes: dict[str, Path] | None = None, codes=range(16), tag
     for c in corners:
         jobs.append(lane_job(c, nopeak=True, codes=[0]))
         jobs.append(lane_job(c, lanes[c.name] if lanes is not None else None, codes,
+                             orient="extracted" if lanes is not None else "schematic",
                              tag=f"{c.name}{'-pex' if lanes is not None else ''}{tag}"))
     meas = [m for r in ngspice.run_all(jobs) for m in lane_measure(r)]
     checks = []

@@ -1,101 +1,33 @@
 """orientation: the triode pfets' source/drain orientation forced each way, on the schematic and the extracted lane.
 
-The triode pfet that sets a stage's peaking (triode_res: between the follower's gate g3/g4 and the stage output
-sp/sn, gate on Vctrl) carries no DC current, so its Vds is 0 at the operating point. BSIM4 orders source and drain
-by the sign of Vds, and its charge model splits the channel charge unevenly between them, so at Vds = 0 the side
-that gets the larger share is set by the sign of a numerical residue of the operating point: the small-signal
-response moves with the solver's tolerances (issue 35: 255 against 282 mS at 2.5 GHz, tt, code 5).
-
-Here the orientation is forced: a constant current of `FORCE_A` through each triode pfet, from the stage output to
-the follower's gate ('gate high': the gate side sits FORCE_A x R above the output) or the other way ('gate low'),
-set by a current source in a copy of the lane netlist next to each triode pfet, in the benches' decks only. At
-10 nA and the triode's few kohm that is tens of microvolts: far above the residue, far below any signal. Each lane
-(schematic, extracted at the corner's R-C corner as the benches simulate it) runs as it is and forced each way:
+Why it matters and how it is forced: netlist.py (oriented_text). Each lane (schematic; extracted at the corner's R-C
+corner as the benches simulate it, spec/process.yaml extraction) runs as it is and forced each way:
 
   eye     8 mA, OSA load, the corner's peaking code, the offset code of the lane as it is (each level its own)
-  chain   the chain inside the lane at every peaking code (chain_bw.lane_job): bandwidth and |H| at 2.5 GHz at the
-          corner's code, and the row's figure (the widest bandwidth among the codes within the peaking bound)
+  chain   the chain inside the lane at every peaking code (chain_bw.lane_job, here without the small-signal
+          benches' own forcing): bandwidth and |H| at 2.5 GHz at the corner's code, and the row's figure (the
+          widest bandwidth among the codes within the peaking bound)
 
-A table, no verdict on the rows; the spread between the two forced orientations is held to spec/process.yaml
-`extraction.hold` (eye, Dj) and `orientation_bw_pct` (bandwidth) by the caller. Report build/reports/orientation.md."""
+A table and each level's and corner's spread (gate high minus gate low), no verdict: the eye's spread is what
+docs/extraction.md holds to extraction.hold; the chain's is why the small-signal benches force one way
+(spec/design.yaml ac_triode_orientation). Report build/reports/orientation.md."""
 from __future__ import annotations
 
 import json
-import re
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
 
 from .. import config, netlist, ngspice, pex
-from ..config import DialPeakError, write_whole
+from ..config import write_whole
 from ..report import console
 from . import chain_bw, eye, modulation, offset
 
 BENCH = "orientation"
-FORCE_A = 10e-9
+FORCE_A = netlist.TRIODE_FORCE_A
 WAYS = {"as is": 0, "gate high": +1, "gate low": -1}
-FOLLOWER_GATE = re.compile(r"^(.*_)?g[34]$")     # the follower's gate net: g3/g4 in triode_res, x<k>_g3 in the lane
-
-
-def _net(node: str) -> str:
-    return re.sub(r"\.[tn]\d+$", "", node).rstrip("#")
-
-
-def oriented(text: str, sign: int, gates: set[str]) -> str:
-    """The lane netlist with a current source beside each triode pfet (model sky130_fd_pr__pfet_01v8, gate on the
-    vctrl net, drain or source on a follower's gate net): FORCE_A from the other terminal into the gate-side one
-    (sign +1) or out of it (-1), one source a triode (its fingers, extracted one device line each, share it: placed
-    at the first finger's nodes). Every follower gate net named in `gates` must have its triode found, and no other
-    (else an error: a netlist whose triodes are not all seen is not measured). A pfet on vctrl with neither drain
-    nor source on a follower gate (the MOS capacitors on vctrl) is no triode and is left alone."""
-    out, done = [], {}
-    statements: list[list[str]] = []            # each statement with its '+' continuation lines
-    for line in text.splitlines():
-        if line.startswith("+") and statements:
-            statements[-1].append(line)
-        else:
-            statements.append([line])
-    for lines in statements:
-        out += lines
-        f = " ".join([lines[0]] + [ln[1:] for ln in lines[1:]]).split()
-        if not f or f[0][0] not in "Xx" or "sky130_fd_pr__pfet_01v8" not in f:
-            continue
-        nodes = f[1:f.index("sky130_fd_pr__pfet_01v8")]
-        if len(nodes) != 4 or _net(nodes[1]) != "vctrl":
-            continue
-        d, s = nodes[0], nodes[2]
-        gate_side = [n for n in (d, s) if FOLLOWER_GATE.match(_net(n))]
-        if not gate_side:
-            continue
-        if len(gate_side) != 1:
-            raise DialPeakError(f"{BENCH}: triode {f[0]}: both its drain and source on a follower gate")
-        g = gate_side[0]
-        other = s if g == d else d
-        key = (_net(g), _net(other))
-        if key in done:
-            continue
-        done[key] = len(done) + 1
-        out.append(f"Iorient{done[key]} {other} {g} {sign * FORCE_A:g}")
-    found = {g for g, _ in done}
-    if found != set(gates) or len(done) != len(gates):
-        raise DialPeakError(f"{BENCH}: triodes found on {sorted(found)} ({len(done)}), expected one on each of "
-                            f"{sorted(gates)}")
-    return "\n".join(out) + "\n"
-
-
-def gate_nets(level: str) -> set[str]:
-    """The follower gate nets a lane netlist of that level holds: the schematic lane defines triode_res once."""
-    if level == "schematic":
-        return {"g3", "g4"}
-    return {f"x{k}_g{j}" for k in range(1, config.design()["stages"] + 1) for j in (3, 4)}
-
-
-def variant(lane: Path, sign: int, level: str, dst: Path) -> Path:
-    if sign == 0:
-        return lane
-    dst.parent.mkdir(parents=True, exist_ok=True)
-    return write_whole(dst, oriented(lane.read_text(), sign, gate_nets(level)))
+oriented, gate_nets = netlist.oriented_text, netlist.triode_gates
 
 
 @dataclass
@@ -127,7 +59,8 @@ def run(corners, codes: dict[str, int], build_dir: Path | None, levels=("schemat
         base.update({("extracted", c.name): ext[c.name] for c in corners})
     if "schematic" in levels:
         base.update({("schematic", c.name): netlist.netlist_cell("lane") for c in corners})
-    lanes = {(lv, cn, w): variant(p, s, lv, folder / f"{lv}_{cn}_{'up' if s > 0 else 'down'}.spice")
+    lanes = {(lv, cn, w): p if s == 0 else
+             netlist.oriented(p, s, lv, folder / f"{lv}_{cn}_{'up' if s > 0 else 'down'}.spice")
              for (lv, cn), p in base.items() for w, s in WAYS.items()}
     # each level's crossing-point trim as it is, for its three ways
     keys = [(lv, c) for lv in levels for c in corners]
@@ -141,7 +74,7 @@ def run(corners, codes: dict[str, int], build_dir: Path | None, levels=("schemat
             jobs.append(eye.job(c, codes[c.name], m15, "osa", rate, extra={"LANE": lane}, ocode=ocodes[(lv, c.name)],
                                 tag=f"{c.name}-p{codes[c.name]}-m{m15}-osa-{tag}"))
             jobs += modulation.jobs([c], codes=[m15], lane=lane, tag=f"-{tag}")
-            jobs.append(chain_bw.lane_job(c, lane, range(16), tag=tag))
+            jobs.append(chain_bw.lane_job(c, lane, range(16), tag=tag, orient=None))
             tags.append((lv, c, w))
     results = ngspice.run_all(jobs)
     d = config.design()
