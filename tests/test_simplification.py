@@ -134,6 +134,18 @@ def test_account_counts_what_the_netlist_holds():
     assert (a.nodes, a.nets, a.with_r, a.with_inner) == (7, 4, 2, 1)
 
 
+def test_shunts_give_each_resistor_the_rest_of_its_net_between_its_ends():
+    s = extraction.shunts(CASES / "extraction" / "shunt_rc.spice", "x", 50.0)
+    assert [x.name for x in s] == ["R0", "R1", "R2"]                   # largest first
+    assert s[0].rest_ohm == pytest.approx(200.0) and s[0].share == pytest.approx(200 / 1200)
+    assert s[1].rest_ohm == pytest.approx(1100.0) and s[1].share == pytest.approx(1100 / 1200)
+    assert extraction.shunts(CASES / "extraction" / "shunt_rc.spice", "x", 150.0)[0].name == "R0"
+    (alone,) = extraction.shunts(CASES / "extraction" / "shunt_rc.spice", "y", 1.0)
+    assert alone.rest_ohm == float("inf") and alone.share == 1.0
+    with pytest.raises(DialPeakError, match="no net w"):
+        extraction.shunts(CASES / "extraction" / "shunt_rc.spice", "w", 1.0)
+
+
 def test_account_of_a_garbled_netlist_is_an_error(tmp_path):
     bad = tmp_path / "bad.spice"
     bad.write_text((CASES / "extraction" / "signs_rc.spice").read_text().replace("R1 x.n1 x 5", "R1 x.n1 x five"))

@@ -480,3 +480,58 @@ def rebuild(rc_path: Path, lumped_path: Path, dst: Path) -> Rebuilt:
     Path(dst).write_text("\n".join(lines) + "\n")
     return Rebuilt(Path(dst), len(target), len(same), len(lost), dropped, folded,
                    sum(have.values()), sum(target.values()))
+
+
+@dataclass
+class Shunt:
+    """One resistor of a net's network against the rest of that network between its two nodes."""
+    name: str
+    a: str
+    b: str
+    ohm: float
+    rest_ohm: float                   # the rest of the net's resistor network between a and b (inf: none)
+
+    @property
+    def share(self) -> float:
+        """The part of a current between a and b that this resistor carries."""
+        return 1.0 if self.rest_ohm == float("inf") else self.rest_ohm / (self.ohm + self.rest_ohm)
+
+
+def shunts(path: Path, net: str, above_ohm: float) -> list[Shunt]:
+    """Each resistor of `net` above `above_ohm`, with the resistance the rest of the net's resistor network shows
+    between its two nodes (the network's Laplacian solved with that resistor taken out). Largest first."""
+    import numpy as np
+    from scipy.sparse import coo_matrix
+    from scipy.sparse.csgraph import connected_components
+    from scipy.sparse.linalg import splu
+    _, fields = _elements(path)
+    of = net_names(fields)
+    if net not in set(of.values()):
+        raise DialPeakError(f"{Path(path).name}: no net {net}")
+    res = [(f[0], f[1], f[2], _value(f[3])) for f in fields
+           if f and f[0][0] in "Rr" and len(f) == 4 and of[f[1]] == net]
+    index = {n: i for i, n in enumerate(sorted({n for r in res for n in r[1:3]}))}
+    out = []
+    for name, a, b, ohm in sorted((r for r in res if r[3] > above_ohm), key=lambda r: -r[3]):
+        rows, cols, vals = [], [], []
+        for n2, x, y, r in res:
+            if n2 == name or r <= 0:
+                continue
+            i, j, g = index[x], index[y], 1.0 / r
+            rows += [i, j, i, j]
+            cols += [i, j, j, i]
+            vals += [g, g, -g, -g]
+        n = len(index)
+        lap = coo_matrix((vals, (rows, cols)), shape=(n, n)).tocsr()
+        _, part = connected_components(lap, directed=False)
+        if part[index[a]] != part[index[b]]:       # a cut off from b without this resistor
+            rest = float("inf")
+        else:
+            # b's part of the network, b grounded (its row and column out); 1 A into a: v(a) is the resistance
+            keep = [k for k in range(n) if part[k] == part[index[b]] and k != index[b]]
+            sub = lap[keep][:, keep].tocsc()
+            rhs = np.zeros(len(keep))
+            rhs[keep.index(index[a])] = 1.0
+            rest = float(splu(sub).solve(rhs)[keep.index(index[a])])
+        out.append(Shunt(name, a, b, ohm, rest))
+    return out

@@ -27,9 +27,25 @@ pre-driver to output stage, the stages' tails and follower gates, Vctrl, the tai
 DAC's outputs, the output stage's source node `s`): a port label at the centre of the first leaf pin on the net,
 on the flattened copy only (`build.drive_points`, `verify/layout.drive_script`); the labels are taken off the
 netlist's `.subckt` line again after the extraction, and every one of those nets must have got resistors
-(`verify/layout.undrive`; a drive point that did not take is a failed extraction). 48 of the 76 nets then carry R.
-The other 28 are inside leaf cells: 24 unnamed nets of the DACs and the bias (no lane net, no pin to place a label
-on) and 4 well nets.
+(`verify/layout.undrive`; a drive point that did not take is a failed extraction).
+
+**What the netlist holds** (`verify/extraction.account` on each netlist the build keeps; the build's report prints
+the same table, and `tests/test_simplification.py::test_docs_account_of_the_built_lane_is_the_functions` holds
+these rows to the function on the built lane). Counted 2026-12-19 on `dial-peak build --lanes 1` of the code of
+issue 35 (the lane as drawn since 8c027e1):
+
+| R-C corner | devices | resistors | capacitors | negative | nodes | nets | nets with R | nets with inner nodes |
+|---|---|---|---|---|---|---|---|---|
+| ngspice() | 665 | 12511 | 6264 | 0 | 9041 | 71 | 71 | 64 |
+| ngspice(hrhc) | 665 | 12511 | 6227 | 0 | 9041 | 71 | 71 | 64 |
+| ngspice(lrlc) | 665 | 12511 | 6264 | 0 | 9041 | 71 | 71 | 64 |
+
+Every one of the 71 nets carries R: the 20 pins, the 28 nets with a drive point, 19 unnamed nets inside the DACs
+and the bias (`a_<x>_<y>`) and the 4 well nets (`w_<x>_<y>`); 64 have inner nodes of extresist's network
+(`<net>.n<k>`), the other 7 (the peaking code pins p0-p3 and three unnamed inner nets) one to three resistors
+between device terminals. The text here before issue 35 said 48 of 76 nets carried R and the leaf-internal and
+well nets C only: that counted the nets given drive points, not the netlist, and was wrong. "negative": capacitors
+of negative value (section 2).
 
 ## 2. The capacitances: taken from Magic's lumped extraction
 
@@ -48,6 +64,36 @@ extraction's capacitance between those nets; a pair the R-C netlist lost is adde
 (`tests/test_eye_pex.py::test_rc_capacitances_are_the_lumped_extractions`,
 `tests/test_extraction.py::test_rebuilt_netlist_has_the_lumped_capacitance_between_every_two_nets`). The leaf
 cells' extractions (`cells --check`, the extracted load-z, peak-dac and modulation benches) are rebuilt the same way.
+
+**Negative capacitors: a share of a shielded tile, and the rule that keeps them out.** Before issue 35 the R-C
+netlist held 46 negative capacitors (6310 in all): 35 of the 37 sub-node capacitors from the modulation DAC's node
+`a_18526_27230` to vss (-73.9 fF against +86.5 fF on two tiles; the lumped value +12.6 fF), 3 on `s`, 8 single
+ones elsewhere. Traced on the build's `lane_flat.ext` and the R-C netlist's node names (2026-12-18/19): that node is
+the drain of the MSB unit's current source and the source of its switches, in mod_dac (placed at 37.72, 115.0 um in
+the lane), and its sub-nodes sit on the diffusion-contact columns (ndiffc, li, via1 stacks) at 92.8-94.7 um by
+137-141.6 um. Magic's `.ext` gives the node +12.6 fF to substrate; extresist then splits that ground capacitance
+tile by tile after taking out, tile by tile, the coupling to the nets drawn over and beside it, the neighbouring
+units' nodes `a_13196_27230` (10.86 fF), `a_8932_27230` (11.2 fF) and `s` (8.18 fF): the tiles those nets shield
+get more taken out than they had, so a negative share. Magic's R-C netlist then dropped those couplings (magic
+issue 550), so the rebuild added them back as `Clumped` between the main nodes. The sum per pair was right (the
+lumped value); the sign of each piece is no circuit. `verify/extraction.rebuild` now spreads each pair's lumped
+value over that pair's capacitors of the same sign only, in their proportion, and leaves the others out (46 left
+out on the lane; `tests/test_simplification.py::test_rebuild_spreads_each_pair_over_its_capacitors_of_the_lumped_sign`
+on a small netlist, and the built lane's account above holds none negative). The pair sums are unchanged: every pair
+equals the lumped extraction to 0.35 aF.
+
+**The resistors of several hundred kohm on vss: the p-well.** vss's network holds 67 resistors above 10 kohm, 7
+above 100 kohm, the largest 458-665 kohm. Each joins two sub-nodes of vss through p-well: sky130A.tech extracts
+`(pwell,isosub)` at 4.4 kohm per square (`resist (pwell,isosub)/well 4400000`, in milliohm), and a p-tap contact
+(psubdiffcont) into it at about 585 ohm; the end nodes of the largest sit in p-well under the guard rings and taps
+(one at 169.8, 93.9 um: pwell with a psubdiffcont). They are real (the substrate between two taps is a high
+resistance) and harmless: for each of the 7 above 100 kohm, the rest of vss's network (metal and taps) between its
+two ends is 46 ohm to 10.5 kohm, so it carries 0.02 % to 6.3 % of any current between them; of the 67 above
+10 kohm, the most any carries is 50 % (19.3 kohm beside 19.6 kohm: two p-well paths side by side around
+`vss.n635`). Measured with `verify/extraction.shunts` (each
+resistor taken out in turn, the network's Laplacian solved between its ends) on the tt netlist of the build above,
+`shunts(lane_rc.spice, "vss", 1e4)`, 2026-12-19; `tests/test_simplification.py` holds the function on a small
+network. Left as extracted.
 
 ## 3. The settings, against the fullest extraction that runs
 
