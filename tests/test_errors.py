@@ -82,3 +82,18 @@ def test_attribution_inputs_that_name_nothing_it_runs_are_refused(tmp_path):
         assert len(r.stderr.strip().splitlines()) == 1, r.stderr
     r = run(["bench", "eye", "--own-code", "tt"])
     assert r.returncode != 0 and "only bench attribution" in r.stderr
+
+
+def test_simplification_and_orientation_inputs_that_name_nothing_they_run_are_refused(tmp_path):
+    for args, msg in ((["simplification", "--corners", "tt", "--settings", "x", "--dc-only"], "--settings 'x'"),
+                      (["simplification", "--corners", "tt,ss85", "--codes", "tt=5"], "every corner"),
+                      (["simplification", "--corners", "tt", "--codes", "5"], "--codes '5'"),
+                      (["simplification", "--corners", "tt", "--dc-only", "--build", str(tmp_path)],
+                       "not a finished build"),
+                      (["orientation", "--corners", "tt,ss85", "--codes", "5,3,7"], "--codes '5,3,7'"),
+                      (["orientation", "--corners", "tt", "--codes", "5", "--build", str(tmp_path)],
+                       "not a finished build"),
+                      (["eye", "--settings", "0.3"], "only bench simplification")):
+        r = run(["bench", *args])
+        assert r.returncode != 0 and msg in r.stderr and "Traceback" not in r.stderr, (args, r.stderr)
+        assert len(r.stderr.strip().splitlines()) == 1, r.stderr

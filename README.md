@@ -63,6 +63,13 @@ test and fixture: a benchmark, no test fails on seconds. The profile before and 
                                                          # taken out group by group (alone, then one after another)
                                                          # and the design changes, eye, Dj and each stage's response
                                                          # beside the schematic (build/reports/attribution.md)
+    dial-peak bench simplification --build build/drv1 --corners tt,ss85,ff-40 --codes tt=5:6,ss85=3:4,ff-40=7:8
+                                                         # the extraction settings (spec/process.yaml's, or --settings
+                                                         # 0.3/vss+vdd,1,...) against the unsimplified R-C netlist: eye,
+                                                         # Dj, static Imod, power, time per transient (--dc-only: Imod)
+    dial-peak bench orientation --build build/drv1 --corners tt,ss85,ff-40 --codes 5,3,7
+                                                         # the triode pfets' orientation forced each way: eye and the
+                                                         # chain's bandwidth, schematic and extracted
     dial-peak bench modulation | peak-dac | startup       # static DAC sweeps; VDD ramps 10 ns and 10 us
     dial-peak bench offset                               # idle output per crossing-point (offset) code, the code trim picks
     dial-peak bench budget --corners ss85 --codes 4 [--docs]   # gain and swing budget at VDD and VDD - 5 % (docs/gain-budget.md)
