@@ -150,9 +150,15 @@ the units of its row: eye height within 1 % of 2 x Imod (0.168 mA; the extracted
   ones (10.77 against 10.81 mA): its pins carry little coupling. The eye is lost to the resistance of the inner nets
   (lumped C alone: 12.46 mA; R on every lane net: 4.37 mA); which nets: `docs/attribution.md`.
 
-The settings in force: `spec/process.yaml` `extraction` (`r_short_ohm: 0.3`, `c_min_f: 0.0`, `solver: .option klu
-method=gear`). The full `--pex` run of section 6 was made with R < 1 ohm shorted; CI's run of the picks and the
-rows on the open list are with R < 0.3 ohm (section 6).
+The runs of this section shorted the small resistors of every net, vss and vdd included, and were held at tt
+only and in mA only. Held at three corners in each row's unit (section 8), that setting raises the static Imod by
+about 3 % at every corner, nearly all of it from vss's own small resistors (vss kept apart alone: +0.05 to
++0.14 %): the setting in force keeps
+the supply nets apart. The settings in force: `spec/process.yaml` `extraction` (`r_short_ohm: 0.3`,
+`r_short_apart: [vss, vdd]`, `c_min_f: 0.0`, `solver: .option klu method=gear`). The full `--pex` run of section 6
+was made with R < 1 ohm shorted on every net; the figures at the picks with the setting in force: section 8 and the
+open list. (The column "nets with R" of the first table counts the nets given drive points then, not the netlist:
+section 1.)
 
 ## 4. The solver
 
@@ -268,8 +274,8 @@ copy as the table).
 
 - The unsimplified fullest extraction (R on 72 nets, 9079 nodes) did not finish one transient: it was stopped after
   71 min, where the same extraction of the lane nets alone took 990 s. Its simplified form (R < 1 ohm shorted) ran.
-- Four well nets have no drive point (a label at ext2sim's node point in a well does not stay there) and carry C
-  only.
+- Four well nets have no drive point (a label at ext2sim's node point in a well does not stay there); they carry R
+  all the same (section 1).
 - The pick of the extracted lane at ss85 is the code that misses by least; no code has an eye there.
 - Why the extracted eye is lost, group by group of parasitics: `docs/attribution.md`; the fixes are issues 36, 37, 18
   and 16.
