@@ -17,7 +17,7 @@ import pytest
 from open_rows import hold
 from plans import PEX_PICKS as PICKS   # each corner's pick of the full --pex run (tests/plans.py)
 
-from dial_peak import build, config, pex
+from dial_peak import build, config, netlist, pex
 from dial_peak.benches import eye_pex
 from dial_peak.config import DialPeakError
 from dial_peak.verify import layout as verify_layout
@@ -161,9 +161,16 @@ def test_extracted_chain_bandwidth_with_and_without_peaking(pex_chain_bw, signof
             assert sorted(m["code"] for m in mine if m["peaked"]) == list(range(16))
             assert len([m for m in mine if not m["peaked"]]) == 1
     runs = config.BUILD_DIR / "bench" / "chain_bw_lane"
+    way = config.design()["ac_triode_orientation"].replace(" ", "_")       # the lanes forced (docs/extraction.md 9)
+    sign = netlist.TRIODE_WAYS[config.design()["ac_triode_orientation"]]
     for c in signoff:
-        assert f".include lane_rc_{config.rc_tag(config.rc_style(c))}.spice" in (runs / f"{c.name}-pex" / "chain_bw_lane.cir").read_text()
-        assert ".include lane.spice" in (runs / c.name / "chain_bw_lane.cir").read_text()
+        for run, lane, triodes in ((f"{c.name}-pex", f"lane_rc_{config.rc_tag(config.rc_style(c))}_{way}", 8),
+                                   (c.name, f"lane_{way}", 2)):
+            assert f".include {lane}.spice" in (runs / run / "chain_bw_lane.cir").read_text()
+            forced = [ln.split() for ln in (runs / run / f"{lane}.spice").read_text().splitlines()
+                      if ln.startswith("Iorient")]
+            assert len(forced) == triodes
+            assert all(float(f[3]) == pytest.approx(sign * netlist.TRIODE_FORCE_A) for f in forced)
         assert ".include lane_nopeak.spice" in (runs / f"{c.name}-nopeak" / "chain_bw_lane.cir").read_text()
     hold(pex_chain_bw["pex"][1] + pex_chain_bw["sch"][1])
 

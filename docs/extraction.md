@@ -248,27 +248,76 @@ extraction adds R and C to an unpeaked chain too, which slows it, the schematic 
 lane than its own would (reasoned, not measured: the extracted unpeaked chain cannot be simulated). 40 points a decade, 1 MHz to 50 GHz; one ngspice run a level and corner, about 36 s on one core for the R-C
 netlist (16 codes), 4 s for the schematic.
 
-Measured 2026-12-18 with `dial-peak bench chain-bw --pex --build <build>` (the code of 3929c06), the build being a copy
-of the one the `make test` run on main at 8c027e1 made (build/tests/build/drv1; the lane as drawn is unchanged since):
+Measured 2026-12-20 with `dial-peak bench chain-bw --pex --build <build> --corners tt,ss85,ff-40` (the code of
+issue 35 on main after f1a1aee: the setting of section 8 in force, the triode pfets forced gate-low on both levels,
+section 9), `<build>` made by `dial-peak build --lanes 1` of the same code (the lane as drawn since 8c027e1); four
+cores, 85-99 s an extracted run:
 
 | corner (R-C corner) | no peaking, schematic | schematic lane: best code, bandwidth, ratio | extracted lane: best code, bandwidth, ratio |
 |---|---|---|---|
-| tt (nominal) | 1.52 GHz | 8 (1.0 dB peaking): 3.85 GHz, x2.53 | 6 (0.7 dB): 2.12 GHz, x1.39 |
-| ss85 (hrhc) | 1.27 GHz | 5 (0.9 dB): 3.10 GHz, x2.44 | 2 (0.6 dB): 1.63 GHz, x1.28 |
-| ff-40 (lrlc) | 2.02 GHz | 10 (0.9 dB): 4.96 GHz, x2.45 | 9 (0.4 dB): 2.78 GHz, x1.37 |
+| tt (nominal) | 1.52 GHz | 9 (0.4 dB peaking): 3.47 GHz, x2.29 | 6 (0.7 dB): 2.11 GHz, x1.39 |
+| ss85 (hrhc) | 1.27 GHz | 5 (0.9 dB): 3.03 GHz, x2.38 | 2 (0.7 dB): 1.60 GHz, x1.26 |
+| ff-40 (lrlc) | 2.02 GHz | 10 (1.0 dB): 4.81 GHz, x2.38 | 9 (0.4 dB): 2.79 GHz, x1.38 |
 
-The extracted lane passes this gate at all three corners, with 7-19 % margin on x1.2, while its eye fails at tt and
+(Before issue 35, orientation as the solver left it, R < 0.3 ohm shorted on every net, 2026-12-18 on the build of
+8c027e1: schematic 3.85 GHz (code 8) / 3.10 (5) / 4.96 (10), extracted 2.12 (6) / 1.63 (2) / 2.78 (9). The
+schematic figures fell by 3-10 % with the forcing, the extracted ones by 0-2 %: section 9.)
+
+The extracted lane passes this gate at all three corners, with 5-16 % margin on x1.2, while its eye fails at tt and
 ss85 (section 6): the gate holds that the peaking still buys bandwidth after extraction, not that the bandwidth is
-enough for the eye. Extraction takes the best usable bandwidth from 3.85 to 2.12 GHz at tt and from 3.10 to 1.63 GHz
-at ss85 (x0.53-0.56): where the eye goes: `docs/attribution.md`. CI runs this bench at the three corners on both levels
+enough for the eye. Extraction takes the best usable bandwidth from 3.47 to 2.11 GHz at tt and from 3.03 to 1.60 GHz
+at ss85 (x0.53-0.61): where the eye goes: `docs/attribution.md`. CI runs this bench at the three corners on both levels
 (`tests/test_eye_pex.py::test_extracted_chain_bandwidth_with_and_without_peaking`).
 
 **The planted Vctrl short** (`tests/cases/layout_faults/vctrl_to_vdd.patch`, `tests/test_build.py`): the faulted
 copy extracted the same way (its drive points but Vctrl's, which is VDD there), at tt: every code gives the same
 response, 0.495-0.497 GHz with no peaking and 26.6-26.7 dB of gain (the follower gates float with their triode pfets
 off, so each load is 1/gm scaled up by the gate's capacitive divider, and slower): x0.33 against the x1.2 limit,
-while the lane as built, extracted alike, passes at x1.39 (`tests/test_build.py`, run 2026-12-18 on the same build
-copy as the table).
+while the lane as built, extracted alike, passes at x1.39 (`tests/test_build.py`, run 2026-12-18 on the build of
+8c027e1, before the forcing of section 9).
+
+## 9. The triode pfets' orientation
+
+The triode pfets that set the peaking carry no DC current: Vds = 0, so which terminal the model takes for the source
+is left to the sign of a numerical residue of the operating point, and the model splits the channel charge
+unevenly between the two sides. A small-signal run linearises around that point, so its response moves with the
+residue. The benches can force it: a copy of the lane netlist with a 10 nA current source beside each triode pfet,
+from the stage output into the follower's gate ('gate high') or back ('gate low'): tens of microvolts across the
+triode's few kohm, far above the residue and far below any signal (`netlist.oriented_text`; it finds each triode by
+its drain or source on a follower gate net and fails if any follower gate has none or two). The bench
+`dial-peak bench orientation` runs each lane as it is and forced each way: the eye at 8 mA at the corner's code
+with the level's own offset code, and the chain-bandwidth deck of section 7 at every code (here without the
+small-signal benches' own forcing).
+
+Schematic lane: `dial-peak bench orientation --corners tt,ss85,ff-40 --codes 5,3,7`, schematic level, 2026-12-19.
+Extracted lane, the setting of section 8 in force: `benches.orientation.run(..., levels=("extracted",))` at the same
+corners and codes on the build of section 7, 2026-12-20 (the command runs both levels; the schematic level had run
+the day before). Spread = gate high minus gate low:
+
+| level | corner, code | eye as is / high / low | eye spread | Dj spread | chain BW at the code as is / high / low | chain BW spread | abs H at 2.5 GHz spread | row's bandwidth as is / high / low (code) | row spread |
+|---|---|---|---|---|---|---|---|---|---|
+| schematic | tt, 5 | 83.51 / 83.51 / 83.50 % | +0.009 points | -0.0001 UI | 4.143 / 4.338 / 3.962 GHz | +9.48 % | +1.19 dB | 3.850 (8) / 3.909 (8) / 3.474 (9) | +12.52 % |
+| schematic | ss85, 3 | | +0.005 points | -0.0001 UI | 3.416 / 3.532 / 3.230 GHz | +9.36 % | +1.03 dB | 3.103 / 3.238 / 3.030 (5) | +6.89 % |
+| schematic | ff-40, 7 | | +0.007 points | -0.0001 UI | 5.562 / 5.611 / 5.223 GHz | +7.42 % | +0.67 dB | 4.960 / 5.048 / 4.811 (10) | +4.91 % |
+| extracted | tt, 5 | 45.13 / 45.13 / 45.13 % | -0.002 points | -0.0001 UI | 2.306 / 2.346 / 2.227 GHz | +5.32 % | +0.83 dB | 2.155 / 2.196 / 2.111 (6) | +3.99 % |
+| extracted | ss85, 3 | -14.18 / -14.18 / -14.17 % | -0.007 points | +0.0000 UI | 1.518 / 1.530 / 1.493 GHz | +2.49 % | +0.67 dB | 1.643 / 1.664 / 1.598 (2) | +4.12 % |
+| extracted | ff-40, 7 | 82.40 / 82.40 / 82.40 % | +0.002 points | +0.0000 UI | 3.229 / 3.299 / 3.145 GHz | +4.88 % | +0.60 dB | 2.820 / 2.852 / 2.785 (9) | +2.40 % |
+
+(Eye in % of the level's own 2 x Imod; the schematic eyes at ss85 and ff-40 as is and each way were within the
+spreads given, their single values are in the run's report, not copied here.)
+
+- **The eye does not move**: at most 0.009 points of 2 x Imod and 0.0001 UI on either level at any of the three
+  corners, against the 1 % and 0.01 UI of `extraction.hold`. A transient is large-signal from its first step, and
+  the triodes' charge follows the signal, not the residue. The eye benches are left as they are.
+- **The small-signal response does move**: the chain's bandwidth by 7-9 % on the schematic lane and 2-5 % on the
+  extracted one, the row's figure by up to 12.5 %. The small-signal benches therefore force one way:
+  `spec/design.yaml` `ac_triode_orientation: gate low`, the way of the lower bandwidth at every corner on both
+  levels (the figure a design must meet whichever way the silicon's residue falls), applied by
+  `netlist.ac_oriented` in `benches/chain_bw.py` (the row's bench and its extracted form, section 7).
+  `tests/test_simplification.py` holds that the forced copy has one source a triode, of the spec's sign, on both
+  levels, and that another word in the spec is refused.
+- Not forced: the load-impedance bench (one stage's load alone, its own deck) and the gain-budget and attribution
+  benches' small-signal runs; their figures are as the solver leaves the orientation.
 
 ## Not done
 
