@@ -39,7 +39,7 @@ rc_styles:
   ss: ngspice(hrhc)
   ff: ngspice(lrlc)
 # The extracted lane as the benches simulate it (dial-peak bench eye --pex), the setting chosen from its measured
-# effect at the three sign-off corners in each row's unit (dial-peak bench simplification; docs/extraction.md): the
+# effect at the three sign-off corners in each row's unit (dial-peak bench simplification; docs/extraction.md 8): the
 # R-C netlist Magic writes, every parasitic resistor below r_short_ohm shorted except on the nets of r_short_apart
 # (the supplies: their many sub-0.3-ohm strap segments in series set the modulation DAC's source nodes, ~3 % of
 # Imod when shorted), every capacitor below c_min_f dropped, run with the solver options given (checked against

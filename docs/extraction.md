@@ -276,6 +276,71 @@ off, so each load is 1/gm scaled up by the gate's capacitive divider, and slower
 while the lane as built, extracted alike, passes at x1.39 (`tests/test_build.py`, run 2026-12-18 on the build of
 8c027e1, before the forcing of section 9).
 
+## 8. The setting held at three corners, in each row's unit
+
+The runs of section 3 held the setting at tt only and in mA only. Here each candidate is held to the unsimplified
+R-C netlist of the same build and R-C corner, in each row's own unit, with the bounds of `spec/process.yaml`
+`extraction.hold`: eye within 1 % of 2 x Imod (each netlist's eye in % of its own 2 x Imod), Dj within 0.01 UI,
+static Imod at codes 0 and 15 and power within 1 %. Bench: `dial-peak bench simplification`
+(`src/dial_peak/benches/simplification.py`): the modulation deck's DC operating point at codes 0 and 15, the offset
+trim of the unsimplified netlist, then the eye deck at 8 mA at each corner's extracted pick and one neighbour, both
+netlists with the same offset code; report `build/reports/simplification.md`.
+
+**The DC screen** (`dial-peak bench simplification --build <build> --corners tt,ss85,ff-40 --dc-only --settings ...`,
+2026-12-19, the build of section 1): static Imod at code 15, change against the unsimplified netlist (8.1478 /
+8.4020 / 8.1087 mA at tt / ss85 / ff-40; code 0: 1.8940 / 1.9760 / 1.8831 mA), and nodes at tt:
+
+| setting | tt | ss85 | ff-40 | nodes (tt) | verdict |
+|---|---|---|---|---|---|
+| unsimplified | - | - | - | 9041 | the reference |
+| R < 0.3 ohm shorted on every net (the setting before issue 35) | +2.80 % | +3.07 % | +2.74 % | 6092 | misses |
+| R < 0.1 ohm, every net | +2.79 % | +2.97 % | +2.73 % | 6950 | misses |
+| R < 0.03 ohm, every net | +2.73 % | +2.96 % | +2.69 % | | misses |
+| R < 0.01 ohm, every net | +2.71 % | +1.62 % | +2.68 % | | misses |
+| R < 1 ohm, none on vss | +0.07 % | +0.12 % | +0.06 % | 6887 | holds in DC |
+| R < 0.3 ohm, none on vss | +0.10 % | +0.14 % | +0.05 % | 7330 | holds in DC |
+| R < 1 ohm, none on vss, vdd | +0.06 % | +0.11 % | +0.05 % | 7147 | holds in DC |
+| **R < 0.3 ohm, none on vss, vdd** | +0.09 % | +0.14 % | +0.05 % | 7552 | holds in DC; taken |
+
+Shorting vss's small resistors raises Imod by about 3 % however low the limit (0.01 ohm included); with vss kept
+apart every limit tried holds to 0.14 %. Why vss's small resistors matter that much was not traced further than
+the net: the many short strap segments in series under the modulation DAC set its current sources' source nodes.
+vdd is kept apart too, at a cost of 222 nodes at tt (7552 against 7330): it carries the whole supply current
+through the same kind of strap segments, and keeping it apart costs no figure. A limit of 1 ohm on the other nets would be cheaper (7147 nodes), but section 3 measured 1 ohm on every net
+1.21 % off at tt, code 5 (in mA), and its eye was not run again with the supplies apart; 0.3 ohm is the limit
+section 3 held on the signal nets, so it is kept.
+
+**The chosen setting, every row's unit** (`dial-peak bench simplification --build <build> --corners tt,ss85,ff-40
+--settings 0.3/vss+vdd --codes tt=5:6,ss85=3:4,ff-40=7:8`, 2026-12-20 20:55-22:40, cores 0-3, the code of issue 35
+on main after f1a1aee, `<build>` = `dial-peak build --lanes 1` of the same code, the lane as drawn since 8c027e1;
+offset code 0 at every corner from the unsimplified netlist's trim). Unsimplified value, then the setting's change:
+
+| corner (R-C corner) | code | Imod 0 | Imod 15 | eye (% of own 2 x Imod) | Dj | power | transient: unsimplified / setting |
+|---|---|---|---|---|---|---|---|
+| tt (nominal) | 5 (pick) | 1.8940 mA, +0.02 % | 8.1478 mA, +0.09 % | 44.93 %, +0.20 points | 0.2405 UI, +0.0003 | 19.060 mW, +0.07 % | 1646 / 1149 s |
+| tt | 6 | | | 35.36 %, +0.20 | 0.2736 UI, -0.0026 | 19.049 mW, +0.07 % | 1560 / 1154 s |
+| ss85 (hrhc) | 3 (pick) | 1.9760 mA, +0.03 % | 8.4020 mA, +0.14 % | -14.14 %, -0.03 | 0.4639 UI, -0.0073 | 19.161 mW, +0.12 % | 4068 / 1197 s |
+| ss85 | 4 | | | -21.86 %, -0.07 | 0.5153 UI, -0.0087 | 19.154 mW, +0.12 % | 4658 / 1222 s |
+| ff-40 (lrlc) | 7 (pick) | 1.8831 mA, -0.01 % | 8.1087 mA, +0.05 % | 82.15 %, +0.25 | 0.0669 UI, -0.0001 | 19.213 mW, +0.03 % | 1750 / 1124 s |
+| ff-40 | 8 | | | 76.47 %, +0.28 | 0.0917 UI, +0.0012 | 19.200 mW, +0.03 % | 1696 / 1264 s |
+
+The setting holds every figure at every corner and code: the eye within 0.28 points of 2 x Imod, Dj within
+0.0087 UI (ss85, code 4, a closed eye: the nearest to its bound), static Imod within 0.14 % and power within
+0.12 %. The neighbours were taken one code above each pick. In force: `spec/process.yaml` `extraction`
+(`r_short_ohm: 0.3`, `r_short_apart: [vss, vdd]`).
+
+**Cost per transient**: the setting's netlist has 7481-7599 nodes against 9041 (10612-10831 resistors against
+12511); one 8 mA eye transient took 1124-1264 s against 1560-1750 s unsimplified at tt and ff-40 and 4068-4658 s
+at ss85, where the unsimplified netlist is slowest: 0.65-0.74 x at tt and ff-40, 0.26-0.29 x at ss85. Wall times on
+one core each with eight ngspice runs side by side on this 8-core machine (four of this bench, four of other
+runs); section 3's times were with five to six, so the two sets are not comparable with each other.
+
+**The DC hold in CI**: `tests/test_simplification.py` runs the modulation deck's DC at codes 0 and 15 at tt, ss85
+and ff-40 on the built lane, unsimplified and with the setting of `spec/process.yaml`, and requires each static Imod
+within 1 %; the same test runs two planted copies of the spec (`tests/cases/spec_faults/supplies_shorted.patch`:
+vss and vdd not kept apart; `limit_1_ohm.patch`: the limit raised to 1 ohm with nothing kept apart, as the issue
+asks) and requires each to miss at all three corners.
+
 ## 9. The triode pfets' orientation
 
 The triode pfets that set the peaking carry no DC current: Vds = 0, so which terminal the model takes for the source
@@ -289,22 +354,21 @@ its drain or source on a follower gate net and fails if any follower gate has no
 with the level's own offset code, and the chain-bandwidth deck of section 7 at every code (here without the
 small-signal benches' own forcing).
 
-Schematic lane: `dial-peak bench orientation --corners tt,ss85,ff-40 --codes 5,3,7`, schematic level, 2026-12-19.
-Extracted lane, the setting of section 8 in force: `benches.orientation.run(..., levels=("extracted",))` at the same
-corners and codes on the build of section 7, 2026-12-20 (the command runs both levels; the schematic level had run
-the day before). Spread = gate high minus gate low:
+The runs: the function behind `dial-peak bench orientation --corners tt,ss85,ff-40 --codes 5,3,7` (the command
+runs both levels), called from Python one level at a time on the build of section 7, 2026-12-20:
+`benches.orientation.run(corners, {"tt": 5, "ss85": 3, "ff-40": 7}, build, levels=("extracted",))` on cores 4-7
+(the setting of section 8 in force) and `levels=("schematic",)` on cores 0-3 (4 min 23 s). Spread = gate high minus gate low:
 
 | level | corner, code | eye as is / high / low | eye spread | Dj spread | chain BW at the code as is / high / low | chain BW spread | abs H at 2.5 GHz spread | row's bandwidth as is / high / low (code) | row spread |
 |---|---|---|---|---|---|---|---|---|---|
 | schematic | tt, 5 | 83.51 / 83.51 / 83.50 % | +0.009 points | -0.0001 UI | 4.143 / 4.338 / 3.962 GHz | +9.48 % | +1.19 dB | 3.850 (8) / 3.909 (8) / 3.474 (9) | +12.52 % |
-| schematic | ss85, 3 | | +0.005 points | -0.0001 UI | 3.416 / 3.532 / 3.230 GHz | +9.36 % | +1.03 dB | 3.103 / 3.238 / 3.030 (5) | +6.89 % |
-| schematic | ff-40, 7 | | +0.007 points | -0.0001 UI | 5.562 / 5.611 / 5.223 GHz | +7.42 % | +0.67 dB | 4.960 / 5.048 / 4.811 (10) | +4.91 % |
-| extracted | tt, 5 | 45.13 / 45.13 / 45.13 % | -0.002 points | -0.0001 UI | 2.306 / 2.346 / 2.227 GHz | +5.32 % | +0.83 dB | 2.155 / 2.196 / 2.111 (6) | +3.99 % |
-| extracted | ss85, 3 | -14.18 / -14.18 / -14.17 % | -0.007 points | +0.0000 UI | 1.518 / 1.530 / 1.493 GHz | +2.49 % | +0.67 dB | 1.643 / 1.664 / 1.598 (2) | +4.12 % |
-| extracted | ff-40, 7 | 82.40 / 82.40 / 82.40 % | +0.002 points | +0.0000 UI | 3.229 / 3.299 / 3.145 GHz | +4.88 % | +0.60 dB | 2.820 / 2.852 / 2.785 (9) | +2.40 % |
+| schematic | ss85, 3 | 83.01 / 83.02 / 83.01 % | +0.005 points | -0.0001 UI | 3.416 / 3.532 / 3.230 GHz | +9.36 % | +1.03 dB | 3.103 (5) / 3.238 (5) / 3.030 (5) | +6.89 % |
+| schematic | ff-40, 7 | 93.73 / 93.74 / 93.73 % | +0.007 points | -0.0001 UI | 5.562 / 5.611 / 5.223 GHz | +7.42 % | +0.67 dB | 4.960 (10) / 5.048 (10) / 4.811 (10) | +4.91 % |
+| extracted | tt, 5 | 45.13 / 45.13 / 45.13 % | -0.002 points | -0.0001 UI | 2.306 / 2.346 / 2.227 GHz | +5.32 % | +0.83 dB | 2.155 (6) / 2.196 (6) / 2.111 (6) | +3.99 % |
+| extracted | ss85, 3 | -14.18 / -14.18 / -14.17 % | -0.007 points | +0.0000 UI | 1.518 / 1.530 / 1.493 GHz | +2.49 % | +0.67 dB | 1.643 (2) / 1.664 (2) / 1.598 (2) | +4.12 % |
+| extracted | ff-40, 7 | 82.40 / 82.40 / 82.40 % | +0.002 points | +0.0000 UI | 3.229 / 3.299 / 3.145 GHz | +4.88 % | +0.60 dB | 2.820 (9) / 2.852 (9) / 2.785 (9) | +2.40 % |
 
-(Eye in % of the level's own 2 x Imod; the schematic eyes at ss85 and ff-40 as is and each way were within the
-spreads given, their single values are in the run's report, not copied here.)
+(Eye in % of the level's own 2 x Imod, 8 mA, offset code 0 on both levels.)
 
 - **The eye does not move**: at most 0.009 points of 2 x Imod and 0.0001 UI on either level at any of the three
   corners, against the 1 % and 0.01 UI of `extraction.hold`. A transient is large-signal from its first step, and
@@ -312,7 +376,7 @@ spreads given, their single values are in the run's report, not copied here.)
 - **The small-signal response does move**: the chain's bandwidth by 7-9 % on the schematic lane and 2-5 % on the
   extracted one, the row's figure by up to 12.5 %. The small-signal benches therefore force one way:
   `spec/design.yaml` `ac_triode_orientation: gate low`, the way of the lower bandwidth at every corner on both
-  levels (the figure a design must meet whichever way the silicon's residue falls), applied by
+  levels (the conservative one of the two), applied by
   `netlist.ac_oriented` in `benches/chain_bw.py` (the row's bench and its extracted form, section 7).
   `tests/test_simplification.py` holds that the forced copy has one source a triode, of the spec's sign, on both
   levels, and that another word in the spec is refused.
