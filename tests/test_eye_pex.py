@@ -15,6 +15,7 @@ import shutil
 
 import pytest
 from open_rows import hold
+from spice_text import forced_triodes
 from plans import PEX_PICKS as PICKS   # each corner's pick of the full --pex run (tests/plans.py)
 
 from dial_peak import build, config, netlist, pex
@@ -167,10 +168,8 @@ def test_extracted_chain_bandwidth_with_and_without_peaking(pex_chain_bw, signof
         for run, lane, triodes in ((f"{c.name}-pex", f"lane_rc_{config.rc_tag(config.rc_style(c))}_{way}", 8),
                                    (c.name, f"lane_{way}", 2)):
             assert f".include {lane}.spice" in (runs / run / "chain_bw_lane.cir").read_text()
-            forced = [ln.split() for ln in (runs / run / f"{lane}.spice").read_text().splitlines()
-                      if ln.startswith("Iorient")]
-            assert len(forced) == triodes
-            assert all(float(f[3]) == pytest.approx(sign * netlist.TRIODE_FORCE_A) for f in forced)
+            forced = forced_triodes((runs / run / f"{lane}.spice").read_text())
+            assert len(forced) == triodes and all(f[2] == pytest.approx(sign * 10e-9) for f in forced), forced
         assert ".include lane_nopeak.spice" in (runs / f"{c.name}-nopeak" / "chain_bw_lane.cir").read_text()
     hold(pex_chain_bw["pex"][1] + pex_chain_bw["sch"][1])
 

@@ -16,6 +16,7 @@ import shutil
 from pathlib import Path
 
 import pytest
+from spice_text import forced_triodes
 
 from dial_peak import config, netlist
 from dial_peak.benches import orientation, simplification
@@ -213,13 +214,12 @@ def test_dc_hold_fails_on_a_planted_setting(dc_hold, fault):
 
 def test_orientation_sources_one_per_triode_on_the_schematic_lane():
     text = netlist.netlist_cell("lane").read_text()
-    up = orientation.oriented(text, +1, orientation.gate_nets("schematic"))
-    added = [ln.split() for ln in up.splitlines() if ln.startswith("Iorient")]
-    assert sorted((f[1], f[2]) for f in added) == [("sn", "g3"), ("sp", "g4")], added
-    assert all(float(f[3]) == pytest.approx(orientation.FORCE_A) for f in added)
-    down = orientation.oriented(text, -1, orientation.gate_nets("schematic"))
-    assert all(float(ln.split()[3]) == pytest.approx(-orientation.FORCE_A) for ln in down.splitlines()
-               if ln.startswith("Iorient"))
+    up = forced_triodes(orientation.oriented(text, +1, orientation.gate_nets("schematic")))
+    assert sorted((f[0], f[1]) for f in up) == [("sn", "g3"), ("sp", "g4")], up
+    assert all(f[2] == pytest.approx(10e-9) for f in up), up            # 10 nA into the gate side
+    down = forced_triodes(orientation.oriented(text, -1, orientation.gate_nets("schematic")))
+    assert sorted((f[0], f[1]) for f in down) == [("sn", "g3"), ("sp", "g4")]
+    assert all(f[2] == pytest.approx(-10e-9) for f in down), down
     with pytest.raises(DialPeakError, match="expected one on each"):
         orientation.oriented(text, +1, orientation.gate_nets("extracted"))
 
@@ -228,8 +228,8 @@ def test_ac_oriented_follows_the_spec_and_refuses_another_way(tmp_path, monkeypa
     lane = netlist.netlist_cell("lane")
     forced = netlist.ac_oriented(lane, "schematic").read_text()
     sign = netlist.TRIODE_WAYS[config.design()["ac_triode_orientation"]]
-    added = [ln.split() for ln in forced.splitlines() if ln.startswith("Iorient")]
-    assert len(added) == 2 and all(float(f[3]) == pytest.approx(sign * netlist.TRIODE_FORCE_A) for f in added)
+    added = forced_triodes(forced)
+    assert len(added) == 2 and all(f[2] == pytest.approx(sign * 10e-9) for f in added), added
     monkeypatch.setitem(config.design(), "ac_triode_orientation", "sideways")
     with pytest.raises(DialPeakError, match="ac_triode_orientation 'sideways'"):
         netlist.ac_oriented(lane, "schematic")
@@ -243,10 +243,10 @@ def test_the_chain_bench_forces_the_specs_way_on_both_levels():
     tt = config.corners(["tt"])[0]
     sign = netlist.TRIODE_WAYS[config.design()["ac_triode_orientation"]]
     job = chain_bw.lane_job(tt, None, [5], orient="schematic")
-    assert f"{sign * netlist.TRIODE_FORCE_A:g}" in {ln.split()[3] for ln in Path(job.params["LANE"]).read_text()
-                                                     .splitlines() if ln.startswith("Iorient")}
-    assert "Iorient" not in Path(chain_bw.lane_job(tt, None, [5]).params["LANE"]).read_text()
-    assert "Iorient" in Path(chain_bw.jobs([tt], 4)[1].params["STAGE"]).read_text()
+    got = forced_triodes(Path(job.params["LANE"]).read_text())
+    assert len(got) == 2 and all(f[2] == pytest.approx(sign * 10e-9) for f in got), got
+    assert not forced_triodes(Path(chain_bw.lane_job(tt, None, [5]).params["LANE"]).read_text())
+    assert forced_triodes(Path(chain_bw.jobs([tt], 4)[1].params["STAGE"]).read_text())
 
 
 @pytest.fixture(scope="module")

@@ -143,12 +143,16 @@ def with_bodies_grounded(netlist: Path, devices: tuple[str, ...] = ("XM1", "XM2"
 # sp/sn, gate on Vctrl) carries no DC current, so its Vds is 0 at the operating point. BSIM4 orders source and drain
 # by the sign of Vds and splits the channel charge unevenly between them, so at Vds = 0 the side that gets the larger
 # share, and with it every small-signal response through the load, is set by the sign of a numerical residue.
-# A bench that linearises the lane forces it: TRIODE_FORCE_A through each triode pfet, from the stage output to the
-# follower's gate (sign +1, 'gate high': the gate side sits FORCE_A x R above the output) or back (-1, 'gate low'),
-# from a current source beside it in a copy of the netlist. At 10 nA and the triode's few kohm that is tens of
-# microvolts: far above the residue, far below any signal.
+# A bench that linearises the lane forces it: in a copy of the netlist, beside each triode pfet, a source of
+# TRIODE_FORCE_V behind TRIODE_FORCE_R from the stage output to the follower's gate (sign +1, 'gate high': the gate
+# side sits above the output) or the other way (-1, 'gate low'). While the triode conducts that is TRIODE_FORCE_A
+# through it, tens of microvolts across its few kohm: far above the residue, far below any signal; 10 Mohm beside a
+# few kohm moves no response. A triode that is off (a fault tying its gate high) leaves the follower's gate at most
+# TRIODE_FORCE_V from the output, where a bare current source would drive the floating node to any voltage.
 
-TRIODE_FORCE_A = 10e-9
+TRIODE_FORCE_V = 0.1
+TRIODE_FORCE_R = 10e6
+TRIODE_FORCE_A = TRIODE_FORCE_V / TRIODE_FORCE_R
 TRIODE_WAYS = {"gate high": +1, "gate low": -1}
 _FOLLOWER_GATE = re.compile(r"^(.*_)?g[34]$")     # the follower's gate net: g3/g4 in triode_res, x<k>_g3 extracted
 
@@ -158,10 +162,12 @@ def _net_of(node: str) -> str:
 
 
 def oriented_text(text: str, sign: int, gates: set[str]) -> str:
-    """The lane netlist with a current source beside each triode pfet (model sky130_fd_pr__pfet_01v8, drain or
-    source on a follower's gate net; its gate is Vctrl, or whatever a planted fault tied it to): TRIODE_FORCE_A
-    from the other terminal into the gate-side one (sign +1) or out of it (-1), one source a triode (its fingers,
-    extracted one device line each, share it: placed at the first finger's nodes). Every follower gate net named in
+    """The lane netlist with a forcing source beside each triode pfet (model sky130_fd_pr__pfet_01v8, drain or
+    source on a follower's gate net; its gate is Vctrl, or whatever a planted fault tied it to): Vorient<k> lifts a
+    node orient<k> TRIODE_FORCE_V above the other terminal (sign +1) or below it (-1), and Rorient<k> joins that node
+    to the gate-side terminal, so TRIODE_FORCE_A flows into the gate side (+1) or out of it (-1) while the triode
+    conducts; one pair a triode (its fingers, extracted one device line each, share it: placed at the first finger's
+    nodes). Every follower gate net named in
     `gates` must have its triode found, and no other (else an error: a netlist whose triodes are not all seen is not
     measured). A pfet with neither drain nor source on a follower gate (the MOS capacitors on vctrl) is no triode
     and is left alone."""
@@ -194,7 +200,9 @@ def oriented_text(text: str, sign: int, gates: set[str]) -> str:
         if key in done:
             continue
         done[key] = len(done) + 1
-        out.append(f"Iorient{done[key]} {other} {g} {sign * TRIODE_FORCE_A:g}")
+        k = done[key]
+        out += [f"Vorient{k} orient{k} {other} {sign * TRIODE_FORCE_V:g}",
+                f"Rorient{k} orient{k} {g} {TRIODE_FORCE_R:g}"]
     found = {g for g, _ in done}
     if found != set(gates) or len(done) != len(gates):
         raise DialPeakError(f"triodes found on {sorted(found)} ({len(done)}), expected one on each of {sorted(gates)}")

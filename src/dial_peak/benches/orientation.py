@@ -120,7 +120,7 @@ def _cells(r: Row) -> list[str]:
 
 def print_table(rows: list[Row]) -> None:
     from rich.table import Table
-    t = Table(title=f"triode pfets' orientation forced ({FORCE_A*1e9:g} nA each way), 8 mA")
+    t = Table(title=f"triode pfets' orientation forced ({FORCE_A*1e9:g} nA each way while they conduct), 8 mA")
     for col in COLUMNS:
         t.add_column(col)
     for r in rows:
@@ -134,7 +134,8 @@ def print_table(rows: list[Row]) -> None:
 
 def write_report(rows: list[Row]) -> Path:
     lines = [f"# triode pfets' orientation forced each way (dial-peak bench orientation)", "",
-             f"A constant {FORCE_A*1e9:g} nA through each triode pfet, output to follower gate ('gate high') or back "
+             f"{netlist.TRIODE_FORCE_V:g} V behind {netlist.TRIODE_FORCE_R/1e6:g} Mohm beside each triode pfet "
+             f"({FORCE_A*1e9:g} nA while it conducts), output to follower gate ('gate high') or back "
              "('gate low'); 'as is' has none. Eye at 8 mA, OSA load; chain bandwidth at the code, and the row's "
              "figure over all codes.", "", "| " + " | ".join(COLUMNS) + " |", "|" + "---|" * len(COLUMNS)]
     lines += ["| " + " | ".join(_cells(r)) + " |" for r in rows]

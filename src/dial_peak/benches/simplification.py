@@ -178,7 +178,8 @@ def run(build_dir: Path, corners, codes: dict[str, list[int]], settings: list[Se
     # the reference's crossing-point trim at each corner with eye runs, for every setting's eye runs
     eyed = [c for c in corners if codes.get(c.name)]
     trims = [offset.measure(r) for r in ngspice.run_all(
-        [offset.job(c, f"{c.name}-sim-{REFERENCE.slug}", lane=lanes[(REFERENCE.slug, c.name)]) for c in eyed])]
+        [offset.job(c, f"{c.name}-sim-{REFERENCE.slug}", lane=lanes[(REFERENCE.slug, c.name)]) for c in eyed])
+             ] if eyed else []
     res.ocodes = {t.corner: t.code for t in trims}
     rate = config.bit_rate()
     m15 = config.design()["mod_codes"]["imod_8ma"]

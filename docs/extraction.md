@@ -270,11 +270,17 @@ at ss85 (x0.53-0.61): where the eye goes: `docs/attribution.md`. CI runs this be
 (`tests/test_eye_pex.py::test_extracted_chain_bandwidth_with_and_without_peaking`).
 
 **The planted Vctrl short** (`tests/cases/layout_faults/vctrl_to_vdd.patch`, `tests/test_build.py`): the faulted
-copy extracted the same way (its drive points but Vctrl's, which is VDD there), at tt: every code gives the same
-response, 0.495-0.497 GHz with no peaking and 26.6-26.7 dB of gain (the follower gates float with their triode pfets
-off, so each load is 1/gm scaled up by the gate's capacitive divider, and slower): x0.33 against the x1.2 limit,
-while the lane as built, extracted alike, passes at x1.39 (`tests/test_build.py`, run 2026-12-18 on the build of
-8c027e1, before the forcing of section 9).
+copy extracted the same way (its drive points but Vctrl's, which is VDD there), at tt. Before the forcing of section 9
+(run 2026-12-18 on the build of 8c027e1): every code gave the same response, 0.495-0.497 GHz with no peaking and
+26.6-26.7 dB of gain (the follower gates float with their triode pfets off, so each load is 1/gm scaled up by the
+gate's capacitive divider, and slower): x0.33 against the x1.2 limit. With the forcing (run 2026-12-20,
+`pytest tests/test_build.py -k vctrl` on the build of `make test`, the code of issue 35): every code gives
+0.774 GHz, 23.0 dB of gain and 3.5 dB of in-band peaking, the same to 0.001 % from code 0 to 15: with the triode
+pfets off, the forcing's 10 Mohm is the only path to each follower gate and acts as a gate resistor of 10 Mohm, so
+the load peaks low and no code is within the 1 dB bound; the row fails, as it must. The lane as built, extracted
+alike, passes at x1.39 in the same run. A bare 10 nA current source as the forcing (the first form) drove the
+floating follower gates out of any working point, and the faulted copy's response had no -3 dB point at all
+(`make test`, 2026-12-20): an error, not the row's verdict; hence the source behind 10 Mohm.
 
 ## 8. The setting held at three corners, in each row's unit
 
@@ -306,7 +312,7 @@ Shorting vss's small resistors raises Imod by about 3 % however low the limit (0
 apart every limit tried holds to 0.14 %. Why vss's small resistors matter that much was not traced further than
 the net: the many short strap segments in series under the modulation DAC set its current sources' source nodes.
 vdd is kept apart too, at a cost of 222 nodes at tt (7552 against 7330): it carries the whole supply current
-through the same kind of strap segments, and keeping it apart costs no figure. A limit of 1 ohm on the other nets would be cheaper (7147 nodes), but section 3 measured 1 ohm on every net
+through the same kind of strap segments. A limit of 1 ohm on the other nets would be cheaper (7147 nodes), but section 3 measured 1 ohm on every net
 1.21 % off at tt, code 5 (in mA), and its eye was not run again with the supplies apart; 0.3 ohm is the limit
 section 3 held on the signal nets, so it is kept.
 
@@ -346,10 +352,12 @@ asks) and requires each to miss at all three corners.
 The triode pfets that set the peaking carry no DC current: Vds = 0, so which terminal the model takes for the source
 is left to the sign of a numerical residue of the operating point, and the model splits the channel charge
 unevenly between the two sides. A small-signal run linearises around that point, so its response moves with the
-residue. The benches can force it: a copy of the lane netlist with a 10 nA current source beside each triode pfet,
-from the stage output into the follower's gate ('gate high') or back ('gate low'): tens of microvolts across the
-triode's few kohm, far above the residue and far below any signal (`netlist.oriented_text`; it finds each triode by
-its drain or source on a follower gate net and fails if any follower gate has none or two). The bench
+residue. The benches can force it: a copy of the lane netlist with, beside each triode pfet, 0.1 V behind
+10 Mohm from the stage output to the follower's gate ('gate high') or the other way ('gate low'): 10 nA through
+the triode while it conducts, tens of microvolts across its few kohm, far above the residue and far below any
+signal; 10 Mohm beside a few kohm moves no response (`netlist.oriented_text`; it finds each triode by its drain or
+source on a follower gate net and fails if any follower gate has none or two). A triode that is off leaves its
+follower gate within 0.1 V of the output (section 7, the planted Vctrl short). The bench
 `dial-peak bench orientation` runs each lane as it is and forced each way: the eye at 8 mA at the corner's code
 with the level's own offset code, and the chain-bandwidth deck of section 7 at every code (here without the
 small-signal benches' own forcing).
@@ -363,7 +371,7 @@ runs both levels), called from Python one level at a time on the build of sectio
 |---|---|---|---|---|---|---|---|---|---|
 | schematic | tt, 5 | 83.51 / 83.51 / 83.50 % | +0.009 points | -0.0001 UI | 4.143 / 4.338 / 3.962 GHz | +9.48 % | +1.19 dB | 3.850 (8) / 3.909 (8) / 3.474 (9) | +12.52 % |
 | schematic | ss85, 3 | 83.01 / 83.02 / 83.01 % | +0.005 points | -0.0001 UI | 3.416 / 3.532 / 3.230 GHz | +9.36 % | +1.03 dB | 3.103 (5) / 3.238 (5) / 3.030 (5) | +6.89 % |
-| schematic | ff-40, 7 | 93.73 / 93.74 / 93.73 % | +0.007 points | -0.0001 UI | 5.562 / 5.611 / 5.223 GHz | +7.42 % | +0.67 dB | 4.960 (10) / 5.048 (10) / 4.811 (10) | +4.91 % |
+| schematic | ff-40, 7 | 93.73 / 93.74 / 93.73 % | +0.007 points | -0.0001 UI | 5.562 / 5.611 / 5.223 GHz | +7.42 % | +0.67 dB | 4.960 (10) / 5.047 (10) / 4.811 (10) | +4.91 % |
 | extracted | tt, 5 | 45.13 / 45.13 / 45.13 % | -0.002 points | -0.0001 UI | 2.306 / 2.346 / 2.227 GHz | +5.32 % | +0.83 dB | 2.155 (6) / 2.196 (6) / 2.111 (6) | +3.99 % |
 | extracted | ss85, 3 | -14.18 / -14.18 / -14.17 % | -0.007 points | +0.0000 UI | 1.518 / 1.530 / 1.493 GHz | +2.49 % | +0.67 dB | 1.643 (2) / 1.664 (2) / 1.598 (2) | +4.12 % |
 | extracted | ff-40, 7 | 82.40 / 82.40 / 82.40 % | +0.002 points | +0.0000 UI | 3.229 / 3.299 / 3.145 GHz | +4.88 % | +0.60 dB | 2.820 (9) / 2.852 (9) / 2.785 (9) | +2.40 % |
