@@ -191,12 +191,17 @@ def dc_hold(built, signoff, tmp_path_factory):
         spec = _spec_copy(tmp_path_factory.mktemp(f"spec_{fault or 'as_is'}"), fault)
         with pytest.MonkeyPatch.context() as mp:
             mp.setattr(config, "SPEC_DIR", spec)
-            out[fault] = simplification.run(built.out, signoff, {}, [simplification.setting_of_spec()])
+            config._load.cache_clear()              # the spec files are read once and kept: read the copy's
+            try:
+                out[fault] = simplification.run(built.out, signoff, {}, [simplification.setting_of_spec()])
+            finally:
+                config._load.cache_clear()
     return out
 
 
 def test_dc_hold_of_the_setting_in_force(dc_hold, signoff):
     res = dc_hold[None]
+    assert res.settings == ["unsimplified", simplification.setting_of_spec().name], res.settings
     assert list(res.misses.values()) == [[]], res.misses
     ref = [p for p in res.points if p.setting == "unsimplified"]
     assert sorted(p.corner for p in ref) == sorted(c.name for c in signoff) and all(p.code is None for p in ref)
@@ -205,6 +210,8 @@ def test_dc_hold_of_the_setting_in_force(dc_hold, signoff):
 
 @pytest.mark.parametrize("fault", ["supplies_shorted", "limit_1_ohm"])
 def test_dc_hold_fails_on_a_planted_setting(dc_hold, fault):
+    (name,) = [s for s in dc_hold[fault].settings if s != "unsimplified"]
+    assert name != simplification.setting_of_spec().name, "the planted copy's setting was not the one simulated"
     (miss,) = dc_hold[fault].misses.values()
     assert miss and all("Imod code" in m for m in miss), miss
     assert {m.split(":")[0] for m in miss} == {"tt", "ss85", "ff-40"}, miss
