@@ -369,14 +369,20 @@ runs both levels), called from Python one level at a time on the build of sectio
 
 | level | corner, code | eye as is / high / low | eye spread | Dj spread | chain BW at the code as is / high / low | chain BW spread | abs H at 2.5 GHz spread | row's bandwidth as is / high / low (code) | row spread |
 |---|---|---|---|---|---|---|---|---|---|
-| schematic | tt, 5 | 83.51 / 83.51 / 83.50 % | +0.009 points | -0.0001 UI | 4.143 / 4.338 / 3.962 GHz | +9.48 % | +1.19 dB | 3.850 (8) / 3.909 (8) / 3.474 (9) | +12.52 % |
+| schematic | tt, 5 | 83.51 / 83.51 / 83.51 % | +0.009 points | -0.0001 UI | 4.143 / 4.338 / 3.962 GHz | +9.48 % | +1.19 dB | 3.850 (8) / 3.909 (8) / 3.474 (9) | +12.52 % |
 | schematic | ss85, 3 | 83.01 / 83.02 / 83.01 % | +0.005 points | -0.0001 UI | 3.416 / 3.532 / 3.230 GHz | +9.36 % | +1.03 dB | 3.103 (5) / 3.238 (5) / 3.030 (5) | +6.89 % |
 | schematic | ff-40, 7 | 93.73 / 93.74 / 93.73 % | +0.007 points | -0.0001 UI | 5.562 / 5.611 / 5.223 GHz | +7.42 % | +0.67 dB | 4.960 (10) / 5.047 (10) / 4.811 (10) | +4.91 % |
 | extracted | tt, 5 | 45.13 / 45.13 / 45.13 % | -0.002 points | -0.0001 UI | 2.306 / 2.346 / 2.227 GHz | +5.32 % | +0.83 dB | 2.155 (6) / 2.196 (6) / 2.111 (6) | +3.99 % |
 | extracted | ss85, 3 | -14.18 / -14.18 / -14.17 % | -0.007 points | +0.0000 UI | 1.518 / 1.530 / 1.493 GHz | +2.49 % | +0.67 dB | 1.643 (2) / 1.664 (2) / 1.598 (2) | +4.12 % |
 | extracted | ff-40, 7 | 82.40 / 82.40 / 82.40 % | +0.002 points | +0.0000 UI | 3.229 / 3.299 / 3.145 GHz | +4.88 % | +0.60 dB | 2.820 (9) / 2.852 (9) / 2.785 (9) | +2.40 % |
 
-(Eye in % of the level's own 2 x Imod, 8 mA, offset code 0 on both levels.)
+(Eye in % of the level's own 2 x Imod, 8 mA, offset code 0 on both levels.) The extracted rows were made with the
+first form of the forcing, a bare 10 nA current source beside each triode; the schematic rows with the present form
+(0.1 V behind 10 Mohm). The two forms were compared where both ran: the schematic level with the first form
+(2026-12-20, the same call) gave every figure within 0.01 points of eye, 0.0001 UI of Dj, 0.001 GHz and 0.002 dB
+of the present form's, every spread the same to the digits of the table, and section 7's extracted bench gave the
+same bandwidths, codes and ratios at all three corners with either form. The extracted
+level was started again with the present form and stopped unfinished for time; it is not run with it.
 
 - **The eye does not move**: at most 0.009 points of 2 x Imod and 0.0001 UI on either level at any of the three
   corners, against the 1 % and 0.01 UI of `extraction.hold`. A transient is large-signal from its first step, and
