@@ -232,6 +232,13 @@ At 2 mA, at those codes: tt 53.9 %, 0.241 UI; ss85 -13.3 %, 0.970 UI; ff-40 60.5
 (eye-height-extracted, dj-extracted). The extracted lane's best peaking code is two codes below the schematic
 lane's at tt and three at ff-40; why: `docs/attribution.md` (the chain's peaking left at each code).
 
+With the setting in force (section 8), at these picks (8 mA: `make test`, 2026-12-20; 2 mA: `benches.eye_pex.run`
+at the picks, 2 mA only, the same day and code; the extracted transients took 1520-1586 s at 2 mA with four runs side
+by side): 8 mA tt 45.1 % / 0.241 UI, ss85 -14.2 % / 0.457 UI, ff-40 82.4 % / 0.067 UI (extracted Imod 8.16 / 8.41 /
+8.11 mA); 2 mA tt 54.0 % / 0.238 UI, ss85 -12.0 % / 0.713 UI, ff-40 60.4 % / 0.069 UI; power at 8 mA 19.07 / 19.18 /
+19.22 mW. The extracted lane's idle output with the setting in force, offset code 0: -0.074 / -0.065 / -0.010 mA
+(the offset trim keeps code 0 at every corner).
+
 CI runs the extracted eye at these picks (`tests/test_eye_pex.py`, `tests/plans.py` PEX_PICKS), 8 mA, with each
 level's offset trim, in one batch with the lane's first wave (`tests/conftest.py` lane_first_wave).
 
@@ -406,3 +413,11 @@ level was started again with the present form and stopped unfinished for time; i
 - The pick of the extracted lane at ss85 is the code that misses by least; no code has an eye there.
 - Why the extracted eye is lost, group by group of parasitics: `docs/attribution.md`; the fixes are issues 36, 37, 18
   and 16.
+- The setting was held at each corner's pick and one code above it, at 8 mA only; 2 mA and the other codes were not
+  run against the unsimplified netlist. R < 1 ohm with the supplies apart (cheaper: 7147 nodes at tt) held the DC
+  screen but its eye was not run; it is not taken.
+- The 16-code walk of section 6 was not run again with the setting in force: the picks are those of the 1 ohm run,
+  and the setting moved the eye at the picks and their upper neighbours by 0.28 points at most (section 8).
+- The triode pfets' orientation is forced in the chain-bandwidth benches only; the load-impedance bench, the gain
+  budget and the attribution's small-signal runs take it as the solver leaves it. The extracted level of section 9
+  was run with the first form of the forcing only.

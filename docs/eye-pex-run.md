@@ -1,8 +1,8 @@
 # eye, schematic and extracted lane: the full run of issue 27
 
 `dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --pex`, 2026-12-18 07:29-09:20, six cores, from
-the working tree that became 7ecc451, with resistors below 1 ohm shorted (the setting then; now 0.3 ohm:
-docs/extraction.md). The report the run wrote (build/reports/eye-pex.md), as written:
+the working tree that became 7ecc451, with resistors below 1 ohm shorted on every net (the setting then; now 0.3 ohm with vss and
+vdd kept apart: docs/extraction.md 8). The report the run wrote (build/reports/eye-pex.md), as written:
 
 Build: the run's own (`dial-peak build --lanes 1`). Rows: eye height >= 70 % of 2 x Imod, Dj <= 0.15 UI. Each level has its own crossing-point trim and its own static Imod (modulation bench on that level).
 
