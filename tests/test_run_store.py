@@ -216,3 +216,34 @@ def test_a_later_command_on_the_same_build_folder_reuses_the_run(tmp_path):
     assert (ran1, reused1) == (1, 0) and (ran2, reused2) == (0, 1) and ran3 == 1
     table = lambda out: out[out.index("offset trim code"):]
     assert table(out1) == table(out2) == table(out3)
+
+
+def test_the_workers_take_the_heaviest_queued_run_first_and_skip_a_cancelled_one():
+    """ngspice.Workers with one worker held busy: runs queued light, heavy, middle, heavy again start heavy, heavy
+    (in the order asked), middle, light; a cancelled run never starts. Both orders of asking, so neither the order
+    of the queue nor a reversed sort passes."""
+    import threading
+    for weights in ((1, 100, 10, 100), (100, 10, 100, 1)):
+        workers = ngspice.Workers(1)
+        hold, ran = threading.Event(), []
+        first = workers.submit(hold.wait, weight=0)
+        for _ in range(2000):                       # the worker takes it up (a count, not a time, bounds the wait)
+            if first.running():
+                break
+            hold.wait(0.005)
+        assert first.running()
+        futs = [workers.submit(ran.append, (i, w), weight=w) for i, w in enumerate(weights)]
+        dropped = workers.submit(ran.append, "cancelled", weight=1000)
+        assert dropped.cancel()
+        hold.set()
+        for f in [first] + futs:
+            f.result(timeout=60)
+        heavy = [i for i, w in enumerate(weights) if w == 100]
+        assert ran == [(i, 100) for i in heavy] + [(weights.index(10), 10), (weights.index(1), 1)], ran
+
+
+def test_a_runs_weight_is_the_size_of_its_staged_folder(tmp_path):
+    (tmp_path / "a.cir").write_text("x" * 10)
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "sub" / "lane.spice").write_text("y" * 1000)
+    assert ngspice.weight(tmp_path) == 1010

@@ -20,13 +20,15 @@ from __future__ import annotations
 
 import fcntl
 import hashlib
+import itertools
 import os
+import queue
 import re
 import shutil
 import threading
 import time
 import uuid
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from concurrent.futures import FIRST_EXCEPTION, Future, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -291,17 +293,50 @@ class Interrupted(DialPeakError):
     """Ctrl-C: the batch was stopped; no result of it stands."""
 
 
-_pool: ThreadPoolExecutor | None = None
+class Workers:
+    """A fixed number of worker threads taking the queued runs largest first: a run's weight is the size of its
+    staged folder (deck and netlists), so an extracted lane's runs, each tens of times a schematic one, start as soon
+    as a worker is free instead of behind every short run asked for before them, and the short runs fill the other
+    workers meanwhile. Equal weights run in the order asked. A cancelled run never starts."""
+
+    def __init__(self, n: int):
+        self._queue: queue.PriorityQueue = queue.PriorityQueue()
+        self._order = itertools.count()
+        for i in range(n):
+            threading.Thread(target=self._work, name=f"ngspice_{i}", daemon=True).start()
+
+    def submit(self, fn, *args, weight: float = 0.0) -> Future:
+        fut: Future = Future()
+        self._queue.put((-weight, next(self._order), fut, fn, args))
+        return fut
+
+    def _work(self) -> None:
+        while True:
+            _, _, fut, fn, args = self._queue.get()
+            if not fut.set_running_or_notify_cancel():
+                continue
+            try:
+                fut.set_result(fn(*args))
+            except BaseException as e:          # handed to whoever waits on the run
+                fut.set_exception(e)
+
+
+_pool: Workers | None = None
 _pool_lock = threading.Lock()
 
 
-def pool() -> ThreadPoolExecutor:
+def pool() -> Workers:
     """The process's workers, one per core it may use; every run of every batch goes through them."""
     global _pool
     with _pool_lock:
         if _pool is None:
-            _pool = ThreadPoolExecutor(max(1, usable_cores()), thread_name_prefix="ngspice")
+            _pool = Workers(max(1, usable_cores()))
         return _pool
+
+
+def weight(folder: Path) -> int:
+    """A staged run's expected cost: the bytes of its folder (the deck and every netlist it includes)."""
+    return sum(f.stat().st_size for f in folder.rglob("*") if f.is_file())
 
 
 def stop(futures=()) -> None:
@@ -333,7 +368,8 @@ def run_all(jobs: list[Job]) -> list[Result]:
             shutil.rmtree(folder, ignore_errors=True)
         else:
             first[key] = i
-    futures = {pool().submit(_execute, jobs[i], key, staged[i][1]): key for key, i in first.items()}
+    futures = {pool().submit(_execute, jobs[i], key, staged[i][1], weight=weight(staged[i][1])): key
+               for key, i in first.items()}
     done: dict[str, tuple[Path, float, bool]] = {}
     pending = set(futures)
     try:
