@@ -294,31 +294,31 @@ class Interrupted(DialPeakError):
 
 
 class Workers:
-    """A fixed number of worker threads taking the queued runs largest first: a run's weight is the size of its
-    staged folder (deck and netlists), so an extracted lane's runs, each tens of times a schematic one, start as soon
-    as a worker is free instead of behind every short run asked for before them, and the short runs fill the other
-    workers meanwhile. Equal weights run in the order asked. A cancelled run never starts."""
+    """The process's thread pool with the queued runs taken largest first: a run's weight is the size of its staged
+    folder (deck and netlists), so an extracted lane's runs, each tens of times a schematic one, start as soon as a
+    worker is free instead of behind every short run asked for before them, and the short runs fill the other workers
+    meanwhile. Equal weights run in the order asked. Each submit queues the run and one turn on the pool; a turn runs
+    whichever queued run is heaviest then. A cancelled run never starts (a turn that finds it cancelled ends)."""
 
     def __init__(self, n: int):
+        self._pool = ThreadPoolExecutor(n, thread_name_prefix="ngspice")
         self._queue: queue.PriorityQueue = queue.PriorityQueue()
         self._order = itertools.count()
-        for i in range(n):
-            threading.Thread(target=self._work, name=f"ngspice_{i}", daemon=True).start()
 
     def submit(self, fn, *args, weight: float = 0.0) -> Future:
         fut: Future = Future()
         self._queue.put((-weight, next(self._order), fut, fn, args))
+        self._pool.submit(self._turn)
         return fut
 
-    def _work(self) -> None:
-        while True:
-            _, _, fut, fn, args = self._queue.get()
-            if not fut.set_running_or_notify_cancel():
-                continue
-            try:
-                fut.set_result(fn(*args))
-            except BaseException as e:          # handed to whoever waits on the run
-                fut.set_exception(e)
+    def _turn(self) -> None:
+        _, _, fut, fn, args = self._queue.get_nowait()
+        if not fut.set_running_or_notify_cancel():
+            return
+        try:
+            fut.set_result(fn(*args))
+        except BaseException as e:              # handed to whoever waits on the run
+            fut.set_exception(e)
 
 
 _pool: Workers | None = None
