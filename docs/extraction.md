@@ -421,3 +421,9 @@ level was started again with the present form and stopped unfinished for time; i
 - The triode pfets' orientation is forced in the chain-bandwidth benches only; the load-impedance bench, the gain
   budget and the attribution's small-signal runs take it as the solver leaves it. The extracted level of section 9
   was run with the first form of the forcing only.
+- CI time: with the supplies kept apart one extracted eye transient costs about 1.5 x what it did with every net
+  shorted (section 8: 1124-1264 s on one core with eight runs side by side). On two cores the clean-clone CI of this
+  code started its first extracted run about 20 min in (after the build and the tests before the lane's first wave),
+  and three such transients with the rest do not end inside 60 min (2026-12-20/21, stopped unfinished). Not yet
+  resolved: a cheaper setting that still holds (vss apart only: 7330 nodes, holds the DC screen; its eye not run) or
+  the extracted runs started earlier in the suite.
