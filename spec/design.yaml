@@ -17,8 +17,20 @@ modulation_max: 8.0e-3     # A, for the power and area budgets of the hand analy
 peak_dac_current_max: 0.1e-3   # A, the peaking DAC's largest current (code 15: (VDD - lowest Vctrl) / R, R about 13 kohm), hand power budget
 load_z_current: 0.37e-3  # A, DC current the load carries in the chain (tail/2 plus the keep-alive sink, from dial-peak hand)
 # Lane benches (benches/eye, modulation, peak_dac, startup, supply_step, mc)
-settle_bits: 254           # bits discarded before the eye is folded (2 x 127, the eye_height row)
-eye_bits: 381              # bits simulated: 2 x 127 settling + one full PRBS-7 period measured
+# The eye transient's method (every eye-type run: eye, trim, Monte Carlo, supply step, eye --pex, the benches that
+# compare levels): bits simulated = settle_bits + one full PRBS-7 period (127) measured. Chosen by bench method
+# (docs/eye-method.md): each setting held alone, and all together, against eye_method_reference at three corners on
+# both levels, within method_hold.
+settle_bits: 127           # bits discarded before the eye is folded (the eye_height and dj rows' method)
 tran_step: 1.0e-12         # s, transient step of the eye benches (ngspice TSTEP: its first step and its output hint)
-tran_max_step: 3.0e-12     # s, the largest internal step of those transients (ngspice TMAX): against 1 ps, eye height within 0.07 % of 2 x Imod and Dj within 0.0002 UI (docs/ci-profile.md, 'The transient's step')
+tran_max_step: 6.0e-12     # s, the largest internal step of those transients (ngspice TMAX)
+eye_save: read             # 'read': the deck keeps only the vectors the bench reads (.save); 'all': every node's waveform
+# The method before issue 44 (2026-12-21, main at 1bb2a92): the reference a method is held to (bench method).
+eye_method_reference: {settle_bits: 254, tran_max_step: 3.0e-12, eye_save: all, reduce_tau_s: 0.0}
+# How far a method may move a figure from the reference's (bench method): one setting changed alone, and all the taken
+# settings together; eye height in points of % of 2 x Imod, Dj in UI, static Imod and power in % of the reference's.
+# A setting is taken only where every figure holds and no row's verdict changes.
+method_hold:
+  alone: {eye_pct: 0.25, dj_ui: 0.003, imod_pct: 0.25, power_pct: 0.25}
+  together: {eye_pct: 0.5, dj_ui: 0.005, imod_pct: 0.5, power_pct: 0.5}
 mod_codes: {imod_2ma: 0, imod_8ma: 15}   # modulation codes of the two set Imods the rows are held at

@@ -48,6 +48,12 @@ extraction:
   r_short_ohm: 0.3
   r_short_apart: [vss, vdd]   # nets whose resistors are never shorted, whatever their value
   c_min_f: 0.0
+  # Then the network reduced by time constant (extraction.reduce, TICER's quick-node elimination): every node no
+  # device or port names whose C/G is below reduce_tau_s taken out (0: none), its resistors turned into the star-mesh
+  # between its resistive neighbours and its capacitance shared to them by conductance; a node with more than
+  # reduce_max_degree resistive neighbours stays (the fill-in bounded).
+  reduce_tau_s: 1.0e-12
+  reduce_max_degree: 6
   solver: ".option klu method=gear"
   # The bounds a setting is held to against the unsimplified R-C netlist (bench simplification), in each row's
   # unit: eye height in points of % of 2 x Imod, Dj in UI, the static Imod (modulation codes 0 and 15) and the

@@ -230,27 +230,31 @@ def test_lvs_cases_read_as_their_kind():
 # --- the supply step's two windows: a delay excursion during the step, a clean eye after it -------------------
 
 def _stepped_nrz(shift_ui: float):
-    """PRBS-7, 508 bits, 1 ps steps, 10 ps edges; bits 280-340 delayed by shift_ui (a supply step's excursion)."""
+    """PRBS-7 over the supply step's bits (settling and two periods), 1 ps steps, 10 ps edges; 60 bits from the step
+    on delayed by shift_ui (a supply step's excursion)."""
     ui, dt = 1 / RATE, 1e-12
-    bits = eye_an.prbs7(508)
-    t = np.arange(int(508 * ui / dt)) * dt
+    _, _, total = supply_step.bits_at()
+    bits = eye_an.prbs7(total)
+    t = np.arange(int(total * ui / dt)) * dt
     idx = t / ui
-    shift = np.where((idx >= 280) & (idx < 340), shift_ui, 0.0)
-    k = np.clip(np.floor(idx - shift).astype(int), 0, 507)
+    step_at = supply_step.bits_at()[0]
+    shift = np.where((idx >= step_at) & (idx < step_at + 60), shift_ui, 0.0)
+    k = np.clip(np.floor(idx - shift).astype(int), 0, total - 1)
     frac = (idx - shift) - np.floor(idx - shift)
-    prev = np.clip(k - 1, 0, 507)
+    prev = np.clip(k - 1, 0, total - 1)
     level = lambda b: 2.0 * b - 1
     ramp = np.clip(frac / (10e-12 / ui), 0, 1)
     y = IMOD * (level(bits[prev]) + (level(bits[k]) - level(bits[prev])) * ramp)
-    return eye_bench.EyeRun("tt", 9, 15, 0, "osa", t, y, None, 0.0, 0.0, 0.0, RATE)
+    return eye_bench.EyeRun("tt", 9, 15, 0, "osa", t, y, None, 0.0, 0.0, 0.0, RATE, config.design()["settle_bits"])
 
 
 @pytest.mark.parametrize("shift_ui, during_ok", [(0.05, True), (0.3, False)])
 def test_supply_step_windows(shift_ui, during_ok):
     run = _stepped_nrz(shift_ui)
     settle = config.design()["settle_bits"]
-    during = supply_step.window(run, settle, supply_step.AFTER_FROM_BIT)
-    after = supply_step.window(run, supply_step.AFTER_FROM_BIT, supply_step.TOTAL_BITS)
+    _, after_from, total = supply_step.bits_at()
+    during = supply_step.window(run, settle, after_from)
+    after = supply_step.window(run, after_from, total)
     d = eye_bench.row_checks(during, IMOD, "down, during", "supply-step")
     a = eye_bench.row_checks(after, IMOD, "down, after", "supply-step")
     assert all(c.ok for c in a), [c.measured for c in a]

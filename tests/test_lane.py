@@ -23,7 +23,8 @@ What each short form must catch, and why it still does:
   walk, started at the die's own pick of the window sweep (MC_STARTS): 5 eye runs where the window sweep ran 18.
   It must catch a die whose Dj or eye fails at its trimmed code: the rows are held at the pick, and the pick
   against both its neighbours inside the window, as measured in this run.
-- Every corner, row and the table's bit count (2 x 127 settling + 127 measured) stay as they are.
+- Every corner, row and the table's bit count (spec/design.yaml settle_bits, then one PRBS-7 period measured) stay as
+  they are.
 Every bench of the module asks for its runs at once (first_wave, second_wave): see ngspice.batch. The first wave is
 shared with the extracted lane's eye (tests/test_eye_pex.py; conftest.py lane_first_wave), so its three long
 transients fill the cores while the trim's walks wait on each other."""

@@ -94,7 +94,7 @@ def tt():
 def test_eye_deck_applies_the_input_row(tt):
     fig = measure_pwl(deck_text(eye.job(tt, 9, 15, tag="stimulus-check")))
     assert holds_input_row(fig) == []
-    assert len(fig["edge"]) > 100 and len(fig["bits"]) >= 381
+    assert len(fig["edge"]) > 100 and len(fig["bits"]) >= config.design()["settle_bits"] + eye.PATTERN_BITS
 
 
 def test_old_doubled_amplitude_is_caught(tt, monkeypatch):

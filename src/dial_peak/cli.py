@@ -13,7 +13,7 @@ from .report import print_checks
 
 console = Console(width=160)
 BENCHES = ("load-z", "chain-bw", "eye", "modulation", "peak-dac", "offset", "budget", "startup", "supply-step", "mc",
-           "attribution", "simplification", "orientation")
+           "attribution", "simplification", "orientation", "method")
 PEX_BENCHES = ("load-z", "peak-dac", "modulation", "eye", "chain-bw")
 
 
@@ -138,13 +138,19 @@ def _codes_per_corner(text: str, corners) -> dict[str, int]:
               "[default: spec/process.yaml's]")
 @click.option("--dc-only", "dc_only", is_flag=True, default=False,
               help="simplification: the static Imod only, no eye runs")
+@click.option("--methods", "methods", default="",
+              help="method: the eye methods held to the reference, e.g. 'save,settle=127,step=6p,reduce=1p,spec'")
+@click.option("--cost", "cost", is_flag=True, default=False,
+              help="method: one 8 mA eye transient a level (the first code given, the first corner) in the reference "
+              "and each method, run fresh side by side under GNU time: wall time and peak memory")
 def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex, build_dir, to_docs, change_codes, own_code,
-          settings, dc_only):
+          settings, dc_only, methods, cost):
     """Run a bench over corners and hold it against the table: load-z, chain-bw, eye, modulation, peak-dac,
     offset, budget (--codes: one peaking code, or one a corner), startup, supply-step, mc. attribution (--codes as
     budget's): the extracted lane's eye with its parasitics taken out group by group, a table, no verdict.
     simplification (--codes 'tt=5:6,ss85=3:4'): the extraction settings against the unsimplified R-C netlist.
-    orientation (--codes as budget's): the triode pfets' orientation forced each way, schematic and extracted."""
+    orientation (--codes as budget's): the triode pfets' orientation forced each way, schematic and extracted.
+    method (--codes 'pex:tt=5:6,...;sch:tt=7:8,...', --methods): the eye transient's method held to the reference."""
     if name not in BENCHES:
         raise config.DialPeakError(f"unknown bench '{name}' (known: {', '.join(BENCHES)})")
     if lanes != 1:
@@ -156,9 +162,11 @@ def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex, build_di
                                    f"{', '.join(PEX_BENCHES)})")
     if (change_codes or own_code) and name != "attribution":
         raise config.DialPeakError("--change-codes, --own-code: only bench attribution takes them")
-    if build_dir is not None and not (pex and name in ("eye", "chain-bw") or name in ("attribution", "simplification", "orientation")):
-        raise config.DialPeakError("--build: only bench eye --pex, chain-bw --pex, attribution, simplification and "
-                                   "orientation read a build")
+    if build_dir is not None and not (pex and name in ("eye", "chain-bw") or name in ("attribution", "simplification", "orientation", "method")):
+        raise config.DialPeakError("--build: only bench eye --pex, chain-bw --pex, attribution, simplification, "
+                                   "orientation and method read a build")
+    if (methods or cost) and name != "method":
+        raise config.DialPeakError("--methods, --cost: only bench method takes them")
     if (settings or dc_only) and name != "simplification":
         raise config.DialPeakError("--settings, --dc-only: only bench simplification takes them")
     from .benches.lane import parse_rate
@@ -200,6 +208,24 @@ def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex, build_di
                                        "'tt=5:6,ss85=3:4,ff-40=7:8' (or --dc-only)")
         build, _ = extracted.built_lanes(corners, Path(build_dir) if build_dir else None)
         res = simplification.run(build, corners, picks, chosen)
+        if any(res.misses.values()):
+            sys.exit(1)
+        return
+    elif name == "method":
+        from . import pex as extracted
+        from .benches import method
+        chosen = method.parse(methods or "spec")
+        levels = method.parse_codes(codes if codes != "all" else "", corners)
+        from . import trim
+        mcodes = [c for _, c in reversed(trim.imod_codes(imod))]       # 8 mA first
+        build = None
+        if "pex" in levels:
+            build, _ = extracted.built_lanes(corners, Path(build_dir) if build_dir else None)
+        if cost:
+            method.cost(build, corners[0], {lv: cs[corners[0].name][0] for lv, cs in levels.items()},
+                        [m for m in chosen])
+            return
+        res = method.run(build, corners, levels, chosen, mcodes=tuple(mcodes))
         if any(res.misses.values()):
             sys.exit(1)
         return

@@ -83,6 +83,17 @@ class Result:
                 out[m.group(1).lower()] = float(m.group(2))
         return out
 
+    def rusage(self) -> dict[str, float]:
+        """ngspice's own accounting of the run (`rusage all` in the deck; RUSAGE names what is read): a missing or
+        unparsed line is an error, never a zero."""
+        out = {}
+        for key, label in RUSAGE.items():
+            m = re.search(rf"^{re.escape(label)} =\s*([-+0-9.eE]+)", self.stdout, re.M)
+            if not m:
+                raise DialPeakError(f"{self.job.bench}/{self.job.tag}: ngspice printed no '{label}' (rusage all)")
+            out[key] = float(m.group(1))
+        return out
+
     def blocks(self, key: str = "point") -> list[dict[str, float]]:
         """Split the printed values into blocks, each opened by an `echo <key> ...` line."""
         blocks: list[dict[str, float]] = []
@@ -99,6 +110,16 @@ class Result:
         if not path.is_file():
             raise DialPeakError(f"{self.job.bench}/{self.job.tag}: ngspice wrote no {name} (see {self.job.run_dir})")
         return np.loadtxt(path, skiprows=1, ndmin=2)
+
+
+# What `rusage all` prints, read by Result.rusage (seconds unless named; the program's size in MB).
+RUSAGE = {"elapsed_s": "Total elapsed time (seconds)", "peak_mb": "Maximum ngspice program size",
+          "loading_s": "Netlist loading time", "expansion_s": "Subckt and Param expansion time",
+          "parsing_s": "Netlist parsing time", "equations": "Circuit Equations",
+          "iterations": "Transient iterations", "timepoints": "Transient timepoints",
+          "rejected": "Rejected timepoints", "analysis_s": "Transient analysis time",
+          "load_s": "Transient load time", "factor_s": "Transient factor time", "solve_s": "Transient solve time",
+          "trunc_s": "Transient trunc time"}
 
 
 def corner_params(corner: Corner) -> dict:

@@ -148,7 +148,8 @@ def settings() -> dict:
     from .config import process
     s = process()["extraction"]
     return {"r_short_ohm": float(s["r_short_ohm"]), "r_short_apart": tuple(s.get("r_short_apart") or ()),
-            "c_min_f": float(s["c_min_f"]), "solver": str(s["solver"])}
+            "c_min_f": float(s["c_min_f"]), "solver": str(s["solver"]),
+            "reduce_tau_s": float(s["reduce_tau_s"]), "reduce_max_degree": int(s["reduce_max_degree"])}
 
 
 def lane_rc(build_dir: Path, corner) -> Path:
@@ -221,6 +222,11 @@ def lane_wrapped(rc: Path, layout_netlist: Path, style: str, corner_name: str, o
     s = dict(settings(), **(setting or {}))
     simple = extraction.simplify(rc, out / f"{top}_rc_sim.spice", s["r_short_ohm"], s["c_min_f"],
                                  apart=tuple(s["r_short_apart"]))
+    reduced = None
+    if s["reduce_tau_s"] > 0:
+        reduced = extraction.reduce(simple.path, out / f"{top}_rc_red.spice", s["reduce_tau_s"],
+                                    s["reduce_max_degree"])
+        simple = extraction.Simplified(reduced.path, reduced.counts, simple.before, simple.shorted, simple.dropped)
     held = extraction.hold(simple.path, layout_netlist, top, sch, "lane", out / "held", need)
     if not held.ok:
         raise DialPeakError(f"--pex: the simplified R-C netlist ({simple.path}) no longer holds: {'; '.join(held.problems)}")
@@ -235,7 +241,10 @@ def lane_wrapped(rc: Path, layout_netlist: Path, style: str, corner_name: str, o
     head = (f"* The built lane, extracted at {style} (the R-C corner paired "
             f"with {corner_name}),\n* simplified: resistors below {s['r_short_ohm']:g} ohm shorted"
             f"{' (none on ' + ', '.join(s['r_short_apart']) + ')' if s['r_short_apart'] else ''}, capacitors below "
-            f"{s['c_min_f']:g} F dropped: {simple.before} -> {simple.counts}\n"
+            f"{s['c_min_f']:g} F dropped"
+            + (f", nodes of time constant below {s['reduce_tau_s']:g} s eliminated (at most "
+               f"{s['reduce_max_degree']} resistive neighbours; {reduced.eliminated} nodes)" if reduced else "")
+            + f": {simple.before} -> {simple.counts}\n"
             f"* (spec/process.yaml extraction; docs/extraction.md). Pins mapped by name; the lane's inner nets "
             f"brought out by name{'' if nets is None else ': ' + ' '.join(inner)}.\n{s['solver']}\n"
             f".subckt lane {' '.join(pins)}\nXrc {' '.join(pins + list(inner))} {top}_flat\n.ends lane\n")

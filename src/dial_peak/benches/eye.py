@@ -13,6 +13,8 @@ from ..gates import Check
 from ..report import save_plot
 from .lane import LOADS, bits, code_sources, common_params, prbs_pwl
 
+PATTERN_BITS = 127           # one PRBS-7 period: the bits the eye is measured over
+
 
 @dataclass
 class EyeRun:
@@ -28,13 +30,44 @@ class EyeRun:
     v_drain_max: float
     v_drain_min: float
     rate: float
+    settle_bits: int            # bits discarded before the eye was folded (the run's method)
+
+
+METHOD_KEYS = ("settle_bits", "tran_max_step", "eye_save")
+SAVES = ("all", "read")
+
+
+def method(**changes) -> dict:
+    """The eye transient's method: spec/design.yaml's settle_bits, tran_max_step and eye_save, with `changes`
+    (bench method holds another method against the reference)."""
+    d = config.design()
+    m = {k: d[k] for k in METHOD_KEYS}
+    m.update(changes)
+    if unknown := set(m) - set(METHOD_KEYS):
+        raise config.DialPeakError(f"eye method: unknown setting {', '.join(sorted(unknown))}")
+    if not (isinstance(m["settle_bits"], int) and m["settle_bits"] >= 0) or not float(m["tran_max_step"]) > 0 \
+            or m["eye_save"] not in SAVES:
+        raise config.DialPeakError(f"eye method {m}: settle_bits a whole number >= 0, tran_max_step > 0 s, "
+                                   f"eye_save one of {', '.join(SAVES)}")
+    return m
+
+
+def saved_vectors(load: str) -> str:
+    """The deck's .save line for eye_save 'read': the output nodes, the supply's branch and the load's sense
+    sources, all the bench reads (the signal, the supply current, the drain extremes); 'all' saves every node."""
+    senses = {"osa": ("vsp", "vsn"), "vcsel": ("vsl",)}[load]
+    return ".save v(outp) v(outn) vdd#branch " + " ".join(f"v.xload.{s}#branch" for s in senses)
 
 
 def job(corner, pcode: int, mcode: int, load: str = "osa", rate: float | None = None, n_bits: int | None = None,
-        tag: str = "", extra: dict | None = None, bench: str = "eye", ocode: int = 0) -> ngspice.Job:
+        tag: str = "", extra: dict | None = None, bench: str = "eye", ocode: int = 0,
+        how: dict | None = None) -> ngspice.Job:
+    """how: the eye method (method()); default spec/design.yaml's. n_bits: bits simulated (default the method's
+    settling and one PRBS-7 period)."""
     d = config.design()
+    m = how or method()
     rate = rate or config.bit_rate()
-    n_bits = n_bits or d["eye_bits"]
+    n_bits = n_bits or m["settle_bits"] + PATTERN_BITS
     if load not in LOADS:
         raise config.DialPeakError(f"unknown load '{load}' (known: {', '.join(LOADS)})")
     subckt, signal = LOADS[load]
@@ -42,32 +75,37 @@ def job(corner, pcode: int, mcode: int, load: str = "osa", rate: float | None = 
     p = dict(common_params(), RATE_G=f"{rate/1e9:g}", PCODE=pcode, MCODE=mcode,
              PWL_P=prbs_pwl(n_bits, rate, +1), PWL_N=prbs_pwl(n_bits, rate, -1),
              OCODE=ocode, CODE_SOURCES=code_sources(pcode, mcode, ocode), LOAD=subckt, SIGNAL=signal,
-             TSTEP=f"{d['tran_step']:g}", TMAX=f"{d['tran_max_step']:g}", TSTOP=f"{tstop:.6g}", TMEAS=f"{d['settle_bits'] / rate:.6g}",
+             TSTEP=f"{d['tran_step']:g}", TMAX=f"{float(m['tran_max_step']):g}", TSTOP=f"{tstop:.6g}",
+             TMEAS=f"{m['settle_bits'] / rate:.6g}", SAVE=saved_vectors(load) if m["eye_save"] == "read" else "",
              VDD_WAVE=f"dc {config.supply():g}", MC_PREFIX="")
     p.update(extra or {})
     return ngspice.Job(bench, tag or f"{corner.name}-p{pcode}-m{mcode}-{load}" + (f"-o{ocode:+d}" if ocode else ""),
                        p, corner)
 
 
+def settled_bits(params: dict) -> int:
+    """The settling bits a filled eye job discards (its TMEAS, in bits)."""
+    return int(round(float(params["TMEAS"]) * float(params["RATE_G"]) * 1e9))
+
+
 def measure(result: ngspice.Result) -> EyeRun:
-    d = config.design()
     p = result.job.params
     rate = float(p["RATE_G"]) * 1e9
     out = result.out_dir / "eye.txt"
     if not out.is_file():
         raise config.DialPeakError(f"{result.job.run_dir}: ngspice wrote no eye.txt (see ngspice.log there)")
+    settle = settled_bits(p)
     data = np.loadtxt(out, ndmin=2)
     t, y = data[:, 0], data[:, 1]
-    n_bits = int(round(float(p["TSTOP"]) * rate))
     if p["LOAD"] == "vcsel_load":
-        y = y - y[t >= d["settle_bits"] / rate].mean()
+        y = y - y[t >= settle / rate].mean()
     try:
-        e = eye_an.analyse(t, y, bits(127), 1 / rate, d["settle_bits"])
+        e = eye_an.analyse(t, y, bits(PATTERN_BITS), 1 / rate, settle)
     except ValueError:
         e = None
     s = result.scalars()
     return EyeRun(result.job.corner.name, int(p["PCODE"]), int(p["MCODE"]), int(p["OCODE"]), p["LOAD"].removesuffix("_load"), t, y, e,
-                  -s["ivdd"] * config.supply(), max(s["voutp_max"], s["voutn_max"]), s["voutn_min"], rate)
+                  -s["ivdd"] * config.supply(), max(s["voutp_max"], s["voutn_max"]), s["voutn_min"], rate, settle)
 
 
 def height_pct(run: EyeRun, imod: float) -> float:
@@ -102,7 +140,7 @@ def plot_eyes(runs: list[EyeRun], name: str) -> None:
     axes = fig.subplots(1, len(runs), squeeze=False)
     for ax, r in zip(axes[0], runs):
         ui = 1 / r.rate
-        keep = r.t >= config.design()["settle_bits"] * ui
+        keep = r.t >= r.settle_bits * ui
         phase = ((r.t[keep] / ui - r.eye.centre_ui + 1.0) % 2.0) - 1.0
         order = np.argsort(r.t[keep])
         ax.plot(phase[order], r.y[keep][order] * 1e3, ",", alpha=0.6)

@@ -226,7 +226,7 @@ def plot(result: PexEye) -> None:
                 continue
             r = p.run
             ui = 1 / r.rate
-            keep = r.t >= config.design()["settle_bits"] * ui
+            keep = r.t >= r.settle_bits * ui
             phase = ((r.t[keep] / ui - r.eye.centre_ui + 1.0) % 2.0) - 1.0
             ax.plot(phase, r.y[keep] * 1e3, ",", alpha=0.6)
             temp = config.corners(s.corner)[0].temp

@@ -36,21 +36,24 @@ MOD_CODES = (0, 15)        # the static Imod compared: the DAC's ends
 class Setting:
     r_short: float                     # ohm: resistors below it shorted (0: none)
     apart: tuple[str, ...] = ()        # nets whose resistors are never shorted
+    reduce: float = 0.0                # s: then the network reduced below this time constant (0: not reduced)
 
     @property
     def name(self) -> str:
-        if self.r_short <= 0:
+        if self.r_short <= 0 and self.reduce <= 0:
             return "unsimplified"
-        return f"R < {self.r_short:g} ohm shorted" + (f", none on {', '.join(self.apart)}" if self.apart else "")
+        return (f"R < {self.r_short:g} ohm shorted" + (f", none on {', '.join(self.apart)}" if self.apart else "")
+                + (f", reduced below {self.reduce:g} s" if self.reduce > 0 else ""))
 
     @property
     def slug(self) -> str:
         # no '.' in it: it names folders and the netlist <folder>.spice (a '.' would be read as a suffix)
         head = "r0" if self.r_short <= 0 else f"r{self.r_short:g}".replace(".", "p").replace("-", "m")
-        return (head + "".join(f"-{n}" for n in self.apart)).replace("#", "")
+        tail = f"-tau{self.reduce * 1e15:g}fs".replace(".", "p") if self.reduce > 0 else ""
+        return (head + "".join(f"-{n}" for n in self.apart) + tail).replace("#", "")
 
     def as_settings(self) -> dict:
-        return {"r_short_ohm": self.r_short, "r_short_apart": self.apart}
+        return {"r_short_ohm": self.r_short, "r_short_apart": self.apart, "reduce_tau_s": self.reduce}
 
 
 REFERENCE = Setting(0.0)
@@ -76,7 +79,7 @@ def parse_settings(text: str) -> list[Setting]:
 
 def setting_of_spec() -> Setting:
     s = pex.settings()
-    return Setting(s["r_short_ohm"], tuple(s["r_short_apart"]))
+    return Setting(s["r_short_ohm"], tuple(s["r_short_apart"]), s["reduce_tau_s"])
 
 
 @dataclass
@@ -172,7 +175,7 @@ def run(build_dir: Path, corners, codes: dict[str, list[int]], settings: list[Se
     res = Result(str(build_dir), [s.name for s in settings], {})
     for (slug, corner), path in lanes.items():
         s = next(x for x in settings if x.slug == slug)
-        sim = path.parent / path.name[:-len(".spice")] / f"{build.TOP}_rc_sim.spice"
+        sim = path.parent / path.name[:-len(".spice")] / f"{build.TOP}_rc_{'red' if s.reduce > 0 else 'sim'}.spice"
         res.netlists.append(Netlist(s.name, corner, str(path), asdict(extraction.account(sim))))
         console.print(f"{corner}, {s.name}: {extraction.account(sim).line()}")
     # the reference's crossing-point trim at each corner with eye runs, for every setting's eye runs

@@ -1,7 +1,8 @@
 """supply_step: a +/-5 % VDD step during data (deck: benches/eye with a stepped VDD source).
 
-The step lands 26 bits into the table's measured window (bit 280). Two windows are held against the eye and Dj
-rows: 'during' (bits 254-381, holding the step) and 'after' (bits 381-508, from 20 ns after the step on).
+The step lands 26 bits into the table's measured window (after the eye method's settle_bits, spec/design.yaml: bit 280
+with 254 settling bits). Two windows of one PRBS-7 period each are held against the eye and Dj rows: 'during' (from
+the settling's end, holding the step) and 'after' (the next period, from 20 ns after the step on).
 No CDR: a delay shift caused by the step counts as jitter in the 'during' window, as the Dj row's method says.
 """
 from __future__ import annotations
@@ -16,14 +17,18 @@ from .lane import bits
 
 STEP = 0.05          # fraction of VDD (the brief's +/-5 %)
 EDGE = 1e-9          # s, rise/fall of the step
-STEP_AT_BIT = 280
-AFTER_FROM_BIT = 381
-TOTAL_BITS = 508
+STEP_INTO_BITS = 26     # where the step lands in the 'during' window
+
+
+def bits_at() -> tuple[int, int, int]:
+    """(the step's bit, the 'after' window's first bit, the bits simulated), from the eye method's settling."""
+    settle = config.design()["settle_bits"]
+    return settle + STEP_INTO_BITS, settle + eye.PATTERN_BITS, settle + 2 * eye.PATTERN_BITS
 
 
 def vdd_wave(sign: int, rate: float) -> str:
     v0 = config.supply()
-    t0 = STEP_AT_BIT / rate
+    t0 = bits_at()[0] / rate
     return f"dc {v0:g} pwl(0 {v0:g} {t0:.6g} {v0:g} {t0 + EDGE:.6g} {v0 * (1 + sign * STEP):.6g})"
 
 
@@ -43,7 +48,8 @@ def run(corners, codes, mcode: int | None = None, picked: dict | None = None) ->
     rate = config.bit_rate()
     if picked is None:
         picked = {c: trim.pick(pts) for c, pts in trim.sweep(corners, mcode, codes).items()}
-    jobs = [eye.job(c, picked[c.name].pcode, mcode, n_bits=TOTAL_BITS, ocode=picked[c.name].ocode,
+    _, after_from, total = bits_at()
+    jobs = [eye.job(c, picked[c.name].pcode, mcode, n_bits=total, ocode=picked[c.name].ocode,
                     tag=f"{c.name}-step-{'up' if s > 0 else 'down'}",
                     extra={"VDD_WAVE": vdd_wave(s, rate)})
             for c in corners for s in (+1, -1)]
@@ -53,7 +59,7 @@ def run(corners, codes, mcode: int | None = None, picked: dict | None = None) ->
     for job, r in zip(jobs, runs):
         imod = picked[r.corner].imod
         direction = job.tag.rsplit("-", 1)[1]
-        during, after = window(r, settle, AFTER_FROM_BIT), window(r, AFTER_FROM_BIT, TOTAL_BITS)
+        during, after = window(r, settle, after_from), window(r, after_from, total)
         out.append({"corner": r.corner, "direction": direction, "during": during, "after": after, "imod": imod})
         for name, w in (("during", during), ("after", after)):
             checks += eye.row_checks(w, imod, f"{direction}, {name}, VDD {'+' if direction == 'up' else '-'}{STEP:.0%}, "

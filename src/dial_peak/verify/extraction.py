@@ -378,6 +378,123 @@ def simplify(src: Path, dst: Path, r_short: float, c_min: float, keep: tuple[str
     return Simplified(Path(dst), counts, before, shorted, dropped)
 
 
+@dataclass
+class Reduced:
+    path: Path
+    counts: dict[str, int]            # devices, resistors, capacitors, nodes after
+    before: dict[str, int]            # the same, before
+    eliminated: int                   # nodes taken out
+    kept_fast: int                    # nodes fast enough to go that stayed for their fill-in (max_degree)
+
+
+def reduce(src: Path, dst: Path, tau_max: float, max_degree: int, keep: tuple[str, ...] = ()) -> Reduced:
+    """The R-C network reduced by time constant (TICER's quick-node elimination): a node that no device, port or
+    `keep` names and that is not its net's own named node, whose time constant C/G (the magnitudes of its
+    capacitors over the conductance of its resistors) is below tau_max, is taken out. Its resistors become the
+    star-mesh resistors between its resistive neighbours (g_i g_k / G: exact at DC), and each of its capacitors is
+    shared among those neighbours in proportion to their conductance (the part that lands on the capacitor's own far
+    end is dropped). Nodes go in order of fewest resistive neighbours first, each judged as the network stands then;
+    one with more than max_degree resistive neighbours stays (its fill-in, up to max_degree^2 / 2 resistors, bounded).
+    Parallel resistors and capacitors between two nodes are written as one. Devices and nets are untouched: a
+    resistor only ever joins two nodes of one net, before and after."""
+    import heapq
+    rc, fields = _elements(src)
+    of = net_names(fields)
+    pinned = set(rc.ports) | set(keep) | {n for n, net in of.items() if n == net}
+    g: dict[str, dict[str, float]] = {}
+    c: dict[str, dict[str, float]] = {}
+    other, before_nodes = [], set()
+    counts0 = {"devices": 0, "resistors": 0, "capacitors": 0}
+
+    def add(table, a, b, v):
+        if a == b:
+            return
+        table.setdefault(a, {})
+        table.setdefault(b, {})
+        table[a][b] = table[a].get(b, 0.0) + v
+        table[b][a] = table[b].get(a, 0.0) + v
+
+    text = lvs.join_continuations(Path(src).read_text())
+    for line, f in zip(text.splitlines(), fields):
+        if f and f[0][0] in "Rr" and len(f) == 4:
+            add(g, f[1], f[2], 1.0 / _value(f[3]))
+            counts0["resistors"] += 1
+            before_nodes.update(f[1:3])
+        elif f and f[0][0] in "Cc" and len(f) == 4:
+            add(c, f[1], f[2], _value(f[3]))
+            counts0["capacitors"] += 1
+            before_nodes.update(f[1:3])
+        elif f and f[0][0] in "Xx":
+            k = _model_at(f)
+            pinned.update(f[1:k])
+            before_nodes.update(f[1:k])
+            counts0["devices"] += 1
+            other.append(line)
+        else:
+            other.append(line)
+    if not tau_max > 0 or max_degree < 1:
+        raise DialPeakError(f"reduce: the time-constant limit must be > 0 s and the degree at least 1 "
+                            f"({tau_max:g} s, {max_degree})")
+
+    def tau(n):
+        gs = sum(g.get(n, {}).values())
+        return sum(abs(v) for v in c.get(n, {}).values()) / gs if gs > 0 else float("inf")
+
+    heap = [(len(g[n]), n) for n in g if n not in pinned]
+    heapq.heapify(heap)
+    gone, fast_kept = set(), set()
+    while heap:
+        deg, n = heapq.heappop(heap)
+        if n in gone or deg != len(g.get(n, {})):
+            continue                                 # stale entry: the node's neighbours changed since
+        if not tau(n) < tau_max:
+            continue
+        if deg > max_degree:
+            fast_kept.add(n)
+            continue
+        fast_kept.discard(n)
+        nb = g.pop(n)
+        caps = c.pop(n, {})
+        total = sum(nb.values())
+        for a in nb:
+            del g[a][n]
+        for a in caps:
+            del c[a][n]
+        names = sorted(nb)
+        for i, a in enumerate(names):
+            for b in names[i + 1:]:
+                add(g, a, b, nb[a] * nb[b] / total)
+        for far, v in caps.items():
+            for a in names:
+                add(c, a, far, v * nb[a] / total)
+        gone.add(n)
+        for a in names:
+            if a not in pinned:
+                heapq.heappush(heap, (len(g[a]), a))
+    at_end = [i for i, line in enumerate(other) if line.split()[:1] == [".ends"]]
+    if len(at_end) != 1:
+        raise DialPeakError(f"reduce: {Path(src).name} holds {len(at_end)} .ends lines, not one")
+    lines, tail, nodes = other[:at_end[0]], other[at_end[0]:], set()
+    counts = {"devices": counts0["devices"], "resistors": 0, "capacitors": 0}
+    for kind, table in (("R", g), ("C", c)):
+        k = 0
+        for a in sorted(table):
+            for b, v in sorted(table[a].items()):
+                if a < b and v != 0:
+                    k += 1
+                    lines.append(f"{kind}t{k} {a} {b} {1.0 / v if kind == 'R' else v:.6g}")
+                    nodes.update((a, b))
+        counts["resistors" if kind == "R" else "capacitors"] = k
+    for f in fields:
+        if f and f[0][0] in "Xx":
+            nodes.update(f[1:_model_at(f)])
+    lines += tail
+    counts["nodes"] = len(nodes)
+    Path(dst).parent.mkdir(parents=True, exist_ok=True)
+    Path(dst).write_text("\n".join(lines) + "\n")
+    return Reduced(Path(dst), counts, dict(counts0, nodes=len(before_nodes)), len(gone), len(fast_kept))
+
+
 # --- the capacitances of the R-C netlist, from Magic's lumped extraction --------------------------------------------
 
 def pair_capacitance(path: Path) -> dict[tuple[str, str], float]:

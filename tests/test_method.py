@@ -1,0 +1,248 @@
+"""The eye transient's method (issue 44): spec/design.yaml's settling, largest step and saved vectors, and spec/
+process.yaml's reduction of the R-C network, held to the reference method (bench method).
+
+- judge (benches/method.py): one figure just past its bound at one corner, on each side, in each unit, while the rest
+  hold, is a miss; just inside it holds; a row's verdict that turns is a miss; a point without a reference, a figure
+  not measured, or no point at all is a miss. The bounds are the spec's (method_hold), 'alone' for one setting
+  changed and 'together' for more.
+- parse: bad methods and codes are refused in one line."""
+import pytest
+
+from dial_peak import config
+from dial_peak.benches import method
+from dial_peak.benches.method import Point
+from dial_peak.config import DialPeakError
+from dial_peak.verify import extraction
+
+ALONE = {"eye_pct": 0.25, "dj_ui": 0.003, "imod_pct": 0.25, "power_pct": 0.25}
+TOGETHER = {"eye_pct": 0.5, "dj_ui": 0.005, "imod_pct": 0.5, "power_pct": 0.5}
+
+
+def test_hold_bounds_and_reference_are_the_specs():
+    assert method.bounds("alone") == ALONE and method.bounds("together") == TOGETHER
+    ref = method.reference()
+    assert (ref.settle_bits, ref.tran_max_step, ref.eye_save, ref.reduce_tau_s) == (254, 3e-12, "all", 0.0)
+
+
+def test_kind_of_a_method():
+    ref = method.reference()
+    one, two = method.parse("step=6p,settle=64+save")
+    assert method.kind(one, ref) == "alone" and method.kind(two, ref) == "together"
+    assert one.tran_max_step == 6e-12 and two.settle_bits == 64 and two.eye_save == "read"
+
+
+def _ref():
+    out = []
+    for corner, i15, eye_pct in (("tt", 8.1e-3, 45.0), ("ss85", 8.4e-3, -14.0), ("ff-40", 8.1e-3, 82.0)):
+        for level in ("sch", "pex"):
+            out.append(Point("reference", level, corner, 15, 5, i15, eye_pct, 0.10, 19.1e-3, eye_pct >= 70, True))
+    return out
+
+
+def _moved(field, corner, value, level="pex"):
+    got = []
+    for p in _ref():
+        q = Point("x", p.level, p.corner, p.mcode, p.code, p.imod_a, p.eye_pct, p.dj_ui, p.power_w, p.eye_ok, p.dj_ok)
+        if (p.corner, p.level) == (corner, level):
+            setattr(q, field, value(getattr(q, field)))
+        got.append(q)
+    return got
+
+
+@pytest.mark.parametrize("lim", [ALONE, TOGETHER], ids=["alone", "together"])
+@pytest.mark.parametrize("level", ["sch", "pex"])
+@pytest.mark.parametrize("corner", ["tt", "ss85", "ff-40"])
+@pytest.mark.parametrize("side", [+1, -1])
+@pytest.mark.parametrize("field", ["eye_pct", "dj_ui", "imod_a", "power_w"])
+def test_one_figure_just_past_its_bound_at_one_corner_is_a_miss(field, side, corner, level, lim):
+    key = {"eye_pct": "eye_pct", "dj_ui": "dj_ui", "imod_a": "imod_pct", "power_w": "power_pct"}[field]
+    relative = field in ("imod_a", "power_w")
+    move = lambda f: (lambda v: v * (1 + side * f * lim[key] / 100) if relative else v + side * f * lim[key])
+    miss = method.judge(_ref(), _moved(field, corner, move(1.01), level), lim)
+    assert len(miss) == 1 and corner in miss[0] and method.LEVEL_NAMES[level] in miss[0], miss
+    assert method.judge(_ref(), _moved(field, corner, move(0.98), level), lim) == []
+
+
+def test_a_verdict_that_turns_is_a_miss_even_inside_the_bounds():
+    """ff-40 passes the eye row at 82 %: a method that reads 82 % and fails it, or ss85 failing at -14 % read as a
+    pass, turns a verdict; so does a Dj verdict."""
+    for field, corner in (("eye_ok", "ff-40"), ("eye_ok", "ss85"), ("dj_ok", "tt")):
+        miss = method.judge(_ref(), _moved(field, corner, lambda v: not v), ALONE)
+        assert len(miss) == 1 and "verdict turns" in miss[0] and corner in miss[0], miss
+
+
+def test_a_point_without_reference_or_figure_and_no_point_are_misses():
+    assert method.judge(_ref(), [], ALONE) == ["no point measured"]
+    lone = [Point("x", "pex", "ss", 15, 5, 8e-3, 60.0, 0.2, 19.5e-3, False, False)]
+    assert method.judge(_ref(), lone, ALONE) == ["extracted ss 8 mA code 5: no reference point"]
+    for field in ("eye_pct", "dj_ui", "power_w", "imod_a"):
+        miss = method.judge(_ref(), _moved(field, "tt", lambda v: float("nan")), ALONE)
+        assert miss == ["extracted tt 8 mA code 5: a figure not measured"], (field, miss)
+
+
+@pytest.mark.parametrize("text", ["", "settle=x", "step=0", "step=-3p", "reduce=q", "nosuch", "save=1", "settle=64+"])
+def test_bad_methods_are_refused(text):
+    with pytest.raises(DialPeakError, match="--methods"):
+        method.parse(text)
+
+
+@pytest.mark.parametrize("text", ["", "pex:tt=5", "pex:tt=5:6,ss85=3,ff-40=7;pex:tt=5,ss85=3,ff-40=7",
+                                  "abc:tt=5,ss85=3,ff-40=7", "pex:tt=16,ss85=3,ff-40=7", "tt=5,ss85=3,ff-40=7"])
+def test_bad_codes_are_refused(text, signoff):
+    with pytest.raises(DialPeakError, match="--codes"):
+        method.parse_codes(text, signoff)
+
+
+def test_method_of_the_spec_is_what_the_eye_jobs_fill(signoff):
+    """The eye deck carries the spec's method: its tran line's largest step, the settling it measures after, the bits
+    it simulates (settling and one period), and the .save line exactly where eye_save says 'read'."""
+    from dial_peak.benches import eye
+    d = config.design()
+    tt = signoff[0]
+    for save in ("all", "read"):
+        j = eye.job(tt, 7, 15, how=eye.method(eye_save=save))
+        assert float(j.params["TMAX"]) == d["tran_max_step"]
+        assert eye.settled_bits(j.params) == d["settle_bits"]
+        assert round(float(j.params["TSTOP"]) * config.bit_rate()) == d["settle_bits"] + eye.PATTERN_BITS
+        assert (j.params["SAVE"] != "") == (save == "read")
+    with pytest.raises(DialPeakError, match="eye method"):
+        eye.method(settle_bits=-1)
+    with pytest.raises(DialPeakError, match="eye method"):
+        eye.method(eye_save="some")
+
+
+# --- the R-C network reduced by time constant (extraction.reduce) -----------------------------------------------------
+
+NET = """* a net in Magic's form: port p, its device terminal p.t1, two inner nodes
+.subckt cell p q g
+X0 p.t1 g q q sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+R0 p p.n1 100
+R1 p.n1 p.t1 100
+R2 p.n1 p.n2 50
+R3 p.n2 p.t1 50
+C0 p.n1 q 1f
+C1 p.n2 q 2f
+.ends
+"""
+
+
+def _elements(path):
+    rs, cs = {}, {}
+    for line in path.read_text().splitlines():
+        f = line.split()
+        if f and f[0][0] in "RC":
+            key = tuple(sorted(f[1:3]))
+            (rs if f[0][0] == "R" else cs)[key] = (rs if f[0][0] == "R" else cs).get(key, 0) + \
+                extraction._value(f[3])
+    return rs, cs
+
+
+def test_reduce_is_exact_at_dc_and_shares_the_capacitance(tmp_path):
+    """Both inner nodes (25 and 50 fs) go: p to p.t1 is 150 ohm as before (100 + 100 || (50 + 50)), and the 3 fF to q
+    lands on the two nodes that stay, shared by conductance (n2 first: fewest neighbours)."""
+    src = tmp_path / "net.spice"
+    src.write_text(NET)
+    red = extraction.reduce(src, tmp_path / "red.spice", 1e-12, 6)
+    rs, cs = _elements(red.path)
+    assert red.eliminated == 2 and red.counts["resistors"] == 1 and red.counts["devices"] == 1
+    assert rs == {("p", "p.t1"): pytest.approx(150.0)}
+    assert cs[("p", "q")] == pytest.approx(2e-15 / 3) and cs[("p.t1", "q")] == pytest.approx(7e-15 / 3)
+    assert sum(cs.values()) == pytest.approx(3e-15)
+    assert extraction.account(red.path).devices == 1              # read back whole: Magic's form kept
+
+
+def _chain(tmp_path, c_ff: float, name="chain"):
+    """p -1k- n1 -1k- p.t1, c_ff at n1 to q: n1's time constant is c / 2 mS."""
+    src = tmp_path / f"{name}.spice"
+    src.write_text(f"* chain\n.subckt cell p q g\nX0 p.t1 g q q sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\n"
+                   f"R0 p p.n1 1000\nR1 p.n1 p.t1 1000\nC0 p.n1 q {c_ff}f\n.ends\n")
+    return src
+
+
+@pytest.mark.parametrize("factor, gone", [(0.99, 1), (1.0, 0), (1.01, 0)])
+def test_reduce_takes_a_node_only_below_its_time_constant_limit(tmp_path, factor, gone):
+    src = _chain(tmp_path, 2.0)                                   # 2 fF / 2 mS = 1 ps
+    red = extraction.reduce(src, tmp_path / "red.spice", 1e-12 / factor, 6)
+    limit_side = {0.99: "limit just above the node's 1 ps", 1.0: "limit at it", 1.01: "limit just below it"}
+    assert red.eliminated == gone, limit_side[factor]
+
+
+def test_reduce_keeps_pins_terminals_and_named_nodes_and_bounds_the_fill_in(tmp_path):
+    star = tmp_path / "star.spice"
+    star.write_text("* star\n.subckt cell p q g\nX0 p.t1 g q q sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\n"
+                    "X1 p.t2 g q q sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\n"
+                    "X2 p.t3 g q q sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\n"
+                    "R0 p p.n1 10\nR1 p.n1 p.t1 10\nR2 p.n1 p.t2 10\nR3 p.n1 p.t3 10\nC0 p.n1 q 0.001f\n.ends\n")
+    kept = extraction.reduce(star, tmp_path / "kept.spice", 1e-9, 3)
+    assert kept.eliminated == 0 and kept.kept_fast == 1            # four resistive neighbours, three allowed
+    went = extraction.reduce(star, tmp_path / "went.spice", 1e-9, 4)
+    assert went.eliminated == 1 and went.counts["resistors"] == 6  # the star's mesh: 4 x 3 / 2
+    nodes = {n for line in went.path.read_text().splitlines() if line[:1] in "RCX" for n in line.split()[1:3]}
+    assert {"p", "p.t1", "p.t2", "p.t3", "q"} <= nodes and "p.n1" not in nodes
+
+
+@pytest.mark.parametrize("tau, degree", [(0.0, 6), (-1e-12, 6), (1e-12, 0)])
+def test_reduce_refuses_a_limit_of_nothing(tmp_path, tau, degree):
+    with pytest.raises(DialPeakError, match="reduce"):
+        extraction.reduce(_chain(tmp_path, 2.0), tmp_path / "red.spice", tau, degree)
+
+
+# --- the spec's method held to the reference in CI, and planted copies of the spec that must miss ---------------------
+
+CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
+
+
+def test_the_rows_text_says_what_the_eye_is_measured_over():
+    """The eye height and Dj rows' method text names the spec's settling and the one PRBS-7 period measured."""
+    settle = config.design()["settle_bits"]
+    for row in ("eye_height", "dj"):
+        text = " ".join(config.spec_row(row)["method"].split())
+        assert f"{settle} bits of settling" in text or f"{settle} settling bits" in text, (row, text)
+        assert "PRBS-7 period" in text, (row, text)
+
+
+def _spec_copy(tmp, fault):
+    import shutil
+    import planted
+    shutil.copytree(config.SPEC_DIR, tmp / "spec")
+    if fault:
+        planted.apply(CASES / "spec_faults" / f"{fault}.patch", tmp)
+    return tmp / "spec"
+
+
+@pytest.fixture(scope="module")
+def held(tmp_path_factory):
+    """bench method on the schematic lane at tt, 8 mA, the 8 mA trim's pick (tests/plans.py): the spec's method, and
+    the spec's method of each planted copy (config.SPEC_DIR pointed at each copy in turn), against the reference."""
+    from plans import STARTS
+    tt = config.corners("tt")
+    out = {}
+    for fault in (None, "method_step_12ps", "method_settle_16"):
+        spec = _spec_copy(tmp_path_factory.mktemp(f"spec_{fault or 'as_is'}"), fault)
+        with pytest.MonkeyPatch.context() as mp:
+            mp.setattr(config, "SPEC_DIR", spec)
+            config._load.cache_clear()              # the spec files are read once and kept: read the copy's
+            try:
+                out[fault] = (method.of_spec(), method.run(None, tt, {"sch": {"tt": [STARTS[("tt", "8 mA")]]}},
+                                                           [method.of_spec()], mcodes=(15,)))
+            finally:
+                config._load.cache_clear()
+    return out
+
+
+def test_the_spec_method_holds_against_the_reference_on_the_schematic_lane(held):
+    m, res = held[None]
+    assert m.changed(method.reference()), "the spec's method is the reference: nothing to hold"
+    assert res.misses == {"spec": []}, res.misses
+    pts = {p.method: p for p in res.points}
+    assert set(pts) == {"reference", "spec"} and 7e-3 < pts["spec"].imod_a < 9e-3, pts
+    ref, new = pts["reference"].rusage, pts["spec"].rusage
+    assert new["timepoints"] < ref["timepoints"] / 2, (ref, new)          # the spec's method simulates less
+
+
+@pytest.mark.parametrize("fault, what", [("method_step_12ps", "eye"), ("method_settle_16", "eye")])
+def test_a_planted_method_misses_its_hold(held, fault, what):
+    m, res = held[fault]
+    assert m != held[None][0], "the planted copy's method was not the one simulated"
+    miss = res.misses["spec"]
+    assert miss and any(x.split(": ")[1].startswith(what) for x in miss), miss

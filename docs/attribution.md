@@ -24,7 +24,7 @@ tables below are copied from.
 
 The build is a copy of the lane the test suite built at 2a5d5fa (`make test`, build/tests/build/drv1; the lane as
 drawn has not changed since 8c027e1): DRC and LVS clean, R-C netlists at the nominal style (tt) and hrhc (ss85),
-665 devices, 12511 resistors, 6310 capacitors. Every variant is simplified, held to the LVS netlist and wrapped
+665 devices, 12511 resistors, 6310 capacitors (then: since issue 35's rebuild by sign, 6264; docs/extraction.md 1). Every variant is simplified, held to the LVS netlist and wrapped
 exactly as the extracted lane the benches used then (resistors below 0.3 ohm shorted on every net, `.option klu
 method=gear`; since issue 35 vss and vdd are kept apart: `spec/process.yaml` extraction, docs/extraction.md 8); the modulation code is 15 (8 mA), offset code 0 (both levels' trim at these
 corners), each corner at the extracted lane's pick: tt code 5, ss85 code 3. Eye in % of each netlist's own

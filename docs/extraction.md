@@ -197,8 +197,11 @@ sign-off corner's style (`lane_rc.spice`, `rc-hrhc/lane_rc.spice`, `rc-lrlc/lane
 the `.ext` Magic wrote is checked against the style asked (Magic does not fail on an unknown style), and the eye
 bench at a corner includes its style's netlist (`tests/test_eye_pex.py`).
 
-Element counts are the same in all three styles (665 devices, 12511 resistors, 6310 capacitors; 48 nets with R);
-the values differ. Capacitance of the watched nets at tt's nominal style (fF, `dial-peak build`, 2026-12-18; the
+Device, resistor and node counts are the same in all three styles (665 devices, 12511 resistors, 9041 nodes; R on
+all 71 nets); the capacitors are 6264 (nominal and lrlc) and 6227 (hrhc) (section 1's table, held to
+`extraction.account` on the built lane by `tests/test_simplification.py`); the values differ. (This section said
+6310 capacitors and R on 48 nets until issue 44: 6310 was the count before the rebuild by sign of section 2, and 48
+the nets given drive points, not the netlist.) Capacitance of the watched nets at tt's nominal style (fF, `dial-peak build`, 2026-12-18; the
 report gives all three styles: hrhc 21-34 % more, lrlc 11-19 % less on each of them):
 
 | net | what | total | to ground (vss) | coupling | largest couplings |
