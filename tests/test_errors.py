@@ -97,3 +97,16 @@ def test_simplification_and_orientation_inputs_that_name_nothing_they_run_are_re
         r = run(["bench", *args])
         assert r.returncode != 0 and msg in r.stderr and "Traceback" not in r.stderr, (args, r.stderr)
         assert len(r.stderr.strip().splitlines()) == 1, r.stderr
+
+
+def test_method_inputs_that_name_nothing_it_runs_are_refused(tmp_path):
+    for args, msg in ((["method", "--corners", "tt", "--methods", "settle=x", "--codes", "sch:tt=7"], "--methods 'settle=x'"),
+                      (["method", "--corners", "tt,ss85", "--codes", "sch:tt=7"], "every corner"),
+                      (["method", "--corners", "tt", "--codes", "7"], "--codes '7'"),
+                      (["method", "--corners", "tt", "--codes", "pex:tt=5", "--build", str(tmp_path)],
+                       "not a finished build"),
+                      (["eye", "--methods", "save"], "only bench method"),
+                      (["eye", "--cost"], "only bench method")):
+        r = run(["bench", *args])
+        assert r.returncode != 0 and msg in r.stderr and "Traceback" not in r.stderr, (args, r.stderr)
+        assert len(r.stderr.strip().splitlines()) == 1, r.stderr

@@ -140,6 +140,25 @@ def test_simplify_refuses_a_garbled_netlist(rc, tmp_path):
         extraction.simplify(bad, tmp_path / "s.spice", 1.0, 0.0)
 
 
+def test_reduce_keeps_every_net_its_capacitance_to_every_other_and_holds(rc, keepalive, tmp_path):
+    """extraction.reduce on a real R-C netlist: nodes go, the netlist still holds against the LVS netlist (devices,
+    nets, ports), and the capacitance between every two nets is what it was (a reduced node's capacitors are shared
+    among its own net's nodes; only a capacitor inside one net can be lost)."""
+    red = extraction.reduce(rc, tmp_path / "r.spice", 1e-12, 6)
+    assert red.eliminated > 0 and red.counts["nodes"] < red.before["nodes"], red
+    assert _hold(red.path, keepalive).ok
+    got, want = extraction.pair_capacitance(red.path), extraction.pair_capacitance(rc)
+    assert set(got) == set(want)
+    assert all(abs(got[k] - want[k]) <= 1e-5 * abs(want[k]) + 1e-21 for k in want)
+
+
+def test_reduce_refuses_a_garbled_netlist(rc, tmp_path):
+    bad = tmp_path / "bad.spice"
+    bad.write_text(rc.read_text().replace(".ends", "L1 vtb vss 1n\n.ends"))
+    with pytest.raises(DialPeakError, match="does not know"):
+        extraction.reduce(bad, tmp_path / "r.spice", 1e-12, 6)
+
+
 # --- the R-C netlist's capacitances from the lumped extraction (extraction.rebuild) -------------------------------
 
 def test_rebuilt_netlist_has_the_lumped_capacitance_between_every_two_nets(keepalive):

@@ -28,7 +28,7 @@ import shutil
 import threading
 import time
 import uuid
-from concurrent.futures import FIRST_EXCEPTION, Future, ThreadPoolExecutor, wait
+from concurrent.futures import FIRST_COMPLETED, Future, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -395,7 +395,8 @@ def run_all(jobs: list[Job]) -> list[Result]:
     pending = set(futures)
     try:
         while pending:
-            finished, pending = wait(pending, return_when=FIRST_EXCEPTION)
+            finished, pending = wait(pending, return_when=FIRST_COMPLETED)   # progress as each ends; an error
+            # raised by fut.result() below stops the batch as before
             for fut in finished:
                 key = futures[fut]
                 done[key] = fut.result()

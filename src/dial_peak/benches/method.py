@@ -152,6 +152,9 @@ class Result:
     imods: dict[str, dict] = field(default_factory=dict)    # 'method level corner' -> {code: Imod A}
     points: list[Point] = field(default_factory=list)
     misses: dict[str, list[str]] = field(default_factory=dict)
+    # the reference runs read again as if they had settled fewer bits (the same waveform, the eye over the period after
+    # `s` bits): 'level corner mcode code' -> {s: [eye change in points, Dj change in UI]}
+    windows: dict[str, dict[int, list[float]]] = field(default_factory=dict)
 
 
 def bounds(kind: str) -> dict[str, float]:
@@ -275,12 +278,35 @@ def run(build_dir: Path | None, corners, codes: dict[str, dict[str, list[int]]],
         dj_ok = gates.dj(eye.dj(run_), rate, run_.eye.dcd_ui if run_.eye else None, BENCH, c.name, cond).ok
         res.points.append(Point(m.name, lv, c.name, mc, code, im, eye.height_pct(run_, im), eye.dj(run_),
                                 run_.power_w, eye_ok, dj_ok, r.ran_seconds, r.rusage()))
+        if m == ref and run_.eye:
+            res.windows[f"{lv} {c.name} {mc} {code}"] = settling(run_, im)
     refs = [p for p in res.points if p.method == ref.name]
     for m in methods[1:]:
         res.misses[m.name] = judge(refs, [p for p in res.points if p.method == m.name], bounds(kind(m, ref)))
     print_table(res)
     write_report(res)
     return res
+
+
+SETTLE_WINDOWS = (16, 32, 64, 96, 127)
+
+
+def settling(run_: eye.EyeRun, imod: float) -> dict[int, list[float]]:
+    """The run's eye and Dj over the PRBS-7 period after s settling bits, for each s of SETTLE_WINDOWS below the run's
+    own settling, as changes from the run's own figures (the same waveform: a run that stops after s + 127 bits
+    computes the same time points up to its stop)."""
+    from ..analysis import eye as eye_an
+    out = {}
+    for s in SETTLE_WINDOWS:
+        if s >= run_.settle_bits:
+            continue
+        keep = run_.t < (s + eye.PATTERN_BITS) / run_.rate
+        try:
+            e = eye_an.analyse(run_.t[keep], run_.y[keep], eye.bits(eye.PATTERN_BITS), 1 / run_.rate, s)
+        except ValueError:
+            continue
+        out[s] = [100 * (e.height - run_.eye.height) / (2 * imod), e.dj_ui - run_.eye.dj_ui]
+    return out
 
 
 def _f(v, fmt):
@@ -363,6 +389,15 @@ def write_report(res: Result) -> Path:
     lines += ["| " + " | ".join(r) + " |" for r in rows(res)]
     lines += ["", "| " + " | ".join(COST_COLUMNS) + " |", "|" + "---|" * len(COST_COLUMNS)]
     lines += ["| " + " | ".join(r) + " |" for r in costs(res)]
+    if res.windows:
+        cols = ["level", "corner", "Imod", "code"] + [f"{s} bits: eye / Dj change" for s in SETTLE_WINDOWS]
+        lines += ["", "Settling read off the reference runs (the eye over the period after fewer settling bits):", "",
+                  "| " + " | ".join(cols) + " |", "|" + "---|" * len(cols)]
+        for key, w in res.windows.items():
+            lv, corner, mc, code = key.split()
+            lines.append(f"| {LEVEL_NAMES[lv]} | {corner} | {IMODS.get(int(mc), mc)} | {code} | "
+                         + " | ".join(f"{w[s][0]:+.3f} / {w[s][1]:+.4f}" if s in w else "-" for s in SETTLE_WINDOWS)
+                         + " |")
     lines += ["", "## Verdicts", ""]
     lines += [f"- {name}: " + ("holds at every level, corner, modulation and code" if not miss
                                else "misses: " + "; ".join(miss)) for name, miss in res.misses.items()]

@@ -70,6 +70,14 @@ test and fixture: a benchmark, no test fails on seconds. The profile before and 
     dial-peak bench orientation --build build/drv1 --corners tt,ss85,ff-40 --codes 5,3,7
                                                          # the triode pfets' orientation forced each way: eye and the
                                                          # chain's bandwidth, schematic and extracted
+    dial-peak bench method --build build/drv1 --corners tt,ss85,ff-40 --methods save,settle=127,step=6p,reduce=1p,spec \
+        --codes 'pex:tt=5:6,ss85=3:4,ff-40=7:8;sch:tt=7:8,ss85=4:5,ff-40=10:11'
+                                                         # the eye transient's method (settling bits, largest step,
+                                                         # saved vectors, the R-C network's reduction; spec: the one in
+                                                         # force) against the reference method on both levels, 8 and
+                                                         # 2 mA: eye, Dj, Imod, power, ngspice's own accounting
+                                                         # (build/reports/method.md); --cost: one transient a level,
+                                                         # reference and spec side by side under GNU time (make bench-eye)
     dial-peak bench modulation | peak-dac | startup       # static DAC sweeps; VDD ramps 10 ns and 10 us
     dial-peak bench offset                               # idle output per crossing-point (offset) code, the code trim picks
     dial-peak bench budget --corners ss85 --codes 4 [--docs]   # gain and swing budget at VDD and VDD - 5 % (docs/gain-budget.md)
