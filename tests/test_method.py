@@ -6,6 +6,8 @@ process.yaml's reduction of the R-C network, held to the reference method (bench
   not measured, or no point at all is a miss. The bounds are the spec's (method_hold), 'alone' for one setting
   changed and 'together' for more.
 - parse: bad methods and codes are refused in one line."""
+from pathlib import Path
+
 import pytest
 
 from dial_peak import config
@@ -189,7 +191,7 @@ def test_reduce_refuses_a_limit_of_nothing(tmp_path, tau, degree):
 
 # --- the spec's method held to the reference in CI, and planted copies of the spec that must miss ---------------------
 
-CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_the_rows_text_says_what_the_eye_is_measured_over():
@@ -246,3 +248,89 @@ def test_a_planted_method_misses_its_hold(held, fault, what):
     assert m != held[None][0], "the planted copy's method was not the one simulated"
     miss = res.misses["spec"]
     assert miss and any(x.split(": ")[1].startswith(what) for x in miss), miss
+
+
+# --- the R-C reduction held on the built lane: the spec's against none, and a planted copy of the code ---------------
+
+def _lane_from_code_copy(built, corner, tmp, patch):
+    """The extracted lane as pex.lane_extracted writes it, by a copy of src/ with the patch applied (spec/ and cells/
+    linked beside it), in a process of its own."""
+    import os
+    import shutil
+    import subprocess
+    import sys
+    import planted
+    root = tmp / "copy"
+    shutil.copytree(config.ROOT / "src", root / "src", ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
+    for d in ("spec", "cells", "benches"):
+        (root / d).symlink_to(config.ROOT / d)
+    planted.apply(CASES / "method_faults" / patch, root)
+    out = tmp / "lane"
+    code = ("import sys; from pathlib import Path; import dial_peak; from dial_peak import config, pex; "
+            "c = config.corners(sys.argv[2])[0]; b = Path(sys.argv[1]); print(dial_peak.__file__); "
+            "print(pex.lane_wrapped(pex.lane_rc(b, c), b / 'lane.spice', config.rc_style(c), c.name, Path(sys.argv[3])))")
+    r = subprocess.run([sys.executable, "-c", code, str(built.out), corner.name, str(out)], capture_output=True,
+                       text=True, env=dict(os.environ, PYTHONPATH=str(root / "src"), DIAL_PEAK_BUILD=str(tmp / "build")),
+                       stdin=subprocess.DEVNULL)
+    assert r.returncode == 0, r.stderr[-2000:]
+    used, lane = r.stdout.strip().splitlines()[-2:]
+    assert Path(used).resolve().is_relative_to(root.resolve()), f"the copy was not the code that ran: {used}"
+    return Path(lane)
+
+
+REDUCE_BITS = 24
+
+
+@pytest.fixture(scope="module")
+def reduction(built, tmp_path_factory):
+    """At tt (nominal R-C style), peaking code 5, 8 mA: the extracted lane without the reduction, with the spec's,
+    and with the planted copy's (tests/cases/method_faults/reduce_drops_capacitance.patch), each in a 24-bit transient
+    of the spec's method (8 settling bits); the unreduced lane's static Imod at code 15."""
+    from dial_peak import ngspice, pex
+    from dial_peak.benches import eye, modulation
+    tt = config.corners("tt")[0]
+    tmp = tmp_path_factory.mktemp("reduction")
+    lanes = {"none": pex.lane_wrapped(pex.lane_rc(built.out, tt), built.out / "lane.spice", config.rc_style(tt), "tt",
+                                      tmp / "none", setting={"reduce_tau_s": 0.0}),
+             "spec": pex.lane_extracted(built.out, tt),
+             "planted": _lane_from_code_copy(built, tt, tmp, "reduce_drops_capacitance.patch")}
+    how = eye.method(settle_bits=8)
+    jobs = [eye.job(tt, 5, 15, n_bits=REDUCE_BITS, how=how, extra={"LANE": p}, tag=f"reduction-{k}")
+            for k, p in lanes.items()]
+    res = ngspice.run_all(jobs + modulation.jobs([tt], codes=[15], lane=lanes["none"], tag="-reduction-none"))
+    return lanes, dict(zip(lanes, res)), modulation.measure(res[-1])["imod"][0]
+
+
+def _moved(a, b) -> float:
+    import numpy as np
+    x, y = (np.loadtxt(r.out_dir / "eye.txt", ndmin=2) for r in (a, b))
+    return float(np.abs(np.interp(y[:, 0], x[:, 0], x[:, 1]) - y[:, 1]).max())
+
+
+def test_the_spec_reduction_holds_and_a_planted_one_does_not(reduction):
+    """The load current of the reduced lane, pointwise, within the 'alone' bound of method_hold (% of 2 x Imod) of the
+    unreduced lane's; the planted copy's (capacitance of the reduced nodes dropped) past it. The reduced netlists hold
+    fewer nodes than the unreduced one."""
+    lanes, runs, imod = reduction
+    assert 7e-3 < imod < 9e-3, imod
+    bound = config.design()["method_hold"]["alone"]["eye_pct"] / 100 * 2 * imod
+    nodes = {k: runs[k].rusage()["equations"] for k in runs}
+    assert nodes["spec"] < 0.8 * nodes["none"] and nodes["planted"] == nodes["spec"], nodes
+    assert _moved(runs["spec"], runs["none"]) < bound, _moved(runs["spec"], runs["none"])
+    assert _moved(runs["planted"], runs["none"]) > bound, _moved(runs["planted"], runs["none"])
+
+
+def test_rusage_read_whole_or_an_error():
+    """Every line of ngspice's accounting the benches read is there, or the reading is an error (never a zero)."""
+    from dial_peak import ngspice
+    from dial_peak.ngspice import RUSAGE
+    text = "\n".join(f"{label} = {k + 1}.5" for k, label in enumerate(RUSAGE.values()))
+    got = ngspice.Result(ngspice.Job("eye", "x"), text, 0.0).rusage()
+    assert got == {key: k + 1.5 for k, key in enumerate(RUSAGE)}
+    for label in RUSAGE.values():
+        short = "\n".join(ln for ln in text.splitlines() if not ln.startswith(label + " "))
+        with pytest.raises(DialPeakError, match="rusage"):
+            ngspice.Result(ngspice.Job("eye", "x"), short, 0.0).rusage()
+    garbled = text.replace("Transient timepoints = ", "Transient timepoints = n/a ")
+    with pytest.raises(DialPeakError, match="Transient timepoints"):
+        ngspice.Result(ngspice.Job("eye", "x"), garbled, 0.0).rusage()
