@@ -301,7 +301,7 @@ def reduction(built, tmp_path_factory):
     return lanes, dict(zip(lanes, res)), modulation.measure(res[-1])["imod"][0]
 
 
-def _moved(a, b) -> float:
+def _current_moved(a, b) -> float:
     import numpy as np
     x, y = (np.loadtxt(r.out_dir / "eye.txt", ndmin=2) for r in (a, b))
     return float(np.abs(np.interp(y[:, 0], x[:, 0], x[:, 1]) - y[:, 1]).max())
@@ -316,8 +316,8 @@ def test_the_spec_reduction_holds_and_a_planted_one_does_not(reduction):
     bound = config.design()["method_hold"]["alone"]["eye_pct"] / 100 * 2 * imod
     nodes = {k: runs[k].rusage()["equations"] for k in runs}
     assert nodes["spec"] < 0.8 * nodes["none"] and nodes["planted"] == nodes["spec"], nodes
-    assert _moved(runs["spec"], runs["none"]) < bound, _moved(runs["spec"], runs["none"])
-    assert _moved(runs["planted"], runs["none"]) > bound, _moved(runs["planted"], runs["none"])
+    assert _current_moved(runs["spec"], runs["none"]) < bound, _current_moved(runs["spec"], runs["none"])
+    assert _current_moved(runs["planted"], runs["none"]) > bound, _current_moved(runs["planted"], runs["none"])
 
 
 def test_rusage_read_whole_or_an_error():
@@ -334,3 +334,20 @@ def test_rusage_read_whole_or_an_error():
     garbled = text.replace("Transient timepoints = ", "Transient timepoints = n/a ")
     with pytest.raises(DialPeakError, match="Transient timepoints"):
         ngspice.Result(ngspice.Job("eye", "x"), garbled, 0.0).rusage()
+
+
+@pytest.mark.parametrize("order", [+1, -1])
+def test_worst_is_the_largest_magnitude_in_either_order(order):
+    """The summary's worst change keeps its sign and is the largest in size, whichever order the points come in."""
+    vals = [0.10, -0.30, 0.25][::order]
+    assert method.worst(vals) == -0.30 and method.worst([0.2, 0.1][::order]) == 0.2
+    assert method.worst([]) is None
+
+
+def test_summary_reads_each_corner_and_level_apart():
+    """One corner's point moved while the rest stay: only that corner's row shows it, at its level."""
+    got = _moved("eye_pct", "ss85", lambda v: v + 0.4)
+    res = method.Result("b", [{"name": "reference"}, {"name": "x"}], {}, points=_ref() + got)
+    rows = {(r[1], r[2]): r for r in method.summary(res)}
+    assert rows[("extracted", "ss85")][4] == "+0.400" and rows[("schematic", "ss85")][4] == "+0.000"
+    assert all(r[4] == "+0.000" for k, r in rows.items() if k[1] != "ss85")

@@ -358,6 +358,35 @@ def costs(res: Result) -> list[list[str]]:
     return out
 
 
+def worst(values: list[float]) -> float | None:
+    """The value of largest magnitude (its sign kept), None for none."""
+    return max(values, key=abs) if values else None
+
+
+def summary(res: Result) -> list[list[str]]:
+    """Per method, level and corner: each figure's change of largest magnitude over its codes and modulations, and
+    how many row verdicts turned."""
+    ref = {(p.level, p.corner, p.mcode, p.code): p for p in res.points if p.method == "reference"}
+    out = []
+    for m in res.methods[1:]:
+        for lv in LEVELS:
+            for corner in dict.fromkeys(p.corner for p in res.points):
+                pts = [(p, ref.get((p.level, p.corner, p.mcode, p.code))) for p in res.points
+                       if p.method == m["name"] and p.level == lv and p.corner == corner]
+                pts = [(p, r) for p, r in pts if r is not None]
+                if not pts:
+                    continue
+                out.append([m["name"], LEVEL_NAMES[lv], corner, str(len(pts)),
+                            _f(worst([p.eye_pct - r.eye_pct for p, r in pts]), "+.3f"),
+                            _f(worst([p.dj_ui - r.dj_ui for p, r in pts]), "+.4f"),
+                            _f(worst([(p.imod_a / r.imod_a - 1) * 100 for p, r in pts]), "+.3f"),
+                            _f(worst([(p.power_w / r.power_w - 1) * 100 for p, r in pts]), "+.3f"),
+                            str(sum((p.eye_ok != r.eye_ok) + (p.dj_ok != r.dj_ok) for p, r in pts))])
+    return out
+
+
+SUMMARY_COLUMNS = ("method", "level", "corner", "points", "eye change (points)", "Dj change UI", "Imod change %",
+                   "power change %", "verdicts turned")
 COST_COLUMNS = ("method", "level", "runs", "median transient s", "ratio", "time points", "iterations", "equations",
                 "load s", "factor s", "solve s", "trunc s", "deck loading s", "peak MB")
 
@@ -366,6 +395,7 @@ def print_table(res: Result) -> None:
     from rich.table import Table
     for title, cols, body in (("eye methods against the reference (eye in % of each netlist's own 2 x Imod)",
                                COLUMNS, rows(res)),
+                              ("each method's largest change at each corner", SUMMARY_COLUMNS, summary(res)),
                               ("cost per method (median over its runs)", COST_COLUMNS, costs(res))):
         t = Table(title=title)
         for col in cols:
@@ -387,6 +417,8 @@ def write_report(res: Result) -> Path:
              + ", ".join(f"{k} {v:+d}" for k, v in res.ocodes.items()) + ".", "",
              "| " + " | ".join(COLUMNS) + " |", "|" + "---|" * len(COLUMNS)]
     lines += ["| " + " | ".join(r) + " |" for r in rows(res)]
+    lines += ["", "| " + " | ".join(SUMMARY_COLUMNS) + " |", "|" + "---|" * len(SUMMARY_COLUMNS)]
+    lines += ["| " + " | ".join(r) + " |" for r in summary(res)]
     lines += ["", "| " + " | ".join(COST_COLUMNS) + " |", "|" + "---|" * len(COST_COLUMNS)]
     lines += ["| " + " | ".join(r) + " |" for r in costs(res)]
     if res.windows:
