@@ -26,7 +26,7 @@ tran_step: 1.0e-12         # s, transient step of the eye benches (ngspice TSTEP
 tran_max_step: 6.0e-12     # s, the largest internal step of those transients (ngspice TMAX)
 eye_save: read             # 'read': the deck keeps only the vectors the bench reads (.save); 'all': every node's waveform
 # The method before issue 44 (2026-12-21, main at 1bb2a92): the reference a method is held to (bench method).
-eye_method_reference: {settle_bits: 254, tran_max_step: 3.0e-12, eye_save: all, reduce_tau_s: 0.0}
+eye_method_reference: {settle_bits: 254, tran_max_step: 3.0e-12, eye_save: all, reduce_tau_s: 0.0, model_lib_read: whole}
 # How far a method may move a figure from the reference's (bench method): one setting changed alone, and all the taken
 # settings together; eye height in points of % of 2 x Imod, Dj in UI, static Imod and power in % of the reference's.
 # A setting is taken only where every figure holds and no row's verdict changes.

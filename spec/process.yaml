@@ -2,6 +2,9 @@
 pdk: sky130A               # the kit the cells are drawn for: $PDK_ROOT/sky130A (env PDK, if set, must name it)
 # kit files, relative to $PDK_ROOT/<pdk>
 model_lib: libs.tech/combined/sky130.lib.spice
+# How a deck's `.lib` reads it: 'section', a file of the corner's section alone (ngspice.model_library: the same model
+# text, read in 0.3-0.5 s where the whole file's every section costs 10-13 s a run); 'whole', the kit's file itself.
+model_lib_read: section
 spinit: libs.tech/combined/spinit                 # copied to .spiceinit beside each deck
 xschemrc: libs.tech/xschem/xschemrc
 magicrc: libs.tech/magic/sky130A.magicrc          # layout: drawing, Magic DRC, extraction

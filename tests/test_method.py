@@ -23,7 +23,8 @@ TOGETHER = {"eye_pct": 0.5, "dj_ui": 0.005, "imod_pct": 0.5, "power_pct": 0.5}
 def test_hold_bounds_and_reference_are_the_specs():
     assert method.bounds("alone") == ALONE and method.bounds("together") == TOGETHER
     ref = method.reference()
-    assert (ref.settle_bits, ref.tran_max_step, ref.eye_save, ref.reduce_tau_s) == (254, 3e-12, "all", 0.0)
+    assert (ref.settle_bits, ref.tran_max_step, ref.eye_save, ref.reduce_tau_s, ref.model_lib_read) == \
+        (254, 3e-12, "all", 0.0, "whole")
 
 
 def test_kind_of_a_method():
@@ -351,3 +352,53 @@ def test_summary_reads_each_corner_and_level_apart():
     rows = {(r[1], r[2]): r for r in method.summary(res)}
     assert rows[("extracted", "ss85")][4] == "+0.400" and rows[("schematic", "ss85")][4] == "+0.000"
     assert all(r[4] == "+0.000" for k, r in rows.items() if k[1] != "ss85")
+
+
+# --- the model library read one section at a time (ngspice.model_library) --------------------------------------------
+
+def test_model_library_is_the_kits_section_with_its_includes_made_absolute():
+    from dial_peak import ngspice
+    import re
+    kit = config.pdk_file("model_lib")
+    for section in ("tt", "ss", "ff", "tt_mm"):
+        got = ngspice.model_library(section).read_text().splitlines()
+        want = re.search(rf"^\.lib {section}\n(.*?)^\.endl {section}$", kit.read_text(), re.M | re.S).group(1)
+        assert got[1] == f".lib {section}" and got[-1] == f".endl {section}", got[:2]
+        body = got[2:-1]
+        assert len(body) == len(want.splitlines())
+        for a, b in zip(body, want.splitlines()):
+            if b.startswith(".include "):
+                assert a == f".include {kit.parent / b.split()[1]}" and Path(a.split()[1]).is_file(), (a, b)
+            else:
+                assert a == b
+    with pytest.raises(DialPeakError, match="no section 'nokit'"):
+        ngspice.model_library("nokit")
+    with pytest.raises(DialPeakError, match="model_lib_read"):
+        ngspice.corner_params(config.corners("tt")[0], "half")
+
+
+@pytest.fixture(scope="module")
+def lib_reads():
+    """A short eye run (16 bits) at each section the benches use, with the kit's whole library and with its section;
+    the mismatch section as the Monte Carlo runs it (a seeded die, mc.die_prefix)."""
+    from dial_peak import ngspice
+    from dial_peak.benches import eye, mc
+    corners = config.corners("tt,ss85,ff-40")
+    corners.append(mc.mc_corner(corners[0]))
+    jobs = [eye.job(c, 7, 15, n_bits=16, how=eye.method(settle_bits=4, model_lib_read=read),
+                    extra={"MC_PREFIX": mc.die_prefix(25)} if c.lib.endswith("_mm") else {},
+                    tag=f"lib-{c.name}-{read}") for c in corners for read in ("whole", "section")]
+    res = ngspice.run_all(jobs)
+    return list(zip(jobs[::2], res[::2], res[1::2]))
+
+
+def test_a_section_read_alone_gives_the_same_run_as_the_whole_library(lib_reads):
+    """The same waveform to the last printed digit and the same measures, at tt, ss85, ff-40 and the mismatch section;
+    the section's deck reads less (ngspice's own loading time) and names the section's file."""
+    for job, whole, section in lib_reads:
+        assert (whole.out_dir / "eye.txt").read_bytes() == (section.out_dir / "eye.txt").read_bytes(), job.tag
+        assert whole.scalars() == section.scalars(), job.tag
+        if not job.corner.lib.endswith("_mm"):      # (mc_source reads the deck again: its loading time is the second's)
+            assert section.rusage()["loading_s"] < whole.rusage()["loading_s"], job.tag
+        assert ".lib " + str(config.pdk_file("model_lib")) in (whole.out_dir / "eye.cir").read_text()
+        assert f"sky130.lib.{job.corner.lib}.spice" in (section.out_dir / "eye.cir").read_text()

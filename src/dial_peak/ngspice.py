@@ -35,7 +35,7 @@ from pathlib import Path
 import numpy as np
 from rich.console import Console
 
-from .config import BUILD_DIR, BENCH_DIR, Corner, DialPeakError, pdk_file, usable_cores
+from .config import BUILD_DIR, BENCH_DIR, Corner, DialPeakError, pdk_file, process, usable_cores, write_whole
 from .verify import runner
 
 console = Console(stderr=True)
@@ -122,8 +122,46 @@ RUSAGE = {"elapsed_s": "Total elapsed time (seconds)", "peak_mb": "Maximum ngspi
           "trunc_s": "Transient trunc time"}
 
 
-def corner_params(corner: Corner) -> dict:
-    return {"MODEL_LIB": str(pdk_file("model_lib")), "CORNER": corner.lib, "TEMP": f"{corner.temp:g}"}
+LIB_READS = ("section", "whole")
+
+
+def corner_params(corner: Corner, read: str | None = None) -> dict:
+    """The deck's `.lib @MODEL_LIB@ @CORNER@` and temperature. read (default spec/process.yaml model_lib_read):
+    'whole', the kit's library file itself; 'section', a file of the corner's section alone (model_library)."""
+    read = read or process()["model_lib_read"]
+    if read not in LIB_READS:
+        raise DialPeakError(f"model_lib_read '{read}': one of {', '.join(LIB_READS)}")
+    lib = pdk_file("model_lib") if read == "whole" else model_library(corner.lib)
+    return {"MODEL_LIB": str(lib), "CORNER": corner.lib, "TEMP": f"{corner.temp:g}"}
+
+
+SECTION_INCLUDE = re.compile(r'^(\s*\.include\s+)"?([^"\s]+)"?', re.I | re.M)
+
+
+def model_library(section: str) -> Path:
+    """The kit's model library cut to one section: `.lib <section>` ... `.endl <section>` of spec/process.yaml
+    model_lib, its includes made absolute (they name the kit's own files, which go on including theirs), written once
+    into the build folder. ngspice reads the files of every section of a library it is given (10-13 s a run for
+    sky130.lib.spice), the one section's in 0.3-0.5 s; the models a deck gets are the same text
+    (docs/eye-method.md, 'The model library')."""
+    kit = pdk_file("model_lib")
+    m = re.search(rf"^\.lib\s+{re.escape(section)}\s*\n(.*?)^\.endl\s+{re.escape(section)}\s*$", kit.read_text(),
+                  re.M | re.S | re.I)
+    if not m:
+        raise DialPeakError(f"{kit} has no section '{section}'")
+    body = m.group(1)
+    if re.search(r"^\s*\.lib\s", body, re.M | re.I):
+        raise DialPeakError(f"{kit} section '{section}' calls another library section: not cut")
+    body = SECTION_INCLUDE.sub(lambda x: x.group(1) + str(Path(x.group(2)) if Path(x.group(2)).is_absolute()
+                                                         else kit.parent / x.group(2)), body)
+    text = (f"* Section '{section}' of {kit}, cut out by dial-peak (ngspice.model_library): its includes made "
+            f"absolute.\n.lib {section}\n{body}.endl {section}\n")
+    out = BUILD_DIR / "models" / f"{kit.stem}.{section}.spice"
+    with _path_lock(out):
+        if not out.is_file() or out.read_text() != text:
+            out.parent.mkdir(parents=True, exist_ok=True)
+            write_whole(out, text)
+    return out
 
 
 def fill(template: str, params: dict) -> str:
@@ -162,7 +200,7 @@ def fill_deck(job: Job, folder: Path) -> Path:
     folder.mkdir(parents=True)
     params = copy_inputs(job.params, folder)
     if job.corner is not None:
-        params.update(corner_params(job.corner))
+        params.update(corner_params(job.corner, job.params.get("_LIB_READ")))
     spinit = pdk_file("spinit").read_text()
     # ngspice's own threading slows parallel runs badly (TOOLNOTES): one thread per process.
     (folder / ".spiceinit").write_text(spinit + "\nset num_threads=1\n")

@@ -33,22 +33,24 @@ class EyeRun:
     settle_bits: int            # bits discarded before the eye was folded (the run's method)
 
 
-METHOD_KEYS = ("settle_bits", "tran_max_step", "eye_save")
+METHOD_KEYS = ("settle_bits", "tran_max_step", "eye_save", "model_lib_read")
 SAVES = ("all", "read")
 
 
 def method(**changes) -> dict:
-    """The eye transient's method: spec/design.yaml's settle_bits, tran_max_step and eye_save, with `changes`
-    (bench method holds another method against the reference)."""
+    """The eye transient's method: spec/design.yaml's settle_bits, tran_max_step and eye_save and spec/process.yaml's
+    model_lib_read, with `changes` (bench method holds another method against the reference)."""
     d = config.design()
-    m = {k: d[k] for k in METHOD_KEYS}
+    m = {k: d[k] for k in METHOD_KEYS[:3]}
+    m["model_lib_read"] = config.process()["model_lib_read"]
     m.update(changes)
     if unknown := set(m) - set(METHOD_KEYS):
         raise config.DialPeakError(f"eye method: unknown setting {', '.join(sorted(unknown))}")
     if not (isinstance(m["settle_bits"], int) and m["settle_bits"] >= 0) or not float(m["tran_max_step"]) > 0 \
-            or m["eye_save"] not in SAVES:
+            or m["eye_save"] not in SAVES or m["model_lib_read"] not in ngspice.LIB_READS:
         raise config.DialPeakError(f"eye method {m}: settle_bits a whole number >= 0, tran_max_step > 0 s, "
-                                   f"eye_save one of {', '.join(SAVES)}")
+                                   f"eye_save one of {', '.join(SAVES)}, model_lib_read one of "
+                                   f"{', '.join(ngspice.LIB_READS)}")
     return m
 
 
@@ -77,7 +79,7 @@ def job(corner, pcode: int, mcode: int, load: str = "osa", rate: float | None = 
              OCODE=ocode, CODE_SOURCES=code_sources(pcode, mcode, ocode), LOAD=subckt, SIGNAL=signal,
              TSTEP=f"{d['tran_step']:g}", TMAX=f"{float(m['tran_max_step']):g}", TSTOP=f"{tstop:.6g}",
              TMEAS=f"{m['settle_bits'] / rate:.6g}", SAVE=saved_vectors(load) if m["eye_save"] == "read" else "",
-             VDD_WAVE=f"dc {config.supply():g}", MC_PREFIX="")
+             VDD_WAVE=f"dc {config.supply():g}", MC_PREFIX="", _LIB_READ=m["model_lib_read"])
     p.update(extra or {})
     return ngspice.Job(bench, tag or f"{corner.name}-p{pcode}-m{mcode}-{load}" + (f"-o{ocode:+d}" if ocode else ""),
                        p, corner)

@@ -4,7 +4,8 @@ reference method, on both levels, in each row's unit.
 A method is the reference (spec/design.yaml eye_method_reference: the method before issue 44) with some of its
 settings changed: `save` (the deck keeps only the vectors the bench reads), `settle=N` (settling bits), `step=X`
 (largest internal step, s; '6p' is 6 ps), `reduce=X` (the extracted lane's R-C network reduced below time constant
-X, s: extraction.reduce); joined by '+' ('settle=64+step=6p+save'), or `spec` (spec/design.yaml's method with
+X, s: extraction.reduce), `lib=section` (the deck reads its corner's section of the model library alone,
+ngspice.model_library); joined by '+' ('settle=64+step=6p+save'), or `spec` (spec/design.yaml's method with
 spec/process.yaml's reduction: the one the benches run). Each method runs, at each corner and level (the schematic
 lane; the built lane's R-C netlist at the paired R-C corner, simplified as spec/process.yaml says):
 
@@ -45,6 +46,7 @@ class Method:
     tran_max_step: float
     eye_save: str
     reduce_tau_s: float
+    model_lib_read: str = "whole"
 
     @property
     def slug(self) -> str:
@@ -52,24 +54,25 @@ class Method:
 
     @property
     def eye(self) -> dict:
-        return eye.method(settle_bits=self.settle_bits, tran_max_step=self.tran_max_step, eye_save=self.eye_save)
+        return eye.method(settle_bits=self.settle_bits, tran_max_step=self.tran_max_step, eye_save=self.eye_save,
+                          model_lib_read=self.model_lib_read)
 
     def changed(self, ref: "Method") -> list[str]:
         """The settings it changes from the reference."""
-        return [k for k in ("settle_bits", "tran_max_step", "eye_save", "reduce_tau_s")
+        return [k for k in ("settle_bits", "tran_max_step", "eye_save", "reduce_tau_s", "model_lib_read")
                 if getattr(self, k) != getattr(ref, k)]
 
 
 def reference() -> Method:
     r = config.design()["eye_method_reference"]
     return Method("reference", int(r["settle_bits"]), float(r["tran_max_step"]), str(r["eye_save"]),
-                  float(r["reduce_tau_s"]))
+                  float(r["reduce_tau_s"]), str(r["model_lib_read"]))
 
 
 def of_spec() -> Method:
     d = config.design()
     return Method("spec", int(d["settle_bits"]), float(d["tran_max_step"]), str(d["eye_save"]),
-                  float(pex.settings()["reduce_tau_s"]))
+                  float(pex.settings()["reduce_tau_s"]), str(config.process()["model_lib_read"]))
 
 
 def _seconds(text: str) -> float:
@@ -98,11 +101,13 @@ def parse(text: str) -> list[Method]:
                     m["tran_max_step"] = _seconds(value)
                 elif key == "reduce" and _seconds(value) >= 0:
                     m["reduce_tau_s"] = _seconds(value)
+                elif key == "lib" and value in ngspice.LIB_READS:
+                    m["model_lib_read"] = value
                 else:
                     raise ValueError(item)
         except ValueError:
-            raise DialPeakError(f"--methods '{part}': give save, settle=<bits>, step=<s>, reduce=<s> joined by '+' "
-                                "(e.g. settle=64+step=6p), or spec")
+            raise DialPeakError(f"--methods '{part}': give save, settle=<bits>, step=<s>, reduce=<s>, lib=section|whole "
+                                "joined by '+' (e.g. settle=64+step=6p), or spec")
         m["name"] = part
         out.append(Method(**m))
     if not out:
@@ -412,7 +417,7 @@ def write_report(res: Result) -> Path:
     ref = reference()
     lines = ["# eye methods against the reference (dial-peak bench method)", "",
              f"Build: {res.build}. Reference: settle {ref.settle_bits} bits, largest step {ref.tran_max_step:g} s, "
-             f"saved vectors {ref.eye_save}, reduction {ref.reduce_tau_s:g} s. Bounds (spec/design.yaml method_hold): "
+             f"saved vectors {ref.eye_save}, reduction {ref.reduce_tau_s:g} s, model library read {ref.model_lib_read}. Bounds (spec/design.yaml method_hold): "
              f"alone {bounds('alone')}, together {bounds('together')}. Offset codes (the reference netlists' trims): "
              + ", ".join(f"{k} {v:+d}" for k, v in res.ocodes.items()) + ".", "",
              "| " + " | ".join(COLUMNS) + " |", "|" + "---|" * len(COLUMNS)]
