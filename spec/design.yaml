@@ -21,7 +21,7 @@ load_z_current: 0.37e-3  # A, DC current the load carries in the chain (tail/2 p
 # compare levels): bits simulated = settle_bits + one full PRBS-7 period (127) measured. Chosen by bench method
 # (docs/eye-method.md): each setting held alone, and all together, against eye_method_reference at three corners on
 # both levels, within method_hold.
-settle_bits: 127           # bits discarded before the eye is folded (the eye_height and dj rows' method)
+settle_bits: 190           # bits discarded before the eye is folded (the eye_height and dj rows' method)
 tran_step: 1.0e-12         # s, transient step of the eye benches (ngspice TSTEP: its first step and its output hint)
 tran_max_step: 6.0e-12     # s, the largest internal step of those transients (ngspice TMAX)
 eye_save: read             # 'read': the deck keeps only the vectors the bench reads (.save); 'all': every node's waveform

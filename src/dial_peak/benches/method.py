@@ -293,7 +293,7 @@ def run(build_dir: Path | None, corners, codes: dict[str, dict[str, list[int]]],
     return res
 
 
-SETTLE_WINDOWS = (16, 32, 64, 96, 127)
+SETTLE_WINDOWS = (16, 32, 64, 96, 127, 160, 190, 224)
 
 
 def settling(run_: eye.EyeRun, imod: float) -> dict[int, list[float]]:
