@@ -37,6 +37,8 @@ both times, 2026-12-18; the eye transients' 3 ps step, the extracted out_stage's
 26 min 36 s at 68df1a2 (472 passed both times, 2026-12-18; the trim's and the dies' walks back, the faults as patches). `make bench-ci`
 prints the wall time and the tool runs (ngspice, Magic, netgen, KLayout, xschem; reused runs apart) per test module,
 test and fixture: a benchmark, no test fails on seconds. The profile before and after: `docs/ci-profile.md`.
+`make bench-eye` runs one 8 mA eye transient at tt on each level in the reference method and in the spec's, side by
+side under GNU time, and prints the wall time and peak memory with their ratios (`docs/eye-method.md`).
 
 ## Commands
 

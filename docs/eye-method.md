@@ -24,4 +24,133 @@ Every eye deck ends with `rusage all`: ngspice's own accounting of the run (devi
 solve, truncation-error control, time points, iterations, equations, deck loading, peak size) is read back with every
 run (`ngspice.Result.rusage`; a missing line is an error) and tabulated by the bench.
 
-@@RESULTS@@
+## 1. Where an eye transient's time goes
+
+ngspice's own accounting of whole runs, the median over six 8 mA runs a level (three corners, two codes each) from
+`dial-peak bench method` (2026-12-21, the build of `dial-peak build --lanes 1` on this code; the lane as drawn since
+8c027e1), eight simulations side by side on the 8-core machine (their wall times read slower than on a free core,
+the seconds of each part in proportion):
+
+@@COST@@
+
+- **Device evaluation ("load") is the largest part on both levels**: about 52 % of an extracted transient and 50 %
+  of a schematic one. The extracted lane holds 665 device instances (Magic writes every finger as its own device)
+  against the schematic's 75, and 10884 equations against 643.
+- **Factorisation** is the second part of an extracted run (21 %; KLU); solve and truncation-error control 4-5 %
+  each. Output and the rest: the remainder; keeping every node's waveform costs memory (2279 MB peak against 337 MB
+  with the five vectors read) more than time (within the spread of the runs).
+- **Reading the deck**: ngspice reads the files of *every* section of a `.lib` file it is given, not only the one
+  named: with the kit's `sky130.lib.spice` a deck spends 10-13 s loading on this machine before it simulates
+  anything (11 s median above, schematic; 13 s extracted). A file that holds the one section (section 3.6) loads in
+  0.3-0.5 s (schematic) and 1.7-2.2 s (extracted, its own netlist).
+- **How each part scales**: every part but loading scales with the time points: 26628 at 3 ps over 381 bits, 13784
+  at 6 ps (0.52), 17753 over 254 bits at 3 ps (0.67), 9191 over 254 bits at 6 ps; the iterations with them (2.8-2.9
+  a point at every step: a larger step costs no extra Newton iterations here). The transient is step-limited: the
+  step control never takes a step longer than the largest allowed (the time points are the bits' length over the
+  step, plus the input's edges). Load and factorisation per time point fall with the reduction of the R-C network
+  (section 3.4): 0.72 and 0.69 of the unreduced netlist's at the same time points.
+
+## 2. Each lever alone, then together (both levels, three corners, each row's unit)
+
+The table gives each method's largest change at each corner, over the codes and set modulations run (the bench's
+summary; every point is in its report). 8 mA: every method at both codes. 2 mA: see the notes under the table.
+
+@@SUMMARY@@
+
+@@VERDICTS@@
+
+### 2.1 Saved vectors (`eye_save: read`)
+The deck keeps only `v(outp) v(outn)`, the supply's branch and the load's sense sources (`eye.saved_vectors`): every
+figure of every point is the same to all printed digits on both levels (it changes what ngspice stores, not what it
+computes), and an extracted run peaks at 337 MB against 2279 MB (schematic 91 MB against 177 MB). Taken.
+
+### 2.2 Settling bits (`settle_bits`)
+Read off the reference runs, each a 381-bit waveform: the eye over the PRBS-7 period that follows `s` settling bits
+is what a run stopping after `s + 127` bits computes (the same time points up to its stop). The changes from the
+reference's 254:
+
+@@WINDOWS@@
+
+Something in the lane settles over tens of nanoseconds (the eye moves by about 1 % of 2 x Imod over the first 32
+bits at 8 mA, both levels). With 127 settling bits the schematic lane holds everywhere (0.064 points at most), but
+the extracted lane's closed eye at ss85 code 4 moved by +0.437 points (and +0.504 with the other levers): past the
+bound alone and together; 127 was not taken. 190 bits: within 0.09 points and 0.0009 UI at every point read at
+8 mA on both levels. Taken: 190 settling bits, 317 bits simulated where 381 were (0.83). A balanced start (the input
+at its common mode until the first edge) was tried on the schematic lane at tt, ss85 and ff-40: it settles from the
+other side (the eye reads high and falls) over as many bits, and was not taken.
+
+### 2.3 Largest step (`tran_max_step`)
+6 ps holds alone on both levels (0.246 points at most, extracted ff-40 code 8); 7 ps was run on the schematic lane
+(`--methods step=7p`) and missed at ff-40, 2 mA (-0.331 and -0.279 points). Taken: 6 ps, half the time points.
+`tests/test_tran_step.py` holds it pointwise on a 64-bit run against 1 ps (0.23 % of 2 x Imod against the 0.25 %
+bound; 12 ps 0.80 %, and fails).
+
+### 2.4 The R-C network reduced by time constant (`reduce_tau_s`, `reduce_max_degree`)
+`extraction.reduce`, TICER's quick-node elimination, after the 0.3 ohm shorting: a node no device, port or net name
+holds, of time constant C/G below 1 ps, is taken out; its resistors become the star-mesh between its resistive
+neighbours (exact at DC), its capacitance is shared to them by conductance. Nodes go fewest neighbours first; a node
+with more than six resistive neighbours stays, bounding the fill-in. Per R-C corner (nodes / resistors /
+capacitors, the shorted netlist then the reduced one):
+
+| R-C corner | shorted | reduced at 1 ps | nodes taken out | fast nodes kept for their fill-in |
+|---|---|---|---|---|
+| ngspice() | 7552 / 10782 / 6264 | 3314 / 7398 / 3586 | 4238 | 696 |
+| ngspice(hrhc) | 7599 / 10831 / 6227 | 3329 / 7500 / 3419 | 4270 | 708 |
+| ngspice(lrlc) | 7481 / 10612 / 6264 | 3300 / 7306 / 3658 | 4181 | 683 |
+
+Equations in ngspice: 10884 -> 6646 (tt; the devices' own inner nodes stay). The limit saturates: nearly every node
+it may take is far below 1 ps (ngspice(): 4107 nodes at 0.01 ps, 4221 at 0.1 ps, 4238 at 1 ps, 4239 at 10 ps and at
+100 ps). The degree bound is the knee: at 1 ps, 4 neighbours leave 4046 nodes and 7498 resistors, 6 leave 3314 and
+7398, 8 leave 3056 and 7661, 10 leave 2936 and 9115, none 4934 nodes out and 138227 resistors (all measured on the
+tt netlist of this build with `extraction.reduce`, 2026-12-21). Alone it moves no figure by more than 0.001 points
+and 0.0001 UI, and the DC not at all. Taken.
+
+The issue asked that a spec copy with the limit raised tenfold fail its hold: it cannot. Raised tenfold (10 ps) the
+reduction takes one node more (4239 against 4238), and a hold that only such a copy could fail would be a test that
+cannot fail. What the reduction must not get wrong is held instead: `tests/test_method.py` runs the built lane at tt
+without the reduction, with the spec's and with a copy of `src/` carrying a deliberate test bug (the reduced nodes'
+capacitance dropped: `tests/cases/method_faults/reduce_drops_capacitance.patch`), 24 bits each: the spec's moves the
+load current by 0.0001 mA, the planted copy by 0.199 mA, against the bound of 0.041 mA (0.25 % of 2 x Imod), and
+the planted copy fails. `tests/test_extraction.py` holds the reduced keepalive netlist to netgen and keeps the
+capacitance between every two nets; `tests/test_method.py` holds the star-mesh's values, the capacitance shared,
+each side of the time-constant limit, and the degree bound on small netlists.
+
+### 2.5 Parallel devices merged where all four terminals meet
+None can be: after the shorting and the reduction, no two of the 665 device instances share drain, gate, source and
+body nodes (every finger keeps its own terminal sub-nodes, joined to the others through resistors above 0.3 ohm;
+counted on the tt netlist). Nothing to take.
+
+### 2.6 The model library (`spec/process.yaml` `model_lib_read: section`)
+ngspice cannot keep a library loaded between processes, and every run is a process of its own (the run store keys,
+stores and reuses runs one deck at a time). What the profile showed instead: a deck's `.lib <file> <section>` makes
+ngspice read the files of every section of the file. `ngspice.model_library` writes the corner's section alone (its
+includes made absolute; they go on including the kit's own files) once per build folder; the deck reads the same
+model text. On the eye deck the waveform is the same file byte for byte and every measure the same at tt, ss85,
+ff-40 and on a seeded mismatch die (`tests/test_method.py`, 16-bit runs, both reads); loading 0.3-0.5 s against
+10-13 s. Taken for every deck (not only the eye's); the reference method reads the whole file. (An unseeded run of the
+mismatch section differs between the two reads: the draws are not seeded; no bench runs one.)
+
+### 2.7 Tried and not taken
+- `.option bypass=1` (skip the evaluation of devices whose terminals did not move): 40 bits of the extracted lane at
+  tt, 114 s against 110 s, the supply current moved 0.14 %. Not taken.
+- A copy of the FET model file holding only the four families the lane uses: loading 10.3 -> 8.3 s, the waveform the
+  same; superseded by the section read (2.6).
+
+## 3. The method taken
+
+`spec/design.yaml`: 190 settling bits, one PRBS-7 period measured (317 bits simulated), 6 ps largest step, the five
+vectors read; `spec/process.yaml`: the R-C network reduced below 1 ps (at most six resistive neighbours), the model
+library's section read alone. The eye height and Dj rows' method text (`spec/spec.yaml`) names the settling and the
+period measured; `tests/test_method.py` holds the text to `settle_bits`.
+
+What holds each setting in CI:
+- `tests/test_method.py`: the judge's bounds are the spec's; one figure just past its bound (eye, Dj, Imod, power) at
+  one corner and level, each side, alone and together, while the rest hold, is a miss, and just inside holds; a turned
+  verdict is a miss; a point without a reference or a figure is a miss. On the schematic lane at tt, 8 mA, code 7 the
+  spec's method holds against the reference (@@HELD@@), and two planted copies of the spec miss theirs: the step
+  raised to 12 ps (-0.715 points) and the settling cut to 16 bits (-1.087 points, Dj +0.0066 UI)
+  (`tests/cases/spec_faults/method_step_12ps.patch`, `method_settle_16.patch`).
+- `tests/test_tran_step.py` (the step), the reduction and library tests above, `tests/test_stimulus.py` (the bits the
+  deck simulates).
+
+@@TARGETS@@
