@@ -34,17 +34,17 @@ open:
       below the row at tt and ss/85 C at both set Imods, and at ff/-40 C at 2 mA (ff/-40 C at 8 mA passes); where the
       eye goes: docs/attribution.md (issue 28), the fix issues 36 and 37
     measured: >-
-      with the setting in force, at each corner's pick, eye in % of the extracted lane's own 2 x Imod: 8 mA tt code 5
-      45.1 % of 2 x 8.16 mA, ss85 code 3 -14.2 % of 2 x 8.41 mA, ff-40 code 7 82.4 % of 2 x 8.11 mA (passes); 2 mA
-      tt 54.0 %, ss85 -12.0 %, ff-40 60.4 %. The picks are those of the full 16-code run, made with resistors below
-      1 ohm shorted on every net (no code of 16 reached the row at tt; no eye at any code at ss85; schematic at its
-      pick at tt 89.9 %); not walked again with the setting in force
+      with the setting and the eye method in force (spec/design.yaml settle_bits 190, 6 ps, R-C reduced below 1 ps),
+      at each corner's pick, eye in % of the extracted lane's own 2 x Imod: 8 mA tt code 5 45.00 % of 2 x 8.155 mA,
+      ss85 code 3 -14.05 % of 2 x 8.414 mA, ff-40 code 7 82.11 % of 2 x 8.113 mA (passes); 2 mA tt 53.94 %, ss85
+      -12.00 %, ff-40 60.58 % (the reference method of issue 35: 45.13, -14.18, 82.40; 53.97, -12.05, 60.45 %). The
+      picks are those of the full 16-code run, made with resistors below 1 ohm shorted on every net (no code of 16
+      reached the row at tt; no eye at any code at ss85; schematic at its pick at tt 89.9 %); not walked again
     where: >-
-      8 mA: tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick (make test on cores 4-7, 2026-12-20, the
-      code of issue 35 after f1a1aee), the same figures from dial-peak bench simplification (docs/extraction.md 8);
-      2 mA: benches.eye_pex.run at the picks, 2 mA only, on dial-peak build --lanes 1 of the same code, 2026-12-20;
-      the 16 codes: dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --pex, 2026-12-18, the
-      code of 7ecc451 with the 1 ohm limit (docs/eye-pex-run.md)
+      dial-peak bench method --methods spec (8 mA and 2 mA, extracted codes tt=5:6, ss85=3:4, ff-40=7:8), 2026-12-21,
+      the code of issue 44 (docs/eye-method.md); CI: tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick
+      (8 mA); the 16 codes: dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --pex,
+      2026-12-18, the code of 7ecc451 with the 1 ohm limit (docs/eye-pex-run.md)
     limit: ">= 70 % of 2 x Imod"
     since: 2026-12-16
 
@@ -58,13 +58,14 @@ open:
       extraction) at each corner's paired R-C corner, at its own trimmed peaking code, 8 and 2 mA (bench eye --pex):
       above the row at tt and ss/85 C (ff/-40 C passes at both)
     measured: >-
-      with the setting in force, at each corner's pick: 8 mA tt code 5 0.241 UI, ss85 code 3 0.457 UI, ff-40 code 7
-      0.067 UI (passes); 2 mA tt 0.238 UI, ss85 0.713 UI, ff-40 0.069 UI (passes). The full 16-code run (resistors
-      below 1 ohm shorted on every net): at tt 0.245 UI at code 5 was the least of 16 codes
+      with the setting and the eye method in force (docs/eye-method.md), at each corner's pick: 8 mA tt code 5
+      0.242 UI, ss85 code 3 0.457 UI, ff-40 code 7 0.067 UI (passes); 2 mA tt 0.236 UI, ss85 0.708 UI, ff-40 0.069 UI
+      (passes). The full 16-code run (resistors below 1 ohm shorted on every net): at tt 0.245 UI at code 5 was the
+      least of 16 codes
     where: >-
-      8 mA: tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick (make test on cores 4-7, 2026-12-20, the
-      code of issue 35 after f1a1aee); 2 mA: benches.eye_pex.run at the picks, 2 mA only, on dial-peak build
-      --lanes 1 of the same code, 2026-12-20; the 16 codes: docs/eye-pex-run.md (2026-12-18, 1 ohm limit)
+      dial-peak bench method --methods spec, 2026-12-21, the code of issue 44 (docs/eye-method.md); CI:
+      tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick (8 mA); the 16 codes: docs/eye-pex-run.md
+      (2026-12-18, 1 ohm limit)
     limit: "<= 0.15 UI"
     since: 2026-12-16
 

@@ -6,6 +6,8 @@ netlist in one deck."""
 from __future__ import annotations
 
 import re
+import threading
+from contextlib import contextmanager
 from pathlib import Path
 
 from . import cells, netlist
@@ -213,6 +215,34 @@ def lane_wrapped(rc: Path, layout_netlist: Path, style: str, corner_name: str, o
     parasitic the netlist must hold (extraction.hold; a variant with one kind taken out on purpose names the
     other). setting: other simplification settings than spec/process.yaml's (the keys of settings(); the bench
     that compares settings, benches/simplification.py). Written to <out>.spice, work files under out."""
+    with _one_writer(out):
+        return _lane_wrapped(rc, layout_netlist, style, corner_name, out, nets, need, setting)
+
+
+_writers: dict[str, threading.Lock] = {}
+_writers_lock = threading.Lock()
+
+
+@contextmanager
+def _one_writer(out: Path):
+    """One writer at a time of a wrapped lane's work folder and netlist, across the threads of a process (a bench and
+    the test session's head start may ask for the same corner's lane at once) and across processes (a file lock)."""
+    import fcntl
+    key = str(Path(out).resolve())
+    with _writers_lock:
+        lock = _writers.setdefault(key, threading.Lock())
+    with lock:
+        Path(out).parent.mkdir(parents=True, exist_ok=True)
+        with open(Path(out).parent / f".{Path(out).name}.lock", "w") as f:
+            fcntl.flock(f, fcntl.LOCK_EX)
+            try:
+                yield
+            finally:
+                fcntl.flock(f, fcntl.LOCK_UN)
+
+
+def _lane_wrapped(rc: Path, layout_netlist: Path, style: str, corner_name: str, out: Path,
+                  nets: tuple[str, ...] | None, need: tuple[str, ...], setting: dict | None) -> Path:
     from . import build
     from .verify import extraction, lvs
     top = build.TOP

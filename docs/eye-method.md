@@ -31,7 +31,29 @@ ngspice's own accounting of whole runs, the median over six 8 mA runs a level (t
 8c027e1), eight simulations side by side on the 8-core machine (their wall times read slower than on a free core,
 the seconds of each part in proportion):
 
-@@COST@@
+| method | level | runs | median transient s | ratio | time points | iterations | equations | load s | factor s | solve s | trunc s | deck loading s | peak MB |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| reference | schematic | 12 | 69 | 1.00 | 26628 | 75359 | 643 | 38 | 6 | 2 | 2 | 10.4 | 177 |
+| reference | extracted | 12 | 1304 | 1.00 | 26628 | 75517 | 10884 | 685 | 274 | 57 | 69 | 12.8 | 2279 |
+| save | schematic | 12 | 162 | 2.36 | 26628 | 75359 | 643 | 66 | 9 | 4 | 3 | 27.9 | 91 |
+| save | extracted | 12 | 1284 | 0.99 | 26628 | 75517 | 10884 | 717 | 289 | 59 | 73 | 14.5 | 337 |
+| settle=127 | schematic | 12 | 67 | 0.98 | 17753 | 50160 | 643 | 27 | 4 | 1 | 1 | 16.7 | 148 |
+| settle=127 | extracted | 6 | 809 | 0.62 | 17753 | 50086 | 10884 | 426 | 156 | 33 | 43 | 9.1 | 1631 |
+| step=6p | schematic | 12 | 37 | 0.53 | 13784 | 39713 | 643 | 18 | 3 | 1 | 1 | 10.5 | 135 |
+| step=6p | extracted | 6 | 1027 | 0.79 | 13784 | 39586 | 10884 | 531 | 218 | 46 | 53 | 21.7 | 1342 |
+| reduce=1p | schematic | 12 | 69 | 1.00 | 26628 | 75359 | 643 | 38 | 6 | 2 | 2 | 10.4 | 177 |
+| reduce=1p | extracted | 12 | 1174 | 0.90 | 26628 | 75534 | 6646 | 638 | 258 | 44 | 54 | 11.1 | 1412 |
+| lib=section | schematic | 12 | 66 | 0.97 | 26628 | 75359 | 643 | 41 | 6 | 2 | 2 | 0.9 | 169 |
+| spec | schematic | 12 | 18 | 0.26 | 11443 | 32780 | 643 | 12 | 2 | 1 | 1 | 0.5 | 82 |
+| spec | extracted | 12 | 527 | 0.40 | 11443 | 32924 | 6646 | 301 | 125 | 21 | 25 | 2.9 | 327 |
+
+(The runs: `dial-peak bench method --build <the build> --imod 8 --methods save,settle=127,step=6p,reduce=1p,spec
+--codes 'pex:tt=5:6,ss85=3:4,ff-40=7:8;sch:tt=7:8,ss85=4:5,ff-40=10:11'`, then `--imod 2 --methods save,reduce=1p,spec`
+on both levels and `--imod both --methods save,settle=127,step=6p,lib=section,spec` on the schematic lane,
+2026-12-21 06:30-10:05, each reusing the runs of the others (the run store); "spec" is the method taken, section 3.
+Wall times are of runs that shared the machine with seven to nine others and are no cost figure: the ratios of this
+table are not the targets' (section 4). Runs: 6 a level at 8 mA, the schematic's 12 with 2 mA; "deck loading" is
+ngspice's "Netlist loading time".)
 
 - **Device evaluation ("load") is the largest part on both levels**: about 52 % of an extracted transient and 50 %
   of a schematic one. The extracted lane holds 665 device instances (Magic writes every finger as its own device)
@@ -55,9 +77,63 @@ the seconds of each part in proportion):
 The table gives each method's largest change at each corner, over the codes and set modulations run (the bench's
 summary; every point is in its report). 8 mA: every method at both codes. 2 mA: see the notes under the table.
 
-@@SUMMARY@@
+| method | level | corner | points | eye change (points) | Dj change UI | Imod change % | power change % | verdicts turned |
+|---|---|---|---|---|---|---|---|---|
+| save | schematic | tt | 4 | +0.000 | +0.0000 | +0.000 | +0.000 | 0 |
+| save | schematic | ss85 | 4 | +0.000 | +0.0000 | +0.000 | +0.000 | 0 |
+| save | schematic | ff-40 | 4 | +0.000 | +0.0000 | +0.000 | +0.000 | 0 |
+| save | extracted | tt | 4 | +0.000 | +0.0000 | +0.000 | +0.000 | 0 |
+| save | extracted | ss85 | 4 | +0.000 | +0.0000 | +0.000 | +0.000 | 0 |
+| save | extracted | ff-40 | 4 | +0.000 | +0.0000 | +0.000 | +0.000 | 0 |
+| settle=127 | schematic | tt | 4 | -0.047 | -0.0004 | +0.000 | -0.042 | 0 |
+| settle=127 | schematic | ss85 | 4 | -0.064 | -0.0006 | +0.000 | -0.058 | 0 |
+| settle=127 | schematic | ff-40 | 4 | +0.012 | -0.0003 | +0.000 | -0.018 | 0 |
+| settle=127 | extracted | tt | 2 | +0.160 | -0.0028 | +0.000 | -0.075 | 0 |
+| settle=127 | extracted | ss85 | 2 | +0.437 | -0.0009 | +0.000 | -0.109 | 0 |
+| settle=127 | extracted | ff-40 | 2 | +0.084 | -0.0011 | +0.000 | -0.030 | 0 |
+| step=6p | schematic | tt | 4 | -0.140 | -0.0004 | +0.000 | -0.001 | 0 |
+| step=6p | schematic | ss85 | 4 | +0.078 | -0.0002 | +0.000 | -0.001 | 0 |
+| step=6p | schematic | ff-40 | 4 | -0.209 | -0.0009 | +0.000 | +0.006 | 0 |
+| step=6p | extracted | tt | 2 | -0.140 | +0.0002 | +0.000 | -0.001 | 0 |
+| step=6p | extracted | ss85 | 2 | +0.071 | -0.0016 | +0.000 | -0.001 | 0 |
+| step=6p | extracted | ff-40 | 2 | -0.246 | -0.0003 | +0.000 | -0.001 | 0 |
+| reduce=1p | schematic | tt | 4 | +0.000 | +0.0000 | +0.000 | +0.000 | 0 |
+| reduce=1p | schematic | ss85 | 4 | +0.000 | +0.0000 | +0.000 | +0.000 | 0 |
+| reduce=1p | schematic | ff-40 | 4 | +0.000 | +0.0000 | +0.000 | +0.000 | 0 |
+| reduce=1p | extracted | tt | 4 | -0.000 | +0.0000 | +0.000 | -0.000 | 0 |
+| reduce=1p | extracted | ss85 | 4 | -0.001 | -0.0000 | +0.000 | +0.000 | 0 |
+| reduce=1p | extracted | ff-40 | 4 | -0.000 | +0.0000 | +0.000 | -0.000 | 0 |
+| lib=section | schematic | tt | 4 | +0.000 | +0.0000 | +0.000 | +0.000 | 0 |
+| lib=section | schematic | ss85 | 4 | +0.000 | +0.0000 | +0.000 | +0.000 | 0 |
+| lib=section | schematic | ff-40 | 4 | +0.000 | +0.0000 | +0.000 | +0.000 | 0 |
+| spec | schematic | tt | 4 | -0.156 | +0.0006 | +0.000 | -0.008 | 0 |
+| spec | schematic | ss85 | 4 | -0.075 | -0.0002 | +0.000 | -0.012 | 0 |
+| spec | schematic | ff-40 | 4 | -0.210 | -0.0009 | +0.000 | +0.003 | 0 |
+| spec | extracted | tt | 4 | -0.428 | -0.0021 | +0.000 | -0.016 | 0 |
+| spec | extracted | ss85 | 4 | +0.129 | -0.0052 | +0.000 | -0.026 | 0 |
+| spec | extracted | ff-40 | 4 | -0.289 | -0.0021 | +0.000 | -0.006 | 0 |
 
-@@VERDICTS@@
+Points: both levels at 8 mA (two codes a corner) for every method; at 2 mA (the same codes) the schematic lane for
+every method, the extracted lane for save, reduce=1p and spec. **Not run**: settle=127 and step=6p alone at 2 mA on
+the extracted lane (cut for time; the runs were queued, and the queue was lost to a cleaning slip in the run store's
+staging folder, 2026-12-21 08:13; section 2.2 reads the settling off the reference runs at 2 mA instead). The full
+point-by-point table is the bench's report (`build/reports/method.md`).
+
+The verdicts (bounds: 'alone' for one setting changed, 'together' for the spec's method):
+
+- save: holds at every point run
+- settle=127: misses: extracted ss85 8 mA code 4: eye -21.493 % against -21.929 (+0.437 points)
+- step=6p: holds at every point run
+- reduce=1p: holds at every point run
+- lib=section: holds at every point run
+- spec: misses: extracted ss85 2 mA code 3: Dj 0.7082 UI against 0.7134 (-0.0052)
+
+**The spec's method misses its together bound at one point**: the extracted lane at ss85, 2 mA, code 3, Dj 0.7082 UI
+against 0.7134 (-0.0052 UI; bound 0.005). There the lane has no eye (-12.0 % of 2 x Imod; both rows fail on both
+methods, no verdict turns), and the Dj of a closed eye is the spread of crossings that no longer bracket a bit; read
+off the reference run, 190 settling bits move it by +0.0009 UI and the reduction by 0.0000 UI, so the step (6 ps) is
+the likely part, and step=6p alone was not run at that point. By the issue's rule the method is not held there; it is
+written down here as a miss, not waived (section 5).
 
 ### 2.1 Saved vectors (`eye_save: read`)
 The deck keeps only `v(outp) v(outn)`, the supply's branch and the load's sense sources (`eye.saved_vectors`): every
@@ -69,7 +145,34 @@ Read off the reference runs, each a 381-bit waveform: the eye over the PRBS-7 pe
 is what a run stopping after `s + 127` bits computes (the same time points up to its stop). The changes from the
 reference's 254:
 
-@@WINDOWS@@
+| level | corner | Imod | code | 16 | 32 | 64 | 96 | 127 | 160 | 190 | 224 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| schematic | tt | 8 mA | 7 | -0.947 / +0.0064 | -0.688 / +0.0064 | -0.394 / +0.0055 | -0.118 / +0.0050 | -0.047 / +0.0001 | -0.028 / +0.0003 | -0.016 / +0.0003 | -0.003 / +0.0000 |
+| schematic | tt | 8 mA | 8 | -0.816 / -0.0059 | -0.546 / -0.0004 | -0.335 / -0.0004 | -0.097 / -0.0004 | -0.039 / -0.0004 | -0.023 / +0.0000 | -0.013 / +0.0000 | -0.003 / +0.0000 |
+| schematic | tt | 2 mA | 7 | -0.115 / -0.0018 | -0.078 / -0.0001 | -0.001 / -0.0001 | -0.003 / -0.0001 | -0.009 / -0.0001 | -0.003 / +0.0000 | +0.000 / +0.0000 | +0.231 / +0.0000 |
+| schematic | tt | 2 mA | 8 | -0.107 / -0.0016 | -0.068 / -0.0001 | +0.004 / -0.0001 | -0.000 / -0.0001 | -0.008 / -0.0001 | -0.003 / +0.0000 | +0.000 / +0.0000 | +0.241 / +0.0000 |
+| schematic | ss85 | 8 mA | 4 | -1.017 / -0.0058 | -0.721 / +0.0014 | -0.392 / +0.0014 | -0.172 / +0.0009 | -0.064 / -0.0006 | +0.006 / +0.0002 | -0.019 / +0.0002 | -0.007 / +0.0002 |
+| schematic | ss85 | 8 mA | 5 | -0.169 / -0.0050 | -0.234 / -0.0001 | +0.013 / -0.0001 | +0.086 / -0.0001 | -0.001 / -0.0003 | -0.027 / +0.0000 | -0.001 / +0.0000 | +0.006 / +0.0000 |
+| schematic | ss85 | 2 mA | 4 | -0.043 / -0.0014 | +0.010 / -0.0000 | -0.092 / -0.0000 | -0.038 / -0.0000 | -0.005 / -0.0000 | +0.093 / +0.0000 | -0.005 / +0.0000 | -0.002 / +0.0000 |
+| schematic | ss85 | 2 mA | 5 | -0.062 / -0.0013 | -0.015 / -0.0001 | -0.082 / -0.0001 | -0.033 / -0.0001 | -0.002 / -0.0001 | +0.013 / +0.0000 | -0.005 / +0.0000 | -0.001 / +0.0000 |
+| schematic | ff-40 | 8 mA | 10 | -0.563 / -0.0039 | -0.333 / -0.0003 | -0.173 / -0.0003 | -0.022 / -0.0003 | -0.012 / -0.0003 | -0.007 / +0.0000 | -0.006 / +0.0000 | -0.000 / +0.0000 |
+| schematic | ff-40 | 8 mA | 11 | -0.237 / -0.0029 | +0.126 / -0.0002 | +0.062 / -0.0002 | +0.032 / -0.0002 | +0.012 / -0.0002 | +0.004 / +0.0000 | +0.002 / +0.0000 | +0.001 / +0.0000 |
+| schematic | ff-40 | 2 mA | 10 | -0.070 / -0.0014 | -0.056 / -0.0000 | -0.019 / -0.0000 | -0.009 / -0.0000 | -0.002 / -0.0000 | -0.001 / +0.0000 | -0.000 / +0.0000 | -0.000 / +0.0000 |
+| schematic | ff-40 | 2 mA | 11 | -0.056 / -0.0012 | -0.041 / -0.0000 | -0.015 / -0.0000 | -0.006 / -0.0000 | -0.002 / -0.0000 | -0.001 / +0.0000 | -0.000 / +0.0000 | -0.000 / +0.0000 |
+| extracted | tt | 8 mA | 5 | -0.805 / +0.0071 | -0.432 / +0.0157 | -0.116 / +0.0105 | +0.163 / +0.0080 | +0.028 / -0.0002 | -0.003 / +0.0009 | +0.013 / +0.0009 | +0.011 / +0.0007 |
+| extracted | tt | 8 mA | 6 | +0.964 / +0.0006 | +1.042 / +0.0006 | +0.566 / +0.0051 | +0.027 / +0.0000 | +0.160 / -0.0028 | +0.192 / -0.0028 | +0.044 / +0.0006 | -0.009 / +0.0000 |
+| extracted | tt | 2 mA | 5 | -0.164 / -0.0016 | -0.174 / +0.0012 | -0.137 / +0.0012 | -0.040 / +0.0012 | -0.019 / -0.0002 | +0.074 / +0.0001 | -0.009 / +0.0001 | -0.002 / +0.0001 |
+| extracted | tt | 2 mA | 6 | -0.082 / +0.0018 | -0.147 / +0.0018 | -0.041 / +0.0002 | +0.032 / -0.0010 | +0.025 / +0.0004 | +0.012 / -0.0001 | +0.002 / -0.0001 | +0.001 / -0.0001 |
+| extracted | ss85 | 8 mA | 3 | +0.480 / -0.0052 | +1.384 / -0.0052 | +0.731 / +0.0039 | +0.164 / +0.0039 | +0.201 / -0.0009 | +0.223 / -0.0009 | +0.089 / +0.0005 | -0.004 / +0.0005 |
+| extracted | ss85 | 8 mA | 4 | -0.117 / +0.0015 | +1.018 / +0.0011 | +0.360 / -0.0017 | +0.397 / -0.0045 | +0.437 / -0.0002 | +0.117 / -0.0002 | -0.008 / -0.0002 | -0.004 / -0.0007 |
+| extracted | ss85 | 2 mA | 3 | -0.240 / +0.0004 | +0.031 / +0.0004 | +0.144 / +0.0035 | +0.002 / +0.0006 | -0.005 / +0.0006 | +0.012 / +0.0006 | +0.021 / +0.0009 | +0.006 / +0.0000 |
+| extracted | ss85 | 2 mA | 4 | -0.890 / +0.0048 | +0.203 / +0.0032 | +0.139 / +0.0012 | +0.013 / -0.0015 | +0.042 / +0.0000 | +0.057 / +0.0000 | +0.023 / +0.0000 | -0.002 / -0.0001 |
+| extracted | ff-40 | 8 mA | 7 | -0.959 / +0.0016 | -1.020 / +0.0094 | -0.626 / +0.0048 | -0.035 / +0.0048 | -0.001 / -0.0011 | -0.045 / +0.0001 | -0.044 / +0.0001 | -0.000 / +0.0001 |
+| extracted | ff-40 | 8 mA | 8 | +0.255 / -0.0063 | +0.063 / -0.0006 | +0.128 / -0.0006 | +0.138 / -0.0006 | +0.084 / -0.0006 | +0.071 / +0.0000 | +0.024 / +0.0000 | +0.003 / +0.0000 |
+| extracted | ff-40 | 2 mA | 7 | -0.156 / +0.0017 | -0.095 / +0.0003 | -0.103 / +0.0003 | -0.048 / +0.0003 | -0.016 / +0.0003 | +0.080 / +0.0000 | -0.004 / +0.0000 | -0.001 / +0.0000 |
+| extracted | ff-40 | 2 mA | 8 | -0.159 / -0.0024 | -0.120 / -0.0001 | -0.076 / -0.0001 | -0.033 / -0.0001 | -0.011 / -0.0001 | +0.011 / +0.0000 | -0.003 / +0.0000 | -0.001 / +0.0000 |
+
+(Each cell: the eye's change in points of % of 2 x Imod / Dj's change in UI, from the reference's 254 settling bits.)
 
 Something in the lane settles over tens of nanoseconds (the eye moves by about 1 % of 2 x Imod over the first 32
 bits at 8 mA, both levels). With 127 settling bits the schematic lane holds everywhere (0.064 points at most), but
@@ -147,10 +250,42 @@ What holds each setting in CI:
 - `tests/test_method.py`: the judge's bounds are the spec's; one figure just past its bound (eye, Dj, Imod, power) at
   one corner and level, each side, alone and together, while the rest hold, is a miss, and just inside holds; a turned
   verdict is a miss; a point without a reference or a figure is a miss. On the schematic lane at tt, 8 mA, code 7 the
-  spec's method holds against the reference (@@HELD@@), and two planted copies of the spec miss theirs: the step
-  raised to 12 ps (-0.715 points) and the settling cut to 16 bits (-1.087 points, Dj +0.0066 UI)
+  spec's method holds against the reference (89.705 % against 89.861 %, Dj 0.0371 against 0.0365 UI), and two planted copies of the spec miss theirs: the step
+  raised to 12 ps (89.177 %: -0.684 points) and the settling cut to 16 bits (-1.087 points, Dj +0.0066 UI)
   (`tests/cases/spec_faults/method_step_12ps.patch`, `method_settle_16.patch`).
 - `tests/test_tran_step.py` (the step), the reduction and library tests above, `tests/test_stimulus.py` (the bits the
   deck simulates).
 
-@@TARGETS@@
+## 4. The targets, measured side by side
+
+`make bench-eye` (`dial-peak bench method --cost`): one 8 mA eye transient at tt on each level, the extracted lane at
+code 5 and the schematic lane at code 7, in the reference method and in the spec's, filled as the benches fill them
+and run fresh side by side (one core each) under GNU time (`%e`, `%M`); the extracted pair first, then the
+schematic pair. Both runs below were made with the other six cores of the machine busy with simulations.
+
+| run | level | reference s | spec's s | ratio | reference peak MB | spec's peak MB | ratio |
+|---|---|---|---|---|---|---|---|
+@@COSTROWS@@
+
+- **Extracted eye transient**: target at most a quarter of today's wall time; measured @@PEXRATIO@@ with the method
+  taken (190 settling bits); 0.264 with 127 settling bits, which the hold refused (section 2.2). **Not met.**
+- **Peak memory of an extracted eye run**: target at most 1 GB; measured @@PEXMEM@@ MB (GNU time's %M). Met.
+- **Schematic eye transient**: target at most half of today's; measured @@SCHRATIO@@. @@SCHMET@@
+- **CI** (`.ci/run` on a clean clone, empty HOME, `taskset -c` two cores, the other six busy): @@CITIMES@@. Target 30
+  minutes twice: **not met**.
+
+## 5. Not done, and why
+
+- The quarter (extracted) @@SCHNOT@@: settling is what stands between. The lane settles over tens of nanoseconds
+  (section 2.2); 127 settling bits would give 0.264 but move the extracted ss85 closed eye by 0.437 points. What
+  settles slowly was not traced to a node; a start that settles it faster (a balanced start was tried and settles
+  from the other side) would be the next lever.
+- The spec's method misses its together bound at one closed-eye point by 0.0002 UI (section 2): step=6p alone at
+  the extracted lane's 2 mA points, and 5 ps at that point, are the runs to make next.
+- CI in 30 minutes on two cores: not reached in these runs (section 4). What the head start does (`tests/conftest.py`):
+  the build, then the lane benches' two waves with the three extracted eye transients, start in a thread of their
+  own as soon as the tests are collected; their simulations fill both cores while the layout tools' tests (Magic,
+  netgen, KLayout, one tool at a time) go on beside them.
+- The profile was made on a machine running seven to nine simulations at once, not on free cores: its seconds are
+  slower than a free core's (the reference extracted transient median 1339 s here against 828 s on a free core in
+  the issue's measurement); the side-by-side ratios of section 4 are the cost figures.
