@@ -202,7 +202,7 @@ def fill_deck(job: Job, folder: Path) -> Path:
     if job.corner is not None:
         params.update(corner_params(job.corner, job.params.get("_LIB_READ")))
     spinit = pdk_file("spinit").read_text()
-    # ngspice's own threading slows parallel runs badly (TOOLNOTES): one thread per process.
+    # ngspice's own threading slows runs side by side badly: one thread per process.
     (folder / ".spiceinit").write_text(spinit + "\nset num_threads=1\n")
     deck = folder / f"{job.bench}.cir"
     deck.write_text(fill(template, params))

@@ -9,7 +9,8 @@ lane's own names (a node added to a `.subckt` line changes no circuit), so a ben
 the same net on both levels.
 
 Figures below: eye height in mA (the rows hold it as % of each level's own 2 x Imod) and Dj in UI at 5 Gbps,
-PRBS-7, 381 bits, the 3 ps transient step; "one transient" is its wall time on one core with five to six such
+PRBS-7, 381 bits, the 3 ps transient step (the eye method before issue 44; since then 317 bits, 6 ps, the R-C network
+reduced by time constant after the shorting: docs/eye-method.md); "one transient" is its wall time on one core with five to six such
 runs side by side on this 8-core machine. Corner names: tt = tt at 27 C, ss85 = ss at 85 C, ff-40 = ff at -40 C;
 8 mA = modulation code 15; "code" = the peaking code; offset code 0 unless given.
 

@@ -55,7 +55,7 @@ Wall times are of runs that shared the machine with seven to nine others and are
 table are not the targets' (section 4). Runs: 6 a level at 8 mA, the schematic's 12 with 2 mA; "deck loading" is
 ngspice's "Netlist loading time".)
 
-- **Device evaluation ("load") is the largest part on both levels**: about 52 % of an extracted transient and 50 %
+- **Device evaluation ("load") is the largest part on both levels**: about 53 % of an extracted transient and 55 %
   of a schematic one. The extracted lane holds 665 device instances (Magic writes every finger as its own device)
   against the schematic's 75, and 10884 equations against 643.
 - **Factorisation** is the second part of an extracted run (21 %; KLU); solve and truncation-error control 4-5 %
@@ -63,14 +63,16 @@ ngspice's "Netlist loading time".)
   with the five vectors read) more than time (within the spread of the runs).
 - **Reading the deck**: ngspice reads the files of *every* section of a `.lib` file it is given, not only the one
   named: with the kit's `sky130.lib.spice` a deck spends 10-13 s loading on this machine before it simulates
-  anything (11 s median above, schematic; 13 s extracted). A file that holds the one section (section 3.6) loads in
-  0.3-0.5 s (schematic) and 1.7-2.2 s (extracted, its own netlist).
+  anything (11 s median above, schematic; 13 s extracted). A file that holds the one section (section 2.6) loads in
+  0.3-0.9 s (schematic) and 1.7-2.9 s (extracted, its own netlist).
 - **How each part scales**: every part but loading scales with the time points: 26628 at 3 ps over 381 bits, 13784
-  at 6 ps (0.52), 17753 over 254 bits at 3 ps (0.67), 9191 over 254 bits at 6 ps; the iterations with them (2.8-2.9
+  at 6 ps (0.52), 17753 over 254 bits at 3 ps (0.67), 9191 over 254 bits at 6 ps, 11443 over 317 bits at 6 ps (the method taken, 0.43); the iterations with them (2.8-2.9
   a point at every step: a larger step costs no extra Newton iterations here). The transient is step-limited: the
   step control never takes a step longer than the largest allowed (the time points are the bits' length over the
   step, plus the input's edges). Load and factorisation per time point fall with the reduction of the R-C network
-  (section 3.4): 0.72 and 0.69 of the unreduced netlist's at the same time points.
+  (section 2.4), by less than its node count: 0.72 and 0.69 of the unreduced netlist's in the medians of the first
+  six 8 mA runs, 0.93 and 0.94 over all twelve (run under other loads); 40 bits at tt side by side, 0.83 of the wall
+  time (102.7 s against 123.5 s).
 
 ## 2. Each lever alone, then together (both levels, three corners, each row's unit)
 
@@ -229,7 +231,7 @@ stores and reuses runs one deck at a time). What the profile showed instead: a d
 ngspice read the files of every section of the file. `ngspice.model_library` writes the corner's section alone (its
 includes made absolute; they go on including the kit's own files) once per build folder; the deck reads the same
 model text. On the eye deck the waveform is the same file byte for byte and every measure the same at tt, ss85,
-ff-40 and on a seeded mismatch die (`tests/test_method.py`, 16-bit runs, both reads); loading 0.3-0.5 s against
+ff-40 and on a seeded mismatch die (`tests/test_method.py`, 16-bit runs, both reads); loading 0.3-0.9 s against
 10-13 s. Taken for every deck (not only the eye's); the reference method reads the whole file. (An unseeded run of the
 mismatch section differs between the two reads: the draws are not seeded; no bench runs one.)
 
@@ -265,18 +267,21 @@ schematic pair. Both runs below were made with the other six cores of the machin
 
 | run | level | reference s | spec's s | ratio | reference peak MB | spec's peak MB | ratio |
 |---|---|---|---|---|---|---|---|
-@@COSTROWS@@
+| 1 (2026-12-21 09:07, 127 settling bits in the spec then) | extracted | 1272.9 | 336.1 | 0.264 | 2272 | 321 | 0.141 |
+| 1 | schematic | 59.0 | 28.4 | 0.480 | 171 | 76 | 0.444 |
+| 2 (2026-12-21 09:42, the method taken) | extracted | 1394.8 | 491.6 | 0.352 | 2272 | 321 | 0.141 |
+| 2 | schematic | 67.7 | 22.0 | 0.325 | 171 | 77 | 0.447 |
 
-- **Extracted eye transient**: target at most a quarter of today's wall time; measured @@PEXRATIO@@ with the method
+- **Extracted eye transient**: target at most a quarter of today's wall time; measured 0.352 (1394.8 s against 491.6 s) with the method
   taken (190 settling bits); 0.264 with 127 settling bits, which the hold refused (section 2.2). **Not met.**
-- **Peak memory of an extracted eye run**: target at most 1 GB; measured @@PEXMEM@@ MB (GNU time's %M). Met.
-- **Schematic eye transient**: target at most half of today's; measured @@SCHRATIO@@. @@SCHMET@@
+- **Peak memory of an extracted eye run**: target at most 1 GB; measured 321 MB against 2272 MB (GNU time's %M). Met.
+- **Schematic eye transient**: target at most half of today's; measured 0.325 (67.7 s against 22.0 s; 0.480 in the first run). Met.
 - **CI** (`.ci/run` on a clean clone, empty HOME, `taskset -c` two cores, the other six busy): @@CITIMES@@. Target 30
   minutes twice: **not met**.
 
 ## 5. Not done, and why
 
-- The quarter (extracted) @@SCHNOT@@: settling is what stands between. The lane settles over tens of nanoseconds
+- The quarter (extracted lane, 0.352 measured): settling is what stands between. The lane settles over tens of nanoseconds
   (section 2.2); 127 settling bits would give 0.264 but move the extracted ss85 closed eye by 0.437 points. What
   settles slowly was not traced to a node; a start that settles it faster (a balanced start was tried and settles
   from the other side) would be the next lever.
