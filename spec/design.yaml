@@ -23,7 +23,7 @@ load_z_current: 0.37e-3  # A, DC current the load carries in the chain (tail/2 p
 # both levels, within method_hold.
 settle_bits: 190           # bits discarded before the eye is folded (the eye_height and dj rows' method)
 tran_step: 1.0e-12         # s, transient step of the eye benches (ngspice TSTEP: its first step and its output hint)
-tran_max_step: 6.0e-12     # s, the largest internal step of those transients (ngspice TMAX)
+tran_max_step: 3.0e-12     # s, the largest internal step of those transients (ngspice TMAX): 6 ps missed its hold alone on the extracted lane at 2 mA (docs/eye-method.md 2.3)
 eye_save: read             # 'read': the deck keeps only the vectors the bench reads (.save); 'all': every node's waveform
 # The method before issue 44 (2026-12-21, main at 1bb2a92): the reference a method is held to (bench method).
 eye_method_reference: {settle_bits: 254, tran_max_step: 3.0e-12, eye_save: all, reduce_tau_s: 0.0, model_lib_read: whole}
