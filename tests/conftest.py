@@ -52,45 +52,9 @@ def _extracted_eye(built):
     return eye_pex.run(config.corners(), range(16), trim.imod_codes("8"), build_dir=built.out, picks=PEX_PICKS)
 
 
-def _first_wave(built):
-    """The lane benches that wait on nothing (tests/test_lane.py: the trim's walks at both set Imods, the modulation
-    and peaking DACs, the start-up) and the extracted lane's eye at each corner's pick (tests/test_eye_pex.py), asked
-    for at once (ngspice.batch): the three extracted transients, the longest runs, keep the cores busy while the
-    trim's walks wait on each other."""
-    from plans import STARTS
-    from dial_peak import ngspice, trim
-    from dial_peak.benches import modulation, peak_dac, startup
-    signoff = config.corners()
-    return ngspice.batch({
-        "pex_eye": lambda: _extracted_eye(built),
-        "trimmed": lambda: trim.hold(signoff, range(16), trim.imod_codes("both"), starts=STARTS),
-        "modulation": lambda: modulation.run(signoff),
-        "peak_dac": lambda: peak_dac.run(signoff),
-        "startup": lambda: startup.run(signoff),
-    })
-
-
-def _second_wave(first):
-    """Every lane bench that runs at the trim's 8 mA picks (tests/test_lane.py), asked for at once: the supply step,
-    the Monte Carlo's two extreme dies at tt, and the gain budget at VDD and VDD - 5 %."""
-    from plans import MC_RUNS, MC_STARTS
-    from dial_peak import ngspice
-    from dial_peak.benches import budget, mc, supply_step
-    signoff = config.corners()
-    trimmed = first["trimmed"]
-    picked = {c.name: trimmed.picks[(c.name, "8 mA")] for c in signoff}
-    tt = [c for c in signoff if c.name == "tt"]
-    return ngspice.batch({
-        "supply_step": lambda: supply_step.run(signoff, range(16), picked=picked),
-        "mc": lambda: mc.run(tt, MC_RUNS, range(16), picked={"tt": picked["tt"]}, starts=MC_STARTS),
-        "budget": lambda: budget.run(signoff, {name: p.pcode for name, p in picked.items()}),
-    })
-
-
-# The head start: the build, then the lane benches' two waves with the extracted lane's eye transients (the suite's
-# longest simulations), start as soon as the tests are collected, in a thread of their own, and the rest of the suite
-# goes on beside them: its layout tools (Magic, netgen, KLayout, one at a time) and its own simulations share the cores
-# with them (the process's ngspice workers take the heaviest queued run first). The fixtures below read the results.
+# The head start: the build and the extracted lane's eye transients, the suite's longest runs, start as soon as the
+# tests are collected, in a thread of their own, and the rest of the suite goes on beside them (their ngspice runs
+# share the process's workers, which take the heaviest queued run first). The fixtures below read the results.
 _HEAD: dict = {}
 
 
@@ -98,16 +62,14 @@ def pytest_collection_finish(session):
     if session.config.option.collectonly or _HEAD:
         return
     names = {n for item in session.items for n in getattr(item, "fixturenames", ())}
-    if not names & {"built", "lane_first_wave", "lane_second_wave"}:
+    if not names & {"built", "lane_first_wave"}:
         return
     from concurrent.futures import ThreadPoolExecutor
     ex = ThreadPoolExecutor(1, thread_name_prefix="head-start")
     _HEAD["executor"] = ex
     _HEAD["built"] = ex.submit(_build_by_readme)
-    if names & {"lane_first_wave", "lane_second_wave"}:
-        _HEAD["first_wave"] = ex.submit(lambda: _first_wave(_HEAD["built"].result()))
-    if "lane_second_wave" in names:
-        _HEAD["second_wave"] = ex.submit(lambda: _second_wave(_HEAD["first_wave"].result()))
+    if "lane_first_wave" in names:
+        _HEAD["pex_eye"] = ex.submit(lambda: _extracted_eye(_HEAD["built"].result()))
 
 
 def pytest_sessionfinish(session, exitstatus):
@@ -134,15 +96,22 @@ def built():
 
 
 @pytest.fixture(scope="session")
-def lane_first_wave(built):
-    """_first_wave: shared by tests/test_lane.py and tests/test_eye_pex.py, from the head start when there is one."""
-    return _HEAD["first_wave"].result() if "first_wave" in _HEAD else _first_wave(built)
-
-
-@pytest.fixture(scope="session")
-def lane_second_wave(lane_first_wave):
-    """_second_wave (tests/test_lane.py), from the head start when there is one."""
-    return _HEAD["second_wave"].result() if "second_wave" in _HEAD else _second_wave(lane_first_wave)
+def lane_first_wave(signoff, built):
+    """The lane benches that wait on nothing (tests/test_lane.py: the trim's walks at both set Imods, the modulation
+    and peaking DACs, the start-up) asked for at once (ngspice.batch), beside the extracted lane's eye at each
+    corner's pick (tests/test_eye_pex.py), which the head start began before the rest of the suite. Whichever module
+    asks first runs it; the other reads it."""
+    from plans import STARTS
+    from dial_peak import ngspice, trim
+    from dial_peak.benches import modulation, peak_dac, startup
+    head = _HEAD.get("pex_eye")
+    return ngspice.batch({
+        "pex_eye": (lambda: head.result()) if head is not None else (lambda: _extracted_eye(built)),
+        "trimmed": lambda: trim.hold(signoff, range(16), trim.imod_codes("both"), starts=STARTS),
+        "modulation": lambda: modulation.run(signoff),
+        "peak_dac": lambda: peak_dac.run(signoff),
+        "startup": lambda: startup.run(signoff),
+    })
 
 
 @pytest.fixture(scope="session")

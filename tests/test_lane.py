@@ -58,10 +58,16 @@ def trimmed(first_wave):
 
 
 @pytest.fixture(scope="module")
-def second_wave(lane_second_wave):
+def second_wave(trimmed, signoff):
     """Every bench that runs at the trim's 8 mA picks, asked for at once: the supply step, the Monte Carlo's two
-    extreme dies at tt, and the gain budget at VDD and VDD - 5 % (conftest.py lane_second_wave)."""
-    return lane_second_wave
+    extreme dies at tt, and the gain budget at VDD and VDD - 5 %."""
+    picked = {c.name: trimmed.picks[(c.name, "8 mA")] for c in signoff}
+    tt = [c for c in signoff if c.name == "tt"]
+    return ngspice.batch({
+        "supply_step": lambda: supply_step.run(signoff, range(16), picked=picked),
+        "mc": lambda: mc.run(tt, MC_RUNS, range(16), picked={"tt": picked["tt"]}, starts=MC_STARTS),
+        "budget": lambda: budget.run(signoff, {name: p.pcode for name, p in picked.items()}),
+    })
 
 
 def test_modulation_row(signoff, first_wave):
