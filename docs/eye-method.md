@@ -276,15 +276,21 @@ schematic pair. Both runs below were made with the other six cores of the machin
 |---|---|---|---|---|---|---|---|
 | 1 (2026-12-21 09:07, 127 settling bits in the spec then) | extracted | 1272.9 | 336.1 | 0.264 | 2272 | 321 | 0.141 |
 | 1 | schematic | 59.0 | 28.4 | 0.480 | 171 | 76 | 0.444 |
-| 2 (2026-12-21 09:42, the method taken) | extracted | 1394.8 | 491.6 | 0.352 | 2272 | 321 | 0.141 |
+| 2 (2026-12-21 09:42, 190 settling bits and 6 ps, not taken) | extracted | 1394.8 | 491.6 | 0.352 | 2272 | 321 | 0.141 |
 | 2 | schematic | 67.7 | 22.0 | 0.325 | 171 | 77 | 0.447 |
+@@COST3@@
 
-- **Extracted eye transient**: target at most a quarter of today's wall time; measured 0.352 (491.6 s against 1394.8 s) with the method
-  taken (190 settling bits); 0.264 with 127 settling bits, which the hold refused (section 2.2). **Not met.**
-- **Peak memory of an extracted eye run**: target at most 1 GB; measured 321 MB against 2272 MB (GNU time's %M). Met.
-- **Schematic eye transient**: target at most half of today's; measured 0.325 (22.0 s against 67.7 s; 0.480 in the first run). Met.
-- **CI** (`.ci/run` on a clean clone, empty HOME, `taskset -c` two cores, the other six busy): @@CITIMES@@. Target 30
-  minutes twice: **not met**.
+- **Extracted eye transient**: target at most a quarter of today's wall time; with the method taken (run 3)
+  @@PEXR@@; 0.352 with the 6 ps step and 0.264 with 127 settling bits as well, neither of which held (sections 2.2,
+  2.3). **Not met.**
+- **Peak memory of an extracted eye run**: target at most 1 GB; @@PEXM@@ (GNU time's %M). Met.
+- **Schematic eye transient**: target at most half of today's: @@SCHR@@ with the method taken (0.325 with 6 ps).
+- **CI** (`.ci/run` on a clean clone, empty HOME, two cores by `taskset -c`, the other six busy with this issue's
+  runs): 55 min 56 s at 3963736 (green, 752 passed; 127 settling bits, 6 ps, the model library read whole), 46 min
+  01 s at 69edf88 (751 passed, 3 errors: two planted spec copies no longer applied; the section read). Later runs
+  (the head start carrying the lane benches' two waves) failed test_fault_vctrl_shorted_to_vdd_fails_the_chain_bandwidth
+  four times (it passed alone) and were stopped; the head start went back to the build and the extracted eye. Target
+  30 minutes twice: **not met**; the code of this stop had no whole two-core CI run before the stop.
 
 ## 5. Not done, and why
 
@@ -295,10 +301,10 @@ schematic pair. Both runs below were made with the other six cores of the machin
 - The 6 ps step missed alone at the extracted lane's 2 mA points and was not taken (section 2.3); a step that holds
   on both levels (4 or 5 ps), or 6 ps on the schematic level only, is still to measure. The method taken was not run
   as a whole at every point (section 3).
-- CI in 30 minutes on two cores: not reached in these runs (section 4). What the head start does (`tests/conftest.py`):
-  the build, then the lane benches' two waves with the three extracted eye transients, start in a thread of their
-  own as soon as the tests are collected; their simulations fill both cores while the layout tools' tests (Magic,
-  netgen, KLayout, one tool at a time) go on beside them.
+- CI in 30 minutes on two cores: not reached (section 4). The head start (`tests/conftest.py`) starts the build and
+  the three extracted eye transients in a thread of their own as soon as the tests are collected; carrying the lane
+  benches' two waves as well (so their simulations fill both cores while the layout tools' tests go on beside them)
+  made a chain-bandwidth fault test fail beside them, not traced: left out.
 - The profile was made on a machine running seven to nine simulations at once, not on free cores: its seconds are
   slower than a free core's (the reference extracted transient median 1304 s here against 828 s on a free core in
   the issue's measurement); the side-by-side ratios of section 4 are the cost figures.
