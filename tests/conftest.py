@@ -23,7 +23,8 @@ def readme_build_command() -> list[str]:
     return m.group(1).split()
 
 
-def _build_by_readme():
+@pytest.fixture(scope="session")
+def built():
     """The lane built by the README's own command, as written (relative --out), run from the tests' build folder
     as a new user runs it from theirs; the finished build read back from its build.yaml."""
     import subprocess
@@ -44,69 +45,18 @@ def _build_by_readme():
     return res
 
 
-def _extracted_eye(built):
-    """The extracted lane's eye at each corner's pick (tests/test_eye_pex.py), the schematic lane beside it."""
-    from plans import PEX_PICKS
-    from dial_peak import trim
-    from dial_peak.benches import eye_pex
-    return eye_pex.run(config.corners(), range(16), trim.imod_codes("8"), build_dir=built.out, picks=PEX_PICKS)
-
-
-# The head start: the build and the extracted lane's eye transients, the suite's longest runs, start as soon as the
-# tests are collected, in a thread of their own, and the rest of the suite goes on beside them (their ngspice runs
-# share the process's workers, which take the heaviest queued run first). The fixtures below read the results.
-_HEAD: dict = {}
-
-
-def pytest_collection_finish(session):
-    if session.config.option.collectonly or _HEAD:
-        return
-    names = {n for item in session.items for n in getattr(item, "fixturenames", ())}
-    if not names & {"built", "lane_first_wave"}:
-        return
-    from concurrent.futures import ThreadPoolExecutor
-    ex = ThreadPoolExecutor(1, thread_name_prefix="head-start")
-    _HEAD["executor"] = ex
-    _HEAD["built"] = ex.submit(_build_by_readme)
-    if "lane_first_wave" in names:
-        _HEAD["pex_eye"] = ex.submit(lambda: _extracted_eye(_HEAD["built"].result()))
-
-
-def pytest_sessionfinish(session, exitstatus):
-    ex = _HEAD.get("executor")
-    if ex is None:
-        return
-    if any(f.running() for k, f in _HEAD.items() if k != "executor"):
-        from dial_peak import ngspice
-        ngspice.stop([f for k, f in _HEAD.items() if k != "executor"])   # an interrupted session: kill its runs
-    ex.shutdown(wait=True, cancel_futures=True)
-
-
-def head_start_done() -> None:
-    """Wait until the head start has ended (whatever its outcome): a test that points config.SPEC_DIR at a planted
-    copy of the spec must not do so while the head start's benches still read the spec."""
-    from concurrent.futures import wait
-    wait([f for k, f in _HEAD.items() if k != "executor"])
-
-
-@pytest.fixture(scope="session")
-def built():
-    """The README's build (_build_by_readme), from the head start when the session made one."""
-    return _HEAD["built"].result() if "built" in _HEAD else _build_by_readme()
-
-
 @pytest.fixture(scope="session")
 def lane_first_wave(signoff, built):
     """The lane benches that wait on nothing (tests/test_lane.py: the trim's walks at both set Imods, the modulation
-    and peaking DACs, the start-up) asked for at once (ngspice.batch), beside the extracted lane's eye at each
-    corner's pick (tests/test_eye_pex.py), which the head start began before the rest of the suite. Whichever module
-    asks first runs it; the other reads it."""
-    from plans import STARTS
+    and peaking DACs, the start-up) and the extracted lane's eye at each corner's pick (tests/test_eye_pex.py), asked
+    for at once (ngspice.batch): the three extracted transients, each some 20 times a schematic one, keep the cores
+    busy while the trim's walks wait on each other. Whichever module asks first runs it; the other reads it."""
+    from plans import PEX_PICKS, STARTS
     from dial_peak import ngspice, trim
-    from dial_peak.benches import modulation, peak_dac, startup
-    head = _HEAD.get("pex_eye")
+    from dial_peak.benches import eye_pex, modulation, peak_dac, startup
     return ngspice.batch({
-        "pex_eye": (lambda: head.result()) if head is not None else (lambda: _extracted_eye(built)),
+        "pex_eye": lambda: eye_pex.run(signoff, range(16), trim.imod_codes("8"), build_dir=built.out,
+                                       picks=PEX_PICKS),
         "trimmed": lambda: trim.hold(signoff, range(16), trim.imod_codes("both"), starts=STARTS),
         "modulation": lambda: modulation.run(signoff),
         "peak_dac": lambda: peak_dac.run(signoff),

@@ -219,8 +219,6 @@ def held(tmp_path_factory):
     the spec's method of each planted copy (config.SPEC_DIR pointed at each copy in turn), against the reference."""
     from plans import STARTS
     tt = config.corners("tt")
-    from conftest import head_start_done
-    head_start_done()                  # nothing else reads the spec while a planted copy stands in for it
     out = {}
     for fault in (None, "method_step_12ps", "method_settle_16"):
         spec = _spec_copy(tmp_path_factory.mktemp(f"spec_{fault or 'as_is'}"), fault)

@@ -186,8 +186,6 @@ def _spec_copy(tmp_path, fault: str | None) -> Path:
 def dc_hold(built, signoff, tmp_path_factory):
     """The DC hold of the spec's setting and of each planted copy, one after another (config.SPEC_DIR pointed at
     each copy in turn: nothing else runs meanwhile)."""
-    from conftest import head_start_done
-    head_start_done()                  # nothing else reads the spec while a planted copy stands in for it
     out = {}
     for fault in (None, "supplies_shorted", "limit_1_ohm"):
         spec = _spec_copy(tmp_path_factory.mktemp(f"spec_{fault or 'as_is'}"), fault)
