@@ -288,9 +288,11 @@ schematic pair. Both runs below were made with the other six cores of the machin
 - **CI** (`.ci/run` on a clean clone, empty HOME, two cores by `taskset -c`, the other six busy with this issue's
   runs): 55 min 56 s at 3963736 (green, 752 passed; 127 settling bits, 6 ps, the model library read whole), 46 min
   01 s at 69edf88 (751 passed, 3 errors: two planted spec copies no longer applied; the section read). Later runs
-  (the head start carrying the lane benches' two waves) failed test_fault_vctrl_shorted_to_vdd_fails_the_chain_bandwidth
-  four times (it passed alone) and were stopped; the head start went back to the build and the extracted eye. Target
-  30 minutes twice: **not met**; the code of this stop had no whole two-core CI run before the stop.
+  (after the settling went to 190 bits; four with the lane benches' two waves in the head start, one with the head
+  start as in the two runs above) failed test_fault_vctrl_shorted_to_vdd_fails_the_chain_bandwidth, which passes alone
+  (177 s), and were stopped; not traced. The head start was taken out (e106dbf): the extracted eye runs in the lane's
+  first wave again, as before this issue. Target 30 minutes twice: **not met**; the code of this stop had no whole
+  two-core CI run before the stop.
 
 ## 5. Not done, and why
 
@@ -301,10 +303,9 @@ schematic pair. Both runs below were made with the other six cores of the machin
 - The 6 ps step missed alone at the extracted lane's 2 mA points and was not taken (section 2.3); a step that holds
   on both levels (4 or 5 ps), or 6 ps on the schematic level only, is still to measure. The method taken was not run
   as a whole at every point (section 3).
-- CI in 30 minutes on two cores: not reached (section 4). The head start (`tests/conftest.py`) starts the build and
-  the three extracted eye transients in a thread of their own as soon as the tests are collected; carrying the lane
-  benches' two waves as well (so their simulations fill both cores while the layout tools' tests go on beside them)
-  made a chain-bandwidth fault test fail beside them, not traced: left out.
+- CI in 30 minutes on two cores, and CI packing its cores: not done (section 4). A head start that ran the build and
+  the extracted eye transients (and the lane benches' two waves) in a thread beside the suite was built and measured,
+  and taken out again: beside it a chain-bandwidth fault test failed in five CI runs and passed alone; not traced.
 - The profile was made on a machine running seven to nine simulations at once, not on free cores: its seconds are
   slower than a free core's (the reference extracted transient median 1304 s here against 828 s on a free core in
   the issue's measurement); the side-by-side ratios of section 4 are the cost figures.
