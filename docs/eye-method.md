@@ -270,7 +270,7 @@ What holds each setting in CI:
 `make bench-eye` (`dial-peak bench method --cost`): one 8 mA eye transient at tt on each level, the extracted lane at
 code 5 and the schematic lane at code 7, in the reference method and in the spec's, filled as the benches fill them
 and run fresh side by side (one core each) under GNU time (`%e`, `%M`); the extracted pair first, then the
-schematic pair. Both runs below were made with the other six cores of the machine busy with simulations.
+schematic pair. The runs below were made with the other six cores of the machine busy with simulations.
 
 | run | level | reference s | spec's s | ratio | reference peak MB | spec's peak MB | ratio |
 |---|---|---|---|---|---|---|---|
@@ -278,13 +278,15 @@ schematic pair. Both runs below were made with the other six cores of the machin
 | 1 | schematic | 59.0 | 28.4 | 0.480 | 171 | 76 | 0.444 |
 | 2 (2026-12-21 09:42, 190 settling bits and 6 ps, not taken) | extracted | 1394.8 | 491.6 | 0.352 | 2272 | 321 | 0.141 |
 | 2 | schematic | 67.7 | 22.0 | 0.325 | 171 | 77 | 0.447 |
-@@COST3@@
+| 3 (2026-12-21 10:33, the method taken: 190 settling bits, 3 ps) | extracted | 1292.6 | 774.6 | 0.599 | 2273 | 321 | 0.141 |
+| 3 | schematic | 55.4 | 30.8 | 0.556 | 171 | 78 | 0.454 |
 
 - **Extracted eye transient**: target at most a quarter of today's wall time; with the method taken (run 3)
-  @@PEXR@@; 0.352 with the 6 ps step and 0.264 with 127 settling bits as well, neither of which held (sections 2.2,
+  0.599 (774.6 s against 1292.6 s); 0.352 with the 6 ps step and 0.264 with 127 settling bits as well, neither of which held (sections 2.2,
   2.3). **Not met.**
-- **Peak memory of an extracted eye run**: target at most 1 GB; @@PEXM@@ (GNU time's %M). Met.
-- **Schematic eye transient**: target at most half of today's: @@SCHR@@ with the method taken (0.325 with 6 ps).
+- **Peak memory of an extracted eye run**: target at most 1 GB; 321 MB against 2273 MB (GNU time's %M). Met.
+- **Schematic eye transient**: target at most half of today's: 0.556 (30.8 s against 55.4 s) with the method taken
+  (0.325 with the 6 ps step, which missed on the extracted lane). **Not met.**
 - **CI** (`.ci/run` on a clean clone, empty HOME, two cores by `taskset -c`, the other six busy with this issue's
   runs): 55 min 56 s at 3963736 (green, 752 passed; 127 settling bits, 6 ps, the model library read whole), 46 min
   01 s at 69edf88 (751 passed, 3 errors: two planted spec copies no longer applied; the section read). Later runs
