@@ -18,15 +18,19 @@ peak_dac_current_max: 0.1e-3   # A, the peaking DAC's largest current (code 15: 
 load_z_current: 0.37e-3  # A, DC current the load carries in the chain (tail/2 plus the keep-alive sink, from dial-peak hand)
 # Lane benches (benches/eye, modulation, peak_dac, startup, supply_step, mc)
 # The eye transient's method (every eye-type run: eye, trim, Monte Carlo, supply step, eye --pex, the benches that
-# compare levels): bits simulated = settle_bits + one full PRBS-7 period (127) measured. Chosen by bench method
-# (docs/eye-method.md): each setting held alone, and all together, against eye_method_reference at three corners on
-# both levels, within method_hold.
-settle_bits: 190           # bits discarded before the eye is folded (the eye_height and dj rows' method)
+# compare levels): a settling run of presettle_bits with the largest step presettle_max_step, whose final state starts
+# the eye run (ngspice.handover); the eye run simulates settle_bits + one full PRBS-7 period (127) and measures the
+# period. Chosen by bench method (docs/eye-method.md): each setting held alone, and all together, against
+# eye_method_reference at three corners on both levels, within method_hold.
+presettle_bits: 254        # bits of the settling run (whole PRBS-7 periods; 0: none): the lane's slow nodes settle there
+presettle_max_step: 2.4e-11   # s, its largest internal step (ngspice TMAX)
+settle_bits: 16            # bits the eye run discards before the eye is folded (after the settling run's 254)
 tran_step: 1.0e-12         # s, transient step of the eye benches (ngspice TSTEP: its first step and its output hint)
 tran_max_step: 3.0e-12     # s, the largest internal step of those transients (ngspice TMAX): 6 ps missed its hold alone on the extracted lane at 2 mA (docs/eye-method.md 2.3)
 eye_save: read             # 'read': the deck keeps only the vectors the bench reads (.save); 'all': every node's waveform
 # The method before issue 44 (2026-12-21, main at 1bb2a92): the reference a method is held to (bench method).
-eye_method_reference: {settle_bits: 254, tran_max_step: 3.0e-12, eye_save: all, reduce_tau_s: 0.0, model_lib_read: whole}
+eye_method_reference: {settle_bits: 254, tran_max_step: 3.0e-12, eye_save: all, presettle_bits: 0, presettle_max_step: 3.0e-12,
+                       reduce_tau_s: 0.0, model_lib_read: whole}
 # How far a method may move a figure from the reference's (bench method): one setting changed alone, and all the taken
 # settings together; eye height in points of % of 2 x Imod, Dj in UI, static Imod and power in % of the reference's.
 # A setting is taken only where every figure holds and no row's verdict changes.

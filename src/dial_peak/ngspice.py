@@ -49,6 +49,11 @@ class Job:
     tag: str                   # run label, e.g. the corner name
     params: dict = field(default_factory=dict)
     corner: Corner | None = None
+    # A settling run that goes first, in the same folder, from the same template (its parameters), and hands its
+    # final state over: the node voltages whose names start with settle_nodes become the .ic lines this run's deck
+    # includes (STATE_IC), so this run starts where the settling run ended (handover()).
+    settle: dict | None = None
+    settle_nodes: str = ""
 
     @property
     def run_dir(self) -> Path:
@@ -84,14 +89,23 @@ class Result:
         return out
 
     def rusage(self) -> dict[str, float]:
-        """ngspice's own accounting of the run (`rusage all` in the deck; RUSAGE names what is read): a missing or
-        unparsed line is an error, never a zero."""
+        """ngspice's own accounting of the run (`rusage all` in the deck; RUSAGE names what is read), with its
+        settling run's added when it had one (times, time points and iterations summed; size and equations the
+        larger): a missing or unparsed line is an error, never a zero."""
+        logs = [self.stdout]
+        if self.job.settle is not None:
+            log = self.out_dir / SETTLE_LOG
+            if not log.is_file():
+                raise DialPeakError(f"{self.job.bench}/{self.job.tag}: its settling run left no {SETTLE_LOG}")
+            logs.insert(0, log.read_text())
         out = {}
-        for key, label in RUSAGE.items():
-            m = re.search(rf"^{re.escape(label)} =\s*([-+0-9.eE]+)", self.stdout, re.M)
-            if not m:
-                raise DialPeakError(f"{self.job.bench}/{self.job.tag}: ngspice printed no '{label}' (rusage all)")
-            out[key] = float(m.group(1))
+        for text in logs:
+            for key, label in RUSAGE.items():
+                m = re.search(rf"^{re.escape(label)} =\s*([-+0-9.eE]+)", text, re.M)
+                if not m:
+                    raise DialPeakError(f"{self.job.bench}/{self.job.tag}: ngspice printed no '{label}' (rusage all)")
+                v = float(m.group(1))
+                out[key] = max(out.get(key, v), v) if key in RUSAGE_LARGEST else out.get(key, 0.0) + v
         return out
 
     def blocks(self, key: str = "point") -> list[dict[str, float]]:
@@ -120,6 +134,53 @@ RUSAGE = {"elapsed_s": "Total elapsed time (seconds)", "peak_mb": "Maximum ngspi
           "rejected": "Rejected timepoints", "analysis_s": "Transient analysis time",
           "load_s": "Transient load time", "factor_s": "Transient factor time", "solve_s": "Transient solve time",
           "trunc_s": "Transient trunc time"}
+
+
+RUSAGE_LARGEST = ("peak_mb", "equations")     # of a run and its settling run together: the larger, not the sum
+
+
+# --- the settling run's handover ------------------------------------------------------------------------------------
+
+SETTLE_DECK = "settle.cir"      # the settling run's deck, beside the run's own
+SETTLE_LOG = "settle.log"
+STATE_RAW = "state.raw"         # its final time points, every node (ngspice ASCII raw), written by its deck
+STATE_IC = "state.ic"           # the .ic lines the run's deck includes
+
+
+def read_ascii_raw(path: Path) -> tuple[list[str], np.ndarray]:
+    """An ngspice ASCII raw file of one real plot: (vector names, points x vectors)."""
+    if not path.is_file():
+        raise DialPeakError(f"{path}: missing (the settling run wrote no state)")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        nv = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        npts = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        iv = lines.index("Variables:")
+        ival = next(i for i, l in enumerate(lines) if l.startswith("Values:"))
+        names = [lines[iv + 1 + k].split()[1] for k in range(nv)]
+        nums = " ".join(lines[ival + 1:]).split()
+        if len(nums) != npts * (nv + 1) or nv < 1 or npts < 1:
+            raise ValueError
+        vals = np.array([float(x) for x in nums], dtype=float).reshape(npts, nv + 1)[:, 1:]
+    except (StopIteration, ValueError, IndexError):
+        raise DialPeakError(f"{path}: not a whole ngspice ASCII raw file of real values") from None
+    return names, vals
+
+
+def handover(folder: Path, prefix: str) -> int:
+    """The settling run's last time point turned into the .ic lines of the run that follows: one per node whose
+    name starts with `prefix` (the lane's nodes; devices' own inner nodes, with '#', are left to the operating
+    point, as are the bench's). Returns the number of lines; none is an error."""
+    names, vals = read_ascii_raw(folder / STATE_RAW)
+    last = vals[-1]
+    lines = [f".ic v({n[2:-1]})={last[k]:.12g}" for k, n in enumerate(names)
+             if n.lower().startswith(f"v({prefix.lower()}") and n.endswith(")") and "#" not in n]
+    if not lines:
+        raise DialPeakError(f"{folder / STATE_RAW}: no node of '{prefix}' in the settling run's state")
+    if not np.all(np.isfinite(last)):
+        raise DialPeakError(f"{folder / STATE_RAW}: the settling run's state is not finite")
+    write_whole(folder / STATE_IC, "* the settling run's final state (ngspice.handover)\n" + "\n".join(lines) + "\n")
+    return len(lines)
 
 
 LIB_READS = ("section", "whole")
@@ -206,6 +267,13 @@ def fill_deck(job: Job, folder: Path) -> Path:
     (folder / ".spiceinit").write_text(spinit + "\nset num_threads=1\n")
     deck = folder / f"{job.bench}.cir"
     deck.write_text(fill(template, params))
+    if job.settle is not None:
+        if not job.settle_nodes:
+            raise DialPeakError(f"{job.bench}/{job.tag}: a settling run needs the nodes it hands over")
+        sp = copy_inputs(job.settle, folder)
+        if job.corner is not None:
+            sp.update(corner_params(job.corner, job.settle.get("_LIB_READ")))
+        (folder / SETTLE_DECK).write_text(fill(template, sp))
     return deck
 
 
@@ -265,11 +333,16 @@ def simulator_identity() -> str:
 
 
 def content_key(deck: Path) -> str:
-    """The run's content: ngspice itself, the .spiceinit beside the deck, the deck and all it includes."""
+    """The run's content: ngspice itself, the .spiceinit beside the deck, the deck and all it includes, and the
+    settling run's deck beside it when there is one (with all it includes)."""
     h = hashlib.sha256(simulator_identity().encode())
     spiceinit = deck.parent / ".spiceinit"
     h.update(spiceinit.read_bytes() if spiceinit.is_file() else b"no .spiceinit")
     _walk(deck, h, set())
+    settle = deck.parent / SETTLE_DECK
+    if settle.is_file():
+        h.update(b"\0settling run")
+        _walk(settle, h, set())
     return h.hexdigest()
 
 
@@ -316,22 +389,31 @@ def _execute(job: Job, key: str, folder: Path) -> tuple[Path, float, bool]:
             runner.record("ngspice", stored, 0.0, reused=True, args=["-b", f"{job.bench}.cir"])
             return stored, 0.0, True
         t0 = time.monotonic()       # reported beside the progress line only; no verdict reads it
-        try:
-            res = runner.run("ngspice", ["-b", f"{job.bench}.cir"], folder, log=folder / "ngspice.log")
-        except BaseException:
-            shutil.rmtree(folder, ignore_errors=True)
-            raise
+        steps = ([(SETTLE_DECK, SETTLE_LOG)] if (folder / SETTLE_DECK).is_file() else []) + \
+            [(f"{job.bench}.cir", "ngspice.log")]
+        for deck, log in steps:
+            try:
+                res = runner.run("ngspice", ["-b", deck], folder, log=folder / log)
+            except BaseException:
+                shutil.rmtree(folder, ignore_errors=True)
+                raise
+            if runner.STOP.is_set():            # killed by Ctrl-C: its output is partial
+                shutil.rmtree(folder, ignore_errors=True)
+                raise Interrupted(f"{job.bench}/{job.tag}: interrupted")
+            p = res.problem()
+            if not p and deck == SETTLE_DECK:
+                try:
+                    handover(folder, job.settle_nodes)
+                except DialPeakError as e:
+                    p = f"settling run: {e}"
+            if p:
+                with _path_lock(job.run_dir):   # the failed run kept where the designer looks
+                    if job.run_dir.exists():
+                        shutil.rmtree(job.run_dir)
+                    job.run_dir.parent.mkdir(parents=True, exist_ok=True)
+                    shutil.move(str(folder), job.run_dir)
+                raise DialPeakError(f"{job.bench}/{job.tag}: {p.replace(str(folder), str(job.run_dir))}")
         seconds = time.monotonic() - t0
-        if runner.STOP.is_set():                # killed by Ctrl-C: its output is partial
-            shutil.rmtree(folder, ignore_errors=True)
-            raise Interrupted(f"{job.bench}/{job.tag}: interrupted")
-        if p := res.problem():
-            with _path_lock(job.run_dir):       # the failed run kept where the designer looks
-                if job.run_dir.exists():
-                    shutil.rmtree(job.run_dir)
-                job.run_dir.parent.mkdir(parents=True, exist_ok=True)
-                shutil.move(str(folder), job.run_dir)
-            raise DialPeakError(f"{job.bench}/{job.tag}: {p.replace(str(folder), str(job.run_dir))}")
         (folder / WALL).write_text(f"{seconds:.1f}\n")     # the run's cost, read back by reports of cost only
         (folder / DONE).write_text(key + "\n")
         if stored.exists():                     # an earlier folder that never got its DONE

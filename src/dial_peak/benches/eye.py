@@ -2,6 +2,7 @@
 (deck: benches/eye; analysis: analysis/eye.py)."""
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass
 
 from matplotlib.figure import Figure       # no pyplot: benches run side by side in threads (ngspice.batch)
@@ -33,7 +34,8 @@ class EyeRun:
     settle_bits: int            # bits discarded before the eye was folded (the run's method)
 
 
-METHOD_KEYS = ("settle_bits", "tran_max_step", "eye_save", "model_lib_read")
+METHOD_KEYS = ("settle_bits", "tran_max_step", "eye_save", "presettle_bits", "presettle_max_step", "model_lib_read")
+HANDOVER_NODES = "xl."      # the lane's nodes in the deck (instance XL): the state a settling run hands over
 SAVES = ("all", "read")
 
 
@@ -41,16 +43,19 @@ def method(**changes) -> dict:
     """The eye transient's method: spec/design.yaml's settle_bits, tran_max_step and eye_save and spec/process.yaml's
     model_lib_read, with `changes` (bench method holds another method against the reference)."""
     d = config.design()
-    m = {k: d[k] for k in METHOD_KEYS[:3]}
+    m = {k: d[k] for k in METHOD_KEYS[:5]}
     m["model_lib_read"] = config.process()["model_lib_read"]
     m.update(changes)
     if unknown := set(m) - set(METHOD_KEYS):
         raise config.DialPeakError(f"eye method: unknown setting {', '.join(sorted(unknown))}")
-    if not (isinstance(m["settle_bits"], int) and m["settle_bits"] >= 0) or not float(m["tran_max_step"]) > 0 \
-            or m["eye_save"] not in SAVES or m["model_lib_read"] not in ngspice.LIB_READS:
+    whole = lambda v: isinstance(v, int) and not isinstance(v, bool) and v >= 0
+    if not whole(m["settle_bits"]) or not float(m["tran_max_step"]) > 0 or m["eye_save"] not in SAVES \
+            or not whole(m["presettle_bits"]) or m["presettle_bits"] % PATTERN_BITS \
+            or not float(m["presettle_max_step"]) > 0 or m["model_lib_read"] not in ngspice.LIB_READS:
         raise config.DialPeakError(f"eye method {m}: settle_bits a whole number >= 0, tran_max_step > 0 s, "
-                                   f"eye_save one of {', '.join(SAVES)}, model_lib_read one of "
-                                   f"{', '.join(ngspice.LIB_READS)}")
+                                   f"eye_save one of {', '.join(SAVES)}, presettle_bits a whole number of PRBS-7 "
+                                   f"periods ({PATTERN_BITS} bits; 0: none), presettle_max_step > 0 s, "
+                                   f"model_lib_read one of {', '.join(ngspice.LIB_READS)}")
     return m
 
 
@@ -64,25 +69,42 @@ def saved_vectors(load: str) -> str:
 def job(corner, pcode: int, mcode: int, load: str = "osa", rate: float | None = None, n_bits: int | None = None,
         tag: str = "", extra: dict | None = None, bench: str = "eye", ocode: int = 0,
         how: dict | None = None) -> ngspice.Job:
-    """how: the eye method (method()); default spec/design.yaml's. n_bits: bits simulated (default the method's
-    settling and one PRBS-7 period)."""
+    """how: the eye method (method()); default spec/design.yaml's. n_bits: bits simulated by the eye run itself
+    (default the method's settling and one PRBS-7 period). With presettle_bits, a settling run of that many bits
+    (whole PRBS-7 periods, largest step presettle_max_step, the supply at its starting value) goes first and this
+    run continues the pattern from its final state (ngspice.handover)."""
     d = config.design()
     m = how or method()
     rate = rate or config.bit_rate()
     n_bits = n_bits or m["settle_bits"] + PATTERN_BITS
+    pre = m["presettle_bits"]
     if load not in LOADS:
         raise config.DialPeakError(f"unknown load '{load}' (known: {', '.join(LOADS)})")
     subckt, signal = LOADS[load]
     tstop = n_bits / rate
+    before = int(bits(pre)[-1]) if pre else None      # the bit the settling run ends on
     p = dict(common_params(), RATE_G=f"{rate/1e9:g}", PCODE=pcode, MCODE=mcode,
-             PWL_P=prbs_pwl(n_bits, rate, +1), PWL_N=prbs_pwl(n_bits, rate, -1),
+             PWL_P=prbs_pwl(n_bits, rate, +1, before), PWL_N=prbs_pwl(n_bits, rate, -1, before),
              OCODE=ocode, CODE_SOURCES=code_sources(pcode, mcode, ocode), LOAD=subckt, SIGNAL=signal,
-             TSTEP=f"{d['tran_step']:g}", TMAX=f"{float(m['tran_max_step']):g}", TSTOP=f"{tstop:.6g}",
+             TSTEP=f"{d['tran_step']:g}", TMAX=f"{float(m['tran_max_step']):g}", TSTOP=f"{tstop:.6g}", TSTART="0",
              TMEAS=f"{m['settle_bits'] / rate:.6g}", SAVE=saved_vectors(load) if m["eye_save"] == "read" else "",
-             VDD_WAVE=f"dc {config.supply():g}", MC_PREFIX="", _LIB_READ=m["model_lib_read"])
+             VDD_WAVE=f"dc {config.supply():g}", MC_PREFIX="", _LIB_READ=m["model_lib_read"],
+             STATE_IC=f".include {ngspice.STATE_IC}" if pre else "", STATE_WRITE="")
     p.update(extra or {})
+    settle = None
+    if pre:
+        dc = re.match(r"\s*dc\s+(\S+)", str(p["VDD_WAVE"]), re.I)
+        if not dc:
+            raise config.DialPeakError(f"eye job: the supply '{p['VDD_WAVE']}' has no dc value for its settling run")
+        t_pre = pre / rate
+        t_keep = t_pre - 2 * d["tran_step"]             # the settling run keeps only its last points, hands the
+        # last over and quits (no eye, no measure)
+        settle = dict(p, PWL_P=prbs_pwl(pre, rate, +1), PWL_N=prbs_pwl(pre, rate, -1), TSTOP=f"{t_pre:.6g}",
+                      TSTART=f"{t_keep:.6g}", TMEAS=f"{t_keep:.6g}", TMAX=f"{float(m['presettle_max_step']):g}",
+                      VDD_WAVE=f"dc {dc.group(1)}", SAVE="", STATE_IC="",
+                      STATE_WRITE=f"set filetype=ascii\nwrite {ngspice.STATE_RAW}\nrusage all\nquit 0")
     return ngspice.Job(bench, tag or f"{corner.name}-p{pcode}-m{mcode}-{load}" + (f"-o{ocode:+d}" if ocode else ""),
-                       p, corner)
+                       p, corner, settle=settle, settle_nodes=HANDOVER_NODES if pre else "")
 
 
 def settled_bits(params: dict) -> int:

@@ -73,15 +73,21 @@ def bits(n_bits: int) -> np.ndarray:
     return prbs7(n_bits)
 
 
-def prbs_pwl(n_bits: int, rate: float, sign: int) -> str:
+def prbs_pwl(n_bits: int, rate: float, sign: int, before: int | None = None) -> str:
     """PWL points (continuation lines) of one input side: input_level() around the common mode, linear edges
-    whose 20-80 % time is the input row's 30 ps (a linear ramp spends 60 % of its time between 20 and 80 %)."""
+    whose 20-80 % time is the input row's 30 ps (a linear ramp spends 60 % of its time between 20 and 80 %).
+    before: the bit the input holds at t = 0 (the last bit of a settling run this one continues; its edge into
+    bit 0, if any, starts at t = 0); default bit 0 itself."""
     ui, ramp = 1 / rate, float(config.spec_row("input")["limit"]["edge_2080_s"]) / 0.6
     level = lambda b: input_level(sign, b)
     b = bits(n_bits)
-    pts = [(0.0, level(b[0]))]
-    for i in range(1, len(b)):
-        if b[i] != b[i - 1]:
-            pts += [(i * ui, level(b[i - 1])), (i * ui + ramp, level(b[i]))]
+    prev = b[0] if before is None else before
+    pts = [(0.0, level(prev))]
+    for i, x in enumerate(b):
+        if x != prev:
+            if i * ui > pts[-1][0]:
+                pts.append((i * ui, level(prev)))
+            pts.append((i * ui + ramp, level(x)))
+        prev = x
     pts.append((len(b) * ui, level(b[-1])))
     return "\n".join("+ " + " ".join(f"{t:.6g} {v:.6g}" for t, v in pts[i:i + 4]) for i in range(0, len(pts), 4))

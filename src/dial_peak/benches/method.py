@@ -5,7 +5,8 @@ A method is the reference (spec/design.yaml eye_method_reference: the method bef
 settings changed: `save` (the deck keeps only the vectors the bench reads), `settle=N` (settling bits), `step=X`
 (largest internal step, s; '6p' is 6 ps), `reduce=X` (the extracted lane's R-C network reduced below time constant
 X, s: extraction.reduce), `lib=section` (the deck reads its corner's section of the model library alone,
-ngspice.model_library); joined by '+' ('settle=64+step=6p+save'), or `spec` (spec/design.yaml's method with
+ngspice.model_library), `presettle=N/X` (a settling run of N bits, largest step X, hands its final state to the eye
+run: ngspice.handover; with settle=M, the eye run's own settling bits after it); joined by '+' ('settle=64+step=6p+save'), or `spec` (spec/design.yaml's method with
 spec/process.yaml's reduction: the one the benches run). Each method runs, at each corner and level (the schematic
 lane; the built lane's R-C netlist at the paired R-C corner, simplified as spec/process.yaml says):
 
@@ -47,6 +48,8 @@ class Method:
     eye_save: str
     reduce_tau_s: float
     model_lib_read: str = "whole"
+    presettle_bits: int = 0
+    presettle_max_step: float = 3.0e-12
 
     @property
     def slug(self) -> str:
@@ -55,24 +58,27 @@ class Method:
     @property
     def eye(self) -> dict:
         return eye.method(settle_bits=self.settle_bits, tran_max_step=self.tran_max_step, eye_save=self.eye_save,
+                          presettle_bits=self.presettle_bits, presettle_max_step=self.presettle_max_step,
                           model_lib_read=self.model_lib_read)
 
     def changed(self, ref: "Method") -> list[str]:
         """The settings it changes from the reference."""
-        return [k for k in ("settle_bits", "tran_max_step", "eye_save", "reduce_tau_s", "model_lib_read")
-                if getattr(self, k) != getattr(ref, k)]
+        return [k for k in ("settle_bits", "tran_max_step", "eye_save", "reduce_tau_s", "model_lib_read",
+                            "presettle_bits", "presettle_max_step") if getattr(self, k) != getattr(ref, k)]
 
 
 def reference() -> Method:
     r = config.design()["eye_method_reference"]
     return Method("reference", int(r["settle_bits"]), float(r["tran_max_step"]), str(r["eye_save"]),
-                  float(r["reduce_tau_s"]), str(r["model_lib_read"]))
+                  float(r["reduce_tau_s"]), str(r["model_lib_read"]), int(r["presettle_bits"]),
+                  float(r["presettle_max_step"]))
 
 
 def of_spec() -> Method:
     d = config.design()
     return Method("spec", int(d["settle_bits"]), float(d["tran_max_step"]), str(d["eye_save"]),
-                  float(pex.settings()["reduce_tau_s"]), str(config.process()["model_lib_read"]))
+                  float(pex.settings()["reduce_tau_s"]), str(config.process()["model_lib_read"]),
+                  int(d["presettle_bits"]), float(d["presettle_max_step"]))
 
 
 def _seconds(text: str) -> float:
@@ -83,7 +89,8 @@ def _seconds(text: str) -> float:
 
 
 def parse(text: str) -> list[Method]:
-    """'save,settle=127,step=6p,reduce=1p,settle=64+step=6p+save,spec' -> methods (the reference not among them)."""
+    """'save,settle=127,step=6p,reduce=1p,settle=64+step=6p+save,presettle=254/24p+settle=16,spec' -> methods (the
+    reference not among them)."""
     out = []
     for part in filter(None, (p.strip() for p in text.split(","))):
         if part == "spec":
@@ -103,13 +110,19 @@ def parse(text: str) -> list[Method]:
                     m["reduce_tau_s"] = _seconds(value)
                 elif key == "lib" and value in ngspice.LIB_READS:
                     m["model_lib_read"] = value
+                elif key == "presettle" and (g := re.fullmatch(r"(\d+)/(\S+)", value)) and _seconds(g.group(2)) > 0:
+                    m["presettle_bits"], m["presettle_max_step"] = int(g.group(1)), _seconds(g.group(2))
                 else:
                     raise ValueError(item)
         except ValueError:
-            raise DialPeakError(f"--methods '{part}': give save, settle=<bits>, step=<s>, reduce=<s>, lib=section|whole "
-                                "joined by '+' (e.g. settle=64+step=6p), or spec")
+            raise DialPeakError(f"--methods '{part}': give save, settle=<bits>, step=<s>, reduce=<s>, lib=section|whole, "
+                                "presettle=<bits>/<s> joined by '+' (e.g. settle=64+step=6p), or spec")
         m["name"] = part
         out.append(Method(**m))
+        try:
+            out[-1].eye
+        except DialPeakError as e:
+            raise DialPeakError(f"--methods '{part}': {e}") from None
     if not out:
         raise DialPeakError("--methods: no method given (e.g. save,settle=127,step=6p,spec)")
     return out
@@ -167,9 +180,14 @@ def bounds(kind: str) -> dict[str, float]:
     return {k: float(b[k]) for k in ("eye_pct", "dj_ui", "imod_pct", "power_pct")}
 
 
+# The settling is one lever however it is made: settling bits in the eye run, or a settling run (its bits and step)
+# handing its state over with a few settling bits after it.
+LEVER_OF = {"presettle_bits": "settle_bits", "presettle_max_step": "settle_bits"}
+
+
 def kind(method: Method, ref: Method) -> str:
-    """'alone' where the method changes one setting of the reference, 'together' where it changes more."""
-    return "alone" if len(method.changed(ref)) <= 1 else "together"
+    """'alone' where the method changes one lever of the reference (LEVER_OF), 'together' where it changes more."""
+    return "alone" if len({LEVER_OF.get(k, k) for k in method.changed(ref)}) <= 1 else "together"
 
 
 def judge(ref: list[Point], got: list[Point], lim: dict[str, float]) -> list[str]:
@@ -417,7 +435,8 @@ def write_report(res: Result) -> Path:
     ref = reference()
     lines = ["# eye methods against the reference (dial-peak bench method)", "",
              f"Build: {res.build}. Reference: settle {ref.settle_bits} bits, largest step {ref.tran_max_step:g} s, "
-             f"saved vectors {ref.eye_save}, reduction {ref.reduce_tau_s:g} s, model library read {ref.model_lib_read}. Bounds (spec/design.yaml method_hold): "
+             f"saved vectors {ref.eye_save}, reduction {ref.reduce_tau_s:g} s, model library read {ref.model_lib_read}, "
+             f"settling run {ref.presettle_bits} bits. Bounds (spec/design.yaml method_hold): "
              f"alone {bounds('alone')}, together {bounds('together')}. Offset codes (the reference netlists' trims): "
              + ", ".join(f"{k} {v:+d}" for k, v in res.ocodes.items()) + ".", "",
              "| " + " | ".join(COLUMNS) + " |", "|" + "---|" * len(COLUMNS)]
@@ -456,13 +475,35 @@ class Cost:
     peak_kb: int                      # GNU time's %M: the run's largest resident set
 
 
+def _timed_run(gnu_time: Path, folder: Path, deck: str, settle_nodes: str) -> tuple[float, int]:
+    """The filled run in `folder` under GNU time, its settling run first when it has one (then the handover, as the
+    run store does it): (wall seconds summed over both ngspice runs, the larger peak resident size in kB)."""
+    import subprocess
+    wall, peak = 0.0, 0
+    steps = ([(ngspice.SETTLE_DECK, ngspice.SETTLE_LOG)] if (folder / ngspice.SETTLE_DECK).is_file() else []) + \
+        [(deck, "ngspice.log")]
+    for name, log_name in steps:
+        with open(folder / log_name, "w") as log:
+            p = subprocess.run([str(gnu_time), "-f", "GNU-TIME %e %M", config.require_tool("ngspice"), "-b", name],
+                               cwd=folder, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        text = (folder / log_name).read_text()
+        got = re.search(r"^GNU-TIME ([0-9.]+) (\d+)$", text, re.M)
+        if p.returncode != 0 or not got:
+            raise DialPeakError(f"bench method --cost: {folder.name} did not end well (see {folder / log_name})")
+        wall, peak = wall + float(got.group(1)), max(peak, int(got.group(2)))
+        if name == ngspice.SETTLE_DECK:
+            ngspice.handover(folder, settle_nodes)
+    if not (folder / "eye.txt").is_file():
+        raise DialPeakError(f"bench method --cost: {folder.name} wrote no eye.txt (see {folder / 'ngspice.log'})")
+    return wall, peak
+
+
 def cost(build_dir: Path | None, corner, codes: dict[str, int], methods: list[Method] | None = None) -> list[Cost]:
     """One 8 mA eye transient per level (codes: level -> peaking code) in the reference method and in each method
     given (default: the spec's), filled as the benches fill them but run fresh, outside the run store, under GNU time:
     the methods of one level side by side (one core each), the levels one after the other. A figure of cost, no
     verdict; a run that fails is an error."""
     import shutil
-    import subprocess
     gnu_time = shutil.which("time") and Path("/usr/bin/time")
     if not gnu_time or not gnu_time.is_file():
         raise DialPeakError("bench method --cost: GNU time (/usr/bin/time, Debian package 'time') is not installed")
@@ -478,6 +519,8 @@ def cost(build_dir: Path | None, corner, codes: dict[str, int], methods: list[Me
     m15 = config.design()["mod_codes"]["imod_8ma"]
     out = []
     root = config.BUILD_DIR / "bench" / f"{BENCH}-cost"
+    from concurrent.futures import ThreadPoolExecutor
+    pool = ThreadPoolExecutor(len(methods))
     for lv, code in codes.items():
         procs = []
         for m in methods:
@@ -488,19 +531,11 @@ def cost(build_dir: Path | None, corner, codes: dict[str, int], methods: list[Me
             if folder.exists():
                 shutil.rmtree(folder)
             deck = ngspice.fill_deck(job, folder)
-            log = open(folder / "ngspice.log", "w")
-            procs.append((m, folder, log, subprocess.Popen(
-                [str(gnu_time), "-f", "GNU-TIME %e %M", config.require_tool("ngspice"), "-b", deck.name],
-                cwd=folder, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)))
+            procs.append((m, folder, pool.submit(_timed_run, gnu_time, folder, deck.name, job.settle_nodes)))
         console.print(f"{corner.name}, {LEVEL_NAMES[lv]} lane, code {code}, 8 mA: {len(procs)} runs side by side")
-        for m, folder, log, p in procs:
-            p.wait()
-            log.close()
-            text = (folder / "ngspice.log").read_text()
-            got = re.search(r"^GNU-TIME ([0-9.]+) (\d+)$", text, re.M)
-            if p.returncode != 0 or not got or not (folder / "eye.txt").is_file():
-                raise DialPeakError(f"bench method --cost: {folder.name} did not end well (see {folder / 'ngspice.log'})")
-            out.append(Cost(lv, m.name, float(got.group(1)), int(got.group(2))))
+        for m, folder, fut in procs:
+            wall, peak_kb = fut.result()
+            out.append(Cost(lv, m.name, wall, peak_kb))
     from rich.table import Table
     t = Table(title=f"one 8 mA eye transient, {corner.name}: each method beside the reference, side by side")
     for col in ("level", "method", "wall s", "ratio to the reference", "peak memory MB", "ratio"):
