@@ -23,15 +23,18 @@ TOGETHER = {"eye_pct": 0.5, "dj_ui": 0.005, "imod_pct": 0.5, "power_pct": 0.5}
 def test_hold_bounds_and_reference_are_the_specs():
     assert method.bounds("alone") == ALONE and method.bounds("together") == TOGETHER
     ref = method.reference()
-    assert (ref.settle_bits, ref.tran_max_step, ref.eye_save, ref.reduce_tau_s, ref.model_lib_read) == \
-        (254, 3e-12, "all", 0.0, "whole")
+    assert (ref.settle_bits, ref.tran_max_step, ref.eye_save, ref.reduce_tau_s, ref.model_lib_read,
+            ref.presettle_bits) == (254, 3e-12, "all", 0.0, "whole", 0)
 
 
 def test_kind_of_a_method():
     ref = method.reference()
-    one, two = method.parse("step=6p,settle=64+save")
+    one, two, three, four = method.parse("step=6p,settle=64+save,presettle=254/24p+settle=16,presettle=127/12p+save")
     assert method.kind(one, ref) == "alone" and method.kind(two, ref) == "together"
     assert one.tran_max_step == 6e-12 and two.settle_bits == 64 and two.eye_save == "read"
+    # a settling run with the eye run's own settling bits is one lever (the settling), with another lever two
+    assert method.kind(three, ref) == "alone" and method.kind(four, ref) == "together"
+    assert (three.presettle_bits, three.presettle_max_step, three.settle_bits) == (254, 24e-12, 16)
 
 
 def _ref():
@@ -112,6 +115,47 @@ def test_method_of_the_spec_is_what_the_eye_jobs_fill(signoff):
         eye.method(settle_bits=-1)
     with pytest.raises(DialPeakError, match="eye method"):
         eye.method(eye_save="some")
+    for bad in (100, -127, 127.0):              # whole PRBS-7 periods only (the eye run continues the pattern)
+        with pytest.raises(DialPeakError, match="eye method"):
+            eye.method(presettle_bits=bad)
+    with pytest.raises(DialPeakError, match="eye method"):
+        eye.method(presettle_max_step=0)
+
+
+def test_the_settling_run_is_the_spec_s_and_the_eye_run_continues_it(signoff):
+    """The settling run's deck: presettle_bits of the pattern from bit 0 and on to the end of the next period's first
+    run (seven ones: it hands over where no edge has been for seven bits), with presettle_max_step, the supply at its
+    dc value, every vector kept over its last points, its state written; the eye run's deck includes that state and
+    its input continues the pattern: the two PWLs end to end are the input of one run over all their bits."""
+    from dial_peak import ngspice
+    from dial_peak.benches import eye, lane
+    import numpy as np
+    d, rate = config.design(), config.bit_rate()
+    tt = signoff[0]
+    j = eye.job(tt, 7, 15, extra={"VDD_WAVE": "dc 1.5 pwl(0 1.5 1n 1.5 2n 1.575)"})
+    assert lane.lead_run() == 7 and list(lane.bits(8)) == [1] * 7 + [0]
+    pre = d["presettle_bits"] + lane.lead_run()
+    assert d["presettle_bits"] > 0 and d["presettle_bits"] % eye.PATTERN_BITS == 0
+    assert j.settle is not None and j.settle_nodes == "xl."
+    assert round(float(j.settle["TSTOP"]) * rate) == pre and float(j.settle["TMAX"]) == d["presettle_max_step"]
+    assert j.settle["VDD_WAVE"] == "dc 1.5" and j.settle["SAVE"] == "" and ngspice.STATE_RAW in j.settle["STATE_WRITE"]
+    assert j.params["STATE_IC"].strip() == f".include {ngspice.STATE_IC}" and j.params["STATE_WRITE"] == ""
+    assert float(j.params["TMAX"]) == d["tran_max_step"] and eye.settled_bits(j.params) == d["settle_bits"]
+
+    def wave(text):
+        xy = np.array([float(v) for line in text.splitlines() for v in line.lstrip("+").split()]).reshape(-1, 2)
+        return xy[:, 0], xy[:, 1]
+    n = d["settle_bits"] + eye.PATTERN_BITS
+    t1, v1 = wave(j.settle["PWL_P"])
+    t2, v2 = wave(j.params["PWL_P"])
+    tw, vw = wave(lane.prbs_pwl(pre + n, rate, +1))
+    grid = np.linspace(0, (pre + n) / rate, 40001)
+    joined = np.where(grid <= pre / rate, np.interp(grid, t1, v1), np.interp(grid - pre / rate, t2, v2))
+    assert np.abs(joined - np.interp(grid, tw, vw)).max() < 1e-9
+    none = eye.job(tt, 7, 15, how=eye.method(presettle_bits=0))
+    assert none.settle is None and none.params["STATE_IC"] == "" and none.params["PWL_P"] == lane.prbs_pwl(n, rate, +1)
+    with pytest.raises(DialPeakError, match="dc value"):
+        eye.job(tt, 7, 15, extra={"VDD_WAVE": "pwl(0 1.5 1n 1.575)"})
 
 
 # --- the R-C network reduced by time constant (extraction.reduce) -----------------------------------------------------
@@ -197,10 +241,10 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 def test_the_rows_text_says_what_the_eye_is_measured_over():
     """The eye height and Dj rows' method text names the spec's settling and the one PRBS-7 period measured."""
-    settle = config.design()["settle_bits"]
+    settle, pre = config.design()["settle_bits"], config.design()["presettle_bits"]
     for row in ("eye_height", "dj"):
         text = " ".join(config.spec_row(row)["method"].split())
-        assert f"{settle} bits of settling" in text or f"{settle} settling bits" in text, (row, text)
+        assert f"{settle} settling bits" in text and f"settling run of {pre} bits" in text, (row, text)
         assert "PRBS-7 period" in text, (row, text)
 
 
@@ -251,21 +295,52 @@ def test_a_planted_method_misses_its_hold(held, fault, what):
     assert miss and any(x.split(": ")[1].startswith(what) for x in miss), miss
 
 
-# --- the R-C reduction held on the built lane: the spec's against none, and a planted copy of the code ---------------
-
-def _lane_from_code_copy(built, corner, tmp, patch):
-    """The extracted lane as pex.lane_extracted writes it, by a copy of src/ with the patch applied (spec/ and cells/
-    linked beside it), in a process of its own."""
-    import os
+def _code_copy(tmp, patch):
+    """A copy of src/ with the patch applied (spec/, cells/ and benches/ linked beside it)."""
     import shutil
-    import subprocess
-    import sys
     import planted
     root = tmp / "copy"
     shutil.copytree(config.ROOT / "src", root / "src", ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
     for d in ("spec", "cells", "benches"):
         (root / d).symlink_to(config.ROOT / d)
     planted.apply(CASES / "method_faults" / patch, root)
+    return root
+
+
+def test_a_planted_handover_misses_its_hold(held, tmp_path):
+    """A copy of the code whose eye run leaves out the settling run's state (a deliberate test bug:
+    tests/cases/method_faults/handover_not_included.patch), run as held runs the spec's method (schematic lane, tt,
+    8 mA, the same code; the reference run reused from the store): its eye misses the hold."""
+    import json
+    import os
+    import subprocess
+    import sys
+    from plans import STARTS
+    root = _code_copy(tmp_path, "handover_not_included.patch")
+    code = ("import sys, json; import dial_peak; from dial_peak import config; from dial_peak.benches import method; "
+            "print(dial_peak.__file__); r = method.run(None, config.corners('tt'), {'sch': {'tt': [int(sys.argv[1])]}}, "
+            "[method.of_spec()], mcodes=(15,)); print(json.dumps(r.misses))")
+    r = subprocess.run([sys.executable, "-c", code, str(STARTS[("tt", "8 mA")])], capture_output=True, text=True,
+                       env=dict(os.environ, PYTHONPATH=str(root / "src"), DIAL_PEAK_BUILD=str(config.BUILD_DIR)),
+                       stdin=subprocess.DEVNULL)
+    assert r.returncode == 0, r.stderr[-2000:]
+    out = r.stdout.strip().splitlines()
+    used, misses = out[0], out[-1]                  # the module first, the misses last (the report's path between)
+    assert Path(used).resolve().is_relative_to(root.resolve()), f"the copy was not the code that ran: {used}"
+    miss = json.loads(misses)["spec"]
+    assert miss and any(x.split(": ")[1].startswith("eye") for x in miss), miss
+    assert held[None][1].misses == {"spec": []}
+
+
+# --- the R-C reduction held on the built lane: the spec's against none, and a planted copy of the code ---------------
+
+def _lane_from_code_copy(built, corner, tmp, patch):
+    """The extracted lane as pex.lane_extracted writes it, by a copy of src/ with the patch applied (spec/ and cells/
+    linked beside it), in a process of its own."""
+    import os
+    import subprocess
+    import sys
+    root = _code_copy(tmp, patch)
     out = tmp / "lane"
     code = ("import sys; from pathlib import Path; import dial_peak; from dial_peak import config, pex; "
             "c = config.corners(sys.argv[2])[0]; b = Path(sys.argv[1]); print(dial_peak.__file__); "
@@ -319,6 +394,67 @@ def test_the_spec_reduction_holds_and_a_planted_one_does_not(reduction):
     assert nodes["spec"] < 0.8 * nodes["none"] and nodes["planted"] == nodes["spec"], nodes
     assert _current_moved(runs["spec"], runs["none"]) < bound, _current_moved(runs["spec"], runs["none"])
     assert _current_moved(runs["planted"], runs["none"]) > bound, _current_moved(runs["planted"], runs["none"])
+
+
+def test_rusage_adds_the_settling_run(tmp_path):
+    """A run with a settling run: its accounting is both runs' (times, points, iterations summed; size and equations
+    the larger, in either order); its settling log missing is an error."""
+    from dial_peak import ngspice
+    from dial_peak.ngspice import RUSAGE, RUSAGE_LARGEST
+    job = ngspice.Job("eye", "x", settle={}, settle_nodes="xl.")
+    for a, b in ((1.0, 3.0), (3.0, 1.0)):
+        (tmp_path / ngspice.SETTLE_LOG).write_text("\n".join(f"{label} = {a}" for label in RUSAGE.values()))
+        got = ngspice.Result(job, "\n".join(f"{label} = {b}" for label in RUSAGE.values()), 0.0, tmp_path).rusage()
+        assert got == {k: (3.0 if k in RUSAGE_LARGEST else 4.0) for k in RUSAGE}, got
+    (tmp_path / ngspice.SETTLE_LOG).unlink()
+    with pytest.raises(DialPeakError, match=ngspice.SETTLE_LOG):
+        ngspice.Result(job, "\n".join(f"{label} = 1" for label in RUSAGE.values()), 0.0, tmp_path).rusage()
+
+
+RAW = """Title: state
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(xl.a)\tvoltage
+\t2\tv(xl.n_12#)\tvoltage
+\t3\tv(outp)\tvoltage
+\t4\ti(vdd)\tcurrent
+Values:
+ 0\t5.0798e-08
+\t0.1
+\t0.2
+\t0.3
+\t-0.01
+ 1\t5.08e-08
+\t0.5
+\t0.6
+\t0.7
+\t-0.02
+"""
+
+
+def test_handover_writes_the_last_state_of_the_lane_nodes_only(tmp_path):
+    from dial_peak import ngspice
+    (tmp_path / ngspice.STATE_RAW).write_text(RAW)
+    assert ngspice.handover(tmp_path, "xl.") == 1
+    lines = [l for l in (tmp_path / ngspice.STATE_IC).read_text().splitlines() if not l.startswith("*")]
+    assert lines == [".ic v(xl.a)=0.5"], lines          # the last point; no device inner node, bench node or current
+
+
+@pytest.mark.parametrize("bad", ["missing", "cut", "garbled", "no_lane_node", "nan"])
+def test_handover_of_a_bad_state_is_an_error(tmp_path, bad):
+    from dial_peak import ngspice
+    text = {"missing": None, "cut": RAW[:RAW.index(" 1\t5.08e-08")], "garbled": RAW.replace("\t0.5", "\tx.5"),
+            "no_lane_node": RAW.replace("v(xl.a)", "v(a)"), "nan": RAW.replace("\t0.5", "\tnan")}[bad]
+    if text is not None:
+        (tmp_path / ngspice.STATE_RAW).write_text(text)
+    with pytest.raises(DialPeakError, match=ngspice.STATE_RAW):
+        ngspice.handover(tmp_path, "xl.")
+    assert not (tmp_path / ngspice.STATE_IC).exists()
 
 
 def test_rusage_read_whole_or_an_error():

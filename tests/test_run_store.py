@@ -40,11 +40,30 @@ def store(tmp_path, monkeypatch):
 
 
 def short_eye(corner, lane=None, tag="store", extra=None, **kw):
+    """A short eye run, without a settling run unless `how` gives one (one ngspice start a run)."""
     p = {"TMEAS": f"{8 / config.bit_rate():.6g}"}
     if lane is not None:
         p["LANE"] = lane
     p.update(extra or {})
+    kw.setdefault("how", eye.method(presettle_bits=0))
     return eye.job(corner, 7, 15, n_bits=N_BITS, tag=tag, extra=p, **kw)
+
+
+def test_a_run_and_its_settling_run_are_stored_and_reused_as_one(store, starts):
+    """A run with a settling run starts ngspice twice (the settling run, then the run from its state), is stored
+    whole (both decks, the state, both logs), starts nothing when asked again, and runs again, both parts, when only
+    its settling run's deck changes."""
+    tt = config.corners("tt")[0]
+    how = eye.method(presettle_bits=127, presettle_max_step=24e-12)
+    first = ngspice.run_all([short_eye(tt, how=how)])[0]
+    assert len(starts) == 2 and not first.reused
+    for name in (ngspice.SETTLE_DECK, ngspice.SETTLE_LOG, ngspice.STATE_RAW, ngspice.STATE_IC, "eye.cir", "eye.txt"):
+        assert (first.dir / name).is_file(), name
+    assert first.rusage()["timepoints"] > 0
+    again = ngspice.run_all([short_eye(tt, how=how)])[0]
+    assert len(starts) == 2 and again.reused and again.dir == first.dir
+    ngspice.run_all([short_eye(tt, how=eye.method(presettle_bits=127, presettle_max_step=12e-12), tag="store-settle")])
+    assert len(starts) == 4, "a changed settling run was served from the store"
 
 
 def test_identical_request_starts_no_simulator_and_changes_run_again(store, starts, tmp_path):

@@ -92,9 +92,14 @@ def tt():
 
 
 def test_eye_deck_applies_the_input_row(tt):
-    fig = measure_pwl(deck_text(eye.job(tt, 9, 15, tag="stimulus-check")))
+    """The eye run's deck and its settling run's deck (settle.cir) each apply the input row over all their bits."""
+    job = eye.job(tt, 9, 15, tag="stimulus-check")
+    fig = measure_pwl(deck_text(job))
     assert holds_input_row(fig) == []
-    assert len(fig["edge"]) > 100 and len(fig["bits"]) >= config.design()["settle_bits"] + eye.PATTERN_BITS
+    assert len(fig["edge"]) > 50 and len(fig["bits"]) >= config.design()["settle_bits"] + eye.PATTERN_BITS
+    settle = measure_pwl((job.run_dir / ngspice.SETTLE_DECK).read_text())
+    assert holds_input_row(settle) == []
+    assert len(settle["edge"]) > 100 and len(settle["bits"]) >= config.design()["presettle_bits"]
 
 
 def test_old_doubled_amplitude_is_caught(tt, monkeypatch):

@@ -12,7 +12,7 @@ from .. import config, gates, ngspice
 from ..analysis import eye as eye_an
 from ..gates import Check
 from ..report import save_plot
-from .lane import LOADS, bits, code_sources, common_params, prbs_pwl
+from .lane import LOADS, bits, code_sources, common_params, lead_run, prbs_pwl
 
 PATTERN_BITS = 127           # one PRBS-7 period: the bits the eye is measured over
 
@@ -71,25 +71,26 @@ def job(corner, pcode: int, mcode: int, load: str = "osa", rate: float | None = 
         how: dict | None = None) -> ngspice.Job:
     """how: the eye method (method()); default spec/design.yaml's. n_bits: bits simulated by the eye run itself
     (default the method's settling and one PRBS-7 period). With presettle_bits, a settling run of that many bits
-    (whole PRBS-7 periods, largest step presettle_max_step, the supply at its starting value) goes first and this
-    run continues the pattern from its final state (ngspice.handover)."""
+    (whole PRBS-7 periods) and on to the end of the next period's first run (lead_run(): seven ones, no edge) goes
+    first, with the largest step presettle_max_step and the supply at its starting value, and this run continues
+    the pattern from its final state (ngspice.handover). The eye analysis finds the pattern's phase itself."""
     d = config.design()
     m = how or method()
     rate = rate or config.bit_rate()
     n_bits = n_bits or m["settle_bits"] + PATTERN_BITS
-    pre = m["presettle_bits"]
+    # the settling run: whole periods, then on to the end of the period's first run, where it hands over
+    pre = m["presettle_bits"] + lead_run() if m["presettle_bits"] else 0
     if load not in LOADS:
         raise config.DialPeakError(f"unknown load '{load}' (known: {', '.join(LOADS)})")
     subckt, signal = LOADS[load]
     tstop = n_bits / rate
-    before = int(bits(pre)[-1]) if pre else None      # the bit the settling run ends on
     p = dict(common_params(), RATE_G=f"{rate/1e9:g}", PCODE=pcode, MCODE=mcode,
-             PWL_P=prbs_pwl(n_bits, rate, +1, before), PWL_N=prbs_pwl(n_bits, rate, -1, before),
+             PWL_P=prbs_pwl(n_bits, rate, +1, pre), PWL_N=prbs_pwl(n_bits, rate, -1, pre),
              OCODE=ocode, CODE_SOURCES=code_sources(pcode, mcode, ocode), LOAD=subckt, SIGNAL=signal,
              TSTEP=f"{d['tran_step']:g}", TMAX=f"{float(m['tran_max_step']):g}", TSTOP=f"{tstop:.6g}", TSTART="0",
              TMEAS=f"{m['settle_bits'] / rate:.6g}", SAVE=saved_vectors(load) if m["eye_save"] == "read" else "",
              VDD_WAVE=f"dc {config.supply():g}", MC_PREFIX="", _LIB_READ=m["model_lib_read"],
-             STATE_IC=f".include {ngspice.STATE_IC}" if pre else "", STATE_WRITE="")
+             STATE_IC=f"\n.include {ngspice.STATE_IC}" if pre else "", STATE_WRITE="")
     p.update(extra or {})
     settle = None
     if pre:
@@ -102,7 +103,7 @@ def job(corner, pcode: int, mcode: int, load: str = "osa", rate: float | None = 
         settle = dict(p, PWL_P=prbs_pwl(pre, rate, +1), PWL_N=prbs_pwl(pre, rate, -1), TSTOP=f"{t_pre:.6g}",
                       TSTART=f"{t_keep:.6g}", TMEAS=f"{t_keep:.6g}", TMAX=f"{float(m['presettle_max_step']):g}",
                       VDD_WAVE=f"dc {dc.group(1)}", SAVE="", STATE_IC="",
-                      STATE_WRITE=f"set filetype=ascii\nwrite {ngspice.STATE_RAW}\nrusage all\nquit 0")
+                      STATE_WRITE=f"\nset filetype=ascii\nwrite {ngspice.STATE_RAW}\nrusage all\nquit 0")
     return ngspice.Job(bench, tag or f"{corner.name}-p{pcode}-m{mcode}-{load}" + (f"-o{ocode:+d}" if ocode else ""),
                        p, corner, settle=settle, settle_nodes=HANDOVER_NODES if pre else "")
 

@@ -73,14 +73,22 @@ def bits(n_bits: int) -> np.ndarray:
     return prbs7(n_bits)
 
 
-def prbs_pwl(n_bits: int, rate: float, sign: int, before: int | None = None) -> str:
+def lead_run() -> int:
+    """The bits of the run the PRBS-7 period begins with (seven ones): a settling run that goes this far into a
+    period hands over after that many bits without an edge, where the lane's fast nodes are quiet."""
+    b = bits(127)
+    return int(np.argmax(b != b[0]))
+
+
+def prbs_pwl(n_bits: int, rate: float, sign: int, start: int = 0) -> str:
     """PWL points (continuation lines) of one input side: input_level() around the common mode, linear edges
     whose 20-80 % time is the input row's 30 ps (a linear ramp spends 60 % of its time between 20 and 80 %).
-    before: the bit the input holds at t = 0 (the last bit of a settling run this one continues; its edge into
-    bit 0, if any, starts at t = 0); default bit 0 itself."""
+    start: the pattern's bit this run begins with (a run that continues a settling run of `start` bits): the input
+    holds the bit before it at t = 0 and its edge into bit `start`, if any, begins at t = 0."""
     ui, ramp = 1 / rate, float(config.spec_row("input")["limit"]["edge_2080_s"]) / 0.6
     level = lambda b: input_level(sign, b)
-    b = bits(n_bits)
+    b = bits(start + n_bits)[start:]
+    before = int(bits(start)[-1]) if start else None
     prev = b[0] if before is None else before
     pts = [(0.0, level(prev))]
     for i, x in enumerate(b):
