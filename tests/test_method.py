@@ -6,7 +6,10 @@ process.yaml's reduction of the R-C network, held to the reference method (bench
   not measured, or no point at all is a miss. The bounds are the spec's (method_hold), 'alone' for one setting
   changed and 'together' for more.
 - parse: bad methods and codes are refused in one line."""
+import re
 from pathlib import Path
+
+import numpy as np
 
 import pytest
 
@@ -538,3 +541,25 @@ def test_a_section_read_alone_gives_the_same_run_as_the_whole_library(lib_reads)
             assert section.rusage()["loading_s"] < whole.rusage()["loading_s"], job.tag
         assert ".lib " + str(config.pdk_file("model_lib")) in (whole.out_dir / "eye.cir").read_text()
         assert f"sky130.lib.{job.corner.lib}.spice" in (section.out_dir / "eye.cir").read_text()
+
+
+def test_ngspice_does_what_the_handover_relies_on(tmp_path):
+    """ngspice, as installed (docs/tools.md): a transient's start time keeps only the points from it on; `write` with
+    filetype ascii writes them with every node by its hierarchical name; `quit 0` ends a batch run there, exit 0;
+    an `.ic` of a subcircuit's node, without uic, holds the node in the operating point and frees it at t = 0."""
+    from dial_peak import ngspice
+    from dial_peak.verify import runner
+    sub = "* handover facts\n.subckt rc a\nR1 a n 1k\nC1 n 0 1p\n.ends\nV1 in 0 1\nX1 in rc\n"
+    (tmp_path / "a.cir").write_text(sub + ".control\ntran 1p 5n 4.9n 10p\nset filetype=ascii\nwrite state.raw\n"
+                                    "quit 0\necho after-quit\n.endc\n.end\n")
+    r = runner.run("ngspice", ["-b", "a.cir"], tmp_path, log=tmp_path / "a.log")
+    assert not r.problem() and "after-quit" not in r.output, r.output[-2000:]
+    names, vals = ngspice.read_ascii_raw(tmp_path / "state.raw")
+    assert "v(x1.n)" in names and len(vals) < 50 and vals[0, 0] >= 4.9e-9, (names, vals[:, 0])
+    assert abs(vals[-1, names.index("v(x1.n)")] - 1.0) < 1e-6          # settled: five time constants and more
+    (tmp_path / "b.cir").write_text(sub + ".ic v(x1.n)=0.25\n.control\ntran 1p 1n 0 10p\n"
+                                    "print v(x1.n)[0] v(x1.n)[length(v(x1.n))-1]\n.endc\n.end\n")
+    r = runner.run("ngspice", ["-b", "b.cir"], tmp_path, log=tmp_path / "b.log")
+    got = [float(x) for x in re.findall(r"^v\(x1\.n\)\[\S+\] = (\S+)", r.output, re.M)]
+    assert not r.problem() and len(got) == 2, r.output[-2000:]
+    assert abs(got[0] - 0.25) < 1e-6 and abs(got[1] - (1 - 0.75 * np.exp(-1))) < 0.01, got
