@@ -1,7 +1,7 @@
 """supply_step: a +/-5 % VDD step during data (deck: benches/eye with a stepped VDD source).
 
-The step lands 26 bits into the table's measured window (after the eye method's settle_bits, spec/design.yaml: bit 216
-with 190 settling bits). Two windows of one PRBS-7 period each are held against the eye and Dj rows: 'during' (from
+The step lands 26 bits into the table's measured window (after the eye method's settling run and its settle_bits,
+spec/design.yaml: bit 42 of the eye run with 16 settling bits; the settling run holds VDD at its starting value). Two windows of one PRBS-7 period each are held against the eye and Dj rows: 'during' (from
 the settling's end, holding the step) and 'after' (the next period, from 20 ns after the step on).
 No CDR: a delay shift caused by the step counts as jitter in the 'during' window, as the Dj row's method says.
 """
