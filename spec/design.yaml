@@ -22,9 +22,10 @@ load_z_current: 0.37e-3  # A, DC current the load carries in the chain (tail/2 p
 # the eye run (ngspice.handover); the eye run simulates settle_bits + one full PRBS-7 period (127) and measures the
 # period. Chosen by bench method (docs/eye-method.md): each setting held alone, and all together, against
 # eye_method_reference at three corners on both levels, within method_hold.
-presettle_bits: 254        # bits of the settling run (whole PRBS-7 periods; 0: none): the lane's slow nodes settle there
+presettle_bits: 238        # bits of the settling run (0: none): the lane's slow nodes settle there; with settle_bits whole
+                           # PRBS-7 periods (254, the reference's settling), so the eye is measured from a period's first bit
 presettle_max_step: 2.4e-11   # s, its largest internal step (ngspice TMAX)
-settle_bits: 16            # bits the eye run discards before the eye is folded (after the settling run's 254)
+settle_bits: 16            # bits the eye run discards before the eye is folded (after the settling run's 238)
 tran_step: 1.0e-12         # s, transient step of the eye benches (ngspice TSTEP: its first step and its output hint)
 tran_max_step: 3.0e-12     # s, the largest internal step of those transients (ngspice TMAX): 6 ps missed its hold alone on the extracted lane at 2 mA (docs/eye-method.md 2.3)
 eye_save: read             # 'read': the deck keeps only the vectors the bench reads (.save); 'all': every node's waveform

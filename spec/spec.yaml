@@ -63,10 +63,10 @@ rows:
     limit: {min: 70}
     method: >-
       Signal: differential current through the load (OSA: difference of the two 50 ohm currents; open drain:
-      VCSEL current minus its mean). Settle the lane in a settling run of 254 bits (spec/design.yaml
-      presettle_bits, largest step presettle_max_step) and on through the next period's run of seven ones, whose
-      final state starts the eye run; in the eye run simulate 16 settling bits (settle_bits) and one whole PRBS-7
-      period (127 bits); discard the settling bits, fold the period on the UI
+      VCSEL current minus its mean). Settle the lane in a settling run of 238 bits (spec/design.yaml
+      presettle_bits, largest step presettle_max_step) whose final state starts the eye run; in the eye run
+      simulate 16 settling bits (settle_bits) and one whole PRBS-7 period (127 bits) from its first bit; discard
+      the settling bits, fold the period on the UI
       (clock from the pattern, no CDR), eye height = min of the '1' samples minus max of the '0' samples inside a
       window of 0.2 UI centred on the eye centre (centre = midpoint between mean crossings). Divided by the
       peak-to-peak set modulation (2 x Imod).
@@ -83,7 +83,7 @@ rows:
     limit: {max: 0.15}
     method: >-
       Zero crossings of the differential load current, linearly interpolated, over the same whole PRBS-7
-      period after the same settling run of 254 bits and 16 settling bits; each crossing folded modulo the UI; Dj = peak-to-peak
+      period after the same settling run of 238 bits and 16 settling bits; each crossing folded modulo the UI; Dj = peak-to-peak
       spread of the folded crossing times (no random jitter in simulation, so peak-to-peak is all
       deterministic: ISI plus DCD).
     hand_note: "Kept: as eye_height; the ISI the peaked chain's bandwidth ({bw_peak_rate_min}-{bw_peak_rate_max} x the bit rate, hand) leaves is measured by the eye bench against 0.15 UI."

@@ -32,12 +32,12 @@ def test_hold_bounds_and_reference_are_the_specs():
 
 def test_kind_of_a_method():
     ref = method.reference()
-    one, two, three, four = method.parse("step=6p,settle=64+save,presettle=254/24p+settle=16,presettle=127/12p+save")
+    one, two, three, four = method.parse("step=6p,settle=64+save,presettle=238/24p+settle=16,presettle=127/12p+save")
     assert method.kind(one, ref) == "alone" and method.kind(two, ref) == "together"
     assert one.tran_max_step == 6e-12 and two.settle_bits == 64 and two.eye_save == "read"
     # a settling run with the eye run's own settling bits is one lever (the settling), with another lever two
     assert method.kind(three, ref) == "alone" and method.kind(four, ref) == "together"
-    assert (three.presettle_bits, three.presettle_max_step, three.settle_bits) == (254, 24e-12, 16)
+    assert (three.presettle_bits, three.presettle_max_step, three.settle_bits) == (238, 24e-12, 16)
 
 
 def _ref():
@@ -118,27 +118,27 @@ def test_method_of_the_spec_is_what_the_eye_jobs_fill(signoff):
         eye.method(settle_bits=-1)
     with pytest.raises(DialPeakError, match="eye method"):
         eye.method(eye_save="some")
-    for bad in (100, -127, 127.0):              # whole PRBS-7 periods only (the eye run continues the pattern)
+    for bad in (100, 239, 254, -111, 238.0):    # with settle_bits whole PRBS-7 periods only
         with pytest.raises(DialPeakError, match="eye method"):
             eye.method(presettle_bits=bad)
+    assert eye.method(presettle_bits=111)["presettle_bits"] == 111
     with pytest.raises(DialPeakError, match="eye method"):
         eye.method(presettle_max_step=0)
 
 
 def test_the_settling_run_is_the_spec_s_and_the_eye_run_continues_it(signoff):
-    """The settling run's deck: presettle_bits of the pattern from bit 0 and on to the end of the next period's first
-    run (seven ones: it hands over where no edge has been for seven bits), with presettle_max_step, the supply at its
-    dc value, every vector kept over its last points, its state written; the eye run's deck includes that state and
-    its input continues the pattern: the two PWLs end to end are the input of one run over all their bits."""
+    """The settling run's deck: presettle_bits of the pattern from bit 0, with presettle_max_step, the supply at its
+    dc value, every vector kept over its last points, its state written; with the eye run's settle_bits whole
+    periods, so the eye is measured from a period's first bit; the eye run's deck includes that state and its input
+    continues the pattern: the two PWLs end to end are the input of one run over all their bits."""
     from dial_peak import ngspice
     from dial_peak.benches import eye, lane
     import numpy as np
     d, rate = config.design(), config.bit_rate()
     tt = signoff[0]
     j = eye.job(tt, 7, 15, extra={"VDD_WAVE": "dc 1.5 pwl(0 1.5 1n 1.5 2n 1.575)"})
-    assert lane.lead_run() == 7 and list(lane.bits(8)) == [1] * 7 + [0]
-    pre = d["presettle_bits"] + lane.lead_run()
-    assert d["presettle_bits"] > 0 and d["presettle_bits"] % eye.PATTERN_BITS == 0
+    pre = d["presettle_bits"]
+    assert pre > 0 and (pre + d["settle_bits"]) % eye.PATTERN_BITS == 0
     assert j.settle is not None and j.settle_nodes == "xl."
     assert round(float(j.settle["TSTOP"]) * rate) == pre and float(j.settle["TMAX"]) == d["presettle_max_step"]
     assert j.settle["VDD_WAVE"] == "dc 1.5" and j.settle["SAVE"] == "" and ngspice.STATE_RAW in j.settle["STATE_WRITE"]

@@ -54,7 +54,7 @@ def test_a_run_and_its_settling_run_are_stored_and_reused_as_one(store, starts):
     whole (both decks, the state, both logs), starts nothing when asked again, and runs again, both parts, when only
     its settling run's deck changes."""
     tt = config.corners("tt")[0]
-    how = eye.method(presettle_bits=127, presettle_max_step=24e-12)
+    how = eye.method(presettle_bits=111, presettle_max_step=24e-12)
     first = ngspice.run_all([short_eye(tt, how=how)])[0]
     assert len(starts) == 2 and not first.reused
     for name in (ngspice.SETTLE_DECK, ngspice.SETTLE_LOG, ngspice.STATE_RAW, ngspice.STATE_IC, "eye.cir", "eye.txt"):
@@ -62,7 +62,7 @@ def test_a_run_and_its_settling_run_are_stored_and_reused_as_one(store, starts):
     assert first.rusage()["timepoints"] > 0
     again = ngspice.run_all([short_eye(tt, how=how)])[0]
     assert len(starts) == 2 and again.reused and again.dir == first.dir
-    ngspice.run_all([short_eye(tt, how=eye.method(presettle_bits=127, presettle_max_step=12e-12), tag="store-settle")])
+    ngspice.run_all([short_eye(tt, how=eye.method(presettle_bits=111, presettle_max_step=12e-12), tag="store-settle")])
     assert len(starts) == 4, "a changed settling run was served from the store"
 
 

@@ -12,7 +12,7 @@ from .. import config, gates, ngspice
 from ..analysis import eye as eye_an
 from ..gates import Check
 from ..report import save_plot
-from .lane import LOADS, bits, code_sources, common_params, lead_run, prbs_pwl
+from .lane import LOADS, bits, code_sources, common_params, prbs_pwl
 
 PATTERN_BITS = 127           # one PRBS-7 period: the bits the eye is measured over
 
@@ -50,11 +50,12 @@ def method(**changes) -> dict:
         raise config.DialPeakError(f"eye method: unknown setting {', '.join(sorted(unknown))}")
     whole = lambda v: isinstance(v, int) and not isinstance(v, bool) and v >= 0
     if not whole(m["settle_bits"]) or not float(m["tran_max_step"]) > 0 or m["eye_save"] not in SAVES \
-            or not whole(m["presettle_bits"]) or m["presettle_bits"] % PATTERN_BITS \
+            or not whole(m["presettle_bits"]) or (m["presettle_bits"] and (m["presettle_bits"] + m["settle_bits"]) % PATTERN_BITS) \
             or not float(m["presettle_max_step"]) > 0 or m["model_lib_read"] not in ngspice.LIB_READS:
         raise config.DialPeakError(f"eye method {m}: settle_bits a whole number >= 0, tran_max_step > 0 s, "
-                                   f"eye_save one of {', '.join(SAVES)}, presettle_bits a whole number of PRBS-7 "
-                                   f"periods ({PATTERN_BITS} bits; 0: none), presettle_max_step > 0 s, "
+                                   f"eye_save one of {', '.join(SAVES)}, presettle_bits a whole number (0: none) that with "
+                                   f"settle_bits makes whole PRBS-7 periods ({PATTERN_BITS} bits: the eye is measured over "
+                                   f"the period from its first bit), presettle_max_step > 0 s, "
                                    f"model_lib_read one of {', '.join(ngspice.LIB_READS)}")
     return m
 
@@ -71,15 +72,15 @@ def job(corner, pcode: int, mcode: int, load: str = "osa", rate: float | None = 
         how: dict | None = None) -> ngspice.Job:
     """how: the eye method (method()); default spec/design.yaml's. n_bits: bits simulated by the eye run itself
     (default the method's settling and one PRBS-7 period). With presettle_bits, a settling run of that many bits
-    (whole PRBS-7 periods) and on to the end of the next period's first run (lead_run(): seven ones, no edge) goes
-    first, with the largest step presettle_max_step and the supply at its starting value, and this run continues
-    the pattern from its final state (ngspice.handover). The eye analysis finds the pattern's phase itself."""
+    goes first, with the largest step presettle_max_step and the supply at its starting value, and this run
+    continues the pattern from its final state (ngspice.handover): the two runs' settling bits make whole periods,
+    so the eye is measured over the period from its first bit, as a run without a settling run measures it (the
+    analysis's window then holds the same bits at its ends)."""
     d = config.design()
     m = how or method()
     rate = rate or config.bit_rate()
     n_bits = n_bits or m["settle_bits"] + PATTERN_BITS
-    # the settling run: whole periods, then on to the end of the period's first run, where it hands over
-    pre = m["presettle_bits"] + lead_run() if m["presettle_bits"] else 0
+    pre = m["presettle_bits"]
     if load not in LOADS:
         raise config.DialPeakError(f"unknown load '{load}' (known: {', '.join(LOADS)})")
     subckt, signal = LOADS[load]

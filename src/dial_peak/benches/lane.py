@@ -73,13 +73,6 @@ def bits(n_bits: int) -> np.ndarray:
     return prbs7(n_bits)
 
 
-def lead_run() -> int:
-    """The bits of the run the PRBS-7 period begins with (seven ones): a settling run that goes this far into a
-    period hands over after that many bits without an edge, where the lane's fast nodes are quiet."""
-    b = bits(127)
-    return int(np.argmax(b != b[0]))
-
-
 def prbs_pwl(n_bits: int, rate: float, sign: int, start: int = 0) -> str:
     """PWL points (continuation lines) of one input side: input_level() around the common mode, linear edges
     whose 20-80 % time is the input row's 30 ps (a linear ramp spends 60 % of its time between 20 and 80 %).

@@ -244,6 +244,51 @@ mismatch section differs between the two reads: the draws are not seeded; no ben
 - A copy of the FET model file holding only the four families the lane uses: loading 10.3 -> 8.3 s, the waveform the
   same; superseded by the section read (2.6).
 
+### 2.8 What settles slowly, and a settling run that hands its state over (`presettle_bits`, `presettle_max_step`)
+
+**The slow node is Vctrl.** The reference deck of the schematic lane at tt, 8 mA, peaking code 8, run with every
+node kept (2026-12-21 12:52, the deck of the run store as the benches write it, by hand with `write all.raw all`),
+each node's mean over the PRBS-7 period after s bits (s = 0, 16, 32, 64, 96, 127, 190, 254):
+
+| node | 0 | 16 | 32 | 64 | 96 | 127 | 190 | 254 |
+|---|---|---|---|---|---|---|---|---|
+| Vctrl (the peaking DAC's output) V | 0.58494 | 0.58512 | 0.58442 | 0.58285 | 0.58186 | 0.58136 | 0.58098 | 0.58090 |
+| s (the output pair's sources) V | 0.46501 | 0.46281 | 0.46225 | 0.46137 | 0.46089 | 0.46063 | 0.46047 | 0.46043 |
+| bp (the pre-driver's output) V | 1.1315 | 1.1277 | 1.1271 | 1.1263 | 1.1258 | 1.1256 | 1.1253 | 1.1253 |
+
+Vctrl's mean falls 4 mV under data and halves its distance to the settled value about every 32-40 bits (a time
+constant near 46 bits, 9 ns): the node hangs on the peaking DAC's xhigh_po resistor to VDD (about 13 kohm) with its
+MOS capacitor and the four stages' triode-pfet gates, and the data's edges reach it through those gates. The output
+stage's source node and the modulation DAC's cascodes move 2 mV in the first 16 bits and then follow Vctrl. The
+slow settling of section 2.2 is this node: every other node of the lane settles within a few bits.
+
+**The settling run.** The slow node needs bits, not accuracy: a run with a coarse largest step settles it cheaply,
+and its state is handed to the eye run. `eye.job` makes two decks of one template when `presettle_bits` > 0:
+`settle.cir` simulates the first `presettle_bits` bits of the pattern with the largest step `presettle_max_step`
+(the supply at its starting value), keeps only its last points (the transient's start time two steps before its
+end) and writes them with every node (`state.raw`, ASCII), then quits; `ngspice.handover` turns the last point's
+lane nodes (every node of instance XL but devices' inner nodes) into `.ic` lines (`state.ic`), and the eye run
+includes them: its operating point holds every lane node at the settling run's value (the bench's nodes, the bond
+wires and the load, solved around them) and frees them at t = 0, and its input continues the pattern from bit
+`presettle_bits` (`lane.prbs_pwl(start=)`). Both runs are one run in the store (`ngspice.content_key` keys both
+decks; `ngspice._execute` runs them in turn; `Result.rusage` adds their accounting). `presettle_bits` and
+`settle_bits` add up to whole PRBS-7 periods (238 + 16 = 254, the reference's settling), so the eye run measures the
+period from its first bit, as the reference does: the analysis's window then holds the same bits at its ends. That
+mattered: a first form handed over after 254 + 7 bits (at the end of the pattern's run of seven ones, where no edge
+had come for seven bits), so the eye run's window began 23 bits into a period; on a Monte Carlo die (schematic, tt,
+8 mA, code 7, die 7) its eye read 14.1567 mA against the reference's 14.1107 mA (+0.28 points) while the two load
+currents agreed within 1 uA at every point: the difference was the window's ends, not the handover. With the
+window from a period's first bit the same die reads 14.1107 mA, die 3 14.4194 against 14.4192 mA (2026-12-21,
+`eye.job` on `mc.die_prefix`, both methods; the draws are the same die in both runs: power and Dj equal to the
+printed digits).
+
+The settling run's own step: on the extracted lane at ss85, 8 mA, code 4 (the closed eye that moved most with the
+settling bits), a settling run of 254 bits at 24, 12 and 6 ps gave the same eye to 0.0004 mA (prototype decks from
+the run store's reference deck, 2026-12-21 12:00-12:15); 24 ps is taken (3052-3714 time points for 254 bits, a
+third of the eye run's).
+
+{{PRESETTLE_TABLE}}
+
 ## 3. The method taken
 
 `spec/design.yaml`: 190 settling bits, one PRBS-7 period measured (317 bits simulated), 3 ps largest step (the
