@@ -74,10 +74,11 @@ side under GNU time, and prints the wall time and peak memory with their ratios 
     dial-peak bench orientation --build build/drv1 --corners tt,ss85,ff-40 --codes 5,3,7
                                                          # the triode pfets' orientation forced each way: eye and the
                                                          # chain's bandwidth, schematic and extracted
-    dial-peak bench method --build build/drv1 --corners tt,ss85,ff-40 --methods save,settle=127,step=6p,reduce=1p,spec \
+    dial-peak bench method --build build/drv1 --corners tt,ss85,ff-40 --methods presettle=238/24p+settle=16,spec \
         --codes 'pex:tt=5:6,ss85=3:4,ff-40=7:8;sch:tt=7:8,ss85=4:5,ff-40=10:11'
-                                                         # the eye transient's method (settling bits, largest step,
-                                                         # saved vectors, the R-C network's reduction; spec: the one in
+                                                         # the eye transient's method (settling bits, a settling run
+                                                         # handing its state over, largest step, saved vectors, the R-C
+                                                         # network's reduction, the library read; spec: the one in
                                                          # force) against the reference method on both levels, 8 and
                                                          # 2 mA: eye, Dj, Imod, power, ngspice's own accounting
                                                          # (build/reports/method.md); --cost: one transient a level,
