@@ -364,7 +364,7 @@ REDUCE_BITS = 24
 def reduction(built, tmp_path_factory):
     """At tt (nominal R-C style), peaking code 5, 8 mA: the extracted lane without the reduction, with the spec's,
     and with the planted copy's (tests/cases/method_faults/reduce_drops_capacitance.patch), each in a 24-bit transient
-    of the spec's method (8 settling bits); the unreduced lane's static Imod at code 15."""
+    of the spec's method with 8 settling bits and no settling run; the unreduced lane's static Imod at code 15."""
     from dial_peak import ngspice, pex
     from dial_peak.benches import eye, modulation
     tt = config.corners("tt")[0]
@@ -373,7 +373,7 @@ def reduction(built, tmp_path_factory):
                                       tmp / "none", setting={"reduce_tau_s": 0.0}),
              "spec": pex.lane_extracted(built.out, tt),
              "planted": _lane_from_code_copy(built, tt, tmp, "reduce_drops_capacitance.patch")}
-    how = eye.method(settle_bits=8)
+    how = eye.method(settle_bits=8, presettle_bits=0)
     jobs = [eye.job(tt, 5, 15, n_bits=REDUCE_BITS, how=how, extra={"LANE": p}, tag=f"reduction-{k}")
             for k, p in lanes.items()]
     res = ngspice.run_all(jobs + modulation.jobs([tt], codes=[15], lane=lanes["none"], tag="-reduction-none"))
@@ -524,7 +524,7 @@ def lib_reads():
     from dial_peak.benches import eye, mc
     corners = config.corners("tt,ss85,ff-40")
     corners.append(mc.mc_corner(corners[0]))
-    jobs = [eye.job(c, 7, 15, n_bits=16, how=eye.method(settle_bits=4, model_lib_read=read),
+    jobs = [eye.job(c, 7, 15, n_bits=16, how=eye.method(settle_bits=4, presettle_bits=0, model_lib_read=read),
                     extra={"MC_PREFIX": mc.die_prefix(25)} if c.lib.endswith("_mm") else {},
                     tag=f"lib-{c.name}-{read}") for c in corners for read in ("whole", "section")]
     res = ngspice.run_all(jobs)
