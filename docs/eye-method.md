@@ -46,11 +46,19 @@ the seconds of each part in proportion):
 | lib=section | schematic | 12 | 66 | 0.97 | 26628 | 75359 | 643 | 41 | 6 | 2 | 2 | 0.9 | 169 |
 | all, 6 ps | schematic | 12 | 18 | 0.26 | 11443 | 32780 | 643 | 12 | 2 | 1 | 1 | 0.5 | 82 |
 | all, 6 ps | extracted | 12 | 527 | 0.40 | 11443 | 32924 | 6646 | 301 | 125 | 21 | 25 | 2.9 | 327 |
+| presettle=238/24p+settle=16 | schematic | 12 | 47 | 0.68 | 13000 | 38312 | 643 | 17 | 3 | 1 | 1 | 21.5 | 122 |
+| presettle=238/24p+settle=16 | extracted | 12 | 780 | 0.60 | 13252 | 38666 | 10884 | 384 | 155 | 32 | 39 | 29.7 | 1070 |
+| spec (the method taken, section 3) | schematic | 12 | 23 | 0.33 | 13000 | 38312 | 643 | 15 | 2 | 1 | 1 | 1.0 | 87 |
+| spec (the method taken, section 3) | extracted | 12 | 517 | 0.40 | 13252 | 38679 | 6646 | 293 | 123 | 21 | 24 | 3.9 | 411 |
 
 (The runs: `dial-peak bench method --build <the build> --imod 8 --methods save,settle=127,step=6p,reduce=1p,spec
 --codes 'pex:tt=5:6,ss85=3:4,ff-40=7:8;sch:tt=7:8,ss85=4:5,ff-40=10:11'`, then `--imod 2 --methods save,reduce=1p,spec`
 on both levels and `--imod both --methods save,settle=127,step=6p,lib=section,spec` on the schematic lane,
-2026-12-21 06:30-10:05, each reusing the runs of the others (the run store); "spec" is the method taken, section 3.
+2026-12-21 06:30-10:05, each reusing the runs of the others (the run store); "spec" there was the method then in
+force, "all, 6 ps" below. The last four rows: `--imod both --methods presettle=238/24p+settle=16,spec` on both
+levels, 2026-12-21 13:17-14:08, six workers beside a CI run, the reference's runs reused from the store; each of
+their rows is the settling run and the eye run together (ngspice's accounting of both, added; the peak the larger;
+deck loading twice).
 Wall times are of runs that shared the machine with seven to nine others and are no cost figure: the ratios of this
 table are not the targets' (section 4). Runs: 6 a level at 8 mA, the schematic's 12 with 2 mA; "deck loading" is
 ngspice's "Netlist loading time".)
@@ -287,28 +295,62 @@ settling bits), a settling run of 254 bits at 24, 12 and 6 ps gave the same eye 
 the run store's reference deck, 2026-12-21 12:00-12:15); 24 ps is taken (3052-3714 time points for 254 bits, a
 third of the eye run's).
 
-{{PRESETTLE_TABLE}}
+Held at every point of section 2 (`dial-peak bench method --build <the build> --imod both --methods
+presettle=238/24p+settle=16,spec --codes 'pex:tt=5:6,ss85=3:4,ff-40=7:8;sch:tt=7:8,ss85=4:5,ff-40=10:11'`,
+2026-12-21 13:17-14:08, the product code of 66826d1; the reference's runs reused from the store): the settling run alone (the
+reference's step, every vector kept, no reduction, the whole library: one lever, the settling, held to the 'alone'
+bounds) and the method taken (section 3, held to the 'together' bounds), each figure's largest change at each
+corner:
+
+| method | level | corner | points | eye change (points) | Dj change UI | Imod change % | power change % | verdicts turned |
+|---|---|---|---|---|---|---|---|---|
+| presettle=238/24p+settle=16 | schematic | tt | 4 | +0.002 | +0.0000 | +0.000 | +0.001 | 0 |
+| presettle=238/24p+settle=16 | schematic | ss85 | 4 | +0.003 | +0.0001 | +0.000 | +0.003 | 0 |
+| presettle=238/24p+settle=16 | schematic | ff-40 | 4 | -0.001 | +0.0000 | +0.000 | +0.000 | 0 |
+| presettle=238/24p+settle=16 | extracted | tt | 4 | -0.006 | +0.0001 | +0.000 | +0.004 | 0 |
+| presettle=238/24p+settle=16 | extracted | ss85 | 4 | -0.003 | -0.0001 | +0.000 | +0.001 | 0 |
+| presettle=238/24p+settle=16 | extracted | ff-40 | 4 | -0.004 | +0.0001 | +0.000 | +0.003 | 0 |
+| spec | schematic | tt | 4 | +0.002 | +0.0000 | +0.000 | +0.001 | 0 |
+| spec | schematic | ss85 | 4 | +0.003 | +0.0001 | +0.000 | +0.003 | 0 |
+| spec | schematic | ff-40 | 4 | -0.001 | +0.0000 | +0.000 | +0.000 | 0 |
+| spec | extracted | tt | 4 | -0.006 | +0.0001 | +0.000 | +0.004 | 0 |
+| spec | extracted | ss85 | 4 | -0.003 | -0.0001 | +0.000 | +0.001 | 0 |
+| spec | extracted | ff-40 | 4 | -0.005 | +0.0001 | +0.000 | +0.003 | 0 |
+
+Both hold at every level, corner, modulation and code, and no verdict turns: the largest change anywhere is 0.006
+points of eye (extracted tt, 8 mA, code 6: 35.56 %), 0.0001 UI of Dj and 0.004 % of power; the static Imod does not
+move (its DC deck has no settling). Against the settling bits it replaces (190 in the eye run: up to 0.089 points and
+0.0009 UI, section 2.2) it is some fifteen times closer to the reference, at fewer time points: 12814-13767 a run
+(the settling run's 2800-3700 and the eye run's 9970-10000) against 22155 expected for 190 settling bits and 26628 for
+the reference. Taken.
 
 ## 3. The method taken
 
-`spec/design.yaml`: 190 settling bits, one PRBS-7 period measured (317 bits simulated), 3 ps largest step (the
-reference's), the five vectors read; `spec/process.yaml`: the R-C network reduced below 1 ps (at most six resistive neighbours), the model
-library's section read alone. The eye height and Dj rows' method text (`spec/spec.yaml`) names the settling and the
-period measured; `tests/test_method.py` holds the text to `settle_bits`. Together these were not run as one method:
-each was held alone (section 2: settling read off at 190 bits within 0.09 points and 0.0009 UI; the reduction within
-0.001 points; the saved vectors and the section read change no digit), so together they move no figure by more than
-about 0.09 points and 0.0009 UI, inside the together bound; a run of the whole method at every point is still to
-make (section 5).
+`spec/design.yaml`: a settling run of 238 bits with a 24 ps largest step hands its state to the eye run, which
+settles 16 bits more and measures one PRBS-7 period from its first bit (143 bits at 3 ps: the reference's step), the
+five vectors read; `spec/process.yaml`: the R-C network reduced below 1 ps (at most six resistive neighbours), the
+model library's section read alone. The eye height and Dj rows' method text (`spec/spec.yaml`) names the settling run,
+the settling bits and the period measured; `tests/test_method.py` holds the text to `presettle_bits` and
+`settle_bits`. Run as a whole at every point of section 2 (the table of 2.8, `spec` rows): it holds everywhere, within 0.006 points
+of eye, 0.0001 UI and 0.004 % of power, and turns no verdict.
+
+Before the settling run the method in force was 190 settling bits in the eye run itself (317 bits at 3 ps; section
+2.2): it landed with issue 35's stop (3a2e36d) and was never run as a whole at every point.
 
 What holds each setting in CI:
 - `tests/test_method.py`: the judge's bounds are the spec's; one figure just past its bound (eye, Dj, Imod, power) at
   one corner and level, each side, alone and together, while the rest hold, is a miss, and just inside holds; a turned
   verdict is a miss; a point without a reference or a figure is a miss. On the schematic lane at tt, 8 mA, code 7 the
-  spec's method holds against the reference (89.705 % against 89.861 %, Dj 0.0371 against 0.0365 UI), and two planted copies of the spec miss theirs: the step
-  raised to 12 ps (89.177 %: -0.684 points) and the settling cut to 16 bits (-1.087 points, Dj +0.0066 UI)
-  (`tests/cases/spec_faults/method_step_12ps.patch`, `method_settle_16.patch`).
-- `tests/test_tran_step.py` (the step), the reduction and library tests above, `tests/test_stimulus.py` (the bits the
-  deck simulates).
+  spec's method holds against the reference (89.862 % against 89.861 %, Dj 0.0365 UI on both, 13102 time points against 26628), and three planted copies miss theirs: the spec with the step
+  raised to 12 ps (-0.667 points), the spec with the settling cut to 16 bits (no settling run: -0.947 points, Dj +0.0064 UI), and the code with the
+  settling run's state left out of the eye run (-0.560 points) (`tests/cases/spec_faults/method_step_12ps.patch`,
+  `method_settle_16.patch`, `tests/cases/method_faults/handover_not_included.patch`). The settling run's deck and the
+  eye run's (the bits, the step, the supply, the state written and included, the input continued: the two inputs end
+  to end are one run's), the handover (the last point, the lane's nodes only; a missing, cut, garbled or non-finite
+  state, or one without a lane node, is an error), the store (both runs one stored run, reused whole, run again when
+  the settling deck changes: `tests/test_run_store.py`) and the ngspice facts it relies on (`docs/tools.md`).
+- `tests/test_tran_step.py` (the step), the reduction and library tests above, `tests/test_stimulus.py` (both decks
+  apply the input row).
 
 ## 4. The targets, measured side by side
 
