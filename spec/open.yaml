@@ -35,15 +35,15 @@ open:
       eye goes: docs/attribution.md (issue 28), the fix issues 36 and 37
     measured: >-
       with the setting in force, at each corner's pick, eye in % of the extracted lane's own 2 x Imod, in the eye
-      method before issue 44 (254 settling bits, 3 ps): 8 mA tt code 5 45.13 % of 2 x 8.155 mA, ss85 code 3 -14.18 %
-      of 2 x 8.414 mA, ff-40 code 7 82.40 % of 2 x 8.113 mA (passes); 2 mA tt 53.97 %, ss85 -12.05 %, ff-40 60.45 %.
-      The method in force since (190 settling bits, the R-C network reduced below 1 ps) moves them by at most 0.09
-      points, read off these runs and the reduction's (docs/eye-method.md); not run as a whole. The picks are those
+      method in force (a 238-bit settling run, 16 settling bits, 3 ps; the R-C network reduced below 1 ps): 8 mA tt
+      code 5 45.13 % of 2 x 8.155 mA, ss85 code 3 -14.18 % of 2 x 8.414 mA, ff-40 code 7 82.40 % of 2 x 8.113 mA
+      (passes); 2 mA tt 53.97 %, ss85 -12.05 %, ff-40 60.45 %; the method before issue 44 (254 settling bits) gives
+      the same to 0.003 points at these points (docs/eye-method.md 2.8). The picks are those
       of the full 16-code run, made with resistors below 1 ohm shorted on every net (no code of 16 reached the row at
       tt; no eye at any code at ss85; schematic at its pick at tt 89.9 %); not walked again
     where: >-
-      dial-peak bench method, the reference method's runs (8 mA and 2 mA, extracted codes tt=5:6, ss85=3:4,
-      ff-40=7:8), 2026-12-21, the code of issue 44 (docs/eye-method.md); CI, in the method in force:
+      dial-peak bench method --imod both --methods presettle=238/24p+settle=16,spec (extracted codes tt=5:6,
+      ss85=3:4, ff-40=7:8), 2026-12-21 13:17-14:08, the code of 66826d1 (docs/eye-method.md 2.8); CI, in the method in force:
       tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick (8 mA); the 16 codes: dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --pex,
       2026-12-18, the code of 7ecc451 with the 1 ohm limit (docs/eye-pex-run.md)
     limit: ">= 70 % of 2 x Imod"
@@ -59,12 +59,14 @@ open:
       extraction) at each corner's paired R-C corner, at its own trimmed peaking code, 8 and 2 mA (bench eye --pex):
       above the row at tt and ss/85 C (ff/-40 C passes at both)
     measured: >-
-      with the setting in force, at each corner's pick, in the eye method before issue 44 (the method in force since
-      moves them by at most 0.0009 UI, docs/eye-method.md): 8 mA tt code 5 0.241 UI, ss85 code 3 0.457 UI, ff-40 code
-      7 0.067 UI (passes); 2 mA tt 0.238 UI, ss85 0.713 UI, ff-40 0.069 UI (passes). The full 16-code run (resistors
+      with the setting in force, at each corner's pick, in the eye method in force (a 238-bit settling run, 16
+      settling bits; the method before issue 44 gives the same to 0.0001 UI, docs/eye-method.md 2.8): 8 mA tt code 5
+      0.241 UI, ss85 code 3 0.457 UI, ff-40 code 7 0.067 UI (passes); 2 mA tt 0.238 UI, ss85 0.713 UI, ff-40 0.069 UI
+      (passes). The full 16-code run (resistors
       below 1 ohm shorted on every net): at tt 0.245 UI at code 5 was the least of 16 codes
     where: >-
-      dial-peak bench method, the reference method's runs, 2026-12-21, the code of issue 44 (docs/eye-method.md); CI:
+      dial-peak bench method --imod both --methods presettle=238/24p+settle=16,spec, 2026-12-21 13:17-14:08, the code
+      of 66826d1 (docs/eye-method.md 2.8); CI:
       tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick (8 mA); the 16 codes: docs/eye-pex-run.md
       (2026-12-18, 1 ohm limit)
     limit: "<= 0.15 UI"
