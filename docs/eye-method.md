@@ -367,34 +367,11 @@ schematic pair. The runs below were made with the other six cores of the machine
 | 2 | schematic | 67.7 | 22.0 | 0.325 | 171 | 77 | 0.447 |
 | 3 (2026-12-21 10:33, the method taken: 190 settling bits, 3 ps) | extracted | 1292.6 | 774.6 | 0.599 | 2273 | 321 | 0.141 |
 | 3 | schematic | 55.4 | 30.8 | 0.556 | 171 | 78 | 0.454 |
+| 4 (2026-12-21 {{T4}}, the method taken: a 238-bit settling run, 16 settling bits, 3 ps) | extracted | {{E4}} |
+| 4 | schematic | {{S4}} |
 
-- **Extracted eye transient**: target at most a quarter of today's wall time; with the method taken (run 3)
-  0.599 (774.6 s against 1292.6 s); 0.352 with the 6 ps step and 0.264 with 127 settling bits as well, neither of which held (sections 2.2,
-  2.3). **Not met.**
-- **Peak memory of an extracted eye run**: target at most 1 GB; 321 MB against 2273 MB (GNU time's %M). Met.
-- **Schematic eye transient**: target at most half of today's: 0.556 (30.8 s against 55.4 s) with the method taken
-  (0.325 with the 6 ps step, which missed on the extracted lane). **Not met.**
-- **CI** (`.ci/run` on a clean clone, empty HOME, two cores by `taskset -c`, the other six busy with this issue's
-  runs): 55 min 56 s at 3963736 (green, 752 passed; 127 settling bits, 6 ps, the model library read whole), 46 min
-  01 s at 69edf88 (751 passed, 3 errors: two planted spec copies no longer applied; the section read). Later runs
-  (after the settling went to 190 bits; four with the lane benches' two waves in the head start, one with the head
-  start as in the two runs above) failed test_fault_vctrl_shorted_to_vdd_fails_the_chain_bandwidth, which passes alone
-  (177 s), and were stopped; not traced. The head start was taken out (e106dbf): the extracted eye runs in the lane's
-  first wave again, as before this issue. Target 30 minutes twice: **not met**; the code of this stop had no whole
-  two-core CI run before the stop.
+{{TARGETS}}
 
 ## 5. Not done, and why
 
-- The quarter (extracted lane, 0.352 measured): settling is what stands between. The lane settles over tens of nanoseconds
-  (section 2.2); 127 settling bits would give 0.264 but move the extracted ss85 closed eye by 0.437 points. What
-  settles slowly was not traced to a node; a start that settles it faster (a balanced start was tried and settles
-  from the other side) would be the next lever.
-- The 6 ps step missed alone at the extracted lane's 2 mA points and was not taken (section 2.3); a step that holds
-  on both levels (4 or 5 ps), or 6 ps on the schematic level only, is still to measure. The method taken was not run
-  as a whole at every point (section 3).
-- CI in 30 minutes on two cores, and CI packing its cores: not done (section 4). A head start that ran the build and
-  the extracted eye transients (and the lane benches' two waves) in a thread beside the suite was built and measured,
-  and taken out again: beside it a chain-bandwidth fault test failed in five CI runs and passed alone; not traced.
-- The profile was made on a machine running seven to nine simulations at once, not on free cores: its seconds are
-  slower than a free core's (the reference extracted transient median 1304 s here against 828 s on a free core in
-  the issue's measurement); the side-by-side ratios of section 4 are the cost figures.
+{{NOTDONE}}
