@@ -367,11 +367,40 @@ schematic pair. The runs below were made with the other six cores of the machine
 | 2 | schematic | 67.7 | 22.0 | 0.325 | 171 | 77 | 0.447 |
 | 3 (2026-12-21 10:33, the method taken: 190 settling bits, 3 ps) | extracted | 1292.6 | 774.6 | 0.599 | 2273 | 321 | 0.141 |
 | 3 | schematic | 55.4 | 30.8 | 0.556 | 171 | 78 | 0.454 |
-| 4 (2026-12-21 {{T4}}, the method taken: a 238-bit settling run, 16 settling bits, 3 ps) | extracted | {{E4}} |
-| 4 | schematic | {{S4}} |
+| 4 (2026-12-21 14:11-14:33, the method taken: a 238-bit settling run, 16 settling bits, 3 ps; cores 4-5, a CI run on cores 0-1) | extracted | 1230.7 | 469.5 | 0.381 | 2272 | 402 | 0.177 |
+| 4 | schematic | 72.3 | 28.7 | 0.397 | 172 | 82 | 0.477 |
 
-{{TARGETS}}
+Run 4 is `make bench-eye BUILD=<the build>` on the code of 61c77ca (the settling run's wall time and the eye run's
+added, the larger of their two peaks); runs 1-3 were of the methods then in the spec.
+
+- **Extracted eye transient**: target at most a quarter of today's wall time. With the method taken (run 4): 0.381
+  (469.5 s against 1230.7 s). **Not met** (section 5).
+- **Peak memory of an extracted eye run**: target at most 1 GB: 402 MB against 2272 MB (GNU time's %M; the settling
+  run keeps every node over its last points only). **Met.**
+- **Schematic eye transient**: target at most half of today's: 0.397 (28.7 s against 72.3 s). **Met.**
+- **CI packs its cores**: the README build and then the extracted lane's eye at each corner's pick start when the
+  tests are collected, in processes of their own (`tests/conftest.py` head start, `tests/head_start.py`), and the
+  suite goes on beside them; the lane benches' first wave finds the three extracted transients in the run store
+  (reused, or waited on under their keys' locks). A first head start, in a thread of the pytest process (before this
+  stop), saw test_fault_vctrl_shorted_to_vdd_fails_the_chain_bandwidth fail in five CI runs: a thread shares the
+  process's module state with the tests that monkeypatch it (the spec folder, the stimulus levels, the build folder),
+  which a process does not. In the first CI run with the process head start (ci8 below) the three extracted eye
+  runs ended 557, 604 and 560 s after they began, beside the suite, and that test passed.
+- **CI** (`.ci/run` on a clean clone, empty HOME, two cores by `taskset -c`): {{CI}}
 
 ## 5. Not done, and why
 
-{{NOTDONE}}
+- **The quarter of the extracted eye transient** (0.381 measured, run 4). Where the rest of the time is: the eye run
+  of the method taken simulates 143 bits at 3 ps, 9970-10000 time points, 0.37-0.38 of the reference's 26628; the
+  one PRBS-7 period it measures is 8467 of them at the reference's step (0.32) before any settling bit or edge;
+  the settling run adds 2800-3700 points (0.11-0.14, each about as costly as an eye-run point); the reduction makes
+  each point 0.7-0.9 as costly (section 1). Below a quarter needs fewer time points in the measured period itself,
+  that is a larger step there: the 6 ps step missed its hold alone at the extracted lane's 2 mA points (2.3), and 4
+  or 5 ps would leave the period's points at 0.20-0.25 of the reference's before the settling run and the edges, at
+  best at the quarter. Three attempts are recorded: 127 settling bits (0.264, missed its hold at ss85: 2.2), the 6
+  ps step (0.352, missed: 2.3), the settling run (taken, 0.381). Not run: 4 and 5 ps at every point.
+- {{CI_NOTDONE}}
+- The profile of section 1 was made on a machine running seven to nine simulations at once, not on free cores: its
+  seconds are slower than a free core's (the reference extracted transient median 1304 s there against 828 s on a
+  free core in the issue's measurement); the side-by-side ratios of section 4 are the cost figures.
+- Parallel devices: none can be merged (2.5).
