@@ -1,8 +1,10 @@
 # The eye transient's method: where its time goes, each lever held alone and together, the method taken
 
 Issue 44. Every eye-type run (the eye bench and `eye --pex`, the trim, the Monte Carlo, the supply step, the
-benches that compare levels) is one ngspice transient of the lane with the PRBS-7 input. Its method is data in
-`spec/`: the settling bits (`spec/design.yaml` `settle_bits`), the largest internal step (`tran_max_step`), which
+benches that compare levels) is an ngspice transient of the lane with the PRBS-7 input, since section 2.8 two: a
+settling run that hands its state to the eye run. Its method is data in `spec/`: the settling run's bits and largest
+step (`spec/design.yaml` `presettle_bits`, `presettle_max_step`), the eye run's settling bits (`settle_bits`), the
+largest internal step (`tran_max_step`), which
 vectors the deck keeps (`eye_save`), and, for the extracted lane, the R-C network's reduction by time constant
 (`spec/process.yaml` `extraction.reduce_tau_s`, `reduce_max_degree`). The method before this issue is kept in
 `spec/design.yaml` as `eye_method_reference` (254 settling bits, 3 ps, every node's waveform kept, no reduction),
@@ -188,7 +190,8 @@ Something in the lane settles over tens of nanoseconds (the eye moves by about 1
 bits at 8 mA, both levels). With 127 settling bits the schematic lane holds everywhere (0.064 points at most), but
 the extracted lane's closed eye at ss85 code 4 moved by +0.437 points (and +0.504 with the other levers): past the
 bound alone and together; 127 was not taken. 190 bits: within 0.09 points and 0.0009 UI at every point read (8 and 2 mA, both
-levels). Taken: 190 settling bits, 317 bits simulated where 381 were (0.83). A balanced start (the input
+levels). Taken then: 190 settling bits, 317 bits simulated where 381 were (0.83); since replaced by the settling
+run of 2.8. A balanced start (the input
 at its common mode until the first edge) was tried on the schematic lane at tt, ss85 and ff-40: it settles from the
 other side (the eye reads high and falls) over as many bits, and was not taken.
 
