@@ -36,7 +36,9 @@ killed, no queued run starts, and no folder of the stopped batch is left to be r
 both times, 2026-12-18; the eye transients' 3 ps step, the extracted out_stage's ring strapped); 27 min 31 s and
 26 min 36 s at 68df1a2 (472 passed both times, 2026-12-18; the trim's and the dies' walks back, the faults as patches);
 48 min 59 s at 1bb2a92 (2026-12-21, the other cores busy; the extracted eye at three corners); 55 min 56 s at 3963736
-and 46 min 01 s at 69edf88 (2026-12-21, the other six cores busy with issue 44's runs; docs/eye-method.md 4). `make bench-ci`
+and 46 min 01 s at 69edf88 (2026-12-21, the other six cores busy with issue 44's runs); 48 min 33 s at 179955e and
+51 min 22 s at 61c77ca (2026-12-21, the settling run and the head start in processes; other runs on the other cores,
+a second CI run beside the second: docs/eye-method.md 4). `make bench-ci`
 prints the wall time and the tool runs (ngspice, Magic, netgen, KLayout, xschem; reused runs apart) per test module,
 test and fixture: a benchmark, no test fails on seconds. The profile before and after: `docs/ci-profile.md`.
 `make bench-eye` runs one 8 mA eye transient at tt on each level in the reference method and in the spec's, side by

@@ -389,7 +389,12 @@ added, the larger of their two peaks); runs 1-3 were of the methods then in the 
   process's module state with the tests that monkeypatch it (the spec folder, the stimulus levels, the build folder),
   which a process does not. In the first CI run with the process head start (ci8 below) the three extracted eye
   runs ended 557, 604 and 560 s after they began, beside the suite, and that test passed.
-- **CI** (`.ci/run` on a clean clone, empty HOME, two cores by `taskset -c`): {{CI}}
+- **CI** (`.ci/run` on a clean clone, empty HOME, two cores by `taskset -c`): at 179955e (the settling run and the
+  process head start; cores 0-1, `bench method` on cores 2-7 then `make bench-eye` on 4-5): green, 765 passed and 2
+  listed misses, **48 min 33 s**. At 61c77ca, two runs side by side (cores 0-1 and 2-3, `make bench-eye` on 4-5 for
+  their first five minutes): on cores 2-3 green, 765 passed and 2 listed misses, **51 min 22 s**; on cores 0-1
+  green, 765 passed and 2 listed misses, **67 min 39 s**: past the
+  requirement's 60 minutes, 18.8 of them in one DC run (below). Target 30 minutes twice: **not met**.
 
 ## 5. Not done, and why
 
@@ -402,7 +407,18 @@ added, the larger of their two peaks); runs 1-3 were of the methods then in the 
   or 5 ps would leave the period's points at 0.20-0.25 of the reference's before the settling run and the edges, at
   best at the quarter. Three attempts are recorded: 127 settling bits (0.264, missed its hold at ss85: 2.2), the 6
   ps step (0.352, missed: 2.3), the settling run (taken, 0.381). Not run: 4 and 5 ps at every point.
-- {{CI_NOTDONE}}
+- **CI in 30 minutes on two cores**: not reached (48-51 min measured beside other runs, section 4; the landing run of
+  issue 35's stop, before this method: 42 min 30 s). What is known of where it goes: the extracted eye transients
+  now run beside the suite (the head start; 557-801 s each there), and of the 4950 s of ngspice in the 48-minute run
+  (its run store), 2996 s were 53 eye-type runs (the three extracted ones 557-604 s each), 732 s the extracted chain
+  bandwidth (15), 549 s modulation sweeps (38); the rest of the wall time is the build, Magic, netgen, KLayout and
+  the tests' own work, not profiled here (`make bench-ci` was not run on this code). A finding on the way: Magic's
+  R-C netlist of the same layout lists its devices and names its nodes in another order in each clean build, and
+  the unshorted R-C netlists' modulation DC runs (tests/test_simplification.py: tt 29, 147 and 1128 s, ss85 26, 24
+  and 247 s in the three runs at 179955e and 61c77ca) swing with it: run alone on a free core, the tt deck of the
+  slowest (its run folder copied) failed dynamic gmin, true gmin and source stepping at its first operating point
+  before it went on. A risk to every CI run's 60 minutes, from issue 35's simplification bench; not traced further,
+  not fixed here.
 - The profile of section 1 was made on a machine running seven to nine simulations at once, not on free cores: its
   seconds are slower than a free core's (the reference extracted transient median 1304 s there against 828 s on a
   free core in the issue's measurement); the side-by-side ratios of section 4 are the cost figures.
