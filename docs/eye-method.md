@@ -360,7 +360,8 @@ What holds each setting in CI:
 `make bench-eye` (`dial-peak bench method --cost`): one 8 mA eye transient at tt on each level, the extracted lane at
 code 5 and the schematic lane at code 7, in the reference method and in the spec's, filled as the benches fill them
 and run fresh side by side (one core each) under GNU time (`%e`, `%M`); the extracted pair first, then the
-schematic pair. The runs below were made with the other six cores of the machine busy with simulations.
+schematic pair. Runs 1-3 were made with the other six cores of the machine busy with simulations, run 4 as its
+row says.
 
 | run | level | reference s | spec's s | ratio | reference peak MB | spec's peak MB | ratio |
 |---|---|---|---|---|---|---|---|
@@ -407,7 +408,7 @@ added, the larger of their two peaks); runs 1-3 were of the methods then in the 
   or 5 ps would leave the period's points at 0.20-0.25 of the reference's before the settling run and the edges, at
   best at the quarter. Three attempts are recorded: 127 settling bits (0.264, missed its hold at ss85: 2.2), the 6
   ps step (0.352, missed: 2.3), the settling run (taken, 0.381). Not run: 4 and 5 ps at every point.
-- **CI in 30 minutes on two cores**: not reached (48-51 min measured beside other runs, section 4; the landing run of
+- **CI in 30 minutes on two cores**: not reached (48-68 min measured beside other runs, section 4; the landing run of
   issue 35's stop, before this method: 42 min 30 s). What is known of where it goes: the extracted eye transients
   now run beside the suite (the head start; 557-801 s each there), and of the 4950 s of ngspice in the 48-minute run
   (its run store), 2996 s were 53 eye-type runs (the three extracted ones 557-604 s each), 732 s the extracted chain
@@ -417,7 +418,7 @@ added, the larger of their two peaks); runs 1-3 were of the methods then in the 
   the unshorted R-C netlists' modulation DC runs (tests/test_simplification.py: tt 29, 147 and 1128 s, ss85 26, 24
   and 247 s in the three runs at 179955e and 61c77ca) swing with it: run alone on a free core, the tt deck of the
   slowest (its run folder copied) failed dynamic gmin, true gmin and source stepping at its first operating point
-  before it went on. A risk to every CI run's 60 minutes, from issue 35's simplification bench; not traced further,
+  and went on to ngspice's transient operating point. A risk to every CI run's 60 minutes, from issue 35's simplification bench; not traced further,
   not fixed here.
 - The profile of section 1 was made on a machine running seven to nine simulations at once, not on free cores: its
   seconds are slower than a free core's (the reference extracted transient median 1304 s there against 828 s on a
