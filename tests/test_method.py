@@ -287,7 +287,7 @@ def test_the_spec_method_holds_against_the_reference_on_the_schematic_lane(held)
     pts = {p.method: p for p in res.points}
     assert set(pts) == {"reference", "spec"} and 7e-3 < pts["spec"].imod_a < 9e-3, pts
     ref, new = pts["reference"].rusage, pts["spec"].rusage
-    assert new["timepoints"] < ref["timepoints"], (ref, new)              # the spec's method simulates less
+    assert new["timepoints"] < ref["timepoints"] / 2, (ref, new)          # the spec's method simulates less
 
 
 @pytest.mark.parametrize("fault, what", [("method_step_12ps", "eye"), ("method_settle_16", "eye")])

@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from dial_peak import config, ngspice
+from dial_peak.config import DialPeakError
 from dial_peak.benches import eye
 from dial_peak.verify import runner
 
@@ -64,6 +65,19 @@ def test_a_run_and_its_settling_run_are_stored_and_reused_as_one(store, starts):
     assert len(starts) == 2 and again.reused and again.dir == first.dir
     ngspice.run_all([short_eye(tt, how=eye.method(presettle_bits=111, presettle_max_step=12e-12), tag="store-settle")])
     assert len(starts) == 4, "a changed settling run was served from the store"
+
+
+def test_a_settling_run_whose_state_cannot_be_handed_over_fails_and_is_not_stored(store, starts):
+    """The settling run ran, but its state holds no node of the nodes it is to hand over: the run is an error naming
+    the settling run, its folder is kept where the designer looks, the eye run never starts, and nothing is stored."""
+    tt = config.corners("tt")[0]
+    job = short_eye(tt, how=eye.method(presettle_bits=111, presettle_max_step=24e-12), tag="store-bad-state")
+    job.settle_nodes = "nolane."
+    with pytest.raises(DialPeakError, match="settling run: .*no node of 'nolane.'"):
+        ngspice.run_all([job])
+    assert len(starts) == 1                                     # the settling run only
+    assert (job.run_dir / ngspice.STATE_RAW).is_file() and not (job.run_dir / "eye.txt").is_file()
+    assert not [d for d in store.iterdir() if (d / ngspice.DONE).is_file()]
 
 
 def test_identical_request_starts_no_simulator_and_changes_run_again(store, starts, tmp_path):

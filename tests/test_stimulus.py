@@ -96,10 +96,14 @@ def test_eye_deck_applies_the_input_row(tt):
     job = eye.job(tt, 9, 15, tag="stimulus-check")
     fig = measure_pwl(deck_text(job))
     assert holds_input_row(fig) == []
-    assert len(fig["edge"]) > 50 and len(fig["bits"]) >= config.design()["settle_bits"] + eye.PATTERN_BITS
+    d = config.design()
+    n, pre = d["settle_bits"] + eye.PATTERN_BITS, d["presettle_bits"]
+    assert len(fig["bits"]) >= n
+    # every edge of the pattern over the eye run's bits, the one into its first bit included
+    assert len(fig["edge"]) == int(np.count_nonzero(np.diff(lane.bits(pre + n)[pre - 1:]))) > 50
     settle = measure_pwl((job.run_dir / ngspice.SETTLE_DECK).read_text())
     assert holds_input_row(settle) == []
-    assert len(settle["edge"]) > 100 and len(settle["bits"]) >= config.design()["presettle_bits"]
+    assert len(settle["edge"]) > 100 and len(settle["bits"]) >= pre
 
 
 def test_old_doubled_amplitude_is_caught(tt, monkeypatch):

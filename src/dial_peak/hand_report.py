@@ -73,7 +73,7 @@ def figures(tied: dict[str, list[StagePoint]], gnd: dict[str, list[StagePoint]],
     """Every figure the report's prose and the spec's hand notes may quote, formatted, by name."""
     d = config.design()
     guard = config.spec_row("supply")["limit"]["tail_guard_v"]
-    vin = config.spec_row("input")["brief_value"]  # mVppd, the brief's input
+    vin = config.spec_row("input")["brief_value"]  # mVppd, the requirement's input
     p0 = {c: pts[0] for c, pts in tied.items()}    # lowest Vctrl: DC figures do not depend on Vctrl
     g0 = {c: pts[0] for c, pts in gnd.items()}
     all_pts = [p for pts in tied.values() for p in pts]
@@ -206,7 +206,7 @@ def chain_table(summaries: dict, bench: dict | None) -> list[str]:
 
 
 def rows_table(figs: dict[str, str]) -> list[str]:
-    out = ["| row | brief's figure | limit in force | status | reason |", "|---|---|---|---|---|"]
+    out = ["| row | requirement's figure | limit in force | status | reason |", "|---|---|---|---|---|"]
     for r in config.spec()["rows"]:
         if r["status"] == "revised":
             rev = r.get("revision") or {}
@@ -233,11 +233,11 @@ def _headroom_prose(tied: dict, gnd: dict, f: dict) -> list[str]:
         lines.append(
             f"{body} and at {f['gndbody_fail_corners']} the stage fails the supply row's headroom criterion "
             f"(tail VDS >= VDSAT + {f['tail_guard_mv']} mV, pair in saturation), bodies tied against bodies on ground: "
-            f"{detail}. The remedy chosen, keeping the brief's {f['vdd_v']} V:")
+            f"{detail}. The remedy chosen, keeping the requirement's {f['vdd_v']} V:")
     else:
         lines.append(
             f"{body}, but in this run no corner fails the headroom criterion with bodies on ground. The design as "
-            f"drawn, keeping the brief's {f['vdd_v']} V:")
+            f"drawn, keeping the requirement's {f['vdd_v']} V:")
     return lines
 
 

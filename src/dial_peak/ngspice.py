@@ -167,6 +167,12 @@ def read_ascii_raw(path: Path) -> tuple[list[str], np.ndarray]:
     return names, vals
 
 
+def decks(folder: Path, deck: str) -> list[tuple[str, str]]:
+    """The decks of a filled run folder in the order they run, each with its log: the settling run's first when
+    there is one, then the run's own."""
+    return ([(SETTLE_DECK, SETTLE_LOG)] if (folder / SETTLE_DECK).is_file() else []) + [(deck, "ngspice.log")]
+
+
 def handover(folder: Path, prefix: str) -> int:
     """The settling run's last time point turned into the .ic lines of the run that follows: one per node whose
     name starts with `prefix` (the lane's nodes; devices' own inner nodes, with '#', are left to the operating
@@ -389,9 +395,7 @@ def _execute(job: Job, key: str, folder: Path) -> tuple[Path, float, bool]:
             runner.record("ngspice", stored, 0.0, reused=True, args=["-b", f"{job.bench}.cir"])
             return stored, 0.0, True
         t0 = time.monotonic()       # reported beside the progress line only; no verdict reads it
-        steps = ([(SETTLE_DECK, SETTLE_LOG)] if (folder / SETTLE_DECK).is_file() else []) + \
-            [(f"{job.bench}.cir", "ngspice.log")]
-        for deck, log in steps:
+        for deck, log in decks(folder, f"{job.bench}.cir"):
             try:
                 res = runner.run("ngspice", ["-b", deck], folder, log=folder / log)
             except BaseException:

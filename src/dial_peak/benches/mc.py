@@ -81,7 +81,7 @@ def run(corners, runs, codes, mcode: int | None = None, picked: dict | None = No
 
 
 def die_prefix(run: int) -> str:
-    """The control lines that make run `run` one fixed die: the seed, then the mismatch draw (TOOLNOTES)."""
+    """The control lines that make run `run` one fixed die: the seed, then the mismatch draw (docs/tools.md)."""
     return f"setseed {SEED + run}\nmc_source"
 
 

@@ -480,9 +480,7 @@ def _timed_run(gnu_time: Path, folder: Path, deck: str, settle_nodes: str) -> tu
     run store does it): (wall seconds summed over both ngspice runs, the larger peak resident size in kB)."""
     import subprocess
     wall, peak = 0.0, 0
-    steps = ([(ngspice.SETTLE_DECK, ngspice.SETTLE_LOG)] if (folder / ngspice.SETTLE_DECK).is_file() else []) + \
-        [(deck, "ngspice.log")]
-    for name, log_name in steps:
+    for name, log_name in ngspice.decks(folder, deck):
         with open(folder / log_name, "w") as log:
             p = subprocess.run([str(gnu_time), "-f", "GNU-TIME %e %M", config.require_tool("ngspice"), "-b", name],
                                cwd=folder, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)

@@ -5,7 +5,7 @@ switched on, with off-grid; floating_met stays off. A run counts only if KLayout
 log holds every section the deck opens with those switches (DECK_SECTIONS) and the engine's closing "Total
 elapsed" line, every rule group it STARTed it also ENDed, and the report database parses: a <report-database>
 with <categories> and <items>, each item naming a category the report defines. A deck that stops early leaves
-a partial report behind (seen here, TOOLNOTES): that is a failure quoting KLayout's line, never a count."""
+a partial report behind (docs/tools.md): that is a failure quoting KLayout's line, never a count."""
 from __future__ import annotations
 
 import re

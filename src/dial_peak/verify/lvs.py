@@ -15,7 +15,7 @@ uniquely", so every part is read. A cell netgen had to make a placeholder for (a
 netlist calls and none defines) fails unless it is one of the kit's primitive devices. A report without a
 summary or a final result, or with a final result netgen 1.5 does not write, is a failure, never a match.
 
-netgen matches pins by name: two ports swapped only in a .subckt line pass it (TOOLNOTES), while a bench or a
+netgen matches pins by name: two ports swapped only in a .subckt line pass it (docs/tools.md), while a bench or a
 parent connects by position. pin_order() holds each compared .subckt line against its reference, name by name and
 position by position."""
 from __future__ import annotations

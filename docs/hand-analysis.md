@@ -46,7 +46,7 @@ Eq. 3 of *All-transistor active inductor shunt peaking in an 8-Gbps VCSEL driver
 
 Stack at VDD = 1.5 V: VGS(load) + VDS(pair) + VDS(tail) = VDD (the load's gate sits at VDD: no DC current flows in the triode pfet).
 
-With the pair and load bodies on ground the load's VGS carries the body effect (its source, the output node, sits at 0.72-0.77 V; the load's VGS is 54-55 mV higher than with bodies tied) and at tt, ss85 the stage fails the supply row's headroom criterion (tail VDS >= VDSAT + 50 mV, pair in saturation), bodies tied against bodies on ground: tt: tail margin +49 mV, tail current 0.68 -> 0.63 mA, stage gain 1.15 -> 1.10; ss85: tail margin -11 mV, tail current 0.68 -> 0.59 mA, stage gain 1.18 -> 1.10. The remedy chosen, keeping the brief's 1.5 V:
+With the pair and load bodies on ground the load's VGS carries the body effect (its source, the output node, sits at 0.72-0.77 V; the load's VGS is 54-55 mV higher than with bodies tied) and at tt, ss85 the stage fails the supply row's headroom criterion (tail VDS >= VDSAT + 50 mV, pair in saturation), bodies tied against bodies on ground: tt: tail margin +49 mV, tail current 0.68 -> 0.63 mA, stage gain 1.15 -> 1.10; ss85: tail margin -11 mV, tail current 0.68 -> 0.59 mA, stage gain 1.18 -> 1.10. The remedy chosen, keeping the requirement's 1.5 V:
 
 1. **Bodies tied to sources** for the load followers and the input pair, each in an isolated p-well in deep n-well (SKY130 offers it for nfet_01v8_lvt). This removes the body effect from the load's VGS, the largest single term in the stack at every corner, and also removes the load's source-body junction from the output node.
 2. **No bleeders.** The milestone's PMOS bleeders raised the small-signal gain but wrecked the large-signal eye (the off side's bleeder current has nowhere to go once the pair switches fully, and that node runs up towards VDD). Small nfet keep-alive sinks (cells/keepalive, 3 % of the tail each) replace them; the stage gain is now about gm(pair)/gm(load), 1.10-1.18, and the pre-driver (cells/pre_driver) supplies the swing.
@@ -76,7 +76,7 @@ Area: drawn area of one gain stage's devices 717 um2 (fingers, contacts and a gu
 
 ## Rows of the table
 
-| row | brief's figure | limit in force | status | reason |
+| row | requirement's figure | limit in force | status | reason |
 |---|---|---|---|---|
 | supply | supply 1.5 V | {'nominal': 1.5, 'tail_guard_v': 0.05} | confirmed | Kept at 1.5 V: with load and pair bodies tied to their sources (no bleeders), the tail margin VDS - VDSAT is tt +117, ss85 +52, ff-40 +189 mV against the 50 mV guard, and 3 of 3 corners meet the headroom criterion (hand-analysis headroom table); with bodies on ground the margin is tt +49, ss85 -11, ff-40 +119 mV and tt, ss85 fails. |
 | input | 5 Gbps PRBS-7 with 200 mV differential input | {'vppd': 200, 'rate_bps': 5000000000.0, 'prbs': 7, 'edge_2080_s': 3e-11} | confirmed | Kept: the 4-stage chain's small-signal gain is 3.4-5.7 dB (hand; stage gain 1.10-1.18), so the chain passes 200 mVppd on at about 295-384 mVppd (linear estimate); the pre-driver, not the chain, supplies the output stage's swing, which the modulation and eye benches hold. |

@@ -6,7 +6,7 @@ sits inside a cell.
 
 ## The redesign at 200 mVppd (issue 14), measured 2026-12-17
 
-At the brief's input the lane of issue 13 was a chain of near-unity buffers in front of a gain of 4: each
+At the requirement's input the lane of issue 13 was a chain of near-unity buffers in front of a gain of 4: each
 active-inductor stage gave 1.1 (its gain is gm(pair) / gm(follower), and both carry about the same current), so
 +/-100 mV reached the pre-driver as +/-0.11 V (ss/85 C, static, .op), which switched the pre-driver 80/20 and the
 output pair only 97 %: 0.23 mA stayed on the off side, and Imod at code 15 read 7.49 mA from a DAC of 7.96 mA. At
@@ -103,7 +103,7 @@ peaking codes 3-11 (the nominal pick 7 +/- 4):
   language): every positive code ran as its negative, so the dies needing a positive correction kept code 0 and
   run 13 failed at 0.157 UI (DCD 0.117). With 'gt' run 13 picks +4 and reaches 0.041 UI.
 
-## At the brief's input, 200 mVppd (issue 13), measured 2026-12-16
+## At the requirement's input, 200 mVppd (issue 13), measured 2026-12-16
 
 The lane as it stood before issue 14 (its sizes: load followers 28 um, keep-alive sinks 10 um, output pair 96 um,
 pre-driver loads L 6.1 um, modulation DAC (5 + code) x 0.4 mA, no offset trim).
@@ -148,7 +148,7 @@ Imod is the modulation bench's static figure at the same input, and eye height i
 - **Planted faults** (tests/test_faults.py). Triode pfets at one fifth of their width, tt, 8 mA: over-peaked at
   every code, Dj from 0.991 UI (code 8) down to 0.329 UI at the least-peaking code 15 (eye 11.0 mA); no code meets
   the Dj row. Tails halved: the output stage's tail (the modulation DAC's sinks) gives code 15 3.71 / 3.79 /
-  3.70 mA and code 0 0.95 / 0.97 / 0.94 mA; the gain stages' tails (cells/tail_src, the brief's tail source) give
+  3.70 mA and code 0 0.95 / 0.97 / 0.94 mA; the gain stages' tails (cells/tail_src, the requirement's tail source) give
   code 15 4.78 / 4.84 / 4.27 mA (scratch run; CI holds the fault below 0.7 x the nominal lane's), because the
   chain then no longer switches the output pair fully at +/-100 mV. Both fail the modulation row and both are
   planted in CI.

@@ -1,8 +1,9 @@
 # What the code relies on in its tools
 
-Each fact below is one the code depends on, measured on this machine's tools, with the test that holds it (a test
-that fails when the tool stops doing it). Started by issue 44 with the facts of the eye method's settling run;
-other tools' facts are still to be gathered here (issue 38).
+Each fact below is one the code depends on, with the test that holds it (a test that fails when the tool stops doing
+it, or, where the fact is a failure the tool shows only sometimes, the test that holds the code's answer to it).
+Started by issue 44 with the facts of the eye method's settling run and the three the code cited from tool notes
+that the repository does not hold; the other tools' facts are still to be gathered here (issue 38).
 
 ## ngspice (as installed; `ngspice.simulator_identity()` keys every stored run to the executable)
 
@@ -13,3 +14,16 @@ other tools' facts are still to be gathered here (issue 38).
 | `quit 0` in a `.control` block ends a batch run there with exit status 0; nothing after it runs. | the settling run's deck quits after writing its state (no eye, no measure) | the same test |
 | An `.ic v(<subcircuit>.<node>)=<value>` without `uic` holds that node at the value in the operating point and frees it at t = 0 (the other nodes solved around it). | the eye run starts from the settling run's state (`state.ic`) | the same test (an R-C node held at 0.25 V relaxes toward 1 V as its time constant says); `test_a_planted_handover_misses_its_hold` (left out, the eye moves) |
 | `.lib <file> <section>` reads the files of every section of the file, not only the named one. | `ngspice.model_library` writes the corner's section alone (`spec/process.yaml` `model_lib_read: section`) | `tests/test_method.py::test_model_library_is_the_kits_section_with_its_includes_made_absolute`, `test_a_section_read_alone_gives_the_same_run_as_the_whole_library` |
+| `setseed <n>` then `mc_source` in a `.control` block draws the kit's mismatch section anew from that seed: the same seed gives the same die in every run, another seed another die. | `mc.die_prefix` (each Monte Carlo die a fixed seed) | `tests/test_method.py::test_a_section_read_alone_gives_the_same_run_as_the_whole_library` (a seeded die's waveform the same file byte for byte in two runs); `tests/test_lane.py::test_monte_carlo_runs_differ_and_report_dcd` (two seeds, two dies: each picks its own offset code) |
+
+## netgen
+
+| fact | where the code relies on it | test |
+|---|---|---|
+| netgen matches a cell's pins by name: two ports swapped only on a `.subckt` line still give "Final result: Circuits match uniquely." (a bench or a parent connects by position, so the swap is real). | `lvs.pin_order` holds each compared `.subckt` line against its reference, name by name and position by position | `tests/test_lvs_damage.py::test_ports_swapped_on_the_subckt_line_fail_the_pin_order` (netgen alone passes each planted swap; the pin-order check fails it) |
+
+## KLayout
+
+| fact | where the code relies on it | test |
+|---|---|---|
+| A DRC deck that stops early can leave a partial report database behind (a note of an earlier session, not held in this repository: when and on which input it was seen was not recorded). | `klayout.drc` counts a run only with a whole log (every section, every rule group ended, the closing "Total elapsed") and a report that parses; anything else is a failure quoting KLayout's line | `tests/test_verify_inputs.py::test_klayout_run_that_prints_error_and_exits_1_is_no_count`, `test_klayout_run_that_stops_before_any_rule_is_no_count`, `test_klayout_run_with_clean_log_and_cut_report_is_no_count` (stand-in KLayouts that stop early or cut the report: no count) |
