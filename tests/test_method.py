@@ -448,6 +448,45 @@ def test_handover_writes_the_last_state_of_the_lane_nodes_only(tmp_path):
     assert lines == [".ic v(xl.a)=0.5"], lines          # the last point; no device inner node, bench node or current
 
 
+def test_handover_as_nodesets_and_a_card_it_does_not_know(tmp_path):
+    """An operating point's handover (the unsimplified R-C netlist's start, modulation.jobs seed) writes .nodeset
+    lines of the same nodes; a card other than .ic and .nodeset is an error and writes nothing."""
+    from dial_peak import ngspice
+    (tmp_path / ngspice.STATE_RAW).write_text(RAW)
+    assert ngspice.handover(tmp_path, "xl.", ".nodeset") == 1
+    lines = [l for l in (tmp_path / ngspice.STATE_IC).read_text().splitlines() if not l.startswith("*")]
+    assert lines == [".nodeset v(xl.a)=0.5"], lines
+    (tmp_path / ngspice.STATE_IC).unlink()
+    with pytest.raises(DialPeakError, match="card '.ic0'"):
+        ngspice.handover(tmp_path, "xl.", ".ic0")
+    assert not (tmp_path / ngspice.STATE_IC).exists()
+
+
+def test_modulation_runs_seeded_by_another_netlist(tmp_path):
+    """modulation.jobs with a seed: a first run of the seed netlist at code 0 writes its operating point, and the run
+    includes it as .nodeset lines of the lane's nodes; without a seed the deck is as it was (no include, no write)."""
+    from dial_peak import config, ngspice
+    from dial_peak.benches import modulation
+    (tt,) = config.corners("tt")
+    seed, lane = tmp_path / "seed.spice", tmp_path / "lane.spice"
+    seed.write_text("* seed\n")
+    lane.write_text("* lane\n")
+    (plain,) = modulation.jobs([tt], codes=[0, 15], lane=lane, tag="-x")
+    (seeded,) = modulation.jobs([tt], codes=[0, 15], lane=lane, tag="-x", seed={"tt": seed})
+    assert plain.settle is None and plain.params["STATE_IC"] == "" and plain.params["STATE_WRITE"] == ""
+    assert seeded.settle_card == ".nodeset" and seeded.settle_nodes == "xl."
+    assert seeded.settle["LANE"] == seed and seeded.settle["CODES"] == "0" and seeded.params["LANE"] == lane
+    assert f"write {ngspice.STATE_RAW}" in seeded.settle["STATE_WRITE"] and seeded.params["STATE_WRITE"] == ""
+    assert seeded.params["STATE_IC"].strip() == f".include {ngspice.STATE_IC}" and seeded.settle["STATE_IC"] == ""
+    plain_deck = ngspice.fill_deck(plain, tmp_path / "plain").read_text()
+    assert "@" not in plain_deck and "state" not in plain_deck and "nodeset" not in plain_deck
+    deck = ngspice.fill_deck(seeded, tmp_path / "seeded").read_text()
+    first = (tmp_path / "seeded" / ngspice.SETTLE_DECK).read_text()
+    assert deck == plain_deck.replace("package.inc\n", f"package.inc\n.include {ngspice.STATE_IC}\n", 1)
+    assert "seed.spice" in first and "lane.spice" not in first and f"write {ngspice.STATE_RAW}\n.endc" in first
+    assert re.search(r"^foreach code 0$", first, re.M) and re.search(r"^foreach code 0 15$", deck, re.M)
+
+
 @pytest.mark.parametrize("bad", ["missing", "cut", "garbled", "no_lane_node", "nan"])
 def test_handover_of_a_bad_state_is_an_error(tmp_path, bad):
     from dial_peak import ngspice
@@ -541,6 +580,27 @@ def test_a_section_read_alone_gives_the_same_run_as_the_whole_library(lib_reads)
             assert section.rusage()["loading_s"] < whole.rusage()["loading_s"], job.tag
         assert ".lib " + str(config.pdk_file("model_lib")) in (whole.out_dir / "eye.cir").read_text()
         assert f"sky130.lib.{job.corner.lib}.spice" in (section.out_dir / "eye.cir").read_text()
+
+
+def test_ngspice_nodeset_is_a_first_guess_never_a_constraint(tmp_path):
+    """ngspice, as installed (docs/tools.md): `write` after `op` writes the operating point, every node by its
+    hierarchical name, as one point; a `.nodeset` of a subcircuit's node starts Newton's iterations there and the
+    operating point ends at a solution of the circuit, not at the nodeset's value: of a node with three solutions
+    (0, 0.5 and 1 V), the one nearest the nodeset."""
+    from dial_peak import ngspice
+    from dial_peak.verify import runner
+    sub = "* nodeset facts\n.subckt three\nB1 n 0 I=1e-3*v(n)*(v(n)-0.5)*(v(n)-1)\nR1 n 0 1e9\n.ends\nX1 three\n"
+    got = {}
+    for name, ns in (("low", ".nodeset v(x1.n)=0.1\n"), ("high", ".nodeset v(x1.n)=0.9\n"),
+                     ("mid", ".nodeset v(x1.n)=0.45\n")):
+        (tmp_path / f"{name}.cir").write_text(sub + ns + ".control\nop\nset filetype=ascii\n"
+                                               f"write {name}.raw\n.endc\n.end\n")
+        r = runner.run("ngspice", ["-b", f"{name}.cir"], tmp_path, log=tmp_path / f"{name}.log")
+        assert not r.problem(), r.output[-2000:]
+        names, vals = ngspice.read_ascii_raw(tmp_path / f"{name}.raw")
+        assert len(vals) == 1 and "v(x1.n)" in names, names
+        got[name] = vals[0, names.index("v(x1.n)")]
+    assert abs(got["low"]) < 1e-3 and abs(got["high"] - 1.0) < 1e-3 and abs(got["mid"] - 0.5) < 1e-3, got
 
 
 def test_ngspice_does_what_the_handover_relies_on(tmp_path):

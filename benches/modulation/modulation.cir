@@ -5,7 +5,7 @@
 .lib @MODEL_LIB@ @CORNER@
 .temp @TEMP@
 .include @LANE@
-.include @PACKAGE@
+.include @PACKAGE@@STATE_IC@
 Vdd vdd 0 @VDD@
 Rext vdd rref @REXT@
 Vinp inp 0 @VINP_1@
@@ -34,6 +34,6 @@ foreach code @CODES@
   op
   let ineg = i(v.xload.vsn) - i(v.xload.vsp)
   print ineg
-end
+end@STATE_WRITE@
 .endc
 .end

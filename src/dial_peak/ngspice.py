@@ -52,8 +52,12 @@ class Job:
     # A settling run that goes first, in the same folder, from the same template (its parameters), and hands its
     # final state over: the node voltages whose names start with settle_nodes become the .ic lines this run's deck
     # includes (STATE_IC), so this run starts where the settling run ended (handover()).
+    # settle_card: '.ic' for a transient that continues the settling run; '.nodeset' for an operating point that
+    # starts its Newton iterations from the settling run's (another netlist of the same circuit: its solution is a
+    # first guess there, never a constraint).
     settle: dict | None = None
     settle_nodes: str = ""
+    settle_card: str = ".ic"
 
     @property
     def run_dir(self) -> Path:
@@ -173,13 +177,19 @@ def decks(folder: Path, deck: str) -> list[tuple[str, str]]:
     return ([(SETTLE_DECK, SETTLE_LOG)] if (folder / SETTLE_DECK).is_file() else []) + [(deck, "ngspice.log")]
 
 
-def handover(folder: Path, prefix: str) -> int:
-    """The settling run's last time point turned into the .ic lines of the run that follows: one per node whose
-    name starts with `prefix` (the lane's nodes; devices' own inner nodes, with '#', are left to the operating
-    point, as are the bench's). Returns the number of lines; none is an error."""
+HANDOVER_CARDS = (".ic", ".nodeset")
+
+
+def handover(folder: Path, prefix: str, card: str = ".ic") -> int:
+    """The settling run's last point (a transient's last time point, or an operating point) turned into the `card`
+    lines (.ic or .nodeset) of the run that follows: one per node whose name starts with `prefix` (the lane's nodes;
+    devices' own inner nodes, with '#', are left to the operating point, as are the bench's). Returns the number of
+    lines; none is an error."""
+    if card not in HANDOVER_CARDS:
+        raise DialPeakError(f"handover: card '{card}' is not one of {', '.join(HANDOVER_CARDS)}")
     names, vals = read_ascii_raw(folder / STATE_RAW)
     last = vals[-1]
-    lines = [f".ic v({n[2:-1]})={last[k]:.12g}" for k, n in enumerate(names)
+    lines = [f"{card} v({n[2:-1]})={last[k]:.12g}" for k, n in enumerate(names)
              if n.lower().startswith(f"v({prefix.lower()}") and n.endswith(")") and "#" not in n]
     if not lines:
         raise DialPeakError(f"{folder / STATE_RAW}: no node of '{prefix}' in the settling run's state")
@@ -407,7 +417,7 @@ def _execute(job: Job, key: str, folder: Path) -> tuple[Path, float, bool]:
             p = res.problem()
             if not p and deck == SETTLE_DECK:
                 try:
-                    handover(folder, job.settle_nodes)
+                    handover(folder, job.settle_nodes, job.settle_card)
                 except DialPeakError as e:
                     p = f"settling run: {e}"
             if p:

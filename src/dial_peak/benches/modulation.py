@@ -11,17 +11,36 @@ from ..report import save_plot
 from .lane import code_sources, common_params
 
 
-def jobs(corners, codes=range(16), pcode: int = 8, pex: bool = False, lane=None, tag: str = "") -> list[ngspice.Job]:
+SEED_NODES = "xl."     # the lane's nodes, handed from the seed's operating point to the run's (.nodeset)
+
+
+def jobs(corners, codes=range(16), pcode: int = 8, pex: bool = False, lane=None, tag: str = "",
+         seed: dict | None = None) -> list[ngspice.Job]:
     """pex: the lane with the extracted mod_dac, out_stage and bias_mirror cells (the modulation path).
-    lane: another lane netlist (any whose `.subckt lane` takes the schematic lane's pins); tag: its run-folder suffix."""
-    p = dict(common_params(), CODES=" ".join(str(c) for c in codes), CODE_SOURCES=code_sources(pcode, 0))
+    lane: another lane netlist (any whose `.subckt lane` takes the schematic lane's pins); tag: its run-folder suffix.
+    seed: corner name -> another netlist of the same lane (the R-C netlist simplified, for the unsimplified one): its
+    operating point at code 0 is solved first, in the same folder, and every lane node of it starts the run's own
+    operating points (.nodeset: a first guess for Newton's iterations, never a constraint; ngspice.handover). The
+    unsimplified R-C netlist's first operating point otherwise fails gmin and source stepping and ends in ngspice's
+    transient operating point, after 25 s to 19 min as Magic's netlist order falls (docs/tools.md)."""
+    p = dict(common_params(), CODES=" ".join(str(c) for c in codes), CODE_SOURCES=code_sources(pcode, 0),
+             STATE_IC="", STATE_WRITE="")
     if pex:
         p["LANE"] = pex_mod.lane_with_extracted(["bias_mirror", "mod_dac", "out_stage"])
         tag = tag or "-pex"
     if lane is not None:
         p["LANE"] = lane
     p["_BENCH"] = "modulation" + tag          # e.g. modulation-pex
-    return [ngspice.Job("modulation", c.name + tag, p, c) for c in corners]
+    out = []
+    for c in corners:
+        if seed is None:
+            out.append(ngspice.Job("modulation", c.name + tag, p, c))
+            continue
+        first = dict(p, LANE=seed[c.name], CODES="0",
+                     STATE_WRITE=f"\nset filetype=ascii\nwrite {ngspice.STATE_RAW}")
+        out.append(ngspice.Job("modulation", c.name + tag, dict(p, STATE_IC=f"\n.include {ngspice.STATE_IC}"), c,
+                               settle=first, settle_nodes=SEED_NODES, settle_card=".nodeset"))
+    return out
 
 
 def measure(result: ngspice.Result) -> dict:

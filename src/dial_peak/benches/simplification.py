@@ -57,6 +57,10 @@ class Setting:
 
 
 REFERENCE = Setting(0.0)
+# Every resistor shorted: the netlist whose operating point starts the unsimplified one's (modulation.jobs seed). Its
+# nodes are the nets' own; it depends on the extracted netlist alone, not on the spec's settings, so a planted copy of
+# spec/ leaves the unsimplified runs as they were (stored once, reused).
+SEED = Setting(float("inf"))
 
 
 def parse_settings(text: str) -> list[Setting]:
@@ -154,7 +158,8 @@ def judge(ref: list[Point], got: list[Point], lim: dict[str, float]) -> list[str
 
 
 def netlists(build_dir: Path, corners, settings: list[Setting]) -> dict[tuple[str, str], Path]:
-    """(setting slug, corner) -> the wrapped lane at that corner's R-C corner, simplified by that setting."""
+    """(setting slug, corner) -> the wrapped lane at that corner's R-C corner, simplified by that setting (held to the
+    layout's LVS netlist; SEED, with every resistor shorted, is held to hold capacitors only)."""
     from .. import build
     out = {}
     for c in corners:
@@ -162,7 +167,8 @@ def netlists(build_dir: Path, corners, settings: list[Setting]) -> dict[tuple[st
         for s in settings:
             folder = config.BUILD_DIR / "netlist" / "pex" / f"lane_rc_{config.rc_tag(config.rc_style(c))}_{s.slug}"
             out[(s.slug, c.name)] = pex.lane_wrapped(rc, Path(build_dir) / f"{build.TOP}.spice", config.rc_style(c),
-                                                     c.name, folder, setting=s.as_settings())
+                                                     c.name, folder, setting=s.as_settings(),
+                                                     need=("capacitors",) if s == SEED else ("resistors", "capacitors"))
     return out
 
 
@@ -187,10 +193,14 @@ def run(build_dir: Path, corners, codes: dict[str, list[int]], settings: list[Se
     rate = config.bit_rate()
     m15 = config.design()["mod_codes"]["imod_8ma"]
     jobs, keys = [], []
+    # the unsimplified netlist's operating points start from those of the netlist with every resistor shorted
+    # (modulation.jobs: seed)
+    seeds = {c: p for (slug, c), p in netlists(build_dir, corners, [SEED]).items()}
     for s in settings:
         for c in corners:
             lane = lanes[(s.slug, c.name)]
-            jobs += modulation.jobs([c], codes=list(MOD_CODES), lane=lane, tag=f"-sim-{s.slug}")
+            jobs += modulation.jobs([c], codes=list(MOD_CODES), lane=lane, tag=f"-sim-{s.slug}",
+                                    seed=seeds if s == REFERENCE else None)
             keys.append((s, c, None))
             for code in codes.get(c.name, []):
                 jobs.append(eye.job(c, code, m15, "osa", rate, extra={"LANE": lane}, ocode=res.ocodes[c.name],

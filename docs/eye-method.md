@@ -418,8 +418,10 @@ added, the larger of their two peaks); runs 1-3 were of the methods then in the 
   the unshorted R-C netlists' modulation DC runs (tests/test_simplification.py: tt 29, 147 and 1128 s, ss85 26, 24
   and 247 s in the three runs at 179955e and 61c77ca) swing with it: run alone on a free core, the tt deck of the
   slowest (its run folder copied) failed dynamic gmin, true gmin and source stepping at its first operating point
-  and went on to ngspice's transient operating point. A risk to every CI run's 60 minutes, from issue 35's simplification bench; not traced further,
-  not fixed here.
+  and went on to ngspice's transient operating point (1124 s alone on a core). **Fixed since**: the unsimplified
+  netlist's operating points now start from those of the same netlist with every resistor shorted (`.nodeset` of
+  the nets' own nodes: `modulation.jobs` seed, `simplification.SEED`; docs/tools.md); that deck then took 57 s with
+  no stepping, and the tests' DC hold 69-72 s a corner, seed included (2026-12-21, cores shared).
 - The profile of section 1 was made on a machine running seven to nine simulations at once, not on free cores: its
   seconds are slower than a free core's (the reference extracted transient median 1304 s there against 828 s on a
   free core in the issue's measurement); the side-by-side ratios of section 4 are the cost figures.

@@ -13,6 +13,8 @@ that the repository does not hold; the other tools' facts are still to be gather
 | `set filetype=ascii` then `write <file>` writes every kept vector, nodes by their hierarchical names (`v(x1.n)`), as an ASCII raw file. | `ngspice.read_ascii_raw`, `ngspice.handover` | the same test; `test_handover_writes_the_last_state_of_the_lane_nodes_only` (the format) |
 | `quit 0` in a `.control` block ends a batch run there with exit status 0; nothing after it runs. | the settling run's deck quits after writing its state (no eye, no measure) | the same test |
 | An `.ic v(<subcircuit>.<node>)=<value>` without `uic` holds that node at the value in the operating point and frees it at t = 0 (the other nodes solved around it). | the eye run starts from the settling run's state (`state.ic`) | the same test (an R-C node held at 0.25 V relaxes toward 1 V as its time constant says); `test_a_planted_handover_misses_its_hold` (left out, the eye moves) |
+| `set filetype=ascii` then `write <file>` after `op` writes the operating point as one point, every node by its hierarchical name; a `.nodeset v(<subcircuit>.<node>)=<value>` starts Newton's iterations of the operating point there and the operating point ends at a solution of the circuit, not at the nodeset's value (of a node with three solutions, 0, 0.5 and 1 V, the one nearest the nodeset). | the unsimplified R-C netlist's operating points start from those of the same netlist with every resistor shorted (`modulation.jobs` seed, `simplification.SEED`, `ngspice.handover` with `.nodeset`) | `tests/test_method.py::test_ngspice_nodeset_is_a_first_guess_never_a_constraint`; the seeded decks: `test_modulation_runs_seeded_by_another_netlist`; `tests/test_simplification.py::test_dc_hold_of_the_setting_in_force` runs them |
+| The unsimplified R-C netlist of the lane (12511 resistors, about 9000 nodes) has no operating point from ngspice's own start at some of Magic's node orders: dynamic gmin, true gmin and source stepping fail and the transient operating point ends it, 25 s to 19 min a run (the tt deck of one clean build, copied out of its run folder: 1124 s alone on a core). With a `.nodeset` of the 57 nets' own nodes from the netlist with every resistor shorted, the same deck took 57 s for its four operating points, no stepping, and Imod agreed to 5 digits (1.893909 against 1.893902 mA at code 0, 8.147051 against 8.147028 mA at code 15); 2026-12-21, cores shared with 8 other simulations. | why the seed exists | the seeded runs of `test_dc_hold_of_the_setting_in_force` (2026-12-21, the tests' build: 69-72 s each at tt, ss85 and ff-40, seed and run, none stepping) |
 | `.lib <file> <section>` reads the files of every section of the file, not only the named one. | `ngspice.model_library` writes the corner's section alone (`spec/process.yaml` `model_lib_read: section`) | `tests/test_method.py::test_model_library_is_the_kits_section_with_its_includes_made_absolute`, `test_a_section_read_alone_gives_the_same_run_as_the_whole_library` |
 | `setseed <n>` then `mc_source` in a `.control` block draws the kit's mismatch section anew from that seed: the same seed gives the same die in every run, another seed another die. | `mc.die_prefix` (each Monte Carlo die a fixed seed) | `tests/test_method.py::test_a_section_read_alone_gives_the_same_run_as_the_whole_library` (a seeded die's waveform the same file byte for byte in two runs); `tests/test_lane.py::test_monte_carlo_runs_differ_and_report_dcd` (two seeds, two dies: each picks its own offset code) |
 
