@@ -182,3 +182,37 @@ tt,ss85,ff-40 --imod both --codes all`, cores 2-7, 2026-12-18, 96 eye runs in ab
 1 ps sweep's (8 mA: 7 / 4 / 10, 2 mA: 7 / 6 / 10 at tt / ss85 / ff-40) and ss/85 C, 2 mA, code 5 still falls just
 short of the eye row (69.4 % of 2 x 1.91 mA, Dj 0.094 UI; the pick, code 6: 71.1 %, 0.110 UI). Every code's
 figures are in tests/cases/trim_search/sweeps.yaml beside the 1 ps sweeps.
+
+## The suite at bd794ac (2026-12-21, issue 44)
+
+`taskset -c 0,1 make bench-ci` on a clean clone of bd794ac with an empty HOME, 2026-12-21 17:15-18:20, while the
+machine's other six cores ran `dial-peak bench method` (six to eight simulations of 0.4-2.3 GB at once): its seconds
+are inflated against an idle machine (an extracted eye run of the head start took 487-576 s and its settling run
+169-197 s, against 469.5 s for the two together on a free core in `make bench-eye`, docs/eye-method.md section 4). 766 passed and 2 listed misses, pytest 3896 s; 8187
+tool-seconds, 2.11 tools at once (the head start's process beside the suite's). The thirteen costliest modules, and
+the head start ("outside a test": the README's build and the extracted lane's eye at the three corners' picks):
+
+| module | tests | wall s | ngspice | magic | netgen | klayout | xschem | reused | tool s | tools at once |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tests/test_build.py | 20 | 1100 | 3 | 6 | 7 | 2 | 0 | 1 | 1358 | 1.23 |
+| tests/test_cells.py | 19 | 599 | 21 | 31 | 27 | 25 | 0 | 0 | 1118 | 1.87 |
+| tests/test_lane.py | 13 | 450 | 30 | 0 | 0 | 0 | 0 | 2 | 853 | 1.90 |
+| tests/test_eye_pex.py | 11 | 377 | 46 | 0 | 12 | 0 | 0 | 30 | 694 | 1.84 |
+| tests/test_method.py | 144 | 375 | 21 | 0 | 3 | 0 | 1 | 11 | 520 | 1.39 |
+| tests/test_simplification.py | 63 | 207 | 21 | 0 | 18 | 0 | 0 | 9 | 310 | 1.50 |
+| tests/test_run_store.py | 10 | 121 | 14 | 0 | 0 | 0 | 0 | 6 | 86 | 0.71 |
+| tests/test_faults.py | 6 | 116 | 15 | 0 | 0 | 0 | 3 | 3 | 223 | 1.93 |
+| tests/test_attribution.py | 22 | 102 | 2 | 0 | 0 | 0 | 0 | 0 | 4 | 0.04 |
+| tests/test_verify_inputs.py | 151 | 90 | 2 | 12 | 23 | 12 | 11 | 0 | 83 | 0.92 |
+| tests/test_benches.py | 10 | 89 | 39 | 0 | 0 | 0 | 2 | 0 | 146 | 1.63 |
+| tests/test_verify_layout.py | 9 | 72 | 0 | 12 | 4 | 5 | 0 | 0 | 72 | 1.00 |
+| tests/test_errors.py | 12 | 47 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0.00 |
+| (outside a test) | 0 | 0 | 27 | 5 | 8 | 2 | 24 | 0 | 2597 | 0.00 |
+| **all** | 768 | 3886 | 249 | 75 | 153 | 48 | 41 | 64 | 8187 | 2.11 |
+
+Slowest tests: test_build's Vctrl-short fault (547 s: the faulted copy's Magic extraction, 176 + 53 s, and the
+extracted chain-bandwidth bench of 16 codes on it and on the lane as built, 274 and 294 s); test_lane's second wave
+(450 s: supply step, the Monte Carlo's eye runs, budget); every leaf cell's sign-off (337 s: 22 Magic, 22 netgen, 22
+KLayout runs; KLayout 26-39 s a cell); the extracted eye bench's own runs after the head start (240 s); the two LVS
+faults of the lane (168 and 161 s: a whole-lane Magic extraction each). Thirty minutes on two cores hold at most
+about 3600 tool-seconds; this run spent 8187 (inflated); `.ci/run` of bd794ac on two cores of an otherwise idle machine took 53 min 50 s (2026-12-21 15:41-16:35), and CI's own machine 1839 s (its landing run).

@@ -204,6 +204,34 @@ the extracted lane would take half the schematic runs' time points; not done (th
 levels). `tests/test_tran_step.py` holds the 3 ps step on a 64-bit run against 1 ps within 0.15 % of 2 x Imod and
 fails 6 ps (as before this issue).
 
+**5 ps, alone and with the method taken** (`dial-peak bench method --build <the build> --imod both --codes
+'pex:tt=5:6,ss85=3:4,ff-40=7:8;sch:tt=7:8,ss85=4:5,ff-40=10:11' --methods
+'step=5p,presettle=238/24p+settle=16+step=5p+save+reduce=1p+lib=section'`, 2026-12-21 17:15-18:19, the code of
+bd794ac (a working tree with b448054's seed being written; its eye and modulation decks as at bd794ac), cores 2-7 with a CI profile on cores 0-1; the reference runs of section 2 reused from the run store). The
+largest change at each corner, against the reference:
+
+| method | level | corner | eye change (points) | Dj change UI | Imod change % | power change % | verdicts turned |
+|---|---|---|---|---|---|---|---|
+| step=5p | schematic | tt | -0.067 | -0.0006 | +0.000 | -0.000 | 0 |
+| step=5p | schematic | ss85 | +0.050 | -0.0001 | +0.000 | -0.001 | 0 |
+| step=5p | schematic | ff-40 | -0.162 | -0.0006 | +0.000 | +0.002 | 0 |
+| step=5p | extracted | tt | **-0.267** (2 mA, code 6) | -0.0012 | +0.000 | -0.001 | 0 |
+| step=5p | extracted | ss85 | +0.051 | **-0.0042** (2 mA, code 3) | +0.000 | -0.001 | 0 |
+| step=5p | extracted | ff-40 | -0.123 | -0.0008 | +0.000 | -0.002 | 0 |
+| the method taken with 5 ps | schematic | tt | -0.065 | -0.0006 | +0.000 | -0.001 | 0 |
+| the method taken with 5 ps | schematic | ss85 | +0.050 | -0.0001 | +0.000 | +0.002 | 0 |
+| the method taken with 5 ps | schematic | ff-40 | -0.162 | -0.0006 | +0.000 | +0.002 | 0 |
+| the method taken with 5 ps | extracted | tt | -0.269 | -0.0012 | +0.000 | +0.004 | 0 |
+| the method taken with 5 ps | extracted | ss85 | +0.050 | -0.0042 | +0.000 | +0.001 | 0 |
+| the method taken with 5 ps | extracted | ff-40 | -0.121 | -0.0008 | +0.000 | +0.002 | 0 |
+
+Alone, 5 ps misses its hold at two extracted 2 mA points: tt code 6, eye 56.568 % against 56.835 % (-0.267
+points, bound 0.25) and ss85 code 3, Dj 0.7092 UI against 0.7134 (-0.0042, bound 0.003; an eye closed to -12 %,
+where Dj is the crossing spread of a pattern that barely switches). With the method taken it stays inside the
+together bounds (0.5 points, 0.005 UI) at every point, but a lever that misses alone is not taken: **3 ps stays.**
+Its cost there, the median of 12 extracted runs: 16396 time points against 26628 (0.62), its wall time not
+comparable (eight simulations of 1.5-2.3 GB on the machine at once: 1255 s against the reference's stored 1304 s).
+
 ### 2.4 The R-C network reduced by time constant (`reduce_tau_s`, `reduce_max_degree`)
 `extraction.reduce`, TICER's quick-node elimination, after the 0.3 ohm shorting: a node no device, port or net name
 holds, of time constant C/G below 1 ps, is taken out; its resistors become the star-mesh between its resistive
@@ -297,6 +325,29 @@ The settling run's own step: on the extracted lane at ss85, 8 mA, code 4 (the cl
 settling bits), a settling run of 254 bits at 24, 12 and 6 ps gave the same eye to 0.0004 mA (prototype decks from
 the run store's reference deck, 2026-12-21 12:00-12:15); 24 ps is taken (3052-3714 time points for 254 bits, a
 third of the eye run's).
+
+**A shorter settling run, 111 bits** (111 + 16 = 127, one period; `--methods
+'presettle=111/24p+settle=16,presettle=111/24p+settle=16+save+reduce=1p+lib=section'`, the codes of section 2,
+2026-12-21 18:21-19:06, the code of bd794ac, cores 2-7 with a CI run on cores 0-1). Largest change at each corner:
+
+| method | level | corner | eye change (points) | Dj change UI | Imod change % | power change % | verdicts turned |
+|---|---|---|---|---|---|---|---|
+| presettle=111/24p+settle=16 | schematic | tt | -0.046 | -0.0004 | +0.000 | -0.041 | 0 |
+| presettle=111/24p+settle=16 | schematic | ss85 | -0.061 | -0.0005 | +0.000 | -0.056 | 0 |
+| presettle=111/24p+settle=16 | schematic | ff-40 | -0.012 | -0.0003 | +0.000 | -0.018 | 0 |
+| presettle=111/24p+settle=16 | extracted | tt | +0.155 | -0.0027 | +0.000 | -0.072 | 0 |
+| presettle=111/24p+settle=16 | extracted | ss85 | **+0.436** (8 mA, code 4) | -0.0009 | +0.000 | -0.108 | 0 |
+| presettle=111/24p+settle=16 | extracted | ff-40 | +0.080 | -0.0010 | +0.000 | -0.028 | 0 |
+| with save, reduce=1p, lib=section | schematic | tt | -0.046 | -0.0004 | +0.000 | -0.041 | 0 |
+| with save, reduce=1p, lib=section | schematic | ss85 | -0.061 | -0.0005 | +0.000 | -0.056 | 0 |
+| with save, reduce=1p, lib=section | schematic | ff-40 | -0.012 | -0.0003 | +0.000 | -0.018 | 0 |
+| with save, reduce=1p, lib=section | extracted | tt | +0.154 | -0.0027 | +0.000 | -0.072 | 0 |
+| with save, reduce=1p, lib=section | extracted | ss85 | +0.435 | -0.0009 | +0.000 | -0.108 | 0 |
+| with save, reduce=1p, lib=section | extracted | ff-40 | +0.079 | -0.0010 | +0.000 | -0.028 | 0 |
+
+Alone it misses at the extracted lane, ss85, 8 mA, code 4: eye -21.493 % against -21.929 % (+0.436 points, bound
+0.25); the power's steady fall (-0.03 to -0.11 %) is Vctrl not yet settled after 127 bits. **Not taken: 238 bits
+stay.** Its cost: 11514 time points against the method taken's 13385 (median of 12 extracted runs), 0.86.
 
 Held at every point of section 2 (`dial-peak bench method --build <the build> --imod both --methods
 presettle=238/24p+settle=16,spec --codes 'pex:tt=5:6,ss85=3:4,ff-40=7:8;sch:tt=7:8,ss85=4:5,ff-40=10:11'`,
@@ -399,21 +450,30 @@ added, the larger of their two peaks); runs 1-3 were of the methods then in the 
 
 ## 5. Not done, and why
 
-- **The quarter of the extracted eye transient** (0.381 measured, run 4). Where the rest of the time is: the eye run
-  of the method taken simulates 143 bits at 3 ps, 9970-10000 time points, 0.37-0.38 of the reference's 26628; the
-  one PRBS-7 period it measures is 8467 of them at the reference's step (0.32) before any settling bit or edge;
-  the settling run adds 2800-3700 points (0.11-0.14, each about as costly as an eye-run point); the reduction makes
-  each point 0.7-0.9 as costly (section 1). Below a quarter needs fewer time points in the measured period itself,
-  that is a larger step there: the 6 ps step missed its hold alone at the extracted lane's 2 mA points (2.3), and 4
-  or 5 ps would leave the period's points at 0.20-0.25 of the reference's before the settling run and the edges, at
-  best at the quarter. Three attempts are recorded: 127 settling bits (0.264, missed its hold at ss85: 2.2), the 6
-  ps step (0.352, missed: 2.3), the settling run (taken, 0.381). Not run: 4 and 5 ps at every point.
+- **The quarter of the extracted eye transient** (0.381 measured, run 4): **out of reach within this method's
+  holds.** Where the time is: the eye run of the method taken simulates 143 bits at 3 ps, 9970-10000 time points,
+  0.37-0.38 of the reference's 26628; the one PRBS-7 period it measures is 8467 of them at the reference's step
+  (0.32) before any settling bit or edge; the settling run adds 2800-3700 points (0.11-0.14, each about as costly as
+  an eye-run point); the reduction makes each point 0.7-0.9 as costly (section 1). At 3 ps the measured period alone
+  is past a quarter of the points; below a quarter needs a larger step in that period and a shorter settling run
+  both: with 5 ps the method taken runs 9411 time points (0.35 of the reference's, about 0.27 of its wall time at
+  the cost bench's points-to-time ratio), and only with a shorter settling run as well would it reach the quarter.
+  Five attempts are recorded, each held at every point: 127 settling bits (0.264; missed its hold at ss85: 2.2),
+  the 6 ps step (0.352; missed: 2.3), the settling run of 238 bits (taken: 0.381), the 5 ps step (missed alone at
+  two extracted 2 mA points: 2.3) and a settling run of 111 bits (missed alone at ss85, 8 mA: 2.8). 4 ps was not
+  run: at most 0.31 by the same count, not a quarter.
 - **CI in 30 minutes on two cores**: not reached (48-68 min measured beside other runs, section 4; the landing run of
   issue 35's stop, before this method: 42 min 30 s). What is known of where it goes: the extracted eye transients
   now run beside the suite (the head start; 557-801 s each there), and of the 4950 s of ngspice in the 48-minute run
   (its run store), 2996 s were 53 eye-type runs (the three extracted ones 557-604 s each), 732 s the extracted chain
   bandwidth (15), 549 s modulation sweeps (38); the rest of the wall time is the build, Magic, netgen, KLayout and
-  the tests' own work, not profiled here (`make bench-ci` was not run on this code). A finding on the way: Magic's
+  the tests' own work. `make bench-ci` of bd794ac (docs/ci-profile.md, 'The suite at bd794ac', beside other
+  runs): 8187 tool-seconds, of which 2597 the head start (the README's build and the three extracted eye runs),
+  1358 test_build (its lane faults: three whole-lane Magic extractions and the extracted chain bench on the Vctrl
+  short), 1118 test_cells, 853 test_lane; two cores for 30 minutes give about 3600. From 53 min 50 s on two idle
+  cores (bd794ac) the suite's tool time would have to fall by about 45 %: the eye method has no lever left that holds
+  (section 2), and the rest is the layout checks, planted faults and benches that other issues require, not reworked
+  here. CI's own machine ran bd794ac in 1839 s (30 min 39 s). A finding on the way: Magic's
   R-C netlist of the same layout lists its devices and names its nodes in another order in each clean build, and
   the unshorted R-C netlists' modulation DC runs (tests/test_simplification.py: tt 29, 147 and 1128 s, ss85 26, 24
   and 247 s in the three runs at 179955e and 61c77ca) swing with it: run alone on a free core, the tt deck of the
