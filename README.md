@@ -38,7 +38,9 @@ both times, 2026-12-18; the eye transients' 3 ps step, the extracted out_stage's
 48 min 59 s at 1bb2a92 (2026-12-21, the other cores busy; the extracted eye at three corners); 55 min 56 s at 3963736
 and 46 min 01 s at 69edf88 (2026-12-21, the other six cores busy with issue 44's runs); 48 min 33 s at 179955e and
 51 min 22 s at 61c77ca (2026-12-21, the settling run and the head start in processes; other runs on the other cores,
-a second CI run beside the second: docs/eye-method.md 4). `make bench-ci`
+a second CI run beside the second: docs/eye-method.md 4); 53 min 50 s at bd794ac (2026-12-21, the machine otherwise
+idle; CI's own machine: 1839 s); 58 min 10 s at b448054 (2026-12-21 18:20-19:18, `bench method` on the other six
+cores for its first 45 minutes; the unsimplified netlist's DC runs seeded). `make bench-ci`
 prints the wall time and the tool runs (ngspice, Magic, netgen, KLayout, xschem; reused runs apart) per test module,
 test and fixture: a benchmark, no test fails on seconds. The profile before and after: `docs/ci-profile.md`.
 `make bench-eye` runs one 8 mA eye transient at tt on each level in the reference method and in the spec's, side by
