@@ -446,7 +446,10 @@ added, the larger of their two peaks); runs 1-3 were of the methods then in the 
   listed misses, **48 min 33 s**. At 61c77ca, two runs side by side (cores 0-1 and 2-3, `make bench-eye` on 4-5 for
   their first five minutes): on cores 2-3 green, 765 passed and 2 listed misses, **51 min 22 s**; on cores 0-1
   green, 765 passed and 2 listed misses, **67 min 39 s**: past the
-  requirement's 60 minutes, 18.8 of them in one DC run (below). Target 30 minutes twice: **not met**.
+  requirement's 60 minutes, 18.8 of them in one DC run (below). At bd794ac (cores 0-1, the machine otherwise idle,
+  2026-12-21 15:41-16:35): green, 766 passed and 2 listed misses, **53 min 50 s**; CI's own machine ran it in 1839 s.
+  At b448054 (the DC runs seeded; cores 0-1, `bench method` on cores 2-7 for its first 45 minutes, 18:20-19:18):
+  green, 769 passed and 2 listed misses, **58 min 10 s**. Target 30 minutes twice: **not met**.
 
 ## 5. Not done, and why
 
