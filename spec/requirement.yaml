@@ -98,7 +98,7 @@ items:
   - id: milestone-table
     kind: milestone
     says: "It confirms or revises the table with reasons, and the table is fixed after that."
-    built_by: [tests/test_spec.py::test_limits_equal_brief_unless_revised_with_reason, tests/test_spec.py::test_every_brief_row_with_figure_and_method]
+    built_by: [tests/test_spec.py::test_limits_equal_the_requirements_unless_revised_with_reason, tests/test_spec.py::test_every_requirement_row_with_figure_and_method]
 
   # --- the specification, per lane, extracted ------------------------------------------------------------------
   - id: spec-extracted
@@ -248,16 +248,16 @@ items:
   - id: ci-rows-stay
     kind: ci
     says: "every row of this brief's table stays"
-    built_by: [tests/test_spec.py::test_every_brief_row_with_figure_and_method]
+    built_by: [tests/test_spec.py::test_every_requirement_row_with_figure_and_method]
   - id: ci-limits
     kind: ci
     says: "at the first milestone and from hand analysis"
-    built_by: [tests/test_spec.py::test_limits_equal_brief_unless_revised_with_reason]
+    built_by: [tests/test_spec.py::test_limits_equal_the_requirements_unless_revised_with_reason]
     note: no limit of the table is eased; the one revision (load_z) changes the model the limit is held against
   - id: ci-figure-beside
     kind: ci
     says: "the brief's figure is printed beside it"
-    built_by: [tests/test_spec.py::test_spec_command_prints_brief_beside_limit]
+    built_by: [tests/test_spec.py::test_spec_command_prints_the_requirements_figure_beside_limit]
   - id: ci-laid-out-whole
     kind: ci
     says: "The central block is laid out whole"

@@ -1,5 +1,5 @@
 # dial-peak specification table, per lane, extracted layout. The one source of truth for every limit.
-# Each row keeps the brief's figure verbatim beside its limit, which is that figure: no limit is ever eased or
+# Each row keeps the requirement's figure verbatim beside its limit, which is that figure: no limit is ever eased or
 # moved. A row's `revision` records only a change of how its figure is measured, never of its limit (load_z: the
 # model the 15 % is held against, with the reason and the hand-analysis figure it rests on, and the error against
 # Eq. 3 as printed reported beside it).
@@ -10,8 +10,8 @@ rows:
     quantity: Supply voltage of the gain stages, bias and DACs (VDD)
     conditions: all corners; tt/27 C, ss/85 C, ff/-40 C signed off
     unit: V
-    brief: "supply 1.5 V"
-    brief_value: 1.5
+    requirement: "supply 1.5 V"
+    requirement_value: 1.5
     limit: {nominal: 1.5, tail_guard_v: 0.05}
     method: >-
       Every bench drives VDD with 1.5 V (the supply-step bench adds +/-5 %). A stage passes the headroom check
@@ -24,8 +24,8 @@ rows:
     quantity: Data input
     conditions: PRBS-7, 5 Gbps, NRZ, at the first stage's input common mode
     unit: mVppd
-    brief: "5 Gbps PRBS-7 with 200 mV differential input"
-    brief_value: 200
+    requirement: "5 Gbps PRBS-7 with 200 mV differential input"
+    requirement_value: 200
     limit: {vppd: 200, rate_bps: 5.0e+9, prbs: 7, edge_2080_s: 30.0e-12}
     method: >-
       200 mV is peak-to-peak differential (100 mV peak-to-peak on each side, in antiphase, +/-50 mV about the
@@ -39,8 +39,8 @@ rows:
     quantity: Modulation current Imod, set by the 4-bit modulation code
     conditions: codes 0..15, every sign-off corner
     unit: mA
-    brief: "modulation current 2 to 8 mA in 4-bit steps, monotonic"
-    brief_value: [2, 8]
+    requirement: "modulation current 2 to 8 mA in 4-bit steps, monotonic"
+    requirement_value: [2, 8]
     limit: {max_at_code0: 2.0, min_at_code15: 8.0, monotonic: true, steps: 16, dnl_lsb: 0.5}
     method: >-
       Imod = half the peak-to-peak differential output current through the load (static, the input held at
@@ -48,8 +48,8 @@ rows:
       code 0 at or below 2.0 mA, code 15 at or above 8.0 mA, every step positive, DNL (each step against the
       mean step) within +/-0.5 LSB. Power (row power) is held at code 15.
     correction: >-
-      Until 2026-12-16 this row carried a 10 % tolerance on both ends that the brief does not give and the first
-      milestone never declared (code 15 passed at 7.2 mA). Removed: the limits are the brief's 2 and 8 mA.
+      Until 2026-12-16 this row carried a 10 % tolerance on both ends that the requirement does not give and the first
+      milestone never declared (code 15 passed at 7.2 mA). Removed: the limits are the requirement's 2 and 8 mA.
     hand_note: "Kept: {imod_ma} mA of output current fits the power budget (hand {power_mw_min}-{power_mw_max} mW, power row); the modulation DAC's codes are held by the modulation bench."
     status: confirmed
     revision: null
@@ -58,8 +58,8 @@ rows:
     quantity: Vertical eye opening of the output current
     conditions: 5 Gbps PRBS-7, 200 mVppd input, bond-wire/pad/load model, best peaking code, Imod = 2 and 8 mA
     unit: "% of Imod"
-    brief: "eye height at least 70 % of the set modulation at the best peaking code"
-    brief_value: 70
+    requirement: "eye height at least 70 % of the set modulation at the best peaking code"
+    requirement_value: 70
     limit: {min: 70}
     method: >-
       Signal: differential current through the load (OSA: difference of the two 50 ohm currents; open drain:
@@ -78,8 +78,8 @@ rows:
     quantity: Deterministic jitter
     conditions: as eye_height, at the code trim picks
     unit: UI
-    brief: "deterministic jitter at most 0.15 UI"
-    brief_value: 0.15
+    requirement: "deterministic jitter at most 0.15 UI"
+    requirement_value: 0.15
     limit: {max: 0.15}
     method: >-
       Zero crossings of the differential load current, linearly interpolated, over the same whole PRBS-7
@@ -94,8 +94,8 @@ rows:
     quantity: Power from the 1.5 V supply at Imod = 8 mA
     conditions: tt/27 C, nominal; ss/85 C and ff/-40 C reported
     unit: mW
-    brief: "no more than 20 mW at 8 mA"
-    brief_value: 20
+    requirement: "no more than 20 mW at 8 mA"
+    requirement_value: 20
     limit: {max: 20}
     method: >-
       Mean of VDD x I(VDD) over the PRBS run, including gain stages, output stage, bias and both DACs, and the
@@ -108,8 +108,8 @@ rows:
     quantity: Layout area per lane
     conditions: the lane's cell bounding box, shared bias counted once and divided by the lane count
     unit: mm2
-    brief: "at most 0.02 mm2"
-    brief_value: 0.02
+    requirement: "at most 0.02 mm2"
+    requirement_value: 0.02
     limit: {max: 0.02}
     method: Bounding box of the extracted lane layout from Magic, in mm2.
     hand_note: "Kept: device-by-device estimate {area_mm2} mm2 per lane ({stages} gain stages, pre-driver, output stage, both DACs and the bias cell, x {routing_factor} for routing); the layouts measure it."
@@ -120,8 +120,8 @@ rows:
     quantity: Jitter added to a victim lane by an aggressor lane
     conditions: neighbouring lanes at the fixed pitch, aggressor with an uncorrelated PRBS-7 phase
     unit: UI
-    brief: "crosstalk: an aggressor lane adds at most 0.03 UI of jitter to its neighbour"
-    brief_value: 0.03
+    requirement: "crosstalk: an aggressor lane adds at most 0.03 UI of jitter to its neighbour"
+    requirement_value: 0.03
     limit: {max: 0.03}
     method: Dj of the victim with the aggressor running minus Dj with the aggressor's input held static.
     hand_note: "Kept: no hand figure; the multi-lane bench measures it."
@@ -132,8 +132,8 @@ rows:
     quantity: Active-inductor load impedance against the Eq. 3 model (Fig. 1(b) solved whole)
     conditions: 10 MHz to 5 GHz, tt/27 C, ss/85 C, ff/-40 C, Vctrl 0, 0.2, 0.3, 0.4, 0.5 V
     unit: "%"
-    brief: ".ac impedance of the load cell against the Eq. 3 model, within 15 %"
-    brief_value: 15
+    requirement: ".ac impedance of the load cell against the Eq. 3 model, within 15 %"
+    requirement_value: 15
     limit: {max: 15}
     method: >-
       Small-signal current into the load's source node at its DC operating point (drain current held by a
@@ -153,7 +153,7 @@ rows:
         {load_z_err_pct_max} %. Eq. 3 is the limit of that form for R >> 1/gm.
       hand_figure: "Eq. 3 as printed: {load_z_eq3_err_pct_min}-{load_z_eq3_err_pct_max} % error; complete Fig. 1(b) form: {load_z_err_pct_min}-{load_z_err_pct_max} % (load-z bench, run by dial-peak hand)"
 
-# Bench figures that are not rows of the brief's table: what each gate holds, its limit and why. Checked by
+# Bench figures that are not rows of the requirement's table: what each gate holds, its limit and why. Checked by
 # src/dial_peak/gates.py; a row of spec/open.yaml may name one of these ids as well as a row id above.
 gates:
   startup:
@@ -204,7 +204,7 @@ gates:
     quantity: "errors on the kit's full DRC deck (Magic and KLayout)"
     bench: cells
     limit: {max: 0}
-    reason: The brief asks zero errors on the kit's full deck.
+    reason: The requirement asks zero errors on the kit's full deck.
   lvs:
     quantity: "netgen LVS against the schematic: pins, devices and sizes"
     bench: cells
@@ -235,4 +235,4 @@ gates:
     quantity: "views a client reads: LEF, Liberty, Verilog, Verilog-A and the datasheet"
     bench: views
     limit: {read_by: [openroad, sta, iverilog, openvaf]}
-    reason: The brief's `dial-peak views` writes them; each must load in its client.
+    reason: The requirement's `dial-peak views` writes them; each must load in its client.

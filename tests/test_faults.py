@@ -1,4 +1,4 @@
-"""The brief's schematic-level planted faults: deliberate test bugs, patches in tests/cases/faults/ (each opens with
+"""The requirement's schematic-level planted faults: deliberate test bugs, patches in tests/cases/faults/ (each opens with
 what it breaks and why) applied to a temporary copy of cells/ by tests/planted.py, and
 caught by the gates. The layout faults (a spacing cut, a short, a device at the wrong size) are in test_cells.py."""
 from pathlib import Path

@@ -14,17 +14,17 @@ CITATION = re.compile(r"\b(?:Eq|Fig)\. \d+(?:\([a-z]\))?|\b1/gm\b")  # "Eq. 3", 
 NUMBER = re.compile(r"\d+(?:\.\d+)?")
 
 
-def brief_figures() -> set[float]:
-    """The brief's own figures, as each row's brief_value states them."""
+def requirement_figures() -> set[float]:
+    """The requirement's own figures, as each row's requirement_value states them."""
     out = set()
     for r in config.spec()["rows"]:
-        v = r["brief_value"]
+        v = r["requirement_value"]
         out.update(float(x) for x in (v if isinstance(v, list) else [v]))
     return out
 
 
 def typed_figures(text: str, allowed: set[float]) -> list[str]:
-    """Numbers written into a template outside its {placeholders}, other than the brief's figures."""
+    """Numbers written into a template outside its {placeholders}, other than the requirement's figures."""
     bare = CITATION.sub("", PLACEHOLDER.sub("", text))
     return [n for n in NUMBER.findall(bare) if float(n) not in allowed]
 
@@ -43,11 +43,11 @@ def templates() -> list[tuple[str, str]]:
 
 @pytest.mark.parametrize("where,text", templates())
 def test_notes_carry_no_typed_figure(where, text):
-    assert typed_figures(text, brief_figures()) == [], f"{where}: typed figure(s) in {text!r}"
+    assert typed_figures(text, requirement_figures()) == [], f"{where}: typed figure(s) in {text!r}"
 
 
 def test_typed_figure_check_can_fail():
-    allowed = brief_figures()
+    allowed = requirement_figures()
     assert typed_figures("a 4-stage chain gain of about 22-24 dB turns 200 mVppd into 1 Vppd", allowed) == \
         ["4", "22", "24", "1"]
     assert typed_figures("at ss/85 C, hand budget 16.8 mW", allowed) == ["85", "16.8"]

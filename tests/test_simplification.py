@@ -208,6 +208,22 @@ def test_dc_hold_of_the_setting_in_force(dc_hold, signoff):
     assert all(1e-3 < p.imod0_a < 3e-3 and 7e-3 < p.imod15_a < 10e-3 for p in res.points), res.points
 
 
+def test_unsimplified_dc_runs_start_from_the_netlist_with_every_resistor_shorted(dc_hold, signoff):
+    """Each unsimplified netlist's modulation run (the designer's copy under build/bench) ran the seed first: the
+    netlist with every resistor shorted (simplification.SEED), and its own deck includes that operating point as
+    .nodeset lines of the lane's nodes; the simplified setting's runs are not seeded."""
+    from dial_peak import ngspice
+    for c in signoff:
+        ref = config.BUILD_DIR / "bench" / "modulation" / f"{c.name}-sim-{simplification.REFERENCE.slug}"
+        first = (ref / ngspice.SETTLE_DECK).read_text()
+        assert f"_{simplification.SEED.slug}.spice" in first and f"_{simplification.REFERENCE.slug}.spice" not in first
+        cards = [l for l in (ref / ngspice.STATE_IC).read_text().splitlines() if not l.startswith("*")]
+        assert len(cards) > 20 and all(re.fullmatch(r"\.nodeset v\(xl\.\S+\)=\S+", l) for l in cards), cards[:3]
+        assert f".include {ngspice.STATE_IC}" in (ref / "modulation.cir").read_text()
+        spec = config.BUILD_DIR / "bench" / "modulation" / f"{c.name}-sim-{simplification.setting_of_spec().slug}"
+        assert not (spec / ngspice.SETTLE_DECK).exists() and "state" not in (spec / "modulation.cir").read_text()
+
+
 @pytest.mark.parametrize("fault", ["supplies_shorted", "limit_1_ohm"])
 def test_dc_hold_fails_on_a_planted_setting(dc_hold, fault):
     (name,) = [s for s in dc_hold[fault].settings if s != "unsimplified"]

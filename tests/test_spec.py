@@ -1,10 +1,10 @@
-"""The specification table holds every row of the brief, with the brief's figure and a method."""
+"""The specification table holds every row of the requirement, with the requirement's figure and a method."""
 from click.testing import CliRunner
 
 from dial_peak import config
 from dial_peak.cli import main
 
-BRIEF_ROWS = {  # row id -> the brief's words and figure, as the brief writes them
+REQUIREMENT_ROWS = {  # row id -> the requirement's words and figure, as the requirement writes them
     "supply": ("supply 1.5 V", 1.5),
     "input": ("5 Gbps PRBS-7 with 200 mV differential input", 200),
     "modulation": ("modulation current 2 to 8 mA in 4-bit steps, monotonic", [2, 8]),
@@ -17,18 +17,18 @@ BRIEF_ROWS = {  # row id -> the brief's words and figure, as the brief writes th
 }
 
 
-def test_every_brief_row_with_figure_and_method():
+def test_every_requirement_row_with_figure_and_method():
     rows = {r["id"]: r for r in config.spec()["rows"]}
-    assert set(BRIEF_ROWS) <= set(rows)
-    for rid, (words, figure) in BRIEF_ROWS.items():
+    assert set(REQUIREMENT_ROWS) <= set(rows)
+    for rid, (words, figure) in REQUIREMENT_ROWS.items():
         r = rows[rid]
-        assert r["brief"] == words
-        assert r["brief_value"] == figure
+        assert r["requirement"] == words
+        assert r["requirement_value"] == figure
         assert len(r["method"]) > 40, f"{rid}: method must say exactly how it is measured"
         assert r["status"] in ("confirmed", "revised")
 
 
-def test_limits_equal_brief_unless_revised_with_reason():
+def test_limits_equal_the_requirements_unless_revised_with_reason():
     expected = {"supply": ("nominal", 1.5), "input": ("vppd", 200), "eye_height": ("min", 70), "dj": ("max", 0.15),
                 "power": ("max", 20), "area": ("max", 0.02), "crosstalk": ("max", 0.03), "load_z": ("max", 15)}
     for rid, (key, value) in expected.items():
@@ -36,7 +36,7 @@ def test_limits_equal_brief_unless_revised_with_reason():
         if r["status"] == "revised":
             assert r["revision"]["reason"] and r["revision"]["hand_figure"]
         if r["status"] == "confirmed" or r["revision"].get("what", "").startswith("the model"):
-            assert r["limit"][key] == value, f"{rid}: limit differs from the brief without a revision"
+            assert r["limit"][key] == value, f"{rid}: limit differs from the requirement without a revision"
 
 
 def test_eye_method_states_signal_window_and_settling():
@@ -45,10 +45,10 @@ def test_eye_method_states_signal_window_and_settling():
     assert "peak-to-peak differential" in config.spec_row("input")["method"]
 
 
-def test_spec_command_prints_brief_beside_limit():
+def test_spec_command_prints_the_requirements_figure_beside_limit():
     out = CliRunner().invoke(main, ["spec"], terminal_width=200)
     assert out.exit_code == 0
-    for rid, (words, _) in BRIEF_ROWS.items():
+    for rid, (words, _) in REQUIREMENT_ROWS.items():
         assert rid in out.output
 
 

@@ -318,8 +318,8 @@ def _report(lane, lay, so, res: BuildResult, tmp: Path) -> None:
     png = verify_layout.render_png(tmp / f"{TOP}.gds", tmp / f"{TOP}.png")
     a = res.area
     lines = [f"# dial-peak build: {lane.stages}-stage lane, {lane.imod_bits}-bit modulation DAC, 1 lane", "",
-             "| check | brief's figure | limit | measured | margin | verdict |", "|---|---|---|---|---|---|"]
-    lines += [f"| {c.figure} | {c.brief} | {c.limit} | {c.measured} | {c.margin} | {_verdict(c)} |"
+             "| check | requirement's figure | limit | measured | margin | verdict |", "|---|---|---|---|---|---|"]
+    lines += [f"| {c.figure} | {c.requirement} | {c.limit} | {c.measured} | {c.margin} | {_verdict(c)} |"
               for c in res.checks]
     lines += ["", "## Area", "",
               f"Outline {a['width_um']} x {a['height_um']} um = {a['outline_um2']} um2 "

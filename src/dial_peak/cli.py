@@ -28,11 +28,11 @@ def spec():
     """Print the specification table: the required figure beside the limit in force, and each row's state
     (met / open / not measured / not built, with the open list's entries that name it) from spec/open.yaml."""
     t = Table(title="dial-peak specification (per lane, extracted)")
-    for col in ("row", "quantity", "brief's figure", "limit in force", "unit", "milestone", "state"):
+    for col in ("row", "quantity", "requirement's figure", "limit in force", "unit", "milestone", "state"):
         t.add_column(col)
     for r in config.spec()["rows"]:
         limit = ", ".join(f"{k} {v}" for k, v in r["limit"].items())
-        t.add_row(r["id"], r["quantity"], r["brief"], limit, r["unit"], r["status"], _state(r["id"]))
+        t.add_row(r["id"], r["quantity"], r["requirement"], limit, r["unit"], r["status"], _state(r["id"]))
     console.print(t)
     t = Table(title="bench figures (spec.yaml gates)")
     for col in ("figure", "quantity", "limit", "state"):
@@ -156,7 +156,7 @@ def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex, build_di
     if lanes != 1:
         raise config.DialPeakError(f"--lanes {lanes}: the lane benches run one lane; multi-lane runs come with the compiler")
     if prbs != 7:
-        raise config.DialPeakError(f"--prbs {prbs}: only PRBS-7 (the brief's pattern) is implemented")
+        raise config.DialPeakError(f"--prbs {prbs}: only PRBS-7 (the requirement's pattern) is implemented")
     if pex and name not in PEX_BENCHES:
         raise config.DialPeakError(f"--pex: bench {name} has no extracted form yet (benches with one: "
                                    f"{', '.join(PEX_BENCHES)})")

@@ -18,7 +18,7 @@ from . import config
 @dataclass
 class Check:
     figure: str            # what was measured, where (printed)
-    brief: str             # the brief's figure (printed beside the limit)
+    requirement: str       # the requirement's figure (printed beside the limit)
     limit: str             # the limit in force (printed)
     measured: str
     margin: str
@@ -51,9 +51,9 @@ def known_ids() -> set[str]:
     return {r["id"] for r in config.spec()["rows"]} | set(config.spec().get("gates", {}))
 
 
-def _brief(row_id: str) -> str:
+def _requirement(row_id: str) -> str:
     try:
-        return config.spec_row(row_id)["brief"]
+        return config.spec_row(row_id)["requirement"]
     except KeyError:
         return gate_spec(row_id)["quantity"]
 
@@ -63,11 +63,11 @@ def _where(bench: str, corner: str, cond: str) -> str:
 
 
 def _check(row, name, limit, measured, margin, ok, bench, corner, cond) -> Check:
-    return Check(f"{name}, {_where(bench, corner, cond)}", _brief(row), limit, measured, margin, _verdict(ok),
+    return Check(f"{name}, {_where(bench, corner, cond)}", _requirement(row), limit, measured, margin, _verdict(ok),
                  row, bench, corner, cond)
 
 
-# --- the brief's rows ------------------------------------------------------------------------------------------
+# --- the requirement's rows ------------------------------------------------------------------------------------
 
 def eye_height(height_a: float, imod_a: float, bench: str = "eye", corner: str = "", cond: str = "") -> Check:
     """Eye height as % of the set modulation's peak-to-peak, 2 x Imod (row eye_height). -inf: no eye."""
@@ -104,7 +104,7 @@ def area(mm2: float, bench: str = "layout", corner: str = "", cond: str = "") ->
 
 def modulation(codes: list[int], imod_a: np.ndarray, bench: str = "modulation", corner: str = "",
                cond: str = "") -> list[Check]:
-    """The modulation row as the brief states it: code 0 at or below 2 mA, the top code at or above 8 mA (the 16
+    """The modulation row as the requirement states it: code 0 at or below 2 mA, the top code at or above 8 mA (the 16
     codes cover 2 to 8 mA), every step positive, DNL within the row's +/- LSB (steps against their mean)."""
     lim = row_limit("modulation")
     by_code = dict(zip(codes, np.asarray(imod_a) * 1e3))
@@ -267,7 +267,7 @@ def every_run(values, gate, worst_of=np.argmax) -> Check:
     checks = [gate(v) for v in values]
     worst = checks[int(worst_of(np.asarray(values, dtype=float)))]
     fails = sum(not c.ok for c in checks)
-    return Check(worst.figure, worst.brief, worst.limit + " in every run",
+    return Check(worst.figure, worst.requirement, worst.limit + " in every run",
                  f"{len(checks) - fails} of {len(checks)} runs pass; " + worst.measured, worst.margin,
                  _verdict(fails == 0), worst.row, worst.bench, worst.corner, worst.cond)
 

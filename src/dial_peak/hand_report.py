@@ -73,7 +73,7 @@ def figures(tied: dict[str, list[StagePoint]], gnd: dict[str, list[StagePoint]],
     """Every figure the report's prose and the spec's hand notes may quote, formatted, by name."""
     d = config.design()
     guard = config.spec_row("supply")["limit"]["tail_guard_v"]
-    vin = config.spec_row("input")["brief_value"]  # mVppd, the requirement's input
+    vin = config.spec_row("input")["requirement_value"]  # mVppd, the requirement's input
     p0 = {c: pts[0] for c, pts in tied.items()}    # lowest Vctrl: DC figures do not depend on Vctrl
     g0 = {c: pts[0] for c, pts in gnd.items()}
     all_pts = [p for pts in tied.values() for p in pts]
@@ -213,7 +213,7 @@ def rows_table(figs: dict[str, str]) -> list[str]:
             reason = f"{fill(rev.get('reason', ''), figs)} {fill(rev.get('hand_figure', ''), figs)}"
         else:
             reason = fill(r.get("hand_note", ""), figs)
-        out.append(f"| {r['id']} | {r['brief']} | {r['limit']} | {r['status']} | {reason} |".replace("\n", " "))
+        out.append(f"| {r['id']} | {r['requirement']} | {r['limit']} | {r['status']} | {reason} |".replace("\n", " "))
     return out
 
 

@@ -1,4 +1,4 @@
-"""The closing table every long run prints: figure, brief's figure, limit, measured, margin, verdict."""
+"""The closing table every long run prints: figure, requirement's figure, limit, measured, margin, verdict."""
 from __future__ import annotations
 
 from rich.console import Console
@@ -21,10 +21,10 @@ def verdict_text(c: Check) -> str:
 def print_checks(title: str, checks: list[Check]) -> bool:
     """The closing table; True when every check passed."""
     t = Table(title=title)
-    for col in ("figure", "brief's figure", "limit", "measured", "margin", "verdict"):
+    for col in ("figure", "requirement's figure", "limit", "measured", "margin", "verdict"):
         t.add_column(col)
     for c in checks:
-        t.add_row(c.figure, c.brief, c.limit, c.measured, c.margin, verdict_text(c))
+        t.add_row(c.figure, c.requirement, c.limit, c.measured, c.margin, verdict_text(c))
     console.print(t)
     return all(c.ok for c in checks)
 

@@ -24,7 +24,7 @@ class Eye:
 
 
 def prbs7(n_bits: int, seed: int = 0x7F) -> np.ndarray:
-    """PRBS-7 (x^7 + x^6 + 1), the brief's pattern, as 0/1."""
+    """PRBS-7 (x^7 + x^6 + 1), the requirement's pattern, as 0/1."""
     state = [(seed >> i) & 1 for i in range(7)]
     out = np.empty(n_bits, dtype=int)
     for i in range(n_bits):

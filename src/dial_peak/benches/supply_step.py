@@ -15,7 +15,7 @@ from ..gates import Check
 from . import eye
 from .lane import bits
 
-STEP = 0.05          # fraction of VDD (the brief's +/-5 %)
+STEP = 0.05          # fraction of VDD (the requirement's +/-5 %)
 EDGE = 1e-9          # s, rise/fall of the step
 STEP_INTO_BITS = 26     # where the step lands in the 'during' window
 
