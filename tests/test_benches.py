@@ -128,3 +128,30 @@ def test_lane_chain_response_that_does_not_read_is_an_error(tmp_path):
     (tmp_path / "chain_bw_1.txt").unlink()
     with pytest.raises(DialPeakError, match="wrote no chain_bw_1.txt"):
         chain_bw.lane_measure(ngspice.Result(job, "", 0.0, dir=tmp_path))
+
+
+def test_a_plot_is_drawn_one_at_a_time_and_refused_outside(tmp_path, monkeypatch):
+    """ngspice.batch runs benches in threads; matplotlib's text layout is not thread-safe (two log-axis plots laid
+    out at once failed to parse a tick label in CI of 612d73f). Each bench's drawing holds report.PLOT_LOCK, and a
+    figure saved outside a @plotting function is refused, so a new plot without it fails here and in every bench."""
+    from matplotlib.figure import Figure
+    from dial_peak import report
+    from dial_peak.benches import eye, eye_pex, modulation
+    monkeypatch.setattr(config, "BUILD_DIR", tmp_path)
+    seen = []
+
+    @report.plotting
+    def draw():
+        seen.append(report.PLOT_LOCK._is_owned())
+        fig = Figure()
+        fig.subplots().loglog([1, 10, 100], [180, 18, 1.8])
+        fig.tight_layout()
+        report.save_plot(fig, "probe")
+
+    draw()
+    assert seen == [True] and (tmp_path / "plots" / "probe.png").stat().st_size > 0
+    with pytest.raises(config.DialPeakError, match="outside report.plotting"):
+        report.save_plot(Figure(), "bare")
+    assert not (tmp_path / "plots" / "bare.png").exists()
+    for fn in (load_z.plot, chain_bw.plot, eye.plot_eyes, eye_pex.plot, modulation.plot):
+        assert fn.__wrapped__ and fn.__module__.startswith("dial_peak.benches"), fn

@@ -1,10 +1,15 @@
 """The closing table every long run prints: figure, requirement's figure, limit, measured, margin, verdict."""
 from __future__ import annotations
 
+import functools
+import os
+import threading
+
 from rich.console import Console
 from rich.table import Table
 
 from . import open_list
+from .config import DialPeakError
 from .gates import Check
 
 console = Console(width=160)
@@ -63,11 +68,31 @@ def plot_dir(bench: str):
     return d / f"{bench}.png"
 
 
+PLOT_LOCK = threading.RLock()
+_drawing = threading.local()
+
+
+def plotting(draw):
+    """A bench's drawing function, run under PLOT_LOCK: matplotlib's text layout (its mathtext parser, the tick
+    labels' cache) is shared by every figure of the process and not thread-safe, and ngspice.batch runs benches in
+    threads side by side; two of them laying out log-axis tick labels at once failed to parse
+    '$\\mathdefault{1.8\\times10^{2}}$' (CI of 612d73f). save_plot refuses a figure drawn outside one."""
+    @functools.wraps(draw)
+    def serial(*args, **kwargs):
+        with PLOT_LOCK:
+            _drawing.depth = getattr(_drawing, "depth", 0) + 1
+            try:
+                return draw(*args, **kwargs)
+            finally:
+                _drawing.depth -= 1
+    return serial
+
+
 def save_plot(fig, name: str, dpi: int = 110) -> None:
     """Write build/plots/<name>.png whole: drawn to a file of its own, then renamed into place, so benches running
-    side by side (ngspice.batch) never leave a half-written picture."""
-    import os
-    import threading
+    side by side (ngspice.batch) never leave a half-written picture. Only from a function under @plotting."""
+    if not getattr(_drawing, "depth", 0):
+        raise DialPeakError(f"plot '{name}' drawn outside report.plotting: matplotlib is not thread-safe")
     path = plot_dir(name)
     tmp = path.with_name(f".{path.stem}.{os.getpid()}.{threading.get_ident()}.png")
     fig.savefig(tmp, dpi=dpi)

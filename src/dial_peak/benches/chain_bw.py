@@ -11,7 +11,7 @@ import numpy as np
 from .. import config, gates, netlist, ngspice
 from ..hand import bandwidth, peaking_db
 from ..gates import Check
-from ..report import save_plot
+from ..report import plotting, save_plot
 from . import lane as lane_bench
 
 
@@ -70,6 +70,7 @@ def run(corners, stages: int | None = None) -> tuple[list[dict], list[Check]]:
     return meas, checks
 
 
+@plotting
 def plot(meas: list[dict], name: str, title, label) -> None:
     """One panel a corner (title(corner)), one curve a point (label(point)), the unpeaked reference dashed."""
     corners = list(dict.fromkeys(m["corner"] for m in meas))

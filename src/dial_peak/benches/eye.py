@@ -11,7 +11,7 @@ import numpy as np
 from .. import config, gates, ngspice
 from ..analysis import eye as eye_an
 from ..gates import Check
-from ..report import save_plot
+from ..report import plotting, save_plot
 from .lane import LOADS, bits, code_sources, common_params, prbs_pwl
 
 PATTERN_BITS = 127           # one PRBS-7 period: the bits the eye is measured over
@@ -158,6 +158,7 @@ def soa_check(run: EyeRun, cond: str, bench: str = "eye") -> Check:
     return gates.drain_soa(run.v_drain_max, bench, run.corner, cond)
 
 
+@plotting
 def plot_eyes(runs: list[EyeRun], name: str) -> None:
     runs = [r for r in runs if r.eye]
     if not runs:

@@ -22,7 +22,7 @@ import numpy as np
 
 from .. import config, gates, ngspice, pex, trim
 from ..gates import Check
-from ..report import console, save_plot
+from ..report import console, plotting, save_plot
 from . import eye, offset
 
 BENCH = "eye-pex"
@@ -212,6 +212,7 @@ def write_report(result: PexEye) -> Path:
     return path
 
 
+@plotting
 def plot(result: PexEye) -> None:
     """Both eyes at each corner's extracted pick (the top modulation asked for), schematic above extracted."""
     first = result.sides[: len(result.offsets["pex"])]

@@ -8,7 +8,7 @@ from .. import config, gates, netlist, ngspice
 from .. import pex as pex_mod
 from ..config import BUILD_DIR
 from ..gates import Check
-from ..report import save_plot
+from ..report import plotting, save_plot
 
 NFET, PFET = "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8"
 NF_PARAMS = ("gm", "cgs", "cgso", "gds", "cgd", "cgdo")
@@ -119,6 +119,7 @@ def run(corners, pex: bool = False) -> tuple[list[dict], list[Check]]:
     return meas, checks
 
 
+@plotting
 def plot(meas: list[dict], name: str = "load_z") -> None:
     corners = sorted({m["corner"] for m in meas}, key=[m["corner"] for m in meas].index)
     fig = Figure(figsize=(5 * len(corners), 4))

@@ -7,7 +7,7 @@ import numpy as np
 from .. import gates, ngspice
 from .. import pex as pex_mod
 from ..gates import Check
-from ..report import save_plot
+from ..report import plotting, save_plot
 from .lane import code_sources, common_params
 
 
@@ -60,6 +60,7 @@ def checks_for(meas: list[dict]) -> list[Check]:
     return out
 
 
+@plotting
 def plot(meas: list[dict], name: str = "modulation") -> None:
     fig = Figure(figsize=(6, 4))
     ax = fig.subplots()
