@@ -90,7 +90,7 @@ proc dp::_generate {inst dev params x y} {
     select cell $inst
     set bb [lmap v [box values] {expr {$v * 0.005}}]
     select clear
-    return [dict create cell $cell m1 $all guard $guard cols $cols gtop [lsort -real -index 0 $gtop] gbot [lsort -real -index 0 $gbot] bbox $bb]
+    return [dict create cell $cell m1 $all guard $guard cols $cols gtop [lsort -real -index 0 $gtop] gbot [lsort -real -index 0 $gbot] bbox $bb origin [list $x $y]]
 }
 
 # Merge the generator's frame rectangles of one layer into their bounding boxes (touching pieces joined).
@@ -109,6 +109,37 @@ proc dp::_outer {rects} {
         if {!$merged} { lappend groups $r }
     }
     return $groups
+}
+
+# Gate contacts at both ends of every finger. Below L 0.26 the generator alternates one poly contact a finger, top
+# and bottom (two contact pads side by side would break poly spacing at this finger pitch), so each finger is fed
+# from one end. Here each pad row becomes one poly bar across every finger's end (the fingers' own end caps
+# reach into it), with a poly contact, li and mcon on every finger: each finger is then contacted at both ends.
+# Returns the device dict with every finger's met1 pad in gtop / gbot (strap_gates joins them).
+proc dp::gate_rows {d} {
+    lassign [dict get $d origin] ox oy
+    set pcs [dp::_magrects [dict get $d cell].mag polycont]
+    if {![llength $pcs]} { error "gate_rows: [dict get $d cell] has no poly contacts" }
+    set xs [lsort -real -unique [lmap r $pcs {expr {([lindex $r 0] + [lindex $r 2]) / 2.0}}]]
+    foreach {key sel} {gtop 1 gbot -1} {
+        set row {}
+        foreach r $pcs { if {[lindex $r 1] * $sel > 0} { lappend row $r } }
+        lassign [lindex $row 0] - y1 - y2
+        set y1 [expr {$y1 + $oy}]; set y2 [expr {$y2 + $oy}]
+        set xa [expr {[lindex $xs 0] + $ox}]; set xb [expr {[lindex $xs end] + $ox}]
+        dp::rect poly [expr {$xa - 0.165}] [expr {$y1 - 0.08}] [expr {$xb + 0.165}] [expr {$y2 + 0.08}]
+        dp::rect locali [expr {$xa - 0.165}] $y1 [expr {$xb + 0.165}] $y2
+        set pads {}
+        foreach x $xs {
+            set x [expr {$x + $ox}]
+            dp::rect polycont [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+            dp::rect viali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+            dp::rect metal1 [expr {$x - 0.145}] [expr {$y1 - 0.03}] [expr {$x + 0.145}] [expr {$y2 + 0.03}]
+            lappend pads [list [expr {$x - 0.145}] [expr {$y1 - 0.03}] [expr {$x + 0.145}] [expr {$y2 + 0.03}]]
+        }
+        dict set d $key $pads
+    }
+    return $d
 }
 
 # Tie the gate pads: one met1 bar over the top pads, one over the bottom pads, joined by a met1 riser beside
@@ -215,6 +246,10 @@ proc dp::shifted {d dx dy} {
         dict set d $key [lmap r [dict get $d $key] {apply $mv $r $dx $dy}]
     }
     dict set d bbox [apply $mv [dict get $d bbox] $dx $dy]
+    if {[dict exists $d origin]} {
+        lassign [dict get $d origin] ox oy
+        dict set d origin [list [expr {$ox + $dx}] [expr {$oy + $dy}]]
+    }
     return $d
 }
 
@@ -308,6 +343,7 @@ proc dp::switch_pair {dev w l nf x y bw args} {
     set ma [dp::place $ma M1 $x $y]
     set mb [dp::device M2 $dev $w $l $nf 0 0 viagb 100 {*}$args]
     set mb [dp::place $mb M2 [expr {[dp::bb $ma 2] + 1.4}] $y]
+    set ma [dp::gate_rows $ma]; set mb [dp::gate_rows $mb]
     set cy [dp::centre_y $ma]
     set ga [dp::strap_gates $ma left]
     set gb [dp::strap_gates $mb right]

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797408844
+timestamp 1797890100
 << checkpaint >>
 rect -1054 2170 8782 3998
 rect -1811 -1054 8782 2170
@@ -27,11 +27,237 @@ rect 332 2578 7396 2612
 rect 332 366 366 2578
 rect 7362 366 7396 2578
 rect 332 332 7396 366
+<< poly >>
+rect 1528 2202 2266 2218
+rect 1528 2168 1544 2202
+rect 1578 2168 1640 2202
+rect 1674 2168 1736 2202
+rect 1770 2168 1832 2202
+rect 1866 2168 1928 2202
+rect 1962 2168 2024 2202
+rect 2058 2168 2120 2202
+rect 2154 2168 2216 2202
+rect 2250 2168 2266 2202
+rect 1528 2152 2266 2168
+rect 2810 2202 3548 2218
+rect 2810 2168 2826 2202
+rect 2860 2168 2922 2202
+rect 2956 2168 3018 2202
+rect 3052 2168 3114 2202
+rect 3148 2168 3210 2202
+rect 3244 2168 3306 2202
+rect 3340 2168 3402 2202
+rect 3436 2168 3498 2202
+rect 3532 2168 3548 2202
+rect 2810 2152 3548 2168
+rect 4092 2202 4830 2218
+rect 4092 2168 4108 2202
+rect 4142 2168 4204 2202
+rect 4238 2168 4300 2202
+rect 4334 2168 4396 2202
+rect 4430 2168 4492 2202
+rect 4526 2168 4588 2202
+rect 4622 2168 4684 2202
+rect 4718 2168 4780 2202
+rect 4814 2168 4830 2202
+rect 4092 2152 4830 2168
+rect 5374 2202 6112 2218
+rect 5374 2168 5390 2202
+rect 5424 2168 5486 2202
+rect 5520 2168 5582 2202
+rect 5616 2168 5678 2202
+rect 5712 2168 5774 2202
+rect 5808 2168 5870 2202
+rect 5904 2168 5966 2202
+rect 6000 2168 6062 2202
+rect 6096 2168 6112 2202
+rect 5374 2152 6112 2168
+rect 1528 692 2266 708
+rect 1528 658 1544 692
+rect 1578 658 1640 692
+rect 1674 658 1736 692
+rect 1770 658 1832 692
+rect 1866 658 1928 692
+rect 1962 658 2024 692
+rect 2058 658 2120 692
+rect 2154 658 2216 692
+rect 2250 658 2266 692
+rect 1528 642 2266 658
+rect 2810 692 3548 708
+rect 2810 658 2826 692
+rect 2860 658 2922 692
+rect 2956 658 3018 692
+rect 3052 658 3114 692
+rect 3148 658 3210 692
+rect 3244 658 3306 692
+rect 3340 658 3402 692
+rect 3436 658 3498 692
+rect 3532 658 3548 692
+rect 2810 642 3548 658
+rect 4092 692 4830 708
+rect 4092 658 4108 692
+rect 4142 658 4204 692
+rect 4238 658 4300 692
+rect 4334 658 4396 692
+rect 4430 658 4492 692
+rect 4526 658 4588 692
+rect 4622 658 4684 692
+rect 4718 658 4780 692
+rect 4814 658 4830 692
+rect 4092 642 4830 658
+rect 5374 692 6112 708
+rect 5374 658 5390 692
+rect 5424 658 5486 692
+rect 5520 658 5582 692
+rect 5616 658 5678 692
+rect 5712 658 5774 692
+rect 5808 658 5870 692
+rect 5904 658 5966 692
+rect 6000 658 6062 692
+rect 6096 658 6112 692
+rect 5374 642 6112 658
+<< polycont >>
+rect 1544 2168 1578 2202
+rect 1640 2168 1674 2202
+rect 1736 2168 1770 2202
+rect 1832 2168 1866 2202
+rect 1928 2168 1962 2202
+rect 2024 2168 2058 2202
+rect 2120 2168 2154 2202
+rect 2216 2168 2250 2202
+rect 2826 2168 2860 2202
+rect 2922 2168 2956 2202
+rect 3018 2168 3052 2202
+rect 3114 2168 3148 2202
+rect 3210 2168 3244 2202
+rect 3306 2168 3340 2202
+rect 3402 2168 3436 2202
+rect 3498 2168 3532 2202
+rect 4108 2168 4142 2202
+rect 4204 2168 4238 2202
+rect 4300 2168 4334 2202
+rect 4396 2168 4430 2202
+rect 4492 2168 4526 2202
+rect 4588 2168 4622 2202
+rect 4684 2168 4718 2202
+rect 4780 2168 4814 2202
+rect 5390 2168 5424 2202
+rect 5486 2168 5520 2202
+rect 5582 2168 5616 2202
+rect 5678 2168 5712 2202
+rect 5774 2168 5808 2202
+rect 5870 2168 5904 2202
+rect 5966 2168 6000 2202
+rect 6062 2168 6096 2202
+rect 1544 658 1578 692
+rect 1640 658 1674 692
+rect 1736 658 1770 692
+rect 1832 658 1866 692
+rect 1928 658 1962 692
+rect 2024 658 2058 692
+rect 2120 658 2154 692
+rect 2216 658 2250 692
+rect 2826 658 2860 692
+rect 2922 658 2956 692
+rect 3018 658 3052 692
+rect 3114 658 3148 692
+rect 3210 658 3244 692
+rect 3306 658 3340 692
+rect 3402 658 3436 692
+rect 3498 658 3532 692
+rect 4108 658 4142 692
+rect 4204 658 4238 692
+rect 4300 658 4334 692
+rect 4396 658 4430 692
+rect 4492 658 4526 692
+rect 4588 658 4622 692
+rect 4684 658 4718 692
+rect 4780 658 4814 692
+rect 5390 658 5424 692
+rect 5486 658 5520 692
+rect 5582 658 5616 692
+rect 5678 658 5712 692
+rect 5774 658 5808 692
+rect 5870 658 5904 692
+rect 5966 658 6000 692
+rect 6062 658 6096 692
 << locali >>
 rect 309 2612 7419 2635
 rect 309 332 332 2612
 rect 366 2555 7362 2578
 rect 366 389 389 2555
+rect 1528 2168 1544 2202
+rect 1578 2168 1640 2202
+rect 1674 2168 1736 2202
+rect 1770 2168 1832 2202
+rect 1866 2168 1928 2202
+rect 1962 2168 2024 2202
+rect 2058 2168 2120 2202
+rect 2154 2168 2216 2202
+rect 2250 2168 2266 2202
+rect 2810 2168 2826 2202
+rect 2860 2168 2922 2202
+rect 2956 2168 3018 2202
+rect 3052 2168 3114 2202
+rect 3148 2168 3210 2202
+rect 3244 2168 3306 2202
+rect 3340 2168 3402 2202
+rect 3436 2168 3498 2202
+rect 3532 2168 3548 2202
+rect 4092 2168 4108 2202
+rect 4142 2168 4204 2202
+rect 4238 2168 4300 2202
+rect 4334 2168 4396 2202
+rect 4430 2168 4492 2202
+rect 4526 2168 4588 2202
+rect 4622 2168 4684 2202
+rect 4718 2168 4780 2202
+rect 4814 2168 4830 2202
+rect 5374 2168 5390 2202
+rect 5424 2168 5486 2202
+rect 5520 2168 5582 2202
+rect 5616 2168 5678 2202
+rect 5712 2168 5774 2202
+rect 5808 2168 5870 2202
+rect 5904 2168 5966 2202
+rect 6000 2168 6062 2202
+rect 6096 2168 6112 2202
+rect 1528 658 1544 692
+rect 1578 658 1640 692
+rect 1674 658 1736 692
+rect 1770 658 1832 692
+rect 1866 658 1928 692
+rect 1962 658 2024 692
+rect 2058 658 2120 692
+rect 2154 658 2216 692
+rect 2250 658 2266 692
+rect 2810 658 2826 692
+rect 2860 658 2922 692
+rect 2956 658 3018 692
+rect 3052 658 3114 692
+rect 3148 658 3210 692
+rect 3244 658 3306 692
+rect 3340 658 3402 692
+rect 3436 658 3498 692
+rect 3532 658 3548 692
+rect 4092 658 4108 692
+rect 4142 658 4204 692
+rect 4238 658 4300 692
+rect 4334 658 4396 692
+rect 4430 658 4492 692
+rect 4526 658 4588 692
+rect 4622 658 4684 692
+rect 4718 658 4780 692
+rect 4814 658 4830 692
+rect 5374 658 5390 692
+rect 5424 658 5486 692
+rect 5520 658 5582 692
+rect 5616 658 5678 692
+rect 5712 658 5774 692
+rect 5808 658 5870 692
+rect 5904 658 5966 692
+rect 6000 658 6062 692
+rect 6096 658 6112 692
 rect 7339 389 7362 2555
 rect 366 366 7362 389
 rect 7396 332 7419 2612
@@ -39,6 +265,70 @@ rect 309 309 7419 332
 << viali >>
 rect 332 2578 7396 2612
 rect 332 366 366 2578
+rect 1544 2168 1578 2202
+rect 1640 2168 1674 2202
+rect 1736 2168 1770 2202
+rect 1832 2168 1866 2202
+rect 1928 2168 1962 2202
+rect 2024 2168 2058 2202
+rect 2120 2168 2154 2202
+rect 2216 2168 2250 2202
+rect 2826 2168 2860 2202
+rect 2922 2168 2956 2202
+rect 3018 2168 3052 2202
+rect 3114 2168 3148 2202
+rect 3210 2168 3244 2202
+rect 3306 2168 3340 2202
+rect 3402 2168 3436 2202
+rect 3498 2168 3532 2202
+rect 4108 2168 4142 2202
+rect 4204 2168 4238 2202
+rect 4300 2168 4334 2202
+rect 4396 2168 4430 2202
+rect 4492 2168 4526 2202
+rect 4588 2168 4622 2202
+rect 4684 2168 4718 2202
+rect 4780 2168 4814 2202
+rect 5390 2168 5424 2202
+rect 5486 2168 5520 2202
+rect 5582 2168 5616 2202
+rect 5678 2168 5712 2202
+rect 5774 2168 5808 2202
+rect 5870 2168 5904 2202
+rect 5966 2168 6000 2202
+rect 6062 2168 6096 2202
+rect 1544 658 1578 692
+rect 1640 658 1674 692
+rect 1736 658 1770 692
+rect 1832 658 1866 692
+rect 1928 658 1962 692
+rect 2024 658 2058 692
+rect 2120 658 2154 692
+rect 2216 658 2250 692
+rect 2826 658 2860 692
+rect 2922 658 2956 692
+rect 3018 658 3052 692
+rect 3114 658 3148 692
+rect 3210 658 3244 692
+rect 3306 658 3340 692
+rect 3402 658 3436 692
+rect 3498 658 3532 692
+rect 4108 658 4142 692
+rect 4204 658 4238 692
+rect 4300 658 4334 692
+rect 4396 658 4430 692
+rect 4492 658 4526 692
+rect 4588 658 4622 692
+rect 4684 658 4718 692
+rect 4780 658 4814 692
+rect 5390 658 5424 692
+rect 5486 658 5520 692
+rect 5582 658 5616 692
+rect 5678 658 5712 692
+rect 5774 658 5808 692
+rect 5870 658 5904 692
+rect 5966 658 6000 692
+rect 6062 658 6096 692
 rect 7362 366 7396 2578
 rect 332 332 7396 366
 << metal1 >>
@@ -48,7 +338,17 @@ rect 366 2555 7362 2578
 rect 366 389 389 2555
 rect 2335 2211 2387 2217
 rect 922 2162 1102 2208
-rect 1628 2162 2335 2208
+rect 1532 2202 2335 2208
+rect 1532 2168 1544 2202
+rect 1578 2168 1640 2202
+rect 1674 2168 1736 2202
+rect 1770 2168 1832 2202
+rect 1866 2168 1928 2202
+rect 1962 2168 2024 2202
+rect 2058 2168 2120 2202
+rect 2154 2168 2216 2202
+rect 2250 2168 2335 2202
+rect 1532 2162 2335 2168
 rect 781 1186 833 1192
 rect 781 1128 833 1134
 rect 877 1186 929 1192
@@ -56,7 +356,17 @@ rect 877 1128 929 1134
 rect 973 1186 1025 1192
 rect 1056 1142 1102 2162
 rect 5253 2211 5305 2217
-rect 2910 2162 3666 2208
+rect 2814 2202 3666 2208
+rect 2814 2168 2826 2202
+rect 2860 2168 2922 2202
+rect 2956 2168 3018 2202
+rect 3052 2168 3114 2202
+rect 3148 2168 3210 2202
+rect 3244 2168 3306 2202
+rect 3340 2168 3402 2202
+rect 3436 2168 3498 2202
+rect 3532 2168 3666 2202
+rect 2814 2162 3666 2168
 rect 2335 2153 2387 2159
 rect 1583 1546 1635 1552
 rect 1583 1488 1635 1494
@@ -142,9 +452,29 @@ rect 3345 1028 3397 1034
 rect 3537 1086 3589 1092
 rect 3537 1028 3589 1034
 rect 3620 707 3666 2162
-rect 3974 2162 4826 2208
+rect 3974 2202 4826 2208
+rect 3974 2168 4108 2202
+rect 4142 2168 4204 2202
+rect 4238 2168 4300 2202
+rect 4334 2168 4396 2202
+rect 4430 2168 4492 2202
+rect 4526 2168 4588 2202
+rect 4622 2168 4684 2202
+rect 4718 2168 4780 2202
+rect 4814 2168 4826 2202
+rect 3974 2162 4826 2168
 rect 3974 707 4020 2162
-rect 5305 2162 6108 2208
+rect 5305 2202 6108 2208
+rect 5305 2168 5390 2202
+rect 5424 2168 5486 2202
+rect 5520 2168 5582 2202
+rect 5616 2168 5678 2202
+rect 5712 2168 5774 2202
+rect 5808 2168 5870 2202
+rect 5904 2168 5966 2202
+rect 6000 2168 6062 2202
+rect 6096 2168 6108 2202
+rect 5305 2162 6108 2168
 rect 6538 2162 6814 2208
 rect 5253 2153 5305 2159
 rect 4147 1866 4199 1872
@@ -185,8 +515,28 @@ rect 4819 1086 4871 1092
 rect 4819 1028 4871 1034
 rect 3617 701 3669 707
 rect 826 652 1102 698
-rect 1532 652 2384 698
-rect 2814 652 3617 698
+rect 1532 692 2384 698
+rect 1532 658 1544 692
+rect 1578 658 1640 692
+rect 1674 658 1736 692
+rect 1770 658 1832 692
+rect 1866 658 1928 692
+rect 1962 658 2024 692
+rect 2058 658 2120 692
+rect 2154 658 2216 692
+rect 2250 658 2384 692
+rect 1532 652 2384 658
+rect 2814 692 3617 698
+rect 2814 658 2826 692
+rect 2860 658 2922 692
+rect 2956 658 3018 692
+rect 3052 658 3114 692
+rect 3148 658 3210 692
+rect 3244 658 3306 692
+rect 3340 658 3402 692
+rect 3436 658 3498 692
+rect 3532 658 3617 692
+rect 2814 652 3617 658
 rect 3617 643 3669 649
 rect 3971 701 4023 707
 rect 5256 698 5302 2153
@@ -242,8 +592,28 @@ rect 6711 1086 6763 1092
 rect 6711 1028 6763 1034
 rect 6807 1086 6859 1092
 rect 6807 1028 6859 1034
-rect 4023 652 4730 698
-rect 5256 652 6012 698
+rect 4023 692 4826 698
+rect 4023 658 4108 692
+rect 4142 658 4204 692
+rect 4238 658 4300 692
+rect 4334 658 4396 692
+rect 4430 658 4492 692
+rect 4526 658 4588 692
+rect 4622 658 4684 692
+rect 4718 658 4780 692
+rect 4814 658 4826 692
+rect 4023 652 4826 658
+rect 5256 692 6108 698
+rect 5256 658 5390 692
+rect 5424 658 5486 692
+rect 5520 658 5582 692
+rect 5616 658 5678 692
+rect 5712 658 5774 692
+rect 5808 658 5870 692
+rect 5904 658 5966 692
+rect 6000 658 6062 692
+rect 6096 658 6108 692
+rect 5256 652 6108 658
 rect 6538 652 6718 698
 rect 3971 643 4023 649
 rect 877 599 929 605
@@ -504,27 +874,27 @@ rect 6705 547 6711 599
 rect 6763 547 6769 599
 rect 6705 541 6769 547
 use sky130_fd_pr__nfet_01v8_lvt_RN5EMY  MA1
-timestamp 1797408844
+timestamp 1797890100
 transform 1 0 1897 0 1 1430
 box -551 -910 551 910
 use sky130_fd_pr__nfet_01v8_lvt_RN5EMY  MA2
-timestamp 1797408844
+timestamp 1797890100
 transform 1 0 5743 0 1 1430
 box -551 -910 551 910
 use sky130_fd_pr__nfet_01v8_lvt_RN5EMY  MB1
-timestamp 1797408844
+timestamp 1797890100
 transform 1 0 3179 0 1 1430
 box -551 -910 551 910
 use sky130_fd_pr__nfet_01v8_lvt_RN5EMY  MB2
-timestamp 1797408844
+timestamp 1797890100
 transform 1 0 4461 0 1 1430
 box -551 -910 551 910
 use sky130_fd_pr__nfet_01v8_lvt_LEREMG  MD1
-timestamp 1797408844
+timestamp 1797890100
 transform 1 0 903 0 1 1430
 box -263 -910 263 910
 use sky130_fd_pr__nfet_01v8_lvt_LEREMG  MD2
-timestamp 1797408844
+timestamp 1797890100
 transform 1 0 6737 0 1 1430
 box -263 -910 263 910
 << labels >>

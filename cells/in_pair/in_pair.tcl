@@ -15,6 +15,7 @@ foreach {inst kind} $order {
     if {$kind eq "D"} { set w 14; set nf 2 } else { set w 56; set nf 8 }
     set d [dp::device $inst sky130_fd_pr__nfet_01v8_lvt $w $L $nf 0 0 viagb 100]
     set d [dp::place $d $inst $x $e]
+    if {$kind ne "D"} { set d [dp::gate_rows $d] }
     dict set d kind $kind
     lappend devs $d
     set x [expr {[dp::bb $d 2] + $gap}]

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797408844
+timestamp 1797890100
 << checkpaint >>
 rect -1811 -2170 1811 2170
 << pwell >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797473395
+timestamp 1797890151
 << checkpaint >>
 rect -1054 2220 6390 4090
 rect -2195 -1054 6390 2220
@@ -27,11 +27,221 @@ rect 332 2670 5004 2704
 rect 332 366 366 2670
 rect 4970 366 5004 2670
 rect 332 332 5004 366
+<< poly >>
+rect 822 2302 2328 2318
+rect 822 2268 838 2302
+rect 872 2268 934 2302
+rect 968 2268 1030 2302
+rect 1064 2268 1126 2302
+rect 1160 2268 1222 2302
+rect 1256 2268 1318 2302
+rect 1352 2268 1414 2302
+rect 1448 2268 1510 2302
+rect 1544 2268 1606 2302
+rect 1640 2268 1702 2302
+rect 1736 2268 1798 2302
+rect 1832 2268 1894 2302
+rect 1928 2268 1990 2302
+rect 2024 2268 2086 2302
+rect 2120 2268 2182 2302
+rect 2216 2268 2278 2302
+rect 2312 2268 2328 2302
+rect 822 2252 2328 2268
+rect 2972 2302 4478 2318
+rect 2972 2268 2988 2302
+rect 3022 2268 3084 2302
+rect 3118 2268 3180 2302
+rect 3214 2268 3276 2302
+rect 3310 2268 3372 2302
+rect 3406 2268 3468 2302
+rect 3502 2268 3564 2302
+rect 3598 2268 3660 2302
+rect 3694 2268 3756 2302
+rect 3790 2268 3852 2302
+rect 3886 2268 3948 2302
+rect 3982 2268 4044 2302
+rect 4078 2268 4140 2302
+rect 4174 2268 4236 2302
+rect 4270 2268 4332 2302
+rect 4366 2268 4428 2302
+rect 4462 2268 4478 2302
+rect 2972 2252 4478 2268
+rect 822 692 2328 708
+rect 822 658 838 692
+rect 872 658 934 692
+rect 968 658 1030 692
+rect 1064 658 1126 692
+rect 1160 658 1222 692
+rect 1256 658 1318 692
+rect 1352 658 1414 692
+rect 1448 658 1510 692
+rect 1544 658 1606 692
+rect 1640 658 1702 692
+rect 1736 658 1798 692
+rect 1832 658 1894 692
+rect 1928 658 1990 692
+rect 2024 658 2086 692
+rect 2120 658 2182 692
+rect 2216 658 2278 692
+rect 2312 658 2328 692
+rect 822 642 2328 658
+rect 2972 692 4478 708
+rect 2972 658 2988 692
+rect 3022 658 3084 692
+rect 3118 658 3180 692
+rect 3214 658 3276 692
+rect 3310 658 3372 692
+rect 3406 658 3468 692
+rect 3502 658 3564 692
+rect 3598 658 3660 692
+rect 3694 658 3756 692
+rect 3790 658 3852 692
+rect 3886 658 3948 692
+rect 3982 658 4044 692
+rect 4078 658 4140 692
+rect 4174 658 4236 692
+rect 4270 658 4332 692
+rect 4366 658 4428 692
+rect 4462 658 4478 692
+rect 2972 642 4478 658
+<< polycont >>
+rect 838 2268 872 2302
+rect 934 2268 968 2302
+rect 1030 2268 1064 2302
+rect 1126 2268 1160 2302
+rect 1222 2268 1256 2302
+rect 1318 2268 1352 2302
+rect 1414 2268 1448 2302
+rect 1510 2268 1544 2302
+rect 1606 2268 1640 2302
+rect 1702 2268 1736 2302
+rect 1798 2268 1832 2302
+rect 1894 2268 1928 2302
+rect 1990 2268 2024 2302
+rect 2086 2268 2120 2302
+rect 2182 2268 2216 2302
+rect 2278 2268 2312 2302
+rect 2988 2268 3022 2302
+rect 3084 2268 3118 2302
+rect 3180 2268 3214 2302
+rect 3276 2268 3310 2302
+rect 3372 2268 3406 2302
+rect 3468 2268 3502 2302
+rect 3564 2268 3598 2302
+rect 3660 2268 3694 2302
+rect 3756 2268 3790 2302
+rect 3852 2268 3886 2302
+rect 3948 2268 3982 2302
+rect 4044 2268 4078 2302
+rect 4140 2268 4174 2302
+rect 4236 2268 4270 2302
+rect 4332 2268 4366 2302
+rect 4428 2268 4462 2302
+rect 838 658 872 692
+rect 934 658 968 692
+rect 1030 658 1064 692
+rect 1126 658 1160 692
+rect 1222 658 1256 692
+rect 1318 658 1352 692
+rect 1414 658 1448 692
+rect 1510 658 1544 692
+rect 1606 658 1640 692
+rect 1702 658 1736 692
+rect 1798 658 1832 692
+rect 1894 658 1928 692
+rect 1990 658 2024 692
+rect 2086 658 2120 692
+rect 2182 658 2216 692
+rect 2278 658 2312 692
+rect 2988 658 3022 692
+rect 3084 658 3118 692
+rect 3180 658 3214 692
+rect 3276 658 3310 692
+rect 3372 658 3406 692
+rect 3468 658 3502 692
+rect 3564 658 3598 692
+rect 3660 658 3694 692
+rect 3756 658 3790 692
+rect 3852 658 3886 692
+rect 3948 658 3982 692
+rect 4044 658 4078 692
+rect 4140 658 4174 692
+rect 4236 658 4270 692
+rect 4332 658 4366 692
+rect 4428 658 4462 692
 << locali >>
 rect 309 2704 5027 2727
 rect 309 332 332 2704
 rect 366 2647 4970 2670
 rect 366 389 389 2647
+rect 822 2268 838 2302
+rect 872 2268 934 2302
+rect 968 2268 1030 2302
+rect 1064 2268 1126 2302
+rect 1160 2268 1222 2302
+rect 1256 2268 1318 2302
+rect 1352 2268 1414 2302
+rect 1448 2268 1510 2302
+rect 1544 2268 1606 2302
+rect 1640 2268 1702 2302
+rect 1736 2268 1798 2302
+rect 1832 2268 1894 2302
+rect 1928 2268 1990 2302
+rect 2024 2268 2086 2302
+rect 2120 2268 2182 2302
+rect 2216 2268 2278 2302
+rect 2312 2268 2328 2302
+rect 2972 2268 2988 2302
+rect 3022 2268 3084 2302
+rect 3118 2268 3180 2302
+rect 3214 2268 3276 2302
+rect 3310 2268 3372 2302
+rect 3406 2268 3468 2302
+rect 3502 2268 3564 2302
+rect 3598 2268 3660 2302
+rect 3694 2268 3756 2302
+rect 3790 2268 3852 2302
+rect 3886 2268 3948 2302
+rect 3982 2268 4044 2302
+rect 4078 2268 4140 2302
+rect 4174 2268 4236 2302
+rect 4270 2268 4332 2302
+rect 4366 2268 4428 2302
+rect 4462 2268 4478 2302
+rect 822 658 838 692
+rect 872 658 934 692
+rect 968 658 1030 692
+rect 1064 658 1126 692
+rect 1160 658 1222 692
+rect 1256 658 1318 692
+rect 1352 658 1414 692
+rect 1448 658 1510 692
+rect 1544 658 1606 692
+rect 1640 658 1702 692
+rect 1736 658 1798 692
+rect 1832 658 1894 692
+rect 1928 658 1990 692
+rect 2024 658 2086 692
+rect 2120 658 2182 692
+rect 2216 658 2278 692
+rect 2312 658 2328 692
+rect 2972 658 2988 692
+rect 3022 658 3084 692
+rect 3118 658 3180 692
+rect 3214 658 3276 692
+rect 3310 658 3372 692
+rect 3406 658 3468 692
+rect 3502 658 3564 692
+rect 3598 658 3660 692
+rect 3694 658 3756 692
+rect 3790 658 3852 692
+rect 3886 658 3948 692
+rect 3982 658 4044 692
+rect 4078 658 4140 692
+rect 4174 658 4236 692
+rect 4270 658 4332 692
+rect 4366 658 4428 692
+rect 4462 658 4478 692
 rect 4947 389 4970 2647
 rect 366 366 4970 389
 rect 5004 332 5027 2704
@@ -39,6 +249,70 @@ rect 309 309 5027 332
 << viali >>
 rect 332 2670 5004 2704
 rect 332 366 366 2670
+rect 838 2268 872 2302
+rect 934 2268 968 2302
+rect 1030 2268 1064 2302
+rect 1126 2268 1160 2302
+rect 1222 2268 1256 2302
+rect 1318 2268 1352 2302
+rect 1414 2268 1448 2302
+rect 1510 2268 1544 2302
+rect 1606 2268 1640 2302
+rect 1702 2268 1736 2302
+rect 1798 2268 1832 2302
+rect 1894 2268 1928 2302
+rect 1990 2268 2024 2302
+rect 2086 2268 2120 2302
+rect 2182 2268 2216 2302
+rect 2278 2268 2312 2302
+rect 2988 2268 3022 2302
+rect 3084 2268 3118 2302
+rect 3180 2268 3214 2302
+rect 3276 2268 3310 2302
+rect 3372 2268 3406 2302
+rect 3468 2268 3502 2302
+rect 3564 2268 3598 2302
+rect 3660 2268 3694 2302
+rect 3756 2268 3790 2302
+rect 3852 2268 3886 2302
+rect 3948 2268 3982 2302
+rect 4044 2268 4078 2302
+rect 4140 2268 4174 2302
+rect 4236 2268 4270 2302
+rect 4332 2268 4366 2302
+rect 4428 2268 4462 2302
+rect 838 658 872 692
+rect 934 658 968 692
+rect 1030 658 1064 692
+rect 1126 658 1160 692
+rect 1222 658 1256 692
+rect 1318 658 1352 692
+rect 1414 658 1448 692
+rect 1510 658 1544 692
+rect 1606 658 1640 692
+rect 1702 658 1736 692
+rect 1798 658 1832 692
+rect 1894 658 1928 692
+rect 1990 658 2024 692
+rect 2086 658 2120 692
+rect 2182 658 2216 692
+rect 2278 658 2312 692
+rect 2988 658 3022 692
+rect 3084 658 3118 692
+rect 3180 658 3214 692
+rect 3276 658 3310 692
+rect 3372 658 3406 692
+rect 3468 658 3502 692
+rect 3564 658 3598 692
+rect 3660 658 3694 692
+rect 3756 658 3790 692
+rect 3852 658 3886 692
+rect 3948 658 3982 692
+rect 4044 658 4078 692
+rect 4140 658 4174 692
+rect 4236 658 4270 692
+rect 4332 658 4366 692
+rect 4428 658 4462 692
 rect 4970 366 5004 2670
 rect 332 332 5004 366
 << metal1 >>
@@ -46,8 +320,44 @@ rect 309 2704 5027 2727
 rect 309 332 332 2704
 rect 366 2647 4970 2670
 rect 366 389 389 2647
-rect 704 2262 2324 2308
-rect 3072 2262 4596 2308
+rect 704 2302 2324 2308
+rect 704 2268 838 2302
+rect 872 2268 934 2302
+rect 968 2268 1030 2302
+rect 1064 2268 1126 2302
+rect 1160 2268 1222 2302
+rect 1256 2268 1318 2302
+rect 1352 2268 1414 2302
+rect 1448 2268 1510 2302
+rect 1544 2268 1606 2302
+rect 1640 2268 1702 2302
+rect 1736 2268 1798 2302
+rect 1832 2268 1894 2302
+rect 1928 2268 1990 2302
+rect 2024 2268 2086 2302
+rect 2120 2268 2182 2302
+rect 2216 2268 2278 2302
+rect 2312 2268 2324 2302
+rect 704 2262 2324 2268
+rect 2976 2302 4596 2308
+rect 2976 2268 2988 2302
+rect 3022 2268 3084 2302
+rect 3118 2268 3180 2302
+rect 3214 2268 3276 2302
+rect 3310 2268 3372 2302
+rect 3406 2268 3468 2302
+rect 3502 2268 3564 2302
+rect 3598 2268 3660 2302
+rect 3694 2268 3756 2302
+rect 3790 2268 3852 2302
+rect 3886 2268 3948 2302
+rect 3982 2268 4044 2302
+rect 4078 2268 4140 2302
+rect 4174 2268 4236 2302
+rect 4270 2268 4332 2302
+rect 4366 2268 4428 2302
+rect 4462 2268 4596 2302
+rect 2976 2262 4596 2268
 rect 704 698 750 2262
 rect 877 1886 929 1892
 rect 877 1828 929 1834
@@ -254,8 +564,44 @@ rect 4275 1068 4327 1074
 rect 4467 1126 4519 1132
 rect 4467 1068 4519 1074
 rect 4550 698 4596 2262
-rect 704 652 2228 698
-rect 2976 652 4596 698
+rect 704 692 2324 698
+rect 704 658 838 692
+rect 872 658 934 692
+rect 968 658 1030 692
+rect 1064 658 1126 692
+rect 1160 658 1222 692
+rect 1256 658 1318 692
+rect 1352 658 1414 692
+rect 1448 658 1510 692
+rect 1544 658 1606 692
+rect 1640 658 1702 692
+rect 1736 658 1798 692
+rect 1832 658 1894 692
+rect 1928 658 1990 692
+rect 2024 658 2086 692
+rect 2120 658 2182 692
+rect 2216 658 2278 692
+rect 2312 658 2324 692
+rect 704 652 2324 658
+rect 2976 692 4596 698
+rect 2976 658 2988 692
+rect 3022 658 3084 692
+rect 3118 658 3180 692
+rect 3214 658 3276 692
+rect 3310 658 3372 692
+rect 3406 658 3468 692
+rect 3502 658 3564 692
+rect 3598 658 3660 692
+rect 3694 658 3756 692
+rect 3790 658 3852 692
+rect 3886 658 3948 692
+rect 3982 658 4044 692
+rect 4078 658 4140 692
+rect 4174 658 4236 692
+rect 4270 658 4332 692
+rect 4366 658 4428 692
+rect 4462 658 4596 692
+rect 2976 652 4596 658
 rect 786 599 838 605
 rect 786 541 838 547
 rect 2312 599 2364 605
@@ -516,11 +862,11 @@ rect 4456 547 4462 599
 rect 4514 547 4520 599
 rect 4456 541 4520 547
 use sky130_fd_pr__nfet_01v8_lvt_PZ7LY8  M1
-timestamp 1797473395
+timestamp 1797890151
 transform 1 0 1575 0 1 1480
 box -935 -960 935 960
 use sky130_fd_pr__nfet_01v8_lvt_PZ7LY8  M2
-timestamp 1797473395
+timestamp 1797890151
 transform 1 0 3725 0 1 1480
 box -935 -960 935 960
 << labels >>

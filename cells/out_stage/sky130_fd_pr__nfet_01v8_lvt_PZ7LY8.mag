@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797473395
+timestamp 1797890151
 << checkpaint >>
 rect -2195 -2220 2195 2220
 << pwell >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797473655
+timestamp 1797890150
 << checkpaint >>
 rect -1260 9408 7148 12024
 rect 397 9165 6336 9408
@@ -34,11 +34,173 @@ rect 1592 7274 5220 7308
 rect 1592 5146 1626 7274
 rect 5186 5146 5220 7274
 rect 1592 5112 5220 5146
+<< poly >>
+rect 1962 6982 3084 6998
+rect 1962 6948 1978 6982
+rect 2012 6948 2074 6982
+rect 2108 6948 2170 6982
+rect 2204 6948 2266 6982
+rect 2300 6948 2362 6982
+rect 2396 6948 2458 6982
+rect 2492 6948 2554 6982
+rect 2588 6948 2650 6982
+rect 2684 6948 2746 6982
+rect 2780 6948 2842 6982
+rect 2876 6948 2938 6982
+rect 2972 6948 3034 6982
+rect 3068 6948 3084 6982
+rect 1962 6932 3084 6948
+rect 3728 6982 4850 6998
+rect 3728 6948 3744 6982
+rect 3778 6948 3840 6982
+rect 3874 6948 3936 6982
+rect 3970 6948 4032 6982
+rect 4066 6948 4128 6982
+rect 4162 6948 4224 6982
+rect 4258 6948 4320 6982
+rect 4354 6948 4416 6982
+rect 4450 6948 4512 6982
+rect 4546 6948 4608 6982
+rect 4642 6948 4704 6982
+rect 4738 6948 4800 6982
+rect 4834 6948 4850 6982
+rect 3728 6932 4850 6948
+rect 1962 5472 3084 5488
+rect 1962 5438 1978 5472
+rect 2012 5438 2074 5472
+rect 2108 5438 2170 5472
+rect 2204 5438 2266 5472
+rect 2300 5438 2362 5472
+rect 2396 5438 2458 5472
+rect 2492 5438 2554 5472
+rect 2588 5438 2650 5472
+rect 2684 5438 2746 5472
+rect 2780 5438 2842 5472
+rect 2876 5438 2938 5472
+rect 2972 5438 3034 5472
+rect 3068 5438 3084 5472
+rect 1962 5422 3084 5438
+rect 3728 5472 4850 5488
+rect 3728 5438 3744 5472
+rect 3778 5438 3840 5472
+rect 3874 5438 3936 5472
+rect 3970 5438 4032 5472
+rect 4066 5438 4128 5472
+rect 4162 5438 4224 5472
+rect 4258 5438 4320 5472
+rect 4354 5438 4416 5472
+rect 4450 5438 4512 5472
+rect 4546 5438 4608 5472
+rect 4642 5438 4704 5472
+rect 4738 5438 4800 5472
+rect 4834 5438 4850 5472
+rect 3728 5422 4850 5438
+<< polycont >>
+rect 1978 6948 2012 6982
+rect 2074 6948 2108 6982
+rect 2170 6948 2204 6982
+rect 2266 6948 2300 6982
+rect 2362 6948 2396 6982
+rect 2458 6948 2492 6982
+rect 2554 6948 2588 6982
+rect 2650 6948 2684 6982
+rect 2746 6948 2780 6982
+rect 2842 6948 2876 6982
+rect 2938 6948 2972 6982
+rect 3034 6948 3068 6982
+rect 3744 6948 3778 6982
+rect 3840 6948 3874 6982
+rect 3936 6948 3970 6982
+rect 4032 6948 4066 6982
+rect 4128 6948 4162 6982
+rect 4224 6948 4258 6982
+rect 4320 6948 4354 6982
+rect 4416 6948 4450 6982
+rect 4512 6948 4546 6982
+rect 4608 6948 4642 6982
+rect 4704 6948 4738 6982
+rect 4800 6948 4834 6982
+rect 1978 5438 2012 5472
+rect 2074 5438 2108 5472
+rect 2170 5438 2204 5472
+rect 2266 5438 2300 5472
+rect 2362 5438 2396 5472
+rect 2458 5438 2492 5472
+rect 2554 5438 2588 5472
+rect 2650 5438 2684 5472
+rect 2746 5438 2780 5472
+rect 2842 5438 2876 5472
+rect 2938 5438 2972 5472
+rect 3034 5438 3068 5472
+rect 3744 5438 3778 5472
+rect 3840 5438 3874 5472
+rect 3936 5438 3970 5472
+rect 4032 5438 4066 5472
+rect 4128 5438 4162 5472
+rect 4224 5438 4258 5472
+rect 4320 5438 4354 5472
+rect 4416 5438 4450 5472
+rect 4512 5438 4546 5472
+rect 4608 5438 4642 5472
+rect 4704 5438 4738 5472
+rect 4800 5438 4834 5472
 << locali >>
 rect 1569 7308 5243 7331
 rect 1569 5112 1592 7308
 rect 1626 7251 5186 7274
 rect 1626 5169 1649 7251
+rect 1962 6948 1978 6982
+rect 2012 6948 2074 6982
+rect 2108 6948 2170 6982
+rect 2204 6948 2266 6982
+rect 2300 6948 2362 6982
+rect 2396 6948 2458 6982
+rect 2492 6948 2554 6982
+rect 2588 6948 2650 6982
+rect 2684 6948 2746 6982
+rect 2780 6948 2842 6982
+rect 2876 6948 2938 6982
+rect 2972 6948 3034 6982
+rect 3068 6948 3084 6982
+rect 3728 6948 3744 6982
+rect 3778 6948 3840 6982
+rect 3874 6948 3936 6982
+rect 3970 6948 4032 6982
+rect 4066 6948 4128 6982
+rect 4162 6948 4224 6982
+rect 4258 6948 4320 6982
+rect 4354 6948 4416 6982
+rect 4450 6948 4512 6982
+rect 4546 6948 4608 6982
+rect 4642 6948 4704 6982
+rect 4738 6948 4800 6982
+rect 4834 6948 4850 6982
+rect 1962 5438 1978 5472
+rect 2012 5438 2074 5472
+rect 2108 5438 2170 5472
+rect 2204 5438 2266 5472
+rect 2300 5438 2362 5472
+rect 2396 5438 2458 5472
+rect 2492 5438 2554 5472
+rect 2588 5438 2650 5472
+rect 2684 5438 2746 5472
+rect 2780 5438 2842 5472
+rect 2876 5438 2938 5472
+rect 2972 5438 3034 5472
+rect 3068 5438 3084 5472
+rect 3728 5438 3744 5472
+rect 3778 5438 3840 5472
+rect 3874 5438 3936 5472
+rect 3970 5438 4032 5472
+rect 4066 5438 4128 5472
+rect 4162 5438 4224 5472
+rect 4258 5438 4320 5472
+rect 4354 5438 4416 5472
+rect 4450 5438 4512 5472
+rect 4546 5438 4608 5472
+rect 4642 5438 4704 5472
+rect 4738 5438 4800 5472
+rect 4834 5438 4850 5472
 rect 5163 5169 5186 7251
 rect 1626 5146 5186 5169
 rect 5220 5112 5243 7308
@@ -46,6 +208,54 @@ rect 1569 5089 5243 5112
 << viali >>
 rect 1592 7274 5220 7308
 rect 1592 5146 1626 7274
+rect 1978 6948 2012 6982
+rect 2074 6948 2108 6982
+rect 2170 6948 2204 6982
+rect 2266 6948 2300 6982
+rect 2362 6948 2396 6982
+rect 2458 6948 2492 6982
+rect 2554 6948 2588 6982
+rect 2650 6948 2684 6982
+rect 2746 6948 2780 6982
+rect 2842 6948 2876 6982
+rect 2938 6948 2972 6982
+rect 3034 6948 3068 6982
+rect 3744 6948 3778 6982
+rect 3840 6948 3874 6982
+rect 3936 6948 3970 6982
+rect 4032 6948 4066 6982
+rect 4128 6948 4162 6982
+rect 4224 6948 4258 6982
+rect 4320 6948 4354 6982
+rect 4416 6948 4450 6982
+rect 4512 6948 4546 6982
+rect 4608 6948 4642 6982
+rect 4704 6948 4738 6982
+rect 4800 6948 4834 6982
+rect 1978 5438 2012 5472
+rect 2074 5438 2108 5472
+rect 2170 5438 2204 5472
+rect 2266 5438 2300 5472
+rect 2362 5438 2396 5472
+rect 2458 5438 2492 5472
+rect 2554 5438 2588 5472
+rect 2650 5438 2684 5472
+rect 2746 5438 2780 5472
+rect 2842 5438 2876 5472
+rect 2938 5438 2972 5472
+rect 3034 5438 3068 5472
+rect 3744 5438 3778 5472
+rect 3840 5438 3874 5472
+rect 3936 5438 3970 5472
+rect 4032 5438 4066 5472
+rect 4128 5438 4162 5472
+rect 4224 5438 4258 5472
+rect 4320 5438 4354 5472
+rect 4416 5438 4450 5472
+rect 4512 5438 4546 5472
+rect 4608 5438 4642 5472
+rect 4704 5438 4738 5472
+rect 4800 5438 4834 5472
 rect 5186 5146 5220 7274
 rect 1592 5112 5220 5146
 << metal1 >>
@@ -85,8 +295,36 @@ rect 1626 7265 1663 7274
 rect 1715 7265 5186 7274
 rect 1626 7251 5186 7265
 rect 1626 5169 1649 7251
-rect 1844 6942 3080 6988
-rect 3828 6942 4968 6988
+rect 1844 6982 3080 6988
+rect 1844 6948 1978 6982
+rect 2012 6948 2074 6982
+rect 2108 6948 2170 6982
+rect 2204 6948 2266 6982
+rect 2300 6948 2362 6982
+rect 2396 6948 2458 6982
+rect 2492 6948 2554 6982
+rect 2588 6948 2650 6982
+rect 2684 6948 2746 6982
+rect 2780 6948 2842 6982
+rect 2876 6948 2938 6982
+rect 2972 6948 3034 6982
+rect 3068 6948 3080 6982
+rect 1844 6942 3080 6948
+rect 3732 6982 4968 6988
+rect 3732 6948 3744 6982
+rect 3778 6948 3840 6982
+rect 3874 6948 3936 6982
+rect 3970 6948 4032 6982
+rect 4066 6948 4128 6982
+rect 4162 6948 4224 6982
+rect 4258 6948 4320 6982
+rect 4354 6948 4416 6982
+rect 4450 6948 4512 6982
+rect 4546 6948 4608 6982
+rect 4642 6948 4704 6982
+rect 4738 6948 4800 6982
+rect 4834 6948 4968 6982
+rect 3732 6942 4968 6948
 rect 1844 5478 1890 6942
 rect 2017 6516 2069 6522
 rect 2017 6458 2069 6464
@@ -141,8 +379,36 @@ rect 4647 5898 4699 5904
 rect 4839 5956 4891 5962
 rect 4839 5898 4891 5904
 rect 4922 5478 4968 6942
-rect 1844 5432 2984 5478
-rect 3732 5432 4968 5478
+rect 1844 5472 3080 5478
+rect 1844 5438 1978 5472
+rect 2012 5438 2074 5472
+rect 2108 5438 2170 5472
+rect 2204 5438 2266 5472
+rect 2300 5438 2362 5472
+rect 2396 5438 2458 5472
+rect 2492 5438 2554 5472
+rect 2588 5438 2650 5472
+rect 2684 5438 2746 5472
+rect 2780 5438 2842 5472
+rect 2876 5438 2938 5472
+rect 2972 5438 3034 5472
+rect 3068 5438 3080 5472
+rect 1844 5432 3080 5438
+rect 3732 5472 4968 5478
+rect 3732 5438 3744 5472
+rect 3778 5438 3840 5472
+rect 3874 5438 3936 5472
+rect 3970 5438 4032 5472
+rect 4066 5438 4128 5472
+rect 4162 5438 4224 5472
+rect 4258 5438 4320 5472
+rect 4354 5438 4416 5472
+rect 4450 5438 4512 5472
+rect 4546 5438 4608 5472
+rect 4642 5438 4704 5472
+rect 4738 5438 4800 5472
+rect 4834 5438 4968 5472
+rect 3732 5432 4968 5438
 rect 1926 5379 1978 5385
 rect 1926 5321 1978 5327
 rect 3068 5379 3120 5385
@@ -640,23 +906,23 @@ rect 5696 22 5702 74
 rect 5754 22 5760 74
 rect 5696 0 5760 22
 use sky130_fd_pr__nfet_01v8_lvt_9NTKNU  M1
-timestamp 1797473655
+timestamp 1797890150
 transform 1 0 2523 0 1 6210
 box -743 -910 743 910
 use sky130_fd_pr__nfet_01v8_lvt_9NTKNU  M2
-timestamp 1797473655
+timestamp 1797890150
 transform 1 0 4289 0 1 6210
 box -743 -910 743 910
 use sky130_fd_pr__nfet_01v8_lvt_LLTF9C  M7
-timestamp 1797473655
+timestamp 1797890149
 transform 1 0 1523 0 1 2330
 box -1463 -2210 1463 2210
 use sky130_fd_pr__res_high_po_5p73_P5NQVW  R1
-timestamp 1797473655
+timestamp 1797890150
 transform 1 0 2659 0 1 9192
 box -739 -1372 739 1372
 use sky130_fd_pr__res_high_po_5p73_P5NQVW  R2
-timestamp 1797473655
+timestamp 1797890150
 transform 1 0 4337 0 1 9192
 box -739 -1372 739 1372
 << labels >>

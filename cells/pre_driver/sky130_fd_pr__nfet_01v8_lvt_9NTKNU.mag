@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797473655
+timestamp 1797890150
 << checkpaint >>
 rect -2003 -2170 2003 2170
 << pwell >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797473655
+timestamp 1797890149
 << checkpaint >>
 rect -2723 -3470 2723 3470
 << pwell >>

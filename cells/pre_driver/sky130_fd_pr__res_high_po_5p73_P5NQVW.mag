@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797473655
+timestamp 1797890150
 << checkpaint >>
 rect -1999 -2632 1999 2632
 << pwell >>

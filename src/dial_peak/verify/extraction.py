@@ -652,3 +652,97 @@ def shunts(path: Path, net: str, above_ohm: float) -> list[Shunt]:
             rest = float(splu(sub).solve(rhs)[keep.index(index[a])])
         out.append(Shunt(name, a, b, ohm, rest))
     return out
+
+
+# --- the series resistance into each signal device's gate -------------------------------------------------------
+
+@dataclass
+class GateR:
+    """One device of the R-C netlist (its fingers grouped by gate net and channel nets) and the resistance of its
+    gate net's resistor network between the device's gate terminals, joined, and the net's drive: every other
+    terminal of a device on that net (the stage before's drains and the loads) and the net's port, joined."""
+    gate: str
+    channel: tuple[str, str]
+    fingers: int
+    ohm: float
+
+    @property
+    def name(self) -> str:
+        return f"gate {self.gate} (channel {'/'.join(self.channel)}, {self.fingers} fingers)"
+
+
+def gate_resistance(path: Path, gate_nets) -> list[GateR]:
+    """Every device whose gate is on one of `gate_nets`, with its gate resistance (GateR). Magic's extresist gives
+    each finger's gate terminal a node of its own (<net>.t<k>) joined to the finger's contacts through the poly;
+    the fingers of one device are driven together, so they are joined here and the network solved once. A gate
+    net that holds no such device, or a device cut off from the drive, is an error: never a zero."""
+    import numpy as np
+    from scipy.sparse import coo_matrix
+    from scipy.sparse.linalg import splu
+    rc, fields = _elements(path)
+    of = net_names(fields)
+    gate_nets = list(gate_nets)
+    groups: dict[tuple, list[str]] = {}
+    drive: dict[str, set[str]] = {n: set() for n in gate_nets}
+    for f in fields:
+        if not f or f[0][0] not in "Xx":
+            continue
+        nodes = f[1:_model_at(f)]
+        if len(nodes) != 4:
+            continue
+        d, g, s, b = nodes
+        if of[g] in drive:
+            groups.setdefault((of[g], tuple(sorted((of[d], of[s])))), []).append(g)
+        for x in (d, s, b):
+            if of[x] in drive:
+                drive[of[x]].add(x)
+    for n in gate_nets:
+        if n in rc.ports:
+            drive[n].add(n)
+        if not any(k[0] == n for k in groups):
+            raise DialPeakError(f"{Path(path).name}: no device has its gate on {n}")
+        if not drive[n]:
+            raise DialPeakError(f"{Path(path).name}: net {n} has no drive (no port, no other device terminal)")
+    res = [(f[1], f[2], _value(f[3])) for f in fields if f and f[0][0] in "Rr" and len(f) == 4 and of[f[1]] in drive]
+    out = []
+    for (net, channel), gates in sorted(groups.items()):
+        merged = _Merge(set())
+        for a, b, ohm in res:
+            if of[a] == net and ohm <= 0:
+                merged.join(a, b)
+        g_set = {merged.find(x) for x in gates}
+        d_set = {merged.find(x) for x in drive[net]}
+        if g_set & d_set:
+            out.append(GateR(net, channel, len(gates), 0.0))
+            continue
+        # the net's network with the gate terminals one node (G) and the drive another (D, grounded)
+        name = {x: ("G" if x in g_set else "D" if x in d_set else x) for x in
+                {merged.find(n) for a, b, _ in res if of[a] == net for n in (a, b)} | g_set | d_set}
+        index = {n: i for i, n in enumerate(sorted(set(name.values())))}
+        rows, cols, vals = [], [], []
+        for a, b, ohm in res:
+            if of[a] != net or ohm <= 0:
+                continue
+            i, j = index[name[merged.find(a)]], index[name[merged.find(b)]]
+            if i == j:
+                continue
+            g = 1.0 / ohm
+            rows += [i, j, i, j]
+            cols += [i, j, j, i]
+            vals += [g, g, -g, -g]
+        n = len(index)
+        lap = coo_matrix((vals, (rows, cols)), shape=(n, n)).tocsc()
+        keep = [k for k in range(n) if k != index["D"]]
+        rhs = np.zeros(len(keep))
+        rhs[keep.index(index["G"])] = 1.0
+        sub = lap[keep][:, keep].tocsc()
+        try:
+            v = splu(sub).solve(rhs)
+        except RuntimeError:                     # singular: some node (the gate's among them) reaches no drive
+            raise DialPeakError(f"{Path(path).name}: the gate of {net} ({'/'.join(channel)}) reaches no drive "
+                                "through its net's resistors") from None
+        ohm = float(v[keep.index(index["G"])])
+        if not np.isfinite(ohm):
+            raise DialPeakError(f"{Path(path).name}: the gate resistance of {net} ({'/'.join(channel)}) is not finite")
+        out.append(GateR(net, channel, len(gates), ohm))
+    return out
