@@ -179,6 +179,19 @@ gates:
       At the best Vctrl whose in-band peaking stays within design.yaml's max_inband_peaking_db, the peaked
       chain's -3 dB bandwidth must be at least 1.2 x the unpeaked chain's at every corner: less would leave the
       peaking DAC with nothing to trim.
+  gate_resistance:
+    quantity: "series resistance into each signal device's gate, from its net's drive (extracted, nominal R-C)"
+    bench: layout
+    limit: {max_ohm: 70}
+    devices: {in_pair: [inp, inn], pre_driver: [inp, inn], out_stage: [inp, inn]}
+    reason: >-
+      The gate poly of the signal pairs, the pre-driver's pair and the output switches (devices: each cell's gate
+      pins) damps the active-inductor loads' peaking. Measured on the lane with both ends of every finger
+      contacted (in_pair 44.5-47.1, pre-driver 56.9, output switches 47.0 ohm; dial-peak build of issue 36's
+      layout, 2026-12-21): those resistors together cost the four-stage chain 0.98 dB of its response at
+      2.5 GHz (tt, peaking code 5; 1.00 dB at ss85, code 3), 0.48 dB at half their value, so about linearly in
+      the resistance. The budget for gate poly is 1.5 dB there: x1.5 of the in_pair's 46.6 ohm, 70 ohm for each
+      device. One end contacted (the kit generator's pads alone: 87-114 ohm) is over it.
   out_switching:
     quantity: "the output pair switches fully: share of the modulation current on the on side, input static"
     bench: budget

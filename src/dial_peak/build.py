@@ -24,6 +24,7 @@ from .compile import magic_tcl, spice_top, structure
 from .config import CELLS_DIR, DialPeakError
 from .gates import Check
 from .report import console
+from .verify import extraction
 from .verify import layout as verify_layout
 from .verify import lvs as verify_lvs
 from .verify import magic, runner
@@ -145,7 +146,8 @@ def _build(lane: structure.Lane, tmp: Path, corners) -> BuildResult:
                lambda: verify_lvs.compare_top_to_schematic(refs["schematic"], tmp / "lvs_schematic", TOP))
     res.checks += [gates.lvs(v1, bench="layout", cond="layout vs generated top"),
                    gates.lvs(v2, bench="layout", cond="generated top vs lane.sch"),
-                   *so.extraction_checks()]
+                   *so.extraction_checks(),
+                   *extraction.gate_checks(so.rc_netlist, refs["schematic"], TOP)]
     res.checks += _route_checks(lay, res)
     res.area = area(lay)
     res.area["magic_bbox_um"] = list(so.bbox) if so.bbox else None

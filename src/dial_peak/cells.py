@@ -12,6 +12,7 @@ from pathlib import Path
 
 from . import gates, netlist
 from .config import BUILD_DIR, CELLS_DIR, DialPeakError, usable_cores
+from .verify import extraction
 from .verify import layout as verify_layout
 from .verify import lvs as verify_lvs
 from .verify import runner
@@ -33,6 +34,7 @@ class CellResult:
     seconds: float = 0.0
     drc_rules: list[str] = field(default_factory=list)
     error: str = ""
+    gate_r: list[gates.Check] = field(default_factory=list)     # the signal devices' gate resistance (their cells)
     layout: verify_layout.LayoutResult | None = None
 
     def checks(self) -> list[gates.Check]:
@@ -43,7 +45,7 @@ class CellResult:
                     gates.lvs(self.lvs, cond=self.cell),
                     gates.extraction(None, bench="cells", cond=self.cell, problem=self.error or "not run")]
         return [*self.layout.checks(bench="cells", cond=self.cell), gates.lvs(self.lvs, cond=self.cell),
-                self.layout.extraction_check(bench="cells", cond=self.cell)]
+                self.layout.extraction_check(bench="cells", cond=self.cell), *self.gate_r]
 
     @property
     def ok(self) -> bool:
@@ -92,6 +94,8 @@ def check_cell(cell: str, src: Path | None = None, out: Path | None = None, thre
     r.error = lay.error
     r.lvs = (verify_lvs.compare(lay.layout_netlist, cell, schem, cell, out / "lvs") if lay.layout_netlist
              else "no layout netlist")
+    if cell in gates.gate_spec("gate_resistance")["devices"]:
+        r.gate_r = extraction.gate_checks(lay.rc_netlist, schem, cell, bench="cells")
     if src == CELLS_DIR / cell:
         render_png(cell, out)
     r.seconds = time.time() - t0

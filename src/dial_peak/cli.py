@@ -335,12 +335,14 @@ def cells_cmd(check, draw, only):
     console.print(f"cells --check: {len(names)} cells")
     results = cells.check_all(list(names), progress=progress)
     t = Table(title="leaf cells: DRC, LVS, extraction")
-    for col in ("cell", "area (um2)", "Magic DRC", "KLayout DRC", "LVS", "extracted", "seconds", "verdict"):
+    for col in ("cell", "area (um2)", "Magic DRC", "KLayout DRC", "LVS", "extracted", "gate R (ohm)", "seconds",
+                "verdict"):
         t.add_column(col)
     for r in results:
         t.add_row(r.cell, f"{r.area_um2:.1f}", str(r.magic_drc) if r.magic_drc >= 0 else "-",
                   str(r.klayout_drc) if r.klayout_drc >= 0 else "-", r.lvs,
-                  "yes" if r.extracted else "no", f"{r.seconds:.1f}", "[green]pass[/green]" if r.ok else "[red]FAIL[/red]")
+                  "yes" if r.extracted else "no", " / ".join(c.measured.removesuffix(" ohm") for c in r.gate_r) or "-",
+                  f"{r.seconds:.1f}", "[green]pass[/green]" if r.ok else "[red]FAIL[/red]")
     console.print(t)
     for r in results:
         for rule in r.drc_rules:

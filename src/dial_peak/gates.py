@@ -195,6 +195,18 @@ def chain_bw(bw_peaked: float | None, bw_nopeak: float, bench: str = "chain-bw",
                   f"x{ratio:.2f} (limit x{lim:g})", ratio >= lim, bench, corner, cond)
 
 
+def gate_resistance(ohm: float | None, bench: str = "layout", corner: str = "", cond: str = "",
+                    problem: str = "") -> Check:
+    """One signal device's gate resistance (verify.extraction.gate_resistance; None: not measured, the problem
+    says why) under spec.yaml's limit."""
+    lim = gate_spec("gate_resistance")["limit"]["max_ohm"]
+    if ohm is None:
+        return _check("gate_resistance", "gate resistance", f"<= {lim:g} ohm",
+                      f"not measured{': ' + problem if problem else ''}", "-", False, bench, corner, cond)
+    return _check("gate_resistance", "gate resistance", f"<= {lim:g} ohm", f"{ohm:.1f} ohm", f"{lim - ohm:+.1f} ohm",
+                  ohm <= lim, bench, corner, cond)
+
+
 def drc(count: int, deck: str, bench: str = "cells", corner: str = "", cond: str = "", problem: str = "") -> Check:
     """Errors on the kit's full deck (count < 0, or a problem: the deck did not run whole; the problem is shown)."""
     lim = gate_spec("drc")["limit"]["max"]

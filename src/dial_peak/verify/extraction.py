@@ -746,3 +746,45 @@ def gate_resistance(path: Path, gate_nets) -> list[GateR]:
             raise DialPeakError(f"{Path(path).name}: the gate resistance of {net} ({'/'.join(channel)}) is not finite")
         out.append(GateR(net, channel, len(gates), ohm))
     return out
+
+
+def signal_gates(ref: Path, top: str, devices: dict[str, list[str]]) -> dict[str, str]:
+    """gate net -> '<instance>.<pin>' for each gate pin `devices` names (cell -> its signal devices' gate pins) of
+    every instance of those cells in `top`, read from the self-contained netlist ref (the leaves' subckts and the
+    top's); a cell checked alone (top is one of the cells) gives its own pins. A top with none is an error."""
+    if top in devices:
+        return {p: f"{top}.{p}" for p in devices[top]}
+    text = lvs.join_continuations(Path(ref).read_text())
+    blocks = {m.group(1): (m.group(2).split(), m.group(3)) for m in
+              re.finditer(r"^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends\b", text, re.M | re.S | re.I)}
+    if top not in blocks:
+        raise DialPeakError(f"{Path(ref).name}: no .subckt {top}")
+    out = {}
+    for line in blocks[top][1].splitlines():
+        f = [x for x in line.split() if "=" not in x]
+        if not f or f[0][0] not in "xX" or f[-1] not in devices:
+            continue
+        pins = [p for p in blocks[f[-1]][0] if "=" not in p] if f[-1] in blocks else []
+        if len(pins) != len(f) - 2:
+            raise DialPeakError(f"{Path(ref).name}: {f[0]} ({f[-1]}) does not match its subckt's pins")
+        for p in devices[f[-1]]:
+            out[f[1 + pins.index(p)]] = f"{f[0]}.{p}"
+    if not out:
+        raise DialPeakError(f"{Path(ref).name}: {top} holds no instance of {', '.join(devices)}")
+    return out
+
+
+def gate_checks(rc_netlist: Path | None, ref: Path, top: str, bench: str = "layout", corner: str = "") -> list:
+    """gates.gate_resistance for each signal device of the R-C netlist (spec.yaml gates.gate_resistance: the cells
+    and pins). A netlist that cannot be read, a gate net with no device or no drive, fails as one check."""
+    from .. import gates
+    devices = gates.gate_spec("gate_resistance")["devices"]
+    try:
+        if rc_netlist is None:
+            raise DialPeakError("no R-C netlist")
+        nets = signal_gates(ref, top, devices)
+        found = gate_resistance(rc_netlist, nets)
+    except DialPeakError as e:
+        return [gates.gate_resistance(None, bench, corner, top, problem=str(e))]
+    return [gates.gate_resistance(g.ohm, bench, corner, f"{nets[g.gate]} on {g.gate}, {g.fingers} fingers")
+            for g in found]
