@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 import yaml
 
-from dial_peak import build, config
+from dial_peak import build, config, gates
 from dial_peak.compile import place, structure
 from dial_peak.verify import layout as verify_layout
 from dial_peak.verify import lvs as verify_lvs
@@ -274,3 +274,74 @@ def test_interrupted_build_leaves_no_finished_folder(tmp_path, monkeypatch):
         build.run(tmp_path / "drv", 1, 4, 4)
     assert not (tmp_path / "drv").exists()
     assert not list(tmp_path.glob(".drv.building-*"))
+
+
+# --- gate resistance of the signal devices (issue 36) -----------------------------------------------------------
+
+SIGNAL_GATES = sorted(f"{i}.{p}" for i in ("x1_xpair", "x2_xpair", "x3_xpair", "x4_xpair", "xpre", "xout")
+                      for p in ("inp", "inn"))
+
+
+def _ngspice_gate_r(rc_path, net: str, channel: tuple[str, str]) -> float:
+    """The same resistance solved by ngspice, from the netlist's own lines read here again: the device's finger
+    gates tied to one node by 0 V sources, every other terminal on the net and the net's port grounded the same
+    way, 1 A into the gate node; the operating point's voltage there is the resistance."""
+    import re
+    text = re.sub(r"\n\+", " ", rc_path.read_text())
+    base = lambda n: re.sub(r"\.[tn]\d+$", "", n).rstrip("#")
+    ports = next(ln.split()[2:] for ln in text.splitlines() if ln.lower().startswith(".subckt"))
+    gates_, drive, res = [], set([net] if net in ports else []), []
+    for ln in text.splitlines():
+        f = ln.split()
+        if f and f[0][0] in "Xx" and len(f) > 5 and "=" not in f[4] and "=" not in f[5]:
+            d, g, s, b = f[1:5]
+            if base(g) == net and tuple(sorted((base(d), base(s)))) == channel:
+                gates_.append(g)
+            drive |= {x for x in (d, s, b) if base(x) == net}
+        elif f and f[0][0] in "Rr" and len(f) == 4 and base(f[1]) == net:
+            res.append((f[1], f[2], f[3]))
+    names = {}
+    node = lambda n: names.setdefault(n, f"n{len(names)}")
+    deck = [f"* gate resistance of {net} ({'/'.join(channel)})"]
+    deck += [f"R{k} {node(a)} {node(b)} {v}" for k, (a, b, v) in enumerate(res)]
+    deck += [f"Vg{k} gg {node(g)} 0" for k, g in enumerate(gates_)]
+    deck += [f"Vd{k} {node(d)} 0 0" for k, d in enumerate(sorted(drive))]
+    deck += ["I1 0 gg 1", ".control", "op", "print v(gg)", ".endc", ".end"]
+    r = subprocess.run(["ngspice", "-b"], input="\n".join(deck) + "\n", capture_output=True, text=True)
+    m = re.search(r"v\(gg\)\s*=\s*([-+0-9.eE]+)", r.stdout)
+    assert m, (r.stdout[-2000:], r.stderr[-2000:])
+    return float(m.group(1))
+
+
+def test_gate_resistance_of_every_signal_device_held(built):
+    """The build's sign-off holds each signal device's gate resistance (its nominal R-C netlist) under the limit:
+    the four input pairs', the pre-driver's and the output switches', both sides each, every one found."""
+    checks = [c for c in built.checks if c.row == "gate_resistance"]
+    assert sorted(c.cond.split(" on ")[0] for c in checks) == SIGNAL_GATES, [c.cond for c in checks]
+    assert all(c.ok for c in checks), [(c.cond, c.measured) for c in checks]
+
+
+def test_gate_resistance_agrees_with_ngspice(built):
+    """Each device's figure against ngspice's operating point of the same resistors (a separate reading of the
+    netlist), to 0.1 %: catches a finger left out, a drain or tail resistor counted, the sides swapped."""
+    from dial_peak.verify import extraction
+    rc = built.out / f"{build.TOP}_rc.spice"
+    nets = extraction.signal_gates(built.out / "spice" / f"{build.TOP}_ref.spice", build.TOP,
+                                   gates.gate_spec("gate_resistance")["devices"])
+    got = extraction.gate_resistance(rc, nets)
+    assert sorted(nets[g.gate] for g in got) == SIGNAL_GATES
+    for g in got:
+        assert _ngspice_gate_r(rc, g.gate, g.channel) == pytest.approx(g.ohm, rel=1e-3), g.name
+
+
+def test_fault_gate_one_end_fails_the_gate_resistance(tmp_path):
+    """tests/cases/layout_faults/gate_one_end.patch on a copy of cells/: the input pair drawn with its second gate
+    contact row taken out. DRC and LVS stay clean and the extraction holds, so only the gate resistance catches it:
+    both devices over the limit."""
+    from dial_peak import cells
+    copy = planted.copy_cells(tmp_path, with_layout=True)
+    planted.apply(LAYOUT_FAULTS / "gate_one_end.patch", tmp_path)
+    cells.draw("in_pair", src=copy / "in_pair")
+    r = cells.check_cell("in_pair", src=copy / "in_pair", out=tmp_path / "out")
+    assert (r.magic_drc, r.klayout_drc, r.lvs, r.extracted) == (0, 0, "match", True), (r.drc_rules, r.lvs, r.error)
+    assert len(r.gate_r) == 2 and not any(c.ok for c in r.gate_r), [(c.cond, c.measured) for c in r.gate_r]

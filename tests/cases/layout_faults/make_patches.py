@@ -11,6 +11,8 @@
   out_stage_gap       cells/out_stage/out_stage.mag: a met2 bar 0.07 um from its s and outn straps (spacing 0.14 um)
   swapped_nets        lane_ref.spice: outp and outn of x2_xpair swapped
   ring_moved          lane_layout_ref.spice: xout's ring pin (vdd_ring) and outp swapped
+  gate_one_end        cells/in_pair/in_pair.tcl: the second gate contact row of the signal pair taken out (every
+                      finger fed from one end, the kit generator's alternating pads alone)
 
 The lines ahead of the first '---' (patch skips them) say that the patch is a deliberate test bug, what it damages
 and which check must catch it. A patch that no longer applies fails its test: when the compiler draws or writes
@@ -115,6 +117,16 @@ def main(build: Path) -> None:
     patch("ring_moved", "lane_layout_ref.spice", lay, swap(lay, "xout", "vdd_ring", "outp"),
           "tests/test_spice_top.py", "the output stage's n-well ring pin moved to outp in the layout-view top",
           'LVS of the layout against the generated top: "netlists do not match"')
+
+    tcl = (CELLS_DIR / "in_pair" / "in_pair.tcl").read_text()
+    rows = '    if {$kind ne "D"} { set d [dp::gate_rows $d] }\n'
+    if tcl.count(rows) != 1:
+        raise SystemExit("in_pair.tcl: no single dp::gate_rows line to take out")
+    patch("gate_one_end", "cells/in_pair/in_pair.tcl", tcl, tcl.replace(rows, "", 1),
+          "tests/test_build.py", "the input pair's second gate contact row taken out, so each finger is fed from one "
+          "end again (the kit generator's alternating pads alone)",
+          "the gate resistance of each signal device (gate gate_resistance) on the copy's own R-C extraction "
+          "(cells --check): both devices over the limit, while DRC and LVS stay clean")
 
 
 if __name__ == "__main__":
