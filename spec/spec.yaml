@@ -184,14 +184,16 @@ gates:
     bench: layout
     limit: {max_ohm: 70}
     devices: {in_pair: [inp, inn], pre_driver: [inp, inn], out_stage: [inp, inn]}
+    cost: {corner: tt, peaking_code: 5, freq_hz: 2.5e9, budget_db: 1.5}
     reason: >-
       The gate poly of the signal pairs, the pre-driver's pair and the output switches (devices: each cell's gate
-      pins) damps the active-inductor loads' peaking. Measured on the lane with both ends of every finger
-      contacted (in_pair 44.5-47.1, pre-driver 56.9, output switches 47.0 ohm; dial-peak build of issue 36's
-      layout, 2026-12-21): those resistors together cost the four-stage chain 0.98 dB of its response at
-      2.5 GHz (tt, peaking code 5; 1.00 dB at ss85, code 3), 0.48 dB at half their value, so about linearly in
-      the resistance. The budget for gate poly is 1.5 dB there: x1.5 of the in_pair's 46.6 ohm, 70 ohm for each
-      device. One end contacted (the kit generator's pads alone: 87-114 ohm) is over it.
+      pins) damps the active-inductor loads' peaking. On the lane with both ends of every finger contacted
+      (in_pair 44.5-47.1, pre-driver 56.9, output switches 47.0 ohm) the gate poly of those devices costs the
+      four-stage chain 0.98 dB of its response at 2.5 GHz (cost: tt, peaking code 5, the gate poly shorted
+      against as built; 1.00 dB at ss85, code 3) and 0.48 dB at half its value, so about linearly in the
+      resistance (docs/gate-resistance.md 3). The budget for gate poly is 1.5 dB there: 1.5 x the in_pair's
+      46.6 ohm, 70 ohm a device. Fed from one end (the kit generator's pads alone: 87-114 ohm) is over it.
+      tests/test_build.py holds the cost under the budget on the built lane.
   out_switching:
     quantity: "the output pair switches fully: share of the modulation current on the on side, input static"
     bench: budget

@@ -345,3 +345,27 @@ def test_fault_gate_one_end_fails_the_gate_resistance(tmp_path):
     r = cells.check_cell("in_pair", src=copy / "in_pair", out=tmp_path / "out")
     assert (r.magic_drc, r.klayout_drc, r.lvs, r.extracted) == (0, 0, "match", True), (r.drc_rules, r.lvs, r.error)
     assert len(r.gate_r) == 2 and not any(c.ok for c in r.gate_r), [(c.cond, c.measured) for c in r.gate_r]
+
+
+def test_gate_poly_costs_the_chain_within_the_budget_of_the_limit(built, tmp_path):
+    """The gate resistance limit's derivation, held on the built lane: the four-stage chain's response at 2.5 GHz
+    (spec.yaml gates.gate_resistance cost: tt, peaking code 5) with the signal devices' gate poly shorted (the
+    attribution's gate-R group) gains at most the budget over the lane as built, both extracted the same way. It
+    also gains more than a tenth of the budget: the gate poly is in the netlist and in the group."""
+    from dial_peak import ngspice, pex
+    from dial_peak.benches import attribution, chain_bw
+    cost = gates.gate_spec("gate_resistance")["cost"]
+    corner = config.corners(cost["corner"])[0]
+    style = config.rc_style(corner)
+    v = attribution.variant(pex.lane_rc(built.out, corner), tmp_path / "lane_rc_variant.spice",
+                            config.design()["stages"], remove=("gate-R",))
+    shorted = pex.lane_wrapped(v.path, built.out / f"{build.TOP}.spice", style, corner.name,
+                               tmp_path / f"lane_{config.rc_tag(style)}")
+    code = cost["peaking_code"]
+    runs = ngspice.run_all([chain_bw.lane_job(corner, lane, [code], tag=f"{corner.name}-{tag}", orient="extracted")
+                            for tag, lane in (("as-built", pex.lane_extracted(built.out, corner)),
+                                              ("gate-poly-shorted", shorted))])
+    at = [20 * np.log10(np.interp(cost["freq_hz"], m["f"], m["mag"])) for r in runs for m in chain_bw.lane_measure(r)]
+    assert len(at) == 2
+    gain = at[1] - at[0]
+    assert 0.1 * cost["budget_db"] < gain <= cost["budget_db"], (at, gain)

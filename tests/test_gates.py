@@ -175,6 +175,10 @@ CASES += [
     ("diff_routes n longer inside", lambda: gates.diff_routes(50, 50 + inside(glim("diff_routes", "max_mismatch_um"), "max"), M34, M34), True),
     ("diff_routes n longer past", lambda: gates.diff_routes(50, 50 + past(glim("diff_routes", "max_mismatch_um"), "max"), M34, M34), False),
     ("diff_routes other layers", lambda: gates.diff_routes(50, 50, M34, {"metal3"}), False),
+    # gate resistance of a signal device (max); not measured
+    ("gate_resistance inside", lambda: gates.gate_resistance(inside(glim("gate_resistance", "max_ohm"), "max")), True),
+    ("gate_resistance past", lambda: gates.gate_resistance(past(glim("gate_resistance", "max_ohm"), "max")), False),
+    ("gate_resistance not measured", lambda: gates.gate_resistance(None, problem="no R-C netlist"), False),
     # output pair switching (min share on the on side)
     ("out_switching inside", lambda: gates.out_switching(inside(glim("out_switching", "min_share"), "min")), True),
     ("out_switching past", lambda: gates.out_switching(past(glim("out_switching", "min_share"), "min")), False),
@@ -211,7 +215,8 @@ def test_gate(make, expect):
 def test_every_row_and_bench_figure_with_a_limit_has_a_gate_case():
     """Each spec row held by a gate and each bench figure of spec.yaml's gates appears in CASES, both ways."""
     held = {"eye_height", "dj", "power", "area", "load_z", "modulation", "supply", "peak_dac", "startup",
-            "chain_bw", "drain_soa", "drc", "lvs", "offset_trim", "out_switching", "extraction", "diff_routes"}
+            "chain_bw", "drain_soa", "drc", "lvs", "offset_trim", "out_switching", "extraction", "diff_routes",
+            "gate_resistance"}
     rows = {}
     for _, make, expect in CASES:
         rows.setdefault(make().row, set()).add(expect)

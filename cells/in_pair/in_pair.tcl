@@ -3,7 +3,8 @@
 # 8 fingers (W 56) placed A B B A (common centroid in x) between two dummies (MD1, MD2: 2 fingers, every
 # terminal on tail). Body = tail: one deep-n-well pocket (n-well ring labelled vdd_ring, strapped to VDD by the
 # compiler). met2 straps: tail (all sources, dummies whole), outn (A drains), outp (B drains); the A gates
-# join in met2 over the top gate bars (inp), the B gates over the bottom gate bars (inn).
+# join in met2 over the top gate bars (inp), the B gates over the bottom gate bars (inn). Every A/B finger's gate
+# is contacted at both ends (dp::gate_rows; issue 36, docs/gate-resistance.md); the dummies keep the generator's pads.
 source [file join [file dirname [info script]] .. common layout.tcl]
 dp::begin in_pair
 

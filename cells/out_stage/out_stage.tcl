@@ -1,5 +1,5 @@
 # out_stage: the open-drain / differential output switch pair (schematic out_stage.sch).
-# M1: outn inp s s, M2: outp inn s s; nfet_01v8_lvt W 120 (16 fingers of 7.5) L 0.15. Body = s (the modulation
+# M1: outn inp s s, M2: outp inn s s; nfet_01v8_lvt W 120 (16 fingers of 7.5, each gate contacted at both ends) L 0.15. Body = s (the modulation
 # DAC's node), so both sit in one isolated p-well: a deep n-well pocket whose n-well ring is tapped in met1
 # (label vdd_ring: the compiler straps it to VDD). Drains and the s node carry the modulation current (up to
 # 8.5 mA): 2 um met2 straps with three via1 per column.

@@ -1,6 +1,6 @@
 # pre_driver: the resistor-loaded stage that drives the output switches (schematic pre_driver.sch).
 # Bottom: M7 (tail vtb vss vss), nfet_01v8_lvt W 480 (24 fingers of 20) L 0.25 over the vss rail.
-# Middle: M1 (outn inp tail tail), M2 (outp inn tail tail), lvt W 84 (12 fingers of 7) L 0.15, body = tail,
+# Middle: M1 (outn inp tail tail), M2 (outp inn tail tail), lvt W 84 (12 fingers of 7, each gate contacted at both ends) L 0.15, body = tail,
 # in a deep-n-well pocket whose n-well ring is tied to vdd. Top: R1 (outn-vdd), R2 (outp-vdd),
 # res_high_po_5p73 L 7.9 (about 520 ohm at tt: kit model 68 ohm + 56.5 ohm/um) in p-tap rings (body = vss),
 # under the vdd rail.

@@ -38,7 +38,9 @@ GDS output.
   re-ordered by name before a bench uses it).
 - Source/drain columns: met2 straps with a via1 on every column; even (outer) columns are one terminal, odd the
   other. Gates with L < 0.26 um have pads alternating top/bottom: both rows are strapped in met1 and joined by a
-  riser.
+  riser. The signal devices (in_pair's halves, the pre-driver's pair, the output switches) have each pad row made
+  one poly bar with a contact on every finger (`dp::gate_rows`), so every finger is contacted at both ends
+  (issue 36, docs/gate-resistance.md).
 - nfets whose body is not vss (input pairs, load followers, output switches, the replica's MFR/MX) sit in
   isolated p-wells: a deep n-well pocket closed by an n-well ring (0.4 um outside, 1.03 um inside its edge)
   with an n-tap ring in li and met1. The ring is the vdd pin where the cell has one (ai_load, pre_driver), else

@@ -29,3 +29,10 @@ that the repository does not hold; the other tools' facts are still to be gather
 | fact | where the code relies on it | test |
 |---|---|---|
 | A DRC deck that stops early can leave a partial report database behind (a note of an earlier session, not held in this repository: when and on which input it was seen was not recorded). | `klayout.drc` counts a run only with a whole log (every section, every rule group ended, the closing "Total elapsed") and a report that parses; anything else is a failure quoting KLayout's line | `tests/test_verify_inputs.py::test_klayout_run_that_prints_error_and_exits_1_is_no_count`, `test_klayout_run_that_stops_before_any_rule_is_no_count`, `test_klayout_run_with_clean_log_and_cut_report_is_no_count` (stand-in KLayouts that stop early or cut the report: no count) |
+
+## Magic and the kit's device generator (sky130A.tcl, Magic 8.3 as installed)
+
+| fact | where the code relies on it | test |
+|---|---|---|
+| The kit's MOSFET generator (`sky130::mos_draw`) gives a multi-finger device with L below 0.26 um (`min_allc`) one poly contact a finger, alternately at the top and the bottom end: each finger is contacted at one end only. | `dp::gate_rows` (cells/common/layout.tcl) reads the generated cell's poly contacts as the two pad rows and contacts every finger at both ends (issue 36, docs/gate-resistance.md) | `tests/test_build.py::test_fault_gate_one_end_fails_the_gate_resistance` (the input pair with the generator's pads alone: both devices over the gate resistance limit, DRC and LVS clean) |
+| `extresist` gives each finger's gate its own node (`<net>.t<k>`), joined to each contacted end of the finger through the poly of half the finger (a 7 um finger of L 0.15: 1160 ohm, plus 152-158 ohm of contact and pad); one device's fingers are separate device lines. | `verify.extraction.gate_resistance` joins a device's finger gates and solves its net's network; docs/gate-resistance.md 2 (the lumped model against a distributed line) | `tests/test_build.py::test_gate_resistance_agrees_with_ngspice` and `tests/test_gate_r.py` |
