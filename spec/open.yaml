@@ -32,20 +32,19 @@ open:
       Magic's lumped extraction, resistors below 0.3 ohm shorted but on vss and vdd: spec/process.yaml extraction,
       docs/extraction.md 8) at each corner's paired R-C corner, at its own trimmed peaking code (bench eye --pex):
       below the row at tt and ss/85 C at both set Imods, and at ff/-40 C at 2 mA (ff/-40 C at 8 mA passes); where the
-      eye goes: docs/attribution.md (issue 28), the fix issues 36 and 37
+      eye goes: docs/attribution.md (issue 28); the gate poly cut by issue 36 (docs/gate-resistance.md), the
+      rest is issue 37's
     measured: >-
-      with the setting in force, at each corner's pick, eye in % of the extracted lane's own 2 x Imod, in the eye
-      method in force (a 238-bit settling run, 16 settling bits, 3 ps; the R-C network reduced below 1 ps): 8 mA tt
-      code 5 45.13 % of 2 x 8.155 mA, ss85 code 3 -14.18 % of 2 x 8.414 mA, ff-40 code 7 82.40 % of 2 x 8.113 mA
-      (passes); 2 mA tt 53.97 %, ss85 -12.05 %, ff-40 60.45 %; the method before issue 44 (254 settling bits) gives
-      the same to 0.003 points at these points (docs/eye-method.md 2.8). The picks are those
-      of the full 16-code run, made with resistors below 1 ohm shorted on every net (no code of 16 reached the row at
-      tt; no eye at any code at ss85; schematic at its pick at tt 89.9 %); not walked again
+      with the setting in force, in the eye method in force (a 238-bit settling run, 16 settling bits, 3 ps; the R-C
+      network reduced below 1 ps), each finger of the signal devices contacted at both ends (issue 36), at each
+      corner's pick, eye in % of the extracted lane's own 2 x Imod: 8 mA tt code 6 49.0 % of 2 x 8.155 mA (code 5:
+      55.2 %, the best of 16), ss85 code 5 -17.3 % of 2 x 8.414 mA (+4.7 % at code 1 the highest of 16), ff-40 code 8 85.1 % of 2 x 8.113 mA (passes); 2 mA at those codes tt 57.7 %, ss85 -27.3 %, ff-40
+      67.7 %. Before issue 36 (the kit's pads alone) at that layout's picks: 8 mA tt code 5 45.13 %, ss85 code 3
+      -14.18 %, ff-40 code 7 82.40 %; 2 mA 53.97 / -12.05 / 60.45 % (docs/gate-resistance.md 4)
     where: >-
-      dial-peak bench method --imod both --methods presettle=238/24p+settle=16,spec (extracted codes tt=5:6,
-      ss85=3:4, ff-40=7:8), 2026-12-21 13:17-14:08, the code of 66826d1 (docs/eye-method.md 2.8); CI, in the method in force:
-      tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick (8 mA); the 16 codes: dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --pex,
-      2026-12-18, the code of 7ecc451 with the 1 ohm limit (docs/eye-pex-run.md)
+      dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --pex (the 16 codes at tt and ss85,
+      the walk at ff-40, 2 mA at the picks), 2026-12-21 22:22-23:35, the code of d5a4e8f (docs/gate-resistance.md 4);
+      CI: tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick (8 mA, at tests/plans.py's picks)
     limit: ">= 70 % of 2 x Imod"
     since: 2026-12-16
 
@@ -59,16 +58,15 @@ open:
       extraction) at each corner's paired R-C corner, at its own trimmed peaking code, 8 and 2 mA (bench eye --pex):
       above the row at tt and ss/85 C (ff/-40 C passes at both)
     measured: >-
-      with the setting in force, at each corner's pick, in the eye method in force (a 238-bit settling run, 16
-      settling bits; the method before issue 44 gives the same to 0.0001 UI, docs/eye-method.md 2.8): 8 mA tt code 5
-      0.241 UI, ss85 code 3 0.457 UI, ff-40 code 7 0.067 UI (passes); 2 mA tt 0.238 UI, ss85 0.713 UI, ff-40 0.069 UI
-      (passes). The full 16-code run (resistors
-      below 1 ohm shorted on every net): at tt 0.245 UI at code 5 was the least of 16 codes
+      with the setting in force, in the eye method in force, each finger of the signal devices contacted at both
+      ends (issue 36), at each corner's pick: 8 mA tt code 6 0.201 UI (the least of 16 codes; code 5 0.203 UI), ss85
+      code 5 0.479 UI, ff-40 code 8 0.069 UI (passes); 2 mA tt 0.202 UI, ss85 0.767 UI, ff-40 0.070 UI (passes).
+      Before issue 36 at that layout's picks: 8 mA tt 0.241, ss85 0.457, ff-40 0.067 UI; 2 mA 0.238 / 0.713 /
+      0.069 UI (docs/gate-resistance.md 4)
     where: >-
-      dial-peak bench method --imod both --methods presettle=238/24p+settle=16,spec, 2026-12-21 13:17-14:08, the code
-      of 66826d1 (docs/eye-method.md 2.8); CI:
-      tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick (8 mA); the 16 codes: docs/eye-pex-run.md
-      (2026-12-18, 1 ohm limit)
+      dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --pex, 2026-12-21 22:22-23:35, the
+      code of d5a4e8f (docs/gate-resistance.md 4); CI: tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick
+      (8 mA)
     limit: "<= 0.15 UI"
     since: 2026-12-16
 

@@ -14,7 +14,7 @@ MC_RUNS = [0, 25]
 MC_STARTS = {("tt", 0): 11, ("tt", 25): 9}
 
 # Each corner's pick of the extracted lane at 8 mA (its own offset trim, then the peaking walk; at tt and ss85 every
-# code, since none passes both rows): `dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40
-# --pex`, 2026-12-18 (docs/extraction.md): code 5 at tt (44.9 % of 2 x Imod, Dj 0.245 UI), code 3 at ss85 (no eye:
-# -13.6 %, 0.453 UI), code 7 at ff-40 (81.6 %, 0.067 UI).
-PEX_PICKS = {"tt": 5, "ss85": 3, "ff-40": 7}
+# code, since none passes both rows): `dial-peak bench eye --pex` on the lane with both ends of every signal finger's
+# gate contacted (issue 36), 2026-12-21 (docs/gate-resistance.md 4): code 6 at tt (49.0 % of 2 x Imod, Dj 0.201 UI),
+# code 5 at ss85 (no eye: -17.3 %, 0.479 UI), code 8 at ff-40 (85.1 %, 0.069 UI).
+PEX_PICKS = {"tt": 6, "ss85": 5, "ff-40": 8}

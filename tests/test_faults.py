@@ -42,7 +42,7 @@ def test_every_planted_fault_is_a_patch_that_says_it_is_a_test_bug():
     assert {p.stem for p in patches} == {"triode_fifth", "stage_tail_half", "out_tail_half", "triode_res_w_fifth_drawn",
                                          "out_stage_met1_sliver", "out_stage_drain_short", "keepalive_lone_met1",
                                          "vctrl_to_vdd",
-                                         "strap_open", "out_stage_gap", "swapped_nets", "ring_moved"}
+                                         "strap_open", "out_stage_gap", "swapped_nets", "ring_moved", "gate_one_end"}
     assert [p.name for p in patches if not p.read_text().startswith("Deliberate test bug")] == []
     # and each names, ahead of its diff, the check that must catch it
     heads = {p.name: p.read_text().split("\n--- ", 1)[0] for p in patches}

@@ -190,7 +190,9 @@ Ranked by what each buys at ss85 (eye first, the row being 70 %; Dj 0.15 UI):
 
 1. **The gate poly** (issue 36): the single change that buys most at ss85 (6.9 %, 12.8 % with the gate R gone; the
    others below 4 %), and at tt the most (+16 points; +21 with it gone). Dj at ss85 gets worse with it alone (0.595
-   against 0.459 UI at code 3): the eye opens a little but its crossings spread.
+   against 0.459 UI at code 3): the eye opens a little but its crossings spread. Issue 36 contacted every finger
+   at both ends (half-width fingers were drawn too and left out: the kit's model bin for 3.5 um fingers costs more
+   than their lower resistance buys); what that layout measures: docs/gate-resistance.md.
 2. **The pair's drain-to-tail coupling** (the in_pair drawing: 22 fF a side of the stage net's 33 fF to tails) and
    **the floorplan's share of the stage nets** (abutted stages): each alone leaves ss85 barely open (2.5 % and 3.5 %
    at their best code, code 2, against the 70 % row; at code 3 both close it further), +7.6 and +6.7 points at tt.

@@ -109,9 +109,92 @@ for r in ngspice.run_all(jobs):
 
 ## 4. The chain and the eye, before and after
 
-@CHAIN@
+**Small signal** (`dial-peak bench chain-bw --pex --build <build> --corners tt,ss85`, 2026-12-21, the code of
+4f40d82 on both builds; the four gain stages inside the lane, 8 mA; the check's figure is the widest bandwidth among
+the codes whose in-band peaking stays within 1 dB, against the schematic lane without peaking; the response at
+2.5 GHz read from the same runs' per-code files):
 
-@EYE@
+| | schematic lane | extracted, before | extracted, after |
+|---|---|---|---|
+| tt: best bandwidth (code, peaking) | 3.47 GHz (9, 0.4 dB) | 2.11 GHz (6, 0.7 dB) | 2.16 GHz (7, 0.4 dB) |
+| tt, code 5: -3 dB / at 2.5 GHz / DC | 3.96 GHz / +8.99 / +5.76 dB | 2.23 GHz / +1.33 / +6.14 dB | 2.39 GHz / +2.45 / +6.14 dB |
+| ss85: best bandwidth (code, peaking) | 3.03 GHz (5, 0.9 dB) | 1.60 GHz (2, 0.7 dB) | 1.72 GHz (2, 0.9 dB) |
+| ss85, code 3: -3 dB / at 2.5 GHz / DC | 3.23 GHz / +6.87 / +6.46 dB | 1.49 GHz / -3.85 / +6.96 dB | 1.62 GHz / -2.67 / +6.96 dB |
+
+Beside the issue's own figures (whole chain to the load current, tt code 5, analysed apart from the project on the
+build of 8c027e1: extracted 1.50 GHz, with the signal gate poly shorted 1.88 GHz): the project's chain bench ends at
+the last gain stage, so its figures are not the same quantity; the step is of the size the issue's scaled runs
+gave (x0.5 of the gate poly: about 2 dB of the whole chain, here 1.1 dB of the four stages).
+
+**The eye** (`dial-peak bench eye --pex --build <build of 4f40d82>`, all three sign-off corners, 2026-12-21
+22:22-23:35 on three to seven cores (a first start cut at 22:38 and started again, its finished runs taken from the
+run store), the code of d5a4e8f; each level's own crossing-point trim (code +0 everywhere), then at
+8 mA the walk over the peaking codes from the schematic's pick, every code where none passes both rows; 2 mA at the
+8 mA pick; report build/reports/eye-pex.md, copied below). At the picks, against the layout before (the same
+method and extraction setting: `bench method ... spec`, 2026-12-21, spec/open.yaml):
+
+| corner | before: pick, 8 mA | after: pick, 8 mA | before, 2 mA | after, 2 mA |
+|---|---|---|---|---|
+| tt | code 5: 45.1 % / 0.241 UI | code 6: 49.0 % / 0.201 UI (code 5: **55.2 %** / 0.203) | 54.0 % / 0.238 | 57.7 % / 0.202 |
+| ss85 | code 3: -14.2 % / 0.457 UI | code 5: -17.3 % / 0.479 UI | -12.1 % / 0.713 | -27.3 % / 0.767 |
+| ff-40 | code 7: 82.4 % / 0.067 UI | code 8: 85.1 % / 0.069 UI | 60.5 % / 0.069 | 67.7 % / 0.070 |
+
+Rows: eye >= 70 % of 2 x Imod, Dj <= 0.15 UI. tt gains 10 points of eye at code 5 and 0.04 UI of Dj, ff-40 3
+points at 8 mA and 7 at 2 mA (still under the row there); ss85 stays far below the row before and after (at most
++4.7 % of 2 x Imod, at code 1): its isolated bits reach about a third of the full swing at every code (the chain is too slow there: 1.6-1.7 GHz), and a closed eye's
+"height" moves by tens of points from code to code without a trend (after: +4.7 % at code 1, -48.4 % at code 3,
+-17.3 % at code 5; before, in the 1-ohm setting, -5.5, -13.6, -27.9), so the ss85 eye figures do not rank the
+layouts; the small-signal response does (+1.2 dB at 2.5 GHz, code 3).
+The pick rule (the larger of the two rows' smaller relative margin) takes tt code 6 over code 5; the CI's short
+form runs the new picks (tests/plans.py: tt 6, ss85 5, ff-40 8).
+
+The whole run; "before" is the 16-code run of issue 27 (docs/eye-pex-run.md: 2026-12-18, resistors below 1 ohm
+shorted on every net, the setting then), so it differs from the method in force by up to 0.2 points at the picks;
+its 2 mA points were at other codes:
+
+| corner | Imod | code | schematic eye % / Dj UI | extracted, before (2026-12-18) | extracted, after | picked (after) |
+|---|---|---|---|---|---|---|
+| tt | 8 mA | 0 | -48.8 / 0.954 | -105.6 / 0.871 | -103.2 / 0.972 |  |
+| tt | 8 mA | 1 | 9.8 / 0.755 | -73.9 / 0.671 | -68.2 / 0.739 |  |
+| tt | 8 mA | 2 | 42.3 / 0.534 | -14.7 / 0.637 | -4.1 / 0.786 |  |
+| tt | 8 mA | 3 | 66.5 / 0.364 | 23.1 / 0.395 | 33.7 / 0.342 |  |
+| tt | 8 mA | 4 | 76.7 / 0.237 | 39.6 / 0.279 | 49.6 / 0.228 |  |
+| tt | 8 mA | 5 | 83.5 / 0.153 | 44.9 / 0.245 | 55.2 / 0.203 |  |
+| tt | 8 mA | 6 | 87.6 / 0.087 | 35.4 / 0.272 | 49.0 / 0.201 | extracted |
+| tt | 8 mA | 7 | 89.9 / 0.036 | 26.9 / 0.346 | 40.1 / 0.249 | schematic |
+| tt | 8 mA | 8 | 91.0 / 0.043 | 17.8 / 0.435 | 32.0 / 0.317 |  |
+| tt | 8 mA | 9 | 90.9 / 0.063 | 10.0 / 0.543 | 23.9 / 0.391 |  |
+| tt | 8 mA | 10 | 86.8 / 0.080 | 3.7 / 0.662 | 17.3 / 0.462 |  |
+| tt | 8 mA | 11 | 83.3 / 0.095 | -16.3 / 0.997 | 12.0 / 0.531 |  |
+| tt | 8 mA | 12 | 80.2 / 0.113 | -25.4 / 0.817 | 7.6 / 0.598 |  |
+| tt | 8 mA | 13 | 77.3 / 0.128 | -18.6 / 0.982 | 4.1 / 0.665 |  |
+| tt | 8 mA | 14 | 74.9 / 0.140 | -24.6 / 0.781 | 1.3 / 0.736 |  |
+| tt | 8 mA | 15 | 72.8 / 0.150 | -25.2 / 0.763 | -11.5 / 0.949 |  |
+| ss85 | 8 mA | 0 | 63.3 / 0.338 | -14.3 / 0.905 | -9.6 / 0.933 |  |
+| ss85 | 8 mA | 1 | 73.8 / 0.228 | -5.5 / 0.726 | 4.7 / 0.640 |  |
+| ss85 | 8 mA | 2 | 79.3 / 0.143 | -6.2 / 0.882 | 3.9 / 0.669 |  |
+| ss85 | 8 mA | 3 | 83.0 / 0.076 | -13.6 / 0.453 | -48.4 / 0.711 |  |
+| ss85 | 8 mA | 4 | 85.5 / 0.060 | -21.3 / 0.509 | -10.9 / 0.950 | schematic |
+| ss85 | 8 mA | 5 | 84.8 / 0.082 | -27.9 / 0.560 | -17.3 / 0.479 | extracted |
+| ss85 | 8 mA | 6 | 79.4 / 0.101 | -33.6 / 0.606 | -23.5 / 0.522 |  |
+| ss85 | 8 mA | 7 | 73.7 / 0.124 | -38.0 / 0.650 | -28.5 / 0.560 |  |
+| ss85 | 8 mA | 8 | 67.9 / 0.150 | -41.4 / 0.688 | -32.5 / 0.592 |  |
+| ss85 | 8 mA | 9 | 62.8 / 0.175 | -44.1 / 0.723 | -35.7 / 0.621 |  |
+| ss85 | 8 mA | 10 | 58.3 / 0.197 | -53.3 / 0.984 | -38.3 / 0.645 |  |
+| ss85 | 8 mA | 11 | 54.4 / 0.215 | -57.7 / 0.925 | -40.4 / 0.667 |  |
+| ss85 | 8 mA | 12 | 50.9 / 0.231 | -61.9 / 0.973 | -42.1 / 0.685 |  |
+| ss85 | 8 mA | 13 | 48.0 / 0.245 | -62.6 / 0.971 | -43.5 / 0.701 |  |
+| ss85 | 8 mA | 14 | 45.4 / 0.257 | -64.7 / 0.989 | -44.7 / 0.715 |  |
+| ss85 | 8 mA | 15 | 43.2 / 0.267 | -66.7 / 0.995 | -45.7 / 0.727 |  |
+| ff-40 | 8 mA | 7 | 93.7 / 0.125 | 81.6 / 0.067 | 83.9 / 0.075 |  |
+| ff-40 | 8 mA | 8 | 96.6 / 0.067 | 75.9 / 0.094 | 85.1 / 0.069 | extracted |
+| ff-40 | 8 mA | 9 | 97.6 / 0.030 | 65.5 / 0.123 | 77.3 / 0.095 |  |
+| ff-40 | 8 mA | 10 | 97.7 / 0.018 | 56.7 / 0.167 | 69.3 / 0.124 | schematic |
+| ff-40 | 8 mA | 11 | 93.4 / 0.034 | 49.4 / 0.204 | 62.4 / 0.157 |  |
+| tt | 2 mA | 6 | 69.4 / 0.073 | - | 57.7 / 0.202 |  |
+| ss85 | 2 mA | 5 | 69.5 / 0.094 | - | -27.3 / 0.767 |  |
+| ff-40 | 2 mA | 8 | 81.6 / 0.072 | - | 67.7 / 0.070 |  |
+
 
 ## 5. The pairs' sources
 
