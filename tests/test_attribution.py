@@ -147,7 +147,9 @@ def test_the_plans_take_each_group_out_alone_then_one_after_another():
 
 # --- on the built lane -----------------------------------------------------------------------------------------------
 
-def test_the_built_lane_every_parasitic_in_one_group_and_one_gate_resistor_a_signal_finger(built):
+def test_the_built_lane_every_parasitic_in_one_group_and_two_gate_resistors_a_signal_finger(built):
+    """Every parasitic falls in one group; the gate-R group is the gate poly of the signal fingers: each finger's
+    gate node reached from both of its contacted ends (issue 36), so two resistors a finger and nothing else."""
     rc = built.out / built.rc_corners["ngspice()"]["netlist"]
     rcn, fields = extraction._elements(rc)
     of = extraction.net_names(fields)
@@ -158,7 +160,10 @@ def test_the_built_lane_every_parasitic_in_one_group_and_one_gate_resistor_a_sig
     fingers = [f for f in rcn.devices if extraction._model_at(f) == 5 and of[f[2]] in signal]
     # in_pair 16 fingers a side x 4 stages, pre_driver 12 a side, out_stage 16 a side (the cells' drawings)
     assert len(fingers) == 2 * (16 * 4 + 12 + 16) == 184
-    assert len(cl.members("gate-R")) == len(fingers)
+    gate_r = [fields[i] for i in cl.members("gate-R")]
+    assert len(gate_r) == 2 * len(fingers)
+    per_node = {f[2]: sum(r[1] == f[2] or r[2] == f[2] for r in gate_r) for f in fingers}
+    assert set(per_node.values()) == {2}, {n: k for n, k in per_node.items() if k != 2}
     totals = att.group_totals(rc, 4)
     assert sum(t["count"] for t in totals.values()) == len(parasitics)
     c_all = sum(extraction._value(fields[i][3]) for i in parasitics if fields[i][0][0] == "C")

@@ -40,7 +40,9 @@ and 46 min 01 s at 69edf88 (2026-12-21, the other six cores busy with issue 44's
 51 min 22 s at 61c77ca (2026-12-21, the settling run and the head start in processes; other runs on the other cores,
 a second CI run beside the second: docs/eye-method.md 4); 53 min 50 s at bd794ac (2026-12-21, the machine otherwise
 idle; CI's own machine: 1839 s); 58 min 10 s at b448054 (2026-12-21 18:20-19:18, `bench method` on the other six
-cores for its first 45 minutes; the unsimplified netlist's DC runs seeded). `make bench-ci`
+cores for its first 45 minutes; the unsimplified netlist's DC runs seeded); 46 min 59 s at 612d73f (2026-12-21,
+idle) and 40 min 41 s at 2cc1891 (2026-12-21 21:53-22:34, other runs on cores 2-7; the plots drawn one at a time:
+CI's own run of 612d73f had failed on two plots laid out at once). `make bench-ci`
 prints the wall time and the tool runs (ngspice, Magic, netgen, KLayout, xschem; reused runs apart) per test module,
 test and fixture: a benchmark, no test fails on seconds. The profile before and after: `docs/ci-profile.md`.
 `make bench-eye` runs one 8 mA eye transient at tt on each level in the reference method and in the spec's, side by
@@ -129,6 +131,7 @@ nominal `ngspice()`) and the settings the extracted lane is simulated with (`ext
 | `docs/hand-analysis.md` | the first milestone's report, written by `dial-peak hand --docs` (the main job writes it to `build/reports/`) |
 | `docs/gain-budget.md` | the lane's gain and swing budget at each corner, VDD and VDD - 5 %, written by `dial-peak bench budget --docs` |
 | `docs/ci-profile.md` | the test suite's wall time and tool runs per module before and after issue 26 (`make bench-ci`), and the CI time on two idle cores |
+| `docs/gate-resistance.md` | the signal devices' gate poly contacted at both ends (issue 36): the choice and the half-width fingers left out, which model the figures use, gate resistance, the chain and the extracted eye before and after, the limit's derivation |
 | `docs/attribution.md` | where the extracted lane's eye goes: the loss by group of parasitics, each stage before and after extraction, where the capacitance is drawn, and the design changes ranked (`dial-peak bench attribution`) |
 | `docs/lane.md`, `docs/layout.md` | the lane's design record with its measured figures; the leaf cells' drawing conventions and extracted figures |
 | `tests/` | pytest; `tests/cases/` project-written inputs (netgen LVS reports of each kind, the verdict-forcing plugin, open-list probes, the measured sweeps the trim's walk is held to, the planted faults: deliberate test bugs as patches applied to copies by `tests/planted.py`), `tests/fixtures/` files from elsewhere; `tests/ci_profile.py` the profile behind `make bench-ci` |

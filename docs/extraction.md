@@ -32,14 +32,15 @@ netlist's `.subckt` line again after the extraction, and every one of those nets
 
 **What the netlist holds** (`verify/extraction.account` on each netlist the build keeps; the build's report prints
 the same table, and `tests/test_simplification.py::test_docs_account_of_the_built_lane_is_the_functions` holds
-these rows to the function on the built lane). Counted 2026-12-19 on `dial-peak build --lanes 1` of the code of
-issue 35 (the lane as drawn since 8c027e1):
+these rows to the function on the built lane). Counted 2026-12-21 on the tests' `dial-peak build --lanes 1` of
+56f41db (every signal finger's gate contacted at both ends since issue 36, docs/gate-resistance.md; the lane as
+drawn before it, counted 2026-12-19: 12511 resistors, 6264 / 6227 / 6264 capacitors, 9041 nodes):
 
 | R-C corner | devices | resistors | capacitors | negative | nodes | nets | nets with R | nets with inner nodes |
 |---|---|---|---|---|---|---|---|---|
-| ngspice() | 665 | 12511 | 6264 | 0 | 9041 | 71 | 71 | 64 |
-| ngspice(hrhc) | 665 | 12511 | 6227 | 0 | 9041 | 71 | 71 | 64 |
-| ngspice(lrlc) | 665 | 12511 | 6264 | 0 | 9041 | 71 | 71 | 64 |
+| ngspice() | 665 | 14163 | 7118 | 0 | 9917 | 71 | 71 | 64 |
+| ngspice(hrhc) | 665 | 14163 | 7081 | 0 | 9917 | 71 | 71 | 64 |
+| ngspice(lrlc) | 665 | 14163 | 7118 | 0 | 9917 | 71 | 71 | 64 |
 
 Every one of the 71 nets carries R: the 20 pins, the 28 nets with a drive point, 19 unnamed nets inside the DACs
 and the bias (`a_<x>_<y>`) and the 4 well nets (`w_<x>_<y>`); 64 have inner nodes of extresist's network
@@ -198,8 +199,8 @@ sign-off corner's style (`lane_rc.spice`, `rc-hrhc/lane_rc.spice`, `rc-lrlc/lane
 the `.ext` Magic wrote is checked against the style asked (Magic does not fail on an unknown style), and the eye
 bench at a corner includes its style's netlist (`tests/test_eye_pex.py`).
 
-Device, resistor and node counts are the same in all three styles (665 devices, 12511 resistors, 9041 nodes; R on
-all 71 nets); the capacitors are 6264 (nominal and lrlc) and 6227 (hrhc) (section 1's table, held to
+Device, resistor and node counts are the same in all three styles (665 devices, 14163 resistors, 9917 nodes since
+issue 36; R on all 71 nets); the capacitors are 7118 (nominal and lrlc) and 7081 (hrhc) (section 1's table, held to
 `extraction.account` on the built lane by `tests/test_simplification.py`); the values differ. (This section said
 6310 capacitors and R on 48 nets until issue 44: 6310 was the count before the rebuild by sign of section 2, and 48
 the nets given drive points, not the netlist.) Capacitance of the watched nets at tt's nominal style (fF, `dial-peak build`, 2026-12-18; the
