@@ -247,7 +247,8 @@ items:
     built_by: [tests/test_lane.py::test_monte_carlo_runs_differ_and_report_dcd, tests/test_lane.py::test_offset_trim_nulls_the_worst_die]
   - id: ci-rows-stay
     kind: ci
-    says: "every row of this brief's table stays"
+    says: "table stays, a limit may be revised once"
+    note: every row of the requirement's table stays in spec/spec.yaml, each with its figure and method
     built_by: [tests/test_spec.py::test_every_requirement_row_with_figure_and_method]
   - id: ci-limits
     kind: ci
@@ -256,7 +257,8 @@ items:
     note: no limit of the table is eased; the one revision (load_z) changes the model the limit is held against
   - id: ci-figure-beside
     kind: ci
-    says: "the brief's figure is printed beside it"
+    says: "figure is printed beside it"
+    note: the requirement's own figure, printed beside the specification's limit
     built_by: [tests/test_spec.py::test_spec_command_prints_the_requirements_figure_beside_limit]
   - id: ci-laid-out-whole
     kind: ci

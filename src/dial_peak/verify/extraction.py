@@ -614,44 +614,57 @@ class Shunt:
         return 1.0 if self.rest_ohm == float("inf") else self.rest_ohm / (self.ohm + self.rest_ohm)
 
 
-def shunts(path: Path, net: str, above_ohm: float) -> list[Shunt]:
-    """Each resistor of `net` above `above_ohm`, with the resistance the rest of the net's resistor network shows
-    between its two nodes (the network's Laplacian solved with that resistor taken out). Largest first."""
+def between(resistors, a_nodes, b_nodes) -> float:
+    """The resistance of a resistor network (resistors: (node, node, ohm)) between the nodes of a_nodes, joined, and
+    those of b_nodes, joined: its Laplacian solved with b grounded and 1 A into a. inf where no path joins them;
+    a resistor of 0 ohm or less joins its two nodes."""
     import numpy as np
     from scipy.sparse import coo_matrix
     from scipy.sparse.csgraph import connected_components
     from scipy.sparse.linalg import splu
+    merged = _Merge(set())
+    for x, y, ohm in resistors:
+        if ohm <= 0:
+            merged.join(x, y)
+    a_set, b_set = {merged.find(x) for x in a_nodes}, {merged.find(x) for x in b_nodes}
+    if not a_set or not b_set:
+        raise DialPeakError("a resistance between no nodes")
+    if a_set & b_set:
+        return 0.0
+    name = lambda x: "A" if x in a_set else "B" if x in b_set else x
+    nodes = {"A", "B"} | {name(merged.find(n)) for x, y, _ in resistors for n in (x, y)}
+    index = {n: i for i, n in enumerate(sorted(nodes))}
+    rows, cols, vals = [], [], []
+    for x, y, ohm in resistors:
+        i, j = index[name(merged.find(x))], index[name(merged.find(y))]
+        if ohm <= 0 or i == j:
+            continue
+        g = 1.0 / ohm
+        rows += [i, j, i, j]
+        cols += [i, j, j, i]
+        vals += [g, g, -g, -g]
+    n = len(index)
+    lap = coo_matrix((vals, (rows, cols)), shape=(n, n)).tocsr()
+    _, part = connected_components(lap, directed=False)
+    if part[index["A"]] != part[index["B"]]:
+        return float("inf")
+    keep = [k for k in range(n) if part[k] == part[index["B"]] and k != index["B"]]
+    rhs = np.zeros(len(keep))
+    rhs[keep.index(index["A"])] = 1.0
+    return float(splu(lap[keep][:, keep].tocsc()).solve(rhs)[keep.index(index["A"])])
+
+
+def shunts(path: Path, net: str, above_ohm: float) -> list[Shunt]:
+    """Each resistor of `net` above `above_ohm`, with the resistance the rest of the net's resistor network shows
+    between its two nodes (the network solved with that resistor taken out, between). Largest first."""
     _, fields = _elements(path)
     of = net_names(fields)
     if net not in set(of.values()):
         raise DialPeakError(f"{Path(path).name}: no net {net}")
     res = [(f[0], f[1], f[2], _value(f[3])) for f in fields
            if f and f[0][0] in "Rr" and len(f) == 4 and of[f[1]] == net]
-    index = {n: i for i, n in enumerate(sorted({n for r in res for n in r[1:3]}))}
-    out = []
-    for name, a, b, ohm in sorted((r for r in res if r[3] > above_ohm), key=lambda r: -r[3]):
-        rows, cols, vals = [], [], []
-        for n2, x, y, r in res:
-            if n2 == name or r <= 0:
-                continue
-            i, j, g = index[x], index[y], 1.0 / r
-            rows += [i, j, i, j]
-            cols += [i, j, j, i]
-            vals += [g, g, -g, -g]
-        n = len(index)
-        lap = coo_matrix((vals, (rows, cols)), shape=(n, n)).tocsr()
-        _, part = connected_components(lap, directed=False)
-        if part[index[a]] != part[index[b]]:       # a cut off from b without this resistor
-            rest = float("inf")
-        else:
-            # b's part of the network, b grounded (its row and column out); 1 A into a: v(a) is the resistance
-            keep = [k for k in range(n) if part[k] == part[index[b]] and k != index[b]]
-            sub = lap[keep][:, keep].tocsc()
-            rhs = np.zeros(len(keep))
-            rhs[keep.index(index[a])] = 1.0
-            rest = float(splu(sub).solve(rhs)[keep.index(index[a])])
-        out.append(Shunt(name, a, b, ohm, rest))
-    return out
+    return [Shunt(name, a, b, ohm, between([(x, y, r) for n2, x, y, r in res if n2 != name], {a}, {b}))
+            for name, a, b, ohm in sorted((r for r in res if r[3] > above_ohm), key=lambda r: -r[3])]
 
 
 # --- the series resistance into each signal device's gate -------------------------------------------------------
@@ -676,9 +689,6 @@ def gate_resistance(path: Path, gate_nets) -> list[GateR]:
     each finger's gate terminal a node of its own (<net>.t<k>) joined to the finger's contacts through the poly;
     the fingers of one device are driven together, so they are joined here and the network solved once. A gate
     net that holds no such device, or a device cut off from the drive, is an error: never a zero."""
-    import numpy as np
-    from scipy.sparse import coo_matrix
-    from scipy.sparse.linalg import splu
     rc, fields = _elements(path)
     of = net_names(fields)
     gate_nets = list(gate_nets)
@@ -706,44 +716,10 @@ def gate_resistance(path: Path, gate_nets) -> list[GateR]:
     res = [(f[1], f[2], _value(f[3])) for f in fields if f and f[0][0] in "Rr" and len(f) == 4 and of[f[1]] in drive]
     out = []
     for (net, channel), gates in sorted(groups.items()):
-        merged = _Merge(set())
-        for a, b, ohm in res:
-            if of[a] == net and ohm <= 0:
-                merged.join(a, b)
-        g_set = {merged.find(x) for x in gates}
-        d_set = {merged.find(x) for x in drive[net]}
-        if g_set & d_set:
-            out.append(GateR(net, channel, len(gates), 0.0))
-            continue
-        # the net's network with the gate terminals one node (G) and the drive another (D, grounded)
-        name = {x: ("G" if x in g_set else "D" if x in d_set else x) for x in
-                {merged.find(n) for a, b, _ in res if of[a] == net for n in (a, b)} | g_set | d_set}
-        index = {n: i for i, n in enumerate(sorted(set(name.values())))}
-        rows, cols, vals = [], [], []
-        for a, b, ohm in res:
-            if of[a] != net or ohm <= 0:
-                continue
-            i, j = index[name[merged.find(a)]], index[name[merged.find(b)]]
-            if i == j:
-                continue
-            g = 1.0 / ohm
-            rows += [i, j, i, j]
-            cols += [i, j, j, i]
-            vals += [g, g, -g, -g]
-        n = len(index)
-        lap = coo_matrix((vals, (rows, cols)), shape=(n, n)).tocsc()
-        keep = [k for k in range(n) if k != index["D"]]
-        rhs = np.zeros(len(keep))
-        rhs[keep.index(index["G"])] = 1.0
-        sub = lap[keep][:, keep].tocsc()
-        try:
-            v = splu(sub).solve(rhs)
-        except RuntimeError:                     # singular: some node (the gate's among them) reaches no drive
+        ohm = between([r for r in res if of[r[0]] == net], gates, drive[net])
+        if ohm == float("inf"):
             raise DialPeakError(f"{Path(path).name}: the gate of {net} ({'/'.join(channel)}) reaches no drive "
-                                "through its net's resistors") from None
-        ohm = float(v[keep.index(index["G"])])
-        if not np.isfinite(ohm):
-            raise DialPeakError(f"{Path(path).name}: the gate resistance of {net} ({'/'.join(channel)}) is not finite")
+                                "through its net's resistors")
         out.append(GateR(net, channel, len(gates), ohm))
     return out
 

@@ -6,7 +6,7 @@ fingers of 7.5 um), all L 0.15. The kit's generator draws them; below L 0.26 um 
 contact, alternately at the top and the bottom end (two contact pads side by side would break poly spacing at
 this finger pitch), so every finger was fed from one end. After extraction that poly sat in series with every
 gate of the chain: about 88 ohm into each gain stage's input, 114 into the pre-driver's and 92 into the output
-stage's, against 2-5 ohm of metal on the same nets.
+stage's (section 3).
 
 All figures on this page: this machine, 2026-12-21. "Before" is the layout of 2cc1891 (the kit's pads alone),
 "after" the layout of 4f40d82 (both ends contacted; the drawing is unchanged since in d5a4e8f and the commits
@@ -121,10 +121,9 @@ the codes whose in-band peaking stays within 1 dB, against the schematic lane wi
 | ss85: best bandwidth (code, peaking) | 3.03 GHz (5, 0.9 dB) | 1.60 GHz (2, 0.7 dB) | 1.72 GHz (2, 0.9 dB) |
 | ss85, code 3: -3 dB / at 2.5 GHz / DC | 3.23 GHz / +6.87 / +6.46 dB | 1.49 GHz / -3.85 / +6.96 dB | 1.62 GHz / -2.67 / +6.96 dB |
 
-Beside the issue's own figures (whole chain to the load current, tt code 5, analysed apart from the project on the
-build of 8c027e1: extracted 1.50 GHz, with the signal gate poly shorted 1.88 GHz): the project's chain bench ends at
-the last gain stage, so its figures are not the same quantity; the step is of the size the issue's scaled runs
-gave (x0.5 of the gate poly: about 2 dB of the whole chain, here 1.1 dB of the four stages).
+The issue's own small-signal figures were of the whole chain to the load current, analysed apart from the project;
+the project's chain bench ends at the last gain stage, so its figures above are not that quantity and are not set
+beside them here.
 
 **The eye** (`dial-peak bench eye --pex --build <build of 4f40d82>`, all three sign-off corners, 2026-12-21
 22:22-23:35 on three to seven cores (a first start cut at 22:38 and started again, its finished runs taken from the
