@@ -16,6 +16,11 @@ from ..config import DialPeakError
 SUPPORTED_STAGES = (4,)
 SUPPORTED_IMOD_BITS = (4,)
 SUPPORTED_LANES = (1,)          # the array (2, 4, 8 lanes) comes with its own issue
+# Stage counts the sizing model (benches/sizing.py) writes: a model is the schematic cells at any count, never drawn.
+MODEL_STAGES = tuple(range(1, 9))
+# The leaf cells of one gain stage (cells/gain_stage), and the ones a stage cannot do without.
+STAGE_CELLS = ("in_pair", "ai_load", "keepalive", "triode_res", "tail_src")
+STAGE_CORE = ("in_pair", "ai_load", "triode_res", "tail_src")
 
 POWER_NETS = ("vdd", "vss")
 
@@ -62,12 +67,19 @@ def _gain_stage(k: int, inp: str, inn: str, outp: str, outn: str, sp: str, sn: s
     ]
 
 
-def lane(stages: int = 4, imod_bits: int = 4, lanes: int = 1) -> Lane:
+def lane(stages: int = 4, imod_bits: int = 4, lanes: int = 1, model: bool = False, drop: tuple[str, ...] = ()) -> Lane:
     """The 1-lane driver: bias, peaking DAC, offset DAC, `stages` gain stages, pre-driver, output stage,
-    modulation DAC. Unsupported sizes are refused with the supported ones named."""
+    modulation DAC. Unsupported sizes are refused with the supported ones named. model: the sizing model's lane
+    (any of MODEL_STAGES, never drawn); drop: stage cells it leaves out of every stage (of STAGE_CELLS, not
+    STAGE_CORE)."""
     if lanes not in SUPPORTED_LANES:
         raise DialPeakError(f"--lanes {lanes}: the compiler builds {', '.join(map(str, SUPPORTED_LANES))} lane(s)")
-    if stages not in SUPPORTED_STAGES:
+    if model:
+        if stages not in MODEL_STAGES:
+            raise DialPeakError(f"model of {stages} stages: {MODEL_STAGES[0]}-{MODEL_STAGES[-1]}")
+    elif drop:
+        raise DialPeakError("only the sizing model leaves stage cells out")
+    elif stages not in SUPPORTED_STAGES:
         raise DialPeakError(f"--stages {stages}: the cells support {', '.join(map(str, SUPPORTED_STAGES))} gain stages")
     if imod_bits not in SUPPORTED_IMOD_BITS:
         raise DialPeakError(f"--imod-bits {imod_bits}: the drawn DACs have "
@@ -85,7 +97,7 @@ def lane(stages: int = 4, imod_bits: int = 4, lanes: int = 1) -> Lane:
     for k in range(1, stages + 1):
         inp, inn = ("inp", "inn") if k == 1 else (f"a{k - 1}p", f"a{k - 1}n")
         sp, sn = ("tsp", "tsn") if k == 1 else ("vdd", "vdd")
-        insts += _gain_stage(k, inp, inn, f"a{k}p", f"a{k}n", sp, sn)
+        insts += [i for i in _gain_stage(k, inp, inn, f"a{k}p", f"a{k}n", sp, sn) if i.cell not in drop]
     insts += [
         Instance("xpre", "pre_driver", {"inp": f"a{stages}p", "inn": f"a{stages}n", "vtb": "vtb", "outp": "bp",
                                         "outn": "bn", "vdd": "vdd", "vss": "vss"}),
