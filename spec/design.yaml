@@ -1,6 +1,6 @@
 # Operating conditions around the gain stage for the benches and the hand analysis.
 # Device sizes live in cells/gain_stage/gain_stage.sch (one source of truth); these are the bench's bias.
-stages: 4                  # gain stages in a lane (requirement: --stages 4)
+stages: 2                  # gain stages in the lane the benches, the trim and the sign-off use (cells/lane; chosen in docs/stage-count.md)
 rext: 5.49e+3             # ohm, the one external bias resistor, VDD to pin rref (1 %): Iref = Vsg(MS1)/Rext, about 0.095 mA (supply-independent), tails about 0.75 mA, DAC unit 0.4 mA
 input_cm: 0.80             # V, common mode into the first stage (about the stage's own output CM)
 vctrl_range: [0.3, 0.4, 0.5, 0.6, 0.7]   # V, the span the peaking DAC covers (0.34-0.80 V over the three corners, bench peak-dac)

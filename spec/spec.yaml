@@ -202,6 +202,33 @@ gates:
       Imod is the on side's current less the off side's, so an output pair that leaves a fraction x on its off side
       loses 2x of the DAC's current from the modulation row and costs eye height. Held at each sign-off corner at
       VDD and at VDD - 5 % (the supply step's low level), with the input at one of its two 200 mVppd levels.
+  hand_wiring:
+    quantity: "the hand analysis of the chain with a build's wiring against the model lane with the same capacitance"
+    bench: hand
+    limit: {max_err_pct: 15}
+    corners: [tt, ss85]
+    reason: >-
+      The hand analysis (hand_wiring.py: one stage's .op elements, each stage net's wiring from a build's
+      extraction, the chain solved as a differential half circuit) predicts the chain for a stage count and sizes
+      before they are drawn; it is worth that only where it agrees with a simulation of the same circuit. Held
+      against the model lane (benches/sizing.py: the schematic cells, the build's lumped capacitance, no R) by the
+      model's own .ac from the lane's input to the last stage's outputs, at each Vctrl of spec/design.yaml
+      vctrl_range, within 15 % in -3 dB bandwidth, the accuracy the requirement asks of the load against Eq. 3.
+  headroom:
+    quantity: "every current source of the lane above its saturation voltage at its operating point (schematic)"
+    bench: headroom
+    limit: {margin_from: "rows supply: tail_guard_v"}
+    devices: {tail_src: [M7], pre_driver: [M7], keepalive: [M8, M9], mod_dac: [MCb, MC0, MC1, MC2, MC3, MCq],
+              peak_dac: [MB, MC0, MC1, MC2, MC3], offset_dac: [MC0, MC1, MC2, MC3],
+              bias_mirror: [MN, MC, MFS, MR, PM, PC]}
+    reason: >-
+      A current source below its saturation voltage is a resistor: its current then moves with its VDS, so a tail
+      that leaves saturation lets the stage's current, gain and swing follow the supply and the signal, and a DAC
+      sink whose node sags gives another current than its code. The supply row's criterion (tail VDS >= VDSAT + 50
+      mV, its tail_guard_v) is held here on every current source of the lane (devices: each cell's sinks and
+      sources, and the bias cell's cascode PC), at each sign-off corner, at the worst of four operating points
+      (modulation and peaking code 15, the offset trim at +15 and -15, the input idle and held at each level):
+      benches/headroom.
   offset_trim:
     quantity: "crossing-point (offset) trim: the code trim picks lies inside its range"
     bench: offset

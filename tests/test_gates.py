@@ -73,6 +73,18 @@ def eye_h(pct):
     return pct / 100 * 2 * IMOD
 
 
+def _sources(past_at=None, inside_v=False):
+    """Five current sources 100 mV above the guard, but the one at past_at just past it (1 uV below)."""
+    g = lim("supply", "tail_guard_v")
+    out = [(f"dev{k}", 0.1 + g + 0.1, 0.1) for k in range(5)]
+    if past_at is not None:
+        k = past_at % 5
+        out[k] = (f"dev{k}", 0.1 + g - 1e-6, 0.1)
+    elif inside_v:
+        out[2] = ("dev2", 0.1 + g + 1e-6, 0.1)
+    return out
+
+
 # (id, thunk -> the one Check under test, expected verdict). Each gate: inside passes, past fails, per side/kind.
 CASES = [
     # eye height (min, % of 2 x Imod); a closed eye
@@ -187,6 +199,19 @@ CASES += [
     ("offset_trim + past", lambda: gates.offset_trim(glim("offset_trim", "max_abs_code") + 1, 1e-5, 3e-3), False),
     ("offset_trim - inside", lambda: gates.offset_trim(-glim("offset_trim", "max_abs_code"), -1e-5, -3e-3), True),
     ("offset_trim - past", lambda: gates.offset_trim(-glim("offset_trim", "max_abs_code") - 1, -1e-5, -3e-3), False),
+    # current-source headroom (min |VDS| - |VDSAT| - the supply row's guard over every device): one device just past
+    # among passing ones, in either place of the list; a pfet (negative VDS, VDSAT) held in magnitude; none measured
+    ("headroom all inside", lambda: gates.headroom(_sources(inside_v=True)), True),
+    ("headroom first past", lambda: gates.headroom(_sources(past_at=0)), False),
+    ("headroom last past", lambda: gates.headroom(_sources(past_at=-1)), False),
+    ("headroom pfet inside", lambda: gates.headroom([("pm", -(0.1 + lim("supply", "tail_guard_v") + 1e-6), -0.1)]), True),
+    ("headroom pfet past", lambda: gates.headroom([("pm", -(0.1 + lim("supply", "tail_guard_v") - 1e-6), -0.1)]), False),
+    # the hand chain against the model's bandwidth: just inside / past the limit above and below; no bandwidth
+    ("hand_wiring above inside", lambda: gates.hand_wiring(1e9 * (1 + inside(glim("hand_wiring", "max_err_pct"), "max") / 100), 1e9), True),
+    ("hand_wiring above past", lambda: gates.hand_wiring(1e9 * (1 + past(glim("hand_wiring", "max_err_pct"), "max") / 100), 1e9), False),
+    ("hand_wiring below inside", lambda: gates.hand_wiring(1e9 * (1 - inside(glim("hand_wiring", "max_err_pct"), "max") / 100), 1e9), True),
+    ("hand_wiring below past", lambda: gates.hand_wiring(1e9 * (1 - past(glim("hand_wiring", "max_err_pct"), "max") / 100), 1e9), False),
+    ("hand_wiring no bandwidth", lambda: gates.hand_wiring(float("nan"), 1e9), False),
     # Monte Carlo: the row held in every run
     ("mc dj every run inside", lambda: gates.every_run(np.full(30, inside(lim("dj", "max"), "max")),
                                                        lambda v: gates.dj(v, RATE, bench="mc")), True),
@@ -216,7 +241,7 @@ def test_every_row_and_bench_figure_with_a_limit_has_a_gate_case():
     """Each spec row held by a gate and each bench figure of spec.yaml's gates appears in CASES, both ways."""
     held = {"eye_height", "dj", "power", "area", "load_z", "modulation", "supply", "peak_dac", "startup",
             "chain_bw", "drain_soa", "drc", "lvs", "offset_trim", "out_switching", "extraction", "diff_routes",
-            "gate_resistance"}
+            "gate_resistance", "headroom", "hand_wiring"}
     rows = {}
     for _, make, expect in CASES:
         rows.setdefault(make().row, set()).add(expect)

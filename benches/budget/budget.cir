@@ -1,7 +1,7 @@
 * budget: gain and swing budget of the lane's signal path (cells/lane) at VDD = @VDD@ V, peaking code @PCODE@,
 * modulation code @MCODE@, OSA load. Three parts in one run:
-*  1. .op at balance (both inputs at the common mode): gm and gds of each stage's input pair, load follower and
-*     keep-alive sink, and of the pre-driver's pair, with its load, for the hand gains; then .ac (differential 1 V at the input): the gain and -3 dB
+*  1. .op at balance (both inputs at the common mode): gm and gds of each of the @STAGES@ stages' input pair and load
+*     follower, and of the pre-driver's pair, with its load, for the hand gains; then .ac (differential 1 V at the input): the gain and -3 dB
 *     bandwidth at each stage output, the pre-driver output and the load current.
 *  2. .op with the input held at its two levels (+/-100 mV differential): the static swing at each node and the
 *     share of the modulation current the output pair steers.
@@ -26,45 +26,30 @@ set wr_singlescale
 set wr_vecnames
 op
 echo point balance
-print @m.xl.x1.xpair.xm1.@NLVT@[gm] @m.xl.x1.xload.xm3.@NLVT@[gm] @m.xl.x1.xpair.xm1.@NLVT@[gds] @m.xl.x1.xload.xm3.@NLVT@[gds] @m.xl.x1.xka.xm8.@NLVT@[gds]
-print @m.xl.x2.xpair.xm1.@NLVT@[gm] @m.xl.x2.xload.xm3.@NLVT@[gm] @m.xl.x2.xpair.xm1.@NLVT@[gds] @m.xl.x2.xload.xm3.@NLVT@[gds] @m.xl.x2.xka.xm8.@NLVT@[gds]
-print @m.xl.x3.xpair.xm1.@NLVT@[gm] @m.xl.x3.xload.xm3.@NLVT@[gm] @m.xl.x3.xpair.xm1.@NLVT@[gds] @m.xl.x3.xload.xm3.@NLVT@[gds] @m.xl.x3.xka.xm8.@NLVT@[gds]
-print @m.xl.x4.xpair.xm1.@NLVT@[gm] @m.xl.x4.xload.xm3.@NLVT@[gm] @m.xl.x4.xpair.xm1.@NLVT@[gds] @m.xl.x4.xload.xm3.@NLVT@[gds] @m.xl.x4.xka.xm8.@NLVT@[gds]
+@BALANCE_PRINTS@
 print @m.xl.xpre.xm1.@NLVT@[gm] @m.xl.xpre.xm1.@NLVT@[gds] @m.xl.xpre.xm1.@NLVT@[id] v(xl.bp)
-print v(xl.x1.tail) v(xl.x4.tail) v(xl.xpre.tail)
+print v(xl.x1.tail) v(xl.x@STAGES@.tail) v(xl.xpre.tail)
 ac dec 40 1e6 20e9
-let g1 = mag(v(xl.a1p) - v(xl.a1n))
-let g2 = mag(v(xl.a2p) - v(xl.a2n))
-let g3 = mag(v(xl.a3p) - v(xl.a3n))
-let g4 = mag(v(xl.a4p) - v(xl.a4n))
+@AC_LETS@
 let gb = mag(v(xl.bp) - v(xl.bn))
 let gi = mag(i(v.xload.vsn) - i(v.xload.vsp))
-wrdata budget_ac.txt g1 g2 g3 g4 gb gi
+wrdata budget_ac.txt @AC_VECS@ gb gi
 alter vinp dc = @VINP_1@
 alter vinn dc = @VINN_1@
 op
 echo point one
-let d1 = v(xl.a1p) - v(xl.a1n)
-let d2 = v(xl.a2p) - v(xl.a2n)
-let d3 = v(xl.a3p) - v(xl.a3n)
-let d4 = v(xl.a4p) - v(xl.a4n)
+@DIFF_LETS@
 let db = v(xl.bp) - v(xl.bn)
 let ion = i(v.xload.vsn)
 let ioff = i(v.xload.vsp)
-print d1 d2 d3 d4 db ion ioff
+print @DIFF_VECS@ db ion ioff
 alter vinp dc = @VINCM@
 alter vinn dc = @VINCM@
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
-let d1 = v(xl.a1p) - v(xl.a1n)
-let d2 = v(xl.a2p) - v(xl.a2n)
-let d3 = v(xl.a3p) - v(xl.a3n)
-let d4 = v(xl.a4p) - v(xl.a4n)
+@DIFF_LETS@
 let db = v(xl.bp) - v(xl.bn)
 let di = i(v.xload.vsn) - i(v.xload.vsp)
-meas tran pp1 pp d1 from=@TMEAS@ to=@TSTOP@
-meas tran pp2 pp d2 from=@TMEAS@ to=@TSTOP@
-meas tran pp3 pp d3 from=@TMEAS@ to=@TSTOP@
-meas tran pp4 pp d4 from=@TMEAS@ to=@TSTOP@
+@PP_MEAS@
 meas tran ppb pp db from=@TMEAS@ to=@TSTOP@
 meas tran ppi pp di from=@TMEAS@ to=@TSTOP@
 .endc

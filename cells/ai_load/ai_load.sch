@@ -12,9 +12,9 @@ C {iopin.sym} -400 -120 0 0 {name=p3 lab=g3}
 C {iopin.sym} -400 -80 0 0 {name=p4 lab=g4}
 C {iopin.sym} -400 -40 0 0 {name=p5 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 100 0 0 {name=M3
-W=24
+W=70
 L=0.15
-nf=8
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -30,9 +30,9 @@ C {lab_pin.sym} 80 100 0 0 {name=l10 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 120 130 0 1 {name=l11 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 120 100 0 1 {name=l12 sig_type=std_logic lab=outn}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 100 0 0 {name=M4
-W=24
+W=70
 L=0.15
-nf=8
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

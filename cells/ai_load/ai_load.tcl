@@ -1,12 +1,12 @@
 # ai_load: the active-inductor load's source followers (schematic ai_load.sch).
-# M3: vdd g3 outn outn, M4: vdd g4 outp outp; nfet_01v8_lvt W 24 (8 fingers of 3.0; the gate poly of a 7 um finger added about 340 ohm to R, see docs) L 0.15. Each body is its own
+# M3: vdd g3 outn outn, M4: vdd g4 outp outp; nfet_01v8_lvt W 70 (20 fingers of 3.5) L 0.15. Each body is its own
 # source, so each sits in its own isolated p-well: one deep-n-well pocket split by an n-well stripe. The
 # pocket's n-well ring is the vdd pin; the drains (odd columns) climb to it in met2. Sources (even columns) on
 # met2 straps outn/outp with the p-tap rings (the body ties) joined to them; gates tied on met1 = g3/g4.
 source [file join [file dirname [info script]] .. common layout.tcl]
 dp::begin ai_load
 
-set W 24; set L 0.15; set NF 8; set e 2.6
+set W 70; set L 0.15; set NF 20; set e 2.6
 set m3 [dp::device M3 sky130_fd_pr__nfet_01v8_lvt $W $L $NF 0 0 viagb 100]
 set m3 [dp::place $m3 M3 [expr {$e + 0.6}] $e]
 # 3.2 um between the two rings holds the 1.0 um n-well stripe with 1.1 um clear each side.

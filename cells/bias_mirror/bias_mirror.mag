@@ -1,63 +1,63 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797428442
+timestamp 1797922474
 << checkpaint >>
-rect -1260 5898 36036 8514
-rect -1160 5676 35783 5898
-rect -1160 2970 35765 5676
-rect -1535 2670 35765 2970
-rect -8291 1656 35765 2670
-rect -8291 1434 35783 1656
-rect -8291 -1182 36036 1434
+rect -1260 5898 36496 8514
+rect -1160 5676 36215 5898
+rect -1160 2970 36197 5676
+rect -1751 2670 36197 2970
+rect -8291 1656 36197 2670
+rect -8291 1434 36215 1656
+rect -8291 -1182 36496 1434
 rect -8291 -2670 8291 -1182
-rect -1535 -2970 1535 -2670
+rect -1751 -2970 1751 -2670
 << dnwell >>
-rect 30608 2272 33076 4760
+rect 31040 2272 33508 4760
 << nwell >>
-rect 30528 4554 33156 4840
-rect 30528 2478 30814 4554
-rect 31820 2478 32020 4554
-rect 32870 2478 33156 4554
-rect 30528 2192 33156 2478
+rect 30960 4554 33588 4840
+rect 30960 2478 31246 4554
+rect 32252 2478 32452 4554
+rect 33302 2478 33588 4554
+rect 30960 2192 33588 2478
 << nsubdiff >>
-rect 30611 4714 33073 4757
-rect 30611 2318 30654 4714
-rect 30688 4637 32996 4680
-rect 30688 2395 30731 4637
-rect 32953 2395 32996 4637
-rect 30688 2352 32996 2395
-rect 33030 2318 33073 4714
-rect 30611 2275 33073 2318
+rect 31043 4714 33505 4757
+rect 31043 2318 31086 4714
+rect 31120 4637 33428 4680
+rect 31120 2395 31163 4637
+rect 33385 2395 33428 4637
+rect 31120 2352 33428 2395
+rect 33462 2318 33505 4714
+rect 31043 2275 33505 2318
 << nsubdiffcont >>
-rect 30654 4680 33030 4714
-rect 30654 2352 30688 4680
-rect 32996 2352 33030 4680
-rect 30654 2318 33030 2352
+rect 31086 4680 33462 4714
+rect 31086 2352 31120 4680
+rect 33428 2352 33462 4680
+rect 31086 2318 33462 2352
 << locali >>
-rect 30631 4714 33053 4737
-rect 30631 2318 30654 4714
-rect 30688 4657 32996 4680
-rect 30688 2375 30711 4657
-rect 32973 2375 32996 4657
-rect 30688 2352 32996 2375
-rect 33030 2318 33053 4714
-rect 30631 2295 33053 2318
+rect 31063 4714 33485 4737
+rect 31063 2318 31086 4714
+rect 31120 4657 33428 4680
+rect 31120 2375 31143 4657
+rect 33405 2375 33428 4657
+rect 31120 2352 33428 2375
+rect 33462 2318 33485 4714
+rect 31063 2295 33485 2318
 << viali >>
-rect 30654 4680 33030 4714
-rect 30654 2352 30688 4680
-rect 32996 2352 33030 4680
-rect 30654 2318 33030 2352
+rect 31086 4680 33462 4714
+rect 31086 2352 31120 4680
+rect 33428 2352 33462 4680
+rect 31086 2318 33462 2352
 << metal1 >>
-rect 0 7232 34776 7254
+rect 0 7232 35236 7254
 rect 0 7180 369 7232
 rect 421 7180 10659 7232
 rect 10711 7180 11401 7232
 rect 11453 7180 12271 7232
-rect 12323 7180 30883 7232
-rect 30935 7180 31175 7232
-rect 31227 7180 34776 7232
-rect 0 7158 34776 7180
+rect 12323 7180 31315 7232
+rect 31367 7180 31607 7232
+rect 31659 7180 35236 7232
+rect 0 7158 35236 7180
 rect 158 4659 632 7158
 rect 1890 4708 1942 4714
 rect 1028 4659 1890 4705
@@ -141,7 +141,7 @@ rect 11190 4659 11664 7158
 rect 12060 4659 12534 7158
 rect 14811 5097 14863 5103
 rect 14805 5048 14811 5094
-rect 14863 5048 15256 5094
+rect 14863 5048 15688 5094
 rect 14811 5039 14863 5045
 rect 13792 4708 13844 4714
 rect 12930 4659 13792 4705
@@ -226,6 +226,10 @@ rect 12043 2420 12095 2426
 rect 13608 2475 13654 4557
 rect 15019 4292 15071 4298
 rect 15019 4234 15071 4240
+rect 15235 4292 15287 4298
+rect 15235 4234 15287 4240
+rect 15451 4292 15503 4298
+rect 15451 4234 15503 4240
 rect 14039 3797 14091 3803
 rect 14033 3748 14039 3794
 rect 14091 3748 14426 3794
@@ -243,94 +247,98 @@ rect 14911 2792 14963 2798
 rect 14911 2734 14963 2740
 rect 15127 2792 15179 2798
 rect 15127 2734 15179 2740
-rect 15210 1984 15256 5048
-rect 15641 4797 15693 4803
-rect 15635 4748 15641 4794
-rect 15693 4748 29598 4794
-rect 15641 4739 15693 4745
-rect 16599 4142 16651 4148
-rect 16599 4084 16651 4090
-rect 18315 4142 18367 4148
-rect 18315 4084 18367 4090
-rect 20031 4142 20083 4148
-rect 20031 4084 20083 4090
-rect 21747 4142 21799 4148
-rect 21747 4084 21799 4090
-rect 23463 4142 23515 4148
-rect 23463 4084 23515 4090
-rect 25179 4142 25231 4148
-rect 25179 4084 25231 4090
-rect 26895 4142 26947 4148
-rect 26895 4084 26947 4090
-rect 28611 4142 28663 4148
-rect 28611 4084 28663 4090
-rect 15741 2942 15793 2948
-rect 15741 2884 15793 2890
-rect 17457 2942 17509 2948
-rect 17457 2884 17509 2890
-rect 19173 2942 19225 2948
-rect 19173 2884 19225 2890
-rect 20889 2942 20941 2948
-rect 20889 2884 20941 2890
-rect 22605 2942 22657 2948
-rect 22605 2884 22657 2890
-rect 24321 2942 24373 2948
-rect 24321 2884 24373 2890
-rect 26037 2942 26089 2948
-rect 26037 2884 26089 2890
-rect 27753 2942 27805 2948
-rect 27753 2884 27805 2890
-rect 29469 2942 29521 2948
-rect 29469 2884 29521 2890
-rect 29552 2284 29598 4748
-rect 30631 4737 30711 7158
-rect 30631 4714 33053 4737
-rect 30631 2318 30654 4714
-rect 30688 4657 32996 4680
-rect 30688 2375 30711 4657
-rect 32776 4499 32828 4505
-rect 32338 4450 32776 4496
-rect 32828 4450 32834 4496
-rect 32776 4441 32828 4447
-rect 31634 4399 31686 4405
-rect 30900 4350 31634 4396
-rect 31686 4350 31692 4396
-rect 32462 4348 32638 4394
-rect 31634 4341 31686 4347
-rect 31124 4248 31496 4294
-rect 31079 3892 31131 3898
-rect 31079 3834 31131 3840
-rect 31271 3892 31323 3898
-rect 31271 3834 31323 3840
-rect 30983 3192 31035 3198
-rect 30983 3134 31035 3140
-rect 31175 3192 31227 3198
-rect 31175 3134 31227 3140
-rect 31367 3192 31419 3198
-rect 31367 3134 31419 3140
-rect 30883 2787 30935 2793
-rect 30877 2738 30883 2784
-rect 31450 2784 31496 4248
-rect 32509 3592 32561 3598
-rect 32509 3534 32561 3540
-rect 32421 3492 32473 3498
-rect 32421 3434 32473 3440
-rect 30935 2738 31496 2784
-rect 30883 2729 30935 2735
-rect 32321 2687 32373 2693
-rect 32315 2638 32321 2684
-rect 32592 2684 32638 4348
-rect 32373 2638 32638 2684
-rect 32321 2629 32373 2635
-rect 32973 2375 32996 4657
-rect 30688 2352 32996 2375
-rect 33030 2318 33053 4714
-rect 30631 2295 33053 2318
-rect 15800 2238 29598 2284
-rect 14962 1938 15256 1984
-rect 14828 174 15262 1882
-rect 15658 174 29604 2182
-rect 0 152 34776 174
+rect 15343 2792 15395 2798
+rect 15343 2734 15395 2740
+rect 15559 2792 15611 2798
+rect 15559 2734 15611 2740
+rect 15642 1984 15688 5048
+rect 16073 4797 16125 4803
+rect 16067 4748 16073 4794
+rect 16125 4748 30030 4794
+rect 16073 4739 16125 4745
+rect 17031 4142 17083 4148
+rect 17031 4084 17083 4090
+rect 18747 4142 18799 4148
+rect 18747 4084 18799 4090
+rect 20463 4142 20515 4148
+rect 20463 4084 20515 4090
+rect 22179 4142 22231 4148
+rect 22179 4084 22231 4090
+rect 23895 4142 23947 4148
+rect 23895 4084 23947 4090
+rect 25611 4142 25663 4148
+rect 25611 4084 25663 4090
+rect 27327 4142 27379 4148
+rect 27327 4084 27379 4090
+rect 29043 4142 29095 4148
+rect 29043 4084 29095 4090
+rect 16173 2942 16225 2948
+rect 16173 2884 16225 2890
+rect 17889 2942 17941 2948
+rect 17889 2884 17941 2890
+rect 19605 2942 19657 2948
+rect 19605 2884 19657 2890
+rect 21321 2942 21373 2948
+rect 21321 2884 21373 2890
+rect 23037 2942 23089 2948
+rect 23037 2884 23089 2890
+rect 24753 2942 24805 2948
+rect 24753 2884 24805 2890
+rect 26469 2942 26521 2948
+rect 26469 2884 26521 2890
+rect 28185 2942 28237 2948
+rect 28185 2884 28237 2890
+rect 29901 2942 29953 2948
+rect 29901 2884 29953 2890
+rect 29984 2284 30030 4748
+rect 31063 4737 31143 7158
+rect 31063 4714 33485 4737
+rect 31063 2318 31086 4714
+rect 31120 4657 33428 4680
+rect 31120 2375 31143 4657
+rect 33208 4499 33260 4505
+rect 32770 4450 33208 4496
+rect 33260 4450 33266 4496
+rect 33208 4441 33260 4447
+rect 32066 4399 32118 4405
+rect 31332 4350 32066 4396
+rect 32118 4350 32124 4396
+rect 32894 4348 33070 4394
+rect 32066 4341 32118 4347
+rect 31556 4248 31928 4294
+rect 31511 3892 31563 3898
+rect 31511 3834 31563 3840
+rect 31703 3892 31755 3898
+rect 31703 3834 31755 3840
+rect 31415 3192 31467 3198
+rect 31415 3134 31467 3140
+rect 31607 3192 31659 3198
+rect 31607 3134 31659 3140
+rect 31799 3192 31851 3198
+rect 31799 3134 31851 3140
+rect 31315 2787 31367 2793
+rect 31309 2738 31315 2784
+rect 31882 2784 31928 4248
+rect 32941 3592 32993 3598
+rect 32941 3534 32993 3540
+rect 32853 3492 32905 3498
+rect 32853 3434 32905 3440
+rect 31367 2738 31928 2784
+rect 31315 2729 31367 2735
+rect 32753 2687 32805 2693
+rect 32747 2638 32753 2684
+rect 33024 2684 33070 4348
+rect 32805 2638 33070 2684
+rect 32753 2629 32805 2635
+rect 33405 2375 33428 4657
+rect 31120 2352 33428 2375
+rect 33462 2318 33485 4714
+rect 31063 2295 33485 2318
+rect 16232 2238 30030 2284
+rect 14962 1938 15688 1984
+rect 14828 174 15694 1882
+rect 16090 174 30036 2182
+rect 0 152 35236 174
 rect 0 100 2242 152
 rect 2294 100 3172 152
 rect 3224 100 4102 152
@@ -339,17 +347,17 @@ rect 5084 100 7357 152
 rect 7409 100 8229 152
 rect 8281 100 14139 152
 rect 14191 100 14916 152
-rect 14968 100 15746 152
-rect 15798 100 34307 152
-rect 34359 100 34776 152
-rect 0 78 34776 100
+rect 14968 100 16178 152
+rect 16230 100 34739 152
+rect 34791 100 35236 152
+rect 0 78 35236 100
 << via1 >>
 rect 369 7180 421 7232
 rect 10659 7180 10711 7232
 rect 11401 7180 11453 7232
 rect 12271 7180 12323 7232
-rect 30883 7180 30935 7232
-rect 31175 7180 31227 7232
+rect 31315 7180 31367 7232
+rect 31607 7180 31659 7232
 rect 1890 4656 1942 4708
 rect 369 3990 421 4042
 rect 241 2990 293 3042
@@ -403,40 +411,44 @@ rect 13269 2990 13321 3042
 rect 13525 2990 13577 3042
 rect 12913 2426 12965 2478
 rect 15019 4240 15071 4292
+rect 15235 4240 15287 4292
+rect 15451 4240 15503 4292
 rect 14039 3745 14091 3797
 rect 14297 3540 14349 3592
 rect 14139 3440 14191 3492
 rect 14911 2740 14963 2792
 rect 15127 2740 15179 2792
-rect 15641 4745 15693 4797
-rect 16599 4090 16651 4142
-rect 18315 4090 18367 4142
-rect 20031 4090 20083 4142
-rect 21747 4090 21799 4142
-rect 23463 4090 23515 4142
-rect 25179 4090 25231 4142
-rect 26895 4090 26947 4142
-rect 28611 4090 28663 4142
-rect 15741 2890 15793 2942
-rect 17457 2890 17509 2942
-rect 19173 2890 19225 2942
-rect 20889 2890 20941 2942
-rect 22605 2890 22657 2942
-rect 24321 2890 24373 2942
-rect 26037 2890 26089 2942
-rect 27753 2890 27805 2942
-rect 29469 2890 29521 2942
-rect 32776 4447 32828 4499
-rect 31634 4347 31686 4399
-rect 31079 3840 31131 3892
-rect 31271 3840 31323 3892
-rect 30983 3140 31035 3192
-rect 31175 3140 31227 3192
-rect 31367 3140 31419 3192
-rect 30883 2735 30935 2787
-rect 32509 3540 32561 3592
-rect 32421 3440 32473 3492
-rect 32321 2635 32373 2687
+rect 15343 2740 15395 2792
+rect 15559 2740 15611 2792
+rect 16073 4745 16125 4797
+rect 17031 4090 17083 4142
+rect 18747 4090 18799 4142
+rect 20463 4090 20515 4142
+rect 22179 4090 22231 4142
+rect 23895 4090 23947 4142
+rect 25611 4090 25663 4142
+rect 27327 4090 27379 4142
+rect 29043 4090 29095 4142
+rect 16173 2890 16225 2942
+rect 17889 2890 17941 2942
+rect 19605 2890 19657 2942
+rect 21321 2890 21373 2942
+rect 23037 2890 23089 2942
+rect 24753 2890 24805 2942
+rect 26469 2890 26521 2942
+rect 28185 2890 28237 2942
+rect 29901 2890 29953 2942
+rect 33208 4447 33260 4499
+rect 32066 4347 32118 4399
+rect 31511 3840 31563 3892
+rect 31703 3840 31755 3892
+rect 31415 3140 31467 3192
+rect 31607 3140 31659 3192
+rect 31799 3140 31851 3192
+rect 31315 2735 31367 2787
+rect 32941 3540 32993 3592
+rect 32853 3440 32905 3492
+rect 32753 2635 32805 2687
 rect 2242 100 2294 152
 rect 3172 100 3224 152
 rect 4102 100 4154 152
@@ -445,8 +457,8 @@ rect 7357 100 7409 152
 rect 8229 100 8281 152
 rect 14139 100 14191 152
 rect 14916 100 14968 152
-rect 15746 100 15798 152
-rect 34307 100 34359 152
+rect 16178 100 16230 152
+rect 34739 100 34791 152
 << metal2 >>
 rect 363 7232 427 7238
 rect 363 7180 369 7232
@@ -690,9 +702,9 @@ rect 8995 1206 9059 1218
 rect 11272 914 11336 2984
 rect 12037 2478 12101 6058
 rect 12265 4048 12329 7180
-rect 30877 7232 30941 7238
-rect 30877 7180 30883 7232
-rect 30935 7180 30941 7232
+rect 31309 7232 31373 7238
+rect 31309 7180 31315 7232
+rect 31367 7180 31373 7232
 rect 14805 7014 14869 7026
 rect 14805 6958 14809 7014
 rect 14865 6958 14869 7014
@@ -741,39 +753,41 @@ rect 14291 6418 14295 6474
 rect 14351 6418 14355 6474
 rect 14291 3592 14355 6418
 rect 14805 5097 14869 6958
-rect 15635 7014 15699 7026
-rect 15635 6958 15639 7014
-rect 15695 6958 15699 7014
+rect 16067 7014 16131 7026
+rect 16067 6958 16071 7014
+rect 16127 6958 16131 7014
 rect 14805 5045 14811 5097
 rect 14863 5045 14869 5097
 rect 14805 5039 14869 5045
-rect 15013 5934 15077 5946
-rect 15013 5878 15017 5934
-rect 15073 5878 15077 5934
-rect 15013 4298 15077 5878
-rect 15635 4797 15699 6958
-rect 15635 4745 15641 4797
-rect 15693 4745 15699 4797
-rect 15635 4739 15699 4745
-rect 22599 6834 22663 6846
-rect 22599 6778 22603 6834
-rect 22659 6778 22663 6834
-rect 14910 4292 15180 4298
+rect 15229 5934 15293 5946
+rect 15229 5878 15233 5934
+rect 15289 5878 15293 5934
+rect 15229 4298 15293 5878
+rect 16067 4797 16131 6958
+rect 16067 4745 16073 4797
+rect 16125 4745 16131 4797
+rect 16067 4739 16131 4745
+rect 23031 6834 23095 6846
+rect 23031 6778 23035 6834
+rect 23091 6778 23095 6834
+rect 14910 4292 15612 4298
 rect 14910 4240 15019 4292
-rect 15071 4240 15180 4292
-rect 14910 4234 15180 4240
-rect 22599 4148 22663 6778
-rect 15740 4142 29522 4148
-rect 15740 4090 16599 4142
-rect 16651 4090 18315 4142
-rect 18367 4090 20031 4142
-rect 20083 4090 21747 4142
-rect 21799 4090 23463 4142
-rect 23515 4090 25179 4142
-rect 25231 4090 26895 4142
-rect 26947 4090 28611 4142
-rect 28663 4090 29522 4142
-rect 15740 4084 29522 4090
+rect 15071 4240 15235 4292
+rect 15287 4240 15451 4292
+rect 15503 4240 15612 4292
+rect 14910 4234 15612 4240
+rect 23031 4148 23095 6778
+rect 16172 4142 29954 4148
+rect 16172 4090 17031 4142
+rect 17083 4090 18747 4142
+rect 18799 4090 20463 4142
+rect 20515 4090 22179 4142
+rect 22231 4090 23895 4142
+rect 23947 4090 25611 4142
+rect 25663 4090 27327 4142
+rect 27379 4090 29043 4142
+rect 29095 4090 29954 4142
+rect 16172 4084 29954 4090
 rect 14291 3540 14297 3592
 rect 14349 3540 14355 3592
 rect 14291 3534 14355 3540
@@ -803,155 +817,157 @@ rect 8223 100 8229 152
 rect 8281 100 8287 152
 rect 8223 94 8287 100
 rect 14133 152 14197 3440
-rect 15740 2942 29522 2948
-rect 15740 2890 15741 2942
-rect 15793 2890 17457 2942
-rect 17509 2890 19173 2942
-rect 19225 2890 20889 2942
-rect 20941 2890 22605 2942
-rect 22657 2890 24321 2942
-rect 24373 2890 26037 2942
-rect 26089 2890 27753 2942
-rect 27805 2890 29469 2942
-rect 29521 2890 29522 2942
-rect 15740 2884 29522 2890
+rect 16172 2942 29954 2948
+rect 16172 2890 16173 2942
+rect 16225 2890 17889 2942
+rect 17941 2890 19605 2942
+rect 19657 2890 21321 2942
+rect 21373 2890 23037 2942
+rect 23089 2890 24753 2942
+rect 24805 2890 26469 2942
+rect 26521 2890 28185 2942
+rect 28237 2890 29901 2942
+rect 29953 2890 29954 2942
+rect 16172 2884 29954 2890
 rect 14133 100 14139 152
 rect 14191 100 14197 152
 rect 14133 94 14197 100
-rect 14910 2792 15180 2798
+rect 14910 2792 15612 2798
 rect 14910 2740 14911 2792
 rect 14963 2740 15127 2792
-rect 15179 2740 15180 2792
-rect 14910 2734 15180 2740
+rect 15179 2740 15343 2792
+rect 15395 2740 15559 2792
+rect 15611 2740 15612 2792
+rect 14910 2734 15612 2740
 rect 14910 152 14974 2734
 rect 14910 100 14916 152
 rect 14968 100 14974 152
 rect 14910 94 14974 100
-rect 15740 152 15804 2884
-rect 30877 2787 30941 7180
-rect 31169 7232 31233 7238
-rect 31169 7180 31175 7232
-rect 31227 7180 31233 7232
-rect 31169 3898 31233 7180
-rect 32503 7014 32567 7026
-rect 32503 6958 32507 7014
-rect 32563 6958 32567 7014
-rect 31628 6474 31692 6486
-rect 31628 6418 31632 6474
-rect 31688 6418 31692 6474
-rect 31628 4399 31692 6418
-rect 31628 4347 31634 4399
-rect 31686 4347 31692 4399
-rect 31628 4341 31692 4347
-rect 32315 6474 32379 6486
-rect 32315 6418 32319 6474
-rect 32375 6418 32379 6474
-rect 30982 3892 31420 3898
-rect 30982 3840 31079 3892
-rect 31131 3840 31271 3892
-rect 31323 3840 31420 3892
-rect 30982 3834 31420 3840
-rect 30877 2735 30883 2787
-rect 30935 2735 30941 2787
-rect 30877 2729 30941 2735
-rect 30982 3192 31420 3198
-rect 30982 3140 30983 3192
-rect 31035 3140 31175 3192
-rect 31227 3140 31367 3192
-rect 31419 3140 31420 3192
-rect 30982 3134 31420 3140
-rect 30982 734 31046 3134
-rect 32315 2687 32379 6418
-rect 32503 3592 32567 6958
-rect 34441 7014 34505 7026
-rect 34441 6958 34445 7014
-rect 34501 6958 34505 7014
-rect 34301 6834 34365 6846
-rect 34301 6778 34305 6834
-rect 34361 6778 34365 6834
-rect 34161 6654 34225 6666
-rect 34161 6598 34165 6654
-rect 34221 6598 34225 6654
-rect 34021 6474 34085 6486
-rect 34021 6418 34025 6474
-rect 34081 6418 34085 6474
-rect 33881 6114 33945 6126
-rect 33881 6058 33885 6114
-rect 33941 6058 33945 6114
-rect 32770 5934 32834 5946
-rect 32770 5878 32774 5934
-rect 32830 5878 32834 5934
-rect 32770 4499 32834 5878
-rect 33741 5934 33805 5946
-rect 33741 5878 33745 5934
-rect 33801 5878 33805 5934
-rect 33601 5754 33665 5766
-rect 33601 5698 33605 5754
-rect 33661 5698 33665 5754
-rect 33461 5574 33525 5586
-rect 33461 5518 33465 5574
-rect 33521 5518 33525 5574
-rect 32770 4447 32776 4499
-rect 32828 4447 32834 4499
-rect 32770 4441 32834 4447
-rect 33321 5394 33385 5406
-rect 33321 5338 33325 5394
-rect 33381 5338 33385 5394
-rect 32503 3540 32509 3592
-rect 32561 3540 32567 3592
-rect 32503 3534 32567 3540
-rect 32315 2635 32321 2687
-rect 32373 2635 32379 2687
-rect 32315 2629 32379 2635
-rect 32415 3492 32479 3498
-rect 32415 3440 32421 3492
-rect 32473 3440 32479 3492
-rect 32415 1094 32479 3440
-rect 33321 1634 33385 5338
-rect 33321 1578 33325 1634
-rect 33381 1578 33385 1634
-rect 33321 1566 33385 1578
-rect 33461 1454 33525 5518
-rect 33461 1398 33465 1454
-rect 33521 1398 33525 1454
-rect 33461 1386 33525 1398
-rect 33601 1274 33665 5698
-rect 33601 1218 33605 1274
-rect 33661 1218 33665 1274
-rect 33601 1206 33665 1218
-rect 32415 1038 32419 1094
-rect 32475 1038 32479 1094
-rect 32415 1026 32479 1038
-rect 33741 1094 33805 5878
-rect 33741 1038 33745 1094
-rect 33801 1038 33805 1094
-rect 33741 1026 33805 1038
-rect 33881 914 33945 6058
-rect 33881 858 33885 914
-rect 33941 858 33945 914
-rect 33881 846 33945 858
-rect 30982 678 30986 734
-rect 31042 678 31046 734
-rect 30982 666 31046 678
-rect 34021 734 34085 6418
-rect 34021 678 34025 734
-rect 34081 678 34085 734
-rect 34021 666 34085 678
-rect 34161 554 34225 6598
-rect 34161 498 34165 554
-rect 34221 498 34225 554
-rect 34161 486 34225 498
-rect 15740 100 15746 152
-rect 15798 100 15804 152
-rect 15740 94 15804 100
-rect 34301 152 34365 6778
-rect 34441 374 34505 6958
-rect 34441 318 34445 374
-rect 34501 318 34505 374
-rect 34441 306 34505 318
-rect 34301 100 34307 152
-rect 34359 100 34365 152
-rect 34301 94 34365 100
+rect 16172 152 16236 2884
+rect 31309 2787 31373 7180
+rect 31601 7232 31665 7238
+rect 31601 7180 31607 7232
+rect 31659 7180 31665 7232
+rect 31601 3898 31665 7180
+rect 32935 7014 32999 7026
+rect 32935 6958 32939 7014
+rect 32995 6958 32999 7014
+rect 32060 6474 32124 6486
+rect 32060 6418 32064 6474
+rect 32120 6418 32124 6474
+rect 32060 4399 32124 6418
+rect 32060 4347 32066 4399
+rect 32118 4347 32124 4399
+rect 32060 4341 32124 4347
+rect 32747 6474 32811 6486
+rect 32747 6418 32751 6474
+rect 32807 6418 32811 6474
+rect 31414 3892 31852 3898
+rect 31414 3840 31511 3892
+rect 31563 3840 31703 3892
+rect 31755 3840 31852 3892
+rect 31414 3834 31852 3840
+rect 31309 2735 31315 2787
+rect 31367 2735 31373 2787
+rect 31309 2729 31373 2735
+rect 31414 3192 31852 3198
+rect 31414 3140 31415 3192
+rect 31467 3140 31607 3192
+rect 31659 3140 31799 3192
+rect 31851 3140 31852 3192
+rect 31414 3134 31852 3140
+rect 31414 734 31478 3134
+rect 32747 2687 32811 6418
+rect 32935 3592 32999 6958
+rect 34873 7014 34937 7026
+rect 34873 6958 34877 7014
+rect 34933 6958 34937 7014
+rect 34733 6834 34797 6846
+rect 34733 6778 34737 6834
+rect 34793 6778 34797 6834
+rect 34593 6654 34657 6666
+rect 34593 6598 34597 6654
+rect 34653 6598 34657 6654
+rect 34453 6474 34517 6486
+rect 34453 6418 34457 6474
+rect 34513 6418 34517 6474
+rect 34313 6114 34377 6126
+rect 34313 6058 34317 6114
+rect 34373 6058 34377 6114
+rect 33202 5934 33266 5946
+rect 33202 5878 33206 5934
+rect 33262 5878 33266 5934
+rect 33202 4499 33266 5878
+rect 34173 5934 34237 5946
+rect 34173 5878 34177 5934
+rect 34233 5878 34237 5934
+rect 34033 5754 34097 5766
+rect 34033 5698 34037 5754
+rect 34093 5698 34097 5754
+rect 33893 5574 33957 5586
+rect 33893 5518 33897 5574
+rect 33953 5518 33957 5574
+rect 33202 4447 33208 4499
+rect 33260 4447 33266 4499
+rect 33202 4441 33266 4447
+rect 33753 5394 33817 5406
+rect 33753 5338 33757 5394
+rect 33813 5338 33817 5394
+rect 32935 3540 32941 3592
+rect 32993 3540 32999 3592
+rect 32935 3534 32999 3540
+rect 32747 2635 32753 2687
+rect 32805 2635 32811 2687
+rect 32747 2629 32811 2635
+rect 32847 3492 32911 3498
+rect 32847 3440 32853 3492
+rect 32905 3440 32911 3492
+rect 32847 1094 32911 3440
+rect 33753 1634 33817 5338
+rect 33753 1578 33757 1634
+rect 33813 1578 33817 1634
+rect 33753 1566 33817 1578
+rect 33893 1454 33957 5518
+rect 33893 1398 33897 1454
+rect 33953 1398 33957 1454
+rect 33893 1386 33957 1398
+rect 34033 1274 34097 5698
+rect 34033 1218 34037 1274
+rect 34093 1218 34097 1274
+rect 34033 1206 34097 1218
+rect 32847 1038 32851 1094
+rect 32907 1038 32911 1094
+rect 32847 1026 32911 1038
+rect 34173 1094 34237 5878
+rect 34173 1038 34177 1094
+rect 34233 1038 34237 1094
+rect 34173 1026 34237 1038
+rect 34313 914 34377 6058
+rect 34313 858 34317 914
+rect 34373 858 34377 914
+rect 34313 846 34377 858
+rect 31414 678 31418 734
+rect 31474 678 31478 734
+rect 31414 666 31478 678
+rect 34453 734 34517 6418
+rect 34453 678 34457 734
+rect 34513 678 34517 734
+rect 34453 666 34517 678
+rect 34593 554 34657 6598
+rect 34593 498 34597 554
+rect 34653 498 34657 554
+rect 34593 486 34657 498
+rect 16172 100 16178 152
+rect 16230 100 16236 152
+rect 16172 94 16236 100
+rect 34733 152 34797 6778
+rect 34873 374 34937 6958
+rect 34873 318 34877 374
+rect 34933 318 34937 374
+rect 34873 306 34937 318
+rect 34733 100 34739 152
+rect 34791 100 34797 152
+rect 34733 94 34797 100
 << via2 >>
 rect 139 6238 195 6294
 rect 5883 6778 5939 6834
@@ -981,226 +997,226 @@ rect 13267 5518 13323 5574
 rect 12911 5338 12967 5394
 rect 13790 5518 13846 5574
 rect 14295 6418 14351 6474
-rect 15639 6958 15695 7014
-rect 15017 5878 15073 5934
-rect 22603 6778 22659 6834
+rect 16071 6958 16127 7014
+rect 15233 5878 15289 5934
+rect 23035 6778 23091 6834
 rect 12146 1398 12202 1454
 rect 11276 858 11332 914
 rect 13016 318 13072 374
-rect 32507 6958 32563 7014
-rect 31632 6418 31688 6474
-rect 32319 6418 32375 6474
-rect 34445 6958 34501 7014
-rect 34305 6778 34361 6834
-rect 34165 6598 34221 6654
-rect 34025 6418 34081 6474
-rect 33885 6058 33941 6114
-rect 32774 5878 32830 5934
-rect 33745 5878 33801 5934
-rect 33605 5698 33661 5754
-rect 33465 5518 33521 5574
-rect 33325 5338 33381 5394
-rect 33325 1578 33381 1634
-rect 33465 1398 33521 1454
-rect 33605 1218 33661 1274
-rect 32419 1038 32475 1094
-rect 33745 1038 33801 1094
-rect 33885 858 33941 914
-rect 30986 678 31042 734
-rect 34025 678 34081 734
-rect 34165 498 34221 554
-rect 34445 318 34501 374
+rect 32939 6958 32995 7014
+rect 32064 6418 32120 6474
+rect 32751 6418 32807 6474
+rect 34877 6958 34933 7014
+rect 34737 6778 34793 6834
+rect 34597 6598 34653 6654
+rect 34457 6418 34513 6474
+rect 34317 6058 34373 6114
+rect 33206 5878 33262 5934
+rect 34177 5878 34233 5934
+rect 34037 5698 34093 5754
+rect 33897 5518 33953 5574
+rect 33757 5338 33813 5394
+rect 33757 1578 33813 1634
+rect 33897 1398 33953 1454
+rect 34037 1218 34093 1274
+rect 32851 1038 32907 1094
+rect 34177 1038 34233 1094
+rect 34317 858 34373 914
+rect 31418 678 31474 734
+rect 34457 678 34513 734
+rect 34597 498 34653 554
+rect 34877 318 34933 374
 << metal3 >>
-rect 14787 7014 34523 7036
+rect 14787 7014 34955 7036
 rect 14787 6958 14809 7014
-rect 14865 6958 15639 7014
-rect 15695 6958 32507 7014
-rect 32563 6958 34445 7014
-rect 34501 6958 34523 7014
-rect 14787 6936 34523 6958
-rect 5861 6834 34383 6856
+rect 14865 6958 16071 7014
+rect 16127 6958 32939 7014
+rect 32995 6958 34877 7014
+rect 34933 6958 34955 7014
+rect 14787 6936 34955 6958
+rect 5861 6834 34815 6856
 rect 5861 6778 5883 6834
 rect 5939 6778 8899 6834
-rect 8955 6778 22603 6834
-rect 22659 6778 34305 6834
-rect 34361 6778 34383 6834
-rect 5861 6756 34383 6778
-rect 2113 6654 34243 6676
+rect 8955 6778 23035 6834
+rect 23091 6778 34737 6834
+rect 34793 6778 34815 6834
+rect 5861 6756 34815 6778
+rect 2113 6654 34675 6676
 rect 2113 6598 2135 6654
 rect 2191 6598 3065 6654
 rect 3121 6598 3323 6654
 rect 3379 6598 3995 6654
 rect 4051 6598 7255 6654
 rect 7311 6598 14037 6654
-rect 14093 6598 34165 6654
-rect 34221 6598 34243 6654
-rect 2113 6576 34243 6598
-rect 14273 6474 34103 6496
+rect 14093 6598 34597 6654
+rect 34653 6598 34675 6654
+rect 2113 6576 34675 6598
+rect 14273 6474 34535 6496
 rect 14273 6418 14295 6474
-rect 14351 6418 31632 6474
-rect 31688 6418 32319 6474
-rect 32375 6418 34025 6474
-rect 34081 6418 34103 6474
-rect 14273 6396 34103 6418
+rect 14351 6418 32064 6474
+rect 32120 6418 32751 6474
+rect 32807 6418 34457 6474
+rect 34513 6418 34535 6474
+rect 14273 6396 34535 6418
 rect 117 6294 1966 6316
 rect 117 6238 139 6294
 rect 195 6238 1365 6294
 rect 1421 6238 1888 6294
 rect 1944 6238 1966 6294
 rect 117 6216 1966 6238
-rect 4231 6114 33963 6136
+rect 4231 6114 34395 6136
 rect 4231 6058 4253 6114
 rect 4309 6058 11171 6114
 rect 11227 6058 12041 6114
-rect 12097 6058 33885 6114
-rect 33941 6058 33963 6114
-rect 4231 6036 33963 6058
-rect 14995 5934 33823 5956
-rect 14995 5878 15017 5934
-rect 15073 5878 32774 5934
-rect 32830 5878 33745 5934
-rect 33801 5878 33823 5934
-rect 14995 5856 33823 5878
-rect 7591 5754 33683 5776
+rect 12097 6058 34317 6114
+rect 34373 6058 34395 6114
+rect 4231 6036 34395 6058
+rect 15211 5934 34255 5956
+rect 15211 5878 15233 5934
+rect 15289 5878 33206 5934
+rect 33262 5878 34177 5934
+rect 34233 5878 34255 5934
+rect 15211 5856 34255 5878
+rect 7591 5754 34115 5776
 rect 7591 5698 7613 5754
 rect 7669 5698 8127 5754
-rect 8183 5698 33605 5754
-rect 33661 5698 33683 5754
-rect 7591 5676 33683 5698
-rect 13245 5574 33543 5596
+rect 8183 5698 34037 5754
+rect 34093 5698 34115 5754
+rect 7591 5676 34115 5698
+rect 13245 5574 33975 5596
 rect 13245 5518 13267 5574
 rect 13323 5518 13790 5574
-rect 13846 5518 33465 5574
-rect 33521 5518 33543 5574
-rect 13245 5496 33543 5518
-rect 987 5394 33403 5416
+rect 13846 5518 33897 5574
+rect 33953 5518 33975 5574
+rect 13245 5496 33975 5518
+rect 987 5394 33835 5416
 rect 987 5338 1009 5394
 rect 1065 5338 2393 5394
 rect 2449 5338 4925 5394
 rect 4981 5338 8385 5394
 rect 8441 5338 12911 5394
-rect 12967 5338 33325 5394
-rect 33381 5338 33403 5394
-rect 987 5316 33403 5338
-rect 222 1634 33403 1656
+rect 12967 5338 33757 5394
+rect 33813 5338 33835 5394
+rect 987 5316 33835 5338
+rect 222 1634 33835 1656
 rect 222 1578 244 1634
-rect 300 1578 33325 1634
-rect 33381 1578 33403 1634
-rect 222 1556 33403 1578
-rect 12124 1454 33543 1476
+rect 300 1578 33757 1634
+rect 33813 1578 33835 1634
+rect 222 1556 33835 1578
+rect 12124 1454 33975 1476
 rect 12124 1398 12146 1454
-rect 12202 1398 33465 1454
-rect 33521 1398 33543 1454
-rect 12124 1376 33543 1398
-rect 8977 1274 33683 1296
+rect 12202 1398 33897 1454
+rect 33953 1398 33975 1454
+rect 12124 1376 33975 1398
+rect 8977 1274 34115 1296
 rect 8977 1218 8999 1274
-rect 9055 1218 33605 1274
-rect 33661 1218 33683 1274
-rect 8977 1196 33683 1218
-rect 32397 1094 33823 1116
-rect 32397 1038 32419 1094
-rect 32475 1038 33745 1094
-rect 33801 1038 33823 1094
-rect 32397 1016 33823 1038
-rect 11254 914 33963 936
+rect 9055 1218 34037 1274
+rect 34093 1218 34115 1274
+rect 8977 1196 34115 1218
+rect 32829 1094 34255 1116
+rect 32829 1038 32851 1094
+rect 32907 1038 34177 1094
+rect 34233 1038 34255 1094
+rect 32829 1016 34255 1038
+rect 11254 914 34395 936
 rect 11254 858 11276 914
-rect 11332 858 33885 914
-rect 33941 858 33963 914
-rect 11254 836 33963 858
-rect 30964 734 34103 756
-rect 30964 678 30986 734
-rect 31042 678 34025 734
-rect 34081 678 34103 734
-rect 30964 656 34103 678
-rect 1092 554 34243 576
+rect 11332 858 34317 914
+rect 34373 858 34395 914
+rect 11254 836 34395 858
+rect 31396 734 34535 756
+rect 31396 678 31418 734
+rect 31474 678 34457 734
+rect 34513 678 34535 734
+rect 31396 656 34535 678
+rect 1092 554 34675 576
 rect 1092 498 1114 554
-rect 1170 498 34165 554
-rect 34221 498 34243 554
-rect 1092 476 34243 498
-rect 12994 374 34523 396
+rect 1170 498 34597 554
+rect 34653 498 34675 554
+rect 1092 476 34675 498
+rect 12994 374 34955 396
 rect 12994 318 13016 374
-rect 13072 318 34445 374
-rect 34501 318 34523 374
-rect 12994 296 34523 318
+rect 13072 318 34877 374
+rect 34933 318 34955 374
+rect 12994 296 34955 318
 use sky130_fd_pr__nfet_01v8_lvt_2ZXAFC  MCAP
-timestamp 1797428442
-transform 1 0 22631 0 1 3516
+timestamp 1797922474
+transform 1 0 23063 0 1 3516
 box -7031 -1410 7031 1410
 use sky130_fd_pr__nfet_01v8_lvt_79MD44  MCA
-timestamp 1797428442
+timestamp 1797922474
 transform 1 0 5911 0 1 3516
 box -1025 -710 1025 710
 use sky130_fd_pr__nfet_01v8_lvt_29U4N3  MC
-timestamp 1797428442
+timestamp 1797922474
 transform 1 0 4281 0 1 3516
 box -325 -710 325 710
 use sky130_fd_pr__nfet_01v8_lvt_29U4N3  MD
-timestamp 1797428442
+timestamp 1797922474
 transform 1 0 3351 0 1 3516
 box -325 -710 325 710
 use sky130_fd_pr__nfet_01v8_lvt_6R9XNY  MFR
-timestamp 1797428442
-transform 1 0 31201 0 1 3516
+timestamp 1797922474
+transform 1 0 31633 0 1 3516
 box -359 -910 359 910
 use sky130_fd_pr__nfet_01v8_lvt_CLZPMZ  MFS
-timestamp 1797428442
+timestamp 1797922474
 transform 1 0 14244 0 1 3516
 box -246 -410 246 410
 use sky130_fd_pr__pfet_01v8_lvt_Y8KDKQ  MF
-timestamp 1797428442
+timestamp 1797922474
 transform 1 0 1393 0 1 3516
 box -423 -1219 423 1219
 use sky130_fd_pr__pfet_01v8_4RKC87  MKL
-timestamp 1797428442
+timestamp 1797922474
 transform 1 0 9856 0 1 3516
 box -996 -261 996 261
 use sky130_fd_pr__nfet_01v8_lvt_NTKBPW  MK
-timestamp 1797428442
+timestamp 1797922474
 transform 1 0 7512 0 1 3516
 box -296 -310 296 310
 use sky130_fd_pr__nfet_01v8_lvt_29U4N3  MN
-timestamp 1797428442
+timestamp 1797922474
 transform 1 0 2421 0 1 3516
 box -325 -710 325 710
-use sky130_fd_pr__nfet_01v8_lvt_KC4RPW  MR
-timestamp 1797428442
-transform 1 0 15045 0 1 3516
-box -275 -1710 275 1710
+use sky130_fd_pr__nfet_01v8_lvt_A37RPW  MR
+timestamp 1797922474
+transform 1 0 15261 0 1 3516
+box -491 -1710 491 1710
 use sky130_fd_pr__pfet_01v8_lvt_Y8KN2R  MS1
-timestamp 1797428442
+timestamp 1797922474
 transform 1 0 395 0 1 3516
 box -295 -1219 295 1219
 use sky130_fd_pr__nfet_01v8_29U4N3  MST
-timestamp 1797428442
+timestamp 1797922474
 transform 1 0 8334 0 1 3516
 box -246 -310 246 310
 use sky130_fd_pr__nfet_01v8_lvt_EF5ENQ  MX
-timestamp 1797428442
-transform 1 0 32491 0 1 3516
+timestamp 1797922474
+transform 1 0 32923 0 1 3516
 box -211 -1010 211 1010
 use sky130_fd_pr__pfet_01v8_lvt_Y8KDKQ  PC
-timestamp 1797428442
+timestamp 1797922474
 transform 1 0 13295 0 1 3516
 box -423 -1219 423 1219
 use sky130_fd_pr__pfet_01v8_lvt_Y8KN2R  PD
-timestamp 1797428442
+timestamp 1797922474
 transform 1 0 11427 0 1 3516
 box -295 -1219 295 1219
 use sky130_fd_pr__pfet_01v8_lvt_Y8KN2R  PM
-timestamp 1797428442
+timestamp 1797922474
 transform 1 0 12297 0 1 3516
 box -295 -1219 295 1219
 << labels >>
-rlabel metal1 0 78 34776 174 0 vss
+rlabel metal1 0 78 35236 174 0 vss
 port 5 nsew power bidirectional
-rlabel metal1 0 7158 34776 7254 0 vdd
+rlabel metal1 0 7158 35236 7254 0 vdd
 port 4 nsew power bidirectional
 rlabel metal3 117 6216 1966 6316 0 rref
 port 1 nsew signal bidirectional
-rlabel metal3 2113 6576 34243 6676 0 vmb
+rlabel metal3 2113 6576 34675 6676 0 vmb
 port 2 nsew signal bidirectional
-rlabel metal3 14787 6936 34523 7036 0 vtb
+rlabel metal3 14787 6936 34955 7036 0 vtb
 port 3 nsew signal bidirectional
 << properties >>
-string FIXED_BBOX 0 0 34776 7268
+string FIXED_BBOX 0 0 35236 7268
 << end >>

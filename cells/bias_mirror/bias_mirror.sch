@@ -288,9 +288,9 @@ C {lab_pin.sym} 880 700 0 0 {name=l58 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 920 730 0 1 {name=l59 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 920 700 0 1 {name=l60 sig_type=std_logic lab=nr}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 700 0 0 {name=MR
-W=30
+W=90
 L=0.25
-nf=2
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

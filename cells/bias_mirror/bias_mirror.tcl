@@ -25,7 +25,7 @@ set row [list \
     [list PM   $P                       20   0.35  2  c    vdd  pg   vdd] \
     [list PC   $P                       40   0.35  4  vtb  c    a    c] \
     [list MFS  $N                       2    0.5   1  vss  vcm  vmb  vss] \
-    [list MR   $N                       30   0.25  2  vss  nr   vtb  vss] \
+    [list MR   $N                       90   0.25  6  vss  nr   vtb  vss] \
     [list MCAP $N                       192  4     16 vss  vss  vtb  vss] \
     [list MFR  $N                       28   0.15  4  vcm  vdd  vdd  vcm] \
     [list MX   $N                       8    0.15  1  nr   vtb  vcm  nr] ]

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797428442
+timestamp 1797922474
 << checkpaint >>
 rect -2256 -1521 2256 1521
 << nwell >>

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {dial-peak lane: 4 gain stages, pre-driver, open-drain output stage, bias from one external resistor (rref, supply-independent),} -40 -400 0 0 0.25 0.25 {}
+T {dial-peak lane: 2 gain stages, pre-driver, open-drain output stage, bias from one external resistor (rref, supply-independent),} -40 -400 0 0 0.25 0.25 {}
 T {peaking DAC (p3..p0 -> vctrl), modulation DAC (m3..m0 -> Imod 2 to 8 mA) and the crossing-point (offset) trim
 (os, o3..o0: sign and magnitude; it sets the first stage's follower gates, tsp / tsn, a few mV per code below VDD).} -40 -370 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=inp}
@@ -64,30 +64,10 @@ C {lab_pin.sym} 1450 50 0 1 {name=l25 sig_type=std_logic lab=a2p}
 C {lab_pin.sym} 1450 70 0 1 {name=l26 sig_type=std_logic lab=a2n}
 C {lab_pin.sym} 1450 90 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1450 110 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {gain_stage/gain_stage.sym} 1700 100 0 0 {name=x3
-}
-C {lab_pin.sym} 1550 50 0 0 {name=l29 sig_type=std_logic lab=a2p}
-C {lab_pin.sym} 1550 70 0 0 {name=l30 sig_type=std_logic lab=a2n}
-C {lab_pin.sym} 1550 90 0 0 {name=l31 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1550 110 0 0 {name=l32 sig_type=std_logic lab=vtb}
-C {lab_pin.sym} 1850 50 0 1 {name=l33 sig_type=std_logic lab=a3p}
-C {lab_pin.sym} 1850 70 0 1 {name=l34 sig_type=std_logic lab=a3n}
-C {lab_pin.sym} 1850 90 0 1 {name=l35 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1850 110 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {gain_stage/gain_stage.sym} 2100 100 0 0 {name=x4
-}
-C {lab_pin.sym} 1950 50 0 0 {name=l37 sig_type=std_logic lab=a3p}
-C {lab_pin.sym} 1950 70 0 0 {name=l38 sig_type=std_logic lab=a3n}
-C {lab_pin.sym} 1950 90 0 0 {name=l39 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1950 110 0 0 {name=l40 sig_type=std_logic lab=vtb}
-C {lab_pin.sym} 2250 50 0 1 {name=l41 sig_type=std_logic lab=a4p}
-C {lab_pin.sym} 2250 70 0 1 {name=l42 sig_type=std_logic lab=a4n}
-C {lab_pin.sym} 2250 90 0 1 {name=l43 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2250 110 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {pre_driver/pre_driver.sym} 100 400 0 0 {name=xpre
 }
-C {lab_pin.sym} -50 370 0 0 {name=l45 sig_type=std_logic lab=a4p}
-C {lab_pin.sym} -50 390 0 0 {name=l46 sig_type=std_logic lab=a4n}
+C {lab_pin.sym} -50 370 0 0 {name=l45 sig_type=std_logic lab=a2p}
+C {lab_pin.sym} -50 390 0 0 {name=l46 sig_type=std_logic lab=a2n}
 C {lab_pin.sym} -50 410 0 0 {name=l47 sig_type=std_logic lab=vtb}
 C {lab_pin.sym} 250 370 0 1 {name=l48 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 250 390 0 1 {name=l49 sig_type=std_logic lab=bn}
@@ -114,10 +94,6 @@ C {lab_pin.sym} 1050 130 0 1 {name=l200 sig_type=std_logic lab=tsp}
 C {lab_pin.sym} 1050 150 0 1 {name=l201 sig_type=std_logic lab=tsn}
 C {lab_pin.sym} 1450 130 0 1 {name=l202 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1450 150 0 1 {name=l203 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1850 130 0 1 {name=l204 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1850 150 0 1 {name=l205 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2250 130 0 1 {name=l206 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2250 150 0 1 {name=l207 sig_type=std_logic lab=vdd}
 C {offset_dac/offset_dac.sym} 500 700 0 0 {name=xos
 }
 C {lab_pin.sym} 350 650 0 0 {name=l210 sig_type=std_logic lab=vmb}

@@ -1,10 +1,11 @@
 # mod_dac: the modulation current DAC, Imod = (4.25 + code) x unit (schematic mod_dac.sch).
-# Bottom row over a 1.6 um vss rail: 21 unit sinks (lvt 43.2/0.5, 4 fingers of 10.8, gate vmb) and the quarter
-# unit (lvt 10.8/0.5, one finger) in the order
+# Bottom row over a 1.6 um vss rail: 21 unit sinks (lvt 44/0.5, 4 fingers of 11, gate vmb) and the quarter
+# unit (lvt 11/0.5, one finger) in the order
 #   D b 3 2 3 1 3 2 3 b 0 b 3 2 3 1 3 2 3 b q D   (b: base units, k: bit k, q: quarter unit, D: dummy on vss);
 # the four base units and every bit share their centroid (the slot of bit 0); the quarter unit sits beside the
-# right dummy. Above each active sink its switch (lvt 43.2/0.15, 4 fingers, gate m<k>, or vdd for a base unit;
-# the quarter unit's is lvt 10.8/0.15, one finger, gate vdd).
+# right dummy. Above each active sink its switch (lvt 21.6/0.15, 2 fingers, gate m<k>, or vdd for a base unit;
+# the quarter unit's is lvt 5.4/0.15, one finger, gate vdd): half the sink's width, so the output pair's source s
+# carries less switch capacitance (issue 50).
 # Between the rows, met3 buses c_b, c0..c3 join each bit's sink drains and switch sources (one met2 line per
 # unit, via2 on its own bus); the quarter unit's c node (cq) is its met2 line alone, under the buses.
 # Above the switches met3 gate lines (m0..m3, vdd) and the 2 um s bus.
@@ -20,8 +21,10 @@ set order {D b 3 2 3 1 3 2 3 b 0 b 3 2 3 1 3 2 3 b q D}
 set base 2.0; set gap 0.5
 set x 0.3; set n 0
 set sinks {}
-# Unit: 4 fingers of 10.8 um; the quarter unit one finger of the same.
-set W 43.2; set NF 4; set WQ 10.8
+# Unit sink: 4 fingers of 11 um; the quarter unit one finger of the same. Switches: 2 fingers of 10.8 um; the
+# quarter unit's one finger of 5.4 um.
+set W 44; set NF 4; set WQ 11
+set WS 21.6; set NFS 2; set WSQ 5.4
 foreach k $order {
     if {$k eq "q"} { set w $WQ; set nf 1 } else { set w $W; set nf $NF }
     set d [dp::device MC$n sky130_fd_pr__nfet_01v8_lvt $w 0.5 $nf 0 0 viagb 100 viagt 100]
@@ -94,7 +97,7 @@ set n 0
 foreach d $sinks {
     set k [dict get $d bit]
     if {$k eq "D"} { lappend sws {}; incr n; continue }
-    if {$k eq "q"} { set w $WQ; set nf 1 } else { set w $W; set nf $NF }
+    if {$k eq "q"} { set w $WSQ; set nf 1 } else { set w $WS; set nf $NFS }
     set xc [expr {([dp::bb $d 0] + [dp::bb $d 2]) / 2.0}]
     set s [dp::device MS$n sky130_fd_pr__nfet_01v8_lvt $w 0.15 $nf $xc 0 viagb 100]
     set s [dp::place $s MS$n [expr {$xc - ([dp::bb $s 2] - [dp::bb $s 0]) / 2.0}] $base2]
@@ -113,7 +116,8 @@ foreach d $sinks s $sws {
     set cy2 [dp::centre_y $s]
     set g [dp::strap_gates $s right]
     if {$k eq "q"} {
-        set b [dp::strap_sd $s [expr {$cy2 - 3.0}] [expr {$cy2 + 3.0}] [expr {$xc - 0.66}] [expr {$xc + 0.66}] 3.6]
+        # its one 5.4 um finger: three via rows a bar, the bars 1.3 um either side of the centre
+        set b [dp::strap_sd $s [expr {$cy2 - 1.3}] [expr {$cy2 + 1.3}] [expr {$xc - 0.66}] [expr {$xc + 0.66}] 1.6]
     } else {
         set b [dp::strap_sd $s [expr {$cy2 - 3.0}] [expr {$cy2 + 3.0}] "" "" 3.6]
     }
@@ -130,8 +134,10 @@ foreach d $sinks s $sws {
         dp::vline2 $xd [lindex $db 1] $ys
         foreach dy {-0.5 0.5} { dp::via2 $xd [expr {$ys + $dy}] }
     } else {
-        # 2 um met2 strap from the drain bar up through the gate lines into the s bus (clear of the gate riser)
-        set xd1 [lindex $db 0]; set xd2 [expr {$xc + 0.9}]
+        # met2 strap from the drain bar up through the gate lines into the s bus, up to 0.9 um right of the centre
+        # and clear of the gate line that climbs from the riser (met2 spacing)
+        set xgr [expr {([lindex $g 0] + [lindex $g 2]) / 2.0}]
+        set xd1 [lindex $db 0]; set xd2 [expr {min($xc + 0.9, $xgr - 0.16 - 0.16)}]
         dp::rect metal2 $xd1 [lindex $db 1] $xd2 [expr {$ys + 0.8}]
         for {set xv [expr {$xd1 + 0.3}]} {$xv < $xd2 - 0.25} {set xv [expr {$xv + 0.6}]} {
             foreach dy {-0.5 0.1 0.7} { dp::via2 $xv [expr {$ys + $dy - 0.1}] }
@@ -150,7 +156,8 @@ foreach d $sinks s $sws {
     dp::via2 $xg $ygl
     # Body (vss): the switch ring's bottom metal down to the sink ring's top metal (the quarter unit: right of
     # its c line).
-    set xb [expr {$k eq "q" ? $xc + 0.5 : [dp::bb $s 0] + 0.5}]
+    # (a unit switch: at its ring's left end, clear of the c line 0.5 um left of the centre)
+    set xb [expr {$k eq "q" ? $xc + 0.5 : [dp::bb $s 0] + 0.25}]
     set rb [lindex [lsort -real -index 1 [dict get $s guard]] 0]
     set rt [lindex [lsort -real -index 1 [dict get $d guard]] end]
     dp::via1 $xb [expr {([lindex $rb 1] + [lindex $rb 3]) / 2.0}]

@@ -1,34 +1,34 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797409786
+timestamp 1797922473
 << checkpaint >>
-rect -1260 3980 30056 6596
-rect -1856 2690 1856 3770
-rect 20464 3220 24176 3980
-rect 24873 3220 29858 3980
+rect -1260 4164 30056 6780
+rect -1856 2690 1856 3870
+rect 20464 3220 24176 4164
+rect 24873 3220 29858 4164
 rect 20464 3018 29858 3220
 rect 20464 2690 29916 3018
 rect -1856 1879 29916 2690
 rect -2285 1356 29916 1879
 rect -2285 -1260 30056 1356
 rect -2285 -1879 2285 -1260
-rect -1856 -3770 1856 -1879
+rect -1856 -3870 1856 -1879
 << metal1 >>
-rect 0 5314 28796 5336
-rect 0 5262 26139 5314
-rect 26191 5262 26747 5314
-rect 26799 5262 27605 5314
-rect 27657 5262 28463 5314
-rect 28515 5262 28796 5314
-rect 0 5240 28796 5262
+rect 0 5498 28796 5520
+rect 0 5446 26139 5498
+rect 26191 5446 26747 5498
+rect 26799 5446 27605 5498
+rect 27657 5446 28463 5498
+rect 28515 5446 28796 5498
+rect 0 5424 28796 5446
 rect 22723 1466 22775 1472
 rect 22723 1408 22775 1414
 rect 23238 562 23296 1960
 rect 23900 562 23958 1960
 rect 24562 562 24620 1960
 rect 25224 562 25282 1960
-rect 26664 1682 28598 5240
+rect 26664 1682 28598 5424
 rect 26139 1498 26191 1504
 rect 26139 1440 26191 1446
 rect 26747 1165 26799 1171
@@ -183,10 +183,10 @@ rect 21463 22 21865 74
 rect 21917 22 28796 74
 rect 0 0 28796 22
 << via1 >>
-rect 26139 5262 26191 5314
-rect 26747 5262 26799 5314
-rect 27605 5262 27657 5314
-rect 28463 5262 28515 5314
+rect 26139 5446 26191 5498
+rect 26747 5446 26799 5498
+rect 27605 5446 27657 5498
+rect 28463 5446 28515 5498
 rect 22723 1414 22775 1466
 rect 26139 1446 26191 1498
 rect 26747 1113 26799 1165
@@ -259,9 +259,9 @@ rect 20553 22 20605 74
 rect 21411 22 21463 74
 rect 21865 22 21917 74
 << metal2 >>
-rect 26133 5314 26197 5336
-rect 26133 5262 26139 5314
-rect 26191 5262 26197 5314
+rect 26133 5498 26197 5520
+rect 26133 5446 26139 5498
+rect 26191 5446 26197 5498
 rect 22717 1588 22781 1600
 rect 22717 1532 22721 1588
 rect 22777 1532 22781 1588
@@ -562,17 +562,17 @@ rect 25772 1588 25836 1600
 rect 25772 1532 25776 1588
 rect 25832 1532 25836 1588
 rect 25772 528 25836 1532
-rect 26133 1498 26197 5262
+rect 26133 1498 26197 5446
 rect 26133 1446 26139 1498
 rect 26191 1446 26197 1498
 rect 26133 1440 26197 1446
-rect 26741 5314 26805 5320
-rect 26741 5262 26747 5314
-rect 26799 5262 26805 5314
-rect 26741 1165 26805 5262
-rect 27599 5314 27663 5320
-rect 27599 5262 27605 5314
-rect 27657 5262 27663 5314
+rect 26741 5498 26805 5504
+rect 26741 5446 26747 5498
+rect 26799 5446 26805 5498
+rect 26741 1165 26805 5446
+rect 27599 5498 27663 5504
+rect 27599 5446 27605 5498
+rect 27657 5446 27663 5498
 rect 26741 1113 26747 1165
 rect 26799 1113 26805 1165
 rect 26741 1107 26805 1113
@@ -580,14 +580,14 @@ rect 27170 1588 27234 1600
 rect 27170 1532 27174 1588
 rect 27230 1532 27234 1588
 rect 27170 707 27234 1532
-rect 27599 1165 27663 5262
+rect 27599 1165 27663 5446
 rect 27599 1113 27605 1165
 rect 27657 1113 27663 1165
 rect 27599 1107 27663 1113
-rect 28457 5314 28521 5320
-rect 28457 5262 28463 5314
-rect 28515 5262 28521 5314
-rect 28457 1165 28521 5262
+rect 28457 5498 28521 5504
+rect 28457 5446 28463 5498
+rect 28515 5446 28521 5498
+rect 28457 1165 28521 5446
 rect 28457 1113 28463 1165
 rect 28515 1113 28521 1165
 rect 28457 1107 28521 1113
@@ -690,106 +690,106 @@ rect 60 812 11233 868
 rect 11289 812 23035 868
 rect 23091 812 25464 868
 rect 60 790 25464 812
-use sky130_fd_pr__nfet_01v8_lvt_M49WE4  MB
-timestamp 1797409785
-transform 1 0 22320 0 1 2630
-box -596 -2510 596 2510
+use sky130_fd_pr__nfet_01v8_lvt_4WTZL7  MB
+timestamp 1797922473
+transform 1 0 22320 0 1 2730
+box -596 -2610 596 2610
 use sky130_fd_pr__pfet_01v8_KDFLJ6  MCAP
-timestamp 1797409785
+timestamp 1797922473
 transform 1 0 27631 0 1 1139
 box -1025 -619 1025 619
 use sky130_fd_pr__nfet_01v8_QLRK3U  MS0
-timestamp 1797409786
+timestamp 1797922473
 transform 1 0 23267 0 1 430
 box -211 -310 211 310
 use sky130_fd_pr__nfet_01v8_QLRK3U  MS1
-timestamp 1797409786
+timestamp 1797922473
 transform 1 0 23929 0 1 430
 box -211 -310 211 310
 use sky130_fd_pr__nfet_01v8_QLRK3U  MS2
-timestamp 1797409786
+timestamp 1797922473
 transform 1 0 24591 0 1 430
 box -211 -310 211 310
 use sky130_fd_pr__nfet_01v8_QLRK3U  MS3
-timestamp 1797409786
+timestamp 1797922473
 transform 1 0 25253 0 1 430
 box -211 -310 211 310
-use sky130_fd_pr__nfet_01v8_lvt_NVRCPW  MU0
-timestamp 1797409786
-transform 1 0 656 0 1 430
-box -596 -310 596 310
-use sky130_fd_pr__nfet_01v8_lvt_NVRCPW  MU1
-timestamp 1797409786
-transform 1 0 1928 0 1 430
-box -596 -310 596 310
-use sky130_fd_pr__nfet_01v8_lvt_NVRCPW  MU2
-timestamp 1797409786
-transform 1 0 3200 0 1 430
-box -596 -310 596 310
-use sky130_fd_pr__nfet_01v8_lvt_NVRCPW  MU3
-timestamp 1797409786
-transform 1 0 4472 0 1 430
-box -596 -310 596 310
-use sky130_fd_pr__nfet_01v8_lvt_NVRCPW  MU4
-timestamp 1797409786
-transform 1 0 5744 0 1 430
-box -596 -310 596 310
-use sky130_fd_pr__nfet_01v8_lvt_NVRCPW  MU5
-timestamp 1797409786
-transform 1 0 7016 0 1 430
-box -596 -310 596 310
-use sky130_fd_pr__nfet_01v8_lvt_NVRCPW  MU6
-timestamp 1797409786
-transform 1 0 8288 0 1 430
-box -596 -310 596 310
-use sky130_fd_pr__nfet_01v8_lvt_NVRCPW  MU7
-timestamp 1797409786
-transform 1 0 9560 0 1 430
-box -596 -310 596 310
-use sky130_fd_pr__nfet_01v8_lvt_NVRCPW  MU8
-timestamp 1797409786
-transform 1 0 10832 0 1 430
-box -596 -310 596 310
-use sky130_fd_pr__nfet_01v8_lvt_NVRCPW  MU9
-timestamp 1797409786
-transform 1 0 12104 0 1 430
-box -596 -310 596 310
-use sky130_fd_pr__nfet_01v8_lvt_NVRCPW  MU10
-timestamp 1797409786
-transform 1 0 13376 0 1 430
-box -596 -310 596 310
-use sky130_fd_pr__nfet_01v8_lvt_NVRCPW  MU11
-timestamp 1797409786
-transform 1 0 14648 0 1 430
-box -596 -310 596 310
-use sky130_fd_pr__nfet_01v8_lvt_NVRCPW  MU12
-timestamp 1797409786
-transform 1 0 15920 0 1 430
-box -596 -310 596 310
-use sky130_fd_pr__nfet_01v8_lvt_NVRCPW  MU13
-timestamp 1797409786
-transform 1 0 17192 0 1 430
-box -596 -310 596 310
-use sky130_fd_pr__nfet_01v8_lvt_NVRCPW  MU14
-timestamp 1797409786
-transform 1 0 18464 0 1 430
-box -596 -310 596 310
-use sky130_fd_pr__nfet_01v8_lvt_NVRCPW  MU15
-timestamp 1797409786
-transform 1 0 19736 0 1 430
-box -596 -310 596 310
-use sky130_fd_pr__nfet_01v8_lvt_NVRCPW  MU16
-timestamp 1797409786
-transform 1 0 21008 0 1 430
-box -596 -310 596 310
+use sky130_fd_pr__nfet_01v8_lvt_HRZYVJ  MU0
+timestamp 1797922473
+transform 1 0 656 0 1 440
+box -596 -320 596 320
+use sky130_fd_pr__nfet_01v8_lvt_HRZYVJ  MU1
+timestamp 1797922473
+transform 1 0 1928 0 1 440
+box -596 -320 596 320
+use sky130_fd_pr__nfet_01v8_lvt_HRZYVJ  MU2
+timestamp 1797922473
+transform 1 0 3200 0 1 440
+box -596 -320 596 320
+use sky130_fd_pr__nfet_01v8_lvt_HRZYVJ  MU3
+timestamp 1797922473
+transform 1 0 4472 0 1 440
+box -596 -320 596 320
+use sky130_fd_pr__nfet_01v8_lvt_HRZYVJ  MU4
+timestamp 1797922473
+transform 1 0 5744 0 1 440
+box -596 -320 596 320
+use sky130_fd_pr__nfet_01v8_lvt_HRZYVJ  MU5
+timestamp 1797922473
+transform 1 0 7016 0 1 440
+box -596 -320 596 320
+use sky130_fd_pr__nfet_01v8_lvt_HRZYVJ  MU6
+timestamp 1797922473
+transform 1 0 8288 0 1 440
+box -596 -320 596 320
+use sky130_fd_pr__nfet_01v8_lvt_HRZYVJ  MU7
+timestamp 1797922473
+transform 1 0 9560 0 1 440
+box -596 -320 596 320
+use sky130_fd_pr__nfet_01v8_lvt_HRZYVJ  MU8
+timestamp 1797922473
+transform 1 0 10832 0 1 440
+box -596 -320 596 320
+use sky130_fd_pr__nfet_01v8_lvt_HRZYVJ  MU9
+timestamp 1797922473
+transform 1 0 12104 0 1 440
+box -596 -320 596 320
+use sky130_fd_pr__nfet_01v8_lvt_HRZYVJ  MU10
+timestamp 1797922473
+transform 1 0 13376 0 1 440
+box -596 -320 596 320
+use sky130_fd_pr__nfet_01v8_lvt_HRZYVJ  MU11
+timestamp 1797922473
+transform 1 0 14648 0 1 440
+box -596 -320 596 320
+use sky130_fd_pr__nfet_01v8_lvt_HRZYVJ  MU12
+timestamp 1797922473
+transform 1 0 15920 0 1 440
+box -596 -320 596 320
+use sky130_fd_pr__nfet_01v8_lvt_HRZYVJ  MU13
+timestamp 1797922473
+transform 1 0 17192 0 1 440
+box -596 -320 596 320
+use sky130_fd_pr__nfet_01v8_lvt_HRZYVJ  MU14
+timestamp 1797922473
+transform 1 0 18464 0 1 440
+box -596 -320 596 320
+use sky130_fd_pr__nfet_01v8_lvt_HRZYVJ  MU15
+timestamp 1797922473
+transform 1 0 19736 0 1 440
+box -596 -320 596 320
+use sky130_fd_pr__nfet_01v8_lvt_HRZYVJ  MU16
+timestamp 1797922473
+transform 1 0 21008 0 1 440
+box -596 -320 596 320
 use sky130_fd_pr__res_xhigh_po_0p35_82NP65  R1
-timestamp 1797409785
+timestamp 1797922473
 transform 1 0 26165 0 1 902
 box -201 -782 201 782
 << labels >>
 rlabel metal1 0 0 28796 96 0 vss
 port 8 nsew power bidirectional
-rlabel metal1 0 5240 28796 5336 0 vdd
+rlabel metal1 0 5424 28796 5520 0 vdd
 port 7 nsew power bidirectional
 rlabel metal1 23238 1860 23296 1960 0 p0
 port 2 nsew signal bidirectional
@@ -804,5 +804,5 @@ port 1 nsew signal bidirectional
 rlabel metal3 22749 1510 28596 1610 0 vctrl
 port 6 nsew signal bidirectional
 << properties >>
-string FIXED_BBOX 0 0 28796 5336
+string FIXED_BBOX 0 0 28796 5520
 << end >>

@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {Peaking DAC: Vctrl = VDD - R (Ibase + code Iu), R = res_xhigh_po_0p35 (about 13 kohm). Code 0 gives the} -40 -400 0 0 0.25 0.25 {}
-T {highest Vctrl (most peaking), each step lowers it by about 25 mV. Units lvt 1/4 on vmb; pfet decap on vctrl.
+T {highest Vctrl (most peaking), each step lowers it by 25-28 mV. Base lvt 24/4, units lvt 1.1/4 on vmb (issue 50: the span moved
+down and widened for the 2-stage chain, 0.74-0.27 V over the corners); pfet decap on vctrl.
 The 15 units are laid out interleaved (3 2 3 1 3 2 3 0 3 2 3 1 3 2 3) between dummy units MDU1/MDU2 (drain, source on vss).} -40 -370 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=vmb}
 C {ipin.sym} -400 -160 0 0 {name=p2 lab=p0}
@@ -25,7 +26,7 @@ C {lab_pin.sym} 100 130 0 0 {name=l1 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 100 70 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 80 100 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 100 0 0 {name=MB
-W=23
+W=24
 L=4
 nf=1
 mult=1
@@ -61,7 +62,7 @@ C {lab_pin.sym} 880 100 0 0 {name=l9 sig_type=std_logic lab=p0}
 C {lab_pin.sym} 920 130 0 1 {name=l10 sig_type=std_logic lab=c0}
 C {lab_pin.sym} 920 100 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 100 0 0 {name=MC0
-W=1
+W=1.1
 L=4
 nf=1
 mult=1
@@ -97,7 +98,7 @@ C {lab_pin.sym} 1680 100 0 0 {name=l17 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 1720 130 0 1 {name=l18 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 1720 100 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 100 0 0 {name=MC1
-W=1
+W=1.1
 L=4
 nf=1
 mult=2
@@ -133,7 +134,7 @@ C {lab_pin.sym} 80 400 0 0 {name=l25 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 120 430 0 1 {name=l26 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 120 400 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 400 0 0 {name=MC2
-W=1
+W=1.1
 L=4
 nf=1
 mult=4
@@ -169,7 +170,7 @@ C {lab_pin.sym} 880 400 0 0 {name=l33 sig_type=std_logic lab=p3}
 C {lab_pin.sym} 920 430 0 1 {name=l34 sig_type=std_logic lab=c3}
 C {lab_pin.sym} 920 400 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 400 0 0 {name=MC3
-W=1
+W=1.1
 L=4
 nf=1
 mult=8
@@ -205,7 +206,7 @@ C {lab_pin.sym} 1680 400 0 0 {name=l41 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1720 370 0 1 {name=l42 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 400 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1000 0 0 {name=MDU1
-W=1
+W=1.1
 L=4
 nf=1
 mult=1
@@ -223,7 +224,7 @@ C {lab_pin.sym} 80 1000 0 0 {name=ldu1b sig_type=std_logic lab=vmb}
 C {lab_pin.sym} 120 1030 0 1 {name=ldu1c sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 1000 0 1 {name=ldu1d sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1000 0 0 {name=MDU2
-W=1
+W=1.1
 L=4
 nf=1
 mult=1

@@ -1,7 +1,7 @@
 # peak_dac: the 4-bit peaking DAC, Vctrl = VDD - R1 (Ibase + code Iu) (schematic peak_dac.sch).
 # One row over the vss rail, left to right:
-#   unit current sinks (lvt 1/4, gate vmb) interleaved D 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 D (bit k has 2^k units;
-#   D = dummy, drain and source on vss), MB (lvt 23/4, the base current), the bit switches MS0..MS3
+#   unit current sinks (lvt 1.1/4, gate vmb) interleaved D 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 D (bit k has 2^k units;
+#   D = dummy, drain and source on vss), MB (lvt 24/4, the base current), the bit switches MS0..MS3
 #   (nfet 1/0.15, gates p0..p3), R1 (res_xhigh_po_0p35 L 2, vctrl to vdd) and MCAP (pfet 8/4, vctrl to vdd).
 # vmb: met1 line over the units' and MB's bottom gate pads. Unit drains climb in met2 to met3 buses c0..c3,
 # which the switches' other side joins; vctrl is a met3 line above the buses; vdd is the rail on top.
@@ -13,14 +13,14 @@ set x 0.3
 set units {}
 set n 0
 foreach k {D 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 D} {
-    set d [dp::device MU$n sky130_fd_pr__nfet_01v8_lvt 1 4 1 0 0 viagb 100]
+    set d [dp::device MU$n sky130_fd_pr__nfet_01v8_lvt 1.1 4 1 0 0 viagb 100]
     set d [dp::place $d MU$n $x $base]
     dict set d bit $k
     lappend units $d
     set x [expr {[dp::bb $d 2] + $gap}]
     incr n
 }
-set mb [dp::device MB sky130_fd_pr__nfet_01v8_lvt 23 4 1 0 0 viagb 100]
+set mb [dp::device MB sky130_fd_pr__nfet_01v8_lvt 24 4 1 0 0 viagb 100]
 set mb [dp::place $mb MB [expr {$x + 0.2}] $base]
 set x [expr {[dp::bb $mb 2] + $gap}]
 set sw {}

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797409786
+timestamp 1797922473
 << checkpaint >>
 rect -1471 -1570 1471 1570
 << pwell >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797409785
+timestamp 1797922473
 << checkpaint >>
 rect -2285 -1879 2285 1879
 << nwell >>

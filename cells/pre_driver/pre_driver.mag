@@ -1,18 +1,16 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797890150
+timestamp 1797922476
 << checkpaint >>
-rect -1260 9408 7148 12024
-rect 397 9165 6336 9408
-rect 397 8694 7020 9165
-rect 206 5800 7020 8694
-rect -1200 3470 7020 5800
-rect -2723 1870 7020 3470
-rect -2723 1356 4246 1870
-rect 4436 1356 7020 1870
-rect -2723 -1260 7148 1356
-rect -2723 -3470 2723 -1260
+rect -1260 9868 8528 12484
+rect 397 9165 6336 9868
+rect 397 8694 8400 9165
+rect 206 5800 8400 8694
+rect -1200 3470 8400 5800
+rect -4667 1356 8400 3470
+rect -4667 -1260 8528 1356
+rect -4667 -3470 4667 -1260
 << dnwell >>
 rect 1546 5066 5266 7354
 << nwell >>
@@ -259,22 +257,22 @@ rect 4800 5438 4834 5472
 rect 5186 5146 5220 7274
 rect 1592 5112 5220 5146
 << metal1 >>
-rect 0 10742 5888 10764
-rect 0 10690 1663 10742
-rect 1715 10690 2583 10742
-rect 2635 10690 2683 10742
-rect 2735 10690 4261 10742
-rect 4313 10690 4361 10742
-rect 4413 10690 5888 10742
-rect 0 10668 5888 10690
-rect 2583 10103 2635 10109
-rect 2583 10045 2635 10051
-rect 2683 10103 2735 10109
-rect 2683 10045 2735 10051
-rect 4261 10103 4313 10109
-rect 4261 10045 4313 10051
-rect 4361 10103 4413 10109
-rect 4361 10045 4413 10051
+rect 0 11202 7268 11224
+rect 0 11150 1663 11202
+rect 1715 11150 2583 11202
+rect 2635 11150 2683 11202
+rect 2735 11150 4261 11202
+rect 4313 11150 4361 11202
+rect 4413 11150 7268 11202
+rect 0 11128 7268 11150
+rect 2583 10523 2635 10529
+rect 2583 10465 2635 10471
+rect 2683 10523 2735 10529
+rect 2683 10465 2735 10471
+rect 4261 10523 4313 10529
+rect 4261 10465 4313 10471
+rect 4361 10523 4413 10529
+rect 4361 10465 4413 10471
 rect 2583 8333 2635 8339
 rect 2583 8275 2635 8281
 rect 2683 8333 2735 8339
@@ -283,10 +281,10 @@ rect 4261 8333 4313 8339
 rect 4261 8275 4313 8281
 rect 4361 8333 4413 8339
 rect 4361 8275 4413 8281
-rect 5702 7899 5754 7905
-rect 1978 7850 5702 7896
-rect 5754 7850 5760 7896
-rect 5702 7841 5754 7847
+rect 7082 7899 7134 7905
+rect 1978 7850 7082 7896
+rect 7134 7850 7140 7896
+rect 7082 7841 7134 7847
 rect 1569 7317 5243 7331
 rect 1569 7308 1663 7317
 rect 1715 7308 5243 7317
@@ -421,7 +419,7 @@ rect 5163 5169 5186 7251
 rect 1626 5146 5186 5169
 rect 5220 5112 5243 7308
 rect 1569 5089 5243 5112
-rect 124 4362 2794 4408
+rect 124 4362 6682 4408
 rect 124 298 170 4362
 rect 309 3456 361 3462
 rect 309 3398 361 3404
@@ -447,6 +445,42 @@ rect 2469 3456 2521 3462
 rect 2469 3398 2521 3404
 rect 2685 3456 2737 3462
 rect 2685 3398 2737 3404
+rect 2901 3456 2953 3462
+rect 2901 3398 2953 3404
+rect 3117 3456 3169 3462
+rect 3117 3398 3169 3404
+rect 3333 3456 3385 3462
+rect 3333 3398 3385 3404
+rect 3549 3456 3601 3462
+rect 3549 3398 3601 3404
+rect 3765 3456 3817 3462
+rect 3765 3398 3817 3404
+rect 3981 3456 4033 3462
+rect 3981 3398 4033 3404
+rect 4197 3456 4249 3462
+rect 4197 3398 4249 3404
+rect 4413 3456 4465 3462
+rect 4413 3398 4465 3404
+rect 4629 3456 4681 3462
+rect 4629 3398 4681 3404
+rect 4845 3456 4897 3462
+rect 4845 3398 4897 3404
+rect 5061 3456 5113 3462
+rect 5061 3398 5113 3404
+rect 5277 3456 5329 3462
+rect 5277 3398 5329 3404
+rect 5493 3456 5545 3462
+rect 5493 3398 5545 3404
+rect 5709 3456 5761 3462
+rect 5709 3398 5761 3404
+rect 5925 3456 5977 3462
+rect 5925 3398 5977 3404
+rect 6141 3456 6193 3462
+rect 6141 3398 6193 3404
+rect 6357 3456 6409 3462
+rect 6357 3398 6409 3404
+rect 6573 3456 6625 3462
+rect 6573 3398 6625 3404
 rect 309 3356 361 3362
 rect 309 3298 361 3304
 rect 525 3356 577 3362
@@ -471,6 +505,42 @@ rect 2469 3356 2521 3362
 rect 2469 3298 2521 3304
 rect 2685 3356 2737 3362
 rect 2685 3298 2737 3304
+rect 2901 3356 2953 3362
+rect 2901 3298 2953 3304
+rect 3117 3356 3169 3362
+rect 3117 3298 3169 3304
+rect 3333 3356 3385 3362
+rect 3333 3298 3385 3304
+rect 3549 3356 3601 3362
+rect 3549 3298 3601 3304
+rect 3765 3356 3817 3362
+rect 3765 3298 3817 3304
+rect 3981 3356 4033 3362
+rect 3981 3298 4033 3304
+rect 4197 3356 4249 3362
+rect 4197 3298 4249 3304
+rect 4413 3356 4465 3362
+rect 4413 3298 4465 3304
+rect 4629 3356 4681 3362
+rect 4629 3298 4681 3304
+rect 4845 3356 4897 3362
+rect 4845 3298 4897 3304
+rect 5061 3356 5113 3362
+rect 5061 3298 5113 3304
+rect 5277 3356 5329 3362
+rect 5277 3298 5329 3304
+rect 5493 3356 5545 3362
+rect 5493 3298 5545 3304
+rect 5709 3356 5761 3362
+rect 5709 3298 5761 3304
+rect 5925 3356 5977 3362
+rect 5925 3298 5977 3304
+rect 6141 3356 6193 3362
+rect 6141 3298 6193 3304
+rect 6357 3356 6409 3362
+rect 6357 3298 6409 3304
+rect 6573 3356 6625 3362
+rect 6573 3298 6625 3304
 rect 309 3256 361 3262
 rect 309 3198 361 3204
 rect 525 3256 577 3262
@@ -495,6 +565,42 @@ rect 2469 3256 2521 3262
 rect 2469 3198 2521 3204
 rect 2685 3256 2737 3262
 rect 2685 3198 2737 3204
+rect 2901 3256 2953 3262
+rect 2901 3198 2953 3204
+rect 3117 3256 3169 3262
+rect 3117 3198 3169 3204
+rect 3333 3256 3385 3262
+rect 3333 3198 3385 3204
+rect 3549 3256 3601 3262
+rect 3549 3198 3601 3204
+rect 3765 3256 3817 3262
+rect 3765 3198 3817 3204
+rect 3981 3256 4033 3262
+rect 3981 3198 4033 3204
+rect 4197 3256 4249 3262
+rect 4197 3198 4249 3204
+rect 4413 3256 4465 3262
+rect 4413 3198 4465 3204
+rect 4629 3256 4681 3262
+rect 4629 3198 4681 3204
+rect 4845 3256 4897 3262
+rect 4845 3198 4897 3204
+rect 5061 3256 5113 3262
+rect 5061 3198 5113 3204
+rect 5277 3256 5329 3262
+rect 5277 3198 5329 3204
+rect 5493 3256 5545 3262
+rect 5493 3198 5545 3204
+rect 5709 3256 5761 3262
+rect 5709 3198 5761 3204
+rect 5925 3256 5977 3262
+rect 5925 3198 5977 3204
+rect 6141 3256 6193 3262
+rect 6141 3198 6193 3204
+rect 6357 3256 6409 3262
+rect 6357 3198 6409 3204
+rect 6573 3256 6625 3262
+rect 6573 3198 6625 3204
 rect 201 1456 253 1462
 rect 201 1398 253 1404
 rect 417 1456 469 1462
@@ -521,6 +627,42 @@ rect 2577 1456 2629 1462
 rect 2577 1398 2629 1404
 rect 2793 1456 2845 1462
 rect 2793 1398 2845 1404
+rect 3009 1456 3061 1462
+rect 3009 1398 3061 1404
+rect 3225 1456 3277 1462
+rect 3225 1398 3277 1404
+rect 3441 1456 3493 1462
+rect 3441 1398 3493 1404
+rect 3657 1456 3709 1462
+rect 3657 1398 3709 1404
+rect 3873 1456 3925 1462
+rect 3873 1398 3925 1404
+rect 4089 1456 4141 1462
+rect 4089 1398 4141 1404
+rect 4305 1456 4357 1462
+rect 4305 1398 4357 1404
+rect 4521 1456 4573 1462
+rect 4521 1398 4573 1404
+rect 4737 1456 4789 1462
+rect 4737 1398 4789 1404
+rect 4953 1456 5005 1462
+rect 4953 1398 5005 1404
+rect 5169 1456 5221 1462
+rect 5169 1398 5221 1404
+rect 5385 1456 5437 1462
+rect 5385 1398 5437 1404
+rect 5601 1456 5653 1462
+rect 5601 1398 5653 1404
+rect 5817 1456 5869 1462
+rect 5817 1398 5869 1404
+rect 6033 1456 6085 1462
+rect 6033 1398 6085 1404
+rect 6249 1456 6301 1462
+rect 6249 1398 6301 1404
+rect 6465 1456 6517 1462
+rect 6465 1398 6517 1404
+rect 6681 1456 6733 1462
+rect 6681 1398 6733 1404
 rect 201 1356 253 1362
 rect 201 1298 253 1304
 rect 417 1356 469 1362
@@ -547,6 +689,42 @@ rect 2577 1356 2629 1362
 rect 2577 1298 2629 1304
 rect 2793 1356 2845 1362
 rect 2793 1298 2845 1304
+rect 3009 1356 3061 1362
+rect 3009 1298 3061 1304
+rect 3225 1356 3277 1362
+rect 3225 1298 3277 1304
+rect 3441 1356 3493 1362
+rect 3441 1298 3493 1304
+rect 3657 1356 3709 1362
+rect 3657 1298 3709 1304
+rect 3873 1356 3925 1362
+rect 3873 1298 3925 1304
+rect 4089 1356 4141 1362
+rect 4089 1298 4141 1304
+rect 4305 1356 4357 1362
+rect 4305 1298 4357 1304
+rect 4521 1356 4573 1362
+rect 4521 1298 4573 1304
+rect 4737 1356 4789 1362
+rect 4737 1298 4789 1304
+rect 4953 1356 5005 1362
+rect 4953 1298 5005 1304
+rect 5169 1356 5221 1362
+rect 5169 1298 5221 1304
+rect 5385 1356 5437 1362
+rect 5385 1298 5437 1304
+rect 5601 1356 5653 1362
+rect 5601 1298 5653 1304
+rect 5817 1356 5869 1362
+rect 5817 1298 5869 1304
+rect 6033 1356 6085 1362
+rect 6033 1298 6085 1304
+rect 6249 1356 6301 1362
+rect 6249 1298 6301 1304
+rect 6465 1356 6517 1362
+rect 6465 1298 6517 1304
+rect 6681 1356 6733 1362
+rect 6681 1298 6733 1304
 rect 201 1256 253 1262
 rect 201 1198 253 1204
 rect 417 1256 469 1262
@@ -573,30 +751,68 @@ rect 2577 1256 2629 1262
 rect 2577 1198 2629 1204
 rect 2793 1256 2845 1262
 rect 2793 1198 2845 1204
-rect 124 252 2686 298
-rect 118 96 2928 196
-rect 0 74 5888 96
+rect 3009 1256 3061 1262
+rect 3009 1198 3061 1204
+rect 3225 1256 3277 1262
+rect 3225 1198 3277 1204
+rect 3441 1256 3493 1262
+rect 3441 1198 3493 1204
+rect 3657 1256 3709 1262
+rect 3657 1198 3709 1204
+rect 3873 1256 3925 1262
+rect 3873 1198 3925 1204
+rect 4089 1256 4141 1262
+rect 4089 1198 4141 1204
+rect 4305 1256 4357 1262
+rect 4305 1198 4357 1204
+rect 4521 1256 4573 1262
+rect 4521 1198 4573 1204
+rect 4737 1256 4789 1262
+rect 4737 1198 4789 1204
+rect 4953 1256 5005 1262
+rect 4953 1198 5005 1204
+rect 5169 1256 5221 1262
+rect 5169 1198 5221 1204
+rect 5385 1256 5437 1262
+rect 5385 1198 5437 1204
+rect 5601 1256 5653 1262
+rect 5601 1198 5653 1204
+rect 5817 1256 5869 1262
+rect 5817 1198 5869 1204
+rect 6033 1256 6085 1262
+rect 6033 1198 6085 1204
+rect 6249 1256 6301 1262
+rect 6249 1198 6301 1204
+rect 6465 1256 6517 1262
+rect 6465 1198 6517 1204
+rect 6681 1256 6733 1262
+rect 6681 1198 6733 1204
+rect 124 252 6574 298
+rect 118 96 6816 196
+rect 0 74 7268 96
 rect 0 22 206 74
-rect 258 22 1497 74
-rect 1549 22 2788 74
-rect 2840 22 5702 74
-rect 5754 22 5888 74
-rect 0 0 5888 22
+rect 258 22 1824 74
+rect 1876 22 3441 74
+rect 3493 22 5059 74
+rect 5111 22 6676 74
+rect 6728 22 7082 74
+rect 7134 22 7268 74
+rect 0 0 7268 22
 << via1 >>
-rect 1663 10690 1715 10742
-rect 2583 10690 2635 10742
-rect 2683 10690 2735 10742
-rect 4261 10690 4313 10742
-rect 4361 10690 4413 10742
-rect 2583 10051 2635 10103
-rect 2683 10051 2735 10103
-rect 4261 10051 4313 10103
-rect 4361 10051 4413 10103
+rect 1663 11150 1715 11202
+rect 2583 11150 2635 11202
+rect 2683 11150 2735 11202
+rect 4261 11150 4313 11202
+rect 4361 11150 4413 11202
+rect 2583 10471 2635 10523
+rect 2683 10471 2735 10523
+rect 4261 10471 4313 10523
+rect 4361 10471 4413 10523
 rect 2583 8281 2635 8333
 rect 2683 8281 2735 8333
 rect 4261 8281 4313 8333
 rect 4361 8281 4413 8333
-rect 5702 7847 5754 7899
+rect 7082 7847 7134 7899
 rect 1663 7308 1715 7317
 rect 1663 7274 1715 7308
 rect 1663 7265 1715 7274
@@ -642,6 +858,24 @@ rect 2037 3404 2089 3456
 rect 2253 3404 2305 3456
 rect 2469 3404 2521 3456
 rect 2685 3404 2737 3456
+rect 2901 3404 2953 3456
+rect 3117 3404 3169 3456
+rect 3333 3404 3385 3456
+rect 3549 3404 3601 3456
+rect 3765 3404 3817 3456
+rect 3981 3404 4033 3456
+rect 4197 3404 4249 3456
+rect 4413 3404 4465 3456
+rect 4629 3404 4681 3456
+rect 4845 3404 4897 3456
+rect 5061 3404 5113 3456
+rect 5277 3404 5329 3456
+rect 5493 3404 5545 3456
+rect 5709 3404 5761 3456
+rect 5925 3404 5977 3456
+rect 6141 3404 6193 3456
+rect 6357 3404 6409 3456
+rect 6573 3404 6625 3456
 rect 309 3304 361 3356
 rect 525 3304 577 3356
 rect 741 3304 793 3356
@@ -654,6 +888,24 @@ rect 2037 3304 2089 3356
 rect 2253 3304 2305 3356
 rect 2469 3304 2521 3356
 rect 2685 3304 2737 3356
+rect 2901 3304 2953 3356
+rect 3117 3304 3169 3356
+rect 3333 3304 3385 3356
+rect 3549 3304 3601 3356
+rect 3765 3304 3817 3356
+rect 3981 3304 4033 3356
+rect 4197 3304 4249 3356
+rect 4413 3304 4465 3356
+rect 4629 3304 4681 3356
+rect 4845 3304 4897 3356
+rect 5061 3304 5113 3356
+rect 5277 3304 5329 3356
+rect 5493 3304 5545 3356
+rect 5709 3304 5761 3356
+rect 5925 3304 5977 3356
+rect 6141 3304 6193 3356
+rect 6357 3304 6409 3356
+rect 6573 3304 6625 3356
 rect 309 3204 361 3256
 rect 525 3204 577 3256
 rect 741 3204 793 3256
@@ -666,6 +918,24 @@ rect 2037 3204 2089 3256
 rect 2253 3204 2305 3256
 rect 2469 3204 2521 3256
 rect 2685 3204 2737 3256
+rect 2901 3204 2953 3256
+rect 3117 3204 3169 3256
+rect 3333 3204 3385 3256
+rect 3549 3204 3601 3256
+rect 3765 3204 3817 3256
+rect 3981 3204 4033 3256
+rect 4197 3204 4249 3256
+rect 4413 3204 4465 3256
+rect 4629 3204 4681 3256
+rect 4845 3204 4897 3256
+rect 5061 3204 5113 3256
+rect 5277 3204 5329 3256
+rect 5493 3204 5545 3256
+rect 5709 3204 5761 3256
+rect 5925 3204 5977 3256
+rect 6141 3204 6193 3256
+rect 6357 3204 6409 3256
+rect 6573 3204 6625 3256
 rect 201 1404 253 1456
 rect 417 1404 469 1456
 rect 633 1404 685 1456
@@ -679,6 +949,24 @@ rect 2145 1404 2197 1456
 rect 2361 1404 2413 1456
 rect 2577 1404 2629 1456
 rect 2793 1404 2845 1456
+rect 3009 1404 3061 1456
+rect 3225 1404 3277 1456
+rect 3441 1404 3493 1456
+rect 3657 1404 3709 1456
+rect 3873 1404 3925 1456
+rect 4089 1404 4141 1456
+rect 4305 1404 4357 1456
+rect 4521 1404 4573 1456
+rect 4737 1404 4789 1456
+rect 4953 1404 5005 1456
+rect 5169 1404 5221 1456
+rect 5385 1404 5437 1456
+rect 5601 1404 5653 1456
+rect 5817 1404 5869 1456
+rect 6033 1404 6085 1456
+rect 6249 1404 6301 1456
+rect 6465 1404 6517 1456
+rect 6681 1404 6733 1456
 rect 201 1304 253 1356
 rect 417 1304 469 1356
 rect 633 1304 685 1356
@@ -692,6 +980,24 @@ rect 2145 1304 2197 1356
 rect 2361 1304 2413 1356
 rect 2577 1304 2629 1356
 rect 2793 1304 2845 1356
+rect 3009 1304 3061 1356
+rect 3225 1304 3277 1356
+rect 3441 1304 3493 1356
+rect 3657 1304 3709 1356
+rect 3873 1304 3925 1356
+rect 4089 1304 4141 1356
+rect 4305 1304 4357 1356
+rect 4521 1304 4573 1356
+rect 4737 1304 4789 1356
+rect 4953 1304 5005 1356
+rect 5169 1304 5221 1356
+rect 5385 1304 5437 1356
+rect 5601 1304 5653 1356
+rect 5817 1304 5869 1356
+rect 6033 1304 6085 1356
+rect 6249 1304 6301 1356
+rect 6465 1304 6517 1356
+rect 6681 1304 6733 1356
 rect 201 1204 253 1256
 rect 417 1204 469 1256
 rect 633 1204 685 1256
@@ -705,33 +1011,53 @@ rect 2145 1204 2197 1256
 rect 2361 1204 2413 1256
 rect 2577 1204 2629 1256
 rect 2793 1204 2845 1256
+rect 3009 1204 3061 1256
+rect 3225 1204 3277 1256
+rect 3441 1204 3493 1256
+rect 3657 1204 3709 1256
+rect 3873 1204 3925 1256
+rect 4089 1204 4141 1256
+rect 4305 1204 4357 1256
+rect 4521 1204 4573 1256
+rect 4737 1204 4789 1256
+rect 4953 1204 5005 1256
+rect 5169 1204 5221 1256
+rect 5385 1204 5437 1256
+rect 5601 1204 5653 1256
+rect 5817 1204 5869 1256
+rect 6033 1204 6085 1256
+rect 6249 1204 6301 1256
+rect 6465 1204 6517 1256
+rect 6681 1204 6733 1256
 rect 206 22 258 74
-rect 1497 22 1549 74
-rect 2788 22 2840 74
-rect 5702 22 5754 74
+rect 1824 22 1876 74
+rect 3441 22 3493 74
+rect 5059 22 5111 74
+rect 6676 22 6728 74
+rect 7082 22 7134 74
 << metal2 >>
-rect 1657 10742 1721 10764
-rect 1657 10690 1663 10742
-rect 1715 10690 1721 10742
-rect 1657 7317 1721 10690
-rect 2559 10742 2759 10764
-rect 2559 10690 2583 10742
-rect 2635 10690 2683 10742
-rect 2735 10690 2759 10742
-rect 2559 10103 2759 10690
-rect 2559 10051 2583 10103
-rect 2635 10051 2683 10103
-rect 2735 10051 2759 10103
-rect 2559 10017 2759 10051
-rect 4237 10742 4437 10764
-rect 4237 10690 4261 10742
-rect 4313 10690 4361 10742
-rect 4413 10690 4437 10742
-rect 4237 10103 4437 10690
-rect 4237 10051 4261 10103
-rect 4313 10051 4361 10103
-rect 4413 10051 4437 10103
-rect 4237 10017 4437 10051
+rect 1657 11202 1721 11224
+rect 1657 11150 1663 11202
+rect 1715 11150 1721 11202
+rect 1657 7317 1721 11150
+rect 2559 11202 2759 11224
+rect 2559 11150 2583 11202
+rect 2635 11150 2683 11202
+rect 2735 11150 2759 11202
+rect 2559 10523 2759 11150
+rect 2559 10471 2583 10523
+rect 2635 10471 2683 10523
+rect 2735 10471 2759 10523
+rect 2559 10437 2759 10471
+rect 4237 11202 4437 11224
+rect 4237 11150 4261 11202
+rect 4313 11150 4361 11202
+rect 4413 11150 4437 11202
+rect 4237 10523 4437 11150
+rect 4237 10471 4261 10523
+rect 4313 10471 4361 10523
+rect 4413 10471 4437 10523
+rect 4237 10437 4437 10471
 rect 1657 7265 1663 7317
 rect 1715 7265 1721 7317
 rect 1657 7259 1721 7265
@@ -745,9 +1071,9 @@ rect 4237 8281 4261 8333
 rect 4313 8281 4361 8333
 rect 4413 8281 4437 8333
 rect 4237 6570 4437 8281
-rect 5696 7899 5760 7905
-rect 5696 7847 5702 7899
-rect 5754 7847 5760 7899
+rect 7076 7899 7140 7905
+rect 7076 7847 7082 7899
+rect 7134 7847 7140 7899
 rect 1920 6516 3126 6570
 rect 1920 6464 2017 6516
 rect 2069 6464 2209 6516
@@ -800,7 +1126,7 @@ rect 4828 5379 4892 5850
 rect 4828 5327 4834 5379
 rect 4886 5327 4892 5379
 rect 4828 5321 4892 5327
-rect 200 3456 3506 3530
+rect 200 3456 6734 3530
 rect 200 3404 309 3456
 rect 361 3404 525 3456
 rect 577 3404 741 3456
@@ -813,8 +1139,26 @@ rect 1873 3404 2037 3456
 rect 2089 3404 2253 3456
 rect 2305 3404 2469 3456
 rect 2521 3404 2685 3456
-rect 2737 3404 3506 3456
-rect 200 3356 3506 3404
+rect 2737 3404 2901 3456
+rect 2953 3404 3117 3456
+rect 3169 3404 3333 3456
+rect 3385 3404 3549 3456
+rect 3601 3404 3765 3456
+rect 3817 3404 3981 3456
+rect 4033 3404 4197 3456
+rect 4249 3404 4413 3456
+rect 4465 3404 4629 3456
+rect 4681 3404 4845 3456
+rect 4897 3404 5061 3456
+rect 5113 3404 5277 3456
+rect 5329 3404 5493 3456
+rect 5545 3404 5709 3456
+rect 5761 3404 5925 3456
+rect 5977 3404 6141 3456
+rect 6193 3404 6357 3456
+rect 6409 3404 6573 3456
+rect 6625 3404 6734 3456
+rect 200 3356 6734 3404
 rect 200 3304 309 3356
 rect 361 3304 525 3356
 rect 577 3304 741 3356
@@ -827,8 +1171,26 @@ rect 1873 3304 2037 3356
 rect 2089 3304 2253 3356
 rect 2305 3304 2469 3356
 rect 2521 3304 2685 3356
-rect 2737 3304 3506 3356
-rect 200 3256 3506 3304
+rect 2737 3304 2901 3356
+rect 2953 3304 3117 3356
+rect 3169 3304 3333 3356
+rect 3385 3304 3549 3356
+rect 3601 3304 3765 3356
+rect 3817 3304 3981 3356
+rect 4033 3304 4197 3356
+rect 4249 3304 4413 3356
+rect 4465 3304 4629 3356
+rect 4681 3304 4845 3356
+rect 4897 3304 5061 3356
+rect 5113 3304 5277 3356
+rect 5329 3304 5493 3356
+rect 5545 3304 5709 3356
+rect 5761 3304 5925 3356
+rect 5977 3304 6141 3356
+rect 6193 3304 6357 3356
+rect 6409 3304 6573 3356
+rect 6625 3304 6734 3356
+rect 200 3256 6734 3304
 rect 200 3204 309 3256
 rect 361 3204 525 3256
 rect 577 3204 741 3256
@@ -841,9 +1203,27 @@ rect 1873 3204 2037 3256
 rect 2089 3204 2253 3256
 rect 2305 3204 2469 3256
 rect 2521 3204 2685 3256
-rect 2737 3204 3506 3256
-rect 200 3130 3506 3204
-rect 200 1456 2846 1530
+rect 2737 3204 2901 3256
+rect 2953 3204 3117 3256
+rect 3169 3204 3333 3256
+rect 3385 3204 3549 3256
+rect 3601 3204 3765 3256
+rect 3817 3204 3981 3256
+rect 4033 3204 4197 3256
+rect 4249 3204 4413 3256
+rect 4465 3204 4629 3256
+rect 4681 3204 4845 3256
+rect 4897 3204 5061 3256
+rect 5113 3204 5277 3256
+rect 5329 3204 5493 3256
+rect 5545 3204 5709 3256
+rect 5761 3204 5925 3256
+rect 5977 3204 6141 3256
+rect 6193 3204 6357 3256
+rect 6409 3204 6573 3256
+rect 6625 3204 6734 3256
+rect 200 3130 6734 3204
+rect 200 1456 6734 1530
 rect 200 1404 201 1456
 rect 253 1404 417 1456
 rect 469 1404 633 1456
@@ -857,8 +1237,26 @@ rect 1981 1404 2145 1456
 rect 2197 1404 2361 1456
 rect 2413 1404 2577 1456
 rect 2629 1404 2793 1456
-rect 2845 1404 2846 1456
-rect 200 1356 2846 1404
+rect 2845 1404 3009 1456
+rect 3061 1404 3225 1456
+rect 3277 1404 3441 1456
+rect 3493 1404 3657 1456
+rect 3709 1404 3873 1456
+rect 3925 1404 4089 1456
+rect 4141 1404 4305 1456
+rect 4357 1404 4521 1456
+rect 4573 1404 4737 1456
+rect 4789 1404 4953 1456
+rect 5005 1404 5169 1456
+rect 5221 1404 5385 1456
+rect 5437 1404 5601 1456
+rect 5653 1404 5817 1456
+rect 5869 1404 6033 1456
+rect 6085 1404 6249 1456
+rect 6301 1404 6465 1456
+rect 6517 1404 6681 1456
+rect 6733 1404 6734 1456
+rect 200 1356 6734 1404
 rect 200 1304 201 1356
 rect 253 1304 417 1356
 rect 469 1304 633 1356
@@ -872,8 +1270,26 @@ rect 1981 1304 2145 1356
 rect 2197 1304 2361 1356
 rect 2413 1304 2577 1356
 rect 2629 1304 2793 1356
-rect 2845 1304 2846 1356
-rect 200 1256 2846 1304
+rect 2845 1304 3009 1356
+rect 3061 1304 3225 1356
+rect 3277 1304 3441 1356
+rect 3493 1304 3657 1356
+rect 3709 1304 3873 1356
+rect 3925 1304 4089 1356
+rect 4141 1304 4305 1356
+rect 4357 1304 4521 1356
+rect 4573 1304 4737 1356
+rect 4789 1304 4953 1356
+rect 5005 1304 5169 1356
+rect 5221 1304 5385 1356
+rect 5437 1304 5601 1356
+rect 5653 1304 5817 1356
+rect 5869 1304 6033 1356
+rect 6085 1304 6249 1356
+rect 6301 1304 6465 1356
+rect 6517 1304 6681 1356
+rect 6733 1304 6734 1356
+rect 200 1256 6734 1304
 rect 200 1204 201 1256
 rect 253 1204 417 1256
 rect 469 1204 633 1256
@@ -887,48 +1303,74 @@ rect 1981 1204 2145 1256
 rect 2197 1204 2361 1256
 rect 2413 1204 2577 1256
 rect 2629 1204 2793 1256
-rect 2845 1204 2846 1256
-rect 200 1130 2846 1204
+rect 2845 1204 3009 1256
+rect 3061 1204 3225 1256
+rect 3277 1204 3441 1256
+rect 3493 1204 3657 1256
+rect 3709 1204 3873 1256
+rect 3925 1204 4089 1256
+rect 4141 1204 4305 1256
+rect 4357 1204 4521 1256
+rect 4573 1204 4737 1256
+rect 4789 1204 4953 1256
+rect 5005 1204 5169 1256
+rect 5221 1204 5385 1256
+rect 5437 1204 5601 1256
+rect 5653 1204 5817 1256
+rect 5869 1204 6033 1256
+rect 6085 1204 6249 1256
+rect 6301 1204 6465 1256
+rect 6517 1204 6681 1256
+rect 6733 1204 6734 1256
+rect 200 1130 6734 1204
 rect 200 74 264 1130
 rect 200 22 206 74
 rect 258 22 264 74
 rect 200 16 264 22
-rect 1491 74 1555 1130
-rect 1491 22 1497 74
-rect 1549 22 1555 74
-rect 1491 16 1555 22
-rect 2782 74 2846 1130
-rect 2782 22 2788 74
-rect 2840 22 2846 74
-rect 2782 16 2846 22
-rect 5696 74 5760 7847
-rect 5696 22 5702 74
-rect 5754 22 5760 74
-rect 5696 0 5760 22
+rect 1818 74 1882 1130
+rect 1818 22 1824 74
+rect 1876 22 1882 74
+rect 1818 16 1882 22
+rect 3435 74 3499 1130
+rect 3435 22 3441 74
+rect 3493 22 3499 74
+rect 3435 16 3499 22
+rect 5053 74 5117 1130
+rect 5053 22 5059 74
+rect 5111 22 5117 74
+rect 5053 16 5117 22
+rect 6670 74 6734 1130
+rect 6670 22 6676 74
+rect 6728 22 6734 74
+rect 6670 16 6734 22
+rect 7076 74 7140 7847
+rect 7076 22 7082 74
+rect 7134 22 7140 74
+rect 7076 0 7140 22
 use sky130_fd_pr__nfet_01v8_lvt_9NTKNU  M1
-timestamp 1797890150
+timestamp 1797922476
 transform 1 0 2523 0 1 6210
 box -743 -910 743 910
 use sky130_fd_pr__nfet_01v8_lvt_9NTKNU  M2
-timestamp 1797890150
+timestamp 1797922476
 transform 1 0 4289 0 1 6210
 box -743 -910 743 910
-use sky130_fd_pr__nfet_01v8_lvt_LLTF9C  M7
-timestamp 1797890149
-transform 1 0 1523 0 1 2330
-box -1463 -2210 1463 2210
-use sky130_fd_pr__res_high_po_5p73_P5NQVW  R1
-timestamp 1797890150
-transform 1 0 2659 0 1 9192
-box -739 -1372 739 1372
-use sky130_fd_pr__res_high_po_5p73_P5NQVW  R2
-timestamp 1797890150
-transform 1 0 4337 0 1 9192
-box -739 -1372 739 1372
+use sky130_fd_pr__nfet_01v8_lvt_7MNQ9C  M7
+timestamp 1797922476
+transform 1 0 3467 0 1 2330
+box -3407 -2210 3407 2210
+use sky130_fd_pr__res_high_po_5p73_8EBKP3  R1
+timestamp 1797922476
+transform 1 0 2659 0 1 9402
+box -739 -1582 739 1582
+use sky130_fd_pr__res_high_po_5p73_8EBKP3  R2
+timestamp 1797922476
+transform 1 0 4337 0 1 9402
+box -739 -1582 739 1582
 << labels >>
-rlabel metal1 0 0 5888 96 0 vss
+rlabel metal1 0 0 7268 96 0 vss
 port 7 nsew power bidirectional
-rlabel metal1 0 10668 5888 10764 0 vdd
+rlabel metal1 0 11128 7268 11224 0 vdd
 port 6 nsew power bidirectional
 rlabel metal1 1844 5432 1890 6988 0 inp
 port 1 nsew signal bidirectional
@@ -941,5 +1383,5 @@ port 4 nsew signal bidirectional
 rlabel metal2 1920 6410 3126 6570 0 outn
 port 5 nsew signal bidirectional
 << properties >>
-string FIXED_BBOX 0 0 5888 10764
+string FIXED_BBOX 0 0 7268 11224
 << end >>

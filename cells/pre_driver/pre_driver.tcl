@@ -1,14 +1,14 @@
 # pre_driver: the resistor-loaded stage that drives the output switches (schematic pre_driver.sch).
-# Bottom: M7 (tail vtb vss vss), nfet_01v8_lvt W 480 (24 fingers of 20) L 0.25 over the vss rail.
+# Bottom: M7 (tail vtb vss vss), nfet_01v8_lvt W 1200 (60 fingers of 20) L 0.25 over the vss rail.
 # Middle: M1 (outn inp tail tail), M2 (outp inn tail tail), lvt W 84 (12 fingers of 7, each gate contacted at both ends) L 0.15, body = tail,
 # in a deep-n-well pocket whose n-well ring is tied to vdd. Top: R1 (outn-vdd), R2 (outp-vdd),
-# res_high_po_5p73 L 7.9 (about 520 ohm at tt: kit model 68 ohm + 56.5 ohm/um) in p-tap rings (body = vss),
+# res_high_po_5p73 L 10 (about 633 ohm at tt: kit model 68 ohm + 56.5 ohm/um) in p-tap rings (body = vss),
 # under the vdd rail.
 source [file join [file dirname [info script]] .. common layout.tcl]
 dp::begin pre_driver
 
 # --- tail source over the vss rail
-set m7 [dp::device M7 sky130_fd_pr__nfet_01v8_lvt 480 0.25 24 0 0 viagb 100]
+set m7 [dp::device M7 sky130_fd_pr__nfet_01v8_lvt 1200 0.25 60 0 0 viagb 100]
 set m7 [dp::place $m7 M7 0.3 0.6]
 set c7 [dp::centre_y $m7]
 set g7 [dp::strap_gates $m7 left]
@@ -30,12 +30,12 @@ set tap [dp::dnw_pocket [expr {$px1 + 1.43}] [expr {$py1 + 1.43}] [expr {$px2 - 
 set tx [expr {([lindex $tbar 0] + [lindex $tbar 2]) / 2.0}]
 lassign [lindex $b7 1] dx1 dy1 dx2 dy2
 dp::rect metal2 [expr {$tx - 0.5}] $dy1 [expr {$tx + 0.5}] [lindex $tbar 3]
-# M7 (24 fingers) is narrower than the pair: its drain strap runs on, right, under the riser.
+# Where M7 is narrower than the pair, its drain strap runs on, right, under the riser.
 if {$tx + 0.5 > $dx2} { dp::rect metal2 [expr {$dx2 - 1.0}] $dy1 [expr {$tx + 0.5}] $dy2 }
 
 # --- load resistors above the pocket. Their L sets the cell height (the outline is R1's ring top + 1.0, on the
-# grid); their rings sit 0.9 um above the pocket edge (1.93 um above its n-well ring), so L 7.9 costs 3 grid rows.
-set rl 7.9
+# grid); their rings sit 0.9 um above the pocket edge (1.93 um above its n-well ring), so a longer L costs grid rows.
+set rl 10
 set ry [expr {$py2 + 0.9}]
 set r1 [dp::resistor R1 sky130_fd_pr__res_high_po_5p73 5.73 $rl 0 0]
 set r1 [dp::place $r1 R1 [lindex $tbar 0] $ry]

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797890150
+timestamp 1797922476
 << checkpaint >>
 rect -2003 -2170 2003 2170
 << pwell >>

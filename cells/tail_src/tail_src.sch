@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {Tail current source: nfet_01v8_lvt 224/0.25, small for a fast tail node and a light vtb line, biased by vtb from the bias mirror.} -40 -400 0 0 0.25 0.25 {}
+T {Tail current source: nfet_01v8_lvt 1540/0.25 (110 fingers of 14), biased by vtb from the bias mirror at the density of the replica MR (90/0.25 on Iref: about 1 uA/um, 1.6 mA a stage): VDSAT low enough that the tail keeps 50 mV above it at ss/85 C.} -40 -400 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=tail}
 C {ipin.sym} -400 -160 0 0 {name=p2 lab=vtb}
 C {iopin.sym} -400 -120 0 0 {name=p3 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 100 0 0 {name=M7
-W=224
+W=1540
 L=0.25
-nf=16
+nf=110
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

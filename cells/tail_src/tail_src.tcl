@@ -1,11 +1,11 @@
 # tail_src: the gain stage's tail current source (schematic tail_src.sch).
-# M7: tail vtb vss vss, nfet_01v8_lvt W 224 (16 fingers of 14) L 0.25, in its own p-tap guard ring.
+# M7: tail vtb vss vss, nfet_01v8_lvt W 1540 (110 fingers of 14) L 0.25, in its own p-tap guard ring.
 # Sources (the 17 outer/even columns) on a met2 strap dropped to the vss rail at the bottom edge; drains (16 odd
 # columns) on a met2 strap = pin tail; gates tied on met1 = pin vtb.
 source [file join [file dirname [info script]] .. common layout.tcl]
 dp::begin tail_src
 
-set W 224; set L 0.25; set NF 16
+set W 1540; set L 0.25; set NF 110
 set d [dp::device M7 sky130_fd_pr__nfet_01v8_lvt $W $L $NF 0 0 viagb 100]
 # Ring's lower-left 0.3 um in from the left edge and 0.6 um up; the vss rail runs under its bottom side.
 set d [dp::place $d M7 0.3 0.6]

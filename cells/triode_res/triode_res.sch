@@ -14,7 +14,7 @@ C {iopin.sym} -400 -80 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 -40 0 0 {name=p5 lab=sp}
 C {iopin.sym} -400 0 0 0 {name=p6 lab=sn}
 C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=M5
-W=20
+W=30
 L=0.15
 nf=4
 mult=1
@@ -32,7 +32,7 @@ C {lab_pin.sym} 80 100 0 0 {name=l8 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 120 70 0 1 {name=l9 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 120 100 0 1 {name=l10 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 500 100 0 0 {name=M6
-W=20
+W=30
 L=0.15
 nf=4
 mult=1

@@ -1,14 +1,15 @@
 # triode_res: the two triode pfets that are the active-inductor gate resistors (schematic triode_res.sch).
-# M5: g3 vctrl sn vdd, M6: g4 vctrl sp vdd; pfet_01v8 W 20 (4 fingers of 5) L 0.15, each in its own
+# M5: g3 vctrl sn vdd, M6: g4 vctrl sp vdd; pfet_01v8 W 30 (4 fingers of 7.5) L 0.15, each in its own
 # n-tap guard ring (body = vdd, tied to the vdd rail on top). Each device's sources (outer columns) are on
 # their own met2 strap, the pins sn (M5) and sp (M6), not tied to vdd: the first gain stage holds them a few
 # tens of mV below VDD (per-lane offset trim). Drains on met2 straps g3/g4; gates tied on met1 to vctrl.
 source [file join [file dirname [info script]] .. common layout.tcl]
 dp::begin triode_res
 
-set W 20; set L 0.15; set NF 4
-# Devices centred 0.5 um above the vss-free bottom edge; the generator's ring is 3.6 um half-height.
-set yc 4.2
+set W 30; set L 0.15; set NF 4
+# Devices centred 0.6 um above the bottom edge plus the generator's ring half-height (half a finger + 1.1 um).
+set half [expr {$W / $NF / 2.0 + 1.1}]
+set yc [expr {$half + 0.6}]
 set m5 [dp::device M5 sky130_fd_pr__pfet_01v8 $W $L $NF 2.3 $yc viagt 100]
 set m6 [dp::device M6 sky130_fd_pr__pfet_01v8 $W $L $NF 6.3 $yc viagt 100]
 
@@ -27,7 +28,7 @@ set b5 [dp::strap_sd $m5 [expr {$yc + $dy}] [expr {$yc - $dy}]]
 set b6 [dp::strap_sd $m6 [expr {$yc + $dy}] [expr {$yc - $dy}]]
 
 set width [dp::ongrid 8.6]
-set ytop [dp::ongrid [expr {$yc + 3.6 + 0.3}]]
+set ytop [dp::ongrid [expr {$yc + $half + 0.3}]]
 # vdd rail at the top edge, over the guard rings' top metal (the bodies).
 set r1 [expr {$ytop - 0.48}]
 dp::rail vdd $r1 $ytop $width 4

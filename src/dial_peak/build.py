@@ -71,7 +71,7 @@ def _step(res: BuildResult, i: int, n: int, name: str, fn):
         res.seconds[name] = round(time.time() - t0, 1)
 
 
-def run(out: Path, lanes: int = 1, stages: int = 4, imod_bits: int = 4, corners=None) -> BuildResult:
+def run(out: Path, lanes: int = 1, stages: int | None = None, imod_bits: int = 4, corners=None) -> BuildResult:
     lane = structure.lane(stages, imod_bits, lanes)          # refuses unsupported sizes first
     out = Path(out).resolve()
     check_out_folder(out)
@@ -142,10 +142,11 @@ def _build(lane: structure.Lane, tmp: Path, corners) -> BuildResult:
     v1 = _step(res, 5, n, "netgen: layout against the generated top (hierarchical, every leaf compared)",
                lambda: verify_lvs.compare_layout_to_top(so.layout_netlist, refs["layout"], tmp / "lvs_layout", TOP)
                if so.layout_netlist else "no layout netlist")
-    v2 = _step(res, 6, n, "netgen: generated top against the xschem lane (cells/lane/lane.sch)",
-               lambda: verify_lvs.compare_top_to_schematic(refs["schematic"], tmp / "lvs_schematic", TOP))
+    drawn = structure.DRAWN_LANES[lane.stages]
+    v2 = _step(res, 6, n, f"netgen: generated top against the xschem lane (cells/{drawn}/{drawn}.sch)",
+               lambda: verify_lvs.compare_top_to_schematic(refs["schematic"], tmp / "lvs_schematic", TOP, drawn))
     res.checks += [gates.lvs(v1, bench="layout", cond="layout vs generated top"),
-                   gates.lvs(v2, bench="layout", cond="generated top vs lane.sch"),
+                   gates.lvs(v2, bench="layout", cond=f"generated top vs {drawn}.sch"),
                    *so.extraction_checks(),
                    *extraction.gate_checks(so.rc_netlist, refs["schematic"], TOP)]
     res.checks += _route_checks(lay, res)

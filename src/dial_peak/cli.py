@@ -13,7 +13,7 @@ from .report import print_checks
 
 console = Console(width=160)
 BENCHES = ("load-z", "chain-bw", "eye", "modulation", "peak-dac", "offset", "budget", "startup", "supply-step", "mc",
-           "attribution", "simplification", "orientation", "method")
+           "headroom", "attribution", "simplification", "orientation", "method")
 PEX_BENCHES = ("load-z", "peak-dac", "modulation", "eye", "chain-bw")
 
 
@@ -265,6 +265,43 @@ def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex, build_di
         sys.exit(1)
 
 
+@main.command("stages")
+@click.option("--build", "build_dir", required=True, type=click.Path(file_okay=False),
+              help="a finished build whose lumped wiring capacitance the model lanes carry (dial-peak build)")
+@click.option("--candidates", "cand_file", default=None, type=click.Path(dir_okay=False),
+              help="the candidates file [default: benches/sizing/candidates.yaml]")
+@click.option("--only", default=None, help="comma list of candidate names (default: every one)")
+@click.option("--corners", "names", default=None, help="comma list, default: the sign-off corners")
+@click.option("--vctrl", "vctrl", default="0.3:0.8:0.025", show_default=True,
+              help="the Vctrl grid the eye runs at: first:last:step, or a comma list (V)")
+@click.option("--docs", "to_docs", is_flag=True, default=False, help="also write docs/stage-count.md")
+def stages_cmd(build_dir, cand_file, only, names, vctrl, to_docs):
+    """The chain's stage count and sizes side by side on the sizing model (a build's wiring C, no R)."""
+    from . import stage_count
+    from .benches import sizing
+    corners = _corners(names)
+    vctrls = stage_count.parse_vctrls(vctrl)
+    cands = sizing.load_candidates(Path(cand_file) if cand_file else sizing.CANDIDATES)
+    if only:
+        want = [x.strip() for x in only.split(",") if x.strip()]
+        if unknown := [w for w in want if w not in {c.name for c in cands}]:
+            raise config.DialPeakError(f"--only: no candidate {', '.join(unknown)} (known: "
+                                       f"{', '.join(c.name for c in cands)})")
+        cands = [c for c in cands if c.name in want]
+    from . import build as build_mod
+    build_mod.load(Path(build_dir))
+    console.print(f"stage count: {len(cands)} candidates x {len(corners)} corners x {len(vctrls)} Vctrl x 2 Imod")
+    rows = stage_count.run(cands, Path(build_dir), corners, vctrls)
+    stage_count.print_table(rows)
+    head = [f"# Stage count and sizes on the sizing model",
+            "",
+            f"Written by `dial-peak stages --build {build_dir} --vctrl {vctrl}"
+            + (f" --corners {names}" if names else "") + "` (benches/sizing.py, stage_count.py)."]
+    for path in [stage_count.REPORT_PATH] + ([stage_count.DOCS_PATH] if to_docs else []):
+        stage_count.report(rows, path, head)
+        console.print(f"wrote {path}")
+
+
 @main.command("trim")
 @click.option("--corner", "lib", default="tt", show_default=True, help="model section: tt, ss, ff, sf, fs")
 @click.option("--temp", default=27.0, show_default=True, help="temperature, deg C")
@@ -284,7 +321,7 @@ def trim_cmd(lib, temp, imod, codes, load):
 
 @main.command("build")
 @click.option("--lanes", default=1, show_default=True, help="lanes (the compiler builds 1)")
-@click.option("--stages", default=4, show_default=True, help="gain stages")
+@click.option("--stages", default=None, type=int, help="gain stages [default: spec/design.yaml's, the chosen lane]")
 @click.option("--imod-bits", default=4, show_default=True, help="modulation DAC bits")
 @click.option("--out", "out", default=None, help="out folder: new, empty or a finished build [default: build/drv1]")
 def build_cmd(lanes, stages, imod_bits, out):

@@ -263,6 +263,35 @@ def out_switching(share_on: float, bench: str = "budget", corner: str = "", cond
                   f"{share_on:.2%}", f"{100 * (share_on - lim):+.2f} points", share_on >= lim, bench, corner, cond)
 
 
+def hand_wiring(hand_bw: float, model_bw: float, bench: str = "hand", corner: str = "", cond: str = "") -> Check:
+    """The hand chain's -3 dB bandwidth against the model lane's own .ac (hand_wiring.py), within max_err_pct."""
+    lim = gate_spec("hand_wiring")["limit"]["max_err_pct"]
+    if not (np.isfinite(hand_bw) and np.isfinite(model_bw)) or model_bw <= 0 or hand_bw <= 0:
+        return _check("hand_wiring", "hand chain bandwidth vs the model", f"within {lim:g} %",
+                      f"no bandwidth (hand {hand_bw}, model {model_bw})", "-", False, bench, corner, cond)
+    err = 100 * (hand_bw / model_bw - 1)
+    return _check("hand_wiring", "hand chain bandwidth vs the model", f"within {lim:g} %",
+                  f"{hand_bw / 1e9:.2f} vs {model_bw / 1e9:.2f} GHz ({err:+.1f} %)", f"{lim - abs(err):+.1f} %",
+                  abs(err) <= lim, bench, corner, cond)
+
+
+def headroom(devices: list[tuple[str, float, float]], bench: str = "headroom", corner: str = "",
+             cond: str = "") -> Check:
+    """Every current source above its saturation voltage by the supply row's guard: devices is [(name, VDS, VDSAT)]
+    (pfets negative, held in magnitude); the check names the device of the least margin and counts those that
+    pass. No device is no check passed: an error."""
+    if not devices:
+        raise config.DialPeakError("headroom: no current source measured")
+    guard = row_limit("supply")["tail_guard_v"]
+    margins = [abs(vds) - abs(vdsat) - guard for _, vds, vdsat in devices]
+    i = int(np.argmin(margins))
+    name, vds, vdsat = devices[i]
+    fails = sum(m < 0 for m in margins)
+    return _check("headroom", "current-source headroom", f"|VDS| >= |VDSAT| + {guard * 1e3:g} mV, every source",
+                  f"least: {name} {abs(vds):.3f} V vs {abs(vdsat):.3f} V; {len(devices) - fails} of {len(devices)} pass",
+                  f"{margins[i] * 1e3:+.0f} mV", fails == 0 and margins[i] >= 0, bench, corner, cond)
+
+
 def offset_trim(code: int, residual_a: float, untrimmed_a: float, bench: str = "offset", corner: str = "",
                 cond: str = "") -> Check:
     """The crossing-point trim's pick lies inside its range: a pick at the end of the range (the gate's

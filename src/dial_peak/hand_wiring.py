@@ -172,6 +172,13 @@ def half_circuit_c(pairs: dict[tuple[str, str], float], net: str) -> float:
 
 def stage_resistance(rc_path: Path, stages: int) -> list[float]:
     """Each built stage net's drive-to-load resistance (module doc), the mean of its two sides, stage 1..stages."""
+    r = net_resistance(rc_path, [f"a{k}{s}" for k in range(1, stages + 1) for s in "pn"])
+    return [(r[f"a{k}p"] + r[f"a{k}n"]) / 2 for k in range(1, stages + 1)]
+
+
+def net_resistance(rc_path: Path, nets: list[str]) -> dict[str, float]:
+    """Each net's drive-to-load resistance in an R-C netlist: its resistor network between its drain and source
+    terminals, joined, and its gate terminals, joined (0 where it holds no resistor)."""
     from .verify import extraction
     _, fields = extraction._elements(rc_path)
     of = extraction.net_names(fields)
@@ -191,17 +198,14 @@ def stage_resistance(rc_path: Path, stages: int) -> list[float]:
     for f in fields:
         if f and f[0][0] in "Rr" and len(f) == 4:
             res.setdefault(of[f[1]], []).append((f[1], f[2], extraction._value(f[3])))
-    out = []
-    for k in range(1, stages + 1):
-        sides = []
-        for net in (f"a{k}p", f"a{k}n"):
-            if not drive.get(net) or not load.get(net):
-                raise DialPeakError(f"{Path(rc_path).name}: stage net {net} has no {'drive' if not drive.get(net) else 'load'}")
-            r = extraction.between(res.get(net, []), drive[net], load[net]) if res.get(net) else 0.0
-            if r == float("inf"):
-                raise DialPeakError(f"{Path(rc_path).name}: {net}'s load reaches no drive through its resistors")
-            sides.append(r)
-        out.append(sum(sides) / 2)
+    out = {}
+    for net in nets:
+        if not drive.get(net) or not load.get(net):
+            raise DialPeakError(f"{Path(rc_path).name}: net {net} has no {'drive' if not drive.get(net) else 'load'}")
+        r = extraction.between(res.get(net, []), drive[net], load[net]) if res.get(net) else 0.0
+        if r == float("inf"):
+            raise DialPeakError(f"{Path(rc_path).name}: {net}'s load reaches no drive through its resistors")
+        out[net] = r
     return out
 
 
@@ -351,3 +355,123 @@ def pre_wiring(build_dir: Path, corner) -> float:
     from .benches import sizing
     w = sizing.wiring_from_build(build_dir, corner)
     return half_circuit_c(w.pairs, "bp")
+
+
+# --- the analysis for any stage count, and its hold against the model ------------------------------------------------
+
+@dataclass
+class Prediction:
+    corner: str
+    stages: int
+    with_r: bool
+    wiring: list[NetWiring]
+    c_pre_wire: float
+    figs: list[ChainFigures]            # one a Vctrl of the sweep
+    nopeak: ChainFigures
+
+    def best(self, max_peak_db: float) -> ChainFigures | None:
+        """The widest bandwidth whose in-band peaking stays within max_peak_db."""
+        ok = [f for f in self.figs if f.peak_db <= max_peak_db and np.isfinite(f.bw_hz)]
+        return max(ok, key=lambda f: f.bw_hz) if ok else None
+
+
+def predict(points: dict[str, list[StageSS]], build_dir: Path | None, stages_list, with_r: bool = True
+            ) -> list[Prediction]:
+    """The chain of each stage count at each corner, over the Vctrl sweep the points were taken at, with the
+    build's wiring (none without a build)."""
+    from . import config as cfg
+    out = []
+    for cn, pts in points.items():
+        corner = cfg.corners(cn)[0]
+        for n in stages_list:
+            for r in ((False, True) if with_r and build_dir is not None else (False,)):
+                w = chain_wiring(build_dir, corner, n, with_r=r) if build_dir is not None else [NetWiring(0.0, 0.0)] * n
+                cpw = pre_wiring(build_dir, corner) if build_dir is not None else 0.0
+                out.append(Prediction(cn, n, r, w, cpw, [figures(p, w, c_pre_wire=cpw) for p in pts],
+                                      figures(pts[0], w, peaking=False, c_pre_wire=cpw)))
+    return out
+
+
+@dataclass
+class Held:
+    corner: str
+    stages: int
+    vctrl: float
+    hand_bw: float
+    model_bw: float
+    hand_peak_db: float
+    model_peak_db: float
+
+    @property
+    def err_pct(self) -> float:
+        return 100 * (self.hand_bw / self.model_bw - 1)
+
+
+def hold(points: dict[str, list[StageSS]], build_dir: Path | None, stages: int, corners) -> list[Held]:
+    """The hand chain (no wiring R: the model has none) against the model lane's own .ac at each Vctrl of the points,
+    at each of `corners`."""
+    vctrls = [p.vctrl for p in next(iter(points.values()))]
+    results = ngspice.run_all([model_ac_job(c, stages, vctrls, build_dir) for c in corners])
+    out = []
+    for c, r in zip(corners, results):
+        pts = points[c.name]
+        w = chain_wiring(build_dir, c, stages, with_r=False) if build_dir is not None else [NetWiring(0.0, 0.0)] * stages
+        cpw = pre_wiring(build_dir, c) if build_dir is not None else 0.0
+        for p, m in zip(pts, model_ac(r)):
+            if abs(p.vctrl - m["vctrl"]) > 1e-9:
+                raise DialPeakError(f"hand hold: Vctrl {p.vctrl} against the model's {m['vctrl']}")
+            fg = figures(p, w, c_pre_wire=cpw)
+            out.append(Held(c.name, stages, p.vctrl, fg.bw_hz, m["bw"], fg.peak_db, m["peak_db"]))
+    return out
+
+
+def checks(held: list[Held]) -> list:
+    from . import gates
+    return [gates.hand_wiring(h.hand_bw, h.model_bw, "hand", h.corner,
+                              f"{h.stages} stages, Vctrl {h.vctrl:g} V, wiring of the build") for h in held]
+
+
+# --- the report's section ------------------------------------------------------------------------------------------
+
+def report_lines(preds: list[Prediction], held: list[Held], build_dir: Path | None, max_peak_db: float) -> list[str]:
+    """Markdown: each stage net's wiring, each stage count's chain (best Vctrl within max_peak_db, without and with
+    the wiring's resistance), each stage's gain and bandwidth inside the chosen chain, and the hold against the
+    model lane."""
+    from . import config as cfg
+    lim = None
+    try:
+        from . import gates
+        lim = gates.gate_spec("hand_wiring")["limit"]["max_err_pct"]
+    except KeyError:
+        pass
+    lines = [f"Wiring from the build in `{build_dir}` (lumped capacitance at each corner's paired R-C corner; the "
+             "drive-to-load resistance of each stage net from its R-C netlist), put on each stage count by the role "
+             "rule of benches/sizing.py. Half circuit: a stage net's capacitance with its coupling to the other side "
+             "counted twice.", "",
+             "| corner | stages | stage net | wiring C, half circuit (fF) | drive-to-load R (ohm) |", "|---|---|---|---|---|"]
+    seen = set()
+    for p in preds:
+        if not p.with_r or (p.corner, p.stages) in seen:
+            continue
+        seen.add((p.corner, p.stages))
+        for k, w in enumerate(p.wiring, 1):
+            lines.append(f"| {p.corner} | {p.stages} | a{k} | {w.c_half * 1e15:.1f} | {w.r_ohm:.1f} |")
+    lines += ["", "| corner | stages | wiring R | chain DC gain (dB) | BW without peaking (GHz) | best BW within "
+              f"{max_peak_db:g} dB peaking (GHz) @ Vctrl | its stage gains | its stage BWs (GHz) |",
+              "|---|---|---|---|---|---|---|---|"]
+    for p in preds:
+        b = p.best(max_peak_db)
+        lines.append(f"| {p.corner} | {p.stages} | {'with' if p.with_r else 'without'} | {p.nopeak.gain_db:.2f} | "
+                     f"{p.nopeak.bw_hz / 1e9:.2f} | "
+                     + (f"{b.bw_hz / 1e9:.2f} @ {b.vctrl:g} V | {', '.join(f'{g:.2f}' for g in b.stage_gain)} | "
+                        f"{', '.join(f'{x / 1e9:.2f}' for x in b.stage_bw_hz)} |" if b else "none | - | - |"))
+    if held:
+        lines += ["", f"Held against the model lane's own .ac (no wiring R in either), bandwidth error limit "
+                      f"{lim:g} % (spec/spec.yaml gates.hand_wiring):", "",
+                  "| corner | stages | Vctrl (V) | hand BW (GHz) | model BW (GHz) | error | hand / model peaking (dB) |",
+                  "|---|---|---|---|---|---|---|"]
+        for h in held:
+            lines.append(f"| {h.corner} | {h.stages} | {h.vctrl:g} | {h.hand_bw / 1e9:.2f} | {h.model_bw / 1e9:.2f} | "
+                         f"{h.err_pct:+.1f} % | {h.hand_peak_db:.1f} / {h.model_peak_db:.1f} |")
+    del cfg
+    return lines

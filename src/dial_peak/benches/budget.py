@@ -1,8 +1,8 @@
 """budget: the lane's gain and swing budget (deck: benches/budget), at each corner at VDD and at VDD - 5 %.
 
-For each stage output (a1..a4), the pre-driver output (b) and the load current: the hand gain from .op values
-(an active-inductor stage gm(pair) / (gm + gds of the load follower + gds of the pair and the keep-alive sink: the
-follower's body is its source, so no gmb); the pre-driver gm(pair) / (1/R + gds(pair)), R = (VDD - V(bp)) / I(side)
+For each stage output (a1..aN), the pre-driver output (b) and the load current: the hand gain from .op values
+(an active-inductor stage gm(pair) / (gm + gds of the load follower + gds of the pair: the follower's body is its
+source, so no gmb); the pre-driver gm(pair) / (1/R + gds(pair)), R = (VDD - V(bp)) / I(side)
 at balance), the .ac gain and -3 dB bandwidth, the static swing with the input held at +/-100 mV (.op), and the
 peak-to-peak swing during PRBS-7 data (.tran). The share of the modulation current that the output pair steers
 to its on side is held by the out_switching gate."""
@@ -16,7 +16,6 @@ from .. import config, gates, ngspice
 from ..gates import Check
 from .lane import code_sources, common_params, prbs_pwl
 
-NODES = ("a1", "a2", "a3", "a4", "b", "i")
 STEP = 0.05          # the supply step's fraction (benches/supply_step)
 N_BITS = 254         # one PRBS-7 period measured after one of settling
 
@@ -35,11 +34,28 @@ class Budget:
     extra: dict = field(default_factory=dict)
 
 
+def nodes(stages: int) -> tuple[str, ...]:
+    """The budget's nodes: each stage's output, the pre-driver's (b), the load current (i)."""
+    return tuple(f"a{k}" for k in range(1, stages + 1)) + ("b", "i")
+
+
 def job(corner, vdd: float, pcode: int, mcode: int | None = None) -> ngspice.Job:
     d = config.design()
+    n = d["stages"]
     mcode = d["mod_codes"]["imod_8ma"] if mcode is None else mcode
     rate = config.bit_rate()
+    nl = "m" + config.device("nfet_lvt")
+    dev = lambda k, inst, q: f"@m.xl.x{k}.{inst}.{nl}[{q}]"
+    diff = "\n".join(f"let d{k} = v(xl.a{k}p) - v(xl.a{k}n)" for k in range(1, n + 1))
     p = dict(common_params(), VDD=f"{vdd:g}", PCODE=pcode, MCODE=mcode, CODE_SOURCES=code_sources(pcode, mcode),
+             STAGES=n,
+             BALANCE_PRINTS="\n".join(f"print {dev(k, 'xpair.xm1', 'gm')} {dev(k, 'xload.xm3', 'gm')} "
+                                      f"{dev(k, 'xpair.xm1', 'gds')} {dev(k, 'xload.xm3', 'gds')}" for k in range(1, n + 1)),
+             AC_LETS="\n".join(f"let g{k} = mag(v(xl.a{k}p) - v(xl.a{k}n))" for k in range(1, n + 1)),
+             AC_VECS=" ".join(f"g{k}" for k in range(1, n + 1)), DIFF_LETS=diff,
+             DIFF_VECS=" ".join(f"d{k}" for k in range(1, n + 1)),
+             PP_MEAS="\n".join(f"meas tran pp{k} pp d{k} from={127 / rate:.6g} to={N_BITS / rate:.6g}"
+                                for k in range(1, n + 1)),
              PWL_P=prbs_pwl(N_BITS, rate, +1), PWL_N=prbs_pwl(N_BITS, rate, -1), NLVT="m" + config.device("nfet_lvt"),
              TSTEP=f"{d['tran_step']:g}", TMAX=f"{d['tran_max_step']:g}", TSTOP=f"{N_BITS / rate:.6g}", TMEAS=f"{127 / rate:.6g}")
     return ngspice.Job("budget", f"{corner.name}-vdd{vdd:g}-p{pcode}", p, corner)
@@ -56,23 +72,26 @@ def measure(result: ngspice.Result) -> Budget:
     blocks = {b["_label"]: b for b in result.blocks()}
     bal, one = blocks["balance"], blocks["one"]
     key = lambda dev, q: f"@m.xl.{dev}.{p['NLVT']}[{q}]"
+    n = int(p["STAGES"])
+    names = nodes(n)
     hand = {f"a{k}": bal[key(f"x{k}.xpair.xm1", "gm")]
             / (bal[key(f"x{k}.xload.xm3", "gm")] + bal[key(f"x{k}.xload.xm3", "gds")]
-               + bal[key(f"x{k}.xpair.xm1", "gds")] + bal[key(f"x{k}.xka.xm8", "gds")]) for k in range(1, 5)}
+               + bal[key(f"x{k}.xpair.xm1", "gds")]) for k in range(1, n + 1)}
     r_load = (vdd - bal["v(xl.bp)"]) / bal[key("xpre.xm1", "id")]
     hand["b"] = bal[key("xpre.xm1", "gm")] / (1 / r_load + bal[key("xpre.xm1", "gds")])
     ac = result.table("budget_ac.txt")
     f, mags = ac[:, 0], ac[:, 1:]
     dc = mags[0]
-    ac_gain = {n: float(dc[k] / (dc[k - 1] if k else 1.0)) for k, n in enumerate(NODES[:5])}
-    ac_gain["i"] = float(dc[5])
-    bw = {n: _bw(f, mags[:, k]) for k, n in enumerate(NODES)}
-    static = dict(zip(NODES, (one["d1"], one["d2"], one["d3"], one["d4"], one["db"], one["ion"] - one["ioff"])))
+    ac_gain = {m: float(dc[k] / (dc[k - 1] if k else 1.0)) for k, m in enumerate(names[:-1])}
+    ac_gain["i"] = float(dc[n + 1])
+    bw = {m: _bw(f, mags[:, k]) for k, m in enumerate(names)}
+    static = dict(zip(names, [one[f"d{k}"] for k in range(1, n + 1)] + [one["db"], one["ion"] - one["ioff"]]))
     s = result.scalars()
-    tran = dict(zip(NODES, (s["pp1"], s["pp2"], s["pp3"], s["pp4"], s["ppb"], s["ppi"])))
+    tran = dict(zip(names, [s[f"pp{k}"] for k in range(1, n + 1)] + [s["ppb"], s["ppi"]]))
     share = one["ion"] / (one["ion"] + one["ioff"])
     return Budget(result.job.corner.name, vdd, int(p["PCODE"]), hand, ac_gain, bw, static, tran, share,
-                  {"r_pre_ohm": r_load, "tails_v": (bal["v(xl.x1.tail)"], bal["v(xl.x4.tail)"], bal["v(xl.xpre.tail)"])})
+                  {"r_pre_ohm": r_load, "stages": n,
+                   "tails_v": (bal["v(xl.x1.tail)"], bal[f"v(xl.x{n}.tail)"], bal["v(xl.xpre.tail)"])})
 
 
 def checks_for(budgets: list[Budget]) -> list[Check]:
@@ -90,20 +109,21 @@ def run(corners, pcodes: dict[str, int]) -> tuple[list[Budget], list[Check]]:
 def markdown(budgets: list[Budget]) -> str:
     """One table a corner and VDD: per node, hand and .ac gain, bandwidth, static and data swings."""
     out = []
-    names = {"a1": "stage 1", "a2": "stage 2", "a3": "stage 3", "a4": "stage 4", "b": "pre-driver", "i": "load current"}
     for b in budgets:
+        n = b.extra["stages"]
+        names = {**{f"a{k}": f"stage {k}" for k in range(1, n + 1)}, "b": "pre-driver", "i": "load current"}
         out += [f"### {b.corner}, VDD {b.vdd:g} V, peaking code {b.pcode}", "",
                 "| node | hand gain (.op) | .ac gain | -3 dB of the chain to here (.ac) | static swing, +/-100 mV in (.op) "
                 "| swing during data, p-p (.tran) |", "|---|---|---|---|---|---|"]
-        for n in NODES:
-            unit, k = ("mA", 1e3) if n == "i" else ("mV", 1e3)
-            hand = f"{b.hand_gain[n]:.2f}" if n in b.hand_gain else "-"
-            gain = f"{b.ac_gain[n] * 1e3:.1f} mA/V" if n == "i" else f"{b.ac_gain[n]:.2f}"
-            out.append(f"| {names[n]} | {hand} | {gain} | {b.ac_bw_hz[n] / 1e9:.2f} GHz | {b.static_swing[n] * k:+.1f} {unit} "
-                       f"| {b.tran_pp[n] * k:.1f} {unit} |")
+        for m in nodes(n):
+            unit, k = ("mA", 1e3) if m == "i" else ("mV", 1e3)
+            hand = f"{b.hand_gain[m]:.2f}" if m in b.hand_gain else "-"
+            gain = f"{b.ac_gain[m] * 1e3:.1f} mA/V" if m == "i" else f"{b.ac_gain[m]:.2f}"
+            out.append(f"| {names[m]} | {hand} | {gain} | {b.ac_bw_hz[m] / 1e9:.2f} GHz | {b.static_swing[m] * k:+.1f} {unit} "
+                       f"| {b.tran_pp[m] * k:.1f} {unit} |")
         t1, t4, tp = b.extra["tails_v"]
         out += ["", f"Output pair steers {100 * b.share_on:.2f} % of the modulation current to its on side; pre-driver "
-                f"load {b.extra['r_pre_ohm']:.0f} ohm; tail nodes at balance: stage 1 {t1 * 1e3:.0f} mV, stage 4 "
+                f"load {b.extra['r_pre_ohm']:.0f} ohm; tail nodes at balance: stage 1 {t1 * 1e3:.0f} mV, stage {n} "
                 f"{t4 * 1e3:.0f} mV, pre-driver {tp * 1e3:.0f} mV.", ""]
     return "\n".join(out)
 
@@ -118,7 +138,7 @@ def report(corners, pcodes: dict[str, int], to_docs: bool = False) -> list[Check
             + (" --docs" if to_docs else "") + f" --corners {','.join(c.name for c in corners)} --codes "
             + ",".join(str(pcodes[c.name]) for c in corners) + "` (benches/budget, src/dial_peak/benches/budget.py): "
             "modulation code 15, OSA load, offset code 0, each corner at VDD and at VDD - 5 %. Hand gains from the "
-            ".op values at balance: stage gm(pair) / (gm + gds of the load follower, gds of the pair and keep-alive sink); "
+            ".op values at balance: stage gm(pair) / (gm + gds of the load follower, gds of the pair); "
             "pre-driver gm(pair) / (1/R + gds(pair)).\n\n" + markdown(budgets))
     paths = [config.BUILD_DIR / "reports" / "gain-budget.md"] + ([DOCS_PATH] if to_docs else [])
     for path in paths:

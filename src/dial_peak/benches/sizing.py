@@ -34,6 +34,8 @@ from ..compile import spice_top, structure
 from ..config import DialPeakError, write_whole
 
 SIZE_KEYS = ("W", "nf", "L")
+CANDIDATES = config.BENCH_DIR / "sizing" / "candidates.yaml"   # the candidates `dial-peak stages` holds side by side
+CHOSEN = "chosen"                                               # the candidate the committed cells are drawn at
 _STAGE_NET = re.compile(r"^(?:a(\d+)([pn])|x(\d+)_(tail|g3|g4))$")
 
 
@@ -279,13 +281,34 @@ def leaf_capacitance(cell: str) -> dict[str, float]:
 
 # --- the model lane -------------------------------------------------------------------------------------------------
 
+# The pins that drive a signal net (the rest of a net's pins load it): the wiring's resistance goes between them.
+DRIVE_PINS = {"in_pair": ("outp", "outn"), "ai_load": ("outp", "outn"), "keepalive": ("outp", "outn"),
+              "pre_driver": ("outp", "outn")}
+
+
+def _split_drive(lane: structure.Lane, nets) -> structure.Lane:
+    """The lane with each net of `nets` split in two: its drive pins (DRIVE_PINS) on <net>_drv, its loads on <net>."""
+    insts = []
+    for i in lane.instances:
+        drive = DRIVE_PINS.get(i.cell, ())
+        insts.append(structure.Instance(i.name, i.cell, {p: (f"{n}_drv" if n in nets and p in drive else n)
+                                                         for p, n in i.nets.items()}, i.group))
+    return structure.Lane(lane.stages, lane.imod_bits, lane.pins, tuple(insts))
+
+
 def model_lane(cand: Candidate, out: Path, wiring: Wiring | None = None, k: float = 1.0,
-               vctrl: float | None = None, scale: bool = False, as_built: bool = False) -> Path:
+               vctrl: float | None = None, scale: bool = False, as_built: bool = False,
+               r_nets: dict[str, float] | None = None) -> Path:
     """Write <out>/<cand.name>.spice: `.subckt lane` with the lane's pins, the candidate's chain, the wiring's
     capacitance x k between the model's nets (none without a wiring), Vctrl forced to `vctrl` volts by a source in
     place of the peaking DAC's output (None: the DAC sets it). scale: the leaf-internal part of each net scaled with
-    the candidate's sizes (`scaled`)."""
+    the candidate's sizes (`scaled`). r_nets: net -> the wiring's resistance from its drive to its load (ohm): the
+    net is split (its drive pins on <net>_drv, DRIVE_PINS), the resistor between, each of its capacitances halved
+    onto the two ends (a pi)."""
     lane = structure.lane(cand.stages, model=True, drop=cand.drop)
+    r_nets = dict(r_nets or {})
+    if unknown := [n for n in r_nets if n not in lane.nets()]:
+        raise DialPeakError(f"model {cand.name}: resistance on {', '.join(unknown)}, no net of the model")
     cells = list(dict.fromkeys(i.cell for i in lane.instances))
     insts = list(lane.instances)
     if vctrl is not None:
@@ -309,11 +332,23 @@ def model_lane(cand: Candidate, out: Path, wiring: Wiring | None = None, k: floa
         if scale:
             pairs = scaled(pairs, lane, cand)
         nets = set(lane.nets()) | set(lane.pins)
-        for i, ((a, b), v) in enumerate(sorted(pairs.items())):
+        ends = lambda n: [(n, 0.5), (f"{n}_drv", 0.5)] if n in r_nets else [(n, 1.0)]
+        i = 0
+        for (a, b), v in sorted(pairs.items()):
             if a not in nets or b not in nets:
                 raise DialPeakError(f"model {cand.name}: wiring between {a} and {b}, a net the model lacks")
-            if v * k > 0:
-                extra.append(f"Cw{i} {a} {b} {v * k * 1e15:.6g}f")
+            for ea, fa in ends(a):
+                for eb, fb in ends(b):
+                    if v * k * fa * fb > 0:
+                        extra.append(f"Cw{i} {ea} {eb} {v * k * fa * fb * 1e15:.6g}f")
+                        i += 1
+    for net, ohm in sorted(r_nets.items()):
+        if not ohm > 0:
+            raise DialPeakError(f"model {cand.name}: resistance {ohm!r} on {net}: a positive number of ohms")
+        extra.append(f"Rw_{net} {net}_drv {net} {ohm:.6g}")
+    if r_nets:
+        lines[1] += f"; drive-to-load R on {', '.join(sorted(r_nets))}"
+        lane = _split_drive(lane, set(r_nets))
     text = spice_top._top_text(lane, "lane", leaves, spice_top.VIEW_SCHEMATIC, extra=extra, order="simulation")
     Path(out).mkdir(parents=True, exist_ok=True)
     return write_whole(Path(out) / f"{cand.name}.spice", "\n".join(lines) + text)
@@ -353,12 +388,11 @@ def mos_paths(model: Path) -> list[tuple[str, str, str]]:
     return out
 
 
-def op_job(cand: Candidate, model: Path, corner, tag: str) -> "ngspice.Job":
+def op_job(model: Path, corner, tag: str) -> "ngspice.Job":
+    """The static figures of a model lane (deck benches/sizing): per modulation code 15 and 0, per input level of
+    200 and VPPD_LOW mVppd, the two load currents and the supply current."""
     from .. import ngspice
     from .lane import code_sources, common_params, input_vppd
-    prints = []
-    for path, _, _ in mos_paths(model):
-        prints.append(f"print @m.{path}[vds] @m.{path}[vdsat] @m.{path}[id] @m.{path}[vgs] @m.{path}[vth]")
     hi, lo = input_vppd() / 4, VPPD_LOW * 1e-3 / 4
     vdd, cm = config.supply(), config.design()["input_cm"]
     points = []
@@ -366,41 +400,35 @@ def op_job(cand: Candidate, model: Path, corner, tag: str) -> "ngspice.Job":
         points += [f"alter vm{b} dc = {vdd if code >> b & 1 else 0:g}" for b in range(4)]
         for a in (hi, -hi, lo, -lo):
             points += [f"alter vinp dc = {cm + a:.6g}", f"alter vinn dc = {cm - a:.6g}", "op",
-                       f"echo point m{code} a{a:g}", "let iout = i(v.xload.vsn) - i(v.xload.vsp)", "print iout i(vdd)"]
+                       f"echo point m{code} a{a:g}", "print i(v.xload.vsn) i(v.xload.vsp) i(vdd)"]
     p = dict(common_params(), LANE=model, CODE_SOURCES=code_sources(8, 15), VPPD_LOW=VPPD_LOW,
-             POINTS="\n".join(points), DEVICE_PRINTS="\n".join(prints))
+             POINTS="\n".join(points))
     return ngspice.Job("sizing", f"{tag}-op", p, corner)
 
 
 @dataclass
-class OpPoint:
+class Static:
     corner: str
-    imod: dict            # (mcode, vppd) -> A
-    power_static_w: float
-    devices: list[dict]   # path, cell, device, vds, vdsat, id, vgs, vth
+    imod: dict            # (mcode, mVppd) -> A
+    share: dict           # (mcode, mVppd) -> the on side's share of the load current, input at '1'
+    supply_a: float       # static supply current at code 15, input at '1'
 
 
-def op_measure(result, vppd_hi: float) -> OpPoint:
+def op_measure(result) -> Static:
+    from .lane import input_vppd
     blocks = {b["_label"]: b for b in result.blocks()}
-    hi, lo = vppd_hi / 4, VPPD_LOW * 1e-3 / 4
-    imod = {}
+    imod, share = {}, {}
     for code in (15, 0):
-        for vppd, a in ((vppd_hi * 1e3, hi), (VPPD_LOW, lo)):
+        for vppd in (input_vppd() * 1e3, VPPD_LOW):
+            a = vppd * 1e-3 / 4
             kp, kn = f"m{code} a{a:g}", f"m{code} a{-a:g}"
             if kp not in blocks or kn not in blocks:
-                raise DialPeakError(f"{result.job.tag}: the op deck printed no point {kp} / {kn}")
-            imod[(code, round(vppd))] = (blocks[kp]["iout"] - blocks[kn]["iout"]) / 2
-    dev = blocks.get("devices")
-    if dev is None:
-        raise DialPeakError(f"{result.job.tag}: the op deck printed no device block")
-    out = []
-    model = Path(result.out_dir) / Path(str(result.job.params["LANE"])).name
-    for path, cell, d in mos_paths(model if model.is_file() else Path(result.job.params["LANE"])):
-        key = f"@m.{path}"
-        try:
-            vals = {k: dev[f"{key}[{k}]"] for k in ("vds", "vdsat", "id", "vgs", "vth")}
-        except KeyError as e:
-            raise DialPeakError(f"{result.job.tag}: no {e.args[0]} printed")
-        out.append(dict(path=path, cell=cell, device=d, **vals))
-    from .. import config as cfg
-    return OpPoint(result.job.corner.name, imod, -dev["i(vdd)"] * cfg.supply(), out)
+                raise DialPeakError(f"sizing/{result.job.tag}: the op deck printed no point {kp} / {kn}")
+            try:
+                on, off = blocks[kp]["i(v.xload.vsn)"], blocks[kp]["i(v.xload.vsp)"]
+                diff = lambda b: b["i(v.xload.vsn)"] - b["i(v.xload.vsp)"]
+                imod[(code, round(vppd))] = (diff(blocks[kp]) - diff(blocks[kn])) / 2
+            except KeyError as e:
+                raise DialPeakError(f"sizing/{result.job.tag}: no {e.args[0]} printed")
+            share[(code, round(vppd))] = max(on, off) / (on + off)
+    return Static(result.job.corner.name, imod, share, -blocks[f"m15 a{input_vppd() / 4:g}"]["i(vdd)"])

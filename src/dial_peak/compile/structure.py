@@ -11,9 +11,11 @@ from dataclasses import dataclass
 
 from ..config import DialPeakError
 
-# What the drawn cells support: a lane of four gain stages (the lane schematic and the budget are for four)
-# and the 4-bit DACs (peak_dac p0..p3, mod_dac m0..m3 are drawn with four bits).
-SUPPORTED_STAGES = (4,)
+# What the drawn cells support: the lane of spec/design.yaml's stage count (cells/lane, the chosen chain:
+# docs/stage-count.md) and four stages, the requirement's example (cells/lane4), each an xschem lane the generated top
+# is compared with (DRAWN_LANES); and the 4-bit DACs (peak_dac p0..p3, mod_dac m0..m3 are drawn with four bits).
+DRAWN_LANES = {2: "lane", 4: "lane4"}
+SUPPORTED_STAGES = tuple(sorted(DRAWN_LANES))
 SUPPORTED_IMOD_BITS = (4,)
 SUPPORTED_LANES = (1,)          # the array (2, 4, 8 lanes) comes with its own issue
 # Stage counts the sizing model (benches/sizing.py) writes: a model is the schematic cells at any count, never drawn.
@@ -67,11 +69,15 @@ def _gain_stage(k: int, inp: str, inn: str, outp: str, outn: str, sp: str, sn: s
     ]
 
 
-def lane(stages: int = 4, imod_bits: int = 4, lanes: int = 1, model: bool = False, drop: tuple[str, ...] = ()) -> Lane:
+def lane(stages: int | None = None, imod_bits: int = 4, lanes: int = 1, model: bool = False, drop: tuple[str, ...] = ()) -> Lane:
     """The 1-lane driver: bias, peaking DAC, offset DAC, `stages` gain stages, pre-driver, output stage,
-    modulation DAC. Unsupported sizes are refused with the supported ones named. model: the sizing model's lane
+    modulation DAC; stages None: spec/design.yaml's. Unsupported sizes are refused with the supported ones named.
+    model: the sizing model's lane
     (any of MODEL_STAGES, never drawn); drop: stage cells it leaves out of every stage (of STAGE_CELLS, not
     STAGE_CORE)."""
+    if stages is None:
+        from ..config import design
+        stages = design()["stages"]
     if lanes not in SUPPORTED_LANES:
         raise DialPeakError(f"--lanes {lanes}: the compiler builds {', '.join(map(str, SUPPORTED_LANES))} lane(s)")
     if model:

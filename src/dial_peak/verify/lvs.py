@@ -236,13 +236,14 @@ def lane_schematic(cell: str = "lane") -> Path:
     return path
 
 
-def compare_top_to_schematic(top_ref: Path, out: Path, cell: str = "lane") -> str:
-    """The generated top (spice_top's schematic-view reference <name>_ref.spice, self-contained) against the
-    xschem lane; the verdict ("match" on success). Report in <out>/lvs.out."""
+def compare_top_to_schematic(top_ref: Path, out: Path, cell: str = "lane", drawn: str = "lane") -> str:
+    """The generated top `cell` (spice_top's schematic-view reference <name>_ref.spice, self-contained) against the
+    xschem lane drawn for its stage count, cells/<drawn>/<drawn>.sch (compile/structure.py DRAWN_LANES); the
+    verdict ("match" on success). Report in <out>/lvs.out."""
     from ..compile import spice_top
     if spice_top.view_of(top_ref) == spice_top.VIEW_LAYOUT:
         raise DialPeakError(f"{top_ref} is the layout view: compare the schematic view (<name>_ref.spice)")
-    return compare(top_ref, cell, lane_schematic(cell), cell, Path(out))
+    return compare(top_ref, cell, lane_schematic(drawn), drawn, Path(out))
 
 
 def compare_layout_to_top(layout_spice: Path, top_ref: Path, out: Path, cell: str = "lane") -> str:

@@ -1,0 +1,140 @@
+"""The sizing model (benches/sizing.py): candidates read whole or refused in one line, the leaf cells' sizes changed
+where named and nowhere else, a build's wiring put on any stage count by the stated role rule, and the model lane of
+the committed cells the same circuit as the xschem lane."""
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dial_peak import config, ngspice
+from dial_peak.benches import sizing
+from dial_peak.compile import structure
+from dial_peak.config import DialPeakError
+
+
+# --- candidates -------------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("raw, words", [
+    ({"stages": 3, "colour": 1}, "unknown key"),
+    ({"stages": 0}, "stages must be"),
+    ({"stages": 3.0}, "stages must be"),
+    ({"stages": True}, "stages must be"),
+    ({"stages": 3, "sizes": {"nocell": {"M1": {"W": 1}}}}, "no leaf cell nocell"),
+    ({"stages": 3, "sizes": {"in_pair": {"M1": {"X": 1}}}}, "unknown size X"),
+    ({"stages": 3, "sizes": {"in_pair": {"M1": {"W": -1}}}}, "a positive number"),
+    ({"stages": 3, "sizes": {"in_pair": {"M1": {"nf": 2.5}}}}, "whole"),
+    ({"stages": 3, "sizes": {"in_pair": {"M1": {"W": "84"}}}}, "a positive number"),
+    ({"stages": 3, "drop": ["in_pair"]}, "may be left out"),
+    ("three", "a mapping"),
+])
+def test_a_bad_candidate_is_one_clear_error(raw, words):
+    with pytest.raises(DialPeakError, match=words):
+        sizing.candidate("c", raw)
+
+
+def test_candidates_file_refusals(tmp_path):
+    bad = tmp_path / "c.yaml"
+    bad.write_text("candidates: [1, 2\n")
+    with pytest.raises(DialPeakError, match="cannot be read as YAML"):
+        sizing.load_candidates(bad)
+    bad.write_text("other: {}\n")
+    with pytest.raises(DialPeakError, match="a mapping 'candidates'"):
+        sizing.load_candidates(bad)
+    with pytest.raises(DialPeakError, match="cannot be read"):
+        sizing.load_candidates(tmp_path / "missing.yaml")
+
+
+def test_the_committed_candidates_read_whole():
+    cands = sizing.load_candidates(sizing.CANDIDATES)
+    assert {c.stages for c in cands} >= {2, 3, 4, 5}
+    chosen = [c for c in cands if c.name == sizing.CHOSEN]
+    assert len(chosen) == 1 and chosen[0].stages == config.design()["stages"]
+
+
+# --- the leaf cells with a candidate's sizes ---------------------------------------------------------------------
+
+def test_leaf_body_changes_the_named_device_only():
+    base = sizing.leaf_body("in_pair").splitlines()
+    got = sizing.leaf_body("in_pair", {"M1": {"W": 70, "nf": 10}}).splitlines()
+    diff = [(a, b) for a, b in zip(base, got) if a != b]
+    assert len(diff) == 1 and diff[0][1].startswith("XM1 ") and " W=70 " in diff[0][1] and " nf=10 " in diff[0][1]
+    assert len(base) == len(got)
+
+
+def test_leaf_body_refuses_a_device_the_cell_lacks():
+    with pytest.raises(DialPeakError, match="no device XM9"):
+        sizing.leaf_body("in_pair", {"M9": {"W": 1}})
+
+
+# --- the wiring put on N stages ----------------------------------------------------------------------------------
+
+def _wiring(stages=4):
+    """A made-up build of `stages` stages: each stage net a<k>p to vss k fF, to its complement 10 fF, to the next
+    stage's tail 1 fF; bp to vss 5 fF."""
+    pairs = {}
+    for k in range(1, stages + 1):
+        pairs[(f"a{k}p", "vss")] = k * 1e-15
+        pairs[(f"a{k}n", f"a{k}p")] = 10e-15
+        if k < stages:
+            pairs[(f"a{k}p", f"x{k + 1}_tail")] = 1e-15
+    pairs[("bp", "vss")] = 5e-15
+    return sizing.Wiring(Path("made-up"), stages, pairs, 0.0)
+
+
+def _c(pairs, a, b):
+    return pairs.get((a, b) if a < b else (b, a), 0.0)
+
+
+@pytest.mark.parametrize("n", [2, 3, 5])
+def test_role_map_last_stage_from_the_built_last_others_the_mean_of_the_inner(n):
+    m = sizing.role_map(_wiring(4), n)
+    inner = (1 + 2 + 3) / 3 * 1e-15
+    for k in range(1, n):
+        assert _c(m, f"a{k}p", "vss") == pytest.approx(inner)
+        assert _c(m, f"a{k}p", f"x{k + 1}_tail") == pytest.approx(1e-15)    # the stage offset kept
+    assert _c(m, f"a{n}p", "vss") == pytest.approx(4e-15)
+    assert _c(m, f"a{n}n", f"a{n}p") == pytest.approx(10e-15)
+    assert _c(m, "bp", "vss") == pytest.approx(5e-15)                       # a lane net as it is
+    assert not any(f"a{n + 1}" in a + b or f"x{n + 1}_" in a + b for a, b in m)
+
+
+def test_role_map_as_built_is_the_build_itself_and_refuses_another_count():
+    w = _wiring(4)
+    assert sizing.role_map(w, 4, as_built=True) == w.pairs
+    with pytest.raises(DialPeakError, match="the build has 4 stages, the model 3"):
+        sizing.role_map(w, 3, as_built=True)
+
+
+def test_a_coupling_to_a_stage_the_model_lacks_goes_to_vss():
+    w = sizing.Wiring(Path("x"), 2, {("a2p", "x3_tail"): 2e-15, ("a1p", "vss"): 1e-15, ("a2p", "vss"): 1e-15}, 0.0)
+    m = sizing.role_map(w, 2)
+    assert _c(m, "a2p", "vss") == pytest.approx(3e-15)
+
+
+# --- the model lane is the xschem lane at the committed sizes ------------------------------------------------------
+
+def test_model_lane_of_the_committed_cells_is_the_xschem_lane(tmp_path):
+    """The static figures of the model lane (structure at the design's stage count, no wiring, no size changed) and
+    of cells/lane/lane.sch agree to the solver's precision: the generated top is the drawn lane."""
+    from dial_peak.benches import lane as lane_bench
+    c = config.corners("ss85")[0]
+    model = sizing.model_lane(sizing.Candidate("as-drawn", config.design()["stages"]), tmp_path)
+    got = [sizing.op_measure(r) for r in ngspice.run_all([sizing.op_job(model, c, "as-drawn"),
+                                                          sizing.op_job(lane_bench.common_params()["LANE"], c, "xschem")])]
+    for key in got[0].imod:
+        assert got[0].imod[key] == pytest.approx(got[1].imod[key], rel=1e-6), key
+    assert got[0].supply_a == pytest.approx(got[1].supply_a, rel=1e-6)
+
+
+def test_model_lane_refuses_a_wiring_net_it_lacks(tmp_path):
+    w = sizing.Wiring(Path("x"), 3, {("a1p", "nonet"): 1e-15}, 0.0)
+    with pytest.raises(DialPeakError, match="a net the model lacks"):
+        sizing.model_lane(sizing.Candidate("c", 3), tmp_path, w, as_built=True)
+
+
+def test_structure_model_counts_and_drops():
+    assert len([i for i in structure.lane(5, model=True).instances if i.cell == "in_pair"]) == 5
+    with pytest.raises(DialPeakError, match="only the sizing model"):
+        structure.lane(structure.SUPPORTED_STAGES[0], drop=("keepalive",))
+    with pytest.raises(DialPeakError, match="model of 9 stages"):
+        structure.lane(9, model=True)
