@@ -1,17 +1,23 @@
 """What the short forms of the lane benches run (tests/test_lane.py explains each), and the extracted lane's picks
 (tests/test_eye_pex.py): one place, read by the tests and by the shared first wave (conftest.py)."""
 
-# The trim's plan: at 8 mA a walk from the full trim's pick; at 2 mA the full trim's pick (and, at ss85, code 5 just
-# short of the eye row).
-STARTS = {("tt", "8 mA"): 7, ("ss85", "8 mA"): 4, ("ff-40", "8 mA"): 10,
-          ("tt", "2 mA"): [7], ("ss85", "2 mA"): [5, 6], ("ff-40", "2 mA"): [10]}
-# The 30-run bench's extremes (2026-12-17, seed mc.SEED + run): run 0 has the largest Dj (0.073 UI at offset code +2),
-# run 25 the largest offset (code -7: 4.66 mA idle) and the smallest eye (81.5 %).
-MC_RUNS = [0, 25]
-# Where each die's walk starts: its own pick over the product's window (11 and 9; tests/cases/trim_search/sweeps.yaml).
-# The walk then runs the start and its neighbours inside the window (10-11 and 8-10: 5 eye runs where the window
-# sweep ran 18), so each die's pick is held against both neighbours as measured in this run.
-MC_STARTS = {("tt", 0): 11, ("tt", 25): 9}
+# The trim's plan (the 2-stage lane, full trims of 2026-12-22: `dial-peak bench eye --codes all`, both Imods): at 8 mA
+# a walk from the full trim's pick at tt and ff-40; at ss85 the pick with both neighbours and code 14, whose eye falls
+# just short of the row (69.2 % of 2 x Imod, Dj 0.107 UI); at 2 mA the full trim's picks.
+STARTS = {("tt", "8 mA"): 7, ("ss85", "8 mA"): [3, 4, 5, 14], ("ff-40", "8 mA"): 9,
+          ("tt", "2 mA"): [8], ("ss85", "2 mA"): [5], ("ff-40", "2 mA"): [12]}
+# The full trims' picks (the code each plan's runs must pick), and the code just short of the eye row.
+PICKS = {("tt", "8 mA"): 7, ("ss85", "8 mA"): 4, ("ff-40", "8 mA"): 9,
+         ("tt", "2 mA"): 8, ("ss85", "2 mA"): 5, ("ff-40", "2 mA"): 12}
+NEAR_MISS = (("ss85", "8 mA"), 14)
+# The 30-run bench's extremes (`dial-peak bench mc --corners tt --runs 30`, 2026-12-22, seed mc.SEED + run): run 15
+# has the largest Dj (0.052 UI, offset code +1), run 25 the largest offset (code -4: 2.13 mA idle) and the smallest
+# eye (92.4 % of 2 x Imod).
+MC_RUNS = [15, 25]
+# Where each die's walk starts: its own pick over the product's window (4 and 9; tests/cases/trim_search/sweeps.yaml).
+# The walk then runs the start and its neighbours inside the window, so each die's pick is held against both
+# neighbours as measured in this run.
+MC_STARTS = {("tt", 15): 4, ("tt", 25): 9}
 
 # Each corner's pick of the extracted lane at 8 mA (its own offset trim, then the peaking walk; at tt and ss85 every
 # code, since none passes both rows): `dial-peak bench eye --pex` on the lane with both ends of every signal finger's

@@ -153,18 +153,19 @@ def test_the_built_lane_every_parasitic_in_one_group_and_two_gate_resistors_a_si
     rc = built.out / built.rc_corners["ngspice()"]["netlist"]
     rcn, fields = extraction._elements(rc)
     of = extraction.net_names(fields)
-    cl = att.classify(fields, of, 4)
+    n = config.design()["stages"]
+    cl = att.classify(fields, of, n)
     parasitics = [i for i, f in enumerate(fields) if f and f[0][0] in "RC" and len(f) == 4]
     assert sorted(cl.group) == parasitics
-    signal = {n for p in att.signal_pairs(4) for n in p}
+    signal = {x for p in att.signal_pairs(n) for x in p}
     fingers = [f for f in rcn.devices if extraction._model_at(f) == 5 and of[f[2]] in signal]
-    # in_pair 16 fingers a side x 4 stages, pre_driver 12 a side, out_stage 16 a side (the cells' drawings)
-    assert len(fingers) == 2 * (16 * 4 + 12 + 16) == 184
+    # in_pair 16 fingers a side in every stage, pre_driver 12 a side, out_stage 16 a side (the cells' drawings)
+    assert len(fingers) == 2 * (16 * n + 12 + 16)
     gate_r = [fields[i] for i in cl.members("gate-R")]
     assert len(gate_r) == 2 * len(fingers)
     per_node = {f[2]: sum(r[1] == f[2] or r[2] == f[2] for r in gate_r) for f in fingers}
     assert set(per_node.values()) == {2}, {n: k for n, k in per_node.items() if k != 2}
-    totals = att.group_totals(rc, 4)
+    totals = att.group_totals(rc, n)
     assert sum(t["count"] for t in totals.values()) == len(parasitics)
     c_all = sum(extraction._value(fields[i][3]) for i in parasitics if fields[i][0][0] == "C")
     assert sum(t["sum"] for g, t in totals.items() if g.endswith("-C")) == pytest.approx(c_all, rel=1e-12)
@@ -172,7 +173,7 @@ def test_the_built_lane_every_parasitic_in_one_group_and_two_gate_resistors_a_si
 
 def test_stage_responses_multiply_to_the_chain_the_chain_bench_measures(signoff):
     """The schematic lane at tt, code 7: the stages' deck (every stage's output) against the chain bench's own deck
-    (a4 only), two runs: the chain's bandwidth, peaking and gain agree, and the four stages' gains add to it."""
+    (the last stage's only), two runs: the chain's bandwidth, peaking and gain agree, and the stages' gains add to it."""
     tt = signoff[0]
     r_st, r_ch = ngspice.run_all([att.stages_job(tt, None, [7], "tt-test-stages"),
                                   chain_bw.lane_job(tt, None, [7], tag="tt-test-chain")])
@@ -180,9 +181,10 @@ def test_stage_responses_multiply_to_the_chain_the_chain_bench_measures(signoff)
     ch, = chain_bw.lane_measure(r_ch)
     assert st["chain_bw"] == pytest.approx(ch["bw"], rel=0.01)
     assert st["chain_peak_db"] == pytest.approx(ch["peak_db"], abs=0.05)
-    assert sum(s["gain_db"] for s in st["stages"][:4]) == pytest.approx(ch["gain_db"], abs=0.05)
+    n = config.design()["stages"]
+    assert sum(s["gain_db"] for s in st["stages"][:n]) == pytest.approx(ch["gain_db"], abs=0.05)
     assert 0 < st["delay_s"] < 1 / config.bit_rate(), "the chain's delay is under one bit"
-    assert all(s["bw"] > st["chain_bw"] for s in st["stages"][:4]), "each stage is faster than the four in a row"
+    assert all(s["bw"] > st["chain_bw"] for s in st["stages"][:n]), "each stage is faster than the stages in a row"
 
 
 @pytest.mark.parametrize("text", ["ff-40=2", "ss85=", "ss85=16", "ss85=2:x", "tt"])
@@ -207,7 +209,7 @@ def test_the_tables_keep_the_other_codes_out_of_the_shares():
 
 def test_the_splits_of_a_group_partition_it_and_name_the_driving_stage():
     assert att._driving_tail(("a1p", "x1_tail"), "sig-tail-C") and not att._driving_tail(("a1p", "x2_tail"), "")
-    assert att._driving_tail(("x4_tail", "a4n"), "") and not att._driving_tail(("a4n", "w_1_2"), "")
+    assert att._driving_tail(("x2_tail", "a2n"), "") and not att._driving_tail(("a2n", "w_1_2"), "")
     assert att._driving_tail(("bp", "w_1_2"), "") and not att._driving_tail(("bp", "s"), "")
     assert att._driving_tail(("outp", "s"), "") and not att._driving_tail(("inp", "x1_tail"), "")
     for nets in (("x1_g4", "vdd"), ("vctrl", "x2_g3"), ("vtb", "vss"), ("x1_tail", "vdd"), ("vctrl", "x1_tail")):

@@ -47,7 +47,7 @@ def test_build_folder(built):
         assert (built.out / f).is_file(), f
     assert not list(built.out.parent.glob(f".{built.out.name}.building-*"))
     marker = yaml.safe_load((built.out / build.MARKER).read_text())
-    assert marker["stages"] == 4 and marker["imod_bits"] == 4
+    assert marker["stages"] == config.design()["stages"] and marker["imod_bits"] == 4
 
 
 def test_placement_and_top_from_one_structure(built):
@@ -128,7 +128,7 @@ def test_unpatched_copy_signs_off(built, tmp_path):
 
 @pytest.mark.parametrize("fault", ["vctrl_to_vdd", "strap_open"])
 def test_fault_in_the_lane_fails_lvs(built, tmp_path, fault):
-    """vctrl_to_vdd: Vctrl shorted to VDD inside stage 1's triode resistor; strap_open: the a2p strap opened at the
+    """vctrl_to_vdd: Vctrl shorted to VDD inside stage 1's triode resistor; strap_open: the a1p strap opened at the
     next stage's input. LVS of the layout against the generated top must answer "netlists do not match"."""
     work = tmp_path / fault
     leaves = planted.layout_copy(built.out, work)
@@ -140,7 +140,7 @@ def test_fault_in_the_lane_fails_lvs(built, tmp_path, fault):
 # bandwidth half runs the chain-bandwidth bench (chain_bw.lane_run) on the faulted copy's own R-C extraction at tt
 # beside the lane as built, extracted the same way.
 SHORT_CORNER = "tt"
-CHAIN_OUT = ("a4p", "a4n")      # the nets the chain bench probes: the last gain stage's outputs
+CHAIN_OUT = tuple(f"a{config.design()['stages']}{s}" for s in "pn")   # the chain bench's probes: the last stage's outputs
 
 
 @pytest.fixture(scope="module")
@@ -229,7 +229,7 @@ def _cli(*args, cwd=None):
 
 @pytest.mark.parametrize("args, says", [
     (["--lanes", "0"], "--lanes 0"),
-    (["--stages", "3"], "support 4 gain stages"),
+    (["--stages", "3"], "support 2, 4 gain stages"),
     (["--imod-bits", "5"], "have 4 bits"),
 ])
 def test_bad_sizes_refused(args, says, tmp_path):
@@ -278,8 +278,8 @@ def test_interrupted_build_leaves_no_finished_folder(tmp_path, monkeypatch):
 
 # --- gate resistance of the signal devices (issue 36) -----------------------------------------------------------
 
-SIGNAL_GATES = sorted(f"{i}.{p}" for i in ("x1_xpair", "x2_xpair", "x3_xpair", "x4_xpair", "xpre", "xout")
-                      for p in ("inp", "inn"))
+SIGNAL_GATES = sorted(f"{i}.{p}" for i in [f"x{k}_xpair" for k in range(1, config.design()["stages"] + 1)]
+                      + ["xpre", "xout"] for p in ("inp", "inn"))
 
 
 def _ngspice_gate_r(rc_path, net: str, channel: tuple[str, str]) -> float:
@@ -315,7 +315,7 @@ def _ngspice_gate_r(rc_path, net: str, channel: tuple[str, str]) -> float:
 
 def test_gate_resistance_of_every_signal_device_held(built):
     """The build's sign-off holds each signal device's gate resistance (its nominal R-C netlist) under the limit:
-    the four input pairs', the pre-driver's and the output switches', both sides each, every one found."""
+    every stage's input pair, the pre-driver's and the output switches', both sides each, every one found."""
     checks = [c for c in built.checks if c.row == "gate_resistance"]
     assert sorted(c.cond.split(" on ")[0] for c in checks) == SIGNAL_GATES, [c.cond for c in checks]
     assert all(c.ok for c in checks), [(c.cond, c.measured) for c in checks]

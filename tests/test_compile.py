@@ -78,7 +78,7 @@ def test_notches_of_one_net_are_bridged_and_other_nets_are_not():
 
 
 def test_unsupported_sizes_name_the_supported_ones():
-    with pytest.raises(DialPeakError, match="support 4 gain stages"):
+    with pytest.raises(DialPeakError, match="support 2, 4 gain stages"):
         structure.lane(stages=5)
     with pytest.raises(DialPeakError, match="4 bits"):
         structure.lane(imod_bits=3)

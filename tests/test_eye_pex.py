@@ -180,10 +180,11 @@ def test_extracted_lane_brings_out_only_the_nets_asked_and_refuses_others(built,
     c = config.corners("tt")[0]
     rc = pex.lane_rc(built.out, c)
     sch = lvs.subckt_pins(pex.netlist.netlist_cell("lane", lvs=True).read_text(), "lane")
+    last = (f"a{config.design()['stages']}p", f"a{config.design()['stages']}n")
     text = pex.lane_wrapped(rc, built.out / "lane.spice", config.rc_style(c), c.name, tmp_path / "two",
-                            nets=("a4p", "a4n")).read_text()
+                            nets=last).read_text()
     x = re.search(r"^Xrc (.*) lane_flat$", text, re.M).group(1).split()
-    assert x[:len(sch)] == list(sch) and len(x) == len(sch) + 2 and "brought out by name: a4p a4n." in text
+    assert x[:len(sch)] == list(sch) and len(x) == len(sch) + 2 and f"brought out by name: {' '.join(last)}." in text
     for bad in (("inp",), ("nosuch",)):
         with pytest.raises(DialPeakError, match=f"{bad[0]}: no inner net of the lane"):
             pex.lane_wrapped(rc, built.out / "lane.spice", config.rc_style(c), c.name, tmp_path / bad[0], nets=bad)

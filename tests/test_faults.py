@@ -7,19 +7,21 @@ import numpy as np
 import planted as bugs
 import pytest
 from dial_peak import config, ngspice, trim
-from dial_peak.benches import modulation
+from dial_peak.benches import budget, modulation
+from plans import PICKS
 
 FAULT_CORNER = "tt"
-# The codes that decide the triode fault. Its whole 16-code sweep at tt, 8 mA (2026-12-17, trim.sweep over codes 0-15
-# on the planted lane, modulation code 15, offset code 0; tests/cases/trim_search/sweeps.yaml): Dj 0.95 / 0.99 / 0.92
-# / 0.93 / 0.96 / 0.96 / 0.91 / 1.00 UI at codes 0-7 (no eye), then falling with every code: 0.68 / 0.55 / 0.45 /
-# 0.39 / 0.35 / 0.31 / 0.27 / 0.24 UI at codes 8-15, against the row's 0.15 UI; only codes 13-15 open the eye enough
-# to pass its row. The codes nearest to passing the Dj row are the top ones, so the short form runs 13, 14 and 15
-# (and 7, the nominal lane's trim pick at tt) and holds the falling trend that makes 15 the nearest: a design change
-# that moved the least Dj away from the top code fails that assertion, and the whole sweep is measured again.
-# Measured again with the 3 ps transient step (2026-12-18, triode-fifth-3ps in sweeps.yaml): 0.68 / 0.56 / 0.45 /
-# 0.39 / 0.35 / 0.31 / 0.27 / 0.24 UI at codes 8-15.
-FAULT_CODES = [7, 13, 14, 15]
+FAULT_IMOD = "imod_2ma"
+# The codes that decide the triode fault. On the 2-stage lane (2026-12-22, trim.sweep over codes 0-15 on the planted
+# lane, offset code 0) its Dj falls with every code from code 6 to 15 and never reaches the row's 0.15 UI at 2 mA:
+# tt 0.53 / 0.49 / 0.44 / 0.39 / 0.33 / 0.29 / 0.25 / 0.22 / 0.20 / 0.19 UI at codes 6-15 (ss85 least 0.195, ff-40
+# least 0.155, both at code 15). At 8 mA the peaking DAC's least-peaking codes reach further: code 15 at tt gives
+# 0.148 UI (under the row: the trim would find it), ss85 0.153, ff-40 0.121 UI; the fault is held where no code meets
+# the row with margin, at 2 mA. The codes nearest to passing the Dj row are the top ones, so the short form runs 13,
+# 14 and 15 (and 8, the nominal lane's trim pick at tt, 2 mA) and holds the falling trend that makes 15 the nearest:
+# a design change that moved the least Dj away from the top code fails that assertion, and the sweep is measured
+# again.
+FAULT_CODES = [8, 13, 14, 15]
 
 
 def test_fault_patch_resizes_only_the_named_devices(tmp_path):
@@ -29,8 +31,9 @@ def test_fault_patch_resizes_only_the_named_devices(tmp_path):
     bugs.apply(bugs.CASES / "faults" / "out_tail_half.patch", cells)
     sch = (config.CELLS_DIR / "mod_dac" / "mod_dac.sch").read_text()
     out = (cells / "mod_dac" / "mod_dac.sch").read_text()
-    assert out.count("W=21.6\n") == 5 and out.count("W=5.4\n") == 1
-    assert out.count("W=43.2\n") == sch.count("W=43.2\n") - 5 and out.count("W=10.8\n") == sch.count("W=10.8\n") - 1
+    assert out.count("W=22\n") == 5 and out.count("W=5.5\n") == 1
+    assert out.count("W=44\n") == sch.count("W=44\n") - 5 and out.count("W=11\n") == sch.count("W=11\n") - 1
+    assert out.count("W=21.6\n") == sch.count("W=21.6\n") == 5      # the switches keep theirs
     changed = [p.relative_to(cells) for p in cells.rglob("*") if p.is_file()
                and p.read_bytes() != (config.CELLS_DIR / p.relative_to(cells)).read_bytes()]
     assert changed == [Path("mod_dac/mod_dac.sch")], changed
@@ -55,15 +58,16 @@ def test_a_fault_patch_that_no_longer_applies_fails(tmp_path):
     cells = bugs.copy_cells(tmp_path)
     sch = cells / "triode_res" / "triode_res.sch"
     text = sch.read_text()
-    assert "{name=M5\nW=20\n" in text
-    sch.write_text(text.replace("{name=M5\nW=20\n", "{name=M5\nW=21\n"))
+    assert "{name=M5\nW=30\n" in text
+    sch.write_text(text.replace("{name=M5\nW=30\n", "{name=M5\nW=31\n"))
     with pytest.raises(bugs.NotApplied, match="does not apply"):
         bugs.apply(bugs.CASES / "faults" / "triode_fifth.patch", cells)
     with pytest.raises(bugs.NotApplied, match="no patch"):
         bugs.planted_lane("nofault", tmp_path / "none")
 
 
-TAIL_FAULTS = ["stage_tail_half", "out_tail_half"]
+TAIL_FAULTS = ["out_tail_half"]
+SWITCH_CORNER = "ss85"     # where the stage tail fault leaves the output pair unswitched (below)
 
 
 @pytest.fixture(scope="module")
@@ -71,11 +75,11 @@ def planted(signoff, tmp_path_factory):
     """Every planted fault's runs and the nominal lane's modulation sweep, asked for at once (ngspice.batch): the
     triode fault's eye sweep at tt over FAULT_CODES, each halved tail's modulation sweep at every corner. Each fault
     is netlisted from a copy of cells/ in a folder of its own. Read one by name; a failing one fails its own test."""
-    scratch = {f: tmp_path_factory.mktemp(f) for f in ["triode_fifth", *TAIL_FAULTS]}
+    scratch = {f: tmp_path_factory.mktemp(f) for f in ["triode_fifth", "stage_tail_half", *TAIL_FAULTS]}
 
     def triode():
         lane = bugs.planted_lane("triode_fifth", scratch["triode_fifth"])
-        pts = trim.sweep(config.corners(FAULT_CORNER), config.design()["mod_codes"]["imod_8ma"], FAULT_CODES,
+        pts = trim.sweep(config.corners(FAULT_CORNER), config.design()["mod_codes"][FAULT_IMOD], FAULT_CODES,
                          lane=lane, tag="-fault-triode-fifth")[FAULT_CORNER]
         return lane, pts
 
@@ -83,14 +87,20 @@ def planted(signoff, tmp_path_factory):
         lane = bugs.planted_lane(fault, scratch[fault])
         return modulation.run(signoff, lane=lane, tag=f"-fault-{fault}")
 
+    def stage_tail():
+        lane = bugs.planted_lane("stage_tail_half", scratch["stage_tail_half"])
+        c = config.corners(SWITCH_CORNER)
+        return budget.run(c, {SWITCH_CORNER: PICKS[(SWITCH_CORNER, "8 mA")]}, lane=lane, tag="-fault-stage-tail-half")
+
     return ngspice.batch({"triode_fifth": triode, "nominal": lambda: modulation.run(signoff),
-                          **{f: (lambda f=f: tail(f)) for f in TAIL_FAULTS}})
+                          "stage_tail_half": stage_tail, **{f: (lambda f=f: tail(f)) for f in TAIL_FAULTS}})
 
 
 def test_triode_pfet_at_one_fifth_width_no_code_meets_dj(planted):
-    """R = 1/gds five times larger: no code meets the Dj row. Held on the deciding codes (FAULT_CODES)."""
+    """R = 1/gds five times larger: no code meets the Dj row (at 2 mA: FAULT_IMOD). Held on the deciding codes
+    (FAULT_CODES)."""
     lane, pts = planted["triode_fifth"]
-    assert " W=4 " in lane.read_text().split(".subckt triode_res", 1)[1].split(".ends")[0]
+    assert " W=6 " in lane.read_text().split(".subckt triode_res", 1)[1].split(".ends")[0]
     dj = {p.pcode: p.dj for p in pts}
     # every code's transient ran and was measured: a run that crashed or left no eye is no caught fault
     assert all(np.isfinite(p.dj) and np.isfinite(p.height_pct) for p in pts), [(p.pcode, p.dj, p.height_pct) for p in pts]
@@ -107,17 +117,14 @@ def nominal_top(planted):
     return {m["corner"]: m["imod"][15] for m in meas}
 
 
-# How far below the nominal lane's top code each fault must take it. stage_tail_half: 0.7 until issue 14, when the
-# chain of 1.1 per stage left the output pair unswitched at half current (tt: 4.78 of 7.50 mA). Issue 14's chain
-# (1.2 per stage, pre-driver +/-0.57 V static at ss/85 C, docs/gain-budget.md) nearly switches it still: 7.69 / 7.81 / 7.11 mA against 8.22 / 8.37 /
-# 8.22 mA at tt / ss85 / ff-40 (2026-12-17), 0.87-0.94 of nominal and below the row's 8 mA at every corner; held
-# at 0.95 (one change, x1.36, for that reason). The row's own verdict is asserted unchanged.
-AT_MOST = {"stage_tail_half": 0.95, "out_tail_half": 0.55}
+# How far below the nominal lane's top code the output stage's tail fault must take it (the modulation DAC's sinks at
+# half width: about half of nominal).
+AT_MOST = {"out_tail_half": 0.55}
 
 
 @pytest.mark.parametrize("fault", TAIL_FAULTS)
 def test_tail_halved_fails_the_modulation_row(fault, planted, signoff, nominal_top):
-    """Either tail at half width (its patch says why): the top code falls short of 8 mA at every corner,
+    """The output stage's tail at half width (its patch says why): the top code falls short of 8 mA at every corner,
     below the nominal lane's (AT_MOST), while the DAC stays monotonic: the fault is in the current, not in the
     order."""
     at_most = AT_MOST[fault]
@@ -128,3 +135,14 @@ def test_tail_halved_fails_the_modulation_row(fault, planted, signoff, nominal_t
         assert not top.ok, top.measured
         assert m["imod"][15] < at_most * nominal_top[m["corner"]], (m["corner"], m["imod"][15])
         assert np.all(np.diff(m["imod"]) > 0)
+
+
+def test_stage_tail_halved_leaves_the_output_pair_unswitched(planted):
+    """The gain stages' tails at half width (stage_tail_half.patch): each stage carries half its current and swing.
+    The 2-stage chain's gain still holds the top code above the modulation row (8.09 / 8.07 / 8.14 mA at tt / ss85 /
+    ff-40, 2026-12-22, against 8.20 / 8.22 / 8.27 mA as drawn), so the row no longer catches it; the output pair's
+    switching does: at ss/85 C, at the 8 mA pick, it leaves more than the out_switching gate allows on its off
+    side at VDD and at VDD - 5 % (98.9 % against 99 %; the lane as drawn 99.4 / 99.2 %, test_lane holds it)."""
+    budgets, checks = planted["stage_tail_half"]
+    assert len(checks) == 2 and {c.row for c in checks} == {"out_switching"}
+    assert not any(c.ok for c in checks), [(c.cond, c.measured) for c in checks]

@@ -3,17 +3,15 @@ by the gates. A failing figure must be on the open list (spec/open.yaml): the te
 row, and a listed figure that passes fails the test (tests/open_rows.py).
 
 What each short form must catch, and why it still does:
-- The trim at 8 mA, whose picks the supply step, the budget, the power row and the Monte Carlo run at: a walk
-  (trim.search) from each corner's pick of the full 16-code trim (7 / 4 / 10 at tt / ss85 / ff-40; `dial-peak bench
-  eye --codes all`, 2026-12-17 with a 1 ps transient step and again 2026-12-18 with the 3 ps step, the same picks
-  both times; tests/cases/trim_search/sweeps.yaml) instead of a sweep: it runs the start and both
-  neighbours and moves on while a neighbour is preferred, so each pick is held against both neighbours as measured
-  in this run. The trim at 2 mA: the full trim's picks alone (7 / 6 / 10), where the eye, Dj and drain-SOA rows are
-  held; rows that pass at a code mean the trim's own pick passes the eye and Dj rows too (it is the passing code
-  with the least Dj). 13 eye runs in all, where the earlier short form swept 4 fixed codes (24 runs).
-  It must catch a row just failing at a corner: at ss85, 2 mA, code 5 runs beside the pick; its eye is 69.4 % of
-  2 x Imod against the row's 70 % (2026-12-18; 69.5 % with the 1 ps step; its Dj is lower than the pick's), and
-  the checker must reject it
+- The trim at 8 mA, whose picks the supply step, the budget, the power row and the Monte Carlo run at: at tt and
+  ff-40 a walk (trim.search) from the corner's pick of the full 16-code trim (7 / 4 / 9 at tt / ss85 / ff-40;
+  `dial-peak bench eye --codes all` on the 2-stage lane, 2026-12-22; tests/cases/trim_search/sweeps.yaml) instead of
+  a sweep: it runs the start and both neighbours and moves on while a neighbour is preferred, so each pick is held
+  against both neighbours as measured in this run; at ss85 the pick, both neighbours and code 14 (below). The trim
+  at 2 mA: the full trim's picks alone (8 / 5 / 12), where the eye, Dj and drain-SOA rows are held; rows that pass
+  at a code mean the trim's own pick passes the eye and Dj rows too (it is the passing code with the least Dj).
+  It must catch a row just failing at a corner: at ss85, 8 mA, code 14 runs beside the pick's walk; its eye is
+  69.2 % of 2 x Imod against the row's 70 % (its Dj passes), and the checker must reject it
   (test_trim_rejects_the_code_just_short_of_the_eye_row). In every sweep, at each corner and Imod, the pick's own
   measured eye moved just past either row must be rejected and moved just inside both must pass
   (test_trim_rejects_each_pick_moved_just_past_either_row_in_every_sweep).
@@ -33,7 +31,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 from open_rows import hold
-from plans import MC_RUNS, MC_STARTS, STARTS   # the trim's and the dies' plans, explained above
+from plans import MC_RUNS, MC_STARTS, NEAR_MISS, PICKS, STARTS   # the trim's and the dies' plans, explained above
 
 from dial_peak import config, ngspice, trim
 from dial_peak.benches import budget, mc, modulation, peak_dac, startup, supply_step
@@ -99,29 +97,32 @@ def test_eye_rows_at_the_trimmed_code(imod, trimmed, signoff):
 
 
 def test_trim_walk_holds_each_pick_against_both_neighbours(trimmed, signoff):
-    """At 8 mA each pick ran beside both its neighbours (inside 0-15) in this run, is the pick over every code run,
-    and is the full trim's pick (its start); at 2 mA the planned codes ran and the pick is the full trim's."""
-    assert set(trimmed.sweeps) == set(STARTS) == {(c.name, label) for c in signoff for label in ("8 mA", "2 mA")}
+    """Where the plan walks, each pick ran beside both its neighbours (inside 0-15) in this run; every plan's pick
+    is the pick over every code it ran, and is the full trim's pick (PICKS); a listed plan ran its codes."""
+    assert set(trimmed.sweeps) == set(STARTS) == set(PICKS) == {(c.name, label) for c in signoff
+                                                              for label in ("8 mA", "2 mA")}
     for key, pts in trimmed.sweeps.items():
         chosen, ran = trimmed.picks[key], {p.pcode for p in pts}
         assert trim.pick(pts) is chosen and len(ran) == len(pts)
+        assert chosen.pcode == PICKS[key], (key, chosen.pcode)
         if isinstance(STARTS[key], list):
-            assert ran == set(STARTS[key]) and chosen.pcode == max(STARTS[key]), (key, sorted(ran))
+            assert ran == set(STARTS[key]), (key, sorted(ran))
         else:
             assert {c for c in (chosen.pcode - 1, chosen.pcode + 1) if 0 <= c <= 15} <= ran, (key, sorted(ran))
-            assert chosen.pcode == STARTS[key], (key, chosen.pcode)
 
 
 def test_trim_rejects_the_code_just_short_of_the_eye_row(trimmed):
-    """ss/85 C, 2 mA: code 5 has the lower Dj but its eye falls just short of the row (69.4 % of 2 x Imod against
-    70 %, measured 2026-12-18; 69.5 % with the 1 ps step, 2026-12-17); the checker must reject it and the walk pick
-    the neighbour above."""
-    pts = {p.pcode: p for p in trimmed.sweeps[("ss85", "2 mA")]}
-    assert 5 in pts, sorted(pts)
-    height, dj = pts[5].checks()
+    """ss/85 C, 8 mA: code 14 (the least peaking but one) passes the Dj row and its eye falls just short of the eye
+    row (69.2 % of 2 x Imod against 70 %, Dj 0.107 UI, 2026-12-22); the checker must reject it and the trim pick
+    another code. (The 4-stage lane's case, ss/85 C at 2 mA code 5 at 69.4 %, went with that lane: the 2-stage lane
+    has no code that near the row at 2 mA.)"""
+    key, code = NEAR_MISS
+    pts = {p.pcode: p for p in trimmed.sweeps[key]}
+    assert code in pts, sorted(pts)
+    height, dj = pts[code].checks()
     limit = config.spec_row("eye_height")["limit"]["min"]
-    assert not height.ok and dj.ok and limit - 2 < pts[5].height_pct < limit, (pts[5].height_pct, pts[5].dj)
-    assert not pts[5].passes and trimmed.picks[("ss85", "2 mA")].pcode != 5
+    assert not height.ok and dj.ok and limit - 2 < pts[code].height_pct < limit, (pts[code].height_pct, pts[code].dj)
+    assert not pts[code].passes and trimmed.picks[key].pcode != code
 
 
 def test_trim_rejects_each_pick_moved_just_past_either_row_in_every_sweep(trimmed):
@@ -196,5 +197,6 @@ def test_output_pair_switches_fully_at_vdd_and_5_percent_low(second_wave, signof
     budgets, checks = second_wave["budget"]
     assert len(budgets) == 2 * len(signoff) and {c.row for c in checks} == {"out_switching"}
     for b in budgets:
-        assert b.ac_gain["b"] > 2 * max(b.ac_gain[f"a{k}"] for k in range(1, 5)), (b.corner, b.vdd, b.ac_gain)
+        assert b.ac_gain["b"] > 2 * max(b.ac_gain[f"a{k}"] for k in range(1, config.design()["stages"] + 1)), \
+            (b.corner, b.vdd, b.ac_gain)
     hold(checks)

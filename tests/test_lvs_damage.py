@@ -130,20 +130,20 @@ def held(text: str, key: str, c1: float | None, c2: float | None) -> None:
 
 # --- 1, 2. W and L of one device, on a leaf -------------------------------------------------------------------------
 # (patch, base, cell, key, circuit 1, circuit 2); circuit 1 None: within tolerance, "match" and no property error.
-# The layout side of triode_res moves M6 (XM6, 4 fingers of w=5) onto a copy of its generated device cell (XM5
+# The layout side of triode_res moves M6 (XM6, 4 fingers of w=7.5) onto a copy of its generated device cell (XM5
 # shares the cell); in_pair moves M1 (XMA1 + XMA2, 2 x 8 fingers of w=7, merged by netgen) onto a copy.
 LEAF_SIZES = [
-    # "sky130_fd_pr__pfet_01v8_NKABZL_DMG:M6/sky130_fd_pr__pfet_01v8:0 vs. sky130_fd_pr__pfet_01v8:M5:"
-    # " w circuit1: 20.24   circuit2: 20   (delta=1.19%, cutoff=1%)"; the symmetric pair M5/M6 was resolved the
+    # "sky130_fd_pr__pfet_01v8_NBQLGG_DMG:M6/sky130_fd_pr__pfet_01v8:0 vs. sky130_fd_pr__pfet_01v8:M5:"
+    # " w circuit1: 30.36   circuit2: 30   (delta=1.19%, cutoff=1%)"; the symmetric pair M5/M6 was resolved the
     # other way round, so netgen also ends "Top level cell failed pin matching." (pins "altered to match")
-    ("triode_res_layout_w_plus_1p2", "triode_res_layout", "triode_res", "w", 20.24, 20),
+    ("triode_res_layout_w_plus_1p2", "triode_res_layout", "triode_res", "w", 30.36, 30),
     ("triode_res_layout_w_minus_0p8", "triode_res_layout", "triode_res", "w", None, None),
     # " l circuit1: 0.1518   circuit2: 0.15   (delta=1.19%, cutoff=1%)" (M6 against M5; pins "altered to match")
     ("triode_res_layout_l_plus_1p2", "triode_res_layout", "triode_res", "l", 0.1518, 0.15),
     ("triode_res_layout_l_minus_0p8", "triode_res_layout", "triode_res", "l", None, None),
-    # "sky130_fd_pr__pfet_01v8_NKABZL:M5/sky130_fd_pr__pfet_01v8:0 vs. sky130_fd_pr__pfet_01v8:M6:"
-    # " w circuit1: 20   circuit2: 20.24   (delta=1.19%, cutoff=1%)" (again "Top level cell failed pin matching.")
-    ("triode_res_xschem_w_plus_1p2", "triode_res_xschem", "triode_res", "w", 20, 20.24),
+    # "sky130_fd_pr__pfet_01v8_NBQLGG:M5/sky130_fd_pr__pfet_01v8:0 vs. sky130_fd_pr__pfet_01v8:M6:"
+    # " w circuit1: 30   circuit2: 30.36   (delta=1.19%, cutoff=1%)" (again "Top level cell failed pin matching.")
+    ("triode_res_xschem_w_plus_1p2", "triode_res_xschem", "triode_res", "w", 30, 30.36),
     ("triode_res_xschem_w_minus_0p8", "triode_res_xschem", "triode_res", "w", None, None),
     # " l circuit1: 0.15   circuit2: 0.1518   (delta=1.19%, cutoff=1%)"
     ("triode_res_xschem_l_plus_1p2", "triode_res_xschem", "triode_res", "l", 0.15, 0.1518),
@@ -176,7 +176,7 @@ def test_leaf_size_beyond_tolerance_fails_within_matches(leaf, tmp_path, patch, 
 
 
 # --- 1, 2. W and L of one device, on the lane -------------------------------------------------------------------
-# M1 of .subckt in_pair (all four stages): in the layout netlist XMA1 + XMA2 onto a copy of the generated cell, in
+# M1 of .subckt in_pair (every stage): in the layout netlist XMA1 + XMA2 onto a copy of the generated cell, in
 # either view of the top XM1's W or L. The top cell's compare ends "Circuits match uniquely." every time.
 LANE_SIZES = [
     # in_pair: "sky130_fd_pr__nfet_01v8_lvt_RN5EMY_DMG:MA1/sky130_fd_pr__nfet_01v8_lvt:0 vs.
@@ -261,9 +261,9 @@ def test_ports_swapped_on_the_subckt_line_fail_the_pin_order(request, tmp_path, 
 # --- 4. a subcell's property error under a top that netgen passes ---------------------------------------------------
 
 def test_subcell_property_error_under_a_matching_top_fails(lane, tmp_path):
-    # tail_src, in the lane's layout netlist: every finger of M7 (16 x w=14) at w=14.7. netgen:
-    # "sky130_fd_pr__nfet_01v8_lvt_SQNACU:M7/sky130_fd_pr__nfet_01v8_lvt:0 vs. sky130_fd_pr__nfet_01v8_lvt:M7:"
-    # " w circuit1: 235.2   circuit2: 224   (delta=4.88%, cutoff=1%)", "Netlists match uniquely with property
+    # tail_src, in the lane's layout netlist: every finger of M7 (110 x w=14) at w=14.7. netgen:
+    # "sky130_fd_pr__nfet_01v8_lvt_DXHL4H:M7/sky130_fd_pr__nfet_01v8_lvt:0 vs. sky130_fd_pr__nfet_01v8_lvt:M7:"
+    # " w circuit1: 1617   circuit2: 1540   (delta=4.88%, cutoff=1%)", "Netlists match uniquely with property
     # errors." in tail_src's part, then at the top "Final result: Circuits match uniquely."
     net = damaged("lane_layout_tail_src_w_plus_5", lane["lane_layout"], tmp_path)
     out = tmp_path / "lvs"
@@ -273,17 +273,17 @@ def test_subcell_property_error_under_a_matching_top_fails(lane, tmp_path):
     assert "Property errors were found." not in text[text.rfind("Final result:"):]
     part = next(p for p in text.split("Subcircuit summary:")[1:-1] if re.search(r"Circuit 1:\s*tail_src\b", p))
     assert "Netlists match uniquely with property errors." in part
-    assert property_errors(text) == [("w", pytest.approx(235.2), pytest.approx(224), pytest.approx(4.88, abs=0.01))]
+    assert property_errors(text) == [("w", pytest.approx(1617), pytest.approx(1540), pytest.approx(4.88, abs=0.01))]
     assert v == "property errors (subcell tail_src)", v
 
 
 # --- 5. a black box: a .subckt block removed ---------------------------------------------------------------------
 BOXES = [
     # triode_res's generated device cell, layout side. netgen's log: "Call to undefined subcircuit
-    # sky130_fd_pr__pfet_01v8_NKABZL" / "Creating placeholder cell definition."; its report:
-    # "sky130_fd_pr__pfet_01v8_NKABZL (2) |(no matching element)", "Netlists do not match.",
+    # sky130_fd_pr__pfet_01v8_NBQLGG" / "Creating placeholder cell definition."; its report:
+    # "sky130_fd_pr__pfet_01v8_NBQLGG (2) |(no matching element)", "Netlists do not match.",
     # "Final result: Top level cell failed pin matching."
-    (("triode_res_layout_device_cell_removed",), "black box: sky130_fd_pr__pfet_01v8_NKABZL (called, defined nowhere)"),
+    (("triode_res_layout_device_cell_removed",), "black box: sky130_fd_pr__pfet_01v8_NBQLGG (called, defined nowhere)"),
     # "Circuit 1 cell in_pair is a black box; will not flatten Circuit 2",
     # "Final result: Top level cell failed pin matching."
     (("lane_layout_in_pair_removed",), "black box: in_pair (called, defined nowhere)"),

@@ -56,7 +56,7 @@ def test_reference_netlists_are_self_contained(lane, top):
     assert lay["in_pair"] == sch["in_pair"] + ["vdd_ring"] and lay["out_stage"] == sch["out_stage"] + ["vdd_ring"]
     assert all(lay[c] == sch[c] for c in cells_used - {"in_pair", "out_stage"})
     xs = _x_lines(refs["layout"].read_text().split(".subckt lane", 1)[1])
-    assert xs["x3_xpair"][-2] == xs["xout"][-2] == "vdd"
+    assert xs[f"x{lane.stages}_xpair"][-2] == xs["xout"][-2] == "vdd"
 
 
 def test_top_matches_xschem_lane(top, tmp_path):

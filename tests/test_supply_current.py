@@ -62,9 +62,11 @@ def test_probed_top_has_a_probe_on_every_supply_pin(lane, probed, tmp_path):
             else:
                 assert node == plain[inst.name][k], (inst.name, pin)                # write_top's net otherwise
     assert set(vs) == expected
-    # stages 2-4 tie the triode sources to vdd: three probes there, one in stage 1 (sp / sn on the offset trim)
+    # every stage but the first ties the triode sources to vdd: three probes there, one in stage 1 (sp / sn on the
+    # offset trim)
     assert {s for s in vs if s.startswith("Vp_x1_xres")} == {"Vp_x1_xres_vdd"}
-    for k in (2, 3, 4):
+    assert lane.stages >= 2
+    for k in range(2, lane.stages + 1):
         assert {s for s in vs if s.startswith(f"Vp_x{k}_xres")} == {f"Vp_x{k}_xres_{p}" for p in ("vdd", "sp", "sn")}
     assert [(p.instance, p.pin) for p in spice_top.supply_probes(lane)] == \
            [(s[3:].rsplit("_", 1)[0], s.rsplit("_", 1)[1]) for s in vs]

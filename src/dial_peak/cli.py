@@ -274,8 +274,10 @@ def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex, build_di
 @click.option("--corners", "names", default=None, help="comma list, default: the sign-off corners")
 @click.option("--vctrl", "vctrl", default="0.3:0.8:0.025", show_default=True,
               help="the Vctrl grid the eye runs at: first:last:step, or a comma list (V)")
+@click.option("--with-r", "with_r", is_flag=True, default=False,
+              help="each candidate also with the build's drive-to-load resistance on its stage nets and bp / bn")
 @click.option("--docs", "to_docs", is_flag=True, default=False, help="also write docs/stage-count.md")
-def stages_cmd(build_dir, cand_file, only, names, vctrl, to_docs):
+def stages_cmd(build_dir, cand_file, only, names, vctrl, with_r, to_docs):
     """The chain's stage count and sizes side by side on the sizing model (a build's wiring C, no R)."""
     from . import stage_count
     from .benches import sizing
@@ -291,11 +293,11 @@ def stages_cmd(build_dir, cand_file, only, names, vctrl, to_docs):
     from . import build as build_mod
     build_mod.load(Path(build_dir))
     console.print(f"stage count: {len(cands)} candidates x {len(corners)} corners x {len(vctrls)} Vctrl x 2 Imod")
-    rows = stage_count.run(cands, Path(build_dir), corners, vctrls)
+    rows = stage_count.run(cands, Path(build_dir), corners, vctrls, with_r=with_r)
     stage_count.print_table(rows)
     head = [f"# Stage count and sizes on the sizing model",
             "",
-            f"Written by `dial-peak stages --build {build_dir} --vctrl {vctrl}"
+            f"Written by `dial-peak stages --build {build_dir} --vctrl {vctrl}" + (" --with-r" if with_r else "")
             + (f" --corners {names}" if names else "") + "` (benches/sizing.py, stage_count.py)."]
     for path in [stage_count.REPORT_PATH] + ([stage_count.DOCS_PATH] if to_docs else []):
         stage_count.report(rows, path, head)

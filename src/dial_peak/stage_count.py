@@ -50,6 +50,7 @@ class Row:
     cand: sizing.Candidate
     corner: str
     vctrls: list[float]
+    with_r: bool = False
     points: dict = field(default_factory=dict)      # mcode -> [trim.CodePoint] (pcode = index into vctrls)
     static: sizing.Static | None = None
     sources: list = field(default_factory=list)     # headroom.Source, each at its worst point
@@ -71,38 +72,45 @@ def _mcodes() -> tuple[int, int]:
 
 
 def run(cands: list[sizing.Candidate], build_dir: Path | None, corners, vctrls: list[float], k: float = 1.0,
-        out: Path | None = None) -> list[Row]:
-    """Every candidate at every corner (module doc); all runs asked for at once."""
+        out: Path | None = None, with_r: bool = False) -> list[Row]:
+    """Every candidate at every corner (module doc); all runs asked for at once. with_r: each candidate a second time
+    with the build's drive-to-load resistance on its stage nets and the pre-driver's outputs (sizing.stage_r)."""
     out = out or config.BUILD_DIR / "netlist" / "model"
     wirings = {c.name: sizing.wiring_from_build(build_dir, c) if build_dir is not None else None for c in corners}
+    if with_r and build_dir is None:
+        raise DialPeakError("the wiring's resistance comes from a build: give one")
     jobs, meta = [], []
-    rows: dict[tuple[str, str], Row] = {}
+    rows: dict[tuple[str, str, bool], Row] = {}
     for cand in cands:
         for c in corners:
-            w = wirings[c.name]
-            tag = f"{cand.name}-{c.name}"
-            base = sizing.model_lane(sizing.Candidate(tag, cand.stages, cand.sizes, cand.drop), out, w, k)
-            rows[(cand.name, c.name)] = Row(cand, c.name, vctrls)
-            jobs += [sizing.op_job(base, c, tag), headroom.job(c, base, f"sizing-{tag}")]
-            meta += [("op", cand.name, c.name, None, None), ("hr", cand.name, c.name, None, None)]
-            for i, v in enumerate(vctrls):
-                lane = sizing.model_lane(sizing.Candidate(f"{tag}-v{v:g}", cand.stages, cand.sizes, cand.drop), out,
-                                         w, k, vctrl=v)
-                for m in _mcodes():
-                    jobs.append(eye.job(c, 0, m, tag=f"sizing-{tag}-v{v:g}-m{m}", extra={"LANE": lane}))
-                    meta.append(("eye", cand.name, c.name, i, m))
+            for r_on in ((False, True) if with_r else (False,)):
+                w = wirings[c.name]
+                r_nets = sizing.stage_r(build_dir, c, cand.stages) if r_on else None
+                tag = f"{cand.name}-{c.name}" + ("-r" if r_on else "")
+                key = (cand.name, c.name, r_on)
+                base = sizing.model_lane(sizing.Candidate(tag, cand.stages, cand.sizes, cand.drop), out, w, k,
+                                         r_nets=r_nets)
+                rows[key] = Row(cand, c.name, vctrls, r_on)
+                jobs += [sizing.op_job(base, c, tag), headroom.job(c, base, f"sizing-{tag}")]
+                meta += [("op", key, None, None), ("hr", key, None, None)]
+                for i, v in enumerate(vctrls):
+                    lane = sizing.model_lane(sizing.Candidate(f"{tag}-v{v:g}", cand.stages, cand.sizes, cand.drop),
+                                             out, w, k, vctrl=v, r_nets=r_nets)
+                    for m in _mcodes():
+                        jobs.append(eye.job(c, 0, m, tag=f"sizing-{tag}-v{v:g}-m{m}", extra={"LANE": lane}))
+                        meta.append(("eye", key, i, m))
     results = ngspice.run_all(jobs)
     eyes = {}
-    for (kind, name, cn, i, m), r in zip(meta, results):
-        row = rows[(name, cn)]
+    for (kind, key, i, m), r in zip(meta, results):
+        row = rows[key]
         if kind == "op":
             row.static = sizing.op_measure(r)
         elif kind == "hr":
             row.sources = headroom.measure(r)
         else:
-            eyes.setdefault((name, cn, m), []).append((i, eye.measure(r)))
-    for (name, cn, m), runs in eyes.items():
-        row = rows[(name, cn)]
+            eyes.setdefault((key, m), []).append((i, eye.measure(r)))
+    for (key, m), runs in eyes.items():
+        row = rows[key]
         imod = row.static.imod[(m, 200)]
         row.points[m] = [trim.CodePoint(i, e, imod) for i, e in sorted(runs, key=lambda x: x[0])]
     return list(rows.values())
@@ -115,10 +123,10 @@ def _f(v, fmt: str, none: str = "-") -> str:
 def table_lines(rows: list[Row]) -> list[str]:
     m8, m2 = _mcodes()
     vin = config.spec_row("input")["limit"]["vppd"]
-    out = [f"| candidate | stages | corner | 8 mA: Vctrl, eye, Dj | 2 mA: Vctrl, eye, Dj | best eye 8 / 2 mA | "
+    out = [f"| candidate | stages | corner | wiring | 8 mA: Vctrl, eye, Dj | 2 mA: Vctrl, eye, Dj | best eye 8 / 2 mA | "
            f"Imod code 15 at {vin:g} / {sizing.VPPD_LOW} mVppd (mA) | Imod code 0 (mA) | output pair share | "
            "power at 8 mA (mW) | least current-source VDS - VDSAT |",
-           "|---|---|---|---|---|---|---|---|---|---|---|"]
+           "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
         cells = []
         for m in (m8, m2):
@@ -129,7 +137,7 @@ def table_lines(rows: list[Row]) -> list[str]:
         s = r.static
         ls = r.least_source
         p8 = r.pick(m8)
-        out.append(f"| {r.cand.name} | {r.cand.stages} | {r.corner} | {cells[0]} | {cells[1]} | {best} % | "
+        out.append(f"| {r.cand.name} | {r.cand.stages} | {r.corner} | {'C + R' if r.with_r else 'C'} | {cells[0]} | {cells[1]} | {best} % | "
                    f"{s.imod[(m8, round(vin))] * 1e3:.2f} / {s.imod[(m8, sizing.VPPD_LOW)] * 1e3:.2f} | "
                    f"{s.imod[(m2, round(vin))] * 1e3:.2f} | {s.share[(m8, round(vin))]:.2%} | {p8.run.power_w * 1e3:.2f} | "
                    f"{ls.margin * 1e3:.0f} mV ({ls.cell} {ls.device}) |")
@@ -137,7 +145,7 @@ def table_lines(rows: list[Row]) -> list[str]:
 
 
 def print_table(rows: list[Row]) -> None:
-    t = Table(title="stage count and sizes on the sizing model (no wiring R)")
+    t = Table(title="stage count and sizes on the sizing model (wiring C; C + R: with the drive-to-load R)")
     lines = table_lines(rows)
     for col in lines[0].strip("|").split("|"):
         t.add_column(col.strip())

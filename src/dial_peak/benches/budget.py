@@ -39,7 +39,8 @@ def nodes(stages: int) -> tuple[str, ...]:
     return tuple(f"a{k}" for k in range(1, stages + 1)) + ("b", "i")
 
 
-def job(corner, vdd: float, pcode: int, mcode: int | None = None) -> ngspice.Job:
+def job(corner, vdd: float, pcode: int, mcode: int | None = None, lane=None, tag: str = "") -> ngspice.Job:
+    """lane: another lane netlist of the design's stage count (a planted fault's), its run tagged with tag."""
     d = config.design()
     n = d["stages"]
     mcode = d["mod_codes"]["imod_8ma"] if mcode is None else mcode
@@ -58,7 +59,9 @@ def job(corner, vdd: float, pcode: int, mcode: int | None = None) -> ngspice.Job
                                 for k in range(1, n + 1)),
              PWL_P=prbs_pwl(N_BITS, rate, +1), PWL_N=prbs_pwl(N_BITS, rate, -1), NLVT="m" + config.device("nfet_lvt"),
              TSTEP=f"{d['tran_step']:g}", TMAX=f"{d['tran_max_step']:g}", TSTOP=f"{N_BITS / rate:.6g}", TMEAS=f"{127 / rate:.6g}")
-    return ngspice.Job("budget", f"{corner.name}-vdd{vdd:g}-p{pcode}", p, corner)
+    if lane is not None:
+        p["LANE"] = lane
+    return ngspice.Job("budget", f"{corner.name}-vdd{vdd:g}-p{pcode}{tag}", p, corner)
 
 
 def _bw(f: np.ndarray, g: np.ndarray) -> float:
@@ -99,9 +102,9 @@ def checks_for(budgets: list[Budget]) -> list[Check]:
             for b in budgets]
 
 
-def run(corners, pcodes: dict[str, int]) -> tuple[list[Budget], list[Check]]:
+def run(corners, pcodes: dict[str, int], lane=None, tag: str = "") -> tuple[list[Budget], list[Check]]:
     vdd = config.supply()
-    jobs = [job(c, v, pcodes[c.name]) for c in corners for v in (vdd, vdd * (1 - STEP))]
+    jobs = [job(c, v, pcodes[c.name], lane=lane, tag=tag) for c in corners for v in (vdd, vdd * (1 - STEP))]
     budgets = [measure(r) for r in ngspice.run_all(jobs)]
     return budgets, checks_for(budgets)
 

@@ -279,6 +279,55 @@ def leaf_capacitance(cell: str) -> dict[str, float]:
     return out
 
 
+def net_resistance(rc_path: Path, nets: list[str]) -> dict[str, float]:
+    """Each net's drive-to-load resistance in an R-C netlist: its resistor network between its drain and source
+    terminals, joined, and its gate terminals, joined (0 where it holds no resistor)."""
+    from ..verify import extraction
+    _, fields = extraction._elements(rc_path)
+    of = extraction.net_names(fields)
+    drive: dict[str, set] = {}
+    load: dict[str, set] = {}
+    for f in fields:
+        if not f or f[0][0] not in "Xx":
+            continue
+        nodes = f[1:extraction._model_at(f)]
+        if len(nodes) != 4:
+            continue
+        d, gt, s, _ = nodes
+        load.setdefault(of[gt], set()).add(gt)
+        for x in (d, s):
+            drive.setdefault(of[x], set()).add(x)
+    res: dict[str, list] = {}
+    for f in fields:
+        if f and f[0][0] in "Rr" and len(f) == 4:
+            res.setdefault(of[f[1]], []).append((f[1], f[2], extraction._value(f[3])))
+    out = {}
+    for net in nets:
+        if not drive.get(net) or not load.get(net):
+            raise DialPeakError(f"{Path(rc_path).name}: net {net} has no {'drive' if not drive.get(net) else 'load'}")
+        r = extraction.between(res.get(net, []), drive[net], load[net]) if res.get(net) else 0.0
+        if r == float("inf"):
+            raise DialPeakError(f"{Path(rc_path).name}: {net}'s load reaches no drive through its resistors")
+        out[net] = r
+    return out
+
+
+def stage_r(build_dir: Path, corner: config.Corner, stages: int) -> dict[str, float]:
+    """The drive-to-load resistance (net_resistance) of a build's stage nets and pre-driver outputs at the corner's
+    paired R-C corner, put on a model of `stages` stages by the rule of role_map: the last stage net the built last
+    one's, the others the mean of the built inner ones; bp / bn as they are."""
+    from .. import pex
+    w_stages = yaml.safe_load((Path(build_dir) / "build.yaml").read_text()).get("stages")
+    rb = net_resistance(pex.lane_rc(Path(build_dir), corner),
+                        [f"a{k}{s}" for k in range(1, w_stages + 1) for s in "pn"] + ["bp", "bn"])
+    inner = list(range(1, w_stages)) or [w_stages]
+    out = {"bp": rb["bp"], "bn": rb["bn"]}
+    for k in range(1, stages + 1):
+        for s in "pn":
+            out[f"a{k}{s}"] = rb[f"a{w_stages}{s}"] if k == stages else sum(rb[f"a{i}{s}"] for i in inner) / len(inner)
+    return out
+
+
 # --- the model lane -------------------------------------------------------------------------------------------------
 
 # The pins that drive a signal net (the rest of a net's pins load it): the wiring's resistance goes between them.

@@ -7,7 +7,7 @@
   lane_layout_ref.spice       the generated top, layout view (<build>/spice/lane_layout_ref.spice)
 
   vctrl_to_vdd        lane.mag: a met1 bar from stage 1's triode vctrl pin down to the triode cell's vdd rail
-  strap_open          lane.mag: the lowest via of the a2p strap's stack on x3_xpair.inp erased
+  strap_open          lane.mag: the lowest via of the a1p strap's stack on x2_xpair.inp erased
   out_stage_gap       cells/out_stage/out_stage.mag: a met2 bar 0.07 um from its s and outn straps (spacing 0.14 um)
   swapped_nets        lane_ref.spice: outp and outn of x2_xpair swapped
   ring_moved          lane_layout_ref.spice: xout's ring pin (vdd_ring) and outp swapped
@@ -86,7 +86,7 @@ def main(build: Path) -> None:
           'LVS of the layout against the generated top: "netlists do not match"; and by the chain bandwidth with and '
           "without peaking (gate chain_bw, bench chain-bw-pex) on the copy's own R-C extraction at tt")
 
-    vias = yaml.safe_load((build / "routes.yaml").read_text())["a2p"]["pins"]["x3_xpair.inp"]
+    vias = yaml.safe_load((build / "routes.yaml").read_text())["a1p"]["pins"]["x2_xpair.inp"]
     layer, box = min(vias.items())
     line = "rect " + " ".join(str(units(x)) for x in box) + "\n"
     sec = mag.index(f"<< {layer} >>\n")
@@ -95,7 +95,7 @@ def main(build: Path) -> None:
     if at < 0:
         raise SystemExit(f"no {layer} rect {line.strip()} in lane.mag")
     patch("strap_open", "lane.mag", mag, mag[:at] + mag[at + len(line):],
-          "tests/test_build.py", f"the a2p strap opened at x3_xpair.inp (its {layer} erased there)",
+          "tests/test_build.py", f"the a1p strap opened at x2_xpair.inp (its {layer} erased there)",
           'LVS of the layout against the generated top: "netlists do not match"')
 
     out = (CELLS_DIR / "out_stage" / "out_stage.mag").read_text()

@@ -119,7 +119,7 @@ def _wl(key, factor):
 def damages() -> list[tuple[str, str, list[str], object]]:
     """(name, base, header lines, edit(text) -> text)."""
     out = []
-    nk, rn = "sky130_fd_pr__pfet_01v8_NKABZL", "sky130_fd_pr__nfet_01v8_lvt_RN5EMY"
+    nk, rn = "sky130_fd_pr__pfet_01v8_NBQLGG", "sky130_fd_pr__nfet_01v8_lvt_RN5EMY"
     for key, fx in (("w", UP), ("w", DOWN), ("l", UP), ("l", DOWN)):
         pct, must = _wl(key, fx)
         tag = f"{key}_{'plus_1p2' if fx == UP else 'minus_0p8'}"
@@ -143,7 +143,7 @@ def damages() -> list[tuple[str, str, list[str], object]]:
                                                              ("XMA1", "XMA2"))))
         must_lane = must.replace('not "match";', 'not "match"; the subcell in_pair has')
         out.append((f"lane_layout_{tag}", "lane_layout", [
-            f"Damages: the lane's layout netlist (Magic, hierarchical): inside .subckt in_pair (all four stages),",
+            f"Damages: the lane's layout netlist (Magic, hierarchical): inside .subckt in_pair (every stage),",
             f"  device M1 (XMA1 + XMA2) moved onto a copy of {rn} with every finger's {key} times {fx}:",
             f"  {k} of M1 {pct}.", must_lane],
             lambda t, key=key, fx=fx: scale_device_cell_copy(t, rn, rn + "_DMG", key, fx, "in_pair",
@@ -177,29 +177,29 @@ def damages() -> list[tuple[str, str, list[str], object]]:
             "  line only.", pin_must], lambda t: swap_ports(t, "lane", "outp", "outn")),
         ("lane_layout_tail_src_w_plus_5", "lane_layout", [
             "Damages: the lane's layout netlist (Magic): inside .subckt tail_src, every finger of device M7",
-            "  (XM7, 16 fingers of sky130_fd_pr__nfet_01v8_lvt_SQNACU, used by tail_src only) at w times 1.05:",
+            "  (XM7, 110 fingers of sky130_fd_pr__nfet_01v8_lvt_DXHL4H, used by tail_src only) at w times 1.05:",
             "  W of M7 +5 %. The top cell's compare still ends \"Circuits match uniquely.\"",
             'LVS must answer: not "match"; property errors in the subcell tail_src.'],
-         lambda t: scale_in_cell(t, "sky130_fd_pr__nfet_01v8_lvt_SQNACU", "w", 1.05)),
+         lambda t: scale_in_cell(t, "sky130_fd_pr__nfet_01v8_lvt_DXHL4H", "w", 1.05)),
         ("triode_res_layout_device_cell_removed", "triode_res_layout", [
             f"Damages: triode_res, Magic's layout netlist: the generated device cell {nk} (.subckt ... .ends)",
             "  removed; XM5 and XM6 still call it.",
             f'LVS must answer: not "match"; "black box: {nk} ..." (a cell called and defined nowhere).'],
          lambda t: remove_cell(t, nk)),
         ("lane_layout_in_pair_removed", "lane_layout", [
-            "Damages: the lane's layout netlist (Magic): the .subckt in_pair ... .ends block removed; the four",
+            "Damages: the lane's layout netlist (Magic): the .subckt in_pair ... .ends block removed; the",
             "  in_pair instances of the lane still call it. Applied alone, and together with",
             "  lane_top_layout_in_pair_removed.patch (then netgen alone says \"Circuits match uniquely.\").",
             'LVS must answer: not "match"; "black box: in_pair ..." either way.'],
          lambda t: remove_cell(t, "in_pair")),
         ("lane_top_layout_in_pair_removed", "lane_top_layout", [
-            "Damages: the generated lane top, layout view: the .subckt in_pair ... .ends block removed; the four",
+            "Damages: the generated lane top, layout view: the .subckt in_pair ... .ends block removed; the",
             "  in_pair instances still call it. Applied alone, and together with lane_layout_in_pair_removed.patch.",
             'LVS must answer: not "match"; "black box: in_pair ...".'],
          lambda t: remove_cell(t, "in_pair")),
         ("lane_top_schematic_in_pair_removed", "lane_top_schematic", [
             "Damages: the generated lane top, schematic view (held to xschem's lane): the .subckt in_pair ... .ends",
-            "  block removed; the four in_pair instances still call it.",
+            "  block removed; every in_pair instance still calls it.",
             'LVS must answer: not "match"; "black box: in_pair ...".'],
          lambda t: remove_cell(t, "in_pair")),
     ]

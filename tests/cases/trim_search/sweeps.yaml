@@ -29,3 +29,14 @@ sweeps:
   tt-mc00-3ps: {pick: 11, start: 7, points: {3: [0.976, -86.7], 4: [0.885, -36.5], 5: [0.734, 13.8], 6: [0.553, 42.1], 7: [0.397, 65.1], 8: [0.272, 76.8], 9: [0.188, 83.8], 10: [0.125, 88.3], 11: [0.073, 91.2]}}
   tt-mc25-3ps: {pick: 9, start: 7, points: {3: [0.856, -14.3], 4: [0.600, 31.8], 5: [0.428, 53.9], 6: [0.286, 68.2], 7: [0.181, 74.5], 8: [0.109, 78.7], 9: [0.055, 81.4], 10: [0.067, 82.9], 11: [0.090, 79.2]}}
   triode-fifth-3ps: {pick: 15, start: 7, points: {0: [0.9526, -129.1], 1: [0.9865, -126.4], 2: [0.9206, -131.4], 3: [0.9332, -121.3], 4: [0.9643, -115.8], 5: [0.9631, -125.7], 6: [0.9123, -106.9], 7: [0.9980, -48.9], 8: [0.6775, -5.6], 9: [0.5560, 28.5], 10: [0.4546, 51.7], 11: [0.3864, 59.2], 12: [0.3456, 65.4], 13: [0.3071, 70.6], 14: [0.2742, 75.0], 15: [0.2442, 78.6]}}
+# The 2-stage lane (issue 50): the sweeps of `dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40
+# --imod both --codes all`, 2026-12-22 (trim.sweep; Dj in UI, eye in % of 2 x the set Imod); its Monte Carlo dies'
+# windows (codes 3-11, runs 15 and 25 at their offset codes +1 and -4, eye in % of 2 x 8.196 mA).
+  tt-2mA-2st: {pick: 8, start: 8, points: {0: [0.4534, 48.9], 1: [0.3615, 60.4], 2: [0.2703, 71.3], 3: [0.1821, 75.4], 4: [0.1179, 82.0], 5: [0.0783, 87.0], 6: [0.0501, 90.6], 7: [0.0305, 93.2], 8: [0.0290, 94.5], 9: [0.0371, 95.1], 10: [0.0432, 95.4], 11: [0.0479, 95.5], 12: [0.0520, 95.5], 13: [0.0554, 95.4], 14: [0.0584, 95.3], 15: [0.0611, 95.2]}}
+  ss85-2mA-2st: {pick: 5, start: 5, points: {0: [0.2123, 71.5], 1: [0.1465, 76.8], 2: [0.0975, 81.9], 3: [0.0626, 86.2], 4: [0.0400, 89.4], 5: [0.0305, 91.5], 6: [0.0407, 92.9], 7: [0.0497, 93.7], 8: [0.0566, 94.1], 9: [0.0626, 94.4], 10: [0.0677, 94.4], 11: [0.0721, 94.4], 12: [0.0761, 94.3], 13: [0.0795, 94.1], 14: [0.0826, 93.9], 15: [0.0854, 93.7]}}
+  ff-40-2mA-2st: {pick: 12, start: 12, points: {0: [0.4685, 39.3], 1: [0.5023, 42.9], 2: [0.4206, 58.0], 3: [0.3306, 70.9], 4: [0.2343, 75.8], 5: [0.1448, 79.8], 6: [0.0933, 86.3], 7: [0.0560, 91.6], 8: [0.0348, 94.2], 9: [0.0242, 95.4], 10: [0.0205, 96.1], 11: [0.0219, 96.4], 12: [0.0248, 96.6], 13: [0.0272, 96.7], 14: [0.0293, 96.8], 15: [0.0309, 96.9]}}
+  tt-8mA-2st: {pick: 7, start: 7, points: {0: [0.4109, 71.0], 1: [0.3136, 80.5], 2: [0.2276, 89.8], 3: [0.1492, 94.8], 4: [0.0958, 96.5], 5: [0.0631, 98.2], 6: [0.0369, 99.6], 7: [0.0289, 100.5], 8: [0.0410, 97.3], 9: [0.0505, 92.9], 10: [0.0581, 89.1], 11: [0.0644, 86.1], 12: [0.0698, 83.7], 13: [0.0745, 81.7], 14: [0.0786, 80.2], 15: [0.0823, 79.0]}}
+  ss85-8mA-2st: {pick: 4, start: 4, points: {0: [0.1799, 91.9], 1: [0.1238, 95.8], 2: [0.0804, 97.7], 3: [0.0523, 98.7], 4: [0.0292, 97.8], 5: [0.0381, 93.3], 6: [0.0508, 88.8], 7: [0.0611, 84.7], 8: [0.0694, 81.2], 9: [0.0767, 78.2], 10: [0.0841, 75.6], 11: [0.0910, 73.5], 12: [0.0970, 71.8], 13: [0.1023, 70.4], 14: [0.1070, 69.2], 15: [0.1111, 68.3]}}
+  ff-40-8mA-2st: {pick: 9, start: 9, points: {0: [0.4547, 61.7], 1: [0.4766, 63.0], 2: [0.3908, 78.0], 3: [0.2823, 86.6], 4: [0.1921, 94.1], 5: [0.1139, 94.4], 6: [0.0707, 97.4], 7: [0.0396, 99.5], 8: [0.0234, 100.6], 9: [0.0271, 100.9], 10: [0.0341, 97.3], 11: [0.0394, 93.8], 12: [0.0437, 91.3], 13: [0.0473, 89.5], 14: [0.0503, 88.1], 15: [0.0527, 87.2]}}
+  tt-mc15-2st: {pick: 4, start: 7, points: {3: [0.0826, 98.8], 4: [0.0525, 100.3], 5: [0.0477, 99.7], 6: [0.0598, 95.7], 7: [0.0705, 90.8], 8: [0.079, 86.8], 9: [0.0862, 83.6], 10: [0.0922, 81.2], 11: [0.0976, 79.2]}}
+  tt-mc25-2st: {pick: 9, start: 7, points: {3: [0.3675, 70.5], 4: [0.2822, 79.0], 5: [0.1994, 86.1], 6: [0.1336, 89.7], 7: [0.0848, 91.0], 8: [0.0518, 92.2], 9: [0.0331, 92.4], 10: [0.0387, 89.3], 11: [0.0504, 85.0]}}
