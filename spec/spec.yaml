@@ -214,6 +214,16 @@ gates:
       against the model lane (benches/sizing.py: the schematic cells, the build's lumped capacitance, no R) by the
       model's own .ac from the lane's input to the last stage's outputs, at each Vctrl of spec/design.yaml
       vctrl_range, within 15 % in -3 dB bandwidth, the accuracy the requirement asks of the load against Eq. 3.
+  sizing_model:
+    quantity: "the sizing model (schematic cells plus a build's lumped wiring capacitance) against that build"
+    bench: sizing
+    limit: {max_eye_pts: 2}
+    reason: >-
+      The stage count and sizes are chosen on the sizing model (benches/sizing.py) before they are drawn; it stands
+      for a layout only where, at the sizes drawn, it gives the eye the build's own lumped extraction (its extracted
+      devices, every resistor shorted, the same capacitance) gives in the same deck: within 2 points of % of 2 x
+      Imod, held at ss/85 C, 8 mA, at a peaking code near the extracted lane's pick (tests/test_sizing.py). Its
+      figures carry no wiring resistance beyond what a candidate is given: they are upper bounds for a layout.
   headroom:
     quantity: "every current source of the lane above its saturation voltage at its operating point (schematic)"
     bench: headroom

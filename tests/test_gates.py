@@ -212,6 +212,12 @@ CASES += [
     ("hand_wiring below inside", lambda: gates.hand_wiring(1e9 * (1 - inside(glim("hand_wiring", "max_err_pct"), "max") / 100), 1e9), True),
     ("hand_wiring below past", lambda: gates.hand_wiring(1e9 * (1 - past(glim("hand_wiring", "max_err_pct"), "max") / 100), 1e9), False),
     ("hand_wiring no bandwidth", lambda: gates.hand_wiring(float("nan"), 1e9), False),
+    # the sizing model against the build's lumped extraction: just inside / past, above and below; no eye
+    ("sizing_model above inside", lambda: gates.sizing_model(50 + inside(glim("sizing_model", "max_eye_pts"), "max"), 50), True),
+    ("sizing_model above past", lambda: gates.sizing_model(50 + past(glim("sizing_model", "max_eye_pts"), "max"), 50), False),
+    ("sizing_model below inside", lambda: gates.sizing_model(50 - inside(glim("sizing_model", "max_eye_pts"), "max"), 50), True),
+    ("sizing_model below past", lambda: gates.sizing_model(50 - past(glim("sizing_model", "max_eye_pts"), "max"), 50), False),
+    ("sizing_model no eye", lambda: gates.sizing_model(float("-inf"), 50), False),
     # Monte Carlo: the row held in every run
     ("mc dj every run inside", lambda: gates.every_run(np.full(30, inside(lim("dj", "max"), "max")),
                                                        lambda v: gates.dj(v, RATE, bench="mc")), True),
@@ -241,7 +247,7 @@ def test_every_row_and_bench_figure_with_a_limit_has_a_gate_case():
     """Each spec row held by a gate and each bench figure of spec.yaml's gates appears in CASES, both ways."""
     held = {"eye_height", "dj", "power", "area", "load_z", "modulation", "supply", "peak_dac", "startup",
             "chain_bw", "drain_soa", "drc", "lvs", "offset_trim", "out_switching", "extraction", "diff_routes",
-            "gate_resistance", "headroom", "hand_wiring"}
+            "gate_resistance", "headroom", "hand_wiring", "sizing_model"}
     rows = {}
     for _, make, expect in CASES:
         rows.setdefault(make().row, set()).add(expect)

@@ -91,3 +91,23 @@ def test_a_stage_net_without_a_load_is_an_error(tmp_path):
 def test_a_missing_print_is_an_error():
     with pytest.raises(DialPeakError, match="printed no"):
         hw.device({"_label": "0.5"}, "xdut.xpair.xm2", hw.NF)
+
+
+# --- on the built lane: the hand chain held against the model lane -------------------------------------------------
+
+def test_hand_chain_with_the_builds_wiring_is_held_against_the_model(built, signoff):
+    """milestone.wiring on the CI's build: the chain of 2-5 stages predicted with and without the wiring's R, and
+    the design's chain held against the model lane's own .ac at the gate's corners, every Vctrl of the design's
+    range, within the hand_wiring gate."""
+    from dial_peak import gates, milestone
+    preds, held, checks = milestone.wiring(signoff, built.out)
+    want = gates.gate_spec("hand_wiring")["corners"]
+    assert {h.corner for h in held} == set(want) and len(held) == len(want) * len(config.design()["vctrl_range"])
+    assert {(p.corner, p.stages, p.with_r) for p in preds} == {(c.name, n, r) for c in signoff
+                                                              for n in milestone.WIRING_COUNTS for r in (False, True)}
+    assert all(c.ok for c in checks), [(c.figure, c.measured) for c in checks]
+    # the wiring's resistance slows every chain, never speeds one up
+    for p in preds:
+        if p.with_r:
+            bare = next(q for q in preds if (q.corner, q.stages, q.with_r) == (p.corner, p.stages, False))
+            assert p.nopeak.bw_hz < bare.nopeak.bw_hz, (p.corner, p.stages)

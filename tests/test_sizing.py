@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dial_peak import config, ngspice
+from dial_peak import config, gates, ngspice
 from dial_peak.benches import sizing
 from dial_peak.compile import structure
 from dial_peak.config import DialPeakError
@@ -138,3 +138,79 @@ def test_structure_model_counts_and_drops():
         structure.lane(structure.SUPPORTED_STAGES[0], drop=("keepalive",))
     with pytest.raises(DialPeakError, match="model of 9 stages"):
         structure.lane(9, model=True)
+
+
+# --- the model against a build: the same capacitance, the eye within the gate's points ----------------------------
+
+MODEL_CORNER = "ss85"
+
+
+def test_the_model_gives_the_eye_of_the_builds_own_lumped_extraction(built, tmp_path):
+    """The model lane at the build's own stage count, each stage its own wiring (as_built), against the build's lumped
+    extraction (its extracted devices, every resistor shorted: lane_c_magic.spice at the corner's paired R-C corner)
+    in the same deck, at ss/85 C, 8 mA, at the extracted lane's pick (tests/plans.py): within the sizing_model gate."""
+    from plans import PEX_PICKS
+    from dial_peak import pex
+    from dial_peak.benches import eye, modulation
+    c = config.corners(MODEL_CORNER)[0]
+    code, mcode = PEX_PICKS[c.name], config.design()["mod_codes"]["imod_8ma"]
+    w = sizing.wiring_from_build(built.out, c)
+    model = sizing.model_lane(sizing.Candidate("as-built", w.stages), tmp_path, w, as_built=True)
+    lumped = pex.lane_wrapped(pex.lane_rc(built.out, c).parent / "lane_c_magic.spice", built.out / "lane.spice",
+                              config.rc_style(c), c.name, tmp_path / "lumped", need=("capacitors",))
+    runs = ngspice.run_all([eye.job(c, code, mcode, tag=f"{c.name}-model-{code}", extra={"LANE": model}),
+                            eye.job(c, code, mcode, tag=f"{c.name}-lumped-{code}", extra={"LANE": lumped}),
+                            *modulation.jobs([c], codes=[mcode], lane=lumped, tag="-lumped")])
+    e_model, e_lumped = eye.measure(runs[0]), eye.measure(runs[1])
+    imod = modulation.measure(runs[2])["imod"][0]
+    check = gates.sizing_model(eye.height_pct(e_model, imod), eye.height_pct(e_lumped, imod), corner=c.name,
+                               cond=f"peaking code {code}, 8 mA")
+    assert check.ok, check.measured
+    assert w.to_vss_f > 0 and len(w.pairs) > 100
+
+
+# --- dial-peak stages: its inputs refused in one line, its short form run whole ----------------------------------
+
+@pytest.mark.parametrize("text", ["0.3:0.2:0.1", "0.3:0.4:0", "a,b", "2.0", ""])
+def test_bad_vctrl_grids_are_refused(text):
+    from dial_peak import stage_count
+    with pytest.raises(DialPeakError, match="--vctrl"):
+        stage_count.parse_vctrls(text)
+    assert stage_count.parse_vctrls("0.3:0.4:0.05") == [0.3, 0.35, 0.4]
+
+
+def test_stages_command_refuses_bad_input_in_one_line(tmp_path, built):
+    import os
+    import subprocess
+    import sys
+    bad = tmp_path / "c.yaml"
+    bad.write_text("candidates: {x: {stages: 0}}\n")
+    for args, says in ((["--candidates", str(bad)], "stages must be"),
+                       (["--only", "nosuch"], "no candidate nosuch"),
+                       (["--vctrl", "x"], "--vctrl")):
+        r = subprocess.run([sys.executable, "-m", "dial_peak.cli", "stages", "--build", str(built.out),
+                            *[a.strip() for a in args]], capture_output=True, text=True, env=dict(os.environ))
+        assert r.returncode != 0 and says in r.stderr and "Traceback" not in r.stderr, r.stderr
+    r = subprocess.run([sys.executable, "-m", "dial_peak.cli", "stages", "--build", str(tmp_path / "nobuild")],
+                       capture_output=True, text=True, env=dict(os.environ))
+    assert r.returncode != 0 and "not a finished build" in r.stderr and "Traceback" not in r.stderr, r.stderr
+
+
+def test_stage_count_short_form_on_the_build(built, signoff):
+    """The chosen cells at ss/85 C on the CI's build, two Vctrl and both Imods, with and without the build's R: every
+    figure of the table's row read (eye at the trim's pick, Imod at both amplitudes, the switching share, power, the
+    least current source), and the resistance costs eye, never adds it."""
+    from dial_peak import stage_count
+    c = [x for x in signoff if x.name == "ss85"]
+    cand = [x for x in sizing.load_candidates(sizing.CANDIDATES) if x.name == sizing.CHOSEN]
+    rows = stage_count.run(cand, built.out, c, [0.55, 0.6], with_r=True)
+    assert len(rows) == 2 and {r.with_r for r in rows} == {False, True}
+    lines = stage_count.table_lines(rows)
+    assert len(lines) == 4 and all(line.count("|") == lines[0].count("|") for line in lines)
+    bare, wired = sorted(rows, key=lambda r: r.with_r)
+    for r in rows:
+        assert set(r.points) == set(stage_count._mcodes()) and all(len(p) == 2 for p in r.points.values())
+        assert r.static.imod[(15, 200)] > r.static.imod[(15, sizing.VPPD_LOW)] > r.static.imod[(0, 200)] > 0
+        assert 0.5 < r.static.share[(15, 200)] <= 1 and r.least_source.margin > 0
+    m8 = stage_count._mcodes()[0]
+    assert max(q.height_pct for q in wired.points[m8]) < max(q.height_pct for q in bare.points[m8])

@@ -79,12 +79,17 @@ def _corners(names: str | None):
 @click.option("--report/--no-report", default=True, help="write the report to build/reports/hand-analysis.md")
 @click.option("--docs", "to_docs", is_flag=True, default=False, help="also write it to docs/hand-analysis.md (changes the checkout)")
 @click.option("--bench/--no-bench", "with_bench", default=True, help="also run the chain and load-z benches")
-def hand_cmd(names, report, to_docs, with_bench):
+@click.option("--build", "build_dir", default=None, type=click.Path(file_okay=False),
+              help="a finished build: the chain with its wiring, for 2-5 stages, held against the model lane")
+def hand_cmd(names, report, to_docs, with_bench, build_dir):
     """First milestone: Requ, Lequ, damping and chain bandwidth from ngspice .op values."""
     from . import hand_report, milestone
     corners = _corners(names)
     paths = ((hand_report.DEFAULT_PATH,) if report else ()) + ((hand_report.DOCS_PATH,) if to_docs else ())
-    if not print_checks("hand analysis against the table", milestone.run(corners, with_bench, paths)):
+    if build_dir is not None:
+        from . import build as build_mod
+        build_mod.load(Path(build_dir))                 # a finished build, or one clear line before any run
+    if not print_checks("hand analysis against the table", milestone.run(corners, with_bench, paths, build_dir)):
         sys.exit(1)
 
 
@@ -276,7 +281,7 @@ def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex, build_di
               help="the Vctrl grid the eye runs at: first:last:step, or a comma list (V)")
 @click.option("--with-r", "with_r", is_flag=True, default=False,
               help="each candidate also with the build's drive-to-load resistance on its stage nets and bp / bn")
-@click.option("--docs", "to_docs", is_flag=True, default=False, help="also write docs/stage-count.md")
+@click.option("--docs", "to_docs", is_flag=True, default=False, help="also write docs/stage-count-table.md")
 def stages_cmd(build_dir, cand_file, only, names, vctrl, with_r, to_docs):
     """The chain's stage count and sizes side by side on the sizing model (a build's wiring C, no R)."""
     from . import stage_count

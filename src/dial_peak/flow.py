@@ -21,7 +21,7 @@ class Step:
 
 def steps(corners) -> list[Step]:
     """The main job's steps, in order. Later steps reuse the eye step's trimmed codes (no sweep run twice)."""
-    from .benches import budget, load_z, mc, modulation, peak_dac, startup, supply_step
+    from .benches import budget, headroom, load_z, mc, modulation, peak_dac, startup, supply_step
     picks: dict = {}
 
     def eye_step():
@@ -41,7 +41,7 @@ def steps(corners) -> list[Step]:
 
     def build_step():
         from . import build
-        return build.run(config.BUILD_DIR / "drv1", 1, 4, 4, corners).checks
+        return build.run(config.BUILD_DIR / "drv1", 1, None, 4, corners).checks
 
     tt = [c for c in corners if c.name == "tt"] or corners[:1]
     return [
@@ -49,6 +49,7 @@ def steps(corners) -> list[Step]:
         Step("modulation", lambda: modulation.run(corners)[1]),
         Step("peak-dac", lambda: peak_dac.run(corners)[1]),
         Step("startup", lambda: startup.run(corners)[1]),
+        Step("headroom (every current source above VDSAT + 50 mV)", lambda: headroom.run(corners)[1]),
         Step("eye and trim (16 codes, 2 and 8 mA)", eye_step),
         Step("supply-step", lambda: supply_step.run(corners, range(16), picked=picked_8ma([c.name for c in corners]))[1]),
         Step("budget (gain and swing, VDD and VDD - 5 %)",
@@ -56,6 +57,8 @@ def steps(corners) -> list[Step]:
         Step(f"mc ({MC_RUNS} runs)", lambda: mc.run(tt, MC_RUNS, range(16), picked=picked_8ma([c.name for c in tt]))[1]),
         Step("cells --check", cells_step),
         Step("build --lanes 1 (the lane laid out whole: DRC, both LVS compares, R-C extraction, area)", build_step),
+        Step("hand analysis with the built lane's wiring, held against the model lane",
+             lambda: _hand_wiring(corners)),
         Step("load-z --pex", lambda: load_z.run(corners, pex=True)[1]),
         Step("peak-dac --pex", lambda: peak_dac.run(corners, pex=True)[1]),
         Step("modulation --pex", lambda: modulation.run(corners, pex=True)[1]),
@@ -67,6 +70,11 @@ def steps(corners) -> list[Step]:
 def _eye_pex(corners) -> list[Check]:
     from .benches import eye_pex
     return eye_pex.run(corners, range(16), trim.imod_codes("both"), build_dir=config.BUILD_DIR / "drv1").checks
+
+
+def _hand_wiring(corners) -> list[Check]:
+    from . import milestone
+    return milestone.wiring(corners, config.BUILD_DIR / "drv1")[2]
 
 
 def _hand(corners) -> list[Check]:

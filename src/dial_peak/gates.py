@@ -275,6 +275,20 @@ def hand_wiring(hand_bw: float, model_bw: float, bench: str = "hand", corner: st
                   abs(err) <= lim, bench, corner, cond)
 
 
+def sizing_model(model_pct: float, lumped_pct: float, bench: str = "sizing", corner: str = "",
+                 cond: str = "") -> Check:
+    """The sizing model's eye (schematic cells plus a build's lumped capacitance) against the build's own lumped
+    extraction in the same deck, both in % of the same 2 x Imod: within max_eye_pts points."""
+    lim = gate_spec("sizing_model")["limit"]["max_eye_pts"]
+    if not (np.isfinite(model_pct) and np.isfinite(lumped_pct)):
+        return _check("sizing_model", "sizing model vs lumped extraction", f"within {lim:g} points of eye",
+                      f"no eye (model {model_pct}, extraction {lumped_pct})", "-", False, bench, corner, cond)
+    d = model_pct - lumped_pct
+    return _check("sizing_model", "sizing model vs lumped extraction", f"within {lim:g} points of eye",
+                  f"{model_pct:.1f} vs {lumped_pct:.1f} % ({d:+.1f} points)", f"{lim - abs(d):+.1f} points",
+                  abs(d) <= lim, bench, corner, cond)
+
+
 def headroom(devices: list[tuple[str, float, float]], bench: str = "headroom", corner: str = "",
              cond: str = "") -> Check:
     """Every current source above its saturation voltage by the supply row's guard: devices is [(name, VDS, VDSAT)]

@@ -284,7 +284,17 @@ def _power_lines(budgets: dict, f: dict) -> list[str]:
     return lines
 
 
-def render(tied, gnd, summaries, budgets, bench, stages, load_z=None) -> str:
+def wiring_lines(wired) -> list[str]:
+    """The section of the hand analysis with a build's wiring (hand_wiring.report_lines), or a line saying it was
+    not run."""
+    from . import hand_wiring
+    if not wired:
+        return ["Not run: `dial-peak hand --build <a finished build>` adds it."]
+    preds, held, build_dir = wired
+    return hand_wiring.report_lines(preds, held, build_dir, config.design()["max_inband_peaking_db"])
+
+
+def render(tied, gnd, summaries, budgets, bench, stages, load_z=None, wired=None) -> str:
     f = figures(tied, gnd, summaries, budgets, bench, stages, load_z)
     lines = [
         "# Hand analysis: the first milestone",
@@ -338,6 +348,14 @@ def render(tied, gnd, summaries, budgets, bench, stages, load_z=None) -> str:
         "",
         _chain_prose(summaries, bench, f),
         "",
+        "## The chain with the layout's wiring (any stage count)",
+        "",
+        "The same stage's elements, now every device's whole .op model (BSIM4's charge derivatives, overlap and "
+        "junction capacitances: hand_wiring.py), each stage net carrying a build's wiring, the chain solved as a "
+        "differential half circuit for each stage count; the pre-driver and the output pair load the last stage.",
+        "",
+        *wiring_lines(wired),
+        "",
         "## Power and area budgets",
         "",
         *_power_lines(budgets, f),
@@ -354,8 +372,8 @@ def render(tied, gnd, summaries, budgets, bench, stages, load_z=None) -> str:
     return "\n".join(lines)
 
 
-def write(paths: list[Path], tied, gnd, summaries, budgets, bench, stages, load_z=None) -> None:
-    text = render(tied, gnd, summaries, budgets, bench, stages, load_z)
+def write(paths: list[Path], tied, gnd, summaries, budgets, bench, stages, load_z=None, wired=None) -> None:
+    text = render(tied, gnd, summaries, budgets, bench, stages, load_z, wired)
     for path in paths:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)

@@ -34,8 +34,25 @@ def checks_for(tied: dict, summaries: dict, budgets: dict) -> list[Check]:
     return out
 
 
-def run(corners, with_bench: bool = True, paths: tuple[Path, ...] = ()) -> list[Check]:
-    """The milestone's checks, and with with_bench the chain-bw and load-z benches' own."""
+WIRING_COUNTS = (2, 3, 4, 5)     # the stage counts the hand analysis with the layout's wiring predicts
+
+
+def wiring(corners, build_dir: Path) -> tuple[list, list, list[Check]]:
+    """The hand analysis with a build's wiring (hand_wiring.py): the stage's small-signal elements at each corner
+    over spec/design.yaml vctrl_range, the chain of each of WIRING_COUNTS stages with the build's capacitance and
+    resistance, and the chain of the design's count held against the model lane's .ac at the gate's corners."""
+    from . import hand_wiring
+    d = config.design()
+    points = hand_wiring.run_points(corners, d["vctrl_range"])
+    preds = hand_wiring.predict(points, build_dir, WIRING_COUNTS)
+    at = [c for c in corners if c.name in gates.gate_spec("hand_wiring")["corners"]]
+    held = hand_wiring.hold(points, build_dir, d["stages"], at)
+    return preds, held, hand_wiring.checks(held)
+
+
+def run(corners, with_bench: bool = True, paths: tuple[Path, ...] = (), build_dir: Path | None = None) -> list[Check]:
+    """The milestone's checks, and with with_bench the chain-bw and load-z benches' own; with a build, the hand
+    analysis with its wiring and its hold against the model lane (wiring())."""
     stages = config.design()["stages"]
     console.print(f"hand analysis: stage op at {len(corners)} corners x 2 body ties")
     res = hand.run(corners)
@@ -56,8 +73,13 @@ def run(corners, with_bench: bool = True, paths: tuple[Path, ...] = ()) -> list[
                                 "best": {"bw": best["bw"], "vctrl": best["vctrl"]} if best else None}
         load_z, lz_checks = load_z_bench.run(corners)
         bench_checks += lz_checks
+    wired, wire_checks = None, []
+    if build_dir is not None:
+        console.print(f"hand analysis with the wiring of the build in {build_dir}")
+        preds, held, wire_checks = wiring(corners, Path(build_dir))
+        wired = (preds, held, Path(build_dir))
     if paths:
-        hand_report.write(list(paths), res["tied"], res["gndbody"], summaries, b, bench_bw, stages, load_z)
+        hand_report.write(list(paths), res["tied"], res["gndbody"], summaries, b, bench_bw, stages, load_z, wired)
         for path in paths:
             console.print(f"wrote {path}")
-    return checks_for(res["tied"], summaries, b) + bench_checks
+    return checks_for(res["tied"], summaries, b) + bench_checks + wire_checks

@@ -24,7 +24,7 @@ from .benches import eye, headroom, sizing
 from .config import DialPeakError
 from .report import console
 
-DOCS_PATH = config.ROOT / "docs" / "stage-count.md"
+DOCS_PATH = config.ROOT / "docs" / "stage-count-table.md"   # the table; docs/stage-count.md is the record
 REPORT_PATH = config.BUILD_DIR / "reports" / "stage-count.md"
 
 

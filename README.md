@@ -97,7 +97,7 @@ side under GNU time, and prints the wall time and peak memory with their ratios 
                                                          # Dj and eye in every run, DCD spread
     dial-peak trim --corner ss --temp 85 [--imod 8]      # offset code, then the peaking-code sweep and the code it picks
     dial-peak cells --check [--draw] [--only a,b]        # leaf cells: Magic + KLayout DRC, netgen LVS, R-C extraction
-    dial-peak build --lanes 1 --stages 4 --imod-bits 4 --out build/drv1
+    dial-peak build --lanes 1 --stages 2 --imod-bits 4 --out build/drv1
                                                          # the lane laid out whole from the leaf cells and signed off:
                                                          # Magic + KLayout DRC, LVS (layout vs generated top, top vs
                                                          # cells/lane/lane.sch), R-C extraction at the R-C corner
