@@ -3,9 +3,9 @@
 stages: 2                  # gain stages in the lane the benches, the trim and the sign-off use (cells/lane; chosen in docs/stage-count.md)
 rext: 5.49e+3             # ohm, the one external bias resistor, VDD to pin rref (1 %): Iref = Vsg(MS1)/Rext, about 0.095 mA (supply-independent), tails about 0.75 mA, DAC unit 0.4 mA
 input_cm: 0.80             # V, common mode into the first stage (about the stage's own output CM)
-vctrl_range: [0.3, 0.4, 0.5, 0.6, 0.7]   # V, the span the peaking DAC covers (0.34-0.80 V over the three corners, bench peak-dac)
+vctrl_range: [0.3, 0.4, 0.5, 0.6, 0.7]   # V, the span the peaking DAC covers (0.27-0.74 V over the three corners, bench peak-dac, 2026-12-22)
 load_z_vctrl: [0.0, 0.2, 0.3, 0.4, 0.5]   # V, the load_z row's stated conditions
-vctrl_sweep: [0.0, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8]   # V, wider sweep the hand analysis visits to show where the span ends
+vctrl_sweep: [0.0, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8]   # V, wider sweep the hand analysis and the stages-alone chain bench visit
 load_z_band: [1.0e7, 5.0e9]   # Hz, band of the Eq. 3 comparison (twice the 2.5 GHz Nyquist frequency)
 max_inband_peaking_db: 1.0    # dB, a peaked response counts as usable only up to this in-band peak
 # The triode pfets' source/drain orientation a small-signal bench forces (netlist.ac_oriented; 'gate high' or 'gate
@@ -15,7 +15,7 @@ max_inband_peaking_db: 1.0    # dB, a peaked response counts as usable only up t
 ac_triode_orientation: gate low
 modulation_max: 8.0e-3     # A, for the power and area budgets of the hand analysis
 peak_dac_current_max: 0.1e-3   # A, the peaking DAC's largest current (code 15: (VDD - lowest Vctrl) / R, R about 13 kohm), hand power budget
-load_z_current: 0.37e-3  # A, DC current the load carries in the chain (tail/2 plus the keep-alive sink, from dial-peak hand)
+load_z_current: 0.73e-3  # A, DC current the load carries in the chain (tail/2 plus the keep-alive sink at tt, from dial-peak hand: 1.446 / 2 + 0.009 mA, 2026-12-22)
 # Lane benches (benches/eye, modulation, peak_dac, startup, supply_step, mc)
 # The eye transient's method (every eye-type run: eye, trim, Monte Carlo, supply step, eye --pex, the benches that
 # compare levels): a settling run of presettle_bits with the largest step presettle_max_step, whose final state starts

@@ -70,6 +70,96 @@ open:
     limit: "<= 0.15 UI"
     since: 2026-12-16
 
+  - id: chain-bw-lane
+    row: chain_bw
+    bench: chain-bw-lane
+    state: open
+    corners: [tt, ss85, ff-40]
+    condition: >-
+      the two-stage chain inside the schematic lane (its last stage's outputs, loaded by the pre-driver), Vctrl from
+      the lane's peaking DAC at each of its 16 codes: no code keeps the chain's in-band peaking within design.yaml's
+      max_inband_peaking_db (1.0 dB). The chain peaks to make up for the pre-driver's and the output stage's poles
+      (the eye's picks, codes 4-12, peak it 3-6 dB); the stages alone (bench chain-bw, Vctrl from a source over
+      design.yaml vctrl_sweep) meet the row at every corner below the DAC's span (Vctrl 0-0.2 V)
+    measured: >-
+      the least peaking, code 15: tt 2.09 dB at 11.24 GHz against 5.68 GHz unpeaked (x1.98), ss85 1.53 dB at 9.26
+      against 4.74 GHz, ff-40 2.33 dB at 14.57 against 7.36 GHz; the stages alone: tt Vctrl 0.2 V 0.79 dB 9.48
+      against 4.73 GHz (x2.00), ss85 0.2 V 0.42 dB 7.75 against 3.96 GHz, ff-40 0 V 0.32 dB 11.84 against 6.12 GHz
+    where: >-
+      dial-peak bench chain-bw --pex --build <build> (the schematic lane's half) and dial-peak bench chain-bw,
+      2026-12-22, the cells of issue 50; CI: tests/test_eye_pex.py::test_extracted_chain_bandwidth_with_and_without_peaking
+    limit: ">= x1.2 within 1.0 dB in-band peaking"
+    since: 2026-12-22
+
+  - id: chain-bw-extracted
+    row: chain_bw
+    bench: chain-bw-pex
+    state: open
+    corners: [tt, ss85, ff-40]
+    condition: >-
+      the chain inside the built lane's R-C netlist at each corner's paired R-C corner, every peaking code, against
+      the schematic chain without peaking: the wiring's R-C takes the chain's bandwidth to about half the
+      schematic's (the resized chain is not yet drawn as sized: issue "The resized chain drawn")
+    measured: >-
+      the widest code within 1.0 dB: tt code 15 6.11 against 5.68 GHz (x1.08, 0.93 dB), ss85 code 13 4.67 against
+      4.74 GHz (x0.99, 0.88 dB); ff-40 none (code 15 1.09 dB at 8.23 GHz against 7.36 GHz)
+    where: >-
+      dial-peak bench chain-bw --pex --build <build of the issue-50 cells>, 2026-12-22; CI:
+      tests/test_eye_pex.py::test_extracted_chain_bandwidth_with_and_without_peaking
+    limit: ">= x1.2 within 1.0 dB in-band peaking"
+    since: 2026-12-22
+
+  - id: area-hand-estimate
+    row: area
+    bench: hand
+    state: open
+    condition: >-
+      the hand analysis's area estimate (hand.budgets: the devices' drawn area x the routing factor): the two-stage
+      chain's wider tails, pre-driver tail and DAC switches put the devices alone over the row; the layout's own
+      figure is area-lane-layout
+    measured: "0.02069 mm2 (estimate from device sizes)"
+    where: "dial-peak hand, 2026-12-22, the cells of issue 50; CI: tests/test_benches.py::test_power_and_area_budgets"
+    limit: "<= 0.02 mm2"
+    since: 2026-12-22
+
+  - id: method-settling-faults
+    row: eye_height
+    bench: method
+    state: open
+    condition: >-
+      two planted faults of the eye transient's method, each held against the reference method (design.yaml
+      method_hold 'together') on the schematic lane at tt, 2 mA, the trim's pick (code 8): no settling run
+      (tests/cases/spec_faults/method_settle_16.patch) and the settling run's state not handed over
+      (tests/cases/method_faults/handover_not_included.patch). On the two-stage lane neither moves a figure past the
+      hold: the lane settles inside the eye run's own 16 settling bits, so the faults are not caught there
+      (tests/test_method.py holds both as listed misses; the 12 ps step fault is caught)
+    measured: >-
+      no settling run: eye 94.366 % against the reference's 94.523 % (-0.16 points; hold 0.5), Dj 0.0262 against
+      0.0290 UI (hold 0.005) at tt 2 mA code 8; at ss85 2 mA code 5 -0.05 points, at ff-40 2 mA code 12 -0.15
+      points; at 8 mA, tt code 7, none of the three planted faults was caught (CI of ecf1c4b), so the tests hold
+      them at 2 mA, where the 12 ps step is caught (-0.87 points)
+    where: >-
+      tests/test_method.py's held fixture (tt), benches/method.py run() on the schematic lane at ss85 and ff-40 with
+      the patched spec copy, 2026-12-22
+    limit: "the planted method misses the hold (|eye - reference| > 0.5 points or |Dj - reference| > 0.005 UI)"
+    since: 2026-12-22
+
+  - id: chain-gain-below-unity
+    row: chain_bw
+    bench: chain-bw
+    state: open
+    cond: "small-signal gain"
+    condition: >-
+      the small-signal DC gain of the two gain stages alone (bench chain-bw, at the Vctrl of the row's figure) above
+      unity (0 dB) at every corner: each stage's gain is about gm(pair) / gm(load), and the chosen loads (70 um at
+      L 0.15, sized for the chain's bandwidth on the sizing model) take as much gm as the pairs, so the stages are
+      peaking buffers at tt and ff/-40 C; the swing comes from the pre-driver, and the output pair still switches
+      fully at VDD - 5 % (out_switching gate) at 200 mVppd
+    measured: "tt -0.02 dB, ss85 +0.25 dB, ff-40 -0.54 dB (two stages, Vctrl 0-0.2 V, and the same at every Vctrl)"
+    where: "dial-peak bench chain-bw, 2026-12-22, the cells of issue 50; CI: tests/test_benches.py::test_peaking_widens_bandwidth_at_every_corner"
+    limit: "> 0 dB"
+    since: 2026-12-22
+
   - id: crosstalk
     row: crosstalk
     bench: array

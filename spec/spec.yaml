@@ -140,7 +140,8 @@ rows:
       bench current sink). Model, all from the same .op: the Fig. 1(b) circuit of Eq. 3 solved without dropping
       the current through Cgs and with the gate node's capacitance Cg to AC ground (load Cgd + Cgdo, pfet Cdb,
       Cgd + Cgdo): Z = (1 + s R (Cgs + Cg)) / ((gm + s Cgs)(1 + s R Cg)), in parallel with 1/gds of the load;
-      gm, Cgs (intrinsic + overlap) of the load device, R = 1/gds of the triode pfet. Figure = max over
+      gm, Cgs (intrinsic + overlap, and the gate-to-body capacitance: the load's body is tied to its source) of
+      the load device, R = 1/gds of the triode pfet. Figure = max over
       frequency of |Zsim - Zmodel| / |Zmodel|. The error against Eq. 3 as printed is reported beside it.
     status: revised
     revision:
@@ -178,7 +179,8 @@ gates:
     reason: >-
       At the best Vctrl whose in-band peaking stays within design.yaml's max_inband_peaking_db, the peaked
       chain's -3 dB bandwidth must be at least 1.2 x the unpeaked chain's at every corner: less would leave the
-      peaking DAC with nothing to trim.
+      peaking DAC with nothing to trim. The stages alone (bench chain-bw) take Vctrl from a source over
+      design.yaml vctrl_sweep; in the lane (chain-bw-lane, chain-bw-pex) the peaking DAC's 16 codes set it.
   gate_resistance:
     quantity: "series resistance into each signal device's gate, from its net's drive (extracted, nominal R-C)"
     bench: layout

@@ -183,7 +183,9 @@ def test_stage_responses_multiply_to_the_chain_the_chain_bench_measures(signoff)
     assert st["chain_peak_db"] == pytest.approx(ch["peak_db"], abs=0.05)
     n = config.design()["stages"]
     assert sum(s["gain_db"] for s in st["stages"][:n]) == pytest.approx(ch["gain_db"], abs=0.05)
-    assert 0 < st["delay_s"] < 1 / config.bit_rate(), "the chain's delay is under one bit"
+    # the group delay at 100 MHz: each active-inductor load's zero lies below its poles, so at code 7 the two-stage
+    # chain leads there (about -11 ps); a wrapped phase or a unit slip would put it far outside one bit
+    assert st["delay_s"] != 0 and abs(st["delay_s"]) < 1 / config.bit_rate(), "the chain's delay is under one bit"
     assert all(s["bw"] > st["chain_bw"] for s in st["stages"][:n]), "each stage is faster than the stages in a row"
 
 

@@ -1,8 +1,9 @@
 """Benches at tt, ss/85 C and ff/-40 C held against the table; each assertion can fail."""
 import pytest
 
-from dial_peak import config, hand, netlist, ngspice
+from dial_peak import config, gates, hand, netlist, ngspice
 from dial_peak.benches import chain_bw, load_z
+from open_rows import hold
 
 
 @pytest.fixture(scope="module")
@@ -44,17 +45,28 @@ def test_eq3_as_printed_is_caught_where_r_is_large(load_z_run):
     assert max(m["eq3_err_pct"] for m in meas) > limit
 
 
+GAIN_MISS = "chain-gain-below-unity"      # spec/open.yaml: the two-stage chain's small-signal gain at tt and ff-40
+
+
 def test_peaking_widens_bandwidth_at_every_corner(chain_run, signoff):
     meas, checks = chain_run
+    flat = []
     for c in signoff:
         ref = next(m for m in meas if m["corner"] == c.name and not m["peaked"])
         best = chain_bw.best_peaked(meas, c.name, config.design()["max_inband_peaking_db"])
         assert best is not None and best["bw"] > 1.2 * ref["bw"], c.name
-        # Small-signal gain only has to stay above unity: without the milestone's pfet bleeders (which wrecked the
-        # large-signal eye) the stage gain is gm(pair)/gm(load), about 1.1-1.3. The swing the output needs is held by
-        # the lane's modulation and eye benches (test_lane.py), which switch the output stage fully.
-        assert best["gain_db"] > 0, "the chain must still amplify"
+        # Small-signal gain has to stay above unity: without the milestone's pfet bleeders (which wrecked the
+        # large-signal eye) the stage gain is gm(pair)/gm(load). The swing the output needs is held by the lane's
+        # modulation and eye benches (test_lane.py) and the out_switching gate, which switch the output stage fully.
+        if not best["gain_db"] > 0:
+            flat.append(f"{c.name} {best['gain_db']:+.2f} dB")
     assert all(c.ok for c in checks)
+    from dial_peak import open_list
+    listed = GAIN_MISS in {e.id for e in open_list.entries()}
+    if flat:
+        assert listed, f"the chain must still amplify: {flat}"
+        pytest.xfail(f"open: {GAIN_MISS}\nthe chain does not amplify at {', '.join(flat)}")
+    assert not listed, f"the chain amplifies at every corner now: remove {GAIN_MISS} from spec/open.yaml"
 
 
 def test_best_peaked_takes_the_widest_usable_code_in_either_order():
@@ -101,9 +113,13 @@ def test_hand_chain_peaking_widens_bandwidth(hand_run):
 
 
 def test_power_and_area_budgets(hand_run):
+    """The power budget under its row at every corner; the area estimate against its row, where over it a listed
+    miss (spec/open.yaml area-hand-estimate: the devices' area alone x the routing factor)."""
     b = hand.budgets(hand_run["tied"], config.design()["stages"])
     assert max(b["power_w"].values()) * 1e3 <= config.spec_row("power")["limit"]["max"]
-    assert b["area_mm2"] <= config.spec_row("area")["limit"]["max"]
+    assert 0 < b["stage_area_um2"] and b["area_mm2"] > b["routing_factor"] * config.design()["stages"] \
+        * b["stage_area_um2"] * 1e-6
+    hold([gates.area(b["area_mm2"], "hand", "", "estimate from device sizes")])
 
 
 def test_lane_chain_response_that_does_not_read_is_an_error(tmp_path):

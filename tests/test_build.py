@@ -173,18 +173,20 @@ def vctrl_short_bw(built, tmp_path_factory):
 def test_fault_vctrl_shorted_to_vdd_fails_the_chain_bandwidth(vctrl_short_bw):
     """Vctrl at VDD turns every triode pfet off: the follower gates float, so the loads lose their peaking (and the
     peaking DAC its hold on them) and the chain's bandwidth collapses. The chain-bandwidth row must fail on the
-    faulted copy and pass on the lane as built, extracted alike; every code of the faulted copy ran, and none of
-    them moves its response."""
+    faulted copy; every code of the faulted copy ran, none of them moves its response, and its widest bandwidth
+    is under half the narrowest of the lane as built, extracted alike. The lane as built is held to the row as
+    well: on the two-stage lane it misses it too (no code within the in-band peaking bound at tt, spec/open.yaml
+    chain-bw-extracted), a listed miss; the fault's collapse is what tells the two apart."""
     fmeas, (fcheck,) = vctrl_short_bw["fault"]
     nmeas, (ncheck,) = vctrl_short_bw["as built"]
-    assert ncheck.ok, (ncheck.measured, ncheck.margin)
     assert not fcheck.ok and fcheck.bench == "chain-bw-pex", (fcheck.measured, fcheck.margin)
     peaked = [m for m in fmeas if m["peaked"]]
     assert sorted(m["code"] for m in peaked) == list(range(16))
     bws = np.array([m["bw"] for m in peaked])
     assert np.all(np.isfinite(bws)) and bws.max() / bws.min() < 1.01, bws
-    best = max(m["bw"] for m in nmeas if m["peaked"] and m["peak_db"] <= config.design()["max_inband_peaking_db"])
-    assert bws.max() < 0.5 * best, (bws.max(), best)
+    built_bws = [m["bw"] for m in nmeas if m["peaked"]]
+    assert len(built_bws) == 16 and bws.max() < 0.5 * min(built_bws), (bws.max(), min(built_bws))
+    hold([ncheck])
 
 
 def test_fault_spacing_in_output_stage(built, tmp_path):

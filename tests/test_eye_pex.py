@@ -165,7 +165,8 @@ def test_extracted_chain_bandwidth_with_and_without_peaking(pex_chain_bw, signof
     way = config.design()["ac_triode_orientation"].replace(" ", "_")       # the lanes forced (docs/extraction.md 9)
     sign = netlist.TRIODE_WAYS[config.design()["ac_triode_orientation"]]
     for c in signoff:
-        for run, lane, triodes in ((f"{c.name}-pex", f"lane_rc_{config.rc_tag(config.rc_style(c))}_{way}", 8),
+        for run, lane, triodes in ((f"{c.name}-pex", f"lane_rc_{config.rc_tag(config.rc_style(c))}_{way}",
+                                    2 * config.design()["stages"]),      # flat: two triode pfets a stage
                                    (c.name, f"lane_{way}", 2)):
             assert f".include {lane}.spice" in (runs / run / "chain_bw_lane.cir").read_text()
             forced = forced_triodes((runs / run / f"{lane}.spice").read_text())

@@ -15,6 +15,7 @@ import re
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 from spice_text import forced_triodes
 
@@ -293,5 +294,9 @@ def test_the_specs_way_is_the_lower_chain_bandwidth_and_the_spread_is_real(schem
     rows = {r.way: r for r in schematic_orientation}
     way = config.design()["ac_triode_orientation"]
     other = next(w for w in netlist.TRIODE_WAYS if w != way)
-    assert rows[way].row_bw_hz < rows[other].row_bw_hz and rows[way].bw_hz < rows[other].bw_hz, rows
+    assert rows[way].bw_hz < rows[other].bw_hz, rows
+    # the row's own figure (the widest code within the in-band peaking bound) where a code is within it: on the
+    # two-stage lane none is at tt (spec/open.yaml chain-bw-lane), so both are nan and only bw_hz is held
+    if np.isfinite(rows[way].row_bw_hz) or np.isfinite(rows[other].row_bw_hz):
+        assert rows[way].row_bw_hz < rows[other].row_bw_hz, rows
     assert abs(rows["gate high"].bw_hz / rows["gate low"].bw_hz - 1) > 0.02, rows

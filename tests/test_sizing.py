@@ -25,6 +25,9 @@ from dial_peak.config import DialPeakError
     ({"stages": 3, "sizes": {"in_pair": {"M1": {"nf": 2.5}}}}, "whole"),
     ({"stages": 3, "sizes": {"in_pair": {"M1": {"W": "84"}}}}, "a positive number"),
     ({"stages": 3, "drop": ["in_pair"]}, "may be left out"),
+    ({"stages": 3, "stage_c": 0}, "a positive factor"),
+    ({"stages": 3, "stage_c": -1.5}, "a positive factor"),
+    ({"stages": 3, "stage_c": "2"}, "a positive factor"),
     ("three", "a mapping"),
 ])
 def test_a_bad_candidate_is_one_clear_error(raw, words):
@@ -130,6 +133,29 @@ def test_model_lane_refuses_a_wiring_net_it_lacks(tmp_path):
     w = sizing.Wiring(Path("x"), 3, {("a1p", "nonet"): 1e-15}, 0.0)
     with pytest.raises(DialPeakError, match="a net the model lacks"):
         sizing.model_lane(sizing.Candidate("c", 3), tmp_path, w, as_built=True)
+
+
+def _caps(model: Path) -> dict[tuple[str, str], float]:
+    out = {}
+    for line in model.read_text().splitlines():
+        if line.startswith("Cw"):
+            f = line.split()
+            out[tuple(sorted(f[1:3]))] = out.get(tuple(sorted(f[1:3])), 0.0) + float(f[3].rstrip("f"))
+    return out
+
+
+def test_stage_c_scales_the_pairs_on_stage_outputs_and_no_other(tmp_path):
+    """stage_c 1.5: a stage output's pairs (to vss and to the next stage's tail) x 1.5, a pair of two other nets
+    (bp to vss) and the tail's own pair unchanged; a factor below 1 lowers them (so the factor is not min-ed to 1)."""
+    w = sizing.Wiring(Path("x"), 2, {("a1p", "vss"): 4e-15, ("a1p", "x2_tail"): 2e-15, ("bp", "vss"): 3e-15,
+                                     ("vss", "x1_tail"): 5e-15}, 0.0)
+    base = _caps(sizing.model_lane(sizing.Candidate("k1", 2), tmp_path, w, as_built=True))
+    up = _caps(sizing.model_lane(sizing.Candidate("k15", 2, stage_c=1.5), tmp_path, w, as_built=True))
+    down = _caps(sizing.model_lane(sizing.Candidate("k05", 2, stage_c=0.5), tmp_path, w, as_built=True))
+    assert base[("a1p", "vss")] == pytest.approx(4.0) and base[("a1p", "x2_tail")] == pytest.approx(2.0)
+    for pair, f in ((("a1p", "vss"), 1.5), (("a1p", "x2_tail"), 1.5), (("bp", "vss"), 1.0), (("vss", "x1_tail"), 1.0)):
+        assert up[pair] == pytest.approx(base[pair] * f), pair
+        assert down[pair] == pytest.approx(base[pair] * (0.5 if f != 1.0 else 1.0)), pair
 
 
 def test_structure_model_counts_and_drops():

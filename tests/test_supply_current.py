@@ -100,7 +100,8 @@ def test_every_stage_tail_carries_its_bias(tt_runs, lane):
     tails = [i.name for i in lane.instances if i.cell == "tail_src"]
     assert len(tails) == lane.stages
     for t in tails:
-        assert 0.5 <= m["instances"][t]["vss"] <= 1.0, (t, m["instances"][t])
+        # the tail (1540/0.25) mirrors the 90 um reference's 0.095 mA: about 1.5 mA at tt
+        assert 1.2 <= m["instances"][t]["vss"] <= 1.8, (t, m["instances"][t])
 
 
 def test_largest_takes_magnitudes_over_corners():

@@ -47,8 +47,8 @@ def test_clean_top_passes_both_drc_decks(clean):
     assert clean.magic_drc == 0, clean.magic_rules
     assert clean.klayout_drc == 0, clean.klayout_rules
     assert all(c.ok for c in clean.checks())
-    # tail_src at the origin (its drawn top is the device ring, 16.70 um), keepalive 6.90 um wide at x 12.42
-    assert clean.bbox == pytest.approx((0.0, 0.0, 19.32, 16.70), abs=0.006)
+    # tail_src at the origin (its drawn top is the device ring, 16.70 um), keepalive 6.90 um wide at x 63.48
+    assert clean.bbox == pytest.approx((0.0, 0.0, 70.38, 16.70), abs=0.006)
 
 
 def test_layout_netlist_keeps_both_leaf_cells_as_subcircuits(clean):
@@ -63,7 +63,7 @@ def test_layout_netlist_keeps_both_leaf_cells_as_subcircuits(clean):
 
 def test_rc_netlist_has_devices_resistors_capacitors(clean):
     n = clean.rc_counts
-    assert n["devices"] == 18        # tail_src's 16 fingers + keepalive's two devices, flattened
+    assert n["devices"] == 112       # tail_src's 110 fingers + keepalive's two devices, flattened
     assert n["resistors"] > 0 and n["capacitors"] > 0, n
     assert clean.ok
     assert set(clean.seconds) == {"magic", "klayout", "rc"}
@@ -78,8 +78,8 @@ def test_every_output_stays_in_the_out_folder(clean):
 
 
 def test_planted_top_metal_too_close_to_leaf_metal_fails_both_decks(tmp_path):
-    # A top met1 bar 0.10 um right of tail_src's vtb riser (met1, x 10.06..10.29): met1.2 wants 0.14.
-    r = _signoff(tmp_path, plant="rect metal1 10.39 3.0 10.69 4.0")
+    # A top met1 bar 0.10 um right of tail_src's vtb riser (met1, x 60.82..61.05): met1.2 wants 0.14.
+    r = _signoff(tmp_path, plant="rect metal1 61.15 3.0 61.45 4.0")
     assert r.magic_drc > 0 and any("met1.2" in x for x in r.magic_rules), r.magic_rules
     assert r.klayout_drc > 0 and any("m1.2" in x for x in r.klayout_rules), r.klayout_rules
     assert not r.ok

@@ -23,7 +23,7 @@ foreach vc @VCTRLS@
   echo point $vc
   print v(outp) v(xdut.tail) v(ap) v(xdut.g4)
   print @m.xdut.xload.xm4.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xload.xm4.msky130_fd_pr__nfet_01v8_lvt[gmbs] @m.xdut.xload.xm4.msky130_fd_pr__nfet_01v8_lvt[gds]
-  print @m.xdut.xload.xm4.msky130_fd_pr__nfet_01v8_lvt[cgs] @m.xdut.xload.xm4.msky130_fd_pr__nfet_01v8_lvt[cgso] @m.xdut.xload.xm4.msky130_fd_pr__nfet_01v8_lvt[cgd] @m.xdut.xload.xm4.msky130_fd_pr__nfet_01v8_lvt[cgdo]
+  print @m.xdut.xload.xm4.msky130_fd_pr__nfet_01v8_lvt[cgs] @m.xdut.xload.xm4.msky130_fd_pr__nfet_01v8_lvt[cgb] @m.xdut.xload.xm4.msky130_fd_pr__nfet_01v8_lvt[cgso] @m.xdut.xload.xm4.msky130_fd_pr__nfet_01v8_lvt[cgd] @m.xdut.xload.xm4.msky130_fd_pr__nfet_01v8_lvt[cgdo]
   print @m.xdut.xload.xm4.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xload.xm4.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xload.xm4.msky130_fd_pr__nfet_01v8_lvt[vgs]
   print @m.xdut.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xdut.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   print @m.xdut.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[cgg] @m.xdut.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[cgs] @m.xdut.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[cgd] @m.xdut.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[cgso] @m.xdut.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[cgdo] @m.xdut.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[cdb]

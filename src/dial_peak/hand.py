@@ -26,7 +26,7 @@ class StagePoint:
     corner: str
     vctrl: float
     gm_load: float
-    cgs_load: float     # intrinsic + overlap, F
+    cgs_load: float     # intrinsic + gate-to-body (body on the source) + overlap, F
     r_pfet: float       # 1/gds of the triode pfet, ohm
     gm_pair: float
     g_out: float        # every conductance at the output node but the load's gm
@@ -105,7 +105,9 @@ def point_from_block(corner: str, b: dict) -> StagePoint:
     return StagePoint(
         corner=corner, vctrl=float(b["_label"]),
         gm_load=dev(b, "xdut.xload.xm4", NF, "gm"),
-        cgs_load=abs(dev(b, "xdut.xload.xm4", NF, "cgs")) + dev(b, "xdut.xload.xm4", NF, "cgso"),
+        # the follower's body is tied to its source (cells/ai_load): gate-to-body is gate-to-output too
+        cgs_load=(abs(dev(b, "xdut.xload.xm4", NF, "cgs")) + abs(dev(b, "xdut.xload.xm4", NF, "cgb"))
+                  + dev(b, "xdut.xload.xm4", NF, "cgso")),
         r_pfet=1.0 / gds_pfet,
         gm_pair=dev(b, "xdut.xpair.xm2", NF, "gm"),
         g_out=dev(b, "xdut.xpair.xm2", NF, "gds") + dev(b, "xdut.xka.xm9", NF, "gds") + dev(b, "xdut.xload.xm4", NF, "gds"),

@@ -10,9 +10,12 @@ corner:
 - the static figures (benches/sizing op deck): Imod at modulation code 15 with the input row's 200 mVppd and with
   sizing.VPPD_LOW mVppd (the chain's gain margin), code 0, the output pair's switching share;
 - the current sources' headroom (benches/headroom on the model lane, with its peaking DAC).
-No wiring resistance is in the model: its eyes are upper bounds on what a layout of the candidate gives."""
+With with_r each candidate runs a second time with the build's drive-to-load resistance on its stage nets and the
+pre-driver's outputs (sizing.stage_r, one resistor a net); without it the eyes are upper bounds on what a layout of
+the candidate gives."""
 from __future__ import annotations
 
+import dataclasses
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -88,13 +91,13 @@ def run(cands: list[sizing.Candidate], build_dir: Path | None, corners, vctrls: 
                 r_nets = sizing.stage_r(build_dir, c, cand.stages) if r_on else None
                 tag = f"{cand.name}-{c.name}" + ("-r" if r_on else "")
                 key = (cand.name, c.name, r_on)
-                base = sizing.model_lane(sizing.Candidate(tag, cand.stages, cand.sizes, cand.drop), out, w, k,
+                base = sizing.model_lane(dataclasses.replace(cand, name=tag), out, w, k,
                                          r_nets=r_nets)
                 rows[key] = Row(cand, c.name, vctrls, r_on)
                 jobs += [sizing.op_job(base, c, tag), headroom.job(c, base, f"sizing-{tag}")]
                 meta += [("op", key, None, None), ("hr", key, None, None)]
                 for i, v in enumerate(vctrls):
-                    lane = sizing.model_lane(sizing.Candidate(f"{tag}-v{v:g}", cand.stages, cand.sizes, cand.drop),
+                    lane = sizing.model_lane(dataclasses.replace(cand, name=f"{tag}-v{v:g}"),
                                              out, w, k, vctrl=v, r_nets=r_nets)
                     for m in _mcodes():
                         jobs.append(eye.job(c, 0, m, tag=f"sizing-{tag}-v{v:g}-m{m}", extra={"LANE": lane}))
@@ -120,6 +123,11 @@ def _f(v, fmt: str, none: str = "-") -> str:
     return none if v is None or (isinstance(v, float) and not np.isfinite(v)) else format(v, fmt)
 
 
+def _wiring(r: Row) -> str:
+    c = "C" if r.cand.stage_c == 1.0 else f"C (stage outputs x {r.cand.stage_c:g})"
+    return c + (" + R" if r.with_r else "")
+
+
 def table_lines(rows: list[Row]) -> list[str]:
     m8, m2 = _mcodes()
     vin = config.spec_row("input")["limit"]["vppd"]
@@ -137,7 +145,7 @@ def table_lines(rows: list[Row]) -> list[str]:
         s = r.static
         ls = r.least_source
         p8 = r.pick(m8)
-        out.append(f"| {r.cand.name} | {r.cand.stages} | {r.corner} | {'C + R' if r.with_r else 'C'} | {cells[0]} | {cells[1]} | {best} % | "
+        out.append(f"| {r.cand.name} | {r.cand.stages} | {r.corner} | {_wiring(r)} | {cells[0]} | {cells[1]} | {best} % | "
                    f"{s.imod[(m8, round(vin))] * 1e3:.2f} / {s.imod[(m8, sizing.VPPD_LOW)] * 1e3:.2f} | "
                    f"{s.imod[(m2, round(vin))] * 1e3:.2f} | {s.share[(m8, round(vin))]:.2%} | {p8.run.power_w * 1e3:.2f} | "
                    f"{ls.margin * 1e3:.0f} mV ({ls.cell} {ls.device}) |")

@@ -11,7 +11,7 @@ from ..gates import Check
 from ..report import plotting, save_plot
 
 NFET, PFET = "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8"
-NF_PARAMS = ("gm", "cgs", "cgso", "gds", "cgd", "cgdo")
+NF_PARAMS = ("gm", "cgs", "cgb", "cgso", "gds", "cgd", "cgdo")
 PF_PARAMS = ("gds", "cdb", "cgd", "cgdo")
 
 
@@ -81,7 +81,8 @@ def measure(result: ngspice.Result) -> dict:
     s = result.scalars()
     nf, pf = result.job.params["_NF"], result.job.params["_PF"]
     gm, r = _sum(s, nf, "gm"), 1 / _sum(s, pf, "gds") + result.job.params["_RSERIES"]
-    cgs = _sum(s, nf, "cgs", True) + _sum(s, nf, "cgso")
+    # the follower's body is tied to its source (cells/ai_load): its gate-to-body capacitance is gate-to-output too
+    cgs = _sum(s, nf, "cgs", True) + _sum(s, nf, "cgb", True) + _sum(s, nf, "cgso")
     data = result.table("load_z.txt")
     f, z = data[:, 0], data[:, 1] + 1j * data[:, 2]
     cg = (_sum(s, nf, "cgd", True) + _sum(s, nf, "cgdo") + _sum(s, pf, "cdb", True)

@@ -3,7 +3,9 @@
 The model is the schematic lane at any stage count (the structure of compile/structure.py, one gain stage a group
 of leaf instances), its leaf cells' xschem simulation subckts with the sizes a candidate names (W, nf, L of any
 device), and a built lane's wiring capacitance (Magic's lumped extraction, `ext2spice` without R) added between the
-model's nets, scaled by k. No wiring resistance: its figures are upper bounds on what a layout of it gives.
+model's nets, scaled by k, and on request (`model_lane`'s r_nets) the build's drive-to-load resistance of the stage
+nets and the pre-driver's outputs, one resistor a net between its drive and its loads (`stage_r`). Without it the
+figures are upper bounds on what a layout of the candidate gives.
 
 The capacitance comes from a build (`dial-peak build`): its lumped netlist (lane_c_magic.spice) holds every net
 pair's capacitance. Each net is put on the model's nets by role (`role_map`):
@@ -37,6 +39,7 @@ SIZE_KEYS = ("W", "nf", "L")
 CANDIDATES = config.BENCH_DIR / "sizing" / "candidates.yaml"   # the candidates `dial-peak stages` holds side by side
 CHOSEN = "chosen"                                               # the candidate the committed cells are drawn at
 _STAGE_NET = re.compile(r"^(?:a(\d+)([pn])|x(\d+)_(tail|g3|g4))$")
+_STAGE_OUT = re.compile(r"^a\d+[pn]$")
 
 
 # --- candidates --------------------------------------------------------------------------------------------------
@@ -45,19 +48,21 @@ _STAGE_NET = re.compile(r"^(?:a(\d+)([pn])|x(\d+)_(tail|g3|g4))$")
 class Candidate:
     """A chain to model: its stage count, the sizes it changes (cell -> device -> {W, nf, L}, W total over nf as in
     xschem), the leaf cells it leaves out of every gain stage, and, for a study, Vctrl forced by a source (None: the
-    peaking DAC's code sets it)."""
+    peaking DAC's code sets it). stage_c: a factor on the wiring capacitance of every pair that touches a stage's
+    output net (a<k>p/n): the stage-net capacitance a layout may carry, found by raising it."""
     name: str
     stages: int
     sizes: dict = field(default_factory=dict)
     drop: tuple[str, ...] = ()
     note: str = ""
+    stage_c: float = 1.0
 
 
 def candidate(name: str, raw: dict) -> Candidate:
     """One candidate from its YAML mapping; every size a positive number, every cell a leaf cell, nf whole."""
     if not isinstance(raw, dict):
         raise DialPeakError(f"candidate {name}: a mapping with stages, sizes, drop")
-    unknown = set(raw) - {"stages", "sizes", "drop", "note"}
+    unknown = set(raw) - {"stages", "sizes", "drop", "note", "stage_c"}
     if unknown:
         raise DialPeakError(f"candidate {name}: unknown key(s) {', '.join(sorted(unknown))}")
     stages = raw.get("stages")
@@ -79,7 +84,10 @@ def candidate(name: str, raw: dict) -> Candidate:
     if bad:
         raise DialPeakError(f"candidate {name}: only {', '.join(sorted(set(structure.STAGE_CELLS) - set(structure.STAGE_CORE)))} "
                             f"may be left out of a stage, not {', '.join(bad)}")
-    return Candidate(name, stages, sizes, drop, str(raw.get("note", "")))
+    stage_c = raw.get("stage_c", 1.0)
+    if isinstance(stage_c, bool) or not isinstance(stage_c, (int, float)) or not stage_c > 0:
+        raise DialPeakError(f"candidate {name}: stage_c={stage_c!r}: a positive factor")
+    return Candidate(name, stages, sizes, drop, str(raw.get("note", "")), float(stage_c))
 
 
 def load_candidates(path: Path) -> list[Candidate]:
@@ -368,7 +376,8 @@ def model_lane(cand: Candidate, out: Path, wiring: Wiring | None = None, k: floa
               for c in cells}
     lines = [f"* model lane {cand.name}: {cand.stages} gain stages" + (f", {', '.join(cand.drop)} left out" if cand.drop else "")
              + f"; sizes {cand.sizes or 'as drawn'}",
-             f"* wiring: {'none' if wiring is None else f'{wiring.source} x {k:g}'}; Vctrl "
+             f"* wiring: {'none' if wiring is None else f'{wiring.source} x {k:g}'}"
+             + (f", the pairs on stage outputs x {cand.stage_c:g}" if cand.stage_c != 1.0 else "") + "; Vctrl "
              + ("from the peaking DAC" if vctrl is None else f"forced to {vctrl:g} V"), ""]
     lines += [leaves[c].body + "\n" for c in cells]
     extra = []
@@ -380,6 +389,9 @@ def model_lane(cand: Candidate, out: Path, wiring: Wiring | None = None, k: floa
         pairs = role_map(wiring, cand.stages, as_built)
         if scale:
             pairs = scaled(pairs, lane, cand)
+        if cand.stage_c != 1.0:
+            pairs = {(a, b): v * (cand.stage_c if _STAGE_OUT.match(a) or _STAGE_OUT.match(b) else 1.0)
+                     for (a, b), v in pairs.items()}
         nets = set(lane.nets()) | set(lane.pins)
         ends = lambda n: [(n, 0.5), (f"{n}_drv", 0.5)] if n in r_nets else [(n, 1.0)]
         i = 0

@@ -54,7 +54,14 @@ side under GNU time, and prints the wall time and peak memory with their ratios 
     dial-peak open                       # what is not yet met, measured or built (spec/open.yaml), and the
                                          # requirement's items it holds (spec/requirement.yaml)
     dial-peak signoff                    # the main job (make demo): every step to the end, summary, open list
-    dial-peak hand [--docs]              # first milestone: Requ, Lequ, damping, chain BW, headroom, budgets
+    dial-peak hand [--docs] [--build build/drv1]   # first milestone: Requ, Lequ, damping, chain BW, headroom, budgets;
+                                                         # --build: the chain of 2-5 stages with that build's wiring C
+                                                         # and drive-to-load R, held against the sizing model's .ac
+    dial-peak stages --build build/drv1 [--with-r] [--only chosen,n3] [--candidates f.yaml] [--vctrl 0.3:0.8:0.025] [--docs]
+                                                         # the stage count and sizes side by side on the sizing model
+                                                         # (benches/sizing/candidates.yaml; docs/stage-count.md): eye
+                                                         # and Dj at 8 and 2 mA over Vctrl, Imod at 200 and 140 mVppd,
+                                                         # power, the least current-source headroom, each corner
     dial-peak bench load-z [--corners tt,ss85,ff-40] [--pex]   # --pex: extracted leaf cells (load-z, peak-dac, modulation)
     dial-peak bench chain-bw [--corners ...] [--pex [--build build/drv1]]
                                                          # the stages alone (Vctrl from a bench source); --pex: the
@@ -90,6 +97,7 @@ side under GNU time, and prints the wall time and peak memory with their ratios 
                                                          # (build/reports/method.md); --cost: one transient a level,
                                                          # reference and spec side by side under GNU time (make bench-eye)
     dial-peak bench modulation | peak-dac | startup       # static DAC sweeps; VDD ramps 10 ns and 10 us
+    dial-peak bench headroom [--corners ss85]            # every current source's VDS - VDSAT - 50 mV, input and trim at each level
     dial-peak bench offset                               # idle output per crossing-point (offset) code, the code trim picks
     dial-peak bench budget --corners ss85 --codes 4 [--docs]   # gain and swing budget at VDD and VDD - 5 % (docs/gain-budget.md)
     dial-peak bench supply-step [--codes ...]            # +/-5 % VDD step during data, at the trimmed code

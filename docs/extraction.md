@@ -23,7 +23,7 @@ setting of extresist changes that: tolerance 0, 1, 10, 100, 10^4 and 10^6, `thre
 `simplify off` all wrote 665 devices, 6652 resistors and 1745 capacitors, the same sorted list of resistor values
 and the same total capacitance (3627.04 fF), measured 2026-12-18 on the build of 766721e.
 
-The build now puts a drive point on every net of the lane's structure that is no pin (28 nets: stage to stage,
+The build now puts a drive point on every net of the lane's structure that is no pin (18 nets on the two-stage lane, 28 on the four-stage: stage to stage,
 pre-driver to output stage, the stages' tails and follower gates, Vctrl, the tail bias, the mirror bias, the offset
 DAC's outputs, the output stage's source node `s`): a port label at the centre of the first leaf pin on the net,
 on the flattened copy only (`build.drive_points`, `verify/layout.drive_script`); the labels are taken off the
@@ -32,22 +32,23 @@ netlist's `.subckt` line again after the extraction, and every one of those nets
 
 **What the netlist holds** (`verify/extraction.account` on each netlist the build keeps; the build's report prints
 the same table, and `tests/test_simplification.py::test_docs_account_of_the_built_lane_is_the_functions` holds
-these rows to the function on the built lane). Counted 2026-12-21 on the tests' `dial-peak build --lanes 1` of
-56f41db (every signal finger's gate contacted at both ends since issue 36, docs/gate-resistance.md; the lane as
-drawn before it, counted 2026-12-19: 12511 resistors, 6264 / 6227 / 6264 capacitors, 9041 nodes):
+these rows to the function on the built lane). Counted 2026-12-22 on `dial-peak build --lanes 1 --stages 2
+--imod-bits 4` of the issue-50 cells (the two-stage lane, issue 50; the four-stage lane of 56f41db, counted
+2026-12-21: 665 devices, 14163 resistors, 7118 / 7081 / 7118 capacitors, 9917 nodes, 71 nets):
 
 | R-C corner | devices | resistors | capacitors | negative | nodes | nets | nets with R | nets with inner nodes |
 |---|---|---|---|---|---|---|---|---|
-| ngspice() | 665 | 14163 | 7118 | 0 | 9917 | 71 | 71 | 64 |
-| ngspice(hrhc) | 665 | 14163 | 7081 | 0 | 9917 | 71 | 71 | 64 |
-| ngspice(lrlc) | 665 | 14163 | 7118 | 0 | 9917 | 71 | 71 | 64 |
+| ngspice() | 747 | 12181 | 5645 | 0 | 9042 | 61 | 61 | 54 |
+| ngspice(hrhc) | 747 | 12181 | 5626 | 0 | 9042 | 61 | 61 | 54 |
+| ngspice(lrlc) | 747 | 12181 | 5866 | 0 | 9042 | 61 | 61 | 54 |
 
-Every one of the 71 nets carries R: the 20 pins, the 28 nets with a drive point, 19 unnamed nets inside the DACs
-and the bias (`a_<x>_<y>`) and the 4 well nets (`w_<x>_<y>`); 64 have inner nodes of extresist's network
-(`<net>.n<k>`), the other 7 (the peaking code pins p0-p3 and three unnamed inner nets) one to three resistors
-between device terminals. The text here before issue 35 said 48 of 76 nets carried R and the leaf-internal and
-well nets C only: that counted the nets given drive points, not the netlist, and was wrong. "negative": capacitors
-of negative value (section 2).
+Every one of the 61 nets carries R: the 20 pins, the 18 nets with a drive point (two stages' five nets each, the
+pre-driver's outputs, Vctrl, the tail bias, the mirror bias, the offset DAC's outputs, `s`), 19 unnamed nets inside
+the DACs and the bias (`a_<x>_<y>`) and the 4 well nets (`w_<x>_<y>`); 54 have inner nodes of extresist's network
+(`<net>.n<k>`), the other 7 one to three resistors between device terminals. More devices than the four-stage lane
+(747 against 665) although two stages fewer: the wider tails (110 fingers a stage) and pre-driver tail (60).
+The text here before issue 35 said 48 of 76 nets carried R and the leaf-internal and well nets C only: that counted
+the nets given drive points, not the netlist, and was wrong. "negative": capacitors of negative value (section 2).
 
 ## 2. The capacitances: taken from Magic's lumped extraction
 
