@@ -15,10 +15,10 @@ open:
     cond: 1-lane driver
     condition: >-
       the lane's outline from the whole-lane layout (build --lanes 1): a 1-lane driver carries its bias whole; the
-      leaf cells alone add up to 22,070 um2 (bias 6,319, modulation DAC 4,692, peaking DAC 3,841), over the row
-      before any routing
-    measured: "0.03739 mm2 (outline 213.90 x 174.80 um; leaf cells 22,070 um2, routing and white space 41 %)"
-    where: "dial-peak build --lanes 1 --stages 4 --imod-bits 4 --out build/drv1, 2026-12-17 (the shrink is issue 16)"
+      leaf cells alone add up to 22,627 um2 (bias 6,402, modulation DAC 4,746, peaking DAC 3,974, the two stages'
+      tails 2,114, the pre-driver 2,039), over the row before any routing
+    measured: "0.03847 mm2 (outline 213.90 x 179.86 um; leaf cells 22,627 um2, routing and white space 41 %)"
+    where: "dial-peak build --lanes 1 --stages 2 --imod-bits 4 --out build/drv1, 2026-12-22, the cells of issue 50 (the shrink is issue 16)"
     limit: "<= 0.02 mm2"
     since: 2026-12-17
 
@@ -26,48 +26,25 @@ open:
     row: eye_height
     bench: eye-pex
     state: open
-    corners: [tt, ss85, ff-40]
+    corners: [ss85]
+    cond: "2 mA"
     condition: >-
-      eye height of the built lane's R-C netlist (R on every net of the lane's structure, the capacitances of
-      Magic's lumped extraction, resistors below 0.3 ohm shorted but on vss and vdd: spec/process.yaml extraction,
-      docs/extraction.md 8) at each corner's paired R-C corner, at its own trimmed peaking code (bench eye --pex):
-      below the row at tt and ss/85 C at both set Imods, and at ff/-40 C at 2 mA (ff/-40 C at 8 mA passes); where the
-      eye goes: docs/attribution.md (issue 28); the gate poly cut by issue 36 (docs/gate-resistance.md), the
-      rest is issue 37's
+      eye height of the built lane's R-C netlist (the two-stage cells of issue 50 in today's floorplan; R on every
+      net of the lane's structure, the capacitances of Magic's lumped extraction, resistors below 0.3 ohm shorted
+      but on vss and vdd: spec/process.yaml extraction) at ss/85 C's paired R-C corner, 2 mA, as bench eye --pex
+      holds it: at the 8 mA pick (code 2), below the row. At 2 mA's own best code the row is met by 0.2 points (no
+      extracted trim picks per Imod yet: trim-extracted); every other corner and Imod, and Dj everywhere, pass
     measured: >-
-      with the setting in force, in the eye method in force (a 238-bit settling run, 16 settling bits, 3 ps; the R-C
-      network reduced below 1 ps), each finger of the signal devices contacted at both ends (issue 36), at each
-      corner's pick, eye in % of the extracted lane's own 2 x Imod: 8 mA tt code 6 49.0 % of 2 x 8.155 mA (code 5:
-      55.2 %, the best of 16), ss85 code 5 -17.3 % of 2 x 8.414 mA (+4.7 % at code 1 the highest of 16), ff-40 code 8 85.1 % of 2 x 8.113 mA (passes); 2 mA at those codes tt 57.7 %, ss85 -27.3 %, ff-40
-      67.7 %. Before issue 36 (the kit's pads alone) at that layout's picks: 8 mA tt code 5 45.13 %, ss85 code 3
-      -14.18 %, ff-40 code 7 82.40 %; 2 mA 53.97 / -12.05 / 60.45 % (docs/gate-resistance.md 4)
+      8 mA at each corner's extracted pick, eye in % of the extracted lane's own 2 x Imod / Dj: tt code 5 86.9 % /
+      0.050 UI, ss85 code 2 71.9 % / 0.076 UI, ff-40 code 7 96.4 % / 0.032 UI; 2 mA at those codes tt 74.6 % /
+      0.057, ss85 62.3 % / 0.083 (fails), ff-40 84.0 % / 0.037; ss85 2 mA over codes 0-6: 51.2, 57.4, 62.3, 66.0,
+      68.5, 70.2 (code 5, Dj 0.132 UI: both rows met), 71.3 % (code 6, Dj 0.156 UI). The four-stage lane of issue
+      36: 8 mA tt 49.0 %, ss85 -17.3 %
     where: >-
-      dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --pex (the 16 codes at tt and ss85,
-      the walk at ff-40, 2 mA at the picks), 2026-12-21 22:22-23:35, the code of d5a4e8f (docs/gate-resistance.md 4);
-      CI: tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick (8 mA, at tests/plans.py's picks)
+      dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --pex --build <build of the
+      issue-50 cells>, then --corners ss85 --imod 2 --codes 0,1,2,3,4 and 5,6,7,8,9, 2026-12-22; CI:
+      tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick (8 mA, at tests/plans.py's picks)
     limit: ">= 70 % of 2 x Imod"
-    since: 2026-12-16
-
-  - id: dj-extracted
-    row: dj
-    bench: eye-pex
-    state: open
-    corners: [tt, ss85]
-    condition: >-
-      Dj of the built lane's R-C netlist (resistors below 0.3 ohm shorted but on vss and vdd: spec/process.yaml
-      extraction) at each corner's paired R-C corner, at its own trimmed peaking code, 8 and 2 mA (bench eye --pex):
-      above the row at tt and ss/85 C (ff/-40 C passes at both)
-    measured: >-
-      with the setting in force, in the eye method in force, each finger of the signal devices contacted at both
-      ends (issue 36), at each corner's pick: 8 mA tt code 6 0.201 UI (the least of 16 codes; code 5 0.203 UI), ss85
-      code 5 0.479 UI, ff-40 code 8 0.069 UI (passes); 2 mA tt 0.202 UI, ss85 0.767 UI, ff-40 0.070 UI (passes).
-      Before issue 36 at that layout's picks: 8 mA tt 0.241, ss85 0.457, ff-40 0.067 UI; 2 mA 0.238 / 0.713 /
-      0.069 UI (docs/gate-resistance.md 4)
-    where: >-
-      dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --pex, 2026-12-21 22:22-23:35, the
-      code of d5a4e8f (docs/gate-resistance.md 4); CI: tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick
-      (8 mA)
-    limit: "<= 0.15 UI"
     since: 2026-12-16
 
   - id: chain-bw-lane
@@ -158,6 +135,37 @@ open:
     measured: "tt -0.02 dB, ss85 +0.25 dB, ff-40 -0.54 dB (two stages, Vctrl 0-0.2 V, and the same at every Vctrl)"
     where: "dial-peak bench chain-bw, 2026-12-22, the cells of issue 50; CI: tests/test_benches.py::test_peaking_widens_bandwidth_at_every_corner"
     limit: "> 0 dB"
+    since: 2026-12-22
+
+  - id: fault-triode-fifth-8ma
+    row: dj
+    bench: eye
+    state: open
+    cond: "planted: triode pfet at one fifth of its width, 8 mA"
+    condition: >-
+      the planted fault 'triode pfet drawn at one fifth of its width' (tests/cases/faults/triode_fifth.patch) at 8 mA,
+      tt, held as on the four-stage lane (no code meets the Dj row): on the two-stage lane the peaking DAC's
+      least-peaking code still meets it at 8 mA. The fault is caught at 2 mA, where no code meets the Dj row at any
+      corner (tests/test_faults.py), and the Dj row holds both Imods
+    measured: "tt 8 mA, triode at W/5: code 15 0.148 UI (under 0.15), ss85 code 15 0.153, ff-40 code 15 0.121 UI"
+    where: "trim.sweep on the planted lane, codes 0-15, 2026-12-22; CI: tests/test_faults.py::test_triode_pfet_at_one_fifth_width_no_code_meets_dj_at_8_mA (codes 8, 13-15)"
+    limit: "no code meets Dj <= 0.15 UI"
+    since: 2026-12-22
+
+  - id: fault-stage-tail-modulation
+    row: modulation
+    bench: modulation
+    state: open
+    cond: "planted: stage tails at half width"
+    condition: >-
+      the planted fault 'tail device halved' on the gain stages' tails (tests/cases/faults/stage_tail_half.patch),
+      held as on the four-stage lane by the modulation row: the two-stage chain at half current still switches
+      the output pair nearly fully, so code 15 stays above 8 mA. The requirement's fault is held by the output
+      stage's tail (out_tail_half: code 15 about 4 mA); this one is caught by the output pair's switching at ss/85 C
+      (out_switching 98.9 % against 99 %, tests/test_faults.py)
+    measured: "code 15: 8.09 / 8.07 / 8.14 mA at tt / ss85 / ff-40 (the lane as drawn 8.20 / 8.21 / 8.27 mA)"
+    where: "dial-peak's modulation bench on the planted lane, 2026-12-22; CI: tests/test_faults.py::test_stage_tail_halved_fails_the_modulation_row"
+    limit: "code 15 below 8.0 mA"
     since: 2026-12-22
 
   - id: crosstalk

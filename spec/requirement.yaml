@@ -21,7 +21,7 @@ items:
     kind: command
     says: "dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --pex"
     built_by: [tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick, tests/test_eye_pex.py::test_extracted_runs_included_the_extracted_lane]
-    open: [eye-height-extracted, dj-extracted]
+    open: [eye-height-extracted]
   - id: cmd-trim
     kind: command
     says: "dial-peak trim --corner ss --temp 85     # prints the peaking-code sweep: Dj and eye height per code"
@@ -105,7 +105,7 @@ items:
     kind: row
     says: "Specification, per lane, extracted"
     built_by: [tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick, tests/test_eye_pex.py::test_extracted_chain_bandwidth_with_and_without_peaking]
-    open: [eye-height-extracted, dj-extracted, modulation-extracted-lane, supply-headroom-extracted, area-lane-layout, crosstalk]
+    open: [eye-height-extracted, modulation-extracted-lane, supply-headroom-extracted, area-lane-layout, crosstalk]
   - id: row-supply
     kind: row
     says: "supply 1.5 V"
@@ -124,12 +124,11 @@ items:
     kind: row
     says: "eye height at least 70 % of the set modulation at the best peaking code"
     built_by: [tests/test_lane.py::test_eye_rows_at_the_trimmed_code, tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick]
-    open: [eye-height-extracted]
+    open: [eye-height-extracted, method-settling-faults]
   - id: row-dj
     kind: row
     says: "deterministic jitter at most 0.15 UI"
     built_by: [tests/test_lane.py::test_eye_rows_at_the_trimmed_code, tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick]
-    open: [dj-extracted]
   - id: row-power
     kind: row
     says: "no more than 20 mW at 8 mA"
@@ -138,7 +137,7 @@ items:
     kind: row
     says: "at most 0.02 mm2"
     built_by: [tests/test_build.py::test_area_measured_against_its_row]
-    open: [area-lane-layout]
+    open: [area-lane-layout, area-hand-estimate]
   - id: row-crosstalk
     kind: row
     says: "crosstalk: an aggressor lane adds at most 0.03 UI of jitter to its neighbour"
@@ -153,7 +152,7 @@ items:
     kind: trim
     says: "At tt, ss/85 C and ff/-40 C, `trim` must find a code that meets every row"
     built_by: [tests/test_lane.py::test_eye_rows_at_the_trimmed_code, tests/test_lane.py::test_trim_rejects_each_pick_moved_just_past_either_row_in_every_sweep]
-    open: [trim-extracted, eye-height-extracted, dj-extracted]
+    open: [trim-extracted, eye-height-extracted]
   - id: datasheet
     kind: view
     says: "The datasheet prints that code and the table."
@@ -169,6 +168,7 @@ items:
     kind: bench
     says: "chain bandwidth with and without peaking"
     built_by: [tests/test_benches.py::test_peaking_widens_bandwidth_at_every_corner, tests/test_eye_pex.py::test_extracted_chain_bandwidth_with_and_without_peaking]
+    open: [chain-bw-lane, chain-bw-extracted, chain-gain-below-unity]
   - id: bench-eye
     kind: bench
     says: "eye with a stated bond-wire and pad model"
@@ -197,10 +197,12 @@ items:
     kind: fault
     says: "triode pfet drawn at one fifth of its width: overpeaking, and no code meets the Dj row"
     built_by: [tests/test_faults.py::test_triode_pfet_at_one_fifth_width_no_code_meets_dj, tests/test_cells.py::test_planted_triode_pfet_at_one_fifth_width_fails_lvs_on_property]
+    open: [fault-triode-fifth-8ma]
   - id: fault-tail
     kind: fault
     says: "tail device halved: the modulation row fails"
-    built_by: [tests/test_faults.py::test_tail_halved_fails_the_modulation_row]
+    built_by: [tests/test_faults.py::test_tail_halved_fails_the_modulation_row, tests/test_faults.py::test_stage_tail_halved_leaves_the_output_pair_unswitched]
+    open: [fault-stage-tail-modulation]
   - id: fault-vctrl
     kind: fault
     says: "Vctrl shorted to VDD in layout: LVS and bandwidth both fail"
@@ -280,7 +282,7 @@ items:
     kind: ci
     says: "meets its figures after parasitic extraction"
     built_by: [tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick, tests/test_eye_pex.py::test_extracted_chain_bandwidth_with_and_without_peaking, tests/test_cells.py::test_extracted_load_impedance_within_limit_of_eq3]
-    open: [eye-height-extracted, dj-extracted, modulation-extracted-lane, startup-extracted, supply-step-extracted, supply-headroom-extracted]
+    open: [eye-height-extracted, modulation-extracted-lane, startup-extracted, supply-step-extracted, supply-headroom-extracted]
   - id: ci-faults
     kind: ci
     says: "CI also plants faults (a key device mis-sized, a net shorted or opened in the layout, a spacing cut), fails unless the specification, LVS and DRC checks catch them"

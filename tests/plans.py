@@ -19,8 +19,8 @@ MC_RUNS = [15, 25]
 # neighbours as measured in this run.
 MC_STARTS = {("tt", 15): 4, ("tt", 25): 9}
 
-# Each corner's pick of the extracted lane at 8 mA (its own offset trim, then the peaking walk; at tt and ss85 every
-# code, since none passes both rows): `dial-peak bench eye --pex` on the lane with both ends of every signal finger's
-# gate contacted (issue 36), 2026-12-21 (docs/gate-resistance.md 4): code 6 at tt (49.0 % of 2 x Imod, Dj 0.201 UI),
-# code 5 at ss85 (no eye: -17.3 %, 0.479 UI), code 8 at ff-40 (85.1 %, 0.069 UI).
-PEX_PICKS = {"tt": 6, "ss85": 5, "ff-40": 8}
+# Each corner's pick of the extracted lane at 8 mA (its own offset trim, then the peaking walk): `dial-peak bench eye
+# --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --pex` on the build of the two-stage cells (issue 50),
+# 2026-12-22: code 5 at tt (86.9 % of 2 x Imod, Dj 0.050 UI), code 2 at ss85 (71.9 %, 0.076 UI), code 7 at ff-40
+# (96.4 %, 0.032 UI). (The four-stage lane of issue 36: 6 / 5 / 8.)
+PEX_PICKS = {"tt": 5, "ss85": 2, "ff-40": 7}

@@ -81,7 +81,9 @@ def planted(signoff, tmp_path_factory):
         lane = bugs.planted_lane("triode_fifth", scratch["triode_fifth"])
         pts = trim.sweep(config.corners(FAULT_CORNER), config.design()["mod_codes"][FAULT_IMOD], FAULT_CODES,
                          lane=lane, tag="-fault-triode-fifth")[FAULT_CORNER]
-        return lane, pts
+        pts8 = trim.sweep(config.corners(FAULT_CORNER), config.design()["mod_codes"]["imod_8ma"], FAULT_CODES,
+                          lane=lane, tag="-fault-triode-fifth")[FAULT_CORNER]
+        return lane, pts, pts8
 
     def tail(fault):
         lane = bugs.planted_lane(fault, scratch[fault])
@@ -93,13 +95,16 @@ def planted(signoff, tmp_path_factory):
         return budget.run(c, {SWITCH_CORNER: PICKS[(SWITCH_CORNER, "8 mA")]}, lane=lane, tag="-fault-stage-tail-half")
 
     return ngspice.batch({"triode_fifth": triode, "nominal": lambda: modulation.run(signoff),
-                          "stage_tail_half": stage_tail, **{f: (lambda f=f: tail(f)) for f in TAIL_FAULTS}})
+                          "stage_tail_half": stage_tail, "stage_tail_half_modulation": lambda: modulation.run(
+                              signoff, lane=bugs.planted_lane("stage_tail_half", scratch["stage_tail_half"] / "mod"),
+                              tag="-fault-stage_tail_half"),
+                          **{f: (lambda f=f: tail(f)) for f in TAIL_FAULTS}})
 
 
 def test_triode_pfet_at_one_fifth_width_no_code_meets_dj(planted):
     """R = 1/gds five times larger: no code meets the Dj row (at 2 mA: FAULT_IMOD). Held on the deciding codes
     (FAULT_CODES)."""
-    lane, pts = planted["triode_fifth"]
+    lane, pts, _ = planted["triode_fifth"]
     assert " W=6 " in lane.read_text().split(".subckt triode_res", 1)[1].split(".ends")[0]
     dj = {p.pcode: p.dj for p in pts}
     # every code's transient ran and was measured: a run that crashed or left no eye is no caught fault
@@ -108,6 +113,44 @@ def test_triode_pfet_at_one_fifth_width_no_code_meets_dj(planted):
     assert sorted(dj) == FAULT_CODES and len(dj_checks) == len(FAULT_CODES)
     assert not any(c.ok for c in dj_checks), dj
     assert dj[13] > dj[14] > dj[15], f"the least Dj is no longer at the top code: {dj}"
+
+
+def _listed(entry: str, caught: bool, what: str) -> None:
+    """A planted fault this lane no longer shows where it did: a listed miss (spec/open.yaml names it) while
+    uncaught; caught, the entry must go."""
+    from dial_peak import open_list
+    listed = entry in {e.id for e in open_list.entries()}
+    if caught:
+        assert not listed, f"caught now: remove {entry} from spec/open.yaml"
+        return
+    assert listed, what
+    pytest.xfail(f"open: {entry}\n{what}")
+
+
+def test_triode_pfet_at_one_fifth_width_no_code_meets_dj_at_8_mA(planted):
+    """The same fault at 8 mA, tt, the same codes (the case as it stood on the four-stage lane): on the two-stage
+    lane code 15 meets the Dj row (0.148 UI, 2026-12-22), so the fault is not caught at 8 mA: a listed miss
+    (spec/open.yaml fault-triode-fifth-8ma); the lane's Dj row (both Imods) still catches it at 2 mA (above)."""
+    _, _, pts = planted["triode_fifth"]
+    assert sorted(p.pcode for p in pts) == FAULT_CODES
+    assert all(np.isfinite(p.dj) and np.isfinite(p.height_pct) for p in pts), [(p.pcode, p.dj) for p in pts]
+    dj_checks = [p.checks(f"triode at W/5, 8 mA, peaking code {p.pcode}")[1] for p in pts]
+    _listed("fault-triode-fifth-8ma", not any(c.ok for c in dj_checks),
+            "a code meets the Dj row at 8 mA: " + ", ".join(f"{p.pcode}: {p.dj:.3f} UI" for p in pts))
+
+
+def test_stage_tail_halved_fails_the_modulation_row(planted, signoff, nominal_top):
+    """The gain stages' tails at half width against the modulation row (the case as it stood on the four-stage lane):
+    the two-stage chain still switches the output pair nearly fully, so code 15 stays above 8 mA at every corner
+    (8.09 / 8.07 / 8.14 mA, 2026-12-22): a listed miss (spec/open.yaml fault-stage-tail-modulation); the output
+    pair's switching catches it (test_stage_tail_halved_leaves_the_output_pair_unswitched)."""
+    meas, checks = planted["stage_tail_half_modulation"]
+    assert {m["corner"] for m in meas} == {c.name for c in signoff}
+    tops = [next(c for c in checks if c.corner == m["corner"] and c.cond == "code 15") for m in meas]
+    for m in meas:
+        assert np.all(np.diff(m["imod"]) > 0) and m["imod"][15] < nominal_top[m["corner"]], m["corner"]
+    _listed("fault-stage-tail-modulation", not any(c.ok for c in tops),
+            "code 15 meets the row: " + ", ".join(f"{m['corner']} {m['imod'][15] * 1e3:.2f} mA" for m in meas))
 
 
 @pytest.fixture(scope="module")
@@ -140,7 +183,7 @@ def test_tail_halved_fails_the_modulation_row(fault, planted, signoff, nominal_t
 def test_stage_tail_halved_leaves_the_output_pair_unswitched(planted):
     """The gain stages' tails at half width (stage_tail_half.patch): each stage carries half its current and swing.
     The 2-stage chain's gain still holds the top code above the modulation row (8.09 / 8.07 / 8.14 mA at tt / ss85 /
-    ff-40, 2026-12-22, against 8.20 / 8.22 / 8.27 mA as drawn), so the row no longer catches it; the output pair's
+    ff-40, 2026-12-22, against 8.20 / 8.21 / 8.27 mA as drawn), so the row no longer catches it; the output pair's
     switching does: at ss/85 C, at the 8 mA pick, it leaves more than the out_switching gate allows on its off
     side at VDD and at VDD - 5 % (98.9 % against 99 %; the lane as drawn 99.4 / 99.2 %, test_lane holds it)."""
     budgets, checks = planted["stage_tail_half"]

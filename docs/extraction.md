@@ -234,7 +234,7 @@ Eye in % of each level's own 2 x Imod (extracted Imod at code 15: 8.379 / 8.659 
 
 At 2 mA, at those codes: tt 53.9 %, 0.241 UI; ss85 -13.3 %, 0.970 UI; ff-40 60.5 %, 0.069 UI. Power at 8 mA
 19.42 / 19.55 / 19.56 mW (schematic 19.46 / 19.70 / 19.55 at the same codes). Every code's figures:
-`docs/eye-pex-run.md` (the run's report). The failing rows are on `spec/open.yaml`
+`docs/eye-pex-run.md` (the run's report). The failing rows were on `spec/open.yaml`
 (eye-height-extracted, dj-extracted). The extracted lane's best peaking code is two codes below the schematic
 lane's at tt and three at ff-40; why: `docs/attribution.md` (the chain's peaking left at each code).
 

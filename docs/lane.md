@@ -4,6 +4,50 @@ Top level: `cells/lane/lane.sch`. Every block is a leaf cell in `cells/<cell>/` 
 devices only). The benches drive the lane's pins with ideal sources and a stated package and load; nothing ideal
 sits inside a cell.
 
+## Two gain stages (issue 50), measured 2026-12-22
+
+The chain now has two gain stages (spec/design.yaml `stages: 2`, cells/lane/lane.sch); the count and sizes were
+chosen on the sizing model with the built lane's wiring in it (docs/stage-count.md, its table
+docs/stage-count-table.md). `dial-peak build --stages 4` still builds the four-stage lane (cells/lane4/lane4.sch) at
+the same cell sizes. What changed in the cells: loads (ai_load) 24 -> 70 um at L 0.15 (20 fingers), stage tails
+224 -> 1540 um at L 0.25 (110 fingers) on a bias replica of 90 um (was 30), the pre-driver's tail 480 -> 1200 um and
+its load resistors L 7.9 -> 10 um, the triode pfets 20 -> 30 um, the modulation DAC's switches half its sinks' width
+(21.6 um, 2 fingers; sinks 44/0.5), the peaking DAC re-centred (base 24/4, units 1.1/4). The input pairs (112 um),
+keep-alive sinks and output stage are as they were.
+
+Sources: `dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --imod both --codes all`,
+`bench modulation`, `bench peak-dac`, `bench startup`, `bench budget --corners tt,ss85,ff-40 --codes 7,4,9`,
+`bench supply-step --codes 7,4,9`, `bench headroom`, `bench mc --runs 30`, all on the committed cells of issue 50,
+2026-12-22. Eye height in % of 2 x the static Imod at the same corner; offset code 0 picked at every corner.
+
+| figure | tt | ss85 | ff-40 | row |
+|---|---|---|---|---|
+| 8 mA (modulation code 15): trimmed peaking code | 7 | 4 | 9 | |
+| eye height / Dj | 100.5 % / 0.029 UI | 97.8 % / 0.029 UI | 100.9 % / 0.027 UI | >= 70 % / <= 0.15 UI |
+| power | 19.49 mW | 19.68 mW | 19.64 mW | <= 20 mW |
+| 2 mA (modulation code 0): trimmed peaking code | 8 | 5 | 12 | |
+| eye height / Dj | 94.5 % / 0.029 UI | 91.5 % / 0.031 UI | 96.6 % / 0.025 UI | >= 70 % / <= 0.15 UI |
+| Imod code 0 / code 15 | 1.877 / 8.199 mA | 1.911 / 8.207 mA | 1.889 / 8.274 mA | <= 2.0 / >= 8.0 |
+| DNL | within +/-0.08 LSB | within +/-0.08 LSB | within +/-0.08 LSB | +/-0.5 LSB, monotonic |
+| Vctrl, codes 0..15 | 0.743..0.349 V | 0.739..0.360 V | 0.695..0.274 V | monotonic, span >= 0.3 V |
+| output pair's share on the on side, VDD / VDD - 5 % | 99.76 / 99.73 % | 99.41 / 99.24 % | 99.79 / 99.78 % | >= 99 % |
+| least current-source headroom beyond the 50 mV guard | +51 mV (stage 1 tail) | +10 mV (stage 2 tail, 0.134 V against VDSAT 0.074 V) | +26 mV (peaking DAC MC3) | >= 0 |
+
+Every trimmed code lies inside codes 1-14, and the least Dj lies inside the sweep at every corner and both Imods
+(the re-centred peaking DAC). The supply step (+/-5 %, 1 ns edge, 8 mA, codes 7 / 4 / 9) passes at every corner;
+the worst is ss/85 C stepping down, during the step: 87.3 % and 0.053 UI. Start-up settles at every corner on both
+ramps. The Monte Carlo (tt_mm, 27 C, the fixed seeds, each die offset-trimmed then peaking-trimmed): 30 of 30 dies
+hold both rows; Dj max 0.052 UI (run 15, offset code +1, peaking code 4), eye minimum 92.4 % (run 25, offset code
+-4, peaking code 9); DCD mean 0.0065 UI, sigma 0.0047 UI; offset codes picked -4..+2.
+
+What the two stages cost: the stages are peaking buffers (small-signal gain -0.02 / +0.25 / -0.54 dB over both
+stages at tt / ss85 / ff-40, spec/open.yaml chain-gain-below-unity): the pre-driver (gain 4.4-4.7) makes the swing,
+and the output pair still steers over 99 % at VDD - 5 %. The chain inside the lane peaks 2-10 dB over the DAC's
+codes (it makes up for the pre-driver's and the output's poles), so no code keeps it within the chain-bandwidth
+row's 1 dB (spec/open.yaml chain-bw-lane); the stages alone meet that row below the DAC's span. The wider tails
+and pre-driver tail take area: the hand estimate is 0.0207 mm2 (area-hand-estimate). After extraction the built
+lane, its cells at these sizes in today's floorplan, is the next issue's ("The resized chain drawn").
+
 ## The redesign at 200 mVppd (issue 14), measured 2026-12-17
 
 At the requirement's input the lane of issue 13 was a chain of near-unity buffers in front of a gain of 4: each
