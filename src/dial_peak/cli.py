@@ -283,7 +283,7 @@ def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex, build_di
               help="each candidate also with the build's drive-to-load resistance on its stage nets and bp / bn")
 @click.option("--docs", "to_docs", is_flag=True, default=False, help="also write docs/stage-count-table.md")
 def stages_cmd(build_dir, cand_file, only, names, vctrl, with_r, to_docs):
-    """The chain's stage count and sizes side by side on the sizing model (a build's wiring C, no R)."""
+    """The chain's stage count and sizes side by side on the sizing model (a build's wiring C; --with-r: and R)."""
     from . import stage_count
     from .benches import sizing
     corners = _corners(names)

@@ -110,6 +110,12 @@ side under GNU time, and prints the wall time and peak memory with their ratios 
                                                          # Magic + KLayout DRC, LVS (layout vs generated top, top vs
                                                          # cells/lane/lane.sch), R-C extraction at the R-C corner
                                                          # paired with each sign-off corner, area; report + PNG
+                                                         # --stages: 2 (the lane the benches, trim and sign-off use,
+                                                         # chosen in docs/stage-count.md) or 4 (the requirement's
+                                                         # example, cells/lane4: the same cells, two stages more; on
+                                                         # the sizing model with the lane of 4ef046e's wiring it draws
+                                                         # 24.1-24.3 mW, over the 20 mW row, and at ss/85 C misses
+                                                         # the 2 mA rows: 65.9 % of 2 x Imod, Dj 0.158 UI)
 
 Every bench applies the input row's stimulus: 5 Gbps PRBS-7, 200 mVppd differential (+/-50 mV on each side about
 the common mode), 30 ps edges 20-80 % (`tests/test_stimulus.py` reads it back from the decks). Every figure is
@@ -141,5 +147,6 @@ nominal `ngspice()`) and the settings the extracted lane is simulated with (`ext
 | `docs/ci-profile.md` | the test suite's wall time and tool runs per module before and after issue 26 (`make bench-ci`), and the CI time on two idle cores |
 | `docs/gate-resistance.md` | the signal devices' gate poly contacted at both ends (issue 36): the choice and the half-width fingers left out, which model the figures use, gate resistance, the chain and the extracted eye before and after, the limit's derivation |
 | `docs/attribution.md` | where the extracted lane's eye goes: the loss by group of parasitics, each stage before and after extraction, where the capacitance is drawn, and the design changes ranked (`dial-peak bench attribution`) |
+| `docs/stage-count.md`, `docs/stage-count-table.md` | the chain's stage count and sizes (issue 50): the sizing model, what holds it, the search, the table of 2-5 stages at three corners with the wiring's C and R, the margin left for the layout, what `--stages 4` gives |
 | `docs/lane.md`, `docs/layout.md` | the lane's design record with its measured figures; the leaf cells' drawing conventions and extracted figures |
 | `tests/` | pytest; `tests/cases/` project-written inputs (netgen LVS reports of each kind, the verdict-forcing plugin, open-list probes, the measured sweeps the trim's walk is held to, the planted faults: deliberate test bugs as patches applied to copies by `tests/planted.py`), `tests/fixtures/` files from elsewhere; `tests/ci_profile.py` the profile behind `make bench-ci` |

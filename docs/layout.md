@@ -92,7 +92,9 @@ extraction come with the compiler's layout.
 
 `dial-peak build --lanes 1 --stages 4 --imod-bits 4 --out build/drv1` (`src/dial_peak/build.py`) lays the lane
 out from the committed leaf cells and signs it off. Measured 2026-12-17; the build folder holds the same
-figures in `report.md`, with `lane.png`.
+figures in `report.md`, with `lane.png`. (That was the four-stage lane. Since issue 50 the lane is two stages,
+`--stages 2`, its cells resized: built with the same placement rules, DRC 0 on both decks, both LVS match, outline
+213.90 x 179.86 um = 0.03847 mm2, 2026-12-22; its extracted eye: docs/stage-count.md section 3.)
 
 **One structure, one placement, two outputs.** `compile/structure.py` is the one place that says which cells,
 how many, and the net on every pin (a gain stage is the five cells of `gain_stage.sch`, its internal nets

@@ -17,6 +17,7 @@ that the repository does not hold; the other tools' facts are still to be gather
 | The unsimplified R-C netlist of the lane (12511 resistors, about 9000 nodes) has no operating point from ngspice's own start at some of Magic's node orders: dynamic gmin, true gmin and source stepping fail and the transient operating point ends it, 25 s to 19 min a run (the tt deck of one clean build, copied out of its run folder: 1124 s alone on a core). With a `.nodeset` of the 57 nets' own nodes from the netlist with every resistor shorted, the same deck took 57 s for its four operating points, no stepping, and Imod agreed to 5 digits (1.893909 against 1.893902 mA at code 0, 8.147051 against 8.147028 mA at code 15); 2026-12-21, cores shared with 8 other simulations. | why the seed exists | the seeded runs of `test_dc_hold_of_the_setting_in_force` (2026-12-21, the tests' build: 69-72 s each at tt, ss85 and ff-40, seed and run, none stepping) |
 | `.lib <file> <section>` reads the files of every section of the file, not only the named one. | `ngspice.model_library` writes the corner's section alone (`spec/process.yaml` `model_lib_read: section`) | `tests/test_method.py::test_model_library_is_the_kits_section_with_its_includes_made_absolute`, `test_a_section_read_alone_gives_the_same_run_as_the_whole_library` |
 | `setseed <n>` then `mc_source` in a `.control` block draws the kit's mismatch section anew from that seed: the same seed gives the same die in every run, another seed another die. | `mc.die_prefix` (each Monte Carlo die a fixed seed) | `tests/test_method.py::test_a_section_read_alone_gives_the_same_run_as_the_whole_library` (a seeded die's waveform the same file byte for byte in two runs); `tests/test_lane.py::test_monte_carlo_runs_differ_and_report_dcd` (two seeds, two dies: each picks its own offset code) |
+| An `.op` gives a BSIM4 instance's charge derivatives by name (`@m.<path>[cgs]`, `[cgb]`, `[cgd]`, `[cgg]`, each the negative of the capacitance for the off-diagonal terms: cgs = -37.3 fF, cgb = -11.4 fF, cgg = +46.8 fF for the 70 um follower at 0.73 mA, tt, 2026-12-22) and its overlap capacitances as capacitances (`[cgso]`, `[cgdo]`: 18.1 / 17.9 fF, not the model's F/m). | `load_z.measure` and `hand.point_from_block` take Eq. 3's Cgs as abs(cgs) + abs(cgb) + cgso (the follower's body is on its source); `hand_wiring` reads every term | `tests/test_benches.py::test_load_impedance_within_limit` (without cgb the model missed the load by 15.3-15.8 % at the three corners, over the row: 2026-12-22) and `tests/test_hand_wiring.py` |
 
 ## netgen
 
