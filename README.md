@@ -112,10 +112,12 @@ side under GNU time, and prints the wall time and peak memory with their ratios 
                                                          # paired with each sign-off corner, area; report + PNG
                                                          # --stages: 2 (the lane the benches, trim and sign-off use,
                                                          # chosen in docs/stage-count.md) or 4 (the requirement's
-                                                         # example, cells/lane4: the same cells, two stages more; on
-                                                         # the sizing model with the lane of 4ef046e's wiring it draws
-                                                         # 24.1-24.3 mW, over the 20 mW row, and at ss/85 C misses
-                                                         # the 2 mA rows: 65.9 % of 2 x Imod, Dj 0.158 UI)
+                                                         # example, cells/lane4: the same cells, two stages more;
+                                                         # built 2026-12-22 it signs off DRC 0 on both decks, both LVS
+                                                         # match, 0.0558 mm2; on the sizing model with the lane of
+                                                         # 4ef046e's wiring it draws 24.1-24.3 mW, over the 20 mW row,
+                                                         # and at ss/85 C misses the 2 mA rows: 65.9 % of 2 x Imod,
+                                                         # Dj 0.158 UI; docs/stage-count.md 5)
 
 Every bench applies the input row's stimulus: 5 Gbps PRBS-7, 200 mVppd differential (+/-50 mV on each side about
 the common mode), 30 ps edges 20-80 % (`tests/test_stimulus.py` reads it back from the decks). Every figure is

@@ -11,8 +11,10 @@ of the same cells (cells/lane4): what it gives is in section 5.
 **The model** (benches/sizing.py). The schematic lane at any stage count (compile/structure.py), its leaf cells'
 xschem netlists with the sizes a candidate names, plus a build's wiring: every net pair's capacitance from Magic's
 lumped extraction of the built lane, put on the candidate's nets by role (the last stage takes the built last
-stage's wiring, every other stage the mean of the built inner stages; a leaf's own internal part scales with the
-device widths on that pin), and on request each stage net's drive-to-load resistance from the build's R-C netlist
+stage's wiring, every other stage the mean of the built inner stages), as built: the table's runs do not scale a
+net's wiring with the candidate's device widths (sizing.scaled, a rule for the part drawn inside the leaf cells,
+is not applied; how much the resized cells' own wiring adds is measured on their build, section 3), and on
+request each stage net's drive-to-load resistance from the build's R-C netlist
 (one resistor a net between the pins that drive it and the gates it feeds, its capacitance split half and half:
 a pi). Vctrl is forced by a source in place of the peaking DAC, over a grid, and the trim's own rule picks the
 point (the least Dj among the points that meet both rows). The eye decks, the eye method and the eye measure are
@@ -119,7 +121,7 @@ tt 49.0 %, ss85 no eye). That build's stage nets carry 88-93 fF at tt, 110-113 f
 The model with that build's own wiring (C + R; Vctrl at the schematic DAC's value of each code: `dial-peak stages
 --build <that build> --only chosen --vctrl 0.4909,0.6075,0.6087,0.6869 --with-r`, 2026-12-22) against its extracted
 eye, model / extracted: tt code 5 90.0 / 86.9 % at 8 mA, 71.6 / 74.6 % at 2 mA; ss85 code 2 78.3 / 71.9 % at 8 mA,
-61.3 / 62.3 % at 2 mA, code 5 at 2 mA 71.0 / 70.2 %; ff-40 code 7 97.0 / 96.4 % and 84.3 / 84.0 %. Within 3 points
+61.3 / 62.3 % at 2 mA, code 5 at 2 mA 71.0 / 70.2 %; ff-40 code 7 97.0 / 96.4 % and 84.3 / 84.0 %. Within 3.1 points
 everywhere but ss/85 C at 8 mA, where the one-resistor model is 6.4 points optimistic.
 
 ## 4. The peaking DAC re-centred
@@ -133,7 +135,8 @@ LSB) with its switches at half the sinks' width (docs/lane.md).
 ## 5. What `--stages 4` gives
 
 `dial-peak build --lanes 1 --stages 4 --imod-bits 4` builds four stages of the same cells (cells/lane4/lane4.sch is
-the schematic it is held to in LVS). On the model with today's wiring (candidate chosen-4) it misses the rows that
+the schematic it is held to in LVS): built 2026-12-22, DRC 0 on both decks, both LVS match, R-C extraction whole at
+the three R-C corners (1139 devices, 16290 resistors), outline 0.05582 mm2. On the model with today's wiring (candidate chosen-4) it misses the rows that
 two stages meet: power 24.1 / 24.3 / 24.3 mW at tt / ss85 / ff-40 (two more 1.55 mA stages: over the 20 mW row at
 every corner), and at ss/85 C with C + R 74.2 % / 0.074 UI at 8 mA but 65.9 % / 0.158 UI at 2 mA (both rows fail
 there); with C alone 83.8 / 70.9 %. The benches, the trim and the sign-off use the two-stage lane; a four-stage
