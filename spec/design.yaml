@@ -5,7 +5,7 @@ rext: 5.49e+3             # ohm, the one external bias resistor, VDD to pin rref
 input_cm: 0.80             # V, common mode into the first stage (about the stage's own output CM)
 vctrl_range: [0.3, 0.4, 0.5, 0.6, 0.7]   # V, the span the peaking DAC covers (0.27-0.74 V over the three corners, bench peak-dac, 2026-12-22)
 load_z_vctrl: [0.0, 0.2, 0.3, 0.4, 0.5]   # V, the load_z row's stated conditions
-vctrl_sweep: [0.0, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8]   # V, wider sweep the hand analysis and the stages-alone chain bench visit
+vctrl_sweep: [0.0, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8]   # V, wider sweep the hand analysis visits to show where the span ends
 load_z_band: [1.0e7, 5.0e9]   # Hz, band of the Eq. 3 comparison (twice the 2.5 GHz Nyquist frequency)
 max_inband_peaking_db: 1.0    # dB, a peaked response counts as usable only up to this in-band peak
 # The triode pfets' source/drain orientation a small-signal bench forces (netlist.ac_oriented; 'gate high' or 'gate

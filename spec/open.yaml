@@ -47,6 +47,26 @@ open:
     limit: ">= 70 % of 2 x Imod"
     since: 2026-12-16
 
+  - id: chain-bw-stages
+    row: chain_bw
+    bench: chain-bw
+    state: open
+    corners: [tt, ss85, ff-40]
+    condition: >-
+      the two gain stages alone (bench chain-bw: Vctrl from a source over design.yaml vctrl_range, the peaking
+      DAC's span, 0.3-0.7 V): at every Vctrl the chain's in-band peaking is over design.yaml's
+      max_inband_peaking_db (1.0 dB), so no point counts. The peaking the eye wants (the trim's picks) makes up for
+      the pre-driver's and the output's poles; below the DAC's span the stages alone do widen within 1 dB
+    measured: >-
+      the least peaking, Vctrl 0.3 V: tt 1.63 dB at 9.74 GHz against 4.73 GHz unpeaked, ss85 1.04 dB at 8.02 against
+      3.96 GHz, ff-40 2.82 dB at 12.73 against 6.12 GHz. Below the span (the bench's source at 0-0.25 V, not a
+      DAC code): tt 0.2 V 0.79 dB 9.48 GHz (x2.00), ss85 0.2 V 0.42 dB 7.75 GHz, ff-40 0 V 0.32 dB 11.84 GHz
+    where: >-
+      dial-peak bench chain-bw, 2026-12-22, the cells of issue 50 (below the span: benches/chain_bw run() with
+      vctrl_range set to 0-0.3 V, the same day); CI: tests/test_benches.py::test_peaking_widens_bandwidth_at_every_corner
+    limit: ">= x1.2 within 1.0 dB in-band peaking"
+    since: 2026-12-22
+
   - id: chain-bw-lane
     row: chain_bw
     bench: chain-bw-lane
@@ -56,16 +76,29 @@ open:
       the two-stage chain inside the schematic lane (its last stage's outputs, loaded by the pre-driver), Vctrl from
       the lane's peaking DAC at each of its 16 codes: no code keeps the chain's in-band peaking within design.yaml's
       max_inband_peaking_db (1.0 dB). The chain peaks to make up for the pre-driver's and the output stage's poles
-      (the eye's picks, codes 4-12, peak it 3-6 dB); the stages alone (bench chain-bw, Vctrl from a source over
-      design.yaml vctrl_sweep) meet the row at every corner below the DAC's span (Vctrl 0-0.2 V)
+      (the eye's picks, codes 4-12, peak it 3-6 dB); the stages alone miss it as well (chain-bw-stages)
     measured: >-
       the least peaking, code 15: tt 2.09 dB at 11.24 GHz against 5.68 GHz unpeaked (x1.98), ss85 1.53 dB at 9.26
-      against 4.74 GHz, ff-40 2.33 dB at 14.57 against 7.36 GHz; the stages alone: tt Vctrl 0.2 V 0.79 dB 9.48
-      against 4.73 GHz (x2.00), ss85 0.2 V 0.42 dB 7.75 against 3.96 GHz, ff-40 0 V 0.32 dB 11.84 against 6.12 GHz
+      against 4.74 GHz, ff-40 2.33 dB at 14.57 against 7.36 GHz
     where: >-
-      dial-peak bench chain-bw --pex --build <build> (the schematic lane's half) and dial-peak bench chain-bw,
-      2026-12-22, the cells of issue 50; CI: tests/test_eye_pex.py::test_extracted_chain_bandwidth_with_and_without_peaking
+      dial-peak bench chain-bw --pex --build <build> (the schematic lane's half), 2026-12-22, the cells of issue 50;
+      CI: tests/test_eye_pex.py::test_extracted_chain_bandwidth_with_and_without_peaking
     limit: ">= x1.2 within 1.0 dB in-band peaking"
+    since: 2026-12-22
+
+  - id: chain-delay-leads
+    row: chain_bw
+    bench: attribution
+    state: open
+    condition: >-
+      the chain's delay as the stages' bench reads it (benches/attribution.py stages_measure: the phase slope of the
+      lane's input to the last stage's outputs at 100 MHz), schematic lane, tt, code 7, between 0 and one bit: on the
+      two-stage lane it is negative, a phase lead: each active-inductor load's zero lies below its poles, and with
+      two stages peaking hard the zeros' lead outweighs the poles' lag at low frequency. The figure is no
+      propagation delay there; the eye's own timing is held by the Dj row
+    measured: "-11.0 ps (tt, peaking code 7)"
+    where: "tests/test_attribution.py::test_stage_responses_multiply_to_the_chain_the_chain_bench_measures, 2026-12-22"
+    limit: "0 < delay < 200 ps (one bit)"
     since: 2026-12-22
 
   - id: chain-bw-extracted
@@ -99,25 +132,26 @@ open:
     limit: "<= 0.02 mm2"
     since: 2026-12-22
 
-  - id: method-settling-faults
+  - id: method-faults-uncaught
     row: eye_height
     bench: method
     state: open
     condition: >-
-      two planted faults of the eye transient's method, each held against the reference method (design.yaml
-      method_hold 'together') on the schematic lane at tt, 2 mA, the trim's pick (code 8): no settling run
-      (tests/cases/spec_faults/method_settle_16.patch) and the settling run's state not handed over
-      (tests/cases/method_faults/handover_not_included.patch). On the two-stage lane neither moves a figure past the
-      hold: the lane settles inside the eye run's own 16 settling bits, so the faults are not caught there
-      (tests/test_method.py holds both as listed misses; the 12 ps step fault is caught)
+      planted faults of the eye transient's method, each held against the reference method (design.yaml
+      method_hold 'together': 0.5 points of eye, 0.005 UI of Dj) on the schematic lane at tt, at 8 mA (the 8 mA
+      trim's pick, code 7: where the four-stage lane caught each of them) and at 2 mA (the 2 mA pick, code 8): the
+      largest step at 12 ps (tests/cases/spec_faults/method_step_12ps.patch), no settling run
+      (tests/cases/spec_faults/method_settle_16.patch), the settling run's state not handed over
+      (tests/cases/method_faults/handover_not_included.patch). On the two-stage lane the 12 ps step is caught at
+      2 mA only, the other two at neither: the lane settles inside the eye run's own 16 settling bits, and at 8 mA
+      its eye (about 100 % of 2 x Imod) moves just under the hold
     measured: >-
-      no settling run: eye 94.366 % against the reference's 94.523 % (-0.16 points; hold 0.5), Dj 0.0262 against
-      0.0290 UI (hold 0.005) at tt 2 mA code 8; at ss85 2 mA code 5 -0.05 points, at ff-40 2 mA code 12 -0.15
-      points; at 8 mA, tt code 7, none of the three planted faults was caught (CI of ecf1c4b), so the tests hold
-      them at 2 mA, where the 12 ps step is caught (-0.87 points)
-    where: >-
-      tests/test_method.py's held fixture (tt), benches/method.py run() on the schematic lane at ss85 and ff-40 with
-      the patched spec copy, 2026-12-22
+      tt 8 mA code 7, reference 100.518 % / 0.0289 UI: 12 ps step 100.020 % / 0.0279 UI (-0.498 points), no
+      settling run 100.035 % / 0.0265 UI (-0.483 points); tt 2 mA code 8, reference 94.523 % / 0.0290 UI: no settling
+      run 94.366 % / 0.0262 UI (-0.157 points; the 12 ps step 93.653 %, -0.870 points: caught); handover left out: no
+      miss at 8 mA (tests/test_method.py, 2026-12-22). At ss85 2 mA code 5 no settling run -0.05 points, at ff-40 2
+      mA code 12 -0.15 points (benches/method.py run() on the patched spec copy, 2026-12-22)
+    where: "tests/test_method.py::test_a_planted_method_misses_its_hold, test_a_planted_handover_misses_its_hold"
     limit: "the planted method misses the hold (|eye - reference| > 0.5 points or |Dj - reference| > 0.005 UI)"
     since: 2026-12-22
 
@@ -127,13 +161,13 @@ open:
     state: open
     cond: "small-signal gain"
     condition: >-
-      the small-signal DC gain of the two gain stages alone (bench chain-bw, at the Vctrl of the row's figure) above
+      the small-signal DC gain of the two gain stages alone (bench chain-bw, at every Vctrl of its span) above
       unity (0 dB) at every corner: each stage's gain is about gm(pair) / gm(load), and the chosen loads (70 um at
       L 0.15, sized for the chain's bandwidth on the sizing model) take as much gm as the pairs, so the stages are
       peaking buffers at tt and ff/-40 C; the swing comes from the pre-driver, and the output pair still switches
       fully at VDD - 5 % (out_switching gate) at 200 mVppd
-    measured: "tt -0.02 dB, ss85 +0.25 dB, ff-40 -0.54 dB (two stages, Vctrl 0-0.2 V, and the same at every Vctrl)"
-    where: "dial-peak bench chain-bw, 2026-12-22, the cells of issue 50; CI: tests/test_benches.py::test_peaking_widens_bandwidth_at_every_corner"
+    measured: "tt -0.02 dB, ss85 +0.25 dB, ff-40 -0.54 dB (two stages; the DC gain is the same at every Vctrl)"
+    where: "dial-peak bench chain-bw, 2026-12-22, the cells of issue 50; CI: tests/test_benches.py::test_the_chain_still_amplifies"
     limit: "> 0 dB"
     since: 2026-12-22
 

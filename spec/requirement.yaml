@@ -124,7 +124,7 @@ items:
     kind: row
     says: "eye height at least 70 % of the set modulation at the best peaking code"
     built_by: [tests/test_lane.py::test_eye_rows_at_the_trimmed_code, tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick]
-    open: [eye-height-extracted, method-settling-faults]
+    open: [eye-height-extracted, method-faults-uncaught]
   - id: row-dj
     kind: row
     says: "deterministic jitter at most 0.15 UI"
@@ -167,8 +167,8 @@ items:
   - id: bench-chain-bw
     kind: bench
     says: "chain bandwidth with and without peaking"
-    built_by: [tests/test_benches.py::test_peaking_widens_bandwidth_at_every_corner, tests/test_eye_pex.py::test_extracted_chain_bandwidth_with_and_without_peaking]
-    open: [chain-bw-lane, chain-bw-extracted, chain-gain-below-unity]
+    built_by: [tests/test_benches.py::test_peaking_widens_bandwidth_at_every_corner, tests/test_benches.py::test_the_chain_still_amplifies, tests/test_eye_pex.py::test_extracted_chain_bandwidth_with_and_without_peaking]
+    open: [chain-bw-stages, chain-bw-lane, chain-bw-extracted, chain-gain-below-unity, chain-delay-leads]
   - id: bench-eye
     kind: bench
     says: "eye with a stated bond-wire and pad model"

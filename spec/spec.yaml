@@ -151,7 +151,9 @@ rows:
         is then overstated by R / (R - 1/gm); over the row's Vctrl span R runs from {load_z_r_over_requ_min} to
         {load_z_r_over_requ_max} x 1/gm, so Eq. 3 as printed misses the simulated load by up to
         {load_z_eq3_err_pct_max} % ({load_z_eq3_worst}) while the complete form of the same circuit holds within
-        {load_z_err_pct_max} %. Eq. 3 is the limit of that form for R >> 1/gm.
+        {load_z_err_pct_max} %. Eq. 3 is the limit of that form for R >> 1/gm. Its Cgs is the load's whole
+        gate-to-output capacitance: with the body tied to the source (cells/ai_load) that includes the
+        gate-to-body term (added when the wider load of the two-stage chain made it count: docs/tools.md, ngspice).
       hand_figure: "Eq. 3 as printed: {load_z_eq3_err_pct_min}-{load_z_eq3_err_pct_max} % error; complete Fig. 1(b) form: {load_z_err_pct_min}-{load_z_err_pct_max} % (load-z bench, run by dial-peak hand)"
 
 # Bench figures that are not rows of the requirement's table: what each gate holds, its limit and why. Checked by
@@ -179,8 +181,7 @@ gates:
     reason: >-
       At the best Vctrl whose in-band peaking stays within design.yaml's max_inband_peaking_db, the peaked
       chain's -3 dB bandwidth must be at least 1.2 x the unpeaked chain's at every corner: less would leave the
-      peaking DAC with nothing to trim. The stages alone (bench chain-bw) take Vctrl from a source over
-      design.yaml vctrl_sweep; in the lane (chain-bw-lane, chain-bw-pex) the peaking DAC's 16 codes set it.
+      peaking DAC with nothing to trim.
   gate_resistance:
     quantity: "series resistance into each signal device's gate, from its net's drive (extracted, nominal R-C)"
     bench: layout

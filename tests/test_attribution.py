@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from open_rows import listed
 
 from dial_peak import config, ngspice
 from dial_peak.benches import attribution as att
@@ -183,10 +184,12 @@ def test_stage_responses_multiply_to_the_chain_the_chain_bench_measures(signoff)
     assert st["chain_peak_db"] == pytest.approx(ch["peak_db"], abs=0.05)
     n = config.design()["stages"]
     assert sum(s["gain_db"] for s in st["stages"][:n]) == pytest.approx(ch["gain_db"], abs=0.05)
-    # the group delay at 100 MHz: each active-inductor load's zero lies below its poles, so at code 7 the two-stage
-    # chain leads there (about -11 ps); a wrapped phase or a unit slip would put it far outside one bit
-    assert st["delay_s"] != 0 and abs(st["delay_s"]) < 1 / config.bit_rate(), "the chain's delay is under one bit"
     assert all(s["bw"] > st["chain_bw"] for s in st["stages"][:n]), "each stage is faster than the stages in a row"
+    # the chain's delay (its phase slope at 100 MHz) between 0 and one bit. On the two-stage lane each
+    # active-inductor load's zero lies below its poles, so at code 7 the chain leads there (about -11 ps): a listed
+    # miss (spec/open.yaml chain-delay-leads) while it does
+    listed("chain-delay-leads", not 0 < st["delay_s"] < 1 / config.bit_rate(),
+           f"the chain's phase slope at 100 MHz: {st['delay_s'] * 1e12:+.1f} ps")
 
 
 @pytest.mark.parametrize("text", ["ff-40=2", "ss85=", "ss85=16", "ss85=2:x", "tt"])

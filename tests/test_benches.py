@@ -3,7 +3,7 @@ import pytest
 
 from dial_peak import config, gates, hand, netlist, ngspice
 from dial_peak.benches import chain_bw, load_z
-from open_rows import hold
+from open_rows import hold, listed
 
 
 @pytest.fixture(scope="module")
@@ -49,24 +49,32 @@ GAIN_MISS = "chain-gain-below-unity"      # spec/open.yaml: the two-stage chain'
 
 
 def test_peaking_widens_bandwidth_at_every_corner(chain_run, signoff):
+    """At every corner the row's check is the figure's: the widest Vctrl of design.yaml vctrl_range within the in-band
+    peaking bound at least 1.2 x the unpeaked chain; a failing corner is a listed miss (spec/open.yaml)."""
     meas, checks = chain_run
-    flat = []
-    for c in signoff:
+    assert [c.corner for c in checks] == [c.name for c in signoff]
+    for c, check in zip(signoff, checks):
         ref = next(m for m in meas if m["corner"] == c.name and not m["peaked"])
         best = chain_bw.best_peaked(meas, c.name, config.design()["max_inband_peaking_db"])
-        assert best is not None and best["bw"] > 1.2 * ref["bw"], c.name
-        # Small-signal gain has to stay above unity: without the milestone's pfet bleeders (which wrecked the
-        # large-signal eye) the stage gain is gm(pair)/gm(load). The swing the output needs is held by the lane's
-        # modulation and eye benches (test_lane.py) and the out_switching gate, which switch the output stage fully.
-        if not best["gain_db"] > 0:
-            flat.append(f"{c.name} {best['gain_db']:+.2f} dB")
-    assert all(c.ok for c in checks)
-    from dial_peak import open_list
-    listed = GAIN_MISS in {e.id for e in open_list.entries()}
-    if flat:
-        assert listed, f"the chain must still amplify: {flat}"
-        pytest.xfail(f"open: {GAIN_MISS}\nthe chain does not amplify at {', '.join(flat)}")
-    assert not listed, f"the chain amplifies at every corner now: remove {GAIN_MISS} from spec/open.yaml"
+        assert sorted(m["vctrl"] for m in meas if m["corner"] == c.name and m["peaked"]) == \
+            config.design()["vctrl_range"]
+        assert check.ok == (best is not None and best["bw"] >= 1.2 * ref["bw"]), (c.name, check.measured)
+    hold(checks)
+
+
+def test_the_chain_still_amplifies(chain_run, signoff):
+    """Small-signal gain has to stay above unity at every Vctrl of every corner: without the milestone's pfet
+    bleeders (which wrecked the large-signal eye) the stage gain is gm(pair)/gm(load). The swing the output needs is
+    held by the lane's modulation and eye benches (test_lane.py) and the out_switching gate, which switch the output
+    stage fully. Where it does not, a listed miss (spec/open.yaml chain-gain-below-unity)."""
+    meas, _ = chain_run
+    flat = []
+    for c in signoff:
+        gains = [m["gain_db"] for m in meas if m["corner"] == c.name and m["peaked"]]
+        assert len(gains) == len(config.design()["vctrl_range"])
+        if not min(gains) > 0:
+            flat.append(f"{c.name} {min(gains):+.2f} dB")
+    listed(GAIN_MISS, bool(flat), f"the chain does not amplify at {', '.join(flat)}")
 
 
 def test_best_peaked_takes_the_widest_usable_code_in_either_order():

@@ -8,6 +8,7 @@ import planted as bugs
 import pytest
 from dial_peak import config, ngspice, trim
 from dial_peak.benches import budget, modulation
+from open_rows import listed
 from plans import PICKS
 
 FAULT_CORNER = "tt"
@@ -115,18 +116,6 @@ def test_triode_pfet_at_one_fifth_width_no_code_meets_dj(planted):
     assert dj[13] > dj[14] > dj[15], f"the least Dj is no longer at the top code: {dj}"
 
 
-def _listed(entry: str, caught: bool, what: str) -> None:
-    """A planted fault this lane no longer shows where it did: a listed miss (spec/open.yaml names it) while
-    uncaught; caught, the entry must go."""
-    from dial_peak import open_list
-    listed = entry in {e.id for e in open_list.entries()}
-    if caught:
-        assert not listed, f"caught now: remove {entry} from spec/open.yaml"
-        return
-    assert listed, what
-    pytest.xfail(f"open: {entry}\n{what}")
-
-
 def test_triode_pfet_at_one_fifth_width_no_code_meets_dj_at_8_mA(planted):
     """The same fault at 8 mA, tt, the same codes (the case as it stood on the four-stage lane): on the two-stage
     lane code 15 meets the Dj row (0.148 UI, 2026-12-22), so the fault is not caught at 8 mA: a listed miss
@@ -135,7 +124,7 @@ def test_triode_pfet_at_one_fifth_width_no_code_meets_dj_at_8_mA(planted):
     assert sorted(p.pcode for p in pts) == FAULT_CODES
     assert all(np.isfinite(p.dj) and np.isfinite(p.height_pct) for p in pts), [(p.pcode, p.dj) for p in pts]
     dj_checks = [p.checks(f"triode at W/5, 8 mA, peaking code {p.pcode}")[1] for p in pts]
-    _listed("fault-triode-fifth-8ma", not any(c.ok for c in dj_checks),
+    listed("fault-triode-fifth-8ma", any(c.ok for c in dj_checks),
             "a code meets the Dj row at 8 mA: " + ", ".join(f"{p.pcode}: {p.dj:.3f} UI" for p in pts))
 
 
@@ -149,7 +138,7 @@ def test_stage_tail_halved_fails_the_modulation_row(planted, signoff, nominal_to
     tops = [next(c for c in checks if c.corner == m["corner"] and c.cond == "code 15") for m in meas]
     for m in meas:
         assert np.all(np.diff(m["imod"]) > 0) and m["imod"][15] < nominal_top[m["corner"]], m["corner"]
-    _listed("fault-stage-tail-modulation", not any(c.ok for c in tops),
+    listed("fault-stage-tail-modulation", any(c.ok for c in tops),
             "code 15 meets the row: " + ", ".join(f"{m['corner']} {m['imod'][15] * 1e3:.2f} mA" for m in meas))
 
 

@@ -218,6 +218,8 @@ CASES += [
     ("sizing_model below inside", lambda: gates.sizing_model(50 - inside(glim("sizing_model", "max_eye_pts"), "max"), 50), True),
     ("sizing_model below past", lambda: gates.sizing_model(50 - past(glim("sizing_model", "max_eye_pts"), "max"), 50), False),
     ("sizing_model no eye", lambda: gates.sizing_model(float("-inf"), 50), False),
+    ("sizing_model no extracted eye", lambda: gates.sizing_model(50, float("nan")), False),
+    ("headroom a vdsat not read", lambda: gates.headroom([("a", 0.5, 0.1), ("b", 0.5, float("nan")), ("c", 0.5, 0.1)]), False),
     # Monte Carlo: the row held in every run
     ("mc dj every run inside", lambda: gates.every_run(np.full(30, inside(lim("dj", "max"), "max")),
                                                        lambda v: gates.dj(v, RATE, bench="mc")), True),
@@ -364,3 +366,8 @@ def test_dnl_sweep_puts_the_named_step_at_the_named_dnl(sign):
     steps = np.diff(imod)
     dnl = steps / steps.mean() - 1
     assert dnl[np.argmax(np.abs(dnl))] == pytest.approx(sign * 0.5) and np.sort(np.abs(dnl))[-2] < 0.1
+
+
+def test_headroom_over_no_source_is_an_error_not_a_pass():
+    with pytest.raises(config.DialPeakError, match="no current source measured"):
+        gates.headroom([])

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 import pytest
+from open_rows import listed
 
 from dial_peak import config
 from dial_peak.benches import method
@@ -260,12 +261,16 @@ def _spec_copy(tmp, fault):
     return tmp / "spec"
 
 
+# The two conditions every method is held at, schematic lane, tt: the 8 mA trim's pick at 8 mA (where the planted
+# methods were caught on the four-stage lane) and the 2 mA trim's pick at 2 mA (tests/plans.py).
+AT = {"8 mA": ("8 mA", 15), "2 mA": ("2 mA", 0)}
+
+
 @pytest.fixture(scope="module")
 def held(tmp_path_factory):
-    """bench method on the schematic lane at tt, 2 mA, the 2 mA trim's pick (tests/plans.py PICKS): the spec's method,
-    and the spec's method of each planted copy (config.SPEC_DIR pointed at each copy in turn), against the reference.
-    2 mA because at 8 mA the two-stage lane's eye (about 100 % of 2 x Imod) moved by less than the hold under both
-    planted methods (tt code 7, 2026-12-22); at 2 mA, code 8, they miss by 0.87 and 1.03 points."""
+    """bench method on the schematic lane at tt, at 8 mA (the 8 mA trim's pick) and at 2 mA (the 2 mA trim's pick):
+    the spec's method, and the spec's method of each planted copy (config.SPEC_DIR pointed at each copy in turn),
+    against the reference. fault -> (the method, {'8 mA': result, '2 mA': result})."""
     from plans import PICKS
     tt = config.corners("tt")
     out = {}
@@ -275,8 +280,9 @@ def held(tmp_path_factory):
             mp.setattr(config, "SPEC_DIR", spec)
             config._load.cache_clear()              # the spec files are read once and kept: read the copy's
             try:
-                out[fault] = (method.of_spec(), method.run(None, tt, {"sch": {"tt": [PICKS[("tt", "2 mA")]]}},
-                                                           [method.of_spec()], mcodes=(0,)))
+                out[fault] = (method.of_spec(), {
+                    imod: method.run(None, tt, {"sch": {"tt": [PICKS[("tt", key)]]}}, [method.of_spec()],
+                                     mcodes=(mcode,)) for imod, (key, mcode) in AT.items()})
             finally:
                 config._load.cache_clear()
     return out
@@ -285,38 +291,40 @@ def held(tmp_path_factory):
 def test_the_spec_method_holds_against_the_reference_on_the_schematic_lane(held):
     m, res = held[None]
     assert m.changed(method.reference()), "the spec's method is the reference: nothing to hold"
-    assert res.misses == {"spec": []}, res.misses
-    pts = {p.method: p for p in res.points}
-    assert set(pts) == {"reference", "spec"} and 1.5e-3 < pts["spec"].imod_a < 2.5e-3, pts
+    for imod, (lo, hi) in (("8 mA", (7e-3, 9e-3)), ("2 mA", (1.5e-3, 2.5e-3))):
+        assert res[imod].misses == {"spec": []}, (imod, res[imod].misses)
+        pts = {p.method: p for p in res[imod].points}
+        assert set(pts) == {"reference", "spec"} and lo < pts["spec"].imod_a < hi, pts
+    pts = {p.method: p for p in res["8 mA"].points}
     ref, new = pts["reference"].rusage, pts["spec"].rusage
-    # the spec's method simulates less: 13425 against 26628 timepoints at tt 2 mA code 8 (0.50, 2026-12-22)
-    assert new["timepoints"] < 0.6 * ref["timepoints"], (ref, new)
+    assert new["timepoints"] < ref["timepoints"] / 2, (ref, new)          # the spec's method simulates less
 
 
-# The settling faults the two-stage schematic lane does not show (spec/open.yaml method-settling-faults): the lane
-# settles inside the eye run's own 16 bits, so leaving out the settling run or its state moves the eye by less than
-# the hold. A listed miss while uncaught; caught, the entry must go.
-UNCAUGHT = "method-settling-faults"
+# The planted methods the two-stage schematic lane does not show (spec/open.yaml method-faults-uncaught): it settles
+# inside the eye run's own 16 bits, and at 8 mA its eye (about 100 % of 2 x Imod) moves little under any of them, so
+# they move no figure past the hold there. A listed miss while uncaught; caught, the entry must go.
+UNCAUGHT = "method-faults-uncaught"
 
 
-def _caught(miss: list[str], what: str, listed: bool) -> None:
-    from dial_peak import open_list
+def _figures(res) -> str:
+    return ", ".join(f"{p.method} {p.eye_pct:.3f} % {p.dj_ui:.4f} UI" for p in res.points)
+
+
+def _caught(miss: list[str], what: str, is_listed: bool, figures: str) -> None:
     caught = bool(miss) and any(x.split(": ")[1].startswith(what) for x in miss)
-    if listed:
-        known = {e.id for e in open_list.entries()}
-        if caught:
-            assert UNCAUGHT not in known, f"caught now ({miss}): remove {UNCAUGHT} from spec/open.yaml"
-            return
-        assert UNCAUGHT in known, miss
-        pytest.xfail(f"open: {UNCAUGHT}\nthe planted method moved no figure past the hold: {miss}")
-    assert caught, miss
+    if is_listed:
+        listed(UNCAUGHT, not caught, f"the planted method moved no figure past the hold: {figures}")
+    else:
+        assert caught, (miss, figures)
 
 
-@pytest.mark.parametrize("fault, what, listed", [("method_step_12ps", "eye", False), ("method_settle_16", "eye", True)])
-def test_a_planted_method_misses_its_hold(held, fault, what, listed):
+@pytest.mark.parametrize("fault, what, imod, is_listed", [
+    ("method_step_12ps", "eye", "8 mA", True), ("method_step_12ps", "eye", "2 mA", False),
+    ("method_settle_16", "eye", "8 mA", True), ("method_settle_16", "eye", "2 mA", True)])
+def test_a_planted_method_misses_its_hold(held, fault, what, imod, is_listed):
     m, res = held[fault]
     assert m != held[None][0], "the planted copy's method was not the one simulated"
-    _caught(res.misses["spec"], what, listed)
+    _caught(res[imod].misses["spec"], what, is_listed, _figures(res[imod]))
 
 
 def _code_copy(tmp, patch):
@@ -334,7 +342,7 @@ def _code_copy(tmp, patch):
 def test_a_planted_handover_misses_its_hold(held, tmp_path):
     """A copy of the code whose eye run leaves out the settling run's state (a deliberate test bug:
     tests/cases/method_faults/handover_not_included.patch), run as held runs the spec's method (schematic lane, tt,
-    2 mA, the same code; the reference run reused from the store): its eye misses the hold."""
+    8 mA, the same code; the reference run reused from the store): its eye misses the hold."""
     import json
     import os
     import subprocess
@@ -343,8 +351,8 @@ def test_a_planted_handover_misses_its_hold(held, tmp_path):
     root = _code_copy(tmp_path, "handover_not_included.patch")
     code = ("import sys, json; import dial_peak; from dial_peak import config; from dial_peak.benches import method; "
             "print(dial_peak.__file__); r = method.run(None, config.corners('tt'), {'sch': {'tt': [int(sys.argv[1])]}}, "
-            "[method.of_spec()], mcodes=(0,)); print(json.dumps(r.misses))")
-    r = subprocess.run([sys.executable, "-c", code, str(PICKS[("tt", "2 mA")])], capture_output=True, text=True,
+            "[method.of_spec()], mcodes=(15,)); print(json.dumps(r.misses))")
+    r = subprocess.run([sys.executable, "-c", code, str(PICKS[("tt", "8 mA")])], capture_output=True, text=True,
                        env=dict(os.environ, PYTHONPATH=str(root / "src"), DIAL_PEAK_BUILD=str(config.BUILD_DIR)),
                        stdin=subprocess.DEVNULL)
     assert r.returncode == 0, r.stderr[-2000:]
@@ -352,8 +360,8 @@ def test_a_planted_handover_misses_its_hold(held, tmp_path):
     used, misses = out[0], out[-1]                  # the module first, the misses last (the report's path between)
     assert Path(used).resolve().is_relative_to(root.resolve()), f"the copy was not the code that ran: {used}"
     miss = json.loads(misses)["spec"]
-    assert held[None][1].misses == {"spec": []}
-    _caught(miss, "eye", listed=True)
+    assert held[None][1]["8 mA"].misses == {"spec": []}
+    _caught(miss, "eye", is_listed=True, figures=str(miss))
 
 
 # --- the R-C reduction held on the built lane: the spec's against none, and a planted copy of the code ---------------

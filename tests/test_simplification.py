@@ -17,6 +17,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from open_rows import listed
 from spice_text import forced_triodes
 
 from dial_peak import config, netlist
@@ -295,8 +296,9 @@ def test_the_specs_way_is_the_lower_chain_bandwidth_and_the_spread_is_real(schem
     way = config.design()["ac_triode_orientation"]
     other = next(w for w in netlist.TRIODE_WAYS if w != way)
     assert rows[way].bw_hz < rows[other].bw_hz, rows
-    # the row's own figure (the widest code within the in-band peaking bound) where a code is within it: on the
-    # two-stage lane none is at tt (spec/open.yaml chain-bw-lane), so both are nan and only bw_hz is held
-    if np.isfinite(rows[way].row_bw_hz) or np.isfinite(rows[other].row_bw_hz):
-        assert rows[way].row_bw_hz < rows[other].row_bw_hz, rows
     assert abs(rows["gate high"].bw_hz / rows["gate low"].bw_hz - 1) > 0.02, rows
+    # the row's own figure (the widest code within the in-band peaking bound): on the two-stage lane no code is within
+    # it at tt (spec/open.yaml chain-bw-lane), so neither way has one: a listed miss while so
+    if not (np.isfinite(rows[way].row_bw_hz) and np.isfinite(rows[other].row_bw_hz)):
+        listed("chain-bw-lane", True, "no code within the in-band peaking bound either way, so no row figure")
+    assert rows[way].row_bw_hz < rows[other].row_bw_hz, rows

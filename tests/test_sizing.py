@@ -158,6 +158,32 @@ def test_stage_c_scales_the_pairs_on_stage_outputs_and_no_other(tmp_path):
         assert down[pair] == pytest.approx(base[pair] * (0.5 if f != 1.0 else 1.0)), pair
 
 
+def test_op_measure_holds_both_sides_and_a_cut_output_is_an_error(tmp_path):
+    """The op deck's output read whole: the share is the on side's whichever side that is (the deck's two load
+    probes swapped give the same share and Imod of the other sign: fails with min for max), and an output without a
+    point, a probe or the supply current is an error, never a figure."""
+    c = config.corners("tt")[0]
+    r = ngspice.run_all([sizing.op_job(sizing.model_lane(sizing.Candidate("as-drawn", config.design()["stages"]),
+                                                         tmp_path), c, "as-drawn")])[0]
+    got = sizing.op_measure(r)
+    assert all(0.9 < v <= 1.0 for v in got.share.values()) and got.imod[(15, 200)] > 8e-3 and got.supply_a > 0
+
+    def edited(text):
+        return ngspice.Result(r.job, text, r.seconds, r.dir, r.reused)
+
+    swapped = sizing.op_measure(edited(r.stdout.replace("v.xload.vsn", "@@").replace("v.xload.vsp", "v.xload.vsn")
+                                       .replace("@@", "v.xload.vsp")))
+    assert swapped.share == pytest.approx(got.share)
+    assert {k: -v for k, v in swapped.imod.items()} == pytest.approx(got.imod)
+    cut = lambda drop: edited("\n".join(ln for ln in r.stdout.splitlines() if not drop(ln)))
+    with pytest.raises(DialPeakError, match="printed no point m0 a"):
+        sizing.op_measure(cut(lambda ln: ln.startswith("point m0 a-")))
+    with pytest.raises(DialPeakError, match=r"no i\(v.xload.vsp\) printed"):
+        sizing.op_measure(cut(lambda ln: ln.startswith("i(v.xload.vsp)")))
+    with pytest.raises(DialPeakError, match=r"no i\(vdd\) printed"):
+        sizing.op_measure(cut(lambda ln: ln.startswith("i(vdd)")))
+
+
 def test_structure_model_counts_and_drops():
     assert len([i for i in structure.lane(5, model=True).instances if i.cell == "in_pair"]) == 5
     with pytest.raises(DialPeakError, match="only the sizing model"):

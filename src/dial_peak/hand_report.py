@@ -255,14 +255,17 @@ def _chain_prose(summaries: dict, bench: dict | None, f: dict) -> str:
         text = f"The hand model is {f['hand_vs_bench']} the bench"
     text += (" (it leaves out the pair's intrinsic Miller charge and the distributed wiring of the chain): the bench "
              "figure is the one the table is held to. ") if bench else ". "
-    hand_part = ("at every corner" if len(hand_widens) == len(summaries)
-                 else f"only at {', '.join(hand_widens) or 'no corner'}")
-    text += f"In the hand model peaking widens the bandwidth {hand_part}"
+    def where(widens: list[str], of: dict) -> str:
+        if len(widens) == len(of):
+            return "at every corner"
+        return f"only at {', '.join(widens)}" if widens else "at no corner"
+    d = config.design()
+    text += (f"Within {d['max_inband_peaking_db']:g} dB of in-band peaking, peaking widens the bandwidth in the hand "
+             f"model (Vctrl over design.yaml vctrl_sweep) {where(hand_widens, summaries)}")
     if bench:
         bench_widens = [c for c, b in bench.items() if b["best"] and b["best"]["bw"] > b["bw_nopeak"]]
-        bench_part = ("at every corner" if len(bench_widens) == len(bench)
-                      else f"only at {', '.join(bench_widens) or 'no corner'}")
-        text += f"; on the bench it does so {bench_part}"
+        text += (f"; on the bench (Vctrl over vctrl_range, the peaking DAC's span) it does so "
+                 f"{where(bench_widens, bench)}")
     return text + "."
 
 

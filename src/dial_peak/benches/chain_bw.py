@@ -33,7 +33,7 @@ def jobs(corners, stages: int) -> list[ngspice.Job]:
     for c in corners:
         out.append(ngspice.Job("chain_bw", f"{c.name}-nopeak", dict(common, STAGE=nopeak, VCTRL=0, SFX="_nopeak",
                                CHAIN=chain_lines("gain_stage_nopeak", stages)), c))
-        for v in d["vctrl_sweep"]:      # the bench source over the whole sweep, not only the DAC's span
+        for v in d["vctrl_range"]:
             out.append(ngspice.Job("chain_bw", f"{c.name}-vc{v:g}", dict(common, STAGE=cell, VCTRL=v, SFX="",
                                    CHAIN=chain_lines("gain_stage", stages)), c))
     return out

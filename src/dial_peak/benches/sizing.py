@@ -492,4 +492,7 @@ def op_measure(result) -> Static:
             except KeyError as e:
                 raise DialPeakError(f"sizing/{result.job.tag}: no {e.args[0]} printed")
             share[(code, round(vppd))] = max(on, off) / (on + off)
-    return Static(result.job.corner.name, imod, share, -blocks[f"m15 a{input_vppd() / 4:g}"]["i(vdd)"])
+    supply = blocks[f"m15 a{input_vppd() / 4:g}"].get("i(vdd)")
+    if supply is None:
+        raise DialPeakError(f"sizing/{result.job.tag}: no i(vdd) printed")
+    return Static(result.job.corner.name, imod, share, -supply)

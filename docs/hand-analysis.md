@@ -58,11 +58,11 @@ Hand model: each stage is gm(pair) x [(Requ + s L net) || C load || other output
 
 | corner | chain DC gain (dB) | hand BW no peaking (GHz) | hand BW best peaking (GHz) @ Vctrl | bench gain (dB) | bench BW no peaking (GHz) | bench BW best peaking (GHz) @ Vctrl |
 |---|---|---|---|---|---|---|
-| tt | -0.2 | 10.05 | 22.41 @ 0.2 V | -0.0 | 4.73 | 9.48 @ 0.2 V |
-| ss85 | 0.1 | 8.63 | 18.28 @ 0.2 V | 0.2 | 3.96 | 7.75 @ 0.2 V |
-| ff-40 | -0.7 | 12.44 | 20.16 @ 0 V | -0.5 | 6.12 | 11.84 @ 0 V |
+| tt | -0.2 | 10.05 | 22.41 @ 0.2 V | -0.0 | 4.73 | none within limit |
+| ss85 | 0.1 | 8.63 | 18.28 @ 0.2 V | 0.2 | 3.96 | none within limit |
+| ff-40 | -0.7 | 12.44 | 20.16 @ 0 V | -0.5 | 6.12 | none within limit |
 
-The hand model is optimistic against the bench at every corner (it leaves out the pair's intrinsic Miller charge and the distributed wiring of the chain): the bench figure is the one the table is held to. In the hand model peaking widens the bandwidth at every corner; on the bench it does so at every corner.
+The hand model is optimistic against the bench at every corner (it leaves out the pair's intrinsic Miller charge and the distributed wiring of the chain): the bench figure is the one the table is held to. Within 1 dB of in-band peaking, peaking widens the bandwidth in the hand model (Vctrl over design.yaml vctrl_sweep) at every corner; on the bench (Vctrl over vctrl_range, the peaking DAC's span) it does so at no corner.
 
 ## The chain with the layout's wiring (any stage count)
 
@@ -179,4 +179,4 @@ Area: drawn area of one gain stage's devices 2044 um2 (fingers, contacts and a g
 | power | no more than 20 mW at 8 mA | {'max': 20} | confirmed | Kept: hand budget 19.1-19.3 mW at 8 mA over the 3 corners (2 x measured stage current + 0.78 x measured tail for the pre-driver + 8 mA + 0.34-0.41 mA measured bias + 0.1 mA peaking DAC). |
 | area | at most 0.02 mm2 | {'max': 0.02} | confirmed | Kept: device-by-device estimate 0.0207 mm2 per lane (2 gain stages, pre-driver, output stage, both DACs and the bias cell, x 2 for routing); the layouts measure it. |
 | crosstalk | crosstalk: an aggressor lane adds at most 0.03 UI of jitter to its neighbour | {'max': 0.03} | confirmed | Kept: no hand figure; the multi-lane bench measures it. |
-| load_z | .ac impedance of the load cell against the Eq. 3 model, within 15 % | {'max': 15} | revised | Eq. 3 drops the current through Cgs (Ix = (gm + s Cgs) Vgs, not gm Vgs). Its inductance Cgs R / gm is then overstated by R / (R - 1/gm); over the row's Vctrl span R runs from 1.4 to 10.5 x 1/gm, so Eq. 3 as printed misses the simulated load by up to 76 % (ff-40, Vctrl 0.5 V) while the complete form of the same circuit holds within 12 %. Eq. 3 is the limit of that form for R >> 1/gm. Eq. 3 as printed: 13-76 % error; complete Fig. 1(b) form: 7-12 % (load-z bench, run by dial-peak hand) |
+| load_z | .ac impedance of the load cell against the Eq. 3 model, within 15 % | {'max': 15} | revised | Eq. 3 drops the current through Cgs (Ix = (gm + s Cgs) Vgs, not gm Vgs). Its inductance Cgs R / gm is then overstated by R / (R - 1/gm); over the row's Vctrl span R runs from 1.4 to 10.5 x 1/gm, so Eq. 3 as printed misses the simulated load by up to 76 % (ff-40, Vctrl 0.5 V) while the complete form of the same circuit holds within 12 %. Eq. 3 is the limit of that form for R >> 1/gm. Its Cgs is the load's whole gate-to-output capacitance: with the body tied to the source (cells/ai_load) that includes the gate-to-body term. Added with issue 50 (2026-12-22), when the two-stage chain's 70 um load at its own 0.73 mA made that term 11 fF of 67: without it the form missed the load by 15.3-15.8 % at Vctrl 0.5 V. Eq. 3 as printed: 13-76 % error; complete Fig. 1(b) form: 7-12 % (load-z bench, run by dial-peak hand) |

@@ -44,7 +44,8 @@ What the two stages cost: the stages are peaking buffers (small-signal gain -0.0
 stages at tt / ss85 / ff-40, spec/open.yaml chain-gain-below-unity): the pre-driver (gain 4.4-4.7) makes the swing,
 and the output pair still steers over 99 % at VDD - 5 %. The chain inside the lane peaks 2-10 dB over the DAC's
 codes (it makes up for the pre-driver's and the output's poles), so no code keeps it within the chain-bandwidth
-row's 1 dB (spec/open.yaml chain-bw-lane); the stages alone meet that row below the DAC's span. The wider tails
+row's 1 dB (spec/open.yaml chain-bw-lane), nor does the stages' own bench over the DAC's span (chain-bw-stages:
+1.04-2.82 dB at 0.3 V); below it, at 0-0.2 V from a bench source, the stages alone widen 1.9-2.0 x within 1 dB. The wider tails
 and pre-driver tail take area: the hand estimate is 0.0207 mm2 (area-hand-estimate). After extraction the built
 lane, its cells at these sizes in today's floorplan, is the next issue's ("The resized chain drawn").
 

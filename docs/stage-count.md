@@ -77,14 +77,18 @@ least 60 mV above VDSAT at ss/85 C in the model (the gate's guard 50 mV) and pow
   (chain-gain-below-unity); the pre-driver (gain 4.4-4.7) makes the swing and the output pair still steers over
   99 % at VDD - 5 % (docs/gain-budget.md).
 - the chain peaks hard to make up for the pre-driver's and the output's poles: inside the lane no peaking code keeps
-  its in-band peaking within 1 dB (chain-bw-lane); the stages alone meet the chain-bandwidth row only below the
-  DAC's span.
+  its in-band peaking within 1 dB (chain-bw-lane), nor does the stages' own bench over the DAC's span
+  (chain-bw-stages); only below the span (0-0.2 V from a bench source) do the stages alone meet the row.
 - area: the wider tails (1540 um a stage) and pre-driver tail put the hand estimate at 0.0207 mm2
   (area-hand-estimate); the layout is 0.0385 mm2 (area-lane-layout, issue 16).
 - two planted faults of the four-stage lane are no longer caught the way they were: the stage tails at half width
   still leave 8.07-8.14 mA at code 15 (the output pair's switching catches it at ss/85 C instead), and the triode at
   one fifth meets the Dj row at 8 mA at code 15 (0.148 UI at tt; at 2 mA no code meets it at any corner). Both stay
   as listed misses (fault-stage-tail-modulation, fault-triode-fifth-8ma).
+- the planted faults of the eye transient's method move the two-stage lane's eye by less than the method's hold at
+  8 mA (the 12 ps step -0.498 points, no settling run -0.483 points, against 0.5), and the settling faults at 2 mA
+  too; the 12 ps step is caught at 2 mA (-0.870 points) (method-faults-uncaught). The chain's phase slope at
+  100 MHz is a lead, -11.0 ps at tt, code 7 (chain-delay-leads): the loads' zeros lie below their poles.
 
 ## 3. The margin left for the layout
 
