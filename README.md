@@ -43,7 +43,8 @@ idle; CI's own machine: 1839 s); 58 min 10 s at b448054 (2026-12-21 18:20-19:18,
 cores for its first 45 minutes; the unsimplified netlist's DC runs seeded); 46 min 59 s at 612d73f (2026-12-21,
 idle) and 40 min 41 s at 2cc1891 (2026-12-21 21:53-22:34, other runs on cores 2-7; the plots drawn one at a time:
 CI's own run of 612d73f had failed on two plots laid out at once). 23 min 18 s at 0168912 (2026-12-22 15:06-15:30, 852 passed and 9 listed
-misses; the two-stage lane, issue 50; a four-stage build on cores 4-7 for 3 minutes of it). `make bench-ci`
+misses; the two-stage lane, issue 50; a four-stage build on cores 4-7 for 3 minutes of it); 24 min 06 s at
+f0b29b2 (2026-12-22 16:32-16:56, empty HOME, idle; 854 passed and 14 listed misses). `make bench-ci`
 prints the wall time and the tool runs (ngspice, Magic, netgen, KLayout, xschem; reused runs apart) per test module,
 test and fixture: a benchmark, no test fails on seconds. The profile before and after: `docs/ci-profile.md`.
 `make bench-eye` runs one 8 mA eye transient at tt on each level in the reference method and in the spec's, side by
