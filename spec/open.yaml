@@ -101,6 +101,28 @@ open:
     limit: "0 < delay < 200 ps (one bit)"
     since: 2026-12-22
 
+  - id: stage-net-wiring
+    row: stage_nets
+    bench: layout
+    state: open
+    corners: [ss85]
+    cond: a2n
+    condition: >-
+      the last stage's negative output (a2n, into the pre-driver) carries more capacitance at ss/85 C's paired R-C
+      corner than the stage-count analysis covered (spec.yaml gates.stage_nets: 1.25 x the four-stage build of
+      4ef046e's last stage net, its n side). The net is mostly its cells' own: the pair's drain straps beside its
+      tail straps (23 fF at nominal), the load's source beside vdd (25 fF), the pre-driver's and keep-alive pins;
+      the route between them is about 19 fF of the 88 at nominal. Every other stage net and every resistance is
+      under its limit. The extracted eye meets both rows at every corner and Imod at its pick (eye-height-extracted)
+    measured: >-
+      a2n 107.7 fF, 69.9 ohm at ss85's R-C corner (hrhc), 123.2 um routed (limit 105.3 fF, 70.39 ohm); a2p 106.7 fF
+      (limit 109.6), a1p / a1n 112.7 / 110.3 fF (limits 118.2 / 116.7). Before the second stage was mirrored
+      (issue 50's floorplan): a2n 113.0 fF, 171.2 um. The --stages 4 build with the same placement rule: a1p
+      121.6, a1n 118.0, a4n 107.5 fF over their limits
+    where: "dial-peak build --lanes 1 --stages 2 --imod-bits 4 --out build/drv1 (and --stages 4), 2026-12-22; CI: tests/test_build.py::test_stage_nets_reported_and_held"
+    limit: "<= 105.3 fF and <= 70.39 ohm (last stage net, n side)"
+    since: 2026-12-22
+
   - id: chain-bw-extracted
     row: chain_bw
     bench: chain-bw-pex

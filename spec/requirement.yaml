@@ -281,8 +281,8 @@ items:
   - id: ci-extracted
     kind: ci
     says: "meets its figures after parasitic extraction"
-    built_by: [tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick, tests/test_eye_pex.py::test_extracted_chain_bandwidth_with_and_without_peaking, tests/test_cells.py::test_extracted_load_impedance_within_limit_of_eq3]
-    open: [eye-height-extracted, modulation-extracted-lane, startup-extracted, supply-step-extracted, supply-headroom-extracted]
+    built_by: [tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick, tests/test_eye_pex.py::test_extracted_chain_bandwidth_with_and_without_peaking, tests/test_cells.py::test_extracted_load_impedance_within_limit_of_eq3, tests/test_build.py::test_stage_nets_reported_and_held]
+    open: [eye-height-extracted, modulation-extracted-lane, startup-extracted, supply-step-extracted, supply-headroom-extracted, stage-net-wiring]
   - id: ci-faults
     kind: ci
     says: "CI also plants faults (a key device mis-sized, a net shorted or opened in the layout, a spacing cut), fails unless the specification, LVS and DRC checks catch them"

@@ -286,6 +286,23 @@ gates:
       CPERSQDIST x 0.3 um + 2 x EDGECAPACITANCE), so 30 um is at most 2.6 fF, under 10 % of the 27.5 fF that
       one load output alone carries after extraction (docs/layout.md) and a skew near 1 ps (0.005 UI at 5 Gbps)
       at a stage's ~45 ps time constant. Both sides must use the same layers.
+  stage_nets:
+    quantity: "each stage net's lumped capacitance and drive-to-load resistance at ss/85 C's paired R-C corner, under the wiring the stage-count analysis keeps both eye rows with"
+    bench: layout
+    corner: ss85
+    limit:
+      max_ff: {inner: {p: 118.2, n: 116.7}, last: {p: 109.6, n: 105.3}}
+      max_ohm: {inner: {p: 62.98, n: 61.75}, last: {p: 70.32, n: 70.39}}
+    reason: >-
+      The stage-count analysis (docs/stage-count.md 3, `dial-peak stages ... --candidates
+      benches/sizing/stage-c.yaml --corners ss85 --with-r`, 2026-12-22) put the chosen two-stage chain at ss/85 C on
+      the wiring of the four-stage build of 4ef046e with every stage output's capacitance scaled: at 1.25 x both eye
+      rows are met at the trim's pick at 8 and 2 mA, at 1.5 x no point meets both at 2 mA. The limits are that
+      build's figures at ss/85 C's R-C corner (hrhc), put on the two roles as the model puts them (sizing.role_map):
+      an inner stage net (driving the next stage) the mean of its stages 1-3, the last (driving the pre-driver) its
+      stage 4; capacitance x 1.25 (the total of each side's lumped extraction, its couplings included), resistance x
+      1 (the model was run with the resistance as built: drive pins to gate pins, sizing.net_resistance). A net over
+      either is a net whose wiring the analysis did not cover.
   views:
     quantity: "views a client reads: LEF, Liberty, Verilog, Verilog-A and the datasheet"
     bench: views

@@ -112,7 +112,7 @@ def _extracted_eye(signoff, built):
     from dial_peak.benches import eye_pex
     if "eyes" in _HEAD:
         _HEAD["eyes"].result()
-    return eye_pex.run(signoff, range(16), trim.imod_codes("8"), build_dir=built.out, picks=PEX_PICKS)
+    return eye_pex.run(signoff, range(16), trim.imod_codes("both"), build_dir=built.out, picks=PEX_PICKS)
 
 
 @pytest.fixture(scope="session")

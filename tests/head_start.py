@@ -10,4 +10,4 @@ from dial_peak import config, trim
 from dial_peak.benches import eye_pex
 
 if __name__ == "__main__":
-    eye_pex.run(config.corners(), range(16), trim.imod_codes("8"), build_dir=Path(sys.argv[1]), picks=PEX_PICKS)
+    eye_pex.run(config.corners(), range(16), trim.imod_codes("both"), build_dir=Path(sys.argv[1]), picks=PEX_PICKS)

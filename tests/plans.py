@@ -23,4 +23,5 @@ MC_STARTS = {("tt", 15): 4, ("tt", 25): 9}
 # --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --pex` on the build of the two-stage cells (issue 50),
 # 2026-12-22: code 5 at tt (86.9 % of 2 x Imod, Dj 0.050 UI), code 2 at ss85 (71.9 %, 0.076 UI), code 7 at ff-40
 # (96.4 %, 0.032 UI). (The four-stage lane of issue 36: 6 / 5 / 8.)
-PEX_PICKS = {"tt": 5, "ss85": 2, "ff-40": 7}
+PEX_PICKS = {("tt", "8 mA"): 5, ("ss85", "8 mA"): 2, ("ff-40", "8 mA"): 7,
+             ("tt", "2 mA"): 5, ("ss85", "2 mA"): 5, ("ff-40", "2 mA"): 7}

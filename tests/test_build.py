@@ -27,8 +27,9 @@ def by_cond(res, text):
 
 def test_build_signs_off(built):
     """Magic and KLayout DRC 0, both LVS compares an exact match, the R-C extraction finished, the routes held:
-    every check but the area row's passes (test_area_measured_against_its_row holds that one)."""
-    failing = [(c.figure, c.measured) for c in built.checks if c.row != "area" and not c.ok]
+    every check but the area row's and the stage nets' passes (test_area_measured_against_its_row and
+    test_stage_nets_reported_and_held hold those)."""
+    failing = [(c.figure, c.measured) for c in built.checks if c.row not in ("area", "stage_nets") and not c.ok]
     assert not failing, failing
     assert len([c for c in built.checks if c.row == "area"]) == 1
     drc = [c for c in built.checks if c.row == "drc"]
@@ -313,6 +314,80 @@ def _ngspice_gate_r(rc_path, net: str, channel: tuple[str, str]) -> float:
     m = re.search(r"v\(gg\)\s*=\s*([-+0-9.eE]+)", r.stdout)
     assert m, (r.stdout[-2000:], r.stderr[-2000:])
     return float(m.group(1))
+
+
+def test_stage_nets_reported_and_held(built):
+    """Each stage net of the lane: its routed length, and at every R-C corner its lumped capacitance and drive-to-load
+    resistance, the slow R-C corner's above nominal and the fast one's below; the stage_nets gate once a net at its
+    corner, a failing net listed (spec/open.yaml)."""
+    lane = structure.lane()
+    assert set(built.stage_nets) == set(build.stage_nets(lane)), built.stage_nets
+    styles = {config.rc_style(c) for c in config.corners()}
+    for net, v in built.stage_nets.items():
+        assert v["route_um"] > 0 and set(v["by_rc"]) == styles, (net, v)
+        c = {s: x["c_ff"] for s, x in v["by_rc"].items()}
+        r = {s: x["r_ohm"] for s, x in v["by_rc"].items()}
+        assert c["ngspice(lrlc)"] < c["ngspice()"] < c["ngspice(hrhc)"], (net, c)
+        assert r["ngspice(lrlc)"] < r["ngspice()"] < r["ngspice(hrhc)"], (net, r)
+    checks = [c for c in built.checks if c.row == "stage_nets"]
+    assert sorted(c.cond.split(" ")[0] for c in checks) == sorted(built.stage_nets)
+    hold(checks)
+
+
+def test_stage_net_resistance_is_the_driven_gates(built):
+    """A stage net's drive-to-load resistance (extraction.drive_to_load, all its gates joined) against the gate
+    resistance gate's own reading of the one device it drives a side of (extraction.gate_resistance, a separate
+    solve): equal within 2 ohm at nominal R-C, the route between the cells being the difference. Catches a net
+    read on the wrong side or the wrong stage."""
+    from dial_peak.verify import extraction
+    lane = structure.lane()
+    rc = built.out / f"{build.TOP}_rc.spice"
+    nets = extraction.signal_gates(built.out / "spice" / f"{build.TOP}_ref.spice", build.TOP,
+                                   gates.gate_spec("gate_resistance")["devices"])
+    by_net = {g.gate: g.ohm for g in extraction.gate_resistance(rc, nets)}
+    for net in build.stage_nets(lane):
+        r = built.stage_nets[net]["by_rc"]["ngspice()"]["r_ohm"]
+        assert by_net[net] <= r + 0.05 and r - by_net[net] < 2.0, (net, r, by_net[net])
+
+
+def _figures(nets, at_c: dict | None = None, at_r: dict | None = None) -> dict:
+    """Stage-net figures at the gate's R-C corner, every net just under its limits unless at_c / at_r moves it."""
+    g = gates.gate_spec("stage_nets")
+    style = config.rc_style(config.corners(g["corner"])[0])
+    out = {}
+    for net, role in nets.items():
+        c = g["limit"]["max_ff"][role][net[-1]] - 0.1
+        r = g["limit"]["max_ohm"][role][net[-1]] - 0.1
+        out[net] = {"role": role, "route_um": 50.0, "by_rc": {style: {"c_ff": (at_c or {}).get(net, c),
+                                                                       "r_ohm": (at_r or {}).get(net, r)}}}
+    return out
+
+
+@pytest.mark.parametrize("term", ["C", "R"])
+def test_stage_net_gate_fails_the_one_net_past_its_limit(term):
+    """Planted over the nets of a four-stage lane (both roles, both sides): one net just past its limit in one term
+    while every other net sits just under: exactly that net fails; all just under: all pass."""
+    nets = build.stage_nets(structure.lane(4, model=True))
+    g = gates.gate_spec("stage_nets")["limit"]
+    assert all(c.ok for c in build.stage_net_verdicts(_figures(nets)))
+    for net, role in nets.items():
+        if term == "C":
+            figs = _figures(nets, at_c={net: g["max_ff"][role][net[-1]] + 0.1})
+        else:
+            figs = _figures(nets, at_r={net: g["max_ohm"][role][net[-1]] + 0.1})
+        failing = [c.cond.split(" ")[0] for c in build.stage_net_verdicts(figs) if not c.ok]
+        assert failing == [net], (term, net, failing)
+
+
+def test_stage_net_without_a_figure_fails():
+    """A net with no figure at the gate's R-C corner (its netlist missing or unread) fails, naming why."""
+    nets = build.stage_nets(structure.lane(2, model=True))
+    figs = _figures(nets)
+    figs["a1p"]["by_rc"] = {}
+    figs["a2n"]["by_rc"][next(iter(figs["a2n"]["by_rc"]))]["r_ohm"] = None
+    got = {c.cond.split(" ")[0]: c for c in build.stage_net_verdicts(figs, {"ngspice(hrhc)": "no R-C netlist"})}
+    assert not got["a1p"].ok and "no R-C netlist" in got["a1p"].measured
+    assert not got["a2n"].ok and [n for n, c in got.items() if c.ok] == ["a1n", "a2p"]
 
 
 def test_gate_resistance_of_every_signal_device_held(built):

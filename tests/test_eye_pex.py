@@ -7,8 +7,8 @@ in the eye deck in place of the schematic lane.
   one's less, on every watched net (a swapped pair fails).
 - The extracted lane is wrapped with the schematic lane's pins, mapped by name and held by the pin-order check: two
   ports swapped on the R-C netlist's .subckt line are refused.
-- The eye, CI's short form: at each sign-off corner, 8 mA, the extracted lane's pick of the full run (PICKS), its own
-  crossing-point trim first; the schematic lane at the same code beside it. A failing row is an xfail naming the
+- The eye, CI's short form: at each sign-off corner, 8 mA and 2 mA, the extracted lane's pick of the full run at that
+  Imod (PICKS), its own crossing-point trim first; the schematic lane at the same code beside it. A failing row is an xfail naming the
   open list's entry (tests/open_rows.py)."""
 import re
 import shutil
@@ -108,15 +108,16 @@ def test_extracted_lane_of_a_style_the_build_did_not_extract_is_refused(built, t
 
 @pytest.fixture(scope="module")
 def pex_eye(lane_first_wave):
-    """eye_pex.run at PICKS, 8 mA, asked for together with the lane's first wave (conftest.py)."""
+    """eye_pex.run at PICKS, 8 mA and 2 mA, asked for together with the lane's first wave (conftest.py)."""
     return lane_first_wave["pex_eye"]
 
 
 def test_extracted_eye_at_each_corners_pick(pex_eye, signoff):
-    """Each corner's extracted pick, 8 mA, its own offset trim first, held by the rows; a failing row is listed."""
-    assert [s.corner for s in pex_eye.sides] == [c.name for c in signoff]
+    """Each corner's extracted pick at each set Imod, its own offset trim first, held by the rows; a failing row is
+    listed."""
+    assert [(s.corner, s.label) for s in pex_eye.sides] == [(c.name, lab) for lab in ("8 mA", "2 mA") for c in signoff]
     for s in pex_eye.sides:
-        assert list(s.pex) == list(s.sch) == [PICKS[s.corner]]
+        assert list(s.pex) == list(s.sch) == [PICKS[(s.corner, s.label)]]
         assert s.style == config.rc_style(config.corners(s.corner)[0])
     rows = {c.row for c in pex_eye.checks if c.bench == "eye-pex"}
     assert rows == {"eye_height", "dj", "power", "drain_soa"}, rows
@@ -129,7 +130,7 @@ def test_extracted_runs_included_the_extracted_lane(pex_eye):
     (read back from the run folders)."""
     runs = config.BUILD_DIR / "bench" / "eye"
     for s in pex_eye.sides:
-        code = PICKS[s.corner]
+        code = PICKS[(s.corner, s.label)]
         pex_deck = (runs / f"{s.corner}-p{code}-m{s.mcode}-osa{eye_pex.TAG}" / "eye.cir").read_text()
         sch_deck = (runs / f"{s.corner}-p{code}-m{s.mcode}-osa" / "eye.cir").read_text()
         assert f".include lane_rc_{config.rc_tag(s.style)}.spice" in pex_deck, pex_deck[:800]

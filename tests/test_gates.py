@@ -187,6 +187,15 @@ CASES += [
     ("diff_routes n longer inside", lambda: gates.diff_routes(50, 50 + inside(glim("diff_routes", "max_mismatch_um"), "max"), M34, M34), True),
     ("diff_routes n longer past", lambda: gates.diff_routes(50, 50 + past(glim("diff_routes", "max_mismatch_um"), "max"), M34, M34), False),
     ("diff_routes other layers", lambda: gates.diff_routes(50, 50, M34, {"metal3"}), False),
+    # stage nets: capacitance and resistance under their role's and side's limits, each term past alone, each role
+    # and side; not measured
+    *[(f"stage_nets {role} {side} {term} {how}", (lambda role=role, side=side, term=term, how=how: gates.stage_net(
+        f"a1{side}", role,
+        (past if term == "C" and how == "past" else inside)(glim("stage_nets", "max_ff")[role][side], "max") * 1e-15,
+        (past if term == "R" and how == "past" else inside)(glim("stage_nets", "max_ohm")[role][side], "max"))),
+       how == "inside")
+      for role in ("inner", "last") for side in "pn" for term in "CR" for how in ("inside", "past")],
+    ("stage_nets not measured", lambda: gates.stage_net("a1p", "inner", None, None, problem="no R-C netlist"), False),
     # gate resistance of a signal device (max); not measured
     ("gate_resistance inside", lambda: gates.gate_resistance(inside(glim("gate_resistance", "max_ohm"), "max")), True),
     ("gate_resistance past", lambda: gates.gate_resistance(past(glim("gate_resistance", "max_ohm"), "max")), False),
@@ -249,7 +258,7 @@ def test_every_row_and_bench_figure_with_a_limit_has_a_gate_case():
     """Each spec row held by a gate and each bench figure of spec.yaml's gates appears in CASES, both ways."""
     held = {"eye_height", "dj", "power", "area", "load_z", "modulation", "supply", "peak_dac", "startup",
             "chain_bw", "drain_soa", "drc", "lvs", "offset_trim", "out_switching", "extraction", "diff_routes",
-            "gate_resistance", "headroom", "hand_wiring", "sizing_model"}
+            "stage_nets", "gate_resistance", "headroom", "hand_wiring", "sizing_model"}
     rows = {}
     for _, make, expect in CASES:
         rows.setdefault(make().row, set()).add(expect)

@@ -205,7 +205,7 @@ def test_the_model_gives_the_eye_of_the_builds_own_lumped_extraction(built, tmp_
     from dial_peak import pex
     from dial_peak.benches import eye, modulation
     c = config.corners(MODEL_CORNER)[0]
-    code, mcode = PEX_PICKS[c.name], config.design()["mod_codes"]["imod_8ma"]
+    code, mcode = PEX_PICKS[(c.name, "8 mA")], config.design()["mod_codes"]["imod_8ma"]
     w = sizing.wiring_from_build(built.out, c)
     model = sizing.model_lane(sizing.Candidate("as-built", w.stages), tmp_path, w, as_built=True)
     lumped = pex.lane_wrapped(pex.lane_rc(built.out, c).parent / "lane_c_magic.spice", built.out / "lane.spice",

@@ -48,6 +48,8 @@ class BuildResult:
     rc_corners: dict = field(default_factory=dict)
     # the drive points the R-C extraction put on the lane's inner nets: [net, layer, x um, y um] (drive_points)
     rc_drive: list = field(default_factory=list)
+    # each stage net: its role, routed length and, per R-C corner, lumped capacitance and drive-to-load resistance
+    stage_nets: dict = field(default_factory=dict)
 
 
 def check_out_folder(out: Path) -> None:
@@ -150,6 +152,7 @@ def _build(lane: structure.Lane, tmp: Path, corners) -> BuildResult:
                    *so.extraction_checks(),
                    *extraction.gate_checks(so.rc_netlist, refs["schematic"], TOP)]
     res.checks += _route_checks(lay, res)
+    res.checks += _stage_net_checks(lay, res, tmp)
     res.area = area(lay)
     res.area["magic_bbox_um"] = list(so.bbox) if so.bbox else None
     res.checks.append(gates.area(res.area["per_lane_mm2"], cond="1-lane driver with its bias, outline"))
@@ -272,6 +275,78 @@ def _route_checks(lay, res: BuildResult) -> list[Check]:
     return out
 
 
+def stage_nets(lane) -> dict[str, str]:
+    """Every stage net and its role for the stage_nets gate: 'inner' (stage k drives stage k + 1), 'last' (the
+    last stage drives the pre-driver)."""
+    return {f"a{k}{s}": ("last" if k == lane.stages else "inner") for k in range(1, lane.stages + 1) for s in "pn"}
+
+
+def _stage_net_checks(lay, res: BuildResult, out: Path) -> list[Check]:
+    """Each stage net's routed length, and at every R-C corner its lumped capacitance (the watched nets' totals,
+    _rc_corners) and drive-to-load resistance (extraction.drive_to_load); the stage_nets gate at its corner's
+    paired R-C corner. A figure that cannot be read is a failed check naming why."""
+    from .verify import extraction
+    at = gates.gate_spec("stage_nets")["corner"]
+    style_at = config.rc_style(config.corners(at)[0])
+    roles = stage_nets(lay.lane)
+    for net, role in roles.items():
+        res.stage_nets[net] = {"role": role, "route_um": round(lay.routes[net].length(), 1), "by_rc": {}}
+    problems: dict[str, str] = {}
+    for style, entry in res.rc_corners.items():
+        if not entry.get("netlist"):
+            problems[style] = f"no R-C netlist at {style}"
+            continue
+        try:
+            path = out / entry["netlist"]
+            _, fields = extraction._elements(path)
+            names = set(extraction.net_names(fields).values())
+            named = {net: extracted_net_name(lay.lane, net, names) for net in roles}
+            r = extraction.drive_to_load(path, list(named.values()))
+        except DialPeakError as e:
+            problems[style] = str(e)
+            continue
+        for net in roles:
+            c = entry["nets"].get(net, {}).get("total_ff")
+            res.stage_nets[net]["by_rc"][style] = {"c_ff": c, "r_ohm": round(r[named[net]], 2)}
+    return stage_net_verdicts(res.stage_nets, problems)
+
+
+def stage_net_verdicts(figures: dict, problems: dict[str, str] | None = None) -> list[Check]:
+    """The stage_nets gate on each net's figures (BuildResult.stage_nets) at the gate's corner's R-C corner; a net
+    with no figure there fails, naming the problem the R-C corner had (problems: R-C corner -> why)."""
+    at = gates.gate_spec("stage_nets")["corner"]
+    style_at = config.rc_style(config.corners(at)[0])
+    checks = []
+    for net, v in figures.items():
+        got = v["by_rc"].get(style_at)
+        if got is None or got.get("c_ff") is None or got.get("r_ohm") is None:
+            checks.append(gates.stage_net(net, v["role"], None, None, corner=at,
+                                          problem=(problems or {}).get(style_at, f"no figure at {style_at}")))
+            continue
+        checks.append(gates.stage_net(net, v["role"], got["c_ff"] * 1e-15, got["r_ohm"], v["route_um"],
+                                      corner=at, cond=f"{net} ({v['role']}), {style_at}"))
+    return checks
+
+
+def _stage_net_lines(res: BuildResult) -> list[str]:
+    g = gates.gate_spec("stage_nets")
+    styles = list(res.rc_corners)
+    head = ["net", "role", "routed um"] + [f"C fF {s}" for s in styles] + [f"R ohm {s}" for s in styles] + [
+        f"limit at {g['corner']} (C fF / R ohm)"]
+    lines = ["", "## Stage nets", "", f"Each stage net's routed length (the lane's straps), lumped capacitance (its "
+             "total, couplings included) and drive-to-load resistance (drive pins to gate pins) at each R-C corner; "
+             f"the stage_nets gate holds them at {g['corner']}'s (spec/spec.yaml gates.stage_nets).", "",
+             "| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for net, v in res.stage_nets.items():
+        by = v["by_rc"]
+        cs = [str(by.get(s, {}).get("c_ff", "-")) for s in styles]
+        rs = [str(by.get(s, {}).get("r_ohm", "-")) for s in styles]
+        side = net[-1]
+        lines.append(f"| {net} | {v['role']} | {v['route_um']} | " + " | ".join(cs + rs)
+                     + f" | {g['limit']['max_ff'][v['role']][side]:g} / {g['limit']['max_ohm'][v['role']][side]:g} |")
+    return lines
+
+
 def area(lay) -> dict:
     """The lane's outline (the placement's bounding box, trunks and margins included) per lane, and the leaf
     cells' outlines by cell; the rest is routing and white space."""
@@ -291,7 +366,7 @@ def _summary(lane, res: BuildResult) -> dict:
     return {"top": TOP, "lanes": 1, "stages": lane.stages, "imod_bits": lane.imod_bits,
             "checks": [dataclasses.asdict(c) for c in res.checks],
             "area": res.area, "routes": res.routes, "rc_counts": res.rc_counts, "rc_corners": res.rc_corners,
-            "rc_drive": res.rc_drive, "seconds": res.seconds,
+            "rc_drive": res.rc_drive, "stage_nets": res.stage_nets, "seconds": res.seconds,
             "straps": res.straps, "currents": res.currents}
 
 
@@ -305,7 +380,7 @@ def load(out: Path) -> BuildResult:
         d = yaml.safe_load(marker.read_text())
         checks = [Check(**c) for c in d["checks"]]
         return BuildResult(out, checks, d["seconds"], d["area"], d["routes"], d["straps"], d["rc_counts"],
-                           d["currents"], d["rc_corners"], [tuple(p) for p in d["rc_drive"]])
+                           d["currents"], d["rc_corners"], [tuple(p) for p in d["rc_drive"]], d["stage_nets"])
     except (yaml.YAMLError, KeyError, TypeError) as e:
         raise DialPeakError(f"{marker} is not a build summary this dial-peak reads ({type(e).__name__}: {e})")
 
@@ -343,6 +418,7 @@ def _report(lane, lay, so, res: BuildResult, tmp: Path) -> None:
                          if "current_ma" in s else f"{v} x{n}" for v, n in s.get("vias", {}).items())
         lines.append(f"| {s['what']} | {s['layer']} | {s.get('width', '-')} | {s.get('current_ma', '-')} | "
                      f"{s.get('density', '-')} | {s.get('limit', '-')} | {vias or '-'} |")
+    lines += _stage_net_lines(res)
     lines += ["", "## Differential straps", "", "| pair | p um | n um | layers |", "|---|---|---|---|"]
     lines += [f"| {k} | {v['p_um']} | {v['n_um']} | {'+'.join(v['layers'])} |" for k, v in res.routes.items()]
     rc = res.rc_counts

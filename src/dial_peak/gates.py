@@ -255,6 +255,25 @@ def diff_routes(len_p: float, len_n: float, layers_p: set, layers_n: set, bench:
                   f"{lim - d:+.1f} um", d <= lim and same, bench, corner, cond)
 
 
+def stage_net(net: str, role: str, c_f: float | None, r_ohm: float | None, length_um: float | None = None,
+              bench: str = "layout", corner: str = "", cond: str = "", problem: str = "") -> Check:
+    """One stage net's wiring at the gate's corner: its lumped capacitance (F) and drive-to-load resistance (ohm)
+    each under its role's (inner / last) and side's (p / n) limit; both terms must hold. None, or a problem: not
+    measured, a failed check."""
+    g = gate_spec("stage_nets")["limit"]
+    side = net[-1]
+    cmax, rmax = g["max_ff"][role][side], g["max_ohm"][role][side]
+    limit = f"<= {cmax:g} fF and <= {rmax:g} ohm ({role} stage net)"
+    where = cond or f"{net} ({role})"
+    if c_f is None or r_ohm is None or problem or not (np.isfinite(c_f) and np.isfinite(r_ohm)):
+        return _check("stage_nets", "stage net wiring", limit, f"not measured: {problem or 'no figure'}", "-", False,
+                      bench, corner, where)
+    cff = c_f * 1e15
+    measured = f"{cff:.1f} fF, {r_ohm:.1f} ohm" + (f" ({length_um:.1f} um routed)" if length_um is not None else "")
+    return _check("stage_nets", "stage net wiring", limit, measured, f"{cmax - cff:+.1f} fF, {rmax - r_ohm:+.1f} ohm",
+                  cff <= cmax and r_ohm <= rmax, bench, corner, where)
+
+
 def out_switching(share_on: float, bench: str = "budget", corner: str = "", cond: str = "") -> Check:
     """The output pair steers the modulation current: the share that flows on the on side with the input held at
     one of its two levels (I(on) / (I(on) + I(off)))."""

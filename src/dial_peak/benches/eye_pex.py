@@ -5,9 +5,10 @@ rc_styles), simplified and solved as spec/process.yaml `extraction` says (pex.la
 deck changes: stimulus, package and load, models, codes. Each level is trimmed on its own as a tester trims a part:
 the crossing-point (offset) code first, with the input idle, then the peaking code.
 
-  8 mA   at each corner a walk over the peaking codes (trim.search) from the schematic lane's pick; where no code the
-         walk ran passes both rows, every code is run, so the table shows that none does
-  2 mA   at each corner's 8 mA pick of the extracted lane
+  8 mA   at each corner a walk over the peaking codes (trim.search) from the schematic lane's pick
+  2 mA   at each corner a walk from the extracted lane's 8 mA pick: each set Imod has its own pick, as the schematic
+         lane's trim gives it (benches/eye, trim.hold)
+Where no code a walk ran passes both rows, every code is run, so the table shows that none does.
 
 Each code the extracted lane ran is also run on the schematic lane (its own offset code), so the table sets the two
 side by side. The extracted picks are held against the rows (bench eye-pex); a failing row is listed in
@@ -62,12 +63,15 @@ def _points(c, mcode: int, codes, lane, ocode: int, load: str, rate: float, tag:
 
 
 def run(corners, codes=range(16), imods=None, load: str = "osa", rate: float | None = None,
-        build_dir: Path | None = None, picks: dict[str, int] | None = None) -> PexEye:
-    """picks: instead of the walks, run only this peaking code at each corner (both levels): the CI's form, at
-    each corner's pick of a full run."""
+        build_dir: Path | None = None, picks: dict[tuple[str, str], int] | None = None) -> PexEye:
+    """picks: instead of the walks, run only this peaking code at each (corner, Imod label), e.g. ('ss85', '2 mA'),
+    on both levels: the CI's form, at each corner's and Imod's pick of a full run."""
     rate = rate or config.bit_rate()
     imods = imods or trim.imod_codes("both")
     codes = sorted(set(codes))
+    if picks is not None and (lack := [f"{c.name} {label}" for c in corners for label, _ in imods
+                                       if (c.name, label) not in picks]):
+        raise config.DialPeakError(f"eye --pex: no pick given for {', '.join(lack)}")
     build_dir, lanes = pex.built_lanes(corners, build_dir)
     for c in corners:
         console.print(f"{c.name}: extracted lane {lanes[c.name].name} ({config.rc_style(c)})")
@@ -96,42 +100,38 @@ def run(corners, codes=range(16), imods=None, load: str = "osa", rate: float | N
     first_label, first_mcode = imods[-1] if len(imods) > 1 else imods[0]   # 8 mA when both are asked
     sides: dict[tuple[str, str], Sides] = {}
 
-    def walk(c):
-        s = Sides(c.name, first_label, first_mcode, config.rc_style(c))
+    def walk(c, label, mcode, start=None):
+        """One level's walk at one corner: from `start` (the 8 mA extracted pick), or for the first level from the
+        schematic lane's own pick (itself a walk from the middle of the codes)."""
+        s = Sides(c.name, label, mcode, config.rc_style(c))
         if picks is not None:
-            px, sx = both(c, first_mcode, [picks[c.name]])
+            px, sx = both(c, mcode, [picks[(c.name, label)]])
             s.pex, s.sch = {p.pcode: p for p in px}, {p.pcode: p for p in sx}
             return s
-        # the schematic lane's own pick first (a walk from the middle of the codes), then the extracted lane's
-        # walk from it
-        for p in trim.search(lambda cs: level(c, first_mcode, cs, "sch"), codes, codes[len(codes) // 2]):
-            s.sch[p.pcode] = p
+        if start is None:
+            for p in trim.search(lambda cs: level(c, mcode, cs, "sch"), codes, codes[len(codes) // 2]):
+                s.sch[p.pcode] = p
+            start = s.sch_pick.pcode
 
         def run_codes(cs):
             todo = [x for x in cs if x not in s.pex]
-            px, sx = both(c, first_mcode, todo)
+            px, sx = both(c, mcode, todo)
             s.sch.update({p.pcode: p for p in sx})
             s.pex.update({p.pcode: p for p in px})
             return [s.pex[x] for x in cs]
-        trim.search(run_codes, codes, s.sch_pick.pcode)
+        trim.search(run_codes, codes, start)
         if not any(p.passes for p in s.pex.values()):
-            console.print(f"{c.name}, {first_label}: no code of the walk passes both rows: every code is run")
+            console.print(f"{c.name}, {label}: no code of the walk passes both rows: every code is run")
             run_codes(codes)
         return s
-    walked = ngspice.batch({c.name: (lambda c=c: walk(c)) for c in corners})
+    walked = ngspice.batch({c.name: (lambda c=c: walk(c, first_label, first_mcode)) for c in corners})
     for c in corners:
         sides[(c.name, first_label)] = walked[c.name]
     for label, mcode in imods:
         if label == first_label:
             continue
-
-        def at_pick(c, label=label, mcode=mcode):
-            s = Sides(c.name, label, mcode, config.rc_style(c))
-            code = sides[(c.name, first_label)].pex_pick.pcode
-            px, sx = both(c, mcode, [code])
-            s.pex, s.sch = {code: px[0]}, {code: sx[0]}
-            return s
-        got = ngspice.batch({c.name: (lambda c=c: at_pick(c)) for c in corners})
+        got = ngspice.batch({c.name: (lambda c=c, label=label, mcode=mcode: walk(
+            c, label, mcode, sides[(c.name, first_label)].pex_pick.pcode)) for c in corners})
         for c in corners:
             sides[(c.name, label)] = got[c.name]
 

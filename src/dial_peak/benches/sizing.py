@@ -288,36 +288,9 @@ def leaf_capacitance(cell: str) -> dict[str, float]:
 
 
 def net_resistance(rc_path: Path, nets: list[str]) -> dict[str, float]:
-    """Each net's drive-to-load resistance in an R-C netlist: its resistor network between its drain and source
-    terminals, joined, and its gate terminals, joined (0 where it holds no resistor)."""
+    """Each net's drive-to-load resistance in an R-C netlist (verify.extraction.drive_to_load)."""
     from ..verify import extraction
-    _, fields = extraction._elements(rc_path)
-    of = extraction.net_names(fields)
-    drive: dict[str, set] = {}
-    load: dict[str, set] = {}
-    for f in fields:
-        if not f or f[0][0] not in "Xx":
-            continue
-        nodes = f[1:extraction._model_at(f)]
-        if len(nodes) != 4:
-            continue
-        d, gt, s, _ = nodes
-        load.setdefault(of[gt], set()).add(gt)
-        for x in (d, s):
-            drive.setdefault(of[x], set()).add(x)
-    res: dict[str, list] = {}
-    for f in fields:
-        if f and f[0][0] in "Rr" and len(f) == 4:
-            res.setdefault(of[f[1]], []).append((f[1], f[2], extraction._value(f[3])))
-    out = {}
-    for net in nets:
-        if not drive.get(net) or not load.get(net):
-            raise DialPeakError(f"{Path(rc_path).name}: net {net} has no {'drive' if not drive.get(net) else 'load'}")
-        r = extraction.between(res.get(net, []), drive[net], load[net]) if res.get(net) else 0.0
-        if r == float("inf"):
-            raise DialPeakError(f"{Path(rc_path).name}: {net}'s load reaches no drive through its resistors")
-        out[net] = r
-    return out
+    return extraction.drive_to_load(rc_path, nets)
 
 
 def stage_r(build_dir: Path, corner: config.Corner, stages: int) -> dict[str, float]:

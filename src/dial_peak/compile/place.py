@@ -132,11 +132,15 @@ def col(*blocks: Block, min_gap: float = 0.0) -> Block:
     return _combine(list(blocks), False, gaps)
 
 
-def gain_stage(k: int) -> Block:
-    """One gain stage: tail source, input pair, load, and the keep-alive sinks under the triode resistors."""
+def gain_stage(k: int, back: bool = False) -> Block:
+    """One gain stage, left to right: tail source, input pair, load, and the keep-alive sinks under the triode
+    resistors. back: the stage drawn for a chain that runs right to left, every cell mirrored and the order
+    reversed (resistors, load, pair, tail), so its outputs face the left."""
     g = f"x{k}"
-    return row(leaf(f"{g}_xtail", "tail_src"), leaf(f"{g}_xpair", "in_pair"), leaf(f"{g}_xload", "ai_load"),
-               col(leaf(f"{g}_xka", "keepalive"), leaf(f"{g}_xres", "triode_res")))
+    o = "MY" if back else "N"
+    parts = [leaf(f"{g}_xtail", "tail_src", o), leaf(f"{g}_xpair", "in_pair", o), leaf(f"{g}_xload", "ai_load", o),
+             col(leaf(f"{g}_xka", "keepalive", o), leaf(f"{g}_xres", "triode_res", o))]
+    return row(*(reversed(parts) if back else parts))
 
 
 @dataclass
@@ -149,13 +153,15 @@ class Floorplan:
 
 
 def lane_rows(lane: Lane) -> list[Block]:
-    """The lane's rows, bottom to top: bias; peaking and offset DACs; stages 1-2; stages 4-3 (the chain turns
-    back); the pre-driver beside the modulation DAC with the output stage on it (their `s` joined by one
+    """The lane's rows, bottom to top: bias; peaking and offset DACs; stages 1-2 running left to right; stages 4-3
+    running right to left (the chain turns back: each of them mirrored, gain_stage(back=True), so that the last
+    stage's outputs face the pre-driver at the left end of the row above); the pre-driver beside the modulation DAC
+    with the output stage on it (their `s` joined by one
     sheet, the outputs leaving at the top edge). The output stage is mirrored: its inn gate then faces the
     pre-driver's outn and its inp the pre-driver's outp, so bp and bn come out nearly equal in length."""
     n = lane.stages
-    stages = [gain_stage(k) for k in range(1, n + 1)]
     half = (n + 1) // 2
+    stages = [gain_stage(k, back=k > half) for k in range(1, n + 1)]
     return [
         row(leaf("xbias", "bias_mirror")),
         row(leaf("xpk", "peak_dac"), leaf("xos", "offset_dac")),

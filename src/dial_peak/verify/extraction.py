@@ -210,6 +210,16 @@ def _model_at(f: list[str]) -> int:
     return next(i for i, x in enumerate(f) if i and x.startswith(lvs.PRIMITIVE))
 
 
+def _mos_nodes(fields: list[list[str]]):
+    """(drain, gate, source, body) node of every four-terminal device instance of a netlist's fields."""
+    for f in fields:
+        if not f or f[0][0] not in "Xx":
+            continue
+        nodes = f[1:_model_at(f)]
+        if len(nodes) == 4:
+            yield tuple(nodes)
+
+
 def net_names(fields: list[list[str]]) -> dict[str, str]:
     """node -> its net: extresist names the nodes of a net's R network <net>.t<k> (device terminals) and
     <net>.n<k>, and drops the '#' of a generated name (a_9998_27230# -> a_9998_27230.t3), so the net is the node's
@@ -694,13 +704,7 @@ def gate_resistance(path: Path, gate_nets) -> list[GateR]:
     gate_nets = list(gate_nets)
     groups: dict[tuple, list[str]] = {}
     drive: dict[str, set[str]] = {n: set() for n in gate_nets}
-    for f in fields:
-        if not f or f[0][0] not in "Xx":
-            continue
-        nodes = f[1:_model_at(f)]
-        if len(nodes) != 4:
-            continue
-        d, g, s, b = nodes
+    for d, g, s, b in _mos_nodes(fields):
         if of[g] in drive:
             groups.setdefault((of[g], tuple(sorted((of[d], of[s])))), []).append(g)
         for x in (d, s, b):
@@ -764,3 +768,30 @@ def gate_checks(rc_netlist: Path | None, ref: Path, top: str, bench: str = "layo
         return [gates.gate_resistance(None, bench, corner, top, problem=str(e))]
     return [gates.gate_resistance(g.ohm, bench, corner, f"{nets[g.gate]} on {g.gate}, {g.fingers} fingers")
             for g in found]
+
+
+def drive_to_load(rc_path: Path, nets: list[str]) -> dict[str, float]:
+    """Each net's drive-to-load resistance in an R-C netlist: its resistor network between its drain and source
+    terminals, joined, and its gate terminals, joined (0 where it holds no resistor). A net with no drive or no
+    load, or whose load reaches no drive, is an error."""
+    _, fields = _elements(rc_path)
+    of = net_names(fields)
+    drive: dict[str, set] = {}
+    load: dict[str, set] = {}
+    for d, gt, s, _ in _mos_nodes(fields):
+        load.setdefault(of[gt], set()).add(gt)
+        for x in (d, s):
+            drive.setdefault(of[x], set()).add(x)
+    res: dict[str, list] = {}
+    for f in fields:
+        if f and f[0][0] in "Rr" and len(f) == 4:
+            res.setdefault(of[f[1]], []).append((f[1], f[2], _value(f[3])))
+    out = {}
+    for net in nets:
+        if not drive.get(net) or not load.get(net):
+            raise DialPeakError(f"{Path(rc_path).name}: net {net} has no {'drive' if not drive.get(net) else 'load'}")
+        r = between(res.get(net, []), drive[net], load[net]) if res.get(net) else 0.0
+        if r == float("inf"):
+            raise DialPeakError(f"{Path(rc_path).name}: {net}'s load reaches no drive through its resistors")
+        out[net] = r
+    return out

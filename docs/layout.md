@@ -104,7 +104,12 @@ cell, origin, orientation) and both the Magic script (`lane.tcl`, `compile/magic
 
 **Placement.** Rows of cells, bottom to top: bias; peaking and offset DACs; stages 1-2; stages 4-3 (the chain
 turns back); pre-driver beside the modulation DAC with the output stage on it. A gain stage is tail source, input
-pair, load, and the keep-alive sinks under the triode resistors. The gap between two neighbours is the least
+pair, load, and the keep-alive sinks under the triode resistors. Since issue 51 the stages of the returning row are
+drawn for a chain that runs right to left: each of their cells mirrored and their order reversed (resistors and
+keep-alive sinks, load, pair, tail), so that the last stage's outputs face the pre-driver at the left end of the row
+above it. On the two-stage lane that took a2p / a2n from 188.8 / 171.2 um to 130.4 / 123.2 um and their capacitance at
+ss/85 C's R-C corner from 112.5 / 113.0 fF to 106.7 / 107.7 fF (a1 102.4 / 91.2 um before, 107.2 / 97.6 um after);
+`dial-peak build --lanes 1 --stages 2 --imod-bits 4`, 2026-12-22 (docs/extracted-lane.md). The gap between two neighbours is the least
 the rules allow across their outlines, from the layers each cell draws near its facing edges (deep n-well to
 deep n-well 6.3 um, n-well to deep n-well 4.5 um, n-well 1.27 um, wide met1/met2 0.28 um, ...), snapped to the
 0.46 um grid, so cells abut where their drawings allow. The output stage is mirrored (Magic `sideways`, its
