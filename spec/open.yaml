@@ -322,16 +322,45 @@ open:
     since: 2026-12-18
 
   - id: supply-headroom-extracted
+    row: headroom
+    bench: headroom-pex
+    state: open
+    corners: [ss85]
+    condition: >-
+      the headroom gate (spec.yaml gates.headroom: every current source of its list, the stage tails, the
+      pre-driver's tail, the keep-alive sinks, the modulation, peaking and offset DACs' unit sinks and the bias
+      cell's mirror outputs and cascode, |VDS| >= |VDSAT| + the supply row's 50 mV guard at the worst of its
+      operating points, modulation and peaking code 15) on the built lane's R-C netlist at ss/85 C's paired R-C
+      corner (hrhc), every finger of each device read (bench headroom --pex). The schematic lane passes there (least
+      +10 mV over the guard, stage 2's tail); on the extracted lane the failing sources' margins are 16-45 mV lower
+      (where that goes in the wiring is not traced yet). tt and ff-40 pass. What this entry holds is the gate's list only: the supply
+      row's other clause, each pair's VDS >= VDSAT, is entry supply-pair-headroom-extracted
+    measured: >-
+      ss85 (hrhc): 19 of 28 sources pass; the least is the peaking DAC's MC3 (its worst finger, X280 of 8, input at
+      '0') 0.280 V against VDSAT 0.258 V: -28 mV against the 50 mV guard; also below it: peak_dac MC2 -9 mV, stage 2's
+      tail (worst of 110 fingers) -10 mV, stage 1's -4 mV, the modulation DAC's units MCb and MC0-MC3 -5 mV (schematic,
+      each at its own worst point: +16, +36, +10, +12, +28 mV). tt +30 mV (peak_dac MC3), ff-40 +19 mV (peak_dac MC3): pass.
+      Supply power at modulation code 15, peaking code 15 (mean of the input's two levels): extracted 19.25 / 19.48 /
+      19.34 mW against schematic 19.61 / 19.84 / 19.71 mW at tt / ss85 / ff-40
+    where: >-
+      dial-peak bench headroom --pex --build <build> --corners tt,ss85,ff-40, <build> = dial-peak build --lanes 1
+      --stages 2 --imod-bits 4 of branch i51-headroom (main f44c568), 2026-12-22; tests/test_headroom_pex.py
+    limit: "|VDS| >= |VDSAT| + 50 mV, every current source of gates.headroom's list (every finger), at each sign-off corner"
+    since: 2026-12-22
+
+  - id: supply-pair-headroom-extracted
     row: supply
     bench: stage-op-pex
     state: not built
     condition: >-
-      the supply row's headroom (every tail VDS >= VDSAT + 50 mV, each pair VDS >= VDSAT at 1.5 V) on the built
-      lane's R-C netlist; the operating-point bench holds it on the schematic stage only
+      the supply row's pair clause (each differential pair's VDS >= VDSAT at 1.5 V) on the built lane's R-C
+      netlist: bench headroom --pex holds the current sources of the headroom gate (the tails among them,
+      supply-headroom-extracted), not the pairs; the operating-point bench holds the pair clause on the schematic
+      stage only
     measured: null
-    where: "not built: no operating-point bench takes the extracted lane (issue 37, item 4)"
-    limit: "tail VDS - VDSAT >= 50 mV, pair VDS >= VDSAT, at each sign-off corner"
-    since: 2026-12-18
+    where: "not built: no bench reads the pairs' VDS of the extracted lane"
+    limit: "pair VDS >= VDSAT, at each sign-off corner"
+    since: 2026-12-22
 
   - id: next-de-emphasis
     row: null

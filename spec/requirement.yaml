@@ -104,13 +104,13 @@ items:
   - id: spec-extracted
     kind: row
     says: "Specification, per lane, extracted"
-    built_by: [tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick, tests/test_eye_pex.py::test_extracted_chain_bandwidth_with_and_without_peaking]
-    open: [eye-height-extracted, modulation-extracted-lane, supply-headroom-extracted, area-lane-layout, crosstalk]
+    built_by: [tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick, tests/test_eye_pex.py::test_extracted_chain_bandwidth_with_and_without_peaking, tests/test_headroom_pex.py::test_extracted_lane_holds_the_headroom_gate_at_each_corner]
+    open: [eye-height-extracted, modulation-extracted-lane, supply-headroom-extracted, supply-pair-headroom-extracted, area-lane-layout, crosstalk]
   - id: row-supply
     kind: row
     says: "supply 1.5 V"
-    built_by: [tests/test_benches.py::test_hand_eq3_figures_and_headroom, tests/test_benches.py::test_headroom_check_catches_bodies_on_ground]
-    open: [supply-headroom-extracted]
+    built_by: [tests/test_benches.py::test_hand_eq3_figures_and_headroom, tests/test_benches.py::test_headroom_check_catches_bodies_on_ground, tests/test_headroom_pex.py::test_extracted_lane_holds_the_headroom_gate_at_each_corner]
+    open: [supply-headroom-extracted, supply-pair-headroom-extracted]
   - id: row-input
     kind: row
     says: "5 Gbps PRBS-7 with 200 mV differential input"
@@ -281,8 +281,8 @@ items:
   - id: ci-extracted
     kind: ci
     says: "meets its figures after parasitic extraction"
-    built_by: [tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick, tests/test_eye_pex.py::test_extracted_chain_bandwidth_with_and_without_peaking, tests/test_cells.py::test_extracted_load_impedance_within_limit_of_eq3]
-    open: [eye-height-extracted, modulation-extracted-lane, startup-extracted, supply-step-extracted, supply-headroom-extracted]
+    built_by: [tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick, tests/test_eye_pex.py::test_extracted_chain_bandwidth_with_and_without_peaking, tests/test_cells.py::test_extracted_load_impedance_within_limit_of_eq3, tests/test_headroom_pex.py::test_extracted_lane_holds_the_headroom_gate_at_each_corner]
+    open: [eye-height-extracted, modulation-extracted-lane, startup-extracted, supply-step-extracted, supply-headroom-extracted, supply-pair-headroom-extracted]
   - id: ci-faults
     kind: ci
     says: "CI also plants faults (a key device mis-sized, a net shorted or opened in the layout, a spacing cut), fails unless the specification, LVS and DRC checks catch them"

@@ -228,7 +228,7 @@ gates:
       Imod, held at ss/85 C, 8 mA, at a peaking code near the extracted lane's pick (tests/test_sizing.py). Its
       figures carry no wiring resistance beyond what a candidate is given: they are upper bounds for a layout.
   headroom:
-    quantity: "every current source of the lane above its saturation voltage at its operating point (schematic)"
+    quantity: "every current source of the lane above its saturation voltage at its operating point (schematic lane; bench headroom-pex: the built lane's R-C netlist, every finger)"
     bench: headroom
     limit: {margin_from: "rows supply: tail_guard_v"}
     devices: {tail_src: [M7], pre_driver: [M7], keepalive: [M8, M9], mod_dac: [MCb, MC0, MC1, MC2, MC3, MCq],
@@ -241,7 +241,8 @@ gates:
       mV, its tail_guard_v) is held here on every current source of the lane (devices: each cell's sinks and
       sources, and the bias cell's cascode PC), at each sign-off corner, at the worst of four operating points
       (modulation and peaking code 15, the offset trim at +15 and -15, the input idle and held at each level):
-      benches/headroom.
+      benches/headroom; on the built lane's R-C netlist at each corner's paired R-C corner, each device at its worst
+      finger, by headroom --pex (docs/extraction.md 10).
   offset_trim:
     quantity: "crossing-point (offset) trim: the code trim picks lies inside its range"
     bench: offset

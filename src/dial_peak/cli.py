@@ -14,7 +14,7 @@ from .report import print_checks
 console = Console(width=160)
 BENCHES = ("load-z", "chain-bw", "eye", "modulation", "peak-dac", "offset", "budget", "startup", "supply-step", "mc",
            "headroom", "attribution", "simplification", "orientation", "method")
-PEX_BENCHES = ("load-z", "peak-dac", "modulation", "eye", "chain-bw")
+PEX_BENCHES = ("load-z", "peak-dac", "modulation", "eye", "chain-bw", "headroom")
 
 
 @click.group()
@@ -129,9 +129,11 @@ def _codes_per_corner(text: str, corners) -> dict[str, int]:
 @click.option("--runs", default=30, show_default=True, help="Monte Carlo runs (bench mc)")
 @click.option("--pex", is_flag=True, help="extracted netlists in place of the schematic ones: the leaf cells (load-z, "
               "peak-dac, modulation) or the whole built lane at each corner's paired R-C corner (eye; chain-bw: the "
-              "chain inside the lane, beside the schematic lane's)")
+              "chain inside the lane, beside the schematic lane's; headroom: the current sources' VDS - VDSAT and "
+              "the power beside the schematic lane's)")
 @click.option("--build", "build_dir", default=None, type=click.Path(file_okay=False),
-              help="eye / chain-bw --pex: a finished build to extract from [default: build the lane into build/drv1 first]")
+              help="eye / chain-bw / headroom --pex: a finished build to extract from [default: build the lane into "
+              "build/drv1 first]")
 @click.option("--docs", "to_docs", is_flag=True, default=False,
               help="budget: also write the report to docs/gain-budget.md (changes the checkout)")
 @click.option("--change-codes", "change_codes", default="",
@@ -167,9 +169,10 @@ def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex, build_di
                                    f"{', '.join(PEX_BENCHES)})")
     if (change_codes or own_code) and name != "attribution":
         raise config.DialPeakError("--change-codes, --own-code: only bench attribution takes them")
-    if build_dir is not None and not (pex and name in ("eye", "chain-bw") or name in ("attribution", "simplification", "orientation", "method")):
-        raise config.DialPeakError("--build: only bench eye --pex, chain-bw --pex, attribution, simplification, "
-                                   "orientation and method read a build")
+    if build_dir is not None and not (pex and name in ("eye", "chain-bw", "headroom")
+                                      or name in ("attribution", "simplification", "orientation", "method")):
+        raise config.DialPeakError("--build: only bench eye --pex, chain-bw --pex, headroom --pex, attribution, "
+                                   "simplification, orientation and method read a build")
     if (methods or cost) and name != "method":
         raise config.DialPeakError("--methods, --cost: only bench method takes them")
     if (settings or dc_only) and name != "simplification":
@@ -188,6 +191,9 @@ def bench(name, names, lanes, rate, prbs, codes, imod, load, runs, pex, build_di
         from .benches import chain_bw
         _, lanes = extracted.built_lanes(corners, Path(build_dir) if build_dir else None)
         checks = chain_bw.lane_run(corners)[1] + chain_bw.lane_run(corners, lanes)[1]
+    elif name == "headroom" and pex:
+        from .benches import headroom
+        checks = headroom.run_pex(corners, Path(build_dir) if build_dir else None).checks
     elif name == "attribution":
         from . import pex as extracted
         from .benches import attribution

@@ -62,6 +62,9 @@ def steps(corners) -> list[Step]:
         Step("load-z --pex", lambda: load_z.run(corners, pex=True)[1]),
         Step("peak-dac --pex", lambda: peak_dac.run(corners, pex=True)[1]),
         Step("modulation --pex", lambda: modulation.run(corners, pex=True)[1]),
+        Step("headroom --pex (every current source of the built lane's R-C netlist above VDSAT + 50 mV; the power)",
+             lambda: [c for c in headroom.run_pex(corners, config.BUILD_DIR / "drv1").checks
+                      if c.bench == headroom.BENCH_PEX]),
         Step("eye --pex (the built lane's R-C netlist at each corner's paired R-C corner, beside the schematic lane)",
              lambda: _eye_pex(corners)),
     ]

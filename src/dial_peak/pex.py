@@ -295,3 +295,122 @@ def exposed_nets(rc: Path, pins: list[str], nets: tuple[str, ...] | None = None)
     if unknown:
         raise DialPeakError(f"--pex: {', '.join(unknown)}: no inner net of the lane")
     return {net: extracted_net_name(lane, net, names) for net in wanted}
+
+
+# --- the gate's devices found in the extracted lane (dial-peak bench headroom --pex) -----------------------------
+
+def _fet_lines(text: str) -> list[list[str]]:
+    """The transistor lines of a netlist block: [name, d, g, s, b, model, params...]."""
+    return [f for f in (ln.split() for ln in text.splitlines())
+            if len(f) > 5 and f[0][0] in "xX" and f[5].startswith("sky130_fd_pr__") and "fet" in f[5]]
+
+
+def _param(f: list[str], key: str, default: float | None = None) -> float:
+    for x in f[6:]:
+        k, _, v = x.partition("=")
+        if k.lower() == key:
+            return float(v)
+    if default is None:
+        raise DialPeakError(f"--pex: device line {' '.join(f[:6])} has no {key}=")
+    return default
+
+
+def _groups(fets, net_of) -> dict[tuple, dict]:
+    """Parallel devices (fingers, or the schematic's m and nf) joined: one group per model, L, gate, the
+    drain/source pair (either way round) and body; its total W and its members."""
+    out: dict[tuple, dict] = {}
+    for name, model, (d, g, s, b), w, l in fets:
+        d, g, s, b = (net_of(n) for n in (d, g, s, b))
+        key = (model, round(l, 4), g, tuple(sorted((d, s))), b)
+        grp = out.setdefault(key, {"w": 0.0, "members": []})
+        grp["w"] += w
+        grp["members"].append(name)
+    return out
+
+
+def _colours(sides: list[dict[tuple, dict]], known: set[str]) -> list[dict[tuple, int]]:
+    """Each side's device groups coloured by partition refinement (the way netgen compares): a group's colour is
+    its model, L, W class (W within 1 % is one class) and its nets' colours; a net the lane names (a pin or a lane
+    net) is its own colour, every other net takes the colours of the groups on it, round after round, until the
+    classes stop splitting. Groups of one colour on both sides are the same device."""
+    ws = sorted({g["w"] for side in sides for g in side.values()})
+    wcls, k = {}, 0
+    for i, w in enumerate(ws):
+        if i and w > ws[i - 1] * 1.01:
+            k += 1
+        wcls[w] = k
+    nc = [{n: ("=", n) if n in known else ("?",) for key in side for n in (key[2], *key[3], key[4])}
+          for side in sides]
+    count = -1
+    while True:
+        canon: dict = {}
+        dc = [{key: canon.setdefault((key[0], key[1], wcls[g["w"]], nets[key[2]], tuple(sorted(nets[n] for n in key[3])),
+                                      nets[key[4]]), len(canon))
+               for key, g in side.items()} for side, nets in zip(sides, nc)]
+        inc = [{n: [] for n in nets} for nets in nc]
+        for side, col, near in zip(sides, dc, inc):
+            for key in side:
+                near[key[2]].append((col[key], "g"))
+                for n in key[3]:
+                    near[n].append((col[key], "ds"))
+                near[key[4]].append((col[key], "b"))
+        nc = [{n: c if c[0] == "=" else ("?", canon.setdefault((c, tuple(sorted(near[n]))), len(canon)))
+               for n, c in nets.items()} for nets, near in zip(nc, inc)]
+        if len(canon) == count:
+            return dc
+        count = len(canon)
+
+
+def lane_fingers(lane: Path, wanted: dict[str, list[str]]) -> list[tuple[str, str, str, list[str], str]]:
+    """The gate's devices (cell -> device names) in an extracted lane as the benches include it (lane_extracted: a
+    `.subckt lane` wrapping `Xrc ... lane_flat`): (instance, cell, device, [the fingers' names in lane_flat], model)
+    for every instance of the lane's structure of those cells. Magic names the flat netlist's devices X0, X1 ..., one
+    a finger: each device of the schematic (the cell's LVS netlist, on its instance's lane nets) is found by
+    structure, as LVS matched them (_colours). A device found nowhere or not told from another is an error."""
+    from .compile import structure
+    from .build import extracted_net_name
+    from .verify import extraction, lvs
+    text = lvs.join_continuations(Path(lane).read_text())
+    m = re.search(r"^\.subckt\s+lane_flat\s([^\n]*)\n(.*?)^\.ends", text, re.M | re.S | re.I)
+    if m is None:
+        raise DialPeakError(f"{Path(lane).name}: no .subckt lane_flat (not an extracted lane)")
+    flat = _fet_lines(m.group(2))
+    of = extraction.net_names([f[:5] + [f[5]] for f in flat])
+    st = structure.lane()
+    names = set(of.values())
+    known = {net: extracted_net_name(st, net, names) for net in st.nets()}
+    rename = {v: k for k, v in known.items()}
+    ext = _groups([(f[0], f[5], [of[n] for n in f[1:5]], _param(f, "w"), _param(f, "l")) for f in flat],
+                  lambda n: rename.get(n, "?" + n))
+    fets, where = [], {}
+    for inst in st.instances:
+        cell_text = lvs.join_continuations(netlist.netlist_cell(inst.cell, lvs=True).read_text())
+        head = re.search(rf"^\.subckt\s+{re.escape(inst.cell)}\s([^\n]*)\n(.*?)^\.ends", cell_text, re.M | re.S)
+        if head is None:
+            raise DialPeakError(f"--pex: the LVS netlist of {inst.cell} holds no .subckt {inst.cell}")
+        for f in _fet_lines(head.group(2)):
+            name = f"{inst.name}.{f[0][1:].upper()}"
+            where[name] = (inst, f[0][1:].upper())
+            fets.append((name, f[5], [inst.nets.get(n, f"?{inst.name}.{n}") for n in f[1:5]],
+                         _param(f, "w") * _param(f, "m", 1.0), _param(f, "l")))
+    sch = _groups(fets, lambda n: n)
+    col_sch, col_ext = _colours([sch, ext], set(known))
+    out = []
+    for inst in st.instances:
+        for dev in wanted.get(inst.cell, []):
+            name = f"{inst.name}.{dev.upper()}"
+            key = next((k for k, g in sch.items() if name in g["members"]), None)
+            if key is None:
+                raise DialPeakError(f"headroom: {inst.cell} has no device {dev} (instance {inst.name})")
+            same = [k for k, c in col_ext.items() if c == col_sch[key]]
+            twins = [k for k, c in col_sch.items() if c == col_sch[key]]
+            if len(same) != 1 or len(twins) != 1:
+                raise DialPeakError(f"headroom: {inst.name} {dev} ({inst.cell}) is "
+                                    f"{'not found' if not same else f'not told apart from {len(same) - 1} other(s)'} "
+                                    f"in the extracted lane {Path(lane).name}")
+            w_sch, w_ext = sch[key]["w"], ext[same[0]]["w"]
+            if abs(w_ext - w_sch) > 0.01 * w_sch:
+                raise DialPeakError(f"headroom: {inst.name} {dev} ({inst.cell}) is W {w_sch:g} in the schematic, "
+                                    f"{w_ext:g} in the extracted lane {Path(lane).name}")
+            out.append((inst.name, inst.cell, dev.upper(), ext[same[0]]["members"], key[0]))
+    return out

@@ -100,6 +100,11 @@ side under GNU time, and prints the wall time and peak memory with their ratios 
                                                          # reference and spec side by side under GNU time (make bench-eye)
     dial-peak bench modulation | peak-dac | startup       # static DAC sweeps; VDD ramps 10 ns and 10 us
     dial-peak bench headroom [--corners ss85]            # every current source's VDS - VDSAT - 50 mV, input and trim at each level
+    dial-peak bench headroom --pex [--build build/drv1] [--corners tt,ss85,ff-40]
+                                                         # the same on the built lane's R-C netlist at each corner's
+                                                         # paired R-C corner, every finger, beside the schematic lane,
+                                                         # and the supply power (build/reports/headroom-pex.md;
+                                                         # docs/extraction.md 10)
     dial-peak bench offset                               # idle output per crossing-point (offset) code, the code trim picks
     dial-peak bench budget --corners ss85 --codes 4 [--docs]   # gain and swing budget at VDD and VDD - 5 % (docs/gain-budget.md)
     dial-peak bench supply-step [--codes ...]            # +/-5 % VDD step during data, at the trimmed code

@@ -410,6 +410,68 @@ level was started again with the present form and stopped unfinished for time; i
 - Not forced: the load-impedance bench (one stage's load alone, its own deck) and the gain-budget and attribution
   benches' small-signal runs; their figures are as the solver leaves the orientation.
 
+## 10. The current sources' headroom on the extracted lane (`dial-peak bench headroom --pex`)
+
+Bench `headroom --pex` (`src/dial_peak/benches/headroom.py` `run_pex`) runs the headroom gate's deck
+(`benches/headroom`; spec.yaml `gates.headroom`) on the schematic lane and on the built lane's R-C netlist at each
+corner's paired R-C corner, the netlist the extracted eye bench includes (`pex.built_lanes`, `pex.lane_extracted`),
+one operating-point run a level and corner, all side by side. Points: modulation code 15, **peaking code 15** (the
+lowest Vctrl: the peaking DAC's sinks at their least VDS), offset code 0 with the input idle and held at each level of
+200 mVppd, and the offset trim's units at +15 and -15. Magic names the flat netlist's devices X0, X1 ..., one a
+finger; `pex.lane_fingers` finds each device of the gate's list there by structure (the cells' LVS netlists on
+their lane nets, parallel fingers joined, nets the lane does not name coloured by the devices on them, round after
+round, as LVS compares; W held within 1 %), and a device found nowhere or not told apart is one error line. Every
+finger is read; a device is held at its worst finger and point (a point where its fingers together carry under 1 uA
+is no point of it). **What is held**: the gate, |VDS| >= |VDSAT| + 50 mV (the supply row's tail guard) on every
+current source of its list (the stage tails, the pre-driver's tail, the keep-alive sinks, the three DACs' unit sinks,
+the bias cell's mirror outputs and cascode). The supply row's other clause, each pair's VDS >= VDSAT, is **not** held
+on the extracted lane (open list: supply-pair-headroom-extracted). The power is VDD x I(VDD) of the bench's supply
+(the lane and the load's pull-ups) at the same points; it is shown, not held (the power row is held on the eye
+transient).
+
+Measured 2026-12-22 with `dial-peak bench headroom --pex --build <build> --corners tt,ss85,ff-40` (`<build>` =
+`dial-peak build --lanes 1 --stages 2 --imod-bits 4` of this branch, from main f44c568; report
+`build/reports/headroom-pex.md`; 12-14 s an extracted run against 0.4 s schematic, two cores). |VDS| - |VDSAT|
+in mV at each device's worst point, schematic / extracted (bold: under the gate's 50 mV):
+
+| device (lane instance, cell) | tt sch / ext | ss85 sch / ext | ff-40 sch / ext |
+|---|---|---|---|
+| xbias MN (bias_mirror) | +301 / +289 | +233 / +203 | +334 / +331 |
+| xbias MC (bias_mirror) | +763 / +754 | +711 / +690 | +802 / +799 |
+| xbias MFS (bias_mirror) | +804 / +800 | +770 / +759 | +844 / +845 |
+| xbias MR (bias_mirror) | +208 / +199 | +166 / +147 | +258 / +255 |
+| xbias PM (bias_mirror) | +312 / +309 | +304 / +300 | +341 / +338 |
+| xbias PC (bias_mirror) | +236 / +222 | +196 / +166 | +250 / +244 |
+| xpk MB (peak_dac) | +125 / +101 | +98 / +52 | +89 / +81 |
+| xpk MC0 (peak_dac) | +129 / +105 | +101 / +56 | +93 / +86 |
+| xpk MC1 (peak_dac) | +125 / +102 | +96 / +51 | +91 / +83 |
+| xpk MC2 (peak_dac) | +117 / +94 | +86 / **+41** | +86 / +79 |
+| xpk MC3 (peak_dac) | +102 / +80 | +66 / **+22** | +76 / +69 |
+| xos MC0 (offset_dac) | +324 / +320 | +259 / +247 | +386 / +386 |
+| xos MC1 (offset_dac) | +316 / +312 | +250 / +238 | +378 / +378 |
+| xos MC2 (offset_dac) | +300 / +296 | +234 / +221 | +363 / +363 |
+| xos MC3 (offset_dac) | +273 / +269 | +204 / +191 | +338 / +338 |
+| x1_xka M8 / M9 (keepalive) | +703 / +701 | +660 / +651 | +744 / +748 |
+| x2_xka M8 / M9 (keepalive) | +702 / +699 | +660 / +650 | +743 / +746 |
+| x1_xtail M7 (tail_src, 110 fingers) | +101 / +93 | +62 / **+46** | +151 / +149 |
+| x2_xtail M7 (tail_src, 110 fingers) | +121 / +113 | +60 / **+40** | +190 / +191 |
+| xpre M7 (pre_driver, 60 fingers) | +136 / +131 | +71 / +57 | +212 / +214 |
+| xmod MCb, MC0-MC3 (mod_dac) | +177 / +161 | +78 / **+45** | +283 / +278 |
+| xmod MCq (mod_dac) | +177 / +165 | +79 / +51 | +282 / +280 |
+| **least** | **+101** (x1 tail) / **+80** (pk MC3) | **+60** (x2 tail) / **+22** (pk MC3) | **+76** (pk MC3) / **+69** (pk MC3) |
+| gate (>= +50 mV) | pass / pass, 28 of 28 | pass / **fail, 19 of 28** | pass / pass, 28 of 28 |
+| supply power, mean of the input's two levels | 19.605 / 19.254 mW (-1.79 %) | 19.844 / 19.477 mW (-1.85 %) | 19.713 / 19.337 mW (-1.91 %) |
+| supply power, input idle | 19.229 / 18.879 mW | 19.334 / 18.889 mW | 19.418 / 19.048 mW |
+
+The extracted lane misses the gate at ss85 only (open list: supply-headroom-extracted): the peaking DAC's MC3 at
+-28 mV against the guard, MC2 -9, stage 2's tail -10, stage 1's -4, the modulation DAC's units -5 mV; the schematic
+lane holds it there with 10 mV to spare (stage 2's tail). Every source's margin is lower extracted, by up to 46 mV at
+ss85 (the peaking DAC's sinks, whose drains are Vctrl: extracted Vctrl at code 15 is 44 mV lower there, 0.316
+against 0.360 V), 2-20 mV on the tails; why was not traced. CI: `tests/test_headroom_pex.py` runs the bench on the
+suite's build at the three corners, holds the gate (the ss85 miss is a listed xfail), and holds each source's |VDS|
+within 25 % and the power within 5 % of the schematic lane's (a factor of 2 is caught; measured here: |VDS| 0-15 % lower, power
+1.8-1.9 % lower).
+
 ## Not done
 
 - The unsimplified fullest extraction (R on 72 nets, 9079 nodes) did not finish one transient: it was stopped after
@@ -433,3 +495,6 @@ level was started again with the present form and stopped unfinished for time; i
   and three such transients with the rest do not end inside 60 min (2026-12-20/21, stopped unfinished). Not yet
   resolved: a cheaper setting that still holds (vss apart only: 7330 nodes, holds the DC screen; its eye not run) or
   the extracted runs started earlier in the suite.
+- Headroom on the extracted lane (section 10): why every source sits lower extracted (Vctrl 44 mV lower at ss85,
+  peaking code 15; the tails 16-20 mV) was not traced; the pairs' VDS >= VDSAT (the supply row's other clause) is not
+  read on the extracted lane.
