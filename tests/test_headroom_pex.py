@@ -131,6 +131,10 @@ def test_the_worst_point_and_finger_are_the_least_margin_in_either_order(monkeyp
     off = {"idle": {"f.a": (0.12, 0.10, 1e-7), "f.b": (0.13, 0.10, 1e-7)}, "one": {"f.a": (0.30, 0.10, 1e-3)}}
     s, = headroom.measure(_result(monkeypatch, off, ("f.a", "f.b")))
     assert (s.point, s.margin) == ("one", pytest.approx(0.20))
+    # fingers whose currents are printed with opposite signs conduct: their magnitudes count, not their sum
+    mixed = {"idle": {"f.a": (0.12, 0.10, 1e-3), "f.b": (-0.50, 0.10, -1e-3)}}
+    s, = headroom.measure(_result(monkeypatch, mixed, ("f.a", "f.b")))
+    assert (s.point, s.path, s.margin) == ("idle", "f.a", pytest.approx(0.02))
     # pfets in magnitude: -0.25 / -0.10 is the least, not -0.60 / -0.10
     pf = {"idle": {"f.a": (-0.60, -0.10, -1e-3), "f.b": (-0.25, -0.10, -1e-3)}}
     s, = headroom.measure(_result(monkeypatch, pf, ("f.a", "f.b")))

@@ -161,7 +161,7 @@ def measure(result: ngspice.Result) -> list[Source]:
             except KeyError as e:
                 raise DialPeakError(f"headroom/{result.job.tag}: ngspice printed no {e.args[0]}")
             i_d = sum(i for *_, i in got)
-            if abs(i_d) < ON_A:
+            if sum(abs(i) for *_, i in got) < ON_A:      # magnitudes: no finger's sign cancels another's
                 continue
             for p, vds, vdsat, _ in got:
                 s = Source(p, dev.cell, dev.device, vds, vdsat, i_d, name, dev.instance, len(dev.paths))
