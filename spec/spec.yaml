@@ -183,7 +183,7 @@ gates:
       chain's -3 dB bandwidth must be at least 1.2 x the unpeaked chain's at every corner: less would leave the
       peaking DAC with nothing to trim.
   gate_resistance:
-    quantity: "series resistance into each signal device's gate, from its net's drive (extracted, nominal R-C)"
+    quantity: "series resistance into each signal device's gate, from its net's drive (extracted, at each sign-off corner's paired R-C corner)"
     bench: layout
     limit: {max_ohm: 70}
     devices: {in_pair: [inp, inn], pre_driver: [inp, inn], out_stage: [inp, inn]}
@@ -196,7 +196,10 @@ gates:
       against as built; 1.00 dB at ss85, code 3) and 0.48 dB at half its value, so about linearly in the
       resistance (docs/gate-resistance.md 3). The budget for gate poly is 1.5 dB there: 1.5 x the in_pair's
       46.6 ohm, 70 ohm a device. Fed from one end (the kit generator's pads alone: 87-114 ohm) is over it.
-      tests/test_build.py holds the cost under the budget on the built lane.
+      tests/test_build.py holds the cost under the budget on the built lane. The build holds the limit on the
+      R-C netlist of every sign-off corner's paired R-C corner (spec/process.yaml rc_styles; a leaf cell, extracted
+      at the nominal one alone, there only): high R (hrhc, ss85) takes the pre-driver's pair to 69.83-69.87 ohm
+      on the two-stage lane (docs/gate-resistance.md 6).
   out_switching:
     quantity: "the output pair switches fully: share of the modulation current on the on side, input static"
     bench: budget

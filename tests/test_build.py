@@ -316,24 +316,39 @@ def _ngspice_gate_r(rc_path, net: str, channel: tuple[str, str]) -> float:
 
 
 def test_gate_resistance_of_every_signal_device_held(built):
-    """The build's sign-off holds each signal device's gate resistance (its nominal R-C netlist) under the limit:
-    every stage's input pair, the pre-driver's and the output switches', both sides each, every one found."""
+    """The build's sign-off holds each signal device's gate resistance under the limit at every sign-off corner, on
+    that corner's paired R-C corner's netlist: every stage's input pair, the pre-driver's and the output switches',
+    both sides each, every one found at each corner, each check naming its corner and R-C corner; build.yaml and
+    the report's table carry each of them."""
     checks = [c for c in built.checks if c.row == "gate_resistance"]
-    assert sorted(c.cond.split(" on ")[0] for c in checks) == SIGNAL_GATES, [c.cond for c in checks]
-    assert all(c.ok for c in checks), [(c.cond, c.measured) for c in checks]
+    assert sorted({c.corner for c in checks}) == sorted(c.name for c in config.corners()), [c.figure for c in checks]
+    for corner in config.corners():
+        mine = [c for c in checks if c.corner == corner.name]
+        assert sorted(c.cond.split(" on ")[0] for c in mine) == SIGNAL_GATES, [c.cond for c in mine]
+        assert all(c.cond.endswith(f", R-C {config.rc_style(corner)}") for c in mine), [c.cond for c in mine]
+    assert all(c.ok for c in checks), [(c.figure, c.measured) for c in checks]
+    report = (built.out / "report.md").read_text()
+    for c in checks:
+        assert f"| {c.figure} | {c.requirement} | {c.limit} | {c.measured} |" in report, c.figure
 
 
 def test_gate_resistance_agrees_with_ngspice(built):
     """Each device's figure against ngspice's operating point of the same resistors (a separate reading of the
-    netlist), to 0.1 %: catches a finger left out, a drain or tail resistor counted, the sides swapped."""
+    netlist), to 0.1 %, on each sign-off corner's R-C netlist: catches a finger left out, a drain or tail resistor
+    counted, the sides swapped; and the build's check at that corner carries that netlist's figure."""
+    from dial_peak import pex
     from dial_peak.verify import extraction
-    rc = built.out / f"{build.TOP}_rc.spice"
     nets = extraction.signal_gates(built.out / "spice" / f"{build.TOP}_ref.spice", build.TOP,
                                    gates.gate_spec("gate_resistance")["devices"])
-    got = extraction.gate_resistance(rc, nets)
-    assert sorted(nets[g.gate] for g in got) == SIGNAL_GATES
-    for g in got:
-        assert _ngspice_gate_r(rc, g.gate, g.channel) == pytest.approx(g.ohm, rel=1e-3), g.name
+    for corner in config.corners():
+        rc = pex.lane_rc(built.out, corner)
+        got = extraction.gate_resistance(rc, nets)
+        assert sorted(nets[g.gate] for g in got) == SIGNAL_GATES
+        checked = {c.cond.split(" on ")[0]: c.measured for c in built.checks
+                   if c.row == "gate_resistance" and c.corner == corner.name}
+        for g in got:
+            assert _ngspice_gate_r(rc, g.gate, g.channel) == pytest.approx(g.ohm, rel=1e-3), (corner.name, g.name)
+            assert checked[nets[g.gate]] == f"{g.ohm:.1f} ohm", (corner.name, g.name, checked)
 
 
 def test_fault_gate_one_end_fails_the_gate_resistance(tmp_path):

@@ -4,8 +4,9 @@ One structure (compile/structure.py) and one placement give both outputs: the Ma
 generated Tcl, <top>.mag) and the SPICE top level. The supply straps are sized from the currents the supply bench
 measures. Sign-off, each step a check: Magic full DRC and the kit's KLayout deck on the whole lane, netgen LVS of
 the layout against the generated top (hierarchical, every leaf compared) and of the generated top against the
-xschem lane, the whole lane's R-C extraction with its element counts, the differential straps' symmetry and the
-area against its row. Everything is written into a temporary folder beside the out folder and renamed to it only
+xschem lane, the whole lane's R-C extraction at each sign-off corner's paired R-C corner with its element counts,
+the signal devices' gate resistance on each of those netlists (one check a device and sign-off corner), the
+differential straps' symmetry and the area against its row. Everything is written into a temporary folder beside the out folder and renamed to it only
 at the end, so an interrupted build leaves nothing that looks finished."""
 from __future__ import annotations
 
@@ -148,7 +149,7 @@ def _build(lane: structure.Lane, tmp: Path, corners) -> BuildResult:
     res.checks += [gates.lvs(v1, bench="layout", cond="layout vs generated top"),
                    gates.lvs(v2, bench="layout", cond=f"generated top vs {drawn}.sch"),
                    *so.extraction_checks(),
-                   *extraction.gate_checks(so.rc_netlist, refs["schematic"], TOP)]
+                   *extraction.corner_gate_checks(gate_netlists(so, corners), refs["schematic"], TOP)]
     res.checks += _route_checks(lay, res)
     res.area = area(lay)
     res.area["magic_bbox_um"] = list(so.bbox) if so.bbox else None
@@ -156,6 +157,22 @@ def _build(lane: structure.Lane, tmp: Path, corners) -> BuildResult:
     res.straps = lay.straps
     _step(res, 7, n, "report and picture", lambda: _report(lane, lay, so, res, tmp))
     return res
+
+
+def gate_netlists(so, corners) -> dict[str, extraction.CornerNetlist]:
+    """Sign-off corner -> the R-C netlist its gate resistance is held on: its paired R-C corner's extraction
+    (spec/process.yaml rc_styles; so.rc_corners, the sign-off's). An R-C corner not extracted, or whose extraction
+    wrote no netlist, gives no path and says why (its gate check then fails saying so)."""
+    out = {}
+    for c in corners:
+        style = config.rc_style(c)
+        rc = so.rc_corners.get(style)
+        if rc is None:
+            out[c.name] = extraction.CornerNetlist(style, None, f"the sign-off extracted no R-C netlist at {style}")
+        else:
+            out[c.name] = extraction.CornerNetlist(style, rc.netlist, "" if rc.netlist else
+                                                   f"no R-C netlist at {style}: {rc.problem or 'not written'}")
+    return out
 
 
 def drive_points(lane, lay) -> list[tuple[str, str, float, float]]:

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import gates, netlist
+from . import config, gates, netlist
 from .config import BUILD_DIR, CELLS_DIR, DialPeakError, usable_cores
 from .verify import extraction
 from .verify import layout as verify_layout
@@ -95,7 +95,11 @@ def check_cell(cell: str, src: Path | None = None, out: Path | None = None, thre
     r.lvs = (verify_lvs.compare(lay.layout_netlist, cell, schem, cell, out / "lvs") if lay.layout_netlist
              else "no layout netlist")
     if cell in gates.gate_spec("gate_resistance")["devices"]:
-        r.gate_r = extraction.gate_checks(lay.rc_netlist, schem, cell, bench="cells")
+        # A leaf cell is extracted at the nominal R-C corner alone (signoff without rc_styles): its gate checks
+        # say so; the lane's build holds them at every sign-off corner's paired R-C corner (build.gate_netlists).
+        nominal = config.rc_style(config.corners("tt")[0])
+        r.gate_r = extraction.gate_checks(lay.rc_netlist, schem, cell, bench="cells",
+                                          rc_style=f"{nominal} only (leaf cell)")
     if src == CELLS_DIR / cell:
         render_png(cell, out)
     r.seconds = time.time() - t0

@@ -379,7 +379,8 @@ def cells_cmd(check, draw, only):
     console.print(f"cells --check: {len(names)} cells")
     results = cells.check_all(list(names), progress=progress)
     t = Table(title="leaf cells: DRC, LVS, extraction")
-    for col in ("cell", "area (um2)", "Magic DRC", "KLayout DRC", "LVS", "extracted", "gate R (ohm)", "seconds",
+    for col in ("cell", "area (um2)", "Magic DRC", "KLayout DRC", "LVS", "extracted", "gate R (ohm, nominal R-C)",
+                "seconds",
                 "verdict"):
         t.add_column(col)
     for r in results:

@@ -47,7 +47,11 @@ def read(path: Path) -> RcNetlist:
     if not path.is_file():
         r.problem = f"no R-C netlist ({path.name})"
         return r
-    text = lvs.join_continuations(path.read_text())
+    try:
+        text = lvs.join_continuations(path.read_text())
+    except (OSError, UnicodeDecodeError) as e:
+        r.problem = f"{path.name} cannot be read ({type(e).__name__}: {e})"
+        return r
     state = "before"
     for n, line in enumerate(text.splitlines(), 1):
         f = line.split(" $ ")[0].split()         # ext2spice's trailing comments: "C18 a b 43f $ **FLOATING"
@@ -750,17 +754,47 @@ def signal_gates(ref: Path, top: str, devices: dict[str, list[str]]) -> dict[str
     return out
 
 
-def gate_checks(rc_netlist: Path | None, ref: Path, top: str, bench: str = "layout", corner: str = "") -> list:
+def gate_checks(rc_netlist: Path | None, ref: Path, top: str, bench: str = "layout", corner: str = "",
+                rc_style: str = "") -> list:
     """gates.gate_resistance for each signal device of the R-C netlist (spec.yaml gates.gate_resistance: the cells
-    and pins). A netlist that cannot be read, a gate net with no device or no drive, fails as one check."""
+    and pins), each check's condition naming the R-C corner (rc_style) when given. A netlist that cannot be read, a
+    gate net with no device or no drive, fails as one check."""
     from .. import gates
     devices = gates.gate_spec("gate_resistance")["devices"]
+    at = f", R-C {rc_style}" if rc_style else ""
     try:
         if rc_netlist is None:
             raise DialPeakError("no R-C netlist")
         nets = signal_gates(ref, top, devices)
         found = gate_resistance(rc_netlist, nets)
     except DialPeakError as e:
-        return [gates.gate_resistance(None, bench, corner, top, problem=str(e))]
-    return [gates.gate_resistance(g.ohm, bench, corner, f"{nets[g.gate]} on {g.gate}, {g.fingers} fingers")
+        return [gates.gate_resistance(None, bench, corner, f"{top}{at}", problem=str(e))]
+    return [gates.gate_resistance(g.ohm, bench, corner, f"{nets[g.gate]} on {g.gate}, {g.fingers} fingers{at}")
             for g in found]
+
+
+@dataclass
+class CornerNetlist:
+    """The R-C netlist a sign-off corner's gate checks read: its paired R-C corner (Magic style), the netlist's
+    path (None: there is none), and why there is none."""
+    style: str
+    path: Path | None
+    problem: str = ""
+
+
+def corner_gate_checks(netlists: dict[str, CornerNetlist], ref: Path, top: str, bench: str = "layout") -> list:
+    """gate_checks at every sign-off corner (corner name -> CornerNetlist), on that corner's paired R-C netlist:
+    each check names its corner (Check.corner) and its R-C corner (cond). A corner without a netlist, or whose
+    netlist cannot be read or solved, fails as one check that says why; no corner is skipped and none stands in
+    for another (each is held on its own: no worst over corners is taken). No corner at all fails too."""
+    from .. import gates
+    if not netlists:
+        return [gates.gate_resistance(None, bench, "", top, problem="no sign-off corner to hold it at")]
+    out = []
+    for corner, n in netlists.items():
+        if n.path is None:
+            out.append(gates.gate_resistance(None, bench, corner, f"{top}, R-C {n.style}",
+                                             problem=n.problem or f"no R-C netlist at {n.style}"))
+        else:
+            out += gate_checks(n.path, ref, top, bench, corner, rc_style=n.style)
+    return out

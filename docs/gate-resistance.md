@@ -53,10 +53,11 @@ and the limit below holds it.
 
 Each device's gate resistance is its gate net's resistor network solved between the device's finger gates, joined,
 and the net's drive (every other device terminal on the net and the net's port, joined):
-`verify.extraction.gate_resistance`, in `dial-peak cells --check` (its gate R column) and in the lane's sign-off
-(`dial-peak build`, one check a device), held under spec/spec.yaml `gates.gate_resistance` (70 ohm).
-tests/test_build.py compares each of the lane's twelve figures with ngspice's operating point of the same
-resistors.
+`verify.extraction.gate_resistance`, in `dial-peak cells --check` (its gate R column: a leaf cell is extracted at
+the nominal R-C corner alone, so its checks are held there only and say so) and in the lane's sign-off (`dial-peak
+build`, one check a device and sign-off corner, on that corner's paired R-C corner's netlist: section 6), held under
+spec/spec.yaml `gates.gate_resistance` (70 ohm). tests/test_build.py compares each of the lane's figures at each
+sign-off corner with ngspice's operating point of the same resistors.
 
 | device | cell, before | cell, after | lane, before | lane, after |
 |---|---|---|---|---|
@@ -205,3 +206,32 @@ A tail strap 1.75 x as wide with three via1 a column instead of two (drawn, DRC 
 to 3.03 ohm; and shorting every resistor of the four stages' tails (x1_tail .. x4_tail) in the lane's R-C netlist
 gains the chain 0.42 dB of DC gain at tt and 0.64 dB at ss85 in all, so the 9 % a wider strap buys is about
 0.04 dB. Not taken: the generator fills the columns with contacts already.
+
+## 6. At every R-C corner (issue 51)
+
+The build holds the limit on the R-C netlist of each sign-off corner's paired R-C corner (spec/process.yaml
+rc_styles: tt on the nominal `lane_rc.spice`, ss85 on `rc-hrhc/lane_rc.spice`, ff-40 on `rc-lrlc/lane_rc.spice`):
+`build.gate_netlists` pairs them, `verify.extraction.corner_gate_checks` gives one check a device and corner, the
+check's corner that sign-off corner and its condition ending in the R-C corner (`..., R-C ngspice(hrhc)`), in
+the build's report.md table and build.yaml as every other check. Each corner is held on its own: no worst over
+corners is taken. A corner whose R-C corner was not extracted, whose netlist is missing, cannot be read (not text)
+or cannot be solved fails as one check that names the corner, the R-C corner and the problem; it is never
+skipped. tests/test_gate_r.py plants one corner's netlist just past the limit (70.1 ohm) with the other two just
+under (69.9), once for each corner, and each kind of missing or unreadable netlist at each corner.
+
+The two-stage lane of issue 50 (the cells of f44c568), `DIAL_PEAK_BUILD=/work/runs/gater/b dial-peak build
+--lanes 1 --stages 2 --imod-bits 4 --out /work/runs/gater/drv1` on this machine, 2026-12-22 (ohms; the netlists
+read with `verify.extraction.gate_resistance`, two decimals; the build's checks print one):
+
+| device | tt (nominal) | ss85 (hrhc) | ff-40 (lrlc) |
+|---|---|---|---|
+| x1_xpair.inp / inn (stage 1, on inp / inn) | 45.66 / 44.49 | 60.54 / 59.17 | 36.15 / 35.21 |
+| x2_xpair.inp / inn (stage 2, on a1p / a1n) | 46.74 / 45.71 | 62.47 / 61.22 | 36.69 / 35.91 |
+| xpre.inp / inn (pre-driver, on a2p / a2n) | 56.59 / 56.62 | **69.83 / 69.87** | 45.53 / 45.55 |
+| xout.inp / inn (output switches, on bp / bn) | 46.97 / 47.03 | 59.41 / 59.47 | 37.43 / 37.48 |
+
+Every figure is under the limit: the lane passes at every corner, the pre-driver's pair at ss85 by 0.13-0.17 ohm
+(0.2 %). High R (hrhc) raises the figures by 23 % (pre-driver) to 34 % (stage 2) over nominal, low R (lrlc) lowers
+them by 20-22 %. A change that adds more than 0.13 ohm of gate poly or routing at the pre-driver's inputs at ss85
+takes that check over the limit: it then fails the build until it is mended or listed on spec/open.yaml with its
+figure.

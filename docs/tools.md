@@ -36,4 +36,4 @@ that the repository does not hold; the other tools' facts are still to be gather
 | fact | where the code relies on it | test |
 |---|---|---|
 | The kit's MOSFET generator (`sky130::mos_draw`) gives a multi-finger device with L below 0.26 um (`min_allc`) one poly contact a finger, alternately at the top and the bottom end: each finger is contacted at one end only. | `dp::gate_rows` (cells/common/layout.tcl) reads the generated cell's poly contacts as the two pad rows and contacts every finger at both ends (issue 36, docs/gate-resistance.md) | `tests/test_build.py::test_fault_gate_one_end_fails_the_gate_resistance` (the input pair with the generator's pads alone: both devices over the gate resistance limit, DRC and LVS clean) |
-| `extresist` gives each finger's gate its own node (`<net>.t<k>`), joined to each contacted end of the finger through the poly of half the finger (a 7 um finger of L 0.15: 1160 ohm, plus 152-158 ohm of contact and pad); one device's fingers are separate device lines. | `verify.extraction.gate_resistance` joins a device's finger gates and solves its net's network; docs/gate-resistance.md 2 (the lumped model against a distributed line) | `tests/test_build.py::test_gate_resistance_agrees_with_ngspice` and `tests/test_gate_r.py` |
+| `extresist` gives each finger's gate its own node (`<net>.t<k>`), joined to each contacted end of the finger through the poly of half the finger (a 7 um finger of L 0.15: 1160 ohm, plus 152-158 ohm of contact and pad); one device's fingers are separate device lines. | `verify.extraction.gate_resistance` joins a device's finger gates and solves its net's network; docs/gate-resistance.md 2 (the lumped model against a distributed line) | `tests/test_build.py::test_gate_resistance_agrees_with_ngspice` (on each sign-off corner's paired R-C netlist) and `tests/test_gate_r.py` |
