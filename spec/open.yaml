@@ -22,31 +22,6 @@ open:
     limit: "<= 0.02 mm2"
     since: 2026-12-17
 
-  - id: eye-height-extracted
-    row: eye_height
-    bench: eye-pex
-    state: open
-    corners: [ss85]
-    cond: "2 mA"
-    condition: >-
-      eye height of the built lane's R-C netlist (the two-stage cells of issue 50 in today's floorplan; R on every
-      net of the lane's structure, the capacitances of Magic's lumped extraction, resistors below 0.3 ohm shorted
-      but on vss and vdd: spec/process.yaml extraction) at ss/85 C's paired R-C corner, 2 mA, as bench eye --pex
-      holds it: at the 8 mA pick (code 2), below the row. At 2 mA's own best code the row is met by 0.2 points (no
-      extracted trim picks per Imod yet: trim-extracted); every other corner and Imod, and Dj everywhere, pass
-    measured: >-
-      8 mA at each corner's extracted pick, eye in % of the extracted lane's own 2 x Imod / Dj: tt code 5 86.9 % /
-      0.050 UI, ss85 code 2 71.9 % / 0.076 UI, ff-40 code 7 96.4 % / 0.032 UI; 2 mA at those codes tt 74.6 % /
-      0.057, ss85 62.3 % / 0.083 (fails), ff-40 84.0 % / 0.037; ss85 2 mA over codes 0-6: 51.2, 57.4, 62.3, 66.0,
-      68.5, 70.2 (code 5, Dj 0.132 UI: both rows met), 71.3 % (code 6, Dj 0.156 UI). The four-stage lane of issue
-      36: 8 mA tt 49.0 %, ss85 -17.3 %
-    where: >-
-      dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --pex --build <build of the
-      issue-50 cells>, then --corners ss85 --imod 2 --codes 0,1,2,3,4 and 5,6,7,8,9, 2026-12-22; CI:
-      tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick (8 mA, at tests/plans.py's picks)
-    limit: ">= 70 % of 2 x Imod"
-    since: 2026-12-16
-
   - id: chain-bw-stages
     row: chain_bw
     bench: chain-bw
@@ -113,7 +88,7 @@ open:
       4ef046e's last stage net, its n side). The net is mostly its cells' own: the pair's drain straps beside its
       tail straps (23 fF at nominal), the load's source beside vdd (25 fF), the pre-driver's and keep-alive pins;
       the route between them is about 19 fF of the 88 at nominal. Every other stage net and every resistance is
-      under its limit. The extracted eye meets both rows at every corner and Imod at its pick (eye-height-extracted)
+      under its limit. The extracted eye meets both rows at every corner and Imod at its pick (docs/extracted-lane.md)
     measured: >-
       a2n 107.7 fF, 69.9 ohm at ss85's R-C corner (hrhc), 123.2 um routed (limit 105.3 fF, 70.39 ohm); a2p 106.7 fF
       (limit 109.6), a1p / a1n 112.7 / 110.3 fF (limits 118.2 / 116.7). Before the second stage was mirrored
@@ -129,14 +104,16 @@ open:
     state: open
     corners: [tt, ss85, ff-40]
     condition: >-
-      the chain inside the built lane's R-C netlist at each corner's paired R-C corner, every peaking code, against
-      the schematic chain without peaking: the wiring's R-C takes the chain's bandwidth to about half the
-      schematic's (the resized chain is not yet drawn as sized: issue "The resized chain drawn")
+      the chain inside the built lane's R-C netlist (the two-stage cells of issue 50, the second stage drawn right to
+      left: issue 51) at each corner's paired R-C corner, every peaking code, against the schematic chain without
+      peaking: the stage nets' own wiring (the pair's drain straps beside its tail, the load's source beside vdd,
+      their finger and tap resistance: docs/extracted-lane.md, where the eye goes) takes the chain's bandwidth to
+      about that of the unpeaked schematic chain; the peaking the eye's picks ask for (codes 2-7) is over 1 dB
     measured: >-
-      the widest code within 1.0 dB: tt code 15 6.11 against 5.68 GHz (x1.08, 0.93 dB), ss85 code 13 4.67 against
-      4.74 GHz (x0.99, 0.88 dB); ff-40 none (code 15 1.09 dB at 8.23 GHz against 7.36 GHz)
+      the widest code within 1.0 dB: tt code 15 6.14 against 5.68 GHz (x1.08, 0.9 dB), ss85 code 13 4.69 against
+      4.74 GHz (x0.99, 0.9 dB); ff-40 none within 1 dB
     where: >-
-      dial-peak bench chain-bw --pex --build <build of the issue-50 cells>, 2026-12-22; CI:
+      dial-peak bench chain-bw --corners tt,ss85,ff-40 --pex --build <build of 2b01a07's placement>, 2026-12-22; CI:
       tests/test_eye_pex.py::test_extracted_chain_bandwidth_with_and_without_peaking
     limit: ">= x1.2 within 1.0 dB in-band peaking"
     since: 2026-12-22

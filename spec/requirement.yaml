@@ -21,7 +21,6 @@ items:
     kind: command
     says: "dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --pex"
     built_by: [tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick, tests/test_eye_pex.py::test_extracted_runs_included_the_extracted_lane]
-    open: [eye-height-extracted]
   - id: cmd-trim
     kind: command
     says: "dial-peak trim --corner ss --temp 85     # prints the peaking-code sweep: Dj and eye height per code"
@@ -105,7 +104,7 @@ items:
     kind: row
     says: "Specification, per lane, extracted"
     built_by: [tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick, tests/test_eye_pex.py::test_extracted_chain_bandwidth_with_and_without_peaking, tests/test_headroom_pex.py::test_extracted_lane_holds_the_headroom_gate_at_each_corner]
-    open: [eye-height-extracted, modulation-extracted-lane, supply-headroom-extracted, supply-pair-headroom-extracted, area-lane-layout, crosstalk]
+    open: [modulation-extracted-lane, supply-headroom-extracted, supply-pair-headroom-extracted, area-lane-layout, crosstalk]
   - id: row-supply
     kind: row
     says: "supply 1.5 V"
@@ -124,7 +123,7 @@ items:
     kind: row
     says: "eye height at least 70 % of the set modulation at the best peaking code"
     built_by: [tests/test_lane.py::test_eye_rows_at_the_trimmed_code, tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick]
-    open: [eye-height-extracted, method-faults-uncaught]
+    open: [method-faults-uncaught]
   - id: row-dj
     kind: row
     says: "deterministic jitter at most 0.15 UI"
@@ -152,7 +151,7 @@ items:
     kind: trim
     says: "At tt, ss/85 C and ff/-40 C, `trim` must find a code that meets every row"
     built_by: [tests/test_lane.py::test_eye_rows_at_the_trimmed_code, tests/test_lane.py::test_trim_rejects_each_pick_moved_just_past_either_row_in_every_sweep]
-    open: [trim-extracted, eye-height-extracted]
+    open: [trim-extracted]
   - id: datasheet
     kind: view
     says: "The datasheet prints that code and the table."
@@ -282,7 +281,7 @@ items:
     kind: ci
     says: "meets its figures after parasitic extraction"
     built_by: [tests/test_eye_pex.py::test_extracted_eye_at_each_corners_pick, tests/test_eye_pex.py::test_extracted_chain_bandwidth_with_and_without_peaking, tests/test_cells.py::test_extracted_load_impedance_within_limit_of_eq3, tests/test_build.py::test_stage_nets_reported_and_held, tests/test_headroom_pex.py::test_extracted_lane_holds_the_headroom_gate_at_each_corner]
-    open: [eye-height-extracted, modulation-extracted-lane, startup-extracted, supply-step-extracted, supply-headroom-extracted, supply-pair-headroom-extracted, stage-net-wiring]
+    open: [modulation-extracted-lane, startup-extracted, supply-step-extracted, supply-headroom-extracted, supply-pair-headroom-extracted, stage-net-wiring]
   - id: ci-faults
     kind: ci
     says: "CI also plants faults (a key device mis-sized, a net shorted or opened in the layout, a spacing cut), fails unless the specification, LVS and DRC checks catch them"

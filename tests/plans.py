@@ -19,9 +19,11 @@ MC_RUNS = [15, 25]
 # neighbours as measured in this run.
 MC_STARTS = {("tt", 15): 4, ("tt", 25): 9}
 
-# Each corner's pick of the extracted lane at 8 mA (its own offset trim, then the peaking walk): `dial-peak bench eye
-# --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --pex` on the build of the two-stage cells (issue 50),
-# 2026-12-22: code 5 at tt (86.9 % of 2 x Imod, Dj 0.050 UI), code 2 at ss85 (71.9 %, 0.076 UI), code 7 at ff-40
-# (96.4 %, 0.032 UI). (The four-stage lane of issue 36: 6 / 5 / 8.)
+# Each corner's pick of the extracted lane at each set Imod (its own offset trim, then the peaking walk: 8 mA from the
+# schematic lane's pick, 2 mA from the 8 mA pick): `dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners
+# tt,ss85,ff-40 --pex` on the build of the two-stage cells with the second stage drawn right to left (issue 51),
+# 2026-12-22: 8 mA code 5 at tt (86.9 % of 2 x Imod, Dj 0.052 UI), code 2 at ss85 (71.8 %, 0.079 UI), code 7 at ff-40
+# (96.4 %, 0.032 UI); 2 mA code 5 at tt (74.9 %, 0.058 UI), code 5 at ss85 (70.1 %, 0.129 UI), code 7 at ff-40 (84.2 %,
+# 0.035 UI). (The four-stage lane of issue 36: 6 / 5 / 8 at 8 mA.)
 PEX_PICKS = {("tt", "8 mA"): 5, ("ss85", "8 mA"): 2, ("ff-40", "8 mA"): 7,
              ("tt", "2 mA"): 5, ("ss85", "2 mA"): 5, ("ff-40", "2 mA"): 7}
