@@ -114,8 +114,8 @@ The 2 mA eye at ss/85 C sets it: **each stage net under 1.25 x today's, about 10
 in today's floorplan (below) already carries 110-113 fF on its stage nets at ss/85 C (1.2 x): its 2 mA eye at
 ss/85 C is the thinnest figure after extraction.
 
-**After extraction, first look** (the next issue draws the chain as sized; this is today's compiler placing the
-new cells): `dial-peak build --lanes 1 --stages 2 --imod-bits 4` of these cells, DRC 0 on both decks, both LVS
+**After extraction, first look** (issue 51 then drew the second stage right to left and measured the lane at
+both Imods: docs/extracted-lane.md; this is issue 50's floorplan placing the new cells): `dial-peak build --lanes 1 --stages 2 --imod-bits 4` of these cells, DRC 0 on both decks, both LVS
 match, area 0.03847 mm2; `dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --pex` on it
 (2026-12-22): 8 mA tt code 5 86.9 % / 0.050 UI, ss85 code 2 71.9 % / 0.076 UI, ff-40 code 7 96.4 % / 0.032 UI; 2 mA
 at those codes 74.6 / 62.3 / 84.0 %, Dj 0.057 / 0.083 / 0.037 UI; at ss85 2 mA the best code is 5 (70.2 %, 0.132
