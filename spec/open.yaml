@@ -331,8 +331,14 @@ open:
       cell's mirror outputs and cascode, |VDS| >= |VDSAT| + the supply row's 50 mV guard at the worst of its
       operating points, modulation and peaking code 15) on the built lane's R-C netlist at ss/85 C's paired R-C
       corner (hrhc), every finger of each device read (bench headroom --pex). The schematic lane passes there (least
-      +10 mV over the guard, stage 2's tail); on the extracted lane the failing sources' margins are 16-45 mV lower
-      (where that goes in the wiring is not traced yet). tt and ff-40 pass. What this entry holds is the gate's list only: the supply
+      +10 mV over the guard, stage 2's tail); on the extracted lane the failing sources' margins are 16-45 mV lower.
+      Traced (docs/extracted-lane.md 4): the peaking DAC's sinks lose it to Vctrl, 39.6 mV low at the triode gates,
+      from resistance at single devices, not along the buses: the bias reference's vss leg (64 ohm at hrhc) against
+      the DAC sinks' (43 ohm, MB; the units' 0.3 mV), the reference's vdd leg (72 ohm), one via a column and at the
+      rail in the bias and DAC cells (16.6 + 11.8 mV), and Magic's contact resistance at the Vctrl resistor's ends
+      (99 + 86 ohm, 11.4 mV; the kit model has head resistance of its own: possibly counted twice, not confirmed); the
+      tails and the modulation DAC's units lose theirs mostly on the tail and s nets' own resistance. tt and ff-40
+      pass. What this entry holds is the gate's list only: the supply
       row's other clause, each pair's VDS >= VDSAT, is entry supply-pair-headroom-extracted
     measured: >-
       ss85 (hrhc): 19 of 28 sources pass; the least is the peaking DAC's MC3 (its worst finger, X280 of 8, input at

@@ -74,7 +74,8 @@ side under GNU time, and prints the wall time and peak memory with their ratios 
     dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --pex [--build build/drv1]
                                                          # the built lane's R-C netlist at each corner's paired R-C
                                                          # corner in the same deck, beside the schematic lane: each
-                                                         # trimmed on its own, the figures side by side, both eyes
+                                                         # trimmed on its own (8 mA walked from the schematic pick,
+                                                         # 2 mA from the 8 mA pick), the figures side by side, both eyes
                                                          # plotted (build/reports/eye-pex.md, build/plots/eye_pex.png);
                                                          # without --build it builds the lane first
     dial-peak bench attribution --build build/drv1 --corners tt,ss85 --codes 5,3 [--change-codes ss85=2:4]
@@ -157,5 +158,6 @@ nominal `ngspice()`) and the settings the extracted lane is simulated with (`ext
 | `docs/gate-resistance.md` | the signal devices' gate poly contacted at both ends (issue 36): the choice and the half-width fingers left out, which model the figures use, gate resistance, the chain and the extracted eye before and after, the limit's derivation |
 | `docs/attribution.md` | where the extracted lane's eye goes: the loss by group of parasitics, each stage before and after extraction, where the capacitance is drawn, and the design changes ranked (`dial-peak bench attribution`) |
 | `docs/stage-count.md`, `docs/stage-count-table.md` | the chain's stage count and sizes (issue 50): the sizing model, what holds it, the search, the table of 2-5 stages at three corners with the wiring's C and R, the margin left for the layout, what `--stages 4` gives |
+| `docs/extracted-lane.md` | the two-stage chain laid out and measured after extraction (issue 51): the stage nets against the analysis's limits, the eye at both Imods beside the schematic and the model, the chain bandwidth, the operating point and where its headroom goes, where the eye goes at ss/85 C |
 | `docs/lane.md`, `docs/layout.md` | the lane's design record with its measured figures; the leaf cells' drawing conventions and extracted figures |
 | `tests/` | pytest; `tests/cases/` project-written inputs (netgen LVS reports of each kind, the verdict-forcing plugin, open-list probes, the measured sweeps the trim's walk is held to, the planted faults: deliberate test bugs as patches applied to copies by `tests/planted.py`), `tests/fixtures/` files from elsewhere; `tests/ci_profile.py` the profile behind `make bench-ci` |

@@ -83,9 +83,42 @@ same row: chain-bw-lane).
 `dial-peak bench headroom --pex --build <build>` (docs/extraction.md 10; modulation and peaking code 15): every
 current source's VDS - VDSAT on both levels. tt and ff-40 meet the gate (least +80 / +69 mV, peaking DAC MC3);
 ss/85 C does not: the peaking DAC's MC3 +22 mV, MC2 +41, stage 2's tail +40, stage 1's +46, the modulation DAC's
-units +45 mV against the 50 mV guard (schematic: least +60 mV, stage 2's tail). Extracted Vctrl at code 15 is 44 mV
-below the schematic's there (0.316 against 0.360 V). Supply power at the operating point, extracted: 19.25 / 19.48
-/ 19.34 mW (input held at each level, mean). Listed: supply-headroom-extracted (section 6).
+units +45 mV against the 50 mV guard (schematic: least +60 mV, stage 2's tail). Supply power at that operating
+point, extracted: 19.25 / 19.48 / 19.34 mW at tt / ss85 / ff-40 (input held at each level, mean). Listed:
+supply-headroom-extracted.
+
+**Where it goes** (the bench's decks with every node written and each finger's operating point printed, and the R-C
+netlist with groups of resistors shorted, `attribution.variant` then `pex.lane_wrapped`; scratch decks outside the
+project, idle input, ss/85 C (tt in brackets)):
+
+| | schematic | extracted |
+|---|---|---|
+| Vctrl at the triode gates | 0.3602 (0.3487) V | 0.3206 (0.3275) V |
+| peaking DAC current (= its resistor's) | 78.89 (79.60) uA | 80.56 uA, +2.1 % (80.39, +1.0 %) |
+| the resistor between its terminals (model) | 14.448 kohm | 14.454 kohm, and 99.3 + 86.2 ohm of contact at its ends (59.6 + 53.2) |
+| vdd at the resistor's top | 1.5 V | 1.4920 (1.4952) V; the bus beside it 1.49999 V |
+| vss at the peaking DAC's MB / unit sinks | 0 | +2.3 / +0.3 mV |
+| vss at the bias reference (diode MD) | 0 | +4.3 (2.1) mV |
+| vdd at the reference transistor MS1's source | 1.5 V | 1.4933 (1.4965) V |
+| reference current (MD) | 97.88 (94.89) uA | 99.42 uA, +1.6 % |
+
+The 39.6 mV at ss/85 C (21.2 at tt) is resistance at single devices, not drop along the buses and trunks (a
+superposition over the extracted vss network: each device's rise comes from its own current; the shared buses add
+microvolts). The bias cell and the DAC sinks reach their rails through one via1 a source column, a met2 stub and
+one via1 to the rail: the reference diode's source leg is 64 ohm at hrhc (34 nominal), the peaking DAC's MB 43 ohm
+(20), MS1's vdd leg 72 ohm (40). With every supply resistor shorted 34.8 of the 39.6 mV come back (vss alone 16.6,
+vdd alone 17.4) and MC3's margin goes from +22 to +60 mV; the resistor's end contacts are 11.4 mV of it (Magic's
+contact resistance at a poly resistor's head, while the kit's resistor model carries a head resistance of its own:
+possibly counted twice, not confirmed against the kit's documentation); every resistor shorted leaves -1.3 mV
+against the schematic. The tails and the modulation DAC's units lose theirs mostly on the tail and s nets' own
+resistance (the other-R group: the tails' margins +46 / +36 -> +58 / +51 mV with it shorted; supply R +2 / +0).
+
+What would remove it: source and rail connections of every mirror device (the bias cell's reference and the sinks
+it biases alike) of a few ohm instead of 40-70 (several vias a column and at the rail), matched so that the
+reference and its sinks keep equal source drop times current: the bias cell's legs alone shorted gives Vctrl
+0.3599 V and MC3 +64 mV but takes 4.7 % off the modulation current and 6 % off the tails (today the reference's own
+drop happens to match the modulation DAC's sinks'). Estimated from the variants, legs cut five-fold leave about 6 mV
+of the 39.6. That is a redraw of bias_mirror, peak_dac and mod_dac, the cells issue 16 redraws; not done here.
 
 ## 5. Where the eye goes at ss/85 C, 2 mA
 
@@ -104,8 +137,8 @@ load's sources; the route between the cells is a few fF and well under an ohm a 
 
 ## 6. What is not met, and not done
 
-- **Headroom at ss/85 C after extraction** (supply-headroom-extracted): see section 4 and the closing record of
-  issue 51 for its cause.
+- **Headroom at ss/85 C after extraction** (supply-headroom-extracted): section 4; its cause is traced, the redraw
+  that removes it is not done.
 - **a2n's capacitance** 2.4 fF over the analysis's limit (stage-net-wiring); the eye rows are met.
 - **Not done**: the output stage's source sheet still runs over the modulation DAC (the s-C group: +1.9 points if
   it were off the DAC's inner nodes); the bias references are not given a return of their own to the vss point of

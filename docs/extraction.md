@@ -466,8 +466,8 @@ in mV at each device's worst point, schematic / extracted (bold: under the gate'
 The extracted lane misses the gate at ss85 only (open list: supply-headroom-extracted): the peaking DAC's MC3 at
 -28 mV against the guard, MC2 -9, stage 2's tail -10, stage 1's -4, the modulation DAC's units -5 mV; the schematic
 lane holds it there with 10 mV to spare (stage 2's tail). Every source's margin is lower extracted, by up to 46 mV at
-ss85 (the peaking DAC's sinks, whose drains are Vctrl: extracted Vctrl at code 15 is 44 mV lower there, 0.316
-against 0.360 V), 2-20 mV on the tails; why was not traced. CI: `tests/test_headroom_pex.py` runs the bench on the
+ss85 (the peaking DAC's sinks: MB's VDS at code 15 is 43 mV lower there, 0.316 against 0.360 V; Vctrl at the triode
+gates 39.6 mV lower, 0.3206 against 0.3602 V), 2-20 mV on the tails; traced in docs/extracted-lane.md 4. CI: `tests/test_headroom_pex.py` runs the bench on the
 suite's build at the three corners, holds the gate (the ss85 miss is a listed xfail), and holds each source's |VDS|
 within 25 % and the power within 5 % of the schematic lane's (a factor of 2 is caught; measured here: |VDS| 0-15 % lower, power
 1.8-1.9 % lower).
