@@ -337,8 +337,9 @@ open:
       the DAC sinks' (43 ohm, MB; the units' 0.3 mV), the reference's vdd leg (72 ohm), one via a column and at the
       rail in the bias and DAC cells (16.6 + 11.8 mV), and Magic's contact resistance at the Vctrl resistor's ends
       (99 + 86 ohm, 11.4 mV; the kit model has head resistance of its own: possibly counted twice, not confirmed); the
-      tails and the modulation DAC's units lose theirs mostly on the tail and s nets' own resistance. tt and ff-40
-      pass. What this entry holds is the gate's list only: the supply
+      tails and the modulation DAC's units lose theirs mostly on the tail and s nets' own resistance. One attempt,
+      low-resistance source legs in the bias and DAC cells (not kept: docs/extracted-lane.md 4), gave +36 mV at
+      ss85 but Imod 7.95 / 7.92 mA at code 15 and the ss85 2 mA eye 68.4 %. tt and ff-40 pass. What this entry holds is the gate's list only: the supply
       row's other clause, each pair's VDS >= VDSAT, is entry supply-pair-headroom-extracted
     measured: >-
       ss85 (hrhc): 19 of 28 sources pass; the least is the peaking DAC's MC3 (its worst finger, X280 of 8, input at

@@ -118,7 +118,23 @@ it biases alike) of a few ohm instead of 40-70 (several vias a column and at the
 reference and its sinks keep equal source drop times current: the bias cell's legs alone shorted gives Vctrl
 0.3599 V and MC3 +64 mV but takes 4.7 % off the modulation current and 6 % off the tails (today the reference's own
 drop happens to match the modulation DAC's sinks'). Estimated from the variants, legs cut five-fold leave about 6 mV
-of the 39.6. That is a redraw of bias_mirror, peak_dac and mod_dac, the cells issue 16 redraws; not done here.
+of the 39.6.
+
+**Attempt 1, not kept** (branch i51-legs, 5ea0d09 and 5fe1bce, 2026-12-22 20:40-21:10): the bias cell's mirror
+devices (MN, MD, MC, MK, MST, MFS, MR to vss; MS1, PD, PM to vdd), the peaking DAC's MB and units, and the tails of
+tail_src and pre_driver each given a met2 sheet with a via1 every 0.5 um a source column and via rows into the rail,
+as mod_dac has (source legs at hrhc, cell level: MD 43 -> 14.5 ohm, MR 28 -> 3.1, MS1 / PD / PM 70 -> 34, MB 45 ->
+7.9, a peaking unit 150 -> 127: its contacts along a 1.1 um column, tail_src 4.8 -> 1.35). Every cell signed off
+(both DRC decks 0, LVS match), the lane built clean (a2p / a2n 107.7 / 108.8 fF). Headroom at ss85: least +36 mV
+(stage 2's tail; MC3 +40, stage 1's tail +47, the modulation DAC's units +44): still 8 of 28 under the guard; tt
++89, ff-40 +76. The eyes at today's picks: 8 mA 89.3 / 76.0 / 96.4 %, 2 mA 73.5 / **68.4** / 83.2 % (ss85 2 mA now
+under the row, the picks not walked again), and static Imod at code 15 **7.950 / 7.919** / 8.017 mA, under the
+modulation row's 8 mA at tt and ss85. Why: the modulation DAC takes its bias from the same reference MD; with MD's
+source rise cut from 3.1 to 1.4 mV while the modulation sinks keep theirs (3.3 mV: 1.7 in the cell's contacts, 1.6
+on the row's vss bus to the trunk), the modulation sinks run 4.8 % under the schematic at ss85 (1.2 % before).
+Putting MD back on its old leg alone gave MC3 +21 mV and Imod -2.6 %: worse on both. What is left to try: the
+modulation DAC's own vss path to the trunk made as low as the reference's, or a reference of its own for the
+peaking DAC; the tails' margin needs the tail nets' own resistance lowered (section above). Not done in this issue.
 
 ## 5. Where the eye goes at ss/85 C, 2 mA
 
@@ -137,8 +153,9 @@ load's sources; the route between the cells is a few fF and well under an ohm a 
 
 ## 6. What is not met, and not done
 
-- **Headroom at ss/85 C after extraction** (supply-headroom-extracted): section 4; its cause is traced, the redraw
-  that removes it is not done.
+- **Headroom at ss/85 C after extraction** (supply-headroom-extracted): section 4; its cause is traced; one
+  attempt (low-resistance source legs in the bias and DAC cells) moved the least margin from +22 to +36 mV but took
+  Imod under 8 mA and the ss85 2 mA eye under the row, and was not kept.
 - **a2n's capacitance** 2.4 fF over the analysis's limit (stage-net-wiring); the eye rows are met.
 - **Not done**: the output stage's source sheet still runs over the modulation DAC (the s-C group: +1.9 points if
   it were off the DAC's inner nodes); the bias references are not given a return of their own to the vss point of

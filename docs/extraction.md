@@ -33,14 +33,15 @@ netlist's `.subckt` line again after the extraction, and every one of those nets
 **What the netlist holds** (`verify/extraction.account` on each netlist the build keeps; the build's report prints
 the same table, and `tests/test_simplification.py::test_docs_account_of_the_built_lane_is_the_functions` holds
 these rows to the function on the built lane). Counted 2026-12-22 on `dial-peak build --lanes 1 --stages 2
---imod-bits 4` of the issue-50 cells (the two-stage lane, issue 50; the four-stage lane of 56f41db, counted
+--imod-bits 4` of the issue-50 cells with stage 2 drawn right to left (issue 51; issue 50's floorplan had 12181
+resistors, 5645 / 5626 / 5866 capacitors and 9042 nodes; the four-stage lane of 56f41db, counted
 2026-12-21: 665 devices, 14163 resistors, 7118 / 7081 / 7118 capacitors, 9917 nodes, 71 nets):
 
 | R-C corner | devices | resistors | capacitors | negative | nodes | nets | nets with R | nets with inner nodes |
 |---|---|---|---|---|---|---|---|---|
-| ngspice() | 747 | 12181 | 5645 | 0 | 9042 | 61 | 61 | 54 |
-| ngspice(hrhc) | 747 | 12181 | 5626 | 0 | 9042 | 61 | 61 | 54 |
-| ngspice(lrlc) | 747 | 12181 | 5866 | 0 | 9042 | 61 | 61 | 54 |
+| ngspice() | 747 | 12361 | 5867 | 0 | 9223 | 61 | 61 | 54 |
+| ngspice(hrhc) | 747 | 12361 | 5629 | 0 | 9223 | 61 | 61 | 54 |
+| ngspice(lrlc) | 747 | 12361 | 5868 | 0 | 9223 | 61 | 61 | 54 |
 
 Every one of the 61 nets carries R: the 20 pins, the 18 nets with a drive point (two stages' five nets each, the
 pre-driver's outputs, Vctrl, the tail bias, the mirror bias, the offset DAC's outputs, `s`), 19 unnamed nets inside
