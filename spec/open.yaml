@@ -76,6 +76,23 @@ open:
     limit: "0 < delay < 200 ps (one bit)"
     since: 2026-12-22
 
+  - id: one-code-extracted
+    row: eye_height
+    bench: eye-pex-one-code
+    state: open
+    corners: [ss85]
+    condition: >-
+      one peaking code for both set Imods at ss/85 C on the extracted lane: the extracted walk picks a code for each
+      Imod (as the schematic lane's trim does), and each meets both rows at its Imod; no code meets the eye row at
+      8 mA and at 2 mA together there (8 mA passes at codes 1-2, 2 mA at code 5 only). The schematic lane has such a
+      code at every corner (ss85 code 5: 93.3 / 91.5 %). Held by no CI check (CI runs each Imod at its own pick)
+    measured: >-
+      ss85, extracted at hrhc: at the 8 mA pick (code 2) 71.8 % at 8 mA and 62.3 % at 2 mA; at the 2 mA pick (code
+      5) 58.9 % at 8 mA and 70.1 % at 2 mA; code 3 68.1 / 65.9 %, code 4 63.7 / 68.4 %
+    where: "dial-peak bench eye --lanes 1 --rate 5g --prbs 7 --corners tt,ss85,ff-40 --pex --build <build>, 2026-12-22 (docs/extracted-lane.md 2)"
+    limit: ">= 70 % of 2 x Imod at 8 and 2 mA at one code"
+    since: 2026-12-22
+
   - id: stage-net-wiring
     row: stage_nets
     bench: layout

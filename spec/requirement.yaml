@@ -151,7 +151,7 @@ items:
     kind: trim
     says: "At tt, ss/85 C and ff/-40 C, `trim` must find a code that meets every row"
     built_by: [tests/test_lane.py::test_eye_rows_at_the_trimmed_code, tests/test_lane.py::test_trim_rejects_each_pick_moved_just_past_either_row_in_every_sweep]
-    open: [trim-extracted]
+    open: [trim-extracted, one-code-extracted]
   - id: datasheet
     kind: view
     says: "The datasheet prints that code and the table."
@@ -248,8 +248,8 @@ items:
     built_by: [tests/test_lane.py::test_monte_carlo_runs_differ_and_report_dcd, tests/test_lane.py::test_offset_trim_nulls_the_worst_die]
   - id: ci-rows-stay
     kind: ci
-    says: "table stays, a limit may be revised once"
-    note: every row of the requirement's table stays in spec/spec.yaml, each with its figure and method
+    says: "every row of this brief's table stays"
+    note: every row of the requirement's table stays in spec/spec.yaml, each with its figure and method; no limit of the table is eased
     built_by: [tests/test_spec.py::test_every_requirement_row_with_figure_and_method]
   - id: ci-limits
     kind: ci

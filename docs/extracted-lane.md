@@ -60,7 +60,7 @@ lane's trim gives it). The picks, eye in % of each level's own 2 x Imod / Dj in 
 Every eye and Dj row is met at every corner and Imod at its pick, and the power is under 20 mW (19.13-19.26 mW at
 8 mA); the thinnest figure is ss/85 C at 2 mA, 70.1 % (0.1 point over the row; code 4 68.4 %, code 6 71.2 % but
 Dj 0.152 UI). At ss/85 C the 8 mA pick (code 2) gives 62.3 % at 2 mA: one code for both Imods does not meet the
-row there; the walk picks per Imod. The schematic lane's picks at the same corners are 7 / 4 / 9 (8 mA) and 6 / 5 /
+row there; the walk picks per Imod (listed: one-code-extracted). The schematic lane's picks at the same corners are 7 / 4 / 9 (8 mA) and 6 / 5 /
 8 (2 mA): extraction moves the pick two codes towards more peaking at 8 mA. Extracted static Imod at code 15:
 8.079 / 8.164 / 8.112 mA, code 0 1.891 / 1.962 / 1.889 mA.
 
@@ -120,7 +120,7 @@ reference and its sinks keep equal source drop times current: the bias cell's le
 drop happens to match the modulation DAC's sinks'). Estimated from the variants, legs cut five-fold leave about 6 mV
 of the 39.6.
 
-**Attempt 1, not kept** (branch i51-legs, 5ea0d09 and 5fe1bce, 2026-12-22 20:40-21:10): the bias cell's mirror
+**Attempt 1, not kept** (a local branch, not merged into main, 2026-12-22 20:40-21:10): the bias cell's mirror
 devices (MN, MD, MC, MK, MST, MFS, MR to vss; MS1, PD, PM to vdd), the peaking DAC's MB and units, and the tails of
 tail_src and pre_driver each given a met2 sheet with a via1 every 0.5 um a source column and via rows into the rail,
 as mod_dac has (source legs at hrhc, cell level: MD 43 -> 14.5 ohm, MR 28 -> 3.1, MS1 / PD / PM 70 -> 34, MB 45 ->

@@ -219,8 +219,8 @@ or cannot be solved fails as one check that names the corner, the R-C corner and
 skipped. tests/test_gate_r.py plants one corner's netlist just past the limit (70.1 ohm) with the other two just
 under (69.9), once for each corner, and each kind of missing or unreadable netlist at each corner.
 
-The two-stage lane of issue 50 (the cells of f44c568), `DIAL_PEAK_BUILD=/work/runs/gater/b dial-peak build
---lanes 1 --stages 2 --imod-bits 4 --out /work/runs/gater/drv1` on this machine, 2026-12-22 (ohms; the netlists
+The two-stage lane of issue 50 (the cells of f44c568), `dial-peak build --lanes 1 --stages 2
+--imod-bits 4 --out <build>` (a build folder of its own) on this machine, 2026-12-22 (ohms; the netlists
 read with `verify.extraction.gate_resistance`, two decimals; the build's checks print one):
 
 | device | tt (nominal) | ss85 (hrhc) | ff-40 (lrlc) |
